@@ -1,0 +1,12 @@
+# PRAWN: Pipeline Residue Amplifier Workbench Nodal.
+# Loads every concern of the package; each lives in its own prawn::NAME namespace.
+package require Tcl 8.6
+namespace eval prawn {
+    variable libdir [file dirname [file normalize [info script]]]
+    variable root   [file dirname [file dirname $libdir]]
+    variable version 0.1
+}
+foreach f {util eqn tables size spec} {
+    source [file join $prawn::libdir $f.tcl]
+}
+package provide prawn 0.1
