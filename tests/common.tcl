@@ -1,0 +1,6 @@
+# Shared set-up for every test file: tcltest, the package from this tree.
+package require tcltest 2.5
+namespace import ::tcltest::*
+set ::prawnroot [file dirname [file dirname [file normalize [info script]]]]
+lappend ::auto_path [file join $::prawnroot lib]
+package require prawn
