@@ -109,8 +109,17 @@ proc prawn::size::analyse {t} {
 
     # -- capacitors: both sides sample on Cs+Cf, so the differential kT/C is 2kT/(Cs+Cf)
     set csum [{*}$S csum "Cs+Cf per side, from kT/C at $tmax_c C" [expr {2*$kT/$vns2}] F "2kT/(Cs+Cf) = noise_split*vn^2"]
-    set cs [{*}$S cs "Cs per side" [expr {$csum/2}] F "Cs = Cf: flip-around gain 2 for 1.5 bit/stage"]
-    set cf [{*}$S cf "Cf per side" [expr {$csum/2}] F "Cf = Cs"]
+    # matching: the gain 1+Cs/Cf has sigma = sigma(Cs/Cf)/2 = (sqrt2/2) A_C/sqrt(area)
+    lassign [mimParams] cdens amis
+    set gsig [prawn::spec::limit $specrows gain_sigma]
+    set amin [expr {(sqrt(2)/2*$amis/$gsig)**2}]
+    {*}$S mim_density "MIM capacitance per area (kit, cap_typ)" $cdens F/um2 "cornerCAP.lib cap_carea"
+    {*}$S mim_mismatch "MIM mismatch coefficient (kit)" $amis um "sigma(dC/C) = A_C/sqrt(area/um2), capacitors_mod_mismatch.lib"
+    set cmatch [{*}$S cmatch "Cs for the gain-sigma row (matching)" [expr {$amin*$cdens}] F \
+        "sigma_gain = (sqrt2/2) A_C/sqrt(Cs/density) <= spec row gain_sigma"]
+    set cs [{*}$S cs "Cs per side" [expr {max($csum/2, $cmatch)}] F "Cs = Cf = max((Cs+Cf)/2 from kT/C, matching): gain 2"]
+    set cf [{*}$S cf "Cf per side" $cs F "Cf = Cs"]
+    set csum [expr {$cs+$cf}]
     set cl2 [{*}$S cl2 "next-stage load per side" [expr {$next_stage_scale*$csum + $c_out_extra}] F "next_stage_scale*(Cs+Cf) + comparator/switch parasitics"]
 
     # -- timing
@@ -254,4 +263,21 @@ proc prawn::size::run {path} {
 proc prawn::size::value {steps key} {
     foreach s $steps { if {[lindex $s 0] eq $key} { return [lindex $s 2] } }
     error "no sizing step $key"
+}
+
+# MIM density and mismatch coefficient, read from the kit's model files so
+# a kit update moves the sizing with it.
+proc prawn::size::mimParams {} {
+    prawn::tables::kitCheck
+    set d [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set corner [prawn::util::slurp [file join $d cornerCAP.lib]]
+    set mm [prawn::util::slurp [file join $d capacitors_mod_mismatch.lib]]
+    if {![regexp {\.LIB cap_typ\s+\.param cap_carea\s*=\s*([0-9.eE+-]+)} $corner -> dens]} {
+        prawn::util::fail "cannot read cap_carea from the kit's cornerCAP.lib"
+    }
+    if {![regexp {cap_carea_mm='agauss\(1,\s*([0-9.eE+-]+)} $mm -> a]} {
+        prawn::util::fail "cannot read the MIM mismatch from the kit's capacitors_mod_mismatch.lib"
+    }
+    # the model takes l, w in um (l/sf), so cap_carea is F per um^2
+    list $dens $a
 }

@@ -365,3 +365,43 @@ proc prawn::tables::gmidMaxReport {} {
     }
     join $lines \n
 }
+
+# Independent check of a table's f_T: the short-circuit current gain of one
+# device in an ngspice AC run, |h21(f0)| * f0 = f_T for a single-pole gain
+# roll-off (f0 well below f_T). Returns {ft_ac ft_table}.
+proc prawn::tables::ftCheck {dev corner l vgs args} {
+    variable wtotal; variable nfing; variable vdsDefault
+    array set o [list -temp 27 -dir [prawn::util::build ftcheck]]
+    array set o $args
+    kitCheck
+    set m [model $dev]
+    set s [expr {$dev eq "pmos" ? -1 : 1}]
+    set f0 1e7
+    file mkdir $o(-dir)
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $o(-dir)
+    set deck [string map [list @M@ $m @C@ mos_$corner @T@ $o(-temp) @VG@ [expr {$s*$vgs}] \
+        @VD@ [expr {$s*$vdsDefault}] @W@ $wtotal @NG@ $nfing @L@ $l @F0@ $f0] {
+* f_T cross-check: AC current into the gate against AC drain current
+.lib cornerMOSlv.lib @C@
+.temp @T@
+vg g 0 dc @VG@
+ig 0 g dc 0 ac 1
+vd d 0 dc @VD@
+xm d gi 0 0 @M@ w=@W@u l=@L@u ng=@NG@
+vgm g gi 0
+.control
+ac lin 1 @F0@ @F0@
+let h21 = mag(i(vd)) / mag(i(vgm))
+echo "FT" $&h21
+quit
+.endc
+.end
+}]
+    # vg holds the gate's DC through a resistor, so the AC current enters the
+    # gate; h21 uses the current measured in the gate lead, not the source's
+    set deck [string map {"vg g 0 dc" "rg g gb 1e6\nvg gb 0 dc"} $deck]
+    prawn::util::writeAtomic [file join $o(-dir) ft.sp] $deck
+    set out [exec env PDK=ihp-sg13g2 sh -c "cd [list $o(-dir)] && ngspice -b ft.sp 2>&1"]
+    if {![regexp {FT\s+([-+0-9.eE]+)} $out -> h21]} { error "no h21 in ngspice output:\n$out" }
+    list [expr {$h21*$f0}] [lookup $dev $corner $l vgs $vgs ft -temp $o(-temp)]
+}

@@ -1,0 +1,32 @@
+# PRAWN: two commands do everything on a fresh machine.
+#   make stage   target -> tables (if missing), paper relations, sizing report
+#   make test    the tcltest suite; last line "N passed, N failed"
+TARGET ?= targets/adc10b20m.tcl
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+TCLSH ?= tclsh
+TABLES := $(wildcard tables/*.tsv)
+
+.PHONY: stage test deps char clean
+stage: deps tables/.stamp
+	$(TCLSH) bin/prawn gmidmax
+	$(TCLSH) bin/prawn paper
+	$(TCLSH) bin/prawn spec
+	$(TCLSH) bin/prawn size $(TARGET)
+
+# The tables are committed; they are regenerated only when missing.
+tables/.stamp:
+	@if [ $(words $(TABLES)) -lt 18 ]; then $(TCLSH) bin/prawn char; fi
+	@touch $@
+
+char: deps
+	$(TCLSH) bin/prawn char
+
+test: deps
+	$(TCLSH) tests/all.tcl
+
+deps:
+	@sh scripts/deps.sh
+
+clean:
+	rm -rf build tables/.stamp

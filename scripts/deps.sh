@@ -1,0 +1,21 @@
+#!/bin/sh
+# Installs what PRAWN needs and is missing: Tcl 8.6 with tcllib, ngspice,
+# and gnuplot for the datasheet plots. The IHP SG13G2 kit under $PDK_ROOT
+# is not installed here: its absence is an error with one line.
+set -e
+need=""
+command -v tclsh >/dev/null 2>&1 || need="$need tcl"
+echo 'package require math::statistics; package require json::write; package require struct::matrix' | tclsh >/dev/null 2>&1 || need="$need tcllib"
+command -v gnuplot >/dev/null 2>&1 || need="$need gnuplot-nox"
+command -v ngspice >/dev/null 2>&1 || need="$need ngspice"
+if [ -n "$need" ]; then
+    echo "deps: installing$need"
+    if [ "$(id -u)" = 0 ]; then SUDO=""; else SUDO="sudo"; fi
+    $SUDO apt-get update -qq
+    DEBIAN_FRONTEND=noninteractive $SUDO apt-get install -y -qq $need >/dev/null
+fi
+: "${PDK_ROOT:=/opt/pdk}"
+if [ ! -f "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" ]; then
+    echo "deps: IHP SG13G2 kit not found under PDK_ROOT=$PDK_ROOT" >&2
+    exit 1
+fi

@@ -1,0 +1,2 @@
+name adc10b20m_bad
+bits ten

@@ -1,0 +1,2 @@
+name broken
+bits 10 fs

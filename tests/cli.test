@@ -1,0 +1,82 @@
+# The command-line front end: exact forms other tools depend on, and clean
+# one-line errors with nothing half-written.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set prawnbin [file join $::prawnroot bin prawn]
+proc run {args} {
+    set rc [catch {exec [info nameofexecutable] $::prawnbin {*}$args 2>@1} out opts]
+    if {$rc} {
+        set code [lindex [dict get $opts -errorcode] 2]
+        return [list $code [regsub {\nchild process exited abnormally$} $out {}]]
+    }
+    list 0 $out
+}
+package require fileutil
+set tmpbuild [file join [fileutil::tempdir] prawn-cli-[pid]]
+set env(PRAWN_BUILD) $tmpbuild
+
+test cli-lookup-1 {prawn lookup nmos tt 0.2 gmid=15 ft prints one number equal to the library's} -body {
+    lassign [run lookup nmos tt 0.2 gmid=15 ft] rc out
+    list $rc [expr {abs($out/[prawn::tables::lookup nmos tt 0.2 gmid 15 ft]-1) < 1e-5}] [llength [split $out \n]]
+} -result {0 1 1}
+
+test cli-lookup-2 {vds= and every quantity} -body {
+    set r {}
+    foreach q {ft gmgds idw vgs vth gmid} {
+        lassign [run lookup pmos ff 0.3 gmid=12 $q vds=0.9] rc out
+        lappend r [expr {$rc == 0 && [string is double -strict $out]}]
+    }
+    set r
+} -result {1 1 1 1 1 1}
+
+test cli-lookup-3 {gmid lookup returns the asked gm/ID} -body {
+    lassign [run lookup nmos ss 1 gmid=18 gmid] rc out
+    expr {abs($out-18) < 1e-6}
+} -result 1
+
+test cli-error-1 {unknown corner: one line, exit 1} -body {
+    run lookup nmos zz 0.2 gmid=15 ft
+} -result {1 {prawn: unknown corner 'zz' (tables have: tt, ff, ss)}}
+
+test cli-error-2 {unknown command} -body {
+    lindex [run frobnicate] 0
+} -result 1
+
+test cli-help-1 {help lists the subcommands} -body {
+    lassign [run --help] rc out
+    list $rc [regexp {char.*lookup.*gmidmax.*paper.*size.*spec} $out]
+} -result {0 1}
+
+test cli-size-1 {size writes a JSON result under build/size} -body {
+    lassign [run size [file join $::prawnroot targets adc10b20m.tcl]] rc out
+    package require json
+    set d [json::json2dict [fileutil::cat [file join $tmpbuild size adc10b20m.json]]]
+    list $rc [dict get $d target bits] [expr {[dict get $d steps csum value] > 0}] [regexp {Cs\+Cf per side} $out]
+} -result {0 10 1 1}
+
+foreach {n case pattern} {
+    2 impossible_fs    {prawn: impossible target: fs=2e+09 Hz needs f_T = 50 fs*}
+    3 impossible_noise {prawn: impossible target: the noise target 2e-05 V rms needs*budget*}
+    4 malformed        {prawn: malformed target *'bits' = 'ten'*}
+    5 odd              {prawn: malformed target *key value*}
+} {
+    test cli-size-$n "bad target $case: one-line error, exit 1, no output left" -body {
+        set name [string map {malformed adc10b20m_bad odd broken} $case]
+        lassign [run size [file join $::prawnroot tests cases $case.tcl]] rc out
+        list $rc [llength [split $out \n]] [string match $pattern $out] \
+            [file exists [file join $tmpbuild size $name.json]]
+    } -result {1 1 1 0}
+}
+
+test cli-paper-1 {paper prints every relation, the two E_Q,in examples as compared} -body {
+    lassign [run paper] rc out
+    list $rc [regexp -all {\(tested\)} $out] [regexp -all {\(compared\)} $out]
+} -result {0 6 2}
+
+test cli-gmidmax-1 {gmidmax reports all devices, corners and temperatures} -body {
+    lassign [run gmidmax] rc out
+    list $rc [llength [lsearch -all -regexp [split $out \n] {^(nmos|pmos) }]]
+} -result {0 18}
+
+file delete -force $tmpbuild
+cleanupTests
