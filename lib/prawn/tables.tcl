@@ -130,12 +130,11 @@ proc prawn::tables::runJobs {jobs} {
     set queue $jobs
     set done 0; set total [llength $jobs]; set failed {}
     set max [ncores]
-    set env "PDK=ihp-sg13g2"
     while {[llength $queue] || $pending} {
         while {[llength $queue] && $pending < $max} {
             set queue [lassign $queue job]
             lassign $job label dir deck
-            set ch [open |[list env PDK=ihp-sg13g2 sh -c "cd [list $dir] && exec ngspice -b [file tail $deck] > ngspice.log 2>&1"] r]
+            set ch [open |[list env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $dir] && exec ngspice -b [file tail $deck] > ngspice.log 2>&1"] r]
             fconfigure $ch -blocking 0
             incr pending
             fileevent $ch readable [list prawn::tables::jobDone $ch $label]
@@ -401,7 +400,7 @@ quit
     # gate; h21 uses the current measured in the gate lead, not the source's
     set deck [string map {"vg g 0 dc" "rg g gb 1e6\nvg gb 0 dc"} $deck]
     prawn::util::writeAtomic [file join $o(-dir) ft.sp] $deck
-    set out [exec env PDK=ihp-sg13g2 sh -c "cd [list $o(-dir)] && ngspice -b ft.sp 2>&1"]
+    set out [exec env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $o(-dir)] && ngspice -b ft.sp 2>&1"]
     if {![regexp {FT\s+([-+0-9.eE]+)} $out -> h21]} { error "no h21 in ngspice output:\n$out" }
     list [expr {$h21*$f0}] [lookup $dev $corner $l vgs $vgs ft -temp $o(-temp)]
 }
