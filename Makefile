@@ -5,19 +5,18 @@ TARGET ?= targets/adc10b20m.tcl
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 TCLSH ?= tclsh
-TABLES := $(wildcard tables/*.tsv)
+NTABLES = $(words $(wildcard tables/*.tsv))
 
-.PHONY: stage test deps char clean
-stage: deps tables/.stamp
+.PHONY: stage test deps char clean tables
+stage: deps tables
 	$(TCLSH) bin/prawn gmidmax
 	$(TCLSH) bin/prawn paper
 	$(TCLSH) bin/prawn spec
 	$(TCLSH) bin/prawn size $(TARGET)
 
 # The tables are committed; they are regenerated only when missing.
-tables/.stamp:
-	@if [ $(words $(TABLES)) -lt 18 ]; then $(TCLSH) bin/prawn char; fi
-	@touch $@
+tables:
+	@if [ $(NTABLES) -lt 18 ]; then $(TCLSH) bin/prawn char; fi
 
 char: deps
 	$(TCLSH) bin/prawn char
@@ -29,4 +28,4 @@ deps:
 	@sh scripts/deps.sh
 
 clean:
-	rm -rf build tables/.stamp
+	rm -rf build

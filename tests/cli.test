@@ -12,8 +12,7 @@ proc run {args} {
     list 0 $out
 }
 package require fileutil
-set tmpbuild [file join [fileutil::tempdir] prawn-cli-[pid]]
-set env(PRAWN_BUILD) $tmpbuild
+set tmpbuild $env(PRAWN_BUILD)
 
 test cli-lookup-1 {prawn lookup nmos tt 0.2 gmid=15 ft prints one number equal to the library's} -body {
     lassign [run lookup nmos tt 0.2 gmid=15 ft] rc out
@@ -78,5 +77,4 @@ test cli-gmidmax-1 {gmidmax reports all devices, corners and temperatures} -body
     list $rc [llength [lsearch -all -regexp [split $out \n] {^(nmos|pmos) }]]
 } -result {0 18}
 
-file delete -force $tmpbuild
 cleanupTests
