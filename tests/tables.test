@@ -21,7 +21,7 @@ test tables-files-1 {a table for every device, corner and temperature, with the 
                 set f [prawn::tables::tname $d $c $t]
                 if {![file exists $f]} { lappend bad missing:$f; continue }
                 set lines [split [fileutil::cat $f] \n]
-                if {[lindex $lines 1] ne [join $prawn::tables::columns \t]} { lappend bad header:$f }
+                if {[lindex $lines 0] ne [join $prawn::tables::columns \t]} { lappend bad header:$f }
                 # 61 VGS points x 3 VDS x 6 L, less the leakage floor dropped
                 if {[llength $lines] < 1000} { lappend bad short:$f }
             }

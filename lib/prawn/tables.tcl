@@ -192,8 +192,8 @@ proc prawn::tables::char {args} {
         lassign $label dev c t
         set t [string trimright $t C]
         set rows [reduce $dev $t [file join $d sweep.dat]]
-        set head "# [model $dev] mos_$c ${t}C W=${prawn::tables::wtotal}um ng=$prawn::tables::nfing VSB=0; magnitudes for PMOS\n"
-        prawn::util::writeAtomic [tname $dev $c $t $o(-out)] "$head[join $columns \t]\n[join $rows \n]\n"
+        # one header line; device, corner and temperature are in the file name
+        prawn::util::writeAtomic [tname $dev $c $t $o(-out)] "[join $columns \t]\n[join $rows \n]\n"
     }
     variable cache; array unset cache
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]

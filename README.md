@@ -74,7 +74,9 @@ fingers. From the PSP model's operating-point outputs it writes ID/W, gm/ID,
 f_T = gm/(2π(Cgg + Cgs,ov + Cgd,ov)) (overlaps included: PSP's `cgg` is the
 intrinsic part only), gm/gds, Vth, the thermal-noise factor
 γ = S_id/(4kT·gm) from the model's noise PSD, and Cgg/W. PMOS is swept with
-negative voltages and stored as magnitudes.
+negative voltages and stored as magnitudes. Each table has one header line
+naming the columns with their units; device, corner and temperature are in
+its file name (`tables/sg13_lv_nmos_tt_27C.tsv`).
 
 Characterizing all 18 decks (2 devices × 3 corners × 3 temperatures,
 6 lengths each) takes **1.8 s on 2 cores** (`taskset -c 0,1`, measured
