@@ -53,6 +53,16 @@ test cli-size-1 {size writes a JSON result under build/size} -body {
     list $rc [dict get $d target bits] [expr {[dict get $d steps csum value] > 0}] [regexp {Cs\+Cf per side} $out]
 } -result {0 10 1 1}
 
+# 2 GS/s needs f_T = 100 GHz, beyond the kit (and a non-overlap that fits)
+variant targets/adc10b20m.tcl impossible_fs.tcl {
+    {^fs .*} {fs 2e9} {^name .*} {name impossible_fs} {^t_nonoverlap .*} {t_nonoverlap 1e-11}}
+# the noise row at a tenth of the brief: 100x the capacitor, beyond 600 uA
+set tight [variant spec/stage1.spec tight_noise.spec {
+    {limit      0.2e-3} {limit      0.02e-3} {status     confirmed} {status     revised}}]
+variant targets/adc10b20m.tcl impossible_noise.tcl [list {^name .*} {name impossible_noise} {^spec .*} "spec $tight"]
+file copy -force [file join $::prawnroot tests cases malformed.tcl] [file join $::prawnroot tests cases odd.tcl] \
+    [file join $env(PRAWN_BUILD) cases]
+
 foreach {n case pattern} {
     2 impossible_fs    {prawn: impossible target: fs=2e+09 Hz needs f_T = 50 fs*}
     3 impossible_noise {prawn: impossible target: the noise target 2e-05 V rms needs*budget*}
@@ -61,7 +71,7 @@ foreach {n case pattern} {
 } {
     test cli-size-$n "bad target $case: one-line error, exit 1, no output left" -body {
         set name [string map {malformed adc10b20m_bad odd broken} $case]
-        lassign [run size [file join $::prawnroot tests cases $case.tcl]] rc out
+        lassign [run size [file join $env(PRAWN_BUILD) cases $case.tcl]] rc out
         list $rc [llength [split $out \n]] [string match $pattern $out] \
             [file exists [file join $tmpbuild size $name.json]]
     } -result {1 1 1 0}

@@ -8,3 +8,17 @@ package require prawn
 package require fileutil
 set ::env(PRAWN_BUILD) [file join [fileutil::tempdir] prawn-test-[pid]]
 proc ::tcltest::cleanupTestsHook {} { file delete -force $::env(PRAWN_BUILD) }
+
+# Variants of the committed target and spec: the base file with a few
+# values replaced, written to the scratch build folder. Keeping only the
+# difference in the test says what each case changes.
+proc variant {base name subst} {
+    set text [fileutil::cat [file join $::prawnroot $base]]
+    foreach {re to} $subst {
+        if {![regsub -line -- $re $text $to text]} { error "variant $name: no match for $re" }
+    }
+    set path [file join $::env(PRAWN_BUILD) cases $name]
+    file mkdir [file dirname $path]
+    fileutil::writeFile $path $text
+    return $path
+}

@@ -50,7 +50,8 @@ test size-current-1 {the hand-sized current fits the spec row} -body {
 } -result 1
 
 test size-fs-1 {twice the rate needs about twice the loop bandwidth and more current} -body {
-    set t2 [prawn::size::readTarget [file join $::prawnroot tests cases adc10b40m.tcl]]
+    set t2 $t
+    dict set t2 fs 40e6
     set s2 [prawn::size::analyse $t2]
     # t_amp = 12.5-1 = 11.5 ns against 24 ns: f_u scales by 24/11.5 = 2.087
     # (GBW a little more, since the wider input pair lowers beta)

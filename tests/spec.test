@@ -36,7 +36,9 @@ test spec-judge-1 {judge: a min row passes above its limit, a max row below} -bo
 } -result {{1 5} {0 -5} 1 0}
 
 test spec-fault-1 {planted fault: a limit changed without being marked revised is refused} -body {
-    catch {prawn::spec::load [file join $::prawnroot tests cases unmarked_change.spec]} msg
+    # the noise limit moved to 0.3 mV while the row still says confirmed
+    set f [variant spec/stage1.spec unmarked_change.spec {{limit      0.2e-3} {limit      0.3e-3}}]
+    catch {prawn::spec::load $f} msg
     set msg
 } -match glob -result {*row 'noise' differs from the brief but is not marked revised*}
 
