@@ -37,6 +37,14 @@ test cli-error-1 {unknown corner: one line, exit 1} -body {
     run lookup nmos zz 0.2 gmid=15 ft
 } -result {1 {prawn: unknown corner 'zz' (tables have: tt, ff, ss)}}
 
+test cli-error-3 {missing kit: one line naming the missing file, exit 1} -body {
+    set keep $env(PDK_ROOT)
+    set env(PDK_ROOT) /nonexistent
+    set r [run char]
+    set env(PDK_ROOT) $keep
+    list [lindex $r 0] [string match {prawn: kit not found: /nonexistent/*cornerMOSlv.lib is missing} [lindex $r 1]]
+} -result {1 1}
+
 test cli-error-2 {unknown command} -body {
     lindex [run frobnicate] 0
 } -result 1
