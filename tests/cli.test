@@ -38,10 +38,11 @@ test cli-error-1 {unknown corner: one line, exit 1} -body {
 } -result {1 {prawn: unknown corner 'zz' (tables have: tt, ff, ss)}}
 
 test cli-error-3 {missing kit: one line naming the missing file, exit 1} -body {
-    set keep $env(PDK_ROOT)
+    set keep [array get env PDK_ROOT]
     set env(PDK_ROOT) /nonexistent
     set r [run char]
-    set env(PDK_ROOT) $keep
+    unset env(PDK_ROOT)
+    array set env $keep
     list [lindex $r 0] [string match {prawn: kit not found: /nonexistent/*cornerMOSlv.lib is missing} [lindex $r 1]]
 } -result {1 1}
 
