@@ -1,6 +1,8 @@
 # Runs every tests/*.test in its own tclsh and sums the counts.
 # The last line reads "N passed, N failed" for CI; exit status 1 on any failure.
 set here [file dirname [file normalize [info script]]]
+# the same default as the Makefile: the kit where this machine keeps it
+if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 set passed 0; set failed 0; set skipped 0; set broken {}
 foreach f [lsort [glob -nocomplain -directory $here $pattern]] {
