@@ -23,7 +23,7 @@ Both install what is missing first (`scripts/deps.sh`: Tcl, Debian's
 `tcllib`, `ngspice`, `gnuplot` via apt-get) and need the IHP kit under
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); without it they stop with one
 line. `make stage TARGET=path/to/target.tcl` sizes another target.
-`.ci/run` runs `make test`; on 2 cores the whole suite takes about 5 s.
+`.ci/run` runs `make test`; on 2 cores the whole suite takes about 2 s (measured on a clean clone).
 
 `make stage` prints, in order: the measured maximum gm/ID per device and
 corner (`prawn gmidmax`), the paper's relations recomputed (`prawn paper`),
