@@ -5,7 +5,11 @@
 set -e
 need=""
 command -v tclsh >/dev/null 2>&1 || need="$need tcl"
-echo 'package require math::statistics; package require json::write; package require struct::matrix' | tclsh >/dev/null 2>&1 || need="$need tcllib"
+# tclsh exits 0 after an error read from stdin, so the probe is a script file
+probe=$(mktemp)
+echo 'foreach p {cmdline fileutil json json::write report struct::matrix} { package require $p }' > "$probe"
+tclsh "$probe" >/dev/null 2>&1 || need="$need tcllib"
+rm -f "$probe"
 command -v gnuplot >/dev/null 2>&1 || need="$need gnuplot-nox"
 command -v ngspice >/dev/null 2>&1 || need="$need ngspice"
 if [ -n "$need" ]; then
