@@ -67,6 +67,26 @@ test tables-ft-2 {planted fault: a table whose f_T lacks the overlap capacitance
     expr {abs($ac/$tab-1) < 0.02}
 } -result 0
 
+# Hand analysis: a long-channel device in saturation has gamma = 2n/3,
+# about 0.8 for n = 1.2; short channels and moderate inversion stay near 1.
+proc gammaOk {g} { expr {$g > 0.6 && $g < 1.0} }
+
+test tables-gamma-1 {thermal-noise factor at L = 2 um, VGS = 0.8 V is near 2n/3} -body {
+    gammaOk [lindex [tableRow nmos tt 27 0.800 0.60 2] 8]
+} -result 1
+
+test tables-gamma-2 {planted fault: a wrong Boltzmann constant in the reduction fails the gamma check} -constraints kit -body {
+    set dat [prawn::util::build char nmos_tt_27 sweep.dat]
+    if {![file exists $dat]} { prawn::tables::char -devices nmos -corners tt -temps 27 -out [fileutil::maketempdir] }
+    set pick {^0\.800\t0\.60\t2\t}
+    set good [lsearch -inline -regexp [prawn::tables::reduce nmos 27 $dat] $pick]
+    set k0 $prawn::eqn::k
+    set prawn::eqn::k [expr {$k0*10}]
+    set bad [lsearch -inline -regexp [prawn::tables::reduce nmos 27 $dat] $pick]
+    set prawn::eqn::k $k0
+    list [gammaOk [lindex $bad 8]] [gammaOk [lindex $good 8]]
+} -output {*} -match glob -result {0 1}
+
 test tables-gmid-1 {weak-inversion gm/ID lies between q/(2kT) and q/kT: 1 < n < 2} -body {
     set bad {}
     foreach d $prawn::tables::devices {

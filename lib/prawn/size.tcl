@@ -135,12 +135,8 @@ proc prawn::size::analyse {t} {
 
     # -- inversion level from f_T = 50 fs at the sizing corner, hottest table
     set ftreq [{*}$S ftreq "required f_T" [prawn::eqn::ft_required $fs] Hz "f_T = 50 fs"]
-    set ftpeak 0
-    foreach dev {nmos pmos} {
-        set l0 [lindex $prawn::tables::lengths 0]
-        set pk [prawn::tables::lookup $dev $corner $l0 vgs $vdd ft -temp $ttab]
-        if {$dev eq "nmos"} { set ftpeak $pk }
-    }
+    # the fastest device the kit offers: shortest NMOS at full gate drive
+    set ftpeak [prawn::tables::lookup nmos $corner [lindex $prawn::tables::lengths 0] vgs $vdd ft -temp $ttab]
     if {$ftreq > $ftpeak} {
         prawn::util::fail [format "impossible target: fs=%.4g Hz needs f_T = 50 fs = %.4g Hz, but sg13_lv_nmos reaches only %.4g Hz (L=%s um, %s, %s C)" \
             $fs $ftreq $ftpeak [lindex $prawn::tables::lengths 0] $corner $ttab]
