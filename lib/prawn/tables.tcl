@@ -7,6 +7,7 @@ namespace eval prawn::tables {
     variable temps    {27 -40 125}
     variable lengths  {0.13 0.2 0.3 0.5 1 2}
     # 0.6 V = VDD/2 is the default; 0.3 and 0.9 bracket it for headroom work.
+    # Evenly spaced: the deck sweeps it as start, stop, step.
     variable vdslist  {0.3 0.6 0.9}
     variable vdsDefault 0.6
     variable vgmax 1.2
