@@ -7,6 +7,9 @@ bits_per_stage  1.5
 vfs_diff        1.0
 vdd             1.2
 vcm             0.6
+# op-amp input common mode (top-plate sampling level): below VCM so the
+# NMOS input pair and its cascode keep their saturation at 125 C and 1.08 V
+vcm_in          0.55
 # operating range; kT/C is sized at the hottest corner
 tmin_c          -40
 tmax_c          125
@@ -14,9 +17,9 @@ tmax_c          125
 spec            spec/stage1.spec
 # fraction of the input-referred noise power given to sampling (kT/C);
 # the rest goes to the op-amp in the amplify phase
-noise_split     0.5
+noise_split     0.3
 # op-amp noise excess over one device: gamma*(1+gm_load/gm_in), both sides
-opamp_noise_excess 2.0
+opamp_noise_excess 5
 # non-overlap between the two clock phases
 t_nonoverlap    1e-9
 # share of the amplify phase allowed for slewing; the rest settles linearly
@@ -32,7 +35,11 @@ channel_l_out   0.3
 # Miller capacitor against the effective load, and the second pole's
 # distance above the loop's unity-gain frequency for 60 degrees margin
 cc_ratio        0.5
-p2_factor       2.2
+# GBW aimed above the required figure: in simulation the loop's unity-gain
+# frequency falls about 20 % below gm1/(2 pi Cc) times beta, from the second
+# pole and the stage-1 output capacitance the one-pole sizing leaves out
+gbw_margin      1.25
+p2_factor       4.5
 # bias network and CMFB current as a fraction of the op-amp branches
 bias_overhead   0.15
 # later stages and comparators relative to the first stage's power
@@ -42,3 +49,24 @@ backend_power_factor 1.2
 gmid_cap_fraction 0.85
 # characterization corner used for sizing
 corner          ss
+# -- op-amp devices beyond the input pair and output device: channel length
+# in um and gm/ID in S/A at the sizing corner. Cascodes short and strong
+# enough to keep their poles far out; loads and tail long for output
+# resistance and low noise; cascode bias diodes deep in strong inversion so
+# their VGS leaves the cascoded devices a saturation margin.
+l_casc          1.0
+gmid_casc       14
+l_load          2.0
+gmid_load       6
+l_tail          1.0
+gmid_tail       12
+l_o2            2.0
+gmid_o2         10
+l_cbias         1.0
+gmid_cbias      9
+gmid_ocbias     5
+# bias current into the op-amp's ibias pin
+ibias           10e-6
+# nulling resistor Rz = rz_factor/gm2 (rppd, width in um)
+rz_factor       1.2
+rz_w            1.0

@@ -1,7 +1,16 @@
 # Sizing the first stage: each step checked against hand analysis.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set t [prawn::size::readTarget [prawn::util::root targets adc10b20m.tcl]]
+# The hand analysis below is written for an even noise split, one device's
+# worth of op-amp noise excess (X = 2) and no GBW margin, so the figures can
+# be followed on paper; the committed target moves these three knobs after
+# simulation (see its comments), which the equations do not care about.
+set t [prawn::size::readTarget [variant targets/adc10b20m.tcl hand.tcl {
+    {^noise_split .*$} {noise_split 0.5}
+    {^opamp_noise_excess .*$} {opamp_noise_excess 2.0}
+    {^gbw_margin .*$} {gbw_margin 1.0}
+    {^p2_factor .*$} {p2_factor 2.2}
+}]]
 set steps [prawn::size::analyse $t]
 proc v {k} { prawn::size::value $::steps $k }
 
@@ -14,6 +23,10 @@ test size-ktc-1 {Cs+Cf from kT/C at 125 C, half the 0.2 mV budget} -body {
 test size-ktc-2 {halving the noise costs four times the capacitor (kT/C)} -body {
     set t2 $t
     dict set t2 noise_split [expr {[dict get $t noise_split]/4.0}]
+    # four times the capacitors need more than the 600 uA row allows, and
+    # the sizing refuses that; the capacitor scaling is what is tested here
+    dict set t2 spec [variant spec/stage1.spec bigbudget.spec {
+        {^(\s+limit\s+)600e-6$} {\12e-3} {^(\s+brief_value\s+)600e-6$} {\12e-3}}]
     set s2 [prawn::size::analyse $t2]
     expr {abs([prawn::size::value $s2 csum]/[v csum] - 4) < 1e-9}
 } -result 1

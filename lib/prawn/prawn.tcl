@@ -6,7 +6,7 @@ namespace eval prawn {
     variable root   [file dirname [file dirname $libdir]]
     variable version 0.1
 }
-foreach f {util eqn tables size spec} {
+foreach f {util eqn tables size spec netlist bench check} {
     source [file join $prawn::libdir $f.tcl]
 }
 package provide prawn 0.1

@@ -13,6 +13,7 @@ namespace eval prawn::size {
         vfs_diff        pos
         vdd             pos
         vcm             pos
+        vcm_in          pos
         tmin_c          num
         tmax_c          num
         spec            word
@@ -30,6 +31,9 @@ namespace eval prawn::size {
         backend_power_factor num
         gmid_cap_fraction frac
         corner          word
+        l_casc pos gmid_casc pos l_load pos gmid_load pos l_tail pos gmid_tail pos
+        l_o2 pos gmid_o2 pos l_cbias pos gmid_cbias pos gmid_ocbias pos gbw_margin pos
+        ibias pos rz_factor pos rz_w pos
     }
 }
 
@@ -164,7 +168,7 @@ proc prawn::size::analyse {t} {
         set ccnoise [expr {2*$opamp_noise_excess*$kT*$beta/$vna2}]
         set cc [expr {max($cc_ratio*$cleff, $ccnoise)}]
         set gbw [expr {$fu/$beta}]
-        set gbwreq [expr {max($gbw, [prawn::spec::limit $specrows gbw])}]
+        set gbwreq [expr {$gbw_margin*max($gbw, [prawn::spec::limit $specrows gbw])}]
         set gm1 [expr {2*$pi*$gbwreq*$cc}]
         set i1 [expr {$gm1/[dict get $gmid in]}]
         set win [expr {$i1/[prawn::tables::lookup nmos $corner $channel_l_in gmid [dict get $gmid in] idw -temp $ttab]}]
@@ -179,7 +183,7 @@ proc prawn::size::analyse {t} {
         "v_in^2 = 2 X kT beta / Cc (X = $opamp_noise_excess) = (1-noise_split) vn^2"
     {*}$S cc "Miller capacitor per side" $cc F "Cc = max(cc_ratio*C_L,eff, Cc,noise)"
     {*}$S gbw_settle "GBW for settling" $gbw Hz "GBW = f_u / beta"
-    {*}$S gbw "GBW in force (settling or spec row gbw)" $gbwreq Hz "max(GBW_settle, spec)"
+    {*}$S gbw "GBW in force (settling or spec row gbw)" $gbwreq Hz "gbw_margin * max(GBW_settle, spec)"
     set gm1 [{*}$S gm1 "input-pair gm per side" $gm1 S "gm1 = 2 pi GBW Cc"]
     set ptwo [{*}$S gm2 "second-stage gm per side" [expr {$p2_factor*2*$pi*$beta*$gbwreq*$cleff}] S \
         "p2 = gm2/C_L,eff >= $p2_factor * 2 pi beta GBW (60 deg, zero cancelled by a nulling resistor)"]

@@ -1,0 +1,119 @@
+# Device sizes for the op-amp and the sized netlist. The topology is the
+# hand-written blocks/opamp/opamp.sp.in; this file only turns the sizing's
+# currents and inversion levels into widths with the device tables.
+namespace eval prawn::netlist {
+    # role  device  length key  gm/ID key  current (expr on i1 i2 ib)
+    # One row per matched device type; bias diodes follow the device whose
+    # current density they copy, so mirrors stay at the same VGS.
+    variable roles {
+        in   nmos channel_l_in   -          {$i1}
+        nc   nmos l_casc         gmid_casc  {$i1}
+        ld   pmos l_load         gmid_load  {$i1}
+        t    nmos l_tail         gmid_tail  {2*$i1}
+        out  pmos channel_l_out  -          {$i2}
+        o2   nmos l_o2           gmid_o2    {$i2}
+        oc   nmos l_casc         gmid_casc  {$i2}
+        b13  nmos l_casc         gmid_ocbias {$ib}
+        b8   nmos l_cbias        gmid_cbias {$ib}
+    }
+    # replicas: name, role copied, current
+    variable replicas {
+        b0  t   {$ib}
+        b9  in  {$ib}
+        b2  ld  {$ib}
+        b4  out {$ib}
+        b11 o2  {$ib}
+    }
+    # widest finger; wider devices are split into equal fingers (total W kept)
+    variable wfinger 10e-6
+}
+
+proc prawn::netlist::fingers {w} {
+    variable wfinger
+    expr {max(1, int(ceil($w/$wfinger - 1e-9)))}
+}
+
+# Widths and lengths of every device, from the target and the sizing steps.
+# Returns a dict of parameter name -> value (SI) for the netlist.
+proc prawn::netlist::devices {t steps} {
+    variable roles; variable replicas
+    set corner [dict get $t corner]
+    set ttab [prawn::size::tableTemp [dict get $t tmax_c]]
+    set i1 [prawn::size::value $steps i1]
+    set i2 [prawn::size::value $steps i2]
+    set ib [dict get $t ibias]
+    set gm [dict create in [prawn::size::value $steps gmid_in] out [prawn::size::value $steps gmid_out]]
+    set p {}
+    foreach {role dev lkey gkey iexpr} $roles {
+        set l [dict get $t $lkey]
+        set g [expr {$gkey eq "-" ? [dict get $gm $role] : [dict get $t $gkey]}]
+        set i [expr $iexpr]
+        set idw [prawn::tables::lookup $dev $corner $l gmid $g idw -temp $ttab]
+        set w [expr {$i/$idw}]
+        dict set p w_$role $w
+        dict set p l_$role [expr {$l*1e-6}]
+        dict set p gmid_$role $g
+        dict set p i_$role $i
+    }
+    foreach {name role iexpr} $replicas {
+        set i [expr $iexpr]
+        dict set p w_$name [expr {[dict get $p w_$role]*$i/[dict get $p i_$role]}]
+        dict set p l_$name [dict get $p l_$role]
+    }
+    # Miller capacitor: square MIM. Nulling resistor Rz = rz_factor/gm2 in
+    # rppd, with gm2 the output device's own gm (its current is set by the
+    # slew rate, above the gm the second pole needs): at 1/gm2 the zero goes
+    # to infinity; a larger Rz makes a left-half-plane zero whose doublet
+    # widens the noise bandwidth.
+    lassign [prawn::size::mimParams] dens
+    dict set p cc_s [expr {sqrt([prawn::size::value $steps cc]/$dens)}]
+    lassign [rppdParams] rsh rcon
+    set rz [expr {[dict get $t rz_factor]/([dict get $p gmid_out]*[dict get $p i_out])}]
+    set rw [dict get $t rz_w]
+    dict set p rz $rz
+    dict set p rz_w [expr {$rw*1e-6}]
+    dict set p rz_l [expr {max(0.5, ($rz - 2*$rcon/($rw*1e-6))/$rsh*$rw)*1e-6}]
+    return $p
+}
+
+# rppd sheet and head resistance from the kit (res_typ), so a kit update
+# moves the resistor with it.
+proc prawn::netlist::rppdParams {} {
+    prawn::tables::kitCheck
+    set d [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set c [prawn::util::slurp [file join $d cornerRES.lib]]
+    set m [prawn::util::slurp [file join $d resistors_mod.lib]]
+    if {![regexp {\.LIB res_typ\s+\.param rsh_rhigh\s*=\s*\S+\s+\.param rsh_rppd\s*=\s*([0-9.eE+-]+)} $c -> rsh]} {
+        prawn::util::fail "cannot read rsh_rppd from the kit's cornerRES.lib"
+    }
+    # two steps: a non-greedy prefix would make the whole match non-greedy
+    set at [string first ".subckt rppd" $m]
+    if {$at < 0 || ![regexp {rzspec=([0-9.eE+-]+)} [string range $m $at end] -> rz]} {
+        prawn::util::fail "cannot read the rppd head resistance from the kit's resistors_mod.lib"
+    }
+    list $rsh $rz
+}
+
+proc prawn::netlist::um {v} { format %.3fu [expr {round($v*1e9)/1e3}] }
+
+# The sized op-amp netlist text.
+proc prawn::netlist::opamp {t steps} {
+    set p [devices $t $steps]
+    set lines {}
+    foreach {k v} $p {
+        if {[string match w_* $k] || [string match l_* $k] || $k in {rz_w rz_l}} {
+            lappend lines ".param $k=[um $v]"
+            if {[string match w_* $k]} {
+                set n [string range $k 2 end]
+                lappend lines ".param ng_$n=[fingers $v]"
+            }
+        } elseif {$k eq "cc_s"} {
+            lappend lines [format ".param cc_s=%.3f" $v]
+        }
+    }
+    set hdr [format "* sized by PRAWN for target %s: I1 = %.1f uA, I2 = %.1f uA per side, Cc = %.1f fF, Rz = %.0f ohm" \
+        [dict get $t name] [expr {[prawn::size::value $steps i1]*1e6}] [expr {[prawn::size::value $steps i2]*1e6}] \
+        [expr {[prawn::size::value $steps cc]*1e15}] [dict get $p rz]]
+    set tpl [prawn::util::slurp [prawn::util::root blocks opamp opamp.sp.in]]
+    string map [list @PARAMS@ "$hdr\n[join $lines \n]" @IBIAS@ [format %gA [dict get $t ibias]] @VCMI@ "[dict get $t vcm_in] V"] $tpl
+}
