@@ -17,7 +17,7 @@ tmax_c          125
 spec            spec/stage1.spec
 # fraction of the input-referred noise power given to sampling (kT/C);
 # the rest goes to the op-amp in the amplify phase
-noise_split     0.3
+noise_split     0.27
 # op-amp noise excess over one device: gamma*(1+gm_load/gm_in), both sides
 opamp_noise_excess 5
 # non-overlap between the two clock phases
@@ -38,7 +38,7 @@ cc_ratio        0.5
 # GBW aimed above the required figure: in simulation the loop's unity-gain
 # frequency falls about 20 % below gm1/(2 pi Cc) times beta, from the second
 # pole and the stage-1 output capacitance the one-pole sizing leaves out
-gbw_margin      1.25
+gbw_margin      1.33
 p2_factor       4.5
 # bias network and CMFB current as a fraction of the op-amp branches
 bias_overhead   0.15
@@ -55,18 +55,28 @@ corner          ss
 # resistance and low noise; cascode bias diodes deep in strong inversion so
 # their VGS leaves the cascoded devices a saturation margin.
 l_casc          1.0
+# output cascode short: its source node's pole sits near the loop's
+# unity-gain frequency at L = 1 um (about 600 MHz)
+l_ocasc         0.3
 gmid_casc       14
 l_load          2.0
-gmid_load       6
-l_tail          1.0
+gmid_load       8
+l_tail          2.0
 gmid_tail       12
-l_o2            2.0
-gmid_o2         10
+l_o2            0.5
+gmid_o2         16
 l_cbias         1.0
-gmid_cbias      9
+gmid_cbias      7
 gmid_ocbias     5
+# stage-2 CMFB continuous capacitor against the output loads' gate
+# capacitance; stage-1 CMFB continuous capacitor (F), small on the Miller
+# node (switched capacitors: half of each)
+cmfb_cap_ratio  1.0
+cmfb1_cc        40e-15
+# finger width of every matched device (um)
+wfinger         2.0
 # bias current into the op-amp's ibias pin
 ibias           10e-6
 # nulling resistor Rz = rz_factor/gm2 (rppd, width in um)
-rz_factor       1.2
+rz_factor       3.2
 rz_w            1.0

@@ -20,6 +20,8 @@ namespace eval prawn::bench {
         cmfb   loop
     }
     variable settleStep  4
+    # slew is read after the input edge's capacitive feed-through (1 ns)
+    variable slewSkip    1e-9
     variable cmfbPeriods 20
     variable cmfbOffset  0.05
     # half-range of the bottom-plate sweep for the output range, and step
@@ -118,7 +120,7 @@ proc prawn::bench::writeDesign {t steps dir} {
 
 # Deck text of one bench at one corner in directory dir.
 proc prawn::bench::deck {t bench c design dir} {
-    variable benches; variable settleStep; variable cmfbPeriods; variable cmfbOffset
+    variable benches; variable settleStep; variable slewSkip; variable cmfbPeriods; variable cmfbOffset
     variable sweepHalf; variable sweepStep
     lassign $c m k temp s seed
     set vdd [expr {$s*[dict get $t vdd]}]
@@ -140,7 +142,7 @@ proc prawn::bench::deck {t bench c design dir} {
             set vb0 0.25
             set bpwave [format "pwl(0 %g %g %g %g %g)" [expr {$vcm+$vb0}] $ts [expr {$vcm+$vb0}] [expr {$ts+50e-12}] [expr {$vcm-$vb0}]]
             set thold 0.5e-9
-            lappend map @TSTEP@ $ts @TMEAS@ [expr {$ts+$tamp}] @TFINAL@ [expr {$ts+4*$tper+$tamp}] \
+            lappend map @TSTEP@ [expr {$ts+$slewSkip}] @TMEAS@ [expr {$ts+$tamp}] @TFINAL@ [expr {$ts+4*$tper+$tamp}] \
                 @TSTOP@ [expr {$ts+4*$tper+$tamp+1e-9}]
         }
         flip {
@@ -169,7 +171,7 @@ proc prawn::bench::deck {t bench c design dir} {
     }
     set cirmap [list @CORNER@ [label $c] @LIBS@ [libs $c] @TEMP@ $temp @VDD@ $vdd @VCM@ $vcm @VCMI@ [dict get $t vcm_in] \
         @TPER@ $tper @TNO@ $tno @VB0@ $vb0 @TDC@ 1e-3 @VDDAC@ 0 @IBIAS@ [dict get $t ibias] \
-        @CMOFF@ [expr {$cmoff ? "+$cmoff" : ""}] @THOLD@ $thold @THOLD2@ [expr {$thold+0.1e-9}] \
+        @CMOFF@ [if {$cmoff} {string cat + $cmoff}] @THOLD@ $thold @THOLD2@ [expr {$thold+0.1e-9}] \
         @BPWAVE@ $bpwave @FLIPSRC@ $flipsrc]
     set dsn [file normalize $design]
     set cir [string map $cirmap [prawn::util::slurp [prawn::util::root blocks opamp [dict get $benches $bench].cir.in]]]

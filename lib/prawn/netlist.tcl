@@ -12,25 +12,30 @@ namespace eval prawn::netlist {
         t    nmos l_tail         gmid_tail  {2*$i1}
         out  pmos channel_l_out  -          {$i2}
         o2   nmos l_o2           gmid_o2    {$i2}
-        oc   nmos l_casc         gmid_casc  {$i2}
-        b13  nmos l_casc         gmid_ocbias {$ib}
+        oc   nmos l_ocasc        gmid_casc  {$i2}
+        b13  nmos l_ocasc        gmid_ocbias {$ib}
         b8   nmos l_cbias        gmid_cbias {$ib}
     }
     # replicas: name, role copied, current
     variable replicas {
         b0  t   {$ib}
+        b1c nc  {$ib}
         b9  in  {$ib}
         b2  ld  {$ib}
         b4  out {$ib}
         b11 o2  {$ib}
+        b11c oc {$ib}
     }
-    # widest finger; wider devices are split into equal fingers (total W kept)
-    variable wfinger 10e-6
 }
 
-proc prawn::netlist::fingers {w} {
-    variable wfinger
-    expr {max(1, int(ceil($w/$wfinger - 1e-9)))}
+# Every device is a whole number of fingers of one width (target key
+# wfinger): a mirror and its replica then differ only in finger count, so
+# narrow-width effects cancel (a 2 um replica of a 9.5 um-finger device
+# sat 40 mV off in VGS). Devices narrower than one finger keep their width.
+proc prawn::netlist::quantize {w wf} {
+    if {$w < $wf} { return [list $w 1] }
+    set n [expr {max(1, round($w/$wf))}]
+    list [expr {$n*$wf}] $n
 }
 
 # Widths and lengths of every device, from the target and the sizing steps.
@@ -42,6 +47,7 @@ proc prawn::netlist::devices {t steps} {
     set i1 [prawn::size::value $steps i1]
     set i2 [prawn::size::value $steps i2]
     set ib [dict get $t ibias]
+    set wf [expr {[dict get $t wfinger]*1e-6}]
     set gm [dict create in [prawn::size::value $steps gmid_in] out [prawn::size::value $steps gmid_out]]
     set p {}
     foreach {role dev lkey gkey iexpr} $roles {
@@ -49,17 +55,30 @@ proc prawn::netlist::devices {t steps} {
         set g [expr {$gkey eq "-" ? [dict get $gm $role] : [dict get $t $gkey]}]
         set i [expr $iexpr]
         set idw [prawn::tables::lookup $dev $corner $l gmid $g idw -temp $ttab]
-        set w [expr {$i/$idw}]
+        lassign [quantize [expr {$i/$idw}] $wf] w n
         dict set p w_$role $w
+        dict set p ng_$role $n
         dict set p l_$role [expr {$l*1e-6}]
         dict set p gmid_$role $g
         dict set p i_$role $i
     }
     foreach {name role iexpr} $replicas {
         set i [expr $iexpr]
-        dict set p w_$name [expr {[dict get $p w_$role]*$i/[dict get $p i_$role]}]
+        set n [expr {max(1, round([dict get $p ng_$role]*$i/[dict get $p i_$role]))}]
+        dict set p w_$name [expr {$n*[dict get $p w_$role]/[dict get $p ng_$role]}]
+        dict set p ng_$name $n
         dict set p l_$name [dict get $p l_$role]
     }
+    # CMFB capacitors: stage 2 against the output loads' gate capacitance
+    # (both sides), switched capacitors half the continuous ones; stage 1
+    # small and fixed, since they load the Miller node
+    lassign [prawn::size::mimParams] dens
+    set cgg [expr {2*[dict get $p w_o2]*[prawn::tables::lookup nmos $corner [dict get $t l_o2] gmid [dict get $p gmid_o2] cggw -temp $ttab]}]
+    set ccm [expr {[dict get $t cmfb_cap_ratio]*$cgg}]
+    dict set p ccm2_s [prawn::bench::mimSide $ccm]
+    dict set p csm2_s [prawn::bench::mimSide [expr {$ccm/2}]]
+    dict set p ccm1_s [prawn::bench::mimSide [dict get $t cmfb1_cc]]
+    dict set p csm1_s [prawn::bench::mimSide [expr {[dict get $t cmfb1_cc]/2}]]
     # Miller capacitor: square MIM. Nulling resistor Rz = rz_factor/gm2 in
     # rppd, with gm2 the output device's own gm (its current is set by the
     # slew rate, above the gm the second pole needs): at 1/gm2 the zero goes
@@ -105,10 +124,10 @@ proc prawn::netlist::opamp {t steps} {
             lappend lines ".param $k=[um $v]"
             if {[string match w_* $k]} {
                 set n [string range $k 2 end]
-                lappend lines ".param ng_$n=[fingers $v]"
+                lappend lines ".param ng_$n=[dict get $p ng_$n]"
             }
-        } elseif {$k eq "cc_s"} {
-            lappend lines [format ".param cc_s=%.3f" $v]
+        } elseif {$k in {cc_s ccm1_s csm1_s ccm2_s csm2_s}} {
+            lappend lines [format ".param %s=%.3f" $k $v]
         }
     }
     set hdr [format "* sized by PRAWN for target %s: I1 = %.1f uA, I2 = %.1f uA per side, Cc = %.1f fF, Rz = %.0f ohm" \

@@ -110,4 +110,9 @@ set by the digital neighbours.
 
 ## Changes after release 0.1
 
-None.
+`slew_rate` — **definition made precise, limit unchanged (70 V/us)**. The
+first transistor benches showed that the largest dv/dt of an output in the
+first nanosecond after the bench's 50 ps input edge is the capacitive
+feed-through of that edge through Cs and Cf (over 1000 V/us), not the
+op-amp slewing the row is about. The row now reads the slope from 1 ns
+after the edge to the end of the amplify phase.
