@@ -1,10 +1,13 @@
 # PRAWN: two commands do everything on a fresh machine.
-#   make stage   target -> tables (if missing), paper relations, sizing report
+#   make stage   target -> tables (if missing), paper relations, sizing report,
+#                sized op-amp netlist, and its short check over corners
 #   make test    the tcltest suite; last line "N passed, N failed"
 TARGET ?= targets/adc10b20m.tcl
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 TCLSH ?= tclsh
+# check form: short (typical plus the two worst extremes) or full
+FORM ?= short
 NTABLES = $(words $(wildcard tables/*.tsv))
 
 .PHONY: stage test deps char clean tables
@@ -13,6 +16,8 @@ stage: deps tables
 	$(TCLSH) bin/prawn paper
 	$(TCLSH) bin/prawn spec
 	$(TCLSH) bin/prawn size $(TARGET)
+	$(TCLSH) bin/prawn design $(TARGET)
+	$(TCLSH) bin/prawn check $(TARGET) -form $(FORM)
 
 # The tables are committed; they are regenerated only when missing.
 tables:

@@ -39,6 +39,20 @@ proc prawn::bench::label {c} {
     return $l
 }
 
+# Corner from its label (mos/cap/TEMPC/VDDV), as printed by a check.
+proc prawn::bench::parseLabel {l} {
+    variable vdd0; variable vddScale
+    if {![regexp {^(\w+)/(\w+)/(-?[0-9.]+)C/([0-9.]+)V$} $l -> m k t v]} {
+        prawn::util::fail "bad corner '$l' (expected e.g. tt/typ/27C/1.20V)"
+    }
+    set s ""
+    foreach x $vddScale { if {abs($x*$vdd0-$v) < 1e-3} { set s $x } }
+    if {$s eq ""} { prawn::util::fail "bad corner '$l': supply $v V is not one of the corner supplies" }
+    set c [list $m $k $t $s 0]
+    checkCorner $c
+    return $c
+}
+
 proc prawn::bench::checkCorner {c} {
     variable mos; variable cap; variable temps; variable vddScale
     lassign $c m k t s seed
@@ -135,6 +149,7 @@ proc prawn::bench::deck {t bench c design dir} {
         @SEED@ [expr {$seed ? "setseed $seed" : "* nominal devices"}] @GAIN@ $gain @LSB@ $lsb]
     switch -- $bench {
         ac {
+            lappend map @TIAN@ [prawn::util::slurp [prawn::util::root blocks opamp tian.ctl.in]]
             lappend map @VSWEEP@ [format "%.4f %.4f %g" [expr {$vcm-$sweepHalf}] [expr {$vcm+$sweepHalf}] $sweepStep]
         }
         settle {

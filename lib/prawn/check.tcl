@@ -92,10 +92,11 @@ proc prawn::check::worstMargin {specrows f rows} {
 }
 
 # Main entry. Options: -form short|full, -design DIR (use this sized
-# design instead of sizing the target), -out DIR.
+# design instead of sizing the target), -out DIR, -corners LABELS (skip
+# the screening: run these corners, as labels of an earlier check).
 proc prawn::check::run {target args} {
     variable measured; variable later; variable screenRows
-    set opts [dict merge {-form short -design {} -out {}} $args]
+    set opts [dict merge {-form short -design {} -out {} -corners {}} $args]
     set form [dict get $opts -form]
     if {$form ni {short full}} { prawn::util::fail "unknown check form '$form' (short or full)" }
     set t0 [clock milliseconds]
@@ -116,7 +117,11 @@ proc prawn::check::run {target args} {
     set allBenches [dict keys $prawn::bench::benches]
 
     # corners
-    if {$form eq "short"} {
+    if {[dict get $opts -corners] ne ""} {
+        set corners {}
+        foreach l [dict get $opts -corners] { lappend corners [prawn::bench::parseLabel $l] }
+        puts "corners given: [join [dict get $opts -corners] {, }]"
+    } elseif {$form eq "short"} {
         set ext [prawn::bench::extremes]
         puts "screening [llength $ext] extreme corners with the AC bench"
         runBenches $t $base $design $ext ac
@@ -124,9 +129,18 @@ proc prawn::check::run {target args} {
         foreach c $ext {
             lappend ranked [list [worstMargin $specrows [figures $t $base $c ac] $screenRows] $c]
         }
+        # the worst corner over every AC row, and the slowest (least GBW)
+        # other corner, where settling and slew are tightest
         set ranked [lsort -real -index 0 $ranked]
-        set corners [list [list {*}$prawn::bench::typical 0] [lindex $ranked 0 1] [lindex $ranked 1 1]]
-        puts "worst extremes: [prawn::bench::label [lindex $corners 1]], [prawn::bench::label [lindex $corners 2]]"
+        set first [lindex $ranked 0 1]
+        set slow {}
+        foreach c $ext {
+            if {$c eq $first} continue
+            lappend slow [list [worstMargin $specrows [figures $t $base $c ac] gbw] $c]
+        }
+        set second [lindex [lsort -real -index 0 $slow] 0 1]
+        set corners [list [list {*}$prawn::bench::typical 0] $first $second]
+        puts "worst extreme: [prawn::bench::label $first]; slowest other: [prawn::bench::label $second]"
     } else {
         set corners [prawn::bench::allCorners]
     }

@@ -1,0 +1,136 @@
+# The op-amp checker: the probe's arithmetic against hand analysis, corner
+# handling, the short check of the committed design, and the planted faults
+# of the brief, each of which the check must catch.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require fileutil
+package require json
+
+set prawnbin [file join $::prawnroot bin prawn]
+set target [file join $::prawnroot targets adc10b20m.tcl]
+
+# Run the Tian probe deck on the ideal loop; returns {t0_dB fu_Hz pm_deg}.
+proc tian {a0 fp cf {formula {}}} {
+    set dir [file join $::env(PRAWN_BUILD) tian-[incr ::tianRun]]
+    file mkdir $dir
+    if {$formula eq ""} { set formula [fileutil::cat [prawn::util::root blocks opamp tian.ctl.in]] }
+    set deck [string map [list @A0@ $a0 @FP@ $fp @CF@ $cf @TIAN@ $formula] \
+        [fileutil::cat [file join $::prawnroot tests cases tian_ideal.sp.in]]]
+    fileutil::writeFile [file join $dir run.sp] $deck
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    exec env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $dir] && ngspice -b run.sp > ngspice.log 2>&1"
+    # a measurement ngspice could not make is left out of res.txt
+    set r [dict create {*}[fileutil::cat [file join $dir res.txt]]]
+    lmap k {t0 fu pm} { expr {[dict exists $r $k] ? [dict get $r $k] : ""} }
+}
+set ::tianRun 0
+
+# Hand analysis for the ideal loop (tian_ideal.sp.in): beta = Cf/(Cs+Cf)
+proc tianExpect {a0 fp cf} {
+    set beta [expr {$cf/(300e-15+$cf)}]
+    list [expr {20*log10($a0*$beta)}] [expr {$a0*$beta*$fp}] 90.0
+}
+
+test check-probe-1 {Tian probe on an ideal one-pole loop: T(0), f_u and margin from hand analysis} -body {
+    set r {}
+    foreach {a0 fp cf} {1e4 1e5 300e-15  3e3 1e5 150e-15} {
+        lassign [tian $a0 $fp $cf] t0 fu pm
+        lassign [tianExpect $a0 $fp $cf] et0 efu epm
+        lappend r [expr {abs($t0-$et0) < 0.01 && abs($fu/$efu-1) < 0.01 && abs($pm-$epm) < 0.5}]
+    }
+    set r
+} -result {1 1}
+
+test check-probe-2 {planted fault: Tian's formula with the other sign convention misses T(0)} -body {
+    set wrong [string map {{-v1-i2))} {+v1+i2))}} [fileutil::cat [prawn::util::root blocks opamp tian.ctl.in]]]
+    if {$wrong eq [fileutil::cat [prawn::util::root blocks opamp tian.ctl.in]]} { error "fault not planted" }
+    lassign [tian 1e4 1e5 300e-15 $wrong] t0
+    lassign [tianExpect 1e4 1e5 300e-15] et0
+    expr {abs($t0-$et0) > 3}
+} -result 1
+
+test check-corner-1 {corner labels round-trip, bad ones give one-line errors} -body {
+    set prawn::bench::vdd0 1.2
+    list [prawn::bench::parseLabel ff/bcs/125C/1.08V] \
+        [catch {prawn::bench::parseLabel zz/typ/27C/1.20V} e1] $e1 \
+        [catch {prawn::bench::parseLabel tt/typ/27C/1.50V} e2] $e2
+} -result {{ff bcs 125 0.9 0} 1 {unknown MOS corner 'zz' (known: tt, ff, ss, sf, fs)} 1 {bad corner 'tt/typ/27C/1.50V': supply 1.50 V is not one of the corner supplies}}
+
+test check-corner-2 {one corner set: 4 MOS x 2 cap x 2 temp x 2 supply extremes, 5x3x3x3 in full} -body {
+    list [llength [prawn::bench::extremes]] [llength [prawn::bench::allCorners]]
+} -result {32 135}
+
+# ---- the short check of the committed design, then the planted faults on
+# copies of its sized netlist at the same corners
+
+proc failing {jsonfile} {
+    set j [json::json2dict [fileutil::cat $jsonfile]]
+    set f {}
+    foreach r [dict get $j rows] {
+        if {![dict get $r pass]} { lappend f [dict get $r row] }
+    }
+    lsort -unique $f
+}
+
+set nominal [file join $::env(PRAWN_BUILD) nominal]
+test check-short-1 {bin/prawn check passes every row of the short form on the committed target} -body {
+    set rc [catch {exec [info nameofexecutable] $prawnbin check $target 2>@1} out]
+    set j [json::json2dict [fileutil::cat [prawn::util::build check adc10b20m check.json]]]
+    set ::shortCorners [dict get $j corners]
+    file copy -force [prawn::util::build check adc10b20m design] $nominal
+    list $rc [failing [prawn::util::build check adc10b20m check.json]] [llength $::shortCorners]
+} -result {0 {} 3}
+testConstraint shortDone [info exists ::shortCorners]
+
+# Plant a fault in a copy of the sized design; run the short check at the
+# corners the nominal check chose; return the rows that fail.
+proc plant {name edits} {
+    set dir [file join $::env(PRAWN_BUILD) fault-$name]
+    file mkdir $dir
+    file copy -force $::nominal [file join $dir design]
+    foreach {file re script} $edits {
+        set f [file join $dir design $file]
+        set text [fileutil::cat $f]
+        if {![regexp -line $re $text -> v]} { error "fault $name: no match for $re" }
+        set new [apply [list v $script] $v]
+        regsub -line $re $text $new text
+        fileutil::writeFile $f $text
+    }
+    prawn::check::run $::target -design [file join $dir design] -out $dir -corners $::shortCorners
+    failing [file join $dir check.json]
+}
+
+# Each planted fault must fail its named row. A real circuit answers a
+# fault with more than one figure, so the other rows that fail are listed
+# with their reason; anything beyond them also fails the test.
+test check-fault-1 {Miller capacitor cut to a quarter: phase margin fails} -constraints shortDone -body {
+    # side of a square MIM halved: a quarter of the capacitance
+    plant miller {opamp.sp {^\.param cc_s=([0-9.]+)$} {format ".param cc_s=%.3f" [expr {$v/2}]}}
+} -result [lsort {phase_margin noise settling gain_error gain_sigma}]
+# phase margin near 15 deg: the loop rings, so the step has not settled by
+# the end of the amplify phase (settling, gain error over corners and
+# seeds), and the peaking widens the noise bandwidth (noise)
+
+test check-fault-2 {tail device shrunk: GBW and settling fail} -constraints shortDone -body {
+    plant tail {opamp.sp {^\.param ng_t=([0-9]+)$} {format ".param ng_t=%d" [expr {round($v*0.6)}]}
+                opamp.sp {^\.param w_t=([0-9.]+)u$} {format ".param w_t=%.3fu" [expr {$v*0.6}]}}
+} -result [lsort {gbw settling slew_rate cm_output phase_margin gain_error gain_sigma}]
+# 60 % of the tail current: gm1 and GBW fall (gbw), the step does not
+# settle in the amplify phase (settling), the tail no longer slews the
+# Miller capacitor at the required rate (slew_rate). The stage-1 loads now
+# source more than the tail sinks, so the stage-1 CMFB lifts the first-
+# stage output by dI/gm7: the output device loses current, which moves the
+# output common mode (cm_output), lowers gm2 and the second pole at the hot
+# fast corner (phase_margin), and the slower loop leaves more error at the
+# end of the flip-around cycle over corners and seeds (gain_error,
+# gain_sigma). A milder cut (80 %) fails only gbw, cm_output and
+# phase_margin at these corners: settling keeps its margin there.
+
+test check-fault-3 {sampling capacitors halved: noise fails} -constraints shortDone -body {
+    # Cs and Cf both sample the input in a flip-around MDAC: both halved
+    plant cs {mdac.sp {^\.param cs_s=([0-9.]+)$} {format ".param cs_s=%.3f" [expr {$v/sqrt(2)}]}
+              mdac.sp {^\.param cf_s=([0-9.]+)$} {format ".param cf_s=%.3f" [expr {$v/sqrt(2)}]}}
+} -result [lsort {noise gain_sigma}]
+# half the capacitance: kT/C noise up by sqrt 2 (noise), and the MIM
+# mismatch, which also sized Cs, up by sqrt 2 (gain_sigma)
+
+cleanupTests

@@ -8,14 +8,19 @@ analysis of Murmann's ADC-trends paper (kT/C, f_T ≈ 50·fs, gm/ID,
 settling, FOM), using gm/ID tables that ngspice measures on the kit's own
 models.
 
-This is **release 0.1**: device tables, the paper's equations, the sizing
-report and the fixed specification table. The op-amp netlist and its
-benches (0.2), and layout and sign-off (0.3), come next.
+This is **release 0.2, part 1**: on top of release 0.1 (device tables, the
+paper's equations, the sizing report, the fixed specification table) PRAWN
+now sizes a fully differential two-stage Miller op-amp with switched-
+capacitor CMFB, writes its netlist, and holds it against the specification
+over corners and Monte Carlo with ngspice benches of the MDAC loop. The
+whole stage (MDAC switches, comparators, FFT, supply spur: release 0.2,
+part 2) and layout and sign-off (0.3) come next.
 
 ## The two commands
 
 ```sh
 make stage   # the main job: target -> tables (if missing) -> sizing report
+             # -> sized op-amp netlist -> short check over corners
 make test    # the tcltest suite; its last line reads "N passed, N failed"
 ```
 
@@ -27,8 +32,11 @@ line. `make stage TARGET=path/to/target.tcl` sizes another target.
 
 `make stage` prints, in order: the measured maximum gm/ID per device and
 corner (`prawn gmidmax`), the paper's relations recomputed (`prawn paper`),
-the specification table (`prawn spec`) and the sizing report
-(`prawn size`), and writes `build/size/<target>.json` and `.txt`.
+the specification table (`prawn spec`), the sizing report (`prawn size`,
+also `build/size/<target>.json` and `.txt`), writes the sized netlist
+(`prawn design`: `build/design/<target>/opamp.sp`, `mdac.sp`) and runs the
+short check (`prawn check`), which prints the table below and exits 1 if a
+row fails. `make stage FORM=full` runs the full corner set.
 
 ## Where things are
 
