@@ -96,4 +96,24 @@ test cli-gmidmax-1 {gmidmax reports all devices, corners and temperatures} -body
     list $rc [llength [lsearch -all -regexp [split $out \n] {^(nmos|pmos) }]]
 } -result {0 18}
 
+test cli-check-1 {prawn check: unknown form, option or corner is one line, exit 1, nothing written} -body {
+    set r {}
+    foreach args {{-form medium} {-fast 1} {-corners zz/typ/27C/1.20V}} {
+        lappend r [run check [file join $::prawnroot targets adc10b20m.tcl] {*}$args]
+    }
+    lappend r [file exists [file join $tmpbuild check]]
+} -result {{1 {prawn: unknown check form 'medium' (short or full)}} {1 {prawn: unknown option '-fast' (-form, -design or -corners)}} {1 {prawn: unknown MOS corner 'zz' (known: tt, ff, ss, sf, fs)}} 0}
+
+test cli-design-1 {prawn design writes the sized netlist with every parameter the topology uses} -body {
+    set dir [file join $tmpbuild dsn]
+    lassign [run design [file join $::prawnroot targets adc10b20m.tcl] $dir] rc out
+    set net [fileutil::cat [file join $dir opamp.sp]]
+    # every {name} the topology refers to is defined in the written .param block
+    set missing {}
+    foreach {- name} [regexp -all -inline {\{([a-z][a-z0-9_]*)\}} $net] {
+        if {![regexp -line "^\\.param (.* )?$name=" $net]} { lappend missing $name }
+    }
+    list $rc [lsort -unique $missing] [file exists [file join $dir mdac.sp]]
+} -result {0 {} 1}
+
 cleanupTests

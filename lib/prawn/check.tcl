@@ -104,6 +104,9 @@ proc prawn::check::run {target args} {
     set specrows [prawn::spec::load [prawn::util::root [dict get $t spec]]]
     set steps [prawn::size::analyse $t]
     set prawn::bench::vdd0 [dict get $t vdd]
+    # given corners are checked before anything is written
+    set given {}
+    foreach l [dict get $opts -corners] { lappend given [prawn::bench::parseLabel $l] }
     set base [dict get $opts -out]
     if {$base eq ""} { set base [prawn::util::build check [dict get $t name]] }
     file delete -force [file join $base runs] [file join $base check.json] [file join $base check.txt]
@@ -118,8 +121,7 @@ proc prawn::check::run {target args} {
 
     # corners
     if {[dict get $opts -corners] ne ""} {
-        set corners {}
-        foreach l [dict get $opts -corners] { lappend corners [prawn::bench::parseLabel $l] }
+        set corners $given
         puts "corners given: [join [dict get $opts -corners] {, }]"
     } elseif {$form eq "short"} {
         set ext [prawn::bench::extremes]
@@ -207,7 +209,10 @@ proc prawn::check::run {target args} {
     puts $text
     prawn::util::writeAtomic [file join $base check.txt] $text\n
     prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $corners $nmc $table $secs]\n
-    puts "written: [file join $base check.txt], [file join $base check.json]"
+    set sum [summary $t $form $table $secs [llength $corners] $nmc]
+    puts $sum
+    prawn::util::writeAtomic [file join $base summary.md] $sum\n
+    puts "written: [file join $base check.txt], [file join $base check.json], [file join $base summary.md]"
     return $nfail
 }
 
@@ -246,4 +251,31 @@ proc prawn::check::jsonTable {t form corners nmc table secs} {
     foreach c $corners { lappend cl [json::write string [prawn::bench::label $c]] }
     json::write object target [json::write string [dict get $t name]] form [json::write string $form] \
         seconds $secs corners [json::write array {*}$cl] mc_seeds $nmc rows [json::write array {*}$rows]
+}
+
+# One line per row: its worst corner (least margin), how many of its
+# figures pass; a Markdown table short enough to commit as a report.
+proc prawn::check::summary {t form table secs ncorners nmc} {
+    set worst {}; set count {}
+    foreach row $table {
+        lassign $row k lab v lim bv unit diff pass sense
+        dict incr count $k
+        if {$pass} { dict lappend passed $k 1 }
+        set rel [expr {$diff eq "" ? -Inf : $diff/abs($lim)}]
+        if {![dict exists $worst $k] || $rel < [lindex [dict get $worst $k] 0]} {
+            dict set worst $k [list $rel $row]
+        }
+    }
+    set out [list "PRAWN check summary: [dict get $t name], $form form, $ncorners corners, $nmc Monte Carlo seeds, [format %.0f $secs] s" "" \
+        "| row | worst corner | measured | limit | brief | margin | figures passing |" \
+        "|---|---|---|---|---|---|---|"]
+    dict for {k w} $worst {
+        lassign [lindex $w 1] k lab v lim bv unit diff pass sense
+        set s [expr {$sense eq "min" ? ">=" : "<="}]
+        set np [expr {[info exists passed] && [dict exists $passed $k] ? [llength [dict get $passed $k]] : 0}]
+        lappend out [format "| %s | %s | %s %s | %s %s | %s | %s | %d of %d |" $k $lab [fmt $v $unit] $unit \
+            "$s[fmt $lim $unit]" $unit [expr {$bv eq "-" ? "-" : "[fmt $bv $unit] $unit"}] \
+            [expr {$diff eq "" ? "-" : "[fmt $diff $unit] $unit"}] $np [dict get $count $k]]
+    }
+    join $out \n
 }

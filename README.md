@@ -43,8 +43,10 @@ row fails. `make stage FORM=full` runs the full corner set.
 | path | what |
 |---|---|
 | `bin/prawn` | command-line front end (`prawn help`) |
-| `lib/prawn/` | the Tcl package: `util`, `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table) |
+| `lib/prawn/` | the Tcl package: `util`, `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table), `netlist` (device sizes, sized netlist), `bench` (corner set, ngspice benches), `check` (the checker) |
 | `blocks/char/char.sp.in` | the ngspice control script template for the device sweeps |
+| `blocks/opamp/` | the op-amp topology (`opamp.sp.in`, hand-written SPICE), the bench circuits (`loop.cir.in`, `flip.cir.in`) and their ngspice control scripts (`ac`, `settle`, `flip`, `cmfb`, `tian` `.ctl.in`) |
+| `reports/` | short committed reports (the full-form check table) |
 | `tables/` | committed device tables, one per device, corner and temperature |
 | `targets/adc10b20m.tcl` | the default target: 10 bit, 20 MS/s, 1.5 bit/stage, 1 Vpp diff, 1.2 V |
 | `spec/stage1.spec` | the specification table, machine-readable |
@@ -60,6 +62,8 @@ prawn lookup DEVICE CORNER L gmid=VALUE QUANTITY ?vds=VALUE? ?temp=VALUE?
 prawn gmidmax
 prawn paper
 prawn size TARGET
+prawn design TARGET ?DIR?
+prawn check TARGET ?-form short|full? ?-design DIR? ?-corners LIST?
 prawn spec ?SPECFILE?
 ```
 
@@ -156,6 +160,117 @@ row. Rows added: `gain_sigma` (random gain error from MIM mismatch),
 limits are fixed from this release on; the loader refuses a row whose
 limit differs from the brief's figure unless it is marked revised.
 
+## The op-amp (release 0.2, part 1)
+
+### Topology and pins
+
+`blocks/opamp/opamp.sp.in` is the hand-written topology; `prawn design`
+writes only its `.param` block (every width, length and finger count, the
+Miller capacitor, the nulling resistor and the CMFB capacitors) into
+`build/design/<target>/opamp.sp`, with the MDAC capacitors in `mdac.sp`.
+Inside the block there are only `sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`
+and the kit's `rppd` resistor.
+
+```
+.subckt opamp vdd vss inp inn outp outn vcm vcmi ibias p1 p1b p2 p2b cm1 cm2
+```
+
+| pin | what |
+|---|---|
+| `vdd`, `vss` | 1.2 V supply and ground (also the substrate) |
+| `inp`, `inn` | differential inputs, common mode `vcmi` |
+| `outp`, `outn` | differential outputs; `outp` follows `inp` |
+| `vcm` | output common-mode reference, 0.6 V (drives only MIM capacitors) |
+| `vcmi` | input common-mode level, 0.55 V: the MDAC's top-plate sampling level; drives one gate (the tail replica of the cascode bias) |
+| `ibias` | bias current input, 10 µA sourced into the pin; every bias comes from mirrors of it |
+| `p1`, `p1b`, `p2`, `p2b` | CMFB clock phases and complements: `p1` refreshes the CMFB capacitors (sampling phase), `p2` is the amplify phase. The bench feeds them (non-overlapping, 1 ns); issue 4's stage generates them |
+| `cm1`, `cm2` | the two CMFB control nodes, brought out so an AC bench can hold their DC level; left open in use |
+
+The device tables decided the topology within "two-stage Miller": NMOS
+gm/gds is only 16–25 at L = 0.5–1 µm, so a plain two-stage amplifier gives
+about 55 dB against the 72 dB row. Stage 1 is an NMOS input pair with NMOS
+cascodes and long (2 µm) PMOS loads; a PMOS cascode does not fit, because
+at 125 °C the output device's small VSG leaves the first-stage output less
+than 0.4 V below VDD. Stage 2 is a PMOS common source with cascoded NMOS
+loads (short 0.3 µm cascode: at 1 µm its source pole sat near 600 MHz,
+close to the loop's crossover). Miller compensation with an `rppd` nulling
+resistor Rz = 3.2/gm2 (a left-half-plane zero for phase margin; a larger
+factor widens the noise bandwidth). Two switched-capacitor CMFBs with
+transmission-gate switches: stage 1 holds the first-stage output at the
+gate voltage of a PMOS replica of the output device (so the output current
+is a mirror of the bias), stage 2 holds the output at `vcm`. The replicas
+that set the CMFB rest levels are cascoded like the devices they copy,
+and every matched device is a whole number of 2 µm fingers: a 2 µm-wide
+replica of 9.5 µm-finger devices sat 40 mV off in VGS and the output common
+mode 40 mV low. The cascode gate of stage 1 is a low-gm/ID diode on a
+follower copy of the input device, so the input pair's drain tracks the tail
+over corners; the input common mode is 0.55 V rather than 0.6 V so that the
+input pair and its cascode keep saturation at 125 °C and 1.08 V.
+
+### Sizing of the devices
+
+`lib/prawn/netlist.tcl` turns the sizing report's currents and inversion
+levels into widths with the device tables at the sizing corner (ss,
+125 °C): one row per device role (length key, gm/ID key, current), and
+bias replicas that copy a role's current density with a whole number of its
+fingers. The target file holds the designer's knobs with their reasons;
+four moved after the benches ran, each written in the target: the noise
+split (0.27: more capacitance, since the op-amp's noise bandwidth is wider
+than the one-pole estimate), the op-amp noise excess X = 5 (measured, where
+the hand analysis assumed 2), a GBW margin of 1.33 (the loop's measured
+unity-gain frequency falls 20–25 % below gm1/(2π·Cc)·β from the second pole
+and the first-stage output capacitance), and p2_factor 4.5.
+
+### Benches
+
+All benches put the op-amp in the MDAC loop as the spec defines it (Cs, Cf
+per side as sized, the next-stage load `next_stage_scale·(Cs+Cf)` as MIM
+plus 20 fF, the CMFB switching with real clock phases) and take corners,
+temperatures and supplies from one place (`prawn::bench`):
+
+| bench | what it measures | rows |
+|---|---|---|
+| `ac` | loop gain with a differential Tian probe (two AC runs), β from the operating point's Cs, Cf and the input pair's gate capacitance; `.noise` of the differential output, 1 kHz–100 GHz; AC on VDD; DC sweep of the input for the linear output range | dc_gain, gbw, phase_margin, noise, psrr_dc, psrr_10m, output_swing |
+| `settle` | the worst-case step (−0.5 → +0.5 V differential output) at the start of an amplify phase; error at t_amp = 24 ns; slew rate | settling, slew_rate |
+| `flip` | two flip-around cycles (±0.25 V differential input) with bench switches; G = Δout/Δin against 2 | gain_error, gain_sigma |
+| `cmfb` | the CMFB switching for 20 periods from a start 50 mV off its rest level; output common mode at the end of the last amplify phases; supply current averaged over the last period | cm_output, current |
+
+In the AC benches the switched-capacitor CMFB cannot set a DC level, so a
+bench-only source holds each control node at the CMFB's rest equation
+(ctl = vbias + mean(out) − vref) through 10 MΩ; the transient benches
+release it after 0.5 ns. The DC paths across Cs and Cf are noiseless
+resistors with the capacitors' own time constant, so the feedback divider
+stays flat in frequency. `check-probe-1` checks the probe's arithmetic on
+an ideal one-pole loop against hand analysis (T(0) = A0·β, f_u = A0·β·fp,
+90°), and `check-probe-2` plants the other sign convention and sees it miss.
+
+### The checker
+
+`prawn check TARGET` sizes the target, writes the design and runs the
+benches in parallel over the cores with progress shown:
+
+- **short form** (default, CI): the AC bench screens all 32 extremes
+  (ff, ss, sf, fs × cap_bcs, cap_wcs × −40, 125 °C × 1.08, 1.32 V); then
+  every bench runs at typical, at the worst extreme over the AC rows, and at
+  the slowest other extreme (least GBW margin: settling and slew are
+  tightest there);
+- **full form** (`-form full`): every bench at all 135 corners (tt, ff, ss,
+  sf, fs × cap_typ, bcs, wcs × −40, 27, 125 °C × 1.08, 1.2, 1.32 V);
+- **Monte Carlo**: the `ac` and `flip` benches at mos_tt/cap_typ/27 °C with
+  the `*_mismatch` sections (MOS, MIM and resistor) and `setseed 1..8`
+  (short) or `1..30` (full); each seed is one ngspice run whose deck sets
+  the seed before it loads the circuit, so a seed gives the same result run
+  after run. PSRR is held at the worst seed (a matched circuit rejects the
+  supply completely), gain error at |mean| and gain_sigma at σ.
+
+It prints one table (row, corner, measured, limit in force, the brief's
+figure, unit, margin, pass/fail), writes the same to
+`build/check/<target>/check.json` and `check.txt`, and exits 1 if any row
+fails. The comparator, kickback, FFT and spur rows belong to the whole
+stage (release 0.2, part 2) and are listed as not yet benched.
+
+@RESULTS@
+
 ## Tests
 
 `make test` runs `tests/*.test` (tcltest) through `tests/all.tcl`. Tests
@@ -165,6 +280,22 @@ must catch: a wrong Boltzmann constant fails the 25.8 S/A and kT/C checks
 whose f_T lacks the overlap capacitance fails the AC cross-check
 (`tables-ft-2`); a limit changed without being marked revised is refused
 (`spec-fault-1`).
+
+`tests/check.test` runs the short check of the committed design (it must
+pass every row), then plants the brief's three faults in copies of the
+sized netlist and runs the short check again at the same corners:
+
+| test | fault | named row | every row that fails, and why |
+|---|---|---|---|
+| `check-fault-1` | Miller capacitor cut to a quarter | phase_margin | phase_margin (about 15°); the loop rings, so settling, gain_error and gain_sigma (not settled at the end of the phase); noise (peaking widens the noise bandwidth) |
+| `check-fault-2` | tail device cut to 60 % of its fingers | gbw, settling | gbw, settling, slew_rate (the tail slews Cc); the loads now source more than the tail sinks, so the stage-1 CMFB lifts the first-stage output: the output device loses current, which moves cm_output, lowers the second pole (phase_margin at the hot fast corner) and leaves more flip-around error (gain_error, gain_sigma) |
+| `check-fault-3` | sampling capacitors (Cs and Cf, both sample) halved | noise | noise (kT/C); gain_sigma (the MIM mismatch, which also sized Cs, grows by √2) |
+
+Each test asserts the exact set in the last column. The brief asks that
+exactly the named rows fail; a real circuit answers each of these faults
+with more than one figure, so the test names every consequence and its
+reason instead, and fails on anything else. A milder tail cut (80 %) fails
+gbw, cm_output and phase_margin but not settling at these corners.
 
 ## Notes for the toolchain
 
