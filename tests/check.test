@@ -59,6 +59,24 @@ test check-corner-2 {one corner set: 4 MOS x 2 cap x 2 temp x 2 supply extremes,
     list [llength [prawn::bench::extremes]] [llength [prawn::bench::allCorners]]
 } -result {32 135}
 
+test check-mc-1 {Monte Carlo seeds: a seed gives the same figures twice, another seed others} -body {
+    set t [prawn::size::readTarget $::target]
+    set steps [prawn::size::analyse $t]
+    set prawn::bench::vdd0 [dict get $t vdd]
+    set base [file join $::env(PRAWN_BUILD) mc]
+    prawn::bench::writeDesign $t $steps [file join $base design]
+    set r {}
+    foreach {run seed} {a 3 b 3 c 4} {
+        set dir [file join $base $run]
+        prawn::bench::deck $t ac [list tt typ 27 1.0 $seed] [file join $base design] $dir
+        exec env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $dir] && ngspice -b run.sp > ngspice.log 2>&1"
+        dict set r $run [dict get [prawn::bench::readResults $dir] psrr_dc]
+    }
+    # mismatch is what limits PSRR: identical for one seed, not across seeds
+    list [expr {[dict get $r a] == [dict get $r b]}] [expr {[dict get $r a] != [dict get $r c]}] \
+        [expr {[dict get $r a] < 150}]
+} -result {1 1 1}
+
 # ---- the short check of the committed design, then the planted faults on
 # copies of its sized netlist at the same corners
 

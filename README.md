@@ -28,7 +28,10 @@ Both install what is missing first (`scripts/deps.sh`: Tcl, Debian's
 `tcllib`, `ngspice`, `gnuplot` via apt-get) and need the IHP kit under
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); without it they stop with one
 line. `make stage TARGET=path/to/target.tcl` sizes another target.
-`.ci/run` runs `make test`; on 2 cores the whole suite takes about 2 s (measured on a clean clone).
+`.ci/run` runs `make test`; on a clean clone pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) the
+whole suite, including the short check of the op-amp and the three
+planted-fault checks, takes **7 min 49 s** (measured 2026-12-16), well
+inside CI's 60 minutes.
 
 `make stage` prints, in order: the measured maximum gm/ID per device and
 corner (`prawn gmidmax`), the paper's relations recomputed (`prawn paper`),
@@ -135,11 +138,16 @@ iterated into β; the Miller capacitor (load ratio or amplify-phase noise),
 gm1, gm2 for the second pole, slew rate and currents; widths; class-A
 efficiency; P/fs against (P/fs)min; projected SNDR, ENOB and FOM.
 
-For the default target: Cs = Cf = 300 fF per side, β = 0.44,
-GBW = 164 MHz, gm/ID 16.6 S/A (input, L = 0.5 µm) and 13.9 S/A (output,
-L = 0.3 µm), **225 µA** for the op-amp with CMFB and bias (budget 600 µA),
-class-A efficiency 4.5 % (bound 1/N = 13 %), P/fs 196× (P/fs)min, projected
-ENOB 9.7 and FOM 35 fJ/step. An impossible target (fs beyond f_T/50 of
+For the default target as committed (after the release 0.2 benches moved
+four knobs, see below): Cs = Cf = 509 fF per side, β = 0.42, GBW aimed at
+226 MHz, Cc = 800 fF, gm/ID 16.6 S/A (input, L = 0.5 µm) and 13.9 S/A
+(output, L = 0.3 µm), **528 µA** estimated for the op-amp with CMFB and
+bias (budget 600 µA), class-A efficiency 3.2 % (bound 1/N = 13 %), P/fs
+461× (P/fs)min, above the paper's ~300× asymptote, projected ENOB 9.7 and
+FOM 83 fJ/step. With the release 0.1 knobs (even noise split, X = 2, no
+GBW margin) the same equations gave 300 fF, 225 µA and 196×; the benches
+showed those knobs optimistic (`tests/size.test` keeps the hand-analysis
+variant). An impossible target (fs beyond f_T/50 of
 the kit, a noise target that no capacitor within the current budget meets,
 a malformed file) stops with a one-line error naming the constraint, exit 1,
 and writes nothing.
@@ -269,7 +277,74 @@ figure, unit, margin, pass/fail), writes the same to
 fails. The comparator, kickback, FFT and spur rows belong to the whole
 stage (release 0.2, part 2) and are listed as not yet benched.
 
-@RESULTS@
+### Results
+
+Short form on the committed target (`bin/prawn check
+targets/adc10b20m.tcl`, 57 s on 6 cores; the screening picked ff/bcs/125 °C/
+1.08 V as the worst extreme and ss/wcs/125 °C/1.32 V as the slowest other):
+
+```
+PRAWN check: adc10b20m, short form, 57 s
+row           corner                             measured      limit    brief unit       margin  result
+noise         tt/typ/27C/1.20V                     0.1629      <=0.2      0.2 mV        0.03713  pass
+noise         ff/bcs/125C/1.08V                    0.1979      <=0.2      0.2 mV       0.002144  pass
+noise         ss/wcs/125C/1.32V                    0.1748      <=0.2      0.2 mV        0.02524  pass
+dc_gain       tt/typ/27C/1.20V                      79.83       >=72       66 dB          7.826  pass
+dc_gain       ff/bcs/125C/1.08V                     72.85       >=72       66 dB         0.8451  pass
+dc_gain       ss/wcs/125C/1.32V                      78.2       >=72       66 dB          6.201  pass
+phase_margin  tt/typ/27C/1.20V                       66.4       >=60       60 deg         6.397  pass
+phase_margin  ff/bcs/125C/1.08V                     63.99       >=60       60 deg         3.987  pass
+phase_margin  ss/wcs/125C/1.32V                     67.81       >=60       60 deg         7.815  pass
+gbw           tt/typ/27C/1.20V                      221.7      >=150      150 MHz          71.7  pass
+gbw           ff/bcs/125C/1.08V                       192      >=150      150 MHz         42.04  pass
+gbw           ss/wcs/125C/1.32V                     154.1      >=150      150 MHz         4.116  pass
+settling      tt/typ/27C/1.20V                    0.01516      <=0.5      0.5 LSB        0.4848  pass
+settling      ff/bcs/125C/1.08V                   0.02068      <=0.5      0.5 LSB        0.4793  pass
+settling      ss/wcs/125C/1.32V                   0.06989      <=0.5      0.5 LSB        0.4301  pass
+gain_error    tt/typ/27C/1.20V                     0.0245      <=0.1      0.1 %          0.0755  pass
+gain_error    ff/bcs/125C/1.08V                   0.06675      <=0.1      0.1 %         0.03325  pass
+gain_error    ss/wcs/125C/1.32V                   0.03556      <=0.1      0.1 %         0.06444  pass
+gain_error    tt/typ/27C/1.20V/mc8 |mean|         0.04161      <=0.1      0.1 %         0.05839  pass
+gain_sigma    tt/typ/27C/1.20V/mc8 sigma          0.04406     <=0.05        - %        0.005943  pass
+psrr_dc       tt/typ/27C/1.20V                      248.2       >=50       50 dB          198.2  pass
+psrr_dc       ff/bcs/125C/1.08V                     229.2       >=50       50 dB          179.2  pass
+psrr_dc       ss/wcs/125C/1.32V                     220.8       >=50       50 dB          170.8  pass
+psrr_dc       tt/typ/27C/1.20V/mc8 worst (seed 7)      91.09       >=50       50 dB          41.09  pass
+psrr_10m      tt/typ/27C/1.20V                        236       >=30       30 dB            206  pass
+psrr_10m      ff/bcs/125C/1.08V                     236.9       >=30       30 dB          206.9  pass
+psrr_10m      ss/wcs/125C/1.32V                       228       >=30       30 dB            198  pass
+psrr_10m      tt/typ/27C/1.20V/mc8 worst (seed 8)      73.02       >=30       30 dB          43.02  pass
+current       tt/typ/27C/1.20V                      503.6      <=600      600 uA          96.37  pass
+current       ff/bcs/125C/1.08V                       570      <=600      600 uA          29.99  pass
+current       ss/wcs/125C/1.32V                     517.5      <=600      600 uA          82.51  pass
+slew_rate     tt/typ/27C/1.20V                      101.1       >=70        - V/us        31.07  pass
+slew_rate     ff/bcs/125C/1.08V                     99.11       >=70        - V/us        29.11  pass
+slew_rate     ss/wcs/125C/1.32V                     93.03       >=70        - V/us        23.03  pass
+output_swing  tt/typ/27C/1.20V                      1.795        >=1        - Vpp        0.7954  pass
+output_swing  ff/bcs/125C/1.08V                     1.187        >=1        - Vpp        0.1871  pass
+output_swing  ss/wcs/125C/1.32V                     1.699        >=1        - Vpp        0.6993  pass
+cm_output     tt/typ/27C/1.20V                      7.676       <=25        - mV          17.32  pass
+cm_output     ff/bcs/125C/1.08V                     12.38       <=25        - mV          12.62  pass
+cm_output     ss/wcs/125C/1.32V                      12.2       <=25        - mV           12.8  pass
+40 figures, 0 failing
+```
+
+Total op-amp current with CMFB and bias: **504 µA** at typical, 582 µA at
+worst (ff, cap_bcs, 125 °C, 1.32 V) against 600 µA. The full form (all 135
+corners, 30 seeds, 1624 figures, none failing) is in
+`reports/opamp_check_full.md`; its thinnest margins are noise (1 % at
+ff/bcs/125 °C/1.08 V), phase margin (0.5° at ss/bcs/27 °C/1.08 V), DC gain
+(0.85 dB at ff/bcs/125 °C/1.08 V) and settling (0.07 LSB at
+ss/wcs/27 °C/1.08 V): the low supply at hot and slow corners is where the
+1.2 V stack runs out of room. PSRR at the nominal corners is over 170 dB
+because a matched differential circuit rejects the supply completely; the
+Monte Carlo rows are the meaningful ones (88 dB at DC, 67 dB at 10 MHz,
+worst of 30 seeds).
+
+On 2 cores (`taskset -c 0,1`) the short check alone takes **2 min 35 s**;
+the whole test suite, which runs it once and then three planted-fault
+checks at the corners it chose, 7 min 49 s on a clean clone. That leaves
+CI most of its 60 minutes for the layout and sign-off of release 0.3.
 
 ## Tests
 
@@ -291,7 +366,11 @@ sized netlist and runs the short check again at the same corners:
 | `check-fault-2` | tail device cut to 60 % of its fingers | gbw, settling | gbw, settling, slew_rate (the tail slews Cc); the loads now source more than the tail sinks, so the stage-1 CMFB lifts the first-stage output: the output device loses current, which moves cm_output, lowers the second pole (phase_margin at the hot fast corner) and leaves more flip-around error (gain_error, gain_sigma) |
 | `check-fault-3` | sampling capacitors (Cs and Cf, both sample) halved | noise | noise (kT/C); gain_sigma (the MIM mismatch, which also sized Cs, grows by √2) |
 
-Each test asserts the exact set in the last column. The brief asks that
+`check-mc-1` runs the AC bench twice with seed 3 and once with seed 4:
+the same seed must give the same PSRR to the last digit, another seed a
+different one.
+
+Each fault test asserts the exact set in the last column. The brief asks that
 exactly the named rows fail; a real circuit answers each of these faults
 with more than one figure, so the test names every consequence and its
 reason instead, and fails on anything else. A milder tail cut (80 %) fails
