@@ -16,9 +16,13 @@ tmax_c          125
 # spec file whose limits the sizing must meet
 spec            spec/stage1.spec
 # fraction of the input-referred noise power given to sampling (kT/C);
-# the rest goes to the op-amp in the amplify phase
+# the rest goes to the op-amp in the amplify phase. 0.5 at release 0.1; the
+# noise bench showed the op-amp's share at the hot corners larger than the
+# one-pole estimate (second stage, nulling resistor), so the capacitors
+# take a smaller share and grow (0.27: Cs = Cf = 509 fF)
 noise_split     0.27
-# op-amp noise excess over one device: gamma*(1+gm_load/gm_in), both sides
+# op-amp noise excess over one device: gamma*(1+gm_load/gm_in), both sides.
+# 2 at release 0.1; the noise bench measured about 5 at the sized Cc
 opamp_noise_excess 5
 # non-overlap between the two clock phases
 t_nonoverlap    1e-9
@@ -28,17 +32,18 @@ slew_fraction   0.3
 next_stage_scale 0.5
 # comparator input and switch parasitics at the stage output, per side
 c_out_extra     20e-15
-# op-amp input capacitance as a fraction of Cs+Cf (first guess, then the
-# sizing iterates with the input pair's Cgg from the tables)
+# channel lengths (um) of the input pair and the output device
 channel_l_in    0.5
 channel_l_out   0.3
-# Miller capacitor against the effective load, and the second pole's
-# distance above the loop's unity-gain frequency for 60 degrees margin
+# Miller capacitor against the effective load
 cc_ratio        0.5
 # GBW aimed above the required figure: in simulation the loop's unity-gain
 # frequency falls about 20 % below gm1/(2 pi Cc) times beta, from the second
 # pole and the stage-1 output capacitance the one-pole sizing leaves out
 gbw_margin      1.33
+# the second pole's distance above the loop's unity-gain frequency (2.2 for
+# 60 degrees in the one-pole-plus-one sizing; 4.5 after the benches: the
+# cascode and stage-1 output poles take their share of the margin)
 p2_factor       4.5
 # bias network and CMFB current as a fraction of the op-amp branches
 bias_overhead   0.15
@@ -77,6 +82,9 @@ cmfb1_cc        40e-15
 wfinger         2.0
 # bias current into the op-amp's ibias pin
 ibias           10e-6
-# nulling resistor Rz = rz_factor/gm2 (rppd, width in um)
+# nulling resistor Rz = rz_factor/gm2 (rppd, width in um): above 1 the
+# zero moves into the left half plane and buys phase margin at the slow
+# low-supply corners; more widens the noise bandwidth past the hot corners'
+# budget
 rz_factor       3.2
 rz_w            1.0
