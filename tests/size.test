@@ -90,4 +90,18 @@ test size-fault-1 {planted fault: a wrong Boltzmann constant moves Cs off the ha
     expr {[string match *budget* $s2] || abs([prawn::size::value $s2 csum]/5.497e-13 - 1) > 1e-3}
 } -result 1
 
+test size-topo-1 {the tables decide the topology: a plain two-stage misses the gain row, cascodes reach it} -body {
+    # NMOS gm/gds is 16-25 at these lengths (tables): the plain product
+    # stays near 50 dB, far below 72 dB; a cascode multiplies the NMOS
+    # output resistance by its own gm/gds (about 20)
+    list [expr {[v a0_plain] < 72}] [expr {[v a0_cascoded] > 72}] [v cascodes]
+} -result {1 1 1}
+
+test size-topo-2 {planted fault: a gain row no cascoded two-stage reaches is refused in one line} -body {
+    set t2 $t
+    dict set t2 spec [variant spec/stage1.spec gain95.spec {
+        {^(\s+limit\s+)72$} {\195}}]
+    list [catch {prawn::size::analyse $t2} msg] [regexp {^impossible target: even with NMOS cascodes the DC gain is [0-9.]+ dB at ss, 125 C, below the 95 dB row$} $msg]
+} -result {1 1}
+
 cleanupTests

@@ -204,6 +204,35 @@ proc prawn::size::analyse {t} {
     {*}$S w_in "input-pair width per device" [expr {$i1/[prawn::tables::lookup nmos $corner $channel_l_in gmid [dict get $gmid in] idw -temp $ttab]}] m "I1 / (ID/W)"
     {*}$S w_out "output-device width per side" [expr {$i2/[prawn::tables::lookup pmos $corner $channel_l_out gmid [dict get $gmid out] idw -temp $ttab]}] m "I2 / (ID/W)"
 
+    # -- topology: does a plain two-stage reach the gain row, or do the
+    # NMOS devices need cascodes? Intrinsic gains from the tables.
+    set gg {}
+    foreach {role dev l g} [list in nmos $channel_l_in [dict get $gmid in] \
+            ld pmos $l_load $gmid_load nc nmos $l_casc $gmid_casc \
+            out pmos $channel_l_out [dict get $gmid out] o2 nmos $l_o2 $gmid_o2 \
+            oc nmos $l_ocasc $gmid_casc] {
+        dict set gg $role [prawn::tables::lookup $dev $corner $l gmid $g gmgds -temp $ttab]
+        dict set gi $role $g
+    }
+    set gin [dict get $gi in]; set gout [dict get $gi out]
+    # gds/I of a device is (gm/ID)/(gm/gds); a cascode divides it by its gm/gds
+    set y {{role {cas 1}} {upvar gg gg gi gi; expr {[dict get $gi $role]/[dict get $gg $role]/$cas}}}
+    set Y [list apply $y]
+    set a1 [expr {$gin/([{*}$Y in] + [{*}$Y ld])}]
+    set a2 [expr {$gout/([{*}$Y out] + [{*}$Y o2])}]
+    set a1c [expr {$gin/([{*}$Y in [dict get $gg nc]] + [{*}$Y ld])}]
+    set a2c [expr {$gout/([{*}$Y out] + [{*}$Y o2 [dict get $gg oc]])}]
+    set a0min [prawn::spec::limit $specrows dc_gain]
+    {*}$S a0_plain "DC gain of a plain two-stage ($corner, $ttab C)" [expr {20*log10($a1*$a2)}] dB \
+        "gm1/(gds1+gds_load) * gm2/(gds2+gds_o2), gm/gds from the tables"
+    set a0c [{*}$S a0_cascoded "DC gain with NMOS cascodes in both stages" [expr {20*log10($a1c*$a2c)}] dB \
+        "the NMOS gds divided by its cascode's gm/gds"]
+    {*}$S cascodes "cascodes needed (1 = yes) for the $a0min dB row" [expr {20*log10($a1*$a2) < $a0min}] 1 \
+        "plain two-stage below the dc_gain row"
+    if {$a0c < $a0min} {
+        prawn::util::fail [format "impossible target: even with NMOS cascodes the DC gain is %.1f dB at %s, %s C, below the %.0f dB row" $a0c $corner $ttab $a0min]
+    }
+
     # -- efficiency and figures of merit
     set qload [expr {2*$cleff*$dv/2}]
     set eta [{*}$S eta "class-A charge efficiency, largest step" \

@@ -194,9 +194,12 @@ and the kit's `rppd` resistor.
 | `p1`, `p1b`, `p2`, `p2b` | CMFB clock phases and complements: `p1` refreshes the CMFB capacitors (sampling phase), `p2` is the amplify phase. The bench feeds them (non-overlapping, 1 ns); issue 4's stage generates them |
 | `cm1`, `cm2` | the two CMFB control nodes, brought out so an AC bench can hold their DC level; left open in use |
 
-The device tables decided the topology within "two-stage Miller": NMOS
-gm/gds is only 16–25 at L = 0.5–1 µm, so a plain two-stage amplifier gives
-about 55 dB against the 72 dB row. Stage 1 is an NMOS input pair with NMOS
+The device tables decided the topology within "two-stage Miller":
+`prawn size` prints the DC gain of a plain two-stage from the tables' gm/gds
+at the sized lengths and inversion levels (50.9 dB at ss, 125 °C; NMOS
+gm/gds is only 16–25 at L = 0.5–1 µm) against the 72 dB row, and with NMOS
+cascodes in both stages (85 dB by hand; 72.9–83 dB measured over the 135
+corners); a target no cascoded two-stage can meet is refused in one line. Stage 1 is an NMOS input pair with NMOS
 cascodes and long (2 µm) PMOS loads; a PMOS cascode does not fit, because
 at 125 °C the output device's small VSG leaves the first-stage output less
 than 0.4 V below VDD. Stage 2 is a PMOS common source with cascoded NMOS
