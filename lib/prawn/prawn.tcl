@@ -4,9 +4,9 @@ package require Tcl 8.6
 namespace eval prawn {
     variable libdir [file dirname [file normalize [info script]]]
     variable root   [file dirname [file dirname $libdir]]
-    variable version 0.1
+    variable version 0.2
 }
 foreach f {util eqn tables size spec netlist bench check} {
     source [file join $prawn::libdir $f.tcl]
 }
-package provide prawn 0.1
+package provide prawn 0.2
