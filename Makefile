@@ -16,7 +16,6 @@ stage: deps tables
 	$(TCLSH) bin/prawn paper
 	$(TCLSH) bin/prawn spec
 	$(TCLSH) bin/prawn size $(TARGET)
-	$(TCLSH) bin/prawn design $(TARGET)
 	$(TCLSH) bin/prawn check $(TARGET) -form $(FORM)
 
 # The tables are committed; they are regenerated only when missing.

@@ -77,6 +77,63 @@ test check-mc-1 {Monte Carlo seeds: a seed gives the same figures twice, another
         [expr {[dict get $r a] < 150}]
 } -result {1 1 1}
 
+# Synthetic closed-loop transfer as the ac bench writes it: the bottom
+# plates move +-x about vcm, so out = -2x differential, clipped at +-clip.
+proc sweepFile {clip} {
+    set dir [file join $::env(PRAWN_BUILD) sweep-$clip]
+    file mkdir $dir
+    set lines {"v(bp) v(oap)-v(oan)"}
+    for {set i -225} {$i <= 225} {incr i} {
+        set x [expr {$i*0.002}]
+        lappend lines "$x [expr {max(-$clip, min($clip, -2*$x))}]"
+    }
+    fileutil::writeFile [file join $dir sweep.txt] [join $lines \n]\n
+    return $dir
+}
+
+test check-swing-1 {output range: the span of unit incremental gain, against hand analysis and a planted clip} -body {
+    set rows [prawn::spec::load [prawn::spec::default]]
+    # hand: gain -2 from -0.6 to +0.6 V out; the 2 mV steps that touch a clip
+    # corner lose gain, so the span is 1.2 V less at most two steps
+    set good [prawn::bench::outputRange [sweepFile 0.6] 1e-3]
+    # planted fault: clipping at +-0.4 V leaves 0.8 Vpp, under the 1 Vpp row
+    set bad [prawn::bench::outputRange [sweepFile 0.4] 1e-3]
+    list [expr {$good > 1.196 && $good <= 1.2}] [lindex [prawn::spec::judge $rows output_swing $good] 0] \
+        [lindex [prawn::spec::judge $rows output_swing $bad] 0]
+} -result {1 1 0}
+
+# The cmfb bench's supply current at tt for a target; returns amperes.
+proc benchCurrent {tfile name {ibench {}}} {
+    set t [prawn::size::readTarget $tfile]
+    set steps [prawn::size::analyse $t]
+    set tb $t
+    if {$ibench ne ""} { dict set tb ibias $ibench }
+    set prawn::bench::vdd0 [dict get $t vdd]
+    set base [file join $::env(PRAWN_BUILD) cur-$name]
+    prawn::bench::writeDesign $t $steps [file join $base design]
+    set dir [file join $base run]
+    prawn::bench::deck $tb cmfb {tt typ 27 1.0 0} [file join $base design] $dir
+    exec env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $dir] && ngspice -b run.sp > ngspice.log 2>&1"
+    set net [fileutil::cat [file join $base design opamp.sp]]
+    foreach k {t b0 out b4} { regexp -line "^\\.param ng_$k=(\\d+)$" $net -> n($k) }
+    list [dict get [prawn::bench::readResults $dir] current] \
+        [expr {[dict get $t ibias]*(double($n(t))/$n(b0) + 2.0*$n(out)/$n(b4) + 8)}]
+}
+
+test check-current-1 {supply current: the mirror ratios by hand, and a planted doubled bias} -body {
+    set rows [prawn::spec::load [prawn::spec::default]]
+    # hand: every branch mirrors ibias by finger ratio: the tail
+    # ng_t/ng_b0, two output branches ng_out/ng_b4 each, and eight bias
+    # branches of ibias (the pin, b1, b3, b7, b10, b14, and b12 at two);
+    # channel-length modulation keeps the simulation within 15 %
+    lassign [benchCurrent $::target nominal] i hand
+    # planted fault: the design sized for 10 uA fed twice that: every
+    # branch doubles
+    lassign [benchCurrent $::target bias2 20e-6] i2
+    list [expr {abs($i/$hand-1) < 0.15}] [lindex [prawn::spec::judge $rows current $i] 0] \
+        [lindex [prawn::spec::judge $rows current $i2] 0]
+} -result {1 1 0}
+
 # ---- the short check of the committed design, then the planted faults on
 # copies of its sized netlist at the same corners
 
@@ -94,7 +151,7 @@ test check-short-1 {bin/prawn check passes every row of the short form on the co
     set rc [catch {exec [info nameofexecutable] $prawnbin check $target 2>@1} out]
     set j [json::json2dict [fileutil::cat [prawn::util::build check adc10b20m check.json]]]
     set ::shortCorners [dict get $j corners]
-    file copy -force [prawn::util::build check adc10b20m design] $nominal
+    file copy -force [prawn::util::build design adc10b20m] $nominal
     list $rc [failing [prawn::util::build check adc10b20m check.json]] [llength $::shortCorners]
 } -result {0 {} 3}
 testConstraint shortDone [info exists ::shortCorners]

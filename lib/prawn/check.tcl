@@ -28,7 +28,6 @@ namespace eval prawn::check {
 
 # Figures of one corner from its bench directories.
 proc prawn::check::figures {t base c benchList} {
-    set lab [prawn::bench::label $c]
     set f {}
     foreach b $benchList {
         set dir [benchDir $base $c $b]
@@ -112,7 +111,8 @@ proc prawn::check::run {target args} {
     file delete -force [file join $base runs] [file join $base check.json] [file join $base check.txt]
     set design [dict get $opts -design]
     if {$design eq ""} {
-        set design [file join $base design]
+        # the same place as bin/prawn design: one sized netlist per target
+        set design [prawn::util::build design [dict get $t name]]
         prawn::bench::writeDesign $t $steps $design
     } elseif {![file exists [file join $design opamp.sp]] || ![file exists [file join $design mdac.sp]]} {
         prawn::util::fail "design folder $design lacks opamp.sp or mdac.sp"

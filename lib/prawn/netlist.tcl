@@ -72,20 +72,18 @@ proc prawn::netlist::devices {t steps} {
     # CMFB capacitors: stage 2 against the output loads' gate capacitance
     # (both sides), switched capacitors half the continuous ones; stage 1
     # small and fixed, since they load the Miller node
-    lassign [prawn::size::mimParams] dens
     set cgg [expr {2*[dict get $p w_o2]*[prawn::tables::lookup nmos $corner [dict get $t l_o2] gmid [dict get $p gmid_o2] cggw -temp $ttab]}]
     set ccm [expr {[dict get $t cmfb_cap_ratio]*$cgg}]
     dict set p ccm2_s [prawn::bench::mimSide $ccm]
     dict set p csm2_s [prawn::bench::mimSide [expr {$ccm/2}]]
     dict set p ccm1_s [prawn::bench::mimSide [dict get $t cmfb1_cc]]
     dict set p csm1_s [prawn::bench::mimSide [expr {[dict get $t cmfb1_cc]/2}]]
-    # Miller capacitor: square MIM. Nulling resistor Rz = rz_factor/gm2 in
+    # Miller capacitor: square MIM, perimeter included like every MIM. Nulling resistor Rz = rz_factor/gm2 in
     # rppd, with gm2 the output device's own gm (its current is set by the
     # slew rate, above the gm the second pole needs): at 1/gm2 the zero goes
     # to infinity; a larger Rz makes a left-half-plane zero whose doublet
     # widens the noise bandwidth.
-    lassign [prawn::size::mimParams] dens
-    dict set p cc_s [expr {sqrt([prawn::size::value $steps cc]/$dens)}]
+    dict set p cc_s [prawn::bench::mimSide [prawn::size::value $steps cc]]
     lassign [rppdParams] rsh rcon
     set rz [expr {[dict get $t rz_factor]/([dict get $p gmid_out]*[dict get $p i_out])}]
     set rw [dict get $t rz_w]

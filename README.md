@@ -36,9 +36,9 @@ inside CI's 60 minutes.
 `make stage` prints, in order: the measured maximum gm/ID per device and
 corner (`prawn gmidmax`), the paper's relations recomputed (`prawn paper`),
 the specification table (`prawn spec`), the sizing report (`prawn size`,
-also `build/size/<target>.json` and `.txt`), writes the sized netlist
-(`prawn design`: `build/design/<target>/opamp.sp`, `mdac.sp`) and runs the
-short check (`prawn check`), which prints the table below and exits 1 if a
+also `build/size/<target>.json` and `.txt`), and runs the short check
+(`prawn check`), which writes the sized netlist where `prawn design` does
+(`build/design/<target>/opamp.sp`, `mdac.sp`) and prints the table below and exits 1 if a
 row fails. `make stage FORM=full` runs the full corner set.
 
 ## Where things are
@@ -257,7 +257,7 @@ an ideal one-pole loop against hand analysis (T(0) = A0·β, f_u = A0·β·fp,
 
 ### The checker
 
-`prawn check TARGET` sizes the target, writes the design and runs the
+`prawn check TARGET` sizes the target, writes the design (as `prawn design`) and runs the
 benches in parallel over the cores with progress shown:
 
 - **short form** (default, CI): the AC bench screens all 32 extremes
@@ -369,7 +369,7 @@ sized netlist and runs the short check again at the same corners:
 | `check-fault-2` | tail device cut to 60 % of its fingers | gbw, settling | gbw, settling, slew_rate (the tail slews Cc); the loads now source more than the tail sinks, so the stage-1 CMFB lifts the first-stage output: the output device loses current, which moves cm_output, lowers the second pole (phase_margin at the hot fast corner) and leaves more flip-around error (gain_error, gain_sigma) |
 | `check-fault-3` | sampling capacitors (Cs and Cf, both sample) halved | noise | noise (kT/C); gain_sigma (the MIM mismatch, which also sized Cs, grows by √2) |
 
-`check-mc-1` runs the AC bench twice with seed 3 and once with seed 4:
+`check-swing-1` holds the output-range reading against a synthetic clipped transfer (1.2 Vpp by hand; a clip at ±0.4 V must fail the row), and `check-current-1` the supply current against the mirror ratios by hand (within 15 %; a design fed twice its bias current must fail the row). `check-mc-1` runs the AC bench twice with seed 3 and once with seed 4:
 the same seed must give the same PSRR to the last digit, another seed a
 different one.
 
