@@ -30,7 +30,7 @@ Both install what is missing first (`scripts/deps.sh`: Tcl, Debian's
 line. `make stage TARGET=path/to/target.tcl` sizes another target.
 `.ci/run` runs `make test`; on a clean clone pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) the
 whole suite, including the short check of the op-amp and the three
-planted-fault checks, takes **9 min 20 s** (measured 2026-12-16), well
+planted-fault checks, takes **7 min 55 s** (measured 2026-12-16), well
 inside CI's 60 minutes.
 
 `make stage` prints, in order: the measured maximum gm/ID per device and
@@ -346,7 +346,7 @@ worst of 30 seeds).
 
 On 2 cores (`taskset -c 0,1`) the short check alone takes **2 min 35 s**;
 the whole test suite, which runs it once and then three planted-fault
-checks at the corners it chose, 9 min 20 s on a clean clone. That leaves
+checks at the corners it chose, 7 min 55 s on a clean clone. That leaves
 CI most of its 60 minutes for the layout and sign-off of release 0.3.
 
 ## Tests
