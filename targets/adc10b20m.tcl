@@ -88,3 +88,18 @@ ibias           10e-6
 # budget
 rz_factor       3.2
 rz_w            1.0
+# -- stage switches and comparators (release 0.2, part 2)
+# signal-dependent tracking error of a sampling switch at Nyquist, as a
+# fraction of an LSB (peak, before the differential cancellation of the
+# even part)
+sw_lsb_fraction 0.25
+# widest transmission gate accepted for the input switch (um); wider, and
+# the input switches are bootstrapped
+sw_tg_wmax      50
+# bootstrap capacitor against the gate capacitance it lifts
+boot_ratio      4
+# comparator input-pair offset sigma aimed at the offset row divided by
+# this (the latch, the clock and the reference pair add to it)
+comp_margin     3
+# comparator input device length (um)
+comp_l          0.5

@@ -130,6 +130,7 @@ proc prawn::bench::writeDesign {t steps dir} {
     }
     lappend lines [format ".param cs=%.4g cf=%.4g cx=%.4g" $cs $cf [dict get $t c_out_extra]]
     prawn::util::writeAtomic [file join $dir mdac.sp] [join $lines \n]\n
+    prawn::util::writeAtomic [file join $dir stage.sp] [prawn::stage::netlist $t $steps]\n
 }
 
 # Deck text of one bench at one corner in directory dir.

@@ -19,9 +19,20 @@ namespace eval prawn::check {
         current      cmfb
         output_swing ac
         cm_output    cmfb
+        comp_offset  compoff
+        kickback     kick
+        sndr         fft
+        spur         spur
     }
-    # rows whose bench comes with the whole stage (release 0.2, part 2)
-    variable later {comp_offset kickback sndr spur}
+    # rows with a second figure from the whole stage (real switches): the
+    # table gives them a line of their own, corner label suffix "stage"
+    variable stageRows {settling gain_error}
+    # benches of the op-amp and of the whole stage
+    variable opBenches {ac settle flip cmfb}
+    variable stBenches {sgain fft spur kick compoff}
+    # Monte Carlo seeds of the stage benches (offset and gain error): 30 in
+    # both forms, as the spec rows define them
+    variable stageSeeds 30
     # the AC bench alone screens the extremes for the short form
     variable screenRows {noise dc_gain phase_margin gbw output_swing psrr_dc psrr_10m}
 }
@@ -32,6 +43,23 @@ proc prawn::check::figures {t base c benchList} {
     foreach b $benchList {
         set dir [benchDir $base $c $b]
         set r [prawn::bench::readResults $dir]
+        if {$b in $prawn::check::stBenches} {
+            set sf [prawn::stage::figures $t $dir [expr {[lindex $c 3]*[dict get $t vdd]}]]
+            switch -- $b {
+                sgain {
+                    if {[dict exists $sf settling]} { dict set f settling_stage [dict get $sf settling] }
+                    if {[dict exists $sf gain_error_signed]} { dict set f gain_error_stage_signed [dict get $sf gain_error_signed] }
+                }
+                compoff {
+                    if {[dict exists $sf offset_h]} {
+                        dict set f comp_offset [expr {max(abs([dict get $sf offset_h]), abs([dict get $sf offset_l]))}]
+                        dict set f offsets [list [dict get $sf offset_h] [dict get $sf offset_l]]
+                    }
+                }
+                default { set f [dict merge $f $sf] }
+            }
+            continue
+        }
         switch -- $b {
             ac {
                 foreach k {dc_gain phase_margin gbw psrr_dc psrr_10m} {
@@ -66,12 +94,19 @@ proc prawn::check::benchDir {base c b} {
     file join $base runs [string map {/ _} [prawn::bench::label $c]] $b
 }
 
-proc prawn::check::runBenches {t base design corners benchList} {
+proc prawn::check::runBenches {t base design corners benchList {form short}} {
+    variable stBenches
     set jobs {}
     foreach c $corners {
         foreach b $benchList {
             set dir [benchDir $base $c $b]
-            set deck [prawn::bench::deck $t $b $c $design $dir]
+            if {$b eq "compoff"} {
+                set deck [prawn::stage::compDeck $t $c $design $dir]
+            } elseif {$b in $stBenches} {
+                set deck [prawn::stage::deck $t $b $c $design $dir -form $form]
+            } else {
+                set deck [prawn::bench::deck $t $b $c $design $dir]
+            }
             lappend jobs [list "$b [prawn::bench::label $c]" $dir $deck]
         }
     }
@@ -94,8 +129,8 @@ proc prawn::check::worstMargin {specrows f rows} {
 # design instead of sizing the target), -out DIR, -corners LABELS (skip
 # the screening: run these corners, as labels of an earlier check).
 proc prawn::check::run {target args} {
-    variable measured; variable later; variable screenRows
-    set opts [dict merge {-form short -design {} -out {} -corners {}} $args]
+    variable measured; variable screenRows
+    set opts [dict merge {-form short -design {} -out {} -corners {} -benches {}} $args]
     set form [dict get $opts -form]
     if {$form ni {short full}} { prawn::util::fail "unknown check form '$form' (short or full)" }
     set t0 [clock milliseconds]
@@ -117,11 +152,21 @@ proc prawn::check::run {target args} {
     } elseif {![file exists [file join $design opamp.sp]] || ![file exists [file join $design mdac.sp]]} {
         prawn::util::fail "design folder $design lacks opamp.sp or mdac.sp"
     }
-    set allBenches [dict keys $prawn::bench::benches]
+    variable opBenches; variable stBenches; variable stageSeeds; variable stageRows
+    set allBenches [concat $opBenches $stBenches]
+    set run [dict get $opts -benches]
+    if {$run eq ""} { set run $allBenches }
+    foreach b $run {
+        if {$b ni $allBenches} { prawn::util::fail "unknown bench '$b' (known: [join $allBenches {, }])" }
+    }
+    if {"stage.sp" ni [lmap f [glob -nocomplain -directory $design -tails *.sp] {set f}] && [llength [lsearch -all -inline -regexp $run {sgain|fft|spur|kick|compoff}]]} {
+        prawn::util::fail "design folder $design lacks stage.sp"
+    }
 
     # corners
     if {[dict get $opts -corners] ne ""} {
         set corners $given
+        set stCorners $given
         puts "corners given: [join [dict get $opts -corners] {, }]"
     } elseif {$form eq "short"} {
         set ext [prawn::bench::extremes]
@@ -142,31 +187,56 @@ proc prawn::check::run {target args} {
         }
         set second [lindex [lsort -real -index 0 $slow] 0 1]
         set corners [list [list {*}$prawn::bench::typical 0] $first $second]
+        set stCorners $corners
         puts "worst extreme: [prawn::bench::label $first]; slowest other: [prawn::bench::label $second]"
     } else {
         set corners [prawn::bench::allCorners]
+        # the stage's transients at typical and every extreme (the full
+        # 135 would take hours on two cores)
+        set stCorners [linsert [prawn::bench::extremes] 0 [list {*}$prawn::bench::typical 0]]
     }
     set nmc [dict get $prawn::bench::mcSeeds $form]
     set mc [prawn::bench::mcCorners $nmc]
-    puts "running [llength $allBenches] benches at [llength $corners] corners and ac, flip over $nmc Monte Carlo seeds"
-    runBenches $t $base $design $corners $allBenches
-    runBenches $t $base $design $mc {ac flip}
+    set smc [prawn::bench::mcCorners $stageSeeds]
+    set opRun [lmap b $opBenches {expr {$b in $run ? $b : [continue]}}]
+    set stRun [lmap b $stBenches {expr {$b in $run ? $b : [continue]}}]
+    set opMc [lmap b {ac} {expr {$b in $run ? $b : [continue]}}]
+    set stMc [lmap b {sgain compoff} {expr {$b in $run ? $b : [continue]}}]
+    puts "running op-amp benches ([join $opRun {, }]) at [llength $corners] corners, stage benches ([join $stRun {, }]) at [llength $stCorners] corners;\
+ Monte Carlo: [join $opMc {, }] over $nmc seeds, [join $stMc {, }] over $stageSeeds seeds"
+    runBenches $t $base $design $corners $opRun $form
+    runBenches $t $base $design $stCorners $stRun $form
+    runBenches $t $base $design $mc $opMc $form
+    runBenches $t $base $design $smc $stMc $form
 
-    # rows: {row corner measured}
+    # rows: {row corner measured ?limit?}; a row's benches that did not
+    # run give no line
     set lines {}
-    foreach c $corners {
-        set f [figures $t $base $c $allBenches]
-        if {[dict exists $f gain_error_signed]} { dict set f gain_error [expr {abs([dict get $f gain_error_signed])}] }
-        dict for {k b} $measured {
-            if {$k eq "gain_sigma"} continue
-            lappend lines [list $k [prawn::bench::label $c] [expr {[dict exists $f $k] ? [dict get $f $k] : ""}]]
+    set info {}
+    foreach c [lsort -unique [concat $corners $stCorners]] {
+        set benches [concat [expr {$c in $corners ? $opRun : {}}] [expr {$c in $stCorners ? $stRun : {}}]]
+        set f [figures $t $base $c $benches]
+        set lab [prawn::bench::label $c]
+        foreach k {gain_error gain_error_stage} {
+            if {[dict exists $f ${k}_signed]} { dict set f $k [expr {abs([dict get $f ${k}_signed])}] }
         }
+        dict for {k b} $measured {
+            if {$k eq "gain_sigma" || $b ni $benches} continue
+            lappend lines [list $k $lab [expr {[dict exists $f $k] ? [dict get $f $k] : ""}]]
+        }
+        foreach k $stageRows {
+            if {"sgain" ni $benches} continue
+            lappend lines [list $k "$lab stage" [expr {[dict exists $f ${k}_stage] ? [dict get $f ${k}_stage] : ""}]]
+        }
+        foreach k {kick_input sfdr enob power noise} {
+            if {[dict exists $f $k]} { dict set info $lab $k [dict get $f $k] }
+        }
+        if {[dict exists $f sndr]} { dict set info $lab sndr [dict get $f sndr] }
     }
     # Monte Carlo rows
-    set ge {}; set worst {}
+    set ge {}; set worst {}; set offs {}
     foreach c $mc {
-        set f [figures $t $base $c {ac flip}]
-        if {[dict exists $f gain_error_signed]} { lappend ge [dict get $f gain_error_signed] }
+        set f [figures $t $base $c $opMc]
         foreach k {psrr_dc psrr_10m} {
             set v [expr {[dict exists $f $k] ? [dict get $f $k] : -Inf}]
             if {![dict exists $worst $k] || $v < [lindex [dict get $worst $k] 0]} {
@@ -174,16 +244,39 @@ proc prawn::check::run {target args} {
             }
         }
     }
-    set mclab "[prawn::bench::label [list {*}$prawn::bench::typical 0]]/mc$nmc"
-    if {[llength $ge] == $nmc} {
-        lappend lines [list gain_error "$mclab |mean|" [expr {abs([math::statistics::mean $ge])}]]
-        lappend lines [list gain_sigma "$mclab sigma" [math::statistics::stdev $ge]]
-    } else {
-        lappend lines [list gain_error "$mclab |mean|" ""] [list gain_sigma "$mclab sigma" ""]
+    foreach c $smc {
+        set f [figures $t $base $c $stMc]
+        if {[dict exists $f gain_error_stage_signed]} { lappend ge [dict get $f gain_error_stage_signed] }
+        if {[dict exists $f offsets]} { lappend offs {*}[dict get $f offsets] }
     }
-    foreach k {psrr_dc psrr_10m} {
-        lassign [dict get $worst $k] v seed
-        lappend lines [list $k "$mclab worst (seed $seed)" [expr {$v == -Inf ? "" : $v}]]
+    set tlab [prawn::bench::label [list {*}$prawn::bench::typical 0]]
+    if {"sgain" in $stMc} {
+        set mclab "$tlab/mc$stageSeeds stage"
+        if {[llength $ge] == $stageSeeds} {
+            lappend lines [list gain_error "$mclab |mean|" [expr {abs([math::statistics::mean $ge])}]]
+            lappend lines [list gain_sigma "$mclab sigma" [math::statistics::stdev $ge]]
+        } else {
+            lappend lines [list gain_error "$mclab |mean|" ""] [list gain_sigma "$mclab sigma" ""]
+        }
+    }
+    if {"compoff" in $stMc} {
+        set mclab "$tlab/mc$stageSeeds"
+        if {[llength $offs] == 2*$stageSeeds} {
+            lappend lines [list comp_offset "$mclab sigma (2 comparators)" [math::statistics::stdev $offs]]
+            set mx 0
+            foreach o $offs { set mx [expr {max($mx, abs($o))}] }
+            # the redundancy itself is the limit of the largest offset
+            lappend lines [list comp_offset "$mclab largest |offset|" $mx [expr {[dict get $t vfs_diff]/8.0}]]
+        } else {
+            lappend lines [list comp_offset "$mclab sigma (2 comparators)" ""]
+        }
+    }
+    if {"ac" in $opMc} {
+        set mclab "$tlab/mc$nmc"
+        foreach k {psrr_dc psrr_10m} {
+            lassign [dict get $worst $k] v seed
+            lappend lines [list $k "$mclab worst (seed $seed)" [expr {$v == -Inf ? "" : $v}]]
+        }
     }
 
     # judge, print, write
@@ -193,19 +286,23 @@ proc prawn::check::run {target args} {
     }} $order] $lines]
     set table {}; set nfail 0; set json {}
     foreach l $lines {
-        lassign $l k lab v
+        lassign $l k lab v lim
         set r [dict get $specrows $k]
         set unit [dict get $r unit]
+        # a line may carry its own limit (the redundancy for the largest
+        # comparator offset); otherwise the row's
+        if {$lim eq ""} { set lim [dict get $r limit] }
         if {$v eq ""} {
             set pass 0; set diff ""
         } else {
-            lassign [prawn::spec::judge $specrows $k $v] pass diff
+            set diff [expr {[dict get $r sense] eq "min" ? $v-$lim : $lim-$v}]
+            set pass [expr {$diff >= 0}]
         }
         if {!$pass} { incr nfail }
-        lappend table [list $k $lab $v [dict get $r limit] [dict get $r brief_value] $unit $diff $pass [dict get $r sense]]
+        lappend table [list $k $lab $v $lim [dict get $r brief_value] $unit $diff $pass [dict get $r sense]]
     }
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
-    set text [formatTable $t $form $table $later $secs]
+    set text [formatTable $t $form $table [infoText $t $info $tlab] $secs]
     puts $text
     prawn::util::writeAtomic [file join $base check.txt] $text\n
     prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $corners $nmc $table $secs]\n
@@ -221,7 +318,42 @@ proc prawn::check::fmt {v unit} {
     format %.4g [prawn::spec::display $v $unit]
 }
 
-proc prawn::check::formatTable {t form table later secs} {
+# Figures beside the table, not rows of the spec: the disturbance at the
+# comparator input, SFDR, ENOB, and the stage's power against the paper's
+# bound with the converter FOM it projects.
+proc prawn::check::infoText {t info tlab} {
+    set out {}
+    dict for {lab d} $info {
+        set parts {}
+        if {[dict exists $d kick_input]} { lappend parts [format "kickback at the comparator input %.3g mV" [expr {[dict get $d kick_input]*1e3}]] }
+        if {[dict exists $d sfdr]} { lappend parts [format "SFDR %.1f dB, ENOB %.2f (stage alone, noise-free transient)" [dict get $d sfdr] [dict get $d enob]] }
+        if {[llength $parts]} { lappend out "$lab: [join $parts {; }]" }
+    }
+    if {[dict exists $info $tlab power] && [dict exists $info $tlab sndr] && [dict exists $info $tlab noise]} {
+        set d [dict get $info $tlab]
+        set p [dict get $d power]
+        set fs [dict get $t fs]
+        set kT [prawn::eqn::kT 300.0]
+        set psig [expr {([dict get $t vfs_diff]/2.0)**2/2}]
+        set lsb [expr {[dict get $t vfs_diff]/2.0**[dict get $t bits]}]
+        # converter projection: the stage's distortion (FFT), its thermal
+        # noise (noise row) and an ideal N-bit quantizer, with the back end
+        # drawing backend_power_factor times the stage's power
+        set pn [expr {$psig*10**(-[dict get $d sndr]/10.0) + [dict get $d noise]**2 + $lsb*$lsb/12}]
+        set sndr [expr {10*log10($psig/$pn)}]
+        set enob [expr {($sndr-1.76)/6.02}]
+        set snr [expr {$psig/([dict get $d noise]**2)}]
+        set pmin [expr {4*$kT*$snr}]
+        set ptot [expr {$p*(1+[dict get $t backend_power_factor])}]
+        lappend out [format "power at %s: stage %.3g mW (op-amp, CMFB, bias, comparators, logic, bootstraps; clock drivers are the bench's), P/fs = %.3g pJ against (P/fs)min = 4kT*SNR = %.3g pJ (SNR %.1f dB from the noise row), %.0fx the bound" \
+            $tlab [expr {$p*1e3}] [expr {$p/$fs*1e12}] [expr {$pmin*1e12}] [expr {10*log10($snr)}] [expr {$p/$fs/$pmin}]]
+        lappend out [format "projected converter: SNDR %.1f dB (stage distortion + thermal noise + %d-bit quantization), ENOB %.2f, power %.3g mW (back end %.1fx the stage), FOM = P/(fs 2^ENOB) = %.3g fJ/conversion-step" \
+            $sndr [dict get $t bits] $enob [expr {$ptot*1e3}] [dict get $t backend_power_factor] [expr {$ptot/($fs*2**$enob)*1e15}]]
+    }
+    join $out \n
+}
+
+proc prawn::check::formatTable {t form table info secs} {
     set out [list "PRAWN check: [dict get $t name], $form form, [format %.0f $secs] s" \
         [format "%-13s %-32s %10s %10s %8s %-6s %10s  %s" row corner measured limit brief unit margin result]]
     set nfail 0
@@ -234,7 +366,7 @@ proc prawn::check::formatTable {t form table later secs} {
             $bf $unit [expr {$diff eq "" ? "-" : [fmt $diff $unit]}] [expr {$pass ? "pass" : "FAIL"}]]
     }
     lappend out "[llength $table] figures, $nfail failing"
-    lappend out "not benched in this release (whole stage, release 0.2 part 2): [join $later {, }]"
+    if {$info ne ""} { lappend out $info }
     join $out \n
 }
 

@@ -34,6 +34,7 @@ namespace eval prawn::size {
         l_casc pos gmid_casc pos l_load pos gmid_load pos l_tail pos gmid_tail pos
         l_o2 pos gmid_o2 pos l_cbias pos gmid_cbias pos gmid_ocbias pos gbw_margin pos l_ocasc pos cmfb_cap_ratio pos cmfb1_cc pos wfinger pos
         ibias pos rz_factor pos rz_w pos
+        sw_lsb_fraction pos sw_tg_wmax pos boot_ratio pos comp_margin pos comp_l pos
     }
 }
 

@@ -1,0 +1,619 @@
+# The whole 1.5-bit stage around the op-amp: switch and comparator sizing,
+# the sized stage netlist, the bench-fed clock phases, and the stage
+# benches (comparator offset and kickback, gain and settling with the real
+# switches, coherent FFT, supply spur).
+package require math::fourier
+package require math::statistics
+
+namespace eval prawn::stage {
+    # Switch characterization corner: the slow, low-supply corner at both
+    # temperature extremes (the worst on-resistance and the largest spread)
+    variable swCorner {ss 0.9 {-40 125}}
+    # PMOS/NMOS width ratio of the reference transmission gates
+    variable pratio 2
+    # comparator latch, precharge and tail widths (um): minimum-length
+    # devices well above minimum width, so their mismatch sits behind the
+    # input pairs' gain; the tail passes both pairs' current
+    variable compFixed {w_cn 2 w_cp 2 w_cr 1}
+    # bootstrap circuit device width (um); reset switch across the outputs
+    variable wBoot 2
+    variable wReset 2
+    # bench: source resistance per side of the input (ohm) and the supply
+    # impedance of the spur bench (ohm, H)
+    variable rSource 100
+    variable zSupply {0.5 1e-9}
+    # inverter chain of the spur bench: kit cell, stages, and its clock in
+    # periods of fs (aliases to the spur bin, not synchronous with fs)
+    variable spurCell sg13g2_inv_4
+    variable spurStages 16
+    # comparator offset bench: clock period, ramp half-range around the
+    # threshold and the number of decisions along it
+    variable compTper 5e-9
+    variable compRamp 0.15
+    variable compSteps 200
+    # FFT record: points and input cycles (prime), short and full form
+    variable fft {short {32 7} full {128 29}}
+    # warm-up clock periods before any record: the CMFB settles from its
+    # DC start
+    variable warmup 6
+    # comparator clock after the fall of p1e: the bootstrapped top-plate
+    # switch needs about 0.3 ns to turn off (sgain bench: a 0.1 ns delay let
+    # the kickback into the sampled charge, 0.3 % gain error)
+    variable compDelay 0.4e-9
+}
+
+# -- sizing
+
+# Bootstrap gate boost as a fraction of VDD: Cb against the gate load
+proc prawn::stage::kboot {t} {
+    set r [dict get $t boot_ratio]
+    expr {$r/(1.0+$r)}
+}
+
+# On-resistance (ohm for 1 um) of the transmission gate and of the
+# bootstrapped NMOS over the input swing, per temperature, from ngspice.
+# Returns dict temp -> {tg {v r ...} bs {v r ...}}.
+proc prawn::stage::switchChar {t} {
+    variable swCorner; variable pratio
+    lassign $swCorner mos sc temps
+    set vdd [expr {$sc*[dict get $t vdd]}]
+    set dir [prawn::util::build char switch]
+    file mkdir $dir
+    set out [file join $dir ron.txt]
+    file delete -force $out
+    set map [list @MOS@ $mos @VDD@ $vdd @PRATIO@ $pratio @KBOOT@ [format %.4f [kboot $t]] \
+        @OUT@ ron.txt @TEMPS@ $temps @VLO@ 0.3 @VHI@ 0.9 @VSTEP@ 0.01]
+    prawn::util::writeAtomic [file join $dir ron.sp] [string map $map [prawn::util::slurp [prawn::util::root blocks stage ron.sp.in]]]
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    catch {exec env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $dir] && exec ngspice -b ron.sp > ron.log 2>&1"}
+    if {![file exists $out]} { prawn::util::fail "switch characterization failed: see [file join $dir ron.log]" }
+    set rows [split [string trim [prawn::util::slurp $out]] \n]
+    set r {}; set block -1; set last Inf
+    foreach line $rows {
+        lassign $line v rtg rbs
+        if {$v < $last} { incr block }
+        set last $v
+        set tc [lindex $temps $block]
+        dict lappend r $tc tg $v $rtg
+        dict lappend r $tc bs $v $rbs
+    }
+    # dict lappend gives {tg v r tg v r ...}: regroup
+    set res {}
+    dict for {tc l} $r {
+        set tg {}; set bs {}
+        foreach {k v x} $l { if {$k eq "tg"} { lappend tg $v $x } else { lappend bs $v $x } }
+        dict set res $tc [dict create tg $tg bs $bs]
+    }
+    return $res
+}
+
+# Largest R and largest spread of R (ohm for 1 um) within [lo, hi] over
+# every temperature of a characterization, for switch kind tg or bs; and
+# R at a given level.
+proc prawn::stage::rStats {char kind lo hi} {
+    set rmax 0; set dr 0
+    dict for {tc d} $char {
+        set mx 0; set mn Inf
+        foreach {v r} [dict get $d $kind] {
+            if {$v < $lo-1e-9 || $v > $hi+1e-9} continue
+            set mx [expr {max($mx,$r)}]; set mn [expr {min($mn,$r)}]
+        }
+        set rmax [expr {max($rmax,$mx)}]
+        set dr [expr {max($dr,$mx-$mn)}]
+    }
+    list $rmax $dr
+}
+
+# Pelgrom threshold coefficient of sg13_lv_nmos (V um), from the kit's
+# mismatch parameters: sigma(dVT) of one device = A/sqrt(W L).
+proc prawn::stage::avt {} {
+    set d [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set m [prawn::util::slurp [file join $d sg13g2_moslv_mismatch.lib]]
+    if {![regexp {sg13g2_lv_nmos_delvto_mm\s*=\s*([0-9.eE+-]+)} $m -> a]} {
+        prawn::util::fail "cannot read sg13g2_lv_nmos_delvto_mm from the kit's sg13g2_moslv_mismatch.lib"
+    }
+    return $a
+}
+
+# Stage sizes: switches for linearity and settling, bootstrap capacitors,
+# comparator input pairs for the offset row. Returns {params steps}: the
+# netlist parameters (SI) and report steps like prawn::size::analyse's.
+proc prawn::stage::sizes {t steps} {
+    variable compFixed; variable wBoot; variable wReset; variable pratio
+    set specrows [prawn::spec::load [prawn::util::root [dict get $t spec]]]
+    set st {}
+    set S {{key label value unit eq} {
+        upvar st st
+        lappend st [list $key $label $value $unit $eq]
+        return $value
+    }}
+    set S [list apply $S]
+    set pi [expr {acos(-1)}]
+    set fs [dict get $t fs]; set vcm [dict get $t vcm]
+    set cs [prawn::size::value $steps cs]; set cf [prawn::size::value $steps cf]
+    set lsb [expr {[dict get $t vfs_diff]/2.0**[dict get $t bits]}]
+    set a [expr {[dict get $t vfs_diff]/4.0}]
+    set wf [dict get $t wfinger]
+    set char [switchChar $t]
+    # -- sampling switch: the signal-dependent part of the tracking delay,
+    # w*C*dR*A at the Nyquist frequency, kept under a fraction of an LSB
+    set eps [expr {[dict get $t sw_lsb_fraction]*$lsb}]
+    set w [expr {$pi*$fs}]
+    lassign [rStats $char tg [expr {$vcm-$a}] [expr {$vcm+$a}]] tgmax tgdr
+    lassign [rStats $char bs [expr {$vcm-$a}] [expr {$vcm+$a}]] bsmax bsdr
+    {*}$S sw_dr_tg "transmission gate: R spread over the swing, 1 um" $tgdr ohm "ss, 0.9 VDD, -40/125 C (ngspice)"
+    {*}$S sw_dr_bs "bootstrapped NMOS: R spread over the swing, 1 um" $bsdr ohm "gate [format %.2f [kboot $t]] VDD above the input"
+    set wtg [{*}$S w_tg_need "transmission gate width for linearity" [expr {$w*$cs*$a*$tgdr/$eps}] um \
+        "pi fs * Cs * A * dR(1um)/W <= sw_lsb_fraction * LSB"]
+    set wbs [expr {$w*$cs*$a*$bsdr/$eps}]
+    {*}$S w_bs_need "bootstrapped switch width for linearity" $wbs um "same, bootstrapped"
+    # settling of the sampling network to a quarter LSB in the sampling phase
+    set ts [expr {0.5/$fs - 2*[dict get $t t_nonoverlap]}]
+    set tau [expr {$ts/log(4*2.0**[dict get $t bits])}]
+    set wtau [{*}$S w_bs_tau "bootstrapped width for tracking settling" [expr {$bsmax*($cs+$cf)/$tau}] um \
+        "Rmax(1um)/W * (Cs+Cf) <= t_sample/ln(4*2^N) (top switch in series)"]
+    set wsi [expr {max($wbs, $wtau)}]
+    set choice [expr {$wtg <= [dict get $t sw_tg_wmax] ? "tg" : "bootstrapped"}]
+    {*}$S sw_kind "input switch: bootstrapped (1) or transmission gate (0)" [expr {$choice eq "tg" ? 0 : 1}] - \
+        "transmission gate only if its width <= sw_tg_wmax ([dict get $t sw_tg_wmax] um)"
+    lassign [prawn::netlist::quantize [expr {$wsi*1e-6}] [expr {$wf*1e-6}]] wsi ngsi
+    {*}$S w_si "input, feedback and DAC switch width" [expr {$wsi*1e6}] um "fingers of wfinger"
+    # top switch: both capacitors through one device at the constant vcmi,
+    # the same time constant as the input switch
+    lassign [rStats $char bs [dict get $t vcm_in] [dict get $t vcm_in]] rtop
+    lassign [prawn::netlist::quantize [expr {$rtop*($cs+$cf)/($bsmax*$cs)*$wsi}] [expr {$wf*1e-6}]] wst ngst
+    {*}$S w_st "top-plate switch width" [expr {$wst*1e6}] um "R(vcmi)/W_st*(Cs+Cf) = Rmax/W_si*Cs"
+    # bootstrap capacitor against the gates it lifts (two switches) and
+    # the bootstrap devices on that node
+    set corner [dict get $t corner]
+    set cgw [prawn::tables::lookup nmos $corner 0.13 gmid 5 cggw]
+    set cg [expr {(2*$wsi + 3*$wBoot*1e-6)*$cgw}]
+    set cb [{*}$S cboot "bootstrap capacitor" [expr {[dict get $t boot_ratio]*$cg}] F "boot_ratio * (2 W_si + 3 W_boot) * Cgg/W"]
+    set cgt [expr {(2*$wst + 3*$wBoot*1e-6)*$cgw}]
+    set cbt [{*}$S cboot_top "bootstrap capacitor, top switch" [expr {[dict get $t boot_ratio]*$cgt}] F "same, two top switches"]
+    # -- comparator: four input devices (two pairs) add their threshold
+    # mismatch: sigma^2 = 4 A^2/(W L), for a share of the offset row
+    set avt [avt]
+    set sig [expr {[prawn::spec::limit $specrows comp_offset]/[dict get $t comp_margin]}]
+    {*}$S avt "NMOS threshold mismatch coefficient (kit)" [expr {$avt*1e-6}] V*m "sigma(dVT) = A/sqrt(WL), sg13g2_moslv_mismatch.lib"
+    {*}$S comp_sigma "input-pair offset aimed for" $sig V "spec comp_offset / comp_margin"
+    set lc [dict get $t comp_l]
+    set wl [expr {4*($avt/$sig)**2}]
+    {*}$S comp_wl "comparator input device area" $wl um2 "4 A^2 / sigma^2 (two pairs)"
+    # whole fingers, rounded up: the area is a minimum
+    set ngci [expr {max(1, int(ceil($wl/$lc/$wf - 1e-9)))}]
+    set wci [expr {$ngci*$wf*1e-6}]
+    {*}$S w_ci "comparator input device width" [expr {$wci*1e6}] um "W L / comp_l, fingers of wfinger"
+    # -- parameters
+    set p [dict create w_si $wsi ng_si $ngsi w_sip [expr {$pratio*$wsi}] ng_sip $ngsi \
+        w_st $wst ng_st $ngst cbs_s [prawn::bench::mimSide $cb] cbf_s [prawn::bench::mimSide $cb] \
+        cbt_s [prawn::bench::mimSide $cbt] w_b [expr {$wBoot*1e-6}] \
+        w_so [expr {$wReset*1e-6}] ng_so 1 w_sop [expr {$pratio*$wReset*1e-6}] ng_sop 1 \
+        w_ci $wci ng_ci $ngci l_ci [expr {$lc*1e-6}] w_ct [expr {2*$wci}] ng_ct [expr {2*$ngci}]]
+    foreach {k v} $compFixed { dict set p $k [expr {$v*1e-6}] }
+    list $p $st
+}
+
+# The sized stage netlist text.
+proc prawn::stage::netlist {t steps} {
+    lassign [sizes $t $steps] p st
+    set lines {}
+    dict for {k v} $p {
+        if {[string match *_s $k]} {
+            lappend lines [format ".param %s=%.3f" $k $v]
+        } elseif {[string match ng_* $k]} {
+            lappend lines ".param $k=$v"
+        } else {
+            lappend lines ".param $k=[prawn::netlist::um $v]"
+        }
+    }
+    # the MDAC capacitors come from mdac.sp, included beside this file
+    set hdr "* sized by PRAWN for target [dict get $t name]"
+    string map [list @PARAMS@ "$hdr\n[join $lines \n]"] [prawn::util::slurp [prawn::util::root blocks stage stage.sp.in]]
+}
+
+proc prawn::stage::report {t steps} {
+    lassign [sizes $t $steps] p st
+    prawn::size::report $t $st
+}
+
+# -- clocks
+
+# Bench-fed non-overlapping phases. The bench starts inside a sampling
+# phase (a clean DC state: every sampling switch on, every amplify switch
+# off), then runs one period per element of amps: amplify for that long
+# (s), non-overlap, sample for T/2 - 2 tno, 2 tno. p1e falls 0.5 ns before
+# p1 (bottom-plate sampling); the comparators evaluate from compDelay
+# after p1e starts to fall (once the top-plate switch is off, so their
+# kickback cannot reach the sampled charge) to 0.5 ns after the amplify
+# phase ends.
+# Returns dict: text (PWL sources), sample (sampling instants: the first
+# is the DC start's), amp (times just before each amplify phase ends),
+# ampStart, tstop.
+proc prawn::stage::clocks {t vdd amps} {
+    set tno [dict get $t t_nonoverlap]
+    set T [expr {1.0/[dict get $t fs]}]
+    set S [expr {$T/2 - 2*$tno}]
+    variable compDelay
+    set early 0.5e-9; set tr 0.1e-9
+    set p1 {}; set p1e {}; set p2 {}; set pc {}
+    set sample {}; set amp {}; set ampStart {}
+    # first sampling phase from t = 0
+    set ts 0.0
+    lappend p1 [list -1 [expr {$ts+$S}]]
+    lappend p1e [list -1 [expr {$ts+$S-$early}]]
+    lappend sample [expr {$ts+$S-$early}]
+    set tc [expr {$ts+$S-$early+$compDelay}]
+    set t0 [expr {$ts+$S+2*$tno}]
+    foreach a $amps {
+        lappend p2 [list $t0 [expr {$t0+$a}]]
+        lappend ampStart $t0
+        lappend amp [expr {$t0+$a-0.05e-9}]
+        lappend pc [list $tc [expr {$t0+$a+$early}]]
+        set ts [expr {$t0+$a+$tno}]
+        lappend p1 [list $ts [expr {$ts+$S}]]
+        lappend p1e [list $ts [expr {$ts+$S-$early}]]
+        lappend sample [expr {$ts+$S-$early}]
+        set tc [expr {$ts+$S-$early+$compDelay}]
+        set t0 [expr {$ts+$S+2*$tno}]
+    }
+    set tstop [expr {$t0 - 2*$tno}]
+    set lines {}
+    foreach {name iv} [list p1 $p1 p1e $p1e p2 $p2 pc $pc] {
+        lappend lines [pwlLine v$name $name $iv $vdd $tr 0]
+        if {$name ne "pc"} { lappend lines [pwlLine v${name}b ${name}b $iv $vdd $tr 1] }
+    }
+    dict create text [join $lines \n] sample $sample amp $amp ampStart $ampStart tstop $tstop
+}
+
+# One PWL source high during each interval {rise fall} (rise -1: high
+# from the start); inverted when inv is 1.
+proc prawn::stage::pwlLine {src node intervals vdd tr inv} {
+    set hi [expr {$inv ? 0 : $vdd}]; set lo [expr {$inv ? $vdd : 0}]
+    set pts {}
+    set first [lindex $intervals 0 0]
+    lappend pts 0 [expr {$first < 0 ? $hi : $lo}]
+    foreach iv $intervals {
+        lassign $iv r f
+        if {$r >= 0} { lappend pts [format %.4e $r] $lo [format %.4e [expr {$r+$tr}]] $hi }
+        lappend pts [format %.4e $f] $hi [format %.4e [expr {$f+$tr}]] $lo
+    }
+    return "$src $node 0 pwl([join $pts { }])"
+}
+
+# -- benches
+
+# The stage instance of a bench with its DC-start helpers and the next
+# stage's load. sfx names a second instance; cip/cin feed its sub-ADC.
+proc prawn::stage::dut {sfx cip cin} {
+    set x x1$sfx; set op oap$sfx; set on oan$sfx
+    set l [list "$x vdd 0 vip vin $cip $cin refp refn vcm vcmi rthp rthn ibias p1 p1b p1e p1eb pc p2 p2b $op $on dh$sfx dl$sfx cm1$sfx cm2$sfx stage" \
+        "* DC level of the op-amp's CMFB controls at the start (the rest state" \
+        "* of the switched-capacitor CMFB), released 0.5 ns into the run" \
+        "eh1$sfx h1$sfx 0 vol='v($x.xoa.vbp)+0.5*(v($x.xoa.o1a)+v($x.xoa.o1b))-v($x.xoa.vref1)'" \
+        "eh2$sfx h2$sfx 0 vol='v($x.xoa.vbn2)+0.5*(v($op)+v($on))-v(vcm)'" \
+        "sh1$sfx h1$sfx cm1$sfx hold 0 swhold" "sh2$sfx h2$sfx cm2$sfx hold 0 swhold" \
+        ".nodeset v($op)={vcmv} v($on)={vcmv}" \
+        "* next stage: its sampling capacitors (MIM) and parasitics" \
+        "xclp$sfx $op 0 cap_cmim l={cl_s*1u} w={cl_s*1u}" "xcln$sfx $on 0 cap_cmim l={cl_s*1u} w={cl_s*1u}" \
+        "clxp$sfx $op 0 {cx}" "clxn$sfx $on 0 {cx}"]
+    join $l \n
+}
+
+# Input source text: differential waveform source vsd (node sd, volts
+# differential) split about vcm, through the source resistance.
+proc prawn::stage::input {wave} {
+    variable rSource
+    join [list "vsd sd 0 $wave" \
+        "esp sip 0 vol='v(vcm)+v(sd)/2'" "esn sin 0 vol='v(vcm)-v(sd)/2'" \
+        "rsp sip vip $rSource" "rsn sin vin $rSource"] \n
+}
+
+# PWL of a differential input that holds value k from the middle of the
+# amplify phase before sampling instant k until the next one.
+proc prawn::stage::stepInput {clk values} {
+    set pts [list 0 [format %.6f [lindex $values 0]]]
+    foreach v [lrange $values 1 end] ts [lrange [dict get $clk ampStart] 0 end] {
+        if {$v eq "" || $ts eq ""} break
+        set tch [expr {$ts + 2e-9}]
+        lappend pts [format %.4e $tch] [lindex $pts end] [format %.4e [expr {$tch+0.1e-9}]] [format %.6f $v]
+    }
+    return "pwl([join $pts { }])"
+}
+
+# Deck of a stage bench at corner c in dir. Benches:
+#   sgain  gain (two inputs inside d = 0, long amplify phases) and
+#          settling of the largest residues (+-0.48 V) at the end of the
+#          nominal amplify phase against their long-phase final values
+#   fft    coherent record of the residue and the decisions (sine input)
+#   spur   the same record with a DC input and the inverter chain
+#          switching on the shared supply
+#   kick   two stages on one input: x1's sub-ADC on it, x1k's sub-ADC on a
+#          copy; the residue difference is the kickback
+# Returns the run.sp path; the bench's meta data (what each result means)
+# is written to meta.txt beside it.
+proc prawn::stage::deck {t bench c design dir args} {
+    variable warmup; variable fft; variable zSupply; variable spurCell; variable spurStages; variable rSource
+    set opts [dict merge {-form short} $args]
+    lassign $c m k temp s seed
+    set vdd [expr {$s*[dict get $t vdd]}]
+    set vcm [dict get $t vcm]
+    set T [expr {1.0/[dict get $t fs]}]
+    set tno [dict get $t t_nonoverlap]
+    set tamp [expr {$T/2-$tno}]
+    set vref [expr {[dict get $t vfs_diff]/2.0}]
+    set title ""; set supply "rsup vsup vdd 1m"; set snote "ideal (1 mOhm)"; set extra ""
+    set meas {}; set saves {v(oap) v(oan) v(dh) v(dl) i(vsup)}
+    set dutText [dut "" vip vin]
+    set meta [dict create bench $bench]
+    switch -- $bench {
+        sgain {
+            set title "gain and settling with the real switches"
+            set g 0.1; set vs [expr {$vref - 0.01}]
+            set long [expr {2*$T}]
+            set amps [lrepeat $warmup $tamp]
+            set vals [lrepeat $warmup 0.0]
+            foreach v [list $g -$g $vs -$vs] { lappend amps $long; lappend vals $v }
+            set clk [clocks $t $vdd $amps]
+            set wave [stepInput $clk $vals]
+            set i 0
+            foreach a [lrange [dict get $clk amp] $warmup end] st [lrange [dict get $clk ampStart] $warmup end] {
+                lappend meas [list fin$i $a] [list amp$i [expr {$st+$tamp-0.05e-9}]]
+                incr i
+            }
+            dict set meta inputs [list $g -$g $vs -$vs]
+        }
+        fft - spur {
+            lassign [dict get $fft [dict get $opts -form]] n cyc
+            set amps [lrepeat [expr {$warmup+$n}] $tamp]
+            set clk [clocks $t $vdd $amps]
+            set t0 [lindex [dict get $clk sample] $warmup]
+            if {$bench eq "fft"} {
+                set title "coherent FFT record: $n points, $cyc cycles"
+                # near full scale: 0.5 dB below, so the peaks stay inside the
+                # residue's range with the comparators' offsets
+                set amp [expr {$vref*10**(-0.5/20)}]
+                set fin [expr {double($cyc)/$n*[dict get $t fs]}]
+                # the phase puts sample 0 of the record at t0
+                set wave [format "sin(0 %.6f %.6e 0 0 %.4f)" $amp $fin [expr {-360.0*fmod($fin*$t0,1.0)}]]
+                dict set meta fin $fin; dict set meta amp $amp
+            } else {
+                set title "supply spur: $spurStages $spurCell on the shared supply"
+                set wave "dc 0.03"
+                lassign $zSupply zr zl
+                set supply "rsup vsup vz $zr\nlsup vz vdd $zl"
+                set snote "[expr {$zr}] ohm in series with [expr {$zl*1e9}] nH to the ideal source"
+                # chain clock: bin cyc of the record, aliased from above fs
+                set fd [expr {(3.0*$n + $cyc)/$n*[dict get $t fs]}]
+                set lines [list ".include sg13g2_stdcell.spice" \
+                    [format "vdig dg0 0 pulse(0 {vddv} 0 50p 50p %.4e %.4e)" [expr {0.5/$fd-50e-12}] [expr {1.0/$fd}]]]
+                for {set i 0} {$i < $spurStages} {incr i} {
+                    lappend lines "xinv$i dg[expr {$i+1}] dg$i vdd 0 $spurCell"
+                }
+                set extra [join $lines \n]
+                dict set meta fdig $fd
+            }
+            set i 0
+            foreach a [lrange [dict get $clk amp] $warmup end] { lappend meas [list r$i $a]; incr i }
+            dict set meta n $n; dict set meta cycles $cyc
+            dict set meta tavg [list [lindex [dict get $clk ampStart] $warmup] [dict get $clk tstop]]
+        }
+        kick {
+            set title "comparator kickback: x1's sub-ADC on the input, x1k's on a copy"
+            # just past the upper threshold: the slowest regeneration
+            set vk [expr {$vref/4 + 0.002}]
+            set amps [lrepeat [expr {$warmup+2}] $tamp]
+            set clk [clocks $t $vdd $amps]
+            set wave "dc $vk"
+            append dutText \n "* the copy of the input for x1k's sub-ADC: same source resistance" \
+                \n "rkp sip kip $rSource" \n "rkn sin kin $rSource" \n [dut k kip kin]
+            lappend saves v(oapk) v(oank) v(vip) v(vin)
+            set i 0
+            foreach a [lrange [dict get $clk amp] $warmup end] { lappend meas [list r$i $a] [list rk$i $a]; incr i }
+            # the input's disturbance while the comparators regenerate
+            set ts [lindex [dict get $clk sample] end-1]
+            dict set meta window [list [expr {$ts-1e-9}] [expr {$ts+2.5e-9}]]
+            dict set meta vk $vk
+        }
+        default { prawn::util::fail "unknown stage bench '$bench'" }
+    }
+    set cirmap [list @TITLE@ $title @CORNER@ [prawn::bench::label $c] @LIBS@ [prawn::bench::libs $c] @TEMP@ $temp \
+        @VDD@ $vdd @VCM@ $vcm @VCMI@ [dict get $t vcm_in] @VREF@ $vref @RSRC@ $rSource \
+        @SUPPLYNOTE@ $snote @SUPPLY@ $supply @IBIAS@ [dict get $t ibias] @CLOCKS@ [dict get $clk text] \
+        @INPUT@ [input $wave] @DUT@ $dutText @EXTRA@ $extra]
+    set dsn [file normalize $design]
+    set cir [string map $cirmap [prawn::util::slurp [prawn::util::root blocks stage stage.cir.in]]]
+    foreach f {opamp.sp mdac.sp stage.sp} {
+        set cir [string map [list ".include $f" ".include [file join $dsn $f]"] $cir]
+    }
+    # control: save only what is read, run, read each instant
+    set ctl [list "* PRAWN stage bench $bench, corner [prawn::bench::label $c]. Writes res.txt." ".control" \
+        "set wr_singlescale" "option numdgt=7" \
+        [expr {$seed ? "setseed $seed" : "* nominal devices"}] "source ckt.cir" "save [join $saves { }]" \
+        [format "tran 0.1n %.6e 0 0.1n" [dict get $clk tstop]] \
+        "let vd = v(oap)-v(oan)" "let dd = v(dh)+v(dl)" "echo \"bench $bench\" > res.txt"]
+    if {$bench eq "kick"} {
+        lappend ctl "let vdk = v(oapk)-v(oank)" "let vin_d = v(vip)-v(vin)"
+        lassign [dict get $meta window] w0 w1
+        lappend ctl [format "meas tran kmax max vin_d from=%.4e to=%.4e" $w0 $w1] \
+            [format "meas tran kmin min vin_d from=%.4e to=%.4e" $w0 $w1] \
+            [format "meas tran kref find vin_d at=%.4e" $w0] \
+            "echo \"kick_in_max \$&kmax\" >> res.txt" "echo \"kick_in_min \$&kmin\" >> res.txt" "echo \"kick_in_ref \$&kref\" >> res.txt"
+    }
+    foreach mt $meas {
+        lassign $mt name at
+        set vec [expr {[string match rk* $name] ? "vdk" : "vd"}]
+        lappend ctl [format "meas tran %s find %s at=%.5e" $name $vec $at] "echo \"$name \$&$name\" >> res.txt"
+        if {$vec eq "vd"} {
+            lappend ctl [format "meas tran d%s find dd at=%.5e" $name $at] "echo \"d$name \$&d$name\" >> res.txt"
+        }
+    }
+    if {[dict exists $meta tavg]} {
+        lassign [dict get $meta tavg] a0 a1
+        lappend ctl "let isup = -i(vsup)" [format "meas tran iavg avg isup from=%.5e to=%.5e" $a0 $a1] \
+            "echo \"iavg \$&iavg\" >> res.txt"
+    }
+    lappend ctl "quit" ".endc" ".end"
+    file mkdir $dir
+    prawn::util::writeAtomic [file join $dir ckt.cir] $cir
+    prawn::util::writeAtomic [file join $dir run.sp] [join $ctl \n]\n
+    prawn::util::writeAtomic [file join $dir meta.txt] $meta\n
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    file delete -force [file join $dir res.txt]
+    return [file join $dir run.sp]
+}
+
+# -- reading the benches
+
+# res.txt of a stage bench as a dict (numbers only) and meta.txt.
+proc prawn::stage::results {dir} {
+    set r [prawn::bench::readResults $dir]
+    set mf [file join $dir meta.txt]
+    set meta [expr {[file exists $mf] ? [prawn::util::slurp $mf] : {}}]
+    list $r $meta
+}
+
+# The stage input reconstructed from residue r and decision d (-1, 0, 1),
+# the decision read as the sum of the two comparator outputs (0, VDD, 2VDD):
+# vin = (r + d Vref)/2, the ideal digital correction of a 1.5-bit stage.
+proc prawn::stage::reconstruct {r key n vref vdd} {
+    set x {}
+    for {set i 0} {$i < $n} {incr i} {
+        if {![dict exists $r $key$i] || ![dict exists $r d$key$i]} { return {} }
+        set d [expr {round([dict get $r d$key$i]/$vdd) - 1}]
+        lappend x [expr {([dict get $r $key$i] + $d*$vref)/2.0}]
+    }
+    return $x
+}
+
+# Power spectrum (one-sided, bins 0..n/2) of a coherent record: no window,
+# since the record holds a whole number of input cycles and every tone
+# falls exactly on a bin (no leakage).
+proc prawn::stage::spectrum {x} {
+    set n [llength $x]
+    set mean [expr {[tcl::mathop::+ {*}$x]/double($n)}]
+    set y {}
+    foreach v $x { lappend y [expr {$v-$mean}] }
+    set p {}
+    set i 0
+    foreach c [math::fourier::dft $y] {
+        if {$i > $n/2} break
+        lassign $c re im
+        # amplitude of a real tone on bin i: 2|X|/n (1|X|/n at 0 and n/2)
+        set a [expr {($i == 0 || 2*$i == $n ? 1.0 : 2.0)*hypot($re,$im)/$n}]
+        lappend p [expr {$a*$a/2}]
+        incr i
+    }
+    return $p
+}
+
+# SNDR, SFDR (dB) and ENOB of a tone on bin k of spectrum p (DC excluded).
+proc prawn::stage::toneFigures {p k} {
+    set ps [lindex $p $k]
+    set pn 0; set spur 0
+    for {set i 1} {$i < [llength $p]} {incr i} {
+        if {$i == $k} continue
+        set pn [expr {$pn + [lindex $p $i]}]
+        set spur [expr {max($spur, [lindex $p $i])}]
+    }
+    set sndr [expr {10*log10($ps/max($pn,1e-30))}]
+    set sfdr [expr {10*log10($ps/max($spur,1e-30))}]
+    list $sndr $sfdr [expr {($sndr-1.76)/6.02}]
+}
+
+# Level (dBFS) of bin k of spectrum p: full scale is a sine of amplitude
+# VFS,diff/2 at the stage input.
+proc prawn::stage::dbfs {p k vfs} {
+    set pfs [expr {($vfs/2.0)**2/2}]
+    expr {10*log10(max([lindex $p $k],1e-30)/$pfs)}
+}
+
+# Figures of one stage bench directory as a dict.
+proc prawn::stage::figures {t dir vdd} {
+    lassign [results $dir] r meta
+    if {![dict exists $meta bench]} { return {} }
+    set vref [expr {[dict get $t vfs_diff]/2.0}]
+    set lsb [expr {[dict get $t vfs_diff]/2.0**[dict get $t bits]}]
+    set f {}
+    switch -- [dict get $meta bench] {
+        sgain {
+            if {[llength [reconstruct $r fin 4 $vref $vdd]] != 4} { return {} }
+            lassign [dict get $meta inputs] g
+            # d = 0 for both gain inputs: the residue alone carries the gain
+            set gain [expr {([dict get $r fin0]-[dict get $r fin1])/(2*$g)}]
+            dict set f gain_error_signed [expr {($gain-2.0)/2.0}]
+            set e 0
+            foreach i {2 3} { set e [expr {max($e, abs([dict get $r amp$i]-[dict get $r fin$i]))}] }
+            dict set f settling [expr {$e/2.0/$lsb}]
+        }
+        fft {
+            set x [reconstruct $r r [dict get $meta n] $vref $vdd]
+            if {$x eq ""} { return {} }
+            lassign [toneFigures [spectrum $x] [dict get $meta cycles]] sndr sfdr enob
+            dict set f sndr $sndr; dict set f sfdr $sfdr; dict set f enob $enob
+            if {[dict exists $r iavg]} { dict set f power [expr {$vdd*[dict get $r iavg]}] }
+        }
+        spur {
+            set x [reconstruct $r r [dict get $meta n] $vref $vdd]
+            if {$x eq ""} { return {} }
+            dict set f spur [dbfs [spectrum $x] [dict get $meta cycles] [dict get $t vfs_diff]]
+        }
+        compoff {
+            # offsets of both comparators; a threshold outside the ramp
+            # (no decision change) counts as the ramp's half-range
+            set vref2 [expr {$vref/4}]
+            foreach {key th} [list th_h $vref2 th_l [expr {-$vref2}]] n {offset_h offset_l} {
+                dict set f $n [expr {[dict exists $r $key] ? [dict get $r $key]-$th : [dict get $meta ramp]}]
+            }
+        }
+        kick {
+            set e 0
+            for {set i 0} {[dict exists $r r$i]} {incr i} {
+                set e [expr {max($e, abs([dict get $r r$i]-[dict get $r rk$i])/2.0)}]
+            }
+            dict set f kickback $e
+            if {[dict exists $r kick_in_max]} {
+                set ref [dict get $r kick_in_ref]
+                dict set f kick_input [expr {max([dict get $r kick_in_max]-$ref, $ref-[dict get $r kick_in_min])}]
+            }
+        }
+    }
+    return $f
+}
+
+# Deck of the comparator offset bench (both comparators, one corner or
+# Monte Carlo seed). The comparator sizes are read from the design's
+# stage.sp, so a hand-edited design is benched as it stands.
+proc prawn::stage::compDeck {t c design dir} {
+    variable compTper; variable compRamp; variable compSteps
+    lassign $c m k temp s seed
+    set vdd [expr {$s*[dict get $t vdd]}]
+    set dsn [file normalize $design]
+    set params {}
+    foreach line [split [prawn::util::slurp [file join $dsn stage.sp]] \n] {
+        if {[regexp {^\.param ((w|ng|l)_c[intpr]+=\S+)$} $line -> kv]} { lappend params ".param $kv" }
+    }
+    if {[llength $params] < 8} { prawn::util::fail "design $dsn: stage.sp lacks the comparator sizes" }
+    set tramp [expr {$compSteps*$compTper}]
+    set map [list @CORNER@ [prawn::bench::label $c] @LIBS@ [prawn::bench::libs $c] @TEMP@ $temp @VDD@ $vdd \
+        @VCM@ [dict get $t vcm] @VREF@ [expr {[dict get $t vfs_diff]/2.0}] @PARAMS@ [join $params \n] \
+        @TCLK@ $compTper @RAMP@ $compRamp @TRAMP@ $tramp]
+    set cir [string map $map [prawn::util::slurp [prawn::util::root blocks stage compoff.cir.in]]]
+    set cir [string map [list ".include stage.sp" ".include [file join $dsn stage.sp]"] $cir]
+    # the stage.sp subckt stage needs the MDAC and op-amp files only when
+    # instantiated; the comparator subckts stand alone
+    set ctl [list "* PRAWN comparator offset bench, corner [prawn::bench::label $c]. Writes res.txt." ".control" \
+        "set wr_singlescale" "option numdgt=7" [expr {$seed ? "setseed $seed" : "* nominal devices"}] \
+        "source ckt.cir" "save v(dh) v(dl) v(sh) v(sl)" [format "tran 0.1n %.6e 0 0.05n" $tramp] \
+        "echo \"bench compoff\" > res.txt" \
+        "meas tran vh find v(sh) when v(dh)=[expr {$vdd/2}] rise=1" \
+        "meas tran vl find v(sl) when v(dl)=[expr {$vdd/2}] rise=1" \
+        "echo \"th_h \$&vh\" >> res.txt" "echo \"th_l \$&vl\" >> res.txt" "quit" ".endc" ".end"]
+    file mkdir $dir
+    prawn::util::writeAtomic [file join $dir ckt.cir] $cir
+    prawn::util::writeAtomic [file join $dir run.sp] [join $ctl \n]\n
+    prawn::util::writeAtomic [file join $dir meta.txt] [list bench compoff ramp $compRamp]\n
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    file delete -force [file join $dir res.txt]
+    return [file join $dir run.sp]
+}
