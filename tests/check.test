@@ -137,14 +137,6 @@ test check-current-1 {supply current: the mirror ratios by hand, and a planted d
 # ---- the short check of the committed design, then the planted faults on
 # copies of its sized netlist at the same corners
 
-proc failing {jsonfile} {
-    set j [json::json2dict [fileutil::cat $jsonfile]]
-    set f {}
-    foreach r [dict get $j rows] {
-        if {![dict get $r pass]} { lappend f [dict get $r row] }
-    }
-    lsort -unique $f
-}
 
 set nominal [file join $::env(PRAWN_BUILD) nominal]
 test check-short-1 {bin/prawn check passes every row of the short form on the committed target} -body {
@@ -157,8 +149,9 @@ test check-short-1 {bin/prawn check passes every row of the short form on the co
 testConstraint shortDone [info exists ::shortCorners]
 
 # Plant a fault in a copy of the sized design; run the short check at the
-# corners the nominal check chose; return the rows that fail.
-proc plant {name edits} {
+# corners the nominal check chose (the op-amp's benches unless told
+# otherwise); return the rows that fail.
+proc plant {name edits {opts {-benches {ac settle flip cmfb}}}} {
     set dir [file join $::env(PRAWN_BUILD) fault-$name]
     file mkdir $dir
     file copy -force $::nominal [file join $dir design]
@@ -170,7 +163,7 @@ proc plant {name edits} {
         regsub -line $re $text $new text
         fileutil::writeFile $f $text
     }
-    prawn::check::run $::target -design [file join $dir design] -out $dir -corners $::shortCorners
+    prawn::check::run $::target -design [file join $dir design] -out $dir -corners $::shortCorners {*}$opts
     failing [file join $dir check.json]
 }
 

@@ -98,22 +98,29 @@ test cli-gmidmax-1 {gmidmax reports all devices, corners and temperatures} -body
 
 test cli-check-1 {prawn check: unknown form, option or corner is one line, exit 1, nothing written} -body {
     set r {}
-    foreach args {{-form medium} {-fast 1} {-corners zz/typ/27C/1.20V}} {
+    foreach args {{-form medium} {-fast 1} {-corners zz/typ/27C/1.20V} {-benches fft2} {-seeds -3}} {
         lappend r [run check [file join $::prawnroot targets adc10b20m.tcl] {*}$args]
     }
     lappend r [file exists [file join $tmpbuild check]]
-} -result {{1 {prawn: unknown check form 'medium' (short or full)}} {1 {prawn: unknown option '-fast' (-form, -design or -corners)}} {1 {prawn: unknown MOS corner 'zz' (known: tt, ff, ss, sf, fs)}} 0}
+} -result {{1 {prawn: unknown check form 'medium' (short or full)}} {1 {prawn: unknown option '-fast' (-form, -design, -corners, -benches or -seeds)}} {1 {prawn: unknown MOS corner 'zz' (known: tt, ff, ss, sf, fs)}} {1 {prawn: unknown bench 'fft2' (known: ac, settle, flip, cmfb, sgain, fft, spur, kick, compoff)}} {1 {prawn: bad seed count '-3'}} 0}
 
-test cli-design-1 {prawn design writes the sized netlist with every parameter the topology uses} -body {
+test cli-design-1 {prawn design writes the sized netlists with every parameter the topologies use} -body {
     set dir [file join $tmpbuild dsn]
     lassign [run design [file join $::prawnroot targets adc10b20m.tcl] $dir] rc out
-    set net [fileutil::cat [file join $dir opamp.sp]]
-    # every {name} the topology refers to is defined in the written .param block
-    set missing {}
-    foreach {- name} [regexp -all -inline {\{([a-z][a-z0-9_]*)\}} $net] {
-        if {![regexp -line "^\\.param (.* )?$name=" $net]} { lappend missing $name }
+    set r [list $rc]
+    # every {name} each topology refers to is defined in a written .param
+    # line (the stage also uses the MDAC capacitors of mdac.sp)
+    foreach {f extra} {opamp.sp {} stage.sp mdac.sp} {
+        set net [fileutil::cat [file join $dir $f]]
+        set defs $net
+        foreach e $extra { append defs \n [fileutil::cat [file join $dir $e]] }
+        set missing {}
+        foreach {- name} [regexp -all -inline {\{([a-z][a-z0-9_]*)\}} $net] {
+            if {![regexp -line "^\\.param (.* )?$name=" $defs]} { lappend missing $name }
+        }
+        lappend r [lsort -unique $missing]
     }
-    list $rc [lsort -unique $missing] [file exists [file join $dir mdac.sp]]
-} -result {0 {} 1}
+    lappend r [file exists [file join $dir mdac.sp]]
+} -result {0 {} {} 1}
 
 cleanupTests

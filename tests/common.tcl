@@ -22,3 +22,14 @@ proc variant {base name subst} {
     fileutil::writeFile $path $text
     return $path
 }
+
+# The rows a check's JSON reports failing, each once.
+proc failing {jsonfile} {
+    package require json
+    set j [json::json2dict [fileutil::cat $jsonfile]]
+    set f {}
+    foreach r [dict get $j rows] {
+        if {![dict get $r pass]} { lappend f [dict get $r row] }
+    }
+    lsort -unique $f
+}

@@ -130,7 +130,7 @@ proc prawn::check::worstMargin {specrows f rows} {
 # the screening: run these corners, as labels of an earlier check).
 proc prawn::check::run {target args} {
     variable measured; variable screenRows
-    set opts [dict merge {-form short -design {} -out {} -corners {} -benches {}} $args]
+    set opts [dict merge {-form short -design {} -out {} -corners {} -benches {} -seeds {}} $args]
     set form [dict get $opts -form]
     if {$form ni {short full}} { prawn::util::fail "unknown check form '$form' (short or full)" }
     set t0 [clock milliseconds]
@@ -138,7 +138,17 @@ proc prawn::check::run {target args} {
     set specrows [prawn::spec::load [prawn::util::root [dict get $t spec]]]
     set steps [prawn::size::analyse $t]
     set prawn::bench::vdd0 [dict get $t vdd]
-    # given corners are checked before anything is written
+    # options and given corners are checked before anything is written
+    variable opBenches; variable stBenches; variable stageSeeds; variable stageRows
+    set allBenches [concat $opBenches $stBenches]
+    set run [dict get $opts -benches]
+    if {$run eq ""} { set run $allBenches }
+    foreach b $run {
+        if {$b ni $allBenches} { prawn::util::fail "unknown bench '$b' (known: [join $allBenches {, }])" }
+    }
+    # -seeds N: N Monte Carlo seeds for every bench (0: none)
+    set n [dict get $opts -seeds]
+    if {$n ne "" && (![string is integer -strict $n] || $n < 0)} { prawn::util::fail "bad seed count '$n'" }
     set given {}
     foreach l [dict get $opts -corners] { lappend given [prawn::bench::parseLabel $l] }
     set base [dict get $opts -out]
@@ -151,13 +161,6 @@ proc prawn::check::run {target args} {
         prawn::bench::writeDesign $t $steps $design
     } elseif {![file exists [file join $design opamp.sp]] || ![file exists [file join $design mdac.sp]]} {
         prawn::util::fail "design folder $design lacks opamp.sp or mdac.sp"
-    }
-    variable opBenches; variable stBenches; variable stageSeeds; variable stageRows
-    set allBenches [concat $opBenches $stBenches]
-    set run [dict get $opts -benches]
-    if {$run eq ""} { set run $allBenches }
-    foreach b $run {
-        if {$b ni $allBenches} { prawn::util::fail "unknown bench '$b' (known: [join $allBenches {, }])" }
     }
     if {"stage.sp" ni [lmap f [glob -nocomplain -directory $design -tails *.sp] {set f}] && [llength [lsearch -all -inline -regexp $run {sgain|fft|spur|kick|compoff}]]} {
         prawn::util::fail "design folder $design lacks stage.sp"
@@ -196,12 +199,13 @@ proc prawn::check::run {target args} {
         set stCorners [linsert [prawn::bench::extremes] 0 [list {*}$prawn::bench::typical 0]]
     }
     set nmc [dict get $prawn::bench::mcSeeds $form]
+    if {[dict get $opts -seeds] ne ""} { set nmc [dict get $opts -seeds]; set stageSeeds $nmc }
     set mc [prawn::bench::mcCorners $nmc]
     set smc [prawn::bench::mcCorners $stageSeeds]
     set opRun [lmap b $opBenches {expr {$b in $run ? $b : [continue]}}]
     set stRun [lmap b $stBenches {expr {$b in $run ? $b : [continue]}}]
-    set opMc [lmap b {ac} {expr {$b in $run ? $b : [continue]}}]
-    set stMc [lmap b {sgain compoff} {expr {$b in $run ? $b : [continue]}}]
+    set opMc [lmap b {ac flip} {expr {$b in $run && $nmc ? $b : [continue]}}]
+    set stMc [lmap b {sgain compoff} {expr {$b in $run && $stageSeeds ? $b : [continue]}}]
     puts "running op-amp benches ([join $opRun {, }]) at [llength $corners] corners, stage benches ([join $stRun {, }]) at [llength $stCorners] corners;\
  Monte Carlo: [join $opMc {, }] over $nmc seeds, [join $stMc {, }] over $stageSeeds seeds"
     runBenches $t $base $design $corners $opRun $form
@@ -234,9 +238,10 @@ proc prawn::check::run {target args} {
         if {[dict exists $f sndr]} { dict set info $lab sndr [dict get $f sndr] }
     }
     # Monte Carlo rows
-    set ge {}; set worst {}; set offs {}
+    set ge {}; set geop {}; set worst {}; set offs {}; set sset {}
     foreach c $mc {
         set f [figures $t $base $c $opMc]
+        if {[dict exists $f gain_error_signed]} { lappend geop [dict get $f gain_error_signed] }
         foreach k {psrr_dc psrr_10m} {
             set v [expr {[dict exists $f $k] ? [dict get $f $k] : -Inf}]
             if {![dict exists $worst $k] || $v < [lindex [dict get $worst $k] 0]} {
@@ -247,16 +252,22 @@ proc prawn::check::run {target args} {
     foreach c $smc {
         set f [figures $t $base $c $stMc]
         if {[dict exists $f gain_error_stage_signed]} { lappend ge [dict get $f gain_error_stage_signed] }
+        if {[dict exists $f settling_stage]} { lappend sset [list [dict get $f settling_stage] [lindex $c 4]] }
         if {[dict exists $f offsets]} { lappend offs {*}[dict get $f offsets] }
     }
     set tlab [prawn::bench::label [list {*}$prawn::bench::typical 0]]
+    # gain over seeds: the op-amp's flip-around cycle with ideal bench
+    # switches (nmc seeds), and the whole stage (stageSeeds)
+    if {"flip" in $opMc} { lappend lines {*}[gainLines "$tlab/mc$nmc" $geop $nmc] }
     if {"sgain" in $stMc} {
-        set mclab "$tlab/mc$stageSeeds stage"
-        if {[llength $ge] == $stageSeeds} {
-            lappend lines [list gain_error "$mclab |mean|" [expr {abs([math::statistics::mean $ge])}]]
-            lappend lines [list gain_sigma "$mclab sigma" [math::statistics::stdev $ge]]
+        lappend lines {*}[gainLines "$tlab/mc$stageSeeds stage" $ge $stageSeeds]
+        # the op-amp's offset drives its outputs open loop while sampling:
+        # the settling of each seed, worst one in the table
+        if {[llength $sset] == $stageSeeds} {
+            lassign [lindex [lsort -real -index 0 $sset] end] v seed
+            lappend lines [list settling "$tlab/mc$stageSeeds stage worst (seed $seed)" $v]
         } else {
-            lappend lines [list gain_error "$mclab |mean|" ""] [list gain_sigma "$mclab sigma" ""]
+            lappend lines [list settling "$tlab/mc$stageSeeds stage worst" ""]
         }
     }
     if {"compoff" in $stMc} {
@@ -311,6 +322,16 @@ proc prawn::check::run {target args} {
     prawn::util::writeAtomic [file join $base summary.md] $sum\n
     puts "written: [file join $base check.txt], [file join $base check.json], [file join $base summary.md]"
     return $nfail
+}
+
+# Gain-error lines over Monte Carlo seeds: |mean| and sigma, or no result
+# when a seed gave none.
+proc prawn::check::gainLines {lab ge n} {
+    if {[llength $ge] != $n} {
+        return [list [list gain_error "$lab |mean|" ""] [list gain_sigma "$lab sigma" ""]]
+    }
+    list [list gain_error "$lab |mean|" [expr {abs([math::statistics::mean $ge])}]] \
+        [list gain_sigma "$lab sigma" [math::statistics::stdev $ge]]
 }
 
 proc prawn::check::fmt {v unit} {

@@ -85,16 +85,21 @@ proc prawn::size::tableTemp {tmax} {
     return $best
 }
 
+# A sizing step recorder: {*}$S key label value unit equation appends the
+# step to the caller's list 'steps' and returns the value.
+namespace eval prawn::size {
+    variable recorder [list apply {{key label value unit eq} {
+        upvar steps steps
+        lappend steps [list $key $label $value $unit $eq]
+        return $value
+    }}]
+}
+
 # The whole analysis; returns a list of steps {key label value unit equation}.
 proc prawn::size::analyse {t} {
     set specrows [prawn::spec::load [prawn::util::root [dict get $t spec]]]
     set steps {}
-    set step {{key label value unit eq} {
-        upvar steps steps
-        lappend steps [list $key $label $value $unit $eq]
-        return $value
-    }}
-    set S [list apply $step]
+    set S $prawn::size::recorder
     dict with t {}
     set pi [expr {acos(-1)}]
     set T [expr {$tmax_c + 273.15}]
@@ -282,6 +287,8 @@ proc prawn::size::run {path} {
     set t [readTarget $path]
     set steps [analyse $t]
     set rep [report $t $steps]
+    # the stage around the op-amp: switches and comparators
+    append rep \n\n [prawn::stage::report $t $steps]
     puts $rep
     set base [prawn::util::build size [dict get $t name]]
     prawn::util::writeAtomic $base.json [json $t $steps]\n

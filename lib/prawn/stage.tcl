@@ -15,9 +15,8 @@ namespace eval prawn::stage {
     # devices well above minimum width, so their mismatch sits behind the
     # input pairs' gain; the tail passes both pairs' current
     variable compFixed {w_cn 2 w_cp 2 w_cr 1}
-    # bootstrap circuit device width (um); reset switch across the outputs
+    # bootstrap circuit device width (um)
     variable wBoot 2
-    variable wReset 2
     # bench: source resistance per side of the input (ohm) and the supply
     # impedance of the spur bench (ohm, H)
     variable rSource 100
@@ -33,9 +32,10 @@ namespace eval prawn::stage {
     variable compSteps 200
     # FFT record: points and input cycles (prime), short and full form
     variable fft {short {32 7} full {128 29}}
-    # warm-up clock periods before any record: the CMFB settles from its
-    # DC start
-    variable warmup 6
+    # warm-up clock periods before any record: the CMFB starts at its rest
+    # level (bench hold), so 3 give the same figures as 6 (sgain at
+    # ff/bcs/125 C/1.08 V, to the last digit)
+    variable warmup 3
     # comparator clock after the fall of p1e: the bootstrapped top-plate
     # switch needs about 0.3 ns to turn off (sgain bench: a 0.1 ns delay let
     # the kickback into the sampled charge, 0.3 % gain error)
@@ -118,19 +118,14 @@ proc prawn::stage::avt {} {
 # Stage sizes: switches for linearity and settling, bootstrap capacitors,
 # comparator input pairs for the offset row. Returns {params steps}: the
 # netlist parameters (SI) and report steps like prawn::size::analyse's.
-proc prawn::stage::sizes {t steps} {
-    variable compFixed; variable wBoot; variable wReset; variable pratio
+proc prawn::stage::sizes {t opsteps} {
+    variable compFixed; variable wBoot; variable pratio
     set specrows [prawn::spec::load [prawn::util::root [dict get $t spec]]]
-    set st {}
-    set S {{key label value unit eq} {
-        upvar st st
-        lappend st [list $key $label $value $unit $eq]
-        return $value
-    }}
-    set S [list apply $S]
+    set steps {}
+    set S $prawn::size::recorder
     set pi [expr {acos(-1)}]
     set fs [dict get $t fs]; set vcm [dict get $t vcm]
-    set cs [prawn::size::value $steps cs]; set cf [prawn::size::value $steps cf]
+    set cs [prawn::size::value $opsteps cs]; set cf [prawn::size::value $opsteps cf]
     set lsb [expr {[dict get $t vfs_diff]/2.0**[dict get $t bits]}]
     set a [expr {[dict get $t vfs_diff]/4.0}]
     set wf [dict get $t wfinger]
@@ -188,10 +183,9 @@ proc prawn::stage::sizes {t steps} {
     set p [dict create w_si $wsi ng_si $ngsi w_sip [expr {$pratio*$wsi}] ng_sip $ngsi \
         w_st $wst ng_st $ngst cbs_s [prawn::bench::mimSide $cb] cbf_s [prawn::bench::mimSide $cb] \
         cbt_s [prawn::bench::mimSide $cbt] w_b [expr {$wBoot*1e-6}] \
-        w_so [expr {$wReset*1e-6}] ng_so 1 w_sop [expr {$pratio*$wReset*1e-6}] ng_sop 1 \
         w_ci $wci ng_ci $ngci l_ci [expr {$lc*1e-6}] w_ct [expr {2*$wci}] ng_ct [expr {2*$ngci}]]
     foreach {k v} $compFixed { dict set p $k [expr {$v*1e-6}] }
-    list $p $st
+    list $p $steps
 }
 
 # The sized stage netlist text.
@@ -214,7 +208,8 @@ proc prawn::stage::netlist {t steps} {
 
 proc prawn::stage::report {t steps} {
     lassign [sizes $t $steps] p st
-    prawn::size::report $t $st
+    set r [split [prawn::size::report $t $st] \n]
+    join [linsert [lrange $r 1 end] 0 "PRAWN stage sizing: switches, bootstraps, comparators"] \n
 }
 
 # -- clocks

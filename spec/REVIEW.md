@@ -116,3 +116,28 @@ first nanosecond after the bench's 50 ps input edge is the capacitive
 feed-through of that edge through Cs and Cf (over 1000 V/us), not the
 op-amp slewing the row is about. The row now reads the slope from 1 ns
 after the edge to the end of the amplify phase.
+
+## Changes with the whole stage (release 0.2, part 2)
+
+No limit changed. Definitions were made precise where the whole stage's
+benches met them:
+
+- `gain_error`, `gain_sigma`, `settling` — each now has a second line from
+  the whole stage with its real switches and sub-ADC (corner label ending
+  in `stage`). The stage's gain is read at ±0.1 V, inside the d = 0
+  segment: at the op-amp bench's ±0.25 V the sub-ADC subtracts Vref and
+  the residue (0 for both) carries no gain. The stage's settling is read on
+  the largest residues a real stage makes (±0.48 V from inputs of
+  ±(Vref − 10 mV)), also over the 30 Monte Carlo seeds, since the op-amp
+  runs open loop while sampling and its offset sets where each amplify
+  phase starts.
+- `comp_offset` — the nominal offset at every corner is held against the
+  row's limit; σ pools both comparators' 30 seeds; the largest offset is
+  held against the ±125 mV redundancy the row names.
+- `kickback` — measured as the error the regeneration leaves on the
+  sampled charge (two stages on one source, one with its sub-ADC on a copy
+  of the input), referred to the input. The row is about the sampled node;
+  the disturbance on the input node itself (about 10 mV, gone before the
+  next sampling phase) is printed beside the table.
+- `sndr`, `spur` — the record lengths, the source resistance, the supply
+  impedance and the inverter chain are stated in the definitions.
