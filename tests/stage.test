@@ -132,16 +132,18 @@ proc plantStage {name edits opts} {
 
 test stage-fault-1 {comparator input pairs shrunk to minimum: the offset row fails over Monte Carlo} -body {
     # 0.15 x 0.13 um: sigma = 2*3.9 mV/sqrt(0.0195) = 56 mV against 20 mV
-    plantStage cmpmin {{^\.param w_ci=.*$} {.param w_ci=0.15u} {^\.param ng_ci=.*$} {.param ng_ci=1}
-        {^\.param l_ci=.*$} {.param l_ci=0.13u}} {-benches compoff}
+    # (one-value lines only: the subckt's own default line also starts
+    # with .param w_ci=)
+    plantStage cmpmin {{^\.param w_ci=[0-9.]+u$} {.param w_ci=0.15u} {^\.param ng_ci=[0-9]+$} {.param ng_ci=1}
+        {^\.param l_ci=[0-9.]+u$} {.param l_ci=0.13u}} {-benches compoff}
 } -result comp_offset
 
 test stage-fault-2 {input, feedback and DAC switches shrunk to minimum width: settling and the FFT fail} -body {
     # 0.15 um: about 15 kOhm at the slow corner's 2.3 kOhm um, 7 ns with
     # Cs in the sampling phase and a pole near the loop's unity-gain
     # frequency with Cf in the amplify phase
-    plantStage swmin {{^\.param w_si=.*$} {.param w_si=0.15u} {^\.param ng_si=.*$} {.param ng_si=1}
-        {^\.param w_sip=.*$} {.param w_sip=0.3u} {^\.param ng_sip=.*$} {.param ng_sip=1}} {-benches {sgain fft} -seeds 0}
+    plantStage swmin {{^\.param w_si=[0-9.]+u$} {.param w_si=0.15u} {^\.param ng_si=[0-9]+$} {.param ng_si=1}
+        {^\.param w_sip=[0-9.]+u$} {.param w_sip=0.3u} {^\.param ng_sip=[0-9]+$} {.param ng_sip=1}} {-benches {sgain fft} -seeds 0}
 } -result {settling sndr}
 
 test stage-fault-3 {comparators latching before the top-plate switch opens: the kickback row fails} -body {
@@ -156,11 +158,25 @@ test stage-fault-3 {comparators latching before the top-plate switch opens: the 
     }
 } -result kickback
 
-test stage-fault-4 {a supply coupling onto one top plate: the spur row fails} -body {
-    # 5 x 5 um MIM (about 60 fF) from VDD to one op-amp input: the supply
-    # ripple (tens of mV) reaches the sampled charge at 60 fF/1 pF
-    plantStage vddc {{^(\* -- residue amplifier)$} {xfc tn vdd cap_cmim l=5u w=5u m=1
-\1}} {-benches spur -seeds 0}
-} -result spur
+test stage-fault-4 {a tone at the inverter chain's frequency on the input: the spur row reads it at its hand level and fails} -body {
+    # The stage itself rejects the chain's supply ripple far below the row
+    # (-120 dBFS nominal; a top-plate switch gated straight from the clock
+    # on one side, the worst single fault found, gave -78 dBFS), so the
+    # planted fault is a known spur: 1 mV differential at the chain's
+    # frequency on the input, sampled like any input. By hand: it aliases
+    # onto the spur bin with its full amplitude, 20 log(1 mV/0.5 V) =
+    # -53.98 dBFS (the sampling network's 0.1 ns time constant attenuates
+    # 64 MHz by under 0.1 dB)
+    set keep $prawn::stage::spurProbe
+    set prawn::stage::spurProbe 1e-3
+    try {
+        set f [plantStage probe {} {-benches spur -seeds 0}]
+    } finally {
+        set prawn::stage::spurProbe $keep
+    }
+    set j [json::json2dict [fileutil::cat [file join $::env(PRAWN_BUILD) sfault-probe check.json]]]
+    set v [dict get [lindex [dict get $j rows] 0] measured]
+    list $f [expr {abs($v - -53.98) < 0.3}]
+} -result {spur 1}
 
 cleanupTests

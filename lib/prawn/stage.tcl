@@ -21,10 +21,16 @@ namespace eval prawn::stage {
     # impedance of the spur bench (ohm, H)
     variable rSource 100
     variable zSupply {0.5 1e-9}
-    # inverter chain of the spur bench: kit cell, stages, and its clock in
-    # periods of fs (aliases to the spur bin, not synchronous with fs)
-    variable spurCell sg13g2_inv_4
-    variable spurStages 16
+    # inverter chain of the spur bench: kit cell, stages and the wiring
+    # load of each stage's output (F): a digital neighbour drawing about
+    # 5 pC per clock edge; its clock aliases onto the spur bin, not
+    # synchronous with fs
+    variable spurCell sg13g2_inv_8
+    variable spurStages 32
+    variable spurLoad 100e-15
+    # test probe of the spur bench: a differential tone of this amplitude
+    # (V) at the chain's frequency added to its input (0: none)
+    variable spurProbe 0
     # comparator offset bench: clock period, ramp half-range around the
     # threshold and the number of decisions along it
     variable compTper 5e-9
@@ -279,10 +285,11 @@ proc prawn::stage::pwlLine {src node intervals vdd tr inv} {
 # -- benches
 
 # The stage instance of a bench with its DC-start helpers and the next
-# stage's load. sfx names a second instance; cip/cin feed its sub-ADC.
-proc prawn::stage::dut {sfx cip cin} {
+# stage's load. sfx names a second instance; vip/vin feed its MDAC,
+# cip/cin its sub-ADC.
+proc prawn::stage::dut {sfx vip vin cip cin} {
     set x x1$sfx; set op oap$sfx; set on oan$sfx
-    set l [list "$x vdd 0 vip vin $cip $cin refp refn vcm vcmi rthp rthn ibias p1 p1b p1e p1eb pc p2 p2b $op $on dh$sfx dl$sfx cm1$sfx cm2$sfx stage" \
+    set l [list "$x vdd 0 $vip $vin $cip $cin refp refn vcm vcmi rthp rthn ibias p1 p1b p1e p1eb pc p2 p2b $op $on dh$sfx dl$sfx cm1$sfx cm2$sfx stage" \
         "* DC level of the op-amp's CMFB controls at the start (the rest state" \
         "* of the switched-capacitor CMFB), released 0.5 ns into the run" \
         "eh1$sfx h1$sfx 0 vol='v($x.xoa.vbp)+0.5*(v($x.xoa.o1a)+v($x.xoa.o1b))-v($x.xoa.vref1)'" \
@@ -328,7 +335,7 @@ proc prawn::stage::stepInput {clk values} {
 # Returns the run.sp path; the bench's meta data (what each result means)
 # is written to meta.txt beside it.
 proc prawn::stage::deck {t bench c design dir args} {
-    variable warmup; variable fft; variable zSupply; variable spurCell; variable spurStages; variable rSource
+    variable warmup; variable fft; variable zSupply; variable spurCell; variable spurStages; variable spurLoad; variable spurProbe; variable rSource
     set opts [dict merge {-form short} $args]
     lassign $c m k temp s seed
     set vdd [expr {$s*[dict get $t vdd]}]
@@ -339,7 +346,7 @@ proc prawn::stage::deck {t bench c design dir args} {
     set vref [expr {[dict get $t vfs_diff]/2.0}]
     set title ""; set supply "rsup vsup vdd 1m"; set snote "ideal (1 mOhm)"; set extra ""
     set meas {}; set saves {v(oap) v(oan) v(dh) v(dl) i(vsup)}
-    set dutText [dut "" vip vin]
+    set dutText [dut "" vip vin vip vin]
     set meta [dict create bench $bench]
     switch -- $bench {
         sgain {
@@ -373,17 +380,18 @@ proc prawn::stage::deck {t bench c design dir args} {
                 set wave [format "sin(0 %.6f %.6e 0 0 %.4f)" $amp $fin [expr {-360.0*fmod($fin*$t0,1.0)}]]
                 dict set meta fin $fin; dict set meta amp $amp
             } else {
-                set title "supply spur: $spurStages $spurCell on the shared supply"
+                set title "supply spur: $spurStages $spurCell, [expr {$spurLoad*1e15}] fF each, on the shared supply"
                 set wave "dc 0.03"
                 lassign $zSupply zr zl
                 set supply "rsup vsup vz $zr\nlsup vz vdd $zl"
                 set snote "[expr {$zr}] ohm in series with [expr {$zl*1e9}] nH to the ideal source"
                 # chain clock: bin cyc of the record, aliased from above fs
                 set fd [expr {(3.0*$n + $cyc)/$n*[dict get $t fs]}]
+                if {$spurProbe} { set wave [format "dc 0.03 sin(0.03 %g %.6e)" $spurProbe $fd] }
                 set lines [list ".include sg13g2_stdcell.spice" \
                     [format "vdig dg0 0 pulse(0 {vddv} 0 50p 50p %.4e %.4e)" [expr {0.5/$fd-50e-12}] [expr {1.0/$fd}]]]
                 for {set i 0} {$i < $spurStages} {incr i} {
-                    lappend lines "xinv$i dg[expr {$i+1}] dg$i vdd 0 $spurCell"
+                    lappend lines "xinv$i dg[expr {$i+1}] dg$i vdd 0 $spurCell" "cw$i dg[expr {$i+1}] 0 $spurLoad"
                 }
                 set extra [join $lines \n]
                 dict set meta fdig $fd
@@ -394,14 +402,18 @@ proc prawn::stage::deck {t bench c design dir args} {
             dict set meta tavg [list [lindex [dict get $clk ampStart] $warmup] [dict get $clk tstop]]
         }
         kick {
-            set title "comparator kickback: x1's sub-ADC on the input, x1k's on a copy"
+            set title "comparator kickback: x1's sub-ADC on its MDAC's input, x1k's on a separate copy"
             # just past the upper threshold: the slowest regeneration
             set vk [expr {$vref/4 + 0.002}]
             set amps [lrepeat [expr {$warmup+2}] $tamp]
             set clk [clocks $t $vdd $amps]
             set wave "dc $vk"
-            append dutText \n "* the copy of the input for x1k's sub-ADC: same source resistance" \
-                \n "rkp sip kip $rSource" \n "rkn sin kin $rSource" \n [dut k kip kin]
+            # x1k: its MDAC and its sub-ADC each on a copy of the input
+            # through the same source resistance, so no kick of its
+            # comparators reaches its MDAC's input
+            append dutText \n "* copies of the input for x1k's MDAC and sub-ADC" \
+                \n "rmp sip mvp $rSource" \n "rmn sin mvn $rSource" \
+                \n "rkp sip kip $rSource" \n "rkn sin kin $rSource" \n [dut k mvp mvn kip kin]
             lappend saves v(oapk) v(oank) v(vip) v(vin)
             set i 0
             foreach a [lrange [dict get $clk amp] $warmup end] { lappend meas [list r$i $a] [list rk$i $a]; incr i }
