@@ -104,7 +104,7 @@ test stage-size-2 {input switch: the transmission gate is refused for linearity,
     set lsb [expr {1.0/1024}]
     set w [expr {acos(-1)*20e6*$cs*0.25*[sv sw_dr_bs]/($lsb/4)}]
     list [sv sw_kind] [expr {[sv w_tg_need] > 50}] [expr {abs([sv w_bs_need]/$w-1) < 1e-9}] \
-        [expr {[sv w_si] >= 2*floor([sv w_bs_need]/2)}]
+        [expr {[sv w_si] >= [sv w_bs_need] && [sv w_si] < [sv w_bs_need] + 2}]
 } -result {1 1 1 1}
 
 # ---- planted faults in the stage's own rows. Each runs the benches of

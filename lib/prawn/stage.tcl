@@ -157,8 +157,10 @@ proc prawn::stage::sizes {t opsteps} {
     set choice [expr {$wtg <= [dict get $t sw_tg_wmax] ? "tg" : "bootstrapped"}]
     {*}$S sw_kind "input switch: bootstrapped (1) or transmission gate (0)" [expr {$choice eq "tg" ? 0 : 1}] - \
         "transmission gate only if its width <= sw_tg_wmax ([dict get $t sw_tg_wmax] um)"
-    lassign [prawn::netlist::quantize [expr {$wsi*1e-6}] [expr {$wf*1e-6}]] wsi ngsi
-    {*}$S w_si "input, feedback and DAC switch width" [expr {$wsi*1e6}] um "fingers of wfinger"
+    # whole fingers, rounded up: both widths are minima
+    set ngsi [expr {max(1, int(ceil($wsi/$wf - 1e-9)))}]
+    set wsi [expr {$ngsi*$wf*1e-6}]
+    {*}$S w_si "input, feedback and DAC switch width" [expr {$wsi*1e6}] um "fingers of wfinger, rounded up"
     # top switch: both capacitors through one device at the constant vcmi,
     # the same time constant as the input switch
     lassign [rStats $char bs [dict get $t vcm_in] [dict get $t vcm_in]] rtop
@@ -181,7 +183,6 @@ proc prawn::stage::sizes {t opsteps} {
     set lc [dict get $t comp_l]
     set wl [expr {4*($avt/$sig)**2}]
     {*}$S comp_wl "comparator input device area" $wl um2 "4 A^2 / sigma^2 (two pairs)"
-    # whole fingers, rounded up: the area is a minimum
     set ngci [expr {max(1, int(ceil($wl/$lc/$wf - 1e-9)))}]
     set wci [expr {$ngci*$wf*1e-6}]
     {*}$S w_ci "comparator input device width" [expr {$wci*1e6}] um "W L / comp_l, fingers of wfinger"
