@@ -1,6 +1,7 @@
 # PRAWN: two commands do everything on a fresh machine.
 #   make stage   target -> tables (if missing), paper relations, sizing report,
-#                sized op-amp netlist, and its short check over corners
+#                sized op-amp and stage netlists, and their short check
+#                over corners and Monte Carlo
 #   make test    the tcltest suite; last line "N passed, N failed"
 TARGET ?= targets/adc10b20m.tcl
 PDK_ROOT ?= /opt/pdk
