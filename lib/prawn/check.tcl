@@ -317,7 +317,9 @@ proc prawn::check::run {target args} {
     puts $text
     prawn::util::writeAtomic [file join $base check.txt] $text\n
     prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $corners $nmc $table $secs]\n
-    set sum [summary $t $form $table $secs [llength $corners] $nmc]
+    set ran [lsort -unique [concat [expr {[llength $opRun] ? $corners : {}}] [expr {[llength $stRun] ? $stCorners : {}}]]]
+    set sum [summary $t $form $table $secs [llength $ran] \
+        "$nmc (op-amp ac, flip) and $stageSeeds (stage sgain, compoff)"]
     puts $sum
     prawn::util::writeAtomic [file join $base summary.md] $sum\n
     puts "written: [file join $base check.txt], [file join $base check.json], [file join $base summary.md]"
@@ -419,7 +421,7 @@ proc prawn::check::summary {t form table secs ncorners nmc} {
             dict set worst $k [list $rel $row]
         }
     }
-    set out [list "PRAWN check summary: [dict get $t name], $form form, $ncorners corners, $nmc Monte Carlo seeds, [format %.0f $secs] s" "" \
+    set out [list "PRAWN check summary: [dict get $t name], $form form, $ncorners corners, Monte Carlo seeds: $nmc, [format %.0f $secs] s" "" \
         "| row | worst corner | measured | limit | brief | margin | figures passing |" \
         "|---|---|---|---|---|---|---|"]
     dict for {k w} $worst {

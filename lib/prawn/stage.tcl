@@ -22,12 +22,13 @@ namespace eval prawn::stage {
     variable rSource 100
     variable zSupply {0.5 1e-9}
     # inverter chain of the spur bench: kit cell, stages and the wiring
-    # load of each stage's output (F): a digital neighbour drawing about
-    # 5 pC per clock edge; its clock aliases onto the spur bin, not
-    # synchronous with fs
-    variable spurCell sg13g2_inv_8
-    variable spurStages 32
-    variable spurLoad 100e-15
+    # load of each stage's output (F, 0: none); its clock aliases onto the
+    # spur bin, not synchronous with fs. 32 sg13g2_inv_8 with 100 fF each
+    # (about 5 pC per edge) gave -120 dBFS against -142 dBFS for this
+    # chain, but took 10x the simulation time
+    variable spurCell sg13g2_inv_4
+    variable spurStages 16
+    variable spurLoad 0
     # test probe of the spur bench: a differential tone of this amplitude
     # (V) at the chain's frequency added to its input (0: none)
     variable spurProbe 0
@@ -392,7 +393,8 @@ proc prawn::stage::deck {t bench c design dir args} {
                 set lines [list ".include sg13g2_stdcell.spice" \
                     [format "vdig dg0 0 pulse(0 {vddv} 0 50p 50p %.4e %.4e)" [expr {0.5/$fd-50e-12}] [expr {1.0/$fd}]]]
                 for {set i 0} {$i < $spurStages} {incr i} {
-                    lappend lines "xinv$i dg[expr {$i+1}] dg$i vdd 0 $spurCell" "cw$i dg[expr {$i+1}] 0 $spurLoad"
+                    lappend lines "xinv$i dg[expr {$i+1}] dg$i vdd 0 $spurCell"
+                    if {$spurLoad > 0} { lappend lines "cw$i dg[expr {$i+1}] 0 $spurLoad" }
                 }
                 set extra [join $lines \n]
                 dict set meta fdig $fd
