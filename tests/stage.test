@@ -160,8 +160,9 @@ test stage-fault-3 {comparators latching before the top-plate switch opens: the 
 
 test stage-fault-4 {a tone at the inverter chain's frequency on the input: the spur row reads it at its hand level and fails} -body {
     # The stage itself rejects the chain's supply ripple far below the row
-    # (-120 dBFS nominal; a top-plate switch gated straight from the clock
-    # on one side, the worst single fault found, gave -78 dBFS), so the
+    # (about -140 dBFS nominal; with a larger chain, -120 dBFS, and -78
+    # dBFS with a top-plate switch gated straight from the clock on one
+    # side, the worst single fault found), so the
     # planted fault is a known spur: 1 mV differential at the chain's
     # frequency on the input, sampled like any input. By hand: it aliases
     # onto the spur bin with its full amplitude, 20 log(1 mV/0.5 V) =

@@ -8,19 +8,22 @@ analysis of Murmann's ADC-trends paper (kT/C, f_T ≈ 50·fs, gm/ID,
 settling, FOM), using gm/ID tables that ngspice measures on the kit's own
 models.
 
-This is **release 0.2, part 1**: on top of release 0.1 (device tables, the
+This is **release 0.2**: on top of release 0.1 (device tables, the
 paper's equations, the sizing report, the fixed specification table) PRAWN
-now sizes a fully differential two-stage Miller op-amp with switched-
-capacitor CMFB, writes its netlist, and holds it against the specification
-over corners and Monte Carlo with ngspice benches of the MDAC loop. The
-whole stage (MDAC switches, comparators, FFT, supply spur: release 0.2,
-part 2) and layout and sign-off (0.3) come next.
+sizes a fully differential two-stage Miller op-amp with switched-capacitor
+CMFB (part 1) and the whole first stage around it (part 2): a flip-around
+1.5-bit MDAC with bootstrapped switches, two StrongARM comparators and the
+decision logic. It writes their netlists and holds op-amp and stage
+against the specification over corners and Monte Carlo with ngspice
+benches, including a coherent FFT of the stage and a supply-spur bench
+with kit standard cells. Layout and sign-off (0.3) come next.
 
 ## The two commands
 
 ```sh
 make stage   # the main job: target -> tables (if missing) -> sizing report
-             # -> sized op-amp netlist -> short check over corners
+             # -> sized op-amp and stage netlists -> short check over
+             # corners and Monte Carlo
 make test    # the tcltest suite; its last line reads "N passed, N failed"
 ```
 
@@ -28,27 +31,30 @@ Both install what is missing first (`scripts/deps.sh`: Tcl, Debian's
 `tcllib`, `ngspice`, `gnuplot` via apt-get) and need the IHP kit under
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); without it they stop with one
 line. `make stage TARGET=path/to/target.tcl` sizes another target.
-`.ci/run` runs `make test`; on a clean clone pinned to 2 cores (`taskset -c 0,1 bash .ci/run`) the
-whole suite, including the short check of the op-amp and the three
-planted-fault checks, takes **7 min 55 s** (measured 2026-12-16), well
-inside CI's 60 minutes.
+`.ci/run` runs `make test`. On a clean clone pinned to 2 cores
+(`taskset -c 0,1 bash .ci/run`) the suite of release 0.2 part 1 took
+7 min 55 s; with the whole stage's benches it is being re-measured.
 
 `make stage` prints, in order: the measured maximum gm/ID per device and
 corner (`prawn gmidmax`), the paper's relations recomputed (`prawn paper`),
-the specification table (`prawn spec`), the sizing report (`prawn size`,
-also `build/size/<target>.json` and `.txt`), and runs the short check
-(`prawn check`), which writes the sized netlist where `prawn design` does
-(`build/design/<target>/opamp.sp`, `mdac.sp`) and prints the table below and exits 1 if a
-row fails. `make stage FORM=full` runs the full corner set.
+the specification table (`prawn spec`), the sizing report of the op-amp
+and of the stage's switches and comparators (`prawn size`, also
+`build/size/<target>.json` and `.txt`), and runs the short check
+(`prawn check`), which writes the sized netlists where `prawn design` does
+(`build/design/<target>/opamp.sp`, `mdac.sp`, `stage.sp`), prints one
+table of every row of op-amp and stage (see "Results of the whole check")
+and exits 1 if a row fails. `make stage FORM=full` runs the full corner
+set.
 
 ## Where things are
 
 | path | what |
 |---|---|
 | `bin/prawn` | command-line front end (`prawn help`) |
-| `lib/prawn/` | the Tcl package: `util`, `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table), `netlist` (device sizes, sized netlist), `bench` (corner set, ngspice benches), `check` (the checker) |
+| `lib/prawn/` | the Tcl package: `util`, `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches, FFT), `check` (the checker) |
 | `blocks/char/char.sp.in` | the ngspice control script template for the device sweeps |
 | `blocks/opamp/` | the op-amp topology (`opamp.sp.in`, hand-written SPICE), the bench circuits (`loop.cir.in`, `flip.cir.in`) and their ngspice control scripts (`ac`, `settle`, `flip`, `cmfb`, `tian` `.ctl.in`) |
+| `blocks/stage/` | the stage topology (`stage.sp.in`: MDAC, bootstraps, comparators, logic), the stage bench circuit (`stage.cir.in`), the comparator offset bench (`compoff.cir.in`) and the switch characterization deck (`ron.sp.in`) |
 | `reports/` | short committed reports (the full-form check table) |
 | `tables/` | committed device tables, one per device, corner and temperature |
 | `targets/adc10b20m.tcl` | the default target: 10 bit, 20 MS/s, 1.5 bit/stage, 1 Vpp diff, 1.2 V |
@@ -66,7 +72,7 @@ prawn gmidmax
 prawn paper
 prawn size TARGET
 prawn design TARGET ?DIR?
-prawn check TARGET ?-form short|full? ?-design DIR? ?-corners LIST?
+prawn check TARGET ?-form short|full? ?-design DIR? ?-corners LIST? ?-benches LIST? ?-seeds N?
 prawn spec ?SPECFILE?
 ```
 
@@ -191,7 +197,7 @@ and the kit's `rppd` resistor.
 | `vcm` | output common-mode reference, 0.6 V (drives only MIM capacitors) |
 | `vcmi` | input common-mode level, 0.55 V: the MDAC's top-plate sampling level; drives one gate (the tail replica of the cascode bias) |
 | `ibias` | bias current input, 10 µA sourced into the pin; every bias comes from mirrors of it |
-| `p1`, `p1b`, `p2`, `p2b` | CMFB clock phases and complements: `p1` refreshes the CMFB capacitors (sampling phase), `p2` is the amplify phase. The bench feeds them (non-overlapping, 1 ns); issue 4's stage generates them |
+| `p1`, `p1b`, `p2`, `p2b` | CMFB clock phases and complements: `p1` refreshes the CMFB capacitors (sampling phase), `p2` is the amplify phase. The bench feeds them (non-overlapping, 1 ns), also in the whole stage |
 | `cm1`, `cm2` | the two CMFB control nodes, brought out so an AC bench can hold their DC level; left open in use |
 
 The device tables decided the topology within "two-stage Miller":
@@ -277,78 +283,206 @@ benches in parallel over the cores with progress shown:
 It prints one table (row, corner, measured, limit in force, the brief's
 figure, unit, margin, pass/fail), writes the same to
 `build/check/<target>/check.json` and `check.txt`, and exits 1 if any row
-fails. The comparator, kickback, FFT and spur rows belong to the whole
-stage (release 0.2, part 2) and are listed as not yet benched.
+fails. The same run holds the whole stage (next section); one table holds
+both.
 
 ### Results
 
-Short form on the committed target (`bin/prawn check
-targets/adc10b20m.tcl`, 57 s on 6 cores; the screening picked ff/bcs/125 °C/
-1.08 V as the worst extreme and ss/wcs/125 °C/1.32 V as the slowest other):
+The op-amp's rows are in the one table of the whole check, below (section
+"Results of the whole check"). Total op-amp current with CMFB and bias:
+**504 µA** at typical, 582 µA at worst (ff, cap_bcs, 125 °C, 1.32 V)
+against 600 µA. The op-amp's full form (all 135 corners, 30 seeds, 1624
+figures, none failing) is in `reports/opamp_check_full.md`; its thinnest
+margins are noise (1 % at ff/bcs/125 °C/1.08 V), phase margin (0.5° at
+ss/bcs/27 °C/1.08 V), DC gain (0.85 dB at ff/bcs/125 °C/1.08 V) and
+settling (0.07 LSB at ss/wcs/27 °C/1.08 V): the low supply at hot and slow
+corners is where the 1.2 V stack runs out of room. PSRR at the nominal
+corners is over 170 dB because a matched differential circuit rejects the
+supply completely; the Monte Carlo rows are the meaningful ones (88 dB at
+DC, 67 dB at 10 MHz, worst of 30 seeds).
+
+## The whole stage (release 0.2, part 2)
+
+### Topology and pins
+
+`blocks/stage/stage.sp.in` is the hand-written stage; `prawn design` writes
+its `.param` block into `build/design/<target>/stage.sp` beside `opamp.sp`
+and `mdac.sp`. It holds only `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim`
+(plus the op-amp's `rppd`); no ideal switch, comparator or source.
 
 ```
-PRAWN check: adc10b20m, short form, 57 s
-row           corner                             measured      limit    brief unit       margin  result
-noise         tt/typ/27C/1.20V                     0.1629      <=0.2      0.2 mV        0.03713  pass
-noise         ff/bcs/125C/1.08V                    0.1979      <=0.2      0.2 mV       0.002144  pass
-noise         ss/wcs/125C/1.32V                    0.1748      <=0.2      0.2 mV        0.02524  pass
-dc_gain       tt/typ/27C/1.20V                      79.83       >=72       66 dB          7.826  pass
-dc_gain       ff/bcs/125C/1.08V                     72.85       >=72       66 dB         0.8451  pass
-dc_gain       ss/wcs/125C/1.32V                      78.2       >=72       66 dB          6.201  pass
-phase_margin  tt/typ/27C/1.20V                       66.4       >=60       60 deg         6.397  pass
-phase_margin  ff/bcs/125C/1.08V                     63.99       >=60       60 deg         3.987  pass
-phase_margin  ss/wcs/125C/1.32V                     67.81       >=60       60 deg         7.815  pass
-gbw           tt/typ/27C/1.20V                      221.7      >=150      150 MHz          71.7  pass
-gbw           ff/bcs/125C/1.08V                       192      >=150      150 MHz         42.04  pass
-gbw           ss/wcs/125C/1.32V                     154.1      >=150      150 MHz         4.116  pass
-settling      tt/typ/27C/1.20V                    0.01516      <=0.5      0.5 LSB        0.4848  pass
-settling      ff/bcs/125C/1.08V                   0.02068      <=0.5      0.5 LSB        0.4793  pass
-settling      ss/wcs/125C/1.32V                   0.06989      <=0.5      0.5 LSB        0.4301  pass
-gain_error    tt/typ/27C/1.20V                     0.0245      <=0.1      0.1 %          0.0755  pass
-gain_error    ff/bcs/125C/1.08V                   0.06675      <=0.1      0.1 %         0.03325  pass
-gain_error    ss/wcs/125C/1.32V                   0.03556      <=0.1      0.1 %         0.06444  pass
-gain_error    tt/typ/27C/1.20V/mc8 |mean|         0.04161      <=0.1      0.1 %         0.05839  pass
-gain_sigma    tt/typ/27C/1.20V/mc8 sigma          0.04406     <=0.05        - %        0.005943  pass
-psrr_dc       tt/typ/27C/1.20V                      248.2       >=50       50 dB          198.2  pass
-psrr_dc       ff/bcs/125C/1.08V                     229.2       >=50       50 dB          179.2  pass
-psrr_dc       ss/wcs/125C/1.32V                     220.8       >=50       50 dB          170.8  pass
-psrr_dc       tt/typ/27C/1.20V/mc8 worst (seed 7)      91.09       >=50       50 dB          41.09  pass
-psrr_10m      tt/typ/27C/1.20V                        236       >=30       30 dB            206  pass
-psrr_10m      ff/bcs/125C/1.08V                     236.9       >=30       30 dB          206.9  pass
-psrr_10m      ss/wcs/125C/1.32V                       228       >=30       30 dB            198  pass
-psrr_10m      tt/typ/27C/1.20V/mc8 worst (seed 8)      73.02       >=30       30 dB          43.02  pass
-current       tt/typ/27C/1.20V                      503.6      <=600      600 uA          96.37  pass
-current       ff/bcs/125C/1.08V                       570      <=600      600 uA          29.99  pass
-current       ss/wcs/125C/1.32V                     517.5      <=600      600 uA          82.51  pass
-slew_rate     tt/typ/27C/1.20V                      101.1       >=70        - V/us        31.07  pass
-slew_rate     ff/bcs/125C/1.08V                     99.11       >=70        - V/us        29.11  pass
-slew_rate     ss/wcs/125C/1.32V                     93.03       >=70        - V/us        23.03  pass
-output_swing  tt/typ/27C/1.20V                      1.795        >=1        - Vpp        0.7954  pass
-output_swing  ff/bcs/125C/1.08V                     1.187        >=1        - Vpp        0.1871  pass
-output_swing  ss/wcs/125C/1.32V                     1.699        >=1        - Vpp        0.6993  pass
-cm_output     tt/typ/27C/1.20V                      7.676       <=25        - mV          17.32  pass
-cm_output     ff/bcs/125C/1.08V                     12.38       <=25        - mV          12.62  pass
-cm_output     ss/wcs/125C/1.32V                      12.2       <=25        - mV           12.8  pass
-40 figures, 0 failing
+.subckt stage vdd vss vip vin cip cin refp refn vcm vcmi rthp rthn ibias
++ p1 p1b p1e p1eb pc p2 p2b outp outn dh dl cm1 cm2
 ```
 
-Total op-amp current with CMFB and bias: **504 µA** at typical, 582 µA at
-worst (ff, cap_bcs, 125 °C, 1.32 V) against 600 µA. The full form (all 135
-corners, 30 seeds, 1624 figures, none failing) is in
-`reports/opamp_check_full.md`; its thinnest margins are noise (1 % at
-ff/bcs/125 °C/1.08 V), phase margin (0.5° at ss/bcs/27 °C/1.08 V), DC gain
-(0.85 dB at ff/bcs/125 °C/1.08 V) and settling (0.07 LSB at
-ss/wcs/27 °C/1.08 V): the low supply at hot and slow corners is where the
-1.2 V stack runs out of room. PSRR at the nominal corners is over 170 dB
-because a matched differential circuit rejects the supply completely; the
-Monte Carlo rows are the meaningful ones (88 dB at DC, 67 dB at 10 MHz,
-worst of 30 seeds).
+| pin | what |
+|---|---|
+| `vip`, `vin` | differential input, 1 Vpp differential about `vcm` |
+| `cip`, `cin` | sub-ADC inputs; tie to `vip`, `vin` (separate so the kickback bench can feed the sub-ADC its own copy) |
+| `refp`, `refn` | DAC references, `vcm` ± Vref/2 per side (Vref = 0.5 V differential) |
+| `rthp`, `rthn` | comparator thresholds, `vcm` ± Vref/8 per side: ±Vref/4 = ±125 mV differential |
+| `vcm`, `vcmi`, `ibias` | as for the op-amp: output common mode and DAC mid level, top-plate sampling level, bias current |
+| `p1`, `p1b` | sampling phase: bottom plates on the input |
+| `p1e`, `p1eb` | early sampling phase: the top-plate switch opens 0.5 ns before `p1` (bottom-plate sampling) |
+| `pc` | comparator clock: evaluates from 0.4 ns after `p1e` falls to 0.5 ns after the amplify phase |
+| `p2`, `p2b` | amplify phase |
+| `outp`, `outn` | residue |
+| `dh`, `dl` | decisions, valid while `pc` is high: `dh` = vin > +Vref/4, `dl` = vin > −Vref/4 |
+| `cm1`, `cm2` | the op-amp's CMFB nodes (for a bench's DC start only) |
 
-On 2 cores (`taskset -c 0,1`) the short check alone takes **2 min 35 s**;
-the whole test suite, which runs it once and then three planted-fault
-checks at the corners it chose, 7 min 55 s on a clean clone. That leaves
-CI most of its 60 minutes for the layout and sign-off of release 0.3.
+The **clock phases are fed by the bench** (ideal PWL sources built by
+`prawn::stage::clocks`): per 50 ns period, amplify 24 ns, 1 ns
+non-overlap, sample 23 ns, 2 ns non-overlap; edges 0.1 ns. A clock
+generator is not part of this release.
 
+- **MDAC**: flip-around, Cs = Cf per side as sized (509 fF), sharing the
+  top plate at the op-amp input. While sampling, the top plates sit at
+  `vcmi` and both bottom plates on the input; the top switch opens first.
+  In the amplify phase Cf flips onto the output and Cs goes to `refp`,
+  `vcm` or `refn` by the decision: residue = 2·vin − d·Vref.
+- **Switches**: the sampling, feedback and mid-level (d = 0) switches are
+  NMOS with a **bootstrapped gate** (own circuit: a MIM boost capacitor and
+  eight devices; in steady state no device sees more than VDD between
+  gate and source or drain, while the boosted gates reach vin + 0.8·VDD
+  over the body, as in any bootstrapped switch, and the feedback switch's
+  gate-drain voltage exceeds VDD for the first moments of each amplify
+  phase: a reliability review belongs with the layout), the top switches
+  too (one bootstrap for both); the references, 0.25 V from mid-rail, use
+  transmission gates.
+- **Sub-ADC**: two StrongARM latches, each with a second input pair for
+  its threshold (out high when (vip − vin) > (rthp − rthn)), precharged
+  while `pc` is low; the 1.5-bit logic (own NAND3 and inverters) turns
+  the decisions into exactly one of d = +1, 0, −1 during `p2`.
+- **No output reset**: a transmission gate shorting the outputs while
+  sampling cost 0.03–0.06 % more gain error at ff/125 °C/1.08 V even at
+  L = 1 µm (the op-amp's own gain was unchanged, so it is an effect of
+  the reset on the sampled state, not a load); without it the outputs
+  start each amplify phase from the open-loop state and still settle far
+  inside 0.5 LSB over 30 Monte Carlo seeds.
+
+### Sizing of the switches and comparators
+
+`prawn size` prints a second block for the stage (`prawn::stage::sizes`):
+
+- **Switch characterization**: an ngspice deck (`ron.sp.in`) measures the
+  on-resistance of a 1 µm transmission gate and of a 1 µm NMOS whose gate
+  sits 0.8·VDD above its input (the bootstrap's boost with Cb = 4× the
+  gate load) over 0.3–0.9 V at mos_ss, 1.08 V, −40 and 125 °C.
+- **Linearity**: the signal-dependent part of the tracking delay,
+  π·fs·Cs·A·ΔR/W at Nyquist with A = 0.25 V per side, is kept under a
+  quarter LSB. The transmission gate's spread over the swing is 82 kΩ·µm
+  (both devices nearly off at mid-rail at the cold, slow, low-supply
+  corner): it would need **2.7 mm** of width, so the input switches are
+  bootstrapped (spread 0.7 kΩ·µm: **22.8 µm**, 24 µm as whole 2 µm
+  fingers). Settling of the sampling network to a quarter LSB needs only
+  1 µm. The top switch gets the same time constant with Cs + Cf (40 µm).
+- **Comparators**: the kit's Pelgrom coefficient for sg13_lv_nmos
+  (`delvto_mm` = 3.9 mV·µm, read from `sg13g2_moslv_mismatch.lib`); four
+  input devices add their mismatch, σ² = 4A²/(WL); aimed at 20 mV/3
+  (target key `comp_margin`) for the latch and clock to share the rest:
+  WL = 1.37 µm², L = 0.5 µm, W = 4 µm (two fingers, rounded up). The 30
+  seeds measure σ = 9.7 mV against the 20 mV row.
+
+### Stage benches
+
+| bench | what it measures | rows |
+|---|---|---|
+| `sgain` | the whole stage, 3 warm-up periods, then four samples each amplified for two periods: ±0.1 V (d = 0) for the gain, ±(Vref − 10 mV) for the largest residues (±0.48 V), read at 24 ns and at the end | gain_error, gain_sigma, settling (lines marked `stage`) |
+| `fft` | a coherent record of the residue and the decisions: sine 0.5 dB below full scale, 7 cycles in 32 points (short) or 29 in 128 (full); input reconstructed as (residue + d·Vref)/2, no window (every tone on a bin), SNDR, SFDR, ENOB; average supply current over the record | sndr, power and FOM beside the table |
+| `spur` | the same record with a 30 mV DC input and 16 `sg13g2_inv_4` from the kit's standard-cell netlist switching on the stage's supply node, fed through 0.5 Ω and 1 nH (±30 mV of ripple at the edges); the chain runs at (3N + k)/N·fs so its spur aliases onto bin k | spur |
+| `kick` | two stages on one 100 Ω-per-side source: x1 with its sub-ADC on its own MDAC's input, x1k with MDAC and sub-ADC on separate copies; input 2 mV above the upper threshold; the residue difference over the gain | kickback; the disturbance on the input node beside the table |
+| `compoff` | both comparators alone (sized as in `stage.sp`), each fed a ramp ±150 mV about its threshold in 1.5 mV steps, one decision per 5 ns | comp_offset |
+
+The check runs the stage benches at typical and the two extremes the
+screening picks (full form: typical and all 32 extremes; the 135-corner
+transients would take hours on two cores), and `sgain` and `compoff` over
+30 fixed seeds (`mos_tt_mismatch`, `cap_typ_mismatch`) in both forms.
+`-benches` and `-seeds` restrict a run (the planted-fault tests use them).
+
+Two findings from the benches changed the design:
+- comparators that latch 0.1 ns after `p1e` falls kicked the input while
+  the bootstrapped top switch was still turning off (about 0.3 ns): 0.3 %
+  gain error. `pc` now rises 0.4 ns after `p1e` falls, and the kickback
+  row catches the earlier timing (`stage-fault-3`);
+- the output reset switch (above).
+
+### Results of the whole check
+
+`bin/prawn check targets/adc10b20m.tcl` (short form; the screening picked
+ff/bcs/125 °C/1.08 V as the worst extreme and ss/wcs/125 °C/1.32 V as the
+slowest other) holds **63 figures, none failing**, op-amp and stage
+together. Each row's worst line (least margin relative to its limit), the
+brief's figure beside the limit in force:
+
+| row | worst corner | measured | limit | brief | margin | figures passing |
+|---|---|---|---|---|---|---|
+| noise | ff/bcs/125C/1.08V | 0.198 mV | <=0.2 mV | 0.2 mV | 0.001951 mV | 3 of 3 |
+| dc_gain | ff/bcs/125C/1.08V | 72.85 dB | >=72 dB | 66 dB | 0.8452 dB | 3 of 3 |
+| phase_margin | ff/bcs/125C/1.08V | 63.81 deg | >=60 deg | 60 deg | 3.809 deg | 3 of 3 |
+| gbw | ss/wcs/125C/1.32V | 154.6 MHz | >=150 MHz | 150 MHz | 4.582 MHz | 3 of 3 |
+| settling | ss/wcs/125C/1.32V | 0.06687 LSB | <=0.5 LSB | 0.5 LSB | 0.4331 LSB | 7 of 7 |
+| gain_error | ff/bcs/125C/1.08V stage | 0.07675 % | <=0.1 % | 0.1 % | 0.02325 % | 8 of 8 |
+| gain_sigma | tt/typ/27C/1.20V/mc8 sigma | 0.04405 % | <=0.05 % | - | 0.005947 % | 2 of 2 |
+| psrr_dc | tt/typ/27C/1.20V/mc8 worst (seed 7) | 91.09 dB | >=50 dB | 50 dB | 41.09 dB | 4 of 4 |
+| psrr_10m | tt/typ/27C/1.20V/mc8 worst (seed 8) | 73.02 dB | >=30 dB | 30 dB | 43.02 dB | 4 of 4 |
+| current | ff/bcs/125C/1.08V | 570 uA | <=600 uA | 600 uA | 29.99 uA | 3 of 3 |
+| comp_offset | tt/typ/27C/1.20V/mc30 sigma (2 comparators) | 9.698 mV | <=20 mV | 20 mV | 10.3 mV | 5 of 5 |
+| slew_rate | ss/wcs/125C/1.32V | 93.14 V/us | >=70 V/us | - | 23.14 V/us | 3 of 3 |
+| output_swing | ff/bcs/125C/1.08V | 1.187 Vpp | >=1 Vpp | - | 0.1871 Vpp | 3 of 3 |
+| cm_output | ff/bcs/125C/1.08V | 12.38 mV | <=25 mV | - | 12.62 mV | 3 of 3 |
+| kickback | ff/bcs/125C/1.08V | 0.0055 mV | <=0.24 mV | - | 0.2345 mV | 3 of 3 |
+| sndr | ff/bcs/125C/1.08V | 75.96 dB | >=62 dB | - | 13.96 dB | 3 of 3 |
+| spur | ss/wcs/125C/1.32V | -135.9 dBFS | <=-70 dBFS | - | 65.86 dBFS | 3 of 3 |
+
+Lines marked `stage` come from the whole stage with its real switches;
+`mc8` from the op-amp benches over 8 seeds, `mc30` from the stage over 30.
+The comparator row's lines: nominal offset at each corner 0.1 mV (the
+ramp's resolution), σ = 9.7 mV over 60 offsets (two comparators × 30
+seeds), largest |offset| 28.6 mV against the ±125 mV redundancy. Beside
+the table the check prints, from the typical corner:
+
+```
+power at tt/typ/27C/1.20V: stage 0.626 mW (op-amp, CMFB, bias, comparators, logic, bootstraps; clock drivers are the bench's), P/fs = 31.3 pJ against (P/fs)min = 4kT*SNR = 0.0779 pJ (SNR 66.7 dB from the noise row), 402x the bound
+projected converter: SNDR 60.7 dB (stage distortion + thermal noise + 10-bit quantization), ENOB 9.79, power 1.38 mW (back end 1.2x the stage), FOM = P/(fs 2^ENOB) = 77.8 fJ/conversion-step
+```
+
+SFDR at the three corners is 77.8–86.4 dB and the disturbance the
+comparators leave on their input node 6–7 mV (gone long before the next
+sampling phase). The FFT's SNDR (76–86 dB) is the stage's distortion and
+settling in a noise-free transient; with the noise row's thermal noise and
+an ideal 10-bit quantizer the converter projects to 60.7 dB and
+ENOB 9.79. The stage draws **0.63 mW** (op-amp 0.60 mW of it); P/fs is
+about 400× the paper's (P/fs)min bound, in line with the sizing report's
+class-A estimate.
+
+The short check took 532 s on 6 cores of this machine.
+
+
+### Planted faults of the stage (`tests/stage.test`)
+
+Each runs the concerned benches at the typical corner on a copy of the
+sized design and asserts the exact set of failing rows:
+
+| test | fault | rows that fail |
+|---|---|---|
+| `stage-fault-1` | comparator input devices shrunk to 0.15 × 0.13 µm (σ by hand 56 mV) | comp_offset |
+| `stage-fault-2` | input, feedback and DAC switches shrunk to 0.15 µm | settling (1.9 LSB), sndr (48 dB) |
+| `stage-fault-3` | comparators clocked 0.2 ns before `p1e` falls | kickback (0.77 mV against 0.24 mV) |
+| `stage-fault-4` | a 1 mV tone at the chain's frequency on the input | spur, read at −54.0 dBFS against −53.98 dBFS by hand |
+
+The spur fault is a known tone because the stage itself rejects the
+chain's ripple far below the row: −141.5 (typical; −136 to −149 over the three corners) dBFS nominal; with a larger
+neighbour (32 `sg13g2_inv_8` with 100 fF each, ten times the simulation
+time) −120 dBFS, and −78 dBFS with the worst single design fault tried
+there (one top-plate switch gated straight from the clock instead of its
+bootstrap); a coupling of 0.5 pF from VDD onto one op-amp input gave
+−77 dBFS. The ripple is a train of spikes at the chain's edges, and only
+the ones near a sampling instant count. With nominal devices the two halves are
+identical, so the spur row at the corners says more about the bench than
+the circuit; a Monte Carlo spur run is not part of this release.
+`stage-fft-1` holds the FFT arithmetic against hand analysis (a 10-bit
+quantized sine gives 61.96 dB, a −60 dBc third harmonic 60 dB SFDR) and
+`stage-fft-2` plants a non-coherent record, which must leak.
 ## Tests
 
 `make test` runs `tests/*.test` (tcltest) through `tests/all.tcl`. Tests
