@@ -32,8 +32,10 @@ Both install what is missing first (`scripts/deps.sh`: Tcl, Debian's
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); without it they stop with one
 line. `make stage TARGET=path/to/target.tcl` sizes another target.
 `.ci/run` runs `make test`. On a clean clone pinned to 2 cores
-(`taskset -c 0,1 bash .ci/run`) the suite of release 0.2 part 1 took
-7 min 55 s; with the whole stage's benches it is being re-measured.
+(`taskset -c 0,1 bash .ci/run`) the whole suite, 98 tests including the
+short check of op-amp and stage together, the three op-amp and four stage
+planted-fault checks, takes **32 min 43 s**
+(measured 2026-12-16), inside CI's 60 minutes.
 
 `make stage` prints, in order: the measured maximum gm/ID per device and
 corner (`prawn gmidmax`), the paper's relations recomputed (`prawn paper`),
@@ -455,7 +457,11 @@ ENOB 9.79. The stage draws **0.63 mW** (op-amp 0.60 mW of it); P/fs is
 about 400× the paper's (P/fs)min bound, in line with the sizing report's
 class-A estimate.
 
-The short check took 532 s on 6 cores of this machine.
+The short check took 532 s on 6 cores of this machine; on 2 cores it runs
+inside the whole suite's 32 min 43 s. The full form runs the
+stage's transients at typical and all 32 extremes; with the 128-point
+records it takes hours and has not been run for this release (the
+op-amp's full form is in `reports/opamp_check_full.md`).
 
 
 ### Planted faults of the stage (`tests/stage.test`)
