@@ -316,7 +316,7 @@ proc prawn::check::run {target args} {
     set text [formatTable $t $form $table [infoText $t $info $tlab] $secs]
     puts $text
     prawn::util::writeAtomic [file join $base check.txt] $text\n
-    prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $corners $nmc $table $secs]\n
+    prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $corners [list $nmc $stageSeeds] $table $secs]\n
     set ran [lsort -unique [concat [expr {[llength $opRun] ? $corners : {}}] [expr {[llength $stRun] ? $stCorners : {}}]]]
     set sum [summary $t $form $table $secs [llength $ran] \
         "$nmc (op-amp ac, flip) and $stageSeeds (stage sgain, compoff)"]
@@ -405,7 +405,8 @@ proc prawn::check::jsonTable {t form corners nmc table secs} {
     set cl {}
     foreach c $corners { lappend cl [json::write string [prawn::bench::label $c]] }
     json::write object target [json::write string [dict get $t name]] form [json::write string $form] \
-        seconds $secs corners [json::write array {*}$cl] mc_seeds $nmc rows [json::write array {*}$rows]
+        seconds $secs corners [json::write array {*}$cl] mc_seeds [lindex $nmc 0] \
+        stage_mc_seeds [lindex $nmc 1] rows [json::write array {*}$rows]
 }
 
 # One line per row: its worst corner (least margin), how many of its

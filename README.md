@@ -57,7 +57,7 @@ set.
 | `blocks/char/char.sp.in` | the ngspice control script template for the device sweeps |
 | `blocks/opamp/` | the op-amp topology (`opamp.sp.in`, hand-written SPICE), the bench circuits (`loop.cir.in`, `flip.cir.in`) and their ngspice control scripts (`ac`, `settle`, `flip`, `cmfb`, `tian` `.ctl.in`) |
 | `blocks/stage/` | the stage topology (`stage.sp.in`: MDAC, bootstraps, comparators, logic), the stage bench circuit (`stage.cir.in`), the comparator offset bench (`compoff.cir.in`) and the switch characterization deck (`ron.sp.in`) |
-| `reports/` | short committed reports (the full-form check table) |
+| `reports/` | short committed reports (the op-amp full-form check, the short check of op-amp and stage) |
 | `tables/` | committed device tables, one per device, corner and temperature |
 | `targets/adc10b20m.tcl` | the default target: 10 bit, 20 MS/s, 1.5 bit/stage, 1 Vpp diff, 1.2 V |
 | `spec/stage1.spec` | the specification table, machine-readable |
