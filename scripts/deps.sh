@@ -7,7 +7,7 @@ need=""
 command -v tclsh >/dev/null 2>&1 || need="$need tcl"
 # tclsh exits 0 after an error read from stdin, so the probe is a script file
 probe=$(mktemp)
-echo 'foreach p {cmdline fileutil json json::write math::statistics report struct::matrix tcltest} { package require $p }' > "$probe"
+echo 'foreach p {cmdline fileutil json json::write math::fourier math::statistics report struct::matrix tcltest} { package require $p }' > "$probe"
 tclsh "$probe" >/dev/null 2>&1 || need="$need tcllib"
 rm -f "$probe"
 command -v gnuplot >/dev/null 2>&1 || need="$need gnuplot-nox"

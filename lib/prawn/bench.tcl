@@ -194,9 +194,16 @@ proc prawn::bench::deck {t bench c design dir} {
     set cir [string map [list ".include opamp.sp" ".include [file join $dsn opamp.sp]" \
         ".include mdac.sp" ".include [file join $dsn mdac.sp]"] $cir]
     set ctl [string map $map [prawn::util::slurp [prawn::util::root blocks opamp $bench.ctl.in]]]
+    writeDeck $dir $cir $ctl
+}
+
+# A bench folder: circuit, control deck, optional meta data, the kit's
+# .spiceinit beside them, no stale results. Returns the deck's path.
+proc prawn::bench::writeDeck {dir cir ctl {meta {}}} {
     file mkdir $dir
     prawn::util::writeAtomic [file join $dir ckt.cir] $cir
     prawn::util::writeAtomic [file join $dir run.sp] $ctl
+    if {$meta ne ""} { prawn::util::writeAtomic [file join $dir meta.txt] $meta\n }
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
     file delete -force [file join $dir res.txt]
     return [file join $dir run.sp]

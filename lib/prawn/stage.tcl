@@ -156,8 +156,10 @@ proc prawn::stage::sizes {t opsteps} {
         "Rmax(1um)/W * (Cs+Cf) <= t_sample/ln(4*2^N) (top switch in series)"]
     set wsi [expr {max($wbs, $wtau)}]
     set choice [expr {$wtg <= [dict get $t sw_tg_wmax] ? "tg" : "bootstrapped"}]
-    {*}$S sw_kind "input switch: bootstrapped (1) or transmission gate (0)" [expr {$choice eq "tg" ? 0 : 1}] - \
-        "transmission gate only if its width <= sw_tg_wmax ([dict get $t sw_tg_wmax] um)"
+    # the topology has the bootstrapped form only; where a gate would do,
+    # the report says so rather than pretending to switch topology
+    {*}$S sw_kind "transmission gate refused for linearity (1) / would do (0); bootstrapped either way" \
+        [expr {$choice eq "tg" ? 0 : 1}] - "a transmission gate only if its width <= sw_tg_wmax ([dict get $t sw_tg_wmax] um)"
     # whole fingers, rounded up: both widths are minima
     set ngsi [expr {max(1, int(ceil($wsi/$wf - 1e-9)))}]
     set wsi [expr {$ngsi*$wf*1e-6}]
@@ -464,13 +466,7 @@ proc prawn::stage::deck {t bench c design dir args} {
             "echo \"iavg \$&iavg\" >> res.txt"
     }
     lappend ctl "quit" ".endc" ".end"
-    file mkdir $dir
-    prawn::util::writeAtomic [file join $dir ckt.cir] $cir
-    prawn::util::writeAtomic [file join $dir run.sp] [join $ctl \n]\n
-    prawn::util::writeAtomic [file join $dir meta.txt] $meta\n
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    file delete -force [file join $dir res.txt]
-    return [file join $dir run.sp]
+    prawn::bench::writeDeck $dir $cir [join $ctl \n]\n $meta
 }
 
 # -- reading the benches
@@ -619,11 +615,5 @@ proc prawn::stage::compDeck {t c design dir} {
         "meas tran vh find v(sh) when v(dh)=[expr {$vdd/2}] rise=1" \
         "meas tran vl find v(sl) when v(dl)=[expr {$vdd/2}] rise=1" \
         "echo \"th_h \$&vh\" >> res.txt" "echo \"th_l \$&vl\" >> res.txt" "quit" ".endc" ".end"]
-    file mkdir $dir
-    prawn::util::writeAtomic [file join $dir ckt.cir] $cir
-    prawn::util::writeAtomic [file join $dir run.sp] [join $ctl \n]\n
-    prawn::util::writeAtomic [file join $dir meta.txt] [list bench compoff ramp $compRamp]\n
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    file delete -force [file join $dir res.txt]
-    return [file join $dir run.sp]
+    prawn::bench::writeDeck $dir $cir [join $ctl \n]\n [list bench compoff ramp $compRamp]
 }
