@@ -34,7 +34,7 @@ line. `make stage TARGET=path/to/target.tcl` sizes another target.
 `.ci/run` runs `make test`. On a clean clone pinned to 2 cores
 (`taskset -c 0,1 bash .ci/run`) the whole suite, 98 tests including the
 short check of op-amp and stage together, the three op-amp and four stage
-planted-fault checks, takes **32 min 43 s**
+planted-fault checks, takes **22 min 34 s** (32 min 43 s in an earlier run while other simulations shared the machine)
 (measured 2026-12-16), inside CI's 60 minutes.
 
 `make stage` prints, in order: the measured maximum gm/ID per device and
@@ -458,7 +458,7 @@ about 400× the paper's (P/fs)min bound, in line with the sizing report's
 class-A estimate.
 
 The short check took 532 s on 6 cores of this machine; on 2 cores it runs
-inside the whole suite's 32 min 43 s. The full form runs the
+inside the whole suite's 22 min 34 s. The full form runs the
 stage's transients at typical and all 32 extremes; with the 128-point
 records it takes hours and has not been run for this release (the
 op-amp's full form is in `reports/opamp_check_full.md`).
