@@ -33,3 +33,14 @@ proc failing {jsonfile} {
     }
     lsort -unique $f
 }
+
+# The corner labels of a row's failing lines, in table order.
+proc failingLines {jsonfile row} {
+    package require json
+    set j [json::json2dict [fileutil::cat $jsonfile]]
+    set f {}
+    foreach r [dict get $j rows] {
+        if {[dict get $r row] eq $row && ![dict get $r pass]} { lappend f [dict get $r corner] }
+    }
+    return $f
+}

@@ -115,13 +115,13 @@ set nominal [file join $::env(PRAWN_BUILD) stage-nominal]
 prawn::bench::writeDesign $t $steps $nominal
 set typ tt/typ/27C/1.20V
 
-proc plantStage {name edits opts} {
+proc plantStage {name edits opts {file stage.sp}} {
     set dir [file join $::env(PRAWN_BUILD) sfault-$name]
     file delete -force $dir
     file mkdir $dir
     file copy -force $::nominal [file join $dir design]
     foreach {re new} $edits {
-        set f [file join $dir design stage.sp]
+        set f [file join $dir design $file]
         set text [fileutil::cat $f]
         if {![regsub -line $re $text $new text]} { error "fault $name: no match for $re" }
         fileutil::writeFile $f $text
@@ -138,13 +138,33 @@ test stage-fault-1 {comparator input pairs shrunk to minimum: the offset row fai
         {^\.param l_ci=[0-9.]+u$} {.param l_ci=0.13u}} {-benches compoff}
 } -result comp_offset
 
-test stage-fault-2 {input, feedback and DAC switches shrunk to minimum width: settling and the FFT fail} -body {
+test stage-fault-2 {input, feedback and DAC switches shrunk to minimum width: settling and the FFT fail, at the corner and in the Monte Carlo settling line} -body {
     # 0.15 um: about 15 kOhm at the slow corner's 2.3 kOhm um, 7 ns with
     # Cs in the sampling phase and a pole near the loop's unity-gain
-    # frequency with Cf in the amplify phase
-    plantStage swmin {{^\.param w_si=[0-9.]+u$} {.param w_si=0.15u} {^\.param ng_si=[0-9]+$} {.param ng_si=1}
-        {^\.param w_sip=[0-9.]+u$} {.param w_sip=0.3u} {^\.param ng_sip=[0-9]+$} {.param ng_sip=1}} {-benches {sgain fft} -seeds 0}
-} -result {settling sndr}
+    # frequency with Cf in the amplify phase. Two seeds put the Monte
+    # Carlo settling line (worst seed) under the same fault.
+    set f [plantStage swmin {{^\.param w_si=[0-9.]+u$} {.param w_si=0.15u} {^\.param ng_si=[0-9]+$} {.param ng_si=1}
+        {^\.param w_sip=[0-9.]+u$} {.param w_sip=0.3u} {^\.param ng_sip=[0-9]+$} {.param ng_sip=1}} {-benches {sgain fft} -seeds 2}]
+    list $f [failingLines [file join $::env(PRAWN_BUILD) sfault-swmin check.json] settling]
+} -match glob -result {{settling sndr} {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage worst (seed *)}}}
+
+test stage-fault-5 {feedback capacitor 1 % too large: the stage's gain-error lines fail, at the corner and as the Monte Carlo mean} -body {
+    # cf_s * 1.005 gives 1.01 x the area (the perimeter term a little
+    # less), so Cs/Cf = 0.99 and the flip-around gain 1 + Cs/Cf = 1.990:
+    # 0.5 % low, five times the 0.1 % row, before the op-amp's own share
+    regexp -line {^\.param cf_s=([0-9.]+)$} [fileutil::cat [file join $::nominal mdac.sp]] -> cf
+    set f [plantStage cfbig [list {^\.param cf_s=[0-9.]+$} [format ".param cf_s=%.4f" [expr {$cf*1.005}]]] \
+        {-benches sgain -seeds 2} mdac.sp]
+    list $f [failingLines [file join $::env(PRAWN_BUILD) sfault-cfbig check.json] gain_error]
+} -result {gain_error {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage |mean|}}}
+
+test stage-fault-6 {one comparator input device four times too wide: the comparator's nominal offset line fails} -body {
+    # Branch a carries 4 I at the balance point where branch b carries I
+    # on the input devices. In weak inversion (the least offset for a
+    # given width ratio) 4 exp(-u) = exp(u) gives u = ln 2, so the input
+    # offset is 2 n kT/q ln 2 = 54 mV with n = 1.5, against 20 mV.
+    plantStage cmpskew {{^(xia xa inp tl vss sg13_lv_nmos) w=\{w_ci\}} {\1 w={4*w_ci}}} {-benches compoff -seeds 0}
+} -result comp_offset
 
 test stage-fault-3 {comparators latching before the top-plate switch opens: the kickback row fails} -body {
     # the bench's comparator clock 0.2 ns before the fall of p1e: the

@@ -472,9 +472,11 @@ sized design and asserts the exact set of failing rows:
 | test | fault | rows that fail |
 |---|---|---|
 | `stage-fault-1` | comparator input devices shrunk to 0.15 × 0.13 µm (σ by hand 56 mV) | comp_offset |
-| `stage-fault-2` | input, feedback and DAC switches shrunk to 0.15 µm | settling (1.9 LSB), sndr (48 dB) |
+| `stage-fault-2` | input, feedback and DAC switches shrunk to 0.15 µm, with 2 Monte Carlo seeds | settling (1.9 LSB at the corner, 2.5 LSB on the Monte Carlo worst-seed line), sndr (48 dB) |
 | `stage-fault-3` | comparators clocked 0.2 ns before `p1e` falls | kickback (0.77 mV against 0.24 mV) |
 | `stage-fault-4` | a 1 mV tone at the chain's frequency on the input | spur, read at −54.0 dBFS against −53.98 dBFS by hand |
+| `stage-fault-5` | feedback capacitor 1 % too large (`cf_s` × 1.005), with 2 Monte Carlo seeds | gain_error at the corner (0.53 %) and as the Monte Carlo mean (0.54 %); by hand 0.5 % from Cs/Cf = 0.99 |
+| `stage-fault-6` | one comparator input device four times too wide | comp_offset nominal line (148 mV; by hand at least 54 mV, the weak-inversion bound) |
 
 The spur fault is a known tone because the stage itself rejects the
 chain's ripple far below the row: −141.5 (typical; −136 to −149 over the three corners) dBFS nominal; with a larger
