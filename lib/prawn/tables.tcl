@@ -135,7 +135,11 @@ proc prawn::tables::runJobs {jobs} {
         while {[llength $queue] && $pending < $max} {
             set queue [lassign $queue job]
             lassign $job label dir deck
-            set ch [open |[list env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $dir] && exec ngspice -b [file tail $deck] > ngspice.log 2>&1"] r]
+            # the shell stays on the pipe and prints ngspice's exit status:
+            # the pipe reaches eof when the run has ended, so any finished
+            # job frees its slot (with exec, eof came at once and the
+            # blocking close waited for the jobs in launch order)
+            set ch [open |[list env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $dir] && ngspice -b [file tail $deck] > ngspice.log 2>&1; echo \$?"] r]
             fconfigure $ch -blocking 0
             incr pending
             fileevent $ch readable [list prawn::tables::jobDone $ch $label]
@@ -152,11 +156,12 @@ proc prawn::tables::runJobs {jobs} {
 }
 
 proc prawn::tables::jobDone {ch label} {
-    variable pending; variable lastDone
-    read $ch
+    variable pending; variable lastDone; variable out
+    append out($ch) [read $ch]
     if {![eof $ch]} return
     fconfigure $ch -blocking 1
-    set ok [expr {![catch {close $ch}]}]
+    set ok [expr {![catch {close $ch}] && [string trim $out($ch)] eq "0"}]
+    unset out($ch)
     set lastDone [list $label $ok]
     incr pending -1
 }
