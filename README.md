@@ -459,9 +459,13 @@ class-A estimate.
 
 The short check took 532 s on 6 cores of this machine; on 2 cores it runs
 inside the whole suite's 22 min 34 s. The full form runs the
-stage's transients at typical and all 32 extremes; with the 128-point
-records it takes hours and has not been run for this release (the
-op-amp's full form is in `reports/opamp_check_full.md`).
+stage's transients at typical and all 32 extremes with 128-point records,
+and the op-amp's benches at all 135 corners. It ran once for this release,
+in 1 h 54 min on 8 cores: 1827 figures, none failing
+(`reports/stage_check_full.md`; the op-amp's alone is in
+`reports/opamp_check_full.md`). Its tightest stage line is settling at
+ss/wcs/125C/1.08V, 0.37 of 0.5 LSB. That corner is not among the short
+form's two screened extremes.
 
 
 ### Planted faults of the stage (`tests/stage.test`)
