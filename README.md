@@ -32,10 +32,15 @@ Both install what is missing first (`scripts/deps.sh`: Tcl, Debian's
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); without it they stop with one
 line. `make stage TARGET=path/to/target.tcl` sizes another target.
 `.ci/run` runs `make test`. On a clean clone pinned to 2 cores
-(`taskset -c 0,1 bash .ci/run`) the whole suite, 98 tests including the
-short check of op-amp and stage together, the three op-amp and four stage
-planted-fault checks, takes **22 min 34 s** (32 min 43 s in an earlier run while other simulations shared the machine)
-(measured 2026-12-16), inside CI's 60 minutes.
+(`taskset -c 0,1 bash .ci/run`) the whole suite takes **44 min 28 s**,
+inside CI's 60 minutes. It holds 101 tests: the short check of op-amp and
+stage together, three op-amp and six stage planted-fault checks, and the
+job runner's order test. This was measured on 2026-12-16 with nothing else
+running. An earlier run of 98 tests on the same day took 22 min 34 s. The
+three new fault tests add only a few minutes (two of them take 1 min 26 s
+together), and the job runner does not cost time (the old one took
+1 min 34 s on the same two). The rest of the difference is the machine's,
+not the suite's.
 
 `make stage` prints, in order: the measured maximum gm/ID per device and
 corner (`prawn gmidmax`), the paper's relations recomputed (`prawn paper`),
@@ -458,7 +463,7 @@ about 400× the paper's (P/fs)min bound, in line with the sizing report's
 class-A estimate.
 
 The short check took 532 s on 6 cores of this machine; on 2 cores it runs
-inside the whole suite's 22 min 34 s. The full form runs the
+inside the whole suite's 44 min 28 s. The full form runs the
 stage's transients at typical and all 32 extremes with 128-point records,
 and the op-amp's benches at all 135 corners. It ran once for this release,
 in 1 h 54 min on 8 cores: 1827 figures, none failing
