@@ -23,24 +23,23 @@ proc variant {base name subst} {
     return $path
 }
 
-# The rows a check's JSON reports failing, each once.
-proc failing {jsonfile} {
+# The failing lines of a check's JSON, as {row corner} pairs in table order.
+proc failingPairs {jsonfile} {
     package require json
     set j [json::json2dict [fileutil::cat $jsonfile]]
     set f {}
     foreach r [dict get $j rows] {
-        if {![dict get $r pass]} { lappend f [dict get $r row] }
+        if {![dict get $r pass]} { lappend f [list [dict get $r row] [dict get $r corner]] }
     }
-    lsort -unique $f
+    return $f
+}
+
+# The rows a check's JSON reports failing, each once.
+proc failing {jsonfile} {
+    lsort -unique [lmap p [failingPairs $jsonfile] {lindex $p 0}]
 }
 
 # The corner labels of a row's failing lines, in table order.
 proc failingLines {jsonfile row} {
-    package require json
-    set j [json::json2dict [fileutil::cat $jsonfile]]
-    set f {}
-    foreach r [dict get $j rows] {
-        if {[dict get $r row] eq $row && ![dict get $r pass]} { lappend f [dict get $r corner] }
-    }
-    return $f
+    lmap p [failingPairs $jsonfile] {expr {[lindex $p 0] eq $row ? [lindex $p 1] : [continue]}}
 }

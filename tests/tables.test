@@ -144,8 +144,8 @@ test tables-solve-1 {solve finds the gm/ID at which f_T reaches a target} -body 
     expr {abs([prawn::tables::lookup nmos tt 0.5 gmid $g ft]/2e9 - 1) < 1e-3}
 } -result 1
 
-# The job runner frees a slot when any job ends, and reports a deck that
-# ngspice refuses. Two slots: one slow transient and two quick ones; the
+# The job runner frees a slot when any job ends, and reports a run whose
+# ngspice exits non-zero (a deck with a bad value that quits with 1). Two slots: one slow transient and two quick ones; the
 # quick ones must finish first. (Planted: with the old runner, whose pipe
 # closed at once and whose blocking close waited in launch order, the
 # slow job was reported first.)
