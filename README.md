@@ -32,15 +32,15 @@ Both install what is missing first (`scripts/deps.sh`: Tcl, Debian's
 `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); without it they stop with one
 line. `make stage TARGET=path/to/target.tcl` sizes another target.
 `.ci/run` runs `make test`. On a clean clone pinned to 2 cores
-(`taskset -c 0,1 bash .ci/run`) the whole suite takes **44 min 28 s**,
-inside CI's 60 minutes. It holds 101 tests: the short check of op-amp and
+(`taskset -c 0,1 bash .ci/run`) the whole suite takes **53 min 5 s**,
+inside CI's 60 minutes. That run started with tcllib and gnuplot removed,
+and `scripts/deps.sh` installed them again. The suite holds 101 tests: the short check of op-amp and
 stage together, three op-amp and six stage planted-fault checks, and the
-job runner's order test. This was measured on 2026-12-16 with nothing else
-running. An earlier run of 98 tests on the same day took 22 min 34 s. The
-three new fault tests add only a few minutes (two of them take 1 min 26 s
-together), and the job runner does not cost time (the old one took
-1 min 34 s on the same two). The rest of the difference is the machine's,
-not the suite's.
+job runner's order test. The time was measured on 2026-12-16. This machine's speed
+varied that day: the same suite took 22 min 34 s (98 tests) in the
+morning and 44 min 28 s (101 tests) at noon, and two of the fault tests
+went from 1 min 26 s to 2 min 0 s between two runs. On the CI machine
+the last landing's suite took 675 s.
 
 `make stage` prints, in order: the measured maximum gm/ID per device and
 corner (`prawn gmidmax`), the paper's relations recomputed (`prawn paper`),
@@ -463,7 +463,7 @@ about 400× the paper's (P/fs)min bound, in line with the sizing report's
 class-A estimate.
 
 The short check took 532 s on 6 cores of this machine; on 2 cores it runs
-inside the whole suite's 44 min 28 s. The full form runs the
+inside the whole suite's 53 min 5 s. The full form runs the
 stage's transients at typical and all 32 extremes with 128-point records,
 and the op-amp's benches at all 135 corners. It ran once for this release,
 in 1 h 54 min on 8 cores: 1827 figures, none failing
