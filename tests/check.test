@@ -16,8 +16,8 @@ proc tian {a0 fp cf {formula {}}} {
     set deck [string map [list @A0@ $a0 @FP@ $fp @CF@ $cf @TIAN@ $formula] \
         [fileutil::cat [file join $::prawnroot tests cases tian_ideal.sp.in]]]
     fileutil::writeFile [file join $dir run.sp] $deck
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-    exec env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $dir] && ngspice -b run.sp > ngspice.log 2>&1"
+    prawn::sim::spiceinit $dir
+    prawn::sim::run $dir run.sp
     # a measurement ngspice could not make is left out of res.txt
     set r [dict create {*}[fileutil::cat [file join $dir res.txt]]]
     lmap k {t0 fu pm} { expr {[dict exists $r $k] ? [dict get $r $k] : ""} }
@@ -69,7 +69,7 @@ test check-mc-1 {Monte Carlo seeds: a seed gives the same figures twice, another
     foreach {run seed} {a 3 b 3 c 4} {
         set dir [file join $base $run]
         prawn::bench::deck $t ac [list tt typ 27 1.0 $seed] [file join $base design] $dir
-        exec env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $dir] && ngspice -b run.sp > ngspice.log 2>&1"
+        prawn::sim::run $dir run.sp
         dict set r $run [dict get [prawn::bench::readResults $dir] psrr_dc]
     }
     # mismatch is what limits PSRR: identical for one seed, not across seeds
@@ -113,7 +113,7 @@ proc benchCurrent {tfile name {ibench {}}} {
     prawn::bench::writeDesign $t $steps [file join $base design]
     set dir [file join $base run]
     prawn::bench::deck $tb cmfb {tt typ 27 1.0 0} [file join $base design] $dir
-    exec env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $dir] && ngspice -b run.sp > ngspice.log 2>&1"
+    prawn::sim::run $dir run.sp
     set net [fileutil::cat [file join $base design opamp.sp]]
     foreach k {t b0 out b4} { regexp -line "^\\.param ng_$k=(\\d+)$" $net -> n($k) }
     list [dict get [prawn::bench::readResults $dir] current] \

@@ -64,11 +64,11 @@ proc sine {n cyc a {bits {}} {h3 0}} {
 test stage-fft-1 {coherent FFT: a 10-bit quantized full-scale sine gives 61.96 dB, a -60 dBc third harmonic gives 60 dB SFDR} -body {
     # full scale +-0.5 V on a 1 V range: LSB = 1/1024; SNDR = 6.02*10+1.76
     # = 61.96 dB within the spread of one record (+-0.5 dB at 1024 points)
-    lassign [prawn::stage::toneFigures [prawn::stage::spectrum [sine 1024 127 0.5 10]] 127] sndr sfdr enob
+    lassign [prawn::meas::toneFigures [prawn::meas::spectrum [sine 1024 127 0.5 10]] 127] sndr sfdr enob
     # a third harmonic 1e-3 of the tone (no quantization): SFDR = SNDR = 60 dB
-    lassign [prawn::stage::toneFigures [prawn::stage::spectrum [sine 256 29 0.5 {} 1e-3]] 29] s2 f2
+    lassign [prawn::meas::toneFigures [prawn::meas::spectrum [sine 256 29 0.5 {} 1e-3]] 29] s2 f2
     # full scale itself is 0 dBFS
-    set fs [prawn::stage::dbfs [prawn::stage::spectrum [sine 64 7 0.5]] 7 1.0]
+    set fs [prawn::meas::dbfs [prawn::meas::spectrum [sine 64 7 0.5]] 7 1.0]
     list [expr {abs($sndr-61.96) < 0.5}] [expr {abs($enob-10) < 0.1}] [format %.2f $f2] [format %.2f $s2] [format %.2f $fs]
 } -result {1 1 60.00 60.00 0.00}
 
@@ -76,7 +76,7 @@ test stage-fft-2 {planted fault: a window-free FFT off a coherent bin leaks, and
     # 7.5 cycles in 64 points is not coherent: the tone leaks across bins
     set pi [expr {acos(-1)}]
     set x [lmap i [lsearch -all [lrepeat 64 x] x] {expr {0.5*sin(2*$pi*7.5*$i/64)}}]
-    lassign [prawn::stage::toneFigures [prawn::stage::spectrum $x] 7] sndr
+    lassign [prawn::meas::toneFigures [prawn::meas::spectrum $x] 7] sndr
     expr {$sndr < 20}
 } -result 1
 

@@ -204,7 +204,7 @@ proc prawn::bench::writeDeck {dir cir ctl {meta {}}} {
     prawn::util::writeAtomic [file join $dir ckt.cir] $cir
     prawn::util::writeAtomic [file join $dir run.sp] $ctl
     if {$meta ne ""} { prawn::util::writeAtomic [file join $dir meta.txt] $meta\n }
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    prawn::sim::spiceinit $dir
     file delete -force [file join $dir res.txt]
     return [file join $dir run.sp]
 }

@@ -110,7 +110,7 @@ proc prawn::check::runBenches {t base design corners benchList {form short}} {
             lappend jobs [list "$b [prawn::bench::label $c]" $dir $deck]
         }
     }
-    prawn::tables::runJobs $jobs
+    prawn::sim::runJobs $jobs
 }
 
 # Smallest margin of a corner over the given rows, relative to the limit;

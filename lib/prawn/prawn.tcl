@@ -6,7 +6,7 @@ namespace eval prawn {
     variable root   [file dirname [file dirname $libdir]]
     variable version 0.2
 }
-foreach f {util eqn tables size spec netlist bench stage check} {
+foreach f {util sim meas eqn tables size spec netlist bench stage check} {
     source [file join $prawn::libdir $f.tcl]
 }
 package provide prawn 0.2

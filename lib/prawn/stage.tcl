@@ -2,7 +2,6 @@
 # the sized stage netlist, the bench-fed clock phases, and the stage
 # benches (comparator offset and kickback, gain and settling with the real
 # switches, coherent FFT, supply spur).
-package require math::fourier
 package require math::statistics
 
 namespace eval prawn::stage {
@@ -71,9 +70,9 @@ proc prawn::stage::switchChar {t} {
     set map [list @MOS@ $mos @VDD@ $vdd @PRATIO@ $pratio @KBOOT@ [format %.4f [kboot $t]] \
         @OUT@ ron.txt @TEMPS@ $temps @VLO@ 0.3 @VHI@ 0.9 @VSTEP@ 0.01]
     prawn::util::writeAtomic [file join $dir ron.sp] [string map $map [prawn::util::slurp [prawn::util::root blocks stage ron.sp.in]]]
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    catch {exec env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $dir] && exec ngspice -b ron.sp > ron.log 2>&1"}
-    if {![file exists $out]} { prawn::util::fail "switch characterization failed: see [file join $dir ron.log]" }
+    prawn::sim::spiceinit $dir
+    prawn::sim::run $dir ron.sp
+    if {![file exists $out]} { prawn::util::fail "switch characterization failed: see [prawn::sim::log $dir]" }
     set rows [split [string trim [prawn::util::slurp $out]] \n]
     set r {}; set block -1; set last Inf
     foreach line $rows {
@@ -492,48 +491,6 @@ proc prawn::stage::reconstruct {r key n vref vdd} {
     return $x
 }
 
-# Power spectrum (one-sided, bins 0..n/2) of a coherent record: no window,
-# since the record holds a whole number of input cycles and every tone
-# falls exactly on a bin (no leakage).
-proc prawn::stage::spectrum {x} {
-    set n [llength $x]
-    set mean [expr {[tcl::mathop::+ {*}$x]/double($n)}]
-    set y {}
-    foreach v $x { lappend y [expr {$v-$mean}] }
-    set p {}
-    set i 0
-    foreach c [math::fourier::dft $y] {
-        if {$i > $n/2} break
-        lassign $c re im
-        # amplitude of a real tone on bin i: 2|X|/n (1|X|/n at 0 and n/2)
-        set a [expr {($i == 0 || 2*$i == $n ? 1.0 : 2.0)*hypot($re,$im)/$n}]
-        lappend p [expr {$a*$a/2}]
-        incr i
-    }
-    return $p
-}
-
-# SNDR, SFDR (dB) and ENOB of a tone on bin k of spectrum p (DC excluded).
-proc prawn::stage::toneFigures {p k} {
-    set ps [lindex $p $k]
-    set pn 0; set spur 0
-    for {set i 1} {$i < [llength $p]} {incr i} {
-        if {$i == $k} continue
-        set pn [expr {$pn + [lindex $p $i]}]
-        set spur [expr {max($spur, [lindex $p $i])}]
-    }
-    set sndr [expr {10*log10($ps/max($pn,1e-30))}]
-    set sfdr [expr {10*log10($ps/max($spur,1e-30))}]
-    list $sndr $sfdr [expr {($sndr-1.76)/6.02}]
-}
-
-# Level (dBFS) of bin k of spectrum p: full scale is a sine of amplitude
-# VFS,diff/2 at the stage input.
-proc prawn::stage::dbfs {p k vfs} {
-    set pfs [expr {($vfs/2.0)**2/2}]
-    expr {10*log10(max([lindex $p $k],1e-30)/$pfs)}
-}
-
 # Figures of one stage bench directory as a dict.
 proc prawn::stage::figures {t dir vdd} {
     lassign [results $dir] r meta
@@ -555,14 +512,14 @@ proc prawn::stage::figures {t dir vdd} {
         fft {
             set x [reconstruct $r r [dict get $meta n] $vref $vdd]
             if {$x eq ""} { return {} }
-            lassign [toneFigures [spectrum $x] [dict get $meta cycles]] sndr sfdr enob
+            lassign [prawn::meas::toneFigures [prawn::meas::spectrum $x] [dict get $meta cycles]] sndr sfdr enob
             dict set f sndr $sndr; dict set f sfdr $sfdr; dict set f enob $enob
             if {[dict exists $r iavg]} { dict set f power [expr {$vdd*[dict get $r iavg]}] }
         }
         spur {
             set x [reconstruct $r r [dict get $meta n] $vref $vdd]
             if {$x eq ""} { return {} }
-            dict set f spur [dbfs [spectrum $x] [dict get $meta cycles] [dict get $t vfs_diff]]
+            dict set f spur [prawn::meas::dbfs [prawn::meas::spectrum $x] [dict get $meta cycles] [dict get $t vfs_diff]]
         }
         compoff {
             # offsets of both comparators; a threshold outside the ramp

@@ -118,54 +118,6 @@ proc prawn::tables::reduce {dev temp datafile} {
     return $out
 }
 
-proc prawn::tables::ncores {} {
-    if {[info exists ::env(PRAWN_JOBS)]} { return $::env(PRAWN_JOBS) }
-    if {![catch {exec nproc} n]} { return $n }
-    return 2
-}
-
-# Run a list of {label dir deck} jobs through ngspice, ncores at a time.
-proc prawn::tables::runJobs {jobs} {
-    variable pending
-    set pending 0
-    set queue $jobs
-    set done 0; set total [llength $jobs]; set failed {}
-    set max [ncores]
-    while {[llength $queue] || $pending} {
-        while {[llength $queue] && $pending < $max} {
-            set queue [lassign $queue job]
-            lassign $job label dir deck
-            # the shell stays on the pipe and prints ngspice's exit status:
-            # the pipe reaches eof when the run has ended, so any finished
-            # job frees its slot (with exec, eof came at once and the
-            # blocking close waited for the jobs in launch order)
-            set ch [open |[list env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $dir] && ngspice -b [file tail $deck] > ngspice.log 2>&1; echo \$?"] r]
-            fconfigure $ch -blocking 0
-            incr pending
-            fileevent $ch readable [list prawn::tables::jobDone $ch $label]
-        }
-        vwait prawn::tables::pending
-        variable lastDone
-        incr done
-        lassign $lastDone label ok
-        if {!$ok} { lappend failed $label }
-        puts [format "  \[%2d/%2d\] %s %s" $done $total $label [expr {$ok ? "done" : "FAILED"}]]
-        flush stdout
-    }
-    return $failed
-}
-
-proc prawn::tables::jobDone {ch label} {
-    variable pending; variable lastDone; variable out
-    append out($ch) [read $ch]
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    set ok [expr {![catch {close $ch}] && [string trim $out($ch)] eq "0"}]
-    unset out($ch)
-    set lastDone [list $label $ok]
-    incr pending -1
-}
-
 # Characterize every device, corner and temperature; write the tables.
 proc prawn::tables::char {args} {
     variable devices; variable corners; variable temps
@@ -181,7 +133,7 @@ proc prawn::tables::char {args} {
             foreach t $o(-temps) {
                 set d [prawn::util::build char ${dev}_${c}_$t]
                 file mkdir $d
-                file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $d
+                prawn::sim::spiceinit $d
                 set deck [file join $d char.sp]
                 prawn::util::writeAtomic $deck [deck $dev $c $t sweep.dat]
                 file delete -force [file join $d sweep.dat]
@@ -189,8 +141,8 @@ proc prawn::tables::char {args} {
             }
         }
     }
-    puts "characterizing [llength $jobs] sweeps on [ncores] cores"
-    set failed [runJobs $jobs]
+    puts "characterizing [llength $jobs] sweeps on [prawn::sim::ncores] cores"
+    set failed [prawn::sim::runJobs $jobs]
     if {[llength $failed]} { prawn::util::fail "ngspice failed for: [join $failed {; }] (see build/char/*/ngspice.log)" }
     variable columns
     foreach job $jobs {
@@ -383,7 +335,7 @@ proc prawn::tables::ftCheck {dev corner l vgs args} {
     set s [expr {$dev eq "pmos" ? -1 : 1}]
     set f0 1e7
     file mkdir $o(-dir)
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $o(-dir)
+    prawn::sim::spiceinit $o(-dir)
     set deck [string map [list @M@ $m @C@ mos_$corner @T@ $o(-temp) @VG@ [expr {$s*$vgs}] \
         @VD@ [expr {$s*$vdsDefault}] @W@ $wtotal @NG@ $nfing @L@ $l @F0@ $f0] {
 * f_T cross-check: AC current into the gate against AC drain current
@@ -406,7 +358,8 @@ quit
     # gate; h21 uses the current measured in the gate lead, not the source's
     set deck [string map {"vg g 0 dc" "rg g gb 1e6\nvg gb 0 dc"} $deck]
     prawn::util::writeAtomic [file join $o(-dir) ft.sp] $deck
-    set out [exec env {*}[prawn::util::ngspiceEnv] sh -c "cd [list $o(-dir)] && ngspice -b ft.sp 2>&1"]
+    prawn::sim::run $o(-dir) ft.sp
+    set out [prawn::util::slurp [prawn::sim::log $o(-dir)]]
     if {![regexp {FT\s+([-+0-9.eE]+)} $out -> h21]} { error "no h21 in ngspice output:\n$out" }
     list [expr {$h21*$f0}] [lookup $dev $corner $l vgs $vgs ft -temp $o(-temp)]
 }

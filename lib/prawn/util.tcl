@@ -34,10 +34,3 @@ proc prawn::util::slurp {path} {
     close $f
     return $t
 }
-
-# Environment for every ngspice run. The kit's .spiceinit reads PDK; this
-# ngspice is built with OpenMP, whose spinning threads make two runs sharing
-# two cores 50x slower, so waiting threads must sleep.
-proc prawn::util::ngspiceEnv {} {
-    list PDK=ihp-sg13g2 OMP_WAIT_POLICY=passive
-}

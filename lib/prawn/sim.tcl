@@ -1,0 +1,126 @@
+# One job runner for every external tool run: ngspice benches and the
+# characterization now, Magic, KLayout and OpenVAF next. Every job goes
+# through runJobs: progress on stdout, exit status, a log beside its deck.
+namespace eval prawn::sim {
+    # tool  log file  environment  command line (@DECK@: the job's deck,
+    # @ARGS@: the job's own extra words). The kit's .spiceinit reads PDK;
+    # this ngspice is built with OpenMP, whose spinning threads make two
+    # runs sharing two cores 50x slower, so waiting threads must sleep.
+    variable tools {
+        ngspice {log ngspice.log env {PDK=ihp-sg13g2 OMP_WAIT_POLICY=passive} argv {ngspice -b @DECK@ @ARGS@}}
+        magic   {log magic.log   env {PDK=ihp-sg13g2} argv {magic -dnull -noconsole -rcfile @MAGICRC@ @DECK@ @ARGS@}}
+        klayout {log klayout.log env {PDK=ihp-sg13g2} argv {@PYTHON@ @DECK@ @ARGS@}}
+        openvaf {log openvaf.log env {} argv {openvaf @DECK@ @ARGS@}}
+    }
+    variable pending 0
+    variable lastDone {}
+    # wall-clock seconds of the jobs of this process, per tool
+    variable seconds
+    array set seconds {}
+}
+
+# Parallel slots: PRAWN_JOBS, else the machine's cores.
+proc prawn::sim::ncores {} {
+    if {[info exists ::env(PRAWN_JOBS)]} { return $::env(PRAWN_JOBS) }
+    if {![catch {exec nproc} n]} { return $n }
+    return 2
+}
+
+# Environment words (NAME=VALUE) of a tool's runs.
+proc prawn::sim::env {{tool ngspice}} {
+    variable tools
+    if {![dict exists $tools $tool]} { prawn::util::fail "unknown tool '$tool' (known: [join [dict keys $tools] {, }])" }
+    dict get $tools $tool env
+}
+
+proc prawn::sim::kitFile {args} {
+    file join $::env(PDK_ROOT) ihp-sg13g2 {*}$args
+}
+
+# The kit's .spiceinit beside an ngspice deck in dir.
+proc prawn::sim::spiceinit {dir} {
+    file mkdir $dir
+    file copy -force [kitFile libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+}
+
+# Shell command of one job: run in dir, output to the tool's log, and the
+# exit status printed last.
+proc prawn::sim::command {dir deck tool extra} {
+    variable tools
+    if {![dict exists $tools $tool]} { prawn::util::fail "unknown tool '$tool' (known: [join [dict keys $tools] {, }])" }
+    set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set rc [kitFile libs.tech magic ihp-sg13g2.magicrc]
+    set words {}
+    foreach w [dict get $tools $tool argv] {
+        switch -- $w {
+            @DECK@ { lappend words [file tail $deck] }
+            @ARGS@ { lappend words {*}$extra }
+            @MAGICRC@ { lappend words $rc }
+            @PYTHON@ { lappend words $py }
+            default { lappend words $w }
+        }
+    }
+    set log [dict get $tools $tool log]
+    set envw [join [lmap e [env $tool] {string cat [list $e]}] " "]
+    return "cd [list $dir] && env $envw [join [lmap w $words {list $w}] { }] > $log 2>&1; echo \$?"
+}
+
+# Run a list of jobs, ncores at a time: each {label dir deck ?tool? ?args?}
+# (tool ngspice unless given). Prints [done/total] label done|FAILED as
+# each ends; returns the labels of the jobs whose tool exited non-zero.
+proc prawn::sim::runJobs {jobs} {
+    variable pending; variable seconds
+    set pending 0
+    set queue $jobs
+    set done 0; set total [llength $jobs]; set failed {}
+    set max [ncores]
+    while {[llength $queue] || $pending} {
+        while {[llength $queue] && $pending < $max} {
+            set queue [lassign $queue job]
+            lassign $job label dir deck tool extra
+            if {$tool eq ""} { set tool ngspice }
+            # the shell stays on the pipe and prints the tool's exit
+            # status: the pipe reaches eof when the run has ended, so any
+            # finished job frees its slot (with exec, eof came at once and
+            # the blocking close waited for the jobs in launch order)
+            set ch [open |[list sh -c [command $dir $deck $tool $extra]] r]
+            fconfigure $ch -blocking 0
+            incr pending
+            fileevent $ch readable [list prawn::sim::jobDone $ch $label $tool [clock milliseconds]]
+        }
+        vwait prawn::sim::pending
+        variable lastDone
+        incr done
+        lassign $lastDone label ok
+        if {!$ok} { lappend failed $label }
+        puts [format "  \[%2d/%2d\] %s %s" $done $total $label [expr {$ok ? "done" : "FAILED"}]]
+        flush stdout
+    }
+    return $failed
+}
+
+proc prawn::sim::jobDone {ch label tool t0} {
+    variable pending; variable lastDone; variable out; variable seconds
+    append out($ch) [read $ch]
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set ok [expr {![catch {close $ch}] && [string trim $out($ch)] eq "0"}]
+    unset out($ch)
+    if {![info exists seconds($tool)]} { set seconds($tool) 0.0 }
+    set seconds($tool) [expr {$seconds($tool) + ([clock milliseconds]-$t0)/1000.0}]
+    set lastDone [list $label $ok]
+    incr pending -1
+}
+
+# One job, waited for; returns 1 when the tool exited 0. Quiet: no
+# progress line (a single short run, such as a characterization deck).
+proc prawn::sim::run {dir deck {tool ngspice} {extra {}}} {
+    set out [exec sh -c [command $dir $deck $tool $extra]]
+    expr {[string trim $out] eq "0"}
+}
+
+# The log of a tool's run in dir.
+proc prawn::sim::log {dir {tool ngspice}} {
+    variable tools
+    file join $dir [dict get $tools $tool log]
+}
