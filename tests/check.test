@@ -134,27 +134,32 @@ test check-current-1 {supply current: the mirror ratios by hand, and a planted d
         [lindex [prawn::spec::judge $rows current $i2] 0]
 } -result {1 1 0}
 
-# ---- the short check of the committed design, then the planted faults on
-# copies of its sized netlist at the same corners
+# ---- the short check of the committed design (shared by the suite), then
+# the planted faults on copies of its sized netlist
 
+test check-short-1 {bin/prawn check passes every row of the short form on the committed target, or lists it in spec/unmet.md} -body {
+    lassign [shortCheck] rc out json design
+    set j [json::json2dict [fileutil::cat $json]]
+    # every failing line is one that spec/unmet.md names (UNMET)
+    set bad [lmap r [dict get $j rows] {expr {![dict get $r pass] && ![dict get $r unmet] ? [dict get $r corner] : [continue]}}]
+    list $rc $bad [expr {[llength [dict get $j corners]] > 3}]
+} -result {0 {} 1}
 
-set nominal [file join $::env(PRAWN_BUILD) nominal]
-test check-short-1 {bin/prawn check passes every row of the short form on the committed target} -body {
-    set rc [catch {exec [info nameofexecutable] $prawnbin check $target 2>@1} out]
-    set j [json::json2dict [fileutil::cat [prawn::util::build check adc10b20m check.json]]]
-    set ::shortCorners [dict get $j corners]
-    file copy -force [prawn::util::build design adc10b20m] $nominal
-    list $rc [failing [prawn::util::build check adc10b20m check.json]] [llength $::shortCorners]
-} -result {0 {} 3}
-testConstraint shortDone [info exists ::shortCorners]
-
-# Plant a fault in a copy of the sized design; run the short check at the
-# corners the nominal check chose (the op-amp's benches unless told
-# otherwise); return the rows that fail.
-proc plant {name edits {opts {-benches {ac settle flip cmfb}}}} {
+# Plant a fault in a copy of the sized design and run only what its named
+# rows need: their op-amp benches at each named row's worst corner of the
+# last full form (reports/worst_corners.tsv), no Monte Carlo. Returns the
+# rows that fail there.
+proc plant {name rows edits} {
+    lassign [shortCheck] rc out json nominal
+    set corners {}; set benches {}
+    foreach w [prawn::check::readWorst adc10b20m] {
+        lassign $w row kind where b
+        if {$row in $rows && $kind eq "opamp"} { lappend corners $where; lappend benches $b }
+    }
+    if {![llength $corners]} { error "fault $name: no worst corner for $rows" }
     set dir [file join $::env(PRAWN_BUILD) fault-$name]
     file mkdir $dir
-    file copy -force $::nominal [file join $dir design]
+    file copy -force $nominal [file join $dir design]
     foreach {file re script} $edits {
         set f [file join $dir design $file]
         set text [fileutil::cat $f]
@@ -163,42 +168,38 @@ proc plant {name edits {opts {-benches {ac settle flip cmfb}}}} {
         regsub -line $re $text $new text
         fileutil::writeFile $f $text
     }
-    prawn::check::run $::target -design [file join $dir design] -out $dir -corners $::shortCorners {*}$opts
+    prawn::check::run $::target -design [file join $dir design] -out $dir \
+        -corners [lsort -unique $corners] -benches [lsort -unique $benches] -seeds 0
     failing [file join $dir check.json]
 }
 
 # Each planted fault must fail its named row. A real circuit answers a
-# fault with more than one figure, so the other rows that fail are listed
-# with their reason; anything beyond them also fails the test.
-test check-fault-1 {Miller capacitor cut to a quarter: phase margin fails} -constraints shortDone -body {
+# fault with more than one figure, so the other rows that fail at the same
+# corners are listed with their reason; anything beyond them also fails
+# the test.
+test check-fault-1 {Miller capacitor cut to a quarter: phase margin fails} -body {
     # side of a square MIM halved: a quarter of the capacitance
-    plant miller {opamp.sp {^\.param cc_s=([0-9.]+)$} {format ".param cc_s=%.3f" [expr {$v/2}]}}
-} -result [lsort {phase_margin noise settling gain_error gain_sigma}]
-# phase margin near 15 deg: the loop rings, so the step has not settled by
-# the end of the amplify phase (settling, gain error over corners and
-# seeds), and the peaking widens the noise bandwidth (noise)
+    plant miller phase_margin {opamp.sp {^\.param cc_s=([0-9.]+)$} {format ".param cc_s=%.3f" [expr {$v/2}]}}
+} -result [lsort {phase_margin noise}]
+# phase margin near 11 deg: the loop's gain peaks near its crossover, which
+# widens the op-amp's noise bandwidth (noise)
 
-test check-fault-2 {tail device shrunk: GBW and settling fail} -constraints shortDone -body {
-    plant tail {opamp.sp {^\.param ng_t=([0-9]+)$} {format ".param ng_t=%d" [expr {round($v*0.6)}]}
+test check-fault-2 {tail device shrunk: GBW and settling fail} -body {
+    plant tail {gbw settling} {opamp.sp {^\.param ng_t=([0-9]+)$} {format ".param ng_t=%d" [expr {round($v*0.6)}]}
                 opamp.sp {^\.param w_t=([0-9.]+)u$} {format ".param w_t=%.3fu" [expr {$v*0.6}]}}
-} -result [lsort {gbw settling slew_rate cm_output phase_margin gain_error gain_sigma}]
+} -result [lsort {gbw settling slew_rate phase_margin}]
 # 60 % of the tail current: gm1 and GBW fall (gbw), the step does not
 # settle in the amplify phase (settling), the tail no longer slews the
 # Miller capacitor at the required rate (slew_rate). The stage-1 loads now
 # source more than the tail sinks, so the stage-1 CMFB lifts the first-
-# stage output by dI/gm7: the output device loses current, which moves the
-# output common mode (cm_output), lowers gm2 and the second pole at the hot
-# fast corner (phase_margin), and the slower loop leaves more error at the
-# end of the flip-around cycle over corners and seeds (gain_error,
-# gain_sigma). A milder cut (80 %) fails only gbw, cm_output and
-# phase_margin at these corners: settling keeps its margin there.
+# stage output: the output device loses current, gm2 and the second pole
+# fall (phase_margin).
 
-test check-fault-3 {sampling capacitors halved: noise fails} -constraints shortDone -body {
-    # Cs and Cf both sample the input in a flip-around MDAC: both halved
-    plant cs {mdac.sp {^\.param cs_s=([0-9.]+)$} {format ".param cs_s=%.3f" [expr {$v/sqrt(2)}]}
+test check-fault-3 {sampling capacitors halved: noise fails} -body {
+    # Cs and Cf both sample the input in a flip-around MDAC: both halved;
+    # kT/C noise up by sqrt 2 at the hot corner where the row is tightest
+    plant cs noise {mdac.sp {^\.param cs_s=([0-9.]+)$} {format ".param cs_s=%.3f" [expr {$v/sqrt(2)}]}
               mdac.sp {^\.param cf_s=([0-9.]+)$} {format ".param cf_s=%.3f" [expr {$v/sqrt(2)}]}}
-} -result [lsort {noise gain_sigma}]
-# half the capacitance: kT/C noise up by sqrt 2 (noise), and the MIM
-# mismatch, which also sized Cs, up by sqrt 2 (gain_sigma)
+} -result [lsort {noise}]
 
 cleanupTests

@@ -43,3 +43,30 @@ proc failing {jsonfile} {
 proc failingLines {jsonfile row} {
     lmap p [failingPairs $jsonfile] {expr {[lindex $p 0] eq $row ? [lindex $p 1] : [continue]}}
 }
+
+# The short check of the committed design, run once per suite and shared
+# by every test that reads its figures: all.tcl gives the run one folder
+# (PRAWN_SHARED); a test file run alone makes its own. The check runs as a
+# user runs it (bin/prawn check) with its outputs in that folder. Returns
+# {exit-code output check.json design-folder}.
+proc shortCheck {} {
+    set base [expr {[info exists ::env(PRAWN_SHARED)] ? $::env(PRAWN_SHARED) : [file join $::env(PRAWN_BUILD) shared]}]
+    set dir [file join $base short]
+    set res [file join $dir result.tcl]
+    if {![file exists $res]} {
+        file mkdir $dir
+        set keep $::env(PRAWN_BUILD)
+        set ::env(PRAWN_BUILD) $dir
+        try {
+            set rc [catch {exec [info nameofexecutable] [file join $::prawnroot bin prawn] check \
+                [file join $::prawnroot targets adc10b20m.tcl] 2>@1} out]
+        } finally {
+            set ::env(PRAWN_BUILD) $keep
+        }
+        fileutil::writeFile [file join $dir output.txt] $out
+        # written last: a check that was cut off is run again
+        fileutil::writeFile $res [list $rc [file join $dir check adc10b20m check.json] [file join $dir design adc10b20m]]
+    }
+    lassign [fileutil::cat $res] rc json design
+    list $rc [fileutil::cat [file join $dir output.txt]] $json $design
+}

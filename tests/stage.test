@@ -111,8 +111,8 @@ test stage-size-2 {input switch: the transmission gate is refused for linearity,
 # the rows concerned at the typical corner on a copy of the sized design
 # and returns the failing rows; the nominal design passes the same rows in
 # the short check (check.test, check-short-1).
-set nominal [file join $::env(PRAWN_BUILD) stage-nominal]
-prawn::bench::writeDesign $t $steps $nominal
+# the committed design as the suite's short check wrote it (shared)
+set nominal [lindex [shortCheck] 3]
 set typ tt/typ/27C/1.20V
 
 proc plantStage {name edits opts {file stage.sp}} {
@@ -133,9 +133,10 @@ proc plantStage {name edits opts {file stage.sp}} {
 test stage-fault-1 {comparator input pairs shrunk to minimum: the offset row fails over Monte Carlo} -body {
     # 0.15 x 0.13 um: sigma = 2*3.9 mV/sqrt(0.0195) = 56 mV against 20 mV
     # (one-value lines only: the subckt's own default line also starts
-    # with .param w_ci=)
+    # with .param w_ci=). 8 seeds, 16 offsets: the estimate of a 56 mV
+    # sigma spreads by about 56/sqrt(2*15) = 10 mV, far from 20 mV
     plantStage cmpmin {{^\.param w_ci=[0-9.]+u$} {.param w_ci=0.15u} {^\.param ng_ci=[0-9]+$} {.param ng_ci=1}
-        {^\.param l_ci=[0-9.]+u$} {.param l_ci=0.13u}} {-benches compoff}
+        {^\.param l_ci=[0-9.]+u$} {.param l_ci=0.13u}} {-benches compoff -seeds 8}
 } -result comp_offset
 
 test stage-fault-2 {input, feedback and DAC switches shrunk to minimum width: settling and the FFT fail, at the corner and in the Monte Carlo settling line} -body {

@@ -3,7 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require fileutil
 
-testConstraint kit [expr {[info exists env(PDK_ROOT)] && [file exists $env(PDK_ROOT)/ihp-sg13g2] && [auto_execok ngspice] ne ""}]
 
 proc tableRow {dev corner temp vgs vds l} {
     foreach line [split [fileutil::cat [prawn::tables::tname $dev $corner $temp]] \n] {
@@ -30,7 +29,7 @@ test tables-files-1 {a table for every device, corner and temperature, with the 
     set bad
 } -result {}
 
-test tables-char-1 {the committed nmos tt 27 C table is what ngspice gives now} -constraints kit -body {
+test tables-char-1 {the committed nmos tt 27 C table is what ngspice gives now} -body {
     set out [fileutil::maketempdir]
     prawn::tables::char -devices nmos -corners tt -temps 27 -out $out
     set new [fileutil::cat [prawn::tables::tname nmos tt 27 $out]]
@@ -39,7 +38,7 @@ test tables-char-1 {the committed nmos tt 27 C table is what ngspice gives now} 
     expr {$new eq $old}
 } -result 1 -output {*} -match glob
 
-test tables-ft-1 {f_T in the tables matches an AC current-gain measurement (overlaps included)} -constraints kit -body {
+test tables-ft-1 {f_T in the tables matches an AC current-gain measurement (overlaps included)} -body {
     set worst 0
     foreach {d c l v} {nmos tt 0.2 0.6  nmos ss 1 0.45  pmos ff 0.5 0.7} {
         lassign [prawn::tables::ftCheck $d $c $l $v] ac tab
@@ -48,7 +47,7 @@ test tables-ft-1 {f_T in the tables matches an AC current-gain measurement (over
     expr {$worst < 0.02}
 } -result 1
 
-test tables-ft-2 {planted fault: a table whose f_T lacks the overlap capacitance fails the AC check} -constraints kit -body {
+test tables-ft-2 {planted fault: a table whose f_T lacks the overlap capacitance fails the AC check} -body {
     set dir [fileutil::maketempdir]
     # intrinsic Cgg only: f_T about 3x too high, as the sweep of the probe showed
     set src [prawn::tables::tname nmos tt 27]
@@ -75,7 +74,7 @@ test tables-gamma-1 {thermal-noise factor at L = 2 um, VGS = 0.8 V is near 2n/3}
     gammaOk [lindex [tableRow nmos tt 27 0.800 0.60 2] 8]
 } -result 1
 
-test tables-gamma-2 {planted fault: a wrong Boltzmann constant in the reduction fails the gamma check} -constraints kit -body {
+test tables-gamma-2 {planted fault: a wrong Boltzmann constant in the reduction fails the gamma check} -body {
     set dat [prawn::util::build char nmos_tt_27 sweep.dat]
     if {![file exists $dat]} { prawn::tables::char -devices nmos -corners tt -temps 27 -out [fileutil::maketempdir] }
     set pick {^0\.800\t0\.60\t2\t}

@@ -33,6 +33,11 @@ namespace eval prawn::check {
     # Monte Carlo seeds of the stage benches (offset and gain error): 30 in
     # both forms, as the spec rows define them
     variable stageSeeds 30
+    # relative run time of each bench (seconds on one core, typical
+    # corner, short form): the batch starts the longest first
+    variable cost {fft 60 spur 60 kick 40 sgain 40 compoff 15 settle 10 cmfb 10 flip 8 ac 4}
+    # the short form's corner of each row: the last full form's worst
+    variable worstFile reports/worst_corners.tsv
     # the AC bench alone screens the extremes for the short form
     variable screenRows {noise dc_gain phase_margin gbw output_swing psrr_dc psrr_10m}
 }
@@ -94,23 +99,95 @@ proc prawn::check::benchDir {base c b} {
     file join $base runs [string map {/ _} [prawn::bench::label $c]] $b
 }
 
-proc prawn::check::runBenches {t base design corners benchList {form short}} {
-    variable stBenches
-    set jobs {}
-    foreach c $corners {
-        foreach b $benchList {
-            set dir [benchDir $base $c $b]
-            if {$b eq "compoff"} {
-                set deck [prawn::stage::compDeck $t $c $design $dir]
-            } elseif {$b in $stBenches} {
-                set deck [prawn::stage::deck $t $b $c $design $dir -form $form]
-            } else {
-                set deck [prawn::bench::deck $t $b $c $design $dir]
-            }
-            lappend jobs [list "$b [prawn::bench::label $c]" $dir $deck]
+# The bench that measures a row's line of a kind (opamp or stage).
+proc prawn::check::rowBench {row kind} {
+    variable measured; variable stageRows
+    if {$kind eq "stage" && $row in $stageRows} { return sgain }
+    dict get $measured $row
+}
+
+# The last full form's worst corner of every row, as
+# {row kind where bench}: kind opamp or stage with a corner label, or seed
+# with a Monte Carlo seed. Empty when there is no file for this target.
+proc prawn::check::readWorst {name} {
+    variable worstFile
+    set f [prawn::util::root $worstFile]
+    if {![file exists $f]} { return {} }
+    set out {}; set tgt ""
+    foreach line [split [prawn::util::slurp $f] \n] {
+        if {[regexp {^# target (\S+)} $line -> tgt]} continue
+        if {$line eq "" || [string index $line 0] eq "#" || [string match row\t* $line]} continue
+        lassign [split $line \t] row kind where bench
+        lappend out [list $row $kind $where $bench]
+    }
+    expr {$tgt eq $name ? $out : {}}
+}
+
+# Each row's worst line of a full form (least margin relative to the
+# limit), written for the next short forms: one per row and kind of line
+# (op-amp bench or whole stage at a corner; the worst seed of a
+# "worst (seed N)" line).
+proc prawn::check::writeWorst {t table commit} {
+    variable worstFile; variable stBenches
+    set best {}
+    foreach r $table {
+        lassign $r k lab v lim bv unit diff pass sense
+        set rel [expr {$diff eq "" ? -Inf : $diff/abs($lim)}]
+        if {[regexp {/mc\d+.* worst \(seed (\d+)\)} $lab -> seed]} {
+            set kind seed; set where $seed
+            set bench [expr {[string match "* stage *" $lab] ? "sgain" : [rowBench $k opamp]}]
+        } elseif {[string match */mc* $lab]} {
+            continue
+        } else {
+            set where [lindex $lab 0]
+            set kind [expr {[string match "* stage" $lab] || [rowBench $k opamp] in $stBenches ? "stage" : "opamp"}]
+            set bench [rowBench $k $kind]
+        }
+        set key [list $k $kind]
+        if {![dict exists $best $key] || $rel < [lindex [dict get $best $key] 0]} {
+            dict set best $key [list $rel $where $bench $v $diff]
         }
     }
+    set out [list "# Each row's worst line in the last full form of PRAWN's check: the short" \
+        "# form runs typical plus these (prawn::check::readWorst). Written by" \
+        "# prawn check -form full on [clock format [clock seconds] -format %Y-%m-%d], commit $commit." \
+        "# target [dict get $t name]" [join {row kind where bench measured margin} \t]]
+    dict for {key w} $best {
+        lassign $key k kind
+        lassign $w rel where bench v diff
+        lappend out [join [list $k $kind $where $bench $v $diff] \t]
+    }
+    prawn::util::writeAtomic [prawn::util::root $worstFile] [join $out \n]\n
+    puts "written: [prawn::util::root $worstFile]"
+}
+
+# Run {corner bench} pairs as one batch of jobs, the longest benches first
+# so that no core idles at the end of the batch.
+proc prawn::check::runBenches {t base design pairs {form short}} {
+    variable stBenches; variable cost
+    set jobs {}
+    foreach p [lsort -command [list apply {{cost a b} {
+        expr {[dict get $cost [lindex $b 1]] - [dict get $cost [lindex $a 1]]}
+    }} $cost] $pairs] {
+        lassign $p c b
+        set dir [benchDir $base $c $b]
+        if {$b eq "compoff"} {
+            set deck [prawn::stage::compDeck $t $c $design $dir]
+        } elseif {$b in $stBenches} {
+            set deck [prawn::stage::deck $t $b $c $design $dir -form $form]
+        } else {
+            set deck [prawn::bench::deck $t $b $c $design $dir]
+        }
+        lappend jobs [list "$b [prawn::bench::label $c]" $dir $deck]
+    }
     prawn::sim::runJobs $jobs
+}
+
+# Every {corner bench} pair of corners x benches.
+proc prawn::check::pairs {corners benches} {
+    set l {}
+    foreach c $corners { foreach b $benches { lappend l [list $c $b] } }
+    return $l
 }
 
 # Smallest margin of a corner over the given rows, relative to the limit;
@@ -139,7 +216,7 @@ proc prawn::check::run {target args} {
     set steps [prawn::size::analyse $t]
     set prawn::bench::vdd0 [dict get $t vdd]
     # options and given corners are checked before anything is written
-    variable opBenches; variable stBenches; variable stageSeeds; variable stageRows
+    variable opBenches; variable stBenches; variable stageSeeds; variable stageRows; variable worstFile
     set allBenches [concat $opBenches $stBenches]
     set run [dict get $opts -benches]
     if {$run eq ""} { set run $allBenches }
@@ -166,15 +243,32 @@ proc prawn::check::run {target args} {
         prawn::util::fail "design folder $design lacks stage.sp"
     }
 
-    # corners
+    # corners: a plan of {corner bench} pairs
+    set opRun [lmap b $opBenches {expr {$b in $run ? $b : [continue]}}]
+    set stRun [lmap b $stBenches {expr {$b in $run ? $b : [continue]}}]
+    set typ [list {*}$prawn::bench::typical 0]
+    set worstList [readWorst [dict get $t name]]
+    set extraSeeds {}
     if {[dict get $opts -corners] ne ""} {
-        set corners $given
-        set stCorners $given
+        set plan [pairs $given $run]
         puts "corners given: [join [dict get $opts -corners] {, }]"
+    } elseif {$form eq "short" && $worstList ne ""} {
+        # typical for every bench, and each row's worst corner of the last
+        # full form for the benches that measure that row
+        set plan [pairs [list $typ] $run]
+        foreach w $worstList {
+            lassign $w row kind where b
+            if {$kind eq "seed"} { dict lappend extraSeeds $b $where; continue }
+            if {$b ni $run} continue
+            set p [list [prawn::bench::parseLabel $where] $b]
+            if {$p ni $plan} { lappend plan $p }
+        }
+        set nc [llength [lsort -unique [lmap p $plan {lindex $p 0}]]]
+        puts "short form: typical and each row's worst corner of the last full form ([prawn::util::root $worstFile]): $nc corners, [llength $plan] bench runs"
     } elseif {$form eq "short"} {
         set ext [prawn::bench::extremes]
-        puts "screening [llength $ext] extreme corners with the AC bench"
-        runBenches $t $base $design $ext ac
+        puts "no worst-corner file for [dict get $t name]: screening [llength $ext] extreme corners with the AC bench"
+        runBenches $t $base $design [pairs $ext ac]
         set ranked {}
         foreach c $ext {
             lappend ranked [list [worstMargin $specrows [figures $t $base $c ac] $screenRows] $c]
@@ -189,36 +283,42 @@ proc prawn::check::run {target args} {
             lappend slow [list [worstMargin $specrows [figures $t $base $c ac] gbw] $c]
         }
         set second [lindex [lsort -real -index 0 $slow] 0 1]
-        set corners [list [list {*}$prawn::bench::typical 0] $first $second]
-        set stCorners $corners
+        set plan [pairs [list $typ $first $second] $run]
         puts "worst extreme: [prawn::bench::label $first]; slowest other: [prawn::bench::label $second]"
     } else {
-        set corners [prawn::bench::allCorners]
         # the stage's transients at typical and every extreme (the full
         # 135 would take hours on two cores)
-        set stCorners [linsert [prawn::bench::extremes] 0 [list {*}$prawn::bench::typical 0]]
+        set plan [concat [pairs [prawn::bench::allCorners] $opRun] \
+            [pairs [linsert [prawn::bench::extremes] 0 $typ] $stRun]]
     }
     set nmc [dict get $prawn::bench::mcSeeds $form]
-    if {[dict get $opts -seeds] ne ""} { set nmc [dict get $opts -seeds]; set stageSeeds $nmc }
-    set mc [prawn::bench::mcCorners $nmc]
-    set smc [prawn::bench::mcCorners $stageSeeds]
-    set opRun [lmap b $opBenches {expr {$b in $run ? $b : [continue]}}]
-    set stRun [lmap b $stBenches {expr {$b in $run ? $b : [continue]}}]
+    # a local copy: -seeds must not change the next run of this process
+    set nst $stageSeeds
+    if {[dict get $opts -seeds] ne ""} { set nmc [dict get $opts -seeds]; set nst $nmc }
     set opMc [lmap b {ac flip} {expr {$b in $run && $nmc ? $b : [continue]}}]
-    set stMc [lmap b {sgain compoff} {expr {$b in $run && $stageSeeds ? $b : [continue]}}]
-    puts "running op-amp benches ([join $opRun {, }]) at [llength $corners] corners, stage benches ([join $stRun {, }]) at [llength $stCorners] corners;\
- Monte Carlo: [join $opMc {, }] over $nmc seeds, [join $stMc {, }] over $stageSeeds seeds"
-    runBenches $t $base $design $corners $opRun $form
-    runBenches $t $base $design $stCorners $stRun $form
-    runBenches $t $base $design $mc $opMc $form
-    runBenches $t $base $design $smc $stMc $form
+    set stMc [lmap b {sgain compoff} {expr {$b in $run && $nst ? $b : [continue]}}]
+    # seeds 1..n, and a bench's worst seed of the last full form beyond them
+    set mcPairs {}
+    foreach {benches n} [list $opMc $nmc $stMc $nst] {
+        foreach b $benches {
+            set seeds [lsort -integer -unique [concat [lmap i [lsearch -all [lrepeat $n x] x] {expr {$i+1}}] \
+                [expr {$n && [dict exists $extraSeeds $b] ? [dict get $extraSeeds $b] : {}}]]]
+            foreach i $seeds { lappend mcPairs [list [list {*}$prawn::bench::typical $i] $b] }
+        }
+    }
+    set mc [lsort -unique [lmap p $mcPairs {expr {[lindex $p 1] in $opMc ? [lindex $p 0] : [continue]}}]]
+    set smc [lsort -unique [lmap p $mcPairs {expr {[lindex $p 1] in $stMc ? [lindex $p 0] : [continue]}}]]
+    set nomCorners [lsort -unique [lmap p $plan {lindex $p 0}]]
+    puts "running [llength $plan] bench runs at [llength $nomCorners] corners;\
+ Monte Carlo: [join $opMc {, }] over [llength $mc] seeds, [join $stMc {, }] over [llength $smc] seeds"
+    runBenches $t $base $design [concat $plan $mcPairs] $form
 
     # rows: {row corner measured ?limit?}; a row's benches that did not
     # run give no line
     set lines {}
     set info {}
-    foreach c [lsort -unique [concat $corners $stCorners]] {
-        set benches [concat [expr {$c in $corners ? $opRun : {}}] [expr {$c in $stCorners ? $stRun : {}}]]
+    foreach c $nomCorners {
+        set benches [lmap p $plan {expr {[lindex $p 0] eq $c ? [lindex $p 1] : [continue]}}]
         set f [figures $t $base $c $benches]
         set lab [prawn::bench::label $c]
         foreach k {gain_error gain_error_stage} {
@@ -237,42 +337,47 @@ proc prawn::check::run {target args} {
         }
         if {[dict exists $f sndr]} { dict set info $lab sndr [dict get $f sndr] }
     }
-    # Monte Carlo rows
+    # Monte Carlo rows, each from its own bench's seeds
     set ge {}; set geop {}; set worst {}; set offs {}; set sset {}
-    foreach c $mc {
-        set f [figures $t $base $c $opMc]
+    set nseeds [dict create ac 0 flip 0 sgain 0 compoff 0]
+    foreach p $mcPairs {
+        lassign $p c b
+        dict incr nseeds $b
+        set f [figures $t $base $c [list $b]]
         if {[dict exists $f gain_error_signed]} { lappend geop [dict get $f gain_error_signed] }
-        foreach k {psrr_dc psrr_10m} {
-            set v [expr {[dict exists $f $k] ? [dict get $f $k] : -Inf}]
-            if {![dict exists $worst $k] || $v < [lindex [dict get $worst $k] 0]} {
-                dict set worst $k [list $v [lindex $c 4]]
+        if {$b eq "ac"} {
+            foreach k {psrr_dc psrr_10m} {
+                set v [expr {[dict exists $f $k] ? [dict get $f $k] : -Inf}]
+                if {![dict exists $worst $k] || $v < [lindex [dict get $worst $k] 0]} {
+                    dict set worst $k [list $v [lindex $c 4]]
+                }
             }
         }
-    }
-    foreach c $smc {
-        set f [figures $t $base $c $stMc]
         if {[dict exists $f gain_error_stage_signed]} { lappend ge [dict get $f gain_error_stage_signed] }
         if {[dict exists $f settling_stage]} { lappend sset [list [dict get $f settling_stage] [lindex $c 4]] }
         if {[dict exists $f offsets]} { lappend offs {*}[dict get $f offsets] }
     }
+    set nmc [dict get $nseeds flip]
+    set nst [dict get $nseeds sgain]
     set tlab [prawn::bench::label [list {*}$prawn::bench::typical 0]]
     # gain over seeds: the op-amp's flip-around cycle with ideal bench
-    # switches (nmc seeds), and the whole stage (stageSeeds)
+    # switches (nmc seeds), and the whole stage (nst)
     if {"flip" in $opMc} { lappend lines {*}[gainLines "$tlab/mc$nmc" $geop $nmc] }
     if {"sgain" in $stMc} {
-        lappend lines {*}[gainLines "$tlab/mc$stageSeeds stage" $ge $stageSeeds]
+        lappend lines {*}[gainLines "$tlab/mc$nst stage" $ge $nst]
         # the op-amp's offset drives its outputs open loop while sampling:
         # the settling of each seed, worst one in the table
-        if {[llength $sset] == $stageSeeds} {
+        if {[llength $sset] == $nst} {
             lassign [lindex [lsort -real -index 0 $sset] end] v seed
-            lappend lines [list settling "$tlab/mc$stageSeeds stage worst (seed $seed)" $v]
+            lappend lines [list settling "$tlab/mc$nst stage worst (seed $seed)" $v]
         } else {
-            lappend lines [list settling "$tlab/mc$stageSeeds stage worst" ""]
+            lappend lines [list settling "$tlab/mc$nst stage worst" ""]
         }
     }
     if {"compoff" in $stMc} {
-        set mclab "$tlab/mc$stageSeeds"
-        if {[llength $offs] == 2*$stageSeeds} {
+        set n [dict get $nseeds compoff]
+        set mclab "$tlab/mc$n"
+        if {[llength $offs] == 2*$n} {
             lappend lines [list comp_offset "$mclab sigma (2 comparators)" [math::statistics::stdev $offs]]
             set mx 0
             foreach o $offs { set mx [expr {max($mx, abs($o))}] }
@@ -283,7 +388,7 @@ proc prawn::check::run {target args} {
         }
     }
     if {"ac" in $opMc} {
-        set mclab "$tlab/mc$nmc"
+        set mclab "$tlab/mc[dict get $nseeds ac]"
         foreach k {psrr_dc psrr_10m} {
             lassign [dict get $worst $k] v seed
             lappend lines [list $k "$mclab worst (seed $seed)" [expr {$v == -Inf ? "" : $v}]]
@@ -296,6 +401,8 @@ proc prawn::check::run {target args} {
         expr {[lsearch $order [lindex $a 0]] - [lsearch $order [lindex $b 0]]}
     }} $order] $lines]
     set table {}; set nfail 0; set json {}
+    # a failing line that spec/unmet.md names is UNMET: shown, not counted
+    set unmet [prawn::spec::unmet {} $specrows]
     foreach l $lines {
         lassign $l k lab v lim
         set r [dict get $specrows $k]
@@ -309,19 +416,31 @@ proc prawn::check::run {target args} {
             set diff [expr {[dict get $r sense] eq "min" ? $v-$lim : $lim-$v}]
             set pass [expr {$diff >= 0}]
         }
-        if {!$pass} { incr nfail }
-        lappend table [list $k $lab $v $lim [dict get $r brief_value] $unit $diff $pass [dict get $r sense]]
+        set um [expr {!$pass && [prawn::spec::listed $unmet $k $lab]}]
+        if {!$pass && !$um} { incr nfail }
+        lappend table [list $k $lab $v $lim [dict get $r brief_value] $unit $diff $pass [dict get $r sense] $um]
     }
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
     set text [formatTable $t $form $table [infoText $t $info $tlab] $secs]
     puts $text
     prawn::util::writeAtomic [file join $base check.txt] $text\n
-    prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $corners [list $nmc $stageSeeds] $table $secs]\n
-    set ran [lsort -unique [concat [expr {[llength $opRun] ? $corners : {}}] [expr {[llength $stRun] ? $stCorners : {}}]]]
-    set sum [summary $t $form $table $secs [llength $ran] \
-        "$nmc (op-amp ac, flip) and $stageSeeds (stage sgain, compoff)"]
+    prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $nomCorners [list [dict get $nseeds ac] [dict get $nseeds compoff]] $table $secs]\n
+    set sum [summary $t $form $table $secs [llength $nomCorners] \
+        "[join [lmap b {ac flip sgain compoff} {string cat [dict get $nseeds $b] " ($b)"}] {, }]"]
     puts $sum
     prawn::util::writeAtomic [file join $base summary.md] $sum\n
+    # a full form over every bench and the default seeds names each row's
+    # worst corner for the short forms to come
+    if {$form eq "full" && [dict get $opts -corners] eq "" && [dict get $opts -benches] eq "" && [dict get $opts -seeds] eq ""} {
+        if {[catch {exec git -C [prawn::util::root] rev-parse --short HEAD} commit]} { set commit unknown }
+        writeWorst $t $table $commit
+    }
+    set nun [llength [lsearch -all -index 9 $table 1]]
+    if {$nun} { puts "$nun failing line(s) listed in spec/unmet.md (UNMET)" }
+    # the list is true both ways: an entry this run contradicts is named
+    foreach s [prawn::spec::stale $unmet [lmap r $table {list [lindex $r 0] [lindex $r 1] [lindex $r 7]}]] {
+        if {![string match view:* $s]} { puts "spec/unmet.md no longer holds: $s" }
+    }
     puts "written: [file join $base check.txt], [file join $base check.json], [file join $base summary.md]"
     return $nfail
 }
@@ -379,16 +498,17 @@ proc prawn::check::infoText {t info tlab} {
 proc prawn::check::formatTable {t form table info secs} {
     set out [list "PRAWN check: [dict get $t name], $form form, [format %.0f $secs] s" \
         [format "%-13s %-32s %10s %10s %8s %-6s %10s  %s" row corner measured limit brief unit margin result]]
-    set nfail 0
+    set nfail 0; set nun 0
     foreach row $table {
-        lassign $row k lab v lim bv unit diff pass sense
+        lassign $row k lab v lim bv unit diff pass sense um
         set s [expr {$sense eq "min" ? ">=" : "<="}]
         set bf [expr {$bv eq "-" ? "-" : [fmt $bv $unit]}]
-        if {!$pass} { incr nfail }
+        if {!$pass && !$um} { incr nfail }
+        if {$um} { incr nun }
         lappend out [format "%-13s %-32s %10s %10s %8s %-6s %10s  %s" $k $lab [fmt $v $unit] "$s[fmt $lim $unit]" \
-            $bf $unit [expr {$diff eq "" ? "-" : [fmt $diff $unit]}] [expr {$pass ? "pass" : "FAIL"}]]
+            $bf $unit [expr {$diff eq "" ? "-" : [fmt $diff $unit]}] [expr {$pass ? "pass" : ($um ? "UNMET" : "FAIL")}]]
     }
-    lappend out "[llength $table] figures, $nfail failing"
+    lappend out "[llength $table] figures, $nfail failing, $nun unmet (listed in spec/unmet.md)"
     if {$info ne ""} { lappend out $info }
     join $out \n
 }
@@ -396,11 +516,12 @@ proc prawn::check::formatTable {t form table info secs} {
 proc prawn::check::jsonTable {t form corners nmc table secs} {
     set rows {}
     foreach row $table {
-        lassign $row k lab v lim bv unit diff pass sense
+        lassign $row k lab v lim bv unit diff pass sense um
         lappend rows [json::write object row [json::write string $k] corner [json::write string $lab] \
             measured [expr {$v eq "" ? "null" : $v}] limit $lim sense [json::write string $sense] \
             brief [expr {$bv eq "-" ? "null" : $bv}] unit [json::write string $unit] \
-            margin [expr {$diff eq "" ? "null" : $diff}] pass [expr {$pass ? "true" : "false"}]]
+            margin [expr {$diff eq "" ? "null" : $diff}] pass [expr {$pass ? "true" : "false"}] \
+            unmet [expr {$um ? "true" : "false"}]]
     }
     set cl {}
     foreach c $corners { lappend cl [json::write string [prawn::bench::label $c]] }

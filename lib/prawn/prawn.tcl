@@ -4,9 +4,9 @@ package require Tcl 8.6
 namespace eval prawn {
     variable libdir [file dirname [file normalize [info script]]]
     variable root   [file dirname [file dirname $libdir]]
-    variable version 0.2
+    variable version 0.2b1
 }
 foreach f {util sim meas eqn tables size spec netlist bench stage check} {
     source [file join $prawn::libdir $f.tcl]
 }
-package provide prawn 0.2
+package provide prawn 0.2b1

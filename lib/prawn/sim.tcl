@@ -66,7 +66,7 @@ proc prawn::sim::command {dir deck tool extra} {
 }
 
 # Run a list of jobs, ncores at a time: each {label dir deck ?tool? ?args?}
-# (tool ngspice unless given). Prints [done/total] label done|FAILED as
+# (tool ngspice unless given). Prints [done/total] label done|FAILED (seconds) as
 # each ends; returns the labels of the jobs whose tool exited non-zero.
 proc prawn::sim::runJobs {jobs} {
     variable pending; variable seconds
@@ -91,9 +91,9 @@ proc prawn::sim::runJobs {jobs} {
         vwait prawn::sim::pending
         variable lastDone
         incr done
-        lassign $lastDone label ok
+        lassign $lastDone label ok secs
         if {!$ok} { lappend failed $label }
-        puts [format "  \[%2d/%2d\] %s %s" $done $total $label [expr {$ok ? "done" : "FAILED"}]]
+        puts [format "  \[%2d/%2d\] %s %s (%.1f s)" $done $total $label [expr {$ok ? "done" : "FAILED"}] $secs]
         flush stdout
     }
     return $failed
@@ -106,9 +106,10 @@ proc prawn::sim::jobDone {ch label tool t0} {
     fconfigure $ch -blocking 1
     set ok [expr {![catch {close $ch}] && [string trim $out($ch)] eq "0"}]
     unset out($ch)
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
     if {![info exists seconds($tool)]} { set seconds($tool) 0.0 }
-    set seconds($tool) [expr {$seconds($tool) + ([clock milliseconds]-$t0)/1000.0}]
-    set lastDone [list $label $ok]
+    set seconds($tool) [expr {$seconds($tool) + $secs}]
+    set lastDone [list $label $ok $secs]
     incr pending -1
 }
 

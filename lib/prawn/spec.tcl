@@ -83,3 +83,83 @@ proc prawn::spec::report {rows} {
     }
     join $lines \n
 }
+
+# spec/unmet.md: the one list of figures not yet met or not yet measured.
+# A Markdown table | row | lines | stands | why | plan |. For a spec row,
+# 'lines' is a glob over the check's corner labels (in backquotes) and
+# 'stands' is 'fails' (a matching line fails) or 'not measured' (no
+# matching line exists yet); a deliverable not yet made is a row named
+# view:NAME whose 'lines' is the path that will hold it, 'stands' 'not made'.
+proc prawn::spec::unmetDefault {} { prawn::util::root spec unmet.md }
+
+proc prawn::spec::unmet {{path {}} {rows {}}} {
+    if {$path eq ""} { set path [unmetDefault] }
+    if {$rows eq ""} { set rows [load [default]] }
+    if {![file readable $path]} { prawn::util::fail "unmet list not found: $path" }
+    set out {}; set intable 0
+    foreach line [split [prawn::util::slurp $path] \n] {
+        if {![string match |* [string trim $line]]} { set intable 0; continue }
+        set cells [lmap c [lrange [split [string trim $line] |] 1 end-1] {string trim $c}]
+        if {[lindex $cells 0] eq "row"} { set intable 1; continue }
+        if {[regexp {^-+$} [lindex $cells 0]] || !$intable} continue
+        if {[llength $cells] != 5} { prawn::util::fail "malformed $path: a row needs 5 cells: $line" }
+        lassign $cells row lines stands why plan
+        if {![regexp {^`([^`]+)`$} $lines -> glob]} { prawn::util::fail "malformed $path: lines of '$row' must be in backquotes" }
+        if {[string match view:* $row]} {
+            if {$stands ne "not made"} { prawn::util::fail "malformed $path: '$row' must stand 'not made'" }
+        } else {
+            if {![dict exists $rows $row]} { prawn::util::fail "malformed $path: '$row' is not a spec row or view:NAME" }
+            if {$stands ni {fails {not measured}}} { prawn::util::fail "malformed $path: '$row' must stand 'fails' or 'not measured'" }
+        }
+        if {$why eq "" || $plan eq ""} { prawn::util::fail "malformed $path: '$row' lacks its reason or plan" }
+        lappend out [dict create row $row lines $glob stands $stands why $why plan $plan]
+    }
+    return $out
+}
+
+# Whether the list names a check line {row label}.
+proc prawn::spec::listed {unmet row label} {
+    foreach u $unmet {
+        if {[dict get $u row] eq $row && [string match [dict get $u lines] $label]} { return 1 }
+    }
+    return 0
+}
+
+# Entries that no longer hold, against a check's lines {row label pass}:
+# 'fails' with no failing line matched, 'not measured' with a line that
+# now exists, a view whose path now exists. Returns one sentence each.
+proc prawn::spec::stale {unmet checklines} {
+    set bad {}
+    foreach u $unmet {
+        set row [dict get $u row]; set glob [dict get $u lines]
+        if {[string match view:* $row]} {
+            if {[file exists [prawn::util::root $glob]]} { lappend bad "$row: $glob now exists" }
+            continue
+        }
+        set seen 0; set failing 0
+        foreach l $checklines {
+            lassign $l r lab pass
+            if {$r ne $row || ![string match $glob $lab]} continue
+            incr seen
+            if {!$pass} { incr failing }
+        }
+        if {[dict get $u stands] eq "fails" && !$failing} {
+            lappend bad "$row `$glob`: listed as failing, but [expr {$seen ? "every matching line passes" : "no line matches"}]"
+        }
+        if {[dict get $u stands] eq "not measured" && $seen} {
+            lappend bad "$row `$glob`: listed as not measured, but the check has $seen matching line(s)"
+        }
+    }
+    return $bad
+}
+
+# No release is cut while spec/unmet.md holds a row: a release is a package
+# version without a pre-release letter (0.3, not 0.3b1) or a README line
+# "This is release X". Returns what breaks the rule, one sentence each.
+proc prawn::spec::releaseClaims {nunmet version readme} {
+    set bad {}
+    if {!$nunmet} { return $bad }
+    if {![regexp {[ab]} $version]} { lappend bad "package version $version is a release" }
+    if {[regexp {This is \*{0,2}release \*{0,2}[0-9][^\n]*} $readme line]} { lappend bad "README says '$line'" }
+    return $bad
+}

@@ -8,15 +8,27 @@ analysis of Murmann's ADC-trends paper (kT/C, f_T ≈ 50·fs, gm/ID,
 settling, FOM), using gm/ID tables that ngspice measures on the kit's own
 models.
 
-This is **release 0.2**: on top of release 0.1 (device tables, the
-paper's equations, the sizing report, the fixed specification table) PRAWN
-sizes a fully differential two-stage Miller op-amp with switched-capacitor
-CMFB (part 1) and the whole first stage around it (part 2): a flip-around
-1.5-bit MDAC with bootstrapped switches, two StrongARM comparators and the
-decision logic. It writes their netlists and holds op-amp and stage
-against the specification over corners and Monte Carlo with ngspice
-benches, including a coherent FFT of the stage and a supply-spur bench
-with kit standard cells. Layout and sign-off (0.3) come next.
+Release 0.2 is not met yet, and no release is cut: on top of release 0.1
+(device tables, the paper's equations, the sizing report, the fixed
+specification table) PRAWN sizes a fully differential two-stage Miller
+op-amp with switched-capacitor CMFB (part 1) and the whole first stage
+around it (part 2): a flip-around 1.5-bit MDAC with bootstrapped switches,
+two StrongARM comparators and the decision logic. It writes their
+netlists and holds op-amp and stage against the specification over
+corners and Monte Carlo with ngspice benches, including a coherent FFT of
+the stage and a supply-spur bench with kit standard cells. Independent
+benches found three rows failing under worst-case stimulus; they, and
+everything of release 0.3 (layout, sign-off, extraction, hand-over
+views), stand in `spec/unmet.md`.
+
+## Releases
+
+`spec/unmet.md` is the one list of figures not yet met or not yet
+measured, and of views not yet made. `.ci/run` prints it at the end of
+every run. A release (a package version without a pre-release letter in
+`lib/prawn/pkgIndex.tcl`, a line "This is release X" here) is cut only
+while that list is empty; `unmet-release-1` holds the rule. Until then the
+package is `0.2b1`.
 
 ## The two commands
 
