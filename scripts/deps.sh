@@ -12,6 +12,8 @@ tclsh "$probe" >/dev/null 2>&1 || need="$need tcllib"
 rm -f "$probe"
 command -v gnuplot >/dev/null 2>&1 || need="$need gnuplot-nox"
 command -v ngspice >/dev/null 2>&1 || need="$need ngspice"
+# the job runner keeps each run's CPU seconds with /usr/bin/time
+[ -x /usr/bin/time ] || need="$need time"
 if [ -n "$need" ]; then
     echo "deps: installing$need"
     if [ "$(id -u)" = 0 ]; then SUDO=""; else SUDO="sudo"; fi

@@ -18,6 +18,8 @@ set t0 [clock milliseconds]
 foreach f [lsort [glob -nocomplain -directory $here $pattern]] {
     puts "== [file tail $f]"; flush stdout
     set tf [clock milliseconds]
+    # every tool run of this file adds its CPU seconds here (prawn::sim)
+    set env(PRAWN_CPULOG) [file join $env(PRAWN_SHARED) cpu-[file tail $f].txt]
     set chan [open |[list [info nameofexecutable] $f 2>@1] r]
     set seen 0; set counts "-"
     while {[gets $chan line] >= 0} {
@@ -29,17 +31,24 @@ foreach f [lsort [glob -nocomplain -directory $here $pattern]] {
     }
     if {[catch {close $chan}] && !$seen} { incr failed; lappend broken [file tail $f] }
     if {!$seen && [file tail $f] ni $broken} { incr failed; lappend broken [file tail $f] }
-    lappend times [list [file tail $f] [expr {([clock milliseconds]-$tf)/1000.0}] $counts]
+    set cpu 0.0; set runs 0
+    if {[file exists $env(PRAWN_CPULOG)]} {
+        foreach l [split [string trim [fileutil::cat $env(PRAWN_CPULOG)]] \n] { set cpu [expr {$cpu+[lindex $l 1]}]; incr runs }
+    }
+    lappend times [list [file tail $f] [expr {([clock milliseconds]-$tf)/1000.0}] $cpu $runs $counts]
 }
+unset env(PRAWN_CPULOG)
 file delete -force $env(PRAWN_SHARED)
 if {[llength $broken]} { puts "test files that did not report: $broken" }
-puts "\ntime per test file (wall clock):"
+puts "\ntime per test file: wall clock, and CPU seconds of its tool runs (ngspice, ...):"
+set ctot 0.0; set rtot 0
 foreach r $times {
-    lassign $r f s c
-    puts [format "  %-16s %7.0f s  %5.1f min  %s" $f $s [expr {$s/60}] $c]
+    lassign $r f s cpu runs c
+    puts [format "  %-16s %7.0f s  %5.1f min   cpu %7.0f s in %4d runs   %s" $f $s [expr {$s/60}] $cpu $runs $c]
+    set ctot [expr {$ctot+$cpu}]; incr rtot $runs
 }
 set total [expr {([clock milliseconds]-$t0)/1000.0}]
-puts [format "  %-16s %7.0f s  %5.1f min" total $total [expr {$total/60}]]
+puts [format "  %-16s %7.0f s  %5.1f min   cpu %7.0f s in %4d runs" total $total [expr {$total/60}] $ctot $rtot]
 if {$skipped} {
     puts "$skipped test(s) skipped: tests are never skipped, each counts as a failure"
     incr failed $skipped

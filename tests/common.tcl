@@ -57,9 +57,13 @@ proc shortCheck {} {
         file mkdir $dir
         set keep $::env(PRAWN_BUILD)
         set ::env(PRAWN_BUILD) $dir
+        # streamed: the check's progress (bench, corner, seed) shows as it runs
         try {
-            set rc [catch {exec [info nameofexecutable] [file join $::prawnroot bin prawn] check \
-                [file join $::prawnroot targets adc10b20m.tcl] 2>@1} out]
+            set ch [open |[list [info nameofexecutable] [file join $::prawnroot bin prawn] check \
+                [file join $::prawnroot targets adc10b20m.tcl] 2>@1] r]
+            set out {}
+            while {[gets $ch line] >= 0} { puts $line; flush stdout; append out $line \n }
+            set rc [catch {close $ch}]
         } finally {
             set ::env(PRAWN_BUILD) $keep
         }

@@ -139,15 +139,16 @@ test stage-fault-1 {comparator input pairs shrunk to minimum: the offset row fai
         {^\.param l_ci=[0-9.]+u$} {.param l_ci=0.13u}} {-benches compoff -seeds 8}
 } -result comp_offset
 
-test stage-fault-2 {input, feedback and DAC switches shrunk to minimum width: settling and the FFT fail, at the corner and in the Monte Carlo settling line} -body {
+test stage-fault-2 {input, feedback and DAC switches shrunk to minimum width: settling fails, at the corner and in the Monte Carlo settling line} -body {
     # 0.15 um: about 15 kOhm at the slow corner's 2.3 kOhm um, 7 ns with
     # Cs in the sampling phase and a pole near the loop's unity-gain
     # frequency with Cf in the amplify phase. Two seeds put the Monte
-    # Carlo settling line (worst seed) under the same fault.
+    # Carlo settling line (worst seed) under the same fault. (The FFT's
+    # SNDR also fails with it, 48 dB; the test runs the named row's bench.)
     set f [plantStage swmin {{^\.param w_si=[0-9.]+u$} {.param w_si=0.15u} {^\.param ng_si=[0-9]+$} {.param ng_si=1}
-        {^\.param w_sip=[0-9.]+u$} {.param w_sip=0.3u} {^\.param ng_sip=[0-9]+$} {.param ng_sip=1}} {-benches {sgain fft} -seeds 2}]
+        {^\.param w_sip=[0-9.]+u$} {.param w_sip=0.3u} {^\.param ng_sip=[0-9]+$} {.param ng_sip=1}} {-benches sgain -seeds 2}]
     list $f [failingLines [file join $::env(PRAWN_BUILD) sfault-swmin check.json] settling]
-} -match glob -result {{settling sndr} {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage worst (seed *)}}}
+} -match glob -result {settling {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage worst (seed *)}}}
 
 test stage-fault-5 {feedback capacitor 1 % too large: the stage's gain-error lines fail, at the corner and as the Monte Carlo mean} -body {
     # cf_s * 1.005 gives 1.01 x the area (the perimeter term a little

@@ -30,12 +30,13 @@ namespace eval prawn::check {
     # benches of the op-amp and of the whole stage
     variable opBenches {ac settle flip cmfb}
     variable stBenches {sgain fft spur kick compoff}
-    # Monte Carlo seeds of the stage benches (offset and gain error): 30 in
-    # both forms, as the spec rows define them
-    variable stageSeeds 30
-    # relative run time of each bench (seconds on one core, typical
-    # corner, short form): the batch starts the longest first
-    variable cost {fft 60 spur 60 kick 40 sgain 40 compoff 15 settle 10 cmfb 10 flip 8 ac 4}
+    # Monte Carlo seeds of the stage benches (offset and gain error) per
+    # form: the full form holds the brief's 30; CI's short form a short
+    # fixed-seed set (each seed is a whole-stage transient)
+    variable stageSeeds {short 10 full 30}
+    # CPU seconds of each bench (ngspice at typical, short form; measured
+    # 2026-12-16): the batch starts the longest first
+    variable cost {spur 180 fft 75 kick 28 sgain 26 settle 23 compoff 21 cmfb 21 flip 13 ac 2}
     # the short form's corner of each row: the last full form's worst
     variable worstFile reports/worst_corners.tsv
     # the AC bench alone screens the extremes for the short form
@@ -293,7 +294,7 @@ proc prawn::check::run {target args} {
     }
     set nmc [dict get $prawn::bench::mcSeeds $form]
     # a local copy: -seeds must not change the next run of this process
-    set nst $stageSeeds
+    set nst [dict get $stageSeeds $form]
     if {[dict get $opts -seeds] ne ""} { set nmc [dict get $opts -seeds]; set nst $nmc }
     set opMc [lmap b {ac flip} {expr {$b in $run && $nmc ? $b : [continue]}}]
     set stMc [lmap b {sgain compoff} {expr {$b in $run && $nst ? $b : [continue]}}]

@@ -62,7 +62,9 @@ proc prawn::sim::command {dir deck tool extra} {
     }
     set log [dict get $tools $tool log]
     set envw [join [lmap e [env $tool] {string cat [list $e]}] " "]
-    return "cd [list $dir] && env $envw [join [lmap w $words {list $w}] { }] > $log 2>&1; echo \$?"
+    # /usr/bin/time keeps the run's CPU seconds beside its log: wall time
+    # says little on a shared machine, CPU time what a run costs
+    return "cd [list $dir] && env $envw /usr/bin/time -f '%e %U %S' -o $tool.time [join [lmap w $words {list $w}] { }] > $log 2>&1; echo \$?"
 }
 
 # Run a list of jobs, ncores at a time: each {label dir deck ?tool? ?args?}
@@ -86,20 +88,20 @@ proc prawn::sim::runJobs {jobs} {
             set ch [open |[list sh -c [command $dir $deck $tool $extra]] r]
             fconfigure $ch -blocking 0
             incr pending
-            fileevent $ch readable [list prawn::sim::jobDone $ch $label $tool [clock milliseconds]]
+            fileevent $ch readable [list prawn::sim::jobDone $ch $label $dir $tool [clock milliseconds]]
         }
         vwait prawn::sim::pending
         variable lastDone
         incr done
-        lassign $lastDone label ok secs
+        lassign $lastDone label ok secs cpu
         if {!$ok} { lappend failed $label }
-        puts [format "  \[%2d/%2d\] %s %s (%.1f s)" $done $total $label [expr {$ok ? "done" : "FAILED"}] $secs]
+        puts [format "  \[%2d/%2d\] %s %s (%.1f s, cpu %.1f s)" $done $total $label [expr {$ok ? "done" : "FAILED"}] $secs $cpu]
         flush stdout
     }
     return $failed
 }
 
-proc prawn::sim::jobDone {ch label tool t0} {
+proc prawn::sim::jobDone {ch label dir tool t0} {
     variable pending; variable lastDone; variable out; variable seconds
     append out($ch) [read $ch]
     if {![eof $ch]} return
@@ -107,16 +109,36 @@ proc prawn::sim::jobDone {ch label tool t0} {
     set ok [expr {![catch {close $ch}] && [string trim $out($ch)] eq "0"}]
     unset out($ch)
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    set cpu [cpuSeconds $dir $tool]
     if {![info exists seconds($tool)]} { set seconds($tool) 0.0 }
-    set seconds($tool) [expr {$seconds($tool) + $secs}]
-    set lastDone [list $label $ok $secs]
+    set seconds($tool) [expr {$seconds($tool) + $cpu}]
+    set lastDone [list $label $ok $secs $cpu]
     incr pending -1
+}
+
+# CPU seconds (user + system) of the last run of a tool in dir; also added
+# to the file PRAWN_CPULOG names (the suite's time table reads it).
+proc prawn::sim::cpuSeconds {dir tool} {
+    set f [file join $dir $tool.time]
+    set cpu 0.0
+    if {[file exists $f]} {
+        # the last line: /usr/bin/time puts a note before it when the run failed
+        set l [lindex [split [string trim [prawn::util::slurp $f]] \n] end]
+        if {[llength $l] == 3 && [string is double -strict [lindex $l 1]]} { set cpu [expr {[lindex $l 1]+[lindex $l 2]}] }
+    }
+    if {[info exists ::env(PRAWN_CPULOG)]} {
+        set ch [open $::env(PRAWN_CPULOG) a]
+        puts $ch "$tool $cpu"
+        close $ch
+    }
+    return $cpu
 }
 
 # One job, waited for; returns 1 when the tool exited 0. Quiet: no
 # progress line (a single short run, such as a characterization deck).
 proc prawn::sim::run {dir deck {tool ngspice} {extra {}}} {
     set out [exec sh -c [command $dir $deck $tool $extra]]
+    cpuSeconds $dir $tool
     expr {[string trim $out] eq "0"}
 }
 

@@ -35,7 +35,10 @@ namespace eval prawn::stage {
     # threshold and the number of decisions along it
     variable compTper 5e-9
     variable compRamp 0.15
-    variable compSteps 200
+    # (100 decisions: 3 mV steps; 200 steps of 1.5 mV gave sigma 14.0 mV
+    # and the largest offset 28.6 mV over 3 seeds, 100 gave 13.9 and 30.2
+    # mV, for 35 % less CPU)
+    variable compSteps 100
     # FFT record: points and input cycles (prime), short and full form
     variable fft {short {32 7} full {128 29}}
     # warm-up clock periods before any record: the CMFB starts at its rest
