@@ -1,5 +1,5 @@
 # One job runner for every external tool run: ngspice benches and the
-# characterization now, Magic, KLayout and OpenVAF next. Every job goes
+# characterization, xschem netlisting and OpenVAF now, Magic and KLayout next. Every job goes
 # through runJobs: progress on stdout, exit status, a log beside its deck.
 namespace eval prawn::sim {
     # tool  log file  environment  command line (@DECK@: the job's deck,
@@ -11,6 +11,7 @@ namespace eval prawn::sim {
         magic   {log magic.log   env {PDK=ihp-sg13g2} argv {magic -dnull -noconsole -rcfile @MAGICRC@ @DECK@ @ARGS@}}
         klayout {log klayout.log env {PDK=ihp-sg13g2} argv {@PYTHON@ @DECK@ @ARGS@}}
         openvaf {log openvaf.log env {} argv {openvaf @DECK@ @ARGS@}}
+        xschem  {log xschem.log  env {PDK=ihp-sg13g2} argv {xschem -n -s -q -x --rcfile @XSCHEMRC@ -o . @DECK@ @ARGS@}}
     }
     variable pending 0
     variable lastDone {}
@@ -56,6 +57,7 @@ proc prawn::sim::command {dir deck tool extra} {
             @DECK@ { lappend words [file tail $deck] }
             @ARGS@ { lappend words {*}$extra }
             @MAGICRC@ { lappend words $rc }
+            @XSCHEMRC@ { lappend words [kitFile libs.tech xschem xschemrc] }
             @PYTHON@ { lappend words $py }
             default { lappend words $w }
         }
