@@ -89,4 +89,51 @@ test views-feature-6 {committed symbols of the op-amp and the stage are the ones
     }
 } -result {1 1}
 
+test views-feature-7 {stage model: OpenVAF compiles it, its pins are subckt stage's in order, and its .noise in the amplify phase gives back vn; a noise source without its factor 4 gives half} -body {
+    set pins [dict get [prawn::views::design $design] subckts stage ports]
+    set va [prawn::util::root blocks stage stage_model.va]
+    # by hand: a first-order band of time constant tau carries
+    # S*tau/4 of a white density S, so S = 4 (g vn)^2/tau gives (g vn)^2;
+    # the band above 100 GHz, (2/pi) fu/100 GHz, is under 0.1 %
+    set p {gain_err -0.0004 vos 0 fu 9e7 sr 1e8 vn 1.6e-4 voff_h 0 voff_l 0}
+    set n [prawn::model::noise [file join $::env(PRAWN_BUILD) mnoise] $p]
+    set bad [file join $::env(PRAWN_BUILD) stage_model_nofour.va]
+    set text [fileutil::cat $va]
+    if {![regsub {white_noise\(4 \* } $text {white_noise(} text]} { error "planted fault: no noise factor in the model" }
+    fileutil::writeFile $bad $text
+    set nb [prawn::model::noise [file join $::env(PRAWN_BUILD) mnoise2] $p $bad]
+    list [expr {[prawn::model::ports $va] eq $pins}] [expr {abs($n/1.6e-4-1) < 0.01}] [expr {abs($nb/0.8e-4-1) < 0.01}]
+} -result {1 1 1}
+
+# The model's parameters: the typical corner of a check of the benches it
+# reads (ac: fu, noise; settle: slew rate; sgain: gain error and offset;
+# compoff: comparator offsets), no Monte Carlo.
+set checkRc [prawn::check::run $target -design $design -corners [list [prawn::bench::label [list {*}$prawn::bench::typical 0]]] -benches {ac settle sgain compoff} -seeds 0]
+set checkJson [prawn::util::build check [dict get $t name] check.json]
+
+test views-feature-8 {agreement bench: the model with the check's figures and the transistor stage agree in residue, settling error and decisions within the stated tolerances} -body {
+    set res [prawn::model::agree $target -design $design -check $checkJson]
+    puts [prawn::model::report $res]
+    list $checkRc [dict get $res pass]
+} -result {0 {residue 1 settling 1 decisions 1 all 1}}
+
+# Figures that fail with a planted wrong parameter (the transistor side
+# is reused: its deck is unchanged).
+proc plantedModel {params} {
+    set res [prawn::model::agree $::target -design $::design -check $::checkJson -params $params]
+    puts [prawn::model::report $res]
+    lmap k {residue settling decisions} { expr {[dict get $res pass $k] ? [continue] : $k} }
+}
+
+test views-feature-9 {planted wrong parameters: the loop four times slower fails settling; 0.5 % more gain fails the residue; a 30 mV comparator offset fails the decision and the residue that follows it} -body {
+    set p [prawn::model::params $checkJson]
+    # by hand: tau = 1/(2 pi fu/4) = 6.8 ns leaves exp(-24/6.8) = 3 % of
+    # a 0.48 V step, about 7 LSB (slewing only adds); 0.5 % of a 0.48 V
+    # residue is 1.2 LSB at the input; +30 mV on the upper threshold
+    # turns d = +1 at Vref/4 + 20 mV into d = 0, a residue Vref away
+    list [plantedModel [list fu [expr {[dict get $p fu]/4}]]] \
+        [plantedModel [list gain_err [expr {[dict get $p gain_err]+0.005}]]] \
+        [plantedModel {voff_h 0.03}]
+} -result {settling residue {residue decisions}}
+
 cleanupTests

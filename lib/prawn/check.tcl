@@ -54,6 +54,7 @@ proc prawn::check::figures {t base c benchList} {
                 sgain {
                     if {[dict exists $sf settling]} { dict set f settling_stage [dict get $sf settling] }
                     if {[dict exists $sf gain_error_signed]} { dict set f gain_error_stage_signed [dict get $sf gain_error_signed] }
+                    if {[dict exists $sf offset_signed]} { dict set f offset_stage_signed [dict get $sf offset_signed] }
                 }
                 compoff {
                     if {[dict exists $sf offset_h]} {
@@ -67,7 +68,7 @@ proc prawn::check::figures {t base c benchList} {
         }
         switch -- $b {
             ac {
-                foreach k {dc_gain phase_margin gbw psrr_dc psrr_10m} {
+                foreach k {dc_gain phase_margin gbw psrr_dc psrr_10m fu beta} {
                     if {[dict exists $r $k]} { dict set f $k [dict get $r $k] }
                 }
                 if {[dict exists $r vno] && [dict exists $r cs]} {
@@ -317,10 +318,14 @@ proc prawn::check::run {target args} {
     # run give no line
     set lines {}
     set info {}
+    # every figure of every corner as measured (signed), for the views
+    # (the behavioural model's parameters) and the datasheet
+    set allFigures {}
     foreach c $nomCorners {
         set benches [lmap p $plan {expr {[lindex $p 0] eq $c ? [lindex $p 1] : [continue]}}]
         set f [figures $t $base $c $benches]
         set lab [prawn::bench::label $c]
+        dict set allFigures $lab $f
         foreach k {gain_error gain_error_stage} {
             if {[dict exists $f ${k}_signed]} { dict set f $k [expr {abs([dict get $f ${k}_signed])}] }
         }
@@ -424,7 +429,7 @@ proc prawn::check::run {target args} {
     set text [formatTable $t $form $table [infoText $t $info $tlab] $secs]
     puts $text
     prawn::util::writeAtomic [file join $base check.txt] $text\n
-    prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $nomCorners [list [dict get $nseeds ac] [dict get $nseeds compoff]] $table $secs]\n
+    prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $nomCorners [list [dict get $nseeds ac] [dict get $nseeds compoff]] $table $secs $allFigures]\n
     set sum [summary $t $form $table $secs [llength $nomCorners] \
         "[join [lmap b {ac flip sgain compoff} {string cat [dict get $nseeds $b] " ($b)"}] {, }]"]
     puts $sum
@@ -513,7 +518,7 @@ proc prawn::check::formatTable {t form table info secs} {
     join $out \n
 }
 
-proc prawn::check::jsonTable {t form corners nmc table secs} {
+proc prawn::check::jsonTable {t form corners nmc table secs {figures {}}} {
     set rows {}
     foreach row $table {
         lassign $row k lab v lim bv unit diff pass sense um
@@ -527,7 +532,17 @@ proc prawn::check::jsonTable {t form corners nmc table secs} {
     foreach c $corners { lappend cl [json::write string [prawn::bench::label $c]] }
     json::write object target [json::write string [dict get $t name]] form [json::write string $form] \
         seconds $secs corners [json::write array {*}$cl] mc_seeds [lindex $nmc 0] \
-        stage_mc_seeds [lindex $nmc 1] rows [json::write array {*}$rows]
+        stage_mc_seeds [lindex $nmc 1] rows [json::write array {*}$rows] \
+        figures [json::write object {*}[dict map {lab f} $figures {
+            json::write object {*}[dict map {k v} $f {
+                json::write array {*}[lmap x $v {prawn::check::jsonNumber $x}]
+            }]
+        }]]
+}
+
+# A number as JSON: null when it is none (Inf, NaN, text).
+proc prawn::check::jsonNumber {x} {
+    expr {[string is double -strict $x] && ![regexp -nocase {inf|nan} $x] ? $x : "null"}
 }
 
 # One line per row: its worst corner (least margin), how many of its

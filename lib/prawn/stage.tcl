@@ -505,6 +505,9 @@ proc prawn::stage::figures {t dir vdd} {
             # d = 0 for both gain inputs: the residue alone carries the gain
             set gain [expr {([dict get $r fin0]-[dict get $r fin1])/(2*$g)}]
             dict set f gain_error_signed [expr {($gain-2.0)/2.0}]
+            # the residue's offset referred to the input (the behavioural
+            # model's vos)
+            dict set f offset_signed [expr {([dict get $r fin0]+[dict get $r fin1])/2.0/$gain}]
             set e 0
             foreach i {2 3} { set e [expr {max($e, abs([dict get $r amp$i]-[dict get $r fin$i]))}] }
             dict set f settling [expr {$e/2.0/$lsb}]
