@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 160 {}
+B 4 -80 -20 80 160 {fill=false}
 T {@symname} 0 70 0 0 0.3 0.3 {hcenter=true}
 T {@name} 80 -40 0 1 0.25 0.25 {}
 L 4 -100 0 -80 0 {}

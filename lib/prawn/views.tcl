@@ -89,7 +89,7 @@ proc prawn::views::symText {name ports params} {
     set tpl "name=x1[join [lmap {k v} $params {string cat " $k=$v"}] {}]"
     set out [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" \
         "K {type=subcircuit\nformat=\"$fmt\"\ntemplate=\"$tpl\"\n}" "V {}" "S {}" "E {}" \
-        [format "B 4 -80 -20 80 %d {}" $h] \
+        [format "B 4 -80 -20 80 %d {fill=false}" $h] \
         [format "T {@symname} 0 %d 0 0 0.3 0.3 {hcenter=true}" [expr {$h/2-10}]] \
         "T {@name} 80 -40 0 1 0.25 0.25 {}"]
     foreach p $pins {

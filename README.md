@@ -70,10 +70,10 @@ set.
 | path | what |
 |---|---|
 | `bin/prawn` | command-line front end (`prawn help`) |
-| `lib/prawn/` | the Tcl package: `util`, `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches, FFT), `check` (the checker) |
+| `lib/prawn/` | the Tcl package: `util`, `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches, FFT), `check` (the checker), `spice` (netlists read as data, flattened and compared as graphs), `views` (xschem symbols and schematics), `model` (the stage model's parameters and agreement bench) |
 | `blocks/char/char.sp.in` | the ngspice control script template for the device sweeps |
 | `blocks/opamp/` | the op-amp topology (`opamp.sp.in`, hand-written SPICE), the bench circuits (`loop.cir.in`, `flip.cir.in`) and their ngspice control scripts (`ac`, `settle`, `flip`, `cmfb`, `tian` `.ctl.in`) |
-| `blocks/stage/` | the stage topology (`stage.sp.in`: MDAC, bootstraps, comparators, logic), the stage bench circuit (`stage.cir.in`), the comparator offset bench (`compoff.cir.in`) and the switch characterization deck (`ron.sp.in`) |
+| `blocks/stage/` | the stage topology (`stage.sp.in`: MDAC, bootstraps, comparators, logic), the stage bench circuit (`stage.cir.in`), the comparator offset bench (`compoff.cir.in`), the switch characterization deck (`ron.sp.in`), the behavioural model (`stage_model.va`) and the stage's xschem symbol (`stage.sym`; the op-amp's is `blocks/opamp/opamp.sym`) |
 | `reports/` | short committed reports (the op-amp full-form check, the short check of op-amp and stage) |
 | `tables/` | committed device tables, one per device, corner and temperature |
 | `targets/adc10b20m.tcl` | the default target: 10 bit, 20 MS/s, 1.5 bit/stage, 1 Vpp diff, 1.2 V |
@@ -92,6 +92,8 @@ prawn paper
 prawn size TARGET
 prawn design TARGET ?DIR?
 prawn check TARGET ?-form short|full? ?-design DIR? ?-corners LIST? ?-benches LIST? ?-seeds N?
+prawn views TARGET ?-design DIR? ?-out DIR? ?-commit 1?
+prawn model TARGET ?-design DIR? ?-check FILE? ?-out DIR?
 prawn spec ?SPECFILE?
 ```
 
@@ -512,6 +514,116 @@ the circuit; a Monte Carlo spur run is not part of this release.
 `stage-fft-1` holds the FFT arithmetic against hand analysis (a 10-bit
 quantized sine gives 61.96 dB, a −60 dBc third harmonic 60 dB SFDR) and
 `stage-fft-2` plants a non-coherent record, which must leak.
+## Hand-over views (release 0.3, part 3: symbols, schematics, stage model)
+
+The symbol, schematics and the Verilog-A model are made from the sized
+design that `prawn design` writes; nothing is retyped. The LEF and the
+datasheet wait for the layout (issue 14).
+
+### Symbols and schematics (`prawn views TARGET`)
+
+`prawn views` writes `build/views/<target>/`: for the op-amp, the stage
+and every cell they use (`sccmfb`, `ptg`, `pboot`, `pinv`, `pnand3`,
+`pand3`, `psacomp`) an xschem symbol (pins in the subckt's order, the
+parameters an instance sets as symbol parameters with the cell's own
+defaults) and a schematic: every device of the netlist placed on a grid
+with the kit's symbol (`sg13g2_pr/sg13_lv_nmos.sym`, `sg13_lv_pmos`,
+`cap_cmim`, `rppd`), a label on each pin, the ports as `iopin`s. Sizes
+that no instance changes are written as numbers (the op-amp's
+`M1a w=74u l=500n ng=37`); those an instance sets stay expressions of
+the cell's parameters (`w={w_ci}` in `psacomp`). Writing twice gives
+the same files (a test holds it). The schematics are generated, so they
+are a grid of labelled devices, not a drawing for reading the circuit.
+
+It then netlists `opamp.sch` and `stage.sch` with xschem in batch
+(`xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc`,
+through `prawn::sim`, about 1 s) and compares each with the design's
+SPICE (`opamp.sp`, `mdac.sp`, `stage.sp`): both are read as data
+(`prawn::spice`: subckts, `.param`, expressions with SPICE suffixes),
+flattened to kit devices with every parameter evaluated, and compared
+as graphs: first the multiset of devices (type and every size, the
+kit's defaults such as `m=1` left out), then the connectivity by colour
+refinement (Weisfeiler–Lehman) with the ports anchored by name, so
+instance and internal net names do not matter but every terminal does
+(drain and source are compared in order, stricter than LVS). It prints
+one line per cell and exits 1 when they differ, naming the devices.
+`-commit 1` copies `opamp.sym` and `stage.sym` to `blocks/`; a test
+holds the committed symbols equal to the generated ones, so a pin added
+to a subckt shows there.
+
+### The stage model (`blocks/stage/stage_model.va`, `prawn model TARGET`)
+
+Module `prawn_stage` has the pins of subckt `stage` in the same order
+(a test holds it), so it takes the stage's place in a netlist. Its
+parameters are read from `build/check/<target>/check.json`, which now
+carries, besides the table, every figure of every corner as measured and
+signed (`figures`); the typical corner's give:
+
+| parameter | figure (bench) | typical, this design |
+|---|---|---|
+| `gain_err` | stage gain error, signed (`sgain`) | −0.039 % |
+| `vos` | input-referred residue offset, (fin(+0.1 V)+fin(−0.1 V))/2/gain (`sgain`) | 0.25 µV |
+| `fu` | loop unity-gain frequency (`ac`) | 93.4 MHz |
+| `sr` | slew rate per output (`settle`); the differential residue slews at 2·sr | 101 V/µs |
+| `vn` | input-referred noise row (`ac`, with kT/C) | 0.163 mV |
+| `voff_h`, `voff_l` | nominal offsets of the two comparators (`compoff`) | 0.12 mV (the ramp's resolution) |
+| `idd` | average supply current, when the check ran `fft` | — |
+
+Behaviour: the input is sampled when `p1e` falls (bottom-plate
+sampling); the comparators decide when `pc` rises (dh: vin > +Vref/4 +
+voff_h; dl: vin > −Vref/4 + voff_l), their outputs high while `pc` is
+high; the 1.5-bit logic gives d; in the amplify phase the differential
+residue x obeys dx/dt = 2·sr·tanh(e/(τ·2·sr)) with e = (1+gain_err)·
+(2·(vin+vos) − d·Vref) − x and τ = 1/(2π·fu): linear settling with τ near
+the target, the slew rate far from it; in the sampling phase it rests at
+zero; the outputs are vcm ± x/2. Noise: a white source on x of density
+4·(g·vn)²/τ, whose first-order band gives (g·vn)² at the output (the
+`.noise` of the model gives back vn within 0.04 %). OpenVAF compiles
+compact models without events or memory variables (an `@(cross)` was
+accepted and ignored), so every stored value is an internal node with a
+capacitance and a switch that tracks while its clock is high. Out of
+its scope: gain nonlinearity over the swing, the reference switches'
+settling, the second pole, kickback, the previous residue's memory (no
+reset: spec/unmet.md), supply and clock influence, corners (its
+parameters are the typical corner's).
+
+The **agreement bench** (`prawn model`; `prawn::model::agree`) drives the
+model and the transistor stage with the same bench (`stage.cir.in`, the
+check's own clock phases and stage instance; the model is wired pin by
+pin name to the nets of that instance) at the typical corner: three
+warm-up periods, then eight inputs, each sampled and amplified for two
+periods (as `sgain`): ±(Vref − 10 mV) (largest residues, slewing),
+Vref/4 ± 20 mV and −Vref/4 ± 20 mV (each side of both thresholds), 0.6·Vref
+and −0.1·Vref. The two sides are two ngspice jobs; the transistor side
+is reused when its deck is unchanged. Figures, referred to the input
+(residue/2, in LSB of 1 V/1024):
+
+| figure | measured (tt, this design) | tolerance | why this tolerance |
+|---|---|---|---|
+| residue at the end of the phase, largest difference | 0.039 LSB | 0.25 LSB | the model keeps one linear gain measured at ±0.1 V (d = 0); the stage's gain at ±0.48 V and through the reference path (d = ±1) differs by the op-amp's compression and the switches' charge; a quarter LSB keeps a converter simulation with the model inside the half-LSB error budget the settling row allows |
+| settling error at 24 ns, largest difference | 0.0087 LSB | 0.1 LSB | first-order loop with slewing: it has no second pole (phase margin 66°) and starts each phase from zero where the stage starts from its open-loop state; a fifth of the 0.5 LSB row |
+| decisions differing | 0 of 8 | 0 | inputs 20 mV from a threshold: the model's comparators carry the isolated `compoff` offsets (0.1 mV), but in the stage the other comparator's kickback through the source moves each threshold outward by 10–13 mV (measured: 0.135 V gave d = 0, 0.138 V d = +1); within the ±125 mV redundancy, so it costs no code, but near a threshold the two may decide differently |
+
+The agreement takes about 50 s on 2 cores (the transistor side; the
+model side 3 s). `tests/views.test` took 1 min 48 s and 2 min 18 s
+on cores 6–7 of this machine (2026-12-16, the second run with the
+machine's load average between 7 and 13). The extracted stage will take the transistor side's
+place with `-design` once the layout exists (spec/unmet.md).
+
+### Tests (`tests/views.test`, 1 min 48 s to 2 min 18 s on 2 cores)
+
+| test | what | planted fault |
+|---|---|---|
+| `views-feature-1` | SPICE values, suffixes and expressions as SPICE reads them (by hand) | — |
+| `views-feature-2` | the graph comparison: `tests/cases/graph_b.sp` (renamed, reordered) equals `graph_a.sp` | gate and drain swapped (`graph_c.sp`); a parameter moved to the other instance, same devices (`graph_d.sp`) |
+| `views-feature-3` | op-amp and stage schematics netlisted by xschem equal the design (73 and 207 kit devices); generation reproducible | — |
+| `views-feature-4` | — | the input pair's gate labels swapped in `opamp.sch`: op-amp and stage fail on connections |
+| `views-feature-5` | — | one top-plate switch 2.5 % wider in `stage.sch`: the stage fails, both sizes named |
+| `views-feature-6` | committed `opamp.sym`, `stage.sym` equal the generated ones | — |
+| `views-feature-7` | the model compiles, has the stage's pins, its `.noise` gives back vn (by hand: S·τ/4 of a first-order band) | noise source without its factor 4: half the noise |
+| `views-feature-8` | a typical-corner check (`ac settle sgain compoff`, no seeds, 63–71 s), then the agreement bench: all three figures inside tolerance | — |
+| `views-feature-9` | — | fu/4: settling fails (7.7 LSB; by hand about 7); gain_err + 0.5 %: residue fails (1.27 LSB; by hand 1.2); voff_h = 30 mV: one decision and so its residue fail |
+
 ## Tests
 
 `make test` runs `tests/*.test` (tcltest) through `tests/all.tcl`. Tests
@@ -549,5 +661,8 @@ gbw, cm_output and phase_margin but not settling at these corners.
 - This ngspice is built with OpenMP: two runs sharing two cores were 50×
   slower with spinning threads, so PRAWN runs ngspice with
   `OMP_WAIT_POLICY=passive`.
+- xschem and OpenVAF are used where they lie (`/usr/local/bin` on this
+  machine); `scripts/deps.sh` installs Debian's `xschem` when it is
+  missing and stops with one line when `openvaf` is.
 - Every package named in the brief is served here (tcllib, ngspice,
   gnuplot from Debian; the kit under `$PDK_ROOT`); no substitute was needed.

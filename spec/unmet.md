@@ -42,7 +42,6 @@ deliverable not yet made; `lines` is a glob over the check's corner labels
 | view:opamp-signoff | `reports/opamp_signoff.md` | not made | No DRC (kit full deck), LVS or layout check (guard rings, shield) of the op-amp. | Issue 12: `prawn signoff opamp`, its report committed. |
 | view:stage-layout | `blocks/stage/layout.tcl` | not made | The stage (MIM array, switches, comparators, logic) has no layout generator yet. | Issue 13. |
 | view:stage-signoff | `reports/stage_signoff.md` | not made | No DRC, LVS or layout check of the whole stage. | Issue 13. |
-| view:symbol | `blocks/stage/stage.sym` | not made | No xschem symbols or schematics of op-amp and stage. | Issue 14. |
 | view:lef | `blocks/stage/stage.lef` | not made | No LEF of the stage. | Issue 14, after issue 13. |
-| view:verilog-a | `blocks/stage/stage_model.va` | not made | No behavioural model of the stage. | Issue 14. |
+| view:model-extracted | `reports/stage_model_extracted.md` | not made | The stage model agrees with the schematic-level stage (`prawn model`, `views-feature-8`); the agreement with the extracted stage needs its layout. | Issue 14, after issue 13: `prawn model TARGET -design` on the extracted stage, its report committed. |
 | view:datasheet | `datasheet/adc10b20m.md` | not made | PRAWN writes no datasheet yet. | Issue 14. |
