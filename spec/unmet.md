@@ -20,6 +20,7 @@ deliverable not yet made; `lines` is a glob over the check's corner labels
 | settling | `*transition*` | not measured | After the largest transition the stage makes without a reset (full-scale residue of one sign to the other) an independent bench read 0.55 LSB at ss/wcs/125C/1.08V and 0.83 LSB at ss/wcs/27C/1.08V against 0.5 LSB. PRAWN's benches step from a residue near zero or from the open-loop state. | Issue 11: that transition as the settling sequence; re-centre the op-amp with a layout reserve. |
 | current | `*with bias*` | not measured | An independent bench counted everything the op-amp draws, the 10 uA bias included: 601 uA at ff/bcs/125C/1.32V against 600 uA; that corner is in neither form's screened set for this row. | Issue 11: count the bias in the row and state its source; a lower-power bias. |
 | cm_output | `*full-scale*` | not measured | Carrying +-0.2 V residues, an independent bench read the output common mode 25.0 mV low at ss/wcs/27C/1.08V, at the 25 mV limit; PRAWN's `cmfb` bench carries no residue. | Issue 11: read the common mode while carrying full-scale residues. |
+| comp_offset | `*in stage*` | not measured | The offset row is read on the two comparators alone. Inside the stage each threshold sits 10-13 mV further out at typical (0.135 V differential decided d = 0, 0.138 V d = +1): the other comparator's regeneration kicks the shared input through the 100 ohm source (found by the model's agreement bench, issue 14). Within the +-125 mV redundancy, but not in the row. | Read the thresholds of the sub-ADC inside the stage, on its real input network, at the stage corners and over the seeds. |
 | spur | `*/mc*` | not measured | The spur row is measured with nominal devices only: the two halves cancel the supply ripple exactly, so -136 dBFS says more about the bench than the circuit. | Issue 11: the spur bench over the short Monte Carlo seeds. |
 | noise | `*extracted*` | not measured | No layout exists, so no extracted netlist. | Issue 12 (op-amp layout, extraction, the op-amp rows re-run on it). |
 | dc_gain | `*extracted*` | not measured | No layout exists. | Issue 12. |
