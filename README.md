@@ -40,19 +40,41 @@ make test    # the tcltest suite; its last line reads "N passed, N failed"
 ```
 
 Both install what is missing first (`scripts/deps.sh`: Tcl, Debian's
-`tcllib`, `ngspice`, `gnuplot` via apt-get) and need the IHP kit under
-`$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`); without it they stop with one
-line. `make stage TARGET=path/to/target.tcl` sizes another target.
-`.ci/run` runs `make test`. On a clean clone pinned to 2 cores
-(`taskset -c 0,1 bash .ci/run`) the whole suite takes **53 min 5 s**,
-inside CI's 60 minutes. That run started with tcllib and gnuplot removed,
-and `scripts/deps.sh` installed them again. The suite holds 101 tests: the short check of op-amp and
-stage together, three op-amp and six stage planted-fault checks, and the
-job runner's order test. The time was measured on 2026-12-16. This machine's speed
-varied that day: the same suite took 22 min 34 s (98 tests) in the
-morning and 44 min 28 s (101 tests) at noon, and two of the fault tests
-went from 1 min 26 s to 2 min 0 s between two runs. On the CI machine
-the last landing's suite took 675 s.
+`tcllib`, `ngspice`, `gnuplot`, `xschem`, `time` via apt-get) and need
+the IHP kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) and OpenVAF
+on the PATH; without them they stop with one line. `make stage
+TARGET=path/to/target.tcl` sizes another target.
+
+`.ci/run` runs `make test`, then prints `spec/unmet.md`, whatever the
+suite gave. The suite's last lines are a time table: each test file's
+wall-clock time and the CPU seconds of its tool runs (every ngspice,
+Magic, KLayout or OpenVAF run goes through `prawn::sim`, which keeps its
+CPU time with `/usr/bin/time`), so a landing that slows the suite shows
+where. On a clean clone pinned to 2 cores (`taskset -c 0,1 bash
+.ci/run`), measured on 2026-12-16 with the other six cores of the machine
+busy, the suite of 118 tests took **22 min 19 s** (1823 CPU seconds in
+128 tool runs; `check.test` 12.6 min, `stage.test` 8.5 min, `views.test`
+1.1 min, the rest under 5 s each). Before this, the same suite took
+53 min 5 s. What took the time out:
+
+- the committed design's short check runs once per suite and is shared
+  (before: `check.test` ran it, and the planted faults and other files
+  re-ran parts of it);
+- the short form runs typical and each row's worst corner of the last
+  full form, bench by bench (23 nominal runs at 11 corners), instead of
+  screening 32 extremes with the AC bench and running all nine benches at
+  three corners; all runs of a check go to the job runner as one batch,
+  longest first;
+- the stage's Monte Carlo in the short form is 10 seeds (30 in the full
+  form): each seed is a whole-stage transient (sgain 21 CPU s, compoff
+  12 CPU s);
+- the comparator ramp takes 3 mV steps (100 decisions): over 3 seeds σ
+  13.9 mV and the largest offset 30.2 mV, against 14.0 and 28.6 mV with
+  1.5 mV steps, for 35 % less CPU;
+- each planted fault runs only the benches of its named rows at those
+  rows' worst corners (the op-amp's) or at typical (the stage's).
+
+Nothing is skipped: `tests/all.tcl` counts a skipped test as a failure.
 
 `make stage` prints, in order: the measured maximum gm/ID per device and
 corner (`prawn gmidmax`), the paper's relations recomputed (`prawn paper`),
