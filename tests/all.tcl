@@ -16,7 +16,14 @@ package require fileutil
 set env(PRAWN_SHARED) [file join [fileutil::tempdir] prawn-shared-[pid]]
 file mkdir $env(PRAWN_SHARED)
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
-set files [lsort [glob -nocomplain -directory $here $pattern]]
+# the long files first, so that the short ones fill the other slot
+set first {stage.test signoff.test check.test views.test datasheet.test}
+set files [lsort -command [list apply {{first a b} {
+    set ia [lsearch $first [file tail $a]]; set ib [lsearch $first [file tail $b]]
+    if {$ia < 0} { set ia 99 }
+    if {$ib < 0} { set ib 99 }
+    expr {$ia != $ib ? $ia - $ib : [string compare $a $b]}
+}} $first] [glob -nocomplain -directory $here $pattern]]
 set slots [expr {[info exists env(PRAWN_SUITE_FILES)] ? $env(PRAWN_SUITE_FILES) : 2}]
 set passed 0; set failed 0; set skipped 0; set broken {}; set times {}
 set t0 [clock milliseconds]
