@@ -1,0 +1,572 @@
+# Layout primitives for PRAWN's block generators, drawn in Magic with the
+# kit's own device generators (magic::gencell sg13g2::...), and the
+# KLayout steps that follow a Magic run (the rppd repair of the GDS, the
+# guard-ring check). Sourced inside Magic by a generator script, and by
+# prawn.tcl in plain tclsh: every Magic command sits inside a proc.
+#
+# Coordinates are microns in the edit cell; every value is snapped to the
+# kit's 5 nm grid. Layer names are Magic's (ihp-sg13g2.tech): m1..m5 are
+# Metal1..Metal5, m6 is TopMetal1, m7 TopMetal2; via1..via4 are Via1..Via4,
+# via5 TopVia1, via6 TopVia2, mimcc is Vmim.
+namespace eval prawn::layout {
+    variable here [file dirname [file normalize [info script]]]
+    # Per metal: min width, min space, min area (um, um2), the kit rule
+    # names in the comment. TopMetal has no min-area rule.
+    variable metal {
+        m1 {w 0.16 s 0.18 a 0.09}
+        m2 {w 0.20 s 0.21 a 0.144}
+        m3 {w 0.20 s 0.21 a 0.144}
+        m4 {w 0.20 s 0.21 a 0.144}
+        m5 {w 0.20 s 0.21 a 0.144}
+        m6 {w 1.64 s 1.64 a 0}
+        m7 {w 2.00 s 2.00 a 0}
+    }
+    # M1.a 0.16 M1.b 0.18 M1.d 0.09; Mn.a 0.20 Mn.b 0.21 Mn.d 0.144 (Metal2..5);
+    # TM1.a/b 1.64; TM2.a/b 2.00.
+    #
+    # Per via level (the via between metal i and i+1), in Magic's terms:
+    # the via area is the cut plus Magic's border, and each metal must
+    # extend beyond the via area by lo (metal below) and hi (metal above).
+    # via1..4: cut 0.19 (V1.a, Vn.a) + 0.005 border = area 0.20; metal
+    #   enclosure of the cut 0.05 on all four sides satisfies both V1.c 0.01
+    #   / Vn.c 0.005 and the endcap V1.c1 / Vn.c1 0.05, so 0.045 beyond the area.
+    # via5 (TopVia1): cut 0.42 (TV1.a) + 0.10 border = area 0.62; TV1.c: Metal5
+    #   encloses the cut by 0.10 (the border), TV1.d: TopMetal1 by 0.42
+    #   (0.32 beyond the area).
+    # via6 (TopVia2): cut 0.90 + 0.50 border = area 1.90 (TV2.c 0.5).
+    variable via {
+        via1 {lo m1 hi m2 size 0.20 elo 0.045 ehi 0.045 space 0.22}
+        via2 {lo m2 hi m3 size 0.20 elo 0.045 ehi 0.045 space 0.22}
+        via3 {lo m3 hi m4 size 0.20 elo 0.045 ehi 0.045 space 0.22}
+        via4 {lo m4 hi m5 size 0.20 elo 0.045 ehi 0.045 space 0.22}
+        via5 {lo m5 hi m6 size 0.62 elo 0.0 ehi 0.32 space 0.42}
+        via6 {lo m6 hi m7 size 1.90 elo 0.0 ehi 0.0 space 1.06}
+    }
+    # Tap rings: the tap diffusion is contact 0.16 (Cnt.a) plus Activ
+    # enclosure 0.07 (Cnt.c) each side = 0.30, drawn 0.36; its Metal1 the
+    # same width (M1.c1 0.05 endcap over the contacts).
+    variable ring {width 0.36 cont 0.16 encl 0.10}
+    # NWell beyond the n+ ring diffusion: NW.e 0.24 (NWell enclosure of
+    # n+ Activ), drawn 0.40.
+    variable nwellEncl 0.40
+}
+
+# A user-facing error (prawn::util::fail when PRAWN is loaded, as in tclsh).
+proc prawn::layout::fail {msg} {
+    if {[info commands ::prawn::util::fail] ne ""} { prawn::util::fail $msg }
+    return -code error -errorcode {PRAWN USER} $msg
+}
+
+# Snap a length in microns to the 5 nm manufacturing grid.
+proc prawn::layout::snap {v} {
+    format %.3f [expr {round($v / 0.005) * 0.005}]
+}
+proc prawn::layout::fmt {v} { format %.3f [snap $v] }
+
+# Normalised rectangle {x1 y1 x2 y2}.
+proc prawn::layout::norm {r} {
+    lassign $r a b c d
+    list [expr {min($a,$c)}] [expr {min($b,$d)}] [expr {max($a,$c)}] [expr {max($b,$d)}]
+}
+proc prawn::layout::grow {r d {dy {}}} {
+    if {$dy eq ""} { set dy $d }
+    lassign $r a b c d2
+    list [expr {$a-$d}] [expr {$b-$dy}] [expr {$c+$d}] [expr {$d2+$dy}]
+}
+proc prawn::layout::union {r1 r2} {
+    if {$r1 eq ""} { return $r2 }
+    lassign $r1 a b c d; lassign $r2 e f g h
+    list [expr {min($a,$e)}] [expr {min($b,$f)}] [expr {max($c,$g)}] [expr {max($d,$h)}]
+}
+proc prawn::layout::center {r} {
+    lassign $r a b c d
+    list [expr {($a+$c)/2.0}] [expr {($b+$d)/2.0}]
+}
+proc prawn::layout::touch {r1 r2} {
+    lassign $r1 a b c d; lassign $r2 e f g h
+    expr {$a <= $g && $e <= $c && $b <= $h && $f <= $d}
+}
+
+# ---------------------------------------------------------------- Magic side
+# Magic dispatches a command by the name it was called with: call its
+# commands unqualified (box, paint), never as ::box, and name no proc here
+# after one of them that this file calls.
+
+# Set Magic's box to a rectangle in microns.
+proc prawn::layout::setbox {r} {
+    lassign [norm $r] a b c d
+    box values [fmt $a]um [fmt $b]um [fmt $c]um [fmt $d]um
+}
+
+# Paint one rectangle of a Magic layer.
+proc prawn::layout::rect {layer r} {
+    setbox $r
+    paint $layer
+    return [norm $r]
+}
+
+# A Manhattan wire of a given width through the points x1 y1 x2 y2 ...,
+# each segment extended by half the width so that corners are full.
+# Refuses a width under the layer's minimum.
+proc prawn::layout::wire {layer width args} {
+    variable metal
+    if {[dict exists $metal $layer] && $width < [dict get $metal $layer w] - 1e-9} {
+        fail "wire on $layer: width $width under the minimum [dict get $metal $layer w]"
+    }
+    if {[llength $args] < 4 || [llength $args] % 2} { fail "wire on $layer: need two or more x y points" }
+    set h [expr {$width/2.0}]
+    set out {}
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        if {abs($x1-$x2) > 1e-9 && abs($y1-$y2) > 1e-9} { fail "wire on $layer: segment $x1,$y1 to $x2,$y2 is not Manhattan" }
+        set r [grow [norm [list $x1 $y1 $x2 $y2]] $h]
+        rect $layer $r
+        set out [union $out $r]
+    }
+    return $out
+}
+
+# Index of a Magic metal (m1 -> 1, metal3 -> 3).
+proc prawn::layout::mnum {layer} {
+    if {![regexp {^(?:m|metal)([1-7])$} $layer -> n]} { fail "not a metal layer: $layer" }
+    return $n
+}
+
+# A via stack from metal `from` to metal `to` centred at x y, cuts filling
+# an area of at least w x h (default: one cut). Each metal gets a pad
+# covering its vias with the enclosure the rules table gives; the metals
+# strictly between from and to are grown to their min area (the end
+# metals are those the caller wires to). Returns a dict metal -> pad rect.
+proc prawn::layout::via {from to x y {w 0} {h 0}} {
+    variable via; variable metal
+    set a [mnum $from]; set b [mnum $to]
+    if {$a > $b} { lassign [list $a $b] b a }
+    if {$a == $b} { fail "via from $from to $to: same layer" }
+    set pads {}
+    for {set i $a} {$i < $b} {incr i} {
+        set v [dict get $via via$i]
+        set s [dict get $v size]
+        set vw [expr {max($w, $s)}]; set vh [expr {max($h, $s)}]
+        set vr [list [expr {$x-$vw/2.0}] [expr {$y-$vh/2.0}] [expr {$x+$vw/2.0}] [expr {$y+$vh/2.0}]]
+        rect via$i $vr
+        foreach {m e} [list m$i [dict get $v elo] m[expr {$i+1}] [dict get $v ehi]] {
+            set pr [grow $vr $e]
+            # a pad narrower than the metal's min width is widened
+            set mw [dict get $metal $m w]
+            lassign $pr p1 p2 p3 p4
+            if {$p3-$p1 < $mw} { set pr [grow $pr [expr {($mw-($p3-$p1))/2.0}] 0] }
+            lassign $pr p1 p2 p3 p4
+            if {$p4-$p2 < $mw} { set pr [grow $pr 0 [expr {($mw-($p4-$p2))/2.0}]] }
+            dict set pads $m [union [expr {[dict exists $pads $m] ? [dict get $pads $m] : ""}] $pr]
+        }
+    }
+    dict for {m pr} $pads {
+        set n [mnum $m]
+        if {$n > $a && $n < $b} {
+            # square pad grown to the metal's min area (M2.d..M5.d 0.144)
+            set ar [dict get $metal $m a]
+            lassign $pr p1 p2 p3 p4
+            if {($p3-$p1)*($p4-$p2) < $ar} {
+                set side [expr {ceil(sqrt($ar)/0.01)*0.01}]
+                set pr [grow $pr [expr {max(0,($side-($p3-$p1))/2.0)}] [expr {max(0,($side-($p4-$p2))/2.0)}]]
+            }
+        }
+        set pr [list [snap [lindex $pr 0]] [snap [lindex $pr 1]] [snap [lindex $pr 2]] [snap [lindex $pr 3]]]
+        rect $m $pr
+        dict set pads $m $pr
+    }
+    return $pads
+}
+
+# A pin: a label with the subckt's pin name on a metal over rectangle r
+# (the metal must be there), made a port so that the GDS carries the pin
+# shape and the text (Metal1: 8/2 and 8/25).
+proc prawn::layout::pin {name layer r} {
+    setbox $r
+    label $name c $layer
+    select area label
+    port make
+    select clear
+    return [norm $r]
+}
+
+# The paint of a cell definition, read back from the .mag file Magic
+# saves in the current folder: dict layer -> list of rects (microns, in
+# the cell's own coordinates). The kit's generators draw the device
+# around its own centre; where its terminals lie is read, not guessed.
+proc prawn::layout::cellPaint {cell} {
+    variable paintCache
+    if {[info exists paintCache($cell)]} { return $paintCache($cell) }
+    pushstack $cell
+    save $cell
+    popstack
+    set f [open $cell.mag]; set text [read $f]; close $f
+    set u [magic::i2u 1]
+    set out {}; set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d] && $layer ni {checkpaint ""}} {
+            dict lappend out $layer [list [expr {$a*$u}] [expr {$b*$u}] [expr {$c*$u}] [expr {$d*$u}]]
+        }
+    }
+    set paintCache($cell) $out
+}
+
+# Bounding box of a set of rects, and the metal1 rects touching a rect
+# merged with it (a contact's Metal1: Magic stores it in fragments).
+proc prawn::layout::bboxOf {rects} {
+    set b ""
+    foreach r $rects { set b [union $b $r] }
+    return $b
+}
+proc prawn::layout::metalOver {r m1rects} {
+    set b $r; set left $m1rects
+    # grow until no fragment touches: the connected Metal1 around r
+    while 1 {
+        set rest {}; set grew 0
+        foreach m $left {
+            if {[touch $b $m]} { set b [union $b $m]; set grew 1 } else { lappend rest $m }
+        }
+        set left $rest
+        if {!$grew} break
+    }
+    return $b
+}
+
+# Map a rect in a cell's own coordinates into the parent for an instance
+# whose cell bbox cb is placed with lower-left at x y in orientation
+# N (as drawn), FN (mirrored left-right), FS (mirrored top-bottom) or S
+# (turned 180 degrees).
+proc prawn::layout::place {r cb x y orient} {
+    lassign $cb c1 c2 c3 c4
+    set W [expr {$c3-$c1}]; set H [expr {$c4-$c2}]
+    set pts {}
+    foreach {px py} [list [lindex $r 0] [lindex $r 1] [lindex $r 2] [lindex $r 3]] {
+        set u [expr {$px-$c1}]; set v [expr {$py-$c2}]
+        switch -- $orient {
+            N  {}
+            FN { set u [expr {$W-$u}] }
+            FS { set v [expr {$H-$v}] }
+            S  { set u [expr {$W-$u}]; set v [expr {$H-$v}] }
+        }
+        lappend pts [snap [expr {$x+$u}]] [snap [expr {$y+$v}]]
+    }
+    norm $pts
+}
+
+# Primitive 1: one MOS device from the kit's generator, placed with its
+# bounding box's lower-left at x y, orientation N, FN, FS or S.
+#   type: sg13_lv_nmos or sg13_lv_pmos; params: the generator's (w is
+#   per finger, nf fingers, l); PRAWN's defaults: no ports (doports 0),
+#   no vias on the terminals (routing places its own), gates of all
+#   fingers joined by a Metal1 bar over the top poly contacts
+#   (conn_gates 1, topc 1, botc 0), no guard ring of the generator's own.
+# Returns a dict: inst, cell, bbox, sd (list of {role rect}: the
+# diffusion contact columns' Metal1 from left to right, role D or S; the
+# kit draws the drain on the left of finger 0, so columns alternate
+# D S D ... from the left as drawn), gate (the Metal1 of the gate
+# contacts), diff (the diffusion rect), type, w, l, nf.
+proc prawn::layout::mos {inst type x y {orient N} args} {
+    if {$type ni {sg13_lv_nmos sg13_lv_pmos}} { fail "mos $inst: unknown device type '$type'" }
+    if {$orient ni {N FN FS S}} { fail "mos $inst: unknown orientation '$orient' (N FN FS S)" }
+    set p [dict merge {w 1 l 0.13 nf 1 doports 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 1 botc 0 guard 0} $args]
+    foreach k {w l nf} {
+        if {![string is double -strict [dict get $p $k]] || [dict get $p $k] <= 0} { fail "mos $inst: $k must be a positive number" }
+    }
+    setbox [list $x $y $x $y]
+    magic::gencell sg13g2::$type $inst {*}$p
+    set cell [instance list celldef $inst]
+    set paint [cellPaint $cell]
+    set dtype [expr {$type eq "sg13_lv_nmos" ? "ndiffc" : "pdiffc"}]
+    set gtype [expr {$type eq "sg13_lv_nmos" ? "nmos" : "pmos"}]
+    set cb ""
+    dict for {l rs} $paint { set cb [union $cb [bboxOf $rs]] }
+    select cell $inst
+    switch -- $orient {
+        FN { sideways }
+        FS { upsidedown }
+        S  { sideways; upsidedown }
+    }
+    # the flips keep the selection's box; put its lower-left back at x y
+    lassign [box values] bx by
+    if {abs($bx-$x) > 1e-6 || abs($by-$y) > 1e-6} {
+        move [fmt [expr {$x-$bx}]]um [fmt [expr {$y-$by}]]um
+    }
+    select clear
+    set m1 [expr {[dict exists $paint metal1] ? [dict get $paint metal1] : {}}]
+    # Metal1 with the contacts it sits on: one bar joins the gate contacts
+    lappend m1 {*}[dict get $paint polycont]
+    set cols [lsort -real -index 0 [dict get $paint $dtype]]
+    set sd {}; set role D
+    foreach c $cols {
+        lappend sd [list $role [place [metalOver $c $m1] $cb $x $y $orient]]
+        set role [expr {$role eq "D" ? "S" : "D"}]
+    }
+    if {$orient in {FN S}} { set sd [lreverse $sd] }
+    set gate {}
+    foreach c [dict get $paint polycont] {
+        set g [place [metalOver $c $m1] $cb $x $y $orient]
+        if {$g ni $gate} { lappend gate $g }
+    }
+    set diff [place [bboxOf [concat [dict get $paint $gtype] [dict get $paint $dtype]]] $cb $x $y $orient]
+    dict create inst $inst cell $cell type $type bbox [place $cb $cb $x $y $orient] \
+        sd $sd gate $gate diff $diff w [dict get $p w] l [dict get $p l] nf [dict get $p nf] orient $orient
+}
+
+# Primitive 2: rows of MOS units with a dummy at both ends of each row,
+# every unit's gate, drains and sources brought to per-net straps.
+#   devs: dict letter -> {type T w W l L nf NF g NET d NET s NET}, w per
+#     finger, nf the device's total fingers; rows: one pattern string per
+#     row, top row first (e.g. {ABBA BAAB}). Each letter is one unit of
+#     nf/(units of that letter) fingers, so a device's fingers must split
+#     evenly over its units.
+#   options: -x -y lower-left corner; -gap space between units (um);
+#     -dummy 0 for no dummies; -pitch track pitch; -trackw track width.
+# Each row, bottom to top: source/drain tracks (Metal2, one per net),
+# the units (orientation N: gate contacts on top, drain column on the
+# left of each unit), gate tracks (Metal2). Each diffusion column runs
+# down in Metal1 to its net's track (Via1 there); each gate bar runs up in
+# Metal1 to its gate net's track. Right of the rows one Metal3 strap per
+# net joins that net's tracks in every row (Via2): the per-net straps.
+# A dummy is one finger of the neighbouring unit's w and l with its gate,
+# drain and source joined in Metal1; ties lists the point on each dummy
+# where tieToRing joins it to the ring's rail (the rail that keeps the
+# dummy off: the p+ ring's ground for NMOS, the n-well ring's supply for
+# PMOS, as the body is).
+# Returns a dict: bbox, straps (net -> Metal3 rect), ties, units (list
+# of mos dicts with letter), dummies, type.
+proc prawn::layout::mosArray {name devs rows args} {
+    set o [dict merge {-x 0 -y 0 -gap 0.6 -dummy 1 -pitch 0.6 -trackw 0.3 -margin 0.5} $args]
+    dict with o {}
+    set pitch ${-pitch}; set tw ${-trackw}; set gap ${-gap}; set margin ${-margin}
+    if {![llength $rows]} { fail "mosArray $name: no rows" }
+    # units per letter, and the one device type of the array
+    set count {}
+    foreach r $rows {
+        foreach c [split $r ""] {
+            if {![dict exists $devs $c]} { fail "mosArray $name: row '$r' names unit '$c', which is not a device" }
+            dict incr count $c
+        }
+    }
+    set types {}
+    dict for {c d} $devs {
+        foreach k {type w l nf g d s} {
+            if {![dict exists $d $k]} { fail "mosArray $name: device $c lacks '$k'" }
+        }
+        if {![dict exists $count $c]} { fail "mosArray $name: device $c has no unit in the rows" }
+        set n [dict get $count $c]
+        set nf [dict get $d nf]
+        if {![string is integer -strict $nf] || $nf % $n} {
+            fail "mosArray $name: device $c has $nf fingers, which do not split into $n equal units"
+        }
+        lappend types [dict get $d type]
+    }
+    set types [lsort -unique $types]
+    if {[llength $types] != 1} { fail "mosArray $name: one device type per array (got [join $types {, }])" }
+    # nets: gate nets, then drain and source nets, each once
+    set gnets {}; set sdnets {}
+    dict for {c d} $devs {
+        if {[dict get $d g] ni $gnets} { lappend gnets [dict get $d g] }
+        foreach k {d s} { if {[dict get $d $k] ni $sdnets} { lappend sdnets [dict get $d $k] } }
+    }
+    set tracks {}   ;# net -> list of {y x...}: per row, the track height and via x's
+    set units {}; set dummies {}; set ties {}
+    set ycur ${-y}
+    set right ${-x}
+    set ui 0
+    foreach r [lreverse $rows] {
+        # source/drain tracks, the first nearest the devices
+        set sdy {}
+        set i 0
+        foreach n $sdnets {
+            dict set sdy $n [snap [expr {$ycur + ([llength $sdnets]-1-$i)*$pitch + $pitch/2.0}]]
+            incr i
+        }
+        set ydev [snap [expr {$ycur + [llength $sdnets]*$pitch + $margin}]]
+        set x ${-x}
+        set letters [split $r ""]
+        set rowunits {}
+        set top $ydev
+        # left dummy, units, right dummy
+        set seq $letters
+        if {${-dummy}} { set seq [list <[lindex $letters 0] {*}$letters >[lindex $letters end]] }
+        foreach c $seq {
+            set dummy [expr {[string index $c 0] in {< >}}]
+            set d [dict get $devs [string index $c end]]
+            set inst ${name}_[expr {$dummy ? "dum" : [string index $c end]}][incr ui]
+            set nf [expr {$dummy ? 1 : [dict get $d nf] / [dict get $count $c]}]
+            set u [mos $inst [dict get $d type] $x $ydev N w [dict get $d w] l [dict get $d l] nf $nf]
+            dict set u letter [string index $c end]
+            dict set u dummy $dummy
+            lassign [dict get $u bbox] b1 b2 b3 b4
+            set top [expr {max($top, $b4)}]
+            set x [snap [expr {$b3 + $gap}]]
+            lappend rowunits $u
+        }
+        set right [expr {max($right, $x - $gap)}]
+        # gate tracks above the tallest unit
+        set gy {}
+        set i 0
+        foreach n $gnets {
+            dict set gy $n [snap [expr {$top + $margin + $i*$pitch + $pitch/2.0}]]
+            incr i
+        }
+        set ycur [snap [expr {$top + $margin + [llength $gnets]*$pitch + $margin}]]
+        # wire each unit's columns down and gate up to their tracks
+        set rowvias {}
+        foreach u $rowunits {
+            if {[dict get $u dummy]} {
+                tieDummy $u
+                set cols [dict get $u sd]
+                set col [expr {[dict get $u inst] eq [dict get [lindex $rowunits 0] inst] ? [lindex $cols 0 1] : [lindex $cols end 1]}]
+                lassign [center $col] cx cy
+                lappend ties [list $cx $cy]
+                lappend dummies $u
+                continue
+            }
+            lappend units $u
+            set d [dict get $devs [dict get $u letter]]
+            foreach col [dict get $u sd] {
+                lassign $col role cr
+                set net [dict get $d [string tolower $role]]
+                set ty [dict get $sdy $net]
+                lassign $cr c1 c2 c3 c4
+                set cx [snap [expr {($c1+$c3)/2.0}]]
+                rect m1 [list $c1 [expr {$ty - 0.15}] $c3 $c2]
+                via m1 m2 $cx $ty
+                dict lappend rowvias $net [list $ty $cx]
+            }
+            set gnet [dict get $d g]
+            set ty [dict get $gy $gnet]
+            set gb [bboxOf [dict get $u gate]]
+            lassign $gb g1 g2 g3 g4
+            set gx [snap [expr {($g1+$g3)/2.0}]]
+            rect m1 [list [expr {$gx-0.13}] $g2 [expr {$gx+0.13}] [expr {$ty+0.15}]]
+            via m1 m2 $gx $ty
+            dict lappend rowvias $gnet [list $ty $gx]
+        }
+        dict for {net vs} $rowvias {
+            foreach v $vs { dict lappend tracks $net $v }
+        }
+    }
+    # one Metal3 strap per net right of the rows, joined to its tracks
+    set straps {}
+    set sx [snap [expr {$right + $margin + $pitch/2.0}]]
+    set bbox ""
+    foreach u [concat $units $dummies] { set bbox [union $bbox [dict get $u bbox]] }
+    foreach net [concat $gnets [lmap n $sdnets {expr {$n in $gnets ? [continue] : $n}}]] {
+        if {![dict exists $tracks $net]} continue
+        set ys {}
+        set byy {}
+        foreach v [dict get $tracks $net] {
+            lassign $v ty tx
+            dict lappend byy $ty $tx
+            lappend ys $ty
+        }
+        dict for {ty xs} $byy {
+            set x1 [tcl::mathfunc::min {*}$xs]
+            wire m2 $tw [expr {$x1 - 0.145}] $ty [expr {$sx + 0.145}] $ty
+            via m2 m3 $sx $ty
+        }
+        set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+        set s [wire m3 $tw $sx $y1 $sx $y2]
+        dict set straps $net $s
+        set bbox [union $bbox $s]
+        set sx [snap [expr {$sx + $pitch}]]
+    }
+    set bbox [union $bbox [list ${-x} ${-y} $right $ycur]]
+    dict create name $name bbox $bbox straps $straps ties $ties units $units dummies $dummies type [lindex $types 0]
+}
+
+# A dummy's gate, drain and source joined: one Metal1 plate from the
+# tops of its diffusion columns over its gate contact.
+proc prawn::layout::tieDummy {u} {
+    set cols [lmap c [dict get $u sd] {lindex $c 1}]
+    set cb [bboxOf $cols]
+    set gb [bboxOf [dict get $u gate]]
+    lassign $cb c1 c2 c3 c4
+    lassign $gb g1 g2 g3 g4
+    rect m1 [list [expr {min($c1,$g1)}] [expr {$c4 - 0.2}] [expr {max($c3,$g3)}] $g4]
+}
+
+# A row: mosArray with one row (e.g. {ABBA}).
+proc prawn::layout::mosRow {name devs pattern args} {
+    mosArray $name $devs [list $pattern] {*}$args
+}
+
+# A common-centroid matched pair over two rows, cross-coupled:
+#     top row     A B B A
+#     bottom row  B A A B
+# Each device is four equal units of nf/4 fingers: both devices have
+# their centroid at the array's centre in x and in y, and each sees the
+# same neighbours. devA, devB: {type w l nf g d s} as mosArray's.
+proc prawn::layout::ccPair {name devA devB args} {
+    mosArray $name [dict create A $devA B $devB] {ABBA BAAB} {*}$args
+}
+
+# Primitive 3: a guard ring around the rectangle hole {x1 y1 x2 y2}:
+# kind p: a p+ substrate-tap ring (Magic psd/psc) for NMOS; kind n: an
+# n+ tap ring (nsd/nsc) in an NWell that covers the ring and all of the
+# hole, for PMOS. The tap diffusion is a closed loop, contacts run along
+# each side (not in the corners), and a closed Metal1 ring lies over it;
+# a pin with the net's name sits on the bottom side. Returns a dict:
+# kind, net, hole, outer, sides (the four Metal1 rects: bottom top left
+# right).
+proc prawn::layout::tapRing {kind hole net {width {}}} {
+    variable ring; variable nwellEncl
+    if {$kind ni {p n}} { fail "tapRing: kind must be p or n, not '$kind'" }
+    if {$width eq ""} { set width [dict get $ring width] }
+    lassign [norm $hole] x1 y1 x2 y2
+    if {$x2-$x1 < 1 || $y2-$y1 < 1} { fail "tapRing $net: hole smaller than 1 um" }
+    set outer [grow [list $x1 $y1 $x2 $y2] $width]
+    lassign $outer X1 Y1 X2 Y2
+    set sides [list \
+        [list $X1 $Y1 $X2 $y1] [list $X1 $y2 $X2 $Y2] \
+        [list $X1 $y1 $x1 $y2] [list $x2 $y1 $X2 $y2]]
+    lassign [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}] diff cont
+    if {$kind eq "n"} { rect nwell [grow $outer $nwellEncl] }
+    foreach s $sides { rect $diff $s }
+    # contact strips: centred across the ring, ended one ring width short
+    # of the corners
+    set e [expr {($width - [dict get $ring cont])/2.0}]
+    foreach s [list \
+        [list $x1 [expr {$Y1+$e}] $x2 [expr {$y1-$e}]] [list $x1 [expr {$y2+$e}] $x2 [expr {$Y2-$e}]] \
+        [list [expr {$X1+$e}] $y1 [expr {$x1-$e}] $y2] [list [expr {$x2+$e}] $y1 [expr {$X2-$e}] $y2]] {
+        rect $cont $s
+    }
+    foreach s $sides { rect m1 $s }
+    set mid [expr {($x1+$x2)/2.0}]
+    pin $net m1 [list [expr {$mid-0.1}] $Y1 [expr {$mid+0.1}] $y1]
+    dict create kind $kind net $net hole [list $x1 $y1 $x2 $y2] outer $outer sides $sides
+}
+
+# A ring around an array (or any bbox) with a clearance (um).
+proc prawn::layout::ringAround {kind bbox net {clear 1.0}} {
+    tapRing $kind [grow $bbox $clear] $net
+}
+
+# Join a point (a dummy's tie) to the ring in Metal1, straight left or
+# right to the nearer vertical side.
+proc prawn::layout::tieToRing {ring pt {width 0.26}} {
+    lassign $pt x y
+    lassign [dict get $ring hole] x1 y1 x2 y2
+    set to [expr {$x - $x1 < $x2 - $x ? $x1 : $x2}]
+    wire m1 $width $x $y $to $y
+}
+
+# Join a net's Metal3 strap to the ring (a supply net that is also the
+# rail): the strap runs on to the nearer horizontal side, where a via
+# stack goes down to the ring's Metal1.
+proc prawn::layout::strapToRing {ring strap {width 0.3}} {
+    lassign [center $strap] x y
+    lassign $strap s1 s2 s3 s4
+    lassign [dict get $ring hole] x1 y1 x2 y2
+    lassign [dict get $ring outer] X1 Y1 X2 Y2
+    if {$s2 - $y1 < $y2 - $s4} {
+        set ty [expr {($Y1+$y1)/2.0}]; set from $s2
+    } else {
+        set ty [expr {($Y2+$y2)/2.0}]; set from $s4
+    }
+    wire m3 $width $x $from $x $ty
+    via m1 m3 $x $ty
+}
