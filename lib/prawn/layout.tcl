@@ -66,7 +66,7 @@ proc prawn::layout::fmt {v} { format %.3f [snap $v] }
 # Normalised rectangle {x1 y1 x2 y2}.
 proc prawn::layout::norm {r} {
     lassign $r a b c d
-    list [expr {min($a,$c)}] [expr {min($b,$d)}] [expr {max($a,$c)}] [expr {max($b,$d)}]
+    list [snap [expr {min($a,$c)}]] [snap [expr {min($b,$d)}]] [snap [expr {max($a,$c)}]] [snap [expr {max($b,$d)}]]
 }
 proc prawn::layout::grow {r d {dy {}}} {
     if {$dy eq ""} { set dy $d }
@@ -119,7 +119,7 @@ proc prawn::layout::wire {layer width args} {
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
         if {$x2 eq ""} break
         if {abs($x1-$x2) > 1e-9 && abs($y1-$y2) > 1e-9} { fail "wire on $layer: segment $x1,$y1 to $x2,$y2 is not Manhattan" }
-        set r [grow [norm [list $x1 $y1 $x2 $y2]] $h]
+        set r [norm [grow [norm [list $x1 $y1 $x2 $y2]] $h]]
         rect $layer $r
         set out [union $out $r]
     }
@@ -201,7 +201,9 @@ proc prawn::layout::cellPaint {cell} {
     save $cell
     popstack
     set f [open $cell.mag]; set text [read $f]; close $f
-    set u [magic::i2u 1]
+    # file units: lambda x a/b for "magscale a b" (none: 1 1)
+    set u [magic::l2u 1]
+    if {[regexp -line {^magscale (\d+) (\d+)} $text -> ma mb]} { set u [expr {$u*$ma/double($mb)}] }
     set out {}; set layer ""
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
@@ -214,6 +216,9 @@ proc prawn::layout::cellPaint {cell} {
 
 # Bounding box of a set of rects, and the metal1 rects touching a rect
 # merged with it (a contact's Metal1: Magic stores it in fragments).
+proc prawn::layout::layerRects {paint layer} {
+    expr {[dict exists $paint $layer] ? [dict get $paint $layer] : {}}
+}
 proc prawn::layout::bboxOf {rects} {
     set b ""
     foreach r $rects { set b [union $b $r] }
@@ -569,4 +574,88 @@ proc prawn::layout::strapToRing {ring strap {width 0.3}} {
     }
     wire m3 $width $x $from $x $ty
     via m1 m3 $x $ty
+}
+
+# Primitive 4: an rppd resistor from the kit's generator (straight body,
+# no guard ring of its own, no vias), lower-left at x y, body vertical.
+# Magic's GDS of it lacks GatPoly and EXTBlock under the body, so the
+# KLayout LVS would drop it: fixGds adds them after the GDS is written
+# (signoff-notes items 9, 12). The generator's end contacts are ContBar
+# with Metal1 short of CntB.h1 (Metal1 enclosure of ContBar 0.05): a
+# Metal1 rect 0.05 around each contact is painted here.
+# Returns a dict: bbox, a (top terminal Metal1), b (bottom terminal
+# Metal1), body, w, l.
+proc prawn::layout::rppd {inst x y w l} {
+    foreach {k v} [list w $w l $l] {
+        if {![string is double -strict $v] || $v <= 0} { fail "rppd $inst: $k must be a positive number" }
+    }
+    # Rppd.a: GatPoly width 0.50 at least
+    if {$w < 0.5} { fail "rppd $inst: w $w under the minimum 0.5 (Rppd.a)" }
+    setbox [list $x $y $x $y]
+    magic::gencell sg13g2::rppd $inst w $w l $l guard 0 vias 0 doports 0 snake 0 nx 1 m 1
+    set cell [instance list celldef $inst]
+    set paint [cellPaint $cell]
+    set cb ""
+    dict for {lay rs} $paint { set cb [union $cb [bboxOf $rs]] }
+    set conts [lsort -real -index 1 [dict get $paint polycont]]
+    set m1 {}
+    foreach c $conts {
+        # CntB.h1: Metal1 enclosure of ContBar 0.05
+        lappend m1 [rect m1 [place [grow $c 0.05] $cb $x $y N]]
+    }
+    set body [place [bboxOf [dict get $paint ppolyres]] $cb $x $y N]
+    dict create inst $inst cell $cell bbox [place $cb $cb $x $y N] b [lindex $m1 0] a [lindex $m1 end] \
+        body $body w $w l $l
+}
+
+# Primitive 5: a cap_cmim unit from the kit's generator (one unit, no
+# ports), lower-left at x y. Bottom plate: the Metal5 around the MIM;
+# top plate: TopMetal1 over the Vmim array. Returns a dict: bbox, bot
+# (Metal5 rect), top (TopMetal1 rect), mim, w, l.
+proc prawn::layout::mim {inst x y w l} {
+    foreach {k v} [list w $w l $l] {
+        if {![string is double -strict $v] || $v < 2 || $v > 30} { fail "mim $inst: $k must lie in 2..30 um (the generator's range)" }
+    }
+    setbox [list $x $y $x $y]
+    magic::gencell sg13g2::cap_cmim $inst w $w l $l nx 1 ny 1 doports 0
+    set cell [instance list celldef $inst]
+    set paint [cellPaint $cell]
+    set cb ""
+    dict for {lay rs} $paint { set cb [union $cb [bboxOf $rs]] }
+    dict create inst $inst cell $cell bbox [place $cb $cb $x $y N] \
+        bot [place [bboxOf [dict get $paint metal5]] $cb $x $y N] \
+        top [place [bboxOf [concat [layerRects $paint metal6] [layerRects $paint mimcapcontact]]] $cb $x $y N] \
+        mim [place [bboxOf [concat [dict get $paint mimcap] [dict get $paint mimcapcontact]]] $cb $x $y N] w $w l $l
+}
+
+# A symmetric MIM pair: two units side by side, gap um apart (bottom
+# plates; MIM.b keeps MIMs 0.6 apart, Mn.f Metal5 0.6 at widths over
+# 10 um), mirror images about the vertical line between them: each top
+# plate's TopMetal1 strap leaves outward (A left, B right), each bottom
+# plate's Metal5 strap leaves downward. Units stay apart: abutting units
+# sharing a plate are not extracted (signoff-notes item 11).
+# Returns a dict: A, B (the mim dicts, each with tstrap and bstrap, the
+# far end rects of its straps), bbox.
+proc prawn::layout::mimPair {name x y w l {gap 1.0} {reach 3.0}} {
+    # TM1.a: TopMetal1 width 1.64
+    set tw 1.64
+    set a [mim ${name}_A [expr {$x + $reach}] $y $w $l]
+    lassign [dict get $a bbox] a1 a2 a3 a4
+    set b [mim ${name}_B [snap [expr {$a3 + $gap}]] $y $w $l]
+    set out [dict create]
+    foreach k {A B} d [list $a $b] dir {-1 1} {
+        lassign [dict get $d top] t1 t2 t3 t4
+        lassign [dict get $d bot] b1 b2 b3 b4
+        set ty [snap [expr {($t2+$t4)/2.0}]]
+        set tx [expr {$dir < 0 ? $t1 + $tw/2.0 : $t3 - $tw/2.0}]
+        set tend [snap [expr {$dir < 0 ? $b1 - $reach + $tw/2.0 : $b3 + $reach - $tw/2.0}]]
+        dict set d tstrap [wire m6 $tw $tx $ty $tend $ty]
+        set bx [snap [expr {($b1+$b3)/2.0}]]
+        dict set d bstrap [wire m5 1.0 $bx $b2 $bx [expr {$b2 - $reach}]]
+        dict set out $k $d
+    }
+    set bb ""
+    foreach k {A B} { foreach r [list [dict get $out $k bbox] [dict get $out $k tstrap] [dict get $out $k bstrap]] { set bb [union $bb $r] } }
+    dict set out bbox $bb
+    return $out
 }
