@@ -659,3 +659,122 @@ proc prawn::layout::mimPair {name x y w l {gap 1.0} {reach 3.0}} {
     dict set out bbox $bb
     return $out
 }
+
+# ---------------------------------------------------------------- tclsh side
+# These run in PRAWN (plain tclsh): every tool run goes through prawn::sim.
+
+# Run a Magic generator script that draws cell top; write dir/top.gds.
+# The driver deck sources this file, then the script, inside a catch; it
+# writes the GDS under a temporary name and a marker only when all went
+# well, so a failed run leaves no GDS. With drc 1 it also runs Magic's
+# own DRC (style drc(full)) on the cell and writes dir/top.magicdrc: one
+# line per rule, "COUNT<tab>rule text". Returns the GDS path.
+proc prawn::layout::runMagic {script top dir {drc 0}} {
+    variable here
+    if {![file readable $script]} { fail "layout: no generator script $script" }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $top]} { fail "layout: bad cell name '$top'" }
+    file mkdir $dir
+    set gds [file join $dir $top.gds]
+    set tmp [file join $dir ${top}_tmp]
+    foreach f [list $gds $tmp.gds [file join $dir $top.ok] [file join $dir $top.magicdrc]] { file delete -force $f }
+    set deck [file join $dir ${top}_run.tcl]
+    prawn::util::writeAtomic $deck [string map [list @LAYOUT@ [list [file join $here layout.tcl]] \
+        @SCRIPT@ [list [file normalize $script]] @TOP@ $top @TMP@ [list $tmp] @DRC@ $drc \
+        @OK@ [list [file join $dir $top.ok]] @MDRC@ [list [file join $dir $top.magicdrc]]] {
+# written by prawn::layout::runMagic
+if {[catch {
+    source @LAYOUT@
+    source @SCRIPT@
+    load @TOP@
+    select top cell
+    # extract nothing before GDS (signoff-notes item 10): GDS only
+    gds write @TMP@
+    if {@DRC@} {
+        drc style drc(full)
+        drc check
+        drc catchup
+        set f [open @MDRC@ w]
+        foreach {why boxes} [drc listall why] { puts $f "[llength $boxes]\t$why" }
+        close $f
+    }
+    close [open @OK@ w]
+} err]} {
+    puts stderr "PRAWN-LAYOUT-ERROR: $err"
+    puts stderr $::errorInfo
+}
+quit -noprompt
+}]
+    prawn::sim::run $dir $deck magic
+    if {![file exists [file join $dir $top.ok]] || ![file exists $tmp.gds]} {
+        set log [prawn::sim::log $dir magic]
+        set why ""
+        if {[file readable $log]} { regexp -line {PRAWN-LAYOUT-ERROR: (.*)$} [prawn::util::slurp $log] -> why }
+        fail "layout: Magic run of [file tail $script] failed${why eq "" ? "" : ": $why"} (log $log)"
+    }
+    file rename -force $tmp.gds $gds
+    return $gds
+}
+
+# Magic's DRC counts written by runMagic: dict rule-text -> count.
+proc prawn::layout::magicDrc {dir top} {
+    set f [file join $dir $top.magicdrc]
+    if {![file readable $f]} { fail "layout: no Magic DRC results $f" }
+    set out {}
+    foreach line [split [string trim [prawn::util::slurp $f]] \n] {
+        if {$line eq ""} continue
+        lassign [split $line \t] n why
+        dict incr out $why $n
+    }
+    return $out
+}
+
+# Run one of this folder's KLayout Python scripts (copied beside its run,
+# the runner's decks live in their run folder) with args; returns its
+# printout. Fails with the log's last line when the script fails.
+proc prawn::layout::klayoutScript {name dir args} {
+    variable here
+    file mkdir $dir
+    file copy -force [file join $here $name] [file join $dir $name]
+    set ok [prawn::sim::run $dir [file join $dir $name] klayout $args]
+    set log [prawn::sim::log $dir klayout]
+    set out [expr {[file readable $log] ? [prawn::util::slurp $log] : ""}]
+    if {!$ok} {
+        fail "layout: $name failed: [lindex [split [string trim $out] \n] end] (log $log)"
+    }
+    return $out
+}
+
+# The rppd repair (gdsfix.py) of a Magic GDS: writes out (may equal in);
+# returns the number of rppd bodies given GatPoly and EXTBlock.
+proc prawn::layout::fixGds {in out dir} {
+    if {![file readable $in]} { fail "layout: no GDS $in" }
+    set text [klayoutScript gdsfix.py $dir [file normalize $in] [file normalize $out]]
+    if {![regexp -line {^done (\d+)$} $text -> n]} { fail "layout: gdsfix.py gave no count (log [prawn::sim::log $dir klayout])" }
+    return $n
+}
+
+# The guard-ring check (ringcheck.py) of a GDS. Returns a dict: pass
+# (1/0), rings (list of dicts: kind net closed contacts m1closed wellok
+# bbox), devices (list of dicts: type fingers bbox ring), problems (list
+# of lines naming each ring or device at fault).
+proc prawn::layout::ringCheck {gds top dir} {
+    if {![file readable $gds]} { fail "layout: no GDS $gds" }
+    set text [klayoutScript ringcheck.py $dir [file normalize $gds] $top]
+    set rings {}; set devices {}; set problems {}; set verdict ""
+    foreach line [split $text \n] {
+        switch -regexp -matchvar m -- $line {
+            {^ring (\d+) kind (\S+) net (\S+) closed (\d) contacts (\d+) m1closed (\d) wellok (\S+) bbox (.*)$} {
+                lappend rings [dict create id [lindex $m 1] kind [lindex $m 2] net [lindex $m 3] closed [lindex $m 4] \
+                    contacts [lindex $m 5] m1closed [lindex $m 6] wellok [lindex $m 7] bbox [lindex $m 8]]
+            }
+            {^device (\d+) type (\S+) fingers (\d+) bbox (.*) ring (\S+)$} {
+                lappend devices [dict create id [lindex $m 1] type [lindex $m 2] fingers [lindex $m 3] \
+                    bbox [lindex $m 4] ring [lindex $m 5]]
+            }
+            {^problem (.*)$} { lappend problems [lindex $m 1] }
+            {^verdict (\S+)$} { set verdict [lindex $m 1] }
+        }
+    }
+    if {$verdict eq ""} { fail "layout: ringcheck.py gave no verdict (log [prawn::sim::log $dir klayout])" }
+    dict create pass [expr {$verdict eq "pass"}] rings $rings devices $devices problems $problems
+}
