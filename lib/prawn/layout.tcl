@@ -9,6 +9,9 @@
 # Metal1..Metal5, m6 is TopMetal1, m7 TopMetal2; via1..via4 are Via1..Via4,
 # via5 TopVia1, via6 TopVia2, mimcc is Vmim.
 namespace eval prawn::layout {
+    # the primitives a generator script imports (namespace import)
+    namespace export mos mosArray mosRow ccPair tapRing ringAround tieToRing strapToRing \
+        rppd mim mimPair wire via route pin rect setbox center grow union fail
     variable here [file dirname [file normalize [info script]]]
     # Per metal: min width, min space, min area (um, um2), the kit rule
     # names in the comment. TopMetal has no min-area rule.
@@ -116,10 +119,29 @@ proc prawn::layout::wire {layer width args} {
     if {[llength $args] < 4 || [llength $args] % 2} { fail "wire on $layer: need two or more x y points" }
     set h [expr {$width/2.0}]
     set out {}
+    set segs {}
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
         if {$x2 eq ""} break
         if {abs($x1-$x2) > 1e-9 && abs($y1-$y2) > 1e-9} { fail "wire on $layer: segment $x1,$y1 to $x2,$y2 is not Manhattan" }
-        set r [norm [grow [norm [list $x1 $y1 $x2 $y2]] $h]]
+        lappend segs [norm [grow [norm [list $x1 $y1 $x2 $y2]] $h]]
+        set horiz [expr {abs($x2-$x1) > abs($y2-$y1)}]
+    }
+    # a one-segment wire shorter than the layer's min area allows is
+    # lengthened along itself (M1.d, Mn.d); a point is taken as vertical
+    if {[llength $segs] == 1 && [dict exists $metal $layer]} {
+        lassign [lindex $segs 0] a b c d
+        set ar [dict get $metal $layer a]
+        if {($c-$a)*($d-$b) < $ar} {
+            if {$horiz} {
+                set e [expr {($ar/($d-$b) - ($c-$a))/2.0 + 0.005}]
+                set segs [list [norm [grow [lindex $segs 0] $e 0]]]
+            } else {
+                set e [expr {($ar/($c-$a) - ($d-$b))/2.0 + 0.005}]
+                set segs [list [norm [grow [lindex $segs 0] 0 $e]]]
+            }
+        }
+    }
+    foreach r $segs {
         rect $layer $r
         set out [union $out $r]
     }
@@ -660,6 +682,23 @@ proc prawn::layout::mimPair {name x y w l {gap 1.0} {reach 3.0}} {
     return $out
 }
 
+# Route between two points on straps of metal `from` (e.g. two Metal3
+# straps): up or down on vlayer to height ychan, across on hlayer, then
+# on vlayer to the second point; via stacks at the ends and the corners.
+# Vertical and horizontal runs on two layers never short where two such
+# routes cross. Returns the list of wire rects.
+proc prawn::layout::route {from x1 y1 x2 y2 ychan {vlayer m4} {hlayer m5} {width 0.3}} {
+    set out {}
+    via $from $vlayer $x1 $y1
+    via $from $vlayer $x2 $y2
+    lappend out [wire $vlayer $width $x1 $y1 $x1 $ychan]
+    lappend out [wire $vlayer $width $x2 $ychan $x2 $y2]
+    via $vlayer $hlayer $x1 $ychan
+    via $vlayer $hlayer $x2 $ychan
+    lappend out [wire $hlayer $width $x1 $ychan $x2 $ychan]
+    return $out
+}
+
 # ---------------------------------------------------------------- tclsh side
 # These run in PRAWN (plain tclsh): every tool run goes through prawn::sim.
 
@@ -668,8 +707,10 @@ proc prawn::layout::mimPair {name x y w l {gap 1.0} {reach 3.0}} {
 # writes the GDS under a temporary name and a marker only when all went
 # well, so a failed run leaves no GDS. With drc 1 it also runs Magic's
 # own DRC (style drc(full)) on the cell and writes dir/top.magicdrc: one
-# line per rule, "COUNT<tab>rule text". Returns the GDS path.
-proc prawn::layout::runMagic {script top dir {drc 0}} {
+# line per rule, "COUNT<tab>rule text". vars: global variables the script
+# reads (name value ...; a variant such as a planted fault). Returns the
+# GDS path.
+proc prawn::layout::runMagic {script top dir {drc 0} {vars {}}} {
     variable here
     if {![file readable $script]} { fail "layout: no generator script $script" }
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $top]} { fail "layout: bad cell name '$top'" }
@@ -680,9 +721,10 @@ proc prawn::layout::runMagic {script top dir {drc 0}} {
     set deck [file join $dir ${top}_run.tcl]
     prawn::util::writeAtomic $deck [string map [list @LAYOUT@ [list [file join $here layout.tcl]] \
         @SCRIPT@ [list [file normalize $script]] @TOP@ $top @TMP@ [list $tmp] @DRC@ $drc \
-        @OK@ [list [file join $dir $top.ok]] @MDRC@ [list [file join $dir $top.magicdrc]]] {
+        @OK@ [list [file join $dir $top.ok]] @MDRC@ [list [file join $dir $top.magicdrc]] @VARS@ [list $vars]] {
 # written by prawn::layout::runMagic
 if {[catch {
+    foreach {k v} @VARS@ { set ::$k $v }
     source @LAYOUT@
     source @SCRIPT@
     load @TOP@
