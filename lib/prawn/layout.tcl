@@ -553,11 +553,15 @@ proc prawn::layout::tapRing {kind hole net {width {}}} {
     lassign [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}] diff cont
     if {$kind eq "n"} { rect nwell [grow $outer $nwellEncl] }
     foreach s $sides { rect $diff $s }
-    # contact strips: centred across the ring, ended one ring width short
-    # of the corners
+    # contact strips: centred across the ring, none in the corners; the
+    # horizontal strips end 0.16 inside the hole's width, so that the
+    # strips of two sides stay Cnt.b 0.18 apart as contact areas (Magic's
+    # check), not only as the cuts cifout places in them (KLayout's)
     set e [expr {($width - [dict get $ring cont])/2.0}]
+    set c [dict get $ring cont]
     foreach s [list \
-        [list $x1 [expr {$Y1+$e}] $x2 [expr {$y1-$e}]] [list $x1 [expr {$y2+$e}] $x2 [expr {$Y2-$e}]] \
+        [list [expr {$x1+$c}] [expr {$Y1+$e}] [expr {$x2-$c}] [expr {$y1-$e}]] \
+        [list [expr {$x1+$c}] [expr {$y2+$e}] [expr {$x2-$c}] [expr {$Y2-$e}]] \
         [list [expr {$X1+$e}] $y1 [expr {$x1-$e}] $y2] [list [expr {$x2+$e}] $y1 [expr {$X2-$e}] $y2]] {
         rect $cont $s
     }
@@ -714,6 +718,7 @@ proc prawn::layout::runMagic {script top dir {drc 0} {vars {}}} {
     variable here
     if {![file readable $script]} { fail "layout: no generator script $script" }
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $top]} { fail "layout: bad cell name '$top'" }
+    if {[catch {llength $vars} n] || $n % 2} { fail "layout: variables must be name value pairs, not '$vars'" }
     file mkdir $dir
     set gds [file join $dir $top.gds]
     set tmp [file join $dir ${top}_tmp]
@@ -751,7 +756,8 @@ quit -noprompt
         set log [prawn::sim::log $dir magic]
         set why ""
         if {[file readable $log]} { regexp -line {PRAWN-LAYOUT-ERROR: (.*)$} [prawn::util::slurp $log] -> why }
-        fail "layout: Magic run of [file tail $script] failed${why eq "" ? "" : ": $why"} (log $log)"
+        if {$why ne ""} { set why ": $why" }
+        fail "layout: Magic run of [file tail $script] failed$why (log $log)"
     }
     file rename -force $tmp.gds $gds
     return $gds

@@ -81,6 +81,7 @@ def main(path, top):
         kind = "pmos" if not (g & nwell).is_empty() else "nmos"
         devices.append({"poly": p, "region": pr, "type": kind, "fingers": g.count(), "ring": None})
 
+    devices.sort(key=lambda d: (d["poly"].bbox().bottom, d["poly"].bbox().left))
     rings = []
     for kind, taps in (("p", ptap), ("n", ntap)):
         for p in taps.each():
