@@ -711,7 +711,8 @@ proc prawn::layout::route {from x1 y1 x2 y2 ychan {vlayer m4} {hlayer m5} {width
 # writes the GDS under a temporary name and a marker only when all went
 # well, so a failed run leaves no GDS. With drc 1 it also runs Magic's
 # own DRC (style drc(full)) on the cell and writes dir/top.magicdrc: one
-# line per rule, "COUNT<tab>rule text". vars: global variables the script
+# line per rule, "COUNT<tab>rule text"; and the same for the cell
+# flattened (after the GDS is written) in dir/top.magicdrc.flat. vars: global variables the script
 # reads (name value ...; a variant such as a planted fault). Returns the
 # GDS path.
 proc prawn::layout::runMagic {script top dir {drc 0} {vars {}}} {
@@ -722,7 +723,7 @@ proc prawn::layout::runMagic {script top dir {drc 0} {vars {}}} {
     file mkdir $dir
     set gds [file join $dir $top.gds]
     set tmp [file join $dir ${top}_tmp]
-    foreach f [list $gds $tmp.gds [file join $dir $top.ok] [file join $dir $top.magicdrc]] { file delete -force $f }
+    foreach f [list $gds $tmp.gds [file join $dir $top.ok] [file join $dir $top.magicdrc] [file join $dir $top.magicdrc.flat]] { file delete -force $f }
     set deck [file join $dir ${top}_run.tcl]
     prawn::util::writeAtomic $deck [string map [list @LAYOUT@ [list [file join $here layout.tcl]] \
         @SCRIPT@ [list [file normalize $script]] @TOP@ $top @TMP@ [list $tmp] @DRC@ $drc \
@@ -741,6 +742,14 @@ if {[catch {
         drc check
         drc catchup
         set f [open @MDRC@ w]
+        foreach {why boxes} [drc listall why] { puts $f "[llength $boxes]\t$why" }
+        close $f
+        # the same cell flattened: what Magic's hierarchical check adds
+        flatten @TOP@_flat
+        load @TOP@_flat
+        drc check
+        drc catchup
+        set f [open @MDRC@.flat w]
         foreach {why boxes} [drc listall why] { puts $f "[llength $boxes]\t$why" }
         close $f
     }
@@ -763,9 +772,10 @@ quit -noprompt
     return $gds
 }
 
-# Magic's DRC counts written by runMagic: dict rule-text -> count.
-proc prawn::layout::magicDrc {dir top} {
-    set f [file join $dir $top.magicdrc]
+# Magic's DRC counts written by runMagic: dict rule-text -> count (flat 1:
+# those of the flattened cell).
+proc prawn::layout::magicDrc {dir top {flat 0}} {
+    set f [file join $dir $top.magicdrc[expr {$flat ? ".flat" : ""}]]
     if {![file readable $f]} { fail "layout: no Magic DRC results $f" }
     set out {}
     foreach line [split [string trim [prawn::util::slurp $f]] \n] {

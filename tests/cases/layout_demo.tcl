@@ -14,6 +14,7 @@
 #   gap      - a 1 um gap cut through the p+ ring's left side (diffusion,
 #              contacts and Metal1)
 #   nocont   - the n+ ring drawn without contacts
+#   split    - device A of 37 fingers: the common-centroid pair refuses it
 namespace eval demo {
     namespace import ::prawn::layout::*
 }
@@ -21,7 +22,9 @@ if {![info exists ::fault]} { set ::fault "" }
 cellname create demo
 load demo
 namespace eval demo {
-    set nA {type sg13_lv_nmos w 2 l 0.5 nf 8 g INP d OUTN s TAIL}
+    # fault split: 37 fingers cannot split into the pattern's four units
+    set nfA [expr {$::fault eq "split" ? 37 : 8}]
+    set nA [list type sg13_lv_nmos w 2 l 0.5 nf $nfA g INP d OUTN s TAIL]
     set nB {type sg13_lv_nmos w 2 l 0.5 nf 8 g INN d OUTP s TAIL}
     set nmos [ccPair ncc $nA $nB -x 0 -y 0]
     set pr [ringAround p [dict get $nmos bbox] VSS]
@@ -78,7 +81,7 @@ namespace eval demo {
             erase nsc
             foreach s [dict get $nr sides] { rect nsd $s; rect m1 $s }
         }
-        "" {}
+        "" - split {}
         default { fail "demo: unknown fault '$::fault'" }
     }
 }

@@ -1,0 +1,180 @@
+# Layout primitives (lib/prawn/layout.tcl) proven on a demo cell the
+# project draws itself (tests/cases/layout_demo.tcl): clean on the kit's
+# full KLayout DRC deck (maximal rules on, density off), matching its
+# hand-written schematic (tests/cases/layout_demo.sp) in the kit's KLayout
+# LVS with the rppd extracted, guard rings checked on the GDS; planted
+# faults: a lone Metal2 square (M2.d, maximal deck only), the GDS without
+# the rppd repair, a gap cut in the p+ ring, an n+ ring without contacts,
+# a device whose fingers do not split into the common-centroid units.
+# Also Magic's own DRC on the demo and where it disagrees with the deck.
+# Time: about 1 to 1.5 min on 2 cores (the two DRC runs dominate).
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require fileutil
+
+set dir [file join $::env(PRAWN_BUILD) layout]
+set demo [file join $::prawnroot tests cases layout_demo.tcl]
+set schem [file join $::prawnroot tests cases layout_demo.sp]
+set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech]
+
+# The kit's run_drc.py / run_lvs.py run where they lie, through the job
+# runner: the deck is a two-line Python file that runs the kit's script
+# with its arguments. (prawn::signoff::drc / lvs take this place once the
+# sign-off branch lands.) run_drc.py exits 1 when it finds violations, so
+# the runner marks the planted-fault DRC job FAILED: expected.
+proc kitJob {label sub script args} {
+    set d [file join $::dir $sub]
+    file mkdir $d
+    set deck [file join $d run.py]
+    fileutil::writeFile $deck "import runpy, sys\nsys.argv = \[[join [lmap a [concat [list $script] $args] {string cat ' $a '}] ,]\]\nrunpy.run_path(sys.argv\[0\], run_name='__main__')\n"
+    list $label $d $deck klayout
+}
+
+# Items of a DRC report (.lyrdb): dict rule -> count; {} when clean.
+proc drcItems {d} {
+    set files [glob -nocomplain -directory $d *_full.lyrdb]
+    if {[llength $files] != 1} { error "no full DRC report in $d" }
+    set out {}
+    foreach chunk [lrange [split [string map {<item> \x01} [fileutil::cat [lindex $files 0]]] \x01] 1 end] {
+        if {![regexp {<category>'?([^<']+)'?</category>} $chunk -> cat]} { error "DRC item without a rule in $d" }
+        dict incr out $cat
+    }
+    return $out
+}
+
+# LVS verdict from the .lvsdb cross-reference: every circuit, net, pin
+# and device pair must carry status 1 (the run's exit code says nothing).
+proc lvsMatch {d} {
+    set files [glob -nocomplain -directory $d *.lvsdb]
+    if {[llength $files] != 1} { return 0 }
+    set text [fileutil::cat [lindex $files 0]]
+    set i [string first "\nZ(" $text]
+    if {$i < 0} { return 0 }
+    set xref [string range $text $i end]
+    set circuits [regexp -all -inline -line {^\s*X\(\S+ \S+ (\S+)} $xref]
+    if {![llength $circuits]} { return 0 }
+    foreach {- s} $circuits { if {$s ne "1"} { return 0 } }
+    foreach {- s} [regexp -all -inline -line {^\s*[NPD]\(\S+ \S+ (\S+)\)} $xref] {
+        if {$s ne "1"} { return 0 }
+    }
+    return 1
+}
+
+# The rppd of the extracted netlist: list of {w l} in um.
+proc extractedRppd {d} {
+    set f [lindex [glob -nocomplain -directory $d *_extracted.cir] 0]
+    if {$f eq ""} { return {} }
+    set out {}
+    foreach {- w l} [regexp -all -inline -line -nocase {^R\S*\s+\S+\s+\S+\s+\S+\s+rppd\s+w=([0-9.]+)u\s+l=([0-9.]+)u} [fileutil::cat $f]] {
+        lappend out [list $w $l]
+    }
+    return $out
+}
+
+# Devices of the extracted netlist by model.
+proc extractedModels {d} {
+    set f [lindex [glob -nocomplain -directory $d *_extracted.cir] 0]
+    set out {}
+    foreach {- m} [regexp -all -inline -line -nocase {^[MRC]\S*\s+(?:\S+\s+){2,4}?(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\s} [fileutil::cat $f]] {
+        dict incr out $m
+    }
+    return [lsort -stride 2 $out]
+}
+
+# Build the demo (with Magic's DRC), keep Magic's raw GDS, repair the
+# rppd, then run the kit's decks as one batch: DRC of the demo, DRC of
+# the planted M2.d cell, LVS of the repaired and of the raw GDS.
+set t0 [clock milliseconds]
+set gds [prawn::layout::runMagic $demo demo $dir 1]
+set raw [file join $dir demo_raw.gds]
+file copy -force $gds $raw
+set fixed [prawn::layout::fixGds $gds $gds [file join $dir fix]]
+set m2gds [prawn::layout::runMagic [file join $::prawnroot tests cases layout_m2area.tcl] m2area [file join $dir m2area]]
+set tmagic [expr {([clock milliseconds]-$t0)/1000.0}]
+set drcpy [file join $kit drc run_drc.py]
+set lvspy [file join $kit lvs run_lvs.py]
+set jobs [list \
+    [kitJob drc-demo drc $drcpy --path=$gds --topcell=demo --run_dir=[file join $dir drc] --no_density] \
+    [kitJob drc-m2area drc-m2 $drcpy --path=$m2gds --topcell=m2area --run_dir=[file join $dir drc-m2] --no_density] \
+    [kitJob lvs-demo lvs $lvspy --layout=$gds --netlist=$schem --topcell=demo --run_dir=[file join $dir lvs]] \
+    [kitJob lvs-raw lvs-raw $lvspy --layout=$raw --netlist=$schem --topcell=demo --run_dir=[file join $dir lvs-raw]]]
+prawn::sim::runJobs $jobs
+puts "layout.test: Magic and repair [format %.1f $tmagic] s, all with the kit's decks [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s"
+
+test layout-demo-1 {the demo is drawn by Magic from the primitives; the repair gives GatPoly and EXTBlock to its one rppd} -body {
+    list [file exists $gds] $fixed
+} -result {1 1}
+
+test layout-drc-1 {the demo is clean on the kit's full DRC deck (main and maximal, density off): no item in the report} -body {
+    list [drcItems [file join $dir drc]] [llength [glob -nocomplain -directory [file join $dir drc] *maximal*.log]]
+} -result {{} 1}
+
+test layout-drc-2 {planted fault: a lone 0.3 x 0.3 um Metal2 square (0.09 um2 under 0.144) gives exactly one M2.d, a maximal-deck rule; the via stack's Metal2 pad beside it, grown to min area, gives none} -body {
+    drcItems [file join $dir drc-m2]
+} -result {M2.d 1}
+
+test layout-lvs-1 {the demo matches its hand-written schematic in the kit's LVS (verdict from the .lvsdb); the rppd is extracted once, w 1 l 5 as in the schematic} -body {
+    set d [file join $dir lvs]
+    # by hand from layout_demo.sp: R1 ... rppd w=1u l=5u
+    regexp -line {^R1 .* w=([0-9.]+)u l=([0-9.]+)u} [fileutil::cat $schem] -> sw sl
+    list [lvsMatch $d] [extractedRppd $d] [list $sw $sl] [extractedModels $d]
+} -result {1 {{1 5}} {1 5} {cap_cmim 2 rppd 1 sg13_lv_nmos 2 sg13_lv_pmos 2}}
+
+test layout-lvs-2 {planted fault: Magic's GDS without the repair loses the rppd in extraction and the LVS fails} -body {
+    set d [file join $dir lvs-raw]
+    list [lvsMatch $d] [extractedRppd $d]
+} -result {0 {}}
+
+test layout-ring-1 {ring check on the demo: a closed p+ ring on VSS guards the 12 NMOS (8 units, 4 dummies), a closed n+ ring on VDD in NWell the 6 PMOS (4 units, 2 dummies), both with contacts and a closed Metal1 ring} -body {
+    set r [prawn::layout::ringCheck $gds demo [file join $dir ring]]
+    set rings [lmap g [dict get $r rings] {list [dict get $g kind] [dict get $g net] [dict get $g closed] [expr {[dict get $g contacts] > 0}] [dict get $g m1closed] [dict get $g wellok]}]
+    set guard {}
+    foreach d [dict get $r devices] { dict lappend guard [dict get $d type] [dict get $d ring] }
+    list [dict get $r pass] $rings [llength [dict get $guard nmos]] [lsort -unique [dict get $guard nmos]] \
+        [llength [dict get $guard pmos]] [lsort -unique [dict get $guard pmos]] [dict get $r problems]
+} -result {1 {{p VSS 1 1 1 -} {n VDD 1 1 1 1}} 12 1 6 2 {}}
+
+test layout-ring-2 {planted fault: a 1 um gap cut through the p+ ring: the check fails and names the ring (open, no closed Metal1) and the 12 NMOS it no longer guards; the PMOS stay guarded} -body {
+    set g [prawn::layout::runMagic $demo demo [file join $dir gap] 0 {fault gap}]
+    set r [prawn::layout::ringCheck $g demo [file join $dir gap ring]]
+    set p [dict get $r problems]
+    list [dict get $r pass] \
+        [llength [lsearch -all -regexp $p {^p\+ ring 1 \(VSS\) at .* is open}]] \
+        [llength [lsearch -all -regexp $p {^p\+ ring 1 \(VSS\) at .* has no closed Metal1 ring}]] \
+        [llength [lsearch -all -regexp $p {^NMOS device \d+ at .* is not inside}]] \
+        [llength [lsearch -all -regexp $p {^PMOS}]]
+} -result {0 1 1 12 0}
+
+test layout-ring-3 {planted fault: the n+ ring without contacts: the check fails, names the ring and the 6 PMOS in it} -body {
+    set g [prawn::layout::runMagic $demo demo [file join $dir nocont] 0 {fault nocont}]
+    set r [prawn::layout::ringCheck $g demo [file join $dir nocont ring]]
+    set p [dict get $r problems]
+    list [dict get $r pass] [llength [lsearch -all -regexp $p {^n\+ ring 2 \(VDD\) at .* has no contacts$}]] \
+        [llength [lsearch -all -regexp $p {^PMOS device \d+ at .* is not inside}]] \
+        [llength [lsearch -all -regexp $p {^NMOS}]]
+} -result {0 1 6 0}
+
+test layout-magic-1 {Magic's DRC on the demo disagrees with the kit deck on one rule only, MIM.e, at the two top-plate straps, and not once the cell is flattened} -body {
+    # Why: Magic's MIM.e (cifout drc style: metal6 not reached by
+    # bloat-all from Vmim through metal6, grown 0.6, and MIM) does not
+    # follow the top plate's TopMetal1 out of the cap_cmim cell into the
+    # strap drawn in the parent, so the strap reads as unrelated
+    # TopMetal1 within 0.6 um of the MIM; one error per strap, two straps.
+    # Flattened, the strap is the plate's own metal and Magic is clean;
+    # KLayout's deck (layout-drc-1) checks flat and reports nothing.
+    list [prawn::layout::magicDrc $dir demo] [prawn::layout::magicDrc $dir demo 1]
+} -result {{{MiM cap spacing to unrelated metal6 < 0.6um (MIM.e)} 2} {}}
+
+test layout-input-1 {bad input: a device of 37 fingers in the common-centroid pair is refused with one line naming it, and the run leaves no GDS} -body {
+    set d [file join $dir split]
+    set rc [catch {prawn::layout::runMagic $demo demo $d 0 {fault split}} msg opts]
+    list $rc [dict get $opts -errorcode] [regexp {^layout: Magic run of layout_demo.tcl failed: mosArray ncc: device A has 37 fingers, which do not split into 4 equal units \(log } $msg] \
+        [llength [split $msg \n]] [file exists [file join $d demo.gds]]
+} -result {1 {PRAWN USER} 1 1 0}
+
+test layout-input-2 {bad input at the PRAWN side: a missing generator script, a GDS that is not there, variables that are not pairs} -body {
+    list [catch {prawn::layout::runMagic /nonexistent.tcl demo $dir} m1] $m1 \
+        [catch {prawn::layout::ringCheck /nonexistent.gds demo $dir} m2] $m2 \
+        [catch {prawn::layout::runMagic $demo demo $dir 0 {fault}} m3] $m3
+} -result {1 {layout: no generator script /nonexistent.tcl} 1 {layout: no GDS /nonexistent.gds} 1 {layout: variables must be name value pairs, not 'fault'}}
+
+cleanupTests
