@@ -108,7 +108,7 @@ test layout-drc-1 {the demo is clean on the kit's full DRC deck (main and maxima
     list [drcItems [file join $dir drc]] [llength [glob -nocomplain -directory [file join $dir drc] *maximal*.log]]
 } -result {{} 1}
 
-test layout-drc-2 {planted fault: a lone 0.3 x 0.3 um Metal2 square (0.09 um2 under 0.144) gives exactly one M2.d, a maximal-deck rule; the via stack's Metal2 pad beside it, grown to min area, gives none} -body {
+test layout-drc-2 {planted fault: a lone 0.3 x 0.3 um Metal2 square (0.09 um2 under 0.144) gives exactly one M2.d, a maximal-deck rule; the via stacks beside it (Metal1 to Metal3, Metal1 to TopMetal2, pads grown to min width and area) give none} -body {
     drcItems [file join $dir drc-m2]
 } -result {M2.d 1}
 
@@ -123,6 +123,23 @@ test layout-lvs-2 {planted fault: Magic's GDS without the repair loses the rppd 
     set d [file join $dir lvs-raw]
     list [lvsMatch $d] [extractedRppd $d]
 } -result {0 {}}
+
+test layout-mos-1 {one MOS from the kit's generator in the four orientations: bounding box, diffusion contact columns (drain on the left of finger 0 as drawn) and gate bar where hand analysis puts them} -body {
+    # By hand, w 2 l 0.5 nf 3, from the kit's ruleset (ihp-sg13g2.tcl):
+    # contact centre 0.25 + 0.19 (gate_to_diffcont) from each gate centre,
+    # so columns 0.88 apart at -1.32 -0.44 0.44 1.32 about the device
+    # centre; the diffusion 0.08 + 0.07 beyond the outer contacts: width
+    # 2 x 1.47 = 2.94. Height: gate bar centre 1.0 + 0.22 above the
+    # centre, poly to 1.37 (+0.08 contact, +0.07 surround); below, poly
+    # 0.18 beyond the diffusion: -1.18; 2.55 in all. A column's Metal1 is
+    # the contact (0.16 x (2 - 2 x 0.07)) with 0.05 each side: 0.26 x 1.86;
+    # the gate bar joins the fingers over +-(0.88 + 0.44), 0.16 high.
+    # Placed at x0 0: centre (1.47, 1.18). FN mirrors x (roles read S D S D
+    # from the left), FS mirrors y about the box's middle 1.275.
+    set out [file join $dir mos mos.txt]
+    prawn::layout::runMagic [file join $::prawnroot tests cases layout_mos.tcl] mosdemo [file join $dir mos] 0 [list out $out]
+    split [string trim [fileutil::cat $out]] \n
+} -result {{N {0.000 0.000 2.940 2.550} {{D {0.020 0.250 0.280 2.110}} {S {0.900 0.250 1.160 2.110}} {D {1.780 0.250 2.040 2.110}} {S {2.660 0.250 2.920 2.110}}} {{0.150 2.320 2.790 2.480}}} {FN {5.000 0.000 7.940 2.550} {{S {5.020 0.250 5.280 2.110}} {D {5.900 0.250 6.160 2.110}} {S {6.780 0.250 7.040 2.110}} {D {7.660 0.250 7.920 2.110}}} {{5.150 2.320 7.790 2.480}}} {FS {10.000 0.000 12.940 2.550} {{D {10.020 0.440 10.280 2.300}} {S {10.900 0.440 11.160 2.300}} {D {11.780 0.440 12.040 2.300}} {S {12.660 0.440 12.920 2.300}}} {{10.150 0.070 12.790 0.230}}} {S {15.000 0.000 17.940 2.550} {{S {15.020 0.440 15.280 2.300}} {D {15.900 0.440 16.160 2.300}} {S {16.780 0.440 17.040 2.300}} {D {17.660 0.440 17.920 2.300}}} {{15.150 0.070 17.790 0.230}}}}
 
 test layout-ring-1 {ring check on the demo: a closed p+ ring on VSS guards the 12 NMOS (8 units, 4 dummies), a closed n+ ring on VDD in NWell the 6 PMOS (4 units, 2 dummies), both with contacts and a closed Metal1 ring} -body {
     set r [prawn::layout::ringCheck $gds demo [file join $dir ring]]
