@@ -7,7 +7,7 @@
 # the rppd repair, a gap cut in the p+ ring, an n+ ring without contacts,
 # a device whose fingers do not split into the common-centroid units.
 # Also Magic's own DRC on the demo and where it disagrees with the deck.
-# Time: about 1 to 1.5 min on 2 cores (the two DRC runs dominate).
+# Time: about 1.5 to 2 min on 2 cores (the two DRC runs dominate).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require fileutil
 
@@ -117,7 +117,7 @@ test layout-lvs-1 {the demo matches its hand-written schematic in the kit's LVS 
     # by hand from layout_demo.sp: R1 ... rppd w=1u l=5u
     regexp -line {^R1 .* w=([0-9.]+)u l=([0-9.]+)u} [fileutil::cat $schem] -> sw sl
     list [lvsMatch $d] [extractedRppd $d] [list $sw $sl] [extractedModels $d]
-} -result {1 {{1 5}} {1 5} {cap_cmim 2 rppd 1 sg13_lv_nmos 2 sg13_lv_pmos 2}}
+} -result {1 {{1 5}} {1 5} {cap_cmim 2 rppd 1 sg13_lv_nmos 4 sg13_lv_pmos 4}}
 
 test layout-lvs-2 {planted fault: Magic's GDS without the repair loses the rppd in extraction and the LVS fails} -body {
     set d [file join $dir lvs-raw]
@@ -141,34 +141,34 @@ test layout-mos-1 {one MOS from the kit's generator in the four orientations: bo
     split [string trim [fileutil::cat $out]] \n
 } -result {{N {0.000 0.000 2.940 2.550} {{D {0.020 0.250 0.280 2.110}} {S {0.900 0.250 1.160 2.110}} {D {1.780 0.250 2.040 2.110}} {S {2.660 0.250 2.920 2.110}}} {{0.150 2.320 2.790 2.480}}} {FN {5.000 0.000 7.940 2.550} {{S {5.020 0.250 5.280 2.110}} {D {5.900 0.250 6.160 2.110}} {S {6.780 0.250 7.040 2.110}} {D {7.660 0.250 7.920 2.110}}} {{5.150 2.320 7.790 2.480}}} {FS {10.000 0.000 12.940 2.550} {{D {10.020 0.440 10.280 2.300}} {S {10.900 0.440 11.160 2.300}} {D {11.780 0.440 12.040 2.300}} {S {12.660 0.440 12.920 2.300}}} {{10.150 0.070 12.790 0.230}}} {S {15.000 0.000 17.940 2.550} {{S {15.020 0.440 15.280 2.300}} {D {15.900 0.440 16.160 2.300}} {S {16.780 0.440 17.040 2.300}} {D {17.660 0.440 17.920 2.300}}} {{15.150 0.070 17.790 0.230}}}}
 
-test layout-ring-1 {ring check on the demo: a closed p+ ring on VSS guards the 12 NMOS (8 units, 4 dummies), a closed n+ ring on VDD in NWell the 6 PMOS (4 units, 2 dummies), both with contacts and a closed Metal1 ring} -body {
+test layout-ring-1 {ring check on the demo: two closed p+ rings on VSS guard the 16 NMOS (pair: 8 units, 4 dummies; switches: 2 units, 2 dummies), closed n+ rings in NWell on VDD and VDDS the 11 PMOS (loads: 4 units, 2 dummies; switches: 3 units, 2 dummies), all with contacts and a closed Metal1 ring} -body {
     set r [prawn::layout::ringCheck $gds demo [file join $dir ring]]
     set rings [lmap g [dict get $r rings] {list [dict get $g kind] [dict get $g net] [dict get $g closed] [expr {[dict get $g contacts] > 0}] [dict get $g m1closed] [dict get $g wellok]}]
     set guard {}
     foreach d [dict get $r devices] { dict lappend guard [dict get $d type] [dict get $d ring] }
     list [dict get $r pass] $rings [llength [dict get $guard nmos]] [lsort -unique [dict get $guard nmos]] \
         [llength [dict get $guard pmos]] [lsort -unique [dict get $guard pmos]] [dict get $r problems]
-} -result {1 {{p VSS 1 1 1 -} {n VDD 1 1 1 1}} 12 1 6 2 {}}
+} -result {1 {{p VSS 1 1 1 -} {p VSS 1 1 1 -} {n VDD 1 1 1 1} {n VDDS 1 1 1 1}} 16 {1 2} 11 {3 4} {}}
 
-test layout-ring-2 {planted fault: a 1 um gap cut through the p+ ring: the check fails and names the ring (open, no closed Metal1) and the 12 NMOS it no longer guards; the PMOS stay guarded} -body {
+test layout-ring-2 {planted fault: a 1 um gap cut through the pair's p+ ring: the check fails and names that ring (open, no closed Metal1; its box by hand: the array from 0 0 grown by 1 um clearance and the 0.36 um ring) and the 12 NMOS it no longer guards; the switches' NMOS and all PMOS stay guarded} -body {
     set g [prawn::layout::runMagic $demo demo [file join $dir gap] 0 {fault gap}]
     set r [prawn::layout::ringCheck $g demo [file join $dir gap ring]]
     set p [dict get $r problems]
     list [dict get $r pass] \
-        [llength [lsearch -all -regexp $p {^p\+ ring 1 \(VSS\) at .* is open}]] \
-        [llength [lsearch -all -regexp $p {^p\+ ring 1 \(VSS\) at .* has no closed Metal1 ring}]] \
+        [llength [lsearch -all -regexp $p {^p\+ ring \d+ \(VSS\) at -1.360 -1.360 \S+ \S+ is open}]] \
+        [llength [lsearch -all -regexp $p {^p\+ ring \d+ \(VSS\) at -1.360 -1.360 \S+ \S+ has no closed Metal1 ring}]] \
         [llength [lsearch -all -regexp $p {^NMOS device \d+ at .* is not inside}]] \
-        [llength [lsearch -all -regexp $p {^PMOS}]]
-} -result {0 1 1 12 0}
+        [llength [lsearch -all -regexp $p {^PMOS}]] [llength $p]
+} -result {0 1 1 12 0 14}
 
-test layout-ring-3 {planted fault: the n+ ring without contacts: the check fails, names the ring and the 6 PMOS in it} -body {
+test layout-ring-3 {planted fault: the loads' n+ ring without contacts: the check fails, names that ring and the 6 PMOS in it, nothing else} -body {
     set g [prawn::layout::runMagic $demo demo [file join $dir nocont] 0 {fault nocont}]
     set r [prawn::layout::ringCheck $g demo [file join $dir nocont ring]]
     set p [dict get $r problems]
-    list [dict get $r pass] [llength [lsearch -all -regexp $p {^n\+ ring 2 \(VDD\) at .* has no contacts$}]] \
+    list [dict get $r pass] [llength [lsearch -all -regexp $p {^n\+ ring \d+ \(VDD\) at .* has no contacts$}]] \
         [llength [lsearch -all -regexp $p {^PMOS device \d+ at .* is not inside}]] \
-        [llength [lsearch -all -regexp $p {^NMOS}]]
-} -result {0 1 6 0}
+        [llength [lsearch -all -regexp $p {^NMOS}]] [llength $p]
+} -result {0 1 6 0 7}
 
 test layout-magic-1 {Magic's DRC on the demo disagrees with the kit deck on one rule only, MIM.e, at the two top-plate straps, and not once the cell is flattened} -body {
     # Why: Magic's MIM.e (cifout drc style: metal6 not reached by

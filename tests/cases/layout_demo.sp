@@ -6,7 +6,12 @@
 *   two cap_cmim 6 x 6 um
 * The dummies (gate, drain, source and body all on the rail) are not
 * listed: the kit's LVS purges a device whose terminals sit on one net.
+*   switch rows: S1 2 fingers x 0.5 um, S2 1 x 0.5 um, both L 0.13;
+*   S3 2 units x 1 finger x 1 um, L 0.13; S4 3 fingers x 0.6 um, L 0.2.
+*   The second p+ ring is VSS through the substrate; the second n-well
+*   is its own net VDDS.
 .subckt demo INP INN OUTN OUTP TAIL VB VDD VSS RA RB CTA CBA CTB CBB
++ CK CKB X Y Z CKP CKBP PX PY PZ VDDS
 MA OUTN INP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8
 MB OUTP INN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8
 MC OUTN VB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
@@ -14,4 +19,8 @@ MD OUTP VB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
 R1 RA RB VSS rppd w=1u l=5u
 CA CTA CBA cap_cmim w=6u l=6u
 CB CTB CBB cap_cmim w=6u l=6u
+MS1 X CK Y VSS sg13_lv_nmos w=1u l=0.13u ng=2
+MS2 Y CKB Z VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+MS3 PX CKP PY VDDS sg13_lv_pmos w=2u l=0.13u ng=2
+MS4 PY CKBP PZ VDDS sg13_lv_pmos w=1.8u l=0.2u ng=3
 .ends demo

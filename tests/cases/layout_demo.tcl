@@ -8,8 +8,11 @@
 #     dummies, in an n-well ring on VDD; their source strap joined to the
 #     ring;
 #   - OUTN and OUTP routed from the NMOS straps to the PMOS straps;
-#   - an rppd 1 x 5 um, a symmetric cap_cmim pair of 6 x 6 um, pins on
-#     every port.
+#   - an rppd 1 x 5 um, a symmetric cap_cmim pair of 6 x 6 um;
+#   - small switch-like devices: an NMOS row (AB: L 0.13, 0.5 um fingers,
+#     2 and 1 fingers) in a second p+ ring, a PMOS row (AAB: 2 x 1 um
+#     fingers at L 0.13, 3 x 0.6 um at L 0.2) in a second n-well ring on
+#     VDDS; pins on every port.
 # ::fault (set by the test) plants one fault:
 #   gap      - a 1 um gap cut through the p+ ring's left side (diffusion,
 #              contacts and Metal1)
@@ -65,6 +68,28 @@ namespace eval demo {
     foreach k {A B} {
         pin CT$k m6 [dict get $caps $k tstrap]
         pin CB$k m5 [dict get $caps $k bstrap]
+    }
+
+    # small switch-like devices (the CMFB's transmission gates): minimum
+    # length, narrow fingers, odd finger counts, above the MIM pair
+    set ys [expr {[lindex [dict get $caps bbox] 3] + 3}]
+    # NW.b1: NWells on different nets 1.8 um apart; this well (VDDS)
+    # starts 1.76 um left of its array, the loads' well (VDD) ends 0.4 um
+    # right of its ring
+    set xs [expr {$x0 + 3}]
+    set sN [mosRow srow [dict create \
+        A {type sg13_lv_nmos w 0.5 l 0.13 nf 2 g CK d X s Y} \
+        B {type sg13_lv_nmos w 0.5 l 0.13 nf 1 g CKB d Y s Z}] AB -x $xs -y $ys]
+    set sr [ringAround p [dict get $sN bbox] VSS]
+    foreach t [dict get $sN ties] { tieToRing $sr $t }
+    lassign [dict get $sr outer] - - - ytop
+    set sP [mosRow sprow [dict create \
+        A {type sg13_lv_pmos w 1 l 0.13 nf 2 g CKP d PX s PY} \
+        B {type sg13_lv_pmos w 0.6 l 0.2 nf 3 g CKBP d PY s PZ}] AAB -x $xs -y [expr {$ytop + 3}]]
+    set spr [ringAround n [dict get $sP bbox] VDDS]
+    foreach t [dict get $sP ties] { tieToRing $spr $t }
+    foreach a [list $sN $sP] {
+        dict for {net s} [dict get $a straps] { pin $net m3 $s }
     }
 
     switch -- $::fault {
