@@ -52,6 +52,15 @@ namespace eval prawn::layout {
     # NWell beyond the n+ ring diffusion: NW.e 0.24 (NWell enclosure of
     # n+ Activ), drawn 0.40.
     variable nwellEncl 0.40
+    # MOS arrays (mosArray): the Via1 pad of a track is 0.29 (via area 0.20
+    # + 0.045 each side, see via), so a track's end and a column's foot
+    # reach half of it past the via centre; Metal2/Metal3 tracks 0.30 wide
+    # (Mn.a 0.20) at a 0.60 pitch leave 0.30 between them (Mn.b 0.21; Mn.e
+    # 0.24 applies only over 0.39 wide); Metal1 stubs to the gate tracks
+    # 0.26 wide like the kit's diffusion-contact Metal1 (M1.a 0.16).
+    variable arr {pad 0.29 stub 0.26 pitch 0.6 trackw 0.3 margin 0.5 gap 0.6}
+    # gap 0.6 between units: Act.b 0.21 (Activ space) and Gat.b 0.18 (poly
+    # space) with room for the Metal1 pads of facing columns (M1.b 0.18).
 }
 
 # A user-facing error (prawn::util::fail when PRAWN is loaded, as in tclsh).
@@ -300,6 +309,7 @@ proc prawn::layout::mos {inst type x y {orient N} args} {
     foreach k {w l nf} {
         if {![string is double -strict [dict get $p $k]] || [dict get $p $k] <= 0} { fail "mos $inst: $k must be a positive number" }
     }
+    if {![string is integer -strict [dict get $p nf]]} { fail "mos $inst: nf must be a whole number of fingers" }
     setbox [list $x $y $x $y]
     magic::gencell sg13g2::$type $inst {*}$p
     set cell [instance list celldef $inst]
@@ -363,8 +373,12 @@ proc prawn::layout::mos {inst type x y {orient N} args} {
 # Returns a dict: bbox, straps (net -> Metal3 rect), ties, units (list
 # of mos dicts with letter), dummies, type.
 proc prawn::layout::mosArray {name devs rows args} {
-    set o [dict merge {-x 0 -y 0 -gap 0.6 -dummy 1 -pitch 0.6 -trackw 0.3 -margin 0.5} $args]
+    variable arr
+    set o [dict merge [dict create -x 0 -y 0 -gap [dict get $arr gap] -dummy 1 -pitch [dict get $arr pitch] \
+        -trackw [dict get $arr trackw] -margin [dict get $arr margin]] $args]
     dict with o {}
+    set hp [expr {[dict get $arr pad]/2.0}]
+    set hs [expr {[dict get $arr stub]/2.0}]
     set pitch ${-pitch}; set tw ${-trackw}; set gap ${-gap}; set margin ${-margin}
     if {![llength $rows]} { fail "mosArray $name: no rows" }
     # units per letter, and the one device type of the array
@@ -459,7 +473,7 @@ proc prawn::layout::mosArray {name devs rows args} {
                 set ty [dict get $sdy $net]
                 lassign $cr c1 c2 c3 c4
                 set cx [snap [expr {($c1+$c3)/2.0}]]
-                rect m1 [list $c1 [expr {$ty - 0.15}] $c3 $c2]
+                rect m1 [list $c1 [expr {$ty - $hp}] $c3 $c2]
                 via m1 m2 $cx $ty
                 dict lappend rowvias $net [list $ty $cx]
             }
@@ -468,7 +482,7 @@ proc prawn::layout::mosArray {name devs rows args} {
             set gb [bboxOf [dict get $u gate]]
             lassign $gb g1 g2 g3 g4
             set gx [snap [expr {($g1+$g3)/2.0}]]
-            rect m1 [list [expr {$gx-0.13}] $g2 [expr {$gx+0.13}] [expr {$ty+0.15}]]
+            rect m1 [list [expr {$gx-$hs}] $g2 [expr {$gx+$hs}] [expr {$ty+$hp}]]
             via m1 m2 $gx $ty
             dict lappend rowvias $gnet [list $ty $gx]
         }
@@ -492,7 +506,7 @@ proc prawn::layout::mosArray {name devs rows args} {
         }
         dict for {ty xs} $byy {
             set x1 [tcl::mathfunc::min {*}$xs]
-            wire m2 $tw [expr {$x1 - 0.145}] $ty [expr {$sx + 0.145}] $ty
+            wire m2 $tw [expr {$x1 - $hp}] $ty [expr {$sx + $hp}] $ty
             via m2 m3 $sx $ty
         }
         set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
@@ -513,6 +527,8 @@ proc prawn::layout::tieDummy {u} {
     set gb [bboxOf [dict get $u gate]]
     lassign $cb c1 c2 c3 c4
     lassign $gb g1 g2 g3 g4
+    # from 0.2 below the columns' tops: the plate overlaps each column's
+    # Metal1 by more than the M1.a width 0.16 (one shape, no notch)
     rect m1 [list [expr {min($c1,$g1)}] [expr {$c4 - 0.2}] [expr {max($c3,$g3)}] $g4]
 }
 
@@ -579,6 +595,7 @@ proc prawn::layout::ringAround {kind bbox net {clear 1.0}} {
 # Join a point (a dummy's tie) to the ring in Metal1, straight left or
 # right to the nearer vertical side.
 proc prawn::layout::tieToRing {ring pt {width 0.26}} {
+    # width 0.26: the dummy column's Metal1 width (M1.a 0.16)
     lassign $pt x y
     lassign [dict get $ring hole] x1 y1 x2 y2
     set to [expr {$x - $x1 < $x2 - $x ? $x1 : $x2}]
@@ -589,6 +606,7 @@ proc prawn::layout::tieToRing {ring pt {width 0.26}} {
 # rail): the strap runs on to the nearer horizontal side, where a via
 # stack goes down to the ring's Metal1.
 proc prawn::layout::strapToRing {ring strap {width 0.3}} {
+    # width 0.3: the straps' width (Mn.a 0.20)
     lassign [center $strap] x y
     lassign $strap s1 s2 s3 s4
     lassign [dict get $ring hole] x1 y1 x2 y2
@@ -665,6 +683,9 @@ proc prawn::layout::mim {inst x y w l} {
 proc prawn::layout::mimPair {name x y w l {gap 1.0} {reach 3.0}} {
     # TM1.a: TopMetal1 width 1.64
     set tw 1.64
+    # Mn.f: Metal5 space 0.6 where both plates are over 10 um wide and run
+    # side by side over 10 um; kept for every size
+    if {$gap < 0.6} { fail "mimPair $name: gap $gap under 0.6 um between the bottom plates (Mn.f)" }
     set a [mim ${name}_A [expr {$x + $reach}] $y $w $l]
     lassign [dict get $a bbox] a1 a2 a3 a4
     set b [mim ${name}_B [snap [expr {$a3 + $gap}]] $y $w $l]
@@ -677,6 +698,7 @@ proc prawn::layout::mimPair {name x y w l {gap 1.0} {reach 3.0}} {
         set tend [snap [expr {$dir < 0 ? $b1 - $reach + $tw/2.0 : $b3 + $reach - $tw/2.0}]]
         dict set d tstrap [wire m6 $tw $tx $ty $tend $ty]
         set bx [snap [expr {($b1+$b3)/2.0}]]
+        # bottom strap 1.0 wide: over Mn.a 0.20 with room for a via stack
         dict set d bstrap [wire m5 1.0 $bx $b2 $bx [expr {$b2 - $reach}]]
         dict set out $k $d
     }
@@ -692,6 +714,7 @@ proc prawn::layout::mimPair {name x y w l {gap 1.0} {reach 3.0}} {
 # Vertical and horizontal runs on two layers never short where two such
 # routes cross. Returns the list of wire rects.
 proc prawn::layout::route {from x1 y1 x2 y2 ychan {vlayer m4} {hlayer m5} {width 0.3}} {
+    # width 0.3 (Mn.a 0.20): the via pads (0.29) sit inside it
     set out {}
     via $from $vlayer $x1 $y1
     via $from $vlayer $x2 $y2
