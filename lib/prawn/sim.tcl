@@ -3,7 +3,7 @@
 # through runJobs: progress on stdout, exit status, a log beside its deck.
 namespace eval prawn::sim {
     # tool  log file  environment  command line (@DECK@: the job's deck,
-    # @ARGS@: the job's own extra words). The kit's .spiceinit reads PDK;
+    # see deckWord; @ARGS@: the job's own extra words). The kit's .spiceinit reads PDK;
     # this ngspice is built with OpenMP, whose spinning threads make two
     # runs sharing two cores 50x slower, so waiting threads must sleep.
     variable tools {
@@ -44,6 +44,16 @@ proc prawn::sim::spiceinit {dir} {
     file copy -force [kitFile libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
 }
 
+# The deck as the tool is given it from the job's folder: its name when it
+# lies there (or is given relative), else its absolute path (a script of
+# the kit, run where it lies).
+proc prawn::sim::deckWord {dir deck} {
+    if {[file pathtype $deck] ne "absolute" || [file dirname [file normalize $deck]] eq [file normalize $dir]} {
+        return [file tail $deck]
+    }
+    return $deck
+}
+
 # Shell command of one job: run in dir, output to the tool's log, and the
 # exit status printed last.
 proc prawn::sim::command {dir deck tool extra} {
@@ -54,7 +64,7 @@ proc prawn::sim::command {dir deck tool extra} {
     set words {}
     foreach w [dict get $tools $tool argv] {
         switch -- $w {
-            @DECK@ { lappend words [file tail $deck] }
+            @DECK@ { lappend words [deckWord $dir $deck] }
             @ARGS@ { lappend words {*}$extra }
             @MAGICRC@ { lappend words $rc }
             @XSCHEMRC@ { lappend words [kitFile libs.tech xschem xschemrc] }

@@ -3,9 +3,9 @@
 # four-finger tail (MN5), two PMOS current-source loads (MP3, MP4) and one
 # MIM cap from OUTP to VSS. Its schematic is tests/cases/sotest.sp.
 #
-# Run by Magic (prawn::signoff::generate) with the array sotest set:
-#   sotest(out)    folder the GDS goes to (sotest.gds, top cell sotest)
-#   sotest(fault)  "" or one planted fault:
+# Run by Magic (prawn::signoff::generate) with the array gen set:
+#   gen(out)    folder the GDS goes to (sotest.gds, top cell sotest)
+#   gen(fault)  "" or one planted fault:
 #     m1space   a Metal1 square 0.15 um from the VDD strap (M1.b 0.18)
 #     mimspace  a second MIM cap 0.5 um from the first (MIM.b 0.6)
 #     short     OUTN and INP joined by a Metal2 bridge
@@ -14,16 +14,18 @@
 #
 # Floor plan: NMOS row at y = 0 (MN1 MN5 MN2, their guard rings shared),
 # PMOS row above it (MP3 over MN1, MP4 over MN2), the cap to the right.
-# Wiring: Metal2 stubs up from drains and gates; the tail net is one
-# Metal2 bar through the bottom of the NMOS row; the cap's plates go down
-# to Metal2 (top plate) and Metal1 (bottom plate, to VSS) by via stacks.
+# Wiring: Metal2 bars across a device's drains or sources and Metal2
+# stubs up from them and from the gates; the tail net is one Metal3 bar
+# through the NMOS row; sources on a supply go to their guard ring; the
+# cap's plates go down to Metal2 (top plate) and Metal1 (bottom plate, to
+# VSS) by via stacks.
 # Coordinates are microns on the 5 nm grid, each device placed by its
 # generator's origin. Device geometry below (strip pitch, ring size) was
 # measured on the generator's output for w 2, l 0.5.
 
-if {![info exists sotest(out)]} { error "sotest.tcl: set sotest(out) to the output folder" }
-if {![info exists sotest(fault)]} { set sotest(fault) "" }
-set fault $sotest(fault)
+if {![info exists gen(out)]} { error "sotest.tcl: set gen(out) to the output folder" }
+if {![info exists gen(fault)]} { set gen(fault) "" }
+set fault $gen(fault)
 if {$fault ni {"" m1space mimspace short open tail}} { error "sotest.tcl: unknown fault '$fault'" }
 
 # MOS generator geometry, measured on its output for w 2, l 0.5, guard
@@ -209,6 +211,6 @@ if {$fault eq "mimspace"} {
 }
 
 select top cell
-file mkdir $sotest(out)
-gds write [file join $sotest(out) sotest.gds]
+file mkdir $gen(out)
+gds write [file join $gen(out) sotest.gds]
 quit -noprompt

@@ -1,0 +1,334 @@
+# Sign-off of a layout with the kit's own decks: the schematic netlist
+# (CDL) the kit's KLayout LVS deck reads, written from the SPICE the
+# benches simulate; the kit's full DRC (verdict from its .lyrdb); Magic's
+# drc(full) as a second opinion; the kit's LVS (verdict from the .lvsdb
+# cross-reference). Every tool run goes through prawn::sim.
+namespace eval prawn::signoff {
+    # CDL form of each kit device, found by experiment on the kit's LVS deck
+    # (KLayout 0.30.8, tests/cases/sotest.tcl):
+    # - the deck's reader (custom_reader.lvs) makes devices only of M, C
+    #   and R elements; an X instance of a kit device reads as a call of
+    #   an undefined subckt and leaves the schematic empty (LVS fails);
+    # - W and L are read in metres: 4u and 4e-6 match, a bare 4 does not;
+    # - MOS W is the total width (the deck merges fingers and extracts one
+    #   device of W nf*w); ng is written for the reader of the CDL, the deck
+    #   does not compare it; m=2 matches two devices in parallel;
+    # - cap_cmim needs w and l equal to the layout's (the combiner of
+    #   parallel caps requires them; signoff-notes item 11);
+    # - rppd is 3-terminal, its body third (R a b body rppd ..., item 12);
+    # - pins are matched by name, not by order; names are case-insensitive
+    #   and may hold dots (the flattened paths xl1.xr, xl1.mid are kept);
+    #   .SUBCKT/.ENDS are written though the deck also reads a bare top.
+    # letter: the element; params: written in this order when present
+    # (lengths in microns), any other parameter is an error
+    variable cdlForm {
+        sg13_lv_nmos {letter M params {w l ng m} defaults {ng 1}}
+        sg13_lv_pmos {letter M params {w l ng m} defaults {ng 1}}
+        cap_cmim     {letter C params {w l m} defaults {}}
+        rppd         {letter R params {w l b m} defaults {}}
+    }
+    variable lengths {w l}
+}
+
+proc prawn::signoff::kitScript {kind name} {
+    prawn::sim::kitFile libs.tech klayout tech $kind $name
+}
+
+proc prawn::signoff::need {path what} {
+    if {![file isfile $path]} { prawn::util::fail "no $what '$path'" }
+    file normalize $path
+}
+
+# Microns with a u suffix (the deck reads metres).
+proc prawn::signoff::microns {v} {
+    format %.6gu [expr {$v*1e6}]
+}
+
+# Write OUTFILE: subckt SUBCKT of the SPICE files, flat, every device with
+# numbers in the form the kit's LVS deck matches (see cdlForm).
+proc prawn::signoff::cdl {spicefiles subckt outfile} {
+    variable cdlForm; variable lengths
+    set texts {}
+    foreach f $spicefiles { lappend texts [prawn::util::slurp [need $f "SPICE file"]] }
+    if {[catch {prawn::spice::parse $texts} c]} { prawn::util::fail "cdl: [join $spicefiles {, }]: $c" }
+    set subckt [string tolower $subckt]
+    if {![dict exists $c subckts $subckt]} { prawn::util::fail "cdl: no subckt '$subckt' in [join $spicefiles {, }]" }
+    if {[catch {prawn::spice::flatten $c $subckt} devs]} { prawn::util::fail "cdl: $subckt: $devs" }
+    set out [list "* $subckt, flat, for the kit's KLayout LVS deck: written by PRAWN from" \
+        "* [join [lmap f $spicefiles {file tail $f}] {, }]" \
+        ".SUBCKT $subckt [join [dict get $c subckts $subckt ports] { }]"]
+    foreach d $devs {
+        lassign $d path type nets vals
+        if {![dict exists $cdlForm $type]} { prawn::util::fail "cdl: $path: no CDL form for kit device $type" }
+        set form [dict get $cdlForm $type]
+        foreach k [dict keys $vals] {
+            if {$k ni [dict get $form params]} { prawn::util::fail "cdl: $path: parameter '$k' of $type is not one the deck reads ([join [dict get $form params] {, }])" }
+        }
+        set vals [dict merge [dict get $form defaults] $vals]
+        set words [list [dict get $form letter]$path {*}$nets $type]
+        foreach k [dict get $form params] {
+            if {![dict exists $vals $k]} continue
+            set v [dict get $vals $k]
+            lappend words $k=[expr {$k in $lengths ? [microns $v] : [format %.6g $v]}]
+        }
+        lappend out [join $words " "]
+    }
+    lappend out ".ENDS $subckt"
+    prawn::util::writeAtomic $outfile "[join $out \n]\n"
+    return $outfile
+}
+
+# Run a Magic layout generator SCRIPT in DIR: it finds the array gen set
+# (gen(out) = DIR, and the words of PARAMS) and writes one GDS to
+# gen(out). Returns the GDS's path.
+proc prawn::signoff::generate {script dir {params {}}} {
+    set script [need $script "layout script"]
+    file mkdir $dir
+    set dir [file normalize $dir]
+    foreach g [glob -nocomplain -directory $dir *.gds] { file delete $g }
+    prawn::util::writeAtomic [file join $dir gen.tcl] \
+        "array set gen [list [list out $dir {*}$params]]\nsource [list $script]\n"
+    set ok [prawn::sim::run $dir gen.tcl magic]
+    set gds [glob -nocomplain -directory $dir *.gds]
+    if {!$ok || [llength $gds] != 1} { prawn::util::fail "layout script [file tail $script] wrote no GDS (see [prawn::sim::log $dir magic])" }
+    lindex $gds 0
+}
+
+# Counts per category of a KLayout report database (.lyrdb), or an error
+# when the file is not one. Each item is one marker.
+proc prawn::signoff::lyrdbCounts {path} {
+    set x [prawn::util::slurp $path]
+    if {![regexp {<report-database>} $x] || ![regexp {<items\s*/>|<items>(.*)</items>} $x -> body]} {
+        prawn::util::fail "unreadable DRC report $path"
+    }
+    set rules {}
+    foreach {- item} [regexp -all -inline {<item>(.*?)</item>} $body] {
+        if {![regexp {<category>([^<]*)</category>} $item -> cat]} { prawn::util::fail "DRC report $path: an item without category" }
+        dict incr rules [string map {' ""} $cat]
+    }
+    return $rules
+}
+
+proc prawn::signoff::total {rules} {
+    set n 0
+    foreach c [dict values $rules] { incr n $c }
+    return $n
+}
+
+# The kit's full DRC of cell TOP of GDS, run in DIR: main deck and
+# sg13g2_maximal (which holds min-area, MIM.a/b/e-h, LU, Sal... : never
+# --disable_extra_rules), density off for a block (--no_density). Returns
+# a dict: clean total rules {RULE COUNT ...} lyrdb seconds.
+# Option -threads N: KLayout's threads in each deck, 1 unless given. With
+# 8 threads the maximal deck crashed (signal 11) in 2 of 10 runs on the
+# test cell, with 1 in none and no slower (KLayout issue #1907 is the
+# like of it); run_drc.py sets the threads of every deck from its
+# --density_thr despite the name.
+proc prawn::signoff::drc {gds top dir args} {
+    if {[llength $args] % 2} { prawn::util::fail "drc: options are -threads N, not '$args'" }
+    set o [dict merge {-threads 1} $args]
+    if {[dict size $o] != 1 || ![string is integer -strict [dict get $o -threads]] || [dict get $o -threads] < 1} {
+        prawn::util::fail "drc: options are -threads N (N >= 1), not '$args'"
+    }
+    set gds [need $gds GDS]
+    file mkdir $dir
+    set dir [file normalize $dir]
+    # a report left by an earlier run must not stand for this one
+    foreach f [glob -nocomplain -directory $dir *.lyrdb] { file delete $f }
+    set t0 [clock milliseconds]
+    set ok [prawn::sim::run $dir [kitScript drc run_drc.py] klayout \
+        [list --path=$gds --topcell=$top --run_dir=$dir --no_density --density_thr=[dict get $o -threads]]]
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    # run_drc.py merges the main and maximal reports into this one file
+    # (and deletes them): it exists only when both decks ran
+    set rdb [file join $dir "[file rootname [file tail $gds]]_${top}_full.lyrdb"]
+    if {![file exists $rdb]} { prawn::util::fail "kit DRC of $top left no [file tail $rdb]: the run failed (see [prawn::sim::log $dir klayout])" }
+    set rules [lyrdbCounts $rdb]
+    set n [total $rules]
+    # the script exits 1 on violations; non-zero with none reported is a crash
+    if {!$ok && $n == 0} { prawn::util::fail "kit DRC of $top exited non-zero with an empty report (see [prawn::sim::log $dir klayout])" }
+    dict create clean [expr {$n == 0}] total $n rules $rules lyrdb $rdb seconds $secs
+}
+
+# Magic's drc(full) on the same GDS, run in DIR, the cell flattened (so
+# that errors inside device cells and between them count alike). Rules
+# are named by the kit rule Magic's description ends with, "(M1.b)", else
+# by the whole description. Same dict as drc, the report in key lyrdb.
+proc prawn::signoff::magicDrc {gds top dir} {
+    set gds [need $gds GDS]
+    file mkdir $dir
+    set dir [file normalize $dir]
+    set res [file join $dir magicdrc.txt]
+    file delete $res
+    prawn::util::writeAtomic [file join $dir drc.tcl] [string map [list @GDS@ [list $gds] @TOP@ [list $top]] {
+        gds read @GDS@
+        load @TOP@
+        flatten prawn_flat
+        load prawn_flat
+        select top cell
+        drc style drc(full)
+        drc check
+        drc catchup
+        set f [open magicdrc.tmp w]
+        foreach {why boxes} [drc listall why] { puts $f [list [llength $boxes] $why] }
+        puts $f END
+        close $f
+        file rename -force magicdrc.tmp magicdrc.txt
+        quit -noprompt
+    }]
+    set t0 [clock milliseconds]
+    prawn::sim::run $dir drc.tcl magic
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    if {![file exists $res] || [lindex [split [string trim [prawn::util::slurp $res]] \n] end] ne "END"} {
+        prawn::util::fail "Magic DRC of $top left no result (see [prawn::sim::log $dir magic])"
+    }
+    set rules {}
+    foreach line [lrange [split [string trim [prawn::util::slurp $res]] \n] 0 end-1] {
+        lassign $line n why
+        set rule [expr {[regexp {\(([^()]+)\)\s*$} $why -> r] ? $r : $why}]
+        dict incr rules $rule $n
+    }
+    set n [total $rules]
+    dict create clean [expr {$n == 0}] total $n rules $rules lyrdb $res seconds $secs
+}
+
+# Rules where the kit deck and Magic disagree: {RULE KITCOUNT MAGICCOUNT}
+# for each rule that one of them reports and the other does not.
+proc prawn::signoff::disagree {kit magic} {
+    set out {}
+    set k [dict get $kit rules]; set m [dict get $magic rules]
+    foreach r [lsort -unique [concat [dict keys $k] [dict keys $m]]] {
+        set a [expr {[dict exists $k $r] ? [dict get $k $r] : 0}]
+        set b [expr {[dict exists $m $r] ? [dict get $m $r] : 0}]
+        if {($a == 0) != ($b == 0)} { lappend out [list $r $a $b] }
+    }
+    return $out
+}
+
+# A parameter value as the deck holds it (lengths in microns).
+proc prawn::signoff::showParam {k v} {
+    expr {[string tolower $k] in {w l} ? "[format %.6g $v]u" : [format %.6g $v]}
+}
+
+# "W 4u vs 8u, ..." for the parameters whose values differ (layout first).
+proc prawn::signoff::paramDiff {lp sp} {
+    set out {}
+    foreach k [lsort -unique [concat [dict keys $lp] [dict keys $sp]]] {
+        if {![dict exists $lp $k] || ![dict exists $sp $k]} continue
+        set a [dict get $lp $k]; set b [dict get $sp $k]
+        if {abs($a-$b) > 1e-6*max(abs($a),abs($b))} { lappend out "$k [showParam $k $a] vs [showParam $k $b]" }
+    }
+    join $out ", "
+}
+
+# The kit's LVS of cell TOP of GDS against CDL, run in DIR; the verdict
+# from the .lvsdb cross-reference (run_lvs.py exits 0 on a mismatch).
+# Returns a dict:
+#   match     1 when every circuit, subcircuit, net, pin and device pair
+#             is Match; 0 on anything else, a missing or unreadable lvsdb too
+#   error     why there is no verdict ("" when there is one)
+#   nets      mismatched nets {layout NAME schematic NAME status S} ...
+#   pins      mismatched pins, same form; circuits likewise
+#   devices   mismatched devices {layout {NAME CLASS PARAMS} schematic
+#             {NAME CLASS PARAMS} status S diff "W 4u vs 8u"} ...
+#   counts    devices of the extracted netlist by model {MODEL N ...}
+#   lvsdb     the database's path; seconds: LVS wall time
+proc prawn::signoff::lvs {gds cdl top dir} {
+    set gds [need $gds GDS]
+    set cdl [need $cdl "CDL netlist"]
+    file mkdir $dir
+    set dir [file normalize $dir]
+    foreach f [glob -nocomplain -directory $dir *.lvsdb *_extracted.cir] { file delete $f }
+    set db [file join $dir [file rootname [file tail $gds]].lvsdb]
+    set res [dict create match 0 error "" nets {} pins {} circuits {} devices {} counts {} lvsdb $db seconds 0]
+    set t0 [clock milliseconds]
+    prawn::sim::run $dir [kitScript lvs run_lvs.py] klayout \
+        [list --layout=$gds --netlist=$cdl --topcell=$top --run_dir=$dir]
+    dict set res seconds [expr {([clock milliseconds]-$t0)/1000.0}]
+    if {![file exists $db]} {
+        dict set res error "LVS of $top left no [file tail $db] (see [prawn::sim::log $dir klayout])"
+        return $res
+    }
+    set res [dict merge $res [readLvsdb $db [file join $dir xref]]]
+    return $res
+}
+
+# The cross-reference of an LVS database, read by lvsdb.py (KLayout's
+# Python) run in DIR: the keys match error nets pins circuits devices
+# counts of lvs. An unreadable database gives match 0 and the error.
+proc prawn::signoff::readLvsdb {db dir} {
+    set res [dict create match 0 error "" nets {} pins {} circuits {} devices {} counts {}]
+    file mkdir $dir
+    prawn::sim::run $dir [file join $::prawn::libdir lvsdb.py] klayout [list [file normalize $db]]
+    set lines [split [string trim [prawn::util::slurp [prawn::sim::log $dir klayout]]] \n]
+    if {[lindex $lines end] ne "END"} {
+        dict set res error "unreadable [file tail $db] (see [prawn::sim::log $dir klayout])"
+        return $res
+    }
+    set pairs 0
+    set bad 0
+    foreach line $lines {
+        set f [split $line \t]
+        switch -- [lindex $f 0] {
+            REFERENCE {
+                if {[lindex $f 1] == 0} { dict set res error "the schematic read as empty (the deck makes devices of M, C, R elements only)" }
+            }
+            PAIR {
+                lassign $f - kind status circuit l s
+                incr pairs
+                if {$status eq "Match"} continue
+                incr bad
+                set key [dict get {circuit circuits subcircuit circuits net nets pin pins} $kind]
+                dict lappend res $key [dict create layout $l schematic $s status $status]
+            }
+            DEVICE {
+                lassign $f - status circuit ln lc lp sn sc sp
+                incr pairs
+                if {$status eq "Match"} continue
+                incr bad
+                set lp [string map {= " "} $lp]; set sp [string map {= " "} $sp]
+                dict lappend res devices [dict create layout [list $ln $lc $lp] schematic [list $sn $sc $sp] \
+                    status $status diff [paramDiff $lp $sp]]
+            }
+            COUNT { dict set res counts [lindex $f 1] [lindex $f 2] }
+        }
+    }
+    dict set res match [expr {[dict get $res error] eq "" && $pairs > 0 && $bad == 0}]
+    return $res
+}
+
+# Text report of a sign-off: kit DRC, Magic DRC and where they disagree,
+# LVS. Any of the dicts may be "" (not run).
+proc prawn::signoff::report {top kit magic lvs} {
+    set out [list "sign-off of $top"]
+    if {$kit ne ""} {
+        lappend out [format "  kit DRC (full deck, no density): %s, %d markers (%.1f s)" \
+            [expr {[dict get $kit clean] ? "clean" : "FAILS"}] [dict get $kit total] [dict get $kit seconds]]
+        dict for {r n} [dict get $kit rules] { lappend out "    $r: $n" }
+    }
+    if {$magic ne ""} {
+        lappend out [format "  Magic drc(full), second opinion: %d markers (%.1f s)" [dict get $magic total] [dict get $magic seconds]]
+        dict for {r n} [dict get $magic rules] { lappend out "    $r: $n" }
+    }
+    if {$kit ne "" && $magic ne ""} {
+        foreach d [disagree $kit $magic] {
+            lassign $d r a b
+            lappend out "    disagree: $r: kit $a, Magic $b"
+        }
+    }
+    if {$lvs ne ""} {
+        set v [expr {[dict get $lvs match] ? "match" : "NO MATCH"}]
+        lappend out [format "  kit LVS: %s (%.1f s)%s" $v [dict get $lvs seconds] \
+            [expr {[dict get $lvs error] ne "" ? ": [dict get $lvs error]" : ""}]]
+        foreach k {circuits nets pins} {
+            foreach p [dict get $lvs $k] {
+                lappend out "    [string range $k 0 end-1] [dict get $p status]: layout '[dict get $p layout]', schematic '[dict get $p schematic]'"
+            }
+        }
+        foreach d [dict get $lvs devices] {
+            lappend out "    device [dict get $d status]: layout [lrange [dict get $d layout] 0 1], schematic [lrange [dict get $d schematic] 0 1]: [dict get $d diff]"
+        }
+        lappend out "    extracted devices: [dict get $lvs counts]"
+    }
+    join $out \n
+}

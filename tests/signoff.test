@@ -1,0 +1,182 @@
+# Sign-off plumbing (prawn::signoff) on the project's own test cell
+# (tests/cases/sotest.tcl, schematic sotest.sp): the CDL writer, the kit's
+# full DRC, Magic's DRC as a second opinion and the kit's LVS, each with
+# planted faults drawn by variants of the cell's generator. Times on this
+# machine (8 cores): a kit DRC run about 18 s, Magic DRC 1.4 s, LVS 5.5 s;
+# the whole file about 2 min.
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require fileutil
+
+set so [file join $::env(PRAWN_BUILD) signoff]
+set sotcl [file join $::prawnroot tests cases sotest.tcl]
+set sosp [file join $::prawnroot tests cases sotest.sp]
+file mkdir $so
+
+# The test cell's GDS, "" or one planted fault (see sotest.tcl), made once.
+proc layout {{fault ""}} {
+    set name [expr {$fault eq "" ? "clean" : $fault}]
+    if {![info exists ::gds($name)]} {
+        set ::gds($name) [prawn::signoff::generate $::sotcl [file join $::so $name] [list fault $fault]]
+    }
+    return $::gds($name)
+}
+proc soCdl {} {
+    set f [file join $::so sotest.cdl]
+    if {![file exists $f]} { prawn::signoff::cdl [list $::sosp] sotest $f }
+    return $f
+}
+# The names of a list of LVS pairs (nets, pins), both sides, split where
+# KLayout joins a net's several labels ("INP,OUTN").
+proc pairNames {pairs} {
+    set out {}
+    foreach p $pairs { lappend out {*}[split [dict get $p layout] ,] {*}[split [dict get $p schematic] ,] }
+    lsort -unique [lmap n $out {expr {$n eq "" ? [continue] : [string toupper $n]}}]
+}
+
+# --- CDL writer -------------------------------------------------------
+
+# By hand from sotest.sp: wf 2u per finger, so the pair and loads (2
+# fingers) have W 4u and the tail (4 fingers) 8u, L 0.5u; M and C
+# elements (the deck reads no X instance of a kit device), lengths in
+# microns with the u suffix (the deck reads metres).
+test signoff-cdl-1 {CDL of the test cell: M and C elements, W the total width, ng the fingers, lengths in microns} -body {
+    fileutil::cat [soCdl]
+} -result {* sotest, flat, for the kit's KLayout LVS deck: written by PRAWN from
+* sotest.sp
+.SUBCKT sotest vdd vss inp inn outp outn vbn vbp
+Mxmn1 outn inp tail vss sg13_lv_nmos w=4u l=0.5u ng=2
+Mxmn2 outp inn tail vss sg13_lv_nmos w=4u l=0.5u ng=2
+Mxmn5 tail vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+Mxmp3 outn vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+Mxmp4 outp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+Cxc1 outp vss cap_cmim w=5u l=5u m=1
+.ENDS sotest
+}
+
+# By hand from cdl_hier.sp: xl1 sets rw 1u (rppd w 1u, l 20*rw = 20u), xl2
+# keeps 0.5u (l 10u); rppd's body is its third terminal; nets inside a
+# leaf are named by its path; ng 1 is written when the netlist omits it.
+test signoff-cdl-2 {CDL of a hierarchy: flattened, instance parameters applied, rppd with its body, m kept} -body {
+    set f [file join $::so hier.cdl]
+    prawn::signoff::cdl [list [file join $::prawnroot tests cases cdl_hier.sp]] TOP $f
+    lrange [split [string trim [fileutil::cat $f]] \n] 2 end
+} -result {{.SUBCKT top in out vss} {Rxl1.xr in xl1.mid vss rppd w=1u l=20u} {Cxl1.xc xl1.mid x cap_cmim w=3u l=3u m=2} {Mxm x in vss vss sg13_lv_nmos w=3u l=0.13u ng=3 m=2} {Rxl2.xr x xl2.mid vss rppd w=0.5u l=10u} {Cxl2.xc xl2.mid out cap_cmim w=3u l=3u m=2} {.ENDS top}}
+
+test signoff-cdl-3 {CDL: an unknown subckt, a parameter the deck does not read, a missing file are one-line errors with nothing written} -body {
+    set out [file join $::so bad.cdl]
+    set bad [file join $::so bad.sp]
+    fileutil::writeFile $bad "* a MOS with drain area\n.subckt b d g s\nxm d g s s sg13_lv_nmos w=1u l=0.13u as=1p\n.ends b\n"
+    set r {}
+    set msgs {}
+    foreach call [list [list [list $::sosp] nosuch $out] [list [list $bad] b $out] [list [list [file join $::so none.sp]] b $out]] {
+        lappend r [catch {prawn::signoff::cdl {*}$call} e] [llength [split $e \n]] [lindex $::errorCode 1]
+        lappend msgs $e
+    }
+    list $r [file exists $out] [regexp {no subckt 'nosuch'} [lindex $msgs 0]] \
+        [regexp {parameter 'as' of sg13_lv_nmos} [lindex $msgs 1]] [regexp {no SPICE file} [lindex $msgs 2]]
+} -result {{1 1 USER 1 1 USER 1 1 USER} 0 1 1 1}
+
+# The committed design's op-amp: its two rppd (xrza, xrzb: o1a/o1b to
+# za/zb, body vss) come out as 3-terminal R elements.
+test signoff-cdl-4 {CDL of the sized op-amp: the nulling rppd as 3-terminal R elements with their body, every MOS an M element} -body {
+    set d [file join $::so design]
+    exec [info nameofexecutable] [file join $::prawnroot bin prawn] design [file join $::prawnroot targets adc10b20m.tcl] $d
+    set f [prawn::signoff::cdl [list [file join $d opamp.sp]] opamp [file join $::so opamp.cdl]]
+    set lines [split [fileutil::cat $f] \n]
+    set r [lmap l [lsearch -all -inline -regexp $lines {^R}] {lrange $l 0 4}]
+    set c [prawn::spice::parse [list [fileutil::cat [file join $d opamp.sp]]]]
+    set mos [llength [lsearch -all -inline -index 1 -glob [prawn::spice::flatten $c opamp] sg13_lv_*]]
+    list $r [expr {[llength [lsearch -all -regexp $lines {^M\S+ \S+ \S+ \S+ \S+ sg13_lv_[np]mos w=\S+u l=\S+u ng=\d+}]] == $mos}] \
+        [llength [lsearch -all -regexp $lines {^X}]]
+} -result {{{Rxrza o1a za vss rppd} {Rxrzb o1b zb vss rppd}} 1 0}
+
+# --- kit DRC ----------------------------------------------------------
+
+test signoff-drc-1 {kit DRC, full deck without density: the test cell is clean by its .lyrdb} -body {
+    set r [prawn::signoff::drc [layout] sotest [file join $::so clean drc]]
+    list [dict get $r clean] [dict get $r total] [dict get $r rules] [file exists [dict get $r lyrdb]]
+} -result {1 0 {} 1}
+
+test signoff-drc-2 {planted fault: a Metal1 square 0.15 um from the VDD strap fails M1.b (0.18) and nothing else} -body {
+    set r [prawn::signoff::drc [layout m1space] sotest [file join $::so m1space drc]]
+    list [dict get $r clean] [dict keys [dict get $r rules]]
+} -result {0 M1.b}
+
+# The second cap's plates sit 0.5 um from the first's: MIM.b (0.6 um) and
+# their TopMetal1 plates 0.4 um apart (TM1.b, 1.64 um) both fail; the
+# bottom plates overlap (one Metal5 shape), so no M5 rule.
+test signoff-drc-3 {planted fault: two MIM caps 0.5 um apart fail MIM.b (0.6), which only the maximal deck holds} -body {
+    set r [prawn::signoff::drc [layout mimspace] sotest [file join $::so mimspace drc]]
+    list [dict get $r clean] [lsort [dict keys [dict get $r rules]]]
+} -result {0 {MIM.b TM1.b}}
+
+test signoff-drc-4 {planted fault: a run that leaves no report (a top cell the GDS lacks) is an error, never clean} -body {
+    list [catch {prawn::signoff::drc [layout] nosuch [file join $::so clean drcbad]} e] [lindex $::errorCode 1] \
+        [regexp {left no sotest_nosuch_full.lyrdb: the run failed} $e]
+} -result {1 USER 1}
+
+test signoff-drc-5 {the .lyrdb reader counts items per category; a file that is no report is an error} -body {
+    set f [file join $::so two.lyrdb]
+    fileutil::writeFile $f "<?xml version='1.0'?>\n<report-database>\n <items>\n  <item>\n   <category>'M1.b'</category>\n  </item>\n  <item>\n   <category>'M1.b'</category>\n  </item>\n  <item>\n   <category>'V1.b'</category>\n  </item>\n </items>\n</report-database>\n"
+    set g [file join $::so junk.lyrdb]
+    fileutil::writeFile $g "Traceback (most recent call last):\n"
+    list [prawn::signoff::lyrdbCounts $f] [catch {prawn::signoff::lyrdbCounts $g} e] $e
+} -match glob -result {{M1.b 2 V1.b 1} 1 {unreadable DRC report *junk.lyrdb}}
+
+# --- Magic DRC, second opinion ----------------------------------------
+
+# Magic reports MIM.e ("MiM cap spacing to unrelated metal6") on the
+# kit's own cap_cmim cell with a TopMetal1 strap of the same net, which
+# the kit deck does not (signoff-notes item 4): its only marks on the
+# clean cell, and the one disagreement.
+test signoff-magic-1 {Magic drc(full) on the clean cell: only its known MIM.e false positive, listed as a disagreement with the kit deck} -body {
+    set m [prawn::signoff::magicDrc [layout] sotest [file join $::so clean mdrc]]
+    # the kit deck on the clean cell: nothing (signoff-drc-1)
+    set k [dict create clean 1 total 0 rules {} seconds 0]
+    list [dict keys [dict get $m rules]] [prawn::signoff::disagree $k $m] \
+        [regexp {disagree: MIM.e: kit 0, Magic \d+} [prawn::signoff::report sotest $k $m ""]]
+} -match glob -result {MIM.e {{MIM.e 0 *}} 1}
+
+test signoff-magic-2 {planted fault: Magic also catches the Metal1 spacing (M1.b); a GDS that is not there is a one-line error} -body {
+    set m [prawn::signoff::magicDrc [layout m1space] sotest [file join $::so m1space mdrc]]
+    list [dict get $m clean] [lsort [dict keys [dict get $m rules]]] \
+        [catch {prawn::signoff::magicDrc [file join $::so nosuch.gds] sotest [file join $::so mdrcbad]} e] $e
+} -match glob -result {0 {M1.b MIM.e} 1 {no GDS '*nosuch.gds'}}
+
+# --- kit LVS ----------------------------------------------------------
+
+test signoff-lvs-1 {kit LVS: the test cell matches its CDL; device counts of the extracted netlist} -body {
+    set r [prawn::signoff::lvs [layout] [soCdl] sotest [file join $::so clean lvs]]
+    list [dict get $r match] [dict get $r error] [dict get $r nets] [dict get $r devices] [dict get $r counts]
+} -result {1 {} {} {} {cap_cmim 1 sg13_lv_nmos 3 sg13_lv_pmos 2}}
+
+test signoff-lvs-2 {planted fault: OUTN shorted to INP fails LVS, naming both nets} -body {
+    set r [prawn::signoff::lvs [layout short] [soCdl] sotest [file join $::so short lvs]]
+    set names [pairNames [dict get $r nets]]
+    list [dict get $r match] [expr {"INP" in $names}] [expr {"OUTN" in $names}]
+} -result {0 1 1}
+
+test signoff-lvs-3 {planted fault: the OUTP wire to MP4 cut fails LVS, naming OUTP} -body {
+    set r [prawn::signoff::lvs [layout open] [soCdl] sotest [file join $::so open lvs]]
+    list [dict get $r match] [expr {"OUTP" in [pairNames [dict get $r nets]]}]
+} -result {0 1}
+
+# By hand: the tail drawn with 2 fingers of 2 um extracts W 4u; the
+# schematic's is 8u.
+test signoff-lvs-4 {planted fault: the tail at half its fingers fails LVS, the W on both sides reported} -body {
+    set r [prawn::signoff::lvs [layout tail] [soCdl] sotest [file join $::so tail lvs]]
+    list [dict get $r match] [lmap d [dict get $r devices] {dict get $d diff}] \
+        [lmap d [dict get $r devices] {lindex [dict get $d schematic] 0}]
+} -result {0 {{W 4u vs 8u}} XMN5}
+
+test signoff-lvs-5 {planted faults: no lvsdb (a top cell the GDS lacks), an unreadable lvsdb, a schematic of X instances: each a failure with its reason} -body {
+    set a [prawn::signoff::lvs [layout] [soCdl] nosuch [file join $::so clean lvsbad]]
+    set junk [file join $::so junk.lvsdb]
+    fileutil::writeFile $junk "#%lvsdb-klayout\nJ(\n"
+    set b [prawn::signoff::readLvsdb $junk [file join $::so junkxref]]
+    # the simulation netlist itself, X instances: the deck reads no device
+    set c [prawn::signoff::lvs [layout] $::sosp sotest [file join $::so clean lvsx]]
+    lmap r [list $a $b $c] {list [dict get $r match] [dict get $r error]}
+} -match regexp -result {^\{0 \{LVS of nosuch left no sotest.lvsdb .*\}\} \{0 \{unreadable junk.lvsdb .*\}\} \{0 \{the schematic read as empty .*\}\}$}
+
+cleanupTests
