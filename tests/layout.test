@@ -7,57 +7,13 @@
 # the rppd repair, a gap cut in the p+ ring, an n+ ring without contacts,
 # a device whose fingers do not split into the common-centroid units.
 # Also Magic's own DRC on the demo and where it disagrees with the deck.
-# Time: about 1.5 to 2 min on 2 cores (the two DRC runs dominate).
+# Time: about 1.5 min on 2 cores (the two DRC runs dominate).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require fileutil
 
 set dir [file join $::env(PRAWN_BUILD) layout]
 set demo [file join $::prawnroot tests cases layout_demo.tcl]
 set schem [file join $::prawnroot tests cases layout_demo.sp]
-set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech]
-
-# The kit's run_drc.py / run_lvs.py run where they lie, through the job
-# runner: the deck is a two-line Python file that runs the kit's script
-# with its arguments. (prawn::signoff::drc / lvs take this place once the
-# sign-off branch lands.) run_drc.py exits 1 when it finds violations, so
-# the runner marks the planted-fault DRC job FAILED: expected.
-proc kitJob {label sub script args} {
-    set d [file join $::dir $sub]
-    file mkdir $d
-    set deck [file join $d run.py]
-    fileutil::writeFile $deck "import runpy, sys\nsys.argv = \[[join [lmap a [concat [list $script] $args] {string cat ' $a '}] ,]\]\nrunpy.run_path(sys.argv\[0\], run_name='__main__')\n"
-    list $label $d $deck klayout
-}
-
-# Items of a DRC report (.lyrdb): dict rule -> count; {} when clean.
-proc drcItems {d} {
-    set files [glob -nocomplain -directory $d *_full.lyrdb]
-    if {[llength $files] != 1} { error "no full DRC report in $d" }
-    set out {}
-    foreach chunk [lrange [split [string map {<item> \x01} [fileutil::cat [lindex $files 0]]] \x01] 1 end] {
-        if {![regexp {<category>'?([^<']+)'?</category>} $chunk -> cat]} { error "DRC item without a rule in $d" }
-        dict incr out $cat
-    }
-    return $out
-}
-
-# LVS verdict from the .lvsdb cross-reference: every circuit, net, pin
-# and device pair must carry status 1 (the run's exit code says nothing).
-proc lvsMatch {d} {
-    set files [glob -nocomplain -directory $d *.lvsdb]
-    if {[llength $files] != 1} { return 0 }
-    set text [fileutil::cat [lindex $files 0]]
-    set i [string first "\nZ(" $text]
-    if {$i < 0} { return 0 }
-    set xref [string range $text $i end]
-    set circuits [regexp -all -inline -line {^\s*X\(\S+ \S+ (\S+)} $xref]
-    if {![llength $circuits]} { return 0 }
-    foreach {- s} $circuits { if {$s ne "1"} { return 0 } }
-    foreach {- s} [regexp -all -inline -line {^\s*[NPD]\(\S+ \S+ (\S+)\)} $xref] {
-        if {$s ne "1"} { return 0 }
-    }
-    return 1
-}
 
 # The rppd of the extracted netlist: list of {w l} in um.
 proc extractedRppd {d} {
@@ -70,19 +26,10 @@ proc extractedRppd {d} {
     return $out
 }
 
-# Devices of the extracted netlist by model.
-proc extractedModels {d} {
-    set f [lindex [glob -nocomplain -directory $d *_extracted.cir] 0]
-    set out {}
-    foreach {- m} [regexp -all -inline -line -nocase {^[MRC]\S*\s+(?:\S+\s+){2,4}?(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\s} [fileutil::cat $f]] {
-        dict incr out $m
-    }
-    return [lsort -stride 2 $out]
-}
-
 # Build the demo (with Magic's DRC), keep Magic's raw GDS, repair the
-# rppd, then run the kit's decks as one batch: DRC of the demo, DRC of
-# the planted M2.d cell, LVS of the repaired and of the raw GDS.
+# rppd; the schematic's CDL; the kit's decks through prawn::signoff: DRC
+# of the demo and of the planted M2.d cell, LVS of the repaired and of
+# the raw GDS.
 set t0 [clock milliseconds]
 set gds [prawn::layout::runMagic $demo demo $dir 1]
 set raw [file join $dir demo_raw.gds]
@@ -90,39 +37,35 @@ file copy -force $gds $raw
 set fixed [prawn::layout::fixGds $gds $gds [file join $dir fix]]
 set m2gds [prawn::layout::runMagic [file join $::prawnroot tests cases layout_m2area.tcl] m2area [file join $dir m2area]]
 set tmagic [expr {([clock milliseconds]-$t0)/1000.0}]
-set drcpy [file join $kit drc run_drc.py]
-set lvspy [file join $kit lvs run_lvs.py]
-set jobs [list \
-    [kitJob drc-demo drc $drcpy --path=$gds --topcell=demo --run_dir=[file join $dir drc] --no_density] \
-    [kitJob drc-m2area drc-m2 $drcpy --path=$m2gds --topcell=m2area --run_dir=[file join $dir drc-m2] --no_density] \
-    [kitJob lvs-demo lvs $lvspy --layout=$gds --netlist=$schem --topcell=demo --run_dir=[file join $dir lvs]] \
-    [kitJob lvs-raw lvs-raw $lvspy --layout=$raw --netlist=$schem --topcell=demo --run_dir=[file join $dir lvs-raw]]]
-prawn::sim::runJobs $jobs
-puts "layout.test: Magic and repair [format %.1f $tmagic] s, all with the kit's decks [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s"
+set cdl [file join $dir demo.cdl]
+prawn::signoff::cdl [list $schem] demo $cdl
+set drcDemo [prawn::signoff::drc $gds demo [file join $dir drc]]
+set drcM2 [prawn::signoff::drc $m2gds m2area [file join $dir drc-m2]]
+set lvsDemo [prawn::signoff::lvs $gds $cdl demo [file join $dir lvs]]
+set lvsRaw [prawn::signoff::lvs $raw $cdl demo [file join $dir lvs-raw]]
+puts "layout.test: Magic and repair [format %.1f $tmagic] s, DRC [dict get $drcDemo seconds] + [dict get $drcM2 seconds] s, LVS [dict get $lvsDemo seconds] + [dict get $lvsRaw seconds] s"
 
 test layout-demo-1 {the demo is drawn by Magic from the primitives; the repair gives GatPoly and EXTBlock to its one rppd} -body {
     list [file exists $gds] $fixed
 } -result {1 1}
 
 test layout-drc-1 {the demo is clean on the kit's full DRC deck (main and maximal, density off): no item in the report} -body {
-    list [drcItems [file join $dir drc]] [llength [glob -nocomplain -directory [file join $dir drc] *maximal*.log]]
-} -result {{} 1}
+    list [dict get $drcDemo clean] [dict get $drcDemo rules] [llength [glob -nocomplain -directory [file join $dir drc] *maximal*.log]]
+} -result {1 {} 1}
 
 test layout-drc-2 {planted fault: a lone 0.3 x 0.3 um Metal2 square (0.09 um2 under 0.144) gives exactly one M2.d, a maximal-deck rule; the via stacks beside it (Metal1 to Metal3, Metal1 to TopMetal2, pads grown to min width and area) give none} -body {
-    drcItems [file join $dir drc-m2]
+    dict get $drcM2 rules
 } -result {M2.d 1}
 
 test layout-lvs-1 {the demo matches its hand-written schematic in the kit's LVS (verdict from the .lvsdb); the rppd is extracted once, w 1 l 5 as in the schematic} -body {
-    set d [file join $dir lvs]
-    # by hand from layout_demo.sp: R1 ... rppd w=1u l=5u
-    regexp -line {^R1 .* w=([0-9.]+)u l=([0-9.]+)u} [fileutil::cat $schem] -> sw sl
-    list [lvsMatch $d] [extractedRppd $d] [list $sw $sl] [extractedModels $d]
+    # the schematic's: XR1 RA RB VSS rppd w=1u l=5u
+    regexp -line {^XR1 .* rppd w=([0-9.]+)u l=([0-9.]+)u} [fileutil::cat $schem] -> sw sl
+    list [dict get $lvsDemo match] [extractedRppd [file join $dir lvs]] [list $sw $sl] [lsort -stride 2 [dict get $lvsDemo counts]]
 } -result {1 {{1 5}} {1 5} {cap_cmim 2 rppd 1 sg13_lv_nmos 4 sg13_lv_pmos 4}}
 
 test layout-lvs-2 {planted fault: Magic's GDS without the repair loses the rppd in extraction and the LVS fails} -body {
-    set d [file join $dir lvs-raw]
-    list [lvsMatch $d] [extractedRppd $d]
-} -result {0 {}}
+    list [dict get $lvsRaw match] [extractedRppd [file join $dir lvs-raw]] [dict exists $lvsRaw counts rppd]
+} -result {0 {} 0}
 
 test layout-mos-1 {one MOS from the kit's generator in the four orientations: bounding box, diffusion contact columns (drain on the left of finger 0 as drawn) and gate bar where hand analysis puts them} -body {
     # By hand, w 2 l 0.5 nf 3, from the kit's ruleset (ihp-sg13g2.tcl):

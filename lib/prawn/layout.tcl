@@ -809,14 +809,13 @@ proc prawn::layout::magicDrc {dir top {flat 0}} {
     return $out
 }
 
-# Run one of this folder's KLayout Python scripts (copied beside its run,
-# the runner's decks live in their run folder) with args; returns its
-# printout. Fails with the log's last line when the script fails.
+# Run one of this folder's KLayout Python scripts where it lies, in run
+# folder dir, with args; returns its printout. Fails with the log's last
+# line when the script fails.
 proc prawn::layout::klayoutScript {name dir args} {
     variable here
     file mkdir $dir
-    file copy -force [file join $here $name] [file join $dir $name]
-    set ok [prawn::sim::run $dir [file join $dir $name] klayout $args]
+    set ok [prawn::sim::run $dir [file join $here $name] klayout $args]
     set log [prawn::sim::log $dir klayout]
     set out [expr {[file readable $log] ? [prawn::util::slurp $log] : ""}]
     if {!$ok} {

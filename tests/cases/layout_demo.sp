@@ -1,5 +1,7 @@
 * Hand-written schematic of the layout demo (tests/cases/layout_demo.tcl),
-* for KLayout LVS. Sizes by hand from the demo script:
+* in the form of the design's SPICE (X instances of the kit devices, W
+* total with ng fingers); prawn::signoff::cdl writes the CDL the kit's
+* KLayout LVS reads. Sizes by hand from the demo script:
 *   NMOS A, B: 4 units x 2 fingers x 2 um = W 16 um, 8 fingers, L 0.5 um
 *   PMOS C, D: 2 units x 2 fingers x 2 um = W 8 um, 4 fingers, L 0.5 um
 *   rppd 1 x 5 um, its body terminal in the substrate (VSS through the p+ ring)
@@ -12,15 +14,15 @@
 *   is its own net VDDS.
 .subckt demo INP INN OUTN OUTP TAIL VB VDD VSS RA RB CTA CBA CTB CBB
 + CK CKB X Y Z CKP CKBP PX PY PZ VDDS
-MA OUTN INP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8
-MB OUTP INN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8
-MC OUTN VB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
-MD OUTP VB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
-R1 RA RB VSS rppd w=1u l=5u
-CA CTA CBA cap_cmim w=6u l=6u
-CB CTB CBB cap_cmim w=6u l=6u
-MS1 X CK Y VSS sg13_lv_nmos w=1u l=0.13u ng=2
-MS2 Y CKB Z VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-MS3 PX CKP PY VDDS sg13_lv_pmos w=2u l=0.13u ng=2
-MS4 PY CKBP PZ VDDS sg13_lv_pmos w=1.8u l=0.2u ng=3
+XMA OUTN INP TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8
+XMB OUTP INN TAIL VSS sg13_lv_nmos w=16u l=0.5u ng=8
+XMC OUTN VB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+XMD OUTP VB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4
+XR1 RA RB VSS rppd w=1u l=5u
+XCA CTA CBA cap_cmim w=6u l=6u
+XCB CTB CBB cap_cmim w=6u l=6u
+XMS1 X CK Y VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XMS2 Y CKB Z VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMS3 PX CKP PY VDDS sg13_lv_pmos w=2u l=0.13u ng=2
+XMS4 PY CKBP PZ VDDS sg13_lv_pmos w=1.8u l=0.2u ng=3
 .ends demo
