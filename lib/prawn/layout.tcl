@@ -37,18 +37,20 @@ namespace eval prawn::layout {
     #   encloses the cut by 0.10 (the border), TV1.d: TopMetal1 by 0.42
     #   (0.32 beyond the area).
     # via6 (TopVia2): cut 0.90 + 0.50 border = area 1.90 (TV2.c 0.5).
+    # A via area larger than one cut is filled with cuts at the kit's
+    # spacing (V1.b 0.22, TV1.b 0.42) by Magic's cifout.
     variable via {
-        via1 {lo m1 hi m2 size 0.20 elo 0.045 ehi 0.045 space 0.22}
-        via2 {lo m2 hi m3 size 0.20 elo 0.045 ehi 0.045 space 0.22}
-        via3 {lo m3 hi m4 size 0.20 elo 0.045 ehi 0.045 space 0.22}
-        via4 {lo m4 hi m5 size 0.20 elo 0.045 ehi 0.045 space 0.22}
-        via5 {lo m5 hi m6 size 0.62 elo 0.0 ehi 0.32 space 0.42}
-        via6 {lo m6 hi m7 size 1.90 elo 0.0 ehi 0.0 space 1.06}
+        via1 {lo m1 hi m2 size 0.20 elo 0.045 ehi 0.045}
+        via2 {lo m2 hi m3 size 0.20 elo 0.045 ehi 0.045}
+        via3 {lo m3 hi m4 size 0.20 elo 0.045 ehi 0.045}
+        via4 {lo m4 hi m5 size 0.20 elo 0.045 ehi 0.045}
+        via5 {lo m5 hi m6 size 0.62 elo 0.0 ehi 0.32}
+        via6 {lo m6 hi m7 size 1.90 elo 0.0 ehi 0.0}
     }
     # Tap rings: the tap diffusion is contact 0.16 (Cnt.a) plus Activ
     # enclosure 0.07 (Cnt.c) each side = 0.30, drawn 0.36; its Metal1 the
     # same width (M1.c1 0.05 endcap over the contacts).
-    variable ring {width 0.36 cont 0.16 encl 0.10}
+    variable ring {width 0.36 cont 0.16}
     # NWell beyond the n+ ring diffusion: NW.e 0.24 (NWell enclosure of
     # n+ Activ), drawn 0.40.
     variable nwellEncl 0.40
@@ -379,6 +381,13 @@ proc prawn::layout::mosArray {name devs rows args} {
     dict with o {}
     set hp [expr {[dict get $arr pad]/2.0}]
     set hs [expr {[dict get $arr stub]/2.0}]
+    variable metal
+    # tracks (Metal2) and straps (Metal3) side by side at the pitch
+    foreach m {m2 m3} {
+        if {${-pitch} - max(${-trackw}, [dict get $arr pad]) < [dict get $metal $m s] - 1e-9 || ${-trackw} < [dict get $metal $m w] - 1e-9} {
+            fail "mosArray $name: tracks ${-trackw} wide at pitch ${-pitch} break $m's width [dict get $metal $m w] or space [dict get $metal $m s]"
+        }
+    }
     set pitch ${-pitch}; set tw ${-trackw}; set gap ${-gap}; set margin ${-margin}
     if {![llength $rows]} { fail "mosArray $name: no rows" }
     # units per letter, and the one device type of the array
