@@ -44,7 +44,7 @@ gbw_margin      1.33
 # the second pole's distance above the loop's unity-gain frequency (2.2 for
 # 60 degrees in the one-pole-plus-one sizing; 4.5 after the benches: the
 # cascode and stage-1 output poles take their share of the margin)
-p2_factor       4.5
+p2_factor       3.5
 # bias network and CMFB current as a fraction of the op-amp branches
 bias_overhead   0.15
 # later stages and comparators relative to the first stage's power
@@ -74,14 +74,24 @@ l_cbias         1.0
 gmid_cbias      7
 gmid_ocbias     5
 # stage-2 CMFB continuous capacitor against the output loads' gate
-# capacitance; stage-1 CMFB continuous capacitor (F), small on the Miller
-# node (switched capacitors: half of each)
-cmfb_cap_ratio  1.0
-cmfb1_cc        40e-15
+# capacitance (1.0 at release 0.2 doubled the output load: the worst-case
+# bench showed 0.4 gives 6-8 deg more phase margin and no slow tail);
+# stage-1 CMFB continuous capacitor (F) on the Miller node (40 fF at
+# release 0.2 left the stage-1 output common mode, and so the output
+# devices' current, drifting through the residue's transitions); switched
+# capacitor of both CMFBs (F) and the error to which it settles within a
+# phase (sets the CMFB switches' width)
+cmfb_cap_ratio  0.4
+cmfb1_cc        200e-15
+cmfb_sw_cap     110e-15
+cmfb_sw_settle  1e-3
 # finger width of every matched device (um)
 wfinger         2.0
-# bias current into the op-amp's ibias pin
+# bias current into the op-amp's ibias pin, and the fraction of it each of
+# the bias network's seven branches carries (1 at release 0.2: the bias
+# network drew 70 uA, 13 % of the op-amp)
 ibias           10e-6
+bias_branch     0.5
 # nulling resistor Rz = rz_factor/gm2 (rppd, width in um): above 1 the
 # zero moves into the left half plane and buys phase margin at the slow
 # low-supply corners; more widens the noise bandwidth past the hot corners'

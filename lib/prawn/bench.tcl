@@ -17,12 +17,16 @@ namespace eval prawn::bench {
         ac     loop
         settle loop
         flip   flip
-        cmfb   loop
     }
-    variable settleStep  4
+    # worst-case bench (settle): periods of the CMFB's start from cmfbOffset
+    # off its rest with the output held at -0.5 V, full-scale transitions
+    # in a row, periods the last residue is held (the CM drifts under a
+    # held full-scale residue for about ten periods)
+    variable settleStart  16
+    variable settleToggle 5
+    variable settleHold   10
     # slew is read after the input edge's capacitive feed-through (1 ns)
     variable slewSkip    1e-9
-    variable cmfbPeriods 20
     variable cmfbOffset  0.05
     # half-range of the bottom-plate sweep for the output range, and step
     variable sweepHalf 0.45
@@ -135,7 +139,7 @@ proc prawn::bench::writeDesign {t steps dir} {
 
 # Deck text of one bench at one corner in directory dir.
 proc prawn::bench::deck {t bench c design dir} {
-    variable benches; variable settleStep; variable slewSkip; variable cmfbPeriods; variable cmfbOffset
+    variable benches; variable settleStart; variable settleToggle; variable settleHold; variable slewSkip; variable cmfbOffset
     variable sweepHalf; variable sweepStep
     lassign $c m k temp s seed
     set vdd [expr {$s*[dict get $t vdd]}]
@@ -154,12 +158,31 @@ proc prawn::bench::deck {t bench c design dir} {
             lappend map @VSWEEP@ [format "%.4f %.4f %g" [expr {$vcm-$sweepHalf}] [expr {$vcm+$sweepHalf}] $sweepStep]
         }
         settle {
-            set ts [expr {$settleStep*$tper}]
+            # the bottom plates of Cs step by -+2 vb0 at the start of each
+            # toggling amplify phase: the output swings -+1 V differential
             set vb0 0.25
-            set bpwave [format "pwl(0 %g %g %g %g %g)" [expr {$vcm+$vb0}] $ts [expr {$vcm+$vb0}] [expr {$ts+50e-12}] [expr {$vcm-$vb0}]]
+            set cmoff $cmfbOffset
             set thold 0.5e-9
-            lappend map @TSTEP@ [expr {$ts+$slewSkip}] @TMEAS@ [expr {$ts+$tamp}] @TFINAL@ [expr {$ts+4*$tper+$tamp}] \
-                @TSTOP@ [expr {$ts+4*$tper+$tamp+1e-9}]
+            set pts [list 0 [expr {$vcm+$vb0}]]
+            set v $vb0
+            for {set i 0} {$i < $settleToggle} {incr i} {
+                set ts [expr {($settleStart+$i)*$tper}]
+                lappend pts [format %.6e $ts] [expr {$vcm+$v}]
+                set v [expr {-$v}]
+                lappend pts [format %.6e [expr {$ts+50e-12}]] [expr {$vcm+$v}]
+            }
+            set bpwave "pwl([join $pts { }])"
+            set tlast [expr {($settleStart+$settleToggle-1)*$tper}]
+            set nper [expr {$settleStart+$settleToggle+$settleHold}]
+            set cm {}
+            for {set i $settleStart} {$i < $nper} {incr i} {
+                lappend cm [format "meas tran cm%d find vocm at=%.6e" $i [expr {$i*$tper+$tamp-0.1e-9}]] \
+                    "if abs(cm$i) > cm_output" "  let cm_output = abs(cm$i)" "end"
+            }
+            lappend map @NSTART@ $settleStart @NTOGGLE@ $settleToggle @NHOLD@ $settleHold @CMOFF@ $cmoff \
+                @TSTEP@ [expr {$tlast+$slewSkip}] @TMEAS@ [expr {$tlast+$tamp}] @TFINAL@ [expr {$tlast+$tper+$tamp}] \
+                @TI0@ [expr {$settleStart*$tper}] @TI1@ [expr {($settleStart+$settleToggle)*$tper}] \
+                @CMMEAS@ [join $cm \n] @TSTOP@ [expr {$nper*$tper}]
         }
         flip {
             # sample 2 periods, amplify 4 periods, twice; inputs +-dvin/2
@@ -175,13 +198,6 @@ proc prawn::bench::deck {t bench c design dir} {
             set ta [expr {$t2-$tper+$tamp-$e}]
             set tb [expr {$t3+4*$tper-$tper+$tamp-$e}]
             lappend map @TA@ $ta @TB@ $tb @TSTOP@ [expr {$tb+1e-9}] @DVIN@ [expr {$dvin}]
-        }
-        cmfb {
-            set cmoff $cmfbOffset
-            set thold 0.5e-9
-            set tp0 [expr {($cmfbPeriods-1)*$tper}]
-            lappend map @NPER@ $cmfbPeriods @CMOFF@ $cmoff @TP0@ $tp0 @TSTOP@ [expr {$cmfbPeriods*$tper}] \
-                @TA@ [expr {$tp0+$tamp-0.1e-9}] @TB@ [expr {$tp0-$tper+$tamp-0.1e-9}]
         }
         default { prawn::util::fail "unknown bench '$bench'" }
     }

@@ -16,9 +16,9 @@ namespace eval prawn::check {
         gain_sigma   flip
         psrr_dc      ac
         psrr_10m     ac
-        current      cmfb
+        current      settle
         output_swing ac
-        cm_output    cmfb
+        cm_output    settle
         comp_offset  compoff
         kickback     kick
         sndr         fft
@@ -28,7 +28,7 @@ namespace eval prawn::check {
     # table gives them a line of their own, corner label suffix "stage"
     variable stageRows {settling gain_error}
     # benches of the op-amp and of the whole stage
-    variable opBenches {ac settle flip cmfb}
+    variable opBenches {ac settle flip}
     variable stBenches {sgain fft spur kick compoff}
     # Monte Carlo seeds of the stage benches (offset and gain error) per
     # form: the full form holds the brief's 30; CI's short form a short
@@ -36,7 +36,7 @@ namespace eval prawn::check {
     variable stageSeeds {short 10 full 30}
     # CPU seconds of each bench (ngspice at typical, short form; measured
     # 2026-12-16): the batch starts the longest first
-    variable cost {spur 180 fft 75 kick 28 sgain 26 settle 23 compoff 21 cmfb 21 flip 13 ac 2}
+    variable cost {spur 180 fft 75 settle 50 kick 28 sgain 26 compoff 21 flip 13 ac 2}
     # the short form's corner of each row: the last full form's worst
     variable worstFile reports/worst_corners.tsv
     # the AC bench alone screens the extremes for the short form
@@ -80,17 +80,12 @@ proc prawn::check::figures {t base c benchList} {
                 if {$sw ne ""} { dict set f output_swing $sw }
             }
             settle {
-                foreach k {settling slew_rate} {
+                foreach k {settling slew_rate current cm_output} {
                     if {[dict exists $r $k]} { dict set f $k [dict get $r $k] }
                 }
             }
             flip {
                 if {[dict exists $r gain_error]} { dict set f gain_error_signed [dict get $r gain_error] }
-            }
-            cmfb {
-                foreach k {cm_output current} {
-                    if {[dict exists $r $k]} { dict set f $k [dict get $r $k] }
-                }
             }
         }
     }

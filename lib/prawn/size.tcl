@@ -32,8 +32,8 @@ namespace eval prawn::size {
         gmid_cap_fraction frac
         corner          word
         l_casc pos gmid_casc pos l_load pos gmid_load pos l_tail pos gmid_tail pos
-        l_o2 pos gmid_o2 pos l_cbias pos gmid_cbias pos gmid_ocbias pos gbw_margin pos l_ocasc pos cmfb_cap_ratio pos cmfb1_cc pos wfinger pos
-        ibias pos rz_factor pos rz_w pos
+        l_o2 pos gmid_o2 pos l_cbias pos gmid_cbias pos gmid_ocbias pos gbw_margin pos l_ocasc pos cmfb_cap_ratio pos cmfb1_cc pos cmfb_sw_cap pos cmfb_sw_settle frac wfinger pos
+        ibias pos bias_branch frac rz_factor pos rz_w pos
         sw_lsb_fraction pos sw_tg_wmax pos boot_ratio pos comp_margin pos comp_l pos
     }
 }
@@ -166,38 +166,47 @@ proc prawn::size::analyse {t} {
         {*}$S gmgds_$role "gm/gds there" [prawn::tables::lookup $dev $corner $l gmid $g gmgds -temp $ttab] 1 "table"
     }
 
-    # -- op-amp: iterate the input capacitance into beta
-    set cin 0.0
-    for {set it 0} {$it < 20} {incr it} {
+    # -- op-amp: iterate the input capacitance into beta, and the stage-2
+    # CMFB's continuous capacitors (a fraction of the output loads' gate
+    # capacitance, sized by the load current) into the load they add
+    set cin 0.0; set ccm2 0.0
+    set dv [expr {$vfs_diff/2.0}]
+    set sr [expr {$dv/$tslew}]
+    set cggo2 [prawn::tables::lookup nmos $corner $l_o2 gmid $gmid_o2 cggw -temp $ttab]
+    set idwo2 [prawn::tables::lookup nmos $corner $l_o2 gmid $gmid_o2 idw -temp $ttab]
+    for {set it 0} {$it < 30} {incr it} {
         set beta [expr {$cf/($cs+$cf+$cin)}]
-        set cleff [expr {$cl2 + (1-$beta)*$cf}]
+        set cleff [expr {$cl2 + (1-$beta)*$cf + $ccm2}]
         set ccnoise [expr {2*$opamp_noise_excess*$kT*$beta/$vna2}]
         set cc [expr {max($cc_ratio*$cleff, $ccnoise)}]
         set gbw [expr {$fu/$beta}]
         set gbwreq [expr {$gbw_margin*max($gbw, [prawn::spec::limit $specrows gbw])}]
         set gm1 [expr {2*$pi*$gbwreq*$cc}]
-        set i1 [expr {$gm1/[dict get $gmid in]}]
-        set win [expr {$i1/[prawn::tables::lookup nmos $corner $channel_l_in gmid [dict get $gmid in] idw -temp $ttab]}]
+        set win [expr {$gm1/[dict get $gmid in]/[prawn::tables::lookup nmos $corner $channel_l_in gmid [dict get $gmid in] idw -temp $ttab]}]
         set cinNew [expr {$win*[prawn::tables::lookup nmos $corner $channel_l_in gmid [dict get $gmid in] cggw -temp $ttab]}]
-        if {abs($cinNew-$cin) < 1e-18} break
-        set cin $cinNew
+        set gm2 [expr {$p2_factor*2*$pi*$beta*$gbwreq*$cleff}]
+        set i2 [expr {max($gm2/[dict get $gmid out], $sr*($cleff+$cc))}]
+        set ccm2New [expr {$cmfb_cap_ratio*2*$i2/$idwo2*$cggo2}]
+        if {abs($cinNew-$cin) < 1e-18 && abs($ccm2New-$ccm2) < 1e-18} break
+        set cin $cinNew; set ccm2 $ccm2New
     }
     {*}$S cin "op-amp input capacitance per side (input pair Cgg)" $cin F "W_in * Cgg/W (tables), iterated"
     {*}$S beta "feedback factor" $beta 1 "beta = Cf/(Cs+Cf+Cin)"
-    {*}$S cleff "effective load per side" $cleff F "C_L,eff = C_L + (1-beta) Cf"
+    {*}$S ccm2 "stage-2 CMFB continuous capacitor per side" $ccm2 F \
+        "cmfb_cap_ratio * Cgg of both output loads (W_o2 = I2/(ID/W)), iterated"
+    {*}$S cleff "effective load per side" $cleff F "C_L,eff = C_L + (1-beta) Cf + C_CMFB2 (ctl is a differential ground)"
     {*}$S cc_noise "Miller capacitor for the amplify-phase noise" $ccnoise F \
         "v_in^2 = 2 X kT beta / Cc (X = $opamp_noise_excess) = (1-noise_split) vn^2"
     {*}$S cc "Miller capacitor per side" $cc F "Cc = max(cc_ratio*C_L,eff, Cc,noise)"
     {*}$S gbw_settle "GBW for settling" $gbw Hz "GBW = f_u / beta"
     {*}$S gbw "GBW in force (settling or spec row gbw)" $gbwreq Hz "gbw_margin * max(GBW_settle, spec)"
     set gm1 [{*}$S gm1 "input-pair gm per side" $gm1 S "gm1 = 2 pi GBW Cc"]
-    set ptwo [{*}$S gm2 "second-stage gm per side" [expr {$p2_factor*2*$pi*$beta*$gbwreq*$cleff}] S \
+    set ptwo [{*}$S gm2 "second-stage gm per side" $gm2 S \
         "p2 = gm2/C_L,eff >= $p2_factor * 2 pi beta GBW (60 deg, zero cancelled by a nulling resistor)"]
-    set dv [expr {$vfs_diff/2.0}]
-    set sr [{*}$S sr "slew rate per side" [expr {$dv/$tslew}] V/s "SR = (VFS,diff/2) / t_slew: worst step, no reset"]
+    {*}$S sr "slew rate per side" $sr V/s "SR = (VFS,diff/2) / t_slew: worst step, no reset"
     set i1 [{*}$S i1 "input branch current per side" [expr {max($gm1/[dict get $gmid in], $sr*$cc/2)}] A \
         "max(gm1/(gm/ID)_in, SR*Cc/2): the tail slews Cc"]
-    set i2 [{*}$S i2 "output branch current per side" [expr {max($ptwo/[dict get $gmid out], $sr*($cleff+$cc))}] A \
+    set i2 [{*}$S i2 "output branch current per side" $i2 A \
         "max(gm2/(gm/ID)_out, SR*(C_L,eff+Cc))"]
     set itot [{*}$S itot "op-amp current with CMFB and bias" [expr {(2*$i1+2*$i2)*(1+$bias_overhead)}] A \
         "(2 I1 + 2 I2) (1 + bias_overhead)"]
