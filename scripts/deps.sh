@@ -33,3 +33,29 @@ if [ ! -f "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib" ]; the
     echo "deps: IHP SG13G2 kit not found under PDK_ROOT=$PDK_ROOT" >&2
     exit 1
 fi
+# klayout-pex (kpex), the parasitic extractor (prawn::extract): a Python
+# 3.12 venv outside the repository (PRAWN_KPEX_VENV, else the user's
+# cache); prawn::extract::venv finds it at the same place. kpex needs
+# Python >= 3.12; this machine kind has it under pyenv (PRAWN_PY312
+# overrides).
+venv="${PRAWN_KPEX_VENV:-${XDG_CACHE_HOME:-$HOME/.cache}/prawn/kpex-venv}"
+kpexver=0.6.12
+# the installed version is read from its dist-info folder (pip show takes 0.7 s)
+if [ ! -x "$venv/bin/kpex" ] || ! ls -d "$venv"/lib/python3*/site-packages/klayout_pex-$kpexver.dist-info >/dev/null 2>&1; then
+    py=""
+    for c in "${PRAWN_PY312:-}" /root/.pyenv/versions/3.12.1/bin/python python3.13 python3.12; do
+        [ -n "$c" ] || continue
+        if command -v "$c" >/dev/null 2>&1 && "$c" -c 'import sys, venv, ensurepip; sys.exit(sys.version_info < (3, 12))' 2>/dev/null; then py="$c"; break; fi
+    done
+    if [ -z "$py" ]; then
+        echo "deps: klayout-pex needs Python >= 3.12 with venv (set PRAWN_PY312 to its interpreter)" >&2
+        exit 1
+    fi
+    echo "deps: installing klayout-pex $kpexver into $venv"
+    rm -rf "$venv"
+    if ! { "$py" -m venv "$venv" && "$venv/bin/python" -m pip install -q "klayout-pex==$kpexver"; } >"${TMPDIR:-/tmp}/prawn-kpex-install.log" 2>&1; then
+        rm -rf "$venv"
+        echo "deps: klayout-pex install failed (log: ${TMPDIR:-/tmp}/prawn-kpex-install.log)" >&2
+        exit 1
+    fi
+fi

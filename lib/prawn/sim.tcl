@@ -1,9 +1,11 @@
 # One job runner for every external tool run: ngspice benches and the
-# characterization, xschem netlisting and OpenVAF now, Magic and KLayout next. Every job goes
-# through runJobs: progress on stdout, exit status, a log beside its deck.
+# characterization, xschem netlisting, OpenVAF, Magic, KLayout and
+# klayout-pex. Every job goes through runJobs: progress on stdout, exit
+# status, a log beside its deck.
 namespace eval prawn::sim {
     # tool  log file  environment  command line (@DECK@: the job's deck,
-    # see deckWord; @ARGS@: the job's own extra words). The kit's .spiceinit reads PDK;
+    # see deckWord, for kpex the GDS; @ARGS@: the job's own extra words;
+    # @KPEX@: kpexExe). The kit's .spiceinit reads PDK;
     # this ngspice is built with OpenMP, whose spinning threads make two
     # runs sharing two cores 50x slower, so waiting threads must sleep.
     variable tools {
@@ -12,6 +14,7 @@ namespace eval prawn::sim {
         klayout {log klayout.log env {PDK=ihp-sg13g2} argv {@PYTHON@ @DECK@ @ARGS@}}
         openvaf {log openvaf.log env {} argv {openvaf @DECK@ @ARGS@}}
         xschem  {log xschem.log  env {PDK=ihp-sg13g2} argv {xschem -n -s -q -x --rcfile @XSCHEMRC@ -o . @DECK@ @ARGS@}}
+        kpex    {log kpex.log    env {PDK=ihp-sg13g2 KPEX_KLAYOUT_EXE=klayout} argv {@KPEX@ extract --gds @DECK@ @ARGS@}}
     }
     variable pending 0
     variable lastDone {}
@@ -33,6 +36,15 @@ proc prawn::sim::env {{tool ngspice}} {
     if {![dict exists $tools $tool]} { prawn::util::fail "unknown tool '$tool' (known: [join [dict keys $tools] {, }])" }
     dict get $tools $tool env
 }
+
+# klayout-pex's command in its venv, where scripts/deps.sh installs it:
+# PRAWN_KPEX_VENV, else the user's cache (kept out of the repository).
+proc prawn::sim::kpexVenv {} {
+    if {[info exists ::env(PRAWN_KPEX_VENV)]} { return $::env(PRAWN_KPEX_VENV) }
+    set cache [expr {[info exists ::env(XDG_CACHE_HOME)] ? $::env(XDG_CACHE_HOME) : [file join $::env(HOME) .cache]}]
+    file join $cache prawn kpex-venv
+}
+proc prawn::sim::kpexExe {} { file join [kpexVenv] bin kpex }
 
 proc prawn::sim::kitFile {args} {
     file join $::env(PDK_ROOT) ihp-sg13g2 {*}$args
@@ -69,6 +81,7 @@ proc prawn::sim::command {dir deck tool extra} {
             @MAGICRC@ { lappend words $rc }
             @XSCHEMRC@ { lappend words [kitFile libs.tech xschem xschemrc] }
             @PYTHON@ { lappend words $py }
+            @KPEX@ { lappend words [kpexExe] }
             default { lappend words $w }
         }
     }
