@@ -168,7 +168,7 @@ proc prawn::extract::tally {devs {style plain}} {
         set p [dict merge {w 0 l 0 ng 1 m 1} $vals]
         set f [dict get $measure $type]
         set vars [list w [dict get $p w] l [dict get $p l] ng [dict get $p ng] m [dict get $p m]]
-        set n [apply [list {w l ng m} [list expr [dict get $f count]]] {*}[dict values $vars]]
+        set n [expr {round([apply [list {w l ng m} [list expr [dict get $f count]]] {*}[dict values $vars]])}]
         set s [apply [list {w l ng m} [list expr [dict get $f size]]] {*}[dict values $vars]]
         if {![dict exists $out $type]} { dict set out $type {count 0 size 0.0} }
         dict set out $type count [expr {[dict get $out $type count] + $n}]
@@ -246,9 +246,14 @@ proc prawn::extract::writeReplacement {raw top pins out header} {
     }}
     set lines {}
     set i 0
-    foreach d [dict get $raw devs] {
+    set devs [lmap d [dict get $raw devs] {
+        lassign $d n type terms vals
+        list $n $type [lmap t $terms {apply $name $t}] $vals
+    }]
+    set devs [mergeFingers $devs]
+    foreach d $devs {
         lassign $d - type terms vals
-        set ws [list x[incr i] {*}[lmap n $terms {apply $name $n}] $type]
+        set ws [list x[incr i] {*}$terms $type]
         dict for {k v} $vals { lappend ws $k=[format %.6g $v] }
         lappend lines [join $ws " "]
     }
@@ -273,7 +278,50 @@ proc prawn::extract::writeReplacement {raw top pins out header} {
     set text [join [lmap h $header {string cat "* " $h}] \n]
     append text \n ".subckt $top [join $pins { }]" \n [join $lines \n] \n ".ends $top" \n
     prawn::util::writeAtomic $out $text
-    dict create devices [llength [dict get $raw devs]] r [llength [dict get $raw rs]] c [llength $order]
+    dict create fingers [llength [dict get $raw devs]] devices [llength $devs] r [llength [dict get $raw rs]] c [llength $order]
+}
+
+# kpex keeps every finger of a MOS as a device (signoff-notes item 8).
+# Fingers on the same nodes (gate, bulk, the two diffusions either way
+# round) with the same W and L become one device of ng fingers, W the
+# sum, areas and perimeters the sums (a finger drawn the other way round
+# gives its source side to the drain): the kit's model takes them so
+# (as given, ng divides nothing else), and ngspice evaluates one PSP
+# instance instead of ng. Other devices pass as they are.
+proc prawn::extract::mergeFingers {devs} {
+    set order {}; set groups {}
+    foreach d $devs {
+        lassign $d n type terms vals
+        if {![string match sg13_lv_* $type] || [dict exists $vals ng] || [dict exists $vals m]} {
+            lappend order [list one $d]
+            continue
+        }
+        lassign $terms dr g sr b
+        set key [list $type $g $b [lsort [list $dr $sr]] [dict get $vals w] [dict get $vals l]]
+        if {![dict exists $groups $key]} { lappend order [list group $key] }
+        dict lappend groups $key $d
+    }
+    set out {}
+    foreach o $order {
+        lassign $o kind x
+        if {$kind eq "one"} { lappend out $x; continue }
+        set fingers [dict get $groups $x]
+        lassign [lindex $fingers 0] n type terms vals
+        if {[llength $fingers] == 1} { lappend out [lindex $fingers 0]; continue }
+        set sum [dict create w 0.0 as 0.0 ad 0.0 ps 0.0 pd 0.0]
+        foreach f $fingers {
+            set v [lindex $f 3]
+            # the other way round: its source is the first finger's drain
+            set flip [expr {[lindex $f 2 0] ne [lindex $terms 0]}]
+            foreach {k kf} [expr {$flip ? {w w as ad ad as ps pd pd ps} : {w w as as ad ad ps ps pd pd}}] {
+                if {[dict exists $v $kf]} { dict set sum $k [expr {[dict get $sum $k] + [dict get $v $kf]}] }
+            }
+        }
+        set merged [dict create w [dict get $sum w] l [dict get $vals l] ng [llength $fingers]]
+        foreach k {as ad ps pd} { if {[dict exists $vals $k]} { dict set merged $k [dict get $sum $k] } }
+        lappend out [list $n $type $terms $merged]
+    }
+    return $out
 }
 
 # kpex's log: "" when it ran clean, else the first error line. Its LVS
@@ -397,6 +445,29 @@ proc prawn::extract::coupling {file a b} {
         if {$n ne [lsort [list $a $b]]} continue
         set v [prawn::spice::number [lindex $w 3]]
         if {$v eq ""} { prawn::util::fail "$file: capacitor value '[lindex $w 3]' is not a number" }
+        set sum [expr {$sum + $v}]
+    }
+    return $sum
+}
+
+# Capacitance (F) on net NET of a replacement netlist (pex's, nodes NET
+# and its pieces NET__PIECE): the sum of the C elements with one end on
+# a node of the net that matches one of the glob patterns NODES (all its
+# nodes by default) and the other end off the net.
+proc prawn::extract::netCap {file net {nodes *}} {
+    set net [string tolower $net]
+    set sum 0.0
+    foreach l [logical [prawn::util::slurp [need $file netlist]]] {
+        set w [words $l]
+        if {[string tolower [string index [lindex $w 0] 0]] ne "c" || [llength $w] != 4} continue
+        lassign [string tolower $w] - a b v
+        set on [lmap n [list $a $b] {expr {[netOf $n pex] eq $net}}]
+        # one end on the net, the other off it
+        if {[lsort -unique $on] ne "0 1"} continue
+        set mine [expr {[lindex $on 0] ? $a : $b}]
+        if {![llength [lmap p $nodes {expr {[string match $p $mine] ? 1 : [continue]}}]]} continue
+        set v [prawn::spice::number $v]
+        if {$v eq ""} { prawn::util::fail "$file: capacitor value in '$l' is not a number" }
         set sum [expr {$sum + $v}]
     }
     return $sum
