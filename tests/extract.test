@@ -52,7 +52,7 @@ puts [format "extract.test: design folder (kpex CC) %.1f s: %s; kpex RC %.1f s: 
 # Every node name of a netlist's element lines.
 proc nodeNames {file} {
     set out {}
-    foreach l [prawn::extract::logical [fileutil::cat $file]] {
+    foreach l [prawn::spice::lines [fileutil::cat $file]] {
         set w [prawn::extract::words $l]
         switch -glob -- [string tolower [lindex $w 0]] {
             x* { lappend out {*}[lrange $w 1 end-[expr {[llength [lsearch -all $w *=*]] + 1}]] }

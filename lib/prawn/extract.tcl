@@ -30,11 +30,6 @@ namespace eval prawn::extract {
     variable last {}
 }
 
-proc prawn::extract::need {path what} {
-    if {![file isfile $path]} { prawn::util::fail "no $what '$path'" }
-    file normalize $path
-}
-
 # kpex's command, or a one-line error naming the installer.
 proc prawn::extract::kpexExe {} {
     set exe [prawn::sim::kpexExe]
@@ -43,22 +38,6 @@ proc prawn::extract::kpexExe {} {
 }
 
 # -- reading netlists
-
-# Logical lines of a SPICE file: continuations joined, comments and blank
-# lines dropped, case kept (names are matched without case).
-proc prawn::extract::logical {text} {
-    set out {}
-    foreach l [split $text \n] {
-        set l [string trim $l]
-        if {$l eq "" || [string index $l 0] eq "*"} continue
-        if {[string index $l 0] eq "+" && [llength $out]} {
-            lset out end "[lindex $out end] [string range $l 1 end]"
-            continue
-        }
-        lappend out $l
-    }
-    return $out
-}
 
 # Words of a line, "k = v" glued to k=v.
 proc prawn::extract::words {line} {
@@ -74,7 +53,7 @@ proc prawn::extract::readText {text top {what netlist}} {
     set kit $prawn::spice::kit
     set in 0; set found 0
     set res [dict create pins {} devs {} rs {} cs {}]
-    foreach l [logical $text] {
+    foreach l [prawn::spice::lines $text] {
         set w [words $l]
         set first [string tolower [lindex $w 0]]
         if {$first eq ".subckt"} {
@@ -122,7 +101,7 @@ proc prawn::extract::readText {text top {what netlist}} {
 }
 
 proc prawn::extract::read {file top} {
-    readText [prawn::util::slurp [need $file netlist]] $top $file
+    readText [prawn::util::slurp [prawn::signoff::need $file netlist]] $top $file
 }
 
 # -- the checks against the schematic
@@ -350,8 +329,8 @@ proc prawn::extract::pex {gds cdl top dir args} {
     if {[dict size $o] != 1 || [dict get $o -mode] ni {CC RC}} { prawn::util::fail "pex: options are -mode CC|RC, not '$args'" }
     set mode [dict get $o -mode]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $top]} { prawn::util::fail "pex: bad cell name '$top'" }
-    set gds [need $gds GDS]
-    set cdl [need $cdl "CDL netlist"]
+    set gds [prawn::signoff::need $gds GDS]
+    set cdl [prawn::signoff::need $cdl "CDL netlist"]
     set schem [read $cdl $top]
     foreach p [dict get $schem pins] {
         # the replacement parts a net from its pieces by a double underscore
@@ -383,8 +362,8 @@ proc prawn::extract::pex {gds cdl top dir args} {
     set n [writeReplacement $raw $top [dict get $schem pins] $out [list \
         "$top: parasitic extraction by klayout-pex $kpexVersion, 2.5D, mode $mode, the MIM kept as" \
         "cap_cmim; from [file tail $gds] and [file tail $cdl]. Written by PRAWN (prawn::extract::pex):" \
-        "the schematic's pins in its order, node names ngspice takes, each finger" \
-        "of a MOS one device of W/ng as kpex keeps them (areas and perimeters as drawn)."]]
+        "the schematic's pins in its order, node names ngspice takes, the fingers of" \
+        "a MOS on the same nodes one device of ng fingers (W, areas, perimeters summed)."]]
     # the file as written, read back: what a bench will include
     set ext [read $out $top]
     set why [string trim "[checkPins [dict get $schem pins] [dict get $ext pins] $top]\n[checkDevices [dict get $schem devs] [dict get $ext devs]]"]
@@ -402,7 +381,7 @@ proc prawn::extract::pex {gds cdl top dir args} {
 # capacitance and coupling, no resistance; ext2spice with no threshold):
 # returns the path of its SPICE netlist DIR/TOP_magic.spice.
 proc prawn::extract::magicExtract {gds top dir} {
-    set gds [need $gds GDS]
+    set gds [prawn::signoff::need $gds GDS]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $top]} { prawn::util::fail "magic extraction: bad cell name '$top'" }
     file mkdir $dir
     set dir [file normalize $dir]
@@ -438,7 +417,7 @@ proc prawn::extract::magicExtract {gds top dir} {
 proc prawn::extract::coupling {file a b} {
     set a [string tolower $a]; set b [string tolower $b]
     set sum 0.0
-    foreach l [logical [prawn::util::slurp [need $file netlist]]] {
+    foreach l [prawn::spice::lines [prawn::util::slurp [prawn::signoff::need $file netlist]]] {
         set w [words $l]
         if {[string tolower [string index [lindex $w 0] 0]] ne "c" || [llength $w] < 4} continue
         set n [lsort [string tolower [lrange $w 1 2]]]
@@ -457,7 +436,7 @@ proc prawn::extract::coupling {file a b} {
 proc prawn::extract::netCap {file net {nodes *}} {
     set net [string tolower $net]
     set sum 0.0
-    foreach l [logical [prawn::util::slurp [need $file netlist]]] {
+    foreach l [prawn::spice::lines [prawn::util::slurp [prawn::signoff::need $file netlist]]] {
         set w [words $l]
         if {[string tolower [string index [lindex $w 0] 0]] ne "c" || [llength $w] != 4} continue
         lassign [string tolower $w] - a b v
@@ -496,7 +475,8 @@ proc prawn::extract::crossCheck {gds cdl top a b dir args} {
 proc prawn::extract::holder {design top} {
     set hits {}
     foreach f [lsort [glob -nocomplain -directory $design *.sp]] {
-        if {[regexp -nocase -line "^\\s*\\.subckt\\s+[string tolower $top]\\M" [string tolower [prawn::util::slurp $f]]]} { lappend hits $f }
+        # top is a plain name (checked by the caller)
+        if {[regexp -nocase -line "^\\s*\\.subckt\\s+$top\\M" [prawn::util::slurp $f]]} { lappend hits $f }
     }
     if {[llength $hits] != 1} {
         prawn::util::fail "design $design: [expr {[llength $hits] ? "several files define" : "no file defines"}] subckt $top"
