@@ -7,8 +7,8 @@
 # extracted netlists against the schematic. Planted faults: a netlist
 # whose pins are swapped, one missing a device, a layout whose tail has
 # half its fingers, kpex's log with an error, kpex not installed.
-# Time: about 2 min on 2 cores (kpex runs: sotest CC, RC and the tail
-# fault, the demo CC; about 15 to 25 s each).
+# Time: 57 s on 2 cores (taskset -c 0,1; kpex runs: sotest CC 11 s, RC
+# 16 s, the tail fault, the demo CC; Magic and ngspice under 1 s each).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require fileutil
 

@@ -319,6 +319,11 @@ proc prawn::extract::kpexErrors {log} {
 # device (--blackbox true: otherwise kpex replaces it by its geometric
 # capacitance, signoff-notes item 15). -mode CC (default): coupling
 # capacitances only, nets whole; RC: wires cut into R networks too.
+# CC is the default because ngspice runs it: two layout-demo cells (90
+# devices; RC 1,017 R and 2,565 C each) in a 2 us transient took 10 CPU s
+# as the schematic, 17 s in CC (fingers merged; 60 s kept apart), 464 s
+# in RC and 138 s in RC reduced by kpex's TICER; the wires' R moved the
+# outputs by 5 mV at 60 uA of tail current (tests/extract.test: 3 mV).
 # Returns the path of DIR/TOP_pex.sp, the drop-in replacement of the
 # schematic's subckt TOP, written only when its pins and its devices
 # (count and total size per model, dummies aside) agree with the CDL.
