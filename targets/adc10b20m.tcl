@@ -19,11 +19,15 @@ spec            spec/stage1.spec
 # the rest goes to the op-amp in the amplify phase. 0.5 at release 0.1; the
 # noise bench showed the op-amp's share at the hot corners larger than the
 # one-pole estimate (second stage, nulling resistor), so the capacitors
-# take a smaller share and grow (0.27: Cs = Cf = 509 fF)
-noise_split     0.27
+# take a smaller share and grow (0.27: Cs = Cf = 509 fF). 0.22 from release
+# 0.3 on: the worst-case benches put the op-amp's share above the budget at
+# ff/bcs/125C, where the cap corner's -10 % and the widest bandwidth meet
+noise_split     0.22
 # op-amp noise excess over one device: gamma*(1+gm_load/gm_in), both sides.
-# 2 at release 0.1; the noise bench measured about 5 at the sized Cc
-opamp_noise_excess 5
+# 2 at release 0.1; the noise bench measured about 5 at the sized Cc; 6
+# once the CMFB capacitors stopped loading the output (more of the output
+# stage's noise above the loop's unity-gain frequency reaches the output)
+opamp_noise_excess 6
 # non-overlap between the two clock phases
 t_nonoverlap    1e-9
 # share of the amplify phase allowed for slewing; the rest settles linearly
@@ -40,11 +44,16 @@ cc_ratio        0.5
 # GBW aimed above the required figure: in simulation the loop's unity-gain
 # frequency falls about 20 % below gm1/(2 pi Cc) times beta, from the second
 # pole and the stage-1 output capacitance the one-pole sizing leaves out
-gbw_margin      1.33
+# 1.3 after the re-centring: the worst corner (ss/wcs/125C/1.32V) then reads
+# 170 MHz, the 165 MHz design reserve (reserve_gbw) plus a little
+gbw_margin      1.3
 # the second pole's distance above the loop's unity-gain frequency (2.2 for
 # 60 degrees in the one-pole-plus-one sizing; 4.5 after the benches: the
 # cascode and stage-1 output poles take their share of the margin)
-p2_factor       3.5
+# 2.5 once C_L,eff counts the stage-2 CMFB capacitors (4.5 at release 0.2
+# stood in for their uncounted load): lower costs no phase margin at the
+# worst corner (2.5 to 3.5: 0.3 deg) and saves 35 uA
+p2_factor       2.5
 # bias network and CMFB current as a fraction of the op-amp branches
 bias_overhead   0.15
 # later stages and comparators relative to the first stage's power
@@ -59,11 +68,13 @@ corner          ss
 # enough to keep their poles far out; loads and tail long for output
 # resistance and low noise; cascode bias diodes deep in strong inversion so
 # their VGS leaves the cascoded devices a saturation margin.
-l_casc          1.0
+# 0.7 um with gm/ID 17: the NMOS cascodes' poles move up, 2 deg more phase
+# margin at ss/bcs/27C/1.08V and 4 % less noise, at no cost in DC gain
+l_casc          0.7
 # output cascode short: its source node's pole sits near the loop's
 # unity-gain frequency at L = 1 um (about 600 MHz)
 l_ocasc         0.3
-gmid_casc       14
+gmid_casc       17
 l_load          2.0
 gmid_load       8
 l_tail          2.0
@@ -80,11 +91,15 @@ gmid_ocbias     5
 # release 0.2 left the stage-1 output common mode, and so the output
 # devices' current, drifting through the residue's transitions); switched
 # capacitor of both CMFBs (F) and the error to which it settles within a
-# phase (sets the CMFB switches' width)
-cmfb_cap_ratio  0.4
-cmfb1_cc        200e-15
-cmfb_sw_cap     110e-15
-cmfb_sw_settle  1e-3
+# phase (sets the CMFB switches' width). The values: 0.5 and 120 fF
+# balance phase margin (both load a node of the loop) against the output
+# common mode carrying full-scale residues (22 mV worst at ff/bcs/125C);
+# the switched capacitors load neither node while the op-amp amplifies, so
+# 300 fF makes the CMFB converge in about four periods
+cmfb_cap_ratio  0.5
+cmfb1_cc        120e-15
+cmfb_sw_cap     300e-15
+cmfb_sw_settle  1e-2
 # finger width of every matched device (um)
 wfinger         2.0
 # bias current into the op-amp's ibias pin, and the fraction of it each of
@@ -96,7 +111,8 @@ bias_branch     0.5
 # zero moves into the left half plane and buys phase margin at the slow
 # low-supply corners; more widens the noise bandwidth past the hot corners'
 # budget
-rz_factor       3.2
+# 2.8 from release 0.3: 3.2 gave 2 % more noise at the hot, fast corners
+rz_factor       2.8
 rz_w            1.0
 # -- stage switches and comparators (release 0.2, part 2)
 # signal-dependent tracking error of a sampling switch at Nyquist, as a
@@ -113,3 +129,10 @@ boot_ratio      4
 comp_margin     3
 # comparator input device length (um)
 comp_l          0.5
+# on-chip decoupling of the reference pins (refp, refn, vcm; rthp, rthn,
+# vcmi): the largest step a DAC level may take when a sampling capacitor's
+# charge lands on it (V), the decoupling of the pins that carry no DAC
+# charge (F), and the side of the MIM unit the decoupling is built of (um)
+ref_kick        50e-3
+ref_decap_min   1e-12
+decap_unit      20

@@ -111,6 +111,13 @@ proc prawn::bench::mimSide {c} {
     expr {(-4*$sw + sqrt(16*$sw*$sw + 4*$dens*$c))/(2*$dens)}
 }
 
+# Capacitance of a square MIM of side s (um): the kit's area and
+# perimeter terms.
+proc prawn::bench::mimCap {s} {
+    lassign [prawn::size::mimParams] dens
+    expr {$dens*$s*$s + 4*[mimPerimeter]*$s}
+}
+
 proc prawn::bench::mimPerimeter {} {
     set d [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set t [prawn::util::slurp [file join $d capacitors_mod.lib]]
@@ -130,7 +137,7 @@ proc prawn::bench::writeDesign {t steps dir} {
     set lines [list "* MDAC capacitors per side, sized by PRAWN for [dict get $t name]" \
         "* (square MIM sides in um; cx: comparator and switch parasitics)"]
     foreach {n v} [list cs $cs cf $cf cl $cl] {
-        lappend lines [format ".param %s_s=%.3f" $n [mimSide $v]]
+        lappend lines ".param ${n}_s=[prawn::netlist::side [mimSide $v]]"
     }
     lappend lines [format ".param cs=%.4g cf=%.4g cx=%.4g" $cs $cf [dict get $t c_out_extra]]
     prawn::util::writeAtomic [file join $dir mdac.sp] [join $lines \n]\n
@@ -149,7 +156,7 @@ proc prawn::bench::deck {t bench c design dir} {
     set tamp [expr {$tper/2-$tno}]
     set gain 2.0
     set lsb [expr {[dict get $t vfs_diff]/2.0**[dict get $t bits]}]
-    set cmoff 0; set thold 1; set vb0 0; set bpwave ""; set flipsrc ""
+    set cmoff 0; set thold 1; set vb0 0; set bpwave ""; set flipClocks ""; set flipWave ""
     set map [list @CIR@ ckt.cir @RES@ res.txt @SWEEP@ sweep.txt @CORNER@ [label $c] \
         @SEED@ [expr {$seed ? "setseed $seed" : "* nominal devices"}] @GAIN@ $gain @LSB@ $lsb]
     switch -- $bench {
@@ -185,26 +192,22 @@ proc prawn::bench::deck {t bench c design dir} {
                 @CMMEAS@ [join $cm \n] @TSTOP@ [expr {$nper*$tper}]
         }
         flip {
-            # sample 2 periods, amplify 4 periods, twice; inputs +-dvin/2
-            set dvin 0.5
-            set t1 [expr {2*$tper}]; set t2 [expr {6*$tper}]; set t3 [expr {8*$tper}]
-            set e 0.1e-9
-            set flipsrc [join [list \
-                [format "vph ph 0 pwl(0 1 %g 1 %g 0 %g 0 %g 1 %g 1 %g 0)" $t1 [expr {$t1+$e}] $t2 [expr {$t2+$e}] $t3 [expr {$t3+$e}]] \
-                [format "vphe phe 0 pwl(0 1 %g 1 %g 0 %g 0 %g 1 %g 1 %g 0)" [expr {$t1-1e-9}] [expr {$t1-1e-9+$e}] $t2 [expr {$t2+$e}] [expr {$t3-1e-9}] [expr {$t3-1e-9+$e}]] \
-                [format "vip vip 0 pwl(0 %g %g %g %g %g)" [expr {$vcm+$dvin/4}] [expr {$t1+$tper}] [expr {$vcm+$dvin/4}] [expr {$t1+$tper+$e}] [expr {$vcm-$dvin/4}]] \
-                [format "vin vin 0 pwl(0 %g %g %g %g %g)" [expr {$vcm-$dvin/4}] [expr {$t1+$tper}] [expr {$vcm-$dvin/4}] [expr {$t1+$tper+$e}] [expr {$vcm+$dvin/4}]]] \n]
+            # the stage's sequences and phases; inputs are half the
+            # residues (no sub-ADC): g = 0.1 V, fs = 0.24 V (0.48 V residues)
+            set names [expr {$seed ? $prawn::stage::gainSeqMc : [lmap {n b l} $prawn::stage::gainSeq {set n}]}]
+            lassign [prawn::stage::seqPlan $t $names [dict create g 0.1 fs 0.24]] amps ins at
+            set clk [prawn::stage::clocks $t $vdd $amps]
+            set flipClocks [dict get $clk text]
+            set flipWave [prawn::stage::stepInput $clk $ins]
             set thold 0.5e-9
-            set ta [expr {$t2-$tper+$tamp-$e}]
-            set tb [expr {$t3+4*$tper-$tper+$tamp-$e}]
-            lappend map @TA@ $ta @TB@ $tb @TSTOP@ [expr {$tb+1e-9}] @DVIN@ [expr {$dvin}]
+            lappend map @SEQMEAS@ [join [prawn::stage::seqMeas $t $clk $at 0] \n] @TSTOP@ [dict get $clk tstop]
         }
         default { prawn::util::fail "unknown bench '$bench'" }
     }
     set cirmap [list @CORNER@ [label $c] @LIBS@ [libs $c] @TEMP@ $temp @VDD@ $vdd @VCM@ $vcm @VCMI@ [dict get $t vcm_in] \
         @TPER@ $tper @TNO@ $tno @VB0@ $vb0 @TDC@ 1e-3 @VDDAC@ 0 @IBIAS@ [dict get $t ibias] \
         @CMOFF@ [if {$cmoff} {string cat + $cmoff}] @THOLD@ $thold @THOLD2@ [expr {$thold+0.1e-9}] \
-        @BPWAVE@ $bpwave @FLIPSRC@ $flipsrc]
+        @BPWAVE@ $bpwave @CLOCKS@ $flipClocks @INWAVE@ $flipWave]
     set dsn [file normalize $design]
     set cir [string map $cirmap [prawn::util::slurp [prawn::util::root blocks opamp [dict get $benches $bench].cir.in]]]
     set cir [string map [list ".include opamp.sp" ".include [file join $dsn opamp.sp]" \

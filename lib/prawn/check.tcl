@@ -26,7 +26,7 @@ namespace eval prawn::check {
     }
     # rows with a second figure from the whole stage (real switches): the
     # table gives them a line of their own, corner label suffix "stage"
-    variable stageRows {settling gain_error}
+    variable stageRows {settling gain_error cm_output}
     # benches of the op-amp and of the whole stage
     variable opBenches {ac settle flip}
     variable stBenches {sgain fft spur kick compoff}
@@ -53,9 +53,10 @@ proc prawn::check::figures {t base c benchList} {
             set sf [prawn::stage::figures $t $dir [expr {[lindex $c 3]*[dict get $t vdd]}]]
             switch -- $b {
                 sgain {
-                    if {[dict exists $sf settling]} { dict set f settling_stage [dict get $sf settling] }
-                    if {[dict exists $sf gain_error_signed]} { dict set f gain_error_stage_signed [dict get $sf gain_error_signed] }
-                    if {[dict exists $sf offset_signed]} { dict set f offset_stage_signed [dict get $sf offset_signed] }
+                    foreach {from to} {settling settling_stage gain_error_worst gain_error_stage gain_error_signed gain_error_stage_signed
+                            offset_signed offset_stage_signed cm_output cm_output_stage} {
+                        if {[dict exists $sf $from]} { dict set f $to [dict get $sf $from] }
+                    }
                 }
                 compoff {
                     if {[dict exists $sf offset_h]} {
@@ -85,7 +86,11 @@ proc prawn::check::figures {t base c benchList} {
                 }
             }
             flip {
-                if {[dict exists $r gain_error]} { dict set f gain_error_signed [dict get $r gain_error] }
+                # the flip bench runs the stage's worst-case sequences
+                set sf [prawn::stage::seqFigures $r 0.1 [expr {[dict get $t vfs_diff]/2.0**[dict get $t bits]}]]
+                foreach {from to} {gain_error_worst gain_error gain_error_signed gain_error_signed} {
+                    if {[dict exists $sf $from]} { dict set f $to [dict get $sf $from] }
+                }
             }
         }
     }
@@ -323,7 +328,7 @@ proc prawn::check::run {target args} {
         set lab [prawn::bench::label $c]
         dict set allFigures $lab $f
         foreach k {gain_error gain_error_stage} {
-            if {[dict exists $f ${k}_signed]} { dict set f $k [expr {abs([dict get $f ${k}_signed])}] }
+            if {![dict exists $f $k] && [dict exists $f ${k}_signed]} { dict set f $k [expr {abs([dict get $f ${k}_signed])}] }
         }
         dict for {k b} $measured {
             if {$k eq "gain_sigma" || $b ni $benches} continue

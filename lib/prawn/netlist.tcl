@@ -178,7 +178,11 @@ proc prawn::netlist::rppdParams {} {
     list $rsh $rz
 }
 
-proc prawn::netlist::um {v} { format %.3fu [expr {round($v*1e9)/1e3}] }
+# Sizes go to the netlist on a 10 nm grid: the kit's Magic generators draw
+# a device about its centre, so a width, length or MIM side off that grid
+# is drawn rounded and LVS (which compares sizes exactly) fails.
+proc prawn::netlist::um {v} { format %.2fu [expr {round($v*1e8)/1e2}] }
+proc prawn::netlist::side {v} { format %.2f [expr {round($v*1e2)/1e2}] }
 
 # The sized op-amp netlist text.
 proc prawn::netlist::opamp {t steps} {
@@ -195,7 +199,7 @@ proc prawn::netlist::opamp {t steps} {
                 lappend lines ".param ng_$n=[dict get $p ng_$n]"
             }
         } elseif {$k in {cc_s ccm1_s csm1_s ccm2_s csm2_s}} {
-            lappend lines [format ".param %s=%.3f" $k $v]
+            lappend lines ".param $k=[side $v]"
         }
     }
     set hdr [format "* sized by PRAWN for target %s: I1 = %.1f uA, I2 = %.1f uA per side, Cc = %.1f fF, Rz = %.0f ohm" \

@@ -35,6 +35,7 @@ namespace eval prawn::size {
         l_o2 pos gmid_o2 pos l_cbias pos gmid_cbias pos gmid_ocbias pos gbw_margin pos l_ocasc pos cmfb_cap_ratio pos cmfb1_cc pos cmfb_sw_cap pos cmfb_sw_settle frac wfinger pos
         ibias pos bias_branch frac rz_factor pos rz_w pos
         sw_lsb_fraction pos sw_tg_wmax pos boot_ratio pos comp_margin pos comp_l pos
+        ref_kick pos ref_decap_min pos decap_unit pos
     }
 }
 

@@ -45,6 +45,31 @@ namespace eval prawn::stage {
     # level (bench hold), so 3 give the same figures as 6 (sgain at
     # ff/bcs/125 C/1.08 V, to the last digit)
     variable warmup 3
+    # The worst-case sequences of the gain and settling benches (the op-amp's
+    # flip bench with ideal switches, the stage's sgain with its own): name,
+    # the inputs of the nominal periods before, the input of the long
+    # amplify phase (seqLong amplify times) whose end is the settled value
+    # and whose nominal end is what the next stage samples. g: inside the
+    # d = 0 segment (residue +-2g); fs: the largest residues (+-0.48 V).
+    # Gain: held input (h), previous residue at either extreme (p, m);
+    # settling: from one full-scale residue to the other after alternating
+    # ones (up) and after a settled one (dn).
+    variable gainSeq {
+        hp {g g g}     g
+        hm {-g -g -g}  -g
+        pp {fs}        g
+        mp {-fs}       g
+        pm {fs}        -g
+        mm {-fs}       -g
+        up {-fs fs -fs} fs
+        dn {fs}        -fs
+    }
+    # the Monte Carlo seeds run the held gain pair and the transition only
+    variable gainSeqMc {hp hm up}
+    variable seqLong 4
+    # reference pins of the stage benches: ideal sources through this
+    # impedance each (ohm, H: a pad, a bond wire and an off-chip reference)
+    variable refZ {10 1e-9}
     # comparator clock after the fall of p1e: the bootstrapped top-plate
     # switch needs about 0.3 ns to turn off (sgain bench: a 0.1 ns delay let
     # the kickback into the sampled charge, 0.3 % gain error)
@@ -167,7 +192,10 @@ proc prawn::stage::sizes {t opsteps} {
     set wsi [expr {$ngsi*$wf*1e-6}]
     {*}$S w_si "input, feedback and DAC switch width" [expr {$wsi*1e6}] um "fingers of wfinger, rounded up"
     # top switch: both capacitors through one device at the constant vcmi,
-    # the same time constant as the input switch
+    # the same time constant as the input switch (narrower switches were
+    # tried for less channel charge on the top plates: at 8 and 16 um the
+    # real bootstrap no longer brought the top plates back in time at
+    # ss/wcs/27C/1.08V, the residue then remembering the previous one)
     lassign [rStats $char bs [dict get $t vcm_in] [dict get $t vcm_in]] rtop
     lassign [prawn::netlist::quantize [expr {$rtop*($cs+$cf)/($bsmax*$cs)*$wsi}] [expr {$wf*1e-6}]] wst ngst
     {*}$S w_st "top-plate switch width" [expr {$wst*1e6}] um "R(vcmi)/W_st*(Cs+Cf) = Rmax/W_si*Cs"
@@ -191,8 +219,19 @@ proc prawn::stage::sizes {t opsteps} {
     set ngci [expr {max(1, int(ceil($wl/$lc/$wf - 1e-9)))}]
     set wci [expr {$ngci*$wf*1e-6}]
     {*}$S w_ci "comparator input device width" [expr {$wci*1e6}] um "W L / comp_l, fingers of wfinger"
+    # -- on-chip decoupling of the reference pins, in MIM units of one
+    # side: a DAC level gives one sampling capacitor's charge per cycle,
+    # at most Cs*Vref, which may move it by ref_kick at most; the
+    # thresholds and vcmi carry only gate and top-plate charge
+    set cdu [prawn::bench::mimCap [dict get $t decap_unit]]
+    set vref [expr {[dict get $t vfs_diff]/2.0}]
+    set qdac [{*}$S q_dac "charge a DAC level gives per cycle" [expr {$cs*$vref}] C "Cs * Vref"]
+    set mdd [expr {int(ceil($qdac/[dict get $t ref_kick]/$cdu - 1e-9))}]
+    {*}$S c_dec_dac "decoupling per DAC level" [expr {$mdd*$cdu}] F "Q_dac / ref_kick, in units of [dict get $t decap_unit] um"
+    set mdt [expr {max(1, int(ceil([dict get $t ref_decap_min]/$cdu - 1e-9)))}]
+    {*}$S c_dec_th "decoupling per threshold and vcmi" [expr {$mdt*$cdu}] F "ref_decap_min, in units"
     # -- parameters
-    set p [dict create w_si $wsi ng_si $ngsi w_sip [expr {$pratio*$wsi}] ng_sip $ngsi \
+    set p [dict create cdu_s [dict get $t decap_unit] m_dd $mdd m_dt $mdt w_si $wsi ng_si $ngsi w_sip [expr {$pratio*$wsi}] ng_sip $ngsi \
         w_st $wst ng_st $ngst cbs_s [prawn::bench::mimSide $cb] cbf_s [prawn::bench::mimSide $cb] \
         cbt_s [prawn::bench::mimSide $cbt] w_b [expr {$wBoot*1e-6}] \
         w_ci $wci ng_ci $ngci l_ci [expr {$lc*1e-6}] w_ct [expr {2*$wci}] ng_ct [expr {2*$ngci}]]
@@ -206,8 +245,8 @@ proc prawn::stage::netlist {t steps} {
     set lines {}
     dict for {k v} $p {
         if {[string match *_s $k]} {
-            lappend lines [format ".param %s=%.3f" $k $v]
-        } elseif {[string match ng_* $k]} {
+            lappend lines ".param $k=[prawn::netlist::side $v]"
+        } elseif {[string match ng_* $k] || [string match m_* $k]} {
             lappend lines ".param $k=$v"
         } else {
             lappend lines ".param $k=[prawn::netlist::um $v]"
@@ -329,6 +368,97 @@ proc prawn::stage::stepInput {clk values} {
     return "pwl([join $pts { }])"
 }
 
+# The plan of a worst-case sequence bench: the amplify time and input of
+# every period (warm-up first), and for each sequence entry the index of
+# its long phase. vals maps the symbols g and fs to input volts.
+proc prawn::stage::seqPlan {t names vals} {
+    variable warmup; variable gainSeq; variable seqLong
+    set tamp [expr {0.5/[dict get $t fs] - [dict get $t t_nonoverlap]}]
+    set amps [lrepeat $warmup $tamp]; set ins [lrepeat $warmup 0.0]
+    set at {}
+    foreach {name before last} $gainSeq {
+        if {$name ni $names} continue
+        foreach v $before { lappend amps $tamp; lappend ins [seqValue $v $vals] }
+        dict set at $name [llength $amps]
+        lappend amps [expr {$seqLong*$tamp}]; lappend ins [seqValue $last $vals]
+    }
+    list $amps $ins $at
+}
+
+proc prawn::stage::seqValue {v vals} {
+    set sign [expr {[string index $v 0] eq "-" ? -1.0 : 1.0}]
+    expr {$sign*[dict get $vals [string trimleft $v -]]}
+}
+
+# Control lines reading a sequence bench: the differential output at the
+# nominal end (amp_NAME) and at the end (fin_NAME) of each entry's long
+# phase, the decisions there (dfin_NAME, stage only), and the largest
+# output common-mode error at the end of every amplify phase after the
+# warm-up (cm_max). vd, vc and dd are the bench's vectors.
+proc prawn::stage::seqMeas {t clk at {decisions 1}} {
+    variable warmup
+    set tamp [expr {0.5/[dict get $t fs] - [dict get $t t_nonoverlap]}]
+    set starts [dict get $clk ampStart]; set ends [dict get $clk amp]
+    set l {}
+    dict for {name i} $at {
+        lappend l [format "meas tran amp_%s find vd at=%.5e" $name [expr {[lindex $starts $i]+$tamp-0.05e-9}]] \
+            "echo \"amp_$name \$&amp_$name\" >> res.txt" \
+            [format "meas tran fin_%s find vd at=%.5e" $name [lindex $ends $i]] "echo \"fin_$name \$&fin_$name\" >> res.txt"
+        if {$decisions} {
+            lappend l [format "meas tran dfin_%s find dd at=%.5e" $name [lindex $ends $i]] "echo \"dfin_$name \$&dfin_$name\" >> res.txt"
+        }
+    }
+    lappend l "let cm_max = 0"
+    for {set i $warmup} {$i < [llength $ends]} {incr i} {
+        lappend l [format "meas tran cmk%d find vc at=%.5e" $i [lindex $ends $i]] \
+            "if abs(cmk$i) > cm_max" "  let cm_max = abs(cmk$i)" "end"
+    }
+    lappend l "echo \"cm_max \$&cm_max\" >> res.txt"
+    return $l
+}
+
+# Figures of a sequence bench's results r: gain error (the worst of the
+# held and extreme-previous pairs, and the held pair signed), the residue
+# offset, settling after the full-scale transitions (LSB), the common-mode
+# error. g: the gain input; lsb in volts. Missing entries are left out.
+proc prawn::stage::seqFigures {r g lsb} {
+    set f {}
+    set worst -1; set worstSigned 0
+    foreach a {hp pp mp} {
+        foreach b {hm pm mm} {
+            if {![dict exists $r fin_$a] || ![dict exists $r fin_$b]} continue
+            set e [expr {([dict get $r fin_$a]-[dict get $r fin_$b])/(2*$g)/2.0 - 1.0}]
+            if {abs($e) > $worst} { set worst [expr {abs($e)}]; set worstSigned $e }
+            if {$a eq "hp" && $b eq "hm"} {
+                dict set f gain_error_signed $e
+                dict set f offset_signed [expr {([dict get $r fin_hp]+[dict get $r fin_hm])/2.0/(2.0*(1+$e))}]
+            }
+        }
+    }
+    if {$worst >= 0} { dict set f gain_error_worst $worst }
+    set e -1
+    foreach n {up dn} {
+        if {[dict exists $r amp_$n] && [dict exists $r fin_$n]} {
+            set e [expr {max($e, abs([dict get $r amp_$n]-[dict get $r fin_$n])/2.0/$lsb)}]
+        }
+    }
+    if {$e >= 0} { dict set f settling $e }
+    if {[dict exists $r cm_max]} { dict set f cm_output [dict get $r cm_max] }
+    return $f
+}
+
+# The reference sources of a stage bench: each pin from its ideal level
+# through refZ.
+proc prawn::stage::refSources {} {
+    variable refZ
+    lassign $refZ zr zl
+    set l {}
+    foreach {pin level} {vcm {vcmv} refp {vcmv+vref/2} refn {vcmv-vref/2} rthp {vcmv+vref/8} rthn {vcmv-vref/8} vcmi {vcmiv}} {
+        lappend l "v$pin ${pin}_s 0 {$level}" "rz$pin ${pin}_s ${pin}_z $zr" "lz$pin ${pin}_z $pin $zl"
+    }
+    join $l \n
+}
+
 # Deck of a stage bench at corner c in dir. Benches:
 #   sgain  gain (two inputs inside d = 0, long amplify phases) and
 #          settling of the largest residues (+-0.48 V) at the end of the
@@ -342,6 +472,7 @@ proc prawn::stage::stepInput {clk values} {
 # is written to meta.txt beside it.
 proc prawn::stage::deck {t bench c design dir args} {
     variable warmup; variable fft; variable zSupply; variable spurCell; variable spurStages; variable spurLoad; variable spurProbe; variable rSource
+    variable gainSeq; variable gainSeqMc; variable refZ
     set opts [dict merge {-form short} $args]
     lassign $c m k temp s seed
     set vdd [expr {$s*[dict get $t vdd]}]
@@ -351,25 +482,19 @@ proc prawn::stage::deck {t bench c design dir args} {
     set tamp [expr {$T/2-$tno}]
     set vref [expr {[dict get $t vfs_diff]/2.0}]
     set title ""; set supply "rsup vsup vdd 1m"; set snote "ideal (1 mOhm)"; set extra ""
-    set meas {}; set saves {v(oap) v(oan) v(dh) v(dl) i(vsup)}
+    set meas {}; set seqLines {}; set saves {v(oap) v(oan) v(dh) v(dl) i(vsup) v(vcm)}
     set dutText [dut "" vip vin vip vin]
     set meta [dict create bench $bench]
     switch -- $bench {
         sgain {
-            set title "gain and settling with the real switches"
-            set g 0.1; set vs [expr {$vref - 0.01}]
-            set long [expr {2*$T}]
-            set amps [lrepeat $warmup $tamp]
-            set vals [lrepeat $warmup 0.0]
-            foreach v [list $g -$g $vs -$vs] { lappend amps $long; lappend vals $v }
+            set title "gain and settling with the real switches: worst-case sequences"
+            set names [expr {$seed ? $gainSeqMc : [lmap {n b l} $gainSeq {set n}]}]
+            set vals [dict create g 0.1 fs [expr {$vref - 0.01}]]
+            lassign [seqPlan $t $names $vals] amps ins at
             set clk [clocks $t $vdd $amps]
-            set wave [stepInput $clk $vals]
-            set i 0
-            foreach a [lrange [dict get $clk amp] $warmup end] st [lrange [dict get $clk ampStart] $warmup end] {
-                lappend meas [list fin$i $a] [list amp$i [expr {$st+$tamp-0.05e-9}]]
-                incr i
-            }
-            dict set meta inputs [list $g -$g $vs -$vs]
+            set wave [stepInput $clk $ins]
+            set seqLines [seqMeas $t $clk $at 1]
+            dict set meta g 0.1
         }
         fft - spur {
             lassign [dict get $fft [dict get $opts -form]] n cyc
@@ -431,7 +556,9 @@ proc prawn::stage::deck {t bench c design dir args} {
         }
         default { prawn::util::fail "unknown stage bench '$bench'" }
     }
+    lassign $refZ zr zl
     set cirmap [list @TITLE@ $title @CORNER@ [prawn::bench::label $c] @LIBS@ [prawn::bench::libs $c] @TEMP@ $temp \
+        @REFZNOTE@ "$zr ohm and [expr {$zl*1e9}] nH" @REFS@ [refSources] \
         @VDD@ $vdd @VCM@ $vcm @VCMI@ [dict get $t vcm_in] @VREF@ $vref @RSRC@ $rSource \
         @SUPPLYNOTE@ $snote @SUPPLY@ $supply @IBIAS@ [dict get $t ibias] @CLOCKS@ [dict get $clk text] \
         @INPUT@ [input $wave] @DUT@ $dutText @EXTRA@ $extra]
@@ -445,7 +572,7 @@ proc prawn::stage::deck {t bench c design dir args} {
         "set wr_singlescale" "option numdgt=7" \
         [expr {$seed ? "setseed $seed" : "* nominal devices"}] "source ckt.cir" "save [join $saves { }]" \
         [format "tran 0.1n %.6e 0 0.1n" [dict get $clk tstop]] \
-        "let vd = v(oap)-v(oan)" "let dd = v(dh)+v(dl)" "echo \"bench $bench\" > res.txt"]
+        "let vd = v(oap)-v(oan)" "let vc = (v(oap)+v(oan))/2-v(vcm)" "let dd = v(dh)+v(dl)" "echo \"bench $bench\" > res.txt" {*}$seqLines]
     if {$bench eq "kick"} {
         lappend ctl "let vdk = v(oapk)-v(oank)" "let vin_d = v(vip)-v(vin)"
         lassign [dict get $meta window] w0 w1
@@ -503,17 +630,12 @@ proc prawn::stage::figures {t dir vdd} {
     set f {}
     switch -- [dict get $meta bench] {
         sgain {
-            if {[llength [reconstruct $r fin 4 $vref $vdd]] != 4} { return {} }
-            lassign [dict get $meta inputs] g
-            # d = 0 for both gain inputs: the residue alone carries the gain
-            set gain [expr {([dict get $r fin0]-[dict get $r fin1])/(2*$g)}]
-            dict set f gain_error_signed [expr {($gain-2.0)/2.0}]
-            # the residue's offset referred to the input (the behavioural
-            # model's vos)
-            dict set f offset_signed [expr {([dict get $r fin0]+[dict get $r fin1])/2.0/$gain}]
-            set e 0
-            foreach i {2 3} { set e [expr {max($e, abs([dict get $r amp$i]-[dict get $r fin$i]))}] }
-            dict set f settling [expr {$e/2.0/$lsb}]
+            # the gain entries must have decided d = 0 (the residue alone
+            # carries the gain): a wrong decision gives no figure
+            foreach n {hp hm pp mp pm mm} {
+                if {[dict exists $r dfin_$n] && abs([dict get $r dfin_$n]/$vdd - 1.0) > 0.5} { return {} }
+            }
+            set f [seqFigures $r [dict get $meta g] $lsb]
         }
         fft {
             set x [reconstruct $r r [dict get $meta n] $vref $vdd]
