@@ -102,7 +102,9 @@ test check-swing-1 {output range: the span of unit incremental gain, against han
         [lindex [prawn::spec::judge $rows output_swing $bad] 0]
 } -result {1 1 0}
 
-# The cmfb bench's supply current at tt for a target; returns amperes.
+# The worst-case bench's supply current at tt for a target (everything
+# from VDD, the ibias source included); returns amperes and the hand
+# estimate from the mirror ratios.
 proc benchCurrent {tfile name {ibench {}}} {
     set t [prawn::size::readTarget $tfile]
     set steps [prawn::size::analyse $t]
@@ -112,20 +114,25 @@ proc benchCurrent {tfile name {ibench {}}} {
     set base [file join $::env(PRAWN_BUILD) cur-$name]
     prawn::bench::writeDesign $t $steps [file join $base design]
     set dir [file join $base run]
-    prawn::bench::deck $tb cmfb {tt typ 27 1.0 0} [file join $base design] $dir
+    prawn::bench::deck $tb settle {tt typ 27 1.0 0} [file join $base design] $dir
     prawn::sim::run $dir run.sp
     set net [fileutil::cat [file join $base design opamp.sp]]
-    foreach k {t b0 out b4} { regexp -line "^\\.param ng_$k=(\\d+)$" $net -> n($k) }
+    foreach k {t b0 bh out b4} { regexp -line "^\\.param ng_$k=(\\d+)$" $net -> n($k) }
+    # the pin, the branches at ng_bh/ng_b0 of it (b1, b3, b7, b9 with b8,
+    # b14, b10: six), the tail at ng_t/ng_b0, two output branches at
+    # ng_out/ng_b4 of a branch's current
+    set ib [dict get $t ibias]
+    set ibr [expr {$ib*double($n(bh))/$n(b0)}]
     list [dict get [prawn::bench::readResults $dir] current] \
-        [expr {[dict get $t ibias]*(double($n(t))/$n(b0) + 2.0*$n(out)/$n(b4) + 8)}]
+        [expr {$ib + 6*$ibr + $ib*double($n(t))/$n(b0) + 2.0*$ibr*$n(out)/$n(b4)}]
 }
 
 test check-current-1 {supply current: the mirror ratios by hand, and a planted doubled bias} -body {
     set rows [prawn::spec::load [prawn::spec::default]]
-    # hand: every branch mirrors ibias by finger ratio: the tail
-    # ng_t/ng_b0, two output branches ng_out/ng_b4 each, and eight bias
-    # branches of ibias (the pin, b1, b3, b7, b10, b14, and b12 at two);
-    # channel-length modulation keeps the simulation within 15 %
+    # hand: every branch mirrors ibias by finger ratio (benchCurrent); the
+    # bench's full-scale transitions add the output stage's slewing
+    # current, and channel-length modulation moves each mirror: the
+    # simulation within 15 % of the mirror sum
     lassign [benchCurrent $::target nominal] i hand
     # planted fault: the design sized for 10 uA fed twice that: every
     # branch doubles

@@ -197,7 +197,8 @@ proc prawn::stage::sizes {t opsteps} {
     # real bootstrap no longer brought the top plates back in time at
     # ss/wcs/27C/1.08V, the residue then remembering the previous one)
     lassign [rStats $char bs [dict get $t vcm_in] [dict get $t vcm_in]] rtop
-    lassign [prawn::netlist::quantize [expr {$rtop*($cs+$cf)/($bsmax*$cs)*$wsi}] [expr {$wf*1e-6}]] wst ngst
+    # an even finger count: the top-plate dummies are half of it
+    lassign [prawn::netlist::quantize [expr {$rtop*($cs+$cf)/($bsmax*$cs)*$wsi}] [expr {$wf*1e-6}] 2] wst ngst
     {*}$S w_st "top-plate switch width" [expr {$wst*1e6}] um "R(vcmi)/W_st*(Cs+Cf) = Rmax/W_si*Cs"
     # bootstrap capacitor against the gates it lifts (two switches) and
     # the bootstrap devices on that node
