@@ -11,7 +11,7 @@
 namespace eval prawn::layout {
     # the primitives a generator script imports (namespace import)
     namespace export mos mosArray mosRow ccPair tapRing ringAround tieToRing strapToRing \
-        rppd mim mimPair wire via route pin rect setbox center grow union fail
+        rppd mim mimPair wire via route pin rect setbox center grow union fail snap norm touch bboxOf
     variable here [file dirname [file normalize [info script]]]
     # Per metal: min width, min space, min area (um, um2), the kit rule
     # names in the comment. TopMetal has no min-area rule.
@@ -354,41 +354,55 @@ proc prawn::layout::mos {inst type x y {orient N} args} {
 
 # Primitive 2: rows of MOS units with a dummy at both ends of each row,
 # every unit's gate, drains and sources brought to per-net straps.
-#   devs: dict letter -> {type T w W l L nf NF g NET d NET s NET}, w per
-#     finger, nf the device's total fingers; rows: one pattern string per
-#     row, top row first (e.g. {ABBA BAAB}). Each letter is one unit of
-#     nf/(units of that letter) fingers, so a device's fingers must split
-#     evenly over its units.
-#   options: -x -y lower-left corner; -gap space between units (um);
-#     -dummy 0 for no dummies; -pitch track pitch; -trackw track width.
-# Each row, bottom to top: source/drain tracks (Metal2, one per net),
-# the units (orientation N: gate contacts on top, drain column on the
-# left of each unit), gate tracks (Metal2). Each diffusion column runs
-# down in Metal1 to its net's track (Via1 there); each gate bar runs up in
-# Metal1 to its gate net's track. Right of the rows one Metal3 strap per
-# net joins that net's tracks in every row (Via2): the per-net straps.
+#   devs: dict letter -> {type T w W l L nf NF g NET d NET s NET ?split
+#     exact|near?}, w per finger, nf the device's total fingers; rows:
+#     one pattern string per row, top row first (e.g. {ABBA BAAB}). Each
+#     letter is one unit. split exact (the default): a device's fingers
+#     must split evenly over its units; split near: units differ by one
+#     finger at most, the larger ones first in pattern order (top row
+#     first, left to right), so that two devices of equal fingers in a
+#     mirrored pattern get equal units row by row.
+#   options: -x -y lower-left corner; -centre X: each row centred on
+#     x = X instead of starting at -x; -gap space between units (um);
+#     -dummy 0 for no dummies; -pitch track pitch; -trackw track width;
+#     -straps {left {NET ...} right {NET ...}}: the nets whose strap lies
+#     left of the rows and the order of the straps on each side, inner
+#     to outer (nets not named go right, after the named ones);
+#     -shield NET: Metal2 tracks of NET beside every gate track (one
+#     between each two, one below the first and one above the last),
+#     reaching as far as the gate tracks do, with NET's strap.
+# Each row, bottom to top: source/drain tracks (Metal2, one per net the
+# row uses), the units (orientation N: gate contacts on top, drain column
+# on the left of each unit), gate tracks (Metal2). Each diffusion column
+# runs down in Metal1 to its net's track (Via1 there); each gate bar runs
+# up in Metal1 to its gate net's track. Beside the rows one Metal3 strap
+# per net joins that net's tracks in every row (Via2): the per-net
+# straps.
 # A dummy is one finger of the neighbouring unit's w and l with its gate,
 # drain and source joined in Metal1; ties lists the point on each dummy
 # where tieToRing joins it to the ring's rail (the rail that keeps the
 # dummy off: the p+ ring's ground for NMOS, the n-well ring's supply for
 # PMOS, as the body is).
-# Returns a dict: bbox, straps (net -> Metal3 rect), ties, units (list
-# of mos dicts with letter), dummies, type.
+# Returns a dict: bbox, straps (net -> Metal3 rect), sides (net -> L or
+# R), tracks (net -> list of Metal2 rects), shields (the -shield tracks),
+# ties, units (list of mos dicts with letter), dummies, type.
 proc prawn::layout::mosArray {name devs rows args} {
     variable arr
-    set o [dict merge [dict create -x 0 -y 0 -gap [dict get $arr gap] -dummy 1 -pitch [dict get $arr pitch] \
-        -trackw [dict get $arr trackw] -margin [dict get $arr margin]] $args]
-    dict with o {}
+    variable metal
+    set o [dict merge [dict create -x 0 -y 0 -centre {} -gap [dict get $arr gap] -dummy 1 -pitch [dict get $arr pitch] \
+        -trackw [dict get $arr trackw] -margin [dict get $arr margin] -straps {} -shield {}] $args]
+    foreach k [dict keys $o] {
+        if {$k ni {-x -y -centre -gap -dummy -pitch -trackw -margin -straps -shield}} { fail "mosArray $name: unknown option '$k'" }
+    }
     set hp [expr {[dict get $arr pad]/2.0}]
     set hs [expr {[dict get $arr stub]/2.0}]
-    variable metal
+    set pitch [dict get $o -pitch]; set tw [dict get $o -trackw]; set gap [dict get $o -gap]; set margin [dict get $o -margin]
     # tracks (Metal2) and straps (Metal3) side by side at the pitch
     foreach m {m2 m3} {
-        if {${-pitch} - max(${-trackw}, [dict get $arr pad]) < [dict get $metal $m s] - 1e-9 || ${-trackw} < [dict get $metal $m w] - 1e-9} {
-            fail "mosArray $name: tracks ${-trackw} wide at pitch ${-pitch} break $m's width [dict get $metal $m w] or space [dict get $metal $m s]"
+        if {$pitch - max($tw, [dict get $arr pad]) < [dict get $metal $m s] - 1e-9 || $tw < [dict get $metal $m w] - 1e-9} {
+            fail "mosArray $name: tracks $tw wide at pitch $pitch break $m's width [dict get $metal $m w] or space [dict get $metal $m s]"
         }
     }
-    set pitch ${-pitch}; set tw ${-trackw}; set gap ${-gap}; set margin ${-margin}
     if {![llength $rows]} { fail "mosArray $name: no rows" }
     # units per letter, and the one device type of the array
     set count {}
@@ -399,6 +413,7 @@ proc prawn::layout::mosArray {name devs rows args} {
         }
     }
     set types {}
+    set sizes {}
     dict for {c d} $devs {
         foreach k {type w l nf g d s} {
             if {![dict exists $d $k]} { fail "mosArray $name: device $c lacks '$k'" }
@@ -406,62 +421,120 @@ proc prawn::layout::mosArray {name devs rows args} {
         if {![dict exists $count $c]} { fail "mosArray $name: device $c has no unit in the rows" }
         set n [dict get $count $c]
         set nf [dict get $d nf]
-        if {![string is integer -strict $nf] || $nf % $n} {
+        set split [expr {[dict exists $d split] ? [dict get $d split] : "exact"}]
+        if {$split ni {exact near}} { fail "mosArray $name: device $c: split must be exact or near, not '$split'" }
+        if {![string is integer -strict $nf] || $nf < 1 || ($split eq "exact" && $nf % $n)} {
             fail "mosArray $name: device $c has $nf fingers, which do not split into $n equal units"
         }
+        if {$nf < $n} { fail "mosArray $name: device $c has $nf fingers, fewer than its $n units" }
+        set base [expr {$nf / $n}]; set extra [expr {$nf % $n}]
+        dict set sizes $c [concat [lrepeat $extra [expr {$base+1}]] [lrepeat [expr {$n-$extra}] $base]]
         lappend types [dict get $d type]
     }
     set types [lsort -unique $types]
     if {[llength $types] != 1} { fail "mosArray $name: one device type per array (got [join $types {, }])" }
+    # fingers of each unit in pattern order: row index, position -> nf
+    set unitNf {}
+    set taken {}
+    set ri 0
+    foreach r $rows {
+        set p 0
+        foreach c [split $r ""] {
+            set k [expr {[dict exists $taken $c] ? [dict get $taken $c] : 0}]
+            dict set unitNf $ri,$p [lindex [dict get $sizes $c] $k]
+            dict set taken $c [incr k]
+            incr p
+        }
+        incr ri
+    }
     # nets: gate nets, then drain and source nets, each once
     set gnets {}; set sdnets {}
     dict for {c d} $devs {
         if {[dict get $d g] ni $gnets} { lappend gnets [dict get $d g] }
         foreach k {d s} { if {[dict get $d $k] ni $sdnets} { lappend sdnets [dict get $d $k] } }
     }
+    set shield [dict get $o -shield]
+    # strap sides and order (inner to outer)
+    set so [dict get $o -straps]
+    foreach k [dict keys $so] { if {$k ni {left right}} { fail "mosArray $name: -straps takes left and right, not '$k'" } }
+    set leftNets [expr {[dict exists $so left] ? [dict get $so left] : {}}]
+    set rightNets [expr {[dict exists $so right] ? [dict get $so right] : {}}]
+    foreach n [concat $gnets $sdnets $shield] {
+        if {$n ni $leftNets && $n ni $rightNets} { lappend rightNets $n }
+    }
     set tracks {}   ;# net -> list of {y x...}: per row, the track height and via x's
+    set shieldRows {} ;# per row: the shield tracks' heights and the gate nets of the row
     set units {}; set dummies {}; set ties {}
-    set ycur ${-y}
-    set right ${-x}
+    set ycur [dict get $o -y]
+    set x0 [dict get $o -x]
+    set xmin {}; set xmax {}
     set ui 0
-    foreach r [lreverse $rows] {
+    for {set ri [expr {[llength $rows]-1}]} {$ri >= 0} {incr ri -1} {
+        set letters [split [lindex $rows $ri] ""]
+        # the row's nets, in the array's order
+        set rg {}; set rsd {}
+        foreach c $letters {
+            set d [dict get $devs $c]
+            lappend rg [dict get $d g]; lappend rsd [dict get $d d] [dict get $d s]
+        }
+        set rowSd [lmap n $sdnets {expr {$n in $rsd ? $n : [continue]}}]
+        set rowG [lmap n $gnets {expr {$n in $rg ? $n : [continue]}}]
         # source/drain tracks, the first nearest the devices
         set sdy {}
         set i 0
-        foreach n $sdnets {
-            dict set sdy $n [snap [expr {$ycur + ([llength $sdnets]-1-$i)*$pitch + $pitch/2.0}]]
+        foreach n $rowSd {
+            dict set sdy $n [snap [expr {$ycur + ([llength $rowSd]-1-$i)*$pitch + $pitch/2.0}]]
             incr i
         }
-        set ydev [snap [expr {$ycur + [llength $sdnets]*$pitch + $margin}]]
-        set x ${-x}
-        set letters [split $r ""]
+        set ydev [snap [expr {$ycur + [llength $rowSd]*$pitch + $margin}]]
+        set x $x0
         set rowunits {}
         set top $ydev
         # left dummy, units, right dummy
-        set seq $letters
-        if {${-dummy}} { set seq [list <[lindex $letters 0] {*}$letters >[lindex $letters end]] }
-        foreach c $seq {
-            set dummy [expr {[string index $c 0] in {< >}}]
-            set d [dict get $devs [string index $c end]]
-            set inst ${name}_[expr {$dummy ? "dum" : [string index $c end]}][incr ui]
-            set nf [expr {$dummy ? 1 : [dict get $d nf] / [dict get $count $c]}]
+        set pos 0
+        set seq {}
+        foreach c $letters { lappend seq [list $c [dict get $unitNf $ri,$pos] 0]; incr pos }
+        if {[dict get $o -dummy]} {
+            set seq [list [list [lindex $letters 0] 1 1] {*}$seq [list [lindex $letters end] 1 1]]
+        }
+        foreach s $seq {
+            lassign $s c nf dummy
+            set d [dict get $devs $c]
+            set inst ${name}_[expr {$dummy ? "dum" : $c}][incr ui]
             set u [mos $inst [dict get $d type] $x $ydev N w [dict get $d w] l [dict get $d l] nf $nf]
-            dict set u letter [string index $c end]
+            dict set u letter $c
             dict set u dummy $dummy
             lassign [dict get $u bbox] b1 b2 b3 b4
             set top [expr {max($top, $b4)}]
             set x [snap [expr {$b3 + $gap}]]
             lappend rowunits $u
         }
-        set right [expr {max($right, $x - $gap)}]
-        # gate tracks above the tallest unit
-        set gy {}
+        # centred rows: moved as a whole
+        set w [expr {$x - $gap - $x0}]
+        if {[dict get $o -centre] ne ""} {
+            set dx [snap [expr {[dict get $o -centre] - $w/2.0 - $x0}]]
+            set rowunits [lmap u $rowunits {shiftMos $u $dx}]
+        } else {
+            set dx 0
+        }
+        set rl [expr {$x0 + $dx}]; set rr [expr {$x0 + $dx + $w}]
+        set xmin [expr {$xmin eq "" ? $rl : min($xmin, $rl)}]
+        set xmax [expr {$xmax eq "" ? $rr : max($xmax, $rr)}]
+        # gate tracks above the tallest unit, shield tracks beside them
+        set band $rowG
+        if {$shield ne ""} {
+            set band [list $shield]
+            foreach n $rowG { lappend band $n $shield }
+        }
+        set gy {}; set sy {}
         set i 0
-        foreach n $gnets {
-            dict set gy $n [snap [expr {$top + $margin + $i*$pitch + $pitch/2.0}]]
+        foreach n $band {
+            set y [snap [expr {$top + $margin + $i*$pitch + $pitch/2.0}]]
+            if {$shield ne "" && $i % 2 == 0} { lappend sy $y } else { dict set gy $n $y }
             incr i
         }
-        set ycur [snap [expr {$top + $margin + [llength $gnets]*$pitch + $margin}]]
+        if {$shield ne ""} { lappend shieldRows [list $sy $rowG $rl] }
+        set ycur [snap [expr {$top + $margin + [llength $band]*$pitch + $margin}]]
         # wire each unit's columns down and gate up to their tracks
         set rowvias {}
         foreach u $rowunits {
@@ -499,33 +572,94 @@ proc prawn::layout::mosArray {name devs rows args} {
             foreach v $vs { dict lappend tracks $net $v }
         }
     }
-    # one Metal3 strap per net right of the rows, joined to its tracks
-    set straps {}
-    set sx [snap [expr {$right + $margin + $pitch/2.0}]]
+    # the straps: Metal3 beside the rows, inner to outer on each side,
+    # joined to their nets' tracks
+    set straps {}; set sides {}; set trackRects {}
     set bbox ""
     foreach u [concat $units $dummies] { set bbox [union $bbox [dict get $u bbox]] }
-    foreach net [concat $gnets [lmap n $sdnets {expr {$n in $gnets ? [continue] : $n}}]] {
-        if {![dict exists $tracks $net]} continue
+    set sx(L) [snap [expr {$xmin - $margin - $pitch/2.0}]]
+    set sx(R) [snap [expr {$xmax + $margin + $pitch/2.0}]]
+    set step(L) [expr {-$pitch}]; set step(R) $pitch
+    foreach side {L R} nets [list $leftNets $rightNets] {
+        foreach net $nets {
+            if {![dict exists $tracks $net] && $net ne $shield} continue
+            set x $sx($side)
+            dict set sides $net $side
+            dict set strapX $net $x
+            set sx($side) [snap [expr {$x + $step($side)}]]
+        }
+    }
+    dict for {net vs} $tracks {
+        set x [dict get $strapX $net]
         set ys {}
         set byy {}
-        foreach v [dict get $tracks $net] {
+        foreach v $vs {
             lassign $v ty tx
             dict lappend byy $ty $tx
             lappend ys $ty
         }
         dict for {ty xs} $byy {
-            set x1 [tcl::mathfunc::min {*}$xs]
-            wire m2 $tw [expr {$x1 - $hp}] $ty [expr {$sx + $hp}] $ty
-            via m2 m3 $sx $ty
+            if {[dict get $sides $net] eq "R"} {
+                set r [wire m2 $tw [expr {[tcl::mathfunc::min {*}$xs] - $hp}] $ty [expr {$x + $hp}] $ty]
+            } else {
+                set r [wire m2 $tw [expr {$x - $hp}] $ty [expr {[tcl::mathfunc::max {*}$xs] + $hp}] $ty]
+            }
+            dict lappend trackRects $net $r
+            via m2 m3 $x $ty
         }
         set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
-        set s [wire m3 $tw $sx $y1 $sx $y2]
+        set s [wire m3 $tw $x $y1 $x $y2]
         dict set straps $net $s
         set bbox [union $bbox $s]
-        set sx [snap [expr {$sx + $pitch}]]
     }
-    set bbox [union $bbox [list ${-x} ${-y} $right $ycur]]
-    dict create name $name bbox $bbox straps $straps ties $ties units $units dummies $dummies type [lindex $types 0]
+    # shield tracks: from the outer end of the row's gate tracks (or the
+    # row's left end) to the shield net's strap
+    set shields {}
+    if {$shield ne ""} {
+        set x [dict get $strapX $shield]
+        set ys {}
+        foreach sr $shieldRows {
+            lassign $sr sy rowG rl
+            set lo [tcl::mathfunc::min {*}$sy]; set hi [tcl::mathfunc::max {*}$sy]
+            set left [expr {min($rl, $x) - $hp}]; set right [expr {max($rl, $x) + $hp}]
+            foreach n $rowG {
+                foreach r [dict get $trackRects $n] {
+                    lassign [center $r] -  ty
+                    if {$ty < $lo || $ty > $hi} continue
+                    set left [expr {min($left, [lindex $r 0])}]; set right [expr {max($right, [lindex $r 2])}]
+                }
+            }
+            if {[dict get $sides $shield] eq "R"} { set right [expr {$x + $hp}] } else { set left [expr {$x - $hp}] }
+            foreach y $sy {
+                lappend shields [wire m2 $tw $left $y $right $y]
+                via m2 m3 $x $y
+                lappend ys $y
+            }
+        }
+        set s [wire m3 $tw $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]]
+        if {[dict exists $straps $shield]} { set s [union $s [dict get $straps $shield]] }
+        dict set straps $shield $s
+        set bbox [union $bbox $s]
+        foreach r $shields { set bbox [union $bbox $r] }
+    }
+    set bbox [union $bbox [list $xmin [dict get $o -y] $xmax $ycur]]
+    dict create name $name bbox $bbox straps $straps sides $sides tracks $trackRects shields $shields \
+        ties $ties units $units dummies $dummies type [lindex $types 0]
+}
+
+# A MOS dict (mos) with its instance moved by dx in x.
+proc prawn::layout::shiftMos {u dx} {
+    if {$dx == 0} { return $u }
+    select cell [dict get $u inst]
+    move [fmt $dx]um 0um
+    select clear
+    # the lambda runs in this namespace: Magic has a command snap too
+    set sh {{r dx} {lassign $r a b c d; list [snap [expr {$a+$dx}]] $b [snap [expr {$c+$dx}]] $d} ::prawn::layout}
+    dict set u bbox [apply $sh [dict get $u bbox] $dx]
+    dict set u diff [apply $sh [dict get $u diff] $dx]
+    dict set u gate [lmap g [dict get $u gate] {apply $sh $g $dx}]
+    dict set u sd [lmap c [dict get $u sd] {list [lindex $c 0] [apply $sh [lindex $c 1] $dx]}]
+    return $u
 }
 
 # A dummy's gate, drain and source joined: one Metal1 plate from the

@@ -1,0 +1,552 @@
+# Layout generator of subckt opamp (blocks/opamp/opamp.sp.in): the
+# two-stage Miller op-amp with its two switched-capacitor CMFBs and its
+# bias, drawn in Magic with the prawn::layout primitives and the kit's
+# device generators. Run by prawn::opamplayout::generate through
+# prawn::layout::runMagic, which sets:
+#   ::devfile   Tcl file setting ::opamp_devices: every kit device of the
+#               design's opamp, flattened (name -> type, nets, sizes in um:
+#               MOS wf per finger, nf fingers, l; cap_cmim and rppd w, l)
+#               and ::opamp_ports, the subckt's ports in order
+#   ::mapfile   where this script writes the layout's map (groups, rings,
+#               shields, bus lines, pins, statistics) for the checks and
+#               the planted faults
+# No size is typed here: every w, l, finger count and capacitor side comes
+# from ::opamp_devices. The tables below say where each device goes
+# (group, row pattern) and on which side of the axis each net runs; one
+# loop draws them.
+#
+# Floor plan (bottom to top), every row centred on the vertical axis x = 0,
+# half A (inp, d1a, o1a, outp ...) left of it and half B right:
+#   ninp   input pair, common centroid ABBA / BAAB over two rows (x1a = A,
+#          x1b = B, each four units of nf/4 fingers: both centroids at the
+#          array's centre), its follower replica xb9 in a third row
+#   ntail  tail (xt), four rows of one unit each
+#   nmir   the ibias mirrors (xb0 diode, xb1, xb3, xb12), L as the tail's
+#   ncas   NMOS cascodes x3a/x3b cross-coupled AB / BA with the bias
+#          cascodes xb1c, xb3c at the row ends and the diode xb8
+#   nout   output cascodes x13a/b (AB / BA) with their replicas xb11c,
+#          xb13; output loads x11a/b (AB / BA) with their replica xb11
+#   pout   output devices x9a/x9b (AB / BA) with their replicas xb4, xb10
+#   pload  stage-1 loads x7a/x7b (AB / BA twice) with the L = 2 bias PMOS
+#   passives, mirrored pairs left (A) and right (B) of the axis: the
+#          nulling rppd, the Miller cap_cmim, CMFB2's and CMFB1's caps
+#   clock wall (shield, see below)
+#   nsw, psw  the CMFBs' transmission gates, NMOS and PMOS halves, one row
+#          per CMFB, A switches left and B switches right, mirrored
+# Each NMOS group sits in a p+ ring on vss, each PMOS group in an n-well
+# ring (n+ tap) on vdd, with dummies at both ends of every row; matched
+# units share orientation (N) and neighbours. Every net's strap lies on
+# its half's side: a net of half A left, its B twin right at the mirrored
+# place, so the differential routing mirrors about the axis. Nets joining
+# blocks run on Metal5 bus lines beside the blocks (A nets left, B nets
+# right, shared nets on the side the table gives, vdd and vss outermost on
+# both sides), reached by Metal4 stubs from the straps.
+#
+# Supply shield (grounded metal on vss, each piece marked in the map as a
+# shield the check finds by name, layer and rectangle):
+#   ingate    Metal2 tracks on vss beside every gate track of the input
+#             pair (below, between and above inp and inn in each row)
+#   inroute   inp and inn leave the pair straight down on Metal3 to their
+#             pins at the block's bottom edge, each between two vss Metal3
+#             lines over a vss Metal2 plate
+#   clkwall   a Metal4 band on vss across the block, between the CMFB
+#             switch rows (the only place the clocks p1 p1b p2 p2b run)
+#             and everything below them, the inputs included
+namespace eval opamp {
+    namespace import ::prawn::layout::*
+    # MOS groups, bottom to top: name, ring kind (n: NMOS in a p+ ring,
+    # p: PMOS in an n-well ring), rows (top row first), unit letters ->
+    # devices, devices split into near-equal units (the others split
+    # exactly), shield net beside the gate tracks. Before the passives:
+    # the groups of "below"; after the clock wall: "above".
+    variable below {
+        ninp  {kind n rows {ABBA BAAB F} units {A x1a B x1b F xb9} near {} shield vss}
+        ntail {kind n rows {T T T T} units {T xt} near {T} shield {}}
+        nmir  {kind n rows {UIV WW} units {I xb0 U xb1 V xb3 W xb12} near {} shield {}}
+        ncas  {kind n rows {CABD DBACE} units {A x3a B x3b C xb1c D xb3c E xb8} near {} shield {}}
+        nout  {kind n rows {HAB BAJ GCD DCG} units {A x13a B x13b H xb11c J xb13 C x11a D x11b G xb11} near {G} shield {}}
+        pout  {kind p rows {CAB BAD} units {A x9a B x9b C xb4 D xb10} near {} shield {}}
+        pload {kind p rows {CAB BAD AB BAE} units {A x7a B x7b C xb2 D xb7 E xb14} near {A B} shield {}}
+    }
+    variable above {
+        nsw {kind n rows {dcbaABCD hgfeEFGH} near {} shield {} units {
+            a xcm1.xs1an b xcm1.xs2an c xcm1.xs3an d xcm1.xs4an A xcm1.xs1bn B xcm1.xs2bn C xcm1.xs3bn D xcm1.xs4bn
+            e xcm2.xs1an f xcm2.xs2an g xcm2.xs3an h xcm2.xs4an E xcm2.xs1bn F xcm2.xs2bn G xcm2.xs3bn H xcm2.xs4bn}}
+        psw {kind p rows {dcbaABCD hgfeEFGH} near {} shield {} units {
+            a xcm1.xs1ap b xcm1.xs2ap c xcm1.xs3ap d xcm1.xs4ap A xcm1.xs1bp B xcm1.xs2bp C xcm1.xs3bp D xcm1.xs4bp
+            e xcm2.xs1ap f xcm2.xs2ap g xcm2.xs3ap h xcm2.xs4ap E xcm2.xs1bp F xcm2.xs2bp G xcm2.xs3bp H xcm2.xs4bp}}
+    }
+    # Passives, bottom to top: one mirrored pair a row, A left, B right.
+    variable passives {
+        {xrza xrzb} {xcca xccb} {xcm2.xcca xcm2.xccb} {xcm2.xcsa xcm2.xcsb}
+        {xcm1.xcca xcm1.xccb} {xcm1.xcsa xcm1.xcsb}
+    }
+    # The two halves: each A net and its B twin (strap and bus order
+    # follows this list on both sides, so the halves mirror).
+    variable pairs {
+        {inp inn} {d1a d1b} {o1a o1b} {outp outn} {s13a s13b} {za zb}
+        {xcm1.ta xcm1.tb} {xcm1.ba xcm1.bb} {xcm2.ta xcm2.tb} {xcm2.ba xcm2.bb}
+    }
+    # Nets of both halves: the side of their straps and bus line.
+    variable shared {
+        L {tail rt xb1d vbnc vbp vbn3 cm1 p1 p1b}
+        R {vcmi ibias xb3d vref1 vbn2 cm2 p2 p2b vcm s11 vdd}
+    }
+    # supplies: the ring nets, a bus line each on both sides, outermost
+    variable supplies {vdd vss}
+    # nets routed straight to a pin at the bottom edge, shielded
+    variable direct {inp inn}
+    # pins: the edge each port's bus line runs to (the direct ones: bottom)
+    variable pinEdge {bottom {vcmi ibias} top {vdd vss outp outn vcm p1 p1b p2 p2b cm1 cm2}}
+    # geometry (um), with the rule each keeps:
+    #   gap      between two groups' ring outlines (NWell 0.4 beyond an n
+    #            ring: 1.6 left, over NW.f 0.24 to a p+ tap and NW.b 0.62)
+    #   clear    a ring's hole beyond its array (room for the dummy ties)
+    #   axis     between the A and B passives (MIM.b 0.6, Mn.f 0.6 for the
+    #            plates over 10 um, TM1.b 1.64 between their top plates 1.6
+    #            inside: kept far wider)
+    #   capgap   between two passives of a column (Mn.f 0.6 between plates;
+    #            TM1.b 1.64: the top plates sit 0.8 inside theirs)
+    #   port     a passive's terminal via beyond its outer edge (the Metal5
+    #            pad of the top plate's TopVia1 0.89 from the bottom plate,
+    #            over Mn.b 0.21 and Mn.f 0.6)
+    #   busgap   from the widest block to the first bus line
+    #   pitch    bus line pitch, width w (Mn.a 0.20, Mn.b 0.21)
+    #   supw     supply line width, supgap its space (Mn.e 0.24 beside
+    #            lines over 0.39 wide)
+    #   wall     the clock wall's height; edge: block edge beyond the last
+    #            shape
+    variable geom {gap 2.0 clear 1.0 axis 4.0 capgap 2.0 port 1.2 busgap 3.0 pitch 0.6 w 0.3
+        supw 2.0 supgap 0.6 wall 2.0 edge 2.0 stubw 0.3 supstub 0.6}
+    variable map {}
+    # Metal shapes of the routing per layer, with their nets: a new one
+    # that comes too near another net's is an error here, not a DRC marker
+    variable drawn {}
+}
+
+proc opamp::g {k} { variable geom; dict get $geom $k }
+
+# A device of the design, by its flattened name; the layout refuses a
+# design whose topology lacks one the tables place.
+proc opamp::dev {name} {
+    if {![dict exists $::opamp_devices $name]} { fail "opamp layout: the design has no device '$name' (the layout's tables place it)" }
+    dict get $::opamp_devices $name
+}
+
+# Side of a net: L or R.
+proc opamp::side {net} {
+    variable pairs; variable shared; variable supplies
+    foreach p $pairs {
+        if {$net eq [lindex $p 0]} { return L }
+        if {$net eq [lindex $p 1]} { return R }
+    }
+    foreach s {L R} { if {$net in [dict get $shared $s]} { return $s } }
+    if {$net in $supplies} { return R }
+    fail "opamp layout: net '$net' has no side in the layout's tables"
+}
+
+# Order key of a net for straps and bus lines: pairs first (in the pairs'
+# order, the same on both sides), then shared nets, then the direct ones
+# (outermost: nothing crosses their way out).
+proc opamp::order {net} {
+    variable pairs; variable shared; variable direct
+    if {$net in $direct} { return [list 2 [lsearch $direct $net]] }
+    set i 0
+    foreach p $pairs {
+        if {$net in $p} { return [list 0 $i] }
+        incr i
+    }
+    return [list 1 [lsearch [concat [dict get $shared L] [dict get $shared R]] $net]]
+}
+proc opamp::byOrder {nets} {
+    lsort -command {apply {{a b} {
+        lassign [opamp::order $a] ca ia; lassign [opamp::order $b] cb ib
+        expr {$ca != $cb ? $ca - $cb : $ia - $ib}
+    }}} $nets
+}
+
+# Record a routing shape; refuse it when it comes within the layer's
+# space of another net's shape on the same layer.
+proc opamp::reg {layer net r} {
+    variable drawn
+    # Mn.b 0.21 (M1.b 0.18), with 0.04 kept for Mn.e beside wide lines
+    set s 0.25
+    set rr [norm $r]
+    if {[dict exists $drawn $layer]} {
+        foreach e [dict get $drawn $layer] {
+            lassign $e n q
+            if {$n ne $net && [touch [grow $rr [expr {$s - 0.001}]] $q]} {
+                fail "opamp layout: $layer of $net at [join $rr { }] comes within $s um of $n at [join $q { }]"
+            }
+        }
+    }
+    dict lappend drawn $layer [list $net $rr]
+    return $rr
+}
+
+# A wire and a via stack, both recorded.
+proc opamp::rwire {layer net width args} {
+    reg $layer $net [wire $layer $width {*}$args]
+}
+proc opamp::rvia {from to net x y {w 0} {h 0}} {
+    set pads [via $from $to $x $y $w $h]
+    dict for {m r} $pads { if {$m ni {m1}} { reg $m $net $r } }
+    return $pads
+}
+
+# One MOS group: its array centred on the axis with its ring's outline
+# starting at y; dummies tied to the ring, the ring's supply sources
+# strapped to it. Returns the group dict (array, ring, kind, net).
+proc opamp::group {name spec y} {
+    set kind [dict get $spec kind]
+    set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    set rnet [expr {$kind eq "n" ? "vss" : "vdd"}]
+    set devs {}
+    set nets {}
+    foreach {letter name0} [dict get $spec units] {
+        set d [dev $name0]
+        if {[dict get $d type] ne $type} { fail "opamp layout: $name0 is [dict get $d type], group $name holds $type" }
+        lassign [dict get $d nets] dn gn sn bn
+        if {$bn ne $rnet} { fail "opamp layout: $name0 has its body on $bn, its ring is on $rnet" }
+        set u [dict create type $type w [dict get $d wf] l [dict get $d l] nf [dict get $d nf] g $gn d $dn s $sn \
+            split [expr {$letter in [dict get $spec near] ? "near" : "exact"}]]
+        dict set devs $letter $u
+        lappend nets $gn $dn $sn
+    }
+    set shield [dict get $spec shield]
+    set nets [lsort -unique [concat $nets $shield]]
+    set left [byOrder [lmap n $nets {expr {[side $n] eq "L" ? $n : [continue]}}]]
+    set right [byOrder [lmap n $nets {expr {[side $n] eq "R" ? $n : [continue]}}]]
+    # the array first at a trial height, to learn its size: it is drawn
+    # once, where its ring's outline starts at y
+    set rw [expr {[dict get $::prawn::layout::ring width] + [g clear]}]
+    set a [mosArray $name $devs [dict get $spec rows] -centre 0 -y [expr {$y + $rw}] \
+        -straps [list left $left right $right] -shield $shield]
+    # NMOS in a p+ substrate-tap ring, PMOS in an n+ ring in its well
+    set r [ringAround [expr {$kind eq "n" ? "p" : "n"}] [dict get $a bbox] $rnet [g clear]]
+    foreach t [dict get $a ties] { tieToRing $r $t }
+    # the ring's supply: sources and shield tracks go straight to it
+    if {[dict exists $a straps $rnet]} { strapToRing $r [dict get $a straps $rnet] }
+    dict create name $name kind $kind net $rnet array $a ring $r
+}
+
+# A passive at x y (lower-left), its two terminals brought out to Metal4
+# ports beyond the edge on its side (dir -1: left, 1: right). Returns
+# {bbox ports {{net x y} ...} dev}.
+proc opamp::passive {name x y dir} {
+    set d [dev $name]
+    set nets [dict get $d nets]
+    set out [expr {[g port]}]
+    switch -- [dict get $d type] {
+        cap_cmim {
+            set c [mim $name $x $y [dict get $d w] [dict get $d l]]
+            lassign [dict get $c bbox] b1 b2 b3 b4
+            lassign [dict get $c top] t1 t2 t3 t4
+            set edge [expr {$dir < 0 ? $b1 : $b3}]
+            set px [snap [expr {$edge + $dir*$out}]]
+            # bottom plate (Metal5, second terminal): a 1.0 wide strap
+            # out of the plate's side (Mn.a 0.20), Via4 down to Metal4
+            set yb [snap [expr {$b2 + 0.6}]]
+            set inner [expr {$dir < 0 ? $b1 + 0.5 : $b3 - 0.5}]
+            reg m5 [lindex $nets 1] [wire m5 1.0 $inner $yb $px $yb]
+            rvia m4 m5 [lindex $nets 1] $px $yb
+            # top plate (TopMetal1, first terminal): a strap 1.64 wide
+            # (TM1.a) out over the plate's edge to a TopVia1 and Via4
+            # stack; 1.3 above the bottom strap: its 1.0 Metal5 and the
+            # 0.62 TopVia1 pad keep Mn.b 0.21
+            set yt [snap [expr {max($yb + 1.3, $t2 + 0.82)}]]
+            if {$yt > $t4 - 0.82} { fail "opamp layout: cap $name too small for its two terminal straps" }
+            set tin [expr {$dir < 0 ? $t1 + 1.0 : $t3 - 1.0}]
+            wire m6 1.64 $tin $yt $px $yt
+            rvia m4 m6 [lindex $nets 0] $px $yt
+            set ports [list [list [lindex $nets 1] $px $yb] [list [lindex $nets 0] $px $yt]]
+            set bb [union [dict get $c bbox] [list [expr {$px - 0.82}] $b2 [expr {$px + 0.82}] $b4]]
+        }
+        rppd {
+            set r [rppd $name $x $y [dict get $d w] [dict get $d l]]
+            set ports {}
+            foreach t {a b} net [lrange $nets 0 1] {
+                lassign [center [dict get $r $t]] cx cy
+                rvia m1 m4 $net $cx $cy
+                lappend ports [list $net $cx $cy]
+            }
+            set bb [dict get $r bbox]
+        }
+        default { fail "opamp layout: $name is no passive" }
+    }
+    dict create bbox $bb ports $ports dev $name
+}
+
+# Width of a passive as drawn (um): the cap's bottom plate (w + 1.2, the
+# generator's Metal5 0.6 beyond the MIM), the rppd's body (w).
+proc opamp::passiveWidth {name} {
+    set d [dev $name]
+    expr {[dict get $d type] eq "cap_cmim" ? [dict get $d w] + 1.2 : [dict get $d w]}
+}
+proc opamp::draw {} {
+    variable below; variable above; variable passives; variable pairs; variable shared
+    variable supplies; variable direct; variable pinEdge; variable map; variable drawn
+    set ports $::opamp_ports
+    # every device of the design is placed by the tables, once
+    set placed {}
+    foreach tbl [list $below $above] {
+        dict for {gname spec} $tbl { foreach {l n} [dict get $spec units] { lappend placed $n } }
+    }
+    foreach p $passives { lappend placed {*}$p }
+    set missing [lmap n [dict keys $::opamp_devices] {expr {$n in $placed ? [continue] : $n}}]
+    if {[llength $missing]} { fail "opamp layout: the tables place no [join $missing {, }]" }
+    set dup [lmap n [lsort -unique $placed] {expr {[llength [lsearch -all $placed $n]] > 1 ? $n : [continue]}}]
+    if {[llength $dup]} { fail "opamp layout: the tables place [join $dup {, }] twice" }
+
+    set blocks {}      ;# block name -> {bbox ...}
+    set y 0.0
+    set groups {}
+    dict for {gname spec} $below {
+        set gr [group $gname $spec $y]
+        dict set groups $gname $gr
+        lassign [dict get $gr ring outer] - - - top
+        set y [expr {$top + [g gap] + ([dict get $gr kind] eq "p" ? 0.4 : 0)}]
+    }
+    # passives: mirrored pairs, columns aligned on their outer edges
+    set maxw 0
+    foreach p $passives { foreach n $p { set maxw [expr {max($maxw, [passiveWidth $n])}] } }
+    set colL [snap [expr {-[g axis]/2.0 - $maxw}]]
+    set y [expr {$y + [g capgap]}]
+    set pas {}
+    set pterm {}
+    set i 0
+    foreach p $passives {
+        lassign $p na nb
+        set pa [passive $na $colL $y -1]
+        set pb [passive $nb [snap [expr {-$colL - [passiveWidth $nb]}]] $y 1]
+        dict set pas $na $pa
+        dict set pas $nb $pb
+        # a passive row (both halves) is one block
+        foreach pp [list $pa $pb] {
+            foreach t [dict get $pp ports] {
+                lassign $t net px py
+                dict lappend pterm $net [list prow[incr i 0] $px $py port]
+            }
+        }
+        incr i
+        set y [snap [expr {max([lindex [dict get $pa bbox] 3], [lindex [dict get $pb bbox] 3]) + [g capgap]}]]
+    }
+    # the clock wall's place, drawn once the bus is known
+    set wallY [snap [expr {$y + [g gap]}]]
+    set y [expr {$wallY + [g wall] + [g gap]}]
+    dict for {gname spec} $above {
+        set gr [group $gname $spec $y]
+        dict set groups $gname $gr
+        lassign [dict get $gr ring outer] - - - top
+        set y [expr {$top + [g gap] + ([dict get $gr kind] eq "p" ? 0.4 : 0)}]
+    }
+
+    # ---- terminals of each block: straps of the groups, ports of passives
+    # term: net -> list of {block x y kind} (kind strap: a Metal3 strap at
+    # x, y a track height on it; port: a Metal4 pad at x y)
+    set term {}
+    set xl 0; set xr 0; set ybot 0
+    dict for {gname gr} $groups {
+        lassign [dict get $gr ring outer] X1 Y1 X2 Y2
+        set xl [expr {min($xl, $X1 - 0.4)}]; set xr [expr {max($xr, $X2 + 0.4)}]
+        set a [dict get $gr array]
+        dict for {net s} [dict get $a straps] {
+            if {$net eq [dict get $gr net] || $net in $direct} continue
+            # the stub at the track nearest the strap's middle
+            lassign [center $s] sx sy
+            set best ""
+            foreach t [dict get $a tracks $net] {
+                lassign [center $t] - ty
+                if {$best eq "" || abs($ty - $sy) < abs($best - $sy)} { set best $ty }
+            }
+            dict lappend term $net [list $gname $sx $best strap]
+        }
+    }
+    dict for {pname pa} $pas {
+        lassign [dict get $pa bbox] X1 - X2 -
+        set xl [expr {min($xl, $X1)}]; set xr [expr {max($xr, $X2)}]
+    }
+    dict for {net ts} $pterm { foreach t $ts { dict lappend term $net $t } }
+    lassign [dict get $groups ninp ring outer] - ybot0 - -
+    set ybot [snap [expr {$ybot0 - 3.0}]]
+    set ytop [snap [expr {$y - [g gap] + [g edge]}]]
+
+    # ---- bus lines: nets of two or more blocks, and ports
+    set busNets {}
+    dict for {net ts} $term {
+        set blks [lsort -unique [lmap t $ts {lindex $t 0}]]
+        if {[llength $blks] > 1 || $net in $ports} { lappend busNets $net }
+    }
+    set xin(L) [snap [expr {$xl - [g busgap]}]]
+    set xin(R) [snap [expr {$xr + [g busgap]}]]
+    set dirn(L) -1; set dirn(R) 1
+    set lineX {}
+    foreach s {L R} {
+        set cols {}   ;# per column: list of {y1 y2}
+        foreach net [byOrder [lmap n $busNets {expr {[side $n] eq $s && $n ni $supplies ? $n : [continue]}}]] {
+            set ys [lmap t [dict get $term $net] {lindex $t 2}]
+            set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
+            if {$net in [dict get $pinEdge top]} { set y2 $ytop }
+            if {$net in [dict get $pinEdge bottom]} { set y1 $ybot }
+            set k 0
+            while 1 {
+                set free 1
+                if {$k < [llength $cols]} {
+                    foreach iv [lindex $cols $k] {
+                        lassign $iv a b
+                        if {$y1 < $b + 1.0 && $a < $y2 + 1.0} { set free 0; break }
+                    }
+                }
+                if {$free} break
+                incr k
+            }
+            while {[llength $cols] <= $k} { lappend cols {} }
+            lset cols $k [concat [lindex $cols $k] [list [list $y1 $y2]]]
+            set x [snap [expr {$xin($s) + $dirn($s)*$k*[g pitch]}]]
+            dict set lineX $net $s [list $x $y1 $y2]
+        }
+        # the supplies outermost, over the whole height
+        set x [expr {$xin($s) + $dirn($s)*([llength $cols]*[g pitch] - [g pitch]/2.0 + [g supgap] + [g supw]/2.0)}]
+        foreach net $supplies {
+            dict set lineX $net $s [list [snap $x] $ybot $ytop]
+            set x [expr {$x + $dirn($s)*([g supw] + [g supgap])}]
+        }
+        set xout($s) [expr {$x - $dirn($s)*[g supgap]}]
+    }
+    # draw the lines and the stubs
+    dict for {net bySide} $lineX {
+        dict for {s l} $bySide {
+            lassign $l x y1 y2
+            set w [expr {$net in $supplies ? [g supw] : [g w]}]
+            rwire m5 $net $w $x $y1 $x $y2
+        }
+    }
+    foreach net $busNets {
+        set s [side $net]
+        lassign [dict get $lineX $net $s] lx
+        foreach t [dict get $term $net] {
+            lassign $t blk x ty kind
+            if {$kind eq "strap"} { rvia m3 m4 $net $x $ty }
+            rwire m4 $net [g stubw] $x $ty $lx $ty
+            rvia m4 m5 $net $lx $ty
+        }
+    }
+    # rings to both supply lines of their net: a stack on each side of the
+    # ring at a dummy's height (no track there)
+    dict for {gname gr} $groups {
+        set net [dict get $gr net]
+        set r [dict get $gr ring]
+        set ty [lindex [dict get $gr array ties] 0 1]
+        lassign [dict get $r sides] - - sl sr
+        foreach s {L R} side [list $sl $sr] {
+            lassign [center $side] cx -
+            lassign [dict get $lineX $net $s] lx
+            rvia m1 m4 $net $cx $ty
+            rwire m4 $net [g supstub] $cx $ty $lx $ty
+            rvia m4 m5 $net $lx $ty [g supw] 0
+        }
+    }
+    # ---- shields
+    set shields {}
+    # ingate: the input pair's vss tracks beside its gate tracks
+    set i 0
+    foreach r [dict get $groups ninp array shields] {
+        lappend shields [list ingate[incr i] m2 $r {inp inn}]
+    }
+    # inroute: inp and inn straight down from their straps on Metal3
+    # between vss Metal3 lines over a vss Metal2 plate; the plate sits on
+    # the ring's bottom side (Via1 there) and the lines on the plate
+    set a [dict get $groups ninp array]
+    lassign [dict get $a bbox] - ab - -
+    set rg [dict get $groups ninp ring]
+    lassign [dict get $rg outer] - RY1 - -
+    lassign [dict get $rg hole] - ry1 - -
+    set pinR {}
+    foreach net $direct {
+        set s [dict get $a straps $net]
+        lassign [center $s] x -
+        lassign $s - sy1 - -
+        reg m3 $net [wire m3 [g w] $x [expr {$sy1 + 0.15}] $x $ybot]
+        dict set pinR $net [list m3 [list [expr {$x - 0.15}] $ybot [expr {$x + 0.15}] [expr {$ybot + 1.0}]]]
+        # the plate: 1.5 wide under the line, from the array's bottom
+        # edge (below its last track) to the block's bottom edge
+        set ytopS [snap [expr {$ab - 0.4}]]
+        set plate [list [expr {$x - 0.75}] $ybot [expr {$x + 0.75}] $ytopS]
+        reg m2 vss [rect m2 $plate]
+        # Via1 onto the ring's bottom side (vss)
+        via m1 m2 $x [expr {($RY1 + $ry1)/2.0}] 0.6 0
+        lappend shields [list inroute-$net-plate m2 $plate [list $net]]
+        foreach dx {-0.6 0.6} k {a b} {
+            set lx [snap [expr {$x + $dx}]]
+            set line [reg m3 vss [wire m3 [g w] $lx $ybot $lx $ytopS]]
+            via m2 m3 $lx [expr {$ytopS - 0.3}]
+            via m2 m3 $lx [expr {$ybot + 0.3}]
+            lappend shields [list inroute-$net-$k m3 $line [list $net]]
+        }
+    }
+    # clkwall: Metal4 across the block between the two vss lines
+    set wl [lindex [dict get $lineX vss L] 0]; set wr [lindex [dict get $lineX vss R] 0]
+    set wy [expr {$wallY + [g wall]/2.0}]
+    set wallR [rwire m4 vss [g wall] $wl $wy $wr $wy]
+    foreach lx [list $wl $wr] { rvia m4 m5 vss $lx $wy [g supw] [expr {[g wall] - 0.2}] }
+    lappend shields [list clkwall m4 $wallR {p1 p1b p2 p2b}]
+
+    # ---- pins: the port nets' bus line ends, the direct nets' lines
+    foreach net $ports {
+        if {[dict exists $pinR $net]} {
+            lassign [dict get $pinR $net] layer r
+        } else {
+            if {![dict exists $lineX $net]} { fail "opamp layout: port $net has no bus line" }
+            set s [expr {[dict exists $lineX $net L] ? "L" : "R"}]
+            lassign [dict get $lineX $net $s] x y1 y2
+            set hw [expr {($net in $supplies ? [g supw] : [g w])/2.0}]
+            set layer m5
+            if {$net in [dict get $pinEdge bottom]} {
+                set r [list [expr {$x - $hw}] $y1 [expr {$x + $hw}] [expr {$y1 + 1.0}]]
+            } else {
+                set r [list [expr {$x - $hw}] [expr {$y2 - 1.0}] [expr {$x + $hw}] $y2]
+            }
+        }
+        pin $net $layer $r
+        dict set map pins $net [list $layer $r]
+    }
+
+    # ---- the map
+    set bbox [list [snap $xout(L)] $ybot [snap $xout(R)] $ytop]
+    dict set map bbox $bbox
+    dict for {gname gr} $groups {
+        set units {}
+        foreach u [dict get $gr array units] {
+            set letter [dict get $u letter]
+            set devname [dict get [dict get $::opamp_spec $gname] units $letter]
+            dict lappend units $devname [list [dict get $u bbox] [dict get $u nf]]
+        }
+        dict set map groups $gname [dict create kind [dict get $gr kind] net [dict get $gr net] \
+            outer [dict get $gr ring outer] hole [dict get $gr ring hole] units $units \
+            dummies [llength [dict get $gr array dummies]] rows [dict get [dict get $::opamp_spec $gname] rows]]
+    }
+    dict for {pname pa} $pas { dict set map passives $pname [dict remove $pa dev] }
+    dict set map shields $shields
+    dict for {net bySide} $lineX {
+        dict for {s l} $bySide {
+            set ys [expr {[dict exists $term $net] && [side $net] eq $s ? [lmap t [dict get $term $net] {lindex $t 2}] : {}}]
+            dict set map bus $net $s [list {*}$l [lsort -real $ys]]
+        }
+    }
+    dict set map wallY $wallY
+    return $map
+}
+
+foreach v {devfile mapfile} {
+    if {![info exists ::$v]} { fail "opamp layout: ::$v is not set (run by prawn::opamplayout::generate)" }
+}
+source $::devfile
+set ::opamp_spec [dict merge $::opamp::below $::opamp::above]
+cellname create opamp
+load opamp
+set map [opamp::draw]
+save opamp
+set f [open $::mapfile.tmp w]
+puts $f $map
+close $f
+file rename -force $::mapfile.tmp $::mapfile
