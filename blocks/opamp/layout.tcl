@@ -449,9 +449,12 @@ proc opamp::draw {} {
     # ---- shields
     set shields {}
     # ingate: the input pair's vss tracks beside its gate tracks
+    # (shield: name kind layer rect guarded-nets ?nets-below?, see
+    # lib/prawn/shieldcheck.py)
     set i 0
-    foreach r [dict get $groups ninp array shields] {
-        lappend shields [list ingate[incr i] m2 $r {inp inn}]
+    foreach sh [dict get $groups ninp array shields] {
+        lassign $sh r nets
+        lappend shields [list ingate[incr i] beside Metal2 $r $nets]
     }
     # inroute: inp and inn straight down from their straps on Metal3
     # between vss Metal3 lines over a vss Metal2 plate; the plate sits on
@@ -475,13 +478,13 @@ proc opamp::draw {} {
         reg m2 vss [rect m2 $plate]
         # Via1 onto the ring's bottom side (vss)
         via m1 m2 $x [expr {($RY1 + $ry1)/2.0}] 0.6 0
-        lappend shields [list inroute-$net-plate m2 $plate [list $net]]
+        lappend shields [list inroute-$net-plate under Metal2 [norm $plate] [list $net]]
         foreach dx {-0.6 0.6} k {a b} {
             set lx [snap [expr {$x + $dx}]]
             set line [reg m3 vss [wire m3 [g w] $lx $ybot $lx $ytopS]]
             via m2 m3 $lx [expr {$ytopS - 0.3}]
             via m2 m3 $lx [expr {$ybot + 0.3}]
-            lappend shields [list inroute-$net-$k m3 $line [list $net]]
+            lappend shields [list inroute-$net-$k beside Metal3 $line [list $net]]
         }
     }
     # clkwall: Metal4 across the block between the two vss lines
@@ -489,7 +492,7 @@ proc opamp::draw {} {
     set wy [expr {$wallY + [g wall]/2.0}]
     set wallR [rwire m4 vss [g wall] $wl $wy $wr $wy]
     foreach lx [list $wl $wr] { rvia m4 m5 vss $lx $wy [g supw] [expr {[g wall] - 0.2}] }
-    lappend shields [list clkwall m4 $wallR {p1 p1b p2 p2b}]
+    lappend shields [list clkwall between Metal4 $wallR {p1 p1b p2 p2b} $direct]
 
     # ---- pins: the port nets' bus line ends, the direct nets' lines
     foreach net $ports {

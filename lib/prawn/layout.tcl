@@ -384,7 +384,8 @@ proc prawn::layout::mos {inst type x y {orient N} args} {
 # dummy off: the p+ ring's ground for NMOS, the n-well ring's supply for
 # PMOS, as the body is).
 # Returns a dict: bbox, straps (net -> Metal3 rect), sides (net -> L or
-# R), tracks (net -> list of Metal2 rects), shields (the -shield tracks),
+# R), tracks (net -> list of Metal2 rects), shields (the -shield tracks:
+# list of {rect {gate nets of the row}}),
 # ties, units (list of mos dicts with letter), dummies, type.
 proc prawn::layout::mosArray {name devs rows args} {
     variable arr
@@ -631,7 +632,7 @@ proc prawn::layout::mosArray {name devs rows args} {
             }
             if {[dict get $sides $shield] eq "R"} { set right [expr {$x + $hp}] } else { set left [expr {$x - $hp}] }
             foreach y $sy {
-                lappend shields [wire m2 $tw $left $y $right $y]
+                lappend shields [list [wire m2 $tw $left $y $right $y] $rowG]
                 via m2 m3 $x $y
                 lappend ys $y
             }
@@ -640,7 +641,7 @@ proc prawn::layout::mosArray {name devs rows args} {
         if {[dict exists $straps $shield]} { set s [union $s [dict get $straps $shield]] }
         dict set straps $shield $s
         set bbox [union $bbox $s]
-        foreach r $shields { set bbox [union $bbox $r] }
+        foreach r $shields { set bbox [union $bbox [lindex $r 0]] }
     }
     set bbox [union $bbox [list $xmin [dict get $o -y] $xmax $ycur]]
     dict create name $name bbox $bbox straps $straps sides $sides tracks $trackRects shields $shields \

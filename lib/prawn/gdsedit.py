@@ -1,0 +1,81 @@
+# Edits of a GDS's top cell, one operation a line of an operations file
+# (run by prawn::opamplayout through prawn::sim with the kit's Python):
+# the shield markers the op-amp's layout carries, and the planted faults
+# of its tests, each drawn on a copy of the layout. Coordinates in um.
+#   text L/D X Y STRING...   a text (the rest of the line) at X Y
+#   add L/D X1 Y1 X2 Y2      a rectangle on layer L/D
+#   cut L/D X1 Y1 X2 Y2      the box taken out of the top cell's shapes of
+#                            L/D (the shapes merged where they are cut)
+#   delinst X1 Y1 X2 Y2      every instance of the top cell whose box lies
+#                            inside the box
+# Usage: python3 gdsedit.py IN.gds OUT.gds OPSFILE ; prints one line per
+# operation ("op N ...: K shapes"), then "done N". An operation that
+# touches nothing is an error: a fault that plants nothing must not pass
+# for one.
+import os
+import sys
+import klayout.db as db
+
+
+def main(src, dst, opsfile):
+    ly = db.Layout()
+    ly.read(src)
+    top = ly.top_cell()
+    dbu = ly.dbu
+
+    def box(vals):
+        x1, y1, x2, y2 = (float(v) for v in vals)
+        return db.DBox(x1, y1, x2, y2).to_itype(dbu)
+
+    def layer(spec):
+        lnum, dt = (int(v) for v in spec.split("/"))
+        return ly.layer(lnum, dt)
+
+    n = 0
+    with open(opsfile) as f:
+        lines = [ln.strip() for ln in f if ln.strip() and not ln.startswith("#")]
+    for line in lines:
+        w = line.split()
+        op = w[0]
+        if op == "text":
+            x, y = float(w[2]), float(w[3])
+            top.shapes(layer(w[1])).insert(db.DText(" ".join(w[4:]), db.DTrans(db.DVector(x, y))))
+            k = 1
+        elif op == "add":
+            top.shapes(layer(w[1])).insert(box(w[2:6]))
+            k = 1
+        elif op == "cut":
+            li = layer(w[1])
+            b = box(w[2:6])
+            shapes = top.shapes(li)
+            hit = [s for s in shapes.each_overlapping(b) if not s.is_text()]
+            k = len(hit)
+            if k:
+                r = db.Region()
+                for s in hit:
+                    r.insert(s.polygon)
+                    shapes.erase(s)
+                r.merge()
+                shapes.insert(r - db.Region(b))
+        elif op == "delinst":
+            b = box(w[1:5])
+            hit = [i for i in top.each_inst() if i.bbox().inside(b)]
+            k = len(hit)
+            for i in hit:
+                i.delete()
+        else:
+            sys.exit("gdsedit.py: unknown operation '%s'" % op)
+        if k == 0:
+            sys.exit("gdsedit.py: '%s' touches nothing" % line)
+        n += 1
+        print("op %d %s: %d shapes" % (n, op, k))
+    tmp = dst + ".tmp.gds"
+    ly.write(tmp)
+    os.replace(tmp, dst)
+    print("done %d" % n)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit("usage: gdsedit.py IN.gds OUT.gds OPSFILE")
+    main(*sys.argv[1:])
