@@ -145,6 +145,16 @@ proc opamp::side {net} {
     fail "opamp layout: net '$net' has no side in the layout's tables"
 }
 
+# The twin of a net of one half ("" for a shared net).
+proc opamp::twin {net} {
+    variable pairs
+    foreach p $pairs {
+        set i [lsearch -exact $p $net]
+        if {$i >= 0} { return [lindex $p [expr {1-$i}]] }
+    }
+    return ""
+}
+
 # Order key of a net for straps and bus lines: pairs first (in the pairs'
 # order, the same on both sides), then shared nets, then the direct ones
 # (outermost: nothing crosses their way out).
@@ -350,16 +360,31 @@ proc opamp::draw {} {
         lassign [dict get $gr ring outer] X1 Y1 X2 Y2
         set xl [expr {min($xl, $X1 - 0.4)}]; set xr [expr {max($xr, $X2 + 0.4)}]
         set a [dict get $gr array]
+        # each net's stub at its track nearest the strap's middle; a B net
+        # whose A twin has a strap here takes the twin's height, both
+        # straps reaching it, so that the two stubs mirror
+        set ty {}
         dict for {net s} [dict get $a straps] {
-            if {$net eq [dict get $gr net] || $net in $direct} continue
-            # the stub at the track nearest the strap's middle
+            if {![dict exists $a tracks $net]} continue
             lassign [center $s] sx sy
             set best ""
             foreach t [dict get $a tracks $net] {
-                lassign [center $t] - ty
-                if {$best eq "" || abs($ty - $sy) < abs($best - $sy)} { set best $ty }
+                lassign [center $t] - y0
+                if {$best eq "" || abs($y0 - $sy) < abs($best - $sy)} { set best $y0 }
             }
-            dict lappend term $net [list $gname $sx $best strap]
+            dict set ty $net $best
+        }
+        dict for {net s} [dict get $a straps] {
+            if {$net eq [dict get $gr net] || $net in $direct} continue
+            lassign [center $s] sx sy
+            set y0 [dict get $ty $net]
+            set tw [twin $net]
+            if {$tw ne "" && [dict exists $ty $tw]} {
+                set y0 [dict get $ty [expr {[side $net] eq "L" ? $net : $tw}]]
+                lassign $s - s2 - s4
+                if {$y0 < $s2 + 0.15 || $y0 > $s4 - 0.15} { wire m3 [g w] $sx $sy $sx $y0 }
+            }
+            dict lappend term $net [list $gname $sx $y0 strap]
         }
     }
     dict for {pname pa} $pas {
@@ -377,8 +402,10 @@ proc opamp::draw {} {
         set blks [lsort -unique [lmap t $ts {lindex $t 0}]]
         if {[llength $blks] > 1 || $net in $ports} { lappend busNets $net }
     }
-    set xin(L) [snap [expr {$xl - [g busgap]}]]
-    set xin(R) [snap [expr {$xr + [g busgap]}]]
+    # the bus starts at the same distance from the axis on both sides
+    set half [expr {max(-$xl, $xr) + [g busgap]}]
+    set xin(L) [snap [expr {-$half}]]
+    set xin(R) [snap $half]
     set dirn(L) -1; set dirn(R) 1
     set lineX {}
     foreach s {L R} {

@@ -16,6 +16,8 @@
 # Usage: python3 shieldcheck.py LAYOUT.gds TOPCELL
 # Printout, one record a line (coordinates in um):
 #   shield NAME kind K layer L present 0|1 net N guard 0|1
+#     (N: the net's labels joined by commas, none when it has no label,
+#     - when the metal is not there)
 #   problem TEXT
 #   verdict pass|fail
 import sys
@@ -112,7 +114,7 @@ def main(path, top):
         if present:
             net = l2n.probe_net(metal[lname], b.center())
             if net is not None:
-                netname = ",".join(sorted(names.get(net.cluster_id, {"?"})))
+                netname = ",".join(sorted(names.get(net.cluster_id, {"none"})))
         guard = False
         if kind == "beside":
             near = rb.sized(int(round(BESIDE / dbu)))
@@ -141,7 +143,8 @@ def main(path, top):
         if not present:
             problems.append("shield %s: no %s covers its place" % (name, where))
         elif "vss" not in netname.split(","):
-            problems.append("shield %s: the %s is on %s, not vss" % (name, where, netname))
+            on = "no named net" if netname in ("none", "-") else netname
+            problems.append("shield %s: the %s is on %s, not vss" % (name, where, on))
         if present and not guard:
             what = {"beside": "has none of %s beside it" % ",".join(guards),
                     "under": "has none of %s over it" % ",".join(guards),

@@ -1,0 +1,348 @@
+# The op-amp's layout (blocks/opamp/layout.tcl) and its sign-off
+# (prawn::opamplayout, bin/prawn signoff): one run of `prawn signoff` on
+# a test copy of the sized design, shared by every test here (generation,
+# the kit's full DRC, Magic's DRC, LVS, ring and shield checks); then the
+# planted faults, each on a copy of that GDS edited by gdsedit.py, each
+# failing the check it names; then bad input.
+# The test copy: the design as `prawn design` writes it, with the input
+# pair's fingers rounded to a multiple of 4 and the other matched pairs'
+# to a multiple of 2 (w kept at its finger width), and every size rounded
+# to the kit generators' 10 nm grid: what the sizing is to do itself
+# (issue 11); until it does, the committed design is refused for its
+# off-grid sizes (opamp_layout-input-1).
+# Time: about 3 min on 2 cores (the sign-off 1.5 min, the planted DRC
+# fault 45 s, three planted LVS faults 20 s).
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require fileutil
+
+set dir [file join $::env(PRAWN_BUILD) opamp_layout]
+set target [file join $::prawnroot targets adc10b20m.tcl]
+file mkdir $dir
+
+# The matched pairs of the op-amp (the ng parameters of both halves) and
+# the finger multiple each must have for its row pattern.
+set pairNg {ng_in 4 ng_nc 2 ng_ld 2 ng_out 2 ng_oc 2 ng_o2 2}
+
+# Write the test copy of design folder src to dst (opamp.sp only).
+proc testCopy {src dst {extra {}}} {
+    file mkdir $dst
+    set t [fileutil::cat [file join $src opamp.sp]]
+    set params {}
+    foreach {- k v} [regexp -all -inline -line {^\.param (\w+)=(\S+)$} $t] { dict set params $k $v }
+    set new {}
+    dict for {k v} $params {
+        set n [prawn::spice::number $v]
+        if {[dict exists $::pairNg $k]} {
+            # nearest multiple (ties up), the finger width kept
+            set m [dict get $::pairNg $k]
+            set ng [expr {int(round($n/double($m)))*$m}]
+            set w [string replace $k 0 1 w]
+            set wf [expr {[prawn::spice::number [dict get $params $w]]/$n}]
+            dict set new $k $ng
+            dict set new $w [format %.3fu [expr {round($ng*$wf*1e8)/100.0}]]
+        } elseif {[regexp {^(w|l|rz)_} $k] && [string match *u $v]} {
+            dict set new $k [format %.3fu [expr {round($n*1e8)/100.0}]]
+        } elseif {[string match *_s $k]} {
+            dict set new $k [format %.3f [expr {round($n*100)/100.0}]]
+        }
+    }
+    set new [dict merge $new $extra]
+    dict for {k v} $new {
+        regsub -line "^\\.param $k=\\S+\$" $t ".param $k=$v" t
+    }
+    fileutil::writeFile [file join $dst opamp.sp] $t
+    return $dst
+}
+
+set design [file join $dir design]
+exec [info nameofexecutable] [file join $::prawnroot bin prawn] design $target $design
+set copy [testCopy $design [file join $dir copy]]
+set so [file join $dir so]
+# the sign-off as a user runs it; its result is read from signoff.tcl
+set rc [catch {exec [info nameofexecutable] [file join $::prawnroot bin prawn] signoff $target -design $copy -out $so 2>@1} out]
+puts $out
+set res [fileutil::cat [file join $so signoff.tcl]]
+set gds [file join $so layout opamp.gds]
+set map [fileutil::cat [file join $so layout opamp.map]]
+set cdl [file join $so opamp.cdl]
+set devs [prawn::opamplayout::devices [file join $copy opamp.sp]]
+
+# A planted fault: gdsedit operations on a copy of the signed-off GDS.
+proc plant {name ops} {
+    set out [file join $::dir fault $name opamp.gds]
+    file mkdir [file dirname $out]
+    prawn::opamplayout::editGds $::gds $out [file join $::dir fault $name edit] $ops
+    return $out
+}
+# The names in a list of LVS pairs, both sides, split where KLayout joins
+# a net's several labels.
+proc pairNames {pairs} {
+    set out {}
+    foreach p $pairs { lappend out {*}[split [dict get $p layout] ,] {*}[split [dict get $p schematic] ,] }
+    lsort -unique [lmap n $out {expr {$n eq "" ? [continue] : [string tolower $n]}}]
+}
+# Centroid {x y} of a device's units in the map (weighted by fingers).
+proc centroid {group dev} {
+    set sx 0; set sy 0; set n 0
+    foreach u [dict get $::map groups $group units $dev] {
+        lassign $u b nf
+        lassign [prawn::layout::center $b] x y
+        set sx [expr {$sx + $nf*$x}]; set sy [expr {$sy + $nf*$y}]; incr n $nf
+    }
+    list [expr {$sx/$n}] [expr {$sy/$n}]
+}
+
+test opamp_layout-copy-1 {the test copy: input pair fingers a multiple of 4, the other matched pairs of 2, every drawn size on the 10 nm grid; devices reads it} -body {
+    set bad {}
+    dict for {n d} $devs {
+        foreach k {wf l w} {
+            if {[dict exists $d $k] && abs([dict get $d $k]*100 - round([dict get $d $k]*100)) > 1e-6} { lappend bad $n.$k }
+        }
+    }
+    list [expr {[dict get $devs x1a nf] % 4}] [lsort -unique [lmap n {x3a x7a x9a x13a x11a} {expr {[dict get $devs $n nf] % 2}}]] $bad
+} -result {0 0 {}}
+
+test opamp_layout-signoff-1 {prawn signoff on the test copy: exit 0, report and result written, verdict PASS} -body {
+    list $rc [dict get $res pass] [dict get $res failures] [file exists [file join $so opamp_signoff.md]] \
+        [regexp {Verdict: \*\*PASS\*\*} [fileutil::cat [file join $so opamp_signoff.md]]]
+} -result {0 1 {} 1 1}
+
+test opamp_layout-gen-1 {every MOS of the design drawn in units whose fingers add up to its ng, every row between two dummies, every passive once} -body {
+    set bad {}
+    set units {}
+    dict for {g gd} [dict get $map groups] {
+        dict for {dn us} [dict get $gd units] {
+            set nf 0
+            foreach u $us { incr nf [lindex $u 1] }
+            dict set units $dn $nf
+        }
+        if {[dict get $gd dummies] != 2*[llength [dict get $gd rows]]} { lappend bad "$g dummies" }
+    }
+    dict for {n d} $devs {
+        if {[string match sg13_* [dict get $d type]]} {
+            if {![dict exists $units $n] || [dict get $units $n] != [dict get $d nf]} { lappend bad $n }
+        } elseif {![dict exists $map passives $n]} { lappend bad $n }
+    }
+    set bad
+} -result {}
+
+# By hand: ABBA over BAAB with four equal units per device puts both
+# centroids at the array's centre; AB over BA (cross-coupled) puts them
+# at one point too, the rows' extra units (replicas) moving both alike.
+test opamp_layout-gen-2 {matched pairs: the input pair in common centroid (ABBA / BAAB, units of ng/4), and every cross-coupled pair with both centroids within 10 nm} -body {
+    set out {}
+    foreach {g a b} {ninp x1a x1b ncas x3a x3b nout x13a x13b nout x11a x11b pout x9a x9b pload x7a x7b} {
+        lassign [centroid $g $a] xa ya; lassign [centroid $g $b] xb yb
+        lappend out [expr {abs($xa-$xb) < 0.01 && abs($ya-$yb) < 0.01}]
+    }
+    list [dict get $map groups ninp rows] [expr {[lsort -unique [lmap u [dict get $map groups ninp units x1a] {lindex $u 1}]] == [dict get $devs x1a nf]/4}] $out
+} -result {{ABBA BAAB F} 1 {1 1 1 1 1 1}}
+
+test opamp_layout-gen-3 {mirrored halves: each passive of half A is the mirror image of its twin about x = 0, each A net's bus line the mirror of its B twin's} -body {
+    set bad {}
+    foreach {a b} {xrza xrzb xcca xccb xcm2.xcca xcm2.xccb xcm2.xcsa xcm2.xcsb xcm1.xcca xcm1.xccb xcm1.xcsa xcm1.xcsb} {
+        lassign [dict get $map passives $a bbox] a1 a2 a3 a4
+        lassign [dict get $map passives $b bbox] b1 b2 b3 b4
+        if {abs($a1+$b3) > 0.011 || abs($a3+$b1) > 0.011 || abs($a2-$b2) > 0.001 || abs($a4-$b4) > 0.001} { lappend bad $a }
+    }
+    foreach {a b} {d1a d1b o1a o1b outp outn za zb xcm1.ta xcm1.tb xcm2.ba xcm2.bb} {
+        lassign [dict get $map bus $a L] xa ya1 ya2
+        lassign [dict get $map bus $b R] xb yb1 yb2
+        if {abs($xa+$xb) > 0.011 || $ya1 != $yb1 || $ya2 != $yb2} { lappend bad "$a [list $xa $ya1 $ya2] $b [list $xb $yb1 $yb2]" }
+    }
+    set bad
+} -result {}
+
+test opamp_layout-drc-1 {the kit's full DRC (main and maximal decks, density off) finds nothing} -body {
+    set d [dict get $res drc]
+    list [dict get $d clean] [dict get $d total] [file exists [dict get $d lyrdb]] \
+        [llength [glob -nocomplain -directory [file join $so drc] *maximal*.log]]
+} -result {1 0 1 1}
+
+# By hand: Magic's MIM.e on a cap read back from GDS marks its outline,
+# four edges a cap, and the design has 10 caps (2 Miller, 4 per CMFB).
+test opamp_layout-magic-1 {Magic's DRC disagrees on MIM.e only, four marks a cap, and the reason is given} -body {
+    set ncap 0
+    dict for {n d} $devs { if {[dict get $d type] eq "cap_cmim"} { incr ncap } }
+    list [dict keys [dict get $res magic rules]] [expr {[dict get $res magic rules MIM.e] == 4*$ncap}] $ncap \
+        [llength [dict get $res disagree]] [expr {[lindex [dict get $res disagree] 0 3] ne ""}]
+} -result {MIM.e 1 10 1 1}
+
+test opamp_layout-lvs-1 {LVS matches the design's CDL; the extracted netlist has every device of the design by type, the two rppd among them} -body {
+    set want {}
+    dict for {n d} $devs { dict incr want [dict get $d type] }
+    set l [dict get $res lvs]
+    list [dict get $l match] [expr {[lsort -stride 2 [dict get $l counts]] eq [lsort -stride 2 $want]}] \
+        [dict get $res rppd layout] [dict get $res rppd schematic]
+} -result {1 1 2 2}
+
+test opamp_layout-ring-1 {ring check: a closed p+ ring on vss around each NMOS group, an n+ ring in NWell on vdd around each PMOS group, every device (dummies too) inside its own} -body {
+    set r [dict get $res ring]
+    set want {}
+    dict for {g gd} [dict get $map groups] { lappend want [expr {[dict get $gd kind] eq "n" ? "p vss" : "n vdd"}] }
+    set got [lmap x [dict get $r rings] {list [dict get $x kind] [dict get $x net]}]
+    set free [lmap d [dict get $r devices] {expr {[dict get $d ring] eq "none" ? $d : [continue]}}]
+    list [dict get $r pass] [expr {[lsort $got] eq [lsort $want]}] $free
+} -result {1 1 {}}
+
+# By hand: ingate 8 (three tracks in each ABBA / BAAB row around inp and
+# inn, two around vcmi in the replica's row), inroute 6 (a plate and two
+# lines for each input), clkwall 1.
+test opamp_layout-shield-1 {shield check: every marked piece present, on vss, beside, under or between what it guards} -body {
+    set s [dict get $res shield]
+    list [dict get $s pass] [lsort -unique [lmap x [dict get $s shields] {list [dict get $x present] [dict get $x net] [dict get $x guard]}]] \
+        [llength [dict get $s shields]] [llength [dict get $map shields]]
+} -result {1 {{1 vss 1}} 15 15}
+
+# --- planted faults ---------------------------------------------------
+
+test opamp_layout-fault-1 {planted fault: CMFB2's sense node cm2 shorted to outn by Metal5 between the two terminal pads of its cap: LVS fails, naming both nets} -body {
+    set ports [dict get $map passives xcm2.xccb ports]
+    lassign [lsearch -inline -index 0 $ports cm2] - x yb
+    lassign [lsearch -inline -index 0 $ports outn] - - yt
+    set g [plant short [list [format "add 67/0 %.3f %.3f %.3f %.3f" [expr {$x-0.15}] $yb [expr {$x+0.15}] $yt]]]
+    set l [prawn::signoff::lvs $g $cdl opamp [file join $dir fault short lvs]]
+    set names [pairNames [dict get $l nets]]
+    list [dict get $l match] [expr {"cm2" in $names}] [expr {"outn" in $names}]
+} -result {0 1 1}
+
+test opamp_layout-fault-2 {planted fault: o1a's bus line cut between its two lowest stubs: LVS fails, naming o1a} -body {
+    lassign [dict get $map bus o1a L] x y1 y2 ys
+    set ys [lsort -unique -real $ys]
+    set m [expr {([lindex $ys 0] + [lindex $ys 1])/2.0}]
+    set g [plant open [list [format "cut 67/0 %.3f %.3f %.3f %.3f" [expr {$x-0.3}] [expr {$m-0.3}] [expr {$x+0.3}] [expr {$m+0.3}]]]]
+    set l [prawn::signoff::lvs $g $cdl opamp [file join $dir fault open lvs]]
+    list [dict get $l match] [expr {"o1a" in [pairNames [dict get $l nets]]}]
+} -result {0 1}
+
+# By hand: the tail keeps the units of half its fingers (ng_t/2 of wf
+# each), so its W is half the schematic's.
+test opamp_layout-fault-3 {planted fault: the tail at half its fingers (its units of ng/2 fingers deleted): LVS reports XT with both widths} -body {
+    set us [lsort -index 1 -integer -decreasing [dict get $map groups ntail units xt]]
+    set half [expr {[dict get $devs xt nf]/2}]
+    set ops {}; set sum 0
+    foreach u $us {
+        lassign $u b nf
+        if {$sum + $nf > $half} continue
+        incr sum $nf
+        lappend ops [format "delinst %.3f %.3f %.3f %.3f" {*}[prawn::layout::grow $b 0.05]]
+    }
+    set g [plant tail $ops]
+    set l [prawn::signoff::lvs $g $cdl opamp [file join $dir fault tail lvs]]
+    set wf [dict get $devs xt wf]
+    set d [lsearch -inline -regexp [lmap x [dict get $l devices] {list [lindex [dict get $x schematic] 0] [dict get $x diff]}] {^XT }]
+    list [dict get $l match] [expr {$sum == $half}] [expr {[lindex $d 1] eq [format "W %gu vs %gu" [expr {$sum*$wf}] [expr {[dict get $devs xt nf]*$wf}]]}]
+} -result {0 1 1}
+
+# By hand: a 0.5 x 0.5 um Metal5 square (0.25 um2, over M5.d 0.144)
+# 0.15 um beside the left vss line, nothing else within 1 um: only the
+# space rule M5.b (0.21) can fail, once; the run along the line is 0.5
+# um, under the 1 um of the wide-line rule.
+test opamp_layout-fault-4 {planted fault: a Metal5 square 0.15 um from the vss line (Metal5 space 0.21): the kit DRC fails with M5.b, once, and nothing else} -body {
+    lassign [dict get $map bus vss L] x y1 y2
+    set e [expr {$x - 1.0 - 0.15}]
+    set m [expr {($y1+$y2)/2.0}]
+    set g [plant space [list [format "add 67/0 %.3f %.3f %.3f %.3f" [expr {$e-0.5}] $m $e [expr {$m+0.5}]]]]
+    set d [prawn::signoff::drc $g opamp [file join $dir fault space drc]]
+    list [dict get $d clean] [dict get $d rules]
+} -result {0 {M5.b 1}}
+
+test opamp_layout-fault-5 {planted fault: the input pair's p+ ring cut open on its left side (diffusion, implant, contacts, Metal1): the ring check fails, naming that ring open and its devices unguarded; the other rings stay whole} -body {
+    lassign [dict get $map groups ninp outer] X1 Y1 X2 Y2
+    lassign [dict get $map groups ninp hole] x1 y1 x2 y2
+    set b [format "%.3f %.3f %.3f %.3f" [expr {$X1-0.1}] [expr {$y1+0.2}] [expr {$x1+0.01}] [expr {$y1+0.8}]]
+    set g [plant ring [lmap l {1/0 14/0 6/0 8/0} {string cat "cut $l " $b}]]
+    set r [prawn::layout::ringCheck $g opamp [file join $dir fault ring check]]
+    set p [dict get $r problems]
+    set box [format "%.3f %.3f %.3f %.3f" $X1 $Y1 $X2 $Y2]
+    set ndev 0
+    dict for {dn us} [dict get $map groups ninp units] { incr ndev [llength $us] }
+    incr ndev [dict get $map groups ninp dummies]
+    list [dict get $r pass] [llength [lsearch -all -glob $p "p+ ring * (vss) at $box is open*"]] \
+        [expr {[llength [lsearch -all -regexp $p {^NMOS device \d+ at .* is not inside}]] == $ndev}] \
+        [llength [lsearch -all -regexp $p {^PMOS}]]
+} -result {0 1 1 0}
+
+test opamp_layout-fault-6 {planted fault: the input pair's gate shield tracks removed: the shield check fails, naming each of them missing, and nothing else} -body {
+    set ops {}; set names {}
+    foreach s [dict get $map shields] {
+        lassign $s name kind layer r
+        if {![string match ingate* $name]} continue
+        lappend ops [format "cut 10/0 %.3f %.3f %.3f %.3f" {*}$r]
+        lappend names $name
+    }
+    set g [plant noshield $ops]
+    set s [prawn::opamplayout::shieldCheck $g opamp [file join $dir fault noshield check]]
+    set p [dict get $s problems]
+    list [dict get $s pass] [expr {[lsort [lmap x $p {lindex $x 1}]] eq [lsort [lmap n $names {string cat $n :}]]}] \
+        [lsort -unique [lmap x $p {regsub {^shield \S+: no Metal2 at [-0-9. ]+ covers its place$} $x OK}]]
+} -result {0 1 OK}
+
+test opamp_layout-fault-7 {planted fault: the inp route's vss plate loses its Via1 to the ring: plate and lines float, the shield check names the three pieces as not on vss} -body {
+    lassign [dict get $map groups ninp outer] X1 Y1 X2 Y2
+    lassign [dict get $map groups ninp hole] x1 y1 x2 y2
+    set plate [lindex [lsearch -inline -index 0 [dict get $map shields] inroute-inp-plate] 3]
+    lassign [prawn::layout::center $plate] x -
+    set g [plant float [list [format "cut 19/0 %.3f %.3f %.3f %.3f" [expr {$x-0.6}] $Y1 [expr {$x+0.6}] $y1]]]
+    set s [prawn::opamplayout::shieldCheck $g opamp [file join $dir fault float check]]
+    list [dict get $s pass] [lsort [lmap x [dict get $s problems] {regsub {^shield (\S+): the Metal\d at [-0-9. ]+ is on no named net, not vss$} $x {\1}}]]
+} -result {0 {inroute-inp-a inroute-inp-b inroute-inp-plate}}
+
+test opamp_layout-fault-8 {planted fault: a clock line run on down below the clock wall: the shield check fails, the wall no longer parting the clocks from the inputs} -body {
+    set wallY [dict get $map wallY]
+    set ops {}
+    foreach c {p1 p1b p2 p2b} {
+        dict for {s l} [dict get $map bus $c] {
+            lassign $l x y1 y2
+            # the next line below in the same column, if any, bounds the run
+            set stop [expr {$wallY - 1.0}]
+            dict for {n bs} [dict get $map bus] {
+                dict for {s2 l2} $bs {
+                    lassign $l2 x2 a2 b2
+                    if {$n ne $c && abs($x2-$x) < 0.01 && $b2 < $y1} { set stop [expr {max($stop, $b2 + 0.5)}] }
+                }
+            }
+            if {$stop < $wallY && $ops eq ""} {
+                set ops [list [format "add 67/0 %.3f %.3f %.3f %.3f" [expr {$x-0.15}] $stop [expr {$x+0.15}] $y1]]
+                set clock $c
+            }
+        }
+    }
+    set g [plant clock $ops]
+    set s [prawn::opamplayout::shieldCheck $g opamp [file join $dir fault clock check]]
+    list [dict get $s pass] [dict get $s problems]
+} -match glob -result {0 {{shield clkwall: the Metal4 at * does not part p1,p1b,p2,p2b (above) from inp,inn (below)}}}
+
+# --- bad input --------------------------------------------------------
+
+test opamp_layout-input-1 {bad input: a size off the generators' 10 nm grid is one line naming the device, and nothing is drawn} -body {
+    set d [testCopy $design [file join $dir offgrid] {w_b13 0.237u}]
+    set out [file join $dir offgrid-run]
+    list [catch {prawn::opamplayout::generate $d $out} e] [lindex $::errorCode 1] $e [llength [split $e \n]] \
+        [file exists [file join $out opamp.gds]]
+} -result {1 USER {sizes off the 10 nm grid of the kit's generators (the layout cannot draw them, LVS would not match): xb13 wf 0.237 um} 1 0}
+
+test opamp_layout-input-2 {bad input: a design with a device the tables do not place, or without one they place, is refused with one line naming it, and no GDS is left} -body {
+    set r {}
+    foreach {name edit} {
+        extra {regsub {(\.ends opamp)} $t "xextra outp outn vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n\\1" t}
+        missing {regsub -line {^xb13 .*$} $t "" t}
+    } {
+        set d [file join $dir $name]
+        file mkdir $d
+        set t [fileutil::cat [file join $copy opamp.sp]]
+        eval $edit
+        fileutil::writeFile [file join $d opamp.sp] $t
+        set out [file join $dir $name-run]
+        lappend r [catch {prawn::opamplayout::generate $d $out} e] [regsub { \(log .*$} $e {}] [file exists [file join $out opamp.gds]]
+    }
+    set r
+} -result {1 {layout: Magic run of layout.tcl failed: opamp layout: the tables place no xextra} 0 1 {layout: Magic run of layout.tcl failed: opamp layout: the design has no device 'xb13' (the layout's tables place it)} 0}
+
+test opamp_layout-input-3 {bad input at the command line: an unknown option, and a design folder without opamp.sp, are one line and exit 1} -body {
+    set p [file join $::prawnroot bin prawn]
+    list [catch {exec [info nameofexecutable] $p signoff $target -nosuch 1} e1] $e1 \
+        [catch {exec [info nameofexecutable] $p signoff $target -design [file join $dir none] -out [file join $dir none-so]} e2] $e2
+} -match glob -result {1 {prawn: unknown option '-nosuch' (-design, -out, -commit)} 1 {prawn: no op-amp netlist '*none/opamp.sp'}}
+
+cleanupTests
