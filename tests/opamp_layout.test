@@ -313,6 +313,36 @@ test opamp_layout-fault-8 {planted fault: a clock line run on down below the clo
     list [dict get $s pass] [dict get $s problems]
 } -match glob -result {0 {{shield clkwall: the Metal4 at * does not part p1,p1b,p2,p2b (above) from inp,inn (below)}}}
 
+test opamp_layout-fault-9 {planted faults in the shield markers: a GDS without them, and one with a marker that names no layer, fail the shield check with that reason} -body {
+    set a [plant nomark {{clear 63/0}}]
+    set b [plant badmark {{text 63/0 0 0 prawn_shield bad beside Nometal 0 0 1 1 inp}}]
+    set sa [prawn::opamplayout::shieldCheck $a opamp [file join $dir fault nomark check]]
+    set sb [prawn::opamplayout::shieldCheck $b opamp [file join $dir fault badmark check]]
+    list [dict get $sa pass] [dict get $sa problems] [dict get $sb pass] [dict get $sb problems]
+} -result {0 {{no shield markers (prawn_shield texts on 63/0) in opamp}} 0 {{unreadable shield marker 'prawn_shield bad beside Nometal 0 0 1 1 inp'}}}
+
+test opamp_layout-fault-10 {planted faults in the verdict: a Magic rule the kit deck does not report and no reason covers, MIM.e when the kit deck reports it too, and an extracted netlist short of one rppd each fail the sign-off} -body {
+    set m [dict get $res magic]
+    dict set m rules M1.e 3
+    set k [dict get $res drc]
+    set v1 [lindex [prawn::opamplayout::verdict $k $m [dict get $res lvs] [dict get $res rppd] [dict get $res ring] [dict get $res shield]] 0]
+    set k [dict merge $k {clean 0 total 2 rules {MIM.e 2}}]
+    set v2 [lindex [prawn::opamplayout::verdict $k [dict merge $m {rules {}}] [dict get $res lvs] [dict get $res rppd] [dict get $res ring] [dict get $res shield]] 0]
+    # the extracted netlist without its first rppd
+    set d [file join $dir fault norppd]
+    file mkdir $d
+    set x [regsub -all {\n\+} [fileutil::cat [lindex [glob -directory [file join $so lvs] *_extracted.cir] 0]] " "]
+    regsub -line {^R\S*\s+\S+\s+\S+\s+\S+\s+rppd\s.*$} $x "" x
+    fileutil::writeFile [file join $d opamp_extracted.cir] $x
+    set rp [dict create layout [prawn::opamplayout::extractedRppd $d] schematic [dict get $res rppd schematic]]
+    set v3 [lindex [prawn::opamplayout::verdict [dict get $res drc] [dict get $res magic] [dict get $res lvs] $rp [dict get $res ring] [dict get $res shield]] 0]
+    list $v1 $v2 $v3
+} -result {{{Magic DRC disagrees with the kit deck on M1.e (kit 0, Magic 3) for no known reason}} {{kit DRC: 2 markers (MIM.e 2)} {Magic DRC disagrees with the kit deck on MIM.e (kit 2, Magic 0) for no known reason}} {{rppd: 1 extracted, the schematic has 2}}}
+
+test opamp_layout-fault-11 {planted fault in the faults: an edit that touches nothing (a cut where no Metal5 lies) is an error, not a fault planted} -body {
+    list [catch {plant nothing {{cut 67/0 -1000 -1000 -999 -999}}} e] [regexp {gdsedit.py: 'cut 67/0 -1000 -1000 -999 -999' touches nothing} $e]
+} -result {1 1}
+
 # --- bad input --------------------------------------------------------
 
 test opamp_layout-input-1 {bad input: a size off the generators' 10 nm grid is one line naming the device, and nothing is drawn} -body {

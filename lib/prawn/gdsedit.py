@@ -8,6 +8,7 @@
 #                            L/D (the shapes merged where they are cut)
 #   delinst X1 Y1 X2 Y2      every instance of the top cell whose box lies
 #                            inside the box
+#   clear L/D                every shape and text of L/D in the top cell
 # Usage: python3 gdsedit.py IN.gds OUT.gds OPSFILE ; prints one line per
 # operation ("op N ...: K shapes"), then "done N". An operation that
 # touches nothing is an error: a fault that plants nothing must not pass
@@ -57,6 +58,10 @@ def main(src, dst, opsfile):
                     shapes.erase(s)
                 r.merge()
                 shapes.insert(r - db.Region(b))
+        elif op == "clear":
+            shapes = top.shapes(layer(w[1]))
+            k = shapes.size()
+            shapes.clear()
         elif op == "delinst":
             b = box(w[1:5])
             hit = [i for i in top.each_inst() if i.bbox().inside(b)]

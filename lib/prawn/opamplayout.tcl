@@ -151,6 +151,35 @@ proc prawn::opamplayout::shieldCheck {gds top dir} {
     dict create pass [expr {$verdict eq "pass"}] shields $shields problems $problems
 }
 
+# The failures of a sign-off, one line each, and Magic's disagreements
+# with the kit deck ({rule kit magic reason} ...): kit DRC markers, a
+# disagreement without a known reason, no LVS match, an rppd count off the
+# schematic's (rppd: {layout N schematic N}), ring or shield problems.
+proc prawn::opamplayout::verdict {drc magic lvs rppd ring shield} {
+    variable magicReasons
+    set fail {}
+    if {![dict get $drc clean]} {
+        lappend fail "kit DRC: [dict get $drc total] markers ([join [lmap {r n} [dict get $drc rules] {string cat $r " " $n}] {, }])"
+    }
+    set dis {}
+    foreach d [prawn::signoff::disagree $drc $magic] {
+        lassign $d r a b
+        set why [expr {[dict exists $magicReasons $r] && $a == 0 ? [dict get $magicReasons $r] : ""}]
+        lappend dis [list $r $a $b $why]
+        if {$why eq ""} { lappend fail "Magic DRC disagrees with the kit deck on $r (kit $a, Magic $b) for no known reason" }
+    }
+    if {![dict get $lvs match]} {
+        set what [expr {[dict get $lvs error] ne "" ? [dict get $lvs error] : "[llength [dict get $lvs nets]] nets, [llength [dict get $lvs devices]] devices, [llength [dict get $lvs pins]] pins unmatched"}]
+        lappend fail "kit LVS: no match ($what)"
+    }
+    if {[dict get $rppd layout] != [dict get $rppd schematic]} {
+        lappend fail "rppd: [dict get $rppd layout] extracted, the schematic has [dict get $rppd schematic]"
+    }
+    if {![dict get $ring pass]} { lappend fail "ring check: [join [dict get $ring problems] {; }]" }
+    if {![dict get $shield pass]} { lappend fail "shield check: [join [dict get $shield problems] {; }]" }
+    list $fail $dis
+}
+
 # Statistics of a drawn op-amp from its map and the design: bbox, area,
 # MOS per type (units drawn, dummies), caps, rppd, rings, shields.
 proc prawn::opamplayout::stats {map devs} {
@@ -177,7 +206,9 @@ proc prawn::opamplayout::stats {map devs} {
 proc prawn::opamplayout::extractedRppd {lvsdir} {
     set f [lindex [glob -nocomplain -directory $lvsdir *_extracted.cir] 0]
     if {$f eq ""} { return 0 }
-    llength [regexp -all -inline -line -nocase {^R\S*\s+\S+\s+\S+\s+\S+\s+rppd\s} [prawn::util::slurp $f]]
+    # continuation lines joined: long net names wrap a device's line
+    set text [regsub -all {\n\+} [prawn::util::slurp $f] " "]
+    llength [regexp -all -inline -line -nocase {^R\S*\s+\S+\s+\S+\s+\S+\s+rppd\s} $text]
 }
 
 # Sign-off of the op-amp of design folder DESIGN, everything under DIR:
@@ -200,27 +231,10 @@ proc prawn::opamplayout::signoff {design dir} {
     set lvs [prawn::signoff::lvs $gds $cdl $top [file join $dir lvs]]
     set ring [prawn::layout::ringCheck $gds $top [file join $dir ring]]
     set shield [shieldCheck $gds $top [file join $dir shield]]
-    set fail {}
-    if {![dict get $drc clean]} {
-        lappend fail "kit DRC: [dict get $drc total] markers ([join [lmap {r n} [dict get $drc rules] {string cat $r " " $n}] {, }])"
-    }
-    set dis {}
-    foreach d [prawn::signoff::disagree $drc $magic] {
-        lassign $d r a b
-        set why [expr {[dict exists $magicReasons $r] && $a == 0 ? [dict get $magicReasons $r] : ""}]
-        lappend dis [list $r $a $b $why]
-        if {$why eq ""} { lappend fail "Magic DRC disagrees with the kit deck on $r (kit $a, Magic $b) for no known reason" }
-    }
-    if {![dict get $lvs match]} {
-        set what [expr {[dict get $lvs error] ne "" ? [dict get $lvs error] : "[llength [dict get $lvs nets]] nets, [llength [dict get $lvs devices]] devices, [llength [dict get $lvs pins]] pins unmatched"}]
-        lappend fail "kit LVS: no match ($what)"
-    }
     set nr 0
     dict for {n d} $devs { if {[dict get $d type] eq "rppd"} { incr nr } }
     set xr [extractedRppd [file join $dir lvs]]
-    if {$xr != $nr} { lappend fail "rppd: $xr extracted, the schematic has $nr" }
-    if {![dict get $ring pass]} { lappend fail "ring check: [join [dict get $ring problems] {; }]" }
-    if {![dict get $shield pass]} { lappend fail "shield check: [join [dict get $shield problems] {; }]" }
+    lassign [verdict $drc $magic $lvs [dict create layout $xr schematic $nr] $ring $shield] fail dis
     dict create pass [expr {![llength $fail]}] failures $fail gen [dict remove $gen map] drc $drc magic $magic \
         disagree $dis lvs $lvs rppd [dict create layout $xr schematic $nr] ring $ring shield $shield \
         stats [stats [dict get $gen map] $devs] design [file normalize $design]
