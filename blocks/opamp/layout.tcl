@@ -115,10 +115,14 @@ namespace eval opamp {
     #   supw     supply line width, supgap its space (Mn.e 0.24 beside
     #            lines over 0.39 wide)
     #   wall     the clock wall's height; edge: block edge beyond the last
-    #            shape
+    #            shape; inroute: block edge below the input pair's ring
+    #            (the inputs' shielded lines and pins)
+    #   stubw, supstub   Metal4 stub widths of signals and supplies
     variable geom {gap 2.0 clear 1.0 axis 4.0 capgap 2.0 port 1.2 busgap 3.0 pitch 0.6 w 0.3
-        supw 2.0 supgap 0.6 wall 2.0 edge 2.0 stubw 0.3 supstub 0.6}
-    variable map {}
+        supw 2.0 supgap 0.6 wall 2.0 edge 2.0 inroute 3.0 stubw 0.3 supstub 0.6}
+    # the drawing's state: groups, passives, terminals, bus lines, pins,
+    # shields, edges (set by draw and its steps)
+    variable S {}
     # Metal shapes of the routing per layer, with their nets: a new one
     # that comes too near another net's is an error here, not a DRC marker
     variable drawn {}
@@ -293,11 +297,9 @@ proc opamp::passiveWidth {name} {
     set d [dev $name]
     expr {[dict get $d type] eq "cap_cmim" ? [dict get $d w] + 1.2 : [dict get $d w]}
 }
-proc opamp::draw {} {
-    variable below; variable above; variable passives; variable pairs; variable shared
-    variable supplies; variable direct; variable pinEdge; variable map; variable drawn
-    set ports $::opamp_ports
-    # every device of the design is placed by the tables, once
+# Every device of the design placed by the tables, once.
+proc opamp::checkTables {} {
+    variable below; variable above; variable passives
     set placed {}
     foreach tbl [list $below $above] {
         dict for {gname spec} $tbl { foreach {l n} [dict get $spec units] { lappend placed $n } }
@@ -307,62 +309,63 @@ proc opamp::draw {} {
     if {[llength $missing]} { fail "opamp layout: the tables place no [join $missing {, }]" }
     set dup [lmap n [lsort -unique $placed] {expr {[llength [lsearch -all $placed $n]] > 1 ? $n : [continue]}}]
     if {[llength $dup]} { fail "opamp layout: the tables place [join $dup {, }] twice" }
+}
 
-    set blocks {}      ;# block name -> {bbox ...}
-    set y 0.0
-    set groups {}
-    dict for {gname spec} $below {
+# Groups from y up, one above the other; returns the height reached.
+proc opamp::placeGroups {tbl y} {
+    variable S
+    dict for {gname spec} $tbl {
         set gr [group $gname $spec $y]
-        dict set groups $gname $gr
+        dict set S groups $gname $gr
         lassign [dict get $gr ring outer] - - - top
+        # an n ring's NWell reaches 0.4 beyond it (nwellEncl)
         set y [expr {$top + [g gap] + ([dict get $gr kind] eq "p" ? 0.4 : 0)}]
     }
-    # passives: mirrored pairs, columns aligned on their outer edges
+    return $y
+}
+
+# The passives from y up: mirrored pairs, the columns aligned on their
+# outer edges; each row (both halves) is one block. Returns the height
+# reached.
+proc opamp::placePassives {y} {
+    variable passives; variable S
     set maxw 0
     foreach p $passives { foreach n $p { set maxw [expr {max($maxw, [passiveWidth $n])}] } }
     set colL [snap [expr {-[g axis]/2.0 - $maxw}]]
     set y [expr {$y + [g capgap]}]
-    set pas {}
-    set pterm {}
     set i 0
     foreach p $passives {
         lassign $p na nb
         set pa [passive $na $colL $y -1]
         set pb [passive $nb [snap [expr {-$colL - [passiveWidth $nb]}]] $y 1]
-        dict set pas $na $pa
-        dict set pas $nb $pb
-        # a passive row (both halves) is one block
-        foreach pp [list $pa $pb] {
+        foreach n [list $na $nb] pp [list $pa $pb] {
+            dict set S pas $n $pp
             foreach t [dict get $pp ports] {
                 lassign $t net px py
-                dict lappend pterm $net [list prow[incr i 0] $px $py port]
+                addTerm $net [list prow$i $px $py port]
             }
         }
         incr i
         set y [snap [expr {max([lindex [dict get $pa bbox] 3], [lindex [dict get $pb bbox] 3]) + [g capgap]}]]
     }
-    # the clock wall's place, drawn once the bus is known
-    set wallY [snap [expr {$y + [g gap]}]]
-    set y [expr {$wallY + [g wall] + [g gap]}]
-    dict for {gname spec} $above {
-        set gr [group $gname $spec $y]
-        dict set groups $gname $gr
-        lassign [dict get $gr ring outer] - - - top
-        set y [expr {$top + [g gap] + ([dict get $gr kind] eq "p" ? 0.4 : 0)}]
-    }
+    return $y
+}
 
-    # ---- terminals of each block: straps of the groups, ports of passives
-    # term: net -> list of {block x y kind} (kind strap: a Metal3 strap at
-    # x, y a track height on it; port: a Metal4 pad at x y)
-    set term {}
-    set xl 0; set xr 0; set ybot 0
-    dict for {gname gr} $groups {
-        lassign [dict get $gr ring outer] X1 Y1 X2 Y2
-        set xl [expr {min($xl, $X1 - 0.4)}]; set xr [expr {max($xr, $X2 + 0.4)}]
+# One terminal {block x y kind} more of a net (S term).
+proc opamp::addTerm {net t} {
+    variable S
+    set ts [expr {[dict exists $S term $net] ? [dict get $S term $net] : {}}]
+    dict set S term $net [lappend ts $t]
+}
+
+# The groups' terminals (S term: net -> {block x y kind}): each strap's
+# stub at the net's track nearest the strap's middle; a B net whose A
+# twin has a strap in the same group takes the twin's height, both straps
+# reaching it, so that the two stubs mirror.
+proc opamp::groupTerminals {} {
+    variable S; variable direct
+    dict for {gname gr} [dict get $S groups] {
         set a [dict get $gr array]
-        # each net's stub at its track nearest the strap's middle; a B net
-        # whose A twin has a strap here takes the twin's height, both
-        # straps reaching it, so that the two stubs mirror
         set ty {}
         dict for {net s} [dict get $a straps] {
             if {![dict exists $a tracks $net]} continue
@@ -375,6 +378,7 @@ proc opamp::draw {} {
             dict set ty $net $best
         }
         dict for {net s} [dict get $a straps] {
+            # the ring's own supply is strapped to the ring
             if {$net eq [dict get $gr net] || $net in $direct} continue
             lassign [center $s] sx sy
             set y0 [dict get $ty $net]
@@ -384,128 +388,133 @@ proc opamp::draw {} {
                 lassign $s - s2 - s4
                 if {$y0 < $s2 + 0.15 || $y0 > $s4 - 0.15} { wire m3 [g w] $sx $sy $sx $y0 }
             }
-            dict lappend term $net [list $gname $sx $y0 strap]
+            addTerm $net [list $gname $sx $y0 strap]
         }
     }
-    dict for {pname pa} $pas {
+}
+
+# The bus: a Metal5 line for each net of two or more blocks or a port, on
+# its side, packed into columns from the blocks outward (lines of one
+# column 1 um apart in y), the supplies outermost over the whole height;
+# Metal4 stubs from the terminals. S lineX: net -> side -> {x y1 y2}.
+proc opamp::bus {} {
+    variable S; variable supplies; variable pinEdge
+    set xl 0; set xr 0
+    dict for {gname gr} [dict get $S groups] {
+        lassign [dict get $gr ring outer] X1 - X2 -
+        set xl [expr {min($xl, $X1 - 0.4)}]; set xr [expr {max($xr, $X2 + 0.4)}]
+    }
+    dict for {pname pa} [dict get $S pas] {
         lassign [dict get $pa bbox] X1 - X2 -
         set xl [expr {min($xl, $X1)}]; set xr [expr {max($xr, $X2)}]
     }
-    dict for {net ts} $pterm { foreach t $ts { dict lappend term $net $t } }
-    lassign [dict get $groups ninp ring outer] - ybot0 - -
-    set ybot [snap [expr {$ybot0 - 3.0}]]
-    set ytop [snap [expr {$y - [g gap] + [g edge]}]]
-
-    # ---- bus lines: nets of two or more blocks, and ports
+    set ybot [dict get $S ybot]; set ytop [dict get $S ytop]
     set busNets {}
-    dict for {net ts} $term {
+    dict for {net ts} [dict get $S term] {
         set blks [lsort -unique [lmap t $ts {lindex $t 0}]]
-        if {[llength $blks] > 1 || $net in $ports} { lappend busNets $net }
+        if {[llength $blks] > 1 || $net in $::opamp_ports} { lappend busNets $net }
     }
     # the bus starts at the same distance from the axis on both sides
     set half [expr {max(-$xl, $xr) + [g busgap]}]
-    set xin(L) [snap [expr {-$half}]]
-    set xin(R) [snap $half]
+    set xin(L) [snap [expr {-$half}]]; set xin(R) [snap $half]
     set dirn(L) -1; set dirn(R) 1
     set lineX {}
     foreach s {L R} {
         set cols {}   ;# per column: list of {y1 y2}
         foreach net [byOrder [lmap n $busNets {expr {[side $n] eq $s && $n ni $supplies ? $n : [continue]}}]] {
-            set ys [lmap t [dict get $term $net] {lindex $t 2}]
+            set ys [lmap t [dict get $S term $net] {lindex $t 2}]
             set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
             if {$net in [dict get $pinEdge top]} { set y2 $ytop }
             if {$net in [dict get $pinEdge bottom]} { set y1 $ybot }
-            set k 0
-            while 1 {
+            for {set k 0} {$k < [llength $cols]} {incr k} {
                 set free 1
-                if {$k < [llength $cols]} {
-                    foreach iv [lindex $cols $k] {
-                        lassign $iv a b
-                        if {$y1 < $b + 1.0 && $a < $y2 + 1.0} { set free 0; break }
-                    }
+                foreach iv [lindex $cols $k] {
+                    lassign $iv a b
+                    if {$y1 < $b + 1.0 && $a < $y2 + 1.0} { set free 0; break }
                 }
                 if {$free} break
-                incr k
             }
-            while {[llength $cols] <= $k} { lappend cols {} }
+            if {$k == [llength $cols]} { lappend cols {} }
             lset cols $k [concat [lindex $cols $k] [list [list $y1 $y2]]]
-            set x [snap [expr {$xin($s) + $dirn($s)*$k*[g pitch]}]]
-            dict set lineX $net $s [list $x $y1 $y2]
+            dict set lineX $net $s [list [snap [expr {$xin($s) + $dirn($s)*$k*[g pitch]}]] $y1 $y2]
         }
-        # the supplies outermost, over the whole height
         set x [expr {$xin($s) + $dirn($s)*([llength $cols]*[g pitch] - [g pitch]/2.0 + [g supgap] + [g supw]/2.0)}]
         foreach net $supplies {
             dict set lineX $net $s [list [snap $x] $ybot $ytop]
             set x [expr {$x + $dirn($s)*([g supw] + [g supgap])}]
         }
-        set xout($s) [expr {$x - $dirn($s)*[g supgap]}]
+        dict set S xout $s [snap [expr {$x - $dirn($s)*[g supgap]}]]
     }
-    # draw the lines and the stubs
     dict for {net bySide} $lineX {
         dict for {s l} $bySide {
             lassign $l x y1 y2
-            set w [expr {$net in $supplies ? [g supw] : [g w]}]
-            rwire m5 $net $w $x $y1 $x $y2
+            rwire m5 $net [expr {$net in $supplies ? [g supw] : [g w]}] $x $y1 $x $y2
         }
     }
     foreach net $busNets {
-        set s [side $net]
-        lassign [dict get $lineX $net $s] lx
-        foreach t [dict get $term $net] {
+        lassign [dict get $lineX $net [side $net]] lx
+        foreach t [dict get $S term $net] {
             lassign $t blk x ty kind
             if {$kind eq "strap"} { rvia m3 m4 $net $x $ty }
             rwire m4 $net [g stubw] $x $ty $lx $ty
             rvia m4 m5 $net $lx $ty
         }
     }
-    # rings to both supply lines of their net: a stack on each side of the
-    # ring at a dummy's height (no track there)
-    dict for {gname gr} $groups {
+    dict set S lineX $lineX
+}
+
+# Each ring to both supply lines of its net: a via stack on each side of
+# the ring at a dummy's height (no track there), a Metal4 stub out.
+proc opamp::ringsToSupplies {} {
+    variable S
+    dict for {gname gr} [dict get $S groups] {
         set net [dict get $gr net]
-        set r [dict get $gr ring]
         set ty [lindex [dict get $gr array ties] 0 1]
-        lassign [dict get $r sides] - - sl sr
+        lassign [dict get $gr ring sides] - - sl sr
         foreach s {L R} side [list $sl $sr] {
             lassign [center $side] cx -
-            lassign [dict get $lineX $net $s] lx
+            lassign [dict get $S lineX $net $s] lx
             rvia m1 m4 $net $cx $ty
             rwire m4 $net [g supstub] $cx $ty $lx $ty
             rvia m4 m5 $net $lx $ty [g supw] 0
         }
     }
-    # ---- shields
+}
+
+# The supply shield (see the head of this file). S shields: list of
+# {name kind layer rect guarded-nets ?nets-below?} (shieldcheck.py's
+# markers); S pins: the direct nets' pins.
+proc opamp::shields {} {
+    variable S; variable direct
     set shields {}
     # ingate: the input pair's vss tracks beside its gate tracks
-    # (shield: name kind layer rect guarded-nets ?nets-below?, see
-    # lib/prawn/shieldcheck.py)
     set i 0
-    foreach sh [dict get $groups ninp array shields] {
+    foreach sh [dict get $S groups ninp array shields] {
         lassign $sh r nets
         lappend shields [list ingate[incr i] beside Metal2 $r $nets]
     }
     # inroute: inp and inn straight down from their straps on Metal3
     # between vss Metal3 lines over a vss Metal2 plate; the plate sits on
     # the ring's bottom side (Via1 there) and the lines on the plate
-    set a [dict get $groups ninp array]
+    set ybot [dict get $S ybot]
+    set a [dict get $S groups ninp array]
     lassign [dict get $a bbox] - ab - -
-    set rg [dict get $groups ninp ring]
-    lassign [dict get $rg outer] - RY1 - -
-    lassign [dict get $rg hole] - ry1 - -
-    set pinR {}
+    lassign [dict get $S groups ninp ring outer] - RY1 - -
+    lassign [dict get $S groups ninp ring hole] - ry1 - -
+    # the plate from 0.4 below the array's last track (Mn.b 0.21 to it)
+    set ytopS [snap [expr {$ab - 0.4}]]
     foreach net $direct {
         set s [dict get $a straps $net]
         lassign [center $s] x -
         lassign $s - sy1 - -
         reg m3 $net [wire m3 [g w] $x [expr {$sy1 + 0.15}] $x $ybot]
-        dict set pinR $net [list m3 [list [expr {$x - 0.15}] $ybot [expr {$x + 0.15}] [expr {$ybot + 1.0}]]]
-        # the plate: 1.5 wide under the line, from the array's bottom
-        # edge (below its last track) to the block's bottom edge
-        set ytopS [snap [expr {$ab - 0.4}]]
-        set plate [list [expr {$x - 0.75}] $ybot [expr {$x + 0.75}] $ytopS]
+        dict set S pins $net [list m3 [list [expr {$x - 0.15}] $ybot [expr {$x + 0.15}] [expr {$ybot + 1.0}]]]
+        # plate 1.5 wide: the lines' Via2 pads (0.29) 0.6 off the centre
+        # stay inside it
+        set plate [norm [list [expr {$x - 0.75}] $ybot [expr {$x + 0.75}] $ytopS]]
         reg m2 vss [rect m2 $plate]
-        # Via1 onto the ring's bottom side (vss)
         via m1 m2 $x [expr {($RY1 + $ry1)/2.0}] 0.6 0
-        lappend shields [list inroute-$net-plate under Metal2 [norm $plate] [list $net]]
+        lappend shields [list inroute-$net-plate under Metal2 $plate [list $net]]
         foreach dx {-0.6 0.6} k {a b} {
             set lx [snap [expr {$x + $dx}]]
             set line [reg m3 vss [wire m3 [g w] $lx $ybot $lx $ytopS]]
@@ -515,56 +524,80 @@ proc opamp::draw {} {
         }
     }
     # clkwall: Metal4 across the block between the two vss lines
-    set wl [lindex [dict get $lineX vss L] 0]; set wr [lindex [dict get $lineX vss R] 0]
-    set wy [expr {$wallY + [g wall]/2.0}]
+    lassign [dict get $S lineX vss L] wl; lassign [dict get $S lineX vss R] wr
+    set wy [expr {[dict get $S wallY] + [g wall]/2.0}]
     set wallR [rwire m4 vss [g wall] $wl $wy $wr $wy]
     foreach lx [list $wl $wr] { rvia m4 m5 vss $lx $wy [g supw] [expr {[g wall] - 0.2}] }
     lappend shields [list clkwall between Metal4 $wallR {p1 p1b p2 p2b} $direct]
+    dict set S shields $shields
+}
 
-    # ---- pins: the port nets' bus line ends, the direct nets' lines
-    foreach net $ports {
-        if {[dict exists $pinR $net]} {
-            lassign [dict get $pinR $net] layer r
-        } else {
-            if {![dict exists $lineX $net]} { fail "opamp layout: port $net has no bus line" }
-            set s [expr {[dict exists $lineX $net L] ? "L" : "R"}]
-            lassign [dict get $lineX $net $s] x y1 y2
+# Pins: every port on its bus line's end at its edge (the direct nets on
+# their Metal3 lines), labelled with the subckt's name.
+proc opamp::pins {} {
+    variable S; variable supplies; variable pinEdge
+    foreach net $::opamp_ports {
+        if {![dict exists $S pins $net]} {
+            if {![dict exists $S lineX $net]} { fail "opamp layout: port $net has no bus line" }
+            set s [expr {[dict exists $S lineX $net L] ? "L" : "R"}]
+            lassign [dict get $S lineX $net $s] x y1 y2
             set hw [expr {($net in $supplies ? [g supw] : [g w])/2.0}]
-            set layer m5
-            if {$net in [dict get $pinEdge bottom]} {
-                set r [list [expr {$x - $hw}] $y1 [expr {$x + $hw}] [expr {$y1 + 1.0}]]
-            } else {
-                set r [list [expr {$x - $hw}] [expr {$y2 - 1.0}] [expr {$x + $hw}] $y2]
-            }
+            set y [expr {$net in [dict get $pinEdge bottom] ? $y1 : $y2 - 1.0}]
+            dict set S pins $net [list m5 [list [expr {$x - $hw}] $y [expr {$x + $hw}] [expr {$y + 1.0}]]]
         }
-        pin $net $layer $r
-        dict set map pins $net [list $layer $r]
+        pin $net {*}[dict get $S pins $net]
     }
+}
 
-    # ---- the map
-    set bbox [list [snap $xout(L)] $ybot [snap $xout(R)] $ytop]
-    dict set map bbox $bbox
-    dict for {gname gr} $groups {
+# The map the checks and tests read: bbox, groups (ring outline and
+# hole, units per device with their fingers, dummies, rows), passives,
+# shields, bus lines (net -> side -> {x y1 y2 stub-heights}), pins, the
+# clock wall's height.
+proc opamp::mapOut {} {
+    variable S
+    set map [dict create bbox [list [dict get $S xout L] [dict get $S ybot] [dict get $S xout R] [dict get $S ytop]]]
+    dict for {gname gr} [dict get $S groups] {
+        set spec [dict get $::opamp_spec $gname]
         set units {}
         foreach u [dict get $gr array units] {
-            set letter [dict get $u letter]
-            set devname [dict get [dict get $::opamp_spec $gname] units $letter]
-            dict lappend units $devname [list [dict get $u bbox] [dict get $u nf]]
+            dict lappend units [dict get $spec units [dict get $u letter]] [list [dict get $u bbox] [dict get $u nf]]
         }
         dict set map groups $gname [dict create kind [dict get $gr kind] net [dict get $gr net] \
             outer [dict get $gr ring outer] hole [dict get $gr ring hole] units $units \
-            dummies [llength [dict get $gr array dummies]] rows [dict get [dict get $::opamp_spec $gname] rows]]
+            dummies [llength [dict get $gr array dummies]] rows [dict get $spec rows]]
     }
-    dict for {pname pa} $pas { dict set map passives $pname [dict remove $pa dev] }
-    dict set map shields $shields
-    dict for {net bySide} $lineX {
+    dict for {pname pa} [dict get $S pas] { dict set map passives $pname [dict remove $pa dev] }
+    dict set map shields [dict get $S shields]
+    dict for {net bySide} [dict get $S lineX] {
         dict for {s l} $bySide {
-            set ys [expr {[dict exists $term $net] && [side $net] eq $s ? [lmap t [dict get $term $net] {lindex $t 2}] : {}}]
+            set ys [expr {[dict exists $S term $net] && [side $net] eq $s ? [lmap t [dict get $S term $net] {lindex $t 2}] : {}}]
             dict set map bus $net $s [list {*}$l [lsort -real $ys]]
         }
     }
-    dict set map wallY $wallY
+    dict set map pins [dict get $S pins]
+    dict set map wallY [dict get $S wallY]
     return $map
+}
+
+# The whole op-amp, bottom to top; returns the map.
+proc opamp::draw {} {
+    variable below; variable above; variable S
+    checkTables
+    set S [dict create groups {} pas {} term {} pins {}]
+    set y [placeGroups $below 0.0]
+    set y [placePassives $y]
+    # the clock wall's place, drawn once the bus is known
+    dict set S wallY [snap [expr {$y + [g gap]}]]
+    set y [placeGroups $above [expr {[dict get $S wallY] + [g wall] + [g gap]}]]
+    groupTerminals
+    lassign [dict get $S groups ninp ring outer] - y0 - -
+    dict set S ybot [snap [expr {$y0 - [g inroute]}]]
+    dict set S ytop [snap [expr {$y - [g gap] + [g edge]}]]
+    bus
+    ringsToSupplies
+    shields
+    pins
+    mapOut
 }
 
 foreach v {devfile mapfile} {
