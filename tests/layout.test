@@ -7,6 +7,9 @@
 # the rppd repair, a gap cut in the p+ ring, an n+ ring without contacts,
 # a device whose fingers do not split into the common-centroid units.
 # Also Magic's own DRC on the demo and where it disagrees with the deck.
+# Also mosArray's options the op-amp uses (centred rows, straps on both
+# sides, near-equal units, per-row tracks, shield tracks) on a small
+# array (tests/cases/layout_array.tcl), with its bad input.
 # Time: about 1.5 min on 2 cores (the two DRC runs dominate).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require fileutil
@@ -83,6 +86,31 @@ test layout-mos-1 {one MOS from the kit's generator in the four orientations: bo
     prawn::layout::runMagic [file join $::prawnroot tests cases layout_mos.tcl] mosdemo [file join $dir mos] 0 [list out $out]
     split [string trim [fileutil::cat $out]] \n
 } -result {{N {0.000 0.000 2.940 2.550} {{D {0.020 0.250 0.280 2.110}} {S {0.900 0.250 1.160 2.110}} {D {1.780 0.250 2.040 2.110}} {S {2.660 0.250 2.920 2.110}}} {{0.150 2.320 2.790 2.480}}} {FN {5.000 0.000 7.940 2.550} {{S {5.020 0.250 5.280 2.110}} {D {5.900 0.250 6.160 2.110}} {S {6.780 0.250 7.040 2.110}} {D {7.660 0.250 7.920 2.110}}} {{5.150 2.320 7.790 2.480}}} {FS {10.000 0.000 12.940 2.550} {{D {10.020 0.440 10.280 2.300}} {S {10.900 0.440 11.160 2.300}} {D {11.780 0.440 12.040 2.300}} {S {12.660 0.440 12.920 2.300}}} {{10.150 0.070 12.790 0.230}}} {S {15.000 0.000 17.940 2.550} {{S {15.020 0.440 15.280 2.300}} {D {15.900 0.440 16.160 2.300}} {S {16.780 0.440 17.040 2.300}} {D {17.660 0.440 17.920 2.300}}} {{15.150 0.070 17.790 0.230}}}}
+
+# By hand (tests/cases/layout_array.tcl): rows are built bottom up, so
+# the units come C, then B A (middle row), then A B (top row); A's 5
+# fingers split near over its 2 units, the larger first in pattern order
+# (top row first): 3 on top, 2 in the middle; B's 4 split 2 and 2.
+# Every row (dummies included) centred on x = 10. D1 and G1 strapped left
+# of the units, the rest right. Tracks only in the rows that use a net:
+# S in all 3, D1 D2 G1 G2 in the two AB rows, D3 G3 in C's. Shield tracks
+# of VSS: below, between and above the gate tracks, 3 in each AB row
+# (G1, G2) and 2 in C's (G3).
+test layout-array-1 {mosArray with centred rows, straps on both sides, near-equal units, per-row tracks and shield tracks, against hand analysis} -body {
+    set out [file join $dir array array.txt]
+    prawn::layout::runMagic [file join $::prawnroot tests cases layout_array.tcl] arrdemo [file join $dir array] 0 [list out $out]
+    split [string trim [fileutil::cat $out]] \n
+} -result {{{C 1} {B 2} {A 2} {A 3} {B 2}} 10.000 {{D1 L 1} {G1 L 1} {G2 R 0} {G3 R 0} {S R 0} {D2 R 0} {D3 R 0} {VSS R 0}} {{D3 1} {S 3} {G3 1} {D2 2} {G2 2} {D1 2} {G1 2}} {8 {{G1 G2} G3}}}
+
+test layout-array-2 {bad input to mosArray: fewer fingers than units, a strap side other than left or right, an unknown option: one line each, no GDS} -body {
+    set r {}
+    foreach f {few side option} {
+        set d [file join $dir array-$f]
+        lappend r [catch {prawn::layout::runMagic [file join $::prawnroot tests cases layout_array.tcl] arrdemo $d 0 [list out [file join $d x.txt] fault $f]} e] \
+            [regsub {^layout: Magic run of layout_array.tcl failed: (.*) \(log .*$} $e {\1}] [file exists [file join $d arrdemo.gds]]
+    }
+    set r
+} -result {1 {mosArray arr: device A has 1 fingers, fewer than its 2 units} 0 1 {mosArray arr: -straps takes left and right, not 'up'} 0 1 {mosArray arr: unknown option '-mirror'} 0}
 
 test layout-ring-1 {ring check on the demo: two closed p+ rings on VSS guard the 16 NMOS (pair: 8 units, 4 dummies; switches: 2 units, 2 dummies), closed n+ rings in NWell on VDD and VDDS the 11 PMOS (loads: 4 units, 2 dummies; switches: 3 units, 2 dummies), all with contacts and a closed Metal1 ring} -body {
     set r [prawn::layout::ringCheck $gds demo [file join $dir ring]]
