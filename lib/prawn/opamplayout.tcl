@@ -202,6 +202,15 @@ proc prawn::opamplayout::stats {map devs} {
     return $out
 }
 
+# CPU seconds (user + system) of the last run of a tool in dir, as
+# prawn::sim keeps them (0 when there is none).
+proc prawn::opamplayout::cpuOf {dir tool} {
+    set f [file join $dir $tool.time]
+    if {![file readable $f]} { return 0.0 }
+    set l [lindex [split [string trim [prawn::util::slurp $f]] \n] end]
+    expr {[llength $l] == 3 && [string is double -strict [lindex $l 1]] ? [lindex $l 1] + [lindex $l 2] : 0.0}
+}
+
 # The rppd of an extracted netlist (LVS run folder): their count.
 proc prawn::opamplayout::extractedRppd {lvsdir} {
     set f [lindex [glob -nocomplain -directory $lvsdir *_extracted.cir] 0]
@@ -231,13 +240,20 @@ proc prawn::opamplayout::signoff {design dir} {
     set lvs [prawn::signoff::lvs $gds $cdl $top [file join $dir lvs]]
     set ring [prawn::layout::ringCheck $gds $top [file join $dir ring]]
     set shield [shieldCheck $gds $top [file join $dir shield]]
+    set cpu {}
+    # CPU seconds of each step's tool runs (wall time follows the load)
+    foreach {k runs} {gen {layout magic layout/fix klayout layout/mark klayout} drc {drc klayout} magic {magicdrc magic} lvs {lvs klayout lvs/xref klayout}} {
+        set sum 0.0
+        foreach {d t} $runs { set sum [expr {$sum + [cpuOf [file join $dir $d] $t]}] }
+        dict set cpu $k [format %.1f $sum]
+    }
     set nr 0
     dict for {n d} $devs { if {[dict get $d type] eq "rppd"} { incr nr } }
     set xr [extractedRppd [file join $dir lvs]]
     lassign [verdict $drc $magic $lvs [dict create layout $xr schematic $nr] $ring $shield] fail dis
     dict create pass [expr {![llength $fail]}] failures $fail gen [dict remove $gen map] drc $drc magic $magic \
         disagree $dis lvs $lvs rppd [dict create layout $xr schematic $nr] ring $ring shield $shield \
-        stats [stats [dict get $gen map] $devs] design [file normalize $design]
+        stats [stats [dict get $gen map] $devs] design [file normalize $design] cpu $cpu
 }
 
 # Short Markdown report of a sign-off result.
@@ -245,16 +261,17 @@ proc prawn::opamplayout::report {res {title "op-amp layout sign-off"}} {
     set st [dict get $res stats]
     set L [list "# $title" "" \
         "Design: `[file tail [dict get $res design]]/opamp.sp`; layout `opamp` drawn by `blocks/opamp/layout.tcl` (Magic, the kit's generators)." "" \
-        "| check | result | time |" "|---|---|---|"]
+        "| check | result | wall time, CPU |" "|---|---|---|"]
+    set c [dict get $res cpu]
     set ok {{v} {expr {$v ? "pass" : "**FAIL**"}}}
-    lappend L [format "| generation (Magic, rppd repair, shield markers) | done | %.1f s |" [dict get $res gen seconds]]
+    lappend L [format "| generation (Magic, rppd repair, shield markers) | done | %.1f s, %.1f s |" [dict get $res gen seconds] [dict get $c gen]]
     set d [dict get $res drc]
-    lappend L [format "| kit DRC, full deck (main + maximal), no density | %s, %d markers | %.1f s |" \
-        [apply $ok [dict get $d clean]] [dict get $d total] [dict get $d seconds]]
+    lappend L [format "| kit DRC, full deck (main + maximal), no density | %s, %d markers | %.1f s, %.1f s |" \
+        [apply $ok [dict get $d clean]] [dict get $d total] [dict get $d seconds] [dict get $c drc]]
     set m [dict get $res magic]
-    lappend L [format "| Magic drc(full), flattened GDS (second opinion) | %d markers | %.1f s |" [dict get $m total] [dict get $m seconds]]
+    lappend L [format "| Magic drc(full), flattened GDS (second opinion) | %d markers | %.1f s, %.1f s |" [dict get $m total] [dict get $m seconds] [dict get $c magic]]
     set l [dict get $res lvs]
-    lappend L [format "| kit LVS against the CDL of opamp.sp | %s | %.1f s |" [expr {[dict get $l match] ? "match" : "**NO MATCH**"}] [dict get $l seconds]]
+    lappend L [format "| kit LVS against the CDL of opamp.sp | %s | %.1f s, %.1f s |" [expr {[dict get $l match] ? "match" : "**NO MATCH**"}] [dict get $l seconds] [dict get $c lvs]]
     lappend L [format "| rppd in the extracted netlist | %d (schematic %d) | |" [dict get $res rppd layout] [dict get $res rppd schematic]]
     lappend L "| guard rings (closed, contacts, Metal1, well) | [apply $ok [dict get $res ring pass]], [llength [dict get $res ring rings]] rings | |"
     lappend L "| supply shield (present, on vss, guarding) | [apply $ok [dict get $res shield pass]], [llength [dict get $res shield shields]] pieces | |"
