@@ -138,8 +138,20 @@ test opamp_layout-gen-2 {matched pairs: the input pair in common centroid (ABBA 
     list [dict get $map groups ninp rows] [expr {[lsort -unique [lmap u [dict get $map groups ninp units x1a] {lindex $u 1}]] == [dict get $devs x1a nf]/4}] $out
 } -result {{ABBA BAAB F} 1 {1 1 1 1 1 1}}
 
-test opamp_layout-gen-3 {mirrored halves: each passive of half A is the mirror image of its twin about x = 0, each A net's bus line the mirror of its B twin's} -body {
+test opamp_layout-gen-3 {mirrored halves: each passive of half A is the mirror image of its twin about x = 0, each A net's strap and bus line the mirror of its B twin's, the input pins too} -body {
     set bad {}
+    set twins {inp inn d1a d1b o1a o1b outp outn s13a s13b za zb xcm1.ta xcm1.tb xcm1.ba xcm1.bb xcm2.ta xcm2.tb xcm2.ba xcm2.bb}
+    dict for {g gd} [dict get $map groups] {
+        foreach {a b} $twins {
+            if {![dict exists $gd straps $a]} continue
+            lassign [dict get $gd straps $a] a1 - a3 -
+            lassign [dict get $gd straps $b] b1 - b3 -
+            if {abs($a1+$b3) > 0.011 || abs($a3+$b1) > 0.011} { lappend bad "$g $a" }
+        }
+    }
+    lassign [dict get $map pins inp] - {a1 - a3 -}
+    lassign [dict get $map pins inn] - {b1 - b3 -}
+    if {abs($a1+$b3) > 0.011} { lappend bad pins }
     foreach {a b} {xrza xrzb xcca xccb xcm2.xcca xcm2.xccb xcm2.xcsa xcm2.xcsb xcm1.xcca xcm1.xccb xcm1.xcsa xcm1.xcsb} {
         lassign [dict get $map passives $a bbox] a1 a2 a3 a4
         lassign [dict get $map passives $b bbox] b1 b2 b3 b4

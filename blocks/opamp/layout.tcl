@@ -179,6 +179,35 @@ proc opamp::byOrder {nets} {
     }}} $nets
 }
 
+# The straps of a group's nets, inner to outer on each side: {left
+# right}. Pairs first, each A net left at the same place as its B twin
+# right (a place kept empty where a twin is absent), then the shared nets
+# of each side, then the direct nets, again at mirrored places: the two
+# halves' straps mirror about the axis.
+proc opamp::strapOrder {nets} {
+    variable pairs; variable direct; variable shared
+    set left {}; set right {}
+    foreach p $pairs {
+        lassign $p a b
+        if {$a in $direct || ($a ni $nets && $b ni $nets)} continue
+        lappend left [expr {$a in $nets ? $a : "-"}]
+        lappend right [expr {$b in $nets ? $b : "-"}]
+    }
+    foreach s {L R} {
+        set sh($s) [byOrder [lmap n $nets {expr {[side $n] eq $s && [twin $n] eq "" ? $n : [continue]}}]]
+    }
+    lappend left {*}$sh(L); lappend right {*}$sh(R)
+    while {[llength $left] < [llength $right]} { lappend left - }
+    while {[llength $right] < [llength $left]} { lappend right - }
+    foreach p $pairs {
+        lassign $p a b
+        if {$a ni $direct || ($a ni $nets && $b ni $nets)} continue
+        lappend left [expr {$a in $nets ? $a : "-"}]
+        lappend right [expr {$b in $nets ? $b : "-"}]
+    }
+    list $left $right
+}
+
 # Record a routing shape; refuse it when it comes within the layer's
 # space of another net's shape on the same layer.
 proc opamp::reg {layer net r} {
@@ -228,9 +257,7 @@ proc opamp::group {name spec y} {
         lappend nets $gn $dn $sn
     }
     set shield [dict get $spec shield]
-    set nets [lsort -unique [concat $nets $shield]]
-    set left [byOrder [lmap n $nets {expr {[side $n] eq "L" ? $n : [continue]}}]]
-    set right [byOrder [lmap n $nets {expr {[side $n] eq "R" ? $n : [continue]}}]]
+    lassign [strapOrder [lsort -unique [concat $nets $shield]]] left right
     # the array first at a trial height, to learn its size: it is drawn
     # once, where its ring's outline starts at y
     set rw [expr {[dict get $::prawn::layout::ring width] + [g clear]}]
@@ -550,7 +577,8 @@ proc opamp::pins {} {
 }
 
 # The map the checks and tests read: bbox, groups (ring outline and
-# hole, units per device with their fingers, dummies, rows), passives,
+# hole, units per device with their fingers, dummies, rows, straps),
+# passives,
 # shields, bus lines (net -> side -> {x y1 y2 stub-heights}), pins, the
 # clock wall's height.
 proc opamp::mapOut {} {
@@ -564,7 +592,7 @@ proc opamp::mapOut {} {
         }
         dict set map groups $gname [dict create kind [dict get $gr kind] net [dict get $gr net] \
             outer [dict get $gr ring outer] hole [dict get $gr ring hole] units $units \
-            dummies [llength [dict get $gr array dummies]] rows [dict get $spec rows]]
+            dummies [llength [dict get $gr array dummies]] rows [dict get $spec rows] straps [dict get $gr array straps]]
     }
     dict for {pname pa} [dict get $S pas] { dict set map passives $pname [dict remove $pa dev] }
     dict set map shields [dict get $S shields]

@@ -367,7 +367,8 @@ proc prawn::layout::mos {inst type x y {orient N} args} {
 #     -dummy 0 for no dummies; -pitch track pitch; -trackw track width;
 #     -straps {left {NET ...} right {NET ...}}: the nets whose strap lies
 #     left of the rows and the order of the straps on each side, inner
-#     to outer (nets not named go right, after the named ones);
+#     to outer (nets not named go right, after the named ones; "-" keeps
+#     a strap's place empty, so that two nets can sit at mirrored places);
 #     -shield NET: Metal2 tracks of NET beside every gate track (one
 #     between each two, one below the first and one above the last),
 #     reaching as far as the gate tracks do, with NET's strap.
@@ -462,6 +463,9 @@ proc prawn::layout::mosArray {name devs rows args} {
     set rightNets [expr {[dict exists $so right] ? [dict get $so right] : {}}]
     foreach n [concat $gnets $sdnets $shield] {
         if {$n ni $leftNets && $n ni $rightNets} { lappend rightNets $n }
+    }
+    foreach n [concat $leftNets $rightNets] {
+        if {$n ne "-" && $n ni $gnets && $n ni $sdnets && $n ne $shield} { fail "mosArray $name: -straps names '$n', which no unit uses" }
     }
     set tracks {}   ;# net -> list of {y x...}: per row, the track height and via x's
     set shieldRows {} ;# per row: the shield tracks' heights and the gate nets of the row
@@ -583,6 +587,7 @@ proc prawn::layout::mosArray {name devs rows args} {
     set step(L) [expr {-$pitch}]; set step(R) $pitch
     foreach side {L R} nets [list $leftNets $rightNets] {
         foreach net $nets {
+            if {$net eq "-"} { set sx($side) [snap [expr {$sx($side) + $step($side)}]]; continue }
             if {![dict exists $tracks $net] && $net ne $shield} continue
             set x $sx($side)
             dict set sides $net $side
