@@ -8,6 +8,7 @@
 #   few     A of 1 finger over its 2 units (split near)
 #   side    -straps with a key other than left and right
 #   option  an unknown option
+#   ghost   -straps naming a net no unit uses
 namespace eval arrdemo { namespace import ::prawn::layout::* }
 if {![info exists ::fault]} { set ::fault "" }
 cellname create arrdemo
@@ -22,6 +23,7 @@ namespace eval arrdemo {
     switch -- $::fault {
         side   { lappend opts -straps {up {D1}} }
         option { lappend opts -mirror 1 }
+        ghost  { lappend opts -straps {left {D1 G1 NOPE}} }
     }
     set a [mosArray arr $devs {AB BA C} {*}$opts]
     set f [open $::out w]
