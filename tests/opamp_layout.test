@@ -10,7 +10,7 @@
 # to the kit generators' 10 nm grid: what the sizing is to do itself
 # (issue 11); until it does, the committed design is refused for its
 # off-grid sizes (opamp_layout-input-1).
-# Time: about 3 min on 2 cores (the sign-off 1.5 min, the planted DRC
+# Time: about 3 min on 2 cores, 165 s of CPU (the sign-off 1.5 min, the planted DRC
 # fault 45 s, three planted LVS faults 20 s).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require fileutil
@@ -325,15 +325,25 @@ test opamp_layout-fault-8 {planted fault: a clock line run on down below the clo
     list [dict get $s pass] [dict get $s problems]
 } -match glob -result {0 {{shield clkwall: the Metal4 at * does not part p1,p1b,p2,p2b (above) from inp,inn (below)}}}
 
-test opamp_layout-fault-9 {planted faults in the shield markers: a GDS without them, and one with a marker that names no layer, fail the shield check with that reason} -body {
-    set a [plant nomark {{clear 63/0}}]
-    set b [plant badmark {{text 63/0 0 0 prawn_shield bad beside Nometal 0 0 1 1 inp}}]
-    set sa [prawn::opamplayout::shieldCheck $a opamp [file join $dir fault nomark check]]
-    set sb [prawn::opamplayout::shieldCheck $b opamp [file join $dir fault badmark check]]
-    list [dict get $sa pass] [dict get $sa problems] [dict get $sb pass] [dict get $sb problems]
-} -result {0 {{no shield markers (prawn_shield texts on 63/0) in opamp}} 0 {{unreadable shield marker 'prawn_shield bad beside Nometal 0 0 1 1 inp'}}}
+test opamp_layout-fault-9 {planted faults in the shield markers: a GDS without them; a marker that names no layer; one of an unknown kind; one beside a net that is not near; one under a net that does not run over it: each fails the shield check with that reason} -body {
+    set sh [dict get $map shields]
+    set g1 [lindex [lsearch -inline -index 0 $sh ingate1] 3]
+    set pl [lindex [lsearch -inline -index 0 $sh inroute-inp-plate] 3]
+    set mk {{kind layer r nets} {format "text 63/0 %.3f %.3f prawn_shield fake %s %s %.3f %.3f %.3f %.3f %s" {*}[prawn::layout::center $r] $kind $layer {*}$r $nets}}
+    set r {}
+    foreach {name ops} [list nomark {{clear 63/0}} \
+            badmark {{text 63/0 0 0 prawn_shield bad beside Nometal 0 0 1 1 inp}} \
+            kind [list [apply $mk aside Metal2 $g1 inp]] \
+            beside [list [apply $mk beside Metal2 $g1 vcm]] \
+            under [list [apply $mk under Metal2 $pl vcm]]] {
+        set g [plant $name $ops]
+        set c [prawn::opamplayout::shieldCheck $g opamp [file join $dir fault $name check]]
+        lappend r [dict get $c pass] [regsub -all {[-0-9.]+ [-0-9.]+ [-0-9.]+ [-0-9.]+} [dict get $c problems] X]
+    }
+    set r
+} -result {0 {{no shield markers (prawn_shield texts on 63/0) in opamp}} 0 {{unreadable shield marker 'prawn_shield bad beside Nometal X inp'}} 0 {{shield fake: unknown kind 'aside'} {shield fake: the Metal2 at X guards nothing}} 0 {{shield fake: the Metal2 at X has none of vcm beside it}} 0 {{shield fake: the Metal2 at X has none of vcm over it}}}
 
-test opamp_layout-fault-10 {planted faults in the verdict: a Magic rule the kit deck does not report and no reason covers, MIM.e when the kit deck reports it too, and an extracted netlist short of one rppd each fail the sign-off} -body {
+test opamp_layout-fault-10 {planted faults in the verdict: a Magic rule the kit deck does not report and no reason covers, MIM.e when the kit deck reports it too, an extracted netlist short of one rppd, no LVS match, ring and shield problems: each fails the sign-off} -body {
     set m [dict get $res magic]
     dict set m rules M1.e 3
     set k [dict get $res drc]
@@ -348,8 +358,12 @@ test opamp_layout-fault-10 {planted faults in the verdict: a Magic rule the kit 
     fileutil::writeFile [file join $d opamp_extracted.cir] $x
     set rp [dict create layout [prawn::opamplayout::extractedRppd $d] schematic [dict get $res rppd schematic]]
     set v3 [lindex [prawn::opamplayout::verdict [dict get $res drc] [dict get $res magic] [dict get $res lvs] $rp [dict get $res ring] [dict get $res shield]] 0]
-    list $v1 $v2 $v3
-} -result {{{Magic DRC disagrees with the kit deck on M1.e (kit 0, Magic 3) for no known reason}} {{kit DRC: 2 markers (MIM.e 2)} {Magic DRC disagrees with the kit deck on MIM.e (kit 2, Magic 0) for no known reason}} {{rppd: 1 extracted, the schematic has 2}}}
+    set l [dict merge [dict get $res lvs] {match 0 nets {{layout a schematic b status Mismatch}}}]
+    set ri [dict merge [dict get $res ring] {pass 0 problems {{ring open}}}]
+    set sh [dict merge [dict get $res shield] {pass 0 problems {{shield gone}}}]
+    set v4 [lindex [prawn::opamplayout::verdict [dict get $res drc] [dict get $res magic] $l [dict get $res rppd] $ri $sh] 0]
+    list $v1 $v2 $v3 $v4
+} -result {{{Magic DRC disagrees with the kit deck on M1.e (kit 0, Magic 3) for no known reason}} {{kit DRC: 2 markers (MIM.e 2)} {Magic DRC disagrees with the kit deck on MIM.e (kit 2, Magic 0) for no known reason}} {{rppd: 1 extracted, the schematic has 2}} {{kit LVS: no match (1 nets, 0 devices, 0 pins unmatched)} {ring check: ring open} {shield check: shield gone}}}
 
 test opamp_layout-fault-11 {planted fault in the faults: an edit that touches nothing (a cut where no Metal5 lies) is an error, not a fault planted} -body {
     list [catch {plant nothing {{cut 67/0 -1000 -1000 -999 -999}}} e] [regexp {gdsedit.py: 'cut 67/0 -1000 -1000 -999 -999' touches nothing} $e]
@@ -364,11 +378,12 @@ test opamp_layout-input-1 {bad input: a size off the generators' 10 nm grid is o
         [file exists [file join $out opamp.gds]]
 } -result {1 USER {sizes off the 10 nm grid of the kit's generators (the layout cannot draw them, LVS would not match): xb13 wf 0.237 um} 1 0}
 
-test opamp_layout-input-2 {bad input: a design with a device the tables do not place, or without one they place, is refused with one line naming it, and no GDS is left} -body {
+test opamp_layout-input-2 {bad input: a design with a device the tables do not place, without one they place, or with a MOS body off its ring's net, is refused with one line naming it, and no GDS is left} -body {
     set r {}
     foreach {name edit} {
         extra {regsub {(\.ends opamp)} $t "xextra outp outn vss vss sg13_lv_nmos w=1u l=0.13u ng=1\n\\1" t}
         missing {regsub -line {^xb13 .*$} $t "" t}
+        body {regsub -line {^(xb9 vdd vcmi rt) vss} $t {\1 rt} t}
     } {
         set d [file join $dir $name]
         file mkdir $d
@@ -379,7 +394,69 @@ test opamp_layout-input-2 {bad input: a design with a device the tables do not p
         lappend r [catch {prawn::opamplayout::generate $d $out} e] [regsub { \(log .*$} $e {}] [file exists [file join $out opamp.gds]]
     }
     set r
-} -result {1 {layout: Magic run of layout.tcl failed: opamp layout: the tables place no xextra} 0 1 {layout: Magic run of layout.tcl failed: opamp layout: the design has no device 'xb13' (the layout's tables place it)} 0}
+} -result {1 {layout: Magic run of layout.tcl failed: opamp layout: the tables place no xextra} 0 1 {layout: Magic run of layout.tcl failed: opamp layout: the design has no device 'xb13' (the layout's tables place it)} 0 1 {layout: Magic run of layout.tcl failed: opamp layout: xb9 has its body on rt, its ring is on vss} 0}
+
+test opamp_layout-input-6 {bad design netlists: fingers that are no whole number, m other than 1, no subckt opamp, no file: one line each} -body {
+    set r {}
+    set t [fileutil::cat [file join $copy opamp.sp]]
+    foreach {name edit} {
+        ng {regsub -line {^\.param ng_b9=\S+$} $t ".param ng_b9=2.5" t}
+        m {regsub {(xcca za outp cap_cmim [^\n]*)m=1} $t {\1m=2} t}
+        sub {regsub -all {\.subckt opamp|\.ends opamp} $t {*} t}
+    } {
+        set x $t
+        eval [string map {$t $x { t} { x}} $edit]
+        set f [file join $dir bad-$name.sp]
+        fileutil::writeFile $f $x
+        lappend r [catch {prawn::opamplayout::devices $f} e] [regsub {^\S+/} $e {}]
+    }
+    lappend r [catch {prawn::opamplayout::devices [file join $dir none.sp]} e] [regsub {'\S+/} $e {'}]
+} -result {1 {xb9: ng 2.5 is not a whole number of fingers} 1 {xcca: m 2 (the layout draws m = 1)} 1 {bad-sub.sp has no subckt opamp} 1 {no op-amp netlist 'none.sp'}}
+
+# By hand: a 2 um MIM side leaves its top plate 1.6 tall (0.2 inside the
+# MIM); the two straps need the top one 1.9 above the plate's foot (the
+# bottom strap 0.6 up, 1.3 between them), past the plate's last 0.82
+# (half the 1.64 TopMetal1 strap) at 1.58.
+test opamp_layout-input-7 {a cap too small for its two terminal straps is refused, naming it, and nothing is drawn} -body {
+    set d [testCopy $design [file join $dir smallcap] {csm1_s 2.000}]
+    set out [file join $dir smallcap-run]
+    list [catch {prawn::opamplayout::generate $d $out} e] [regsub {^layout: Magic run of layout.tcl failed: (.*) \(log .*$} $e {\1}] \
+        [file exists [file join $out opamp.gds]]
+} -result {1 {opamp layout: cap xcm1.xcsa too small for its two terminal straps} 0}
+
+# The generator's own tables, read by sourcing it without drawing.
+proc generatorTables {} {
+    set ::procsOnly 1
+    namespace eval :: [list source [prawn::opamplayout::generator]]
+    unset ::procsOnly
+    dict create below $::opamp::below passives $::opamp::passives shared $::opamp::shared
+}
+
+test opamp_layout-input-4 {bad tables: a device placed twice, a PMOS in an NMOS group, a net the tables give no side, a table that is not one; each one line naming it, no GDS} -body {
+    set t [generatorTables]
+    set below [dict get $t below]
+    set twice [list passives [linsert [dict get $t passives] 0 {xrza xrzb}]]
+    dict set below ntail rows {T T T T P}
+    dict set below ntail units {T xt P x9a}
+    dict set below pout rows {CB BD}
+    dict set below pout units {B x9b C xb4 D xb10}
+    set wrong [list below $below]
+    set shared [dict get $t shared]
+    dict set shared L [lsearch -all -inline -not [dict get $shared L] rt]
+    set r {}
+    foreach {name tb} [list twice $twice wrong $wrong noside [list shared $shared] bad {nosuch 1}] {
+        set out [file join $dir tables-$name]
+        lappend r [catch {prawn::opamplayout::generate $copy $out 0 [list tables $tb]} e] [regsub {^layout: Magic run of layout.tcl failed: (.*) \(log .*$} $e {\1}] \
+            [file exists [file join $out opamp.gds]]
+    }
+    set r
+} -result {1 {opamp layout: the tables place xrza, xrzb twice} 0 1 {opamp layout: x9a is sg13_lv_pmos, group ntail holds sg13_lv_nmos} 0 1 {opamp layout: net 'rt' has no side in the layout's tables} 0 1 {opamp layout: no table 'nosuch' (below above passives pairs shared)} 0}
+
+test opamp_layout-input-5 {the generator's routing record refuses a shape within 0.25 um of another net's on the same layer, naming both} -body {
+    set d [file join $dir reg]
+    list [catch {prawn::layout::runMagic [file join $::prawnroot tests cases opamp_reg.tcl] regdemo $d 0 [list generator [prawn::opamplayout::generator]]} e] \
+        [regsub {^layout: Magic run of opamp_reg.tcl failed: (.*) \(log .*$} $e {\1}] [file exists [file join $d regdemo.gds]]
+} -result {1 {opamp layout: m4 of b at 0.000 1.000 1.000 1.300 comes within 0.25 um of a at 0.000 0.500 1.000 0.800} 0}
 
 test opamp_layout-input-3 {bad input at the command line: an unknown option, and a design folder without opamp.sp, are one line and exit 1} -body {
     set p [file join $::prawnroot bin prawn]

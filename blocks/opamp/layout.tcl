@@ -8,8 +8,9 @@
 #               MOS wf per finger, nf fingers, l; cap_cmim and rppd w, l)
 #               and ::opamp_ports, the subckt's ports in order
 #   ::mapfile   where this script writes the layout's map (groups, rings,
-#               shields, bus lines, pins, statistics) for the checks and
-#               the planted faults
+#               shields, bus lines, pins) for the checks and the planted
+#               faults
+#   ::tables    (optional) tables in place of the ones below
 # No size is typed here: every w, l, finger count and capacitor side comes
 # from ::opamp_devices. The tables below say where each device goes
 # (group, row pattern) and on which side of the axis each net runs; one
@@ -628,8 +629,18 @@ proc opamp::draw {} {
     mapOut
 }
 
+# ::procsOnly: define the procs and stop (a test calls them one by one)
+if {[info exists ::procsOnly]} return
 foreach v {devfile mapfile} {
-    if {![info exists ::$v]} { fail "opamp layout: ::$v is not set (run by prawn::opamplayout::generate)" }
+    if {![info exists ::$v]} { prawn::layout::fail "opamp layout: ::$v is not set (run by prawn::opamplayout::generate)" }
+}
+# ::tables: tables given in place of this file's (name value ...: below
+# above passives pairs shared), to try a floor plan or plant a fault
+if {[info exists ::tables]} {
+    foreach {k v} $::tables {
+        if {$k ni {below above passives pairs shared}} { prawn::layout::fail "opamp layout: no table '$k' (below above passives pairs shared)" }
+        set ::opamp::$k $v
+    }
 }
 source $::devfile
 set ::opamp_spec [dict merge $::opamp::below $::opamp::above]

@@ -52,7 +52,7 @@ proc prawn::opamplayout::devices {opampSp} {
             }
             default { prawn::util::fail "$name: no layout for $type" }
         }
-        if {[dict exists $vals m] && [dict get $vals m] != 1} { prawn::util::fail "$name: m [dict get $vals m] (the layout draws m = 1)" }
+        if {[dict exists $vals m] && [dict get $vals m] != 1} { prawn::util::fail "$name: m [format %g [dict get $vals m]] (the layout draws m = 1)" }
         foreach k {wf w l} {
             if {![dict exists $um $k]} continue
             set v [dict get $um $k]
@@ -73,10 +73,11 @@ proc prawn::opamplayout::ports {opampSp} {
 }
 
 # Draw the op-amp of design folder DESIGN in DIR: DIR/opamp.gds (rppd
-# repaired, shield markers added), DIR/opamp.map (the generator's map). With magic 1 also
-# Magic's own DRC of the cell (runMagic). Returns a dict: gds map
-# seconds rppd (bodies repaired) magicdrc (dir of Magic's counts).
-proc prawn::opamplayout::generate {design dir {magic 0}} {
+# repaired, shield markers added), DIR/opamp.map (the generator's map).
+# With magic 1 also Magic's own DRC of the cell (runMagic); vars: more
+# variables for the generator (tables, see there). Returns a dict: gds
+# map seconds rppd (rppd cells repaired) dir.
+proc prawn::opamplayout::generate {design dir {magic 0} {vars {}}} {
     variable top
     set sp [file join $design opamp.sp]
     set devs [devices $sp]
@@ -87,7 +88,7 @@ proc prawn::opamplayout::generate {design dir {magic 0}} {
     set mapfile [file join $dir $top.map]
     file delete $mapfile
     set t0 [clock milliseconds]
-    set gds [prawn::layout::runMagic [generator] $top $dir $magic [list devfile $devfile mapfile $mapfile]]
+    set gds [prawn::layout::runMagic [generator] $top $dir $magic [concat [list devfile $devfile mapfile $mapfile] $vars]]
     set n [prawn::layout::fixGds $gds $gds [file join $dir fix]]
     if {![file exists $mapfile]} { prawn::util::fail "the op-amp generator wrote no map $mapfile" }
     set map [prawn::util::slurp $mapfile]
