@@ -8,10 +8,10 @@
 # pair's fingers rounded to a multiple of 4 and the other matched pairs'
 # to a multiple of 2 (w kept at its finger width), and every size rounded
 # to the kit generators' 10 nm grid: what the sizing is to do itself
-# (issue 11); until it does, the committed design is refused for its
-# off-grid sizes (opamp_layout-input-1).
-# Time: about 3 min on 2 cores, 165 s of CPU (the sign-off 1.5 min, the planted DRC
-# fault 45 s, three planted LVS faults 20 s).
+# (issue 11); until it does, `prawn signoff` refuses the committed design
+# for its sizes off that grid (as opamp_layout-input-1 a planted one).
+# Time: about 3 min on 2 cores, 165 s of CPU (the sign-off 1.5 min, the
+# planted DRC fault 45 s, three planted LVS faults 20 s).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require fileutil
 
