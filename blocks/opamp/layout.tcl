@@ -59,12 +59,17 @@ namespace eval opamp {
     # p: PMOS in an n-well ring), rows (top row first), unit letters ->
     # devices, devices split into near-equal units (the others split
     # exactly), shield net beside the gate tracks. Before the passives:
-    # the groups of "below"; after the clock wall: "above".
+    # the groups of "below"; after the clock wall: "above". Every unit is
+    # drawn in orientation N (mosArray's; gate contacts on top, drain
+    # column on the left), so matched units share it. A pair split
+    # exactly needs its fingers to divide: the input pair a multiple of 4
+    # (ABBA / BAAB), the other AB / BA pairs of 2; the stage-1 loads, the
+    # tail and the bias replicas split near, whatever their count.
     variable below {
         ninp  {kind n rows {ABBA BAAB F} units {A x1a B x1b F xb9} near {} shield vss}
         ntail {kind n rows {T T T T} units {T xt} near {T} shield {}}
         nmir  {kind n rows {UIV WW} units {I xb0 U xb1 V xb3 W xb12} near {} shield {}}
-        ncas  {kind n rows {CABD DBACE} units {A x3a B x3b C xb1c D xb3c E xb8} near {} shield {}}
+        ncas  {kind n rows {CABD DBACE} units {A x3a B x3b C xb1c D xb3c E xb8} near {C D} shield {}}
         nout  {kind n rows {HAB BAJ GCD DCG} units {A x13a B x13b H xb11c J xb13 C x11a D x11b G xb11} near {G} shield {}}
         pout  {kind p rows {CAB BAD} units {A x9a B x9b C xb4 D xb10} near {} shield {}}
         pload {kind p rows {CAB BAD AB BAE} units {A x7a B x7b C xb2 D xb7 E xb14} near {A B} shield {}}
