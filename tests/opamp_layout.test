@@ -435,7 +435,7 @@ proc generatorTables {} {
 test opamp_layout-input-4 {bad tables: a device placed twice, a PMOS in an NMOS group, a net the tables give no side, a table that is not one; each one line naming it, no GDS} -body {
     set t [generatorTables]
     set below [dict get $t below]
-    set twice [list passives [linsert [dict get $t passives] 0 {xrza xrzb}]]
+    set twice [list passives [linsert [dict get $t passives] 0 {{xrza xrzb}}]]
     dict set below ntail rows {T T T T P}
     dict set below ntail units {T xt P x9a}
     dict set below pout rows {CB BD}

@@ -29,8 +29,9 @@
 #          xb13; output loads x11a/b (AB / BA) with their replica xb11
 #   pout   output devices x9a/x9b (AB / BA) with their replicas xb4, xb10
 #   pload  stage-1 loads x7a/x7b (AB / BA twice) with the L = 2 bias PMOS
-#   passives, mirrored pairs left (A) and right (B) of the axis: the
-#          nulling rppd, the Miller cap_cmim, CMFB2's and CMFB1's caps
+#   passives, mirrored pairs left (A) and right (B) of the axis, the
+#          small ones inside: the nulling rppd beside the Miller
+#          cap_cmim, CMFB1's caps beside CMFB2's
 #   clock wall (shield, see below)
 #   nsw, psw  the CMFBs' transmission gates, NMOS and PMOS halves, one row
 #          per CMFB, A switches left and B switches right, mirrored
@@ -82,10 +83,14 @@ namespace eval opamp {
             a xcm1.xs1ap b xcm1.xs2ap c xcm1.xs3ap d xcm1.xs4ap A xcm1.xs1bp B xcm1.xs2bp C xcm1.xs3bp D xcm1.xs4bp
             e xcm2.xs1ap f xcm2.xs2ap g xcm2.xs3ap h xcm2.xs4ap E xcm2.xs1bp F xcm2.xs2bp G xcm2.xs3bp H xcm2.xs4bp}}
     }
-    # Passives, bottom to top: one mirrored pair a row, A left, B right.
+    # Passives, rows bottom to top, each row mirrored pairs (A left, B
+    # right) from the axis outward: the small ones inside, the large caps
+    # outside, whose terminals sit higher (port heights step 3 um a pair)
+    # so that the inner pair's stubs pass under them.
     variable passives {
-        {xrza xrzb} {xcca xccb} {xcm2.xcca xcm2.xccb} {xcm2.xcsa xcm2.xcsb}
-        {xcm1.xcca xcm1.xccb} {xcm1.xcsa xcm1.xcsb}
+        {{xrza xrzb} {xcca xccb}}
+        {{xcm1.xcca xcm1.xccb} {xcm2.xcca xcm2.xccb}}
+        {{xcm1.xcsa xcm1.xcsb} {xcm2.xcsa xcm2.xcsb}}
     }
     # The two halves: each A net and its B twin (strap and bus order
     # follows this list on both sides, so the halves mirror).
@@ -111,8 +116,12 @@ namespace eval opamp {
     #   axis     between the A and B passives (MIM.b 0.6, Mn.f 0.6 for the
     #            plates over 10 um, TM1.b 1.64 between their top plates 1.6
     #            inside: kept far wider)
-    #   capgap   between two passives of a column (Mn.f 0.6 between plates;
+    #   capgap   between two rows of passives (Mn.f 0.6 between plates;
     #            TM1.b 1.64: the top plates sit 0.8 inside theirs)
+    #   pairgap  between a pair's outer terminal pads (TopMetal1 0.82 beyond
+    #            the via) and the next pair's plates: TM1.b 1.64 to its
+    #            top plate 0.8 further in, MIM.e 0.6 to its MIM
+    #   portstep the step of the terminals' height from pair to pair
     #   port     a passive's terminal via beyond its outer edge (the Metal5
     #            pad of the top plate's TopVia1 0.89 from the bottom plate,
     #            over Mn.b 0.21 and Mn.f 0.6)
@@ -124,7 +133,7 @@ namespace eval opamp {
     #            shape; inroute: block edge below the input pair's ring
     #            (the inputs' shielded lines and pins)
     #   stubw, supstub   Metal4 stub widths of signals and supplies
-    variable geom {gap 2.0 clear 1.0 axis 4.0 capgap 2.0 port 1.2 busgap 3.0 pitch 0.6 w 0.3
+    variable geom {gap 2.0 clear 1.0 axis 4.0 capgap 2.0 pairgap 1.5 portstep 3.0 port 1.2 busgap 3.0 pitch 0.6 w 0.3
         supw 2.0 supgap 0.6 wall 2.0 edge 2.0 inroute 3.0 stubw 0.3 supstub 0.6}
     # the drawing's state: groups, passives, terminals, bus lines, pins,
     # shields, edges (set by draw and its steps)
@@ -278,9 +287,9 @@ proc opamp::group {name spec y} {
 }
 
 # A passive at x y (lower-left), its two terminals brought out to Metal4
-# ports beyond the edge on its side (dir -1: left, 1: right). Returns
-# {bbox ports {{net x y} ...} dev}.
-proc opamp::passive {name x y dir} {
+# ports beyond the edge on its side (dir -1: left, 1: right), a cap's
+# off um higher than its lowest. Returns {bbox ports {{net x y} ...} dev}.
+proc opamp::passive {name x y dir {off 0}} {
     set d [dev $name]
     set nets [dict get $d nets]
     set out [expr {[g port]}]
@@ -293,7 +302,7 @@ proc opamp::passive {name x y dir} {
             set px [snap [expr {$edge + $dir*$out}]]
             # bottom plate (Metal5, second terminal): a 1.0 wide strap
             # out of the plate's side (Mn.a 0.20), Via4 down to Metal4
-            set yb [snap [expr {$b2 + 0.6}]]
+            set yb [snap [expr {$b2 + 0.6 + $off}]]
             set inner [expr {$dir < 0 ? $b1 + 0.5 : $b3 - 0.5}]
             reg m5 [lindex $nets 1] [wire m5 1.0 $inner $yb $px $yb]
             rvia m4 m5 [lindex $nets 1] $px $yb
@@ -337,7 +346,7 @@ proc opamp::checkTables {} {
     foreach tbl [list $below $above] {
         dict for {gname spec} $tbl { foreach {l n} [dict get $spec units] { lappend placed $n } }
     }
-    foreach p $passives { lappend placed {*}$p }
+    foreach row $passives { foreach p $row { lappend placed {*}$p } }
     set missing [lmap n [dict keys $::opamp_devices] {expr {$n in $placed ? [continue] : $n}}]
     if {[llength $missing]} { fail "opamp layout: the tables place no [join $missing {, }]" }
     set dup [lmap n [lsort -unique $placed] {expr {[llength [lsearch -all $placed $n]] > 1 ? $n : [continue]}}]
@@ -357,29 +366,35 @@ proc opamp::placeGroups {tbl y} {
     return $y
 }
 
-# The passives from y up: mirrored pairs, the columns aligned on their
-# outer edges; each row (both halves) is one block. Returns the height
-# reached.
+# The passives from y up, row by row: each pair mirrored about the axis,
+# the first pair of a row next to it, each further pair beyond the last
+# one's terminals; each pair is one block. Returns the height reached.
 proc opamp::placePassives {y} {
     variable passives; variable S
-    set maxw 0
-    foreach p $passives { foreach n $p { set maxw [expr {max($maxw, [passiveWidth $n])}] } }
-    set colL [snap [expr {-[g axis]/2.0 - $maxw}]]
     set y [expr {$y + [g capgap]}]
     set i 0
-    foreach p $passives {
-        lassign $p na nb
-        set pa [passive $na $colL $y -1]
-        set pb [passive $nb [snap [expr {-$colL - [passiveWidth $nb]}]] $y 1]
-        foreach n [list $na $nb] pp [list $pa $pb] {
-            dict set S pas $n $pp
-            foreach t [dict get $pp ports] {
-                lassign $t net px py
-                addTerm $net [list prow$i $px $py port]
+    foreach row $passives {
+        set inner [expr {[g axis]/2.0}]
+        set top $y
+        set k 0
+        foreach p $row {
+            lassign $p na nb
+            set off [expr {$k*[g portstep]}]
+            set pa [passive $na [snap [expr {-$inner - [passiveWidth $na]}]] $y -1 $off]
+            set pb [passive $nb [snap $inner] $y 1 $off]
+            foreach n [list $na $nb] pp [list $pa $pb] {
+                dict set S pas $n $pp
+                foreach t [dict get $pp ports] {
+                    lassign $t net px py
+                    addTerm $net [list pair$i $px $py port]
+                }
             }
+            incr i; incr k
+            lassign [dict get $pb bbox] - - bx b4
+            set inner [snap [expr {$bx + [g pairgap]}]]
+            set top [expr {max($top, $b4)}]
         }
-        incr i
-        set y [snap [expr {max([lindex [dict get $pa bbox] 3], [lindex [dict get $pb bbox] 3]) + [g capgap]}]]
+        set y [snap [expr {$top + [g capgap]}]]
     }
     return $y
 }
