@@ -136,3 +136,17 @@ comp_l          0.5
 ref_kick        50e-3
 ref_decap_min   1e-12
 decap_unit      20
+# -- reserve for layout parasitics at each row's worst corner (release
+# 0.3: the layout adds capacitance to every node of the loop). A design
+# target, never a limit: the check prints each row's least-margin line a
+# second time against it (ROW reserve). In the rows' SI units: GBW 10 %
+# above 150 MHz, phase margin 5 deg above 60, DC gain 3 dB above 72,
+# settling and gain error 20 % inside 0.5 LSB and 0.1 %, noise and
+# current 5 % inside 0.2 mV and 600 uA.
+reserve_gbw          165e6
+reserve_phase_margin 65
+reserve_dc_gain      75
+reserve_settling     0.4
+reserve_gain_error   0.8e-3
+reserve_noise        0.19e-3
+reserve_current      570e-6

@@ -9,7 +9,7 @@ set rows [prawn::spec::load [prawn::spec::default]]
 test unmet-read-1 {the committed list reads, every entry names a spec row or a view} -body {
     set u [prawn::spec::unmet]
     list [expr {[llength $u] > 0}] [lsort -unique [lmap e $u {dict get $e stands}]]
-} -result {1 {{not made} {not measured}}}
+} -result {1 {fails {not made} {not measured}}}
 
 test unmet-true-1 {the list is true both ways against the short check of the committed design} -body {
     lassign [shortCheck] rc out json

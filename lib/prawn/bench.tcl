@@ -21,10 +21,16 @@ namespace eval prawn::bench {
     # worst-case bench (settle): periods of the CMFB's start from cmfbOffset
     # off its rest with the output held at -0.5 V, full-scale transitions
     # in a row, periods the last residue is held (the CM drifts under a
-    # held full-scale residue for about ten periods)
-    variable settleStart  16
+    # held full-scale residue for about six periods; with 300 fF switched
+    # CMFB capacitors the start converges in about four. 16 and 10 with a
+    # 20 ps step gave the same figures within 0.3 mV of common mode and
+    # 0.001 LSB, for three times the CPU)
+    variable settleStart  10
     variable settleToggle 5
-    variable settleHold   10
+    variable settleHold   8
+    # the bottom plates' swing of the transitions (V): 0.25 moves the
+    # output -+0.5 V, full scale
+    variable settleSwing  0.25
     # slew is read after the input edge's capacitive feed-through (1 ns)
     variable slewSkip    1e-9
     variable cmfbOffset  0.05
@@ -146,7 +152,7 @@ proc prawn::bench::writeDesign {t steps dir} {
 
 # Deck text of one bench at one corner in directory dir.
 proc prawn::bench::deck {t bench c design dir} {
-    variable benches; variable settleStart; variable settleToggle; variable settleHold; variable slewSkip; variable cmfbOffset
+    variable benches; variable settleStart; variable settleToggle; variable settleHold; variable settleSwing; variable slewSkip; variable cmfbOffset
     variable sweepHalf; variable sweepStep
     lassign $c m k temp s seed
     set vdd [expr {$s*[dict get $t vdd]}]
@@ -167,7 +173,7 @@ proc prawn::bench::deck {t bench c design dir} {
         settle {
             # the bottom plates of Cs step by -+2 vb0 at the start of each
             # toggling amplify phase: the output swings -+1 V differential
-            set vb0 0.25
+            set vb0 $settleSwing
             set cmoff $cmfbOffset
             set thold 0.5e-9
             set pts [list 0 [expr {$vcm+$vb0}]]
@@ -193,9 +199,10 @@ proc prawn::bench::deck {t bench c design dir} {
         }
         flip {
             # the stage's sequences and phases; inputs are half the
-            # residues (no sub-ADC): g = 0.1 V, fs = 0.24 V (0.48 V residues)
+            # residues (no sub-ADC): g as the stage's, fs = 0.24 V (0.48 V
+            # residues)
             set names [expr {$seed ? $prawn::stage::gainSeqMc : [lmap {n b l} $prawn::stage::gainSeq {set n}]}]
-            lassign [prawn::stage::seqPlan $t $names [dict create g 0.1 fs 0.24]] amps ins at
+            lassign [prawn::stage::seqPlan $t $names [dict create g $prawn::stage::gSeq fs 0.24]] amps ins at
             set clk [prawn::stage::clocks $t $vdd $amps]
             set flipClocks [dict get $clk text]
             set flipWave [prawn::stage::stepInput $clk $ins]

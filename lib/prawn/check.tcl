@@ -36,7 +36,7 @@ namespace eval prawn::check {
     variable stageSeeds {short 10 full 30}
     # CPU seconds of each bench (ngspice at typical, short form; measured
     # 2026-12-16): the batch starts the longest first
-    variable cost {spur 180 fft 75 settle 50 kick 28 sgain 26 compoff 21 flip 13 ac 2}
+    variable cost {spur 180 sgain 130 fft 75 flip 40 settle 32 kick 28 compoff 21 ac 2}
     # the short form's corner of each row: the last full form's worst
     variable worstFile reports/worst_corners.tsv
     # the AC bench alone screens the extremes for the short form
@@ -87,7 +87,7 @@ proc prawn::check::figures {t base c benchList} {
             }
             flip {
                 # the flip bench runs the stage's worst-case sequences
-                set sf [prawn::stage::seqFigures $r 0.1 [expr {[dict get $t vfs_diff]/2.0**[dict get $t bits]}]]
+                set sf [prawn::stage::seqFigures $r $prawn::stage::gSeq [expr {[dict get $t vfs_diff]/2.0**[dict get $t bits]}]]
                 foreach {from to} {gain_error_worst gain_error gain_error_signed gain_error_signed} {
                     if {[dict exists $sf $from]} { dict set f $to [dict get $sf $from] }
                 }
@@ -401,6 +401,11 @@ proc prawn::check::run {target args} {
         }
     }
 
+    # the design's reserve for layout parasitics (target keys reserve_ROW,
+    # a tightened limit in the row's SI unit): one more line per row, its
+    # least-margin line held against the reserve
+    lappend lines {*}[reserveLines $t $specrows $lines]
+
     # judge, print, write
     set order [dict keys $specrows]
     set lines [lsort -command [list apply {{order a b} {
@@ -449,6 +454,30 @@ proc prawn::check::run {target args} {
     }
     puts "written: [file join $base check.txt], [file join $base check.json], [file join $base summary.md]"
     return $nfail
+}
+
+# Reserve lines: for every row the target gives a reserve_ROW for, the
+# row's line with the least margin to its limit (relative), again as
+# "LABEL reserve" against the reserve. Lines with their own limit (the
+# largest comparator offset against the redundancy) and lines without a
+# result are left out: the limit lines judge those.
+proc prawn::check::reserveLines {t specrows lines} {
+    set worst {}
+    foreach l $lines {
+        lassign $l k lab v lim
+        if {$v eq "" || $lim ne "" || ![dict exists $t reserve_$k]} continue
+        lassign [prawn::spec::judge $specrows $k $v] pass diff
+        set rel [expr {$diff/abs([prawn::spec::limit $specrows $k])}]
+        if {![dict exists $worst $k] || $rel < [lindex [dict get $worst $k] 0]} {
+            dict set worst $k [list $rel $lab $v]
+        }
+    }
+    set out {}
+    dict for {k w} $worst {
+        lassign $w rel lab v
+        lappend out [list $k "$lab reserve" $v [dict get $t reserve_$k]]
+    }
+    return $out
 }
 
 # Gain-error lines over Monte Carlo seeds: |mean| and sigma, or no result

@@ -36,6 +36,8 @@ namespace eval prawn::size {
         ibias pos bias_branch frac rz_factor pos rz_w pos
         sw_lsb_fraction pos sw_tg_wmax pos boot_ratio pos comp_margin pos comp_l pos
         ref_kick pos ref_decap_min pos decap_unit pos
+        reserve_noise pos reserve_dc_gain pos reserve_phase_margin pos reserve_gbw pos
+        reserve_settling pos reserve_gain_error pos reserve_current pos
     }
 }
 

@@ -67,6 +67,10 @@ namespace eval prawn::stage {
     # the Monte Carlo seeds run the held gain pair and the transition only
     variable gainSeqMc {hp hm up}
     variable seqLong 4
+    # the gain input: 45 mV inside the thresholds (+-Vref/4), beyond the
+    # largest comparator offset over the seeds (28.6 mV in 60): at 0.1 V
+    # (25 mV inside) a seed decided d = -1 and its residue carried the DAC
+    variable gSeq 0.08
     # reference pins of the stage benches: ideal sources through this
     # impedance each (ohm, H: a pad, a bond wire and an off-chip reference)
     variable refZ {10 1e-9}
@@ -387,6 +391,7 @@ proc prawn::stage::seqPlan {t names vals} {
 }
 
 proc prawn::stage::seqValue {v vals} {
+    if {[string is double -strict $v]} { return $v }
     set sign [expr {[string index $v 0] eq "-" ? -1.0 : 1.0}]
     expr {$sign*[dict get $vals [string trimleft $v -]]}
 }
@@ -473,7 +478,7 @@ proc prawn::stage::refSources {} {
 # is written to meta.txt beside it.
 proc prawn::stage::deck {t bench c design dir args} {
     variable warmup; variable fft; variable zSupply; variable spurCell; variable spurStages; variable spurLoad; variable spurProbe; variable rSource
-    variable gainSeq; variable gainSeqMc; variable refZ
+    variable gainSeq; variable gainSeqMc; variable refZ; variable gSeq
     set opts [dict merge {-form short} $args]
     lassign $c m k temp s seed
     set vdd [expr {$s*[dict get $t vdd]}]
@@ -490,12 +495,12 @@ proc prawn::stage::deck {t bench c design dir args} {
         sgain {
             set title "gain and settling with the real switches: worst-case sequences"
             set names [expr {$seed ? $gainSeqMc : [lmap {n b l} $gainSeq {set n}]}]
-            set vals [dict create g 0.1 fs [expr {$vref - 0.01}]]
+            set vals [dict create g $gSeq fs [expr {$vref - 0.01}]]
             lassign [seqPlan $t $names $vals] amps ins at
             set clk [clocks $t $vdd $amps]
             set wave [stepInput $clk $ins]
             set seqLines [seqMeas $t $clk $at 1]
-            dict set meta g 0.1
+            dict set meta g $gSeq
         }
         fft - spur {
             lassign [dict get $fft [dict get $opts -form]] n cyc
