@@ -194,19 +194,25 @@ test check-fault-1 {Miller capacitor cut to a quarter: phase margin fails} -body
 test check-fault-2 {tail device shrunk: GBW and settling fail} -body {
     plant tail {gbw settling} {opamp.sp {^\.param ng_t=([0-9]+)$} {format ".param ng_t=%d" [expr {round($v*0.6)}]}
                 opamp.sp {^\.param w_t=([0-9.]+)u$} {format ".param w_t=%.3fu" [expr {$v*0.6}]}}
-} -result [lsort {gbw settling slew_rate phase_margin}]
+} -result [lsort {gbw settling slew_rate phase_margin cm_output}]
 # 60 % of the tail current: gm1 and GBW fall (gbw), the step does not
 # settle in the amplify phase (settling), the tail no longer slews the
 # Miller capacitor at the required rate (slew_rate). The stage-1 loads now
 # source more than the tail sinks, so the stage-1 CMFB lifts the first-
 # stage output: the output device loses current, gm2 and the second pole
-# fall (phase_margin).
+# fall (phase_margin), and the switched-capacitor CMFB of the output, which
+# has no gain, takes the output loads' lower current as a common-mode
+# error (cm_output).
 
 test check-fault-3 {sampling capacitors halved: noise fails} -body {
     # Cs and Cf both sample the input in a flip-around MDAC: both halved;
     # kT/C noise up by sqrt 2 at the hot corner where the row is tightest
+    # (the capacitance values beside the sides halve too: the bench's DC
+    # paths keep their time constant)
     plant cs noise {mdac.sp {^\.param cs_s=([0-9.]+)$} {format ".param cs_s=%.3f" [expr {$v/sqrt(2)}]}
-              mdac.sp {^\.param cf_s=([0-9.]+)$} {format ".param cf_s=%.3f" [expr {$v/sqrt(2)}]}}
+              mdac.sp {^\.param cf_s=([0-9.]+)$} {format ".param cf_s=%.3f" [expr {$v/sqrt(2)}]}
+              mdac.sp {^\.param cs=([0-9.e+-]+) } {format ".param cs=%.4g " [expr {$v/2}]}
+              mdac.sp {cf=([0-9.e+-]+) cx=} {format "cf=%.4g cx=" [expr {$v/2}]}}
 } -result [lsort {noise}]
 
 cleanupTests

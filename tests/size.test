@@ -1,5 +1,6 @@
 # Sizing the first stage: each step checked against hand analysis.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require fileutil
 
 # The hand analysis below is written for an even noise split, one device's
 # worth of op-amp noise excess (X = 2) and no GBW margin, so the figures can
@@ -63,7 +64,17 @@ test size-current-1 {the hand-sized current fits the spec row} -body {
 } -result 1
 
 test size-fs-1 {twice the rate needs about twice the loop bandwidth and more current} -body {
+    # at 40 MS/s the hand variant needs about 0.85 mA, above the 0.6 mA
+    # row (an impossible target, size-fail tests): a spec whose current
+    # budget is raised lets the equations be compared
+    set text [fileutil::cat [prawn::util::root spec stage1.spec]]
+    set text [string map [list "    limit      600e-6\n    unit       uA\n    sense      max\n    status     confirmed" \
+        "    limit      1.2e-3\n    unit       uA\n    sense      max\n    status     revised"] $text]
+    set sp [file join $::env(PRAWN_BUILD) cases bigbudget.spec]
+    file mkdir [file dirname $sp]
+    fileutil::writeFile $sp $text
     set t2 $t
+    dict set t2 spec $sp
     dict set t2 fs 40e6
     set s2 [prawn::size::analyse $t2]
     # t_amp = 12.5-1 = 11.5 ns against 24 ns: f_u scales by 24/11.5 = 2.087

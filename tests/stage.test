@@ -148,7 +148,10 @@ test stage-fault-2 {input, feedback and DAC switches shrunk to minimum width: se
     set f [plantStage swmin {{^\.param w_si=[0-9.]+u$} {.param w_si=0.15u} {^\.param ng_si=[0-9]+$} {.param ng_si=1}
         {^\.param w_sip=[0-9.]+u$} {.param w_sip=0.3u} {^\.param ng_sip=[0-9]+$} {.param ng_sip=1}} {-benches sgain -seeds 2}]
     list $f [failingLines [file join $::env(PRAWN_BUILD) sfault-swmin check.json] settling]
-} -match glob -result {settling {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage worst (seed *)}}}
+} -match glob -result {{gain_error settling} {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage worst (seed *)} {tt/typ/27C/1.20V stage reserve}}}
+# (gain_error: the input no longer settles on the capacitors in the
+# sampling phase, 7 ns against 22 ns, so the long amplify phase amplifies
+# a wrong sample; the reserve line is the settling line against 0.4 LSB)
 
 test stage-fault-5 {feedback capacitor 1 % too large: the stage's gain-error lines fail, at the corner and as the Monte Carlo mean} -body {
     # cf_s * 1.005 gives 1.01 x the area (the perimeter term a little
@@ -158,7 +161,7 @@ test stage-fault-5 {feedback capacitor 1 % too large: the stage's gain-error lin
     set f [plantStage cfbig [list {^\.param cf_s=[0-9.]+$} [format ".param cf_s=%.4f" [expr {$cf*1.005}]]] \
         {-benches sgain -seeds 2} mdac.sp]
     list $f [failingLines [file join $::env(PRAWN_BUILD) sfault-cfbig check.json] gain_error]
-} -result {gain_error {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage |mean|}}}
+} -result {gain_error {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage |mean|} {tt/typ/27C/1.20V stage reserve}}}
 
 test stage-fault-6 {one comparator input device four times too wide: the comparator's nominal offset line fails} -body {
     # Branch a carries 4 I at the balance point where branch b carries I

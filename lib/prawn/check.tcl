@@ -34,6 +34,11 @@ namespace eval prawn::check {
     # form: the full form holds the brief's 30; CI's short form a short
     # fixed-seed set (each seed is a whole-stage transient)
     variable stageSeeds {short 10 full 30}
+    # the supply-spur bench's seeds: with nominal devices the two halves
+    # cancel the ripple, so the spur is a matter of mismatch; each seed is a
+    # 35-period transient with the inverter chain switching (about 90 CPU
+    # s), so the short form takes three, the full form the brief's 30
+    variable spurSeeds {short 3 full 30}
     # CPU seconds of each bench (ngspice at typical, short form; measured
     # 2026-12-16): the batch starts the longest first
     variable cost {spur 180 sgain 130 fft 75 flip 40 settle 32 kick 28 compoff 21 ac 2}
@@ -218,7 +223,7 @@ proc prawn::check::run {target args} {
     set steps [prawn::size::analyse $t]
     set prawn::bench::vdd0 [dict get $t vdd]
     # options and given corners are checked before anything is written
-    variable opBenches; variable stBenches; variable stageSeeds; variable stageRows; variable worstFile
+    variable opBenches; variable stBenches; variable stageSeeds; variable stageRows; variable worstFile; variable spurSeeds
     set allBenches [concat $opBenches $stBenches]
     set run [dict get $opts -benches]
     if {$run eq ""} { set run $allBenches }
@@ -296,12 +301,14 @@ proc prawn::check::run {target args} {
     set nmc [dict get $prawn::bench::mcSeeds $form]
     # a local copy: -seeds must not change the next run of this process
     set nst [dict get $stageSeeds $form]
-    if {[dict get $opts -seeds] ne ""} { set nmc [dict get $opts -seeds]; set nst $nmc }
+    set nsp [dict get $spurSeeds $form]
+    if {[dict get $opts -seeds] ne ""} { set nmc [dict get $opts -seeds]; set nst $nmc; set nsp $nmc }
     set opMc [lmap b {ac flip} {expr {$b in $run && $nmc ? $b : [continue]}}]
     set stMc [lmap b {sgain compoff} {expr {$b in $run && $nst ? $b : [continue]}}]
+    set spMc [expr {"spur" in $run && $nsp ? "spur" : ""}]
     # seeds 1..n, and a bench's worst seed of the last full form beyond them
     set mcPairs {}
-    foreach {benches n} [list $opMc $nmc $stMc $nst] {
+    foreach {benches n} [list $opMc $nmc $stMc $nst $spMc $nsp] {
         foreach b $benches {
             set seeds [lsort -integer -unique [concat [lmap i [lsearch -all [lrepeat $n x] x] {expr {$i+1}}] \
                 [expr {$n && [dict exists $extraSeeds $b] ? [dict get $extraSeeds $b] : {}}]]]
@@ -309,10 +316,10 @@ proc prawn::check::run {target args} {
         }
     }
     set mc [lsort -unique [lmap p $mcPairs {expr {[lindex $p 1] in $opMc ? [lindex $p 0] : [continue]}}]]
-    set smc [lsort -unique [lmap p $mcPairs {expr {[lindex $p 1] in $stMc ? [lindex $p 0] : [continue]}}]]
+    set smc [lsort -unique [lmap p $mcPairs {expr {[lindex $p 1] in [concat $stMc $spMc] ? [lindex $p 0] : [continue]}}]]
     set nomCorners [lsort -unique [lmap p $plan {lindex $p 0}]]
     puts "running [llength $plan] bench runs at [llength $nomCorners] corners;\
- Monte Carlo: [join $opMc {, }] over [llength $mc] seeds, [join $stMc {, }] over [llength $smc] seeds"
+ Monte Carlo: [join $opMc {, }] over [llength $mc] seeds, [join [concat $stMc $spMc] {, }] over [llength $smc] seeds"
     runBenches $t $base $design [concat $plan $mcPairs] $form
 
     # rows: {row corner measured ?limit?}; a row's benches that did not
@@ -344,8 +351,8 @@ proc prawn::check::run {target args} {
         if {[dict exists $f sndr]} { dict set info $lab sndr [dict get $f sndr] }
     }
     # Monte Carlo rows, each from its own bench's seeds
-    set ge {}; set geop {}; set worst {}; set offs {}; set sset {}
-    set nseeds [dict create ac 0 flip 0 sgain 0 compoff 0]
+    set ge {}; set geop {}; set worst {}; set offs {}; set sset {}; set spurs {}
+    set nseeds [dict create ac 0 flip 0 sgain 0 compoff 0 spur 0]
     foreach p $mcPairs {
         lassign $p c b
         dict incr nseeds $b
@@ -362,6 +369,7 @@ proc prawn::check::run {target args} {
         if {[dict exists $f gain_error_stage_signed]} { lappend ge [dict get $f gain_error_stage_signed] }
         if {[dict exists $f settling_stage]} { lappend sset [list [dict get $f settling_stage] [lindex $c 4]] }
         if {[dict exists $f offsets]} { lappend offs {*}[dict get $f offsets] }
+        if {$b eq "spur"} { lappend spurs [list [expr {[dict exists $f spur] ? [dict get $f spur] : Inf}] [lindex $c 4]] }
     }
     set nmc [dict get $nseeds flip]
     set nst [dict get $nseeds sgain]
@@ -392,6 +400,12 @@ proc prawn::check::run {target args} {
         } else {
             lappend lines [list comp_offset "$mclab sigma (2 comparators)" ""]
         }
+    }
+    if {$spMc ne ""} {
+        # the largest spur over the seeds (a seed without a result counts
+        # as the worst: no figure)
+        lassign [lindex [lsort -real -index 0 $spurs] end] v seed
+        lappend lines [list spur "$tlab/mc[dict get $nseeds spur] worst (seed $seed)" [expr {$v == Inf ? "" : $v}]]
     }
     if {"ac" in $opMc} {
         set mclab "$tlab/mc[dict get $nseeds ac]"
@@ -437,7 +451,7 @@ proc prawn::check::run {target args} {
     prawn::util::writeAtomic [file join $base check.txt] $text\n
     prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $nomCorners [list [dict get $nseeds ac] [dict get $nseeds compoff]] $table $secs $allFigures]\n
     set sum [summary $t $form $table $secs [llength $nomCorners] \
-        "[join [lmap b {ac flip sgain compoff} {string cat [dict get $nseeds $b] " ($b)"}] {, }]"]
+        "[join [lmap b {ac flip sgain compoff spur} {string cat [dict get $nseeds $b] " ($b)"}] {, }]"]
     puts $sum
     prawn::util::writeAtomic [file join $base summary.md] $sum\n
     # a full form over every bench and the default seeds names each row's

@@ -122,7 +122,8 @@ proc prawn::model::deck {t kind design dir {params {}} {osdi {}}} {
     set cirmap [list @TITLE@ "agreement of the stage model: $kind" @CORNER@ [prawn::bench::label $c] @LIBS@ [prawn::bench::libs $c] @TEMP@ $temp \
         @VDD@ $vdd @VCM@ [dict get $t vcm] @VCMI@ [dict get $t vcm_in] @VREF@ [expr {[dict get $t vfs_diff]/2.0}] \
         @RSRC@ $prawn::stage::rSource @SUPPLYNOTE@ "ideal (1 mOhm)" @SUPPLY@ "rsup vsup vdd 1m" @IBIAS@ [dict get $t ibias] \
-        @CLOCKS@ [dict get $clk text] @INPUT@ [prawn::stage::input $wave] @DUT@ $dut @EXTRA@ ""]
+        @CLOCKS@ [dict get $clk text] @INPUT@ [prawn::stage::input $wave] @DUT@ $dut @EXTRA@ "" \
+        @REFZNOTE@ "[lindex $prawn::stage::refZ 0] ohm and [expr {[lindex $prawn::stage::refZ 1]*1e9}] nH" @REFS@ [prawn::stage::refSources]]
     set cir [string map $cirmap [prawn::util::slurp [prawn::util::root blocks stage stage.cir.in]]]
     set dsn [file normalize $design]
     foreach f {opamp.sp mdac.sp stage.sp} {
