@@ -213,6 +213,10 @@ test check-fault-3 {sampling capacitors halved: noise fails} -body {
               mdac.sp {^\.param cf_s=([0-9.]+)$} {format ".param cf_s=%.3f" [expr {$v/sqrt(2)}]}
               mdac.sp {^\.param cs=([0-9.e+-]+) } {format ".param cs=%.4g " [expr {$v/2}]}
               mdac.sp {cf=([0-9.e+-]+) cx=} {format "cf=%.4g cx=" [expr {$v/2}]}}
-} -result [lsort {noise}]
+} -result [lsort {noise dc_gain}]
+# (dc_gain: the bench's DC paths across the capacitors are R = 1 ms/C, so
+# with the capacitors halved the input pair's gate leakage at 125 C moves
+# the inputs' operating point twice as far; the probe reads 71.7 dB
+# against 72.4 dB, and the row's margin at this corner is 0.4 dB)
 
 cleanupTests

@@ -41,6 +41,13 @@ namespace eval prawn::stage {
     variable compSteps 100
     # FFT record: points and input cycles (prime), short and full form
     variable fft {short {32 7} full {128 29}}
+    # the supply-spur record: the chain's spur lands on one bin whatever
+    # the record's length; a shorter record reads it higher, not lower
+    # (16 points: -137.3 dBFS nominal at typical and -112.1 worst of three
+    # seeds, against -143.5 and -124.0 with 32), the other residue patterns
+    # folding into the bin, for half the simulation: the inverter chain's
+    # edges make it the costliest bench
+    variable spurRec {short {16 3} full {32 7}}
     # warm-up clock periods before any record: the CMFB starts at its rest
     # level (bench hold), so 3 give the same figures as 6 (sgain at
     # ff/bcs/125 C/1.08 V, to the last digit)
@@ -65,7 +72,7 @@ namespace eval prawn::stage {
         dn {fs}        -fs
     }
     # the Monte Carlo seeds run the held gain pair and the transition only
-    variable gainSeqMc {hp hm up}
+    variable gainSeqMc {hp hm dn}
     variable seqLong 4
     # the gain input: 45 mV inside the thresholds (+-Vref/4), beyond the
     # largest comparator offset over the seeds (28.6 mV in 60): at 0.1 V
@@ -477,7 +484,7 @@ proc prawn::stage::refSources {} {
 # Returns the run.sp path; the bench's meta data (what each result means)
 # is written to meta.txt beside it.
 proc prawn::stage::deck {t bench c design dir args} {
-    variable warmup; variable fft; variable zSupply; variable spurCell; variable spurStages; variable spurLoad; variable spurProbe; variable rSource
+    variable warmup; variable fft; variable spurRec; variable zSupply; variable spurCell; variable spurStages; variable spurLoad; variable spurProbe; variable rSource
     variable gainSeq; variable gainSeqMc; variable refZ; variable gSeq
     set opts [dict merge {-form short} $args]
     lassign $c m k temp s seed
@@ -503,7 +510,7 @@ proc prawn::stage::deck {t bench c design dir args} {
             dict set meta g $gSeq
         }
         fft - spur {
-            lassign [dict get $fft [dict get $opts -form]] n cyc
+            lassign [dict get [expr {$bench eq "fft" ? $fft : $spurRec}] [dict get $opts -form]] n cyc
             set amps [lrepeat [expr {$warmup+$n}] $tamp]
             set clk [clocks $t $vdd $amps]
             set t0 [lindex [dict get $clk sample] $warmup]
