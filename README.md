@@ -16,10 +16,16 @@ around it (part 2): a flip-around 1.5-bit MDAC with bootstrapped switches,
 two StrongARM comparators and the decision logic. It writes their
 netlists and holds op-amp and stage against the specification over
 corners and Monte Carlo with ngspice benches, including a coherent FFT of
-the stage and a supply-spur bench with kit standard cells. Independent
-benches found three rows failing under worst-case stimulus; they, and
-everything of release 0.3 (layout, sign-off, extraction, hand-over
-views), stand in `spec/unmet.md`.
+the stage and a supply-spur bench with kit standard cells. Since issue 11
+every transient row is measured under its worst realistic sequence (full-
+scale transitions, held inputs after either extreme residue, held full-
+scale residues, references through a stated source impedance) and the
+op-amp is re-centred for it; what still fails there (the whole stage's gain
+error and output common mode at 125 °C and 1.08 V), the design reserves
+for layout parasitics not yet reached, and what is left of release 0.3
+(the stage's layout, the post-layout table, hand-over views) stand in
+`spec/unmet.md`. The op-amp is laid out (`blocks/opamp/layout.tcl`) and
+signed off with the kit's KLayout DRC and LVS (`prawn signoff`).
 
 ## Releases
 
@@ -92,7 +98,7 @@ set.
 | path | what |
 |---|---|
 | `bin/prawn` | command-line front end (`prawn help`) |
-| `lib/prawn/` | the Tcl package: `util`, `sim` (the one job runner of every external tool run: ngspice, Magic, KLayout, OpenVAF, xschem; progress, exit status, logs, CPU seconds), `meas` (measurement arithmetic: the coherent FFT), `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table, `spec/unmet.md`, the release rule), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches), `check` (the checker), `spice` (netlists read as data, flattened and compared as graphs), `views` (xschem symbols and schematics), `model` (the stage model's parameters and agreement bench) |
+| `lib/prawn/` | the Tcl package: `util`, `sim` (the one job runner of every external tool run: ngspice, Magic, KLayout, OpenVAF, xschem, klayout-pex; progress, exit status, logs, CPU seconds), `signoff` (CDL for the kit's LVS, kit DRC and LVS with verdicts from their databases, Magic DRC as second opinion), `layout` (Magic Tcl primitives: devices, rows with dummies, common-centroid pairs, guard rings, rppd that survives to GDS, MIM, routing, pins; the guard-ring check), `opamplayout` (the op-amp's sign-off run and report), `extract` (klayout-pex extraction into a design folder the benches run), `meas` (measurement arithmetic: the coherent FFT), `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table, `spec/unmet.md`, the release rule), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches), `check` (the checker), `spice` (netlists read as data, flattened and compared as graphs), `views` (xschem symbols and schematics), `model` (the stage model's parameters and agreement bench) |
 | `blocks/char/char.sp.in` | the ngspice control script template for the device sweeps |
 | `blocks/opamp/` | the op-amp topology (`opamp.sp.in`, hand-written SPICE), the bench circuits (`loop.cir.in`, `flip.cir.in`) and their ngspice control scripts (`ac`, `settle`, `flip`, `cmfb`, `tian` `.ctl.in`) |
 | `blocks/stage/` | the stage topology (`stage.sp.in`: MDAC, bootstraps, comparators, logic), the stage bench circuit (`stage.cir.in`), the comparator offset bench (`compoff.cir.in`), the switch characterization deck (`ron.sp.in`), the behavioural model (`stage_model.va`) and the stage's xschem symbol (`stage.sym`; the op-amp's is `blocks/opamp/opamp.sym`) |
@@ -276,12 +282,11 @@ levels into widths with the device tables at the sizing corner (ss,
 125 °C): one row per device role (length key, gm/ID key, current), and
 bias replicas that copy a role's current density with a whole number of its
 fingers. The target file holds the designer's knobs with their reasons;
-four moved after the benches ran, each written in the target: the noise
-split (0.27: more capacitance, since the op-amp's noise bandwidth is wider
-than the one-pole estimate), the op-amp noise excess X = 5 (measured, where
-the hand analysis assumed 2), a GBW margin of 1.33 (the loop's measured
-unity-gain frequency falls 20–25 % below gm1/(2π·Cc)·β from the second pole
-and the first-stage output capacitance), and p2_factor 4.5.
+release 0.2 moved four after the benches ran (noise split, op-amp noise
+excess, GBW margin, p2_factor) and issue 11's worst-case benches moved
+them again with the CMFB, cascode and nulling-resistor knobs (section
+"Worst-case benches and the re-centred op-amp"), each reason written in
+the target.
 
 ### Benches
 
@@ -293,9 +298,8 @@ temperatures and supplies from one place (`prawn::bench`):
 | bench | what it measures | rows |
 |---|---|---|
 | `ac` | loop gain with a differential Tian probe (two AC runs), β from the operating point's Cs, Cf and the input pair's gate capacitance; `.noise` of the differential output, 1 kHz–100 GHz; AC on VDD; DC sweep of the input for the linear output range | dc_gain, gbw, phase_margin, noise, psrr_dc, psrr_10m, output_swing |
-| `settle` | the worst-case step (−0.5 → +0.5 V differential output) at the start of an amplify phase; error at t_amp = 24 ns; slew rate | settling, slew_rate |
-| `flip` | two flip-around cycles (±0.25 V differential input) with bench switches; G = Δout/Δin against 2 | gain_error, gain_sigma |
-| `cmfb` | the CMFB switching for 20 periods from a start 50 mV off its rest level; output common mode at the end of the last amplify phases; supply current averaged over the last period | cm_output, current |
+| `settle` | the worst-case sequence: the CMFB started 50 mV off its rest, 10 periods at −0.5 V, five full-scale transitions in a row (−0.5 ↔ +0.5 V differential output at the start of five amplify phases, no reset), the last residue held 8 periods; settling of the last transition at t_amp = 24 ns against one period later; slew rate; supply current (the ibias source included) over the transitions; output common mode at the end of every amplify phase while carrying the full-scale residues | settling, slew_rate, current, cm_output |
+| `flip` | the stage's worst-case gain sequences (below) through the flip-around MDAC with bench-ideal switches, clocked by the stage's own phases | gain_error, gain_sigma |
 
 In the AC benches the switched-capacitor CMFB cannot set a DC level, so a
 bench-only source holds each control node at the CMFB's rest equation
@@ -335,12 +339,111 @@ figure, unit, margin, pass/fail), writes the same to
 fails. The same run holds the whole stage (next section); one table holds
 both.
 
+### Worst-case benches and the re-centred op-amp (issue 11)
+
+Benches written independently of PRAWN's found three rows failing under
+stimulus the stage meets in use; PRAWN's own benches now take that
+stimulus (spec/stage1.spec says so row by row):
+
+| row | sequence |
+|---|---|
+| settling | op-amp: five full-scale transitions in a row, the last read at 24 ns against one period later; stage: −0.48 → +0.48 V after alternating full-scale residues, and +0.48 → −0.48 V after a settled one, each into a long amplify phase |
+| gain_error | the gain inputs (±0.08 V, d = 0) sampled with the input held three periods before, after a +0.48 V and after a −0.48 V residue; the worst of the nine pairs |
+| cm_output | while the output makes full-scale transitions and holds a full-scale residue (op-amp), while the stage runs all its sequences (stage line) |
+| current | over the five full-scale transitions, the ibias source from VDD included (in use the chip's reference current generator on the same supply) |
+| references | `refp`, `refn`, `vcm`, `rthp`, `rthn`, `vcmi` from ideal levels through 10 Ω and 1 nH each (a pad, a bond wire, an off-chip reference), decoupled on chip by MIM units sized from the charge the DAC draws per cycle (Cs·Vref moving a level by at most `ref_kick` = 50 mV: 11 units of 20 µm, 6.6 pF per DAC level; 1.2 pF on the others) |
+| spur | also over Monte Carlo seeds (3 in the short form, 30 in the full): with nominal devices the halves cancel the ripple; −112 dBFS worst of three seeds, −137 dBFS nominal |
+
+`tests/worst.test` holds that each sequence matters: on a design with a
+planted weakness the worst-case sequence reads worse than the easy one the
+benches used before (tail at 60 %: full-scale transitions settle more than
+twice worse than half-scale ones; CMFB switches at minimum width at
+ss/wcs/−40 °C/1.08 V: held full-scale residues move the common mode
+beyond 5 mV more than no residue; without the top-plate dummies: a
+previous full-scale residue adds over 1e-4 of gain error that the held
+and easy sequences miss; full-scale transitions draw more supply current
+than the same bench at rest).
+
+What the new benches showed, and what changed (each change's reason is
+also in the target file or the netlist template):
+
+- **The stage-2 CMFB's capacitors doubled the output load.** At
+  `cmfb_cap_ratio` 1.0 they put about 1.1 pF per side on the outputs,
+  uncounted by the sizing (C_L,eff), which the old p2_factor of 4.5 stood
+  in for; they also gave the 1 V transitions a 5 ns tail. The sizing now
+  counts them in C_L,eff (iterated with the input capacitance), the ratio is
+  0.5 and p2_factor 2.5: 6–8° more phase margin and 35 µA less.
+- **The switched capacitors of both CMFBs share their charge in the
+  sampling phase and are refreshed while the op-amp amplifies**, so they
+  never load it while it settles (300 fF, converging in about four
+  periods); their transmission gates are sized by the stage's switch
+  characterization to settle a switched capacitor to 1 % within a phase at
+  the gate's weakest level (ss, −40 °C, 1.08 V, mid-rail: 72 kΩ·µm): at
+  1 µm they never settled there, and the two sides' unequal charge transfer
+  put 56 mV into the common mode under full-scale residues.
+- **The stage-1 CMFB's continuous capacitors are 120 fF** (40 fF before):
+  the stage-1 output common mode sets the output devices' current, and at
+  40 fF it drifted through every transition.
+- **The bias network's seven branches carry half a branch of the pin's
+  current** (a new sink `xb1`/`xb3` of half b0's fingers): 35 µA less.
+  Every mirror that sets a current takes the finger count that makes its
+  ratio exact (a 2-finger replica rounded from 2.4 had set the output
+  branch 7 % high), and devices narrower than 0.3 µm are made longer.
+- **The top plates have half-width dummies**, clocked by their own
+  bootstrap: the 48 µm top switch left its channel charge on the plates,
+  the op-amp's input common mode fell 44 mV at each amplify phase, and the
+  tail carried that step into the stage-1 output common mode (20–30 mV of
+  output common-mode error and −1.7e-4 of the previous residue in the
+  next). Narrower top switches (8, 16 µm) were tried first: at
+  ss/wcs/27 °C/1.08 V the real bootstrap no longer brought the plates back.
+- **NMOS cascodes 0.7 µm at gm/ID 17** (poles up: 2° and 4 % less noise),
+  **noise_split 0.22**, **opamp_noise_excess 6** (the output stage's noise
+  above the loop's unity-gain frequency is larger once the CMFB no longer
+  loads it), **rz_factor 2.8**, **gbw_margin 1.3**.
+- **Sizes on a 10 nm grid, matched pairs in finger multiples** (input pair
+  of 4, the rest of 2): the kit's generators draw about the centre, and
+  LVS compares sizes exactly.
+
+Tried and not kept, with what they measured: cascode (Ahuja)
+compensation (65° at the worst corner but 17 % more noise); a lower input
+common mode for the DC gain (0.6 dB for 90 mV); a CMFB for stage 1 on the
+tail or the loads driven from the output common mode (positive feedback
+through the two inverting stages); deeper weak inversion for the output
+loads (W ×3 for 30 mV of headroom); PMOS loads at gm/ID 6–7 (the stage-1
+loads leave saturation at ff/125 °C/1.08 V).
+
+**Reserve for layout parasitics.** The target states a reserve for every
+row the issue names (GBW 165 MHz, phase margin 65°, DC gain 75 dB,
+settling 0.4 LSB, gain error 0.08 %, noise 0.19 mV, current 570 µA); the
+check prints each row's least-margin line a second time against it
+(`ROW … reserve`). Short form, worst corner of each:
+
+| row | worst line | measured | limit | reserve | reserve met |
+|---|---|---|---|---|---|
+| gbw | ss/wcs/125C/1.32V | 170.2 MHz | 150 | 165 | yes |
+| phase_margin | ss/bcs/27C/1.08V | 61.8° | 60 | 65 | no (spec/unmet.md) |
+| dc_gain | ff/bcs/125C/1.08V | 72.4 dB | 72 | 75 | no |
+| noise | ff/bcs/125C/1.08V | 0.192 mV | 0.2 | 0.19 | no |
+| current | ff/bcs/125C/1.32V | 590 µA | 600 | 570 | no |
+| settling | the stage's transitions | 0.01–0.02 LSB | 0.5 | 0.4 | yes |
+| gain_error | ff/bcs/125C/1.08V stage | 0.108 % | 0.1 | 0.08 | no: the row itself fails there |
+| cm_output | ff/bcs/125C/1.08V stage | 46.5 mV | 25 | – | the row fails there |
+
+The two failing stage lines and the reserves not met are in
+`spec/unmet.md` with their analysis: the op-amp's DC gain at 125 °C and
+1.08 V is set by the output device's intrinsic gain (66 at 0.3 µm) and a
+squeezed stage-1 stack; both CMFBs are switched-capacitor ones without
+gain, so every bias-replica mismatch (largest at 125 °C) lands in the
+output common mode; and the MIM's ±10 % corner spreads the bandwidth
+that GBW needs at wcs into noise at bcs.
+
 ### Results
 
 The op-amp's rows are in the one table of the whole check, below (section
-"Results of the whole check"). Total op-amp current with CMFB and bias:
-**504 µA** at typical, 582 µA at worst (ff, cap_bcs, 125 °C, 1.32 V)
-against 600 µA. The op-amp's full form (all 135 corners, 30 seeds, 1624
+"Results of the whole check"). Total op-amp current with CMFB and bias
+under full-scale transitions every period: **530 µA** at typical, 590 µA
+at worst (ff, cap_bcs, 125 °C, 1.32 V) against 600 µA (release 0.2's
+figure, 504 µA, was at rest). The op-amp's full form (all 135 corners, 30 seeds, 1624
 figures, none failing) is in `reports/opamp_check_full.md`; its thinnest
 margins are noise (1 % at ff/bcs/125 °C/1.08 V), phase margin (0.5° at
 ss/bcs/27 °C/1.08 V), DC gain (0.85 dB at ff/bcs/125 °C/1.08 V) and
@@ -404,10 +507,15 @@ generator is not part of this release.
   the decisions into exactly one of d = +1, 0, −1 during `p2`.
 - **No output reset**: a transmission gate shorting the outputs while
   sampling cost 0.03–0.06 % more gain error at ff/125 °C/1.08 V even at
-  L = 1 µm (the op-amp's own gain was unchanged, so it is an effect of
-  the reset on the sampled state, not a load); without it the outputs
-  start each amplify phase from the open-loop state and still settle far
-  inside 0.5 LSB over 30 Monte Carlo seeds.
+  L = 1 µm; without it the outputs start each amplify phase from the
+  open-loop state. The worst-case sequences (issue 11) measure what that
+  costs: full-scale transitions settle to 0.01–0.02 LSB, and with the top-
+  plate dummies a previous full-scale residue moves the next by
+  about 4e-5 of itself (−1.7e-4 without them).
+- **Top-plate dummies and reference decoupling** (issue 11): half-width
+  dummies on the top plates take back the top switch's channel charge;
+  every reference pin is decoupled on chip by MIM units (section "Worst-
+  case benches and the re-centred op-amp").
 
 ### Sizing of the switches and comparators
 

@@ -24,7 +24,7 @@ deliverable not yet made; `lines` is a glob over the check's corner labels
 | gain_error | `* reserve` | fails | The stage's worst gain error (0.103-0.108 % at ff/bcs/125C/1.08V, above) is above its 0.08 % reserve too. | As the gain_error line above. |
 | current | `* reserve` | fails | 589 uA at ff/bcs/125C/1.32V under full-scale transitions every period, against the 570 uA reserve (600 uA limit: passes); the bias network now takes half a branch of the pin's current and the output stage is sized by its second pole with the CMFB load counted, but the noise and GBW rows above hold the rest. | Follows the noise reserve's plan: a bias that holds GBW over corners lets the fast corners draw less. |
 | comp_offset | `*in stage*` | not measured | The offset row is read on the two comparators alone. Inside the stage each threshold sits 10-13 mV further out at typical (0.135 V differential decided d = 0, 0.138 V d = +1): the other comparator's regeneration kicks the shared input through the 100 ohm source (found by the model's agreement bench, issue 14). Within the +-125 mV redundancy, but not in the row. | Read the thresholds of the sub-ADC inside the stage, on its real input network, at the stage corners and over the seeds. |
-| noise | `*extracted*` | not measured | No layout exists, so no extracted netlist. | Issue 12 (op-amp layout, extraction, the op-amp rows re-run on it). |
+| noise | `*extracted*` | not measured | The op-amp is laid out and signed off (`prawn signoff`), but the check does not yet run its rows on the extracted netlist. | Issue 12: the extracted op-amp (klayout-pex) in the same benches, schematic and extracted columns side by side. |
 | dc_gain | `*extracted*` | not measured | No layout exists. | Issue 12. |
 | phase_margin | `*extracted*` | not measured | No layout exists. | Issue 12. |
 | gbw | `*extracted*` | not measured | No layout exists. | Issue 12. |
