@@ -25,22 +25,22 @@ deliverable not yet made; `lines` is a glob over the check's corner labels
 | current | `* reserve` | fails | 589 uA at ff/bcs/125C/1.32V under full-scale transitions every period, against the 570 uA reserve (600 uA limit: passes); the bias network now takes half a branch of the pin's current and the output stage is sized by its second pole with the CMFB load counted, but the noise and GBW rows above hold the rest. | Follows the noise reserve's plan: a bias that holds GBW over corners lets the fast corners draw less. |
 | comp_offset | `*in stage*` | not measured | The offset row is read on the two comparators alone. Inside the stage each threshold sits 10-13 mV further out at typical (0.135 V differential decided d = 0, 0.138 V d = +1): the other comparator's regeneration kicks the shared input through the 100 ohm source (found by the model's agreement bench, issue 14). Within the +-125 mV redundancy, but not in the row. | Read the thresholds of the sub-ADC inside the stage, on its real input network, at the stage corners and over the seeds. |
 | noise | `*extracted*` | not measured | The op-amp is laid out and signed off (`prawn signoff`), but the check does not yet run its rows on the extracted netlist. | Issue 12: the extracted op-amp (klayout-pex) in the same benches, schematic and extracted columns side by side. |
-| dc_gain | `*extracted*` | not measured | No layout exists. | Issue 12. |
-| phase_margin | `*extracted*` | not measured | No layout exists. | Issue 12. |
-| gbw | `*extracted*` | not measured | No layout exists. | Issue 12. |
-| settling | `*extracted*` | not measured | No layout exists. | Issue 12 (op-amp), issue 13 (stage). |
-| gain_error | `*extracted*` | not measured | No layout exists. | Issue 12 (op-amp), issue 13 (stage). |
-| gain_sigma | `*extracted*` | not measured | No layout exists. | Issue 13 (Monte Carlo on the extracted stage). |
-| psrr_dc | `*extracted*` | not measured | No layout exists. | Issue 12. |
-| psrr_10m | `*extracted*` | not measured | No layout exists. | Issue 12. |
-| current | `*extracted*` | not measured | No layout exists. | Issue 12. |
-| comp_offset | `*extracted*` | not measured | No layout exists. | Issue 13. |
-| slew_rate | `*extracted*` | not measured | No layout exists. | Issue 12. |
-| output_swing | `*extracted*` | not measured | No layout exists. | Issue 12. |
-| cm_output | `*extracted*` | not measured | No layout exists. | Issue 12. |
-| kickback | `*extracted*` | not measured | No layout exists. | Issue 13. |
-| sndr | `*extracted*` | not measured | No layout exists. | Issue 13. |
-| spur | `*extracted*` | not measured | No layout exists. | Issue 13. |
+| dc_gain | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
+| phase_margin | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
+| gbw | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
+| settling | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12 (op-amp), issue 13 (stage). |
+| gain_error | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12 (op-amp), issue 13 (stage). |
+| gain_sigma | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13 (Monte Carlo on the extracted stage). |
+| psrr_dc | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
+| psrr_10m | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
+| current | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
+| comp_offset | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13. |
+| slew_rate | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
+| output_swing | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
+| cm_output | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
+| kickback | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13. |
+| sndr | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13. |
+| spur | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13. |
 | view:opamp-signoff | `reports/opamp_signoff.md` | not made | No DRC (kit full deck), LVS or layout check (guard rings, shield) of the op-amp. | Issue 12: `prawn signoff opamp`, its report committed. |
 | view:stage-layout | `blocks/stage/layout.tcl` | not made | The stage (MIM array, switches, comparators, logic) has no layout generator yet. | Issue 13. |
 | view:stage-signoff | `reports/stage_signoff.md` | not made | No DRC, LVS or layout check of the whole stage. | Issue 13. |
