@@ -176,16 +176,19 @@ proc prawn::check::runBenches {t base design pairs {form short}} {
     foreach p [lsort -command [list apply {{cost a b} {
         expr {[dict get $cost [lindex $b 1]] - [dict get $cost [lindex $a 1]]}
     }} $cost] $pairs] {
-        lassign $p c b
-        set dir [benchDir $base $c $b]
+        # a pair may carry its own design folder and results folder (the
+        # extracted op-amp's runs)
+        lassign $p c b pdesign pbase
+        set dsn [expr {$pdesign eq "" ? $design : $pdesign}]
+        set dir [benchDir [expr {$pbase eq "" ? $base : $pbase}] $c $b]
         if {$b eq "compoff"} {
-            set deck [prawn::stage::compDeck $t $c $design $dir]
+            set deck [prawn::stage::compDeck $t $c $dsn $dir]
         } elseif {$b in $stBenches} {
-            set deck [prawn::stage::deck $t $b $c $design $dir -form $form]
+            set deck [prawn::stage::deck $t $b $c $dsn $dir -form $form]
         } else {
-            set deck [prawn::bench::deck $t $b $c $design $dir]
+            set deck [prawn::bench::deck $t $b $c $dsn $dir]
         }
-        lappend jobs [list "$b [prawn::bench::label $c]" $dir $deck]
+        lappend jobs [list "$b [prawn::bench::label $c][expr {$pdesign eq "" ? "" : " extracted"}]" $dir $deck]
     }
     prawn::sim::runJobs $jobs
 }
@@ -211,10 +214,13 @@ proc prawn::check::worstMargin {specrows f rows} {
 
 # Main entry. Options: -form short|full, -design DIR (use this sized
 # design instead of sizing the target), -out DIR, -corners LABELS (skip
-# the screening: run these corners, as labels of an earlier check).
+# the screening: run these corners, as labels of an earlier check),
+# -extracted DIR (a design folder whose op-amp is the laid-out one's
+# extraction, prawn extract: the op-amp's benches run on it too at the
+# same nominal corners, its lines labelled "... extracted").
 proc prawn::check::run {target args} {
     variable measured; variable screenRows
-    set opts [dict merge {-form short -design {} -out {} -corners {} -benches {} -seeds {}} $args]
+    set opts [dict merge {-form short -design {} -out {} -corners {} -benches {} -seeds {} -extracted {}} $args]
     set form [dict get $opts -form]
     if {$form ni {short full}} { prawn::util::fail "unknown check form '$form' (short or full)" }
     set t0 [clock milliseconds]
@@ -235,6 +241,8 @@ proc prawn::check::run {target args} {
     if {$n ne "" && (![string is integer -strict $n] || $n < 0)} { prawn::util::fail "bad seed count '$n'" }
     set given {}
     foreach l [dict get $opts -corners] { lappend given [prawn::bench::parseLabel $l] }
+    set ext [dict get $opts -extracted]
+    if {$ext ne "" && ![file exists [file join $ext opamp.sp]]} { prawn::util::fail "extracted design folder $ext lacks opamp.sp (run prawn extract)" }
     set base [dict get $opts -out]
     if {$base eq ""} { set base [prawn::util::build check [dict get $t name]] }
     file delete -force [file join $base runs] [file join $base check.json] [file join $base check.txt]
@@ -320,7 +328,18 @@ proc prawn::check::run {target args} {
     set nomCorners [lsort -unique [lmap p $plan {lindex $p 0}]]
     puts "running [llength $plan] bench runs at [llength $nomCorners] corners;\
  Monte Carlo: [join $opMc {, }] over [llength $mc] seeds, [join [concat $stMc $spMc] {, }] over [llength $smc] seeds"
-    runBenches $t $base $design [concat $plan $mcPairs] $form
+    # the extracted op-amp: its benches at the nominal corners of the plan
+    set extPairs {}
+    if {$ext ne ""} {
+        set ebase [file join $base extracted]
+        file delete -force $ebase
+        foreach p $plan {
+            lassign $p c b
+            if {$b in $opBenches} { lappend extPairs [list $c $b [file normalize $ext] $ebase] }
+        }
+        puts "extracted op-amp ($ext): [llength $extPairs] bench runs"
+    }
+    runBenches $t $base $design [concat $plan $mcPairs $extPairs] $form
 
     # rows: {row corner measured ?limit?}; a row's benches that did not
     # run give no line
@@ -349,6 +368,20 @@ proc prawn::check::run {target args} {
             if {[dict exists $f $k]} { dict set info $lab $k [dict get $f $k] }
         }
         if {[dict exists $f sndr]} { dict set info $lab sndr [dict get $f sndr] }
+    }
+    # the extracted op-amp's lines: every op-amp row at each corner
+    set extLines {}
+    foreach c [lsort -unique [lmap p $extPairs {lindex $p 0}]] {
+        set benches [lmap p $extPairs {expr {[lindex $p 0] eq $c ? [lindex $p 1] : [continue]}}]
+        set f [figures $t [file join $base extracted] $c $benches]
+        if {[dict exists $f gain_error_signed] && ![dict exists $f gain_error]} { dict set f gain_error [expr {abs([dict get $f gain_error_signed])}] }
+        set lab [prawn::bench::label $c]
+        dict set allFigures "$lab extracted" $f
+        dict for {k b} $measured {
+            if {$k eq "gain_sigma" || $b ni $benches} continue
+            lappend lines [list $k "$lab extracted" [expr {[dict exists $f $k] ? [dict get $f $k] : ""}]]
+            lappend extLines [list $k $lab]
+        }
     }
     # Monte Carlo rows, each from its own bench's seeds
     set ge {}; set geop {}; set worst {}; set offs {}; set sset {}; set spurs {}
@@ -447,6 +480,7 @@ proc prawn::check::run {target args} {
     }
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
     set text [formatTable $t $form $table [infoText $t $info $tlab] $secs]
+    if {[llength $extLines]} { append text \n [sideBySide $table $extLines] }
     puts $text
     prawn::util::writeAtomic [file join $base check.txt] $text\n
     prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $nomCorners [list [dict get $nseeds ac] [dict get $nseeds compoff]] $table $secs $allFigures]\n
@@ -502,6 +536,25 @@ proc prawn::check::gainLines {lab ge n} {
     }
     list [list gain_error "$lab |mean|" [expr {abs([math::statistics::mean $ge])}]] \
         [list gain_sigma "$lab sigma" [math::statistics::stdev $ge]]
+}
+
+# Schematic and extracted op-amp side by side: one line per row and
+# corner, the extracted line's verdict.
+proc prawn::check::sideBySide {table extLines} {
+    set byKey {}
+    foreach r $table { dict set byKey [list [lindex $r 0] [lindex $r 1]] $r }
+    set out [list "op-amp rows, schematic and extracted (layout with parasitics):" \
+        [format "%-13s %-20s %12s %12s %10s %-6s %s" row corner schematic extracted limit unit extracted]]
+    foreach e $extLines {
+        lassign $e k lab
+        if {![dict exists $byKey [list $k $lab]] || ![dict exists $byKey [list $k "$lab extracted"]]} continue
+        lassign [dict get $byKey [list $k $lab]] - - vs lim bv unit diff pass sense
+        lassign [dict get $byKey [list $k "$lab extracted"]] - - ve - - - - pe - ue
+        set s [expr {$sense eq "min" ? ">=" : "<="}]
+        lappend out [format "%-13s %-20s %12s %12s %10s %-6s %s" $k $lab [fmt $vs $unit] [fmt $ve $unit] "$s[fmt $lim $unit]" $unit \
+            [expr {$pe ? "pass" : ($ue ? "UNMET" : "FAIL")}]]
+    }
+    join $out \n
 }
 
 proc prawn::check::fmt {v unit} {
