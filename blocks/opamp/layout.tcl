@@ -84,9 +84,10 @@ namespace eval opamp {
             e xcm2.xs1ap f xcm2.xs2ap g xcm2.xs3ap h xcm2.xs4ap E xcm2.xs1bp F xcm2.xs2bp G xcm2.xs3bp H xcm2.xs4bp}}
     }
     # Passives, rows bottom to top, each row mirrored pairs (A left, B
-    # right) from the axis outward: the small ones inside, the large caps
-    # outside, whose terminals sit higher (port heights step 3 um a pair)
-    # so that the inner pair's stubs pass under them.
+    # right) from the axis outward: the small ones inside (an rppd
+    # innermost: its terminals lie where its contacts are), the large caps
+    # outside, whose terminals take the lowest heights a stub pitch clear
+    # of the inner pairs' stubs, which pass under them.
     variable passives {
         {{xrza xrzb} {xcca xccb}}
         {{xcm1.xcca xcm1.xccb} {xcm2.xcca xcm2.xccb}}
@@ -121,7 +122,6 @@ namespace eval opamp {
     #   pairgap  between a pair's outer terminal pads (TopMetal1 0.82 beyond
     #            the via) and the next pair's plates: TM1.b 1.64 to its
     #            top plate 0.8 further in, MIM.e 0.6 to its MIM
-    #   portstep the step of the terminals' height from pair to pair
     #   port     a passive's terminal via beyond its outer edge (the Metal5
     #            pad of the top plate's TopVia1 0.89 from the bottom plate,
     #            over Mn.b 0.21 and Mn.f 0.6)
@@ -133,7 +133,7 @@ namespace eval opamp {
     #            shape; inroute: block edge below the input pair's ring
     #            (the inputs' shielded lines and pins)
     #   stubw, supstub   Metal4 stub widths of signals and supplies
-    variable geom {gap 2.0 clear 1.0 axis 4.0 capgap 2.0 pairgap 1.5 portstep 3.0 port 1.2 busgap 3.0 pitch 0.6 w 0.3
+    variable geom {gap 2.0 clear 1.0 axis 4.0 capgap 2.0 pairgap 1.5 port 1.2 busgap 3.0 pitch 0.6 w 0.3
         supw 2.0 supgap 0.6 wall 2.0 edge 2.0 inroute 3.0 stubw 0.3 supstub 0.6}
     # the drawing's state: groups, passives, terminals, bus lines, pins,
     # shields, edges (set by draw and its steps)
@@ -286,10 +286,27 @@ proc opamp::group {name spec y} {
     dict create name $name kind $kind net $rnet array $a ring $r
 }
 
+# The lowest height from y up that keeps a stub pitch from every height
+# of used (the Metal4 stubs of the row's inner pairs pass there).
+proc opamp::freeY {y used} {
+    set y [snap $y]
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach u $used {
+            if {abs($y - $u) < [g pitch] - 1e-6} { set y [snap [expr {$u + [g pitch]}]]; set moved 1 }
+        }
+    }
+    return $y
+}
+
 # A passive at x y (lower-left), its two terminals brought out to Metal4
-# ports beyond the edge on its side (dir -1: left, 1: right), a cap's
-# off um higher than its lowest. Returns {bbox ports {{net x y} ...} dev}.
-proc opamp::passive {name x y dir {off 0}} {
+# ports beyond the edge on its side (dir -1: left, 1: right). A cap's
+# terminals take the lowest heights that keep a stub pitch from the
+# heights in used (the inner pairs' stubs, which pass under it); an
+# rppd's are where its contacts lie, and must be clear of used. Returns
+# {bbox ports {{net x y} ...} dev}.
+proc opamp::passive {name x y dir {used {}}} {
     set d [dev $name]
     set nets [dict get $d nets]
     set out [expr {[g port]}]
@@ -302,7 +319,7 @@ proc opamp::passive {name x y dir {off 0}} {
             set px [snap [expr {$edge + $dir*$out}]]
             # bottom plate (Metal5, second terminal): a 1.0 wide strap
             # out of the plate's side (Mn.a 0.20), Via4 down to Metal4
-            set yb [snap [expr {$b2 + 0.6 + $off}]]
+            set yb [freeY [expr {$b2 + 0.6}] $used]
             set inner [expr {$dir < 0 ? $b1 + 0.5 : $b3 - 0.5}]
             reg m5 [lindex $nets 1] [wire m5 1.0 $inner $yb $px $yb]
             rvia m4 m5 [lindex $nets 1] $px $yb
@@ -310,7 +327,7 @@ proc opamp::passive {name x y dir {off 0}} {
             # (TM1.a) out over the plate's edge to a TopVia1 and Via4
             # stack; 1.3 above the bottom strap: its 1.0 Metal5 and the
             # 0.62 TopVia1 pad keep Mn.b 0.21
-            set yt [snap [expr {max($yb + 1.3, $t2 + 0.82)}]]
+            set yt [freeY [expr {max($yb + 1.3, $t2 + 0.82)}] $used]
             if {$yt > $t4 - 0.82} { fail "opamp layout: cap $name too small for its two terminal straps" }
             set tin [expr {$dir < 0 ? $t1 + 1.0 : $t3 - 1.0}]
             wire m6 1.64 $tin $yt $px $yt
@@ -323,6 +340,7 @@ proc opamp::passive {name x y dir {off 0}} {
             set ports {}
             foreach t {a b} net [lrange $nets 0 1] {
                 lassign [center [dict get $r $t]] cx cy
+                if {[freeY $cy $used] != [snap $cy]} { fail "opamp layout: rppd $name's terminal at [snap $cy] meets an inner pair's stub (the passives table puts an rppd innermost in its row)" }
                 rvia m1 m4 $net $cx $cy
                 lappend ports [list $net $cx $cy]
             }
@@ -376,20 +394,22 @@ proc opamp::placePassives {y} {
     foreach row $passives {
         set inner [expr {[g axis]/2.0}]
         set top $y
-        set k 0
+        # heights of the stubs of the row's pairs placed so far (both
+        # sides alike: the pairs mirror)
+        set used {}
         foreach p $row {
             lassign $p na nb
-            set off [expr {$k*[g portstep]}]
-            set pa [passive $na [snap [expr {-$inner - [passiveWidth $na]}]] $y -1 $off]
-            set pb [passive $nb [snap $inner] $y 1 $off]
+            set pa [passive $na [snap [expr {-$inner - [passiveWidth $na]}]] $y -1 $used]
+            set pb [passive $nb [snap $inner] $y 1 $used]
             foreach n [list $na $nb] pp [list $pa $pb] {
                 dict set S pas $n $pp
                 foreach t [dict get $pp ports] {
                     lassign $t net px py
                     addTerm $net [list pair$i $px $py port]
+                    lappend used $py
                 }
             }
-            incr i; incr k
+            incr i
             lassign [dict get $pb bbox] - - bx b4
             set inner [snap [expr {$bx + [g pairgap]}]]
             set top [expr {max($top, $b4)}]
