@@ -908,7 +908,9 @@ if {[catch {
     load @TOP@
     select top cell
     # extract nothing before GDS (signoff-notes item 10): GDS only
-    gds write @TMP@
+    # the extension given: Magic appends .gds only to a path without a dot
+    # anywhere (a folder such as run_1.5 made it write opamp_tmp bare)
+    gds write @TMP@.gds
     if {@DRC@} {
         drc style drc(full)
         drc check
