@@ -320,8 +320,14 @@ proc opamp::passive {name x y dir {used {}}} {
             # bottom plate (Metal5, second terminal): a 1.0 wide strap
             # out of the plate's side (Mn.a 0.20), Via4 down to Metal4
             set yb [freeY [expr {$b2 + 0.6}] $used]
-            set inner [expr {$dir < 0 ? $b1 + 0.5 : $b3 - 0.5}]
-            reg m5 [lindex $nets 1] [wire m5 1.0 $inner $yb $px $yb]
+            # from halfway between the plate's edge and the MIM's, short of
+            # the MIM: kpex's LVS deck takes the Metal5 under the MIM as the
+            # bottom terminal, and a strap piece there makes it two pieces
+            # and no device ("btmmetal is 2, should be 1"); 0.5 beyond the
+            # via as a wire's end
+            lassign [dict get $c mim] m1 - m3 -
+            set ein [expr {$dir < 0 ? ($b1 + $m1)/2.0 : ($b3 + $m3)/2.0}]
+            reg m5 [lindex $nets 1] [rect m5 [list $ein [expr {$yb - 0.5}] [expr {$px + $dir*0.5}] [expr {$yb + 0.5}]]]
             rvia m4 m5 [lindex $nets 1] $px $yb
             # top plate (TopMetal1, first terminal): a strap 1.64 wide
             # (TM1.a) out over the plate's edge to a TopVia1 and Via4
