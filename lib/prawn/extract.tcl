@@ -115,6 +115,25 @@ proc prawn::extract::checkPins {schemPins extPins top} {
     return "pins of $top $why: schematic {$schemPins}, extracted {$extPins}"
 }
 
+# "" when kpex's subckt has every pin of the schematic's and, beside
+# them, only nets the schematic names inside the subckt (kpex makes a pin
+# of every labelled net: a layout labels internal nets so that they keep
+# their names, which the benches probe), else one line naming what is
+# missing or unknown. schem, raw: dicts of readText.
+proc prawn::extract::rawPins {schem raw top} {
+    set sp [string tolower [dict get $schem pins]]
+    set rp [string tolower [dict get $raw pins]]
+    set inner {}
+    foreach d [dict get $schem devs] { foreach n [lindex $d 2] { dict set inner [string tolower $n] 1 } }
+    set missing [lmap p $sp {expr {$p in $rp ? [continue] : $p}}]
+    set unknown [lmap p $rp {expr {$p in $sp || [dict exists $inner $p] ? [continue] : $p}}]
+    set out {}
+    if {[llength $missing]} { lappend out "lacks the schematic's pins [join $missing {, }]" }
+    if {[llength $unknown]} { lappend out "has pins that are no net of the schematic: [join $unknown {, }]" }
+    if {![llength $out]} { return "" }
+    return "subckt $top as extracted [join $out {; }]"
+}
+
 # The net a node belongs to, by the naming of its netlist (style): kpex
 # names a wire's pieces NET.PIECE (NET.$3.Metal1, NET.P0.nSD; an
 # unlabelled net \$5), PRAWN's replacement NET__PIECE (writeReplacement);
@@ -189,14 +208,55 @@ proc prawn::extract::cleanName {n} {
     return $s
 }
 
+# A device's terminals as a key that does not depend on how it was drawn:
+# a MOS's drain and source either way round, an rppd's two ends either
+# way; nets without case (writeReplacement's names, the schematic's).
+proc prawn::extract::deviceKey {type nets} {
+    set nets [string tolower $nets]
+    switch -glob -- $type {
+        sg13_lv_* { lassign $nets d g s b; list $type $g $b [lsort [list $d $s]] }
+        rppd { lassign $nets a b body; list $type [lsort [list $a $b]] $body }
+        default { list $type $nets }
+    }
+}
+
+# Instance names for the devices of a replacement from the schematic's
+# devices (readText's, CDL names: the element letter and the path): each
+# extracted device whose key (deviceKey) one schematic device alone has,
+# and no other extracted device has, takes that device's name (x1a from
+# Mx1a), so that a bench that probes a device of the schematic by name
+# (@n.x1.x1a...) probes it in the extracted block too. Names with a dot
+# (a device inside a subckt of the schematic) are not taken. Returns a
+# dict: index in devs -> name.
+proc prawn::extract::schematicNames {devs schemDevs} {
+    set sk {}
+    foreach d $schemDevs {
+        lassign $d n type nets
+        dict lappend sk [deviceKey $type $nets] [string tolower [string range $n 1 end]]
+    }
+    set ek {}
+    set i 0
+    foreach d $devs { dict lappend ek [deviceKey [lindex $d 1] [lindex $d 2]] $i; incr i }
+    set out {}
+    dict for {k is} $ek {
+        if {[llength $is] != 1 || ![dict exists $sk $k] || [llength [dict get $sk $k]] != 1} continue
+        set n [dict get $sk $k]
+        if {[regexp {^x[a-z0-9_]+$} $n]} { dict set out [lindex $is 0] $n }
+    }
+    return $out
+}
+
 # Write OUT: kpex's flat subckt (dict from readText) as subckt TOP with the
 # schematic's PINS in order. Nodes renamed: a net's pins spelt as the
 # schematic spells them, "0" kept, other nets cleaned (cleanName) and
 # unique; a piece of a net (kpex NET.PIECE) is NET__PIECE. Parallel C
 # between the same two nodes summed; R below 1 mOhm written as 1 mOhm
 # (ngspice replaces a zero resistor by that, with a warning). header:
-# comment lines. Returns the element counts.
-proc prawn::extract::writeReplacement {raw top pins out header} {
+# comment lines. Devices are x1, x2, ...; with schemDevs (the schematic's,
+# readText's) a device the schematic names by its nets takes that name
+# (schematicNames). Returns the element counts and named (devices named
+# after the schematic's).
+proc prawn::extract::writeReplacement {raw top pins out header {schemDevs {}}} {
     set nets {}; set used {}; set map {}
     foreach p $pins { dict set nets [string tolower $p] $p; dict set used [string tolower $p] 1 }
     dict set nets 0 0; dict set used 0 1
@@ -230,9 +290,20 @@ proc prawn::extract::writeReplacement {raw top pins out header} {
         list $n $type [lmap t $terms {apply $name $t}] $vals
     }]
     set devs [mergeFingers $devs]
+    set named [schematicNames $devs $schemDevs]
+    set taken [dict values $named]
+    set di 0
     foreach d $devs {
         lassign $d - type terms vals
-        set ws [list x[incr i] {*}$terms $type]
+        if {[dict exists $named $di]} {
+            set dn [dict get $named $di]
+        } else {
+            # the next free number: a schematic name may be x<N>
+            while {"x[incr i]" in $taken} {}
+            set dn x$i
+        }
+        incr di
+        set ws [list $dn {*}$terms $type]
         dict for {k v} $vals { lappend ws $k=[format %.6g $v] }
         lappend lines [join $ws " "]
     }
@@ -257,7 +328,8 @@ proc prawn::extract::writeReplacement {raw top pins out header} {
     set text [join [lmap h $header {string cat "* " $h}] \n]
     append text \n ".subckt $top [join $pins { }]" \n [join $lines \n] \n ".ends $top" \n
     prawn::util::writeAtomic $out $text
-    dict create fingers [llength [dict get $raw devs]] devices [llength $devs] r [llength [dict get $raw rs]] c [llength $order]
+    dict create fingers [llength [dict get $raw devs]] devices [llength $devs] r [llength [dict get $raw rs]] c [llength $order] \
+        named [dict size $named]
 }
 
 # kpex keeps every finger of a MOS as a device (signoff-notes item 8).
@@ -359,7 +431,7 @@ proc prawn::extract::pex {gds cdl top dir args} {
         prawn::util::fail "kpex on $top failed[expr {$err ne "" ? ": $err" : ""}] (log $log)"
     }
     set raw [read $rawf $top]
-    set why [checkPins [lsort [string tolower [dict get $schem pins]]] [lsort [string tolower [dict get $raw pins]]] $top]
+    set why [rawPins $schem $raw $top]
     if {$why ne ""} { prawn::util::fail "pex: kpex's $why" }
     set why [checkDevices [dict get $schem devs] [dict get $raw devs] kpex]
     if {$why ne ""} { prawn::util::fail "pex: $top as extracted differs from its schematic: [join [split $why \n] {; }]" }
@@ -368,7 +440,8 @@ proc prawn::extract::pex {gds cdl top dir args} {
         "$top: parasitic extraction by klayout-pex $kpexVersion, 2.5D, mode $mode, the MIM kept as" \
         "cap_cmim; from [file tail $gds] and [file tail $cdl]. Written by PRAWN (prawn::extract::pex):" \
         "the schematic's pins in its order, node names ngspice takes, the fingers of" \
-        "a MOS on the same nodes one device of ng fingers (W, areas, perimeters summed)."]]
+        "a MOS on the same nodes one device of ng fingers (W, areas, perimeters summed);" \
+        "a device the schematic names by its nets (labelled in the layout) takes its name."] [dict get $schem devs]]
     # the file as written, read back: what a bench will include
     set ext [read $out $top]
     set why [string trim "[checkPins [dict get $schem pins] [dict get $ext pins] $top]\n[checkDevices [dict get $schem devs] [dict get $ext devs]]"]

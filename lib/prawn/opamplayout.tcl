@@ -257,12 +257,135 @@ proc prawn::opamplayout::signoff {design dir} {
         stats [stats [dict get $gen map] $devs] design [file normalize $design] cpu $cpu
 }
 
+# Text operations (gdsedit.py) naming the op-amp's internal nets in the
+# layout: each net of the subckt's own level that is no port and lies in
+# no CMFB (no dot in its name: kpex's node names part a net from its
+# pieces at the first dot) gets a label of its name on its Metal5 bus
+# line, else on its Metal3 strap in a group, else on a passive's Metal4
+# port, on the metal's text datatype 25 that the kit's LVS deck reads.
+# The benches probe such nets by name (v(x1.o1a), the CMFB replicas of
+# the AC bench); extracted without a label a net is kpex's \$N. Fails
+# naming a net that has no place in the map.
+proc prawn::opamplayout::netLabelOps {map devs ports} {
+    set nets {}
+    dict for {n d} $devs {
+        foreach x [dict get $d nets] {
+            if {[string first . $x] < 0 && $x ni $ports} { dict set nets $x 1 }
+        }
+    }
+    set ops {}
+    foreach n [lsort [dict keys $nets]] {
+        set at ""
+        if {[dict exists $map bus $n]} {
+            # the line on the net's own side (the first one the map holds)
+            lassign [dict get $map bus $n [lindex [dict keys [dict get $map bus $n]] 0]] x y1 y2
+            set at [list Metal5 $x [expr {($y1+$y2)/2.0}]]
+        }
+        dict for {g gd} [dict get $map groups] {
+            if {$at eq "" && [dict exists $gd straps $n]} {
+                set at [list Metal3 {*}[prawn::layout::center [dict get $gd straps $n]]]
+            }
+        }
+        dict for {pn pd} [dict get $map passives] {
+            foreach t [dict get $pd ports] {
+                lassign $t pnet x y
+                if {$at eq "" && $pnet eq $n} { set at [list Metal4 $x $y] }
+            }
+        }
+        if {$at eq ""} { prawn::util::fail "net $n of the op-amp has no bus line, strap or port in the layout's map to label" }
+        lassign $at layer x y
+        lappend ops [format "text %s %.3f %.3f %s" [string map {/0 /25} [gdsLayer $layer]] $x $y $n]
+    }
+    return $ops
+}
+
+# The net pairs whose coupling the extraction reports, kpex 2.5D beside
+# Magic: the first is the cross-check. The stage-2 CMFB's sense node and
+# the output it senses: Metal5 bus lines side by side over the block's
+# height (same-layer sidewall coupling, where Magic 8.3.629 and kpex are
+# known to part, signoff-notes item 14), a pair of signal nets (a pair
+# with vss would add Magic's substrate, which it merges into vss, to
+# kpex's vss). Then the two halves' twins and the clocks.
+namespace eval prawn::opamplayout {
+    variable crossPairs {{cm2 outn} {inp inn} {outp outn} {o1a o1b} {p1 p2}}
+}
+
+# The extraction of a signed-off op-amp, in DIR: its GDS with the
+# internal nets labelled (netLabelOps; a copy: in the sign-off's GDS the
+# kit's LVS would make pins of them), the design folder OUT
+# (prawn::extract::designFolder: opamp.sp holding the extracted subckt
+# opamp with the schematic's pins, kpex 2.5D CC, the MIM kept as
+# cap_cmim; the rest of DESIGN as it is), the coupling of each of PAIRS
+# by kpex and by Magic's flat extraction (prawn::extract::crossCheck on
+# the first). Returns a dict: folder labels (nets labelled) elements
+# (pex's counts) seconds cpu (kpex; magic) cross {a b kpex magic ratio}
+# pairs {{a b kpex magic} ...}.
+proc prawn::opamplayout::extract {design gds map dir out {pairs {}}} {
+    variable top; variable crossPairs
+    if {$pairs eq ""} { set pairs $crossPairs }
+    set dir [file normalize $dir]
+    set sp [file join $design opamp.sp]
+    set ops [netLabelOps $map [devices $sp] [ports $sp]]
+    # named as the cell: kpex's output folder is GDS-STEM__CELL
+    set named [file join $dir named $top.gds]
+    editGds $gds $named [file join $dir named edit] $ops
+    set t0 [clock milliseconds]
+    set folder [prawn::extract::designFolder $design $named $top $out]
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    set last $prawn::extract::last
+    set kpex [file join $out.work ${top}_pex.sp]
+    lassign [lindex $pairs 0] a b
+    set t1 [clock milliseconds]
+    set x [prawn::extract::crossCheck $named [file join $out.work $top.cdl] $top $a $b [file join $dir cross] -kpex $kpex]
+    set msecs [expr {([clock milliseconds]-$t1)/1000.0}]
+    set rows {}
+    foreach p $pairs {
+        lassign $p pa pb
+        lappend rows [list $pa $pb [prawn::extract::coupling $kpex $pa $pb] [prawn::extract::coupling [dict get $x magicNetlist] $pa $pb]]
+    }
+    dict create folder $folder labels [llength $ops] elements [dict filter $last key fingers devices r c named] \
+        seconds [dict create kpex $secs magic $msecs] \
+        cpu [dict create kpex [cpuOf $out.work kpex] magic [cpuOf [file join $dir cross magic] magic]] \
+        cross [dict create a $a b $b kpex [dict get $x kpex] magic [dict get $x magic] ratio [dict get $x ratio]] \
+        pairs $rows
+}
+
+# The op-amp rows of one bench at one corner for the schematic design
+# and the extracted one (prawn check's own run, its check.json read
+# back), in DIR: dict corner, rows {ROW {unit U schematic X extracted Y}
+# ...} (measured figures in the check's SI units; "" when a run gave no
+# figure).
+proc prawn::opamplayout::simulate {target schematic extracted dir {bench ac} {corner {}}} {
+    package require json
+    set t [prawn::size::readTarget $target]
+    # a label is spelt with the target's supply (as prawn check spells it)
+    set prawn::bench::vdd0 [dict get $t vdd]
+    if {$corner eq ""} { set corner [prawn::bench::label [list {*}$prawn::bench::typical 0]] }
+    set rows {}
+    foreach {k design} [list schematic $schematic extracted $extracted] {
+        set out [file join $dir $k]
+        prawn::check::run $target -design $design -out $out -benches $bench -corners [list $corner] -seeds 0
+        set j [json::json2dict [prawn::util::slurp [file join $out check.json]]]
+        foreach r [dict get $j rows] {
+            if {[dict get $r corner] ne $corner} continue
+            set m [dict get $r measured]
+            dict set rows [dict get $r row] unit [dict get $r unit]
+            dict set rows [dict get $r row] $k [expr {[string is double -strict $m] ? $m : ""}]
+        }
+    }
+    dict create corner $corner bench $bench rows $rows
+}
+
 # Short Markdown report of a sign-off result.
 proc prawn::opamplayout::report {res {title "op-amp layout sign-off"}} {
     set st [dict get $res stats]
     set L [list "# $title" "" \
-        "Design: `[file tail [dict get $res design]]/opamp.sp`; layout `opamp` drawn by `blocks/opamp/layout.tcl` (Magic, the kit's generators)." "" \
-        "| check | result | wall time, CPU |" "|---|---|---|"]
+        "Design: `[file tail [dict get $res design]]/opamp.sp`; layout `opamp` drawn by `blocks/opamp/layout.tcl` (Magic, the kit's generators)." ""]
+    if {[dict exists $res when]} {
+        lappend L [format "Run %s at commit %s; the whole run %.0f s wall." [dict get $res when] [dict get $res commit] [dict get $res seconds]] ""
+    }
+    lappend L \
+        "| check | result | wall time, CPU |" "|---|---|---|"
     set c [dict get $res cpu]
     set ok {{v} {expr {$v ? "pass" : "**FAIL**"}}}
     lappend L [format "| generation (Magic, rppd repair, shield markers) | done | %.1f s, %.1f s |" [dict get $res gen seconds] [dict get $c gen]]
@@ -283,6 +406,7 @@ proc prawn::opamplayout::report {res {title "op-amp layout sign-off"}} {
         [dict get $st units] MOS units and [dict get $st dummies] dummies;\
         [dict get $st rings p] p+ rings, [dict get $st rings n] n-well rings; [dict get $st shields] shield pieces."
     if {[dict size [dict get $l counts]]} { lappend L "Extracted devices: [join [lmap {k v} [dict get $l counts] {string cat $v " " $k}] {, }]." }
+    if {[dict exists $res extract]} { lappend L "" {*}[extractReport [dict get $res extract]] }
     if {[llength [dict get $res disagree]]} {
         lappend L "" "Where Magic's DRC disagrees with the kit deck:"
         foreach x [dict get $res disagree] {
@@ -293,22 +417,96 @@ proc prawn::opamplayout::report {res {title "op-amp layout sign-off"}} {
     join $L \n
 }
 
-# bin/prawn signoff TARGET ?-design DIR? ?-out DIR? ?-commit 1?: the
-# design (written from the target unless given), its sign-off under
-# -out (default build/signoff/<target>), the report there
-# (opamp_signoff.md) and the result (signoff.tcl); -commit 1 also writes
-# reports/opamp_signoff.md. Returns the result.
+# A path under the project's root as a relative one (the report names
+# build/... so, wherever the tree lies); another as it is.
+proc prawn::opamplayout::relPath {path} {
+    set r [file split [file normalize [prawn::util::root]]]
+    set p [file split [file normalize $path]]
+    if {[lrange $p 0 [llength $r]-1] eq $r} { return [file join {*}[lrange $p [llength $r] end]] }
+    return $path
+}
+
+# Report lines of an extraction (dict: extract's, with sim from
+# simulate, or error: why there is none).
+proc prawn::opamplayout::extractReport {x} {
+    set L [list "## Extraction"]
+    if {[dict exists $x error]} { return [concat $L [list "" "Not extracted: [dict get $x error]"]] }
+    set e [dict get $x elements]
+    lappend L "" "klayout-pex $prawn::extract::kpexVersion 2.5D, mode CC (coupling capacitances, nets whole), the MIM kept as\
+        cap_cmim (`--blackbox true`), on the layout with its [dict get $x labels] internal nets labelled; design folder\
+        `[relPath [dict get $x folder]]` (its opamp.sp holds the extracted subckt with the schematic's pins,\
+        the rest of the design unchanged): [dict get $e fingers] MOS fingers merged into [dict get $e devices] devices\
+        ([dict get $e named] named as the schematic's), [dict get $e c] capacitors. kpex\
+        [format %.1f [dict get $x seconds kpex]] s ([format %.1f [dict get $x cpu kpex]] s CPU), Magic's flat extraction\
+        [format %.1f [dict get $x seconds magic]] s ([format %.1f [dict get $x cpu magic]] s CPU)."
+    set c [dict get $x cross]
+    lappend L "" [format "Cross-check, coupling of %s to %s: kpex 2.5D %.3f fF, Magic %.3f fF, Magic/kpex %s." \
+        [dict get $c a] [dict get $c b] [expr {[dict get $c kpex]*1e15}] [expr {[dict get $c magic]*1e15}] \
+        [expr {[dict get $c ratio] eq "" ? "-" : [format %.2f [dict get $c ratio]]}]]
+    lappend L "" "| nets | kpex 2.5D (fF) | Magic (fF) | Magic/kpex |" "|---|---|---|---|"
+    foreach p [dict get $x pairs] {
+        lassign $p a b k m
+        lappend L [format "| %s, %s | %.3f | %.3f | %s |" $a $b [expr {$k*1e15}] [expr {$m*1e15}] [expr {$k > 0 ? [format %.2f [expr {$m/$k}]] : "-"}]]
+    }
+    if {[dict exists $x sim]} {
+        set sm [dict get $x sim]
+        lappend L "" "The extracted design in prawn check's [dict get $sm bench] bench at [dict get $sm corner], beside the schematic's:" \
+            "" "| row | schematic | extracted | unit |" "|---|---|---|---|"
+        dict for {row r} [dict get $sm rows] {
+            set u [dict get $r unit]
+            set v [lmap k {schematic extracted} {expr {[dict exists $r $k] && [dict get $r $k] ne "" ? [format %.4g [prawn::spec::display [dict get $r $k] $u]] : "no result"}}]
+            lappend L "| $row | [lindex $v 0] | [lindex $v 1] | $u |"
+        }
+    }
+    return $L
+}
+
+# The tree's commit as a report names it: short hash, "+ changes" when
+# the work tree differs from it; "unknown" outside a git checkout.
+proc prawn::opamplayout::commitOf {} {
+    if {[catch {exec git -C [prawn::util::root] rev-parse --short HEAD} h]} { return unknown }
+    if {![catch {exec git -C [prawn::util::root] status --porcelain --untracked-files=no} st] && [string trim $st] ne ""} {
+        append h " + uncommitted changes"
+    }
+    return $h
+}
+
+# bin/prawn signoff TARGET ?-design DIR? ?-out DIR? ?-commit 1? ?-extract
+# 0|1?: the design (written from the target unless given), its sign-off
+# under -out (default build/signoff/<target>), then (-extract 1, the
+# default; only when LVS matched) its extraction: the design folder
+# build/extracted/<target>, the coupling cross-check, and prawn check's
+# AC bench at the typical corner on the extracted design beside the
+# schematic's. The report (opamp_signoff.md, with the date, the commit
+# and the run times) and the result (signoff.tcl) go to -out; -commit 1
+# also writes reports/opamp_signoff.md. Returns the result.
 proc prawn::opamplayout::run {target args} {
-    set o [dict merge {-design {} -out {} -commit 0} $args]
+    set o [dict merge {-design {} -out {} -commit 0 -extract 1} $args]
+    foreach k {-commit -extract} {
+        if {[dict get $o $k] ni {0 1}} { prawn::util::fail "$k takes 0 or 1, not '[dict get $o $k]'" }
+    }
+    set t0 [clock milliseconds]
     set t [prawn::size::readTarget $target]
     set design [dict get $o -design]
     if {$design eq ""} {
         set design [prawn::util::build design [dict get $t name]]
         prawn::bench::writeDesign $t [prawn::size::analyse $t] $design
     }
-    set out [dict get $o -out]
-    if {$out eq ""} { set out [prawn::util::build signoff [dict get $t name]] }
+    set out [file normalize [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [prawn::util::build signoff [dict get $t name]]}]]
     set res [signoff $design $out]
+    dict set res when [clock format [clock seconds] -format "%Y-%m-%d %H:%M %Z"]
+    dict set res commit [commitOf]
+    if {[dict get $o -extract]} {
+        if {![dict get $res lvs match]} {
+            dict set res extract [dict create error "the layout does not match its schematic (kit LVS)"]
+        } else {
+            set map [prawn::util::slurp [file join $out layout opamp.map]]
+            set x [extract $design [dict get $res gen gds] $map [file join $out extract] [prawn::util::build extracted [dict get $t name]]]
+            dict set x sim [simulate $target $design [dict get $x folder] [file join $out sim]]
+            dict set res extract $x
+        }
+    }
+    dict set res seconds [expr {([clock milliseconds]-$t0)/1000.0}]
     set rep [report $res "op-amp layout sign-off, target [dict get $t name]"]
     prawn::util::writeAtomic [file join $out opamp_signoff.md] "$rep\n"
     prawn::util::writeAtomic [file join $out signoff.tcl] "$res\n"
