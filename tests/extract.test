@@ -76,7 +76,7 @@ test extract-write-1 {kpex's constructs made ngspice's: schematic pin order, cle
     set f [file join $::dir raw.sp]
     set n [prawn::extract::writeReplacement $raw raw {vdd vss in out} $f {{a header}}]
     list $n [fileutil::cat $f]
-} -result {{fingers 4 devices 3 r 2 c 2} {* a header
+} -result {{fingers 4 devices 3 r 2 c 2 named 0} {* a header
 .subckt raw vdd vss in out
 x1 out in n5 vss sg13_lv_nmos w=2e-06 l=1.3e-07 ng=2 as=6.8e-13 ad=3.8e-13 ps=5.36e-06 pd=2.76e-06
 x2 n5 vdd vss vss sg13_lv_nmos w=2e-06 l=1.3e-07 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
@@ -234,6 +234,37 @@ test extract-cross-2 {planted: a pair that does not couple gives 0 and no ratio;
     set x [prawn::extract::crossCheck $gds $cdl sotest inp nosuch [file join $dir cross2] -kpex $cc]
     list [dict get $x kpex] [dict get $x ratio] [catch {prawn::extract::crossCheck $gds $cdl sotest a b $dir -bad 1} e] $e
 } -result {0.0 {} 1 {crossCheck: options are -kpex FILE, not '-bad 1'}}
+
+# By hand from extract_raw.sp: the merged X$1/X$2 (drain OUT, gate IN,
+# source n5: the schematic's Mxa has them with drain and source the
+# other way round) takes xa; X$3 (n5 VDD VSS) matches both Mxb and Mxc
+# of the schematic, so neither name is taken: x1 (the numbers count the
+# devices left unnamed); the dummy matches only Mxd.xe, whose name has a
+# dot (a device inside a subckt): x2. The planted faults: a key two
+# schematic devices share, a dotted name.
+test extract-names-1 {devices take the name of the one schematic device with their nets (drain and source either way), not a name two share or one with a dot} -body {
+    set raw [prawn::extract::read [file join $::prawnroot tests cases extract_raw.sp] raw]
+    set schem [prawn::extract::readText [join {
+        ".subckt raw vdd vss in out"
+        "Mxa n5 in out vss sg13_lv_nmos w=2u l=0.13u ng=2"
+        "Mxb n5 vdd vss vss sg13_lv_nmos w=2u l=0.13u"
+        "Mxc vss vdd n5 vss sg13_lv_nmos w=2u l=0.13u"
+        "Mxd.xe vss vss vss vss sg13_lv_nmos w=1u l=0.13u"
+        ".ends raw"} \n] raw]
+    set f [file join $::dir named.sp]
+    set n [prawn::extract::writeReplacement $raw raw {vdd vss in out} $f {} [dict get $schem devs]]
+    list [dict get $n named] [lmap l [prawn::spice::lines [fileutil::cat $f]] {expr {[string match x* $l] ? [lrange $l 0 4] : [continue]}}]
+} -result {1 {{xa out in n5 vss} {x1 n5 vdd vss vss} {x2 vss vss vss vss}}}
+
+# By hand: kpex makes a pin of every labelled net; a labelled internal net
+# of the schematic passes, a net the schematic does not have and a
+# missing pin are named.
+test extract-pins-2 {kpex's pins: the schematic's and its internal nets pass; a net the schematic lacks, and a pin kpex lacks, are named} -body {
+    set schem [dict create pins {vdd vss in out} devs {{Mxa sg13_lv_nmos {n5 in out vss} {}}}]
+    set ok [prawn::extract::rawPins $schem [dict create pins {OUT IN n5 VSS VDD}] raw]
+    set bad [prawn::extract::rawPins $schem [dict create pins {OUT n5 n9 VSS VDD}] raw]
+    list $ok $bad
+} -result {{} {subckt raw as extracted lacks the schematic's pins in; has pins that are no net of the schematic: n9}}
 
 # --- the checks, with planted faults ----------------------------------
 

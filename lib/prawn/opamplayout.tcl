@@ -299,6 +299,28 @@ proc prawn::opamplayout::netLabelOps {map devs ports} {
     return $ops
 }
 
+# The labels of netLabelOps checked on the kit's LVS of the labelled
+# GDS: every device of the schematic's own level (CDL: no dot in its
+# path) whose nets all lie on that level must appear in LVS's extracted
+# netlist CIR with just those nets (prawn::extract::deviceKey: drain and
+# source either way). A label on another net's metal moves a name, and
+# the devices of both nets fail. Returns the failing devices' names.
+proc prawn::opamplayout::labelCheck {cir cdl} {
+    variable top
+    set have {}
+    foreach d [dict get [prawn::extract::read $cir $top] devs] {
+        dict set have [prawn::extract::deviceKey [lindex $d 1] [lindex $d 2]] 1
+    }
+    set bad {}
+    foreach d [dict get [prawn::extract::read $cdl $top] devs] {
+        lassign $d n type nets
+        set name [string tolower [string range $n 1 end]]
+        if {[string first . $name] >= 0 || [string first . $nets] >= 0} continue
+        if {![dict exists $have [prawn::extract::deviceKey $type $nets]]} { lappend bad $name }
+    }
+    return $bad
+}
+
 # The net pairs whose coupling the extraction reports, kpex 2.5D beside
 # Magic: the first is the cross-check. The stage-2 CMFB's sense node and
 # the output it senses: Metal5 bus lines side by side over the block's
@@ -329,6 +351,12 @@ proc prawn::opamplayout::extract {design gds map dir out {pairs {}}} {
     # named as the cell: kpex's output folder is GDS-STEM__CELL
     set named [file join $dir named $top.gds]
     editGds $gds $named [file join $dir named edit] $ops
+    # the labels on their nets: the kit's LVS of the labelled copy
+    set cdl [prawn::signoff::cdl [list $sp] $top [file join $dir named $top.cdl]]
+    set lvs [prawn::signoff::lvs $named $cdl $top [file join $dir named lvs]]
+    if {![dict get $lvs match]} { prawn::util::fail "the op-amp with its nets labelled does not match its schematic (kit LVS in [file join $dir named lvs])" }
+    set bad [labelCheck [lindex [glob -directory [file join $dir named lvs] *_extracted.cir] 0] $cdl]
+    if {[llength $bad]} { prawn::util::fail "net labels off their nets: the labelled op-amp lacks [join $bad {, }] with the schematic's nets" }
     set t0 [clock milliseconds]
     set folder [prawn::extract::designFolder $design $named $top $out]
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
