@@ -471,6 +471,8 @@ proc prawn::opamplayout::extractReport {x} {
     lappend L "" [format "Cross-check, coupling of %s to %s: kpex 2.5D %.3f fF, Magic %.3f fF, Magic/kpex %s." \
         [dict get $c a] [dict get $c b] [expr {[dict get $c kpex]*1e15}] [expr {[dict get $c magic]*1e15}] \
         [expr {[dict get $c ratio] eq "" ? "-" : [format %.2f [dict get $c ratio]]}]]
+    lappend L "" "kpex's figures are the ones simulated; Magic 8.3.629 counts same-layer sidewall coupling off the kit's\
+        coefficients (about 2x, signoff-notes item 14), so pairs that couple side by side on one layer read higher there."
     lappend L "" "| nets | kpex 2.5D (fF) | Magic (fF) | Magic/kpex |" "|---|---|---|---|"
     foreach p [dict get $x pairs] {
         lassign $p a b k m

@@ -1,0 +1,49 @@
+# op-amp layout sign-off, target adc10b20m
+
+Design: `adc10b20m/opamp.sp`; layout `opamp` drawn by `blocks/opamp/layout.tcl` (Magic, the kit's generators).
+
+Run 2026-12-16 19:48 UTC at commit 7b12808; the whole run 174 s wall.
+
+| check | result | wall time, CPU |
+|---|---|---|
+| generation (Magic, rppd repair, shield markers) | done | 7.8 s, 7.8 s |
+| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 31.2 s, 31.1 s |
+| Magic drc(full), flattened GDS (second opinion) | 40 markers | 19.4 s, 19.4 s |
+| kit LVS against the CDL of opamp.sp | match | 5.3 s, 5.5 s |
+| rppd in the extracted netlist | 2 (schematic 2) | |
+| guard rings (closed, contacts, Metal1, well) | pass, 9 rings | |
+| supply shield (present, on vss, guarding) | pass, 15 pieces | |
+
+Verdict: **PASS**
+
+Layout: 120.80 x 346.22 um (41823 um²); 36 sg13_lv_nmos, 25 sg13_lv_pmos, 2 rppd, 10 cap_cmim; 88 MOS units and 50 dummies; 6 p+ rings, 3 n-well rings; 15 shield pieces.
+Extracted devices: 10 cap_cmim, 2 rppd, 36 sg13_lv_nmos, 25 sg13_lv_pmos.
+
+## Extraction
+
+klayout-pex 0.6.12 2.5D, mode CC (coupling capacitances, nets whole), the MIM kept as cap_cmim (`--blackbox true`), on the layout with its 18 internal nets labelled; design folder `build/extracted/adc10b20m` (its opamp.sp holds the extracted subckt with the schematic's pins, the rest of the design unchanged): 954 MOS fingers merged into 83 devices (33 named as the schematic's), 379 capacitors. kpex 99.2 s (99.5 s CPU), Magic's flat extraction 1.0 s (1.0 s CPU).
+
+Cross-check, coupling of cm2 to outn: kpex 2.5D 7.792 fF, Magic 13.745 fF, Magic/kpex 1.76.
+
+| nets | kpex 2.5D (fF) | Magic (fF) | Magic/kpex |
+|---|---|---|---|
+| cm2, outn | 7.792 | 13.745 | 1.76 |
+| inp, inn | 0.262 | 0.261 | 1.0 |
+| outp, outn | 1.029 | 0.997 | 0.97 |
+| o1a, o1b | 4.193 | 6.516 | 1.55 |
+| p1, p2 | 1.513 | 2.627 | 1.74 |
+
+The extracted design in prawn check's ac bench at tt/typ/27C/1.20V, beside the schematic's:
+
+| row | schematic | extracted | unit |
+|---|---|---|---|
+| noise | 0.1562 | 0.1539 | mV |
+| dc_gain | 79.36 | 79.17 | dB |
+| phase_margin | 68.03 | 63.29 | deg |
+| gbw | 236.9 | 217 | MHz |
+| psrr_dc | 202.4 | 78.12 | dB |
+| psrr_10m | 185.7 | 67.54 | dB |
+| output_swing | 1.799 | 1.799 | Vpp |
+
+Where Magic's DRC disagrees with the kit deck:
+- MIM.e: kit 0, Magic 40. Magic's MIM.e (TopMetal1 not reached from the cap's Vmim through TopMetal1, grown 0.6 um, against MIM) does not see a cap_cmim's own top plate as related once the cell is read back from GDS and flattened: it marks the outline of every cap (4 edges each). The kit deck's MIM.e (TopMetal1 separation to MIM, 0.6 um) reports nothing; other nets' TopMetal1 is kept over 0.6 um from every MIM (signoff-notes item 4). Magic's own database, flattened before GDS, shows none.
