@@ -65,7 +65,9 @@ namespace eval opamp {
     # column on the left), so matched units share it. A pair split
     # exactly needs its fingers to divide: the input pair a multiple of 4
     # (ABBA / BAAB), the other AB / BA pairs of 2; the stage-1 loads, the
-    # tail and the bias replicas split near, whatever their count.
+    # tail and the bias replicas split near, whatever their count (one with
+    # fewer fingers than its units leaves its last units to dummies:
+    # surplus).
     variable below {
         ninp  {kind n rows {ABBA BAAB F} units {A x1a B x1b F xb9} near {} shield vss}
         ntail {kind n rows {T T T T} units {T xt} near {T} shield {}}
@@ -252,6 +254,35 @@ proc opamp::rvia {from to net x y {w 0} {h 0}} {
     return $pads
 }
 
+# A device split near with fewer fingers than its units in the rows (a
+# replica of one finger where the pattern places it twice): its last
+# units in pattern order (top row first, left to right) become units of
+# a dummy device (letters 0, 1, ...: one a device), one finger of its w
+# and l each, every terminal on the ring's net rnet, so that every row
+# keeps its pattern's geometry. Returns {devs rows}.
+proc opamp::surplus {devs rows rnet} {
+    set k 0
+    dict for {c d} $devs {
+        set extra 0
+        set z [string index 0123456789 $k]
+        set n [llength [regexp -all -inline $c [join $rows ""]]]
+        set cut [expr {[dict get $d split] eq "near" ? $n - [dict get $d nf] : 0}]
+        if {$cut <= 0} continue
+        # the last cut units of c: from the end of the pattern backwards
+        for {set ri [expr {[llength $rows]-1}]} {$ri >= 0 && $cut > 0} {incr ri -1} {
+            set r [lindex $rows $ri]
+            for {set i [expr {[string length $r]-1}]} {$i >= 0 && $cut > 0} {incr i -1} {
+                if {[string index $r $i] eq $c} { set r [string replace $r $i $i $z]; incr cut -1; incr extra }
+            }
+            lset rows $ri $r
+        }
+        dict set devs $z [dict create type [dict get $d type] w [dict get $d w] l [dict get $d l] nf $extra \
+            g $rnet d $rnet s $rnet split exact]
+        incr k
+    }
+    list $devs $rows
+}
+
 # One MOS group: its array centred on the axis with its ring's outline
 # starting at y; dummies tied to the ring, the ring's supply sources
 # strapped to it. Returns the group dict (array, ring, kind, net).
@@ -271,12 +302,14 @@ proc opamp::group {name spec y} {
         dict set devs $letter $u
         lappend nets $gn $dn $sn
     }
+    lassign [surplus $devs [dict get $spec rows] $rnet] devs rows
+    if {[llength [dict keys $devs {[0-9]}]]} { lappend nets $rnet }
     set shield [dict get $spec shield]
     lassign [strapOrder [lsort -unique [concat $nets $shield]]] left right
     # the array first at a trial height, to learn its size: it is drawn
     # once, where its ring's outline starts at y
     set rw [expr {[dict get $::prawn::layout::ring width] + [g clear]}]
-    set a [mosArray $name $devs [dict get $spec rows] -centre 0 -y [expr {$y + $rw}] \
+    set a [mosArray $name $devs $rows -centre 0 -y [expr {$y + $rw}] \
         -straps [list left $left right $right] -shield $shield]
     # NMOS in a p+ substrate-tap ring, PMOS in an n+ ring in its well
     set r [ringAround [expr {$kind eq "n" ? "p" : "n"}] [dict get $a bbox] $rnet [g clear]]
@@ -634,12 +667,15 @@ proc opamp::mapOut {} {
     dict for {gname gr} [dict get $S groups] {
         set spec [dict get $::opamp_spec $gname]
         set units {}
+        # the surplus units (devices 0, 1, ...: surplus) count with the dummies
+        set nd [llength [dict get $gr array dummies]]
         foreach u [dict get $gr array units] {
+            if {[string is digit [dict get $u letter]]} { incr nd; continue }
             dict lappend units [dict get $spec units [dict get $u letter]] [list [dict get $u bbox] [dict get $u nf]]
         }
         dict set map groups $gname [dict create kind [dict get $gr kind] net [dict get $gr net] \
             outer [dict get $gr ring outer] hole [dict get $gr ring hole] units $units \
-            dummies [llength [dict get $gr array dummies]] rows [dict get $spec rows] straps [dict get $gr array straps]]
+            dummies $nd rows [dict get $spec rows] straps [dict get $gr array straps]]
     }
     dict for {pname pa} [dict get $S pas] { dict set map passives $pname [dict remove $pa dev] }
     dict set map shields [dict get $S shields]
