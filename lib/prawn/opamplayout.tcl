@@ -491,6 +491,29 @@ proc prawn::opamplayout::extractReport {x} {
     return $L
 }
 
+# The extraction step of a sign-off result RES (signoff's, run in OUT on
+# DESIGN of TARGET): extract and simulate into key extract, or there
+# {error MSG} when LVS did not match or a step failed with a user-facing
+# error (kpex missing, labels off their nets); anything else is a bug
+# and raised. Returns RES.
+proc prawn::opamplayout::extractStep {res target design out} {
+    if {![dict get $res lvs match]} {
+        dict set res extract [dict create error "the layout does not match its schematic (kit LVS)"]
+        return $res
+    }
+    set t [prawn::size::readTarget $target]
+    if {[catch {
+        set map [prawn::util::slurp [file join $out layout opamp.map]]
+        set x [extract $design [dict get $res gen gds] $map [file join $out extract] [prawn::util::build extracted [dict get $t name]]]
+        dict set x sim [simulate $target $design [dict get $x folder] [file join $out sim]]
+    } msg eo]} {
+        if {[lindex [dict get $eo -errorcode] 0] ne "PRAWN"} { return -options $eo $msg }
+        set x [dict create error $msg]
+    }
+    dict set res extract $x
+    return $res
+}
+
 # The tree's commit as a report names it: short hash, "+ changes" when
 # the work tree differs from it; "unknown" outside a git checkout.
 proc prawn::opamplayout::commitOf {} {
@@ -507,9 +530,11 @@ proc prawn::opamplayout::commitOf {} {
 # default; only when LVS matched) its extraction: the design folder
 # build/extracted/<target>, the coupling cross-check, and prawn check's
 # AC bench at the typical corner on the extracted design beside the
-# schematic's. The report (opamp_signoff.md, with the date, the commit
-# and the run times) and the result (signoff.tcl) go to -out; -commit 1
-# also writes reports/opamp_signoff.md. Returns the result.
+# schematic's; an extraction that fails is reported (extract {error
+# MSG}) and bin/prawn exits 1. The report (opamp_signoff.md, with the
+# date, the commit and the run times) and the result (signoff.tcl) go to
+# -out; -commit 1 also writes reports/opamp_signoff.md. Returns the
+# result.
 proc prawn::opamplayout::run {target args} {
     set o [dict merge {-design {} -out {} -commit 0 -extract 1} $args]
     foreach k {-commit -extract} {
@@ -526,16 +551,7 @@ proc prawn::opamplayout::run {target args} {
     set res [signoff $design $out]
     dict set res when [clock format [clock seconds] -format "%Y-%m-%d %H:%M %Z"]
     dict set res commit [commitOf]
-    if {[dict get $o -extract]} {
-        if {![dict get $res lvs match]} {
-            dict set res extract [dict create error "the layout does not match its schematic (kit LVS)"]
-        } else {
-            set map [prawn::util::slurp [file join $out layout opamp.map]]
-            set x [extract $design [dict get $res gen gds] $map [file join $out extract] [prawn::util::build extracted [dict get $t name]]]
-            dict set x sim [simulate $target $design [dict get $x folder] [file join $out sim]]
-            dict set res extract $x
-        }
-    }
+    if {[dict get $o -extract]} { set res [extractStep $res $target $design $out] }
     dict set res seconds [expr {([clock milliseconds]-$t0)/1000.0}]
     set rep [report $res "op-amp layout sign-off, target [dict get $t name]"]
     prawn::util::writeAtomic [file join $out opamp_signoff.md] "$rep\n"
