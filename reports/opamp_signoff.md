@@ -2,14 +2,14 @@
 
 Design: `adc10b20m/opamp.sp`; layout `opamp` drawn by `blocks/opamp/layout.tcl` (Magic, the kit's generators).
 
-Run 2026-12-16 19:51 UTC at commit 16cef24; the whole run 162 s wall.
+Run 2026-12-16 20:05 UTC at commit d1d4a49; the whole run 196 s wall.
 
 | check | result | wall time, CPU |
 |---|---|---|
-| generation (Magic, rppd repair, shield markers) | done | 5.8 s, 5.7 s |
-| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 19.9 s, 19.8 s |
-| Magic drc(full), flattened GDS (second opinion) | 40 markers | 14.9 s, 14.9 s |
-| kit LVS against the CDL of opamp.sp | match | 3.8 s, 3.9 s |
+| generation (Magic, rppd repair, shield markers) | done | 7.3 s, 7.3 s |
+| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 27.2 s, 27.0 s |
+| Magic drc(full), flattened GDS (second opinion) | 40 markers | 17.9 s, 17.9 s |
+| kit LVS against the CDL of opamp.sp | match | 4.8 s, 5.0 s |
 | rppd in the extracted netlist | 2 (schematic 2) | |
 | guard rings (closed, contacts, Metal1, well) | pass, 9 rings | |
 | supply shield (present, on vss, guarding) | pass, 15 pieces | |
@@ -21,7 +21,7 @@ Extracted devices: 10 cap_cmim, 2 rppd, 36 sg13_lv_nmos, 25 sg13_lv_pmos.
 
 ## Extraction
 
-klayout-pex 0.6.12 2.5D, mode CC (coupling capacitances, nets whole), the MIM kept as cap_cmim (`--blackbox true`), on the layout with its 18 internal nets labelled; design folder `build/extracted/adc10b20m` (its opamp.sp holds the extracted subckt with the schematic's pins, the rest of the design unchanged): 954 MOS fingers merged into 83 devices (33 named as the schematic's), 379 capacitors. kpex 106.9 s (106.9 s CPU), Magic's flat extraction 1.0 s (1.0 s CPU).
+klayout-pex 0.6.12 2.5D, mode CC (coupling capacitances, nets whole), the MIM kept as cap_cmim (`--blackbox true`), on the layout with its 18 internal nets labelled; design folder `build/extracted/adc10b20m` (its opamp.sp holds the extracted subckt with the schematic's pins, the rest of the design unchanged): 954 MOS fingers merged into 83 devices (33 named as the schematic's), 379 capacitors. kpex 126.1 s (126.1 s CPU), Magic's flat extraction 1.3 s (1.2 s CPU).
 
 Cross-check, coupling of cm2 to outn: kpex 2.5D 7.792 fF, Magic 13.745 fF, Magic/kpex 1.76.
 
