@@ -44,9 +44,10 @@ cc_ratio        0.5
 # GBW aimed above the required figure: in simulation the loop's unity-gain
 # frequency falls about 20 % below gm1/(2 pi Cc) times beta, from the second
 # pole and the stage-1 output capacitance the one-pole sizing leaves out
-# 1.3 after the re-centring: the worst corner (ss/wcs/125C/1.32V) then reads
-# 170 MHz, the 165 MHz design reserve (reserve_gbw) plus a little
-gbw_margin      1.3
+# 1.18 with rz_factor 3.6 (below): the larger nulling resistor's zero
+# lifts the loop's crossover, so less gm1 gives the same GBW at the worst
+# corner (ss/wcs/125C/1.32V: 166 MHz); 33 uA less
+gbw_margin      1.18
 # the second pole's distance above the loop's unity-gain frequency (2.2 for
 # 60 degrees in the one-pole-plus-one sizing; 4.5 after the benches: the
 # cascode and stage-1 output poles take their share of the margin)
@@ -95,11 +96,15 @@ gmid_ocbias     5
 # balance phase margin (both load a node of the loop) against the output
 # common mode carrying full-scale residues (22 mV worst at ff/bcs/125C);
 # the switched capacitors load neither node while the op-amp amplifies, so
-# 300 fF makes the CMFB converge in about four periods
+# 300 fF makes the CMFB converge in about four periods. The settling error
+# trades the gates' charge injection (hot, fast corners) against their
+# settling (cold, slow): 0.01 (5.5 um) put the stage's output common mode
+# 46 mV low at ff/bcs/125C/1.08V, 0.06 (3.5 um) 39 mV, 2 um 33 mV but 31
+# mV at ss/wcs/-40C/1.08V where 3.5 um reads 21 mV
 cmfb_cap_ratio  0.5
 cmfb1_cc        120e-15
 cmfb_sw_cap     300e-15
-cmfb_sw_settle  1e-2
+cmfb_sw_settle  0.06
 # finger width of every matched device (um)
 wfinger         2.0
 # bias current into the op-amp's ibias pin, and the fraction of it each of
@@ -111,8 +116,13 @@ bias_branch     0.5
 # zero moves into the left half plane and buys phase margin at the slow
 # low-supply corners; more widens the noise bandwidth past the hot corners'
 # budget
-# 2.8 from release 0.3: 3.2 gave 2 % more noise at the hot, fast corners
-rz_factor       2.8
+# 3.6 from issue 12's extraction: the laid-out op-amp loses 4-5 deg of phase
+# margin (57 deg at ss/bcs/27C/1.08V with 2.8, against the 60 deg row);
+# 3.6 puts the zero under the output pole that the Miller node's
+# capacitance holds near the crossover: 68 deg there before layout, for 3 %
+# more noise; beyond 4 the pole-zero doublet's slow tail costs settling
+# (0.70 LSB at 4.4, ss/wcs/125C/1.32V)
+rz_factor       3.6
 rz_w            1.0
 # -- stage switches and comparators (release 0.2, part 2)
 # signal-dependent tracking error of a sampling switch at Nyquist, as a
