@@ -17,12 +17,10 @@ deliverable not yet made; `lines` is a glob over the check's corner labels
 | row | lines | stands | why | plan |
 |---|---|---|---|---|
 | gain_error | `ff/bcs/125C/1.08V stage` | fails | Under the worst-case sequences (input held, previous residue at either extreme) the whole stage's gain error at ff/bcs/125C/1.08V is 0.103-0.108 % against 0.1 %: the op-amp's DC gain there is 72.4 dB (0.057 % from 1/(A beta) alone), the stage adds about 0.035 % of finite-gain and common-mode effects (its output common mode sits 30-45 mV low at this corner, below). At every other corner of the short form the stage holds it (0.080-0.087 %). | More DC gain at 125 C and 1.08 V, where the output device's intrinsic gain (66 at L = 0.3 um) and the squeezed stage-1 stack set it: gain-boosted cascodes or a longer output device with the stage-1 headroom kept; with the common-mode error below fixed, the stage's own share falls. |
-| cm_output | `*/125C/1.08V stage` | fails | In the whole stage at 125 C and 1.08 V the output common mode sits 35-46 mV low at the end of the amplify phases (25 mV limit; the op-amp's own line, in its loop bench, holds at 21-22 mV). Both CMFBs are switched-capacitor ones: they have no gain, so every mismatch of the bias replicas (the tail's and the output device's channel-length modulation against their diode references, at 125 C largest) lands in the common mode one to one, and the stage's sampling phase (op-amp open loop, top plates at vcmi) adds a few mV. | A CMFB with gain (an error amplifier on the SC-sensed common mode, or a slow integrator trimming the SC reference), or replicas at the devices' own drain voltages; keep the held-residue and transition sequences that found it. |
-| noise | `* reserve` | fails | The re-centred op-amp puts 0.192 mV at ff/bcs/125C/1.08V against the 0.19 mV design reserve (0.2 mV limit: passes). The bandwidth that holds GBW at 165 MHz at ss/wcs/125C (MIM -10 % at bcs, +10 % at wcs) is 25 % wider at the noise's worst corner, and most of the noise comes from above the loop's unity-gain frequency (output stage, nulling resistor). | A bias whose gm tracks the MIM (switched-capacitor referenced), which holds GBW over the cap corner, so that the fast corners carry no excess bandwidth. |
-| phase_margin | `* reserve` | fails | Phase margin at ss/bcs/27C/1.08V is 61.7 deg against the 65 deg reserve (60 deg limit: passes); every other corner reads 66-73 deg. The crossover there sits on the output pole, which the Miller node's capacitance (output device gate, stage-1 CMFB) holds near the loop's unity-gain frequency; cascode compensation gave 65 deg but 17 % more noise. | Same as the noise reserve: less bandwidth at the corners that do not need it; then the output pole's distance grows. |
-| dc_gain | `* reserve` | fails | DC gain at ff/bcs/125C/1.08V is 72.4 dB against the 75 dB reserve (72 dB limit: passes). Layout parasitics add capacitance, not conductance, so the reserve guards little here; the gain error row is measured directly. | With the gain-error plan above (gain-boosted cascodes). |
-| gain_error | `* reserve` | fails | The stage's worst gain error (0.103-0.108 % at ff/bcs/125C/1.08V, above) is above its 0.08 % reserve too. | As the gain_error line above. |
-| current | `* reserve` | fails | 589 uA at ff/bcs/125C/1.32V under full-scale transitions every period, against the 570 uA reserve (600 uA limit: passes); the bias network now takes half a branch of the pin's current and the output stage is sized by its second pole with the CMFB load counted, but the noise and GBW rows above hold the rest. | Follows the noise reserve's plan: a bias that holds GBW over corners lets the fast corners draw less. |
+| cm_output | `*/125C/1.08V stage` | fails | In the whole stage at 125 C and 1.08 V the output common mode sits 35-46 mV low at the end of the amplify phases (25 mV limit; the op-amp's own line, in its loop bench, holds at 21-24 mV). Both CMFBs are switched-capacitor ones: they have no gain, so every mismatch of the bias replicas (the tail's and the output device's channel-length modulation against their diode references, at 125 C largest) lands in the common mode one to one, and the stage's sampling phase (op-amp open loop, top plates at vcmi) adds a few mV. | A CMFB with gain (an error amplifier on the SC-sensed common mode, or a slow integrator trimming the SC reference), or replicas at the devices' own drain voltages; keep the held-residue and transition sequences that found it. |
+| noise | `* reserve` | fails | The re-centred op-amp puts 0.196 mV at ff/bcs/125C/1.08V against the 0.19 mV design reserve (0.2 mV limit: passes). The bandwidth that holds GBW at 165 MHz at ss/wcs/125C (MIM -10 % at bcs, +10 % at wcs) is 25 % wider at the noise's worst corner, and most of the noise comes from above the loop's unity-gain frequency (output stage, nulling resistor). | A bias whose gm tracks the MIM (switched-capacitor referenced), which holds GBW over the cap corner, so that the fast corners carry no excess bandwidth. |
+| dc_gain | `* reserve` | fails | DC gain at ff/bcs/125C/1.08V is 72.6 dB against the 75 dB reserve (72 dB limit: passes). Layout parasitics add capacitance, not conductance, so the reserve guards little here; the gain error row is measured directly. | With the gain-error plan above (gain-boosted cascodes). |
+| gain_error | `* reserve` | fails | The stage's worst gain error (0.108 % at ff/bcs/125C/1.08V, above) is above its 0.08 % reserve too. | As the gain_error line above. |
 | comp_offset | `*in stage*` | not measured | The offset row is read on the two comparators alone. Inside the stage each threshold sits 10-13 mV further out at typical (0.135 V differential decided d = 0, 0.138 V d = +1): the other comparator's regeneration kicks the shared input through the 100 ohm source (found by the model's agreement bench, issue 14). Within the +-125 mV redundancy, but not in the row. | Read the thresholds of the sub-ADC inside the stage, on its real input network, at the stage corners and over the seeds. |
 | noise | `*extracted*` | not measured | The op-amp is laid out and signed off (`prawn signoff`), but the check does not yet run its rows on the extracted netlist. | Issue 12: the extracted op-amp (klayout-pex) in the same benches, schematic and extracted columns side by side. |
 | dc_gain | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
@@ -41,7 +39,6 @@ deliverable not yet made; `lines` is a glob over the check's corner labels
 | kickback | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13. |
 | sndr | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13. |
 | spur | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13. |
-| view:opamp-signoff | `reports/opamp_signoff.md` | not made | No DRC (kit full deck), LVS or layout check (guard rings, shield) of the op-amp. | Issue 12: `prawn signoff opamp`, its report committed. |
 | view:stage-layout | `blocks/stage/layout.tcl` | not made | The stage (MIM array, switches, comparators, logic) has no layout generator yet. | Issue 13. |
 | view:stage-signoff | `reports/stage_signoff.md` | not made | No DRC, LVS or layout check of the whole stage. | Issue 13. |
 | view:lef | `blocks/stage/stage.lef` | not made | No LEF of the stage. | Issue 14, after issue 13. |
