@@ -1,14 +1,20 @@
 # PRAWN: two commands do everything on a fresh machine.
 #   make stage   target -> tables (if missing), paper relations, sizing report,
-#                sized op-amp and stage netlists, and their short check
-#                over corners and Monte Carlo
+#                sized op-amp and stage netlists, the op-amp's layout and
+#                its sign-off (kit DRC and LVS, ring and shield checks,
+#                extraction), and the short check over corners and Monte
+#                Carlo with the op-amp's rows also on its extracted netlist
 #   make test    the tcltest suite; last line "N passed, N failed"
 TARGET ?= targets/adc10b20m.tcl
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 TCLSH ?= tclsh
-# check form: short (typical plus the two worst extremes) or full
+# check form: short (typical and each row's worst corner of the last full
+# form) or full
 FORM ?= short
+# where prawn signoff puts the extracted design: build/extracted/<name>
+# (a target file is named as the target it names)
+EXTRACTED ?= build/extracted/$(basename $(notdir $(TARGET)))
 NTABLES = $(words $(wildcard tables/*.tsv))
 
 .PHONY: stage test deps char clean tables
@@ -17,7 +23,8 @@ stage: deps tables
 	$(TCLSH) bin/prawn paper
 	$(TCLSH) bin/prawn spec
 	$(TCLSH) bin/prawn size $(TARGET)
-	$(TCLSH) bin/prawn check $(TARGET) -form $(FORM)
+	$(TCLSH) bin/prawn signoff $(TARGET)
+	$(TCLSH) bin/prawn check $(TARGET) -form $(FORM) -extracted $(EXTRACTED)
 
 # The tables are committed; they are regenerated only when missing.
 tables:

@@ -24,6 +24,19 @@ if [ -n "$need" ]; then
     $SUDO apt-get update -qq
     DEBIAN_FRONTEND=noninteractive $SUDO apt-get install -y -qq $need >/dev/null
 fi
+# the layout tools (the op-amp's layout and sign-off): Magic, KLayout's
+# Python module (the kit's DRC and LVS scripts) and the klayout binary
+# (klayout-pex runs it); they come with the kit's tool set, not from
+# Debian: their absence is an error with one line
+if ! command -v magic >/dev/null 2>&1; then
+    echo "deps: magic (the layout generator's tool) is not on PATH" >&2
+    exit 1
+fi
+kpy="${PYTHON_EXE:-python3}"
+if ! command -v klayout >/dev/null 2>&1 || ! "$kpy" -c 'import klayout.db' >/dev/null 2>&1; then
+    echo "deps: KLayout (klayout on PATH and its Python module in $kpy) is missing: the kit's DRC and LVS need it" >&2
+    exit 1
+fi
 if ! command -v openvaf >/dev/null 2>&1; then
     echo "deps: openvaf (the Verilog-A compiler for ngspice's OSDI) is not on PATH" >&2
     exit 1

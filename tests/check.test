@@ -152,6 +152,47 @@ test check-short-1 {bin/prawn check passes every row of the short form on the co
     list $rc $bad [expr {[llength [dict get $j corners]] > 3}]
 } -result {0 {} 1}
 
+# The extracted op-amp (the suite's shared sign-off, klayout-pex) in the
+# same benches: every op-amp row at every nominal corner where its bench
+# ran gets an "extracted" line, and the two are printed side by side
+# with their margins.
+test check-extracted-1 {the shared short check ran every op-amp row on the extracted op-amp too: for each schematic line of an op-amp bench at a nominal corner, a line "... extracted"; the side-by-side table lists them with both margins} -body {
+    lassign [shortCheck] rc out json
+    set j [json::json2dict [fileutil::cat $json]]
+    set labs [lmap r [dict get $j rows] {list [dict get $r row] [dict get $r corner]}]
+    set missing {}; set n 0
+    foreach l $labs {
+        lassign $l row lab
+        if {[dict get $prawn::check::measured $row] ni $prawn::check::opBenches} continue
+        # nominal corners only: no Monte Carlo, reserve or stage line
+        if {![regexp {^[a-z]{2}/[a-z]{3}/-?\d+C/[\d.]+V$} $lab]} continue
+        incr n
+        if {[list $row "$lab extracted"] ni $labs} { lappend missing "$row $lab" }
+    }
+    set side [regexp -line {^op-amp rows, schematic and extracted} $out]
+    set head [regexp -line {^row\s+corner\s+schematic\s+margin\s+extracted\s+margin\s+limit} $out]
+    list [expr {$n > 40}] $missing $side $head
+} -result {1 {} 1 1}
+
+test check-extracted-2 {planted fault, extracted only: 1 pF on each stage-1 output (o1a, o1b) in a copy of the extracted op-amp (the output pole gm2 Cc/(C1 CL + Cc (C1 + CL)) falls with C1 about 5x: phase margin goes, GBW = gm1/Cc holds to first order); at ss/bcs/27C/1.08V the schematic lines pass, the extracted phase margin fails alone and the check exits 1 naming it FAIL side by side} -body {
+    lassign [sharedSignoff] - - - ext
+    lassign [shortCheck] - - - nominal
+    set dir [file join $::env(PRAWN_BUILD) fault-extracted]
+    file delete -force $dir
+    file mkdir $dir
+    file copy $ext [file join $dir ext]
+    set f [file join $dir ext opamp.sp]
+    set text [fileutil::cat $f]
+    if {![regsub {\n\.ends opamp} $text "\ncplanta o1a vss 1p\ncplantb o1b vss 1p\n.ends opamp" text]} { error "no .ends opamp" }
+    fileutil::writeFile $f $text
+    set rc [catch {exec env PRAWN_BUILD=$dir [info nameofexecutable] $::prawnbin check $::target -design $nominal \
+        -extracted [file join $dir ext] -corners ss/bcs/27C/1.08V -benches ac -seeds 0} out]
+    set json [file join $dir check adc10b20m check.json]
+    set j [json::json2dict [fileutil::cat $json]]
+    set schem [lmap r [dict get $j rows] {expr {[dict get $r corner] eq "ss/bcs/27C/1.08V" && ![dict get $r pass] ? [dict get $r row] : [continue]}}]
+    list $rc $schem [failingPairs $json] [regexp -line {^phase_margin\s+ss/bcs/27C/1.08V\s.*FAIL$} $out]
+} -result {1 {} {{phase_margin {ss/bcs/27C/1.08V extracted}}} 1}
+
 # Plant a fault in a copy of the sized design and run only what its named
 # rows need: their op-amp benches at each named row's worst corner of the
 # last full form (reports/worst_corners.tsv), no Monte Carlo. Returns the

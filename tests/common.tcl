@@ -44,33 +44,62 @@ proc failingLines {jsonfile row} {
     lmap p [failingPairs $jsonfile] {expr {[lindex $p 0] eq $row ? [lindex $p 1] : [continue]}}
 }
 
+# The committed design's sign-off (bin/prawn signoff: layout, the kit's
+# DRC and LVS, ring and shield checks, extraction), run once per suite
+# and shared by every test that reads it, in the same folder as the short
+# check (all.tcl's PRAWN_SHARED; a test file run alone makes its own).
+# Returns {exit-code output signoff-folder extracted-design-folder
+# design-folder}.
+proc sharedSignoff {} {
+    set base [expr {[info exists ::env(PRAWN_SHARED)] ? $::env(PRAWN_SHARED) : [file join $::env(PRAWN_BUILD) shared]}]
+    set dir [file join $base signoff]
+    set res [file join $dir result.tcl]
+    if {![file exists $res]} {
+        file mkdir $dir
+        lassign [runPrawn $dir signoff [file join $::prawnroot targets adc10b20m.tcl] -out [file join $dir so]] rc out
+        fileutil::writeFile [file join $dir output.txt] $out
+        # written last: a sign-off that was cut off is run again
+        fileutil::writeFile $res [list $rc [file join $dir so] [file join $dir extracted adc10b20m] [file join $dir design adc10b20m]]
+    }
+    lassign [fileutil::cat $res] rc so ext design
+    list $rc [fileutil::cat [file join $dir output.txt]] $so $ext $design
+}
+
 # The short check of the committed design, run once per suite and shared
-# by every test that reads its figures: all.tcl gives the run one folder
-# (PRAWN_SHARED); a test file run alone makes its own. The check runs as a
-# user runs it (bin/prawn check) with its outputs in that folder. Returns
-# {exit-code output check.json design-folder}.
+# by every test that reads its figures, after the shared sign-off: the
+# op-amp's benches run on its extracted netlist too (-extracted), as make
+# stage runs them. The check runs as a user runs it (bin/prawn check)
+# with its outputs in that folder. Returns {exit-code output check.json
+# design-folder}.
 proc shortCheck {} {
     set base [expr {[info exists ::env(PRAWN_SHARED)] ? $::env(PRAWN_SHARED) : [file join $::env(PRAWN_BUILD) shared]}]
     set dir [file join $base short]
     set res [file join $dir result.tcl]
     if {![file exists $res]} {
+        lassign [sharedSignoff] - - - ext
         file mkdir $dir
-        set keep $::env(PRAWN_BUILD)
-        set ::env(PRAWN_BUILD) $dir
-        # streamed: the check's progress (bench, corner, seed) shows as it runs
-        try {
-            set ch [open |[list [info nameofexecutable] [file join $::prawnroot bin prawn] check \
-                [file join $::prawnroot targets adc10b20m.tcl] 2>@1] r]
-            set out {}
-            while {[gets $ch line] >= 0} { puts $line; flush stdout; append out $line \n }
-            set rc [catch {close $ch}]
-        } finally {
-            set ::env(PRAWN_BUILD) $keep
-        }
+        set x [expr {[file exists [file join $ext opamp.sp]] ? [list -extracted $ext] : {}}]
+        lassign [runPrawn $dir check [file join $::prawnroot targets adc10b20m.tcl] {*}$x] rc out
         fileutil::writeFile [file join $dir output.txt] $out
         # written last: a check that was cut off is run again
         fileutil::writeFile $res [list $rc [file join $dir check adc10b20m check.json] [file join $dir design adc10b20m]]
     }
     lassign [fileutil::cat $res] rc json design
     list $rc [fileutil::cat [file join $dir output.txt]] $json $design
+}
+
+# bin/prawn ARGS with PRAWN_BUILD at DIR, streamed (its progress: bench,
+# corner, seed, step, shows as it runs). Returns {exit-code output}.
+proc runPrawn {dir args} {
+    set keep $::env(PRAWN_BUILD)
+    set ::env(PRAWN_BUILD) $dir
+    try {
+        set ch [open |[list [info nameofexecutable] [file join $::prawnroot bin prawn] {*}$args 2>@1] r]
+        set out {}
+        while {[gets $ch line] >= 0} { puts $line; flush stdout; append out $line \n }
+        set rc [catch {close $ch}]
+    } finally {
+        set ::env(PRAWN_BUILD) $keep
+    }
+    list $rc $out
 }

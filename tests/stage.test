@@ -147,8 +147,10 @@ test stage-fault-2 {input, feedback and DAC switches shrunk to minimum width: se
     # SNDR also fails with it, 48 dB; the test runs the named row's bench.)
     set f [plantStage swmin {{^\.param w_si=[0-9.]+u$} {.param w_si=0.15u} {^\.param ng_si=[0-9]+$} {.param ng_si=1}
         {^\.param w_sip=[0-9.]+u$} {.param w_sip=0.3u} {^\.param ng_sip=[0-9]+$} {.param ng_sip=1}} {-benches sgain -seeds 2}]
+    # the reserve line repeats the least-margin line of the two, whichever
+    # the seeds make it (the nominal one or the worst seed)
     list $f [failingLines [file join $::env(PRAWN_BUILD) sfault-swmin check.json] settling]
-} -match glob -result {{gain_error settling} {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage worst (seed *)} {tt/typ/27C/1.20V stage reserve}}}
+} -match glob -result {{gain_error settling} {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage worst (seed *)} {tt/typ/27C/1.20V* stage* reserve}}}
 # (gain_error: the input no longer settles on the capacitors in the
 # sampling phase, 7 ns against 22 ns, so the long amplify phase amplifies
 # a wrong sample; the reserve line is the settling line against 0.4 LSB)

@@ -64,7 +64,13 @@ test worst-fault-1 {settling: with the tail at 60 %, full-scale transitions sett
     # (1 V differential) slews for longer and starts its linear settling
     # from farther out than a half-scale one; linear settling scales the
     # error with the step, slewing adds to it
-    set slow [planted tail opamp.sp {{^\.param ng_t=([0-9]+)$} {.param ng_t=64} {^\.param w_t=([0-9.]+)u$} {.param w_t=128.00u}}]
+    # 60 % of the design's own tail fingers, each finger as wide as before
+    set sp [fileutil::cat [file join $::design opamp.sp]]
+    regexp -line {^\.param ng_t=([0-9]+)$} $sp -> ng
+    regexp -line {^\.param w_t=([0-9.]+)u$} $sp -> w
+    set ng6 [expr {round(0.6*$ng)}]
+    set slow [planted tail opamp.sp [list {^\.param ng_t=([0-9]+)$} ".param ng_t=$ng6" \
+        {^\.param w_t=([0-9.]+)u$} [format ".param w_t=%.2fu" [expr {$w*$ng6/$ng}]]]]
     set full [dict get [settle full $slow {}] settling]
     set half [dict get [settle half $slow {settleSwing 0.125}] settling]
     list [expr {$full > 2*$half}] [expr {$half >= 0}]

@@ -101,10 +101,16 @@ namespace eval opamp {
         {inp inn} {d1a d1b} {o1a o1b} {outp outn} {s13a s13b} {za zb}
         {xcm1.ta xcm1.tb} {xcm1.ba xcm1.bb} {xcm2.ta xcm2.tb} {xcm2.ba xcm2.bb}
     }
-    # Nets of both halves: the side of their straps and bus line.
+    # Nets of both halves: the side of their straps and bus line, inner to
+    # outer. The CMFB controls cm1, cm2 float on capacitors through each
+    # amplify phase: they run innermost, the clocks outermost (beside the
+    # supplies), so no clock line runs beside them. With cm2 beside p2 the
+    # extraction gave 3.6 fF p2-cm2 (cm1-p1 3.8 fF) and the extracted
+    # op-amp's output common mode moved 8-10 mV; innermost: 0.16 fF and
+    # 0.8 fF.
     variable shared {
-        L {tail rt xb1d vbnc vbp vbn3 cm1 p1 p1b}
-        R {vcmi ibias xb3d vref1 vbn2 cm2 p2 p2b vcm s11 vdd}
+        L {cm1 tail rt xb1d vbnc vbp vbn3 p1 p1b}
+        R {cm2 vcmi ibias xb3d vref1 vbn2 s11 vcm p2 p2b vdd}
     }
     # supplies: the ring nets, a bus line each on both sides, outermost
     variable supplies {vdd vss}

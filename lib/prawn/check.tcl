@@ -281,11 +281,11 @@ proc prawn::check::run {target args} {
         set nc [llength [lsort -unique [lmap p $plan {lindex $p 0}]]]
         puts "short form: typical and each row's worst corner of the last full form ([prawn::util::root $worstFile]): $nc corners, [llength $plan] bench runs"
     } elseif {$form eq "short"} {
-        set ext [prawn::bench::extremes]
-        puts "no worst-corner file for [dict get $t name]: screening [llength $ext] extreme corners with the AC bench"
-        runBenches $t $base $design [pairs $ext ac]
+        set xc [prawn::bench::extremes]
+        puts "no worst-corner file for [dict get $t name]: screening [llength $xc] extreme corners with the AC bench"
+        runBenches $t $base $design [pairs $xc ac]
         set ranked {}
-        foreach c $ext {
+        foreach c $xc {
             lappend ranked [list [worstMargin $specrows [figures $t $base $c ac] $screenRows] $c]
         }
         # the worst corner over every AC row, and the slowest (least GBW)
@@ -293,7 +293,7 @@ proc prawn::check::run {target args} {
         set ranked [lsort -real -index 0 $ranked]
         set first [lindex $ranked 0 1]
         set slow {}
-        foreach c $ext {
+        foreach c $xc {
             if {$c eq $first} continue
             lappend slow [list [worstMargin $specrows [figures $t $base $c ac] gbw] $c]
         }
@@ -496,9 +496,13 @@ proc prawn::check::run {target args} {
     }
     set nun [llength [lsearch -all -index 9 $table 1]]
     if {$nun} { puts "$nun failing line(s) listed in spec/unmet.md (UNMET)" }
-    # the list is true both ways: an entry this run contradicts is named
-    foreach s [prawn::spec::stale $unmet [lmap r $table {list [lindex $r 0] [lindex $r 1] [lindex $r 7]}]] {
-        if {![string match view:* $s]} { puts "spec/unmet.md no longer holds: $s" }
+    # the list is true both ways: an entry this run contradicts is named;
+    # only a whole form can contradict it (a run restricted to some
+    # corners, benches or seeds misses the lines it does not run)
+    if {[dict get $opts -corners] eq "" && [dict get $opts -benches] eq "" && [dict get $opts -seeds] eq ""} {
+        foreach s [prawn::spec::stale $unmet [lmap r $table {list [lindex $r 0] [lindex $r 1] [lindex $r 7]}]] {
+            if {![string match view:* $s]} { puts "spec/unmet.md no longer holds: $s" }
+        }
     }
     puts "written: [file join $base check.txt], [file join $base check.json], [file join $base summary.md]"
     return $nfail
@@ -508,12 +512,14 @@ proc prawn::check::run {target args} {
 # row's line with the least margin to its limit (relative), again as
 # "LABEL reserve" against the reserve. Lines with their own limit (the
 # largest comparator offset against the redundancy) and lines without a
-# result are left out: the limit lines judge those.
+# result are left out: the limit lines judge those. So are the extracted
+# op-amp's lines: the reserve is the schematic's margin for the layout's
+# parasitics, which the extracted lines already hold (against the limit).
 proc prawn::check::reserveLines {t specrows lines} {
     set worst {}
     foreach l $lines {
         lassign $l k lab v lim
-        if {$v eq "" || $lim ne "" || ![dict exists $t reserve_$k]} continue
+        if {$v eq "" || $lim ne "" || ![dict exists $t reserve_$k] || [string match "* extracted" $lab]} continue
         lassign [prawn::spec::judge $specrows $k $v] pass diff
         set rel [expr {$diff/abs([prawn::spec::limit $specrows $k])}]
         if {![dict exists $worst $k] || $rel < [lindex [dict get $worst $k] 0]} {
@@ -539,19 +545,21 @@ proc prawn::check::gainLines {lab ge n} {
 }
 
 # Schematic and extracted op-amp side by side: one line per row and
-# corner, the extracted line's verdict.
+# corner, each with its margin to the limit (positive: inside), and the
+# extracted line's verdict.
 proc prawn::check::sideBySide {table extLines} {
     set byKey {}
     foreach r $table { dict set byKey [list [lindex $r 0] [lindex $r 1]] $r }
+    set f "%-13s %-20s %11s %11s %11s %11s %10s %-5s %s"
     set out [list "op-amp rows, schematic and extracted (layout with parasitics):" \
-        [format "%-13s %-20s %12s %12s %10s %-6s %s" row corner schematic extracted limit unit extracted]]
+        [format $f row corner schematic margin extracted margin limit unit extracted]]
     foreach e $extLines {
         lassign $e k lab
         if {![dict exists $byKey [list $k $lab]] || ![dict exists $byKey [list $k "$lab extracted"]]} continue
-        lassign [dict get $byKey [list $k $lab]] - - vs lim bv unit diff pass sense
-        lassign [dict get $byKey [list $k "$lab extracted"]] - - ve - - - - pe - ue
+        lassign [dict get $byKey [list $k $lab]] - - vs lim bv unit ds pass sense
+        lassign [dict get $byKey [list $k "$lab extracted"]] - - ve - - - de pe - ue
         set s [expr {$sense eq "min" ? ">=" : "<="}]
-        lappend out [format "%-13s %-20s %12s %12s %10s %-6s %s" $k $lab [fmt $vs $unit] [fmt $ve $unit] "$s[fmt $lim $unit]" $unit \
+        lappend out [format $f $k $lab [fmt $vs $unit] [fmt $ds $unit] [fmt $ve $unit] [fmt $de $unit] "$s[fmt $lim $unit]" $unit \
             [expr {$pe ? "pass" : ($ue ? "UNMET" : "FAIL")}]]
     }
     join $out \n

@@ -159,12 +159,22 @@ proc prawn::sim::cpuSeconds {dir tool} {
     return $cpu
 }
 
-# One job, waited for; returns 1 when the tool exited 0. Quiet: no
-# progress line (a single short run, such as a characterization deck).
+# One job, waited for; returns 1 when the tool exited 0. An ngspice run
+# is quiet (a single short deck, such as a characterization point); the
+# layout tools' runs (Magic, KLayout, kpex: up to minutes each in a
+# sign-off) print one progress line when they end.
 proc prawn::sim::run {dir deck {tool ngspice} {extra {}}} {
+    set t0 [clock milliseconds]
     set out [exec sh -c [command $dir $deck $tool $extra]]
-    cpuSeconds $dir $tool
-    expr {[string trim $out] eq "0"}
+    set cpu [cpuSeconds $dir $tool]
+    set ok [expr {[string trim $out] eq "0"}]
+    if {$tool ne "ngspice"} {
+        puts [format "  %s %s in %s %s (%.1f s, cpu %.1f s)" $tool [file tail $deck] \
+            [file join {*}[lrange [file split $dir] end-1 end]] [expr {$ok ? "done" : "FAILED"}] \
+            [expr {([clock milliseconds]-$t0)/1000.0}] $cpu]
+        flush stdout
+    }
+    return $ok
 }
 
 # The log of a tool's run in dir.

@@ -24,8 +24,11 @@ op-amp is re-centred for it; what still fails there (the whole stage's gain
 error and output common mode at 125 °C and 1.08 V), the design reserves
 for layout parasitics not yet reached, and what is left of release 0.3
 (the stage's layout, the post-layout table, hand-over views) stand in
-`spec/unmet.md`. The op-amp is laid out (`blocks/opamp/layout.tcl`) and
-signed off with the kit's KLayout DRC and LVS (`prawn signoff`).
+`spec/unmet.md`. The op-amp is laid out (`blocks/opamp/layout.tcl`),
+signed off with the kit's KLayout DRC and LVS (`prawn signoff`), extracted
+with klayout-pex, and its rows run again on the extracted netlist beside
+the schematic's (`prawn check -extracted`): every op-amp row holds after
+extraction except the output common mode at the two hot corners.
 
 ## Releases
 
@@ -40,15 +43,20 @@ package is `0.2b1`.
 
 ```sh
 make stage   # the main job: target -> tables (if missing) -> sizing report
-             # -> sized op-amp and stage netlists -> short check over
-             # corners and Monte Carlo
+             # -> sized op-amp and stage netlists -> the op-amp's layout,
+             # kit DRC and LVS, ring and shield checks, extraction ->
+             # short check over corners and Monte Carlo, the op-amp's
+             # rows also on its extracted netlist
 make test    # the tcltest suite; its last line reads "N passed, N failed"
 ```
 
 Both install what is missing first (`scripts/deps.sh`: Tcl, Debian's
 `tcllib`, `ngspice`, `gnuplot`, `xschem`, `time` via apt-get) and need
-the IHP kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) and OpenVAF
-on the PATH; without them they stop with one line. `make stage
+the IHP kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), OpenVAF,
+Magic and KLayout (its Python module in `$PYTHON_EXE`) on the PATH;
+without them they stop with one line. klayout-pex goes into a Python 3.12
+venv outside the repository (`~/.cache/prawn/kpex-venv`, or
+`PRAWN_KPEX_VENV`), installed on first use. `make stage
 TARGET=path/to/target.tcl` sizes another target.
 
 `.ci/run` runs `make test`, then prints `spec/unmet.md`, whatever the
@@ -86,12 +94,18 @@ Nothing is skipped: `tests/all.tcl` counts a skipped test as a failure.
 corner (`prawn gmidmax`), the paper's relations recomputed (`prawn paper`),
 the specification table (`prawn spec`), the sizing report of the op-amp
 and of the stage's switches and comparators (`prawn size`, also
-`build/size/<target>.json` and `.txt`), and runs the short check
-(`prawn check`), which writes the sized netlists where `prawn design` does
-(`build/design/<target>/opamp.sp`, `mdac.sp`, `stage.sp`), prints one
-table of every row of op-amp and stage (see "Results of the whole check")
-and exits 1 if a row fails. `make stage FORM=full` runs the full corner
-set.
+`build/size/<target>.json` and `.txt`), the op-amp's sign-off (`prawn
+signoff`: layout, kit DRC and LVS, ring and shield checks, extraction
+into `build/extracted/<target>`; its report in
+`build/signoff/<target>/opamp_signoff.md`), and runs the short check
+(`prawn check -extracted`), which writes the sized netlists where `prawn
+design` does (`build/design/<target>/opamp.sp`, `mdac.sp`, `stage.sp`),
+prints one table of every row of op-amp and stage (see "Results of the
+whole check") with the extracted op-amp's lines, then schematic and
+extracted side by side, and exits 1 if a row fails that `spec/unmet.md`
+does not name. `make stage FORM=full` runs the full corner set. On this
+machine (8 cores) `make stage` takes about 10 minutes: the sign-off
+3 min (one core), the check 6 min.
 
 ## Where things are
 
@@ -102,7 +116,8 @@ set.
 | `blocks/char/char.sp.in` | the ngspice control script template for the device sweeps |
 | `blocks/opamp/` | the op-amp topology (`opamp.sp.in`, hand-written SPICE), the bench circuits (`loop.cir.in`, `flip.cir.in`) and their ngspice control scripts (`ac`, `settle`, `flip`, `cmfb`, `tian` `.ctl.in`) |
 | `blocks/stage/` | the stage topology (`stage.sp.in`: MDAC, bootstraps, comparators, logic), the stage bench circuit (`stage.cir.in`), the comparator offset bench (`compoff.cir.in`), the switch characterization deck (`ron.sp.in`), the behavioural model (`stage_model.va`) and the stage's xschem symbol (`stage.sym`; the op-amp's is `blocks/opamp/opamp.sym`) |
-| `reports/` | short committed reports (the op-amp full-form check, the short check of op-amp and stage) |
+| `blocks/opamp/layout.tcl` | the op-amp's Magic Tcl layout generator (floor plan in its header; tables, then one loop) |
+| `reports/` | short committed reports (the op-amp full-form check, the short check of op-amp and stage, the op-amp's sign-off `opamp_signoff.md`) |
 | `tables/` | committed device tables, one per device, corner and temperature |
 | `targets/adc10b20m.tcl` | the default target: 10 bit, 20 MS/s, 1.5 bit/stage, 1 Vpp diff, 1.2 V |
 | `spec/stage1.spec` | the specification table, machine-readable |
@@ -121,7 +136,8 @@ prawn gmidmax
 prawn paper
 prawn size TARGET
 prawn design TARGET ?DIR?
-prawn check TARGET ?-form short|full? ?-design DIR? ?-corners LIST? ?-benches LIST? ?-seeds N?
+prawn check TARGET ?-form short|full? ?-design DIR? ?-corners LIST? ?-benches LIST? ?-seeds N? ?-extracted DIR?
+prawn signoff TARGET ?-design DIR? ?-out DIR? ?-commit 1? ?-extract 0|1?
 prawn views TARGET ?-design DIR? ?-out DIR? ?-commit 1?
 prawn model TARGET ?-design DIR? ?-check FILE? ?-out DIR?
 prawn spec ?SPECFILE?
@@ -399,7 +415,8 @@ also in the target file or the netlist template):
 - **NMOS cascodes 0.7 µm at gm/ID 17** (poles up: 2° and 4 % less noise),
   **noise_split 0.22**, **opamp_noise_excess 6** (the output stage's noise
   above the loop's unity-gain frequency is larger once the CMFB no longer
-  loads it), **rz_factor 2.8**, **gbw_margin 1.3**.
+  loads it), **rz_factor 3.6**, **gbw_margin 1.18** (after the first
+  layout's extraction, below).
 - **Sizes on a 10 nm grid, matched pairs in finger multiples** (input pair
   of 4, the rest of 2): the kit's generators draw about the centre, and
   LVS compares sizes exactly.
@@ -420,14 +437,22 @@ check prints each row's least-margin line a second time against it
 
 | row | worst line | measured | limit | reserve | reserve met |
 |---|---|---|---|---|---|
-| gbw | ss/wcs/125C/1.32V | 170.2 MHz | 150 | 165 | yes |
-| phase_margin | ss/bcs/27C/1.08V | 61.8° | 60 | 65 | no (spec/unmet.md) |
-| dc_gain | ff/bcs/125C/1.08V | 72.4 dB | 72 | 75 | no |
-| noise | ff/bcs/125C/1.08V | 0.192 mV | 0.2 | 0.19 | no |
-| current | ff/bcs/125C/1.32V | 590 µA | 600 | 570 | no |
-| settling | the stage's transitions | 0.01–0.02 LSB | 0.5 | 0.4 | yes |
+| gbw | ss/wcs/125C/1.32V | 166.0 MHz | 150 | 165 | yes |
+| phase_margin | ss/bcs/27C/1.08V | 68.2° | 60 | 65 | yes |
+| dc_gain | ff/bcs/125C/1.08V | 72.6 dB | 72 | 75 | no (spec/unmet.md) |
+| noise | ff/bcs/125C/1.08V | 0.196 mV | 0.2 | 0.19 | no |
+| current | ff/bcs/125C/1.32V | 557.5 µA | 600 | 570 | yes |
+| settling | ss/wcs/125C/1.08V stage | 0.12 LSB | 0.5 | 0.4 | yes |
 | gain_error | ff/bcs/125C/1.08V stage | 0.108 % | 0.1 | 0.08 | no: the row itself fails there |
-| cm_output | ff/bcs/125C/1.08V stage | 46.5 mV | 25 | – | the row fails there |
+| cm_output | ff/bcs/125C/1.08V stage | 40.6 mV | 25 | – | the row fails there |
+
+The first layout's extraction cost 4–5° of phase margin and 7–10 % of
+GBW: at `rz_factor` 2.8 and `gbw_margin` 1.3 the extracted op-amp read
+57.4° at ss/bcs/27C/1.08V against 60°. The nulling resistor went to 3.6/gm
+(the zero further out, past the output pole) and the GBW margin to 1.18,
+which also saved 33 µA; the extracted op-amp now holds 63.4° there (see
+"The op-amp's layout and sign-off"). The reserve lines read the
+schematic's lines only: the extracted lines are judged against the limits.
 
 The two failing stage lines and the reserves not met are in
 `spec/unmet.md` with their analysis: the op-amp's DC gain at 125 °C and
@@ -441,7 +466,7 @@ that GBW needs at wcs into noise at bcs.
 
 The op-amp's rows are in the one table of the whole check, below (section
 "Results of the whole check"). Total op-amp current with CMFB and bias
-under full-scale transitions every period: **530 µA** at typical, 590 µA
+under full-scale transitions every period: **501 µA** at typical, 558 µA
 at worst (ff, cap_bcs, 125 °C, 1.32 V) against 600 µA (release 0.2's
 figure, 504 µA, was at rest). The op-amp's full form (all 135 corners, 30 seeds, 1624
 figures, none failing) is in `reports/opamp_check_full.md`; its thinnest
@@ -452,6 +477,145 @@ corners is where the 1.2 V stack runs out of room. PSRR at the nominal
 corners is over 170 dB because a matched differential circuit rejects the
 supply completely; the Monte Carlo rows are the meaningful ones (88 dB at
 DC, 67 dB at 10 MHz, worst of 30 seeds).
+
+## The op-amp's layout and sign-off (release 0.3, part 1)
+
+`make stage` and the suite draw the op-amp from the sized design, sign it
+off with the kit's own decks, extract it and run its rows again on the
+extracted netlist:
+
+```sh
+prawn signoff targets/adc10b20m.tcl   # layout, DRC, LVS, checks, extraction
+prawn check targets/adc10b20m.tcl -extracted build/extracted/adc10b20m
+```
+
+### The generator (`blocks/opamp/layout.tcl`)
+
+Magic Tcl, run by `prawn::opamplayout::generate` on the design folder that
+`prawn design` writes: every width, length, finger count, capacitor side
+and resistor length is read from `opamp.sp` (flattened, CMFB instances
+included); nothing is retyped, and a target that changes a size changes
+the layout (`opamp_layout-robust-1` draws a design with other finger
+widths, counts, CMFB caps and nulling resistor and signs it off too).
+Devices come from the kit's generators (`magic::gencell sg13g2::...`,
+`doports 0`) where they lie under `$PDK_ROOT`; no kit cell is copied and
+no GDS is committed. Tables say where each device goes, one loop draws
+them (the header of the file has the floor plan):
+
+- **Input pair in common centroid**, ABBA over BAAB on two rows, each
+  device in four units of ng/4 fingers (both centroids at the array's
+  centre), the follower replica `xb9` in a third row; the cascodes, loads,
+  output devices and their replicas in AB / BA rows, cross-coupled, the
+  bias replicas at the row ends. Every row has a dummy at each end, and
+  every unit is drawn in one orientation, so matched units share
+  orientation and neighbours (`opamp_layout-gen-2`: both centroids of
+  every pair within 10 nm).
+- **Mirrored halves**: half A (inp, o1a, outp, ...) left of the axis
+  x = 0, half B right, every strap and bus line of an A net the mirror of
+  its B twin's (`opamp_layout-gen-3`); the Miller `cap_cmim` pair and the
+  `rppd` nulling resistors, and the CMFB capacitors, in mirrored pairs
+  about the axis; the CMFBs' transmission gates in two rows above the
+  passives, A switches left, B right.
+- **Guard rings**: each NMOS group in a p+ ring on vss, each PMOS group in
+  an n-well ring with n+ tap on vdd (6 p+ rings, 3 n-well rings).
+- **Supply shield** (grounded metal on vss): Metal2 tracks beside every
+  gate track of the input pair; inp and inn leave the pair straight down
+  on Metal3 to their pins at the bottom edge, each between two vss Metal3
+  lines over a vss Metal2 plate; a Metal4 band across the block between
+  the CMFB switch rows (the only place the clocks run) and everything
+  below them, the inputs included (15 pieces).
+- **Pins** for every port of `opamp`, on Metal5, labelled with the
+  subckt's names. Nets joining blocks run on Metal5 bus lines beside the
+  blocks (vdd, vss outermost); the CMFB control nodes `cm1`, `cm2` run
+  innermost and the clocks outermost: `cm1`, `cm2` float on capacitors
+  through each amplify phase, and with `cm2` beside `p2` (3.6 fF) the
+  extracted op-amp's output common mode had moved 8–10 mV.
+- **rppd** as the kit extracts it: Magic's GDS of its `rppd` lacks
+  GatPoly and EXTBlock (signoff-notes item 9) and the kit's LVS would drop
+  the resistor silently; `lib/prawn/gdsfix.py` adds them, and the sign-off
+  fails unless the extracted netlist holds the schematic's two `rppd`.
+
+Layout: 120.8 × 346.2 µm; 36 NMOS and 25 PMOS devices in 88 units with
+50 dummies, 2 rppd, 10 cap_cmim.
+
+### Sign-off (`prawn signoff TARGET`, in `make stage` and in CI)
+
+| step | tool | verdict from | time (CPU, this machine) |
+|---|---|---|---|
+| generation, rppd repair, shield markers | Magic, KLayout Python | the GDS and the layout's map | 7 s |
+| kit DRC, full deck (main and maximal rules), `--no_density` only | `run_drc.py` | the `.lyrdb`: zero markers | 27 s |
+| Magic `drc(full)` on the flattened GDS, second opinion | Magic | every rule where it disagrees with the kit deck needs a stated reason | 18 s |
+| kit LVS against the CDL of the `opamp` the benches simulate | `run_lvs.py` | the `.lvsdb` cross-reference: every circuit, net, pin and device matched (the exit code and the summary are not read) | 5 s |
+| guard rings: each a closed loop around its group, tied by contacts | `ringcheck.py` (KLayout Python) | | < 1 s |
+| supply shield: every piece present, on vss, where stated | `shieldcheck.py` | | < 1 s |
+| extraction (below) | klayout-pex | | 120–130 s |
+
+The kit DRC runs single-threaded: the maximal deck crashed in
+multi-threaded runs here. The whole sign-off takes 165–200 s wall on one
+core, about 120 s of it the extraction. The report goes to
+`build/signoff/<target>/opamp_signoff.md`; `-commit 1` also writes
+`reports/opamp_signoff.md` (committed).
+
+Where Magic's DRC disagrees with the kit deck (nothing is waived: the
+kit deck is the sign-off and must read zero; a Magic marker of any other
+rule, or MIM.e when the kit reports it too, fails the sign-off):
+
+| rule | kit | Magic | reason |
+|---|---|---|---|
+| MIM.e (TopMetal1 to MIM, 0.6 µm) | 0 | 40 (4 per cap) | Magic's MIM.e does not see a `cap_cmim`'s own top plate as related once the cell is read back from GDS and flattened, so it marks the outline of every cap; the kit rule reports nothing, and other nets' TopMetal1 keeps 0.6 µm from every MIM (signoff-notes item 4). Magic's own database, flattened before GDS, shows none. |
+
+### Extraction and the rows after it
+
+klayout-pex 0.6.12, 2.5D, coupling-capacitance mode (nets whole), the MIM
+kept as the kit's `cap_cmim` (`--blackbox true`, else its plate
+capacitance is counted twice, signoff-notes item 15), on a copy of the
+layout whose 18 internal nets are labelled so the benches can probe them
+by name. kpex because Magic 8.3.629 counts same-layer sidewall coupling
+off the kit's coefficients (about 2×, signoff-notes item 14); each run
+cross-checks one net pair by Magic's flat extraction (cm2–outn: kpex
+7.6 fF, Magic 13.4 fF; inp–inn 0.25 and 0.26 fF; outp–outn 1.03 and
+1.00 fF). The extracted subckt replaces the schematic `opamp` in a copy
+of the design folder (`build/extracted/<target>`), and `prawn check
+-extracted` runs the op-amp's benches (ac, settle, flip) on it at every
+nominal corner of the plan: its lines read `CORNER extracted` and are
+judged against the limits like any other, and the check prints schematic
+and extracted side by side with both margins. Short form, worst corner
+of each row (2026-12-16):
+
+| row | corner | schematic | extracted | limit |
+|---|---|---|---|---|
+| phase_margin | ss/bcs/27C/1.08V | 68.2° | 63.4° | ≥ 60° |
+| gbw | ss/wcs/125C/1.32V | 166 MHz | 153 MHz | ≥ 150 MHz |
+| noise | ff/bcs/125C/1.08V | 0.196 mV | 0.192 mV | ≤ 0.2 mV |
+| dc_gain | ff/bcs/125C/1.08V | 72.6 dB | 72.4 dB | ≥ 72 dB |
+| settling | ss/wcs/125C/1.08V | 0.097 LSB | 0.050 LSB | ≤ 0.5 LSB |
+| slew_rate | ss/wcs/125C/1.08V | 110 V/µs | 95 V/µs | ≥ 70 V/µs |
+| current | ff/bcs/125C/1.32V | 557 µA | 551 µA | ≤ 600 µA |
+| psrr_dc | ss/bcs/27C/1.08V | 238 dB | 76 dB | ≥ 50 dB |
+| psrr_10m | ff/bcs/125C/1.08V | 223 dB | 64 dB | ≥ 30 dB |
+| cm_output | ff/bcs/125C/1.32V | 22.7 mV | **27.0 mV** | ≤ 25 mV (fails, `spec/unmet.md`) |
+
+The layout costs 4–5° of phase margin and 7–10 % of GBW (the reserves of
+issue 11 were set for that: 165 MHz and 65° before layout). The nominal
+PSRR falls to what the layout's small asymmetries leave (76–80 dB), near the
+Monte Carlo figure (88 dB). The output common mode fails after
+extraction at the two hot corners: the schematic's switched-capacitor
+CMFBs leave 15–23 mV of replica error, and the layout's clock coupling
+into the floating control nodes adds 2–4 mV; `spec/unmet.md` has the
+analysis and the plan (a CMFB rework).
+
+### Planted faults (`tests/opamp_layout.test`, on copies of the GDS)
+
+| test | fault | fails |
+|---|---|---|
+| `fault-1` | CMFB2's control node cm2 shorted to outn by Metal5 | kit LVS, naming cm2 and outn |
+| `fault-2` | o1a's bus line cut | kit LVS, naming o1a |
+| `fault-3` | the tail at half its fingers | kit LVS, reporting the tail's two widths |
+| `fault-4` | a Metal5 square 0.15 µm from the vss line | kit DRC, M5.b, once |
+| `fault-5` | the input pair's p+ ring cut open | the ring check, naming the ring and its devices |
+| `fault-6`, `-7`, `-8` | gate shield tracks removed; the inp route's plate floating; a clock line run below the clock wall | the shield check |
+| `check-extracted-2` (`tests/check.test`) | 1 pF on each stage-1 output in a copy of the extracted op-amp | the extracted phase margin alone; the schematic passes |
+
 
 ## The whole stage (release 0.2, part 2)
 

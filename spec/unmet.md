@@ -22,20 +22,12 @@ deliverable not yet made; `lines` is a glob over the check's corner labels
 | dc_gain | `* reserve` | fails | DC gain at ff/bcs/125C/1.08V is 72.6 dB against the 75 dB reserve (72 dB limit: passes). Layout parasitics add capacitance, not conductance, so the reserve guards little here; the gain error row is measured directly. | With the gain-error plan above (gain-boosted cascodes). |
 | gain_error | `* reserve` | fails | The stage's worst gain error (0.108 % at ff/bcs/125C/1.08V, above) is above its 0.08 % reserve too. | As the gain_error line above. |
 | comp_offset | `*in stage*` | not measured | The offset row is read on the two comparators alone. Inside the stage each threshold sits 10-13 mV further out at typical (0.135 V differential decided d = 0, 0.138 V d = +1): the other comparator's regeneration kicks the shared input through the 100 ohm source (found by the model's agreement bench, issue 14). Within the +-125 mV redundancy, but not in the row. | Read the thresholds of the sub-ADC inside the stage, on its real input network, at the stage corners and over the seeds. |
-| noise | `*extracted*` | not measured | The op-amp is laid out and signed off (`prawn signoff`), but the check does not yet run its rows on the extracted netlist. | Issue 12: the extracted op-amp (klayout-pex) in the same benches, schematic and extracted columns side by side. |
-| dc_gain | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
-| phase_margin | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
-| gbw | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
-| settling | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12 (op-amp), issue 13 (stage). |
-| gain_error | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12 (op-amp), issue 13 (stage). |
+| settling | `*stage*extracted*` | not measured | The op-amp's own settling line is measured on its extracted netlist (`prawn check -extracted`); the whole stage's needs the stage's layout (cap array, switches, comparators). | Issue 13. |
+| gain_error | `*stage*extracted*` | not measured | The op-amp's own gain_error line is measured on its extracted netlist (`prawn check -extracted`); the whole stage's needs the stage's layout (cap array, switches, comparators). | Issue 13. |
 | gain_sigma | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13 (Monte Carlo on the extracted stage). |
-| psrr_dc | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
-| psrr_10m | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
-| current | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
 | comp_offset | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13. |
-| slew_rate | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
-| output_swing | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
-| cm_output | `*extracted*` | not measured | The op-amp is laid out and signed off; the check does not yet run this row on its extracted netlist. | Issue 12. |
+| cm_output | `* extracted` | fails | The extracted op-amp's output common mode in its worst-case bench: 27.0 mV at ff/bcs/125C/1.32V and 25.2 mV at ss/wcs/125C/1.08V (schematic 22.7 and 22.0 mV; 17.3 mV at typical, schematic 15.0). The layout adds 2-4 mV: the CMFB control nodes cm1, cm2 float on capacitors through each amplify phase and take charge from every clock edge that couples into them (with cm2 routed beside p2 it was 3.6 fF and 8-10 mV; the bus order now keeps the clocks outermost: 0.2 fF). The schematic's own 15-23 mV is the switched-capacitor CMFBs' replica error (see the stage line above): at ff/bcs/125C/1.32V cm2 sits 16 mV below its replica bias vbn2 and the stage-1 output 7 mV above vref1. | The CMFB rework of the stage line above (replicas at the devices' own drain voltages or a CMFB with gain), aimed at about 12 mV worst in the schematic so that the layout's few mV fit. |
+| cm_output | `*stage*extracted*` | not measured | The whole stage's needs the stage's layout. | Issue 13. |
 | kickback | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13. |
 | sndr | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13. |
 | spur | `*extracted*` | not measured | The stage (cap array, switches, comparators) has no layout yet. | Issue 13. |
