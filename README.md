@@ -535,7 +535,7 @@ them (the header of the file has the floor plan):
   the resistor silently; `lib/prawn/gdsfix.py` adds them, and the sign-off
   fails unless the extracted netlist holds the schematic's two `rppd`.
 
-Layout: 120.8 × 346.2 µm; 36 NMOS and 25 PMOS devices in 88 units with
+Layout: 116.0 × 334.4 µm; 36 NMOS and 25 PMOS devices in 88 units with
 50 dummies, 2 rppd, 10 cap_cmim.
 
 ### Sign-off (`prawn signoff TARGET`, in `make stage` and in CI)
@@ -937,12 +937,20 @@ whose f_T lacks the overlap capacitance fails the AC cross-check
 (`tables-ft-2`); a limit changed without being marked revised is refused
 (`spec-fault-1`).
 
-The committed design's short check runs **once per suite** (`shortCheck`
-in `tests/common.tcl`, in a folder `tests/all.tcl` gives the run) and
-every test that reads its figures shares it: `check-short-1` (every
-failing line must be one that `spec/unmet.md` names), `unmet-true-1` (the
-list is true both ways), the stage's planted faults (their nominal
-design) and the views (the model's parameters). The brief's three faults
+The committed design's sign-off (`sharedSignoff`: `prawn signoff` with
+its extraction) and then its short check with the op-amp's rows on the
+extracted netlist too (`shortCheck`: `prawn check -extracted`) run **once
+per suite**, in `tests/common.tcl`, in a folder `tests/all.tcl` gives the
+run, in the background from the start: the test files that read neither
+run meanwhile, `opamp_layout.test` starts when the sign-off has ended,
+and the files that read the check when it has. Every test that reads
+their results shares them: `check-short-1` (every failing line must be
+one that `spec/unmet.md` names), `check-extracted-1` (every op-amp row has
+its extracted line at every nominal corner, printed side by side),
+`unmet-true-1` (the list is true both ways), `opamp_layout.test` (the
+sign-off's verdicts and the planted layout faults on copies of its GDS),
+the stage's planted faults (their nominal design) and the views (the
+model's parameters). The brief's three faults
 are planted in copies of its sized netlist; each runs only what its named
 rows need: their op-amp benches at each named row's worst corner of the
 last full form (`reports/worst_corners.tsv`), no Monte Carlo, and the
