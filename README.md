@@ -65,11 +65,33 @@ wall-clock time and the CPU seconds of its tool runs (every ngspice,
 Magic, KLayout or OpenVAF run goes through `prawn::sim`, which keeps its
 CPU time with `/usr/bin/time`), so a landing that slows the suite shows
 where. On a clean clone pinned to 2 cores (`taskset -c 0,1 bash
-.ci/run`), measured on 2026-12-16 with the other six cores of the machine
-busy, the suite of 118 tests took **22 min 19 s** (1823 CPU seconds in
-128 tool runs; `check.test` 12.6 min, `stage.test` 8.5 min, `views.test`
-1.1 min, the rest under 5 s each). Before this, the same suite took
-53 min 5 s. What took the time out:
+.ci/run`), measured on 2026-12-16 (21:21 UTC, the other six cores of the
+machine busy with other runs), the suite of 209 tests took **21 min
+23 s** (2521 CPU seconds in 297 tool runs, the two cores 98 % busy):
+
+| step | wall | CPU |
+|---|---|---|
+| shared run: the op-amp's sign-off (layout, kit DRC and LVS, Magic DRC, ring and shield checks, klayout-pex), then the short check with the extracted op-amp's benches | 16.7 min (in the background) | 1560 s |
+| `stage.test` | 4.7 min | 414 s |
+| `opamp_layout.test` | 3.3 min | 95 s |
+| `worst.test` | 3.1 min | 185 s |
+| `signoff.test`, `layout.test`, `extract.test` | 2.2, 1.6, 1.5 min | 65, 40, 41 s |
+| `check.test`, `views.test` | 1.6, 1.2 min | 77, 41 s |
+| the rest | under 10 s each | |
+
+The layout, sign-off and extraction of release 0.3 add about 5 min of it
+(about 580 CPU seconds: the shared sign-off 190 s, the extracted op-amp's
+12 bench runs 150 s, the four layout test files 240 s); the rest of the
+suite takes about 16 min. The same suite without sign-off took 22 min
+19 s earlier the same day, and 53 min 5 s before issue 10. The same
+runs take 30–60 % more CPU when the machine is loaded (the time table's
+CPU column shows it), so there is room to the 60 min limit but not to
+spare. What took the time out:
+
+- the sign-off and the short check run in the background from the start
+  while the files that read neither fill the other core, and
+  `opamp_layout.test` reads the suite's one sign-off instead of running
+  its own;
 
 - the committed design's short check runs once per suite and is shared
   (before: `check.test` ran it, and the planted faults and other files
