@@ -754,63 +754,62 @@ Two findings from the benches changed the design:
 
 ### Results of the whole check
 
-`bin/prawn check targets/adc10b20m.tcl` (short form; the screening picked
-ff/bcs/125 °C/1.08 V as the worst extreme and ss/wcs/125 °C/1.32 V as the
-slowest other) holds **63 figures, none failing**, op-amp and stage
-together. Each row's worst line (least margin relative to its limit), the
-brief's figure beside the limit in force:
+`make stage` (short form: typical and each row's worst corner of the last
+full form, 11 corners; the op-amp's benches also on its extracted
+netlist; 10 seeds of Monte Carlo, 3 for the spur) reads, on the committed
+design (clean clone, 2026-12-16), each row's least-margin line, the
+brief's figure beside the limit in force (a row with a design reserve
+shows its reserve line, against the reserve):
 
 | row | worst corner | measured | limit | brief | margin | figures passing |
 |---|---|---|---|---|---|---|
-| noise | ff/bcs/125C/1.08V | 0.198 mV | <=0.2 mV | 0.2 mV | 0.001951 mV | 3 of 3 |
-| dc_gain | ff/bcs/125C/1.08V | 72.85 dB | >=72 dB | 66 dB | 0.8452 dB | 3 of 3 |
-| phase_margin | ff/bcs/125C/1.08V | 63.81 deg | >=60 deg | 60 deg | 3.809 deg | 3 of 3 |
-| gbw | ss/wcs/125C/1.32V | 154.6 MHz | >=150 MHz | 150 MHz | 4.582 MHz | 3 of 3 |
-| settling | ss/wcs/125C/1.32V | 0.06687 LSB | <=0.5 LSB | 0.5 LSB | 0.4331 LSB | 7 of 7 |
-| gain_error | ff/bcs/125C/1.08V stage | 0.07675 % | <=0.1 % | 0.1 % | 0.02325 % | 8 of 8 |
-| gain_sigma | tt/typ/27C/1.20V/mc8 sigma | 0.04405 % | <=0.05 % | - | 0.005947 % | 2 of 2 |
-| psrr_dc | tt/typ/27C/1.20V/mc8 worst (seed 7) | 91.09 dB | >=50 dB | 50 dB | 41.09 dB | 4 of 4 |
-| psrr_10m | tt/typ/27C/1.20V/mc8 worst (seed 8) | 73.02 dB | >=30 dB | 30 dB | 43.02 dB | 4 of 4 |
-| current | ff/bcs/125C/1.08V | 570 uA | <=600 uA | 600 uA | 29.99 uA | 3 of 3 |
-| comp_offset | tt/typ/27C/1.20V/mc30 sigma (2 comparators) | 9.698 mV | <=20 mV | 20 mV | 10.3 mV | 5 of 5 |
-| slew_rate | ss/wcs/125C/1.32V | 93.14 V/us | >=70 V/us | - | 23.14 V/us | 3 of 3 |
-| output_swing | ff/bcs/125C/1.08V | 1.187 Vpp | >=1 Vpp | - | 0.1871 Vpp | 3 of 3 |
-| cm_output | ff/bcs/125C/1.08V | 12.38 mV | <=25 mV | - | 12.62 mV | 3 of 3 |
-| kickback | ff/bcs/125C/1.08V | 0.0055 mV | <=0.24 mV | - | 0.2345 mV | 3 of 3 |
-| sndr | ff/bcs/125C/1.08V | 75.96 dB | >=62 dB | - | 13.96 dB | 3 of 3 |
-| spur | ss/wcs/125C/1.32V | -135.9 dBFS | <=-70 dBFS | - | 65.86 dBFS | 3 of 3 |
+| noise | ff/bcs/125C/1.08V reserve | 0.1959 mV | <=0.19 mV | 0.2 mV | -0.005913 mV | 10 of 11 |
+| dc_gain | ff/bcs/125C/1.08V reserve | 72.58 dB | >=75 dB | 66 dB | -2.419 dB | 10 of 11 |
+| phase_margin | ss/bcs/27C/1.08V reserve | 68.21 deg | >=65 deg | 60 deg | 3.205 deg | 11 of 11 |
+| gbw | ss/wcs/125C/1.32V reserve | 166 MHz | >=165 MHz | 150 MHz | 1.001 MHz | 11 of 11 |
+| settling | ss/wcs/125C/1.08V stage reserve | 0.1244 LSB | <=0.4 LSB | 0.5 LSB | 0.2756 LSB | 15 of 15 |
+| gain_error | ff/bcs/125C/1.08V stage reserve | 0.1075 % | <=0.08 % | 0.1 % | -0.0275 % | 8 of 10 |
+| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | 0.03189 % | <=0.05 % | - | 0.01811 % | 2 of 2 |
+| psrr_dc | ss/bcs/27C/1.08V extracted | 76.18 dB | >=50 dB | 50 dB | 26.18 dB | 11 of 11 |
+| psrr_10m | ff/bcs/125C/1.08V extracted | 64 dB | >=30 dB | 30 dB | 34 dB | 11 of 11 |
+| current | ff/bcs/125C/1.32V reserve | 557.5 uA | <=570 uA | 600 uA | 12.48 uA | 11 of 11 |
+| comp_offset | tt/typ/27C/1.20V/mc10 sigma (2 comparators) | 9.247 mV | <=20 mV | 20 mV | 10.75 mV | 3 of 3 |
+| slew_rate | ss/wcs/125C/1.08V extracted | 94.56 V/us | >=70 V/us | - | 24.56 V/us | 10 of 10 |
+| output_swing | ff/wcs/125C/1.08V extracted | 1.191 Vpp | >=1 Vpp | - | 0.1911 Vpp | 10 of 10 |
+| cm_output | ff/bcs/125C/1.08V stage | 40.62 mV | <=25 mV | - | -15.62 mV | 9 of 13 |
+| kickback | tt/typ/27C/1.20V | 0.0005 mV | <=0.24 mV | - | 0.2395 mV | 2 of 2 |
+| sndr | ff/wcs/125C/1.08V | 75.44 dB | >=62 dB | - | 13.44 dB | 2 of 2 |
+| spur | tt/typ/27C/1.20V/mc3 worst (seed 2) | -113.1 dBFS | <=-70 dBFS | - | 43.15 dBFS | 3 of 3 |
 
-Lines marked `stage` come from the whole stage with its real switches;
-`mc8` from the op-amp benches over 8 seeds, `mc30` from the stage over 30.
-The comparator row's lines: nominal offset at each corner 0.1 mV (the
-ramp's resolution), σ = 9.7 mV over 60 offsets (two comparators × 30
-seeds), largest |offset| 28.6 mV against the ±125 mV redundancy. Beside
-the table the check prints, from the typical corner:
+The eight failing lines are the ones `spec/unmet.md` names (UNMET): the
+stage's gain error and output common mode at 125 °C and 1.08 V, the
+extracted op-amp's output common mode at the two hot corners, and the
+noise and DC-gain reserves. Lines marked `stage` come from the whole
+stage with its real switches, `extracted` from the laid-out op-amp with
+its parasitics, `mcN` over N seeds. The comparator row's lines: nominal
+offset at each corner 0.1 mV (the ramp's resolution), σ = 9.2 mV over 20
+offsets (two comparators × 10 seeds), largest |offset| within the
+±125 mV redundancy. Beside the table the check prints, from the typical
+corner:
 
 ```
-power at tt/typ/27C/1.20V: stage 0.626 mW (op-amp, CMFB, bias, comparators, logic, bootstraps; clock drivers are the bench's), P/fs = 31.3 pJ against (P/fs)min = 4kT*SNR = 0.0779 pJ (SNR 66.7 dB from the noise row), 402x the bound
-projected converter: SNDR 60.7 dB (stage distortion + thermal noise + 10-bit quantization), ENOB 9.79, power 1.38 mW (back end 1.2x the stage), FOM = P/(fs 2^ENOB) = 77.8 fJ/conversion-step
+power at tt/typ/27C/1.20V: stage 0.57 mW (op-amp, CMFB, bias, comparators, logic, bootstraps; clock drivers are the bench's), P/fs = 28.5 pJ against (P/fs)min = 4kT*SNR = 0.0792 pJ (SNR 66.8 dB from the noise row), 360x the bound
+projected converter: SNDR 60.7 dB (stage distortion + thermal noise + 10-bit quantization), ENOB 9.79, power 1.25 mW (back end 1.2x the stage), FOM = P/(fs 2^ENOB) = 70.8 fJ/conversion-step
 ```
 
-SFDR at the three corners is 77.8–86.4 dB and the disturbance the
-comparators leave on their input node 6–7 mV (gone long before the next
-sampling phase). The FFT's SNDR (76–86 dB) is the stage's distortion and
-settling in a noise-free transient; with the noise row's thermal noise and
-an ideal 10-bit quantizer the converter projects to 60.7 dB and
-ENOB 9.79. The stage draws **0.63 mW** (op-amp 0.60 mW of it); P/fs is
-about 400× the paper's (P/fs)min bound, in line with the sizing report's
-class-A estimate.
+SFDR is 77.5 dB at ff/wcs/125C/1.08V and 85.0 dB at typical, and the
+disturbance the comparators leave on their input node 6–7 mV (gone long
+before the next sampling phase). The FFT's SNDR (75–85 dB) is the stage's
+distortion and settling in a noise-free transient; with the noise row's
+thermal noise and an ideal 10-bit quantizer the converter projects to
+60.7 dB and ENOB 9.79. The stage draws **0.57 mW**; P/fs is about 360×
+the paper's (P/fs)min bound, in line with the sizing report's class-A
+estimate.
 
-The short check took 532 s on 6 cores of this machine; on 2 cores it runs
-inside the whole suite's 53 min 5 s. The full form runs the
-stage's transients at typical and all 32 extremes with 128-point records,
-and the op-amp's benches at all 135 corners. It ran once for this release,
-in 1 h 54 min on 8 cores: 1827 figures, none failing
-(`reports/stage_check_full.md`; the op-amp's alone is in
-`reports/opamp_check_full.md`). Its tightest stage line is settling at
-ss/wcs/125C/1.08V, 0.37 of 0.5 LSB. That corner is not among the short
-form's two screened extremes.
-
+The full form runs the stage's transients at typical and all 32 extremes
+with 128-point records, and the op-amp's benches at all 135 corners, over
+30 seeds; it writes each row's worst corner to
+`reports/worst_corners.tsv`, which the short form reads. Its last committed run (`reports/stage_check_full.md`, 1 h 54 min on 8 cores, 1827 figures, none failing) is of release 0.2's design, before the worst-case benches and the re-centring; the run on the current design is under way.
 
 ### Planted faults of the stage (`tests/stage.test`)
 
