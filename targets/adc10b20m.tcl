@@ -31,7 +31,15 @@ opamp_noise_excess 6
 # non-overlap between the two clock phases
 t_nonoverlap    1e-9
 # share of the amplify phase allowed for slewing; the rest settles linearly
-slew_fraction   0.3
+# 0.33 since the stage-1 replica sink xb1c copies the input device (issue
+# 12's CMFB rework): the stage-1 output common mode no longer sits 10 mV
+# above vref1, so the output devices carry their mirrored current, plus
+# the 0.3 um device's channel-length modulation at VSD 0.72 V against its
+# diode replica's 0.33 V: 9 % more than before at every corner, 604 uA at
+# ff/bcs/125C/1.32V against the 600 uA row. I2 = SR (C_L,eff + Cc) is
+# slew-bound: 0.33 gives I2 11 % less (142 uA, now near the gm2 bound)
+# for 10 % more slewing time; measured slew stays over 110 V/us (row 70)
+slew_fraction   0.33
 # next stage scaled down by this factor (pipeline capacitor scaling)
 next_stage_scale 0.5
 # comparator input and switch parasitics at the stage output, per side
@@ -122,7 +130,13 @@ bias_branch     0.5
 # capacitance holds near the crossover: 68 deg there before layout, for 3 %
 # more noise; beyond 4 the pole-zero doublet's slow tail costs settling
 # (0.70 LSB at 4.4, ss/wcs/125C/1.32V)
-rz_factor       3.6
+# 3.2 with slew_fraction 0.33: the smaller gm2 moves Rz = rz_factor/gm2 up
+# by 11 % and with it the resistor's and the output stage's noise above the
+# crossover (0.204 mV at ff/bcs/125C/1.08V at 3.6, over the 0.2 mV row);
+# at 3.2 Rz is back at 1.62 kOhm: 0.198 mV, and 67.8 deg at
+# ss/bcs/27C/1.08V (the output current that the CMFB rework restored gave
+# 3 deg back)
+rz_factor       3.2
 rz_w            1.0
 # -- stage switches and comparators (release 0.2, part 2)
 # signal-dependent tracking error of a sampling switch at Nyquist, as a

@@ -24,7 +24,8 @@
 #   ntail  tail (xt), four rows of one unit each
 #   nmir   the ibias mirrors (xb0 diode, xb1, xb3, xb12), L as the tail's
 #   ncas   NMOS cascodes x3a/x3b cross-coupled AB / BA with the bias
-#          cascodes xb1c, xb3c at the row ends and the diode xb8
+#          cascodes xb1c (an input-device copy), xb3c at the row ends
+#          and the diode xb8
 #   nout   output cascodes x13a/b (AB / BA) with their replicas xb11c,
 #          xb13; output loads x11a/b (AB / BA) with their replica xb11
 #   pout   output devices x9a/x9b (AB / BA) with their replicas xb4, xb10

@@ -26,7 +26,8 @@ namespace eval prawn::netlist {
     variable replicas {
         b0  t   {$ib}
         bh  t   {$ib*[dict get $t bias_branch]}
-        b1c nc  {$ibr}
+        b1c in  {$ibr}
+        b3c nc  {$ibr}
         b9  in  {$ibr}
         b2  ld  {$ibr}
         b4  out {$ibr}
