@@ -946,6 +946,21 @@ quit -noprompt
     return $gds
 }
 
+# Run a table-driven generator SCRIPT (runMagic) that reads ::devfile
+# (written here: DIR/TOP_devices.tcl holding DEVTEXT) and writes its
+# layout's map to ::mapfile (DIR/TOP.map). Returns {gds map}.
+proc prawn::layout::runMapped {script top dir devText {drc 0} {vars {}}} {
+    file mkdir $dir
+    set dir [file normalize $dir]
+    set devfile [file join $dir ${top}_devices.tcl]
+    prawn::util::writeAtomic $devfile $devText
+    set mapfile [file join $dir $top.map]
+    file delete $mapfile
+    set gds [runMagic $script $top $dir $drc [concat [list devfile $devfile mapfile $mapfile] $vars]]
+    if {![file exists $mapfile]} { fail "layout: [file tail $script] wrote no map $mapfile" }
+    list $gds [prawn::util::slurp $mapfile]
+}
+
 # Magic's DRC counts written by runMagic: dict rule-text -> count (flat 1:
 # those of the flattened cell).
 proc prawn::layout::magicDrc {dir top {flat 0}} {

@@ -83,15 +83,10 @@ proc prawn::opamplayout::generate {design dir {magic 0} {vars {}}} {
     set devs [devices $sp]
     file mkdir $dir
     set dir [file normalize $dir]
-    set devfile [file join $dir opamp_devices.tcl]
-    prawn::util::writeAtomic $devfile "set ::opamp_devices [list $devs]\nset ::opamp_ports [list [ports $sp]]\n"
-    set mapfile [file join $dir $top.map]
-    file delete $mapfile
     set t0 [clock milliseconds]
-    set gds [prawn::layout::runMagic [generator] $top $dir $magic [concat [list devfile $devfile mapfile $mapfile] $vars]]
+    lassign [prawn::layout::runMapped [generator] $top $dir \
+        "set ::opamp_devices [list $devs]\nset ::opamp_ports [list [ports $sp]]\n" $magic $vars] gds map
     set n [prawn::layout::fixGds $gds $gds [file join $dir fix]]
-    if {![file exists $mapfile]} { prawn::util::fail "the op-amp generator wrote no map $mapfile" }
-    set map [prawn::util::slurp $mapfile]
     editGds $gds $gds [file join $dir mark] [markerOps $map]
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
     dict create gds $gds map $map seconds $secs rppd $n dir $dir
@@ -157,6 +152,19 @@ proc prawn::opamplayout::shieldCheck {gds top dir} {
 # disagreement without a known reason, no LVS match, an rppd count off the
 # schematic's (rppd: {layout N schematic N}), ring or shield problems.
 proc prawn::opamplayout::verdict {drc magic lvs rppd ring shield} {
+    lassign [toolFailures $drc $magic $lvs] fail dis
+    if {[dict get $rppd layout] != [dict get $rppd schematic]} {
+        lappend fail "rppd: [dict get $rppd layout] extracted, the schematic has [dict get $rppd schematic]"
+    }
+    if {![dict get $ring pass]} { lappend fail "ring check: [join [dict get $ring problems] {; }]" }
+    if {![dict get $shield pass]} { lappend fail "shield check: [join [dict get $shield problems] {; }]" }
+    list $fail $dis
+}
+
+# The failures of the kit's DRC and LVS and Magic's DRC, one line each,
+# and Magic's disagreements with the kit deck ({rule kit magic reason}
+# ...; a disagreement on a rule without a known reason is a failure).
+proc prawn::opamplayout::toolFailures {drc magic lvs} {
     variable magicReasons
     set fail {}
     if {![dict get $drc clean]} {
@@ -173,11 +181,6 @@ proc prawn::opamplayout::verdict {drc magic lvs rppd ring shield} {
         set what [expr {[dict get $lvs error] ne "" ? [dict get $lvs error] : "[llength [dict get $lvs nets]] nets, [llength [dict get $lvs devices]] devices, [llength [dict get $lvs pins]] pins unmatched"}]
         lappend fail "kit LVS: no match ($what)"
     }
-    if {[dict get $rppd layout] != [dict get $rppd schematic]} {
-        lappend fail "rppd: [dict get $rppd layout] extracted, the schematic has [dict get $rppd schematic]"
-    }
-    if {![dict get $ring pass]} { lappend fail "ring check: [join [dict get $ring problems] {; }]" }
-    if {![dict get $shield pass]} { lappend fail "shield check: [join [dict get $shield problems] {; }]" }
     list $fail $dis
 }
 

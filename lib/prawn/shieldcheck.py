@@ -11,6 +11,8 @@
 #                 the rectangle (the shield runs next to what it guards)
 #   KIND under    a shape of one of NETS on the metal above LAYER lies
 #                 over the rectangle
+#   KIND over     a shape of one of NETS on a metal below LAYER lies
+#                 under the rectangle
 #   KIND between  every shape of NETS lies above the rectangle and every
 #                 shape of NETS2 below it (the shield parts the two)
 # Usage: python3 shieldcheck.py LAYOUT.gds TOPCELL
@@ -122,6 +124,9 @@ def main(path, top):
         elif kind == "under":
             i = order.index(lname)
             guard = i + 1 < len(order) and any(not (shapes_of(g, order[i + 1]) & rb).is_empty() for g in guards)
+        elif kind == "over":
+            i = order.index(lname)
+            guard = any(not (shapes_of(g, order[k]) & rb).is_empty() for g in guards for k in range(i))
         elif kind == "between":
             def allside(nets, above):
                 found = False
@@ -148,6 +153,7 @@ def main(path, top):
         if present and not guard:
             what = {"beside": "has none of %s beside it" % ",".join(guards),
                     "under": "has none of %s over it" % ",".join(guards),
+                    "over": "has none of %s under it" % ",".join(guards),
                     "between": "does not part %s (above) from %s (below)" % (",".join(guards), ",".join(other))}
             problems.append("shield %s: the %s %s" % (name, where, what.get(kind, "guards nothing")))
     for p in problems:

@@ -1,0 +1,231 @@
+# The stage's layout, first piece (issue 13): the MDAC's common-centroid
+# MIM array (blocks/stage/caparray.tcl) drawn from the design's stage.sp
+# and mdac.sp (every size read, nothing retyped), its LVS reference, and
+# its sign-off: the kit's full DRC, Magic's DRC beside it, the kit's LVS,
+# the dummy-ring check (capring.py) and the shield check (shieldcheck.py).
+namespace eval prawn::stagelayout {
+    # the array's capacitors: the pattern's letters -> the stage's
+    # instances (blocks/stage/stage.sp.in)
+    variable caps {A xcsp B xcfp C xcsn D xcfn}
+    # units per capacitor: four, the fewest that lets the 4 x 4 Latin
+    # square give each capacitor one unit in every row and column (the
+    # generator's pattern). For the committed design (cs_s = cf_s = 20.35)
+    # a unit is 10.15 um, where the perimeter term is 2.5 % of a unit's
+    # capacitance (5 % at 5 um with 16 units): the kit's MIM is efficient
+    # and its edge variation small there, and the array stays 4 x 4.
+    variable units 4
+    # the dummies' net (both plates)
+    variable dummyNet vss
+    variable top caparray
+}
+
+proc prawn::stagelayout::generator {} {
+    prawn::util::root blocks stage caparray.tcl
+}
+
+# The four capacitors of the design folder DESIGN's stage (stage.sp with
+# mdac.sp and opamp.sp), split into units: dict letter -> {name top bot
+# side (um, the schematic's square side) c (F, the kit's area and
+# perimeter terms) n (units) u (unit side, um, on the 10 nm grid of the
+# kit's generator) cu (F, n units of side u)}.
+proc prawn::stagelayout::capacitors {design} {
+    variable caps; variable units
+    set files [lmap f {stage.sp mdac.sp opamp.sp} {file join $design $f}]
+    foreach f $files { if {![file isfile $f]} { prawn::util::fail "no design file '$f' (prawn design writes it)" } }
+    if {[catch {prawn::spice::parse [lmap f $files {prawn::util::slurp $f}]} c]} { prawn::util::fail "$design: $c" }
+    if {[catch {prawn::spice::flatten $c stage} devs]} { prawn::util::fail "$design: stage: $devs" }
+    set out {}
+    dict for {letter name} $caps {
+        set d [lsearch -inline -index 0 $devs $name]
+        if {$d eq ""} { prawn::util::fail "the design's stage has no capacitor '$name'" }
+        lassign $d - type nets vals
+        if {$type ne "cap_cmim"} { prawn::util::fail "$name is a $type, not a cap_cmim" }
+        set w [expr {[dict get $vals w]*1e6}]; set l [expr {[dict get $vals l]*1e6}]
+        set m [expr {[dict exists $vals m] ? [dict get $vals m] : 1}]
+        if {abs($w-$l) > 1e-6 || $m != 1} { prawn::util::fail "$name: w $w l $l m $m (the array splits one square capacitor)" }
+        set cap [prawn::bench::mimCap $w]
+        set u [format %.2f [prawn::bench::mimSide [expr {$cap/$units}]]]
+        lassign $nets top bot
+        dict set out $letter [dict create name $name top $top bot $bot side [format %.2f $w] c $cap n $units u $u \
+            cu [expr {$units*[prawn::bench::mimCap $u]}]]
+    }
+    return $out
+}
+
+# The cell's ports: the top-plate nets, the bottom-plate nets, the
+# dummies' net.
+proc prawn::stagelayout::ports {caps} {
+    variable dummyNet
+    set t {}; set b {}
+    foreach l [lsort [dict keys $caps]] {
+        set c [dict get $caps $l]
+        if {[dict get $c top] ni $t} { lappend t [dict get $c top] }
+        if {[dict get $c bot] ni $b} { lappend b [dict get $c bot] }
+    }
+    concat $t $b [list $dummyNet]
+}
+
+# The dummy unit: the first capacitor's unit side, on the dummies' net.
+proc prawn::stagelayout::dummy {caps} {
+    variable dummyNet
+    dict create u [dict get $caps [lindex [lsort [dict keys $caps]] 0] u] net $dummyNet
+}
+
+# Dummy units of the ring around an R x C array: 2(R + C) + 4.
+proc prawn::stagelayout::ringCount {rows cols} { expr {2*($rows + $cols) + 4} }
+
+# The LVS reference of the array (SPICE, written to FILE): the four
+# capacitors as the stage writes them (instance, top net, bottom net),
+# each as its n units of side u, m = n (the kit's LVS combines parallel
+# units of equal w and l into one device with m); the dummies as the kit
+# extracts them: not at all. Measured (KLayout 0.30, the kit's deck, with
+# and without --no_simplify): a cap_cmim whose two plates lie on one net
+# is dropped from the extracted netlist, so the 20 dummies on vss leave
+# no device (the extracted devices are numbered around the gaps they
+# leave), and a reference that lists them as "xdummy vss vss cap_cmim
+# m=20" does not match (one device and the net vss unmatched). They are
+# written here as a comment; the ring check (capring.py) holds them.
+proc prawn::stagelayout::reference {caps rows cols file} {
+    variable top
+    set d [dummy $caps]
+    set L [list "* $top: the MDAC capacitors as units (PRAWN, prawn::stagelayout::reference)" \
+        ".subckt $top [join [ports $caps] { }]"]
+    foreach l [lsort [dict keys $caps]] {
+        set c [dict get $caps $l]
+        lappend L [format "%s %s %s cap_cmim w=%su l=%su m=%d" [dict get $c name] [dict get $c top] [dict get $c bot] \
+            [dict get $c u] [dict get $c u] [dict get $c n]]
+    }
+    lappend L [format "* dummies, both plates on %s, not extracted by the kit's LVS: %d units of w=%su l=%su" \
+        [dict get $d net] [ringCount $rows $cols] [dict get $d u] [dict get $d u]]
+    lappend L ".ends $top"
+    prawn::util::writeAtomic $file "[join $L \n]\n"
+    return $file
+}
+
+# Draw the array of design folder DESIGN in DIR: DIR/caparray.gds (shield
+# markers added), DIR/caparray.map. With magic 1 also Magic's own DRC of
+# the cell; vars: more variables for the generator (pattern). Returns a
+# dict: gds map caps seconds dir.
+proc prawn::stagelayout::generate {design dir {magic 0} {vars {}}} {
+    variable top
+    set caps [capacitors $design]
+    file mkdir $dir
+    set dir [file normalize $dir]
+    set t0 [clock milliseconds]
+    lassign [prawn::layout::runMapped [generator] $top $dir \
+        "set ::caparray_caps [list $caps]\nset ::caparray_dummy [list [dummy $caps]]\nset ::caparray_ports [list [ports $caps]]\n" \
+        $magic $vars] gds map
+    prawn::opamplayout::editGds $gds $gds [file join $dir mark] [prawn::opamplayout::markerOps $map]
+    dict create gds $gds map $map caps $caps seconds [expr {([clock milliseconds]-$t0)/1000.0}] dir $dir
+}
+
+# The dummy-ring check (capring.py) of a GDS. Returns a dict: pass, units
+# (count), active, dummies, ring {positions N held M}, problems.
+proc prawn::stagelayout::ringCheck {gds top dir} {
+    variable dummyNet
+    if {![file readable $gds]} { prawn::util::fail "no GDS $gds" }
+    set text [prawn::layout::klayoutScript capring.py $dir [file normalize $gds] $top $dummyNet]
+    set res [dict create pass 0 units 0 active 0 dummies 0 ring {} problems {}]
+    set verdict ""
+    foreach line [split $text \n] {
+        switch -regexp -matchvar m -- $line {
+            {^units (\d+) active (\d+) dummies (\d+)$} {
+                dict set res units [lindex $m 1]; dict set res active [lindex $m 2]; dict set res dummies [lindex $m 3]
+            }
+            {^ring positions (\d+) held (\d+)$} { dict set res ring [dict create positions [lindex $m 1] held [lindex $m 2]] }
+            {^problem (.*)$} { dict lappend res problems [lindex $m 1] }
+            {^verdict (\S+)$} { set verdict [lindex $m 1] }
+        }
+    }
+    if {$verdict eq ""} { prawn::util::fail "capring.py gave no verdict (log [prawn::sim::log $dir klayout])" }
+    dict set res pass [expr {$verdict eq "pass"}]
+    return $res
+}
+
+# The failures of a sign-off, one line each, and Magic's disagreements
+# with the kit deck ({rule kit magic reason} ...; the reasons are the
+# op-amp sign-off's: a rule without one fails).
+proc prawn::stagelayout::verdict {drc magic lvs ring shield} {
+    lassign [prawn::opamplayout::toolFailures $drc $magic $lvs] fail dis
+    if {![dict get $ring pass]} { lappend fail "dummy ring: [join [dict get $ring problems] {; }]" }
+    if {![dict get $shield pass]} { lappend fail "shield: [join [dict get $shield problems] {; }]" }
+    list $fail $dis
+}
+
+# Sign-off of the array of design folder DESIGN, everything under DIR:
+# generation, the reference, the kit's full DRC, Magic's DRC, the kit's
+# LVS, the ring and shield checks. Returns a dict: pass failures gen drc
+# magic disagree lvs ring shield cpu reference.
+proc prawn::stagelayout::signoff {design dir} {
+    variable top
+    set dir [file normalize $dir]
+    file mkdir $dir
+    set gen [generate $design [file join $dir layout]]
+    set gds [dict get $gen gds]
+    lassign [dict get $gen map grid] cols rows
+    set sp [reference [dict get $gen caps] [expr {$rows-2}] [expr {$cols-2}] [file join $dir $top.sp]]
+    set cdl [prawn::signoff::cdl [list $sp] $top [file join $dir $top.cdl]]
+    set drc [prawn::signoff::drc $gds $top [file join $dir drc]]
+    set magic [prawn::signoff::magicDrc $gds $top [file join $dir magicdrc]]
+    set lvs [prawn::signoff::lvs $gds $cdl $top [file join $dir lvs]]
+    set ring [ringCheck $gds $top [file join $dir ring]]
+    set shield [prawn::opamplayout::shieldCheck $gds $top [file join $dir shield]]
+    set cpu {}
+    foreach {k runs} {gen {layout magic layout/mark klayout} drc {drc klayout} magic {magicdrc magic} lvs {lvs klayout lvs/xref klayout} checks {ring klayout shield klayout}} {
+        set sum 0.0
+        foreach {d t} $runs { set sum [expr {$sum + [prawn::opamplayout::cpuOf [file join $dir $d] $t]}] }
+        dict set cpu $k [format %.1f $sum]
+    }
+    lassign [verdict $drc $magic $lvs $ring $shield] fail dis
+    dict create pass [expr {![llength $fail]}] failures $fail gen [dict remove $gen map] drc $drc magic $magic \
+        disagree $dis lvs $lvs ring $ring shield $shield cpu $cpu reference $sp cdl $cdl
+}
+
+# Short text report of a sign-off result.
+proc prawn::stagelayout::report {res} {
+    set g [dict get $res gen]
+    set L [list "caparray sign-off (blocks/stage/caparray.tcl)"]
+    dict for {l c} [dict get $g caps] {
+        lappend L [format "  %s %s %s: %s um square (%.1f fF) as %d units of %s um, m = %d (%.1f fF, %+.3f %%)" \
+            [dict get $c name] [dict get $c top] [dict get $c bot] [dict get $c side] [expr {[dict get $c c]*1e15}] \
+            [dict get $c n] [dict get $c u] [dict get $c n] [expr {[dict get $c cu]*1e15}] \
+            [expr {100*([dict get $c cu]/[dict get $c c]-1)}]]
+    }
+    set ok {{v} {expr {$v ? "pass" : "FAIL"}}}
+    set d [dict get $res drc]; set m [dict get $res magic]; set v [dict get $res lvs]; set c [dict get $res cpu]
+    lappend L [format "  kit DRC (main + maximal, no density): %s, %d markers (%.1f s wall, %s s CPU)" \
+        [apply $ok [dict get $d clean]] [dict get $d total] [dict get $d seconds] [dict get $c drc]]
+    dict for {r n} [dict get $d rules] { lappend L "    $r: $n" }
+    lappend L [format "  Magic drc(full), flattened: %d markers (%.1f s)" [dict get $m total] [dict get $m seconds]]
+    foreach x [dict get $res disagree] {
+        lassign $x r a b why
+        lappend L "    disagree: $r: kit $a, Magic $b[expr {$why eq "" ? " (no known reason)" : " (known: the op-amp sign-off's reason)"}]"
+    }
+    lappend L [format "  kit LVS: %s (%.1f s); extracted: %s" [expr {[dict get $v match] ? "match" : "NO MATCH"}] \
+        [dict get $v seconds] [dict get $v counts]]
+    set r [dict get $res ring]
+    lappend L "  dummy ring: [apply $ok [dict get $r pass]], [dict get $r units] units ([dict get $r active] active, [dict get $r dummies] dummies), ring [dict get $r ring]"
+    lappend L "  shield: [apply $ok [dict get $res shield pass]], [llength [dict get $res shield shields]] pieces"
+    lappend L "  verdict: [expr {[dict get $res pass] ? "PASS" : "FAIL"}]"
+    foreach f [dict get $res failures] { lappend L "    - $f" }
+    join $L \n
+}
+
+# bin/prawn caparray TARGET ?-design DIR? ?-out DIR?: the design (written
+# from the target unless given), the array's sign-off under -out (default
+# build/caparray/<target>); prints the report, returns the result.
+proc prawn::stagelayout::run {target args} {
+    set o [dict merge {-design {} -out {}} $args]
+    set t [prawn::size::readTarget $target]
+    set design [dict get $o -design]
+    if {$design eq ""} {
+        set design [prawn::util::build design [dict get $t name]]
+        prawn::bench::writeDesign $t [prawn::size::analyse $t] $design
+    }
+    set out [file normalize [expr {[dict get $o -out] ne "" ? [dict get $o -out] : [prawn::util::build caparray [dict get $t name]]}]]
+    set res [signoff $design $out]
+    set rep [report $res]
+    prawn::util::writeAtomic [file join $out caparray_signoff.txt] "$rep\n"
+    puts $rep
+    return $res
+}
