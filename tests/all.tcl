@@ -22,7 +22,7 @@ set env(PRAWN_SHARED) [file join [fileutil::tempdir] prawn-shared-[pid]]
 file mkdir $env(PRAWN_SHARED)
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 # the long files first, so that the short ones fill the other slot
-set first {stage.test worst.test opamp_layout.test signoff.test check.test extract.test layout.test views.test datasheet.test}
+set first {stage.test worst.test opamp_layout.test signoff.test check.test extract.test layout.test views.test caparray.test datasheet.test}
 set files [lsort -command [list apply {{first a b} {
     set ia [lsearch $first [file tail $a]]; set ib [lsearch $first [file tail $b]]
     if {$ia < 0} { set ia 99 }

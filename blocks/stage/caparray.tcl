@@ -332,7 +332,7 @@ proc caparray::draw {} {
             set yb [dict get $busY $n]
             set r [wire m3 [g m3w] $x $yt $x $yb]
             via m2 m3 $x $yb
-            dict lappend S m3 [list $n $ch [list [lindex $r 0] $yt [lindex $r 2] $Y0]]
+            dict lappend S m3 [list $n $ch [list [lindex $r 0] $Y0 [lindex $r 2] $yt]]
             dict lappend busX $n $x
         }
     }
@@ -368,7 +368,7 @@ proc caparray::draw {} {
         if {![dict exists $S pins $p]} { fail "caparray: port '$p' has no pin in the layout" }
         pin $p {*}[dict get $S pins $p]
     }
-    dict create bbox [list $X0 [expr {$ybot - [llength $order]*[g busp]}] $X1 $Y1] pitch [list $px $py] \
+    dict create bbox [list $X0 [snap [expr {$ybot - [llength $order]*[g busp]}]] $X1 $Y1] pitch [list $px $py] \
         grid [list [expr {$C+2}] [expr {$R+2}]] plate $b unit $u units [dict get $S units] \
         lines [dict get $S tm1] m3 [dict get $S m3] lineX $lineX busY $busY mesh $mesh \
         shields [dict get $S shields] pins [dict get $S pins] tops [list $t1 $t2] pattern $pattern

@@ -8,6 +8,7 @@
 #                            L/D (the shapes merged where they are cut)
 #   delinst X1 Y1 X2 Y2      every instance of the top cell whose box lies
 #                            inside the box
+#   moveinst X1 Y1 X2 Y2 DX DY  every such instance moved by DX DY
 #   clear L/D                every shape and text of L/D in the top cell
 # Usage: python3 gdsedit.py IN.gds OUT.gds OPSFILE ; prints one line per
 # operation ("op N ...: K shapes"), then "done N". An operation that
@@ -68,6 +69,13 @@ def main(src, dst, opsfile):
             k = len(hit)
             for i in hit:
                 i.delete()
+        elif op == "moveinst":
+            b = box(w[1:5])
+            d = db.Vector(int(round(float(w[5]) / dbu)), int(round(float(w[6]) / dbu)))
+            hit = [i for i in top.each_inst() if i.bbox().inside(b)]
+            k = len(hit)
+            for i in hit:
+                i.transform(db.Trans(d))
         else:
             sys.exit("gdsedit.py: unknown operation '%s'" % op)
         if k == 0:
