@@ -2,13 +2,14 @@
 # sign-off (prawn::stagelayout) on the committed design, as `prawn design`
 # writes it from targets/adc10b20m.tcl: generation, the kit's full DRC,
 # Magic's DRC, the kit's LVS against the capacitors as units, the
-# dummy-ring check (capring.py), the shield check (shieldcheck.py). Then
-# the planted faults, each on a copy of the signed-off GDS edited by
+# dummy-ring check (capring.py), the shield check (shieldcheck.py). Then a
+# perturbed design (other capacitors) drawn and signed off the same way;
+# then the planted faults, each on a copy of the signed-off GDS edited by
 # gdsedit.py: two units closer than MIM.b (DRC), a bottom plate strapped
 # to the other half (LVS), dummies removed (ring check), a piece of the
 # top-plate shield removed (shield check); then bad input.
-# Time: about 1 min on 2 cores (two kit DRC runs of 10-15 s, two LVS runs
-# of 4-5 s, the rest a few seconds).
+# Time: 1 min 17 s on 2 cores with the machine loaded (three kit DRC runs
+# of 10-18 s, three LVS runs of 4-6 s, the rest a few seconds).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require fileutil
 
@@ -117,6 +118,19 @@ test caparray-shield-1 {the top-plate shield: every TopMetal1 line of tn and tp 
     foreach p [dict get $s shields] { dict incr kinds [dict get $p kind] }
     list [dict get $s pass] $kinds [lsort -unique [lmap p [dict get $s shields] {dict get $p net}]] [dict get $res pass]
 } -result {1 {under 10 over 16} vss 1}
+
+# By hand, as in caparray-feature-1: noise_split 0.16 sizes Cs = Cf =
+# 859 fF, a 23.88 um square (mdac.sp): 1.5 x 570.25 + 0.16 x 23.88 =
+# 859.20 fF; a quarter, 214.80 fF, is u = (-0.16 + sqrt(0.0256 + 6 x
+# 214.80))/3 = 11.913, drawn 11.91.
+test caparray-robust-1 {a perturbed design (noise_split 0.16: Cs = Cf = 23.88 um in mdac.sp) drawn by the same generator: units of 11.91 um, the array larger; the kit's full DRC finds nothing, LVS matches, the ring and the shield checks pass} -body {
+    set pert [variant targets/adc10b20m.tcl pert.tcl {{^name\s.*$} {name adc10b20m_pert} {^noise_split\s.*$} {noise_split     0.16}}]
+    set pdesign [file join $dir pdesign]
+    exec [info nameofexecutable] [file join $::prawnroot bin prawn] design $pert $pdesign
+    set p [prawn::stagelayout::signoff $pdesign [file join $dir pert]]
+    list [lsort -unique [lmap {l c} [dict get $p gen caps] {list [dict get $c side] [dict get $c u]}]] \
+        [dict get $p drc clean] [dict get $p lvs match] [dict get $p ring pass] [dict get $p shield pass] [dict get $p pass]
+} -result {{{23.88 11.91}} 1 1 1 1 1}
 
 # By hand: the two MIMs sit px - u = 16.85 - 10.15 = 6.70 apart (the
 # map's pitch); moving the left one 6.20 to the right leaves 0.50 < 0.60
