@@ -191,6 +191,14 @@ test caparray-fault-3 {planted fault: one dummy removed, at a corner and at a si
     set out
 } -result {0 {positions 20 held 19} 1 1 0 {positions 20 held 19} 1 1}
 
+test caparray-fault-5 {planted fault: a 2 x 2 um Activ rectangle under one unit's MIM: the ring check fails naming MIM over Activ at that rectangle, and only that} -body {
+    lassign [prawn::layout::center [dict get [unitAt 2 2] mim]] x y
+    set b [format "%.3f %.3f %.3f %.3f" [expr {$x-1}] [expr {$y-1}] [expr {$x+1}] [expr {$y+1}]]
+    set g [plant active [list "add 1/0 $b"]]
+    set r [prawn::stagelayout::ringCheck $g caparray [file join $dir fault active ring]]
+    list [dict get $r pass] [llength [dict get $r problems]] [expr {[lindex [dict get $r problems] 0] eq "MIM over Activ at $b"}]
+} -result {0 1 1}
+
 test caparray-fault-4 {planted fault: the Metal5 mesh cut for 3 um under one tn channel line (at a unit column's centre): the shield check fails naming that piece, and only it} -body {
     set t [lsearch -inline -index 1 [dict get $map lines] line]
     lassign $t net - r

@@ -14,9 +14,12 @@
 #            spacing of the centres in x and in y)
 #   block    the lattice rectangle the active units span
 #   ring     the lattice positions one step around the block
+#   under    layers no MIM may lie over (signoff-notes item 11, kit
+#            issues #96 and #958): Activ 1/0, GatPoly 5/0, SalBlock 28/0,
+#            HeatRes 52/0, EXTBlock 111/0, PolyRes 128/0
 # Rule: every unit on the lattice; every position of the block holds an
 # active unit; every position of the ring holds a dummy whose MIM is the
-# size of an active unit's.
+# size of an active unit's; no MIM over a layer of "under".
 #
 # Usage: python3 capring.py LAYOUT.gds TOPCELL DUMMYNET
 # Printout, one record a line (coordinates in um):
@@ -33,6 +36,8 @@ METALS = [((8, 0), (8, 25)), ((10, 0), (10, 25)), ((30, 0), (30, 25)), ((50, 0),
           ((67, 0), (67, 25)), ((126, 0), (126, 25)), ((134, 0), (134, 25))]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
 MIM, VMIM = (36, 0), (129, 0)
+UNDER = [("Activ", (1, 0)), ("GatPoly", (5, 0)), ("SalBlock", (28, 0)), ("HeatRes", (52, 0)),
+         ("EXTBlock", (111, 0)), ("PolyRes", (128, 0))]
 TOL = 0.01
 
 
@@ -161,6 +166,14 @@ def main(path, top, dummy):
         else:
             held += 1
     print("ring positions %d held %d" % (len(ring), held))
+    for lname, lay in UNDER:
+        li = ly.find_layer(*lay)
+        if li is None:
+            continue
+        over = region & db.Region(cell.begin_shapes_rec(li))
+        if not over.is_empty():
+            b = over.bbox()
+            problems.append("MIM over %s at %.3f %.3f %.3f %.3f" % (lname, b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu))
     for q in problems:
         print("problem " + q)
     print("verdict " + ("pass" if not problems else "fail"))
