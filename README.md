@@ -134,11 +134,12 @@ machine (8 cores) `make stage` takes about 10 minutes: the sign-off
 | path | what |
 |---|---|
 | `bin/prawn` | command-line front end (`prawn help`) |
-| `lib/prawn/` | the Tcl package: `util`, `sim` (the one job runner of every external tool run: ngspice, Magic, KLayout, OpenVAF, xschem, klayout-pex; progress, exit status, logs, CPU seconds), `signoff` (CDL for the kit's LVS, kit DRC and LVS with verdicts from their databases, Magic DRC as second opinion), `layout` (Magic Tcl primitives: devices, rows with dummies, common-centroid pairs, guard rings, rppd that survives to GDS, MIM, routing, pins; the guard-ring check), `opamplayout` (the op-amp's sign-off run and report), `extract` (klayout-pex extraction into a design folder the benches run), `meas` (measurement arithmetic: the coherent FFT), `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table, `spec/unmet.md`, the release rule), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches), `check` (the checker), `spice` (netlists read as data, flattened and compared as graphs), `views` (xschem symbols and schematics), `model` (the stage model's parameters and agreement bench) |
+| `lib/prawn/` | the Tcl package: `util`, `sim` (the one job runner of every external tool run: ngspice, Magic, KLayout, OpenVAF, xschem, klayout-pex; progress, exit status, logs, CPU seconds), `signoff` (CDL for the kit's LVS, kit DRC and LVS with verdicts from their databases, Magic DRC as second opinion), `layout` (Magic Tcl primitives: devices, rows with dummies, common-centroid pairs, guard rings, rppd that survives to GDS, MIM, routing, pins; the guard-ring check), `opamplayout` (the op-amp's sign-off run and report), `stagelayout` (the MDAC capacitor array's units, LVS reference and sign-off; `capring.py` its dummy-ring check), `extract` (klayout-pex extraction into a design folder the benches run), `meas` (measurement arithmetic: the coherent FFT), `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table, `spec/unmet.md`, the release rule), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches), `check` (the checker), `spice` (netlists read as data, flattened and compared as graphs), `views` (xschem symbols and schematics), `model` (the stage model's parameters and agreement bench) |
 | `blocks/char/char.sp.in` | the ngspice control script template for the device sweeps |
 | `blocks/opamp/` | the op-amp topology (`opamp.sp.in`, hand-written SPICE), the bench circuits (`loop.cir.in`, `flip.cir.in`) and their ngspice control scripts (`ac`, `settle`, `flip`, `cmfb`, `tian` `.ctl.in`) |
 | `blocks/stage/` | the stage topology (`stage.sp.in`: MDAC, bootstraps, comparators, logic), the stage bench circuit (`stage.cir.in`), the comparator offset bench (`compoff.cir.in`), the switch characterization deck (`ron.sp.in`), the behavioural model (`stage_model.va`) and the stage's xschem symbol (`stage.sym`; the op-amp's is `blocks/opamp/opamp.sym`) |
 | `blocks/opamp/layout.tcl` | the op-amp's Magic Tcl layout generator (floor plan in its header; tables, then one loop) |
+| `blocks/stage/caparray.tcl` | the MDAC capacitors' common-centroid MIM array generator (pattern, floor plan and shield in its header); `lib/prawn/stagelayout.tcl` signs it off |
 | `reports/` | short committed reports (the op-amp full-form check, the short check of op-amp and stage, the op-amp's sign-off `opamp_signoff.md`) |
 | `tables/` | committed device tables, one per device, corner and temperature |
 | `targets/adc10b20m.tcl` | the default target: 10 bit, 20 MS/s, 1.5 bit/stage, 1 Vpp diff, 1.2 V |
@@ -160,6 +161,7 @@ prawn size TARGET
 prawn design TARGET ?DIR?
 prawn check TARGET ?-form short|full? ?-design DIR? ?-corners LIST? ?-benches LIST? ?-seeds N? ?-extracted DIR?
 prawn signoff TARGET ?-design DIR? ?-out DIR? ?-commit 1? ?-extract 0|1?
+prawn caparray TARGET ?-design DIR? ?-out DIR?
 prawn views TARGET ?-design DIR? ?-out DIR? ?-commit 1?
 prawn model TARGET ?-design DIR? ?-check FILE? ?-out DIR?
 prawn spec ?SPECFILE?
@@ -638,6 +640,76 @@ analysis and the plan (a CMFB rework).
 | `fault-6`, `-7`, `-8` | gate shield tracks removed; the inp route's plate floating; a clock line run below the clock wall | the shield check |
 | `check-extracted-2` (`tests/check.test`) | 1 pF on each stage-1 output in a copy of the extracted op-amp | the extracted phase margin alone; the schematic passes |
 
+
+## The MDAC's capacitor array (release 0.3, part 2, first piece)
+
+The stage's four MDAC capacitors (`xcsp tn bsp`, `xcfp tn bfp`, `xcsn tp
+bsn`, `xcfn tp bfn` of `blocks/stage/stage.sp.in`) as one common-centroid
+`cap_cmim` array, cell `caparray`, drawn by `blocks/stage/caparray.tcl`
+(Magic, the kit's `cap_cmim` generator) and signed off by
+`prawn::stagelayout` (`prawn caparray TARGET`; report in
+`build/caparray/<target>/caparray_signoff.txt`). The rest of the stage
+(switches, comparators, logic, the whole stage's sign-off and extraction)
+is still to be laid out (`spec/unmet.md`).
+
+- **Units from the sizing**: each capacitor's side is read from the
+  design's `mdac.sp` (through `stage.sp`), its capacitance taken with the
+  kit's area and perimeter terms, and split into 4 square units
+  (`prawn::bench::mimSide`, 10 nm grid): 20.35 µm (624.4 fF) becomes
+  4 × 10.15 µm (624.6 fF, +0.03 %). Four is the fewest units for which a
+  4 × 4 Latin square gives every capacitor one unit in each row and column;
+  at 10 µm the perimeter term is 2.5 % of a unit.
+- **Pattern** (rows top to bottom, A = Cs+, B = Cf+, C = Cs−, D = Cf−):
+  `ABCD / CDAB / BADC / DCBA`: each capacitor once per row and column and
+  point-symmetric about the centre, so all four centroids lie at the
+  array's centre (`caparray-feature-2`: within 5 nm of the drawn MIMs).
+- **Dummy ring**: 20 units of the same size and pitch all round, both
+  plates on vss. Units never abut (the kit does not extract MIMs that
+  touch); they are joined by straps only.
+- **Shield**: every unit sits in a window of a grounded Metal5 mesh
+  (0.6 µm from its plate, Mn.f; 1.2 µm at the sides where the bottom
+  plate's Via4 lies, Magic's MIM.i). The top plates (tn, tp: the op-amp's
+  inputs) run on TopMetal1 only, over the mesh: in each row the tn units
+  strap up and the tp units strap down to lines in the channels, joined on
+  a spine in the left (tn) and right (tp) border. The bottom plates
+  (switched) run under it: a Via4 beside the MIM, a Metal4 jog, a Metal3
+  line per net down each column channel, Metal2 buses below the array.
+  Where they cross, vss Metal5 lies between them.
+- Size 109.8 × 113.7 µm, pitch 16.85 × 18.47 µm; pins tn, tp on
+  TopMetal1 at the top, bsp, bfp, bsn, bfn on Metal2 at the bottom, vss on
+  the mesh.
+
+Sign-off (committed design, 2026-12-16, one core):
+
+| step | verdict | time |
+|---|---|---|
+| kit DRC, main and maximal decks, `--no_density` | 0 markers (`.lyrdb`) | 10–18 s |
+| Magic `drc(full)`, flattened | MIM.e only, 4 per unit (144): the op-amp's known reason (the outline of every `cap_cmim` read back from GDS); nothing else | 1 s |
+| kit LVS against the reference (each capacitor as `w=10.15u l=10.15u m=4`) | match (`.lvsdb`), 4 `cap_cmim` extracted | 4–6 s |
+| dummy ring (`capring.py`: every ring position holds a dummy of the active units' size on vss, the active block full, no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock, PolyRes) | 20 of 20 | < 1 s |
+| shield (`shieldcheck.py`, 26 markers: 10 TopMetal1 pieces over the mesh, 16 Metal3 lines under it) | pass | < 1 s |
+
+The kit's LVS drops a `cap_cmim` whose two plates are on one net (measured,
+with and without `--no_simplify`: the dummies leave gaps in the extracted
+devices' numbering), and a reference that lists the dummies does not
+match; the reference (`prawn::stagelayout::reference`) names them in a
+comment and the ring check holds them. The stage's netlist still writes
+each capacitor as one 20.35 µm device: the whole stage's LVS will need it
+written as the units (`m=4`).
+
+`tests/caparray.test` (13 tests, 1 min 13–17 s on 2 cores with the
+machine loaded): the committed design and a perturbed one (`noise_split`
+0.16: 23.88 µm capacitors, 11.91 µm units by hand) signed off, and the
+planted faults on copies of the GDS:
+
+| test | fault | fails |
+|---|---|---|
+| `fault-1` | one unit moved 6.2 µm towards its neighbour: MIMs 0.5 µm apart | kit DRC: MIM.b once, with TM1.b and MIM.e (by hand: the top plates come 0.9 µm apart, the moved MIM 0.305 µm from the strap left behind) |
+| `fault-2` | a Cs+ unit's bottom plate strapped to bsn (Metal4 jog and Via3 moved, the bsn line carried up) | kit LVS: tn–bsp m = 3 and a tn–bsn device |
+| `fault-3` | a corner and a side dummy removed | the ring check, naming the empty position |
+| `fault-4` | the mesh cut for 3 µm under a tn line | the shield check, naming that piece |
+| `fault-5` | an Activ rectangle under a unit | the ring check: MIM over Activ |
+| `input-1` | a pattern giving Cs+ five units | the generator refuses it |
 
 ## The whole stage (release 0.2, part 2)
 
