@@ -64,9 +64,13 @@ namespace eval caparray {
     # rows top to bottom; letters name the capacitors of ::caparray_caps
     variable pattern {ABCD CDAB BADC DCBA}
     # geometry (um), each value with the kit rule it keeps:
+    #   mimb     MIM to MIM: MIM.b 0.60 ("Min. MIM space", the kit's
+    #            sg13g2_maximal.drc; the main deck's mim table has only
+    #            MIM.c, MIM.d, MIM.gR); the pitch leaves far more (6.7 and
+    #            8.3 um for 10.15 um units), checked below
     #   gap      plate (Metal5) to the mesh above and below: Mn.f 0.6
     #            (Metal5 space where both are over 10 um wide, kept
-    #            everywhere); MIM to MIM is then far over MIM.b 0.6
+    #            everywhere)
     #   gapx     plate to the mesh left and right, where a bottom plate's
     #            Via4 lies: Magic's MIM.i keeps Via4 0.81 from a MIM (the
     #            kit deck has no such rule; kept), so the Via4 sits in a
@@ -85,7 +89,7 @@ namespace eval caparray {
     #            area (0.20) 0.9 from the MIM (the plate's 0.6 + 0.3)
     #   tabw     a dummy's Metal5 tab: Mn.a 0.20
     #   busgap   from the mesh to the first bus line
-    variable geom {gap 0.6 encl 0.6 tmw 1.64 tms 1.64 margin 0.5 m3w 0.3 m3p 0.6 busw 0.3 busp 0.6
+    variable geom {mimb 0.6 gap 0.6 encl 0.6 tmw 1.64 tms 1.64 margin 0.5 m3w 0.3 m3p 0.6 busw 0.3 busp 0.6
         via4out 0.4 gapx 1.2 tabw 1.0 busgap 1.0}
     variable S {}
 }
@@ -159,6 +163,7 @@ proc caparray::draw {} {
     set hstrip [expr {2*[g margin] + 2*[g tmw] + [g tms]}]
     set px [snap [expr {$b + 2*[g gapx] + $vstrip}]]
     set py [snap [expr {$b + 2*[g gap] + $hstrip}]]
+    if {min($px, $py) - $u < [g mimb]} { fail "caparray: units [format %.2f [expr {min($px,$py)-$u}]] apart, under MIM.b [g mimb]" }
     # borders: left and right hold the dummies' pads and a spine, top and
     # bottom the dummies' pads
     set side [expr {2*[g margin] + 2*[g tmw] + [g tms]}]
