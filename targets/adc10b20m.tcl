@@ -38,7 +38,8 @@ t_nonoverlap    1e-9
 # diode replica's 0.33 V: 9 % more than before at every corner, 604 uA at
 # ff/bcs/125C/1.32V against the 600 uA row. I2 = SR (C_L,eff + Cc) is
 # slew-bound: 0.33 gives I2 11 % less (142 uA, now near the gm2 bound)
-# for 10 % more slewing time; measured slew stays over 110 V/us (row 70)
+# for 10 % more slewing time: 571 uA there; measured slew stays over
+# 110 V/us (row 70)
 slew_fraction   0.33
 # next stage scaled down by this factor (pipeline capacitor scaling)
 next_stage_scale 0.5
@@ -130,13 +131,13 @@ bias_branch     0.5
 # capacitance holds near the crossover: 68 deg there before layout, for 3 %
 # more noise; beyond 4 the pole-zero doublet's slow tail costs settling
 # (0.70 LSB at 4.4, ss/wcs/125C/1.32V)
-# 3.2 with slew_fraction 0.33: the smaller gm2 moves Rz = rz_factor/gm2 up
+# 3.0 with slew_fraction 0.33: the smaller gm2 moves Rz = rz_factor/gm2 up
 # by 11 % and with it the resistor's and the output stage's noise above the
-# crossover (0.204 mV at ff/bcs/125C/1.08V at 3.6, over the 0.2 mV row);
-# at 3.2 Rz is back at 1.62 kOhm: 0.198 mV, and 67.8 deg at
-# ss/bcs/27C/1.08V (the output current that the CMFB rework restored gave
-# 3 deg back)
-rz_factor       3.2
+# crossover (0.204 mV at ff/bcs/125C/1.08V at 3.6, over the 0.2 mV row;
+# 0.2002 mV at ff/bcs/125C/1.32V at 3.2); at 3.0 (Rz 1.52 kOhm) 0.198 mV
+# there and 66.8 deg at ss/bcs/27C/1.08V, 2 deg over the reserve that the
+# layout takes (4-5 deg); 2.8 left 65.6 deg and GBW under its reserve
+rz_factor       3.0
 rz_w            1.0
 # -- stage switches and comparators (release 0.2, part 2)
 # signal-dependent tracking error of a sampling switch at Nyquist, as a
