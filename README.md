@@ -286,7 +286,7 @@ and the kit's `rppd` resistor.
 | `inp`, `inn` | differential inputs, common mode `vcmi` |
 | `outp`, `outn` | differential outputs; `outp` follows `inp` |
 | `vcm` | output common-mode reference, 0.6 V (drives only MIM capacitors) |
-| `vcmi` | input common-mode level, 0.55 V: the MDAC's top-plate sampling level; drives one gate (the tail replica of the cascode bias) |
+| `vcmi` | input common-mode level, 0.55 V: the MDAC's top-plate sampling level; drives two gates (the input-device copies `xb9`, of the cascode bias, and `xb1c`, of the stage-1 load bias) |
 | `ibias` | bias current input, 10 µA sourced into the pin; every bias comes from mirrors of it |
 | `p1`, `p1b`, `p2`, `p2b` | CMFB clock phases and complements: `p1` refreshes the CMFB capacitors (sampling phase), `p2` is the amplify phase. The bench feeds them (non-overlapping, 1 ns), also in the whole stage |
 | `cm1`, `cm2` | the two CMFB control nodes, brought out so an AC bench can hold their DC level; left open in use |
@@ -307,7 +307,9 @@ factor widens the noise bandwidth). Two switched-capacitor CMFBs with
 transmission-gate switches: stage 1 holds the first-stage output at the
 gate voltage of a PMOS replica of the output device (so the output current
 is a mirror of the bias), stage 2 holds the output at `vcm`. The replicas
-that set the CMFB rest levels are cascoded like the devices they copy,
+that set the CMFB rest levels are cascoded like the devices they copy
+(the sink that feeds the stage-1 loads' diode through a copy of an input
+device, gate `vcmi`, so that it sits at the tail's own drain voltage),
 and every matched device is a whole number of 2 µm fingers: a 2 µm-wide
 replica of 9.5 µm-finger devices sat 40 mV off in VGS and the output common
 mode 40 mV low. The cascode gate of stage 1 is a low-gm/ID diode on a
@@ -444,6 +446,41 @@ also in the target file or the netlist template):
 - **Sizes on a 10 nm grid, matched pairs in finger multiples** (input pair
   of 4, the rest of 2): the kit's generators draw about the centre, and
   LVS compares sizes exactly.
+
+- **The stage-1 CMFB's replica sink copies an input device (issue 12).**
+  After the layout the extracted op-amp's output common mode failed at
+  the hot corners (27 mV against 25 mV). A DC operating point with the
+  CMFBs at their rest state (`ctl = vbias + sensed CM - vref`) gave the
+  schematic's error without any switching: -18 mV at ff/125 °C/1.32 V,
+  with the stage-1 output 11 mV above `vref1`. The sink `xb1` that feeds
+  the stage-1 loads' diode `xb2` sat under the stage-1 cascodes' gate
+  (`vbnc`): 0.55 V against the tail's 0.30 V, so with the loads mirroring
+  it the loads gave about 5 % more than half the tail's current, which
+  the stage-1 CMFB took up as 11 mV of common mode, and the output
+  devices' gm carried that to the output (×1.6 through the stage-2 CMFB's
+  replica). Its cascode `xb1c` is now a copy of an input device at the
+  same current density with its gate on `vcmi`: `xb1d` sits at the tail's
+  level (0.33 V against 0.30 V), the stage-1 error falls to 1 mV and the
+  output common mode in the worst-case settle bench from 22.7 to 11–12 mV
+  (ff/bcs/125C/1.32V). What is left is stage 2's replica (`xb10` at VSD
+  1.1 V against the output devices' 0.72 V, its cascode in triode: −5 mV
+  static) and the held full-scale residues (−12 mV against the
+  transitions). An ideal level shift putting `xb10`'s drain at `vcm`
+  took the static error at ff/125 °C/1.32 V from −8 to −5 mV only, so it
+  was not added.
+- **Slew allowance 0.33 and nulling resistor 3.0/gm2 after that rework.**
+  With the stage-1 common mode where the replica says, the output devices
+  carry their mirrored current, 9 % more than before (the 0.3 µm device's
+  channel-length modulation at VSD 0.72 V against its diode replica's
+  0.33 V): 604 µA at ff/bcs/125C/1.32V against the 600 µA row. I2 is
+  slew-bound (I2 = SR·(C_L,eff + Cc)); `slew_fraction` 0.33 takes it down
+  11 % (measured slew still over 110 V/µs against 70). The smaller gm2
+  raised Rz = rz_factor/gm2 and the noise above the crossover with it
+  (0.2002 mV at ff/bcs/125C/1.32V with 3.2); `rz_factor` 3.0 gives
+  0.198 mV and 66.8° at ss/bcs/27C/1.08V. Tried on the way: `gbw_margin`
+  1.05–1.13 (GBW under its 165 MHz reserve, or the stage's settling over
+  0.5 LSB at 1.05), `channel_l_out` 0.35 µm (noise 0.204 mV),
+  `rz_factor` 2.8 (65.6°, GBW under its reserve).
 
 Tried and not kept, with what they measured: cascode (Ahuja)
 compensation (65° at the worst corner but 17 % more noise); a lower input
