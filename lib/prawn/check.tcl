@@ -386,10 +386,15 @@ proc prawn::check::run {target args} {
     # Monte Carlo rows, each from its own bench's seeds
     set ge {}; set geop {}; set worst {}; set offs {}; set sset {}; set spurs {}
     set nseeds [dict create ac 0 flip 0 sgain 0 compoff 0 spur 0]
+    # every figure of every seed as measured (signed), for the datasheet's
+    # histograms: one entry per seed label, its benches' figures merged
+    set seedFigures {}
     foreach p $mcPairs {
         lassign $p c b
         dict incr nseeds $b
         set f [figures $t $base $c [list $b]]
+        set slab [prawn::bench::label $c]
+        dict set seedFigures $slab [dict merge [expr {[dict exists $seedFigures $slab] ? [dict get $seedFigures $slab] : {}}] $f]
         if {[dict exists $f gain_error_signed]} { lappend geop [dict get $f gain_error_signed] }
         if {$b eq "ac"} {
             foreach k {psrr_dc psrr_10m} {
@@ -483,7 +488,7 @@ proc prawn::check::run {target args} {
     if {[llength $extLines]} { append text \n [sideBySide $table $extLines] }
     puts $text
     prawn::util::writeAtomic [file join $base check.txt] $text\n
-    prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $nomCorners [list [dict get $nseeds ac] [dict get $nseeds compoff]] $table $secs $allFigures]\n
+    prawn::util::writeAtomic [file join $base check.json] [jsonTable $t $form $nomCorners [list [dict get $nseeds ac] [dict get $nseeds compoff]] $table $secs $allFigures $seedFigures]\n
     set sum [summary $t $form $table $secs [llength $nomCorners] \
         "[join [lmap b {ac flip sgain compoff spur} {string cat [dict get $nseeds $b] " ($b)"}] {, }]"]
     puts $sum
@@ -582,27 +587,36 @@ proc prawn::check::infoText {t info tlab} {
         if {[llength $parts]} { lappend out "$lab: [join $parts {; }]" }
     }
     if {[dict exists $info $tlab power] && [dict exists $info $tlab sndr] && [dict exists $info $tlab noise]} {
-        set d [dict get $info $tlab]
-        set p [dict get $d power]
-        set fs [dict get $t fs]
-        set kT [prawn::eqn::kT 300.0]
-        set psig [expr {([dict get $t vfs_diff]/2.0)**2/2}]
-        set lsb [expr {[dict get $t vfs_diff]/2.0**[dict get $t bits]}]
-        # converter projection: the stage's distortion (FFT), its thermal
-        # noise (noise row) and an ideal N-bit quantizer, with the back end
-        # drawing backend_power_factor times the stage's power
-        set pn [expr {$psig*10**(-[dict get $d sndr]/10.0) + [dict get $d noise]**2 + $lsb*$lsb/12}]
-        set sndr [expr {10*log10($psig/$pn)}]
-        set enob [expr {($sndr-1.76)/6.02}]
-        set snr [expr {$psig/([dict get $d noise]**2)}]
-        set pmin [expr {4*$kT*$snr}]
-        set ptot [expr {$p*(1+[dict get $t backend_power_factor])}]
+        set x [projection $t [dict get $info $tlab]]
         lappend out [format "power at %s: stage %.3g mW (op-amp, CMFB, bias, comparators, logic, bootstraps; clock drivers are the bench's), P/fs = %.3g pJ against (P/fs)min = 4kT*SNR = %.3g pJ (SNR %.1f dB from the noise row), %.0fx the bound" \
-            $tlab [expr {$p*1e3}] [expr {$p/$fs*1e12}] [expr {$pmin*1e12}] [expr {10*log10($snr)}] [expr {$p/$fs/$pmin}]]
+            $tlab [expr {[dict get $x power]*1e3}] [expr {[dict get $x pfs]*1e12}] [expr {[dict get $x pfsmin]*1e12}] [dict get $x snr] [dict get $x ratio]]
         lappend out [format "projected converter: SNDR %.1f dB (stage distortion + thermal noise + %d-bit quantization), ENOB %.2f, power %.3g mW (back end %.1fx the stage), FOM = P/(fs 2^ENOB) = %.3g fJ/conversion-step" \
-            $sndr [dict get $t bits] $enob [expr {$ptot*1e3}] [dict get $t backend_power_factor] [expr {$ptot/($fs*2**$enob)*1e15}]]
+            [dict get $x sndr] [dict get $t bits] [dict get $x enob] [expr {[dict get $x ptot]*1e3}] [dict get $t backend_power_factor] [expr {[dict get $x fom]*1e15}]]
     }
     join $out \n
+}
+
+# The stage's power against the paper's bound and the converter it
+# projects, from one corner's figures d (power, sndr: the FFT's; noise:
+# the noise row): a dict power (W), pfs (J), pfsmin = 4kT*SNR (J), snr
+# (dB, from the noise row), ratio (P/fs over the bound), sndr (dB: the
+# stage's distortion, its thermal noise and an ideal N-bit quantizer),
+# enob, ptot (W: the back end drawing backend_power_factor times the
+# stage), fom (J per conversion step, P/(fs 2^ENOB)).
+proc prawn::check::projection {t d} {
+    set p [dict get $d power]
+    set fs [dict get $t fs]
+    set kT [prawn::eqn::kT 300.0]
+    set psig [expr {([dict get $t vfs_diff]/2.0)**2/2}]
+    set lsb [expr {[dict get $t vfs_diff]/2.0**[dict get $t bits]}]
+    set pn [expr {$psig*10**(-[dict get $d sndr]/10.0) + [dict get $d noise]**2 + $lsb*$lsb/12}]
+    set sndr [expr {10*log10($psig/$pn)}]
+    set enob [expr {($sndr-1.76)/6.02}]
+    set snr [expr {$psig/([dict get $d noise]**2)}]
+    set pmin [expr {4*$kT*$snr}]
+    set ptot [expr {$p*(1+[dict get $t backend_power_factor])}]
+    dict create power $p pfs [expr {$p/$fs}] pfsmin $pmin snr [expr {10*log10($snr)}] ratio [expr {$p/$fs/$pmin}] \
+        sndr $sndr enob $enob ptot $ptot fom [expr {$ptot/($fs*2**$enob)}]
 }
 
 proc prawn::check::formatTable {t form table info secs} {
@@ -623,7 +637,10 @@ proc prawn::check::formatTable {t form table info secs} {
     join $out \n
 }
 
-proc prawn::check::jsonTable {t form corners nmc table secs {figures {}}} {
+# figures: every figure of every nominal corner ({LABEL {KEY VALUE ...}
+# ...}, a value may be a list); seeds: the same of every Monte Carlo seed,
+# written as seed_figures (a key readers before it ignore).
+proc prawn::check::jsonTable {t form corners nmc table secs {figures {}} {seeds {}}} {
     set rows {}
     foreach row $table {
         lassign $row k lab v lim bv unit diff pass sense um
@@ -638,11 +655,16 @@ proc prawn::check::jsonTable {t form corners nmc table secs {figures {}}} {
     json::write object target [json::write string [dict get $t name]] form [json::write string $form] \
         seconds $secs corners [json::write array {*}$cl] mc_seeds [lindex $nmc 0] \
         stage_mc_seeds [lindex $nmc 1] rows [json::write array {*}$rows] \
-        figures [json::write object {*}[dict map {lab f} $figures {
-            json::write object {*}[dict map {k v} $f {
-                json::write array {*}[lmap x $v {prawn::check::jsonNumber $x}]
-            }]
-        }]]
+        figures [jsonFigures $figures] seed_figures [jsonFigures $seeds]
+}
+
+# {LABEL {KEY VALUES ...} ...} as a JSON object of objects of arrays.
+proc prawn::check::jsonFigures {figures} {
+    json::write object {*}[dict map {lab f} $figures {
+        json::write object {*}[dict map {k v} $f {
+            json::write array {*}[lmap x $v {prawn::check::jsonNumber $x}]
+        }]
+    }]
 }
 
 # A number as JSON: null when it is none (Inf, NaN, text).
