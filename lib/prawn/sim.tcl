@@ -1,6 +1,6 @@
 # One job runner for every external tool run: ngspice benches and the
-# characterization, xschem netlisting, OpenVAF, Magic, KLayout and
-# klayout-pex. Every job goes through runJobs: progress on stdout, exit
+# characterization, xschem netlisting, OpenVAF, Magic, KLayout,
+# klayout-pex and gnuplot (the datasheet's plots). Every job goes through runJobs: progress on stdout, exit
 # status, a log beside its deck.
 namespace eval prawn::sim {
     # tool  log file  environment  command line (@DECK@: the job's deck,
@@ -15,6 +15,7 @@ namespace eval prawn::sim {
         openvaf {log openvaf.log env {} argv {openvaf @DECK@ @ARGS@}}
         xschem  {log xschem.log  env {PDK=ihp-sg13g2} argv {xschem -n -s -q -x --rcfile @XSCHEMRC@ -o . @DECK@ @ARGS@}}
         kpex    {log kpex.log    env {PDK=ihp-sg13g2 KPEX_KLAYOUT_EXE=klayout} argv {@KPEX@ extract --gds @DECK@ @ARGS@}}
+        gnuplot {log gnuplot.log env {} argv {gnuplot @DECK@}}
     }
     variable pending 0
     variable lastDone {}
