@@ -13,7 +13,9 @@ package require json
 namespace eval prawn::datasheet {
     # benches run again at the typical corner for their waveforms: the
     # extracted op-amp's AC bench too when the check ran it
-    variable rerun {ac settle}
+    # (the longest first), and the stage's residue transfer, a bench of
+    # its own (prawn::stage residue) at typical
+    variable rerun {residue settle ac}
     # figures a run again must give back to the check's typical corner
     # (relative): the deck is the check's own, wrdata added
     variable reproduce {ac {dc_gain phase_margin gbw} settle {settling slew_rate current}}
@@ -21,6 +23,8 @@ namespace eval prawn::datasheet {
     # picture size (px): the layout's longer side; plots
     variable layoutPx 1400
     variable plotSize {900 520}
+    # plots of two panels, drawn 1.6 times as high
+    variable tallPlots {settle residue}
     # Published pipelined ADCs, only as Murmann's ADC-trends paper
     # (shared/refs/001_721077ae6924cfe4.txt) states them: name, where in
     # the paper, fs (S/s), power (W), SNDR (dB, "" when the paper states
@@ -54,7 +58,7 @@ namespace eval prawn::datasheet {
 # check.json of a check folder (or the file itself) as a dict; JSON null
 # becomes "". One-line error when it is missing or not a check's.
 proc prawn::datasheet::readCheck {path} {
-    if {[file isdirectory $path]} { set path [file join $path check.json] }
+    if {[file extension $path] ne ".json"} { set path [file join $path check.json] }
     if {![file isfile $path]} { prawn::util::fail "no check.json at $path (run prawn check first)" }
     if {[catch {json::json2dict [prawn::util::slurp $path]} j] || ![dict exists $j rows] || ![dict exists $j target]} {
         prawn::util::fail "$path is not a check's result (no rows or target)"
@@ -361,6 +365,11 @@ proc prawn::datasheet::runBenches {t design ext dir} {
     foreach p $plan {
         lassign $p name b dsn
         set d [file join $dir $name]
+        if {$b eq "residue"} {
+            lappend jobs [list "$name [prawn::bench::label $c] (datasheet)" $d [prawn::stage::deck $t residue $c $dsn $d]]
+            lappend dirs $name $d
+            continue
+        }
         set deck [prawn::bench::deck $t $b $c $dsn $d]
         set text [prawn::util::slurp $deck]
         switch -- $b {
@@ -392,6 +401,7 @@ proc prawn::datasheet::reproduced {j t dirs} {
     set typ [typLabel $t]
     foreach {name d} $dirs {
         set b [lindex [split $name _] 0]
+        if {![dict exists $reproduce $b]} continue
         set figs [expr {$name eq "ac_extracted" ? "$typ extracted" : $typ}]
         if {![dict exists $j figures $figs]} continue
         set r [prawn::bench::readResults $d]
@@ -407,9 +417,10 @@ proc prawn::datasheet::reproduced {j t dirs} {
 
 # ---- stage records of the check's run folders
 
-# The residue samples r0.. and decisions of a stage record (fft or spur
-# folder of the check): {x r d} per sample, x the input at the sampling
-# instant (the record's sine: sample 0 at phase 0), d in -1, 0, 1.
+# The residue samples r0.. and decisions of a stage record (the check's
+# fft folder, the datasheet's residue run): {x r d} per sample, x the
+# input at the sampling instant (the residue bench's inputs, or the FFT
+# record's sine: sample 0 at phase 0), d in -1, 0, 1.
 proc prawn::datasheet::record {dir t vdd} {
     lassign [prawn::stage::results $dir] r meta
     if {![dict exists $meta n]} { prawn::util::fail "no stage record in $dir" }
@@ -418,7 +429,11 @@ proc prawn::datasheet::record {dir t vdd} {
     set out {}
     for {set i 0} {$i < $n} {incr i} {
         if {![dict exists $r r$i] || ![dict exists $r dr$i]} { prawn::util::fail "the record in $dir lacks sample $i" }
-        set x [expr {[dict exists $meta amp] ? [dict get $meta amp]*sin(2*$pi*[dict get $meta cycles]*$i/$n) : ""}]
+        if {[dict exists $meta inputs]} {
+            set x [lindex [dict get $meta inputs] $i]
+        } else {
+            set x [expr {[dict get $meta amp]*sin(2*$pi*[dict get $meta cycles]*$i/$n)}]
+        }
         lappend out [list $x [dict get $r r$i] [expr {round([dict get $r dr$i]/$vdd) - 1}]]
     }
     list $out $meta
@@ -449,10 +464,12 @@ proc prawn::datasheet::writeData {path rows} {
 # Run gnuplot scripts (one per plot) in dir: one gnuplot job loading
 # each in turn; each must leave its PNG.
 proc prawn::datasheet::gnuplot {dir scripts} {
-    variable plotSize
+    variable plotSize; variable tallPlots
     set all {}
     dict for {name body} $scripts {
-        set term "set terminal pngcairo size [join $plotSize ,] font 'sans,10' noenhanced\nset output '$name.png'\nset grid\n"
+        lassign $plotSize w h
+        if {$name in $tallPlots} { set h [expr {int($h*1.6)}] }
+        set term "set terminal pngcairo size $w,$h font 'sans,10' noenhanced\nset output '$name.png'\nset grid\n"
         prawn::util::writeAtomic [file join $dir $name.gp] "$term$body\nunset output\n"
         file delete [file join $dir $name.png]
         lappend all "reset" "load '$name.gp'"
@@ -530,7 +547,7 @@ proc prawn::datasheet::plots {j t checkdir runs dir} {
     # stage FFT, from the check's own record
     lassign [spectrum [file join $runDir fft] $t $vdd] sp meta
     writeData [file join $dir fft.dat] [lmap s $sp {list [expr {[lindex $s 0]/1e6}] [lindex $s 1]}]
-    dict set scripts fft "set title 'Stage output, coherent FFT: [dict get $meta n] samples, [dict get $meta cycles] cycles, $typ'\nset xlabel 'frequency (MHz)'\nset ylabel 'dBFS'\nset yrange \[-160:10\]\nplot 'fft.dat' using 1:2 with impulses lw 3 title 'input reconstructed from residue and decisions', '' using 1:2 with points pt 7 notitle"
+    dict set scripts fft "set title 'Stage output, coherent FFT: [dict get $meta n] samples, [dict get $meta cycles] cycles, $typ'\nset xlabel 'frequency (MHz)'\nset ylabel 'dBFS'\nset yrange \[-160:10\]\nplot 'fft.dat' using 1:(-160):(0):(\$2+160) with vectors nohead lw 3 title 'input reconstructed from residue and decisions', '' using 1:2 with points pt 7 notitle"
     dict set captions fft "Spectrum of the stage's record at $typ as the check measured it (its own fft run, `runs/[string map {/ _} $typ]/fft`): the input reconstructed as (residue + d Vref)/2. Check: SNDR [num [apply $fig $tf sndr] dB] dB, SFDR [num [apply $fig $tf sfdr] dB] dB."
 
     # supply spur: nominal and the worst seed of the check
@@ -547,7 +564,7 @@ proc prawn::datasheet::plots {j t checkdir runs dir} {
         lassign [spectrum $d $t $vdd] sp meta
         set bin [expr {[dict get $meta cycles]*[dict get $t fs]/[dict get $meta n]/1e6}]
         writeData [file join $dir spur$i.dat] [lmap s $sp {list [expr {[lindex $s 0]/1e6}] [lindex $s 1]}]
-        lappend plotsp "'spur$i.dat' using (\$1+[expr {0.08*$i}]):2 with impulses lw 4 title '$name'"
+        lappend plotsp "'spur$i.dat' using (\$1+[expr {0.08*$i}]):(-200):(0):(\$2+200) with vectors nohead lw 4 title '$name'"
         incr i
     }
     if {$plotsp eq ""} { prawn::util::fail "the check at [file normalize $checkdir] has no spur record" }
@@ -555,14 +572,18 @@ proc prawn::datasheet::plots {j t checkdir runs dir} {
     set srows [lmap r [dict get $j rows] {expr {[dict get $r row] eq "spur" ? "[cell [dict get $r corner]]: [num [dict get $r measured] dBFS] dBFS" : [continue]}}]
     dict set captions spur "Spectrum of the supply-spur record (the check's own spur runs: nominal devices and the worst Monte Carlo seed); the chain's spur aliases onto the marked bin. Check: [join $srows {; }]."
 
-    # residue transfer from the FFT record, with the decision thresholds
-    lassign [record [file join $runDir fft] $t $vdd] rec meta
+    # residue transfer: the datasheet's residue run across the full scale
+    # and the check's FFT record, with the decision thresholds
+    lassign [record [dict get $runs residue] $t $vdd] rec meta
     writeData [file join $dir residue.dat] [lmap s $rec {list {*}$s}]
+    lassign [record [file join $runDir fft] $t $vdd] frec fmeta
+    writeData [file join $dir residue_fft.dat] [lmap s $frec {list {*}$s}]
     set offs [expr {[dict exists $tf offsets] ? [dict get $tf offsets] : {0 0}}]
     set thh [expr {$vref/4+[lindex $offs 0]}]; set thl [expr {-$vref/4+[lindex $offs 1]}]
     set fs2 [expr {$vref}]
-    dict set scripts residue "set title 'Residue transfer, $typ: the FFT record of the check ([llength $rec] samples over +-[format %.3g [dict get $meta amp]] V)'\nset xlabel 'stage input, differential (V)'\nset ylabel 'residue, differential (V)'\nset xrange \[-$fs2:$fs2\]\nset yrange \[-0.6:0.6\]\nset arrow 1 from [expr {$vref/4}], graph 0 to [expr {$vref/4}], graph 1 nohead dt 2 lc rgb 'gray'\nset arrow 2 from [expr {-$vref/4}], graph 0 to [expr {-$vref/4}], graph 1 nohead dt 2 lc rgb 'gray'\nset arrow 3 from $thh, graph 0 to $thh, graph 1 nohead lc rgb '#c0392b'\nset arrow 4 from $thl, graph 0 to $thl, graph 1 nohead lc rgb '#c0392b'\nset label 'thresholds +-Vref/4 (gray), measured (red)' at graph 0.02, graph 0.95\nf(x) = x < $thl ? 2*x+$vref : (x < $thh ? 2*x : 2*x-$vref)\nset samples 2000\nplot f(x) lw 1 lc rgb 'gray' title 'ideal 2 vin - d Vref', 'residue.dat' using 1:(\$3==1?\$2:1/0) with points pt 7 ps 1.2 title 'd = +1', '' using 1:(\$3==0?\$2:1/0) with points pt 5 ps 1.2 title 'd = 0', '' using 1:(\$3==-1?\$2:1/0) with points pt 9 ps 1.4 title 'd = -1'"
-    dict set captions residue "Residue against input at $typ: the [llength $rec] samples of the check's FFT record (inputs up to 0.5 dB below full scale), each with its decision, over the ideal 1.5-bit transfer; the decision thresholds at +-Vref/4 and as measured by the comparator offset bench (offsets [num [lindex $offs 0] mV] and [num [lindex $offs 1] mV] mV)."
+    set lsb [expr {[dict get $t vfs_diff]/2.0**[dict get $t bits]}]
+    dict set scripts residue "set multiplot layout 2,1 title 'Residue transfer of the stage, $typ: [llength $rec] inputs across the full scale'\nset key bottom right\nset xlabel 'stage input, differential (V)'\nset ylabel 'residue, differential (V)'\nset xrange \[-$fs2:$fs2\]\nset yrange \[-0.6:0.6\]\nset arrow 1 from [expr {$vref/4}], graph 0 to [expr {$vref/4}], graph 1 nohead dt 2 lc rgb 'gray'\nset arrow 2 from [expr {-$vref/4}], graph 0 to [expr {-$vref/4}], graph 1 nohead dt 2 lc rgb 'gray'\nset arrow 3 from $thh, graph 0 to $thh, graph 1 nohead lc rgb '#c0392b'\nset arrow 4 from $thl, graph 0 to $thl, graph 1 nohead lc rgb '#c0392b'\nset label 'thresholds +-Vref/4 (gray), measured (red)' at graph 0.02, graph 0.95\nf(x) = x < $thl ? 2*x+$vref : (x < $thh ? 2*x : 2*x-$vref)\nset samples 2000\nplot f(x) lw 1 lc rgb 'gray' title 'ideal 2 vin - d Vref', 'residue.dat' using 1:(\$3==1?\$2:1/0) with points pt 7 ps 1.2 title 'd = +1', '' using 1:(\$3==0?\$2:1/0) with points pt 5 ps 1.2 title 'd = 0', '' using 1:(\$3==-1?\$2:1/0) with points pt 9 ps 1.4 title 'd = -1', 'residue_fft.dat' using 1:2 with points pt 6 ps 2 lc rgb 'black' title 'FFT record of the check'\nunset label\nset ylabel 'residue - ideal, input-referred (LSB)'\nset yrange \[*:*\]\nset key top right\nplot 'residue.dat' using 1:((\$2-(2*\$1-\$3*$vref))/2/$lsb) with linespoints pt 7 title 'residue bench', 'residue_fft.dat' using 1:((\$2-(2*\$1-\$3*$vref))/2/$lsb) with points pt 6 ps 1.5 lc rgb 'black' title 'FFT record'\nunset multiplot"
+    dict set captions residue "Residue against input at $typ: [llength $rec] inputs across the full scale, one per period in a rising staircase (the stage's residue bench, run for the datasheet), each with its decision, and the [llength $frec] samples of the check's own FFT record (open circles, inputs up to 0.5 dB below full scale), over the ideal 1.5-bit transfer (below: the residue's difference from it, input-referred: residue/2 in LSB of VFS/2^N; the FFT record's inputs are the sine's values at the nominal sampling instants, so its differences also follow the input's slope, which the FFT sees as a phase, not as error); the decision thresholds at +-Vref/4 and as measured by the comparator offset bench (offsets [num [lindex $offs 0] mV] and [num [lindex $offs 1] mV] mV)."
 
     # Monte Carlo histograms
     foreach {name key scale unit what} {mc_gain gain_error_stage_signed 1e-2 % "stage gain error (whole stage, sgain bench)"
@@ -593,7 +614,7 @@ proc prawn::datasheet::plots {j t checkdir runs dir} {
             if {$sndr eq "" && $enob ne ""} { set sndr [expr {6.02*$enob+1.76}] }
             if {$sndr eq "" && [dict exists $surveySnr $name]} { set sndr [dict get $surveySnr $name] }
             if {$sndr eq ""} continue
-            lappend pts [list $sndr [expr {$p/$fs}] "\"[lindex [split $name] 0] [lindex $name end]\""]
+            lappend pts [list $sndr [expr {$p/$fs}] "\"[string trim [lindex [split $name] 0] ,] [lindex $name end]\""]
         }
         writeData [file join $dir survey.dat] $pts
         set kT [prawn::eqn::kT 300.0]

@@ -48,6 +48,11 @@ namespace eval prawn::stage {
     # folding into the bin, for half the simulation: the inverter chain's
     # edges make it the costliest bench
     variable spurRec {short {16 3} full {32 7}}
+    # the residue transfer (the datasheet's): inputs across the full
+    # scale, one per period in a rising staircase, at the centres of n
+    # equal parts of +-VFS/2 (24: 41.7 mV apart, none within 20 mV of a
+    # threshold +-Vref/4)
+    variable residuePoints 24
     # warm-up clock periods before any record: the CMFB starts at its rest
     # level (bench hold), so 3 give the same figures as 6 (sgain at
     # ff/bcs/125 C/1.08 V, to the last digit)
@@ -481,11 +486,13 @@ proc prawn::stage::refSources {} {
 #          switching on the shared supply
 #   kick   two stages on one input: x1's sub-ADC on it, x1k's sub-ADC on a
 #          copy; the residue difference is the kickback
+#   residue  the residue and decisions of residuePoints inputs across the
+#          full scale, one per period (the datasheet's transfer curve)
 # Returns the run.sp path; the bench's meta data (what each result means)
 # is written to meta.txt beside it.
 proc prawn::stage::deck {t bench c design dir args} {
     variable warmup; variable fft; variable spurRec; variable zSupply; variable spurCell; variable spurStages; variable spurLoad; variable spurProbe; variable rSource
-    variable gainSeq; variable gainSeqMc; variable refZ; variable gSeq
+    variable gainSeq; variable gainSeqMc; variable refZ; variable gSeq; variable residuePoints
     set opts [dict merge {-form short} $args]
     lassign $c m k temp s seed
     set vdd [expr {$s*[dict get $t vdd]}]
@@ -545,6 +552,17 @@ proc prawn::stage::deck {t bench c design dir args} {
             foreach a [lrange [dict get $clk amp] $warmup end] { lappend meas [list r$i $a]; incr i }
             dict set meta n $n; dict set meta cycles $cyc
             dict set meta tavg [list [lindex [dict get $clk ampStart] $warmup] [dict get $clk tstop]]
+        }
+        residue {
+            set n $residuePoints
+            set vfs [dict get $t vfs_diff]
+            set ins [lmap i [lsearch -all [lrepeat $n x] x] {expr {-$vfs/2 + ($i+0.5)*$vfs/$n}}]
+            set title "residue transfer: $n inputs across the full scale, one per period"
+            set clk [clocks $t $vdd [lrepeat [expr {$warmup+$n}] $tamp]]
+            set wave [stepInput $clk [concat [lrepeat $warmup [lindex $ins 0]] $ins]]
+            set i 0
+            foreach a [lrange [dict get $clk amp] $warmup end] { lappend meas [list r$i $a]; incr i }
+            dict set meta n $n; dict set meta inputs $ins
         }
         kick {
             set title "comparator kickback: x1's sub-ADC on its MDAC's input, x1k's on a separate copy"

@@ -134,7 +134,7 @@ machine (8 cores) `make stage` takes about 10 minutes: the sign-off
 | path | what |
 |---|---|
 | `bin/prawn` | command-line front end (`prawn help`) |
-| `lib/prawn/` | the Tcl package: `util`, `sim` (the one job runner of every external tool run: ngspice, Magic, KLayout, OpenVAF, xschem, klayout-pex; progress, exit status, logs, CPU seconds), `signoff` (CDL for the kit's LVS, kit DRC and LVS with verdicts from their databases, Magic DRC as second opinion), `layout` (Magic Tcl primitives: devices, rows with dummies, common-centroid pairs, guard rings, rppd that survives to GDS, MIM, routing, pins; the guard-ring check), `opamplayout` (the op-amp's sign-off run and report), `stagelayout` (the MDAC capacitor array's units, LVS reference and sign-off; `capring.py` its dummy-ring check), `extract` (klayout-pex extraction into a design folder the benches run), `meas` (measurement arithmetic: the coherent FFT), `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table, `spec/unmet.md`, the release rule), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches), `check` (the checker), `spice` (netlists read as data, flattened and compared as graphs), `views` (xschem symbols and schematics), `model` (the stage model's parameters and agreement bench) |
+| `lib/prawn/` | the Tcl package: `util`, `sim` (the one job runner of every external tool run: ngspice, Magic, KLayout, OpenVAF, xschem, klayout-pex; progress, exit status, logs, CPU seconds), `signoff` (CDL for the kit's LVS, kit DRC and LVS with verdicts from their databases, Magic DRC as second opinion), `layout` (Magic Tcl primitives: devices, rows with dummies, common-centroid pairs, guard rings, rppd that survives to GDS, MIM, routing, pins; the guard-ring check), `opamplayout` (the op-amp's sign-off run and report), `stagelayout` (the MDAC capacitor array's units, LVS reference and sign-off; `capring.py` its dummy-ring check), `extract` (klayout-pex extraction into a design folder the benches run), `meas` (measurement arithmetic: the coherent FFT), `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table, `spec/unmet.md`, the release rule), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches), `check` (the checker), `spice` (netlists read as data, flattened and compared as graphs), `views` (xschem symbols and schematics), `model` (the stage model's parameters and agreement bench), `datasheet` (the datasheet: tables from one check and one sign-off, plots, read back against check.json) |
 | `blocks/char/char.sp.in` | the ngspice control script template for the device sweeps |
 | `blocks/opamp/` | the op-amp topology (`opamp.sp.in`, hand-written SPICE), the bench circuits (`loop.cir.in`, `flip.cir.in`) and their ngspice control scripts (`ac`, `settle`, `flip`, `cmfb`, `tian` `.ctl.in`) |
 | `blocks/stage/` | the stage topology (`stage.sp.in`: MDAC, bootstraps, comparators, logic), the stage bench circuit (`stage.cir.in`), the comparator offset bench (`compoff.cir.in`), the switch characterization deck (`ron.sp.in`), the behavioural model (`stage_model.va`) and the stage's xschem symbol (`stage.sym`; the op-amp's is `blocks/opamp/opamp.sym`) |
@@ -164,6 +164,7 @@ prawn signoff TARGET ?-design DIR? ?-out DIR? ?-commit 1? ?-extract 0|1?
 prawn caparray TARGET ?-design DIR? ?-out DIR?
 prawn views TARGET ?-design DIR? ?-out DIR? ?-commit 1?
 prawn model TARGET ?-design DIR? ?-check FILE? ?-out DIR?
+prawn datasheet TARGET ?-check DIR? ?-signoff DIR? ?-out FILE? ?-design DIR? ?-verify 1?
 prawn spec ?SPECFILE?
 ```
 
@@ -1019,6 +1020,92 @@ place with `-design` once the layout exists (spec/unmet.md).
 | `views-feature-7` | the model compiles, has the stage's pins, its `.noise` gives back vn (by hand: S·τ/4 of a first-order band) | noise source without its factor 4: half the noise |
 | `views-feature-8` | a typical-corner check (`ac settle sgain compoff`, no seeds, 63–71 s), then the agreement bench: all three figures inside tolerance | — |
 | `views-feature-9` | — | fu/4: settling fails (7.7 LSB; by hand about 7); gain_err + 0.5 %: residue fails (1.27 LSB; by hand 1.2); voff_h = 30 mV: one decision and so its residue fail |
+
+## The datasheet (`prawn datasheet TARGET`)
+
+`prawn datasheet TARGET` writes `datasheet/<target>.md` and its pictures
+beside it (`datasheet/<target>/*.png`) from one run of the checker and one
+sign-off: `-check DIR` (default `build/check/<target>`: its `check.json`
+and its run folders), `-signoff DIR` (default `build/signoff/<target>`:
+`signoff.tcl`, the layout's GDS, the kit DRC's report). The design is the
+one the check ran on (the include of its typical AC deck; `-design DIR`
+names another), `-out FILE` another place. What it holds:
+
+- the target; the topology and both subckts' pins; every parameter of the
+  design's `.param` blocks (`opamp.sp`, `mdac.sp`, `stage.sp`) and every
+  kit device, flattened, with its terminals and sizes (73 in the op-amp,
+  151 more in the stage);
+- the spec table: each row's worst line, then every line of the run (the
+  brief's figure, the limit in force, the schematic figure and margin, the
+  extracted op-amp's figure and margin from the `CORNER extracted` lines,
+  the verdicts), and the figures beside it at typical (SFDR, power, P/fs,
+  (P/fs)min, the projected converter's SNDR, ENOB and FOM: the check's own
+  arithmetic, `prawn::check::projection`);
+- Monte Carlo histograms of the stage's gain error, the op-amp's flip-
+  around gain error and the comparator offsets, from every seed's figures,
+  which `check.json` now carries (`seed_figures`, beside `figures`; a
+  reader of the older file ignores it, and the datasheet refuses a
+  `check.json` without it in one line);
+- plots (gnuplot, pngcairo): the loop gain of the MDAC loop (magnitude and
+  phase, schematic and, when the check ran it, extracted), the settling of
+  the op-amp's last full-scale transition with its error in LSB against
+  ±0.5 LSB, the stage's FFT spectrum and the supply-spur spectrum (nominal
+  and the worst seed), both from the check's own records in its run
+  folders, the residue transfer over the full input range with the
+  decision thresholds (ideal ±Vref/4 and as the comparator bench measured
+  them) and the residue's difference from the ideal transfer;
+- the op-amp's layout as KLayout renders the sign-off GDS in batch (the
+  kit's layer properties), its size and area, and the sign-off: kit DRC
+  verdict with its markers per rule and the number of rules its report
+  lists (862 for the op-amp), Magic's second opinion with the reasons
+  where it disagrees, LVS verdict with the extracted devices per model,
+  rppd, ring and shield checks;
+- the stage's power, P/fs against (P/fs)min = 4kT·SNR, and the projected
+  converter on the paper's P/fs-against-SNDR axes beside the pipelined
+  ADCs whose figures Murmann's paper states (refs. [16], [38], [17] with
+  their section; [28], [29] listed without a point: the paper states no
+  SNDR for them), the FOM lines of 10 and 100 fJ/step (sec. 2.1), the bound
+  of eq. (7) and the ~300× asymptote (sec. 4). No number from outside the
+  paper.
+
+The waveforms come from three runs at the typical corner, through
+`prawn::sim`: the op-amp's `ac` and `settle` decks exactly as the check
+writes them with an ngspice `wrdata` added, which must give back the
+check's typical figures (GBW, phase margin, DC gain, settling, slew rate,
+current, to 1e-6 relative: else the design folder is not the one the
+check measured, and the datasheet stops), and the stage's `residue` bench
+(`prawn::stage`: 24 inputs across the full scale, one per period in a
+rising staircase, none within 20 mV of a threshold). Everything is read
+and checked before anything is written; the datasheet is then read back
+(`prawn::datasheet::verify`: every line of the spec tables against the
+`check.json` line of the same row and corner, printed alike; every line
+of `check.json` present; the figures table against the check's typical
+figures) and only then moved into place with its pictures, so a failure
+leaves an earlier datasheet as it was and nothing half-written.
+`prawn datasheet TARGET -verify 1` compares an existing datasheet with its
+`check.json` and exits 1 naming each difference.
+
+It takes about 80 s on 2 cores (2026-12-16, `PRAWN_JOBS=2`): the residue
+bench 75 s wall (89 CPU s), `settle` 28 s, `ac` 2 s beside it, gnuplot
+0.5 s, KLayout 0.4 s. `datasheet/adc10b20m.md` is committed from the
+final design's run (`make stage`).
+
+`tests/datasheet.test` (8 tests, 44–56 s on cores 6–7 of this machine, loaded)
+reads a short check of a nearly final design kept in
+`tests/cases/datasheet/` (its `check.json`, its FFT and spur records, the
+design, a sign-off result with a three-rule DRC report; the GDS is drawn
+by the test) and generates once with 12 residue inputs:
+
+| test | what | planted fault |
+|---|---|---|
+| `datasheet-feature-1` | the datasheet and all 10 PNGs written (PNG headers), every picture the text shows is there, no temporary file left | — |
+| `datasheet-feature-2` | every figure of the spec table, read back by the test with the units' scales by hand, equals `check.json`'s; all 90 lines present; `verify` finds nothing | — |
+| `datasheet-fault-1` | — | `check.json`'s phase margin at ss/bcs/27C/1.08V changed after writing: that one line is named |
+| `datasheet-fault-2` | `prawn datasheet -verify 1` on the datasheet as written: exit 0 | a GBW figure edited, a line deleted, the FOM edited: each named, exit 1 |
+| `datasheet-feature-3` | the runs again reproduce the check's typical figures | a run whose GBW is 1e-4 off: refused as another design |
+| `datasheet-feature-4` | the seeds' values give back `check.json`'s |mean| and σ lines (by hand: mean and sample σ); `jsonTable` writes `seed_figures` (a missing value as null) | — |
+| `datasheet-input-1` | — | no `check.json`, an unknown target, a check of another target, a sign-off without its GDS: one line each, exit 1, nothing written |
+| `datasheet-input-2` | — | a failure after the benches (the layout picture): the datasheet and pictures written before unchanged, no temporary file |
 
 ## Tests
 
