@@ -157,6 +157,20 @@ test datasheet-feature-4 {Monte Carlo: check.json's seed_figures give back its m
     lappend got [dict get $back figures] [dict get $back seed_figures]
 } -result {10 20 1 1 1 {tt/typ/27C/1.20V {gbw 0.25}} {tt/typ/27C/1.20V/mc1 {offsets {0.01 -0.02} spur null}}}
 
+test datasheet-feature-5 {extracted lines: each joins its schematic line of the same row and corner, its figure and margin in the extracted columns; an edited extracted figure and a missing extracted line are named} -body {
+    # the check's typical phase margin and GBW with extracted lines beside
+    # them (the figures of the suite's extracted op-amp, by hand: margins
+    # 71.63 - 60 and 224.9 - 150 MHz)
+    set x $j
+    dict lappend x rows [dict create row phase_margin corner "tt/typ/27C/1.20V extracted" measured 71.63 limit 60 sense min brief 60 unit deg margin 11.63 pass true unmet false] \
+        [dict create row gbw corner "tt/typ/27C/1.20V extracted" measured 224.9e6 limit 150e6 sense min brief 150e6 unit MHz margin 74.9e6 pass true unmet false]
+    set text [join [prawn::datasheet::specTable $x] \n]
+    set pm [lsearch -inline [split $text \n] "| phase_margin | tt/typ/27C/1.20V |*"]
+    set edited [string map {"| 71.63 | 11.63 |" "| 71.3 | 11.63 |"} $text]
+    set dropped [string map {"| 224.9 | 74.9 |" "| - | - |"} $text]
+    list $pm [prawn::datasheet::verify $text $x $t] [prawn::datasheet::verify $edited $x $t] [prawn::datasheet::verify $dropped $x $t]
+} -result {{| phase_margin | tt/typ/27C/1.20V | 60 | >=60 | deg | 76.65 | 16.65 | 71.63 | 11.63 | schematic pass, extracted pass |} {} {{phase_margin tt/typ/27C/1.20V extracted: measured 71.3 in the datasheet, 71.63 in check.json}} {{gbw tt/typ/27C/1.20V extracted: a line of check.json, not in the datasheet}}}
+
 test datasheet-input-1 {bad input: no check.json, an unknown target, a check of another target, a sign-off without its GDS: one line, exit 1, nothing written} -body {
     set o2 [file join $work bad adc10b20m.md]
     set res {}

@@ -29,6 +29,6 @@ test sim-jobs-1 {runJobs: jobs end in their own order, a failing deck is reporte
 
 test sim-tool-1 {an unknown tool is a one-line error} -body {
     list [catch {prawn::sim::runJobs [list [list x /tmp run.sp nosuch]]} e] $e
-} -result {1 {unknown tool 'nosuch' (known: ngspice, magic, klayout, openvaf, xschem, kpex)}}
+} -result {1 {unknown tool 'nosuch' (known: ngspice, magic, klayout, openvaf, xschem, kpex, gnuplot)}}
 
 cleanupTests

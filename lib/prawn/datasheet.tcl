@@ -209,7 +209,10 @@ proc prawn::datasheet::verify {text j t} {
                     set v [lindex $c $vi]; set m [lindex $c $mi]
                     set key [list $row [expr {$kind eq "extracted" ? "$lab extracted" : $lab}]]
                     if {$v eq "-" && $m eq "-"} {
-                        if {[dict exists $byLab $key]} { lappend bad "$row [lindex $key 1]: a line of check.json, not in the datasheet" }
+                        if {[dict exists $byLab $key]} {
+                            lappend bad "$row [lindex $key 1]: a line of check.json, not in the datasheet"
+                            dict set seen $key 1
+                        }
                         continue
                     }
                     if {![dict exists $byLab $key]} { lappend bad "$row [lindex $key 1]: not a line of check.json"; continue }

@@ -1090,7 +1090,7 @@ bench 75 s wall (89 CPU s), `settle` 28 s, `ac` 2 s beside it, gnuplot
 0.5 s, KLayout 0.4 s. `datasheet/adc10b20m.md` is committed from the
 final design's run (`make stage`).
 
-`tests/datasheet.test` (8 tests, 44–56 s on cores 6–7 of this machine, loaded)
+`tests/datasheet.test` (9 tests, 44–56 s on cores 6–7 of this machine, loaded)
 reads a short check of a nearly final design kept in
 `tests/cases/datasheet/` (its `check.json`, its FFT and spur records, the
 design, a sign-off result with a three-rule DRC report; the GDS is drawn
@@ -1104,6 +1104,7 @@ by the test) and generates once with 12 residue inputs:
 | `datasheet-fault-2` | `prawn datasheet -verify 1` on the datasheet as written: exit 0 | a GBW figure edited, a line deleted, the FOM edited: each named, exit 1 |
 | `datasheet-feature-3` | the runs again reproduce the check's typical figures | a run whose GBW is 1e-4 off: refused as another design |
 | `datasheet-feature-4` | the seeds' values give back `check.json`'s |mean| and σ lines (by hand: mean and sample σ); `jsonTable` writes `seed_figures` (a missing value as null) | — |
+| `datasheet-feature-5` | extracted lines join their schematic line (figure and margin in the extracted columns) | an extracted figure edited, an extracted line left out: each named |
 | `datasheet-input-1` | — | no `check.json`, an unknown target, a check of another target, a sign-off without its GDS: one line each, exit 1, nothing written |
 | `datasheet-input-2` | — | a failure after the benches (the layout picture): the datasheet and pictures written before unchanged, no temporary file |
 
