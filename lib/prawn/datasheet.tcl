@@ -711,10 +711,11 @@ proc prawn::datasheet::signoffSection {so} {
 # ---- the whole datasheet
 
 proc prawn::datasheet::survey {t fg} {
-    variable survey; variable surveyNotes
+    variable survey; variable surveyNotes; variable surveySnr
     set L [list "| ADC | where in the paper | fs | power | SNDR | P/fs | FOM | as the paper states it |" "|---|---|---|---|---|---|---|---|"]
     foreach {name where fs p sndr enob fom quote} $survey {
         set s [expr {$sndr ne "" ? "$sndr dB" : ($enob ne "" ? "[format %.4g [expr {6.02*$enob+1.76}]] dB (ENOB $enob)" : "not stated")}]
+        if {$sndr eq "" && [dict exists $surveySnr $name]} { set s "not stated (SNR [dict get $surveySnr $name] dB)" }
         if {$fom eq "" && $sndr ne ""} { set fom [expr {$p/($fs*2**(($sndr-1.76)/6.02))}]; set fq " (from the stated SNDR)" } else { set fq "" }
         lappend L "| $name | $where | [format %.4g [expr {$fs/1e6}]] MS/s | [format %.4g [expr {$p*1e3}]] mW | $s |\
             [format %.4g [expr {$p/$fs*1e12}]] pJ | [expr {$fom eq "" ? "-" : "[format %.4g [expr {$fom*1e15}]] fJ/step$fq"}] | [string map {| /} $quote] |"
@@ -742,7 +743,9 @@ proc prawn::datasheet::text {t j so design ext captions pics devsec bbox secs} {
         ([llength [dict get $j corners]] nominal corners, Monte Carlo [dict get $j mc_seeds] seeds for the op-amp's benches and\
         [dict get $j stage_mc_seeds] for the stage's; [format %.0f [dict get $j seconds]] s), the op-amp's sign-off, and the design folder\
         that check measured. Every figure is the one that check measured: `prawn datasheet` reads its tables back and\
-        compares them with `check.json` before it writes this file ([format %.0f $secs] s to write)." ""]
+        compares them with `check.json` before it writes this file ([format %.0f $secs] s to write)." "" \
+        "Check: `[prawn::opamplayout::relPath [dict get $j path]]`; sign-off: `[prawn::opamplayout::relPath [dict get $so dir]]`;\
+        written [clock format [clock seconds] -format "%Y-%m-%d %H:%M %Z"] at commit [prawn::opamplayout::commitOf]." ""]
     lappend L "## Target" "" "| key | value |" "|---|---|"
     foreach k {name bits fs bits_per_stage vfs_diff vdd vcm vcm_in tmin_c tmax_c} {
         if {[dict exists $t $k]} { lappend L "| $k | [dict get $t $k] |" }
@@ -756,7 +759,7 @@ proc prawn::datasheet::text {t j so design ext captions pics devsec bbox secs} {
         with cascoded NMOS loads, Miller capacitors with `rppd` nulling resistors, two switched-capacitor CMFBs. Kit devices\
         only: `sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`, `rppd`." "" \
         "- `.subckt opamp [join $opPorts { }]`" "- `.subckt stage [join $stPorts { }]`" ""
-    lappend L "## Devices" "" "Design folder: `$design`[expr {$ext ne "" ? "; the extracted op-amp: `$ext`" : ""}]." "" {*}$devL ""
+    lappend L "## Devices" "" "Design folder: `[prawn::opamplayout::relPath $design]`[expr {$ext ne "" ? "; the extracted op-amp: `[prawn::opamplayout::relPath $ext]`" : ""}]." "" {*}$devL ""
     lappend L "## Specification table" "" \
         "The brief's figure, the limit in force, the figure measured on the schematic and on the extracted op-amp\
         (`CORNER extracted`: the op-amp's rows on its laid-out netlist) with the margin to the limit (positive: inside), at\
@@ -770,7 +773,7 @@ proc prawn::datasheet::text {t j so design ext captions pics devsec bbox secs} {
     foreach n {bode settle fft spur residue} { lappend L "!\[$n\]($pics/$n.png)" "" [dict get $captions $n] "" }
     lassign $bbox top x1 y1 x2 y2
     lappend L "## Layout and sign-off (op-amp)" "" "!\[layout\]($pics/layout.png)" "" \
-        "The op-amp `$top` as signed off (`[dict get $so gds]`, KLayout render with the kit's layer properties):\
+        "The op-amp `$top` as signed off (`[prawn::opamplayout::relPath [dict get $so gds]]`, KLayout render with the kit's layer properties):\
         [dict get $st width] x [dict get $st height] um, **[dict get $st area] um²**;\
         [join [lmap {k v} [dict get $st devices] {string cat $v " " $k}] {, }]; [dict get $st units] MOS units and\
         [dict get $st dummies] dummies. The rest of the stage is not laid out yet (`spec/unmet.md`)." "" {*}[signoffSection $so] ""
@@ -784,7 +787,7 @@ proc prawn::datasheet::text {t j so design ext captions pics devsec bbox secs} {
             [format %.4g [lindex [dict get $fg ptot] 0]] mW, FOM [format %.4g [lindex [dict get $fg fom] 0]] fJ/conversion-step." "" \
             "!\[fom\]($pics/fom.png)" "" [dict get $captions fom] "" \
             "Published pipelined ADCs, only as B. Murmann, \"Trends in Low-Power, Digitally Assisted A/D Conversion\"\
-            (IEICE Trans. Electron., 2010; `shared/refs/001_721077ae6924cfe4.txt`) states them:" "" {*}[survey $t $fg]
+            (invited paper, manuscript received March 4, 2010; `shared/refs/001_721077ae6924cfe4.txt`) states them:" "" {*}[survey $t $fg]
     } else {
         lappend L "The check ran no FFT at the typical corner: no power, P/fs or FOM."
     }
