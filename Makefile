@@ -2,8 +2,9 @@
 #   make stage   target -> tables (if missing), paper relations, sizing report,
 #                sized op-amp and stage netlists, the op-amp's layout and
 #                its sign-off (kit DRC and LVS, ring and shield checks,
-#                extraction), and the short check over corners and Monte
-#                Carlo with the op-amp's rows also on its extracted netlist
+#                extraction), the short check over corners and Monte
+#                Carlo with the op-amp's rows also on its extracted netlist,
+#                and the datasheet (datasheet/<target>.md) from that run
 #   make test    the tcltest suite; last line "N passed, N failed"
 TARGET ?= targets/adc10b20m.tcl
 PDK_ROOT ?= /opt/pdk
@@ -25,6 +26,7 @@ stage: deps tables
 	$(TCLSH) bin/prawn size $(TARGET)
 	$(TCLSH) bin/prawn signoff $(TARGET)
 	$(TCLSH) bin/prawn check $(TARGET) -form $(FORM) -extracted $(EXTRACTED)
+	$(TCLSH) bin/prawn datasheet $(TARGET)
 
 # The tables are committed; they are regenerated only when missing.
 tables:

@@ -46,7 +46,8 @@ make stage   # the main job: target -> tables (if missing) -> sizing report
              # -> sized op-amp and stage netlists -> the op-amp's layout,
              # kit DRC and LVS, ring and shield checks, extraction ->
              # short check over corners and Monte Carlo, the op-amp's
-             # rows also on its extracted netlist
+             # rows also on its extracted netlist -> the datasheet
+             # datasheet/<target>.md with its plots
 make test    # the tcltest suite; its last line reads "N passed, N failed"
 ```
 
