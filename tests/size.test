@@ -39,10 +39,11 @@ test size-match-1 {Cs from the kit's MIM matching for the 0.05 % gain-sigma row}
 } -result {3e-13 3e-13 1}
 
 test size-settle-1 {the linear settling leaves 0.5 LSB: exp(-t_lin/tau) = 2^-11} -body {
-    # t_amp = 25 ns - 1 ns = 24 ns, 70 % linear: 16.8 ns; ln 2048 = 7.625
+    # t_amp = 25 ns - 1 ns = 24 ns, 67 % linear (slew_fraction 0.33):
+    # 24 ns x 0.67 = 16.08 ns; ln 2048 = 7.625
     list [format %.4g [v tlin]] [format %.4g [v ntau]] \
         [expr {abs([prawn::eqn::settling_error [v tlin] [v tau]]*2048 - 1) < 1e-9}]
-} -result {1.68e-08 7.625 1}
+} -result {1.608e-08 7.625 1}
 
 test size-beta-1 {beta = Cf/(Cs+Cf+Cin) is below the ideal 1/2} -body {
     expr {[v beta] < 0.5 && abs([v beta] - [v cf]/([v cs]+[v cf]+[v cin])) < 1e-12}

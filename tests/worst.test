@@ -76,17 +76,21 @@ test worst-fault-1 {settling: with the tail at 60 %, full-scale transitions sett
     list [expr {$full > 2*$half}] [expr {$half >= 0}]
 } -result {1 1}
 
-test worst-fault-2 {output common mode: with the CMFB switches at minimum width, full-scale residues pull the common mode further than no residue at the slow, cold, low-supply corner} -body {
-    # 0.15 um transmission gates at mid-rail, ss/-40 C/1.08 V: about 0.5
-    # MOhm (the stage's switch characterization: 72 kOhm um), against the
-    # 300 fF switched capacitors: a time constant far above the 23 ns
-    # phase. The two sides' charge transfer then differs with the residue
-    # (one output near 0.35 V, where the NMOS conducts, the other near
-    # 0.85 V), and the difference lands in the common mode; with no
-    # residue the two sides are alike. (At typical the gates still settle:
-    # the two read within 1 mV.)
+test worst-fault-2 {output common mode: with the CMFB switches too narrow to settle in a phase, full-scale residues pull the common mode further than no residue at the slow, cold, low-supply corner} -body {
+    # 1 um NMOS / 2 um PMOS transmission gates at mid-rail, ss/-40 C/1.08 V:
+    # about 72 kOhm for the NMOS alone (the stage's switch
+    # characterization: 72 kOhm um), some 40 kOhm with the PMOS, against
+    # the 300 fF switched capacitors: 12-22 ns, one or two time constants
+    # in the 23 ns phase (the design's 3.5/7 um settle them to 1 %). The two
+    # sides' charge transfer then differs with the residue (one output near
+    # 0.35 V, where the NMOS conducts, the other near 0.85 V), and the
+    # difference lands in the common mode; with no residue the two sides
+    # are alike. (Measured: 52 mV against 3 mV. At 0.15/0.30 um the gates
+    # hardly conduct, tau near 150 ns: the CMFB barely refreshes with or
+    # without residue, 25 against 22 mV, which is why the weakness is a
+    # partial one.)
     set cold {ss wcs -40 0.9 0}
-    set weak [planted cmsw opamp.sp {{^\.param w_cms=[0-9.]+u$} {.param w_cms=0.15u} {^\.param w_cmsp=[0-9.]+u$} {.param w_cmsp=0.30u}}]
+    set weak [planted cmsw opamp.sp {{^\.param w_cms=[0-9.]+u$} {.param w_cms=1.0u} {^\.param w_cmsp=[0-9.]+u$} {.param w_cmsp=2.0u}}]
     set full [dict get [settle cmfull $weak {} $cold] cm_output]
     set none [dict get [settle cmnone $weak {settleSwing 0.0} $cold] cm_output]
     list [expr {$full > $none + 5e-3}]

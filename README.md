@@ -401,9 +401,12 @@ stimulus (spec/stage1.spec says so row by row):
 `tests/worst.test` holds that each sequence matters: on a design with a
 planted weakness the worst-case sequence reads worse than the easy one the
 benches used before (tail at 60 %: full-scale transitions settle more than
-twice worse than half-scale ones; CMFB switches at minimum width at
-ss/wcs/−40 °C/1.08 V: held full-scale residues move the common mode
-beyond 5 mV more than no residue; without the top-plate dummies: a
+twice worse than half-scale ones; CMFB switches of 1/2 µm, one or two
+time constants per phase, at ss/wcs/−40 °C/1.08 V: held full-scale
+residues move the common mode beyond 5 mV more than no residue (52
+against 3 mV; at the kit's minimum width the gates hardly conduct and the
+CMFB fails with or without residue, 25 against 22 mV since issue 12's
+rework); without the top-plate dummies: a
 previous full-scale residue adds over 1e-4 of gain error that the held
 and easy sequences miss; full-scale transitions draw more supply current
 than the same bench at rest).
