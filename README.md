@@ -28,7 +28,11 @@ for layout parasitics not yet reached, and what is left of release 0.3
 signed off with the kit's KLayout DRC and LVS (`prawn signoff`), extracted
 with klayout-pex, and its rows run again on the extracted netlist beside
 the schematic's (`prawn check -extracted`): every op-amp row holds after
-extraction except the output common mode at the two hot corners.
+extraction at every corner of the short form (issue 12's CMFB rework
+brought the output common mode from 27 to 16 mV at worst). The MDAC's
+capacitor array is laid out and signed off on its own (the first piece of
+the stage's layout), and `make stage` ends with the datasheet
+(`prawn datasheet`).
 
 ## Releases
 
@@ -503,21 +507,23 @@ check prints each row's least-margin line a second time against it
 
 | row | worst line | measured | limit | reserve | reserve met |
 |---|---|---|---|---|---|
-| gbw | ss/wcs/125C/1.32V | 166.0 MHz | 150 | 165 | yes |
-| phase_margin | ss/bcs/27C/1.08V | 68.2° | 60 | 65 | yes |
-| dc_gain | ff/bcs/125C/1.08V | 72.6 dB | 72 | 75 | no (spec/unmet.md) |
+| gbw | ss/wcs/125C/1.32V | 173.3 MHz | 150 | 165 | yes |
+| phase_margin | ss/bcs/27C/1.08V | 66.8° | 60 | 65 | yes |
+| dc_gain | ff/bcs/125C/1.08V | 72.3 dB | 72 | 75 | no (spec/unmet.md) |
 | noise | ff/bcs/125C/1.08V | 0.196 mV | 0.2 | 0.19 | no |
-| current | ff/bcs/125C/1.32V | 557.5 µA | 600 | 570 | yes |
-| settling | ss/wcs/125C/1.08V stage | 0.12 LSB | 0.5 | 0.4 | yes |
-| gain_error | ff/bcs/125C/1.08V stage | 0.108 % | 0.1 | 0.08 | no: the row itself fails there |
-| cm_output | ff/bcs/125C/1.08V stage | 40.6 mV | 25 | – | the row fails there |
+| current | ff/bcs/125C/1.32V | 570.8 µA | 600 | 570 | no, by 0.8 µA (issue 12's rework, above) |
+| settling | ss/wcs/125C/1.08V stage | 0.046 LSB | 0.5 | 0.4 | yes |
+| gain_error | ff/bcs/125C/1.08V stage | 0.106 % | 0.1 | 0.08 | no: the row itself fails there |
+| cm_output | ff/bcs/125C/1.08V stage | 26.9 mV | 25 | – | the row fails there |
 
 The first layout's extraction cost 4–5° of phase margin and 7–10 % of
 GBW: at `rz_factor` 2.8 and `gbw_margin` 1.3 the extracted op-amp read
 57.4° at ss/bcs/27C/1.08V against 60°. The nulling resistor went to 3.6/gm
 (the zero further out, past the output pole) and the GBW margin to 1.18,
-which also saved 33 µA; the extracted op-amp now holds 63.4° there (see
-"The op-amp's layout and sign-off"). The reserve lines read the
+which also saved 33 µA; after issue 12's CMFB rework the output current
+is back where the replica sets it, and with it the second pole: 3.0/gm
+now, and the extracted op-amp holds 61.9° there (see "The op-amp's layout
+and sign-off"). The reserve lines read the
 schematic's lines only: the extracted lines are judged against the limits.
 
 The two failing stage lines and the reserves not met are in
@@ -532,7 +538,7 @@ that GBW needs at wcs into noise at bcs.
 
 The op-amp's rows are in the one table of the whole check, below (section
 "Results of the whole check"). Total op-amp current with CMFB and bias
-under full-scale transitions every period: **501 µA** at typical, 558 µA
+under full-scale transitions every period: **518 µA** at typical, 571 µA
 at worst (ff, cap_bcs, 125 °C, 1.32 V) against 600 µA (release 0.2's
 figure, 504 µA, was at rest). The op-amp's full form (all 135 corners, 30 seeds, 1624
 figures, none failing) is in `reports/opamp_check_full.md`; its thinnest
@@ -650,25 +656,28 @@ of each row (2026-12-16):
 
 | row | corner | schematic | extracted | limit |
 |---|---|---|---|---|
-| phase_margin | ss/bcs/27C/1.08V | 68.2° | 63.4° | ≥ 60° |
-| gbw | ss/wcs/125C/1.32V | 166 MHz | 153 MHz | ≥ 150 MHz |
+| phase_margin | ss/bcs/27C/1.08V | 66.8° | 61.9° | ≥ 60° |
+| gbw | ss/wcs/125C/1.32V | 173 MHz | 160 MHz | ≥ 150 MHz |
 | noise | ff/bcs/125C/1.08V | 0.196 mV | 0.192 mV | ≤ 0.2 mV |
-| dc_gain | ff/bcs/125C/1.08V | 72.6 dB | 72.4 dB | ≥ 72 dB |
-| settling | ss/wcs/125C/1.08V | 0.097 LSB | 0.050 LSB | ≤ 0.5 LSB |
+| dc_gain | ff/bcs/125C/1.08V | 72.3 dB | 72.1 dB | ≥ 72 dB |
+| gain_error | ff/bcs/125C/1.08V | 0.081 % | 0.083 % | ≤ 0.1 % |
+| settling | ss/wcs/125C/1.08V | 0.029 LSB | 0.003 LSB | ≤ 0.5 LSB |
 | slew_rate | ss/wcs/125C/1.08V | 110 V/µs | 95 V/µs | ≥ 70 V/µs |
-| current | ff/bcs/125C/1.32V | 557 µA | 551 µA | ≤ 600 µA |
-| psrr_dc | ss/bcs/27C/1.08V | 238 dB | 76 dB | ≥ 50 dB |
-| psrr_10m | ff/bcs/125C/1.08V | 223 dB | 64 dB | ≥ 30 dB |
-| cm_output | ff/bcs/125C/1.32V | 22.7 mV | **27.0 mV** | ≤ 25 mV (fails, `spec/unmet.md`) |
+| current | ff/bcs/125C/1.32V | 571 µA | 566 µA | ≤ 600 µA |
+| psrr_dc | ss/bcs/27C/1.08V | 197 dB | 77 dB | ≥ 50 dB |
+| psrr_10m | ff/bcs/125C/1.08V | 227 dB | 64 dB | ≥ 30 dB |
+| cm_output | ss/wcs/-40C/1.08V | 13.1 mV | 15.5 mV | ≤ 25 mV |
 
 The layout costs 4–5° of phase margin and 7–10 % of GBW (the reserves of
 issue 11 were set for that: 165 MHz and 65° before layout). The nominal
 PSRR falls to what the layout's small asymmetries leave (76–80 dB), near the
-Monte Carlo figure (88 dB). The output common mode fails after
-extraction at the two hot corners: the schematic's switched-capacitor
-CMFBs leave 15–23 mV of replica error, and the layout's clock coupling
-into the floating control nodes adds 2–4 mV; `spec/unmet.md` has the
-analysis and the plan (a CMFB rework).
+Monte Carlo figure (88 dB). The output common mode, 27 mV after
+extraction at ff/bcs/125C/1.32V before issue 12's CMFB rework (section
+"Worst-case benches and the re-centred op-amp"), now reads 9–13 mV in
+the schematic and 11–16 mV extracted: the layout's clock coupling into
+the floating control nodes adds 1–3 mV. Every op-amp row holds after
+extraction at every corner of the short form (`make stage`, the suite's
+`check-short-1`).
 
 ### Planted faults (`tests/opamp_layout.test`, on copies of the GDS)
 
@@ -877,46 +886,46 @@ shows its reserve line, against the reserve):
 
 | row | worst corner | measured | limit | brief | margin | figures passing |
 |---|---|---|---|---|---|---|
-| noise | ff/bcs/125C/1.08V reserve | 0.1959 mV | <=0.19 mV | 0.2 mV | -0.005913 mV | 10 of 11 |
-| dc_gain | ff/bcs/125C/1.08V reserve | 72.58 dB | >=75 dB | 66 dB | -2.419 dB | 10 of 11 |
-| phase_margin | ss/bcs/27C/1.08V reserve | 68.21 deg | >=65 deg | 60 deg | 3.205 deg | 11 of 11 |
-| gbw | ss/wcs/125C/1.32V reserve | 166 MHz | >=165 MHz | 150 MHz | 1.001 MHz | 11 of 11 |
-| settling | ss/wcs/125C/1.08V stage reserve | 0.1244 LSB | <=0.4 LSB | 0.5 LSB | 0.2756 LSB | 15 of 15 |
-| gain_error | ff/bcs/125C/1.08V stage reserve | 0.1075 % | <=0.08 % | 0.1 % | -0.0275 % | 8 of 10 |
-| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | 0.03189 % | <=0.05 % | - | 0.01811 % | 2 of 2 |
-| psrr_dc | ss/bcs/27C/1.08V extracted | 76.18 dB | >=50 dB | 50 dB | 26.18 dB | 11 of 11 |
-| psrr_10m | ff/bcs/125C/1.08V extracted | 64 dB | >=30 dB | 30 dB | 34 dB | 11 of 11 |
-| current | ff/bcs/125C/1.32V reserve | 557.5 uA | <=570 uA | 600 uA | 12.48 uA | 11 of 11 |
+| noise | ff/bcs/125C/1.08V reserve | 0.1959 mV | <=0.19 mV | 0.2 mV | -0.005938 mV | 10 of 11 |
+| dc_gain | ff/bcs/125C/1.08V reserve | 72.34 dB | >=75 dB | 66 dB | -2.664 dB | 10 of 11 |
+| phase_margin | ss/bcs/27C/1.08V reserve | 66.81 deg | >=65 deg | 60 deg | 1.808 deg | 11 of 11 |
+| gbw | ss/wcs/125C/1.32V reserve | 173.3 MHz | >=165 MHz | 150 MHz | 8.269 MHz | 11 of 11 |
+| settling | ss/wcs/125C/1.08V stage reserve | 0.04608 LSB | <=0.4 LSB | 0.5 LSB | 0.3539 LSB | 15 of 15 |
+| gain_error | ff/bcs/125C/1.08V stage reserve | 0.1056 % | <=0.08 % | 0.1 % | -0.02562 % | 8 of 10 |
+| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | 0.03172 % | <=0.05 % | - | 0.01828 % | 2 of 2 |
+| psrr_dc | ss/bcs/27C/1.08V extracted | 76.52 dB | >=50 dB | 50 dB | 26.52 dB | 11 of 11 |
+| psrr_10m | ff/bcs/125C/1.08V extracted | 63.88 dB | >=30 dB | 30 dB | 33.88 dB | 11 of 11 |
+| current | ff/bcs/125C/1.32V reserve | 570.8 uA | <=570 uA | 600 uA | -0.843 uA | 10 of 11 |
 | comp_offset | tt/typ/27C/1.20V/mc10 sigma (2 comparators) | 9.247 mV | <=20 mV | 20 mV | 10.75 mV | 3 of 3 |
-| slew_rate | ss/wcs/125C/1.08V extracted | 94.56 V/us | >=70 V/us | - | 24.56 V/us | 10 of 10 |
-| output_swing | ff/wcs/125C/1.08V extracted | 1.191 Vpp | >=1 Vpp | - | 0.1911 Vpp | 10 of 10 |
-| cm_output | ff/bcs/125C/1.08V stage | 40.62 mV | <=25 mV | - | -15.62 mV | 9 of 13 |
+| slew_rate | ss/wcs/125C/1.08V extracted | 95.02 V/us | >=70 V/us | - | 25.02 V/us | 10 of 10 |
+| output_swing | ff/wcs/125C/1.08V | 1.203 Vpp | >=1 Vpp | - | 0.2031 Vpp | 10 of 10 |
+| cm_output | ff/bcs/125C/1.08V stage | 26.91 mV | <=25 mV | - | -1.912 mV | 12 of 13 |
 | kickback | tt/typ/27C/1.20V | 0.0005 mV | <=0.24 mV | - | 0.2395 mV | 2 of 2 |
-| sndr | ff/wcs/125C/1.08V | 75.44 dB | >=62 dB | - | 13.44 dB | 2 of 2 |
-| spur | tt/typ/27C/1.20V/mc3 worst (seed 2) | -113.1 dBFS | <=-70 dBFS | - | 43.15 dBFS | 3 of 3 |
+| sndr | ff/wcs/125C/1.08V | 76.12 dB | >=62 dB | - | 14.12 dB | 2 of 2 |
+| spur | tt/typ/27C/1.20V/mc3 worst (seed 2) | -114.2 dBFS | <=-70 dBFS | - | 44.2 dBFS | 3 of 3 |
 
-The eight failing lines are the ones `spec/unmet.md` names (UNMET): the
-stage's gain error and output common mode at 125 °C and 1.08 V, the
-extracted op-amp's output common mode at the two hot corners, and the
-noise and DC-gain reserves. Lines marked `stage` come from the whole
+The six failing lines are the ones `spec/unmet.md` names (UNMET): the
+stage's gain error and output common mode at 125 °C and 1.08 V, and the
+noise, DC-gain, gain-error and current reserves. Every extracted line
+passes. Lines marked `stage` come from the whole
 stage with its real switches, `extracted` from the laid-out op-amp with
 its parasitics, `mcN` over N seeds. The comparator row's lines: nominal
-offset at each corner 0.1 mV (the ramp's resolution), σ = 9.2 mV over 20
+offset at each corner 0.2 mV (the ramp's resolution), σ = 9.2 mV over 20
 offsets (two comparators × 10 seeds), largest |offset| within the
 ±125 mV redundancy. Beside the table the check prints, from the typical
 corner:
 
 ```
-power at tt/typ/27C/1.20V: stage 0.57 mW (op-amp, CMFB, bias, comparators, logic, bootstraps; clock drivers are the bench's), P/fs = 28.5 pJ against (P/fs)min = 4kT*SNR = 0.0792 pJ (SNR 66.8 dB from the noise row), 360x the bound
-projected converter: SNDR 60.7 dB (stage distortion + thermal noise + 10-bit quantization), ENOB 9.79, power 1.25 mW (back end 1.2x the stage), FOM = P/(fs 2^ENOB) = 70.8 fJ/conversion-step
+power at tt/typ/27C/1.20V: stage 0.593 mW (op-amp, CMFB, bias, comparators, logic, bootstraps; clock drivers are the bench's), P/fs = 29.6 pJ against (P/fs)min = 4kT*SNR = 0.0792 pJ (SNR 66.8 dB from the noise row), 375x the bound
+projected converter: SNDR 60.7 dB (stage distortion + thermal noise + 10-bit quantization), ENOB 9.79, power 1.3 mW (back end 1.2x the stage), FOM = P/(fs 2^ENOB) = 73.6 fJ/conversion-step
 ```
 
-SFDR is 77.5 dB at ff/wcs/125C/1.08V and 85.0 dB at typical, and the
+SFDR is 78.1 dB at ff/wcs/125C/1.08V and 85.3 dB at typical, and the
 disturbance the comparators leave on their input node 6–7 mV (gone long
-before the next sampling phase). The FFT's SNDR (75–85 dB) is the stage's
+before the next sampling phase). The FFT's SNDR (76–84 dB) is the stage's
 distortion and settling in a noise-free transient; with the noise row's
 thermal noise and an ideal 10-bit quantizer the converter projects to
-60.7 dB and ENOB 9.79. The stage draws **0.57 mW**; P/fs is about 360×
+60.7 dB and ENOB 9.79. The stage draws **0.59 mW**; P/fs is about 375×
 the paper's (P/fs)min bound, in line with the sizing report's class-A
 estimate.
 

@@ -2,49 +2,49 @@
 
 Design: `adc10b20m/opamp.sp`; layout `opamp` drawn by `blocks/opamp/layout.tcl` (Magic, the kit's generators).
 
-Run 2026-12-16 21:23 UTC at commit 193a4c1; the whole run 370 s wall.
+Run 2026-12-17 00:33 UTC at commit b9abbcc; the whole run 2098 s wall.
 
 | check | result | wall time, CPU |
 |---|---|---|
-| generation (Magic, rppd repair, shield markers) | done | 9.7 s, 9.6 s |
-| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 36.7 s, 35.3 s |
-| Magic drc(full), flattened GDS (second opinion) | 40 markers | 55.4 s, 18.2 s |
-| kit LVS against the CDL of opamp.sp | match | 22.1 s, 6.1 s |
+| generation (Magic, rppd repair, shield markers) | done | 66.0 s, 11.7 s |
+| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 384.2 s, 64.0 s |
+| Magic drc(full), flattened GDS (second opinion) | 40 markers | 136.0 s, 27.0 s |
+| kit LVS against the CDL of opamp.sp | match | 49.1 s, 9.6 s |
 | rppd in the extracted netlist | 2 (schematic 2) | |
 | guard rings (closed, contacts, Metal1, well) | pass, 9 rings | |
 | supply shield (present, on vss, guarding) | pass, 15 pieces | |
 
 Verdict: **PASS**
 
-Layout: 116.04 x 334.37 um (38800 um²); 36 sg13_lv_nmos, 25 sg13_lv_pmos, 2 rppd, 10 cap_cmim; 88 MOS units and 50 dummies; 6 p+ rings, 3 n-well rings; 15 shield pieces.
+Layout: 120.80 x 334.63 um (40423 um²); 36 sg13_lv_nmos, 25 sg13_lv_pmos, 2 rppd, 10 cap_cmim; 88 MOS units and 50 dummies; 6 p+ rings, 3 n-well rings; 15 shield pieces.
 Extracted devices: 10 cap_cmim, 2 rppd, 36 sg13_lv_nmos, 25 sg13_lv_pmos.
 
 ## Extraction
 
-klayout-pex 0.6.12 2.5D, mode CC (coupling capacitances, nets whole), the MIM kept as cap_cmim (`--blackbox true`), on the layout with its 18 internal nets labelled; design folder `build/extracted/adc10b20m` (its opamp.sp holds the extracted subckt with the schematic's pins, the rest of the design unchanged): 916 MOS fingers merged into 83 devices (33 named as the schematic's), 379 capacitors. kpex 167.5 s (96.5 s CPU), Magic's flat extraction 3.5 s (0.8 s CPU).
+klayout-pex 0.6.12 2.5D, mode CC (coupling capacitances, nets whole), the MIM kept as cap_cmim (`--blackbox true`), on the layout with its 18 internal nets labelled; design folder `build/extracted/adc10b20m` (its opamp.sp holds the extracted subckt with the schematic's pins, the rest of the design unchanged): 895 MOS fingers merged into 83 devices (33 named as the schematic's), 386 capacitors. kpex 1358.1 s (201.7 s CPU), Magic's flat extraction 9.6 s (1.6 s CPU).
 
-Cross-check, coupling of cm2 to outn: kpex 2.5D 7.592 fF, Magic 13.355 fF, Magic/kpex 1.76.
+Cross-check, coupling of cm2 to outn: kpex 2.5D 7.978 fF, Magic 14.211 fF, Magic/kpex 1.78.
 
 kpex's figures are the ones simulated; Magic 8.3.629 counts same-layer sidewall coupling off the kit's coefficients (about 2x, signoff-notes item 14), so pairs that couple side by side on one layer read higher there.
 
 | nets | kpex 2.5D (fF) | Magic (fF) | Magic/kpex |
 |---|---|---|---|
-| cm2, outn | 7.592 | 13.355 | 1.76 |
-| inp, inn | 0.254 | 0.255 | 1.0 |
-| outp, outn | 1.029 | 0.997 | 0.97 |
-| o1a, o1b | 4.100 | 6.404 | 1.56 |
+| cm2, outn | 7.978 | 14.211 | 1.78 |
+| inp, inn | 0.262 | 0.261 | 1.0 |
+| outp, outn | 1.115 | 1.251 | 1.12 |
+| o1a, o1b | 3.788 | 5.814 | 1.53 |
 | p1, p2 | 1.473 | 2.625 | 1.78 |
 
 The extracted design in prawn check's ac bench at tt/typ/27C/1.20V, beside the schematic's:
 
 | row | schematic | extracted | unit |
 |---|---|---|---|
-| noise | 0.1617 | 0.1582 | mV |
-| dc_gain | 79.54 | 79.37 | dB |
-| phase_margin | 73.88 | 68.82 | deg |
-| gbw | 238.8 | 216.4 | MHz |
-| psrr_dc | 202.3 | 78.28 | dB |
-| psrr_10m | 185.4 | 66.2 | dB |
+| noise | 0.1617 | 0.1586 | mV |
+| dc_gain | 79.14 | 78.96 | dB |
+| phase_margin | 72.47 | 67.29 | deg |
+| gbw | 246.7 | 223.8 | MHz |
+| psrr_dc | 252.8 | 78.52 | dB |
+| psrr_10m | 247.2 | 66 | dB |
 | output_swing | 1.799 | 1.799 | Vpp |
 
 Where Magic's DRC disagrees with the kit deck:
