@@ -607,7 +607,7 @@ them (the header of the file has the floor plan):
   the resistor silently; `lib/prawn/gdsfix.py` adds them, and the sign-off
   fails unless the extracted netlist holds the schematic's two `rppd`.
 
-Layout: 116.0 × 334.4 µm; 36 NMOS and 25 PMOS devices in 88 units with
+Layout: 120.8 × 334.6 µm (the ncas row wider since xb1c copies an input device); 36 NMOS and 25 PMOS devices in 88 units with
 50 dummies, 2 rppd, 10 cap_cmim.
 
 ### Sign-off (`prawn signoff TARGET`, in `make stage` and in CI)
