@@ -139,6 +139,10 @@ proc prawn::check::writeWorst {t table commit} {
     set best {}
     foreach r $table {
         lassign $r k lab v lim bv unit diff pass sense
+        # a reserve line repeats its row's least-margin line against the
+        # design reserve: the corner is that line's, and its label would
+        # read as an op-amp line
+        if {[string match "* reserve" $lab]} continue
         set rel [expr {$diff eq "" ? -Inf : $diff/abs($lim)}]
         if {[regexp {/mc\d+.* worst \(seed (\d+)\)} $lab -> seed]} {
             set kind seed; set where $seed
