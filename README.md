@@ -540,15 +540,16 @@ The op-amp's rows are in the one table of the whole check, below (section
 "Results of the whole check"). Total op-amp current with CMFB and bias
 under full-scale transitions every period: **518 µA** at typical, 571 µA
 at worst (ff, cap_bcs, 125 °C, 1.32 V) against 600 µA (release 0.2's
-figure, 504 µA, was at rest). The op-amp's full form (all 135 corners, 30 seeds, 1624
-figures, none failing) is in `reports/opamp_check_full.md`; its thinnest
-margins are noise (1 % at ff/bcs/125 °C/1.08 V), phase margin (0.5° at
-ss/bcs/27 °C/1.08 V), DC gain (0.85 dB at ff/bcs/125 °C/1.08 V) and
-settling (0.07 LSB at ss/wcs/27 °C/1.08 V): the low supply at hot and slow
-corners is where the 1.2 V stack runs out of room. PSRR at the nominal
-corners is over 170 dB because a matched differential circuit rejects the
-supply completely; the Monte Carlo rows are the meaningful ones (88 dB at
-DC, 67 dB at 10 MHz, worst of 30 seeds).
+figure, 504 µA, was at rest); 573 µA at ff/wcs/125 °C/1.32 V in the full
+form. The full form of the current design (`reports/stage_check_full.md`:
+all 135 corners for the op-amp, 30 seeds) holds every op-amp row at every
+corner; its thinnest margins are noise (1.2 % at ff/bcs/125 °C/1.32 V),
+DC gain (0.34 dB at ff/bcs/125 °C/1.08 V), phase margin (6.8° at
+ss/bcs/27 °C/1.08 V) and GBW (12 % at ss/wcs/125 °C/1.08 V): the low
+supply at hot and slow corners is where the 1.2 V stack runs out of room.
+PSRR at the nominal corners is over 170 dB because a matched differential
+circuit rejects the supply completely; the Monte Carlo rows are the
+meaningful ones (89 dB at DC, 68 dB at 10 MHz, worst of 30 seeds).
 
 ## The op-amp's layout and sign-off (release 0.3, part 1)
 
@@ -932,7 +933,16 @@ estimate.
 The full form runs the stage's transients at typical and all 32 extremes
 with 128-point records, and the op-amp's benches at all 135 corners, over
 30 seeds; it writes each row's worst corner to
-`reports/worst_corners.tsv`, which the short form reads. Its last committed run (`reports/stage_check_full.md`, 1 h 54 min on 8 cores, 1827 figures, none failing) is of release 0.2's design, before the worst-case benches and the re-centring; the run on the current design is under way.
+`reports/worst_corners.tsv`, which the short form reads. Its run on the
+current design (`reports/stage_check_full.md`, commit bb6558b: 720 bench
+runs, 1868 figures, 2 h 7 min with 6 jobs on a shared 8-core machine)
+found what the short form could not: the whole stage's gain error is over
+0.1 % at all eight stage corners with the MIM at bcs and the supply at
+1.08 V (0.101–0.121 %, worst ss/bcs/−40C/1.08V), while the op-amp's own
+flip-around line holds there; and the stage's output common mode is over
+25 mV at ff/bcs/125 °C at both supplies. Both stand in `spec/unmet.md`
+with their analysis, and the short form now runs each row's worst
+corner from this run.
 
 ### Planted faults of the stage (`tests/stage.test`)
 
