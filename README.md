@@ -102,7 +102,7 @@ spare. What took the time out:
   (before: `check.test` ran it, and the planted faults and other files
   re-ran parts of it);
 - the short form runs typical and each row's worst corner of the last
-  full form, bench by bench (23 nominal runs at 11 corners), instead of
+  full form, bench by bench (27 nominal runs at 16 corners), instead of
   screening 32 extremes with the AC bench and running all nine benches at
   three corners; all runs of a check go to the job runner as one batch,
   longest first;
@@ -366,7 +366,7 @@ benches in parallel over the cores with progress shown:
 - **short form** (default, CI): every bench at typical, and for every row
   the corner that the last full form found worst for that row, with the
   bench that measures it (`reports/worst_corners.tsv`, written by the full
-  form, read by the short form): today 11 corners and 23 nominal bench
+  form, read by the short form): today 16 corners and 27 nominal bench
   runs, against 3 corners × 9 benches plus 32 screening AC runs before.
   A target without that file (any target but the committed one) falls
   back to screening the 32 extremes with the AC bench and running every
@@ -879,7 +879,7 @@ Two findings from the benches changed the design:
 ### Results of the whole check
 
 `make stage` (short form: typical and each row's worst corner of the last
-full form, 11 corners; the op-amp's benches also on its extracted
+full form, 16 corners; the op-amp's benches also on its extracted
 netlist; 10 seeds of Monte Carlo, 3 for the spur) reads, on the committed
 design (clean clone, 2026-12-16), each row's least-margin line, the
 brief's figure beside the limit in force (a row with a design reserve
@@ -974,8 +974,9 @@ quantized sine gives 61.96 dB, a −60 dBc third harmonic 60 dB SFDR) and
 ## Hand-over views (release 0.3, part 3: symbols, schematics, stage model)
 
 The symbol, schematics and the Verilog-A model are made from the sized
-design that `prawn design` writes; nothing is retyped. The LEF and the
-datasheet wait for the layout (issue 14).
+design that `prawn design` writes; nothing is retyped. The LEF waits for
+the stage's layout (issue 13); the datasheet (below) shows the op-amp's
+layout and its extracted figures, the stage's wait for its layout.
 
 ### Symbols and schematics (`prawn views TARGET`)
 
@@ -1147,8 +1148,10 @@ leaves an earlier datasheet as it was and nothing half-written.
 
 It takes about 80 s on 2 cores (2026-12-16, `PRAWN_JOBS=2`): the residue
 bench 75 s wall (89 CPU s), `settle` 28 s, `ac` 2 s beside it, gnuplot
-0.5 s, KLayout 0.4 s. `datasheet/adc10b20m.md` is committed from the
-final design's run (`make stage`).
+0.5 s, KLayout 0.4 s. `datasheet/adc10b20m.md` (with its ten pictures,
+490 kB) is committed from `make stage` on a clean clone of commit
+a5ad9fc (2026-12-17: 9 min 12 s on 6 cores, the sign-off, the short
+check with the extracted op-amp, then the datasheet in 41 s).
 
 `tests/datasheet.test` (9 tests, 44–56 s on cores 6–7 of this machine, loaded)
 reads a short check of a nearly final design kept in

@@ -35,4 +35,3 @@ deliverable not yet made; `lines` is a glob over the check's corner labels
 | view:stage-signoff | `reports/stage_signoff.md` | not made | No DRC, LVS or layout check of the whole stage. | Issue 13. |
 | view:lef | `blocks/stage/stage.lef` | not made | No LEF of the stage. | Issue 14, after issue 13. |
 | view:model-extracted | `reports/stage_model_extracted.md` | not made | The stage model agrees with the schematic-level stage (`prawn model`, `views-feature-8`); the agreement with the extracted stage needs its layout. | Issue 14, after issue 13: `prawn model TARGET -design` on the extracted stage, its report committed. |
-| view:datasheet | `datasheet/adc10b20m.md` | not made | PRAWN writes no datasheet yet. | Issue 14. |
