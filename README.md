@@ -70,28 +70,34 @@ wall-clock time and the CPU seconds of its tool runs (every ngspice,
 Magic, KLayout or OpenVAF run goes through `prawn::sim`, which keeps its
 CPU time with `/usr/bin/time`), so a landing that slows the suite shows
 where. On a clean clone pinned to 2 cores (`taskset -c 0,1 bash
-.ci/run`), measured on 2026-12-16 (21:21 UTC, the other six cores of the
-machine busy with other runs), the suite of 209 tests took **21 min
-23 s** (2521 CPU seconds in 297 tool runs, the two cores 98 % busy):
+.ci/run`), measured on 2026-12-17 (01:46 UTC, at commit a5ad9fc; the
+other six cores ran `make stage` for the first 9 minutes, then nothing),
+the suite of 231 tests took **28 min 40 s** (3394 CPU seconds in 346 tool
+runs):
 
 | step | wall | CPU |
 |---|---|---|
-| shared run: the op-amp's sign-off (layout, kit DRC and LVS, Magic DRC, ring and shield checks, klayout-pex), then the short check with the extracted op-amp's benches | 16.7 min (in the background) | 1560 s |
-| `stage.test` | 4.7 min | 414 s |
-| `opamp_layout.test` | 3.3 min | 95 s |
-| `worst.test` | 3.1 min | 185 s |
-| `signoff.test`, `layout.test`, `extract.test` | 2.2, 1.6, 1.5 min | 65, 40, 41 s |
-| `check.test`, `views.test` | 1.6, 1.2 min | 77, 41 s |
+| shared run: the op-amp's sign-off (layout, kit DRC and LVS, Magic DRC, ring and shield checks, klayout-pex), then the short check (16 corners, 27 nominal runs, Monte Carlo) with the extracted op-amp's benches | 24.1 min (in the background) | 2213 s |
+| `opamp_layout.test` | 4.6 min | 123 s |
+| `stage.test` | 4.5 min | 401 s |
+| `caparray.test` | 3.4 min | 86 s |
+| `worst.test` | 3.1 min | 186 s |
+| `signoff.test`, `layout.test`, `extract.test` | 2.3, 2.2, 2.1 min | 82, 54, 56 s |
+| `check.test`, `datasheet.test`, `views.test` | 1.6, 1.6, 1.2 min | 77, 72, 40 s |
 | the rest | under 10 s each | |
 
-The layout, sign-off and extraction of release 0.3 add about 5 min of it
-(about 580 CPU seconds: the shared sign-off 190 s, the extracted op-amp's
-12 bench runs 150 s, the four layout test files 240 s); the rest of the
-suite takes about 16 min. The same suite without sign-off took 22 min
-19 s earlier the same day, and 53 min 5 s before issue 10. The same
-runs take 30–60 % more CPU when the machine is loaded (the time table's
-CPU column shows it), so there is room to the 60 min limit but not to
-spare. What took the time out:
+Against the last measurement (209 tests, 21 min 23 s on 2026-12-16) the
+full form of the current design moved the short form from 11 to 16
+corners (each row's worst corner, issue 11), which added 9 bench runs
+to the shared run (about 650 CPU s), and the capacitor array's and the
+datasheet's tests add 160 CPU s. That is over the 25 min this project
+aims at and inside the 60 min limit; the same suite took 44 min with the
+machine's other six cores busy (CPU time grows 30–60 % under load), so
+the room left is about 15 minutes, and the next blocks' sign-off (the
+stage's layout, issue 13) must take CPU out elsewhere (the shared run's
+Monte Carlo seeds and the FFT's record length are the largest items).
+
+What took the time out:
 
 - the sign-off and the short check run in the background from the start
   while the files that read neither fill the other core, and
