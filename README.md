@@ -73,7 +73,8 @@ where. On a clean clone pinned to 2 cores (`taskset -c 0,1 bash
 .ci/run`), measured on 2026-12-17 (01:46 UTC, at commit a5ad9fc; the
 other six cores ran `make stage` for the first 9 minutes, then nothing),
 the suite of 231 tests took **28 min 40 s** (3394 CPU seconds in 346 tool
-runs):
+runs; again at f1a735d, 02:23 UTC, nothing else running: 34 min 19 s, the
+machine's speed varies through the day):
 
 | step | wall | CPU |
 |---|---|---|
