@@ -26,12 +26,32 @@ set work [file join $::env(PRAWN_BUILD) ds]
 # longest run (one stage period per input)
 set prawn::stage::residuePoints 12
 
-# A sign-off folder: the committed result and DRC report, and a GDS of
+# A sign-off folder: the committed result, a DRC report and a GDS of
 # cell opamp drawn by KLayout (two Metal1 boxes, 20 x 60 um).
 proc signoffDir {dir} {
     file mkdir [file join $dir layout] [file join $dir drc]
     file copy -force [file join $::cases signoff.tcl] [file join $dir signoff.tcl]
-    file copy -force [file join $::cases drc opamp_opamp_full.lyrdb] [file join $dir drc]
+    # a kit DRC report of three rules and no markers, in the form
+    # run_drc.py writes (a DRC result is a build product: written here)
+    set cats [join [lmap {n d} {NW.b {5.1.NW.b : Min. NWell space or notch (same net)} M1.b {Min. Metal1 space} MIM.e {Min. TopMetal1 space to MIM}} {
+        string cat "  <category>\n   <name>$n</name>\n   <description>$d</description>\n   <categories>\n   </categories>\n  </category>"
+    }] \n]
+    fileutil::writeFile [file join $dir drc opamp_opamp_full.lyrdb] "<?xml version='1.0' encoding='utf-8'?>
+<report-database>
+ <description>A kit DRC report of three rules and no markers (tests/datasheet.test)</description>
+ <top-cell>opamp</top-cell>
+ <categories>
+$cats
+ </categories>
+ <cells>
+  <cell>
+   <name>opamp</name>
+  </cell>
+ </cells>
+ <items>
+ </items>
+</report-database>
+"
     set py [file join $dir gds.py]
     fileutil::writeFile $py "import klayout.db as db
 ly = db.Layout(); ly.dbu = 0.001

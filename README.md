@@ -1163,7 +1163,7 @@ check with the extracted op-amp, then the datasheet in 41 s).
 `tests/datasheet.test` (9 tests, 44–56 s on cores 6–7 of this machine, loaded)
 reads a short check of a nearly final design kept in
 `tests/cases/datasheet/` (its `check.json`, its FFT and spur records, the
-design, a sign-off result with a three-rule DRC report; the GDS is drawn
+design, a sign-off result; the three-rule DRC report and the GDS are written
 by the test) and generates once with 12 residue inputs:
 
 | test | what | planted fault |
