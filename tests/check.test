@@ -55,6 +55,27 @@ test check-corner-1 {corner labels round-trip, bad ones give one-line errors} -b
         [catch {prawn::bench::parseLabel tt/typ/27C/1.50V} e2] $e2
 } -result {{ff bcs 125 0.9 0} 1 {unknown MOS corner 'zz' (known: tt, ff, ss, sf, fs)} 1 {bad corner 'tt/typ/27C/1.50V': supply 1.50 V is not one of the corner supplies}}
 
+# The full form's worst-corner file, from a hand-made table: one op-amp
+# line, one stage line and the stage line's reserve line (same corner,
+# less margin against the reserve). The reserve line must not become the
+# row's op-amp corner: its label ends in "reserve", not "stage".
+test check-worst-1 {writeWorst: a stage reserve line is not read as an op-amp line} -body {
+    set keep $prawn::check::worstFile
+    set prawn::check::worstFile [file join $::env(PRAWN_BUILD) worst.tsv]
+    file mkdir $::env(PRAWN_BUILD)
+    try {
+        prawn::check::writeWorst {name adc10b20m} {
+            {gain_error ff/bcs/125C/1.08V 0.0008 0.001 0.001 % 0.0002 1 max 0}
+            {gain_error {ss/bcs/-40C/1.08V stage} 0.0012 0.001 0.001 % -0.0002 0 max 1}
+            {gain_error {ss/bcs/-40C/1.08V stage reserve} 0.0012 0.0008 0.001 % -0.0004 0 max 1}
+        } test
+        lsort [lmap l [split [fileutil::cat $prawn::check::worstFile] \n] {
+            if {![string match gain_error\t* $l]} continue
+            join [lrange [split $l \t] 0 3]
+        }]
+    } finally { set prawn::check::worstFile $keep }
+} -result {{gain_error opamp ff/bcs/125C/1.08V flip} {gain_error stage ss/bcs/-40C/1.08V sgain}}
+
 test check-corner-2 {one corner set: 4 MOS x 2 cap x 2 temp x 2 supply extremes, 5x3x3x3 in full} -body {
     list [llength [prawn::bench::extremes]] [llength [prawn::bench::allCorners]]
 } -result {32 135}
