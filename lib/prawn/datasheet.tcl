@@ -9,6 +9,7 @@
 # check's typical figures. After writing, the datasheet's tables are read
 # back and compared with check.json (verify); nothing is left half-written.
 package require json
+package require math::statistics
 
 namespace eval prawn::datasheet {
     # benches run again at the typical corner for their waveforms: the
@@ -494,11 +495,14 @@ proc prawn::datasheet::histogram {vals} {
     set lo [tcl::mathfunc::min {*}$vals]; set hi [tcl::mathfunc::max {*}$vals]
     set nb [expr {max(4, int(ceil(sqrt([llength $vals])))+2)}]
     set w [expr {$hi > $lo ? ($hi-$lo)/double($nb-1) : 1.0}]
-    set bins {}
-    foreach v $vals { dict incr bins [expr {int(floor(($v-$lo)/$w+0.5))}] }
+    # bin i is centred on lo + i w: tcllib counts between the nb-1 edges
+    # (below the first, between each pair, above the last)
+    set edges {}
+    for {set i 0} {$i < $nb-1} {incr i} { lappend edges [expr {$lo+($i+0.5)*$w}] }
+    set counts [math::statistics::histogram $edges $vals]
     set out {}
     for {set i 0} {$i < $nb} {incr i} {
-        lappend out [list [expr {$lo+$i*$w}] [expr {[dict exists $bins $i] ? [dict get $bins $i] : 0}]]
+        lappend out [list [expr {$lo+$i*$w}] [lindex $counts $i]]
     }
     list $out $w
 }
