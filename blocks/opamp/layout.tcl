@@ -55,8 +55,10 @@
 #   clkwall   a Metal4 band on vss across the block, between the CMFB
 #             switch rows (the only place the clocks p1 p1b p2 p2b run)
 #             and everything below them, the inputs included
+# the table-driven block layout every step below is drawn with
+if {![namespace exists ::prawn::blockgen]} { source [file join $::prawn::layout::here blockgen.tcl] }
 namespace eval opamp {
-    namespace import ::prawn::layout::*
+    namespace import ::prawn::layout::* ::prawn::blockgen::*
     # MOS groups, bottom to top: name, ring kind (n: NMOS in a p+ ring,
     # p: PMOS in an n-well ring), rows (top row first), unit letters ->
     # devices, devices split into near-equal units (the others split
@@ -144,462 +146,26 @@ namespace eval opamp {
     #   stubw, supstub   Metal4 stub widths of signals and supplies
     variable geom {gap 2.0 clear 1.0 axis 4.0 capgap 2.0 pairgap 1.5 port 1.2 busgap 3.0 pitch 0.6 w 0.3
         supw 2.0 supgap 0.6 wall 2.0 edge 2.0 inroute 3.0 stubw 0.3 supstub 0.6}
-    # the drawing's state: groups, passives, terminals, bus lines, pins,
-    # shields, edges (set by draw and its steps)
-    variable S {}
-    # Metal shapes of the routing per layer, with their nets: a new one
-    # that comes too near another net's is an error here, not a DRC marker
-    variable drawn {}
 }
 
-proc opamp::g {k} { variable geom; dict get $geom $k }
-
-# A device of the design, by its flattened name; the layout refuses a
-# design whose topology lacks one the tables place.
-proc opamp::dev {name} {
-    if {![dict exists $::opamp_devices $name]} { fail "opamp layout: the design has no device '$name' (the layout's tables place it)" }
-    dict get $::opamp_devices $name
+# The tables as prawn::blockgen takes them (devices and ports: the design's,
+# or none when only the procs are wanted).
+proc opamp::tables {} {
+    variable below; variable above; variable passives; variable pairs; variable shared
+    variable supplies; variable direct; variable pinEdge; variable geom
+    set devs [expr {[info exists ::opamp_devices] ? $::opamp_devices : {}}]
+    set ports [expr {[info exists ::opamp_ports] ? $::opamp_ports : {}}]
+    dict create name opamp devices $devs ports $ports below $below above $above passives $passives \
+        pairs $pairs shared $shared supplies $supplies direct $direct pinEdge $pinEdge geom $geom
 }
-
-# Side of a net: L or R.
-proc opamp::side {net} {
-    variable pairs; variable shared; variable supplies
-    foreach p $pairs {
-        if {$net eq [lindex $p 0]} { return L }
-        if {$net eq [lindex $p 1]} { return R }
-    }
-    foreach s {L R} { if {$net in [dict get $shared $s]} { return $s } }
-    if {$net in $supplies} { return R }
-    fail "opamp layout: net '$net' has no side in the layout's tables"
-}
-
-# The twin of a net of one half ("" for a shared net).
-proc opamp::twin {net} {
-    variable pairs
-    foreach p $pairs {
-        set i [lsearch -exact $p $net]
-        if {$i >= 0} { return [lindex $p [expr {1-$i}]] }
-    }
-    return ""
-}
-
-# Order key of a net for straps and bus lines: pairs first (in the pairs'
-# order, the same on both sides), then shared nets, then the direct ones
-# (outermost: nothing crosses their way out).
-proc opamp::order {net} {
-    variable pairs; variable shared; variable direct
-    if {$net in $direct} { return [list 2 [lsearch $direct $net]] }
-    set i 0
-    foreach p $pairs {
-        if {$net in $p} { return [list 0 $i] }
-        incr i
-    }
-    return [list 1 [lsearch [concat [dict get $shared L] [dict get $shared R]] $net]]
-}
-proc opamp::byOrder {nets} {
-    lsort -command {apply {{a b} {
-        lassign [opamp::order $a] ca ia; lassign [opamp::order $b] cb ib
-        expr {$ca != $cb ? $ca - $cb : $ia - $ib}
-    }}} $nets
-}
-
-# The straps of a group's nets, inner to outer on each side: {left
-# right}. Pairs first, each A net left at the same place as its B twin
-# right (a place kept empty where a twin is absent), then the shared nets
-# of each side, then the direct nets, again at mirrored places: the two
-# halves' straps mirror about the axis.
-proc opamp::strapOrder {nets} {
-    variable pairs; variable direct; variable shared
-    set left {}; set right {}
-    foreach p $pairs {
-        lassign $p a b
-        if {$a in $direct || ($a ni $nets && $b ni $nets)} continue
-        lappend left [expr {$a in $nets ? $a : "-"}]
-        lappend right [expr {$b in $nets ? $b : "-"}]
-    }
-    foreach s {L R} {
-        set sh($s) [byOrder [lmap n $nets {expr {[side $n] eq $s && [twin $n] eq "" ? $n : [continue]}}]]
-    }
-    lappend left {*}$sh(L); lappend right {*}$sh(R)
-    while {[llength $left] < [llength $right]} { lappend left - }
-    while {[llength $right] < [llength $left]} { lappend right - }
-    foreach p $pairs {
-        lassign $p a b
-        if {$a ni $direct || ($a ni $nets && $b ni $nets)} continue
-        lappend left [expr {$a in $nets ? $a : "-"}]
-        lappend right [expr {$b in $nets ? $b : "-"}]
-    }
-    list $left $right
-}
-
-# Record a routing shape; refuse it when it comes within the layer's
-# space of another net's shape on the same layer.
-proc opamp::reg {layer net r} {
-    variable drawn
-    # Mn.b 0.21 (M1.b 0.18), with 0.04 kept for Mn.e beside wide lines
-    set s 0.25
-    set rr [norm $r]
-    if {[dict exists $drawn $layer]} {
-        foreach e [dict get $drawn $layer] {
-            lassign $e n q
-            if {$n ne $net && [touch [grow $rr [expr {$s - 0.001}]] $q]} {
-                fail "opamp layout: $layer of $net at [join $rr { }] comes within $s um of $n at [join $q { }]"
-            }
-        }
-    }
-    dict lappend drawn $layer [list $net $rr]
-    return $rr
-}
-
-# A wire and a via stack, both recorded.
-proc opamp::rwire {layer net width args} {
-    reg $layer $net [wire $layer $width {*}$args]
-}
-proc opamp::rvia {from to net x y {w 0} {h 0}} {
-    set pads [via $from $to $x $y $w $h]
-    dict for {m r} $pads { if {$m ni {m1}} { reg $m $net $r } }
-    return $pads
-}
-
-# A device split near with fewer fingers than its units in the rows (a
-# replica of one finger where the pattern places it twice): its last
-# units in pattern order (top row first, left to right) become units of
-# a dummy device (letters 0, 1, ...: one a device), one finger of its w
-# and l each, every terminal on the ring's net rnet, so that every row
-# keeps its pattern's geometry. Returns {devs rows}.
-proc opamp::surplus {devs rows rnet} {
-    set k 0
-    dict for {c d} $devs {
-        set extra 0
-        set z [string index 0123456789 $k]
-        set n [llength [regexp -all -inline $c [join $rows ""]]]
-        set cut [expr {[dict get $d split] eq "near" ? $n - [dict get $d nf] : 0}]
-        if {$cut <= 0} continue
-        # the last cut units of c: from the end of the pattern backwards
-        for {set ri [expr {[llength $rows]-1}]} {$ri >= 0 && $cut > 0} {incr ri -1} {
-            set r [lindex $rows $ri]
-            for {set i [expr {[string length $r]-1}]} {$i >= 0 && $cut > 0} {incr i -1} {
-                if {[string index $r $i] eq $c} { set r [string replace $r $i $i $z]; incr cut -1; incr extra }
-            }
-            lset rows $ri $r
-        }
-        dict set devs $z [dict create type [dict get $d type] w [dict get $d w] l [dict get $d l] nf $extra \
-            g $rnet d $rnet s $rnet split exact]
-        incr k
-    }
-    list $devs $rows
-}
-
-# One MOS group: its array centred on the axis with its ring's outline
-# starting at y; dummies tied to the ring, the ring's supply sources
-# strapped to it. Returns the group dict (array, ring, kind, net).
-proc opamp::group {name spec y} {
-    set kind [dict get $spec kind]
-    set type [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set rnet [expr {$kind eq "n" ? "vss" : "vdd"}]
-    set devs {}
-    set nets {}
-    foreach {letter name0} [dict get $spec units] {
-        set d [dev $name0]
-        if {[dict get $d type] ne $type} { fail "opamp layout: $name0 is [dict get $d type], group $name holds $type" }
-        lassign [dict get $d nets] dn gn sn bn
-        if {$bn ne $rnet} { fail "opamp layout: $name0 has its body on $bn, its ring is on $rnet" }
-        set u [dict create type $type w [dict get $d wf] l [dict get $d l] nf [dict get $d nf] g $gn d $dn s $sn \
-            split [expr {$letter in [dict get $spec near] ? "near" : "exact"}]]
-        dict set devs $letter $u
-        lappend nets $gn $dn $sn
-    }
-    lassign [surplus $devs [dict get $spec rows] $rnet] devs rows
-    if {[llength [dict keys $devs {[0-9]}]]} { lappend nets $rnet }
-    set shield [dict get $spec shield]
-    lassign [strapOrder [lsort -unique [concat $nets $shield]]] left right
-    # the array first at a trial height, to learn its size: it is drawn
-    # once, where its ring's outline starts at y
-    set rw [expr {[dict get $::prawn::layout::ring width] + [g clear]}]
-    set a [mosArray $name $devs $rows -centre 0 -y [expr {$y + $rw}] \
-        -straps [list left $left right $right] -shield $shield]
-    # NMOS in a p+ substrate-tap ring, PMOS in an n+ ring in its well
-    set r [ringAround [expr {$kind eq "n" ? "p" : "n"}] [dict get $a bbox] $rnet [g clear]]
-    foreach t [dict get $a ties] { tieToRing $r $t }
-    # the ring's supply: sources and shield tracks go straight to it
-    if {[dict exists $a straps $rnet]} { strapToRing $r [dict get $a straps $rnet] }
-    dict create name $name kind $kind net $rnet array $a ring $r
-}
-
-# The lowest height from y up that keeps a stub pitch from every height
-# of used (the Metal4 stubs of the row's inner pairs pass there).
-proc opamp::freeY {y used} {
-    set y [snap $y]
-    set moved 1
-    while {$moved} {
-        set moved 0
-        foreach u $used {
-            if {abs($y - $u) < [g pitch] - 1e-6} { set y [snap [expr {$u + [g pitch]}]]; set moved 1 }
-        }
-    }
-    return $y
-}
-
-# A passive at x y (lower-left), its two terminals brought out to Metal4
-# ports beyond the edge on its side (dir -1: left, 1: right). A cap's
-# terminals take the lowest heights that keep a stub pitch from the
-# heights in used (the inner pairs' stubs, which pass under it); an
-# rppd's are where its contacts lie, and must be clear of used. Returns
-# {bbox ports {{net x y} ...} dev}.
-proc opamp::passive {name x y dir {used {}}} {
-    set d [dev $name]
-    set nets [dict get $d nets]
-    set out [expr {[g port]}]
-    switch -- [dict get $d type] {
-        cap_cmim {
-            set c [mim $name $x $y [dict get $d w] [dict get $d l]]
-            lassign [dict get $c bbox] b1 b2 b3 b4
-            lassign [dict get $c top] t1 t2 t3 t4
-            set edge [expr {$dir < 0 ? $b1 : $b3}]
-            set px [snap [expr {$edge + $dir*$out}]]
-            # bottom plate (Metal5, second terminal): a 1.0 wide strap
-            # out of the plate's side (Mn.a 0.20), Via4 down to Metal4
-            set yb [freeY [expr {$b2 + 0.6}] $used]
-            # from halfway between the plate's edge and the MIM's, short of
-            # the MIM: kpex's LVS deck takes the Metal5 under the MIM as the
-            # bottom terminal, and a strap piece there makes it two pieces
-            # and no device ("btmmetal is 2, should be 1"); 0.5 beyond the
-            # via as a wire's end
-            lassign [dict get $c mim] m1 - m3 -
-            set ein [expr {$dir < 0 ? ($b1 + $m1)/2.0 : ($b3 + $m3)/2.0}]
-            reg m5 [lindex $nets 1] [rect m5 [list $ein [expr {$yb - 0.5}] [expr {$px + $dir*0.5}] [expr {$yb + 0.5}]]]
-            rvia m4 m5 [lindex $nets 1] $px $yb
-            # top plate (TopMetal1, first terminal): a strap 1.64 wide
-            # (TM1.a) out over the plate's edge to a TopVia1 and Via4
-            # stack; 1.3 above the bottom strap: its 1.0 Metal5 and the
-            # 0.62 TopVia1 pad keep Mn.b 0.21
-            set yt [freeY [expr {max($yb + 1.3, $t2 + 0.82)}] $used]
-            if {$yt > $t4 - 0.82} { fail "opamp layout: cap $name too small for its two terminal straps" }
-            set tin [expr {$dir < 0 ? $t1 + 1.0 : $t3 - 1.0}]
-            wire m6 1.64 $tin $yt $px $yt
-            rvia m4 m6 [lindex $nets 0] $px $yt
-            set ports [list [list [lindex $nets 1] $px $yb] [list [lindex $nets 0] $px $yt]]
-            set bb [union [dict get $c bbox] [list [expr {$px - 0.82}] $b2 [expr {$px + 0.82}] $b4]]
-        }
-        rppd {
-            set r [rppd $name $x $y [dict get $d w] [dict get $d l]]
-            set ports {}
-            foreach t {a b} net [lrange $nets 0 1] {
-                lassign [center [dict get $r $t]] cx cy
-                if {[freeY $cy $used] != [snap $cy]} { fail "opamp layout: rppd $name's terminal at [snap $cy] meets an inner pair's stub (the passives table puts an rppd innermost in its row)" }
-                rvia m1 m4 $net $cx $cy
-                lappend ports [list $net $cx $cy]
-            }
-            set bb [dict get $r bbox]
-        }
-        default { fail "opamp layout: $name is no passive" }
-    }
-    dict create bbox $bb ports $ports dev $name
-}
-
-# Width of a passive as drawn (um): the cap's bottom plate (w + 1.2, the
-# generator's Metal5 0.6 beyond the MIM), the rppd's body (w).
-proc opamp::passiveWidth {name} {
-    set d [dev $name]
-    expr {[dict get $d type] eq "cap_cmim" ? [dict get $d w] + 1.2 : [dict get $d w]}
-}
-# Every device of the design placed by the tables, once.
-proc opamp::checkTables {} {
-    variable below; variable above; variable passives
-    set placed {}
-    foreach tbl [list $below $above] {
-        dict for {gname spec} $tbl { foreach {l n} [dict get $spec units] { lappend placed $n } }
-    }
-    foreach row $passives { foreach p $row { lappend placed {*}$p } }
-    set missing [lmap n [dict keys $::opamp_devices] {expr {$n in $placed ? [continue] : $n}}]
-    if {[llength $missing]} { fail "opamp layout: the tables place no [join $missing {, }]" }
-    set dup [lmap n [lsort -unique $placed] {expr {[llength [lsearch -all $placed $n]] > 1 ? $n : [continue]}}]
-    if {[llength $dup]} { fail "opamp layout: the tables place [join $dup {, }] twice" }
-}
-
-# Groups from y up, one above the other; returns the height reached.
-proc opamp::placeGroups {tbl y} {
-    variable S
-    dict for {gname spec} $tbl {
-        set gr [group $gname $spec $y]
-        dict set S groups $gname $gr
-        lassign [dict get $gr ring outer] - - - top
-        # an n ring's NWell reaches 0.4 beyond it (nwellEncl)
-        set y [expr {$top + [g gap] + ([dict get $gr kind] eq "p" ? 0.4 : 0)}]
-    }
-    return $y
-}
-
-# The passives from y up, row by row: each pair mirrored about the axis,
-# the first pair of a row next to it, each further pair beyond the last
-# one's terminals; each pair is one block. Returns the height reached.
-proc opamp::placePassives {y} {
-    variable passives; variable S
-    set y [expr {$y + [g capgap]}]
-    set i 0
-    foreach row $passives {
-        set inner [expr {[g axis]/2.0}]
-        set top $y
-        # heights of the stubs of the row's pairs placed so far (both
-        # sides alike: the pairs mirror)
-        set used {}
-        foreach p $row {
-            lassign $p na nb
-            set pa [passive $na [snap [expr {-$inner - [passiveWidth $na]}]] $y -1 $used]
-            set pb [passive $nb [snap $inner] $y 1 $used]
-            foreach n [list $na $nb] pp [list $pa $pb] {
-                dict set S pas $n $pp
-                foreach t [dict get $pp ports] {
-                    lassign $t net px py
-                    addTerm $net [list pair$i $px $py port]
-                    lappend used $py
-                }
-            }
-            incr i
-            lassign [dict get $pb bbox] - - bx b4
-            set inner [snap [expr {$bx + [g pairgap]}]]
-            set top [expr {max($top, $b4)}]
-        }
-        set y [snap [expr {$top + [g capgap]}]]
-    }
-    return $y
-}
-
-# One terminal {block x y kind} more of a net (S term).
-proc opamp::addTerm {net t} {
-    variable S
-    set ts [expr {[dict exists $S term $net] ? [dict get $S term $net] : {}}]
-    dict set S term $net [lappend ts $t]
-}
-
-# The groups' terminals (S term: net -> {block x y kind}): each strap's
-# stub at the net's track nearest the strap's middle; a B net whose A
-# twin has a strap in the same group takes the twin's height, both straps
-# reaching it, so that the two stubs mirror.
-proc opamp::groupTerminals {} {
-    variable S; variable direct
-    dict for {gname gr} [dict get $S groups] {
-        set a [dict get $gr array]
-        set ty {}
-        dict for {net s} [dict get $a straps] {
-            if {![dict exists $a tracks $net]} continue
-            lassign [center $s] sx sy
-            set best ""
-            foreach t [dict get $a tracks $net] {
-                lassign [center $t] - y0
-                if {$best eq "" || abs($y0 - $sy) < abs($best - $sy)} { set best $y0 }
-            }
-            dict set ty $net $best
-        }
-        dict for {net s} [dict get $a straps] {
-            # the ring's own supply is strapped to the ring
-            if {$net eq [dict get $gr net] || $net in $direct} continue
-            lassign [center $s] sx sy
-            set y0 [dict get $ty $net]
-            set tw [twin $net]
-            if {$tw ne "" && [dict exists $ty $tw]} {
-                set y0 [dict get $ty [expr {[side $net] eq "L" ? $net : $tw}]]
-                lassign $s - s2 - s4
-                if {$y0 < $s2 + 0.15 || $y0 > $s4 - 0.15} { wire m3 [g w] $sx $sy $sx $y0 }
-            }
-            addTerm $net [list $gname $sx $y0 strap]
-        }
-    }
-}
-
-# The bus: a Metal5 line for each net of two or more blocks or a port, on
-# its side, packed into columns from the blocks outward (lines of one
-# column 1 um apart in y), the supplies outermost over the whole height;
-# Metal4 stubs from the terminals. S lineX: net -> side -> {x y1 y2}.
-proc opamp::bus {} {
-    variable S; variable supplies; variable pinEdge
-    set xl 0; set xr 0
-    dict for {gname gr} [dict get $S groups] {
-        lassign [dict get $gr ring outer] X1 - X2 -
-        set xl [expr {min($xl, $X1 - 0.4)}]; set xr [expr {max($xr, $X2 + 0.4)}]
-    }
-    dict for {pname pa} [dict get $S pas] {
-        lassign [dict get $pa bbox] X1 - X2 -
-        set xl [expr {min($xl, $X1)}]; set xr [expr {max($xr, $X2)}]
-    }
-    set ybot [dict get $S ybot]; set ytop [dict get $S ytop]
-    set busNets {}
-    dict for {net ts} [dict get $S term] {
-        set blks [lsort -unique [lmap t $ts {lindex $t 0}]]
-        if {[llength $blks] > 1 || $net in $::opamp_ports} { lappend busNets $net }
-    }
-    # the bus starts at the same distance from the axis on both sides
-    set half [expr {max(-$xl, $xr) + [g busgap]}]
-    set xin(L) [snap [expr {-$half}]]; set xin(R) [snap $half]
-    set dirn(L) -1; set dirn(R) 1
-    set lineX {}
-    foreach s {L R} {
-        set cols {}   ;# per column: list of {y1 y2}
-        foreach net [byOrder [lmap n $busNets {expr {[side $n] eq $s && $n ni $supplies ? $n : [continue]}}]] {
-            set ys [lmap t [dict get $S term $net] {lindex $t 2}]
-            set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
-            if {$net in [dict get $pinEdge top]} { set y2 $ytop }
-            if {$net in [dict get $pinEdge bottom]} { set y1 $ybot }
-            for {set k 0} {$k < [llength $cols]} {incr k} {
-                set free 1
-                foreach iv [lindex $cols $k] {
-                    lassign $iv a b
-                    if {$y1 < $b + 1.0 && $a < $y2 + 1.0} { set free 0; break }
-                }
-                if {$free} break
-            }
-            if {$k == [llength $cols]} { lappend cols {} }
-            lset cols $k [concat [lindex $cols $k] [list [list $y1 $y2]]]
-            dict set lineX $net $s [list [snap [expr {$xin($s) + $dirn($s)*$k*[g pitch]}]] $y1 $y2]
-        }
-        set x [expr {$xin($s) + $dirn($s)*([llength $cols]*[g pitch] - [g pitch]/2.0 + [g supgap] + [g supw]/2.0)}]
-        foreach net $supplies {
-            dict set lineX $net $s [list [snap $x] $ybot $ytop]
-            set x [expr {$x + $dirn($s)*([g supw] + [g supgap])}]
-        }
-        dict set S xout $s [snap [expr {$x - $dirn($s)*[g supgap]}]]
-    }
-    dict for {net bySide} $lineX {
-        dict for {s l} $bySide {
-            lassign $l x y1 y2
-            rwire m5 $net [expr {$net in $supplies ? [g supw] : [g w]}] $x $y1 $x $y2
-        }
-    }
-    foreach net $busNets {
-        lassign [dict get $lineX $net [side $net]] lx
-        foreach t [dict get $S term $net] {
-            lassign $t blk x ty kind
-            if {$kind eq "strap"} { rvia m3 m4 $net $x $ty }
-            rwire m4 $net [g stubw] $x $ty $lx $ty
-            rvia m4 m5 $net $lx $ty
-        }
-    }
-    dict set S lineX $lineX
-}
-
-# Each ring to both supply lines of its net: a via stack on each side of
-# the ring at a dummy's height (no track there), a Metal4 stub out.
-proc opamp::ringsToSupplies {} {
-    variable S
-    dict for {gname gr} [dict get $S groups] {
-        set net [dict get $gr net]
-        set ty [lindex [dict get $gr array ties] 0 1]
-        lassign [dict get $gr ring sides] - - sl sr
-        foreach s {L R} side [list $sl $sr] {
-            lassign [center $side] cx -
-            lassign [dict get $S lineX $net $s] lx
-            rvia m1 m4 $net $cx $ty
-            rwire m4 $net [g supstub] $cx $ty $lx $ty
-            rvia m4 m5 $net $lx $ty [g supw] 0
-        }
-    }
-}
+proc opamp::g {k} { prawn::blockgen::g $k }
 
 # The supply shield (see the head of this file). S shields: list of
 # {name kind layer rect guarded-nets ?nets-below?} (shieldcheck.py's
 # markers); S pins: the direct nets' pins.
 proc opamp::shields {} {
-    variable S; variable direct
+    upvar #0 ::prawn::blockgen::S S
+    variable direct
     set shields {}
     # ingate: the input pair's vss tracks beside its gate tracks
     set i 0
@@ -646,62 +212,11 @@ proc opamp::shields {} {
     dict set S shields $shields
 }
 
-# Pins: every port on its bus line's end at its edge (the direct nets on
-# their Metal3 lines), labelled with the subckt's name.
-proc opamp::pins {} {
-    variable S; variable supplies; variable pinEdge
-    foreach net $::opamp_ports {
-        if {![dict exists $S pins $net]} {
-            if {![dict exists $S lineX $net]} { fail "opamp layout: port $net has no bus line" }
-            set s [expr {[dict exists $S lineX $net L] ? "L" : "R"}]
-            lassign [dict get $S lineX $net $s] x y1 y2
-            set hw [expr {($net in $supplies ? [g supw] : [g w])/2.0}]
-            set y [expr {$net in [dict get $pinEdge bottom] ? $y1 : $y2 - 1.0}]
-            dict set S pins $net [list m5 [list [expr {$x - $hw}] $y [expr {$x + $hw}] [expr {$y + 1.0}]]]
-        }
-        pin $net {*}[dict get $S pins $net]
-    }
-}
-
-# The map the checks and tests read: bbox, groups (ring outline and
-# hole, units per device with their fingers, dummies, rows, straps),
-# passives,
-# shields, bus lines (net -> side -> {x y1 y2 stub-heights}), pins, the
-# clock wall's height.
-proc opamp::mapOut {} {
-    variable S
-    set map [dict create bbox [list [dict get $S xout L] [dict get $S ybot] [dict get $S xout R] [dict get $S ytop]]]
-    dict for {gname gr} [dict get $S groups] {
-        set spec [dict get $::opamp_spec $gname]
-        set units {}
-        # the surplus units (devices 0, 1, ...: surplus) count with the dummies
-        set nd [llength [dict get $gr array dummies]]
-        foreach u [dict get $gr array units] {
-            if {[string is digit [dict get $u letter]]} { incr nd; continue }
-            dict lappend units [dict get $spec units [dict get $u letter]] [list [dict get $u bbox] [dict get $u nf]]
-        }
-        dict set map groups $gname [dict create kind [dict get $gr kind] net [dict get $gr net] \
-            outer [dict get $gr ring outer] hole [dict get $gr ring hole] units $units \
-            dummies $nd rows [dict get $spec rows] straps [dict get $gr array straps]]
-    }
-    dict for {pname pa} [dict get $S pas] { dict set map passives $pname [dict remove $pa dev] }
-    dict set map shields [dict get $S shields]
-    dict for {net bySide} [dict get $S lineX] {
-        dict for {s l} $bySide {
-            set ys [expr {[dict exists $S term $net] && [side $net] eq $s ? [lmap t [dict get $S term $net] {lindex $t 2}] : {}}]
-            dict set map bus $net $s [list {*}$l [lsort -real $ys]]
-        }
-    }
-    dict set map pins [dict get $S pins]
-    dict set map wallY [dict get $S wallY]
-    return $map
-}
-
-# The whole op-amp, bottom to top; returns the map.
 proc opamp::draw {} {
-    variable below; variable above; variable S
+    variable below; variable above
+    prawn::blockgen::begin [tables]
+    upvar #0 ::prawn::blockgen::S S
     checkTables
-    set S [dict create groups {} pas {} term {} pins {}]
     set y [placeGroups $below 0.0]
     set y [placePassives $y]
     # the clock wall's place, drawn once the bus is known
@@ -715,11 +230,11 @@ proc opamp::draw {} {
     ringsToSupplies
     shields
     pins
-    mapOut
+    mapOut [list wallY [dict get $S wallY]]
 }
 
 # ::procsOnly: define the procs and stop (a test calls them one by one)
-if {[info exists ::procsOnly]} return
+if {[info exists ::procsOnly]} { prawn::blockgen::begin [opamp::tables]; return }
 foreach v {devfile mapfile} {
     if {![info exists ::$v]} { prawn::layout::fail "opamp layout: ::$v is not set (run by prawn::opamplayout::generate)" }
 }
@@ -732,7 +247,6 @@ if {[info exists ::tables]} {
     }
 }
 source $::devfile
-set ::opamp_spec [dict merge $::opamp::below $::opamp::above]
 cellname create opamp
 load opamp
 set map [opamp::draw]

@@ -701,10 +701,11 @@ proc prawn::layout::ccPair {name devA devB args} {
 # n+ tap ring (nsd/nsc) in an NWell that covers the ring and all of the
 # hole, for PMOS. The tap diffusion is a closed loop, contacts run along
 # each side (not in the corners), and a closed Metal1 ring lies over it;
-# a pin with the net's name sits on the bottom side. Returns a dict:
+# a pin with the net's name sits on the bottom side (ispin 0: none, for a
+# ring on a net that is no port of the cell). Returns a dict:
 # kind, net, hole, outer, sides (the four Metal1 rects: bottom top left
 # right).
-proc prawn::layout::tapRing {kind hole net {width {}}} {
+proc prawn::layout::tapRing {kind hole net {width {}} {ispin 1}} {
     variable ring; variable nwellEncl
     if {$kind ni {p n}} { fail "tapRing: kind must be p or n, not '$kind'" }
     if {$width eq ""} { set width [dict get $ring width] }
@@ -732,13 +733,14 @@ proc prawn::layout::tapRing {kind hole net {width {}}} {
     }
     foreach s $sides { rect m1 $s }
     set mid [expr {($x1+$x2)/2.0}]
-    pin $net m1 [list [expr {$mid-0.1}] $Y1 [expr {$mid+0.1}] $y1]
+    if {$ispin} { pin $net m1 [list [expr {$mid-0.1}] $Y1 [expr {$mid+0.1}] $y1] }
     dict create kind $kind net $net hole [list $x1 $y1 $x2 $y2] outer $outer sides $sides
 }
 
-# A ring around an array (or any bbox) with a clearance (um).
-proc prawn::layout::ringAround {kind bbox net {clear 1.0}} {
-    tapRing $kind [grow $bbox $clear] $net
+# A ring around an array (or any bbox) with a clearance (um); ispin as
+# tapRing's.
+proc prawn::layout::ringAround {kind bbox net {clear 1.0} {ispin 1}} {
+    tapRing $kind [grow $bbox $clear] $net {} $ispin
 }
 
 # Join a point (a dummy's tie) to the ring in Metal1, straight left or
