@@ -156,11 +156,12 @@ test stage-fault-2 {input, feedback and DAC switches shrunk to minimum width: se
 # a wrong sample; the reserve line is the settling line against 0.4 LSB)
 
 test stage-fault-5 {feedback capacitor 1 % too large: the stage's gain-error lines fail, at the corner and as the Monte Carlo mean} -body {
-    # cf_s * 1.005 gives 1.01 x the area (the perimeter term a little
-    # less), so Cs/Cf = 0.99 and the flip-around gain 1 + Cs/Cf = 1.990:
-    # 0.5 % low, five times the 0.1 % row, before the op-amp's own share
-    regexp -line {^\.param cf_s=([0-9.]+)$} [fileutil::cat [file join $::nominal mdac.sp]] -> cf
-    set f [plantStage cfbig [list {^\.param cf_s=[0-9.]+$} [format ".param cf_s=%.4f" [expr {$cf*1.005}]]] \
+    # the stage's Cf units (cfu_s) * 1.005 give 1.01 x the area (the
+    # perimeter term a little less), so Cs/Cf = 0.99 and the flip-around
+    # gain 1 + Cs/Cf = 1.990: 0.5 % low, five times the 0.1 % row, before
+    # the op-amp's own share
+    regexp -line {cfu_s=([0-9.]+)} [fileutil::cat [file join $::nominal mdac.sp]] -> cf
+    set f [plantStage cfbig [list {cfu_s=[0-9.]+} [format "cfu_s=%.4f" [expr {$cf*1.005}]]] \
         {-benches sgain -seeds 2} mdac.sp]
     list $f [failingLines [file join $::env(PRAWN_BUILD) sfault-cfbig check.json] gain_error]
 } -result {gain_error {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage |mean|} {tt/typ/27C/1.20V stage reserve}}}

@@ -5,8 +5,9 @@
 # the dummy-ring check (capring.py) and the shield check (shieldcheck.py).
 namespace eval prawn::stagelayout {
     # the array's capacitors: the pattern's letters -> the stage's
-    # instances (blocks/stage/stage.sp.in)
-    variable caps {A xcsp B xcfp C xcsn D xcfn}
+    # instances (blocks/stage/stage.sp.in) and the sizing's parameter of
+    # each (mdac.sp: the square side it stands for)
+    variable caps {A {xcsp cs_s} B {xcfp cf_s} C {xcsn cs_s} D {xcfn cf_s}}
     # units per capacitor: four, the fewest that lets the 4 x 4 Latin
     # square give each capacitor one unit in every row and column (the
     # generator's pattern). For the committed design (cs_s = cf_s = 20.35)
@@ -19,35 +20,47 @@ namespace eval prawn::stagelayout {
     variable top caparray
 }
 
+# The side (um, on the 10 nm grid of the kit's generator) of one of
+# `units` equal square units holding a square MIM of side S (um): the
+# kit's area and perimeter terms (prawn::bench::mimCap).
+proc prawn::stagelayout::unitSide {s} {
+    variable units
+    format %.2f [prawn::bench::mimSide [expr {[prawn::bench::mimCap $s]/$units}]]
+}
+
 proc prawn::stagelayout::generator {} {
     prawn::util::root blocks stage caparray.tcl
 }
 
 # The four capacitors of the design folder DESIGN's stage (stage.sp with
-# mdac.sp and opamp.sp), split into units: dict letter -> {name top bot
-# side (um, the schematic's square side) c (F, the kit's area and
-# perimeter terms) n (units) u (unit side, um, on the 10 nm grid of the
-# kit's generator) cu (F, n units of side u)}.
+# mdac.sp and opamp.sp), as the stage writes them: n units of side u
+# each (mdac.sp's csu_s, cfu_s and n_cu, prawn::bench::writeDesign), beside
+# the square side the sizing gave (cs_s, cf_s): dict letter -> {name top
+# bot side (um, the sizing's square side) c (F, the kit's area and
+# perimeter terms) n (units) u (unit side, um) cu (F, n units of side u)}.
+# A capacitor not written as `units` equal squares is refused: the
+# array's pattern places that many.
 proc prawn::stagelayout::capacitors {design} {
     variable caps; variable units
     set files [lmap f {stage.sp mdac.sp opamp.sp} {file join $design $f}]
     foreach f $files { if {![file isfile $f]} { prawn::util::fail "no design file '$f' (prawn design writes it)" } }
     if {[catch {prawn::spice::parse [lmap f $files {prawn::util::slurp $f}]} c]} { prawn::util::fail "$design: $c" }
     if {[catch {prawn::spice::flatten $c stage} devs]} { prawn::util::fail "$design: stage: $devs" }
+    set mdac [prawn::util::slurp [file join $design mdac.sp]]
     set out {}
-    dict for {letter name} $caps {
+    dict for {letter nameParam} $caps {
+        lassign $nameParam name param
         set d [lsearch -inline -index 0 $devs $name]
         if {$d eq ""} { prawn::util::fail "the design's stage has no capacitor '$name'" }
         lassign $d - type nets vals
         if {$type ne "cap_cmim"} { prawn::util::fail "$name is a $type, not a cap_cmim" }
         set w [expr {[dict get $vals w]*1e6}]; set l [expr {[dict get $vals l]*1e6}]
         set m [expr {[dict exists $vals m] ? [dict get $vals m] : 1}]
-        if {abs($w-$l) > 1e-6 || $m != 1} { prawn::util::fail "$name: w $w l $l m $m (the array splits one square capacitor)" }
-        set cap [prawn::bench::mimCap $w]
-        set u [format %.2f [prawn::bench::mimSide [expr {$cap/$units}]]]
+        if {abs($w-$l) > 1e-6 || $m != $units} { prawn::util::fail "$name: w $w l $l m $m (the array takes $units square units)" }
+        if {![regexp -line "^\\.param $param=(\\S+)\$" $mdac -> side]} { prawn::util::fail "$design/mdac.sp has no .param $param" }
         lassign $nets top bot
-        dict set out $letter [dict create name $name top $top bot $bot side [format %.2f $w] c $cap n $units u $u \
-            cu [expr {$units*[prawn::bench::mimCap $u]}]]
+        dict set out $letter [dict create name $name top $top bot $bot side [format %.2f $side] \
+            c [prawn::bench::mimCap $side] n $units u [format %.2f $w] cu [expr {$units*[prawn::bench::mimCap $w]}]]
     }
     return $out
 }
