@@ -338,8 +338,17 @@ proc prawn::blockgen::checkTables {} {
 # reached.
 proc prawn::blockgen::placeGroups {tbl y} {
     variable S
+    set last {}
     dict for {gname spec} $tbl {
+        # NW.b1: NWells on different nets 1.8 apart (two n rings: 2.4
+        # between their outlines less 0.4 of NWell beyond each leaves
+        # 1.6; 0.4 more, 2.0)
+        if {[dict get $spec kind] eq "p" && [llength $last] && [lindex $last 0] eq "p" \
+                && [lindex $last 1] ne [expr {[dict exists $spec ring] ? [dict get $spec ring] : "vdd"}]} {
+            set y [expr {$y + 0.4}]
+        }
         set gr [group $gname $spec $y]
+        set last [list [dict get $gr kind] [dict get $gr net]]
         dict set S groups $gname $gr
         lassign [dict get $gr ring outer] - - - top
         # an n ring's NWell reaches 0.4 beyond it (nwellEncl)
@@ -439,8 +448,10 @@ proc prawn::blockgen::groupTerminals {} {
             set ty [lindex [dict get $gr array ties] 0 1]
             lassign [dict get $gr ring sides] - - sl sr
             lassign [center [expr {[side $rnet] eq "L" ? $sl : $sr}]] cx -
-            rvia m1 m3 $rnet $cx $ty
-            addTerm $rnet [list $gname $cx $ty strap]
+            # up to Metal4, where the bus's stub starts (the Metal2 and
+            # Metal3 pads between grown to their min area, Mn.d)
+            rvia m1 m4 $rnet $cx $ty
+            addTerm $rnet [list $gname $cx $ty port]
         }
     }
 }

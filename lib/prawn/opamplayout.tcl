@@ -27,11 +27,22 @@ proc prawn::opamplayout::generator {} {
 # ...}, MOS with wf (um per finger), nf, l; cap_cmim and rppd with w, l
 # (um). Sizes off the 5 nm grid are an error naming every such device.
 proc prawn::opamplayout::devices {opampSp} {
-    variable grid; variable top
+    variable top
     if {![file isfile $opampSp]} { prawn::util::fail "no op-amp netlist '$opampSp'" }
     if {[catch {prawn::spice::parse [list [prawn::util::slurp $opampSp]]} c]} { prawn::util::fail "$opampSp: $c" }
     if {![dict exists $c subckts $top]} { prawn::util::fail "$opampSp has no subckt $top" }
     if {[catch {prawn::spice::flatten $c $top} devs]} { prawn::util::fail "$opampSp: $devs" }
+    genDevices $devs
+}
+
+# Kit devices as prawn::spice::flatten gives them ({name type nets vals},
+# SI values), in the generators' form: dict name -> {type nets ...}, MOS
+# with wf (um per finger), nf, l; cap_cmim and rppd with w, l (um), and m
+# where allowM names the device (a cap_cmim of m units; else m must be 1).
+# Sizes off the 10 nm grid of the kit's generators are an error naming
+# every such device.
+proc prawn::opamplayout::genDevices {devs {allowM {}}} {
+    variable grid
     set out {}
     set off {}
     foreach d $devs {
@@ -52,7 +63,11 @@ proc prawn::opamplayout::devices {opampSp} {
             }
             default { prawn::util::fail "$name: no layout for $type" }
         }
-        if {[dict exists $vals m] && [dict get $vals m] != 1} { prawn::util::fail "$name: m [format %g [dict get $vals m]] (the layout draws m = 1)" }
+        set m [expr {[dict exists $vals m] ? [dict get $vals m] : 1}]
+        if {$m != 1} {
+            if {$name ni $allowM || $type ne "cap_cmim" || $m != round($m)} { prawn::util::fail "$name: m [format %g $m] (the layout draws m = 1)" }
+            dict set um m [expr {int(round($m))}]
+        }
         foreach k {wf w l} {
             if {![dict exists $um $k]} continue
             set v [dict get $um $k]

@@ -242,3 +242,146 @@ proc prawn::stagelayout::run {target args} {
     puts $rep
     return $res
 }
+
+# -- the whole stage (blocks/stage/layout.tcl)
+
+namespace eval prawn::stagelayout {
+    # The partition of the stage's devices (flattened names) into the
+    # cells of its layout, by glob; every device in exactly one cell.
+    variable partition {
+        opamp    {xoa.*}
+        caparray {xcsp xcfp xcsn xcfn}
+        topsw    {xbt.* xbtd.* xttp xttn xtdp xtdn}
+        sw       {xbip.* xbin.* xbop.* xbon.* xb0.* xisp xifp xisn xifn xofp xofn xr0p xr0n xrpp.* xrmp.* xrpn.* xrmn.*}
+        adc      {xch.* xcl.* xap.* xa0.* xam.*}
+        decap    {xdrp xdrn xdcm xdci xdtp xdtn}
+    }
+}
+
+proc prawn::stagelayout::stageGenerator {} {
+    prawn::util::root blocks stage layout.tcl
+}
+
+# The stage of design folder DESIGN (stage.sp, mdac.sp, opamp.sp): its
+# pins and its kit devices, flattened ({name type nets vals}, SI).
+proc prawn::stagelayout::stageDevices {design} {
+    set files [lmap f {stage.sp mdac.sp opamp.sp} {file join $design $f}]
+    foreach f $files { if {![file isfile $f]} { prawn::util::fail "no design file '$f' (prawn design writes it)" } }
+    if {[catch {prawn::spice::parse [lmap f $files {prawn::util::slurp $f}]} c]} { prawn::util::fail "$design: $c" }
+    if {![dict exists $c subckts stage]} { prawn::util::fail "$design/stage.sp has no subckt stage" }
+    if {[catch {prawn::spice::flatten $c stage} devs]} { prawn::util::fail "$design: stage: $devs" }
+    list [dict get $c subckts stage ports] $devs
+}
+
+# The stage's devices by cell: dict cell -> list of devices; a device in
+# no cell or in two is an error naming it.
+proc prawn::stagelayout::cellsOf {devs} {
+    variable partition
+    set out [dict map {k v} $partition {list}]
+    foreach d $devs {
+        set n [lindex $d 0]
+        set in [dict keys [dict filter $partition script {c globs} {
+            expr {[llength [lmap g $globs {expr {[string match $g $n] ? 1 : [continue]}}]] > 0}
+        }]]
+        if {[llength $in] != 1} {
+            prawn::util::fail "stage layout: device $n lies in [expr {[llength $in] ? "cells [join $in {, }]" : "no cell"}] of the partition"
+        }
+        dict lappend out [lindex $in 0] $d
+    }
+    return $out
+}
+
+# The ports of each cell: the nets of its devices that are a pin of the
+# stage or a net of another cell's device; the stage's pins first in the
+# stage's order, then by name. dict cell -> ports.
+proc prawn::stagelayout::cellPorts {cells stagePorts} {
+    set users {}
+    dict for {c ds} $cells {
+        foreach d $ds { foreach n [lindex $d 2] { dict set users $n $c 1 } }
+    }
+    set out {}
+    dict for {c ds} $cells {
+        set nets {}
+        foreach d $ds { foreach n [lindex $d 2] { dict set nets $n 1 } }
+        set ext [lmap n [dict keys $nets] {expr {$n in $stagePorts || [dict size [dict get $users $n]] > 1 ? $n : [continue]}}]
+        dict set out $c [concat [lmap p $stagePorts {expr {$p in $ext ? $p : [continue]}}] \
+            [lsort [lmap n $ext {expr {$n in $stagePorts ? [continue] : $n}}]]]
+    }
+    return $out
+}
+
+# A SPICE value as the design files write it (prawn::spice reads it).
+proc prawn::stagelayout::spiceVal {k v} {
+    expr {$k in {w l} ? "[format %.6g [expr {$v*1e6}]]u" : [format %.6g $v]}
+}
+
+# Write FILE: subckt NAME with PORTS holding the devices DEVS (flattened:
+# instance names with their dots made underscores), the LVS reference of
+# one cell drawn alone.
+proc prawn::stagelayout::cellSpice {name ports devs file} {
+    set L [list "* cell $name of the stage, flat (PRAWN, prawn::stagelayout::cellSpice)" ".subckt $name [join $ports { }]"]
+    foreach d $devs {
+        lassign $d n type nets vals
+        set ws [list [string map {. _} $n] {*}$nets $type]
+        dict for {k v} $vals { lappend ws $k=[spiceVal $k $v] }
+        lappend L [join $ws " "]
+    }
+    lappend L ".ends $name"
+    prawn::util::writeAtomic $file "[join $L \n]\n"
+    return $file
+}
+
+# The devfile text of the stage generator for design folder DESIGN:
+# ::stage_cells (the blockgen cells' and the decaps' devices and ports),
+# ::stage_ports, ::stage_opamp, and the op-amp's and capacitor array's
+# own generators' variables.
+proc prawn::stagelayout::devText {design} {
+    lassign [stageDevices $design] ports devs
+    set cells [cellsOf $devs]
+    set cp [cellPorts $cells $ports]
+    set sc {}
+    foreach c {sw topsw adc decap} {
+        set allowM [expr {$c eq "decap" ? [lmap d [dict get $cells $c] {lindex $d 0}] : {}}]
+        dict set sc $c [dict create devices [prawn::opamplayout::genDevices [dict get $cells $c] $allowM] ports [dict get $cp $c]]
+    }
+    set sp [file join $design stage.sp]
+    set c [prawn::spice::parse [list [prawn::util::slurp $sp]]]
+    set inst [lsearch -inline -index 0 [dict get $c subckts stage elems] xoa]
+    set caps [capacitors $design]
+    set opsp [file join $design opamp.sp]
+    join [list "set ::stage_cells [list $sc]" "set ::stage_ports [list $ports]" \
+        "set ::opamp_devices [list [prawn::opamplayout::devices $opsp]]" "set ::opamp_ports [list [prawn::opamplayout::ports $opsp]]" \
+        "set ::caparray_caps [list $caps]" "set ::caparray_dummy [list [dummy $caps]]" "set ::caparray_ports [list [ports $caps]]"] \n
+}
+
+# Draw one cell of the stage alone (blockgen cells sw, topsw, adc) in DIR
+# from design folder DESIGN, and write its LVS reference: returns a dict
+# gds map spice ports.
+proc prawn::stagelayout::generateCell {design cell dir {magic 0}} {
+    set dir [file normalize $dir]
+    file mkdir $dir
+    lassign [stageDevices $design] ports devs
+    set cells [cellsOf $devs]
+    if {![dict exists $cells $cell]} { prawn::util::fail "stage layout: no cell '$cell'" }
+    set cp [dict get [cellPorts $cells $ports] $cell]
+    lassign [prawn::layout::runMapped [stageGenerator] $cell $dir [devText $design] $magic [list only $cell]] gds map
+    set sp [cellSpice $cell $cp [dict get $cells $cell] [file join $dir $cell.sp]]
+    dict create gds $gds map $map spice $sp ports $cp
+}
+
+# Sign-off of one cell alone: generation, kit DRC, kit LVS against its
+# reference, ring check. Returns a dict: pass failures drc lvs ring gen.
+proc prawn::stagelayout::cellSignoff {design cell dir} {
+    set dir [file normalize $dir]
+    set gen [generateCell $design $cell [file join $dir layout]]
+    set gds [dict get $gen gds]
+    set cdl [prawn::signoff::cdl [list [dict get $gen spice]] $cell [file join $dir $cell.cdl]]
+    set drc [prawn::signoff::drc $gds $cell [file join $dir drc]]
+    set lvs [prawn::signoff::lvs $gds $cdl $cell [file join $dir lvs]]
+    set ring [prawn::layout::ringCheck $gds $cell [file join $dir ring]]
+    set fail {}
+    if {![dict get $drc clean]} { lappend fail "kit DRC: [dict get $drc total] markers ([join [lmap {r n} [dict get $drc rules] {string cat $r " " $n}] {, }])" }
+    if {![dict get $lvs match]} { lappend fail "kit LVS: no match" }
+    if {![dict get $ring pass]} { lappend fail "ring check: [join [dict get $ring problems] {; }]" }
+    dict create pass [expr {![llength $fail]}] failures $fail drc $drc lvs $lvs ring $ring gen $gen
+}
