@@ -1,8 +1,8 @@
 # Datasheet: adc10b20m, first stage of a pipelined ADC on IHP SG13G2
 
-Written by `prawn datasheet` from one run of the checker: `check.json` of a short-form check (16 nominal corners, Monte Carlo 10 seeds for the op-amp's benches and 10 for the stage's; 255 s), the op-amp's sign-off, and the design folder that check measured. Every figure is the one that check measured: `prawn datasheet` reads its tables back and compares them with `check.json` before it writes this file (35 s to write).
+Written by `prawn datasheet` from one run of the checker: `check.json` of a short-form check (16 nominal corners, Monte Carlo 10 seeds for the op-amp's benches and 10 for the stage's; 298 s), the op-amp's sign-off, and the design folder that check measured. Every figure is the one that check measured: `prawn datasheet` reads its tables back and compares them with `check.json` before it writes this file (41 s to write).
 
-Check: `build/check/adc10b20m/check.json`; sign-off: `build/signoff/adc10b20m`; written 2026-12-17 03:20 UTC at commit 1e951d7 + uncommitted changes.
+Check: `build/check/adc10b20m/check.json`; sign-off: `build/signoff/adc10b20m`; written 2026-12-17 01:55 UTC at commit a5ad9fc.
 
 ## Target
 
