@@ -141,6 +141,125 @@ proc stage::blockCell {name} {
     return $map
 }
 
+
+# -- the decoupling cell
+
+namespace eval stage {
+    # decap: each device's units in columns of at most `rows` units, its
+    # columns side by side (the first device leftmost); geometry (um):
+    #   gap    between two units' bottom plates (MIM.b 0.6 between the
+    #          MIMs, 0.6 beyond them inside the plates: 1.8 apart; TM1.b
+    #          1.64 between two columns' top plates)
+    #   bar    a Metal5 join of two bottom plates (vss) across the gap, and
+    #          a TopMetal1 column strap (TM1.a 1.64)
+    #   lead   from the top row's plates to the pin pads (TopVia1 and its
+    #          Metal5 pad: Mn.f 0.6 from the plates)
+    variable decap {rows 6 gap 2.0 bar 3.0 lead 4.0}
+}
+
+# The decoupling cell: every unit of every device of the cell (cap_cmim
+# with m units, the top plate on its net, the bottom plate on vss), the
+# bottom plates joined into one Metal5 mesh on vss, each device's top
+# plates joined on TopMetal1 (a strap down each column, a bar over the
+# tops of its columns), each device's net a Metal5 pin at the top edge
+# (TopVia1 from its strap), vss a pin at the bottom edge. Returns the map
+# (bbox, pins, units).
+proc stage::decapCell {} {
+    variable decap
+    set c [dict get $::stage_cells decap]
+    cellname create decap
+    load decap
+    set R [dict get $decap rows]; set gap [dict get $decap gap]; set bar [dict get $decap bar]
+    # columns: {device net unit-side units}
+    set cols {}
+    foreach name [lsort -command {apply {{a b} {
+        set o {xdrp xdrn xdcm xdci xdtp xdtn}
+        expr {[lsearch $o $a] - [lsearch $o $b]}
+    }}} [dict keys [dict get $c devices]]] {
+        set d [dict get $c devices $name]
+        if {[dict get $d type] ne "cap_cmim"} { fail "stage layout: decap device $name is a [dict get $d type]" }
+        lassign [dict get $d nets] top bot
+        if {$bot ne "vss"} { fail "stage layout: decap $name has its bottom plate on $bot, the cell's mesh is vss" }
+        if {[dict get $d w] != [dict get $d l]} { fail "stage layout: decap $name is not square" }
+        set m [expr {[dict exists $d m] ? [dict get $d m] : 1}]
+        set nc [expr {($m + $R - 1)/$R}]
+        for {set k 0} {$k < $nc} {incr k} {
+            # near-equal columns, the larger first
+            set n [expr {$m/$nc + ($k < $m % $nc ? 1 : 0)}]
+            lappend cols [list $name $top [dict get $d w] $n]
+        }
+    }
+    set u 0
+    foreach col $cols { set u [expr {max($u, [lindex $col 2])}] }
+    # a unit's bottom plate: the MIM and 0.6 of Metal5 all round (the
+    # kit's cap_cmim cell, MIM.c)
+    set b [expr {$u + 1.2}]
+    set p [snap [expr {$b + $gap}]]
+    set units {}; set tops {}
+    set nrow 0
+    set i 0
+    foreach col $cols {
+        lassign $col name net side n
+        set x [snap [expr {$i*$p}]]
+        set cx [snap [expr {$x + $b/2.0}]]
+        for {set j 0} {$j < $n} {incr j} {
+            set y [snap [expr {$j*$p}]]
+            set off [snap [expr {($u - $side)/2.0}]]
+            set mm [mim ${name}_c${i}_$j [expr {$x + $off}] [expr {$y + $off}] $side $side]
+            lappend units [dict create name $name net $net i $i j $j plate [dict get $mm bot] mim [dict get $mm mim]]
+            # the bottom plates joined: to the unit below and to the left
+            if {$j > 0} { rect m5 [list [expr {$cx - $bar/2}] [expr {$y - $gap}] [expr {$cx + $bar/2}] $y] }
+        }
+        set nrow [expr {max($nrow, $n)}]
+        # the top plates of the column: a TopMetal1 strap over their centres
+        # up to the lead
+        dict lappend tops $name [list $cx [snap [expr {($n-1)*$p + $b/2.0}]]]
+        incr i
+    }
+    # bottom plates joined across the columns in every row both hold
+    for {set k 1} {$k < [llength $cols]} {incr k} {
+        set n [expr {min([lindex $cols $k-1 3], [lindex $cols $k 3])}]
+        for {set j 0} {$j < $n} {incr j} {
+            set cy [expr {$j*$p + $b/2.0}]
+            rect m5 [list [expr {$k*$p - $gap}] [expr {$cy - $bar/2}] [expr {$k*$p}] [expr {$cy + $bar/2}]]
+        }
+    }
+    set ytop [snap [expr {($nrow-1)*$p + $b}]]
+    set ylead [snap [expr {$ytop + [dict get $decap lead]}]]
+    set pins {}
+    set hw [expr {1.64/2.0}]
+    dict for {name cs} $tops {
+        set net [dict get $c devices $name nets]
+        set net [lindex $net 0]
+        set xs {}
+        foreach t $cs {
+            lassign $t cx -
+            # TM1.a 1.64: from the bottom unit's centre past the top plate
+            wire m6 $bar $cx [expr {$b/2.0}] $cx $ylead
+            lappend xs $cx
+        }
+        if {[llength $xs] > 1} { wire m6 $bar [lindex $xs 0] $ylead [lindex $xs end] $ylead }
+        set px [lindex $xs 0]
+        via m5 m6 $px $ylead
+        # the pin: a Metal5 pad 1.0 wide, its top at the cell's edge
+        set pr [list [expr {$px - 0.5}] [expr {$ylead - 0.5}] [expr {$px + 0.5}] [expr {$ylead + 0.5}]]
+        rect m5 $pr
+        dict set pins $net [list m5 $pr]
+    }
+    # vss: a Metal5 tab from the first unit's plate down to the bottom edge
+    set ybot -2.0
+    set vr [list 0.5 $ybot 2.5 [expr {$ybot + 1.0}]]
+    rect m5 [list 0.5 $ybot 2.5 0.1]
+    dict set pins vss [list m5 $vr]
+    foreach pn [dict get $c ports] {
+        if {![dict exists $pins $pn]} { fail "stage layout: decap port $pn has no pin" }
+        pin $pn {*}[dict get $pins $pn]
+    }
+    save decap
+    set xr [snap [expr {([llength $cols]-1)*$p + $b}]]
+    dict create bbox [list 0 $ybot $xr [expr {$ylead + 0.5}]] pins $pins units $units pitch $p
+}
+
 if {[info exists ::procsOnly]} return
 foreach v {devfile mapfile} {
     if {![info exists ::$v]} { prawn::layout::fail "stage layout: ::$v is not set (run by prawn::stagelayout::generate)" }
@@ -148,7 +267,7 @@ foreach v {devfile mapfile} {
 if {![namespace exists ::prawn::blockgen]} { source [file join $::prawn::layout::here blockgen.tcl] }
 source $::devfile
 if {[info exists ::only]} {
-    set map [stage::blockCell $::only]
+    set map [expr {$::only eq "decap" ? [stage::decapCell] : [stage::blockCell $::only]}]
     load $::only
 } else {
     prawn::layout::fail "stage layout: the whole stage is not drawn yet (give ::only)"
