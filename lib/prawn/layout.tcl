@@ -702,10 +702,12 @@ proc prawn::layout::ccPair {name devA devB args} {
 # hole, for PMOS. The tap diffusion is a closed loop, contacts run along
 # each side (not in the corners), and a closed Metal1 ring lies over it;
 # a pin with the net's name sits on the bottom side (ispin 0: none, for a
-# ring on a net that is no port of the cell). Returns a dict:
+# ring on a net that is no port of the cell). band 1 (kind n): the NWell
+# only under the ring, 0.4 each side of it (a closed well band around a
+# hole that holds NMOS too). Returns a dict:
 # kind, net, hole, outer, sides (the four Metal1 rects: bottom top left
 # right).
-proc prawn::layout::tapRing {kind hole net {width {}} {ispin 1}} {
+proc prawn::layout::tapRing {kind hole net {width {}} {ispin 1} {band 0}} {
     variable ring; variable nwellEncl
     if {$kind ni {p n}} { fail "tapRing: kind must be p or n, not '$kind'" }
     if {$width eq ""} { set width [dict get $ring width] }
@@ -717,7 +719,10 @@ proc prawn::layout::tapRing {kind hole net {width {}} {ispin 1}} {
         [list $X1 $Y1 $X2 $y1] [list $X1 $y2 $X2 $Y2] \
         [list $X1 $y1 $x1 $y2] [list $x2 $y1 $X2 $y2]]
     lassign [expr {$kind eq "p" ? {psd psc} : {nsd nsc}}] diff cont
-    if {$kind eq "n"} { rect nwell [grow $outer $nwellEncl] }
+    if {$kind eq "n" && !$band} { rect nwell [grow $outer $nwellEncl] }
+    if {$kind eq "n" && $band} {
+        foreach sd $sides { rect nwell [grow $sd $nwellEncl] }
+    }
     foreach s $sides { rect $diff $s }
     # contact strips: centred across the ring, none in the corners; the
     # horizontal strips end 0.16 inside the hole's width, so that the

@@ -349,7 +349,11 @@ proc prawn::stagelayout::devText {design} {
     set inst [lsearch -inline -index 0 [dict get $c subckts stage elems] xoa]
     set caps [capacitors $design]
     set opsp [file join $design opamp.sp]
-    join [list "set ::stage_cells [list $sc]" "set ::stage_ports [list $ports]" \
+    set oports [prawn::opamplayout::ports $opsp]
+    if {$inst eq "" || [llength [lindex $inst 1]] != [llength $oports]} { prawn::util::fail "the design's stage has no op-amp instance xoa with the op-amp's [llength $oports] pins" }
+    set onets {}
+    foreach p $oports n [lindex $inst 1] { dict set onets $p $n }
+    join [list "set ::stage_cells [list $sc]" "set ::stage_ports [list $ports]" "set ::stage_opamp [list $onets]" \
         "set ::opamp_devices [list [prawn::opamplayout::devices $opsp]]" "set ::opamp_ports [list [prawn::opamplayout::ports $opsp]]" \
         "set ::caparray_caps [list $caps]" "set ::caparray_dummy [list [dummy $caps]]" "set ::caparray_ports [list [ports $caps]]"] \n
 }
@@ -384,4 +388,15 @@ proc prawn::stagelayout::cellSignoff {design cell dir} {
     if {![dict get $lvs match]} { lappend fail "kit LVS: no match" }
     if {![dict get $ring pass]} { lappend fail "ring check: [join [dict get $ring problems] {; }]" }
     dict create pass [expr {![llength $fail]}] failures $fail drc $drc lvs $lvs ring $ring gen $gen
+}
+
+# Draw the whole stage of design folder DESIGN in DIR: DIR/stage.gds (the
+# op-amp's rppd repaired), DIR/stage.map. Returns a dict: gds map seconds.
+proc prawn::stagelayout::generateStage {design dir {magic 0}} {
+    set dir [file normalize $dir]
+    file mkdir $dir
+    set t0 [clock milliseconds]
+    lassign [prawn::layout::runMapped [stageGenerator] stage $dir [devText $design] $magic] gds map
+    set n [prawn::layout::fixGds $gds $gds [file join $dir fix]]
+    dict create gds $gds map $map rppd $n seconds [expr {([clock milliseconds]-$t0)/1000.0}]
 }
