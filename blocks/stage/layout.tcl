@@ -432,6 +432,7 @@ proc stage::arrayPins {{draw 0}} {
             rect m2 $ext
             via m2 m5 $sx $sy
             rect m5 $stub
+            dict lappend T netmarks [list $net Metal5 {*}[center $stub]]
         }
         lassign $stub s1 s2 s3 s4
         lappend out [list $net m5 [list $s1 $s2 $s3 [expr {$s2 + 1.0}]] bottom caparray]
@@ -781,6 +782,7 @@ proc stage::topPlates {} {
         lappend xs $ox
         wire m6 1.64 [tcl::mathfunc::min {*}$xs] $yT [tcl::mathfunc::max {*}$xs] $yT
         dict set T topRun $net [list [tcl::mathfunc::min {*}$xs] $yT [tcl::mathfunc::max {*}$xs] $sx]
+        dict lappend T netmarks [list $net TopMetal1 $sx $yT]
         # shields where the spine crosses a channel's tracks
         set k 0
         foreach ch [dict get $T chans] {
@@ -795,7 +797,9 @@ proc stage::topPlates {} {
                 set vy [lindex [lmap e [dict get $T trackY vss] {expr {[lindex $e 0] == $k ? [lindex $e 1] : [continue]}}] 0]
                 via m4 m5 $sx $vy 1.5 [expr {[netw vss] - 0.1}]
                 set nets [lmap n [dict keys [dict get $ch tracks]] {expr {$n eq "vss" ? [continue] : $n}}]
-                lappend shields [list spine-$net-ch$k between Metal5 $sr [list $net] $nets]
+                # the strip lies under the top plate and over the tracks
+                lappend shields [list spine-$net-ch$k-top under Metal5 $sr [list $net]] \
+                    [list spine-$net-ch$k-tracks over Metal5 $sr $nets]
             }
             incr k
         }
@@ -847,7 +851,7 @@ proc stage::stagePins {} {
 # The whole stage; returns its map.
 proc stage::drawStage {} {
     variable T
-    set T [dict create cells {} spec {} pins {} trackY {}]
+    set T [dict create cells {} spec {} pins {} trackY {} netmarks {}]
     drawCells
     cellname create stage
     load stage
@@ -880,7 +884,8 @@ proc stage::drawStage {} {
     }
     dict create bbox [list [dict get $T xout L] 0.0 [dict get $T xout R] [dict get $T ytop]] cells $cells \
         pins $pins shields $shields rings $rings lineX [dict get $T lineX] chanY [dict get $T chanY] \
-        chans [lmap ch [dict get $T chans] {dict remove $ch pins}] topRun [dict get $T topRun]
+        chans [lmap ch [dict get $T chans] {dict remove $ch pins}] topRun [dict get $T topRun] \
+        netmarks [dict get $T netmarks] opampNets $::stage_opamp
 }
 
 if {[info exists ::procsOnly]} return

@@ -21,7 +21,10 @@
 # active unit; every position of the ring holds a dummy whose MIM is the
 # size of an active unit's; no MIM over a layer of "under".
 #
-# Usage: python3 capring.py LAYOUT.gds TOPCELL DUMMYNET
+# Usage: python3 capring.py LAYOUT.gds TOPCELL DUMMYNET [X1 Y1 X2 Y2]
+#   with a box: the array is the MIM units inside it (an array placed in
+#   a larger layout: nets named by the top cell's texts), while the
+#   "under" rule holds every MIM of the layout
 # Printout, one record a line (coordinates in um):
 #   unit X Y w W l L top NET bottom NET
 #   units N active A dummies D
@@ -41,7 +44,7 @@ UNDER = [("Activ", (1, 0)), ("GatPoly", (5, 0)), ("SalBlock", (28, 0)), ("HeatRe
 TOL = 0.01
 
 
-def main(path, top, dummy):
+def main(path, top, dummy, *box):
     ly = db.Layout()
     ly.read(path)
     cell = ly.cell(top)
@@ -93,8 +96,11 @@ def main(path, top, dummy):
 
     region = db.Region(cell.begin_shapes_rec(ly.layer(*MIM)))
     region.merge()
+    inside = region
+    if box:
+        inside = region.inside(db.Region(db.DBox(*(float(v) for v in box)).to_itype(dbu)))
     units = []
-    for p in region.each():
+    for p in inside.each():
         b = p.bbox()
         c = b.center()
         units.append({"x": c.x * dbu, "y": c.y * dbu, "w": round(b.width() * dbu, 3), "l": round(b.height() * dbu, 3),
@@ -181,6 +187,6 @@ def main(path, top, dummy):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: capring.py LAYOUT.gds TOPCELL DUMMYNET")
+    if len(sys.argv) not in (4, 8):
+        sys.exit("usage: capring.py LAYOUT.gds TOPCELL DUMMYNET [X1 Y1 X2 Y2]")
     sys.exit(main(*sys.argv[1:]))

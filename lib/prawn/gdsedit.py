@@ -10,6 +10,10 @@
 #                            inside the box
 #   moveinst X1 Y1 X2 Y2 DX DY  every such instance moved by DX DY
 #   clear L/D                every shape and text of L/D in the top cell
+#   unpin                    every text, and every shape on a pin datatype
+#                            (2), of every cell below the top: a block's
+#                            pins become plain metal inside a larger one
+#                            (else the kit's LVS makes them pins of the top)
 # Usage: python3 gdsedit.py IN.gds OUT.gds OPSFILE ; prints one line per
 # operation ("op N ...: K shapes"), then "done N". An operation that
 # touches nothing is an error: a fault that plants nothing must not pass
@@ -63,6 +67,17 @@ def main(src, dst, opsfile):
             shapes = top.shapes(layer(w[1]))
             k = shapes.size()
             shapes.clear()
+        elif op == "unpin":
+            k = 0
+            for ci in top.called_cells():
+                c = ly.cell(ci)
+                for li in ly.layer_indexes():
+                    info = ly.get_info(li)
+                    shapes = c.shapes(li)
+                    hit = [s for s in shapes.each() if s.is_text() or info.datatype == 2]
+                    k += len(hit)
+                    for s in hit:
+                        shapes.erase(s)
         elif op == "delinst":
             b = box(w[1:5])
             hit = [i for i in top.each_inst() if i.bbox().inside(b)]

@@ -127,15 +127,17 @@ proc prawn::opamplayout::gdsLayer {name} {
 }
 
 # The shield markers of a map: text operations on TEXT 63/0 at each
-# shield's centre, "prawn_shield NAME KIND LAYER X1 Y1 X2 Y2 NETS|NETS2"
-# (read by shieldcheck.py).
+# shield's centre, "prawn_shield NAME KIND LAYER X1 Y1 X2 Y2 NETS|NETS2
+# @ CLIP" (read by shieldcheck.py; a shield {name kind layer rect nets
+# ?nets2? ?clip?}).
 proc prawn::opamplayout::markerOps {map} {
     set ops {}
     foreach s [dict get $map shields] {
-        lassign $s name kind layer r nets other
+        lassign $s name kind layer r nets other clip
         lassign $r x1 y1 x2 y2
         set g [join $nets ,]
         if {[llength $other]} { append g "|[join $other ,]" }
+        if {[llength $clip]} { append g " @ [join [lmap v $clip {format %.3f $v}] { }]" }
         lappend ops [format "text 63/0 %.3f %.3f prawn_shield %s %s %s %.3f %.3f %.3f %.3f %s" \
             [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}] $name $kind $layer $x1 $y1 $x2 $y2 $g]
     }

@@ -13,7 +13,10 @@
 #              guards. contacts: Cont shapes on the tap; m1closed: a
 #              Metal1 polygon over the tap that is itself a closed loop;
 #              net: the Metal1 text on that Metal1; wellok (n rings):
-#              NWell covers the ring and all of its hole.
+#              NWell covers the ring and all of its hole, or, for a band
+#              (an n ring whose hole holds NMOS: a guard ring around a
+#              mixed block, its well only under it), the ring itself.
+#              A band guards no PMOS.
 # Rule: every NMOS device lies in the hole of a closed p+ ring with
 # contacts and a closed Metal1 ring; every PMOS device in the hole of a
 # closed n+ ring with contacts, a closed Metal1 ring and wellok.
@@ -101,16 +104,20 @@ def main(path, top):
                     break
             hull = db.Region(db.Polygon(list(p.each_point_hull())))
             wellok = "-"
+            band = False
             if kind == "n":
-                wellok = "1" if (hull - nwell).is_empty() else "0"
+                band = any(d["type"] == "nmos" and (d["region"] - db.Region(h)).is_empty()
+                           for d in inside for h in holes)
+                wellok = "1" if ((pr if band else hull) - nwell).is_empty() else "0"
             rings.append({"kind": kind, "net": net, "closed": bool(holes), "contacts": contacts,
                           "m1closed": m1closed, "wellok": wellok, "bbox": b, "holes": holes,
-                          "inside": inside})
+                          "inside": inside, "band": band})
 
     problems = []
     for i, r in enumerate(rings, 1):
         print("ring %d kind %s net %s closed %d contacts %d m1closed %d wellok %s bbox %s" % (
-            i, r["kind"], r["net"], r["closed"], r["contacts"], r["m1closed"], r["wellok"], box(r["bbox"], dbu)))
+            i, r["kind"] + ("band" if r["band"] else ""), r["net"], r["closed"], r["contacts"], r["m1closed"], r["wellok"],
+            box(r["bbox"], dbu)))
         name = "%s+ ring %d (%s) at %s" % (r["kind"], i, r["net"], box(r["bbox"], dbu))
         if not r["closed"]:
             problems.append("%s is open (a gap in its tap diffusion): %d devices in its box are not guarded" % (name, len(r["inside"])))
@@ -120,7 +127,7 @@ def main(path, top):
             problems.append("%s has no closed Metal1 ring" % name)
         if r["wellok"] == "0":
             problems.append("%s: NWell does not cover the ring and its hole" % name)
-        good = r["closed"] and r["contacts"] > 0 and r["m1closed"] and r["wellok"] != "0"
+        good = r["closed"] and r["contacts"] > 0 and r["m1closed"] and r["wellok"] != "0" and not r["band"]
         for h in r["holes"]:
             hr = db.Region(h)
             for d in devices:

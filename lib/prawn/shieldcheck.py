@@ -2,8 +2,10 @@
 # through prawn::sim with the kit's Python; Tcl parses the printout). A
 # layout check, not a simulation: the layout states where its shields are
 # by markers, texts on TEXT 63/0 of the form
-#   prawn_shield NAME KIND LAYER X1 Y1 X2 Y2 NETS [| NETS2]
-# (NETS comma-separated), and this script holds the metal to them:
+#   prawn_shield NAME KIND LAYER X1 Y1 X2 Y2 NETS [| NETS2] [@ CX1 CY1 CX2 CY2]
+# (NETS comma-separated; the clip box: a block's marker inside a larger
+# layout, where "between" reads the nets' shapes inside the block only),
+# and this script holds the metal to them:
 #   present  the rectangle X1 Y1 X2 Y2 is covered by LAYER's metal
 #   vss      that metal is on the net labelled vss (Metal1 to TopMetal2
 #            joined through their vias, nets named by the pin texts)
@@ -17,6 +19,8 @@
 #                 shape of NETS2 below it (the shield parts the two)
 # Usage: python3 shieldcheck.py LAYOUT.gds TOPCELL
 # Printout, one record a line (coordinates in um):
+# Texts "prawn_net NAME LAYER X Y" on 63/0 name the net of LAYER's metal
+# at X Y (a net inside a block that carries no label).
 #   shield NAME kind K layer L present 0|1 net N guard 0|1
 #     (N: the net's labels joined by commas, none when it has no label,
 #     - when the metal is not there)
@@ -82,6 +86,21 @@ def main(path, top):
             names.setdefault(net.cluster_id, set()).add(s.lower())
             byname.setdefault(s.lower(), []).append(net)
 
+    # nets named by markers too: "prawn_net NAME LAYER X Y" on 63/0 names
+    # the net of LAYER's metal at X Y (a block's inner net, which carries
+    # no label lest the kit's LVS make it a pin)
+    unnamed = []
+    for s, x, y in texts(MARKER):
+        w = s.split()
+        if len(w) != 5 or w[0] != "prawn_net" or w[2] not in metal:
+            continue
+        net = l2n.probe_net(metal[w[2]], db.DPoint(float(w[3]), float(w[4])).to_itype(dbu))
+        if net is None:
+            unnamed.append("net marker %s finds no %s at %s %s" % (w[1], w[2], w[3], w[4]))
+            continue
+        names.setdefault(net.cluster_id, set()).add(w[1].lower())
+        byname.setdefault(w[1].lower(), []).append(net)
+
     def shapes_of(netname, mname):
         r = db.Region()
         seen = set()
@@ -93,7 +112,7 @@ def main(path, top):
         return r.merged()
 
     markers = [t for t in texts(MARKER) if t[0].startswith("prawn_shield ")]
-    problems = []
+    problems = list(unnamed)
     if not markers:
         problems.append("no shield markers (prawn_shield texts on 63/0) in %s" % top)
     order = [m[0] for m in METALS]
@@ -104,7 +123,12 @@ def main(path, top):
             continue
         name, kind, lname = w[1], w[2], w[3]
         x1, y1, x2, y2 = (float(v) for v in w[4:8])
-        rest = " ".join(w[8:]).split("|")
+        rest = " ".join(w[8:])
+        clip = None
+        if "@" in rest:
+            rest, cb = rest.split("@")
+            clip = db.Region(db.DBox(*(float(v) for v in cb.split())).to_itype(dbu))
+        rest = rest.split("|")
         guards = [n for n in rest[0].strip().split(",") if n]
         other = [n for n in rest[1].strip().split(",") if n] if len(rest) > 1 else []
         b = db.DBox(x1, y1, x2, y2).to_itype(dbu)
@@ -133,6 +157,8 @@ def main(path, top):
                 for g in nets:
                     for mn in order:
                         r = shapes_of(g, mn)
+                        if clip is not None:
+                            r = r & clip
                         if r.is_empty():
                             continue
                         found = True

@@ -132,12 +132,13 @@ proc prawn::stagelayout::generate {design dir {magic 0} {vars {}}} {
     dict create gds $gds map $map caps $caps seconds [expr {([clock milliseconds]-$t0)/1000.0}] dir $dir
 }
 
-# The dummy-ring check (capring.py) of a GDS. Returns a dict: pass, units
+# The dummy-ring check (capring.py) of a GDS (with box {x1 y1 x2 y2}: of
+# the array inside it, in a larger layout). Returns a dict: pass, units
 # (count), active, dummies, ring {positions N held M}, problems.
-proc prawn::stagelayout::ringCheck {gds top dir} {
+proc prawn::stagelayout::ringCheck {gds top dir {box {}}} {
     variable dummyNet
     if {![file readable $gds]} { prawn::util::fail "no GDS $gds" }
-    set text [prawn::layout::klayoutScript capring.py $dir [file normalize $gds] $top $dummyNet]
+    set text [prawn::layout::klayoutScript capring.py $dir [file normalize $gds] $top $dummyNet {*}$box]
     set res [dict create pass 0 units 0 active 0 dummies 0 ring {} problems {}]
     set verdict ""
     foreach line [split $text \n] {
@@ -398,5 +399,118 @@ proc prawn::stagelayout::generateStage {design dir {magic 0}} {
     set t0 [clock milliseconds]
     lassign [prawn::layout::runMapped [stageGenerator] stage $dir [devText $design] $magic] gds map
     set n [prawn::layout::fixGds $gds $gds [file join $dir fix]]
+    # the cells' own pins made plain metal: the stage's pins are its own
+    prawn::opamplayout::editGds $gds $gds [file join $dir unpin] {unpin}
     dict create gds $gds map $map rppd $n seconds [expr {([clock milliseconds]-$t0)/1000.0}]
+}
+
+# The shield markers of the whole stage: the op-amp's and the array's
+# own (their maps' shields, carried into the stage's coordinates) and the
+# stage's (the top plates' spines over the channels). Returns the list of
+# shields ({name kind layer rect nets ?nets2?}).
+proc prawn::stagelayout::stageShields {map} {
+    set out [dict get $map shields]
+    foreach c {opamp caparray} {
+        set cd [dict get $map cells $c]
+        foreach s [dict get $cd map shields] {
+            lassign $s name kind layer r nets other
+            set r [prawn::layout::place $r [dict get $cd cb] [dict get $cd x] [dict get $cd y] [dict get $cd orient]]
+            # the op-amp's nets by the stage's names (its inputs are tp, tn)
+            if {$c eq "opamp"} {
+                set nets [lmap n $nets {expr {[dict exists $map opampNets $n] ? [dict get $map opampNets $n] : $n}}]
+                set other [lmap n $other {expr {[dict exists $map opampNets $n] ? [dict get $map opampNets $n] : $n}}]
+            }
+            # "between" read inside the block: its nets run on outside it
+            lappend out [list $c-$name $kind $layer $r $nets $other [dict get $cd bbox]]
+        }
+    }
+    return $out
+}
+
+# Marker operations naming the stage's inner nets the shields guard
+# (prawn_net texts on 63/0, read by shieldcheck.py).
+proc prawn::stagelayout::netMarkOps {map} {
+    lmap m [dict get $map netmarks] {
+        lassign $m net layer x y
+        format "text 63/0 %.3f %.3f prawn_net %s %s %.3f %.3f" $x $y $net $layer $x $y
+    }
+}
+
+# The pins of subckt TOP of an extracted netlist (LVS's *_extracted.cir).
+proc prawn::stagelayout::extractedPins {lvsdir top} {
+    set f [lindex [glob -nocomplain -directory $lvsdir *_extracted.cir] 0]
+    if {$f eq ""} { return {} }
+    set text [regsub -all {\n\+} [prawn::util::slurp $f] " "]
+    if {![regexp -line -nocase "^\\.SUBCKT\\s+$top\\s+(.*)\$" $text -> pins]} { return {} }
+    string tolower [regexp -all -inline {\S+} $pins]
+}
+
+# Sign-off of the whole stage of design folder DESIGN, everything under
+# DIR: generation; the kit's full DRC; Magic's DRC beside it; the kit's
+# LVS against the CDL of the stage the benches simulate (stage.sp with
+# mdac.sp and opamp.sp), its pins the stage's own, the rppd counted; the
+# guard-ring check (every ring closed, every MOS inside one); the shield
+# check (the op-amp's, the array's and the top plates' shields); the
+# array's dummy ring inside the stage. Returns a dict: pass failures gen
+# drc magic disagree lvs pins rppd ring shield capring cpu.
+proc prawn::stagelayout::stageSignoff {design dir} {
+    set dir [file normalize $dir]
+    file mkdir $dir
+    set gen [generateStage $design [file join $dir layout]]
+    set gds [dict get $gen gds]
+    set map [dict get $gen map]
+    set shields [stageShields $map]
+    prawn::opamplayout::editGds $gds $gds [file join $dir layout mark] \
+        [concat [prawn::opamplayout::markerOps [dict create shields $shields]] [netMarkOps $map]]
+    set cdl [prawn::signoff::cdl [lmap f {stage.sp mdac.sp opamp.sp} {file join $design $f}] stage [file join $dir stage.cdl]]
+    set drc [prawn::signoff::drc $gds stage [file join $dir drc]]
+    set magic [prawn::signoff::magicDrc $gds stage [file join $dir magicdrc]]
+    set lvs [prawn::signoff::lvs $gds $cdl stage [file join $dir lvs]]
+    set ring [prawn::layout::ringCheck $gds stage [file join $dir ring]]
+    set shield [prawn::opamplayout::shieldCheck $gds stage [file join $dir shield]]
+    set cap [ringCheck $gds stage [file join $dir capring] [dict get $map cells caparray bbox]]
+    # pins: the extracted stage's are the schematic's, by name
+    set spins [lsort [string tolower [dict get [prawn::extract::read $cdl stage] pins]]]
+    set xpins [lsort [extractedPins [file join $dir lvs] stage]]
+    set nr 0
+    foreach d [dict get [prawn::extract::read $cdl stage] devs] { if {[lindex $d 1] eq "rppd"} { incr nr } }
+    set xr [prawn::opamplayout::extractedRppd [file join $dir lvs]]
+    lassign [prawn::opamplayout::toolFailures $drc $magic $lvs] fail dis
+    if {$spins ne $xpins} {
+        lappend fail "pins: the layout's [join $xpins { }], the schematic's [join $spins { }]"
+    }
+    if {$xr != $nr} { lappend fail "rppd: $xr extracted, the schematic has $nr" }
+    if {![dict get $ring pass]} { lappend fail "ring check: [join [dict get $ring problems] {; }]" }
+    set guard [adcGuard $ring [dict get $map cells adc bbox] [lmap c {opamp caparray sw topsw decap} {dict get $map cells $c bbox}]]
+    if {[llength $guard] != 2} { lappend fail "guard rings: the sub-ADC lies in [llength $guard] closed rings of its own (a p+ ring and an n-well ring wanted)" }
+    if {![dict get $shield pass]} { lappend fail "shield check: [join [dict get $shield problems] {; }]" }
+    if {![dict get $cap pass]} { lappend fail "dummy ring: [join [dict get $cap problems] {; }]" }
+    set cpu {}
+    foreach {k runs} {gen {layout magic layout/fix klayout layout/unpin klayout layout/mark klayout} drc {drc klayout} \
+            magic {magicdrc magic} lvs {lvs klayout lvs/xref klayout} checks {ring klayout shield klayout capring klayout}} {
+        set sum 0.0
+        foreach {d t} $runs { set sum [expr {$sum + [prawn::opamplayout::cpuOf [file join $dir $d] $t]}] }
+        dict set cpu $k [format %.1f $sum]
+    }
+    dict create pass [expr {![llength $fail]}] failures $fail gen [dict remove $gen map] drc $drc magic $magic \
+        disagree $dis lvs $lvs pins [dict create schematic $spins layout $xpins] rppd [dict create layout $xr schematic $nr] \
+        ring $ring guard $guard shield $shield capring $cap cpu $cpu design [file normalize $design] map $map
+}
+
+# The guard rings between the sub-ADC and the analog core, from the ring
+# check's rings: each closed ring with contacts and a closed Metal1 ring
+# whose box holds the sub-ADC's cell box and none of the OTHERS (the
+# other cells' boxes). Returns their kinds (p, nband ...) in order.
+proc prawn::stagelayout::adcGuard {ring adc others} {
+    set out {}
+    lassign $adc a1 a2 a3 a4
+    foreach r [dict get $ring rings] {
+        if {![dict get $r closed] || ![dict get $r contacts] || ![dict get $r m1closed] || [dict get $r wellok] eq "0"} continue
+        lassign [dict get $r bbox] b1 b2 b3 b4
+        if {!($b1 < $a1 && $b2 < $a2 && $b3 > $a3 && $b4 > $a4)} continue
+        set alone 1
+        foreach o $others { if {[prawn::layout::touch [list $b1 $b2 $b3 $b4] $o]} { set alone 0 } }
+        if {$alone} { lappend out [dict get $r kind] }
+    }
+    lsort $out
 }
