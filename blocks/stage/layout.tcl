@@ -292,7 +292,9 @@ namespace eval stage {
     #             runs (TM1.a 1.64 and room for the TopVia1 stacks)
     #   adcring   the sub-ADC's guard rings: p+ ring on vss at ringgap
     #             from its cell, an n-well ring on vdd outside it
-    variable route {cellgap 8.0 margin 2.0 space 0.3 busgap 4.0 bspace 0.3 tm1band 6.0 ringgap 1.5 nringgap 3.0}
+    #   shieldw   a vss shield line's width between two signal tracks or
+    #             two side bus columns (Mn.a 0.20)
+    variable route {cellgap 8.0 margin 2.0 space 0.3 busgap 4.0 bspace 0.3 tm1band 6.0 ringgap 1.5 nringgap 3.0 shieldw 0.3}
     # Track and bus line widths by net (um; 0.3 otherwise, Mn.a 0.20): the
     # supplies, and the DAC levels, which carry the sampling capacitors'
     # charge
@@ -508,6 +510,7 @@ proc stage::pinsByChannel {} {
     set chans [lrepeat [expr {$N+1}] {}]
     foreach p [dict get $T pins] {
         lassign $p net layer r edge c
+        if {[dict exists $T direct] && [dict exists $T direct $net]} continue
         set k [expr {[dict get $T cells $c row] + ($edge eq "top" ? 1 : 0)}]
         lset chans $k [concat [lindex $chans $k] [list $p]]
     }
@@ -523,9 +526,26 @@ proc stage::planChannels {} {
         foreach p $ps { dict set inChan [lindex $p 0] $k 1 }
         incr k
     }
+    # a pin of the stage whose every cell pin faces the stage's top edge
+    # from the top row (or its bottom edge from the bottom row) goes
+    # straight to that edge: no track beside other nets' (the op-amp's
+    # CMFB controls cm1, cm2, which float on capacitors while it
+    # amplifies: a track beside outn gave cm2 16 fF to it, and the
+    # extracted stage's output common mode moved 25 mV)
+    set N [expr {[llength $chans] - 1}]
+    set direct {}
+    dict for {net ks} $inChan {
+        if {$net ni $::stage_ports || $net in $supplies || [dict size $ks] != 1} continue
+        set k [lindex [dict keys $ks] 0]
+        set edges [lsort -unique [lmap p [lindex $chans $k] {expr {[lindex $p 0] eq $net ? [lindex $p 3] : [continue]}}]]
+        if {($k == $N && $edges eq "top") || ($k == 0 && $edges eq "bottom")} { dict set direct $net $edges }
+    }
+    dict set T direct $direct
+    set chans [lmap ps $chans {lmap p $ps {expr {[dict exists $direct [lindex $p 0]] ? [continue] : $p}}}]
     set bus {}
     dict for {net ks} $inChan {
         if {$net in $supplies} { dict set bus $net both; continue }
+        if {[dict exists $direct $net]} continue
         if {$net in $::stage_ports || [dict size $ks] > 1} {
             set xs {}
             foreach p [dict get $T pins] { if {[lindex $p 0] eq $net} { lappend xs [lindex [center [lindex $p 2]] 0] } }
@@ -536,7 +556,7 @@ proc stage::planChannels {} {
     # ports with no pin of a cell (none expected: every pin of the stage
     # reaches a device) are an error
     foreach p $::stage_ports {
-        if {![dict exists $bus $p] && $p ni $special} { fail "stage layout: pin $p of the stage reaches no cell" }
+        if {![dict exists $bus $p] && ![dict exists $direct $p] && $p ni $special} { fail "stage layout: pin $p of the stage reaches no cell" }
     }
     set out {}
     set k 0
@@ -582,17 +602,27 @@ proc stage::planChannels {} {
             lappend order $n
             set left [lsearch -all -inline -not -exact $left $n]
         }
+        # a vss track between every two signal tracks: the outputs, the
+        # references and the inputs run the channels beside clocks and
+        # decisions (a track beside another couples about 0.1 fF/um)
         set y [r margin]
         set tracks {}
+        set shields {}
+        set prev ""
         foreach n $order {
+            if {$prev ne "" && $prev ni $supplies && $n ni $supplies} {
+                lappend shields [list [expr {$y + [r shieldw]/2.0}] $prev $n]
+                set y [expr {$y + [r shieldw] + [r space]}]
+            }
             set w [netw $n]
             dict set tracks $n [expr {$y + $w/2.0}]
             set y [expr {$y + $w + [r space]}]
+            set prev $n
         }
         set h [expr {$y - [r space] + [r margin]}]
         # the channel under the op-amp: the top plates' TopMetal1 band
         if {$k == [dict get $T cells opamp row]} { set h [expr {$h + [r tm1band]}] }
-        lappend out [dict create pins $ps tracks $tracks height [snap $h]]
+        lappend out [dict create pins $ps tracks $tracks shields $shields height [snap $h]]
         incr k
     }
     dict set T chans $out
@@ -628,6 +658,7 @@ proc stage::placeY {} {
 # y2}; T xout: the stage's outer x on each side.
 proc stage::sideBus {} {
     variable T; variable supplies
+    dict set T busShields {}
     set xl 0; set xr 0
     dict for {c cd} [dict get $T cells] {
         lassign [toStage $c [dict get $cd cb]] x1 - x2 -
@@ -672,12 +703,17 @@ proc stage::sideBus {} {
             dict set col $net $k
             dict set span $net [list $y1 $y2]
         }
+        # a vss shield line beside every column, over the whole height
         set x $xin($s)
         set cx {}
         foreach cl $cols {
             set w [lindex $cl 0]
             lappend cx [snap [expr {$x + $dirn($s)*$w/2.0}]]
             set x [expr {$x + $dirn($s)*($w + [r bspace])}]
+            set bs [dict get $T busShields]
+            dict lappend bs $s [snap [expr {$x + $dirn($s)*[r shieldw]/2.0}]]
+            dict set T busShields $bs
+            set x [expr {$x + $dirn($s)*([r shieldw] + [r bspace])}]
         }
         foreach net $nets {
             lassign [dict get $span $net] y1 y2
@@ -743,6 +779,36 @@ proc stage::drawChannels {} {
             lassign $l x y1 y2
             set w [netw $net]
             rect m5 [list [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2]
+        }
+    }
+    # the shields: each channel's vss tracks between its signal tracks,
+    # across the stage from one vss line to the other, and the bus's vss
+    # lines beside its columns, joined to every vss track they cross
+    set sw [r shieldw]
+    lassign [dict get $T lineX vss L] xl
+    lassign [dict get $T lineX vss R] xr
+    set vssY [lmap e [dict get $T trackY vss] {lindex $e 1}]
+    set k 0
+    foreach ch [dict get $T chans] {
+        set y0 [lindex [dict get $T chanY] $k]
+        foreach sh [dict get $ch shields] {
+            lassign $sh ty a b
+            set y [snap [expr {$y0 + $ty}]]
+            rect m4 [list [expr {$xl - 0.2}] [expr {$y - $sw/2.0}] [expr {$xr + 0.2}] [expr {$y + $sw/2.0}]]
+            foreach x [list $xl $xr] { via m4 m5 $x $y [expr {[netw vss] - 0.1}] 0.2 }
+            lappend vssY $y
+            set cs [dict get $T chanShields]
+            lappend cs [list [list [expr {$xl - 0.2}] [expr {$y - $sw/2.0}] [expr {$xr + 0.2}] [expr {$y + $sw/2.0}]] $a $b]
+            dict set T chanShields $cs
+        }
+        incr k
+    }
+    dict set T vssY $vssY
+    foreach s {L R} {
+        if {![dict exists $T busShields $s]} continue
+        foreach x [dict get $T busShields $s] {
+            rect m5 [list [expr {$x - $sw/2.0}] 0.0 [expr {$x + $sw/2.0}] [dict get $T ytop]]
+            foreach y $vssY { via m4 m5 $x $y 0.2 0.2 }
         }
     }
 }
@@ -831,12 +897,52 @@ proc stage::adcRings {} {
     list $pr $nr
 }
 
+# The markers of the bus's and the channels' shields: each side bus
+# line's outer neighbour (a vss line beside it over its length), each
+# channel's vss track between two signal tracks (beside both).
+proc stage::shieldMarkers {} {
+    variable T; variable supplies
+    set out {}
+    set sw [r shieldw]
+    dict for {net bySide} [dict get $T lineX] {
+        if {$net in $supplies} continue
+        dict for {s l} $bySide {
+            lassign $l x y1 y2
+            set dir [expr {$s eq "L" ? -1 : 1}]
+            set best ""
+            foreach xs [dict get $T busShields $s] {
+                if {($xs - $x)*$dir > 0 && ($best eq "" || abs($xs - $x) < abs($best - $x))} { set best $xs }
+            }
+            if {$best eq ""} { fail "stage layout: bus line $net has no shield beside it" }
+            lappend out [list bus-$net-$s beside Metal5 [list [expr {$best - $sw/2.0}] $y1 [expr {$best + $sw/2.0}] $y2] [list $net]]
+        }
+    }
+    set i 0
+    foreach sh [dict get $T chanShields] {
+        lassign $sh r a b
+        lappend out [list chan-[incr i] beside Metal4 $r [list $a $b]]
+    }
+    return $out
+}
+
 # The stage's pins: each on its bus line's end at the stage's edge (the
 # supplies on the left line's bottom end).
 proc stage::stagePins {} {
     variable T; variable supplies
     set pins {}
+    # the direct ones: a Metal5 stub from the cell's pin to the edge
+    foreach p [dict get $T pins] {
+        lassign $p net layer r edge c
+        if {![dict exists $T direct $net]} continue
+        lassign $r x1 y1 x2 y2
+        set ye [expr {$edge eq "top" ? [dict get $T ytop] : 0.0}]
+        rect m5 [list $x1 [expr {min($y1, $ye)}] $x2 [expr {max($y2, $ye)}]]
+        set pr [list $x1 [expr {$edge eq "top" ? $ye - 1.0 : $ye}] $x2 [expr {$edge eq "top" ? $ye : $ye + 1.0}]]
+        dict set pins $net [list m5 $pr]
+        pin $net m5 $pr
+    }
     foreach net $::stage_ports {
+        if {[dict exists $pins $net]} continue
         if {![dict exists $T lineX $net]} { fail "stage layout: pin $net of the stage has no bus line" }
         set s [expr {[dict exists $T lineX $net L] ? "L" : "R"}]
         lassign [dict get $T lineX $net $s] x y1 y2
@@ -851,7 +957,7 @@ proc stage::stagePins {} {
 # The whole stage; returns its map.
 proc stage::drawStage {} {
     variable T
-    set T [dict create cells {} spec {} pins {} trackY {} netmarks {}]
+    set T [dict create cells {} spec {} pins {} trackY {} netmarks {} direct {} busShields {} chanShields {}]
     drawCells
     cellname create stage
     load stage
@@ -873,7 +979,7 @@ proc stage::drawStage {} {
         dict set T cells $c inst [lindex [placeCell $c $x $y $orient] 0]
     }
     drawChannels
-    set shields [topPlates]
+    set shields [concat [topPlates] [shieldMarkers]]
     set rings [adcRings]
     set pins [stagePins]
     save stage
@@ -885,7 +991,8 @@ proc stage::drawStage {} {
     dict create bbox [list [dict get $T xout L] 0.0 [dict get $T xout R] [dict get $T ytop]] cells $cells \
         pins $pins shields $shields rings $rings lineX [dict get $T lineX] chanY [dict get $T chanY] \
         chans [lmap ch [dict get $T chans] {dict remove $ch pins}] topRun [dict get $T topRun] \
-        netmarks [dict get $T netmarks] opampNets $::stage_opamp
+        netmarks [dict get $T netmarks] opampNets $::stage_opamp \
+        cellPins [lmap p [dict get $T pins] {lrange $p 0 2}]
 }
 
 if {[info exists ::procsOnly]} return

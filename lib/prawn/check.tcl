@@ -332,18 +332,31 @@ proc prawn::check::run {target args} {
     set nomCorners [lsort -unique [lmap p $plan {lindex $p 0}]]
     puts "running [llength $plan] bench runs at [llength $nomCorners] corners;\
  Monte Carlo: [join $opMc {, }] over [llength $mc] seeds, [join [concat $stMc $spMc] {, }] over [llength $smc] seeds"
-    # the extracted op-amp: its benches at the nominal corners of the plan
+    # the extracted op-amp: its benches at the nominal corners of the plan;
+    # the extracted stage (when the folder holds one): the stage benches
+    # at those corners too but compoff, which benches the comparators
+    # alone, and the stage's Monte Carlo seeds of sgain
     set extPairs {}
+    set extMc {}
+    set extStage [expr {$ext ne "" && [extractedStage $ext]}]
     if {$ext ne ""} {
         set ebase [file join $base extracted]
         file delete -force $ebase
         foreach p $plan {
             lassign $p c b
-            if {$b in $opBenches} { lappend extPairs [list $c $b [file normalize $ext] $ebase] }
+            if {$b in $opBenches || ($extStage && $b in $stBenches && $b ne "compoff")} {
+                lappend extPairs [list $c $b [file normalize $ext] $ebase]
+            }
         }
-        puts "extracted op-amp ($ext): [llength $extPairs] bench runs"
+        if {$extStage} {
+            foreach p $mcPairs {
+                if {[lindex $p 1] eq "sgain"} { lappend extMc [list {*}$p [file normalize $ext] $ebase] }
+            }
+        }
+        puts "extracted [expr {$extStage ? "op-amp and stage" : "op-amp"}] ($ext): [llength $extPairs] bench runs,\
+ [llength $extMc] Monte Carlo"
     }
-    runBenches $t $base $design [concat $plan $mcPairs $extPairs] $form
+    runBenches $t $base $design [concat $plan $mcPairs $extPairs $extMc] $form
 
     # rows: {row corner measured ?limit?}; a row's benches that did not
     # run give no line
@@ -385,6 +398,33 @@ proc prawn::check::run {target args} {
             if {$k eq "gain_sigma" || $b ni $benches} continue
             lappend lines [list $k "$lab extracted" [expr {[dict exists $f $k] ? [dict get $f $k] : ""}]]
             lappend extLines [list $k $lab]
+        }
+        foreach k $stageRows {
+            if {"sgain" ni $benches} continue
+            lappend lines [list $k "$lab stage extracted" [expr {[dict exists $f ${k}_stage] ? [dict get $f ${k}_stage] : ""}]]
+            lappend extLines [list $k "$lab stage"]
+        }
+    }
+    # the extracted stage's Monte Carlo of its gain
+    if {[llength $extMc]} {
+        set xge {}; set xset {}
+        foreach p $extMc {
+            lassign $p c b
+            set f [figures $t [file join $base extracted] $c [list $b]]
+            if {[dict exists $f gain_error_stage_signed]} { lappend xge [dict get $f gain_error_stage_signed] }
+            if {[dict exists $f settling_stage]} { lappend xset [list [dict get $f settling_stage] [lindex $c 4]] }
+        }
+        set n [llength $extMc]
+        set tl [prawn::bench::label [list {*}$prawn::bench::typical 0]]
+        foreach l [gainLines "$tl/mc$n stage" $xge $n] {
+            lset l 1 "[lindex $l 1] extracted"
+            lappend lines $l
+        }
+        if {[llength $xset] == $n} {
+            lassign [lindex [lsort -real -index 0 $xset] end] v seed
+            lappend lines [list settling "$tl/mc$n stage worst (seed $seed) extracted" $v]
+        } else {
+            lappend lines [list settling "$tl/mc$n stage worst extracted" ""]
         }
     }
     # Monte Carlo rows, each from its own bench's seeds
@@ -515,6 +555,14 @@ proc prawn::check::run {target args} {
     }
     puts "written: [file join $base check.txt], [file join $base check.json], [file join $base summary.md]"
     return $nfail
+}
+
+# 1 when design folder DIR's stage.sp holds an extracted stage (written by
+# prawn::extract::pex), 0 when its stage is the schematic's.
+proc prawn::check::extractedStage {dir} {
+    set f [file join $dir stage.sp]
+    if {![file isfile $f]} { return 0 }
+    regexp -line {^\* stage: parasitic extraction by klayout-pex} [prawn::util::slurp $f]
 }
 
 # Reserve lines: for every row the target gives a reserve_ROW for, the

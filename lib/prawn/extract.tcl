@@ -401,10 +401,13 @@ proc prawn::extract::kpexErrors {log} {
 # (count and total size per model, dummies aside) agree with the CDL.
 proc prawn::extract::pex {gds cdl top dir args} {
     variable last; variable kpexVersion
-    if {[llength $args] % 2} { prawn::util::fail "pex: options are -mode CC|RC, not '$args'" }
-    set o [dict merge {-mode CC} $args]
-    if {[dict size $o] != 1 || [dict get $o -mode] ni {CC RC}} { prawn::util::fail "pex: options are -mode CC|RC, not '$args'" }
+    if {[llength $args] % 2} { prawn::util::fail "pex: options are -mode CC|RC and -rename MAP, not '$args'" }
+    set o [dict merge {-mode CC -rename {}} $args]
+    if {[dict size $o] != 2 || [dict get $o -mode] ni {CC RC} || [llength [dict get $o -rename]] % 2} {
+        prawn::util::fail "pex: options are -mode CC|RC and -rename MAP, not '$args'"
+    }
     set mode [dict get $o -mode]
+    set rename [dict get $o -rename]
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $top]} { prawn::util::fail "pex: bad cell name '$top'" }
     set gds [prawn::signoff::need $gds GDS]
     set cdl [prawn::signoff::need $cdl "CDL netlist"]
@@ -431,7 +434,10 @@ proc prawn::extract::pex {gds cdl top dir args} {
         prawn::util::fail "kpex on $top failed[expr {$err ne "" ? ": $err" : ""}] (log $log)"
     }
     set raw [read $rawf $top]
-    set why [rawPins $schem $raw $top]
+    # labels spelt for kpex (no dot: it parts a net from its pieces there)
+    # are the schematic's names again (-rename: label -> net)
+    set rpins [lmap p [dict get $raw pins] {expr {[dict exists $rename [string tolower $p]] ? [dict get $rename [string tolower $p]] : $p}}]
+    set why [rawPins $schem [dict replace $raw pins $rpins] $top]
     if {$why ne ""} { prawn::util::fail "pex: kpex's $why" }
     set why [checkDevices [dict get $schem devs] [dict get $raw devs] kpex]
     if {$why ne ""} { prawn::util::fail "pex: $top as extracted differs from its schematic: [join [split $why \n] {; }]" }
@@ -442,6 +448,14 @@ proc prawn::extract::pex {gds cdl top dir args} {
         "the schematic's pins in its order, node names ngspice takes, the fingers of" \
         "a MOS on the same nodes one device of ng fingers (W, areas, perimeters summed);" \
         "a device the schematic names by its nets (labelled in the layout) takes its name."] [dict get $schem devs]]
+    if {[dict size $rename]} {
+        # whole node names only: a label's net and its pieces (NET__PIECE)
+        set text [prawn::util::slurp $out]
+        dict for {from to} $rename {
+            set text [regsub -all -line -nocase "(^|\[ \t\])[string tolower $from](__\[^ \t\]*)?(?=\[ \t\]|\$)" $text "\\1$to\\2"]
+        }
+        prawn::util::writeAtomic $out $text
+    }
     # the file as written, read back: what a bench will include
     set ext [read $out $top]
     set why [string trim "[checkPins [dict get $schem pins] [dict get $ext pins] $top]\n[checkDevices [dict get $schem devs] [dict get $ext devs]]"]
@@ -592,11 +606,16 @@ proc prawn::extract::swapSubckt {text top replacement} {
 proc prawn::extract::designFolder {design gds top out args} {
     if {![file isdirectory $design]} { prawn::util::fail "no design folder '$design'" }
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $top]} { prawn::util::fail "designFolder: bad cell name '$top'" }
+    # -with FILES: the other files of DESIGN its subckt needs (the stage:
+    # mdac.sp, opamp.sp); -work DIR: where the extraction runs
+    set o [dict merge {-with {} -work {}} $args]
+    set with [dict get $o -with]
+    set args [dict remove $o -with -work]
     set src [holder $design $top]
     set out [file normalize $out]
-    set work $out.work
+    set work [expr {[dict get $o -work] ne "" ? [file normalize [dict get $o -work]] : "$out.work"}]
     file mkdir $work
-    set cdl [prawn::signoff::cdl [list $src] $top [file join $work $top.cdl]]
+    set cdl [prawn::signoff::cdl [concat [list $src] [lmap f $with {file join $design $f}]] $top [file join $work $top.cdl]]
     set ext [pex $gds $cdl $top $work {*}$args]
     set tmp $out.tmp[pid]
     file delete -force $tmp

@@ -10,6 +10,9 @@
 #                            inside the box
 #   moveinst X1 Y1 X2 Y2 DX DY  every such instance moved by DX DY
 #   clear L/D                every shape and text of L/D in the top cell
+#   cell NAME                the operations after it edit cell NAME (a
+#                            block inside the layout, its own coordinates)
+#                            instead of the top cell
 #   unpin                    every text, and every shape on a pin datatype
 #                            (2), of every cell below the top: a block's
 #                            pins become plain metal inside a larger one
@@ -43,7 +46,13 @@ def main(src, dst, opsfile):
     for line in lines:
         w = line.split()
         op = w[0]
-        if op == "text":
+        if op == "cell":
+            c = ly.cell(w[1]) if len(w) == 2 else None
+            if c is None:
+                sys.exit("gdsedit.py: no cell '%s'" % " ".join(w[1:]))
+            top = c
+            k = 1
+        elif op == "text":
             x, y = float(w[2]), float(w[3])
             top.shapes(layer(w[1])).insert(db.DText(" ".join(w[4:]), db.DTrans(db.DVector(x, y))))
             k = 1

@@ -430,10 +430,22 @@ proc prawn::stagelayout::stageShields {map} {
 # Marker operations naming the stage's inner nets the shields guard
 # (prawn_net texts on 63/0, read by shieldcheck.py).
 proc prawn::stagelayout::netMarkOps {map} {
-    lmap m [dict get $map netmarks] {
-        lassign $m net layer x y
-        format "text 63/0 %.3f %.3f prawn_net %s %s %.3f %.3f" $x $y $net $layer $x $y
+    set out {}
+    set done {}
+    # the special routes' marks, then every inner net at a cell's pin on
+    # it (the stage's pins carry their own labels)
+    set marks [dict get $map netmarks]
+    foreach p [dict get $map cellPins] {
+        lassign $p net layer r
+        lappend marks [list $net Metal5 {*}[prawn::layout::center $r]]
     }
+    foreach m $marks {
+        lassign $m net layer x y
+        if {[dict exists $done $net] || $net in [dict keys [dict get $map pins]] || [string first . $net] >= 0} continue
+        dict set done $net 1
+        lappend out [format "text 63/0 %.3f %.3f prawn_net %s %s %.3f %.3f" $x $y $net $layer $x $y]
+    }
+    return $out
 }
 
 # The pins of subckt TOP of an extracted netlist (LVS's *_extracted.cir).
@@ -513,4 +525,176 @@ proc prawn::stagelayout::adcGuard {ring adc others} {
         if {$alone} { lappend out [dict get $r kind] }
     }
     lsort $out
+}
+
+namespace eval prawn::stagelayout {
+    # The op-amp's inner nets a stage bench probes by name (the DC start
+    # of the CMFB controls, prawn::stage::dut: x1.xoa.NET): labelled in
+    # the extraction's copy of the layout so the extracted stage keeps
+    # them (kpex takes no dot in a label: xoa_NET, renamed back after)
+    variable probes {vbp o1a o1b vref1 vbn2}
+}
+
+# The extraction of a signed-off stage, in DIR: a copy of its GDS with
+# the probed op-amp nets labelled (on the op-amp's own places for them,
+# prawn::opamplayout::netLabelOps, carried into the stage), the kit's LVS
+# of that copy (it must still match), then klayout-pex 2.5D CC with the
+# MIM kept as cap_cmim (prawn::extract::designFolder) into design folder
+# OUT: BASE's files with subckt stage replaced by the extracted stage
+# (BASE: the op-amp's extracted folder, so one folder holds both). Returns
+# a dict: folder labels elements seconds cpu.
+proc prawn::stagelayout::extractStage {design base gds map dir out} {
+    variable probes
+    variable stagePortsCache [lindex [stageDevices $design] 0]
+    set dir [file normalize $dir]
+    file mkdir $dir
+    set cd [dict get $map cells opamp]
+    set opsp [file join $design opamp.sp]
+    set ops {}
+    set rename {}
+    foreach op [prawn::opamplayout::netLabelOps [dict get $cd map] [prawn::opamplayout::devices $opsp] [prawn::opamplayout::ports $opsp]] {
+        lassign $op - layer x y net
+        if {$net ni $probes} continue
+        lassign [prawn::layout::place [list $x $y $x $y] [dict get $cd cb] [dict get $cd x] [dict get $cd y] [dict get $cd orient]] sx sy
+        lappend ops [format "text %s %.3f %.3f xoa_%s" $layer $sx $sy $net]
+        dict set rename xoa_$net xoa.$net
+    }
+    if {[dict size $rename] != [llength $probes]} {
+        prawn::util::fail "the op-amp's layout has no place to label [join [lmap n $probes {expr {[dict exists $rename xoa_$n] ? [continue] : $n}}] {, }]"
+    }
+    # the stage's own inner nets keep their names too (the top plates, the
+    # bottom plates, the boosted gates, the decisions): each labelled at a
+    # cell's pin on it
+    set done {}
+    foreach p [dict get $map cellPins] {
+        lassign $p net layer r
+        if {$net in $::prawn::stagelayout::stagePortsCache || [dict exists $done $net] || [string first . $net] >= 0} continue
+        dict set done $net 1
+        lassign [prawn::layout::center $r] cx cy
+        lappend ops [format "text %s %.3f %.3f %s" [string map {/0 /25} [prawn::opamplayout::gdsLayer Metal5]] $cx $cy $net]
+    }
+    foreach m [dict get $map netmarks] {
+        lassign $m net layer x y
+        if {[dict exists $done $net]} continue
+        dict set done $net 1
+        lappend ops [format "text %s %.3f %.3f %s" [string map {/0 /25} [prawn::opamplayout::gdsLayer $layer]] $x $y $net]
+    }
+    set named [file join $dir named stage.gds]
+    prawn::opamplayout::editGds $gds $named [file join $dir named edit] $ops
+    set cdl [prawn::signoff::cdl [lmap f {stage.sp mdac.sp opamp.sp} {file join $design $f}] stage [file join $dir named stage.cdl]]
+    set lvs [prawn::signoff::lvs $named $cdl stage [file join $dir named lvs]]
+    if {![dict get $lvs match]} { prawn::util::fail "the stage with its probed nets labelled does not match its schematic (kit LVS in [file join $dir named lvs])" }
+    # BASE's extracted op-amp kept aside (OUT may be BASE): the folder is
+    # the design's with the stage extracted, then the op-amp extracted
+    set keep [file join $dir base_opamp.sp]
+    file delete $keep
+    if {$base ne ""} {
+        if {![file isfile [file join $base opamp.sp]]} { prawn::util::fail "no extracted op-amp in $base" }
+        file copy -force [file join $base opamp.sp] $keep
+    }
+    set t0 [clock milliseconds]
+    set folder [prawn::extract::designFolder $design $named stage $out -with {mdac.sp opamp.sp} \
+        -work [file join $dir kpex] -rename $rename]
+    if {$base ne ""} { file copy -force $keep [file join $folder opamp.sp] }
+    set secs [expr {([clock milliseconds]-$t0)/1000.0}]
+    dict create folder $folder labels [dict size $rename] elements [dict filter $prawn::extract::last key fingers devices r c named] \
+        seconds $secs cpu [prawn::opamplayout::cpuOf [file join $dir kpex] kpex]
+}
+
+# Short Markdown report of a stage sign-off result.
+proc prawn::stagelayout::stageReport {res {title "stage layout sign-off"}} {
+    set ok {{v} {expr {$v ? "pass" : "**FAIL**"}}}
+    set L [list "# $title" "" \
+        "Design: `[file tail [dict get $res design]]/stage.sp` (with mdac.sp, opamp.sp); layout `stage` drawn by\
+        `blocks/stage/layout.tcl` (Magic: the op-amp's and the capacitor array's own generators, the blockgen cells\
+        sw, topsw, adc, the decoupling cell, the channels and side bus between them)." ""]
+    if {[dict exists $res when]} {
+        lappend L [format "Run %s at commit %s; the whole run %.0f s wall." [dict get $res when] [dict get $res commit] [dict get $res seconds]] ""
+    }
+    set c [dict get $res cpu]
+    lappend L "| check | result | wall time, CPU |" "|---|---|---|"
+    lappend L [format "| generation (Magic, rppd repair, cells' pins to metal, markers) | done | %.1f s, %.1f s |" [dict get $res gen seconds] [dict get $c gen]]
+    set d [dict get $res drc]
+    lappend L [format "| kit DRC, full deck (main + maximal), no density | %s, %d markers | %.1f s, %.1f s |" \
+        [apply $ok [dict get $d clean]] [dict get $d total] [dict get $d seconds] [dict get $c drc]]
+    set m [dict get $res magic]
+    lappend L [format "| Magic drc(full), flattened GDS (second opinion) | %d markers | %.1f s, %.1f s |" [dict get $m total] [dict get $m seconds] [dict get $c magic]]
+    set l [dict get $res lvs]
+    lappend L [format "| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | %s | %.1f s, %.1f s |" \
+        [expr {[dict get $l match] ? "match" : "**NO MATCH**"}] [dict get $l seconds] [dict get $c lvs]]
+    lappend L "| pins of the extracted stage against the schematic's | [apply $ok [expr {[dict get $res pins layout] eq [dict get $res pins schematic]}]], [llength [dict get $res pins layout]] pins | |"
+    lappend L [format "| rppd in the extracted netlist | %d (schematic %d) | |" [dict get $res rppd layout] [dict get $res rppd schematic]]
+    lappend L "| guard rings (closed, contacts, Metal1, well; every MOS in one) | [apply $ok [dict get $res ring pass]], [llength [dict get $res ring rings]] rings | |"
+    lappend L "| the sub-ADC's own rings between it and the analog core | [apply $ok [expr {[llength [dict get $res guard]] == 2}]], [join [dict get $res guard] { and }] | |"
+    lappend L "| supply shield (present, on vss, guarding) | [apply $ok [dict get $res shield pass]], [llength [dict get $res shield shields]] pieces | |"
+    set r [dict get $res capring]
+    lappend L "| the array's dummy ring (capring.py in the stage) | [apply $ok [dict get $r pass]], [dict get $r ring] | [format %.1f [dict get $c checks]] s CPU (three checks) |"
+    lappend L "" "Verdict: **[expr {[dict get $res pass] ? "PASS" : "FAIL"}]**"
+    foreach f [dict get $res failures] { lappend L "- $f" }
+    set map [dict get $res map]
+    lassign [dict get $map bbox] x1 y1 x2 y2
+    lappend L "" [format "Layout: %.1f x %.1f um (%.0f um²); extracted devices: %s." [expr {$x2-$x1}] [expr {$y2-$y1}] \
+        [expr {($x2-$x1)*($y2-$y1)}] [join [lmap {k v} [dict get $l counts] {string cat $v " " $k}] {, }]]
+    lappend L "" "| cell | row | orientation | lower-left (um) | size (um) |" "|---|---|---|---|---|"
+    dict for {cn cd} [dict get $map cells] {
+        lassign [dict get $cd bbox] b1 b2 b3 b4
+        lappend L [format "| %s | %d | %s | %.1f, %.1f | %.1f x %.1f |" $cn [dict get $cd row] [dict get $cd orient] $b1 $b2 [expr {$b3-$b1}] [expr {$b4-$b2}]]
+    }
+    if {[llength [dict get $res disagree]]} {
+        lappend L "" "Where Magic's DRC disagrees with the kit deck:"
+        foreach x [dict get $res disagree] {
+            lassign $x rr a b why
+            lappend L "- $rr: kit $a, Magic $b. [expr {$why eq "" ? "No known reason." : $why}]"
+        }
+    }
+    if {[dict exists $res extract]} {
+        set x [dict get $res extract]
+        lappend L "" "## Extraction"
+        if {[dict exists $x error]} {
+            lappend L "" "Not extracted: [dict get $x error]"
+        } else {
+            set e [dict get $x elements]
+            lappend L "" "klayout-pex $prawn::extract::kpexVersion 2.5D, mode CC, the MIM kept as cap_cmim, on the layout with the\
+                op-amp's [dict get $x labels] probed nets labelled; design folder `[prawn::opamplayout::relPath [dict get $x folder]]`\
+                (its stage.sp holds the extracted stage, its opamp.sp the extracted op-amp): [dict get $e fingers] MOS fingers merged\
+                into [dict get $e devices] devices, [dict get $e c] capacitors; [format %.0f [dict get $x seconds]] s\
+                ([format %.0f [dict get $x cpu]] s CPU)."
+        }
+    }
+    join $L \n
+}
+
+# The stage step of bin/prawn signoff: the whole stage's sign-off under
+# OUT/stage, then (extract 1, when it passed) its extraction into the
+# extracted design folder build/extracted/<target>, on top of the op-amp's
+# extraction there. The report (stage_signoff.md) and the result
+# (stage_signoff.tcl) go to OUT; commit 1 also writes
+# reports/stage_signoff.md. Returns the result.
+proc prawn::stagelayout::runStage {target design out {commit 0} {extract 1}} {
+    set t0 [clock milliseconds]
+    set t [prawn::size::readTarget $target]
+    set out [file normalize $out]
+    set res [stageSignoff $design [file join $out stage]]
+    dict set res when [clock format [clock seconds] -format "%Y-%m-%d %H:%M %Z"]
+    dict set res commit [prawn::opamplayout::commitOf]
+    if {$extract} {
+        if {![dict get $res pass]} {
+            dict set res extract [dict create error "the stage's sign-off failed"]
+        } else {
+            set ext [prawn::util::build extracted [dict get $t name]]
+            set base [expr {[file isfile [file join $ext opamp.sp]] ? $ext : ""}]
+            if {[catch {extractStage $design $base [dict get $res gen gds] [dict get $res map] [file join $out stage extract] $ext} x eo]} {
+                if {[lindex [dict get $eo -errorcode] 0] ne "PRAWN"} { return -options $eo $x }
+                set x [dict create error $x]
+            }
+            dict set res extract $x
+        }
+    }
+    dict set res seconds [expr {([clock milliseconds]-$t0)/1000.0}]
+    set rep [stageReport $res "stage layout sign-off, target [dict get $t name]"]
+    prawn::util::writeAtomic [file join $out stage_signoff.md] "$rep\n"
+    prawn::util::writeAtomic [file join $out stage_signoff.tcl] "[dict remove $res map]\n"
+    if {$commit} { prawn::util::writeAtomic [prawn::util::root reports stage_signoff.md] "$rep\n" }
+    puts $rep
+    return $res
 }

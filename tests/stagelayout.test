@@ -1,0 +1,243 @@
+# The whole stage's layout (blocks/stage/layout.tcl) and its sign-off
+# (prawn::stagelayout::stageSignoff, the stage step of bin/prawn signoff)
+# on the committed design: the suite's one run of `prawn signoff`
+# (common.tcl, sharedSignoff) signs off the op-amp, then the whole stage,
+# and extracts both into one design folder, which the suite's short check
+# runs its benches on. Then the planted faults the brief and issue 13
+# name, each on a copy of the signed-off GDS edited by gdsedit.py (inside
+# the cell that holds it: the capacitor array, the sub-ADC, the switches)
+# and each failing the check it names.
+# Time (this file's own runs; the shared sign-off is the suite's): one kit
+# DRC of the whole stage (about 25 s), four LVS runs (5 s each), the ring
+# and dummy-ring checks (under 1 s).
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+package require fileutil
+
+set dir [file join $::env(PRAWN_BUILD) stagelayout]
+file mkdir $dir
+
+lassign [sharedSignoff] rc out so ext design
+set res [fileutil::cat [file join $so stage_signoff.tcl]]
+set sdir [file join $so stage]
+set gds [file join $sdir layout stage.gds]
+set map [fileutil::cat [file join $sdir layout stage.map]]
+set cdl [file join $sdir stage.cdl]
+lassign [prawn::stagelayout::stageDevices $design] ports sdevs
+
+# A planted fault: gdsedit operations on a copy of the signed-off GDS.
+proc plant {name ops} {
+    set out [file join $::dir fault $name stage.gds]
+    file mkdir [file dirname $out]
+    prawn::opamplayout::editGds $::gds $out [file join $::dir fault $name edit] $ops
+    return $out
+}
+# The names in a list of LVS pairs, both sides, split where KLayout joins
+# a net's several labels.
+proc pairNames {pairs} {
+    set out {}
+    foreach p $pairs { lappend out {*}[split [dict get $p layout] ,] {*}[split [dict get $p schematic] ,] }
+    lsort -unique [lmap n $out {expr {$n eq "" ? [continue] : [string tolower $n]}}]
+}
+# A cell's map inside the stage's.
+proc cellMap {c} { dict get $::map cells $c map }
+# Centroid {x y} of a device's units in a blockgen cell's map (weighted
+# by fingers).
+proc centroid {cell group dev} {
+    set sx 0; set sy 0; set n 0
+    foreach u [dict get [cellMap $cell] groups $group units $dev] {
+        lassign $u b nf
+        lassign [prawn::layout::center $b] x y
+        set sx [expr {$sx + $nf*$x}]; set sy [expr {$sy + $nf*$y}]; incr n $nf
+    }
+    list [expr {$sx/$n}] [expr {$sy/$n}]
+}
+# The capacitor array's unit at grid position i j (its own map).
+proc unitAt {i j} {
+    foreach u [dict get [cellMap caparray] units] {
+        if {[dict get $u i] == $i && [dict get $u j] == $j} { return $u }
+    }
+    error "no unit at $i $j"
+}
+proc box {r {g 0}} {
+    lassign $r a b c d
+    format "%.3f %.3f %.3f %.3f" [expr {$a-$g}] [expr {$b-$g}] [expr {$c+$g}] [expr {$d+$g}]
+}
+
+test stagelayout-signoff-1 {prawn signoff on the committed design: the stage's verdict PASS, its report written, its extraction in the same folder as the op-amp's (stage.sp holds the extracted stage, opamp.sp the extracted op-amp)} -body {
+    list $rc [dict get $res pass] [dict get $res failures] \
+        [regexp {Verdict: \*\*PASS\*\*} [fileutil::cat [file join $so stage_signoff.md]]] \
+        [dict exists $res extract error] [prawn::check::extractedStage $ext] \
+        [regexp {klayout-pex} [fileutil::cat [file join $ext opamp.sp]]]
+} -result {0 1 {} 1 0 1 1}
+
+# Every device of the stage in exactly one cell (the partition), every
+# MOS of the blockgen cells drawn in units whose fingers add up to its ng.
+test stagelayout-gen-1 {every device of the stage in one cell; every MOS of the switch, top-plate and sub-ADC cells drawn with its fingers, every row between two dummies} -body {
+    set cells [prawn::stagelayout::cellsOf $sdevs]
+    set bad {}
+    foreach c {sw topsw adc} {
+        set devs [prawn::opamplayout::genDevices [dict get $cells $c]]
+        set units {}
+        dict for {g gd} [dict get [cellMap $c] groups] {
+            dict for {dn us} [dict get $gd units] {
+                set nf 0
+                foreach u $us { incr nf [lindex $u 1] }
+                dict set units $dn $nf
+            }
+            if {[dict get $gd dummies] != 2*[llength [dict get $gd rows]]} { lappend bad "$c $g dummies" }
+        }
+        dict for {n d} $devs {
+            if {![string match sg13_* [dict get $d type]]} continue
+            if {![dict exists $units $n] || [dict get $units $n] != [dict get $d nf]} { lappend bad $n }
+        }
+    }
+    set n 0
+    dict for {c ds} $cells { incr n [llength $ds] }
+    list [expr {$n == [llength $sdevs]}] $bad
+} -result {1 {}}
+
+# By hand: each comparator's four input devices (xia, xib on the inputs,
+# xra, xrb on the thresholds), two one-finger units each in the rows
+# dcbaABCD over abcdDCBA (positions 0 to 7): xch's A at 4 and 7, B at 5
+# and 6, C at 6 and 5, D at 7 and 4, all at 5.5 and between the rows;
+# xcl's a, b, c, d at 3 and 0, 2 and 1, 1 and 2, 0 and 3, all at 1.5:
+# one point per comparator, the two mirrored about the row's centre 3.5.
+test stagelayout-gen-2 {the comparators' input pairs in common centroid: the four input devices of each comparator share one centroid (10 nm), the two comparators mirror about the sub-ADC's axis} -body {
+    set out {}
+    foreach c {xch xcl} {
+        set cs [lmap d {xia xib xra xrb} {centroid adc nin $c.$d}]
+        set x0 [lindex $cs 0 0]; set y0 [lindex $cs 0 1]
+        lappend out [expr {[llength [lmap p $cs {expr {abs([lindex $p 0]-$x0) < 0.01 && abs([lindex $p 1]-$y0) < 0.01 ? 1 : [continue]}}]] == 4}]
+    }
+    lassign [centroid adc nin xch.xia] xh yh
+    lassign [centroid adc nin xcl.xia] xl yl
+    lappend out [expr {abs($xh + $xl) < 0.01 && abs($yh - $yl) < 0.01}]
+} -result {1 1 1}
+
+test stagelayout-gen-3 {one axis: the op-amp's axis, the top-plate switches' and the bottom-plate switches' axes and the capacitor array's centre at x = 0; the top plates' TopMetal1 runs mirror each other} -body {
+    set out {}
+    foreach c {opamp topsw sw} {
+        set cd [dict get $map cells $c]
+        lassign [prawn::layout::place {0 0 0 0} [dict get $cd cb] [dict get $cd x] [dict get $cd y] [dict get $cd orient]] x
+        lappend out [expr {abs($x) < 0.01}]
+    }
+    lassign [dict get $map cells caparray bbox] a1 - a3 -
+    lappend out [expr {abs($a1 + $a3) < 0.02}]
+    lassign [dict get $map topRun tn] n1 ny n3
+    lassign [dict get $map topRun tp] p1 py p3
+    lappend out [expr {abs($n1 + $p3) < 0.01 && abs($n3 + $p1) < 0.01 && $ny == $py}]
+} -result {1 1 1 1 1}
+
+test stagelayout-drc-1 {the kit's full DRC (main and maximal decks, density off) finds nothing on the whole stage} -body {
+    set d [dict get $res drc]
+    list [dict get $d clean] [dict get $d total] [llength [glob -nocomplain -directory [file join $sdir drc] *maximal*.log]]
+} -result {1 0 1}
+
+# By hand: Magic's MIM.e on a cap read back from GDS marks its outline,
+# four edges a MIM unit: the array's units (its grid), the decoupling
+# units (the devices' m), the bootstraps' and the op-amp's caps (one unit
+# each).
+test stagelayout-magic-1 {Magic's DRC disagrees on MIM.e only, four marks a MIM unit, and the reason is given} -body {
+    lassign [dict get [cellMap caparray] grid] gc gr
+    set n [expr {$gc*$gr}]
+    foreach d $sdevs {
+        lassign $d name type nets vals
+        if {$type ne "cap_cmim" || [string match xc?? $name]} continue
+        incr n [expr {[dict exists $vals m] ? int([dict get $vals m]) : 1}]
+    }
+    list [dict keys [dict get $res magic rules]] [expr {[dict get $res magic rules MIM.e] == 4*$n}] \
+        [llength [dict get $res disagree]] [expr {[lindex [dict get $res disagree] 0 3] ne ""}]
+} -result {MIM.e 1 1 1}
+
+test stagelayout-lvs-1 {the kit's LVS matches the stage the benches simulate, its pins the stage's 26 by name, both rppd extracted} -body {
+    list [dict get $res lvs match] [expr {[dict get $res pins layout] eq [lsort [string tolower $ports]]}] [llength $ports] \
+        [dict get $res rppd layout] [dict get $res rppd schematic]
+} -result {1 1 26 2 2}
+
+test stagelayout-rings-1 {the guard-ring check: every ring closed with contacts, every MOS of the stage inside a ring; the sub-ADC inside a p+ ring and an n-well band ring of its own; the array's dummy ring complete} -body {
+    set r [dict get $res ring]
+    list [dict get $r pass] [dict get $res guard] [dict get $res capring pass] [dict get $res capring ring]
+} -result {1 {nband p} 1 {positions 20 held 20}}
+
+test stagelayout-shield-1 {the shield check on the whole stage: the op-amp's and the array's shields in place, and a vss strip under each top-plate spine where it crosses a channel's tracks} -body {
+    set s [dict get $res shield]
+    set names [lmap x [dict get $s shields] {dict get $x name}]
+    list [dict get $s pass] [llength [lsearch -all $names opamp-*]] [llength [lsearch -all $names caparray-*]] \
+        [expr {[llength [lsearch -all $names spine-*]] >= 4}]
+} -result {1 15 26 1}
+
+# --- planted faults ---------------------------------------------------
+
+# By hand (tests/caparray.test, caparray-fault-1): one unit moved by the
+# pitch less the unit and 0.5 um comes 0.5 um from its neighbour's MIM.
+test stagelayout-fault-1 {planted fault: the MiM spacing cut in the array inside the stage (a unit moved 0.5 um from its neighbour): the kit DRC fails naming MIM.b} -body {
+    set u [unitAt 1 4]
+    lassign [dict get [cellMap caparray] pitch] px py
+    set d [format %.3f [expr {$px - [dict get [cellMap caparray] unit] - 0.5}]]
+    set g [plant mimspace [list "cell caparray" "moveinst [box [dict get $u plate] 0.01] $d 0"]]
+    set r [prawn::signoff::drc $g stage [file join $dir fault mimspace drc]]
+    list [dict get $r clean] [dict exists [dict get $r rules] MIM.b]
+} -result {0 1}
+
+# By hand (caparray-fault-2): a unit of Cs+ (bsp) strapped to bsn: the
+# layout holds tn-bsp three times and tn-bsn once.
+test stagelayout-fault-2 {planted fault: a cap unit's bottom plate connected to the wrong half (a Cs+ unit strapped to bsn): LVS fails, naming a capacitor} -body {
+    set cm [cellMap caparray]
+    set u [unitAt 1 4]
+    lassign [dict get $u jog] - y1 - y2
+    set y [expr {($y1+$y2)/2.0}]
+    set xs [dict get $cm lineX [dict get $u channel]]
+    set xp [dict get $xs bsp]; set xn [dict get $xs bsn]
+    set line [lsearch -inline -exact -index 1 [lsearch -all -inline -exact -index 0 [dict get $cm m3] bsn] [dict get $u channel]]
+    lassign [lindex $line 2] - ly1 - ly2
+    set g [plant wronghalf [list "cell caparray" \
+        [format "cut 49/0 %.3f %.3f %.3f %.3f" [expr {$xp-0.15}] [expr {$y-0.15}] [expr {$xp+0.15}] [expr {$y+0.15}]] \
+        [format "add 50/0 %.3f %.3f %.3f %.3f" [expr {$xn-0.15}] [expr {$y-0.15}] $xp [expr {$y+0.15}]] \
+        [format "add 30/0 %.3f %.3f %.3f %.3f" [expr {$xn-0.15}] [expr {$ly2-1.0}] [expr {$xn+0.15}] [expr {$y+0.15}]] \
+        [format "add 49/0 %.3f %.3f %.3f %.3f" [expr {$xn-0.095}] [expr {$y-0.095}] [expr {$xn+0.095}] [expr {$y+0.095}]]]]
+    set l [prawn::signoff::lvs $g $cdl stage [file join $dir fault wronghalf lvs]]
+    set x [fileutil::cat [lindex [glob -directory [file join $dir fault wronghalf lvs] *_extracted.cir] 0]]
+    set caps [lsort [lmap {- t b m} [regexp -all -inline -line {^C\S+ (\S+) (\S+) cap_cmim w=10\.15u .* m=(\d+)} $x] {list $t $b $m}]]
+    list [dict get $l match] [expr {[llength [lsearch -all -regexp [lmap d [dict get $l devices] {lindex [dict get $d schematic] 0}] {^XC[SF][PN]$}]] > 0}] \
+        [llength [lsearch -all -glob $caps {* 3}]] [llength [lsearch -all -glob $caps {* 1}]]
+} -result {0 1 1 1}
+
+# By hand: xch.xia is two one-finger units of w_ci/2; one deleted leaves
+# W = w_ci/2 against w_ci.
+test stagelayout-fault-3 {planted fault: a comparator input device mis-sized in the layout (one of its two units deleted): LVS reports that device with both widths} -body {
+    set us [dict get [cellMap adc] groups nin units xch.xia]
+    lassign [lindex $us 0] b nf
+    set g [plant cmpsize [list "cell adc" "delinst [box $b 0.05]"]]
+    set l [prawn::signoff::lvs $g $cdl stage [file join $dir fault cmpsize lvs]]
+    set w [dict get [prawn::opamplayout::genDevices [list [lsearch -inline -index 0 $sdevs xch.xia]]] xch.xia wf]
+    set nfall [llength $us]
+    set diffs [lmap d [dict get $l devices] {dict get $d diff}]
+    list [dict get $l match] [expr {[format "W %gu vs %gu" [expr {($nfall-1)*$w}] [expr {$nfall*$w}]] in $diffs}]
+} -result {0 1}
+
+test stagelayout-fault-4 {planted fault: the input switch opened (the bsp strap of the switch array cut between its two rows, parting xisp from the rest of bsp): LVS fails, naming bsp} -body {
+    set gd [dict get [cellMap sw] groups nsw]
+    lassign [dict get $gd straps bsp] x1 y1 x2 y2
+    # the strap runs between the rows' bsp tracks: cut it in the middle
+    set m [expr {($y1 + $y2)/2.0}]
+    set g [plant swopen [list "cell sw" [format "cut 30/0 %.3f %.3f %.3f %.3f" [expr {$x1-0.1}] [expr {$m-0.3}] [expr {$x2+0.1}] [expr {$m+0.3}]]]]
+    set l [prawn::signoff::lvs $g $cdl stage [file join $dir fault swopen lvs]]
+    list [dict get $l match] [expr {"bsp" in [pairNames [dict get $l nets]]}]
+} -result {0 1}
+
+test stagelayout-fault-5 {planted faults: a dummy of the array's ring removed (the dummy-ring check names its position), and the sub-ADC's p+ guard ring cut open (the ring check names it open, the guard check finds one ring left)} -body {
+    set u [unitAt 0 0]
+    set g [plant nodummy [list "cell caparray" "delinst [box [dict get $u plate] 0.01]"]]
+    set c [prawn::stagelayout::ringCheck $g stage [file join $dir fault nodummy check] [dict get $map cells caparray bbox]]
+    set p1 [lsearch -all -inline -glob [dict get $c problems] "dummy ring position 0,0 *holds no MIM unit"]
+    set pr [lindex [dict get $map rings] 0]
+    lassign [dict get $pr outer] X1 Y1 X2 Y2
+    lassign [dict get $pr hole] x1 y1 x2 y2
+    set b [format "%.3f %.3f %.3f %.3f" [expr {$X1-0.1}] [expr {($y1+$y2)/2.0}] [expr {$x1+0.01}] [expr {($y1+$y2)/2.0 + 0.6}]]
+    set g2 [plant noguard [lmap l {1/0 14/0 6/0 8/0} {string cat "cut $l " $b}]]
+    set r [prawn::layout::ringCheck $g2 stage [file join $dir fault noguard check]]
+    set guard [prawn::stagelayout::adcGuard $r [dict get $map cells adc bbox] [lmap x {opamp caparray sw topsw decap} {dict get $map cells $x bbox}]]
+    list [dict get $c pass] [llength $p1] [dict get $r pass] [llength [lsearch -all -glob [dict get $r problems] "p+ ring * is open*"]] $guard
+} -result {0 1 0 1 nband}
+
+cleanupTests
