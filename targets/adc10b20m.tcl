@@ -149,6 +149,15 @@ sw_lsb_fraction 0.25
 sw_tg_wmax      50
 # bootstrap capacitor against the gate capacitance it lifts
 boot_ratio      4
+# the boosted gate's wiring in the layout (F), which the capacitor lifts
+# too: the stage's first extraction (issue 13) measured 37-41 fF on each
+# of gip, gin, gop, gon (the switch cell's bus line between its vss
+# shield lines 26 fF, the bootstrap's own nodes and straps the rest);
+# without it the boost at typical fell from 0.95 to 0.80 V, the input
+# switches' on-resistance rose with it, and the extracted stage's gain
+# error was 0.154 % against the schematic's 0.086 % (bootstrap capacitors
+# grown 37 % in the extracted netlist: 0.090 %)
+boot_wire_cap   40e-15
 # comparator input-pair offset sigma aimed at the offset row divided by
 # this (the latch, the clock and the reference pair add to it)
 comp_margin     3

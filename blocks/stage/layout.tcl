@@ -45,30 +45,36 @@ namespace eval stage {
     # The blockgen cells' tables (see lib/prawn/blockgen.tcl): groups
     # below the passives and above them, passive rows, the two halves'
     # twin nets, the sides of the shared nets (inner to outer), the edge
-    # of each port's pin. Letters: upper case the left half (or the
-    # first bootstrap), lower case its mirror twin.
+    # of each port's pin, a vss line between every two bus columns.
+    # Letters: upper case the left half (or the first bootstrap), lower
+    # case its mirror twin. In the switch cells the bootstrap
+    # capacitors come first, then the bootstraps' PMOS, their NMOS and
+    # the switches they drive, so that each boosted gate's line runs only
+    # between neighbouring groups (in the first extraction, with the caps
+    # between bootstraps and switches, gip ran beside outp and gop for
+    # 180 um: 13 fF to each, its boost 0.15 V short and the stage's gain
+    # error 0.18 %).
     variable cells {
         sw {
-            below {
-                nboot {kind n rows {EDCBAabcde JIHGFfghij KLMNO} near {} shield {} units {
-                    A xbip.xm2 B xbip.xm7 C xbip.xm8 D xbip.xm5 E xbip.xm3
-                    a xbin.xm2 b xbin.xm7 c xbin.xm8 d xbin.xm5 e xbin.xm3
-                    F xbop.xm2 G xbop.xm7 H xbop.xm8 I xbop.xm5 J xbop.xm3
-                    f xbon.xm2 g xbon.xm7 h xbon.xm8 i xbon.xm5 j xbon.xm3
-                    K xb0.xm2 L xb0.xm7 M xb0.xm8 N xb0.xm5 O xb0.xm3}}
+            below {}
+            passives {{{xbip.xcb xbin.xcb} {xbop.xcb xbon.xcb}} {{xb0.xcb}}}
+            above {
                 pboot {kind p rows {BACab} near {} shield {} units {A xbip.xm6 a xbin.xm6 B xbop.xm6 b xbon.xm6 C xb0.xm6}}
                 wip {kind p ring xbip.cbp rows {AB} near {} shield {} units {A xbip.xm1 B xbip.xm4}}
                 win {kind p ring xbin.cbp rows {AB} near {} shield {} units {A xbin.xm1 B xbin.xm4}}
                 wop {kind p ring xbop.cbp rows {AB} near {} shield {} units {A xbop.xm1 B xbop.xm4}}
                 won {kind p ring xbon.cbp rows {AB} near {} shield {} units {A xbon.xm1 B xbon.xm4}}
                 w0 {kind p ring xb0.cbp rows {AB} near {} shield {} units {A xb0.xm1 B xb0.xm4}}
-            }
-            passives {{{xbip.xcb xbin.xcb} {xbop.xcb xbon.xcb}} {{xb0.xcb}}}
-            above {
-                psw {kind p rows {BAab} near {} shield {} units {A xrpp.xp a xrpn.xp B xrmp.xp b xrmn.xp}}
+                nboot {kind n rows {EDCBAabcde JIHGFfghij KLMNO} near {} shield {} units {
+                    A xbip.xm2 B xbip.xm7 C xbip.xm8 D xbip.xm5 E xbip.xm3
+                    a xbin.xm2 b xbin.xm7 c xbin.xm8 d xbin.xm5 e xbin.xm3
+                    F xbop.xm2 G xbop.xm7 H xbop.xm8 I xbop.xm5 J xbop.xm3
+                    f xbon.xm2 g xbon.xm7 h xbon.xm8 i xbon.xm5 j xbon.xm3
+                    K xb0.xm2 L xb0.xm7 M xb0.xm8 N xb0.xm5 O xb0.xm3}}
                 nsw {kind n rows {FEDdef CBAabc} near {} shield {} units {
                     A xisp a xisn B xifp b xifn C xofp c xofn
                     D xr0p d xr0n E xrpp.xn e xrpn.xn F xrmp.xn f xrmn.xn}}
+                psw {kind p rows {BAab} near {} shield {} units {A xrpp.xp a xrpn.xp B xrmp.xp b xrmn.xp}}
             }
             pairs {{bsp bsn} {bfp bfn} {vip vin} {outp outn} {gip gin} {gop gon}
                 {xbip.cbp xbin.cbp} {xbip.cbn xbin.cbn} {xbip.ct xbin.ct} {xbip.x7 xbin.x7}
@@ -76,24 +82,25 @@ namespace eval stage {
             shared {L {refp sp spb p1 p1b} R {g0 refn sm smb vcm s0 s0b p2 p2b}}
             default R
             pinEdge {top {bsp bsn bfp bfn outp outn} bottom {}}
+            busShield 1
         }
         topsw {
-            below {
-                nboot {kind n rows {EDCBAabcde} near {} shield {} units {
-                    A xbt.xm2 B xbt.xm7 C xbt.xm8 D xbt.xm5 E xbt.xm3
-                    a xbtd.xm2 b xbtd.xm7 c xbtd.xm8 d xbtd.xm5 e xbtd.xm3}}
+            below {}
+            passives {{{xbt.xcb xbtd.xcb}}}
+            above {
                 pboot {kind p rows {Aa} near {} shield {} units {A xbt.xm6 a xbtd.xm6}}
                 wt {kind p ring xbt.cbp rows {AB} near {} shield {} units {A xbt.xm1 B xbt.xm4}}
                 wtd {kind p ring xbtd.cbp rows {AB} near {} shield {} units {A xbtd.xm1 B xbtd.xm4}}
-            }
-            passives {{{xbt.xcb xbtd.xcb}}}
-            above {
+                nboot {kind n rows {EDCBAabcde} near {} shield {} units {
+                    A xbt.xm2 B xbt.xm7 C xbt.xm8 D xbt.xm5 E xbt.xm3
+                    a xbtd.xm2 b xbtd.xm7 c xbtd.xm8 d xbtd.xm5 e xbtd.xm3}}
                 nsw {kind n rows {BAab} near {} shield {} units {A xttn a xttp B xtdn b xtdp}}
             }
             pairs {{tp tn} {xbt.cbp xbtd.cbp} {xbt.cbn xbtd.cbn} {xbt.ct xbtd.ct} {xbt.x7 xbtd.x7}}
             shared {L {gt p1eb} R {gtd vcmi p1e}}
             default R
             pinEdge {top {tn tp} bottom {}}
+            busShield 1
         }
         adc {
             below {
@@ -120,6 +127,7 @@ namespace eval stage {
             shared {L {cip rthp p2 sp spb} R {cin rthn pc s0 s0b sm smb}}
             default R
             pinEdge {top {} bottom {}}
+            busShield 1
         }
     }
 }
@@ -301,6 +309,11 @@ namespace eval stage {
     variable width {vdd 3.0 vss 3.0 refp 1.0 refn 1.0 vcm 1.0}
     # the supplies: a bus line on both sides of the stage, outermost
     variable supplies {vdd vss}
+    # each pin's direction and use in the LEF (Magic's port class and
+    # use): the supplies, the residue and the decisions out, the CMFB
+    # controls both ways (a bench holds them at the start), the rest in
+    variable portKind {vdd {inout power} vss {inout ground} outp {output signal} outn {output signal}
+        dh {output signal} dl {output signal} cm1 {inout signal} cm2 {inout signal}}
     # nets routed by hand: the top plates (the op-amp's inputs), on
     # TopMetal1 from the array to the op-amp over the top-plate switches
     variable special {tn tp}
@@ -928,7 +941,7 @@ proc stage::shieldMarkers {} {
 # The stage's pins: each on its bus line's end at the stage's edge (the
 # supplies on the left line's bottom end).
 proc stage::stagePins {} {
-    variable T; variable supplies
+    variable T; variable supplies; variable portKind
     set pins {}
     # the direct ones: a Metal5 stub from the cell's pin to the edge
     foreach p [dict get $T pins] {
@@ -950,6 +963,15 @@ proc stage::stagePins {} {
         set y [expr {$y1 <= 0.0 || $net in $supplies ? $y1 : $y2 - 1.0}]
         dict set pins $net [list m5 [list [expr {$x - $hw}] $y [expr {$x + $hw}] [expr {$y + 1.0}]]]
         pin $net {*}[dict get $pins $net]
+    }
+    # the LEF's direction and use of each pin
+    dict for {net p} $pins {
+        lassign [expr {[dict exists $portKind $net] ? [dict get $portKind $net] : {input signal}}] cl use
+        setbox [lindex $p 1]
+        select area label
+        port class $cl
+        port use $use
+        select clear
     }
     return $pins
 }
@@ -1007,6 +1029,9 @@ if {[info exists ::only]} {
 } else {
     set map [stage::drawStage]
     load stage
+    # the LEF view: pins with their shapes, each layer's obstruction over
+    # the rest of the block (-hide)
+    lef write [file join [file dirname $::mapfile] stage.lef] -hide
 }
 set f [open $::mapfile.tmp w]
 puts $f $map

@@ -34,6 +34,7 @@
 #   direct    nets the cell routes itself (the op-amp's shielded inputs)
 #   pinEdge   {top {...} bottom {...}}: the edge each port's bus line
 #             runs to (a port named by neither: top)
+#   busShield 1: a vss line between every two bus columns (optional)
 #   geom      geometry (um), see the op-amp's generator for each value's
 #             rule: gap clear axis capgap pairgap port busgap pitch w
 #             supw supgap wall edge inroute stubw supstub
@@ -53,7 +54,7 @@ namespace eval prawn::blockgen {
 # Start a cell: its tables (see the head of this file); clears the state.
 proc prawn::blockgen::begin {tables} {
     variable C; variable S; variable drawn
-    set C [dict merge {below {} above {} passives {} pairs {} shared {L {} R {}} default {} supplies {vdd vss}
+    set C [dict merge {below {} above {} passives {} pairs {} shared {L {} R {}} default {} supplies {vdd vss} busShield 0
         direct {} pinEdge {top {} bottom {}}} $tables]
     foreach k {name devices ports geom} {
         if {![dict exists $C $k]} { fail "block layout: no '$k' in the tables" }
@@ -484,6 +485,13 @@ proc prawn::blockgen::bus {} {
     set xin(L) [snap [expr {-$half}]]; set xin(R) [snap $half]
     set dirn(L) -1; set dirn(R) 1
     set lineX {}
+    # the column pitch: with a shield line between every two columns, two
+    # pitches (busShield 1: long lines beside each other, such as a
+    # bootstrapped gate beside the output it switches, couple about 0.07
+    # fF/um)
+    set sh [t busShield]
+    set cp [expr {$sh ? 2*[g pitch] : [g pitch]}]
+    set shieldX {}
     foreach s {L R} {
         set cols {}   ;# per column: list of {y1 y2}
         foreach net [byOrder [lmap n $busNets {expr {[side $n] eq $s && $n ni $supplies ? $n : [continue]}}]] {
@@ -502,9 +510,15 @@ proc prawn::blockgen::bus {} {
             }
             if {$k == [llength $cols]} { lappend cols {} }
             lset cols $k [concat [lindex $cols $k] [list [list $y1 $y2]]]
-            dict set lineX $net $s [list [snap [expr {$xin($s) + $dirn($s)*$k*[g pitch]}]] $y1 $y2]
+            dict set lineX $net $s [list [snap [expr {$xin($s) + $dirn($s)*$k*$cp}]] $y1 $y2]
         }
-        set x [expr {$xin($s) + $dirn($s)*([llength $cols]*[g pitch] - [g pitch]/2.0 + [g supgap] + [g supw]/2.0)}]
+        # busShield: a vss line beside every column, the whole height
+        if {$sh} {
+            for {set k 0} {$k < [llength $cols]} {incr k} {
+                dict lappend shieldX $s [snap [expr {$xin($s) + $dirn($s)*($k*$cp + [g pitch])}]]
+            }
+        }
+        set x [expr {$xin($s) + $dirn($s)*([llength $cols]*$cp - [g pitch]/2.0 + [g supgap] + [g supw]/2.0)}]
         foreach net $supplies {
             dict set lineX $net $s [list [snap $x] $ybot $ytop]
             set x [expr {$x + $dirn($s)*([g supw] + [g supgap])}]
@@ -526,7 +540,20 @@ proc prawn::blockgen::bus {} {
             rvia m4 m5 $net $lx $ty
         }
     }
+    # the shield lines, tied to the vss line by a Metal4 rail under the
+    # lowest terminal (0.6 above the block's bottom edge)
+    dict for {s xs} $shieldX {
+        set ry [snap [expr {$ybot + 0.6}]]
+        lassign [dict get $lineX vss $s] vx
+        foreach x $xs {
+            rwire m5 vss [g w] $x $ybot $x $ytop
+            rvia m4 m5 vss $x $ry
+        }
+        rwire m4 vss [g stubw] [lindex $xs 0] $ry $vx $ry
+        rvia m4 m5 vss $vx $ry [g supw] 0
+    }
     dict set S lineX $lineX
+    dict set S shieldX $shieldX
 }
 
 # Each ring of a supply net to both supply lines of its net: a via stack

@@ -216,13 +216,15 @@ proc prawn::stage::sizes {t opsteps} {
     # an even finger count: the top-plate dummies are half of it
     lassign [prawn::netlist::quantize [expr {$rtop*($cs+$cf)/($bsmax*$cs)*$wsi}] [expr {$wf*1e-6}] 2] wst ngst
     {*}$S w_st "top-plate switch width" [expr {$wst*1e6}] um "R(vcmi)/W_st*(Cs+Cf) = Rmax/W_si*Cs"
-    # bootstrap capacitor against the gates it lifts (two switches) and
-    # the bootstrap devices on that node
+    # bootstrap capacitor against the gates it lifts (two switches), the
+    # bootstrap devices on that node and the node's wiring in the layout
+    # (boot_wire_cap: measured on the extracted stage)
     set corner [dict get $t corner]
     set cgw [prawn::tables::lookup nmos $corner 0.13 gmid 5 cggw]
-    set cg [expr {(2*$wsi + 3*$wBoot*1e-6)*$cgw}]
-    set cb [{*}$S cboot "bootstrap capacitor" [expr {[dict get $t boot_ratio]*$cg}] F "boot_ratio * (2 W_si + 3 W_boot) * Cgg/W"]
-    set cgt [expr {(2*$wst + 3*$wBoot*1e-6)*$cgw}]
+    set cwire [dict get $t boot_wire_cap]
+    set cg [expr {(2*$wsi + 3*$wBoot*1e-6)*$cgw + $cwire}]
+    set cb [{*}$S cboot "bootstrap capacitor" [expr {[dict get $t boot_ratio]*$cg}] F "boot_ratio * ((2 W_si + 3 W_boot) * Cgg/W + boot_wire_cap)"]
+    set cgt [expr {(2*$wst + 3*$wBoot*1e-6)*$cgw + $cwire}]
     set cbt [{*}$S cboot_top "bootstrap capacitor, top switch" [expr {[dict get $t boot_ratio]*$cgt}] F "same, two top switches"]
     # -- comparator: four input devices (two pairs) add their threshold
     # mismatch: sigma^2 = 4 A^2/(W L), for a share of the offset row

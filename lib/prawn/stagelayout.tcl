@@ -397,11 +397,13 @@ proc prawn::stagelayout::generateStage {design dir {magic 0}} {
     set dir [file normalize $dir]
     file mkdir $dir
     set t0 [clock milliseconds]
+    file delete [file join $dir stage.lef]
     lassign [prawn::layout::runMapped [stageGenerator] stage $dir [devText $design] $magic] gds map
+    if {![file isfile [file join $dir stage.lef]]} { prawn::util::fail "the stage's generator wrote no LEF (log [prawn::sim::log $dir magic])" }
     set n [prawn::layout::fixGds $gds $gds [file join $dir fix]]
     # the cells' own pins made plain metal: the stage's pins are its own
     prawn::opamplayout::editGds $gds $gds [file join $dir unpin] {unpin}
-    dict create gds $gds map $map rppd $n seconds [expr {([clock milliseconds]-$t0)/1000.0}]
+    dict create gds $gds map $map rppd $n lef [file join $dir stage.lef] seconds [expr {([clock milliseconds]-$t0)/1000.0}]
 }
 
 # The shield markers of the whole stage: the op-amp's and the array's
@@ -694,7 +696,11 @@ proc prawn::stagelayout::runStage {target design out {commit 0} {extract 1}} {
     set rep [stageReport $res "stage layout sign-off, target [dict get $t name]"]
     prawn::util::writeAtomic [file join $out stage_signoff.md] "$rep\n"
     prawn::util::writeAtomic [file join $out stage_signoff.tcl] "[dict remove $res map]\n"
-    if {$commit} { prawn::util::writeAtomic [prawn::util::root reports stage_signoff.md] "$rep\n" }
+    if {$commit} {
+        prawn::util::writeAtomic [prawn::util::root reports stage_signoff.md] "$rep\n"
+        # the LEF view, committed when the sign-off passed
+        if {[dict get $res pass]} { file copy -force [dict get $res gen lef] [prawn::util::root blocks stage stage.lef] }
+    }
     puts $rep
     return $res
 }
