@@ -142,7 +142,7 @@ test stagelayout-magic-1 {Magic's DRC disagrees on MIM.e only, four marks a MIM 
     set n [expr {$gc*$gr}]
     foreach d $sdevs {
         lassign $d name type nets vals
-        if {$type ne "cap_cmim" || [string match xc?? $name]} continue
+        if {$type ne "cap_cmim" || [string match {xc[sf][pn]_*} $name]} continue
         incr n [expr {[dict exists $vals m] ? int([dict get $vals m]) : 1}]
     }
     list [dict keys [dict get $res magic rules]] [expr {[dict get $res magic rules MIM.e] == 4*$n}] \
@@ -165,6 +165,62 @@ test stagelayout-shield-1 {the shield check on the whole stage: the op-amp's and
     list [dict get $s pass] [llength [lsearch -all $names opamp-*]] [llength [lsearch -all $names caparray-*]] \
         [expr {[llength [lsearch -all $names spine-*]] >= 4}]
 } -result {1 15 26 1}
+
+# The committed LEF (blocks/stage/stage.lef, written by prawn signoff
+# -commit 1) read as text: size, origin, each pin's direction, use,
+# layer and rectangles.
+proc lefRead {f} {
+    set t [fileutil::cat $f]
+    set out [dict create pins {}]
+    regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $t -> w h
+    regexp {ORIGIN\s+(\S+)\s+(\S+)\s*;} $t -> ox oy
+    dict set out size [list $w $h]; dict set out origin [list $ox $oy]
+    foreach {- name body} [regexp -all -inline {PIN (\S+)\n(.*?)\n\s*END \1\n} $t] {
+        set d [dict create dir "" use "" rects {}]
+        regexp {DIRECTION (\S+) ;} $body -> dir; regexp {USE (\S+) ;} $body -> use
+        dict set d dir [expr {[info exists dir] ? $dir : ""}]; dict set d use [expr {[info exists use] ? $use : ""}]
+        unset -nocomplain dir use
+        set layer ""
+        foreach l [split $body \n] {
+            if {[regexp {LAYER (\S+) ;} $l -> layer]} continue
+            if {[regexp {RECT (\S+) (\S+) (\S+) (\S+) ;} $l -> a b c e]} { dict lappend d rects [list $layer $a $b $c $e] }
+        }
+        dict set out pins $name $d
+    }
+    return $out
+}
+
+# By hand: the LEF's origin is minus the layout's lower-left corner, its
+# size the layout's; every pin of the stage there with the direction and
+# use the generator's table gives (vdd, vss power and ground; outp, outn,
+# dh, dl out; cm1, cm2 both ways; the rest in), on the layer of the
+# layout's pin and covering it.
+test stagelayout-lef-1 {the committed LEF of the stage: its size and origin the layout's, its pins the stage's 26 with their directions and uses, each pin's shape on the layout's pin} -body {
+    set lef [lefRead [file join $::prawnroot blocks stage stage.lef]]
+    lassign [dict get $map bbox] x1 y1 x2 y2
+    lassign [dict get $lef size] w h
+    lassign [dict get $lef origin] ox oy
+    set bad {}
+    if {abs($w - ($x2-$x1)) > 0.006 || abs($h - ($y2-$y1)) > 0.006} { lappend bad "size $w $h" }
+    if {abs($ox + $x1) > 0.006 || abs($oy + $y1) > 0.006} { lappend bad "origin $ox $oy" }
+    set kinds {vdd {INOUT POWER} vss {INOUT GROUND} outp {OUTPUT SIGNAL} outn {OUTPUT SIGNAL} dh {OUTPUT SIGNAL} dl {OUTPUT SIGNAL} cm1 {INOUT SIGNAL} cm2 {INOUT SIGNAL}}
+    set lname {m5 Metal5 m4 Metal4 m3 Metal3 m6 TopMetal1}
+    foreach p $ports {
+        if {![dict exists $lef pins $p]} { lappend bad "no pin $p"; continue }
+        set d [dict get $lef pins $p]
+        set want [expr {[dict exists $kinds $p] ? [dict get $kinds $p] : {INPUT SIGNAL}}]
+        if {[list [dict get $d dir] [dict get $d use]] ne $want} { lappend bad "$p [dict get $d dir] [dict get $d use]" }
+        lassign [dict get $map pins $p] ml mr
+        lassign $mr a b c e
+        set cover 0
+        foreach r [dict get $d rects] {
+            lassign $r l r1 r2 r3 r4
+            if {$l eq [dict get $lname $ml] && $r1 <= $a + 0.006 && $r2 <= $b + 0.006 && $r3 >= $c - 0.006 && $r4 >= $e - 0.006} { set cover 1 }
+        }
+        if {!$cover} { lappend bad "$p not on the layout's pin" }
+    }
+    list [llength [dict keys [dict get $lef pins]]] $bad
+} -result {26 {}}
 
 # --- planted faults ---------------------------------------------------
 

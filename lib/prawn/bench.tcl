@@ -145,11 +145,10 @@ proc prawn::bench::writeDesign {t steps dir} {
     foreach {n v} [list cs $cs cf $cf cl $cl] {
         lappend lines ".param ${n}_s=[prawn::netlist::side [mimSide $v]]"
     }
-    # the stage draws Cs and Cf as n_cu equal units each (the common-
-    # centroid array, prawn::stagelayout): the unit side of each
-    set n $prawn::stagelayout::units
-    lappend lines "* the stage's Cs and Cf as n_cu units of these sides (its layout's array)" \
-        ".param csu_s=[prawn::stagelayout::unitSide [prawn::netlist::side [mimSide $cs]]] cfu_s=[prawn::stagelayout::unitSide [prawn::netlist::side [mimSide $cf]]] n_cu=$n"
+    # the stage draws Cs and Cf as prawn::stagelayout::units equal units
+    # each (the common-centroid array): the unit side of each
+    lappend lines "* the stage's Cs and Cf as $prawn::stagelayout::units units of these sides (its layout's array)" \
+        ".param csu_s=[prawn::stagelayout::unitSide [prawn::netlist::side [mimSide $cs]]] cfu_s=[prawn::stagelayout::unitSide [prawn::netlist::side [mimSide $cf]]]"
     lappend lines [format ".param cs=%.4g cf=%.4g cx=%.4g" $cs $cf [dict get $t c_out_extra]]
     prawn::util::writeAtomic [file join $dir mdac.sp] [join $lines \n]\n
     prawn::util::writeAtomic [file join $dir stage.sp] [prawn::stage::netlist $t $steps]\n

@@ -33,13 +33,14 @@ proc prawn::stagelayout::generator {} {
 }
 
 # The four capacitors of the design folder DESIGN's stage (stage.sp with
-# mdac.sp and opamp.sp), as the stage writes them: n units of side u
-# each (mdac.sp's csu_s, cfu_s and n_cu, prawn::bench::writeDesign), beside
-# the square side the sizing gave (cs_s, cf_s): dict letter -> {name top
-# bot side (um, the sizing's square side) c (F, the kit's area and
-# perimeter terms) n (units) u (unit side, um) cu (F, n units of side u)}.
-# A capacitor not written as `units` equal squares is refused: the
-# array's pattern places that many.
+# mdac.sp and opamp.sp), as the stage writes them: n unit instances of
+# side u each (NAME_1 .. NAME_n; mdac.sp's csu_s, cfu_s,
+# prawn::bench::writeDesign), beside the square side the sizing gave
+# (cs_s, cf_s): dict letter -> {name top bot side (um, the sizing's square
+# side) c (F, the kit's area and perimeter terms) n (units) u (unit side,
+# um) cu (F, n units of side u)}. A capacitor not written as `units` equal
+# squares on one pair of nets is refused: the array's pattern places
+# that many.
 proc prawn::stagelayout::capacitors {design} {
     variable caps; variable units
     set files [lmap f {stage.sp mdac.sp opamp.sp} {file join $design $f}]
@@ -50,13 +51,20 @@ proc prawn::stagelayout::capacitors {design} {
     set out {}
     dict for {letter nameParam} $caps {
         lassign $nameParam name param
-        set d [lsearch -inline -index 0 $devs $name]
-        if {$d eq ""} { prawn::util::fail "the design's stage has no capacitor '$name'" }
-        lassign $d - type nets vals
-        if {$type ne "cap_cmim"} { prawn::util::fail "$name is a $type, not a cap_cmim" }
-        set w [expr {[dict get $vals w]*1e6}]; set l [expr {[dict get $vals l]*1e6}]
-        set m [expr {[dict exists $vals m] ? [dict get $vals m] : 1}]
-        if {abs($w-$l) > 1e-6 || $m != $units} { prawn::util::fail "$name: w $w l $l m $m (the array takes $units square units)" }
+        set us [lsearch -all -inline -glob -index 0 $devs ${name}_*]
+        if {![llength $us]} { prawn::util::fail "the design's stage has no capacitor '$name' (units ${name}_1 ...)" }
+        set shapes {}
+        foreach d $us {
+            lassign $d dn type nets vals
+            if {$type ne "cap_cmim"} { prawn::util::fail "$dn is a $type, not a cap_cmim" }
+            set m [expr {[dict exists $vals m] ? [dict get $vals m] : 1}]
+            lappend shapes [list $nets [format %.4f [expr {[dict get $vals w]*1e6}]] [format %.4f [expr {[dict get $vals l]*1e6}]] $m]
+        }
+        set shapes [lsort -unique $shapes]
+        lassign [lindex $shapes 0] nets w l m
+        if {[llength $shapes] != 1 || $w != $l || $m != 1 || [llength $us] != $units} {
+            prawn::util::fail "$name: [llength $us] units of [join [lmap x $shapes {lrange $x 1 3}] {, }] (w l m) (the array takes $units equal square units)"
+        }
         if {![regexp -line "^\\.param $param=(\\S+)\$" $mdac -> side]} { prawn::util::fail "$design/mdac.sp has no .param $param" }
         lassign $nets top bot
         dict set out $letter [dict create name $name top $top bot $bot side [format %.2f $side] \
@@ -251,7 +259,7 @@ namespace eval prawn::stagelayout {
     # cells of its layout, by glob; every device in exactly one cell.
     variable partition {
         opamp    {xoa.*}
-        caparray {xcsp xcfp xcsn xcfn}
+        caparray {xcsp_* xcfp_* xcsn_* xcfn_*}
         topsw    {xbt.* xbtd.* xttp xttn xtdp xtdn}
         sw       {xbip.* xbin.* xbop.* xbon.* xb0.* xisp xifp xisn xifn xofp xofn xr0p xr0n xrpp.* xrmp.* xrpn.* xrmn.*}
         adc      {xch.* xcl.* xap.* xa0.* xam.*}
