@@ -1,10 +1,11 @@
 # PRAWN: two commands do everything on a fresh machine.
 #   make stage   target -> tables (if missing), paper relations, sizing report,
 #                sized op-amp and stage netlists, the op-amp's layout and
-#                its sign-off (kit DRC and LVS, ring and shield checks,
-#                extraction), the short check over corners and Monte
-#                Carlo with the op-amp's rows also on its extracted netlist,
-#                and the datasheet (datasheet/<target>.md) from that run
+#                then the whole stage's, each signed off (kit DRC and LVS,
+#                ring and shield checks) and extracted, the short check
+#                over corners and Monte Carlo with the op-amp's rows also
+#                on its extracted netlist and the stage's on the extracted
+#                stage, and the datasheet (datasheet/<target>.md)
 #   make test    the tcltest suite; last line "N passed, N failed"
 TARGET ?= targets/adc10b20m.tcl
 PDK_ROOT ?= /opt/pdk

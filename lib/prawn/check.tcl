@@ -39,6 +39,11 @@ namespace eval prawn::check {
     # 35-period transient with the inverter chain switching (about 90 CPU
     # s), so the short form takes three, the full form the brief's 30
     variable spurSeeds {short 3 full 30}
+    # the extracted stage's seeds of sgain: the parasitics are the same
+    # for every seed, so these hold that the layout changes neither the
+    # spread nor the worst seed's settling; the short form takes the first
+    # three seeds (each an 85 CPU s transient), the full form the brief's 30
+    variable extSeeds {short 3 full 30}
     # CPU seconds of each bench (ngspice at typical, short form; measured
     # 2026-12-16): the batch starts the longest first
     variable cost {spur 180 sgain 130 fft 75 flip 40 settle 32 kick 28 compoff 21 ac 2}
@@ -349,8 +354,11 @@ proc prawn::check::run {target args} {
             }
         }
         if {$extStage} {
+            variable extSeeds
+            set nx [dict get $extSeeds $form]
+            if {[dict get $opts -seeds] ne ""} { set nx [dict get $opts -seeds] }
             foreach p $mcPairs {
-                if {[lindex $p 1] eq "sgain"} { lappend extMc [list {*}$p [file normalize $ext] $ebase] }
+                if {[lindex $p 1] eq "sgain" && [lindex $p 0 4] <= $nx} { lappend extMc [list {*}$p [file normalize $ext] $ebase] }
             }
         }
         puts "extracted [expr {$extStage ? "op-amp and stage" : "op-amp"}] ($ext): [llength $extPairs] bench runs,\

@@ -20,19 +20,22 @@ the stage and a supply-spur bench with kit standard cells. Since issue 11
 every transient row is measured under its worst realistic sequence (full-
 scale transitions, held inputs after either extreme residue, held full-
 scale residues, references through a stated source impedance) and the
-op-amp is re-centred for it; what still fails there (the whole stage's gain
-error and output common mode at 125 °C and 1.08 V), the design reserves
-for layout parasitics not yet reached, and what is left of release 0.3
-(the stage's layout, the post-layout table, hand-over views) stand in
-`spec/unmet.md`. The op-amp is laid out (`blocks/opamp/layout.tcl`),
-signed off with the kit's KLayout DRC and LVS (`prawn signoff`), extracted
-with klayout-pex, and its rows run again on the extracted netlist beside
-the schematic's (`prawn check -extracted`): every op-amp row holds after
-extraction at every corner of the short form (issue 12's CMFB rework
-brought the output common mode from 27 to 16 mV at worst). The MDAC's
-capacitor array is laid out and signed off on its own (the first piece of
-the stage's layout), and `make stage` ends with the datasheet
-(`prawn datasheet`).
+op-amp is re-centred for it. The op-amp is laid out
+(`blocks/opamp/layout.tcl`), signed off with the kit's KLayout DRC and LVS
+(`prawn signoff`), extracted with klayout-pex, and its rows run again on
+the extracted netlist beside the schematic's (`prawn check -extracted`):
+every op-amp row holds after extraction at every corner of the short form.
+Since issue 13 the whole stage is laid out too (`blocks/stage/layout.tcl`:
+op-amp, common-centroid capacitor array, switches with their bootstraps,
+comparators, logic, decoupling), signed off whole (kit DRC 0, LVS match
+with its 26 pins, guard rings, shields, the array's dummy ring), written
+as LEF, extracted, and the stage's benches run on the extracted stage.
+What still fails (the stage's gain error after extraction, its output
+common mode at ff/bcs/125C), the design reserves for layout parasitics
+not yet reached, and what is left of release 0.3 (the comparators'
+thresholds inside the stage, the model against the extracted stage) stand
+in `spec/unmet.md`. `make stage` ends with the datasheet (`prawn
+datasheet`).
 
 ## Releases
 
@@ -48,10 +51,11 @@ package is `0.2b1`.
 ```sh
 make stage   # the main job: target -> tables (if missing) -> sizing report
              # -> sized op-amp and stage netlists -> the op-amp's layout,
-             # kit DRC and LVS, ring and shield checks, extraction ->
-             # short check over corners and Monte Carlo, the op-amp's
-             # rows also on its extracted netlist -> the datasheet
-             # datasheet/<target>.md with its plots
+             # then the whole stage's: kit DRC and LVS, ring, shield and
+             # dummy-ring checks, extraction of both -> short check over
+             # corners and Monte Carlo, the op-amp's rows also on its
+             # extracted netlist, the stage's on the extracted stage ->
+             # the datasheet datasheet/<target>.md with its plots
 make test    # the tcltest suite; its last line reads "N passed, N failed"
 ```
 
@@ -131,7 +135,9 @@ and of the stage's switches and comparators (`prawn size`, also
 `build/size/<target>.json` and `.txt`), the op-amp's sign-off (`prawn
 signoff`: layout, kit DRC and LVS, ring and shield checks, extraction
 into `build/extracted/<target>`; its report in
-`build/signoff/<target>/opamp_signoff.md`), and runs the short check
+`build/signoff/<target>/opamp_signoff.md`; then the whole stage's
+sign-off and extraction into the same folder, report
+`build/signoff/<target>/stage_signoff.md`), and runs the short check
 (`prawn check -extracted`), which writes the sized netlists where `prawn
 design` does (`build/design/<target>/opamp.sp`, `mdac.sp`, `stage.sp`),
 prints one table of every row of op-amp and stage (see "Results of the
@@ -146,13 +152,15 @@ machine (8 cores) `make stage` takes about 10 minutes: the sign-off
 | path | what |
 |---|---|
 | `bin/prawn` | command-line front end (`prawn help`) |
-| `lib/prawn/` | the Tcl package: `util`, `sim` (the one job runner of every external tool run: ngspice, Magic, KLayout, OpenVAF, xschem, klayout-pex; progress, exit status, logs, CPU seconds), `signoff` (CDL for the kit's LVS, kit DRC and LVS with verdicts from their databases, Magic DRC as second opinion), `layout` (Magic Tcl primitives: devices, rows with dummies, common-centroid pairs, guard rings, rppd that survives to GDS, MIM, routing, pins; the guard-ring check), `opamplayout` (the op-amp's sign-off run and report), `stagelayout` (the MDAC capacitor array's units, LVS reference and sign-off; `capring.py` its dummy-ring check), `extract` (klayout-pex extraction into a design folder the benches run), `meas` (measurement arithmetic: the coherent FFT), `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table, `spec/unmet.md`, the release rule), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches), `check` (the checker), `spice` (netlists read as data, flattened and compared as graphs), `views` (xschem symbols and schematics), `model` (the stage model's parameters and agreement bench), `datasheet` (the datasheet: tables from one check and one sign-off, plots, read back against check.json) |
+| `lib/prawn/` | the Tcl package: `util`, `sim` (the one job runner of every external tool run: ngspice, Magic, KLayout, OpenVAF, xschem, klayout-pex; progress, exit status, logs, CPU seconds), `signoff` (CDL for the kit's LVS, kit DRC and LVS with verdicts from their databases, Magic DRC as second opinion), `layout` (Magic Tcl primitives: devices, rows with dummies, common-centroid pairs, guard rings, rppd that survives to GDS, MIM, routing, pins; the guard-ring check), `blockgen` (table-driven blocks in Magic: MOS groups in rings on an axis, mirrored passives, a shielded Metal5 bus, pins; the op-amp and the stage's cells), `opamplayout` (the op-amp's sign-off run and report), `stagelayout` (the MDAC capacitor array's units, LVS reference and sign-off, `capring.py` its dummy-ring check; the whole stage's partition into cells, sign-off, LEF and extraction), `extract` (klayout-pex extraction into a design folder the benches run), `meas` (measurement arithmetic: the coherent FFT), `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table, `spec/unmet.md`, the release rule), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches), `check` (the checker), `spice` (netlists read as data, flattened and compared as graphs), `views` (xschem symbols and schematics), `model` (the stage model's parameters and agreement bench), `datasheet` (the datasheet: tables from one check and one sign-off, plots, read back against check.json) |
 | `blocks/char/char.sp.in` | the ngspice control script template for the device sweeps |
 | `blocks/opamp/` | the op-amp topology (`opamp.sp.in`, hand-written SPICE), the bench circuits (`loop.cir.in`, `flip.cir.in`) and their ngspice control scripts (`ac`, `settle`, `flip`, `cmfb`, `tian` `.ctl.in`) |
 | `blocks/stage/` | the stage topology (`stage.sp.in`: MDAC, bootstraps, comparators, logic), the stage bench circuit (`stage.cir.in`), the comparator offset bench (`compoff.cir.in`), the switch characterization deck (`ron.sp.in`), the behavioural model (`stage_model.va`) and the stage's xschem symbol (`stage.sym`; the op-amp's is `blocks/opamp/opamp.sym`) |
 | `blocks/opamp/layout.tcl` | the op-amp's Magic Tcl layout generator (floor plan in its header; tables, then one loop) |
 | `blocks/stage/caparray.tcl` | the MDAC capacitors' common-centroid MIM array generator (pattern, floor plan and shield in its header); `lib/prawn/stagelayout.tcl` signs it off |
-| `reports/` | short committed reports (the op-amp full-form check, the short check of op-amp and stage, the op-amp's sign-off `opamp_signoff.md`) |
+| `blocks/stage/layout.tcl` | the whole stage's Magic generator: the cells' tables (switches, top-plate switches, sub-ADC), the decoupling cell, the floor plan, channels, side bus, top plates, guard rings, pins, LEF |
+| `blocks/stage/stage.lef` | the stage's LEF (committed by `prawn signoff -commit 1`) |
+| `reports/` | short committed reports (the full-form check, the short check of op-amp and stage, the op-amp's sign-off `opamp_signoff.md`, the whole stage's `stage_signoff.md`) |
 | `tables/` | committed device tables, one per device, corner and temperature |
 | `targets/adc10b20m.tcl` | the default target: 10 bit, 20 MS/s, 1.5 bit/stage, 1 Vpp diff, 1.2 V |
 | `spec/stage1.spec` | the specification table, machine-readable |
@@ -752,9 +760,13 @@ The kit's LVS drops a `cap_cmim` whose two plates are on one net (measured,
 with and without `--no_simplify`: the dummies leave gaps in the extracted
 devices' numbering), and a reference that lists the dummies does not
 match; the reference (`prawn::stagelayout::reference`) names them in a
-comment and the ring check holds them. The stage's netlist still writes
-each capacitor as one 20.35 µm device: the whole stage's LVS will need it
-written as the units (`m=4`).
+comment and the ring check holds them. The stage's netlist writes each
+capacitor as its four units (`xcsp_1` .. `xcsp_4`, side `csu_s` in
+`mdac.sp`), which the kit's LVS combines to one device of m = 4: four
+instances rather than one of m = 4, because the kit draws a MIM's
+mismatch per instance (with m = 4 the stage's gain sigma over Monte Carlo
+read 0.064 % against 0.028 %, twice the spread of four independent
+quarter-area units).
 
 `tests/caparray.test` (13 tests, 1 min 13–17 s on 2 cores with the
 machine loaded): the committed design and a perturbed one (`noise_split`
@@ -769,6 +781,148 @@ planted faults on copies of the GDS:
 | `fault-4` | the mesh cut for 3 µm under a tn line | the shield check, naming that piece |
 | `fault-5` | an Activ rectangle under a unit | the ring check: MIM over Activ |
 | `input-1` | a pattern giving Cs+ five units | the generator refuses it |
+
+## The whole stage's layout and sign-off (release 0.3, part 2)
+
+`blocks/stage/layout.tcl` draws subckt `stage` whole, from the design's
+`stage.sp`, `mdac.sp` and `opamp.sp` (every size read, nothing retyped),
+in one Magic run; `prawn::stagelayout` (`stageSignoff`, `extractStage`,
+`runStage`) signs it off and extracts it, and `prawn signoff` runs it
+after the op-amp's own sign-off. The stage's devices are partitioned into
+cells by a table (`prawn::stagelayout::partition`: every device in exactly
+one), each cell drawn once:
+
+| cell | drawn by | what |
+|---|---|---|
+| `opamp` | `blocks/opamp/layout.tcl` | the op-amp, as signed off alone |
+| `caparray` | `blocks/stage/caparray.tcl` | the MDAC's common-centroid MIM array, mirrored (FN) so its tn spine lies under the op-amp's inn |
+| `sw` | `prawn::blockgen` (table in `layout.tcl`) | the bottom plates' switches (input, feedback, mid level, reference transmission gates) with their five bootstraps; the p half left of the cell's axis, the n half its mirror image |
+| `topsw` | `prawn::blockgen` | the top plates' switches and their dummies with their two bootstraps; tp left, tn right |
+| `adc` | `prawn::blockgen` | the two StrongARM comparators (input pairs in common centroid: `dcbaABCD` over `abcdDCBA`, every input device of a comparator at one centroid, the two comparators mirrored) and the decision logic |
+| `decap` | `layout.tcl` (`decapCell`) | every reference pin's decoupling units, columns of at most six, bottom plates one Metal5 mesh on vss |
+
+`prawn::blockgen` (`lib/prawn/blockgen.tcl`) is the op-amp generator's
+table-driven machinery, moved out so that both use it (the op-amp's GDS
+is unchanged by the move: every layer's XOR empty): MOS groups, each in
+its guard ring, stacked on an axis, passives in mirrored pairs, a Metal5
+bus beside them, pins at its ends. For the stage's cells it gained groups
+in a well on another net (each bootstrap's two PMOS whose body rides on
+its capacitor's top plate sit in a well of their own, the ring on that
+node; NW.b1 keeps two such wells 1.8 µm apart), a passive alone on the
+axis, and `busShield`: a vss line between every two bus columns.
+
+Floor plan, rows bottom to top on one axis x = 0 (the op-amp's, the
+switch cells' axes and the array's centre, so that the two halves of
+every cell and of the routing between them mirror): sub-ADC and
+decoupling; bottom-plate switches; capacitor array; top-plate switches;
+op-amp. Between two rows a channel, beside all rows a side bus:
+
+- **Channels**: one Metal4 track per net, Metal5 stubs from the cells'
+  pins (each cell brings its ports out at the top or bottom end of its
+  bus lines), the tracks ordered so that no stub from below meets one
+  from above on a column (a constraint graph, sorted; a cycle is an
+  error); vdd and vss run across every channel, and **a vss track lies
+  between every two signal tracks**.
+- **Side bus**: a Metal5 line per net that joins two channels or is a pin
+  of the stage, packed into columns, **a vss line beside every column**,
+  the supplies outermost (3 µm); the stage's pins at the lines' ends on
+  the stage's top or bottom edge. The op-amp's CMFB controls `cm1`, `cm2`
+  (pins for a bench's DC start) go straight up to the top edge instead.
+- **Top plates** `tn`, `tp` (the op-amp's inputs): on TopMetal1 from the
+  array's spines straight up beside the top-plate switches to a run under
+  the op-amp, which joins the switches' pins (Metal5 and a TopVia1) and
+  the op-amp's inputs (Metal3 and a via stack). Where a spine crosses a
+  channel's tracks a vss Metal5 strip lies between them.
+- **Guard rings**: every MOS group in its own ring (the op-amp's 9, the
+  cells' 20), and the sub-ADC inside a p+ ring on vss and an n-well band
+  ring on vdd of its own, between the digital logic and the analog core
+  (the band's well only under the ring: its hole holds NMOS).
+- The cells' own pins are made plain metal in the stage's GDS
+  (`gdsedit.py unpin`), so that the kit's LVS sees the stage's 26 pins
+  and no others; inner nets that the checks name carry `prawn_net`
+  markers on TEXT 63/0 instead of labels.
+- LEF (`lef write -hide`): the pins with their shapes, direction and use,
+  each layer's obstruction over the rest; committed as
+  `blocks/stage/stage.lef` by `prawn signoff -commit 1`.
+
+Layout 361.5 × 1036.5 µm; 195 MOS devices in their units, 27 MIM devices
+(92 MIM units), 2 rppd.
+
+### Sign-off of the whole stage
+
+| check | verdict from | result (committed design) | time (CPU) |
+|---|---|---|---|
+| generation (Magic; the op-amp's rppd repaired; cells' pins to metal; markers) | | done | 10 s |
+| kit DRC, full deck (main and maximal), `--no_density` | the `.lyrdb` | 0 markers | 25 s |
+| Magic `drc(full)`, flattened | disagreements need a stated reason | MIM.e only, 4 per MIM unit (368 = 4 × 92): the op-amp's known reason | 29 s |
+| kit LVS against the CDL of `stage.sp` with `mdac.sp`, `opamp.sp` | the `.lvsdb`; the extracted subckt's pins against the schematic's by name; rppd counted | match, 26 pins, 2 rppd | 5 s |
+| ring check on the whole stage (`ringcheck.py`) | every ring closed, contacted, Metal1 closed, well; every MOS in one; an n ring around NMOS is a band | 31 rings; the sub-ADC in a p+ and an n-well band ring of its own | < 1 s |
+| shield check (`shieldcheck.py`) | the op-amp's 15 and the array's 26 shields carried in (a "between" read inside its block), the spines' strips, every side-bus line's and channel track's vss neighbour | 120 pieces | < 1 s |
+| the array's dummy ring (`capring.py` with the array's box) | | 20 of 20; no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock or PolyRes anywhere in the stage | < 1 s |
+| extraction: the probed op-amp nets (`x1.xoa.vbp` ...) and the stage's inner nets labelled on a copy, its LVS again, klayout-pex 2.5D CC with the MIM kept as `cap_cmim` | | `build/extracted/<target>/stage.sp` (the op-amp's extraction in `opamp.sp` of the same folder) | 210 s |
+
+The whole `prawn signoff` (op-amp and stage, both extractions) takes
+about 7 minutes on one core of this machine.
+
+### What the extraction found, and what changed
+
+The first extraction of the whole stage ran the stage's benches on it
+(`prawn check -extracted` now runs `sgain`, `fft`, `spur`, `kick` and the
+seeds of `sgain` on the extracted stage, lines `... stage extracted`):
+
+- the output common mode read 34–40 mV at typical (9.7 mV schematic):
+  outp and outn ran on the side bus beside the clock lines (outp 68 fF to
+  p1, outn 31 fF to p1e, cm2 16 fF to outn along a channel). Fix: the vss
+  neighbours of every track and bus line, `cm1`/`cm2` straight to the
+  edge: 9.8 mV after.
+- the gain error read 0.18 % at typical (0.086 % schematic). Finding it
+  took ablations on the extracted netlist (parasitic capacitors removed by
+  the nets they touch, each variant one `sgain` run): without the
+  parasitics every figure returned to the schematic's; with the op-amp
+  instantiated from its schematic inside the stage's extraction the error
+  stayed (the stage's wiring, not the op-amp's); without the switch cell's
+  inner nets it returned; of those, the boosted gates (gip, gin, gop, gon:
+  37–41 fF of wiring each, 13 fF of it to outp and 14 fF to gop along the
+  cell's bus) and the bootstraps' nodes. The wiring takes its share of
+  the bootstrap capacitor's charge: the boost at typical fell from 0.95 to
+  0.80 V and the input switches' on-resistance, and its dependence on the
+  input, rose. Fix: the switch cells draw each bootstrap beside the
+  switches it drives, their bus shielded, and the sizing counts the
+  wiring (target `boot_wire_cap` 40 fF: bootstrap capacitors 18.9 µm
+  instead of 15.8 µm, the top switches' 22.8 µm). The schematic's gain
+  error at ss/bcs/−40C/1.08V fell from 0.121 % to 0.083 % with it.
+- the top plates carry a differential offset of about 0.9 mV at the
+  output (0.45 mV at the input): the top switches' boosted gates gt and
+  gtd couple 1.0–1.45 fF to each top plate, not alike, and swing in
+  opposite directions when the top plates open. No row holds an offset;
+  the redundancy takes it.
+
+Still failing after extraction (spec/unmet.md): the stage's gain error,
+0.103 % at typical and 0.149 % at ss/bcs/−40C/1.08V (schematic 0.066 %
+and 0.083 %): with the bootstrap capacitors grown another 36 % in the
+extracted netlist it reads 0.078 % and 0.118 %, so the boost still
+matters there; and the output common mode at ff/bcs/125C/1.32V (30.1 mV,
+28.7 mV schematic), which fails before layout too.
+
+### Tests (`tests/stagelayout.test`)
+
+The suite's shared sign-off signs the stage off and extracts it; the
+file reads that run and plants its own faults on copies of the stage's
+GDS (`gdsedit.py`, inside the cell that holds the fault: `cell NAME`):
+
+| test | what | planted fault |
+|---|---|---|
+| `signoff-1` | verdict PASS, report, the extraction in the shared folder | — |
+| `gen-1` | every device in one cell; every MOS of the blockgen cells with its fingers, every row between dummies | — |
+| `gen-2` | the comparators' input devices at one centroid each, the two comparators mirrored | — |
+| `gen-3` | op-amp, switch cells and array on one axis; the top plates' runs mirrored | — |
+| `drc-1`, `magic-1`, `lvs-1`, `rings-1`, `shield-1` | the sign-off's figures (MIM.e marks by hand: 4 per MIM unit) | — |
+| `lef-1` | the committed LEF's size, origin, pins, directions, uses, shapes against the layout | — |
+| `fault-1` | — | the MiM spacing cut in the array (a unit 0.5 µm from its neighbour): kit DRC, MIM.b |
+| `fault-2` | — | a Cs+ unit's bottom plate strapped to bsn: LVS fails, tn–bsp m = 3 and a tn–bsn device |
+| `fault-3` | — | a comparator input device mis-sized (one of its units deleted): LVS names it with both widths |
+| `fault-4` | — | the input switch opened (the bsp strap cut between the switch rows): LVS fails on bsp |
+| `fault-5` | — | a dummy of the array's ring removed (the dummy-ring check names its position); the sub-ADC's p+ guard ring cut (the ring check names it open, the guard check finds one ring) |
 
 ## The whole stage (release 0.2, part 2)
 
