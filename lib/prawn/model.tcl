@@ -36,15 +36,24 @@ namespace eval prawn::model {
     variable longPeriods 2
 }
 
-# Model parameters from a check.json: the typical corner's figures. A
-# missing figure is a one-line error naming it.
-proc prawn::model::params {checkjson} {
+# Model parameters from a check.json: the typical corner's figures (which
+# extracted: those the check measured on the extracted op-amp and stage,
+# "TYPICAL extracted", over the schematic's where it has them: the
+# comparators' offsets come from their own bench, which runs the
+# schematic). A missing figure is a one-line error naming it.
+proc prawn::model::params {checkjson {which schematic}} {
     variable fromFigures
+    if {$which ni {schematic extracted}} { prawn::util::fail "figures are schematic or extracted, not '$which'" }
     if {![file exists $checkjson]} { prawn::util::fail "no $checkjson: run prawn check first (ac, settle, sgain, compoff at typical)" }
     set j [json::json2dict [prawn::util::slurp $checkjson]]
     set tlab [prawn::bench::label [list {*}$prawn::bench::typical 0]]
     if {![dict exists $j figures $tlab]} { prawn::util::fail "$checkjson has no figures of $tlab" }
     set f [dict get $j figures $tlab]
+    if {$which eq "extracted"} {
+        if {![dict exists $j figures "$tlab extracted"]} { prawn::util::fail "$checkjson has no extracted figures of $tlab (prawn check -extracted)" }
+        set f [dict merge $f [dict get $j figures "$tlab extracted"]]
+        set tlab "$tlab extracted"
+    }
     set p {}
     foreach {name key i} $fromFigures {
         if {![dict exists $f $key] || [lindex [dict get $f $key] $i] in {"" null}} {
@@ -184,7 +193,7 @@ proc prawn::model::compare {t vals rs rm} {
 # Returns the figures of compare plus pass (per figure and all), params.
 proc prawn::model::agree {target args} {
     variable tolerance
-    set opts [dict merge {-design {} -check {} -out {} -params {}} $args]
+    set opts [dict merge {-design {} -check {} -out {} -params {} -figures schematic} $args]
     set t [prawn::size::readTarget $target]
     set prawn::bench::vdd0 [dict get $t vdd]
     set design [dict get $opts -design]
@@ -196,7 +205,7 @@ proc prawn::model::agree {target args} {
     if {$chk eq ""} { set chk [prawn::util::build check [dict get $t name] check.json] }
     set out [dict get $opts -out]
     if {$out eq ""} { set out [prawn::util::build model [dict get $t name]] }
-    set p [params $chk]
+    set p [params $chk [dict get $opts -figures]]
     dict for {k v} [dict get $opts -params] {
         if {![dict exists $p $k]} { prawn::util::fail "unknown model parameter '$k' (known: [join [dict keys $p] {, }])" }
         dict set p $k $v
@@ -214,7 +223,15 @@ proc prawn::model::agree {target args} {
     set sdeck [deck $t stage $design $sdir]
     set same [expr {$had && $old eq [list [prawn::util::slurp [file join $sdir ckt.cir]] [prawn::util::slurp [file join $sdir run.sp]]]}]
     if {$same} { prawn::util::writeAtomic [file join $sdir res.txt] $hadRes }
-    set mdeck [deck $t model $design $mdir $p $osdi]
+    # the model side reads only the stage's pins from its design: an
+    # extracted stage (parasitic C) is the schematic's pins on the
+    # schematic's folder
+    set mdesign $design
+    if {[prawn::check::extractedStage $design]} {
+        set mdesign [prawn::util::build design [dict get $t name]]
+        if {![file exists [file join $mdesign stage.sp]]} { prawn::util::fail "no schematic design folder $mdesign for the model side (prawn design)" }
+    }
+    set mdeck [deck $t model $mdesign $mdir $p $osdi]
     set jobs [list [list "agreement: model" $mdir $mdeck]]
     if {!$same} { lappend jobs [list "agreement: transistor stage" $sdir $sdeck] } else { puts "  agreement: transistor stage unchanged, its results reused" }
     set failed [prawn::sim::runJobs $jobs]
