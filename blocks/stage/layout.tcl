@@ -113,7 +113,7 @@ namespace eval stage {
                     E xa0.xn.xpa F xa0.xn.xpb G xa0.xn.xpc H xa0.xi.xp
                     I xam.xn.xpa J xam.xn.xpb K xam.xn.xpc L xam.xi.xp}}
                 ntail {kind n rows {aA} near {} shield {} units {A xch.xt a xcl.xt}}
-                nin {kind n rows {dcbaABCD abcdDCBA} near {} shield {} units {
+                nin {kind n rows {dcbaABCD abcdDCBA} near {} shield vss units {
                     A xch.xia B xch.xib C xch.xra D xch.xrb a xcl.xia b xcl.xib c xcl.xra d xcl.xrb}}
                 nlat {kind n rows {dcbaABCD} near {} shield {} units {
                     A xch.xna B xch.xnb C xch.xoa.xn D xch.xob.xn a xcl.xna b xcl.xnb c xcl.xoa.xn d xcl.xob.xn}}

@@ -29,7 +29,7 @@ namespace eval prawn::check {
     variable stageRows {settling gain_error cm_output}
     # benches of the op-amp and of the whole stage
     variable opBenches {ac settle flip}
-    variable stBenches {sgain fft spur kick compoff}
+    variable stBenches {sgain fft spur kick compoff cth}
     # Monte Carlo seeds of the stage benches (offset and gain error) per
     # form: the full form holds the brief's 30; CI's short form a short
     # fixed-seed set (each seed is a whole-stage transient)
@@ -46,7 +46,7 @@ namespace eval prawn::check {
     variable extSeeds {short 3 full 30}
     # CPU seconds of each bench (ngspice at typical, short form; measured
     # 2026-12-16): the batch starts the longest first
-    variable cost {spur 180 sgain 130 fft 75 flip 40 settle 32 kick 28 compoff 21 ac 2}
+    variable cost {spur 180 sgain 130 cth 120 fft 75 flip 40 settle 32 kick 28 compoff 21 ac 2}
     # the short form's corner of each row: the last full form's worst
     variable worstFile reports/worst_corners.tsv
     # the AC bench alone screens the extremes for the short form
@@ -66,6 +66,12 @@ proc prawn::check::figures {t base c benchList} {
                     foreach {from to} {settling settling_stage gain_error_worst gain_error_stage gain_error_signed gain_error_stage_signed
                             offset_signed offset_stage_signed cm_output cm_output_stage} {
                         if {[dict exists $sf $from]} { dict set f $to [dict get $sf $from] }
+                    }
+                }
+                cth {
+                    if {[dict exists $sf offset_h]} {
+                        dict set f comp_offset_stage [expr {max(abs([dict get $sf offset_h]), abs([dict get $sf offset_l]))}]
+                        dict set f offsets_stage [list [dict get $sf offset_h] [dict get $sf offset_l]]
                     }
                 }
                 compoff {
@@ -115,6 +121,7 @@ proc prawn::check::benchDir {base c b} {
 proc prawn::check::rowBench {row kind} {
     variable measured; variable stageRows
     if {$kind eq "stage" && $row in $stageRows} { return sgain }
+    if {$kind eq "instage"} { return cth }
     dict get $measured $row
 }
 
@@ -148,6 +155,8 @@ proc prawn::check::writeWorst {t table commit} {
         # design reserve: the corner is that line's, and its label would
         # read as an op-amp line
         if {[string match "* reserve" $lab]} continue
+        # the extracted runs take the schematic's corners
+        if {[string match "* extracted" $lab]} continue
         set rel [expr {$diff eq "" ? -Inf : $diff/abs($lim)}]
         if {[regexp {/mc\d+.* worst \(seed (\d+)\)} $lab -> seed]} {
             set kind seed; set where $seed
@@ -157,6 +166,9 @@ proc prawn::check::writeWorst {t table commit} {
         } else {
             set where [lindex $lab 0]
             set kind [expr {[string match "* stage" $lab] || [rowBench $k opamp] in $stBenches ? "stage" : "opamp"}]
+            # the comparators' thresholds inside the stage (cth), apart
+            # from their own bench's (compoff)
+            if {$k eq "comp_offset" && [string match "* stage" $lab]} { set kind instage }
             set bench [rowBench $k $kind]
         }
         set key [list $k $kind]
@@ -360,6 +372,13 @@ proc prawn::check::run {target args} {
             foreach p $mcPairs {
                 if {[lindex $p 1] eq "sgain" && [lindex $p 0 4] <= $nx} { lappend extMc [list {*}$p [file normalize $ext] $ebase] }
             }
+            # the comparators' thresholds inside the extracted stage, over
+            # the same seeds (the comparators alone: compoff's seeds)
+            if {"cth" in $run} {
+                for {set i 1} {$i <= $nx} {incr i} {
+                    lappend extMc [list [list {*}$prawn::bench::typical $i] cth [file normalize $ext] $ebase]
+                }
+            }
         }
         puts "extracted [expr {$extStage ? "op-amp and stage" : "op-amp"}] ($ext): [llength $extPairs] bench runs,\
  [llength $extMc] Monte Carlo"
@@ -389,6 +408,10 @@ proc prawn::check::run {target args} {
             if {"sgain" ni $benches} continue
             lappend lines [list $k "$lab stage" [expr {[dict exists $f ${k}_stage] ? [dict get $f ${k}_stage] : ""}]]
         }
+        # the comparators' thresholds inside the stage
+        if {"cth" in $benches} {
+            lappend lines [list comp_offset "$lab stage" [expr {[dict exists $f comp_offset_stage] ? [dict get $f comp_offset_stage] : ""}]]
+        }
         foreach k {kick_input sfdr enob power noise} {
             if {[dict exists $f $k]} { dict set info $lab $k [dict get $f $k] }
         }
@@ -412,17 +435,22 @@ proc prawn::check::run {target args} {
             lappend lines [list $k "$lab stage extracted" [expr {[dict exists $f ${k}_stage] ? [dict get $f ${k}_stage] : ""}]]
             lappend extLines [list $k "$lab stage"]
         }
+        if {"cth" in $benches} {
+            lappend lines [list comp_offset "$lab stage extracted" [expr {[dict exists $f comp_offset_stage] ? [dict get $f comp_offset_stage] : ""}]]
+            lappend extLines [list comp_offset "$lab stage"]
+        }
     }
     # the extracted stage's Monte Carlo of its gain
-    if {[llength $extMc]} {
+    set xgp [lmap p $extMc {expr {[lindex $p 1] eq "sgain" ? $p : [continue]}}]
+    if {[llength $xgp]} {
         set xge {}; set xset {}
-        foreach p $extMc {
+        foreach p $xgp {
             lassign $p c b
             set f [figures $t [file join $base extracted] $c [list $b]]
             if {[dict exists $f gain_error_stage_signed]} { lappend xge [dict get $f gain_error_stage_signed] }
             if {[dict exists $f settling_stage]} { lappend xset [list [dict get $f settling_stage] [lindex $c 4]] }
         }
-        set n [llength $extMc]
+        set n [llength $xgp]
         set tl [prawn::bench::label [list {*}$prawn::bench::typical 0]]
         foreach l [gainLines "$tl/mc$n stage" $xge $n] {
             lset l 1 "[lindex $l 1] extracted"
@@ -433,6 +461,27 @@ proc prawn::check::run {target args} {
             lappend lines [list settling "$tl/mc$n stage worst (seed $seed) extracted" $v]
         } else {
             lappend lines [list settling "$tl/mc$n stage worst extracted" ""]
+        }
+    }
+    # the comparators' thresholds inside the extracted stage over seeds:
+    # sigma of both comparators' offsets, the largest against the
+    # redundancy
+    set xcp [lmap p $extMc {expr {[lindex $p 1] eq "cth" ? $p : [continue]}}]
+    if {[llength $xcp]} {
+        set xoff {}
+        foreach p $xcp {
+            set f [figures $t [file join $base extracted] [lindex $p 0] cth]
+            if {[dict exists $f offsets_stage]} { lappend xoff {*}[dict get $f offsets_stage] }
+        }
+        set n [llength $xcp]
+        set tl [prawn::bench::label [list {*}$prawn::bench::typical 0]]
+        if {[llength $xoff] == 2*$n} {
+            lappend lines [list comp_offset "$tl/mc$n stage sigma (2 comparators) extracted" [math::statistics::stdev $xoff]]
+            set mx 0
+            foreach o $xoff { set mx [expr {max($mx, abs($o))}] }
+            lappend lines [list comp_offset "$tl/mc$n stage largest |offset| extracted" $mx [expr {[dict get $t vfs_diff]/8.0}]]
+        } else {
+            lappend lines [list comp_offset "$tl/mc$n stage sigma (2 comparators) extracted" ""]
         }
     }
     # Monte Carlo rows, each from its own bench's seeds

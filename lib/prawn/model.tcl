@@ -7,14 +7,17 @@ package require json
 namespace eval prawn::model {
     # model parameter <- figure of check.json at the typical corner
     # (figures.<corner>.<key>[index])
+    # (the comparators' offsets: their thresholds inside the stage, bench
+    # cth, where the check ran it: there the other comparator's kick
+    # through the shared input moves each; else their own bench's)
     variable fromFigures {
         gain_err gain_error_stage_signed 0
         vos      offset_stage_signed     0
         fu       fu                      0
         sr       slew_rate               0
         vn       noise                   0
-        voff_h   offsets                 0
-        voff_l   offsets                 1
+        voff_h   {offsets_stage offsets} 0
+        voff_l   {offsets_stage offsets} 1
     }
     # agreement inputs (differential, V) as {fraction of Vref, offset}:
     # the largest residues (settling, slewing), each side of both
@@ -55,11 +58,16 @@ proc prawn::model::params {checkjson {which schematic}} {
         set tlab "$tlab extracted"
     }
     set p {}
-    foreach {name key i} $fromFigures {
-        if {![dict exists $f $key] || [lindex [dict get $f $key] $i] in {"" null}} {
-            prawn::util::fail "$checkjson lacks figure $key at $tlab (for model parameter $name)"
+    foreach {name keys i} $fromFigures {
+        set found 0
+        foreach key $keys {
+            if {[dict exists $f $key] && [lindex [dict get $f $key] $i] ni {"" null}} {
+                dict set p $name [lindex [dict get $f $key] $i]
+                set found 1
+                break
+            }
         }
-        dict set p $name [lindex [dict get $f $key] $i]
+        if {!$found} { prawn::util::fail "$checkjson lacks figure [lindex $keys end] at $tlab (for model parameter $name)" }
     }
     # the average supply current when the check ran the FFT bench
     if {[dict exists $f power]} { dict set p idd [expr {[lindex [dict get $f power] 0]/$prawn::bench::vdd0}] }

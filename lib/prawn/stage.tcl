@@ -86,6 +86,16 @@ namespace eval prawn::stage {
     # reference pins of the stage benches: ideal sources through this
     # impedance each (ohm, H: a pad, a bond wire and an off-chip reference)
     variable refZ {10 1e-9}
+    # the comparators' thresholds inside the stage (bench cth): a rising
+    # staircase of inputs, one per period, across each threshold over
+    # +-cthRange in steps of cthStep (V differential); the threshold is
+    # the middle between the last input below it and the first above it
+    # (resolution +-cthStep/2). 3 mV steps over +-30 mV: 42 periods after
+    # the warm-up, about as long as sgain; a threshold beyond the ramp
+    # reads as the ramp's half-range and a step (outside the 20 mV row
+    # either way)
+    variable cthRange 0.03
+    variable cthStep 0.003
     # comparator clock after the fall of p1e: the bootstrapped top-plate
     # switch needs about 0.3 ns to turn off (sgain bench: a 0.1 ns delay let
     # the kickback into the sampled charge, 0.3 % gain error)
@@ -490,6 +500,10 @@ proc prawn::stage::refSources {} {
 #          copy; the residue difference is the kickback
 #   residue  the residue and decisions of residuePoints inputs across the
 #          full scale, one per period (the datasheet's transfer curve)
+#   cth    the comparators' thresholds inside the stage: a staircase
+#          across each threshold, one decision per period, the input on
+#          the stage's own input network (the comp_offset row's "stage"
+#          lines)
 # Returns the run.sp path; the bench's meta data (what each result means)
 # is written to meta.txt beside it.
 proc prawn::stage::deck {t bench c design dir args} {
@@ -554,6 +568,21 @@ proc prawn::stage::deck {t bench c design dir args} {
             foreach a [lrange [dict get $clk amp] $warmup end] { lappend meas [list r$i $a]; incr i }
             dict set meta n $n; dict set meta cycles $cyc
             dict set meta tavg [list [lindex [dict get $clk ampStart] $warmup] [dict get $clk tstop]]
+        }
+        cth {
+            variable cthRange; variable cthStep
+            set n [expr {int(round(2*$cthRange/$cthStep)) + 1}]
+            set th [expr {$vref/4.0}]
+            set up [lmap i [lsearch -all [lrepeat $n x] x] {expr {$th - $cthRange + $i*$cthStep}}]
+            set lo [lmap i [lsearch -all [lrepeat $n x] x] {expr {-$th - $cthRange + $i*$cthStep}}]
+            set ins [concat $up $lo]
+            set title "comparator thresholds inside the stage: [llength $ins] inputs across +-Vref/4, one per period"
+            set clk [clocks $t $vdd [lrepeat [expr {$warmup+[llength $ins]}] $tamp]]
+            set wave [stepInput $clk [concat [lrepeat $warmup [lindex $ins 0]] $ins]]
+            set i 0
+            foreach a [lrange [dict get $clk amp] $warmup end] { lappend meas [list r$i $a]; incr i }
+            dict set meta n [llength $ins]; dict set meta inputs $ins; dict set meta nup $n
+            dict set meta ramp $cthRange; dict set meta step $cthStep
         }
         residue {
             set n $residuePoints
@@ -681,6 +710,28 @@ proc prawn::stage::figures {t dir vdd} {
             set x [reconstruct $r r [dict get $meta n] $vref $vdd]
             if {$x eq ""} { return {} }
             dict set f spur [prawn::meas::dbfs [prawn::meas::spectrum $x] [dict get $meta cycles] [dict get $t vfs_diff]]
+        }
+        cth {
+            # each threshold: the middle between the last input deciding
+            # below it and the first deciding above (the decision sum
+            # dh + dl in VDD: 1 to 2 across +Vref/4, 0 to 1 across
+            # -Vref/4); a threshold beyond either end of the ramp counts
+            # as the half-range and a step on that side
+            set ins [dict get $meta inputs]; set nup [dict get $meta nup]
+            set vref4 [expr {$vref/4.0}]
+            set out [expr {[dict get $meta ramp] + [dict get $meta step]}]
+            foreach {key first last level ideal} [list offset_h 0 [expr {$nup-1}] 1.5 $vref4 \
+                    offset_l $nup [expr {[llength $ins]-1}] 0.5 [expr {-$vref4}]] {
+                set off $out
+                for {set i $first} {$i <= $last} {incr i} {
+                    if {![dict exists $r dr$i]} { return {} }
+                    if {[dict get $r dr$i]/$vdd > $level} {
+                        set off [expr {$i == $first ? -$out : ([lindex $ins $i] + [lindex $ins [expr {$i-1}]])/2.0 - $ideal}]
+                        break
+                    }
+                }
+                dict set f $key $off
+            }
         }
         compoff {
             # offsets of both comparators; a threshold outside the ramp

@@ -1020,6 +1020,7 @@ generator is not part of this release.
 | `spur` | the same record with a 30 mV DC input and 16 `sg13g2_inv_4` from the kit's standard-cell netlist switching on the stage's supply node, fed through 0.5 Ω and 1 nH (±30 mV of ripple at the edges); the chain runs at (3N + k)/N·fs so its spur aliases onto bin k | spur |
 | `kick` | two stages on one 100 Ω-per-side source: x1 with its sub-ADC on its own MDAC's input, x1k with MDAC and sub-ADC on separate copies; input 2 mV above the upper threshold; the residue difference over the gain | kickback; the disturbance on the input node beside the table |
 | `compoff` | both comparators alone (sized as in `stage.sp`), each fed a ramp ±150 mV about its threshold in 3 mV steps, one decision per 5 ns | comp_offset |
+| `cth` | the comparators' thresholds inside the whole stage: a rising staircase across each threshold (±30 mV in 3 mV steps, one input per period, 42 periods) on the stage's own input network (the 100 Ω source, the bottom plates, the other comparator); each threshold the middle between the last input below it and the first above, beyond the ramp read as the half-range and a step | comp_offset (lines `... stage`; on the extracted stage `... stage extracted` and over its seeds) |
 
 The short check runs the stage benches at typical and at each stage
 row's worst corner of the last full form (full form: typical and all 32
