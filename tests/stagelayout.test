@@ -254,7 +254,7 @@ test stagelayout-fault-2 {planted fault: a cap unit's bottom plate connected to 
     set l [prawn::signoff::lvs $g $cdl stage [file join $dir fault wronghalf lvs]]
     set x [fileutil::cat [lindex [glob -directory [file join $dir fault wronghalf lvs] *_extracted.cir] 0]]
     set caps [lsort [lmap {- t b m} [regexp -all -inline -line {^C\S+ (\S+) (\S+) cap_cmim w=10\.15u .* m=(\d+)} $x] {list $t $b $m}]]
-    list [dict get $l match] [expr {[llength [lsearch -all -regexp [lmap d [dict get $l devices] {lindex [dict get $d schematic] 0}] {^XC[SF][PN]$}]] > 0}] \
+    list [dict get $l match] [expr {[llength [lsearch -all -regexp [lmap d [dict get $l devices] {lindex [dict get $d schematic] 0}] {^XC[SF][PN](_\d+)?$}]] > 0}] \
         [llength [lsearch -all -glob $caps {* 3}]] [llength [lsearch -all -glob $caps {* 1}]]
 } -result {0 1 1 1}
 
@@ -285,7 +285,9 @@ test stagelayout-fault-5 {planted faults: a dummy of the array's ring removed (t
     set u [unitAt 0 0]
     set g [plant nodummy [list "cell caparray" "delinst [box [dict get $u plate] 0.01]"]]
     set c [prawn::stagelayout::ringCheck $g stage [file join $dir fault nodummy check] [dict get $map cells caparray bbox]]
-    set p1 [lsearch -all -inline -glob [dict get $c problems] "dummy ring position 0,0 *holds no MIM unit"]
+    # (the array is mirrored in the stage: its corner 0,0 is the stage
+    # lattice's other bottom corner; one position empty either way)
+    set p1 [lsearch -all -inline -glob [dict get $c problems] "dummy ring position *holds no MIM unit"]
     set pr [lindex [dict get $map rings] 0]
     lassign [dict get $pr outer] X1 Y1 X2 Y2
     lassign [dict get $pr hole] x1 y1 x2 y2

@@ -28,9 +28,10 @@
 #   topsw     the top plates' switches (xtt*) and their dummies (xtd*)
 #             with their two bootstraps (xbt, xbtd); tp left, tn right
 #             (as the op-amp's inp and inn above it)
-#   adc       the sub-ADC: the two StrongARM comparators (xcl left, xch
-#             right: their input pairs in common centroid) and the
-#             decision logic (xap, xa0, xam)
+#   cmph, cmpl  the sub-ADC's two StrongARM comparators (xch, xcl), each
+#             in a cell of its own, its halves mirrored about the cell's
+#             axis and its input pairs in common centroid
+#   logic     the decision logic (xap, xa0, xam)
 #   decap     the reference pins' decoupling MIM units
 # Every MOS group sits in its own guard ring: NMOS in a p+ ring on vss,
 # PMOS in an n-well ring with n+ tap on vdd, and each bootstrap's two
@@ -102,7 +103,7 @@ namespace eval stage {
             pinEdge {top {tn tp} bottom {}}
             busShield 1
         }
-        adc {
+        logic {
             below {
                 nlog {kind n rows {ABCDEFGHIJKL} near {} shield {} units {
                     A xap.xn.xn1 B xap.xn.xn2 C xap.xn.xn3 D xap.xi.xn
@@ -112,19 +113,11 @@ namespace eval stage {
                     A xap.xn.xpa B xap.xn.xpb C xap.xn.xpc D xap.xi.xp
                     E xa0.xn.xpa F xa0.xn.xpb G xa0.xn.xpc H xa0.xi.xp
                     I xam.xn.xpa J xam.xn.xpb K xam.xn.xpc L xam.xi.xp}}
-                ntail {kind n rows {aA} near {} shield {} units {A xch.xt a xcl.xt}}
-                nin {kind n rows {dcbaABCD abcdDCBA} near {} shield vss units {
-                    A xch.xia B xch.xib C xch.xra D xch.xrb a xcl.xia b xcl.xib c xcl.xra d xcl.xrb}}
-                nlat {kind n rows {dcbaABCD} near {} shield {} units {
-                    A xch.xna B xch.xnb C xch.xoa.xn D xch.xob.xn a xcl.xna b xcl.xnb c xcl.xoa.xn d xcl.xob.xn}}
-                plat {kind p rows {dcbaABCD hgfeEFGH} near {} shield {} units {
-                    A xch.xpa B xch.xpb C xch.xr1 D xch.xr2 E xch.xr3 F xch.xr4 G xch.xoa.xp H xch.xob.xp
-                    a xcl.xpa b xcl.xpb c xcl.xr1 d xcl.xr2 e xcl.xr3 f xcl.xr4 g xcl.xoa.xp h xcl.xob.xp}}
             }
             passives {}
             above {}
-            pairs {{dl dh} {dlb dhb} {xcl.tl xch.tl} {xcl.xa xch.xa} {xcl.xb xch.xb} {xcl.oa xch.oa} {xcl.ob xch.ob}}
-            shared {L {cip rthp p2 sp spb} R {cin rthn pc s0 s0b sm smb}}
+            pairs {{dl dh} {dlb dhb}}
+            shared {L {p2 sp spb} R {s0 s0b sm smb}}
             default R
             pinEdge {top {} bottom {}}
             busShield 1
@@ -132,9 +125,45 @@ namespace eval stage {
     }
 }
 
+namespace eval stage {
+    # One StrongARM comparator in a cell of its own, its two halves twin
+    # nets about the cell's axis (branch a left, b right), so that each
+    # half sees the same parasitics (in one cell for both comparators, the
+    # extracted stage's thresholds sat 17 and 69 mV out: the decision 3.1
+    # fF to one integration node and 0.2 fF to the other). Input devices
+    # ACDB over BDCA (A xia, B xib on the input pair, C xra, D xrb on the
+    # threshold pair, one finger a unit): each pair in common centroid and
+    # each row the mirror image of its halves. @C@ the comparator, @P@ @N@
+    # its branches' inputs, @RA@ @RB@ their thresholds, @O@ @OB@ its
+    # outputs.
+    variable comparator {
+        below {
+            ntail {kind n rows {A} near {} shield {} units {A @C@.xt}}
+            nin {kind n rows {ACDB BDCA} near {} shield vss units {A @C@.xia B @C@.xib C @C@.xra D @C@.xrb}}
+            nlat {kind n rows {CABD} near {} shield {} units {A @C@.xna B @C@.xnb C @C@.xoa.xn D @C@.xob.xn}}
+            plat {kind p rows {GCABDH EF} near {} shield {} units {
+                A @C@.xpa B @C@.xpb C @C@.xr1 D @C@.xr2 E @C@.xr3 F @C@.xr4 G @C@.xoa.xp H @C@.xob.xp}}
+        }
+        passives {}
+        above {}
+        pairs {{@P@ @N@} {@RA@ @RB@} {@C@.xa @C@.xb} {@C@.oa @C@.ob} {@O@ @OB@}}
+        shared {L {} R {pc}}
+        default R
+        pinEdge {top {} bottom {}}
+        busShield 1
+    }
+    # the two comparators: the upper (xch: branch a cip with rthn, b cin
+    # with rthp) and the lower (xcl: a cip with rthp, b cin with rthn)
+    variable comparators {
+        cmph {@C@ xch @P@ cip @N@ cin @RA@ rthn @RB@ rthp @O@ dh @OB@ dhb}
+        cmpl {@C@ xcl @P@ cip @N@ cin @RA@ rthp @RB@ rthn @O@ dl @OB@ dlb}
+    }
+}
+
 # The blockgen tables of cell NAME with its devices and ports.
 proc stage::cellTables {name} {
-    variable cells; variable geom
+    variable cells; variable geom; variable comparator; variable comparators
+    if {[dict exists $comparators $name]} { dict set cells $name [string map [dict get $comparators $name] $comparator] }
     if {![dict exists $cells $name]} { fail "stage layout: no cell '$name' in the tables" }
     if {![dict exists $::stage_cells $name]} { fail "stage layout: the design gives no devices for cell '$name'" }
     set c [dict get $::stage_cells $name]
@@ -281,13 +310,16 @@ namespace eval stage {
     # The array is mirrored (FN): its tn spine right, under the op-amp's
     # inn, its tp spine left under inp.
     variable floor {
-        {adc decap}
+        {logic cmpl cmph decap}
         {sw}
         {caparray}
         {topsw}
         {opamp}
     }
     variable orient {caparray FN}
+    # the sub-ADC's cells, inside the guard rings between it and the
+    # analog core
+    variable subadc {logic cmpl cmph}
     # Routing between the rows (um):
     #   cellgap   between two cells of a row
     #   margin    a channel's edge to its first and last track (a via
@@ -384,7 +416,7 @@ proc stage::drawCells {} {
     foreach u [dict get $cm units] { lappend ux [center [dict get $u plate]] }
     set xs [lmap p $ux {lindex $p 0}]
     dict set T cells caparray [dict create map $cm axis [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs])/2.0}]]
-    foreach c {sw topsw adc} { dict set T cells $c [dict create map [blockCell $c] axis 0.0] }
+    foreach c {sw topsw logic cmpl cmph} { dict set T cells $c [dict create map [blockCell $c] axis 0.0] }
     dict set T cells decap [dict create map [decapCell] axis {}]
     dict for {c cd} [dict get $T cells] {
         dict set T cells $c cb [cellBox $c]
@@ -468,7 +500,16 @@ proc stage::arrayPins {{draw 0}} {
 # Halo of a cell (um): room kept around it in its row (the sub-ADC's
 # guard rings).
 proc stage::halo {c} {
-    expr {$c eq "adc" ? [r ringgap] + 0.36 + [r nringgap] + 0.36 + 0.4 + 0.5 : 0.0}
+    variable subadc
+    expr {$c in $subadc ? [r ringgap] + 0.36 + [r nringgap] + 0.36 + 0.4 + 0.5 : 0.0}
+}
+
+# The sub-ADC's cells' box in the stage (the union of its cells').
+proc stage::subadcBox {} {
+    variable T; variable subadc
+    set bb ""
+    foreach c $subadc { set bb [union $bb [toStage $c [dict get $T cells $c cb]]] }
+    return $bb
 }
 
 # x placement of every row (T cells C: x orient row; y 0 for now): a row
@@ -891,9 +932,9 @@ proc stage::topPlates {} {
 # only), each tied by a via stack and a Metal5 stub to its supply's track
 # in the channel above. Returns the two rings.
 proc stage::adcRings {} {
-    variable T
-    set c adc
-    set bb [toStage $c [dict get $T cells $c cb]]
+    variable T; variable subadc
+    set c [lindex $subadc 0]
+    set bb [subadcBox]
     set pr [tapRing p [grow $bb [r ringgap]] vss {} 0]
     set nr [tapRing n [grow [dict get $pr outer] [r nringgap]] vdd {} 0 1]
     set k [expr {[dict get $T cells $c row] + 1}]
@@ -1010,8 +1051,9 @@ proc stage::drawStage {} {
         dict set cells $c [dict create bbox [toStage $c [dict get $cd cb]] orient [dict get $cd orient] row [dict get $cd row] \
             x [dict get $cd x] y [dict get $cd y] cb [dict get $cd cb] map [dict get $cd map]]
     }
-    dict create bbox [list [dict get $T xout L] 0.0 [dict get $T xout R] [dict get $T ytop]] cells $cells \
-        pins $pins shields $shields rings $rings lineX [dict get $T lineX] chanY [dict get $T chanY] \
+    # the block's box: the drawn cell's (the LEF's size and origin)
+    dict create bbox [cellBox stage] cells $cells \
+        pins $pins shields $shields rings $rings subadc [subadcBox] lineX [dict get $T lineX] chanY [dict get $T chanY] \
         chans [lmap ch [dict get $T chans] {dict remove $ch pins}] topRun [dict get $T topRun] \
         netmarks [dict get $T netmarks] opampNets $::stage_opamp \
         cellPins [lmap p [dict get $T pins] {lrange $p 0 2}]

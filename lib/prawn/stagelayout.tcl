@@ -262,7 +262,9 @@ namespace eval prawn::stagelayout {
         caparray {xcsp_* xcfp_* xcsn_* xcfn_*}
         topsw    {xbt.* xbtd.* xttp xttn xtdp xtdn}
         sw       {xbip.* xbin.* xbop.* xbon.* xb0.* xisp xifp xisn xifn xofp xofn xr0p xr0n xrpp.* xrmp.* xrpn.* xrmn.*}
-        adc      {xch.* xcl.* xap.* xa0.* xam.*}
+        cmph     {xch.*}
+        cmpl     {xcl.*}
+        logic    {xap.* xa0.* xam.*}
         decap    {xdrp xdrn xdcm xdci xdtp xdtn}
     }
 }
@@ -349,7 +351,7 @@ proc prawn::stagelayout::devText {design} {
     set cells [cellsOf $devs]
     set cp [cellPorts $cells $ports]
     set sc {}
-    foreach c {sw topsw adc decap} {
+    foreach c {sw topsw cmph cmpl logic decap} {
         set allowM [expr {$c eq "decap" ? [lmap d [dict get $cells $c] {lindex $d 0}] : {}}]
         dict set sc $c [dict create devices [prawn::opamplayout::genDevices [dict get $cells $c] $allowM] ports [dict get $cp $c]]
     }
@@ -367,7 +369,8 @@ proc prawn::stagelayout::devText {design} {
         "set ::caparray_caps [list $caps]" "set ::caparray_dummy [list [dummy $caps]]" "set ::caparray_ports [list [ports $caps]]"] \n
 }
 
-# Draw one cell of the stage alone (blockgen cells sw, topsw, adc) in DIR
+# Draw one cell of the stage alone (blockgen cells sw, topsw, cmph, cmpl,
+# logic; decap) in DIR
 # from design folder DESIGN, and write its LVS reference: returns a dict
 # gds map spice ports.
 proc prawn::stagelayout::generateCell {design cell dir {magic 0}} {
@@ -503,7 +506,7 @@ proc prawn::stagelayout::stageSignoff {design dir} {
     }
     if {$xr != $nr} { lappend fail "rppd: $xr extracted, the schematic has $nr" }
     if {![dict get $ring pass]} { lappend fail "ring check: [join [dict get $ring problems] {; }]" }
-    set guard [adcGuard $ring [dict get $map cells adc bbox] [lmap c {opamp caparray sw topsw decap} {dict get $map cells $c bbox}]]
+    set guard [adcGuard $ring [dict get $map subadc] [lmap c {opamp caparray sw topsw decap} {dict get $map cells $c bbox}]]
     if {[llength $guard] != 2} { lappend fail "guard rings: the sub-ADC lies in [llength $guard] closed rings of its own (a p+ ring and an n-well ring wanted)" }
     if {![dict get $shield pass]} { lappend fail "shield check: [join [dict get $shield problems] {; }]" }
     if {![dict get $cap pass]} { lappend fail "dummy ring: [join [dict get $cap problems] {; }]" }
@@ -617,7 +620,7 @@ proc prawn::stagelayout::stageReport {res {title "stage layout sign-off"}} {
     set L [list "# $title" "" \
         "Design: `[file tail [dict get $res design]]/stage.sp` (with mdac.sp, opamp.sp); layout `stage` drawn by\
         `blocks/stage/layout.tcl` (Magic: the op-amp's and the capacitor array's own generators, the blockgen cells\
-        sw, topsw, adc, the decoupling cell, the channels and side bus between them)." ""]
+        sw, topsw, cmph, cmpl, logic, the decoupling cell, the channels and side bus between them)." ""]
     if {[dict exists $res when]} {
         lappend L [format "Run %s at commit %s; the whole run %.0f s wall." [dict get $res when] [dict get $res commit] [dict get $res seconds]] ""
     }

@@ -22,5 +22,4 @@ deliverable not yet made; `lines` is a glob over the check's corner labels
 | dc_gain | `* reserve` | fails | DC gain at ff/bcs/125C/1.08V is 72.3 dB against the 75 dB reserve (72 dB limit: passes). Layout parasitics add capacitance, not conductance, so the reserve guards little here; the gain error row is measured directly. | With the gain-error plan above (gain-boosted cascodes). |
 | gain_error | `* reserve` | fails | The stage's gain error reads up to 0.089 % in the schematic (ff/bcs/125C/1.08V; every stage corner now inside the 0.1 % row since the bootstrap capacitors count their wiring) against the 0.08 % reserve, and the extracted stage fails the row itself (above). | As the extracted gain_error line above. |
 | current | `* reserve` | fails | The op-amp draws 573 uA at ff/wcs/125C/1.32V under full-scale transitions (full form; 570.8 uA at ff/bcs/125C/1.32V), against the 570 uA design reserve (600 uA limit: passes). Issue 12's CMFB rework put the stage-1 output common mode where the replica says (it sat 10 mV high before), so the output devices carry their mirrored current plus the 0.3 um device's channel-length modulation at VSD 0.72 V against its diode replica's 0.33 V: 9 % more than before; slew_fraction 0.33 took I2 down 11 %. | A replica diode for vref1 at the output devices' own VSD (it sets I2 at every supply, not only the sizing corner's), which frees the slew allowance again. |
-| comp_offset | `*stage extracted*` | fails | The comparators' thresholds inside the extracted stage (bench cth, 2026-12-17) sit +16.5 mV and beyond -33 mV (the ramp's end; a wider ramp read -69 mV) from +-Vref/4 at typical, against 4.5 mV in the schematic stage; the offset row's nominal limit is 20 mV (the redundancy, 125 mV, still holds the largest). The extraction of the sub-ADC shows why: neither comparator is symmetric about its own axis in the adc cell (blockgen mirrors the two comparators about one axis), so each one's halves see other parasitics: its decision output 3.1 fF to one integration node and 0.2 fF to the other, the clock pc 1.75 fF to one latch node and 0.63 fF to the other, the input cip 1.5 fF to a latch node, the integration nodes 20.6 and 22.1 fF; a StrongARM turns such imbalance into a dynamic offset. | One blockgen cell per comparator with its two halves as twin nets about its own axis (input pairs ACDB over BDCA: common centroid and mirror-symmetric), the logic in a cell of its own; then cth again on the extracted stage at the stage corners and over its seeds. |
-| view:model-extracted | `reports/stage_model_extracted.md` | not made | The stage model agrees with the schematic-level stage (`prawn model`, `views-feature-8`). Against the extracted stage (`prawn model -design build/extracted/<target> -figures extracted`, run 2026-12-17) the residues and settling agree (0.12 and 0.008 LSB) but one decision differs: at -0.145 V the extracted stage decides d = 0, the model d = -1: the lower comparator's threshold inside the extracted stage (comp_offset above). The model now takes its comparators' offsets from the in-stage bench (cth) where the check ran it. | After the comparators' relayout (comp_offset above), the agreement again and its report committed. |
+| view:model-extracted | `reports/stage_model_extracted.md` | not made | The stage model agrees with the schematic-level stage (`prawn model`, `views-feature-8`). Against the extracted stage (`prawn model -design build/extracted/<target> -figures extracted`, run 2026-12-17) the residues and settling agree (0.12 and 0.008 LSB) but one decision differs: at -0.145 V the extracted stage decides d = 0, the model d = -1: the lower comparator's threshold inside the extracted stage (comp_offset above). The model now takes its comparators' offsets from the in-stage bench (cth) where the check ran it, and each comparator now sits in a cell of its own, its halves mirrored (the extracted stage's thresholds -7.5 and -19.5 mV from +-Vref/4 at typical, within the 20 mV row). | The agreement again on the extracted stage with the in-stage offsets, its report committed. |
