@@ -72,10 +72,10 @@ test stagelayout-signoff-1 {prawn signoff on the committed design: the stage's v
 
 # Every device of the stage in exactly one cell (the partition), every
 # MOS of the blockgen cells drawn in units whose fingers add up to its ng.
-test stagelayout-gen-1 {every device of the stage in one cell; every MOS of the switch, top-plate and sub-ADC cells drawn with its fingers, every row between two dummies} -body {
+test stagelayout-gen-1 {every device of the stage in one cell; every MOS of the switch, top-plate, comparator and logic cells drawn with its fingers, every row between two dummies} -body {
     set cells [prawn::stagelayout::cellsOf $sdevs]
     set bad {}
-    foreach c {sw topsw adc} {
+    foreach c {sw topsw cmph cmpl logic} {
         set devs [prawn::opamplayout::genDevices [dict get $cells $c]]
         set units {}
         dict for {g gd} [dict get [cellMap $c] groups] {
@@ -96,23 +96,29 @@ test stagelayout-gen-1 {every device of the stage in one cell; every MOS of the 
     list [expr {$n == [llength $sdevs]}] $bad
 } -result {1 {}}
 
-# By hand: each comparator's four input devices (xia, xib on the inputs,
-# xra, xrb on the thresholds), two one-finger units each in the rows
-# dcbaABCD over abcdDCBA (positions 0 to 7): xch's A at 4 and 7, B at 5
-# and 6, C at 6 and 5, D at 7 and 4, all at 5.5 and between the rows;
-# xcl's a, b, c, d at 3 and 0, 2 and 1, 1 and 2, 0 and 3, all at 1.5:
-# one point per comparator, the two mirrored about the row's centre 3.5.
-test stagelayout-gen-2 {the comparators' input pairs in common centroid: the four input devices of each comparator share one centroid (10 nm), the two comparators mirror about the sub-ADC's axis} -body {
+# By hand: each comparator's four input devices (A xia, B xib on the
+# inputs, C xra, D xrb on the thresholds), two one-finger units each in
+# the rows ACDB over BDCA (positions 0 to 3): A at 0 and 3, B at 3 and 0,
+# C at 1 and 2, D at 2 and 1, all at 1.5 and between the rows, the row's
+# centre: one centroid, on the cell's axis. Each row is its halves' mirror
+# image (A opposite B, C opposite D), and so are the branches' straps (xa
+# left, xb right) and the inputs' (cip, cin).
+test stagelayout-gen-2 {the comparators' input pairs in common centroid on each comparator's own axis, each comparator's two halves mirrored about it (its branch nets' and inputs' straps)} -body {
     set out {}
-    foreach c {xch xcl} {
-        set cs [lmap d {xia xib xra xrb} {centroid adc nin $c.$d}]
-        set x0 [lindex $cs 0 0]; set y0 [lindex $cs 0 1]
-        lappend out [expr {[llength [lmap p $cs {expr {abs([lindex $p 0]-$x0) < 0.01 && abs([lindex $p 1]-$y0) < 0.01 ? 1 : [continue]}}]] == 4}]
+    foreach {cell c} {cmph xch cmpl xcl} {
+        set cs [lmap d {xia xib xra xrb} {centroid $cell nin $c.$d}]
+        lappend out [expr {[llength [lmap p $cs {expr {abs([lindex $p 0]) < 0.01 && abs([lindex $p 1]-[lindex $cs 0 1]) < 0.01 ? 1 : [continue]}}]] == 4}]
+        set st [dict get [cellMap $cell] groups nin straps]
+        set ok 1
+        foreach {a b} [list $c.xa $c.xb cip cin] {
+            lassign [dict get $st $a] a1 - a3 -
+            lassign [dict get $st $b] b1 - b3 -
+            if {abs($a1 + $b3) > 0.011 || abs($a3 + $b1) > 0.011} { set ok 0 }
+        }
+        lappend out $ok
     }
-    lassign [centroid adc nin xch.xia] xh yh
-    lassign [centroid adc nin xcl.xia] xl yl
-    lappend out [expr {abs($xh + $xl) < 0.01 && abs($yh - $yl) < 0.01}]
-} -result {1 1 1}
+    set out
+} -result {1 1 1 1}
 
 test stagelayout-gen-3 {one axis: the op-amp's axis, the top-plate switches' and the bottom-plate switches' axes and the capacitor array's centre at x = 0; the top plates' TopMetal1 runs mirror each other} -body {
     set out {}
@@ -261,9 +267,9 @@ test stagelayout-fault-2 {planted fault: a cap unit's bottom plate connected to 
 # By hand: xch.xia is two one-finger units of w_ci/2; one deleted leaves
 # W = w_ci/2 against w_ci.
 test stagelayout-fault-3 {planted fault: a comparator input device mis-sized in the layout (one of its two units deleted): LVS reports that device with both widths} -body {
-    set us [dict get [cellMap adc] groups nin units xch.xia]
+    set us [dict get [cellMap cmph] groups nin units xch.xia]
     lassign [lindex $us 0] b nf
-    set g [plant cmpsize [list "cell adc" "delinst [box $b 0.05]"]]
+    set g [plant cmpsize [list "cell cmph" "delinst [box $b 0.05]"]]
     set l [prawn::signoff::lvs $g $cdl stage [file join $dir fault cmpsize lvs]]
     set w [dict get [prawn::opamplayout::genDevices [list [lsearch -inline -index 0 $sdevs xch.xia]]] xch.xia wf]
     set nfall [llength $us]
@@ -294,7 +300,7 @@ test stagelayout-fault-5 {planted faults: a dummy of the array's ring removed (t
     set b [format "%.3f %.3f %.3f %.3f" [expr {$X1-0.1}] [expr {($y1+$y2)/2.0}] [expr {$x1+0.01}] [expr {($y1+$y2)/2.0 + 0.6}]]
     set g2 [plant noguard [lmap l {1/0 14/0 6/0 8/0} {string cat "cut $l " $b}]]
     set r [prawn::layout::ringCheck $g2 stage [file join $dir fault noguard check]]
-    set guard [prawn::stagelayout::adcGuard $r [dict get $map cells adc bbox] [lmap x {opamp caparray sw topsw decap} {dict get $map cells $x bbox}]]
+    set guard [prawn::stagelayout::adcGuard $r [dict get $map subadc] [lmap x {opamp caparray sw topsw decap} {dict get $map cells $x bbox}]]
     list [dict get $c pass] [llength $p1] [dict get $r pass] [llength [lsearch -all -glob [dict get $r problems] "p+ ring * is open*"]] $guard
 } -result {0 1 0 1 nband}
 
