@@ -798,7 +798,8 @@ one), each cell drawn once:
 | `caparray` | `blocks/stage/caparray.tcl` | the MDAC's common-centroid MIM array, mirrored (FN) so its tn spine lies under the op-amp's inn |
 | `sw` | `prawn::blockgen` (table in `layout.tcl`) | the bottom plates' switches (input, feedback, mid level, reference transmission gates) with their five bootstraps; the p half left of the cell's axis, the n half its mirror image |
 | `topsw` | `prawn::blockgen` | the top plates' switches and their dummies with their two bootstraps; tp left, tn right |
-| `adc` | `prawn::blockgen` | the two StrongARM comparators (input pairs in common centroid: `dcbaABCD` over `abcdDCBA`, every input device of a comparator at one centroid, the two comparators mirrored) and the decision logic |
+| `cmph`, `cmpl` | `prawn::blockgen` (one table, instantiated per comparator) | each StrongARM comparator in a cell of its own, its two halves twin nets about the cell's axis; input devices `ACDB` over `BDCA` (A, B the input pair, C, D the threshold pair, one finger a unit): both pairs in common centroid on the axis, each row its halves' mirror image |
+| `logic` | `prawn::blockgen` | the 1.5-bit decision logic |
 | `decap` | `layout.tcl` (`decapCell`) | every reference pin's decoupling units, columns of at most six, bottom plates one Metal5 mesh on vss |
 
 `prawn::blockgen` (`lib/prawn/blockgen.tcl`) is the op-amp generator's
@@ -813,8 +814,8 @@ axis, and `busShield`: a vss line between every two bus columns.
 
 Floor plan, rows bottom to top on one axis x = 0 (the op-amp's, the
 switch cells' axes and the array's centre, so that the two halves of
-every cell and of the routing between them mirror): sub-ADC and
-decoupling; bottom-plate switches; capacitor array; top-plate switches;
+every cell and of the routing between them mirror): the sub-ADC (logic
+and the two comparators) and the decoupling; bottom-plate switches; capacitor array; top-plate switches;
 op-amp. Between two rows a channel, beside all rows a side bus:
 
 - **Channels**: one Metal4 track per net, Metal5 stubs from the cells'
@@ -833,10 +834,10 @@ op-amp. Between two rows a channel, beside all rows a side bus:
   the op-amp, which joins the switches' pins (Metal5 and a TopVia1) and
   the op-amp's inputs (Metal3 and a via stack). Where a spine crosses a
   channel's tracks a vss Metal5 strip lies between them.
-- **Guard rings**: every MOS group in its own ring (the op-amp's 9, the
-  cells' 20), and the sub-ADC inside a p+ ring on vss and an n-well band
-  ring on vdd of its own, between the digital logic and the analog core
-  (the band's well only under the ring: its hole holds NMOS).
+- **Guard rings**: every MOS group in its own ring, and the sub-ADC's
+  three cells inside a p+ ring on vss and an n-well band ring on vdd of
+  their own, between the digital logic and the analog core (the band's
+  well only under the ring: its hole holds NMOS).
 - The cells' own pins are made plain metal in the stage's GDS
   (`gdsedit.py unpin`), so that the kit's LVS sees the stage's 26 pins
   and no others; inner nets that the checks name carry `prawn_net`
@@ -891,6 +892,18 @@ seeds of `sgain` on the extracted stage, lines `... stage extracted`):
   wiring (target `boot_wire_cap` 40 fF: bootstrap capacitors 18.9 µm
   instead of 15.8 µm, the top switches' 22.8 µm). The schematic's gain
   error at ss/bcs/−40C/1.08V fell from 0.121 % to 0.083 % with it.
+- the comparators' thresholds inside the extracted stage (bench `cth`,
+  new: the thresholds on the stage's own input network) sat +16.5 mV and
+  beyond −33 mV from ±Vref/4 at typical (a wider ramp: −69 mV), against
+  4.5 mV in the schematic stage: with both comparators in one cell,
+  mirrored about its axis, neither was symmetric about its own, and each
+  one's halves saw other parasitics (the decision 3.1 fF to one
+  integration node and 0.2 fF to the other, the clock 1.75 and 0.63 fF to
+  the latch nodes, the integration nodes 20.6 and 22.1 fF), which a
+  StrongARM turns into a dynamic offset. Fix: one cell per comparator,
+  its halves twin nets: −7.5 and −19.5 mV after (both thresholds moved
+  the same way: the input's own disturbance at the decision, not the
+  comparators').
 - the top plates carry a differential offset of about 0.9 mV at the
   output (0.45 mV at the input): the top switches' boosted gates gt and
   gtd couple 1.0–1.45 fF to each top plate, not alike, and swing in
