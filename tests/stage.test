@@ -163,8 +163,9 @@ test stage-fault-5 {feedback capacitor 1 % too large: the stage's gain-error lin
     regexp -line {cfu_s=([0-9.]+)} [fileutil::cat [file join $::nominal mdac.sp]] -> cf
     set f [plantStage cfbig [list {cfu_s=[0-9.]+} [format "cfu_s=%.4f" [expr {$cf*1.005}]]] \
         {-benches sgain -seeds 2} mdac.sp]
+    # (the reserve line repeats whichever of the two has the less margin)
     list $f [failingLines [file join $::env(PRAWN_BUILD) sfault-cfbig check.json] gain_error]
-} -result {gain_error {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage |mean|} {tt/typ/27C/1.20V stage reserve}}}
+} -match glob -result {gain_error {{tt/typ/27C/1.20V stage} {tt/typ/27C/1.20V/mc2 stage |mean|} {tt/typ/27C/1.20V* stage* reserve}}}
 
 test stage-fault-6 {one comparator input device four times too wide: the comparator's nominal offset line fails} -body {
     # Branch a carries 4 I at the balance point where branch b carries I

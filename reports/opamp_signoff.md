@@ -2,14 +2,14 @@
 
 Design: `adc10b20m/opamp.sp`; layout `opamp` drawn by `blocks/opamp/layout.tcl` (Magic, the kit's generators).
 
-Run 2026-12-17 05:29 UTC at commit ec6cbec + uncommitted changes; the whole run 133 s wall.
+Run 2026-12-17 06:15 UTC at commit bd23653; the whole run 138 s wall.
 
 | check | result | wall time, CPU |
 |---|---|---|
-| generation (Magic, rppd repair, shield markers) | done | 5.2 s, 5.1 s |
-| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 15.6 s, 15.5 s |
-| Magic drc(full), flattened GDS (second opinion) | 40 markers | 13.2 s, 13.2 s |
-| kit LVS against the CDL of opamp.sp | match | 3.8 s, 4.0 s |
+| generation (Magic, rppd repair, shield markers) | done | 5.1 s, 5.0 s |
+| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 15.4 s, 15.3 s |
+| Magic drc(full), flattened GDS (second opinion) | 40 markers | 13.5 s, 13.5 s |
+| kit LVS against the CDL of opamp.sp | match | 3.7 s, 3.9 s |
 | rppd in the extracted netlist | 2 (schematic 2) | |
 | guard rings (closed, contacts, Metal1, well) | pass, 9 rings | |
 | supply shield (present, on vss, guarding) | pass, 15 pieces | |
@@ -21,7 +21,7 @@ Extracted devices: 10 cap_cmim, 2 rppd, 36 sg13_lv_nmos, 25 sg13_lv_pmos.
 
 ## Extraction
 
-klayout-pex 0.6.12 2.5D, mode CC (coupling capacitances, nets whole), the MIM kept as cap_cmim (`--blackbox true`), on the layout with its 18 internal nets labelled; design folder `build/extracted/adc10b20m` (its opamp.sp holds the extracted subckt with the schematic's pins, the rest of the design unchanged): 895 MOS fingers merged into 83 devices (33 named as the schematic's), 386 capacitors. kpex 87.1 s (87.3 s CPU), Magic's flat extraction 0.9 s (0.8 s CPU).
+klayout-pex 0.6.12 2.5D, mode CC (coupling capacitances, nets whole), the MIM kept as cap_cmim (`--blackbox true`), on the layout with its 18 internal nets labelled; design folder `build/extracted/adc10b20m` (its opamp.sp holds the extracted subckt with the schematic's pins, the rest of the design unchanged): 895 MOS fingers merged into 83 devices (33 named as the schematic's), 386 capacitors. kpex 90.6 s (90.6 s CPU), Magic's flat extraction 1.4 s (1.3 s CPU).
 
 Cross-check, coupling of cm2 to outn: kpex 2.5D 7.978 fF, Magic 14.211 fF, Magic/kpex 1.78.
 
