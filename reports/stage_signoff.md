@@ -1,38 +1,40 @@
 # stage layout sign-off, target adc10b20m
 
-Design: `adc10b20m/stage.sp` (with mdac.sp, opamp.sp); layout `stage` drawn by `blocks/stage/layout.tcl` (Magic: the op-amp's and the capacitor array's own generators, the blockgen cells sw, topsw, adc, the decoupling cell, the channels and side bus between them).
+Design: `adc10b20m/stage.sp` (with mdac.sp, opamp.sp); layout `stage` drawn by `blocks/stage/layout.tcl` (Magic: the op-amp's and the capacitor array's own generators, the blockgen cells sw, topsw, cmph, cmpl, logic, the decoupling cell, the channels and side bus between them).
 
-Run 2026-12-17 05:32 UTC at commit ec6cbec + uncommitted changes; the whole run 276 s wall.
+Run 2026-12-17 06:18 UTC at commit bd23653 + uncommitted changes; the whole run 348 s wall.
 
 | check | result | wall time, CPU |
 |---|---|---|
-| generation (Magic, rppd repair, cells' pins to metal, markers) | done | 10.1 s, 10.1 s |
-| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 24.2 s, 24.0 s |
-| Magic drc(full), flattened GDS (second opinion) | 368 markers | 27.9 s, 27.9 s |
-| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | 4.7 s, 4.9 s |
+| generation (Magic, rppd repair, cells' pins to metal, markers) | done | 16.1 s, 16.1 s |
+| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 34.5 s, 34.3 s |
+| Magic drc(full), flattened GDS (second opinion) | 368 markers | 36.5 s, 36.5 s |
+| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | 6.9 s, 7.3 s |
 | pins of the extracted stage against the schematic's | pass, 26 pins | |
 | rppd in the extracted netlist | 2 (schematic 2) | |
-| guard rings (closed, contacts, Metal1, well; every MOS in one) | pass, 31 rings | |
+| guard rings (closed, contacts, Metal1, well; every MOS in one) | pass, 35 rings | |
 | the sub-ADC's own rings between it and the analog core | pass, nband and p | |
-| supply shield (present, on vss, guarding) | pass, 120 pieces | |
-| the array's dummy ring (capring.py in the stage) | pass, positions 20 held 20 | 1.4 s CPU (three checks) |
+| supply shield (present, on vss, guarding) | pass, 122 pieces | |
+| the array's dummy ring (capring.py in the stage) | pass, positions 20 held 20 | 2.1 s CPU (three checks) |
 
 Verdict: **PASS**
 
-Layout: 361.5 x 1036.5 um (374653 um²); extracted devices: 27 cap_cmim, 2 rppd, 117 sg13_lv_nmos, 78 sg13_lv_pmos.
+Layout: 493.9 x 1038.9 um (513046 um²); extracted devices: 27 cap_cmim, 2 rppd, 117 sg13_lv_nmos, 78 sg13_lv_pmos.
 
 | cell | row | orientation | lower-left (um) | size (um) |
 |---|---|---|---|---|
-| opamp | 4 | N | -58.8, 681.0 | 118.9 x 336.6 |
-| caparray | 2 | FN | -54.9, 436.4 | 109.8 x 113.3 |
-| sw | 1 | N | -67.6, 188.4 | 140.1 x 212.2 |
-| topsw | 3 | N | -41.9, 559.9 | 85.1 x 101.2 |
-| adc | 0 | N | -150.0, 16.4 | 85.1 x 127.7 |
-| decap | 0 | N | -50.7, 10.3 | 206.8 x 144.7 |
+| opamp | 4 | N | -58.8, 683.4 | 118.9 x 336.6 |
+| caparray | 2 | FN | -54.9, 438.8 | 109.8 x 113.3 |
+| sw | 1 | N | -67.6, 190.8 | 140.1 x 212.1 |
+| topsw | 3 | N | -41.9, 562.3 | 85.1 x 101.2 |
+| logic | 0 | N | -217.4, 16.4 | 69.5 x 45.9 |
+| cmpl | 0 | N | -127.6, 16.4 | 54.9 x 77.6 |
+| cmph | 0 | N | -52.4, 16.4 | 55.0 x 77.6 |
+| decap | 0 | N | 16.7, 10.3 | 206.8 x 144.7 |
 
 Where Magic's DRC disagrees with the kit deck:
 - MIM.e: kit 0, Magic 368. Magic's MIM.e (TopMetal1 not reached from the cap's Vmim through TopMetal1, grown 0.6 um, against MIM) does not see a cap_cmim's own top plate as related once the cell is read back from GDS and flattened: it marks the outline of every cap (4 edges each). The kit deck's MIM.e (TopMetal1 separation to MIM, 0.6 um) reports nothing; other nets' TopMetal1 is kept over 0.6 um from every MIM (signoff-notes item 4). Magic's own database, flattened before GDS, shows none.
 
 ## Extraction
 
-klayout-pex 0.6.12 2.5D, mode CC, the MIM kept as cap_cmim, on the layout with the op-amp's 5 probed nets labelled; design folder `build/extracted/adc10b20m` (its stage.sp holds the extracted stage, its opamp.sp the extracted op-amp): 1451 MOS fingers merged into 312 devices, 1353 capacitors; 202 s (202 s CPU).
+klayout-pex 0.6.12 2.5D, mode CC, the MIM kept as cap_cmim, on the layout with the op-amp's 5 probed nets labelled; design folder `build/extracted/adc10b20m` (its stage.sp holds the extracted stage, its opamp.sp the extracted op-amp): 1463 MOS fingers merged into 312 devices, 1331 capacitors; 244 s (244 s CPU).
