@@ -74,33 +74,33 @@ wall-clock time and the CPU seconds of its tool runs (every ngspice,
 Magic, KLayout or OpenVAF run goes through `prawn::sim`, which keeps its
 CPU time with `/usr/bin/time`), so a landing that slows the suite shows
 where. On a clean clone pinned to 2 cores (`taskset -c 0,1 bash
-.ci/run`), measured on 2026-12-17 (01:46 UTC, at commit a5ad9fc; the
-other six cores ran `make stage` for the first 9 minutes, then nothing),
-the suite of 231 tests took **28 min 40 s** (3394 CPU seconds in 346 tool
-runs; again at f1a735d, 02:23 UTC, nothing else running: 34 min 19 s, the
-machine's speed varies through the day):
+.ci/run`), measured on 2026-12-17 (05:39 UTC, at commit 4e9cd3f, with
+another engineer's full-form check running on the machine's other cores
+throughout), the suite of 247 tests took **34 min 44 s** (3891 CPU seconds
+in 389 tool runs):
 
 | step | wall | CPU |
 |---|---|---|
-| shared run: the op-amp's sign-off (layout, kit DRC and LVS, Magic DRC, ring and shield checks, klayout-pex), then the short check (16 corners, 27 nominal runs, Monte Carlo) with the extracted op-amp's benches | 24.1 min (in the background) | 2213 s |
-| `opamp_layout.test` | 4.6 min | 123 s |
-| `stage.test` | 4.5 min | 401 s |
-| `caparray.test` | 3.4 min | 86 s |
-| `worst.test` | 3.1 min | 186 s |
-| `signoff.test`, `layout.test`, `extract.test` | 2.3, 2.2, 2.1 min | 82, 54, 56 s |
-| `check.test`, `datasheet.test`, `views.test` | 1.6, 1.6, 1.2 min | 77, 72, 40 s |
-| the rest | under 10 s each | |
+| shared run: the op-amp's sign-off and extraction, the whole stage's sign-off (generation, kit DRC, Magic DRC, LVS, ring, shield and dummy-ring checks) and extraction, then the short check (16 corners, the op-amp's benches on its extracted netlist, the stage's sgain, fft, spur and kick on the extracted stage and its sgain over 3 seeds) | 29.5 min (in the background) | 2805 s |
+| `stage.test` | 5.2 min | 435 s |
+| `opamp_layout.test` | 3.3 min | 82 s |
+| `worst.test` | 2.6 min | 147 s |
+| `stagelayout.test`, `check.test` | 2.2, 2.1 min | 51, 94 s |
+| `views.test`, `signoff.test`, `caparray.test`, `datasheet.test` | 1.4, 1.0, 0.8, 0.7 min | 47, 56, 49, 50 s |
+| the rest | under 40 s each | |
 
-Against the last measurement (209 tests, 21 min 23 s on 2026-12-16) the
-full form of the current design moved the short form from 11 to 16
-corners (each row's worst corner, issue 11), which added 9 bench runs
-to the shared run (about 650 CPU s), and the capacitor array's and the
-datasheet's tests add 160 CPU s. That is over the 25 min this project
-aims at and inside the 60 min limit; the same suite took 44 min with the
-machine's other six cores busy (CPU time grows 30–60 % under load), so
-the room left is about 15 minutes, and the next blocks' sign-off (the
-stage's layout, issue 13) must take CPU out elsewhere (the shared run's
-Monte Carlo seeds and the FFT's record length are the largest items).
+Four tests failed in that run (three of `stagelayout.test` and
+`stage-fault-5`), each mended after it (the new tests' expectations of
+the mirrored array's lattice, the unit capacitors' names, the committed
+LEF; the reserve line's label). Since that commit the in-stage threshold
+bench (`cth`) adds five runs to the shared check (typical on the
+schematic and the extracted stage, three seeds of the extracted stage:
+about 450 CPU s), so the suite is expected near 40 minutes on two idle
+cores: inside the 60 min limit, over the 25 min this project aims at.
+The whole stage's sign-off and extraction cost 510 CPU s of that, its
+benches on the extracted stage about 1700 s; the next saving is the
+stage's Monte Carlo in the short form (10 seeds of sgain and compoff on
+the schematic beside 3 on the extracted stage).
 
 What took the time out:
 
@@ -846,8 +846,10 @@ op-amp. Between two rows a channel, beside all rows a side bus:
   each layer's obstruction over the rest; committed as
   `blocks/stage/stage.lef` by `prawn signoff -commit 1`.
 
-Layout 361.5 × 1036.5 µm; 195 MOS devices in their units, 27 MIM devices
-(92 MIM units), 2 rppd.
+Layout 493.9 × 1038.9 µm (0.51 mm², much of it the halos and channels
+of a first floor plan: the rows are as wide as the widest, the sub-ADC
+and decoupling row); 195 MOS devices in their units, 27 MIM devices (92
+MIM units), 2 rppd.
 
 ### Sign-off of the whole stage
 
@@ -857,8 +859,8 @@ Layout 361.5 × 1036.5 µm; 195 MOS devices in their units, 27 MIM devices
 | kit DRC, full deck (main and maximal), `--no_density` | the `.lyrdb` | 0 markers | 25 s |
 | Magic `drc(full)`, flattened | disagreements need a stated reason | MIM.e only, 4 per MIM unit (368 = 4 × 92): the op-amp's known reason | 29 s |
 | kit LVS against the CDL of `stage.sp` with `mdac.sp`, `opamp.sp` | the `.lvsdb`; the extracted subckt's pins against the schematic's by name; rppd counted | match, 26 pins, 2 rppd | 5 s |
-| ring check on the whole stage (`ringcheck.py`) | every ring closed, contacted, Metal1 closed, well; every MOS in one; an n ring around NMOS is a band | 31 rings; the sub-ADC in a p+ and an n-well band ring of its own | < 1 s |
-| shield check (`shieldcheck.py`) | the op-amp's 15 and the array's 26 shields carried in (a "between" read inside its block), the spines' strips, every side-bus line's and channel track's vss neighbour | 120 pieces | < 1 s |
+| ring check on the whole stage (`ringcheck.py`) | every ring closed, contacted, Metal1 closed, well; every MOS in one; an n ring around NMOS is a band | 35 rings; the sub-ADC in a p+ and an n-well band ring of its own | < 1 s |
+| shield check (`shieldcheck.py`) | the op-amp's 15 and the array's 26 shields carried in (a "between" read inside its block), the spines' strips, every side-bus line's and channel track's vss neighbour | 122 pieces | < 1 s |
 | the array's dummy ring (`capring.py` with the array's box) | | 20 of 20; no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock or PolyRes anywhere in the stage | < 1 s |
 | extraction: the probed op-amp nets (`x1.xoa.vbp` ...) and the stage's inner nets labelled on a copy, its LVS again, klayout-pex 2.5D CC with the MIM kept as `cap_cmim` | | `build/extracted/<target>/stage.sp` (the op-amp's extraction in `opamp.sp` of the same folder) | 210 s |
 
