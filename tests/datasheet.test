@@ -7,8 +7,10 @@
 # (check.json: its rows, the typical corner's figures and every seed's,
 # seed_figures; the check's own FFT and spur records at typical and of the
 # spur's worst seed), that design (opamp.sp, mdac.sp, stage.sp), and a
-# sign-off result (signoff.tcl) with a three-rule DRC report; the GDS is
-# a small one drawn here. One generation (the op-amp's AC and settle
+# sign-off's results: the op-amp's (signoff.tcl, a three-rule DRC report)
+# and the whole stage's (stage_signoff.tcl, a real one with its ring,
+# device and shield lists cut to three, and a two-rule DRC report); the
+# GDS files and the stage's floor-plan map are small ones drawn here. One generation (the op-amp's AC and settle
 # benches and the stage's residue bench at typical, about 80 CPU s) is
 # shared by the tests.
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -60,11 +62,43 @@ c.shapes(m1).insert(db.DBox(0, 0, 20, 10)); c.shapes(m1).insert(db.DBox(0, 50, 2
 ly.write('[file join $dir layout opamp.gds]')
 "
     exec [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}] $py
+    stageDir $dir
     return $dir
+}
+
+# The whole stage's part of a sign-off folder: its result, a DRC report
+# of two rules, a GDS of cell stage (Metal1 boxes spanning 40 x 100 um:
+# 4000 um² by hand) and a map of two cells.
+proc stageDir {dir} {
+    file mkdir [file join $dir stage layout] [file join $dir stage drc]
+    file copy -force [file join $::cases stage_signoff.tcl] [file join $dir stage_signoff.tcl]
+    fileutil::writeFile [file join $dir stage drc stage_stage_full.lyrdb] "<?xml version='1.0' encoding='utf-8'?>
+<report-database>
+ <categories>
+  <category>
+   <name>M1.b</name>
+  </category>
+  <category>
+   <name>MIM.e</name>
+  </category>
+ </categories>
+ <items>
+ </items>
+</report-database>
+"
+    fileutil::writeFile [file join $dir stage layout stage.map] {bbox {0 0 40 100} cells {opamp {bbox {0 60 40 100} orient N row 1} caparray {bbox {5 0 35 50} orient FN row 0}}}
+    set py [file join $dir stage gds.py]
+    fileutil::writeFile $py "import klayout.db as db
+ly = db.Layout(); ly.dbu = 0.001
+c = ly.create_cell('stage'); m1 = ly.layer(8, 0)
+c.shapes(m1).insert(db.DBox(0, 0, 40, 10)); c.shapes(m1).insert(db.DBox(0, 90, 40, 100))
+ly.write('[file join $dir stage layout stage.gds]')
+"
+    exec [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}] $py
 }
 set so [signoffDir [file join $work so]]
 set out [file join $work out adc10b20m.md]
-set pngs {bode.png fft.png fom.png layout.png mc_gain.png mc_gain_opamp.png mc_offset.png residue.png settle.png spur.png}
+set pngs {bode.png fft.png fom.png layout.png mc_gain.png mc_gain_opamp.png mc_offset.png residue.png settle.png spur.png stage_layout.png}
 
 # the one generation the tests share
 set genTime [time {set genErr [catch {prawn::datasheet::run $target -check $checkDir -signoff $so -out $out -design $design} genMsg]}]
@@ -191,7 +225,41 @@ test datasheet-feature-5 {extracted lines: each joins its schematic line of the 
     list $pm [prawn::datasheet::verify $text $x $t] [prawn::datasheet::verify $edited $x $t] [prawn::datasheet::verify $dropped $x $t]
 } -result {{| phase_margin | tt/typ/27C/1.20V | 60 | >=60 | deg | 76.65 | 16.65 | 71.63 | 11.63 | schematic pass, extracted pass |} {} {{phase_margin tt/typ/27C/1.20V extracted: measured 71.3 in the datasheet, 71.63 in check.json}} {{gbw tt/typ/27C/1.20V extracted: a line of check.json, not in the datasheet}}}
 
-test datasheet-input-1 {bad input: no check.json, an unknown target, a check of another target, a sign-off without its GDS: one line, exit 1, nothing written} -body {
+test datasheet-feature-6 {the whole stage's section: its picture, the area of the GDS drawn here (40 x 100 um = 4000 um² by hand), every count of stage_signoff.tcl and the map's cells as the fixture holds them} -body {
+    set md [fileutil::cat $out]
+    set sec [string range $md [string first "## Layout and sign-off (the whole stage)" $md] [string first "## Power and figure of merit" $md]]
+    set r [fileutil::cat [file join $cases stage_signoff.tcl]]
+    set rows {}
+    foreach tab [prawn::datasheet::tables $sec] {
+        lassign $tab h body
+        foreach c $body { dict set rows [lindex $c 0] [lrange $c 1 end] }
+    }
+    set lvs [dict get $rows "kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp)"]
+    set want [join [lmap {k v} [dict get $r lvs counts] {string cat $v " " $k}] ", "]
+    list [regexp {!\[stage layout\]\(adc10b20m/stage_layout.png\)} $sec] [regexp {40\.0 x 100\.0 um, \*\*4000 um²\*\*} $sec] \
+        [lindex $lvs 0] [string match "devices: $want;*" [lindex $lvs 1]] \
+        [dict get $rows "kit DRC, full deck (main + maximal), no density"] \
+        [expr {[dict get $rows "pins of the extracted stage against the schematic's"] eq [list pass "[llength [dict get $r pins layout]] pins in the layout, [llength [dict get $r pins schematic]] in the schematic"]}] \
+        [expr {[lindex [dict get $rows "guard rings (closed, contacts, Metal1, well; every MOS in one)"] 1] eq "[llength [dict get $r ring rings]] rings"}] \
+        [expr {[lindex [dict get $rows "the capacitor array's dummy ring"] 1] eq "[dict get $r capring units] units: [dict get $r capring active] active, [dict get $r capring dummies] dummies"}] \
+        [dict get $rows caparray] [lindex [dict get $rows verdict] 0]
+} -result [list 1 1 match 1 {clean {0 markers over 2 rules checked; per rule: none}} 1 1 1 {0 FN {5.0, 0.0} {30.0 x 50.0}} **PASS**]
+
+test datasheet-fault-3 {planted: a stage result whose LVS did not match and whose layout lost a pin: the section says NO MATCH, FAIL and the pin counts} -body {
+    set st [prawn::datasheet::readSignoff $so]
+    set r [dict get $st stage res]
+    dict set r lvs match 0
+    dict set r pins layout [lrange [dict get $r pins layout] 1 end]
+    dict set r pass 0
+    dict set r failures {{LVS: no match}}
+    dict set st stage res $r
+    set sec [join [prawn::datasheet::stageSection [dict get $st stage]] \n]
+    list [regexp {\| kit LVS against the CDL of stage.sp \(with mdac.sp, opamp.sp\) \| \*\*NO MATCH\*\* \|} $sec] \
+        [regexp {\| pins of the extracted stage against the schematic's \| \*\*FAIL\*\* \| 25 pins in the layout, 26 in the schematic \|} $sec] \
+        [regexp {\| verdict \| \*\*FAIL\*\* \| LVS: no match \|} $sec]
+} -result {1 1 1}
+
+test datasheet-input-1 {bad input: no check.json, an unknown target, a check of another target, a sign-off without its GDS, without the stage's result, without the stage's GDS: one line, exit 1, nothing written} -body {
     set o2 [file join $work bad adc10b20m.md]
     set res {}
     lappend res [cli $target -check [file join $work nowhere] -signoff $so -out $o2]
@@ -204,12 +272,23 @@ test datasheet-input-1 {bad input: no check.json, an unknown target, a check of 
     file mkdir $noGds
     file copy -force [file join $cases signoff.tcl] $noGds
     lappend res [cli $target -check $checkDir -signoff $noGds -out $o2]
+    # the op-amp's sign-off alone (a folder of before the stage was laid out)
+    set noStage [file join $work nostage]
+    file delete -force $noStage
+    file copy $so $noStage
+    file delete [file join $noStage stage_signoff.tcl]
+    lappend res [cli $target -check $checkDir -signoff $noStage -out $o2]
+    file delete -force [file join $noStage stage layout stage.gds]
+    fileutil::writeFile [file join $noStage stage_signoff.tcl] [fileutil::cat [file join $cases stage_signoff.tcl]]
+    lappend res [cli $target -check $checkDir -signoff $noStage -out $o2]
     # each a single line
     lappend res [lsort -unique [lmap r [lrange $res 0 end] {llength [split [lindex $r 1] \n]}]] [file exists [file dirname $o2]]
     set res
 } -match glob -result [list {1 {prawn: no check.json at */nowhere/check.json (run prawn check first)}} {1 {prawn: target file not found: */nosuch.tcl}} \
     {1 {prawn: check.json in */other is of target adc12b10m, not adc10b20m}} \
-    {1 {prawn: the sign-off at */nogds has no layout/opamp.gds}} 1 0]
+    {1 {prawn: the sign-off at */nogds has no layout/opamp.gds}} \
+    {1 {prawn: the sign-off at */nostage has no stage_signoff.tcl (the whole stage's sign-off)}} \
+    {1 {prawn: the sign-off at */nostage has no stage/layout/stage.gds}} 1 0]
 
 test datasheet-input-2 {a failure after the benches (here the layout picture) leaves the datasheet and PNGs written before exactly as they were, and no temporary file} -body {
     set md [fileutil::cat $out]

@@ -1,6 +1,7 @@
 # The datasheet PRAWN generates (issue 14): datasheet/<target>.md with
-# PNG plots beside it (datasheet/<target>/*.png, gnuplot) and a picture of
-# the op-amp's layout (KLayout batch render of the sign-off GDS). Every
+# PNG plots beside it (datasheet/<target>/*.png, gnuplot) and pictures of
+# the op-amp's and the whole stage's layouts (KLayout batch render of the
+# sign-off's GDS). Every
 # figure is read from one check's check.json (prawn check) and one
 # sign-off's result (prawn signoff); the plots' waveforms come from that
 # check's own run folders (FFT, supply spur, residue) or from the op-amp's
@@ -672,43 +673,109 @@ print("BBOX %s %.3f %.3f %.3f %.3f" % (ly.top_cell().name, b.left, b.bottom, b.r
 
 # ---- the sign-off
 
-# The sign-off's result (signoff.tcl of prawn signoff's folder) and the
-# kit DRC's rule count (the categories of its report database).
-proc prawn::datasheet::readSignoff {dir} {
-    set f [file join $dir signoff.tcl]
-    if {![file isfile $f]} { prawn::util::fail "no sign-off result at $f (run prawn signoff first)" }
-    set res [prawn::util::slurp $f]
-    if {[catch {dict size $res}] || ![dict exists $res pass] || ![dict exists $res drc] || ![dict exists $res lvs]} {
-        prawn::util::fail "$f is not a sign-off's result"
-    }
-    set gds [file join $dir layout opamp.gds]
-    if {![file isfile $gds]} { prawn::util::fail "the sign-off at $dir has no layout/opamp.gds" }
-    set rdb [file join $dir drc [file tail [dict get $res drc lyrdb]]]
-    set nrules ""
-    if {[file exists $rdb]} {
-        set nrules [llength [lsort -unique [lmap {- n} [regexp -all -inline {<category>\s*<name>([^<]*)</name>} [prawn::util::slurp $rdb]] {set n}]]]
-    }
-    dict create res $res gds $gds rules $nrules dir [file normalize $dir]
+# The rule count of a kit DRC report database (its categories).
+proc prawn::datasheet::ruleCount {rdb} {
+    if {![file exists $rdb]} { return "" }
+    llength [lsort -unique [lmap {- n} [regexp -all -inline {<category>\s*<name>([^<]*)</name>} [prawn::util::slurp $rdb]] {set n}]]
 }
 
-proc prawn::datasheet::signoffSection {so} {
-    set r [dict get $so res]
+# A result file of prawn signoff as a dict, with the keys a sign-off's
+# result always has; one-line error otherwise.
+proc prawn::datasheet::readResult {f keys} {
+    if {![file isfile $f]} { prawn::util::fail "no sign-off result at $f (run prawn signoff first)" }
+    set res [prawn::util::slurp $f]
+    if {[catch {dict size $res}]} { prawn::util::fail "$f is not a sign-off's result" }
+    foreach k $keys {
+        if {![dict exists $res $k]} { prawn::util::fail "$f is not a sign-off's result" }
+    }
+    return $res
+}
+
+# The sign-off's results: the op-amp's (signoff.tcl, layout/opamp.gds)
+# and the whole stage's (stage_signoff.tcl, stage/layout/stage.gds, and
+# the floor plan's cells from stage/layout/stage.map when it is there),
+# each with the kit DRC's rule count.
+proc prawn::datasheet::readSignoff {dir} {
+    set res [readResult [file join $dir signoff.tcl] {pass drc lvs}]
+    set gds [file join $dir layout opamp.gds]
+    if {![file isfile $gds]} { prawn::util::fail "the sign-off at $dir has no layout/opamp.gds" }
+    set nrules [ruleCount [file join $dir drc [file tail [dict get $res drc lyrdb]]]]
+    set f [file join $dir stage_signoff.tcl]
+    if {![file isfile $f]} { prawn::util::fail "the sign-off at $dir has no stage_signoff.tcl (the whole stage's sign-off)" }
+    set sres [readResult $f {pass drc magic lvs pins rppd ring guard shield capring}]
+    set sgds [file join $dir stage layout stage.gds]
+    if {![file isfile $sgds]} { prawn::util::fail "the sign-off at $dir has no stage/layout/stage.gds" }
+    set cells {}
+    set mapf [file join $dir stage layout stage.map]
+    if {[file exists $mapf]} {
+        set m [prawn::util::slurp $mapf]
+        if {![catch {dict get $m cells} c]} { set cells $c }
+    }
+    set stage [dict create res $sres gds $sgds rules [ruleCount [file join $dir stage drc [file tail [dict get $sres drc lyrdb]]]] cells $cells]
+    dict create res $res gds $gds rules $nrules dir [file normalize $dir] stage $stage
+}
+
+# Rows both sign-offs have: kit DRC, Magic's, where they disagree, LVS.
+proc prawn::datasheet::checkRows {r nrules cdl} {
     set d [dict get $r drc]; set m [dict get $r magic]; set l [dict get $r lvs]
-    set L [list "| check | verdict | counts |" "|---|---|---|"]
     set rules [expr {[dict get $d total] ? [join [lmap {k v} [dict get $d rules] {string cat $k ": " $v}] ", "] : "none"}]
+    set L {}
     lappend L "| kit DRC, full deck (main + maximal), no density | [expr {[dict get $d clean] ? "clean" : "**FAILS**"}] |\
-        [dict get $d total] markers[expr {[dict get $so rules] ne "" ? " over [dict get $so rules] rules checked" : ""}]; per rule: $rules |"
+        [dict get $d total] markers[expr {$nrules ne "" ? " over $nrules rules checked" : ""}]; per rule: $rules |"
     lappend L "| Magic drc(full), second opinion | [dict get $m total] markers | [join [lmap {k v} [dict get $m rules] {string cat $k ": " $v}] ", "] |"
     foreach x [dict get $r disagree] {
         lassign $x rule a b why
         lappend L "| where Magic disagrees: $rule | kit $a, Magic $b | [string map {| /} $why] |"
     }
-    lappend L "| kit LVS against the CDL of opamp.sp | [expr {[dict get $l match] ? "match" : "**NO MATCH**"}] |\
+    lappend L "| kit LVS against the CDL of $cdl | [expr {[dict get $l match] ? "match" : "**NO MATCH**"}] |\
         devices: [join [lmap {k v} [dict get $l counts] {string cat $v " " $k}] ", "]; unmatched nets [llength [dict get $l nets]], devices [llength [dict get $l devices]], pins [llength [dict get $l pins]] |"
     lappend L "| rppd in the extracted netlist | [dict get $r rppd layout] | schematic [dict get $r rppd schematic] |"
+    return $L
+}
+
+proc prawn::datasheet::signoffSection {so} {
+    set r [dict get $so res]
+    set L [list "| check | verdict | counts |" "|---|---|---|" {*}[checkRows $r [dict get $so rules] opamp.sp]]
     lappend L "| guard rings | [expr {[dict get $r ring pass] ? "pass" : "**FAIL**"}] | [llength [dict get $r ring rings]] rings |"
     lappend L "| supply shield | [expr {[dict get $r shield pass] ? "pass" : "**FAIL**"}] | [llength [dict get $r shield shields]] pieces |"
     lappend L "| verdict | **[expr {[dict get $r pass] ? "PASS" : "FAIL"}]** | [join [dict get $r failures] {; }] |"
+    return $L
+}
+
+# The whole stage's sign-off: its checks, its floor plan's cells, its
+# extraction.
+proc prawn::datasheet::stageSection {st} {
+    set r [dict get $st res]
+    set ok {{v} {expr {$v ? "pass" : "**FAIL**"}}}
+    set L [list "| check | verdict | counts |" "|---|---|---|" {*}[checkRows $r [dict get $st rules] "stage.sp (with mdac.sp, opamp.sp)"]]
+    set pl [dict get $r pins layout]; set ps [dict get $r pins schematic]
+    lappend L "| pins of the extracted stage against the schematic's | [apply $ok [expr {$pl eq $ps}]] | [llength $pl] pins in the layout, [llength $ps] in the schematic |"
+    lappend L "| guard rings (closed, contacts, Metal1, well; every MOS in one) | [apply $ok [dict get $r ring pass]] | [llength [dict get $r ring rings]] rings |"
+    lappend L "| the sub-ADC's own rings between it and the analog core | [apply $ok [expr {[llength [dict get $r guard]] == 2}]] | [join [dict get $r guard] { and }] |"
+    lappend L "| supply shield (present, on vss, guarding) | [apply $ok [dict get $r shield pass]] | [llength [dict get $r shield shields]] pieces |"
+    set c [dict get $r capring]
+    lappend L "| the capacitor array's dummy ring | [apply $ok [dict get $c pass]] | [dict get $c units] units: [dict get $c active] active, [dict get $c dummies] dummies |"
+    lappend L "| verdict | **[expr {[dict get $r pass] ? "PASS" : "FAIL"}]** | [join [dict get $r failures] {; }] |"
+    if {[dict size [dict get $st cells]]} {
+        lappend L "" "The floor plan's cells (rows from the bottom, `blocks/stage/layout.tcl`):" "" \
+            "| cell | row | orientation | lower-left (um) | size (um) |" "|---|---|---|---|---|"
+        dict for {cn cd} [dict get $st cells] {
+            lassign [dict get $cd bbox] b1 b2 b3 b4
+            lappend L [format "| %s | %d | %s | %.1f, %.1f | %.1f x %.1f |" $cn [dict get $cd row] [dict get $cd orient] $b1 $b2 [expr {$b3-$b1}] [expr {$b4-$b2}]]
+        }
+    }
+    if {[dict exists $r extract]} {
+        set x [dict get $r extract]
+        if {[dict exists $x error]} {
+            lappend L "" "Not extracted: [dict get $x error]"
+        } else {
+            set e [dict get $x elements]
+            lappend L "" "Extracted by klayout-pex (2.5D, mode CC, the MIM kept as cap_cmim) into\
+                `[prawn::opamplayout::relPath [dict get $x folder]]`: [dict get $e fingers] MOS fingers merged into\
+                [dict get $e devices] devices, [dict get $e c] parasitic capacitors. The specification table's\
+                `stage extracted` lines are the stage's benches on that netlist."
+        }
+    }
     return $L
 }
 
@@ -735,7 +802,7 @@ proc prawn::datasheet::survey {t fg} {
 }
 
 # The datasheet's Markdown text; pics: the PNGs' folder name beside it.
-proc prawn::datasheet::text {t j so design ext captions pics devsec bbox secs} {
+proc prawn::datasheet::text {t j so design ext captions pics devsec bbox sbbox secs} {
     lassign $devsec devL opPorts stPorts nop nst
     set typ [typLabel $t]
     set fg [figures $j $t]
@@ -745,7 +812,7 @@ proc prawn::datasheet::text {t j so design ext captions pics devsec bbox secs} {
     set L [list "# Datasheet: [dict get $t name], first stage of a pipelined ADC on IHP SG13G2" "" \
         "Written by `prawn datasheet` from one run of the checker: `check.json` of a [dict get $j form]-form check\
         ([llength [dict get $j corners]] nominal corners, Monte Carlo [dict get $j mc_seeds] seeds for the op-amp's benches and\
-        [dict get $j stage_mc_seeds] for the stage's; [format %.0f [dict get $j seconds]] s), the op-amp's sign-off, and the design folder\
+        [dict get $j stage_mc_seeds] for the stage's; [format %.0f [dict get $j seconds]] s), the sign-off of the op-amp and of the whole stage, and the design folder\
         that check measured. Every figure is the one that check measured: `prawn datasheet` reads its tables back and\
         compares them with `check.json` before it writes this file ([format %.0f $secs] s to write)." "" \
         "Check: `[prawn::opamplayout::relPath [dict get $j path]]`; sign-off: `[prawn::opamplayout::relPath [dict get $so dir]]`;\
@@ -765,8 +832,9 @@ proc prawn::datasheet::text {t j so design ext captions pics devsec bbox secs} {
         "- `.subckt opamp [join $opPorts { }]`" "- `.subckt stage [join $stPorts { }]`" ""
     lappend L "## Devices" "" "Design folder: `[prawn::opamplayout::relPath $design]`[expr {$ext ne "" ? "; the extracted op-amp: `[prawn::opamplayout::relPath $ext]`" : ""}]." "" {*}$devL ""
     lappend L "## Specification table" "" \
-        "The brief's figure, the limit in force, the figure measured on the schematic and on the extracted op-amp\
-        (`CORNER extracted`: the op-amp's rows on its laid-out netlist) with the margin to the limit (positive: inside), at\
+        "The brief's figure, the limit in force, the figure measured on the schematic and on the laid-out netlists\
+        (`CORNER extracted`: the op-amp's rows on the extracted op-amp; `CORNER stage extracted`: the stage's benches on the\
+        extracted stage) with the margin to the limit (positive: inside), at\
         every corner of the run; `mcN`: over N Monte Carlo seeds, `stage`: the whole stage with its real switches, `reserve`:\
         the line against the design's reserve for layout parasitics. The extracted column is \"-\" where the check ran no\
         extracted line." "" "### Each row's worst line" "" {*}[worstTable $j] "" "### Every line" "" {*}[specTable $j] ""
@@ -780,7 +848,17 @@ proc prawn::datasheet::text {t j so design ext captions pics devsec bbox secs} {
         "The op-amp `$top` as signed off (`[prawn::opamplayout::relPath [dict get $so gds]]`, KLayout render with the kit's layer properties):\
         [dict get $st width] x [dict get $st height] um, **[dict get $st area] um²**;\
         [join [lmap {k v} [dict get $st devices] {string cat $v " " $k}] {, }]; [dict get $st units] MOS units and\
-        [dict get $st dummies] dummies. The rest of the stage is not laid out yet (`spec/unmet.md`)." "" {*}[signoffSection $so] ""
+        [dict get $st dummies] dummies; the whole stage around it is the next section." "" {*}[signoffSection $so] ""
+    set sst [dict get $so stage]
+    lassign $sbbox stop sx1 sy1 sx2 sy2
+    set sw [expr {$sx2-$sx1}]; set sh [expr {$sy2-$sy1}]
+    set sl [dict get $sst res lvs counts]
+    lappend L "## Layout and sign-off (the whole stage)" "" "!\[stage layout\]($pics/stage_layout.png)" "" \
+        "The stage `$stop` as signed off (`[prawn::opamplayout::relPath [dict get $sst gds]]`, KLayout render with the kit's layer\
+        properties): [format %.1f $sw] x [format %.1f $sh] um, **[format %.0f [expr {$sw*$sh}]] um²**;\
+        [join [lmap {k v} $sl {string cat $v " " $k}] {, }] as the kit's LVS extracts them (unit capacitors and multi-finger\
+        devices counted once each). The op-amp of the section above sits at the top, the capacitor array under it, the switches, the two\
+        comparators and the decision logic at the bottom inside the sub-ADC's own rings." "" {*}[stageSection $sst] ""
     lappend L "## Power and figure of merit" ""
     if {[dict exists $fg fom]} {
         lappend L "The stage draws [format %.4g [lindex [dict get $fg power] 0]] mW at $typ: P/fs = [format %.4g [lindex [dict get $fg pfs] 0]] pJ\
@@ -844,8 +922,9 @@ proc prawn::datasheet::run {target args} {
         file mkdir $plotdir
         set captions [plots $j $t $checkdir $runs $plotdir]
         set bbox [layoutPicture [dict get $so gds] [file join $plotdir layout.png] [file join $work layout]]
+        set sbbox [layoutPicture [dict get $so stage gds] [file join $plotdir stage_layout.png] [file join $work stage_layout]]
         set secs [expr {([clock milliseconds]-$t0)/1000.0}]
-        set md [text $t $j $so $design $ext $captions $pics $devsec $bbox $secs]
+        set md [text $t $j $so $design $ext $captions $pics $devsec $bbox $sbbox $secs]
         set bad [verify $md $j $t]
         if {[llength $bad]} { error "datasheet differs from check.json: [join $bad {; }]" }
         file mkdir $newpics
