@@ -1151,9 +1151,9 @@ quantized sine gives 61.96 dB, a −60 dBc third harmonic 60 dB SFDR) and
 ## Hand-over views (release 0.3, part 3: symbols, schematics, stage model)
 
 The symbol, schematics and the Verilog-A model are made from the sized
-design that `prawn design` writes; nothing is retyped. The LEF waits for
-the stage's layout (issue 13); the datasheet (below) shows the op-amp's
-layout and its extracted figures, the stage's wait for its layout.
+design that `prawn design` writes; nothing is retyped. The LEF comes from
+the stage's layout (`blocks/stage/stage.lef`, above); the datasheet (below)
+shows both layouts, their sign-offs and the extracted figures.
 
 ### Symbols and schematics (`prawn views TARGET`)
 
@@ -1265,7 +1265,8 @@ place with `-design` once the layout exists (spec/unmet.md).
 beside it (`datasheet/<target>/*.png`) from one run of the checker and one
 sign-off: `-check DIR` (default `build/check/<target>`: its `check.json`
 and its run folders), `-signoff DIR` (default `build/signoff/<target>`:
-`signoff.tcl`, the layout's GDS, the kit DRC's report). The design is the
+`signoff.tcl` and `stage_signoff.tcl`, both layouts' GDS, the kit DRC's
+reports, the stage's floor-plan map). The design is the
 one the check ran on (the include of its typical AC deck; `-design DIR`
 names another), `-out FILE` another place. What it holds:
 
@@ -1275,7 +1276,9 @@ names another), `-out FILE` another place. What it holds:
   151 more in the stage);
 - the spec table: each row's worst line, then every line of the run (the
   brief's figure, the limit in force, the schematic figure and margin, the
-  extracted op-amp's figure and margin from the `CORNER extracted` lines,
+  extracted figure and margin from the `CORNER extracted` lines (the
+  op-amp's rows on the extracted op-amp) and `CORNER stage extracted`
+  lines (the stage's benches on the extracted stage),
   the verdicts), and the figures beside it at typical (SFDR, power, P/fs,
   (P/fs)min, the projected converter's SNDR, ENOB and FOM: the check's own
   arithmetic, `prawn::check::projection`);
@@ -1298,6 +1301,12 @@ names another), `-out FILE` another place. What it holds:
   lists (862 for the op-amp), Magic's second opinion with the reasons
   where it disagrees, LVS verdict with the extracted devices per model,
   rppd, ring and shield checks;
+- the whole stage's layout rendered the same way, its size and area, and
+  its sign-off: kit DRC and Magic's, LVS against `stage.sp` with the
+  devices per model, the pins against the schematic's, the guard rings,
+  the sub-ADC's own rings, the shields, the capacitor array's dummy ring,
+  the floor plan's cells (row, orientation, place, size) and the
+  extraction (fingers merged, devices, parasitic capacitors);
 - the stage's power, P/fs against (P/fs)min = 4kT·SNR, and the projected
   converter on the paper's P/fs-against-SNDR axes beside the pipelined
   ADCs whose figures Murmann's paper states (refs. [16], [38], [17] with
@@ -1330,22 +1339,26 @@ bench 75 s wall (89 CPU s), `settle` 28 s, `ac` 2 s beside it, gnuplot
 a5ad9fc (2026-12-17: 9 min 12 s on 6 cores, the sign-off, the short
 check with the extracted op-amp, then the datasheet in 41 s).
 
-`tests/datasheet.test` (9 tests, 44–56 s on cores 6–7 of this machine, loaded)
+`tests/datasheet.test` (11 tests, 73 s on this machine, loaded)
 reads a short check of a nearly final design kept in
 `tests/cases/datasheet/` (its `check.json`, its FFT and spur records, the
-design, a sign-off result; the three-rule DRC report and the GDS are written
-by the test) and generates once with 12 residue inputs:
+design, the op-amp's and the stage's sign-off results, the latter a real
+one with its ring, device and shield lists cut to three; the DRC reports,
+the GDS files and the stage's map are written by the test) and generates
+once with 12 residue inputs:
 
 | test | what | planted fault |
 |---|---|---|
-| `datasheet-feature-1` | the datasheet and all 10 PNGs written (PNG headers), every picture the text shows is there, no temporary file left | — |
+| `datasheet-feature-1` | the datasheet and all 11 PNGs written (PNG headers), every picture the text shows is there, no temporary file left | — |
 | `datasheet-feature-2` | every figure of the spec table, read back by the test with the units' scales by hand, equals `check.json`'s; all 90 lines present; `verify` finds nothing | — |
 | `datasheet-fault-1` | — | `check.json`'s phase margin at ss/bcs/27C/1.08V changed after writing: that one line is named |
 | `datasheet-fault-2` | `prawn datasheet -verify 1` on the datasheet as written: exit 0 | a GBW figure edited, a line deleted, the FOM edited: each named, exit 1 |
 | `datasheet-feature-3` | the runs again reproduce the check's typical figures | a run whose GBW is 1e-4 off: refused as another design |
 | `datasheet-feature-4` | the seeds' values give back `check.json`'s |mean| and σ lines (by hand: mean and sample σ); `jsonTable` writes `seed_figures` (a missing value as null) | — |
 | `datasheet-feature-5` | extracted lines join their schematic line (figure and margin in the extracted columns) | an extracted figure edited, an extracted line left out: each named |
-| `datasheet-input-1` | — | no `check.json`, an unknown target, a check of another target, a sign-off without its GDS: one line each, exit 1, nothing written |
+| `datasheet-feature-6` | the whole stage's section: its picture, the area of the 40 × 100 µm GDS the test draws (4000 µm² by hand), LVS, DRC (rules counted from the report), pins, rings and dummy-ring counts equal to the result file's, the map's cells | — |
+| `datasheet-fault-3` | — | a stage result whose LVS did not match and whose layout lost a pin: NO MATCH, the pin counts, FAIL |
+| `datasheet-input-1` | — | no `check.json`, an unknown target, a check of another target, a sign-off without its GDS, without the stage's result, without the stage's GDS: one line each, exit 1, nothing written |
 | `datasheet-input-2` | — | a failure after the benches (the layout picture): the datasheet and pictures written before unchanged, no temporary file |
 
 ## Tests
