@@ -102,6 +102,18 @@ test layout-array-1 {mosArray with centred rows, straps on both sides, near-equa
     split [string trim [fileutil::cat $out]] \n
 } -result {{{C 1} {B 2} {A 2} {A 3} {B 2}} 10.000 {{D1 L 1} {G1 L 1} {G2 R 0} {G3 R 0} {S R 0} {D2 R 0} {D3 R 0} {VSS R 0}} {{D3 1} {S 3} {G3 1} {D2 2} {G2 2} {D1 2} {G1 2}} {8 {{G1 G2} G3}}}
 
+test layout-array-3 {mosArray's options for twin devices (tests/cases/layout_mirror.tcl): -mirror puts each row's right half (unit and dummy) in FN, so that the twins' drain columns mirror about the axis; a net strapped on both sides has a strap at mirrored places and tracks reaching both; -alternate reverses the second row's source/drain tracks; a shield net may not take both sides} -body {
+    set out [file join $dir mirror mirror.txt]
+    prawn::layout::runMagic [file join $::prawnroot tests cases layout_mirror.tcl] mirdemo [file join $dir mirror] 0 [list out $out]
+    set r [split [string trim [fileutil::cat $out]] \n]
+    set d [file join $dir mirror-shield]
+    lappend r [catch {prawn::layout::runMagic [file join $::prawnroot tests cases layout_mirror.tcl] mirdemo $d 0 [list out [file join $d x.txt] fault shield]} e] \
+        [regsub {^layout: Magic run of layout_mirror.tcl failed: (.*) \(log .*$} $e {\1}]
+    lset r 2 [lindex [lindex $r 2] 0]
+    set r
+} -result [list {{{- N} {B N} {A FN} {- FN}} {{- N} {A N} {B FN} {- FN}}} {DA L DB R GA L GB R T B} 0.000 1 {{DB T DA} {DA T DB}} 1 \
+    1 {mosArray arr: the shield net T takes one side}]
+
 test layout-array-2 {bad input to mosArray: fewer fingers than units, a strap side other than left or right, an unknown option, a strap for a net no unit uses: one line each, no GDS} -body {
     set r {}
     foreach f {few side option ghost} {
@@ -110,7 +122,7 @@ test layout-array-2 {bad input to mosArray: fewer fingers than units, a strap si
             [regsub {^layout: Magic run of layout_array.tcl failed: (.*) \(log .*$} $e {\1}] [file exists [file join $d arrdemo.gds]]
     }
     set r
-} -result {1 {mosArray arr: device A has 1 fingers, fewer than its 2 units} 0 1 {mosArray arr: -straps takes left and right, not 'up'} 0 1 {mosArray arr: unknown option '-mirror'} 0 1 {mosArray arr: -straps names 'NOPE', which no unit uses} 0}
+} -result {1 {mosArray arr: device A has 1 fingers, fewer than its 2 units} 0 1 {mosArray arr: -straps takes left and right, not 'up'} 0 1 {mosArray arr: unknown option '-flip'} 0 1 {mosArray arr: -straps names 'NOPE', which no unit uses} 0}
 
 test layout-ring-1 {ring check on the demo: two closed p+ rings on VSS guard the 16 NMOS (pair: 8 units, 4 dummies; switches: 2 units, 2 dummies), closed n+ rings in NWell on VDD and VDDS the 11 PMOS (loads: 4 units, 2 dummies; switches: 3 units, 2 dummies), all with contacts and a closed Metal1 ring} -body {
     set r [prawn::layout::ringCheck $gds demo [file join $dir ring]]

@@ -9,7 +9,8 @@
 # and each failing the check it names.
 # Time (this file's own runs; the shared sign-off is the suite's): one kit
 # DRC of the whole stage (about 25 s), four LVS runs (5 s each), the ring
-# and dummy-ring checks (under 1 s).
+# and dummy-ring checks (under 1 s), the two comparator cells drawn and
+# extracted alone as planted (about 30 s).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require fileutil
 
@@ -303,5 +304,37 @@ test stagelayout-fault-5 {planted faults: a dummy of the array's ring removed (t
     set guard [prawn::stagelayout::adcGuard $r [dict get $map subadc] [lmap x {opamp caparray sw topsw decap} {dict get $map cells $x bbox}]]
     list [dict get $c pass] [llength $p1] [dict get $r pass] [llength [lsearch -all -glob [dict get $r problems] "p+ ring * is open*"]] $guard
 } -result {0 1 0 1 nband}
+
+test stagelayout-balance-1 {the comparators' balance in the sign-off (each comparator cell extracted alone): its figures recomputed from the capacitances it read (mismatch |a-b| over the mean; kick: the tail's coupling difference times 0.5 V over the integration node's capacitance), each within the limits prawn::stagelayout::balance states with their reasons} -body {
+    set b [dict get $res balance]
+    set bad {}
+    dict for {cell f} [dict get $b cells] {
+        foreach {x y lim} {xa xb 0.02 oa ob 0.04} {
+            set ca [dict get $f c_$x]; set cb [dict get $f c_$y]
+            set m [expr {abs($ca-$cb)/(($ca+$cb)/2.0)}]
+            if {abs($m - [dict get $f mis_${x}_$y]) > 1e-9 || $m > $lim || $ca < 5e-15} { lappend bad "$cell $x/$y $m" }
+        }
+        set k [expr {abs([dict get $f tail_xa]-[dict get $f tail_xb])*0.5/(([dict get $f c_xa]+[dict get $f c_xb])/2.0)}]
+        if {abs($k - [dict get $f kick]) > 1e-12 || $k > 2e-3} { lappend bad "$cell kick $k" }
+    }
+    list [dict get $b pass] [lsort [dict keys [dict get $b cells]]] $bad
+} -result {1 {cmph cmpl} {}}
+
+test stagelayout-fault-6 {planted fault: the comparators drawn as before their balance (the tail strapped on the right only, the halves' units not mirrored): the balance check fails, naming the tail's kick in both comparators} -body {
+    set gen [file join $dir fault unbalanced layout.tcl]
+    file mkdir [file dirname $gen]
+    set text [fileutil::cat [prawn::stagelayout::stageGenerator]]
+    set planted [string map {" B {@C@.tl vdd}" "" " mirror 1 " " "} $text]
+    fileutil::writeFile $gen $planted
+    rename prawn::stagelayout::stageGenerator keepGen
+    proc prawn::stagelayout::stageGenerator {} [list return $gen]
+    try {
+        set b [prawn::stagelayout::balanceCheck $design [file join $dir fault unbalanced check]]
+    } finally {
+        rename prawn::stagelayout::stageGenerator {}
+        rename keepGen prawn::stagelayout::stageGenerator
+    }
+    list [expr {$planted ne $text}] [dict get $b pass] [lsort [lmap p [dict get $b problems] {expr {[string match "*: the tail couples*" $p] ? [lindex [split $p :] 0] : [continue]}}]]
+} -result {1 0 {cmph cmpl}}
 
 cleanupTests

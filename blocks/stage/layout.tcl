@@ -133,21 +133,28 @@ namespace eval stage {
     # fF to one integration node and 0.2 fF to the other). Input devices
     # ACDB over BDCA (A xia, B xib on the input pair, C xra, D xrb on the
     # threshold pair, one finger a unit): each pair in common centroid and
-    # each row the mirror image of its halves. @C@ the comparator, @P@ @N@
+    # each row the mirror image of its halves (mirror 1: the right half's
+    # units in FN, drain columns and all; alternate 1: the two input rows'
+    # tracks in opposite orders). The tail node (tl) and vdd are strapped
+    # and bussed on both sides (shared B): strapped on the right only,
+    # the tail coupled 1.2 fF to xa and 2.9 fF to xb, and the extracted
+    # stage's thresholds sat 7.5 and 19.5 mV low; now 3.60 and 3.64 fF,
+    # xa and xb 18.49 and 18.48 fF (balanceCheck holds it in the
+    # sign-off). @C@ the comparator, @P@ @N@
     # its branches' inputs, @RA@ @RB@ their thresholds, @O@ @OB@ its
     # outputs.
     variable comparator {
         below {
-            ntail {kind n rows {A} near {} shield {} units {A @C@.xt}}
-            nin {kind n rows {ACDB BDCA} near {} shield vss units {A @C@.xia B @C@.xib C @C@.xra D @C@.xrb}}
-            nlat {kind n rows {CABD} near {} shield {} units {A @C@.xna B @C@.xnb C @C@.xoa.xn D @C@.xob.xn}}
-            plat {kind p rows {GCABDH EF} near {} shield {} units {
+            ntail {kind n rows {A} near {} shield {} mirror 1 units {A @C@.xt}}
+            nin {kind n rows {ACDB BDCA} near {} shield vss alternate 1 mirror 1 units {A @C@.xia B @C@.xib C @C@.xra D @C@.xrb}}
+            nlat {kind n rows {CABD} near {} shield {} mirror 1 units {A @C@.xna B @C@.xnb C @C@.xoa.xn D @C@.xob.xn}}
+            plat {kind p rows {GCABDH EF} near {} shield {} mirror 1 units {
                 A @C@.xpa B @C@.xpb C @C@.xr1 D @C@.xr2 E @C@.xr3 F @C@.xr4 G @C@.xoa.xp H @C@.xob.xp}}
         }
         passives {}
         above {}
         pairs {{@P@ @N@} {@RA@ @RB@} {@C@.xa @C@.xb} {@C@.oa @C@.ob} {@O@ @OB@}}
-        shared {L {} R {pc}}
+        shared {L {} R {pc} B {@C@.tl vdd}}
         default R
         pinEdge {top {} bottom {}}
         busShield 1

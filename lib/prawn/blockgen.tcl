@@ -17,7 +17,8 @@
 #   ports     the cell's pins in order
 #   below     MOS groups, bottom to top, before the passives: name ->
 #             {kind n|p rows {top row first ...} units {LETTER DEVICE ...}
-#             near {LETTERS split near} shield NET ?ring NET?}; kind n:
+#             near {LETTERS split near} shield NET ?ring NET?
+#             ?alternate 1? ?mirror 1?} (mosArray's options); kind n:
 #             NMOS in a p+ ring on vss, kind p: PMOS in an n-well ring on
 #             ring (default vdd: the devices' body, a bootstrap's well on
 #             its own node too)
@@ -28,7 +29,11 @@
 #             axis
 #   pairs     the two halves' twin nets {A B}: A's strap and bus line
 #             left, B's right at the mirrored place
-#   shared    nets of both halves: {L {...} R {...}}, inner to outer
+#   shared    nets of both halves: {L {...} R {...} ?B {...}?}, inner to
+#             outer; a B net has a strap on both sides of each group, at
+#             mirrored places next to the pairs, its tracks running from
+#             one to the other (its bus line right), so that it couples
+#             alike to the two halves (a comparator's tail node)
 #   default   side of a net no table names (L or R; "" refuses it)
 #   supplies  the ring nets with a bus line on both sides, outermost
 #   direct    nets the cell routes itself (the op-amp's shielded inputs)
@@ -82,9 +87,15 @@ proc prawn::blockgen::side {net} {
         if {$net eq [lindex $p 1]} { return R }
     }
     foreach s {L R} { if {$net in [dict get [t shared] $s]} { return $s } }
+    if {$net in [both]} { return R }
     if {$net in [t supplies]} { return R }
     if {[t default] ne ""} { return [t default] }
     cfail "net '$net' has no side in the layout's tables"
+}
+
+# The nets strapped on both sides (shared B).
+proc prawn::blockgen::both {} {
+    expr {[dict exists [t shared] B] ? [dict get [t shared] B] : {}}
 }
 
 # The twin of a net of one half ("" for a shared net).
@@ -108,7 +119,7 @@ proc prawn::blockgen::order {net} {
         if {$net in $p} { return [list 0 $i $net] }
         incr i
     }
-    return [list 1 [lsearch [concat [dict get [t shared] L] [dict get [t shared] R]] $net] $net]
+    return [list 1 [lsearch [concat [both] [dict get [t shared] L] [dict get [t shared] R]] $net] $net]
 }
 proc prawn::blockgen::byOrder {nets} {
     lsort -command {apply {{a b} {
@@ -131,8 +142,15 @@ proc prawn::blockgen::strapOrder {nets} {
         lappend left [expr {$a in $nets ? $a : "-"}]
         lappend right [expr {$b in $nets ? $b : "-"}]
     }
+    # the nets of both sides next, at mirrored places
+    set bn [byOrder [lmap n $nets {expr {$n in [both] ? $n : [continue]}}]]
+    if {[llength $bn]} {
+        while {[llength $left] < [llength $right]} { lappend left - }
+        while {[llength $right] < [llength $left]} { lappend right - }
+        lappend left {*}$bn; lappend right {*}$bn
+    }
     foreach s {L R} {
-        set sh($s) [byOrder [lmap n $nets {expr {[side $n] eq $s && [twin $n] eq "" && $n ni $direct ? $n : [continue]}}]]
+        set sh($s) [byOrder [lmap n $nets {expr {[side $n] eq $s && [twin $n] eq "" && $n ni $direct && $n ni $bn ? $n : [continue]}}]]
     }
     lappend left {*}$sh(L); lappend right {*}$sh(R)
     while {[llength $left] < [llength $right]} { lappend left - }
@@ -234,7 +252,9 @@ proc prawn::blockgen::group {name spec y} {
     # once, where its ring's outline starts at y
     set rw [expr {[dict get $::prawn::layout::ring width] + [g clear]}]
     set a [mosArray $name $devs $rows -centre 0 -y [expr {$y + $rw}] \
-        -straps [list left $left right $right] -shield $shield]
+        -straps [list left $left right $right] -shield $shield \
+        -alternate [expr {[dict exists $spec alternate] && [dict get $spec alternate]}] \
+        -mirror [expr {[dict exists $spec mirror] && [dict get $spec mirror]}]]
     # NMOS in a p+ substrate-tap ring, PMOS in an n+ ring in its well
     set r [ringAround [expr {$kind eq "n" ? "p" : "n"}] [dict get $a bbox] $rnet [g clear] [expr {$rnet in [t ports]}]]
     foreach tie [dict get $a ties] { tieToRing $r $tie }
@@ -443,6 +463,12 @@ proc prawn::blockgen::groupTerminals {} {
                 if {$y0 < $s2 + 0.15 || $y0 > $s4 - 0.15} { wire m3 [g w] $sx $sy $sx $y0 }
             }
             addTerm $net [list $gname $sx $y0 strap]
+            # a net of both sides: its left strap a terminal too, at the
+            # same height (its own bus line left)
+            if {[dict exists $a bothStraps $net]} {
+                lassign [center [dict get $a bothStraps $net]] bx -
+                addTerm $net [list $gname $bx $y0 strap]
+            }
         }
         set rnet [dict get $gr net]
         if {$rnet ni [t supplies]} {
@@ -494,8 +520,10 @@ proc prawn::blockgen::bus {} {
     set shieldX {}
     foreach s {L R} {
         set cols {}   ;# per column: list of {y1 y2}
-        foreach net [byOrder [lmap n $busNets {expr {[side $n] eq $s && $n ni $supplies ? $n : [continue]}}]] {
-            set ys [lmap tm [dict get $S term $net] {lindex $tm 2}]
+        foreach net [byOrder [lmap n $busNets {expr {([side $n] eq $s || $n in [both]) && $n ni $supplies ? $n : [continue]}}]] {
+            # a net of both sides: each side's line from that side's terminals
+            set tms [lmap tm [dict get $S term $net] {expr {$net ni [both] || ($s eq "L") == ([lindex $tm 1] < 0) ? $tm : [continue]}}]
+            set ys [lmap tm $tms {lindex $tm 2}]
             set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
             if {$net in [t ports]} {
                 if {$net in [dict get $pinEdge bottom]} { set y1 $ybot } else { set y2 $ytop }
@@ -532,9 +560,9 @@ proc prawn::blockgen::bus {} {
         }
     }
     foreach net $busNets {
-        lassign [dict get $lineX $net [side $net]] lx
         foreach tm [dict get $S term $net] {
             lassign $tm blk x ty kind
+            lassign [dict get $lineX $net [expr {$net in [both] ? ($x < 0 ? "L" : "R") : [side $net]}]] lx
             if {$kind eq "strap"} { rvia m3 m4 $net $x $ty }
             rwire m4 $net [g stubw] $x $ty $lx $ty
             rvia m4 m5 $net $lx $ty

@@ -755,6 +755,12 @@ proc prawn::datasheet::stageSection {st} {
     lappend L "| supply shield (present, on vss, guarding) | [apply $ok [dict get $r shield pass]] | [llength [dict get $r shield shields]] pieces |"
     set c [dict get $r capring]
     lappend L "| the capacitor array's dummy ring | [apply $ok [dict get $c pass]] | [dict get $c units] units: [dict get $c active] active, [dict get $c dummies] dummies |"
+    if {[dict exists $r balance]} {
+        set b [dict get $r balance]
+        lappend L "| the comparators' balance, each cell extracted alone | [apply $ok [dict get $b pass]] |\
+            [join [lmap {cn f} [dict get $b cells] {format "%s: xa/xb %.1f %%, oa/ob %.1f %%, tail kick %.2f mV" $cn \
+            [expr {[dict get $f mis_xa_xb]*100}] [expr {[dict get $f mis_oa_ob]*100}] [expr {[dict get $f kick]*1e3}]}] {; }] |"
+    }
     lappend L "| verdict | **[expr {[dict get $r pass] ? "PASS" : "FAIL"}]** | [join [dict get $r failures] {; }] |"
     if {[dict size [dict get $st cells]]} {
         lappend L "" "The floor plan's cells (rows from the bottom, `blocks/stage/layout.tcl`):" "" \

@@ -368,10 +368,19 @@ proc prawn::layout::mos {inst type x y {orient N} args} {
 #     -straps {left {NET ...} right {NET ...}}: the nets whose strap lies
 #     left of the rows and the order of the straps on each side, inner
 #     to outer (nets not named go right, after the named ones; "-" keeps
-#     a strap's place empty, so that two nets can sit at mirrored places);
+#     a strap's place empty, so that two nets can sit at mirrored places;
+#     a net named on both sides gets a strap on each, its tracks running
+#     from one to the other, so that it couples alike to both halves);
 #     -shield NET: Metal2 tracks of NET beside every gate track (one
 #     between each two, one below the first and one above the last),
-#     reaching as far as the gate tracks do, with NET's strap.
+#     reaching as far as the gate tracks do, with NET's strap;
+#     -alternate 1: the source/drain tracks of every second row in the
+#     reverse order, so that over two rows of a mirrored pattern each
+#     net's Metal1 drops cross the other nets' tracks alike; -mirror 1:
+#     the right half of each row (units and dummy) in orientation FN,
+#     so that a pattern whose right half mirrors its left (twin devices
+#     at mirrored places) is the mirror image of itself, drain columns
+#     and all.
 # Each row, bottom to top: source/drain tracks (Metal2, one per net the
 # row uses), the units (orientation N: gate contacts on top, drain column
 # on the left of each unit), gate tracks (Metal2). Each diffusion column
@@ -384,17 +393,17 @@ proc prawn::layout::mos {inst type x y {orient N} args} {
 # where tieToRing joins it to the ring's rail (the rail that keeps the
 # dummy off: the p+ ring's ground for NMOS, the n-well ring's supply for
 # PMOS, as the body is).
-# Returns a dict: bbox, straps (net -> Metal3 rect), sides (net -> L or
-# R), tracks (net -> list of Metal2 rects), shields (the -shield tracks:
+# Returns a dict: bbox, straps (net -> Metal3 rect; a net of both sides:
+# the right one), sides (net -> L, R or B for both), tracks (net -> list of Metal2 rects), shields (the -shield tracks:
 # list of {rect {gate nets of the row}}),
 # ties, units (list of mos dicts with letter), dummies, type.
 proc prawn::layout::mosArray {name devs rows args} {
     variable arr
     variable metal
     set o [dict merge [dict create -x 0 -y 0 -centre {} -gap [dict get $arr gap] -dummy 1 -pitch [dict get $arr pitch] \
-        -trackw [dict get $arr trackw] -margin [dict get $arr margin] -straps {} -shield {}] $args]
+        -trackw [dict get $arr trackw] -margin [dict get $arr margin] -straps {} -shield {} -alternate 0 -mirror 0] $args]
     foreach k [dict keys $o] {
-        if {$k ni {-x -y -centre -gap -dummy -pitch -trackw -margin -straps -shield}} { fail "mosArray $name: unknown option '$k'" }
+        if {$k ni {-x -y -centre -gap -dummy -pitch -trackw -margin -straps -shield -alternate -mirror}} { fail "mosArray $name: unknown option '$k'" }
     }
     set hp [expr {[dict get $arr pad]/2.0}]
     set hs [expr {[dict get $arr stub]/2.0}]
@@ -483,6 +492,7 @@ proc prawn::layout::mosArray {name devs rows args} {
             lappend rg [dict get $d g]; lappend rsd [dict get $d d] [dict get $d s]
         }
         set rowSd [lmap n $sdnets {expr {$n in $rsd ? $n : [continue]}}]
+        if {[dict get $o -alternate] && $ri % 2} { set rowSd [lreverse $rowSd] }
         set rowG [lmap n $gnets {expr {$n in $rg ? $n : [continue]}}]
         # source/drain tracks, the first nearest the devices
         set sdy {}
@@ -502,11 +512,15 @@ proc prawn::layout::mosArray {name devs rows args} {
         if {[dict get $o -dummy]} {
             set seq [list [list [lindex $letters 0] 1 1] {*}$seq [list [lindex $letters end] 1 1]]
         }
+        set si 0
         foreach s $seq {
             lassign $s c nf dummy
             set d [dict get $devs $c]
             set inst ${name}_[expr {$dummy ? "dum" : $c}][incr ui]
-            set u [mos $inst [dict get $d type] $x $ydev N w [dict get $d w] l [dict get $d l] nf $nf]
+            # -mirror: the right half's units (and dummy) mirrored
+            set or [expr {[dict get $o -mirror] && 2*$si >= [llength $seq] ? "FN" : "N"}]
+            incr si
+            set u [mos $inst [dict get $d type] $x $ydev $or w [dict get $d w] l [dict get $d l] nf $nf]
             dict set u letter $c
             dict set u dummy $dummy
             lassign [dict get $u bbox] b1 b2 b3 b4
@@ -545,9 +559,9 @@ proc prawn::layout::mosArray {name devs rows args} {
         foreach u $rowunits {
             if {[dict get $u dummy]} {
                 tieDummy $u
-                set cols [dict get $u sd]
-                set col [expr {[dict get $u inst] eq [dict get [lindex $rowunits 0] inst] ? [lindex $cols 0 1] : [lindex $cols end 1]}]
-                lassign [center $col] cx cy
+                # the dummy's outer column: leftmost of the left one, rightmost of the right one
+                set cols [lsort -real -index 0 [lmap col [dict get $u sd] {center [lindex $col 1]}]]
+                lassign [expr {[dict get $u inst] eq [dict get [lindex $rowunits 0] inst] ? [lindex $cols 0] : [lindex $cols end]}] cx cy
                 lappend ties [list $cx $cy]
                 lappend dummies $u
                 continue
@@ -590,13 +604,16 @@ proc prawn::layout::mosArray {name devs rows args} {
             if {$net eq "-"} { set sx($side) [snap [expr {$sx($side) + $step($side)}]]; continue }
             if {![dict exists $tracks $net] && $net ne $shield} continue
             set x $sx($side)
-            dict set sides $net $side
-            dict set strapX $net $x
+            dict set sides $net [expr {[dict exists $sides $net] ? "B" : $side}]
+            dict set strapX $net $side $x
             set sx($side) [snap [expr {$x + $step($side)}]]
         }
     }
+    if {$shield ne "" && [dict exists $sides $shield] && [dict get $sides $shield] eq "B"} {
+        fail "mosArray $name: the shield net $shield takes one side"
+    }
+    set bothStraps {}
     dict for {net vs} $tracks {
-        set x [dict get $strapX $net]
         set ys {}
         set byy {}
         foreach v $vs {
@@ -604,25 +621,25 @@ proc prawn::layout::mosArray {name devs rows args} {
             dict lappend byy $ty $tx
             lappend ys $ty
         }
+        set ends [dict get $strapX $net]
         dict for {ty xs} $byy {
-            if {[dict get $sides $net] eq "R"} {
-                set r [wire m2 $tw [expr {[tcl::mathfunc::min {*}$xs] - $hp}] $ty [expr {$x + $hp}] $ty]
-            } else {
-                set r [wire m2 $tw [expr {$x - $hp}] $ty [expr {[tcl::mathfunc::max {*}$xs] + $hp}] $ty]
-            }
-            dict lappend trackRects $net $r
-            via m2 m3 $x $ty
+            set x1 [expr {([dict exists $ends L] ? [dict get $ends L] : [tcl::mathfunc::min {*}$xs]) - $hp}]
+            set x2 [expr {([dict exists $ends R] ? [dict get $ends R] : [tcl::mathfunc::max {*}$xs]) + $hp}]
+            dict lappend trackRects $net [wire m2 $tw $x1 $ty $x2 $ty]
+            dict for {side x} $ends { via m2 m3 $x $ty }
         }
         set y1 [tcl::mathfunc::min {*}$ys]; set y2 [tcl::mathfunc::max {*}$ys]
-        set s [wire m3 $tw $x $y1 $x $y2]
-        dict set straps $net $s
-        set bbox [union $bbox $s]
+        dict for {side x} $ends {
+            set s [wire m3 $tw $x $y1 $x $y2]
+            if {$side eq "L" && [dict exists $ends R]} { dict set bothStraps $net $s } else { dict set straps $net $s }
+            set bbox [union $bbox $s]
+        }
     }
     # shield tracks: from the outer end of the row's gate tracks (or the
     # row's left end) to the shield net's strap
     set shields {}
     if {$shield ne ""} {
-        set x [dict get $strapX $shield]
+        set x [dict values [dict get $strapX $shield]]
         set ys {}
         foreach sr $shieldRows {
             lassign $sr sy rowG rl
@@ -649,7 +666,7 @@ proc prawn::layout::mosArray {name devs rows args} {
         foreach r $shields { set bbox [union $bbox [lindex $r 0]] }
     }
     set bbox [union $bbox [list $xmin [dict get $o -y] $xmax $ycur]]
-    dict create name $name bbox $bbox straps $straps sides $sides tracks $trackRects shields $shields \
+    dict create name $name bbox $bbox straps $straps bothStraps $bothStraps sides $sides tracks $trackRects shields $shields \
         ties $ties units $units dummies $dummies type [lindex $types 0]
 }
 

@@ -494,6 +494,7 @@ proc prawn::stagelayout::stageSignoff {design dir} {
     set ring [prawn::layout::ringCheck $gds stage [file join $dir ring]]
     set shield [prawn::opamplayout::shieldCheck $gds stage [file join $dir shield]]
     set cap [ringCheck $gds stage [file join $dir capring] [dict get $map cells caparray bbox]]
+    set bal [balanceCheck $design [file join $dir balance]]
     # pins: the extracted stage's are the schematic's, by name
     set spins [lsort [string tolower [dict get [prawn::extract::read $cdl stage] pins]]]
     set xpins [lsort [extractedPins [file join $dir lvs] stage]]
@@ -510,16 +511,102 @@ proc prawn::stagelayout::stageSignoff {design dir} {
     if {[llength $guard] != 2} { lappend fail "guard rings: the sub-ADC lies in [llength $guard] closed rings of its own (a p+ ring and an n-well ring wanted)" }
     if {![dict get $shield pass]} { lappend fail "shield check: [join [dict get $shield problems] {; }]" }
     if {![dict get $cap pass]} { lappend fail "dummy ring: [join [dict get $cap problems] {; }]" }
+    if {![dict get $bal pass]} { lappend fail "comparator balance: [join [dict get $bal problems] {; }]" }
     set cpu {}
     foreach {k runs} {gen {layout magic layout/fix klayout layout/unpin klayout layout/mark klayout} drc {drc klayout} \
-            magic {magicdrc magic} lvs {lvs klayout lvs/xref klayout} checks {ring klayout shield klayout capring klayout}} {
+            magic {magicdrc magic} lvs {lvs klayout lvs/xref klayout} checks {ring klayout shield klayout capring klayout} \
+            balance {balance/cmph/layout magic balance/cmph/pex kpex balance/cmpl/layout magic balance/cmpl/pex kpex}} {
         set sum 0.0
         foreach {d t} $runs { set sum [expr {$sum + [prawn::opamplayout::cpuOf [file join $dir $d] $t]}] }
         dict set cpu $k [format %.1f $sum]
     }
     dict create pass [expr {![llength $fail]}] failures $fail gen [dict remove $gen map] drc $drc magic $magic \
         disagree $dis lvs $lvs pins [dict create schematic $spins layout $xpins] rppd [dict create layout $xr schematic $nr] \
-        ring $ring guard $guard shield $shield capring $cap cpu $cpu design [file normalize $design] map $map
+        ring $ring guard $guard shield $shield capring $cap balance $bal cpu $cpu design [file normalize $design] map $map
+}
+
+# The roles of a comparator's nets in its extracted netlist FILE (the
+# cell alone, its pins named): the tail (the node the four input devices
+# share), xa/xb (the other node of the cip/cin devices), oa/ob (the latch
+# node whose NMOS has its other end on xa/xb), and every C element.
+# Returns a dict: names (role -> node), caps (list of {a b F}).
+proc prawn::stagelayout::comparatorNets {file} {
+    set devs {}; set caps {}
+    foreach l [prawn::spice::lines [prawn::util::slurp $file]] {
+        set w [prawn::extract::words $l]
+        switch -glob -- [string tolower [lindex $w 0]] {
+            x* { if {[string match sg13_lv_* [lindex $w 5]]} { lappend devs [lrange $w 1 4] } }
+            c* { lappend caps [list [lindex $w 1] [lindex $w 2] [prawn::spice::number [lindex $w 3]]] }
+        }
+    }
+    foreach in {cip cin} {
+        set ends($in) {}
+        foreach d $devs { lassign $d dn gn sn; if {$gn eq $in} { lappend ends($in) $dn $sn } }
+    }
+    set tail [lmap n [lsort -unique $ends(cip)] {expr {$n in $ends(cin) ? $n : [continue]}}]
+    if {[llength $tail] != 1} { prawn::util::fail "$file: no single tail node shared by the cip and cin devices" }
+    set names [dict create tail $tail]
+    foreach {in x} {cip xa cin xb} {
+        set o [lsort -unique [lmap n $ends($in) {expr {$n ne $tail ? $n : [continue]}}]]
+        if {[llength $o] != 1} { prawn::util::fail "$file: the $in devices have [llength $o] other nodes" }
+        dict set names $x $o
+    }
+    foreach {x o} {xa oa xb ob} {
+        set xn [dict get $names $x]
+        set on [lsort -unique [lmap d $devs {
+            lassign $d dn gn sn
+            expr {$dn eq $xn && $sn ni [list $tail $xn] && $gn ne "pc" ? $sn : ($sn eq $xn && $dn ni [list $tail $xn] && $gn ne "pc" ? $dn : [continue])}
+        }]]
+        if {[llength $on] != 1} { prawn::util::fail "$file: no single latch node on $x" }
+        dict set names $o $on
+    }
+    dict create names $names caps $caps
+}
+
+# Capacitance (F) of node N to everything else, and to node M.
+proc prawn::stagelayout::capOf {caps n {m ""}} {
+    set sum 0.0
+    foreach c $caps {
+        lassign $c a b v
+        if {($a eq $n && ($m eq "" || $b eq $m)) || ($b eq $n && ($m eq "" || $a eq $m))} { set sum [expr {$sum + $v}] }
+    }
+    return $sum
+}
+
+# The balance of each comparator cell (cmph, cmpl) of design folder
+# DESIGN, each drawn and extracted alone in DIR/<cell>: its twin nodes'
+# capacitance and the tail's coupling to xa and xb, against the limits of
+# `balance`. Returns a dict: pass problems cells (cell -> figures).
+proc prawn::stagelayout::balanceCheck {design dir} {
+    variable balance; variable tailSwing
+    set problems {}; set cells {}
+    foreach cell {cmph cmpl} {
+        set d [file join $dir $cell]
+        set gen [generateCell $design $cell [file join $d layout]]
+        set cdl [prawn::signoff::cdl [list [dict get $gen spice]] $cell [file join $d $cell.cdl]]
+        set net [comparatorNets [prawn::extract::pex [dict get $gen gds] $cdl $cell [file join $d pex]]]
+        set nm [dict get $net names]; set caps [dict get $net caps]
+        set f {}
+        foreach r {xa xb oa ob} { dict set f c_$r [capOf $caps [dict get $nm $r]] }
+        foreach r {xa xb} { dict set f tail_$r [capOf $caps [dict get $nm $r] [dict get $nm tail]] }
+        foreach {a b} {xa xb oa ob} {
+            set ca [dict get $f c_$a]; set cb [dict get $f c_$b]
+            set mis [expr {abs($ca - $cb)/(($ca + $cb)/2.0)}]
+            dict set f mis_${a}_$b $mis
+            if {$mis > [dict get $balance ${a}_$b]} {
+                lappend problems [format "%s: %s %.2f fF, %s %.2f fF (%.1f %%, limit %.0f %%)" $cell $a [expr {$ca*1e15}] $b [expr {$cb*1e15}] \
+                    [expr {$mis*100}] [expr {[dict get $balance ${a}_$b]*100}]]
+            }
+        }
+        set kick [expr {abs([dict get $f tail_xa] - [dict get $f tail_xb])*$tailSwing/(([dict get $f c_xa] + [dict get $f c_xb])/2.0)}]
+        dict set f kick $kick
+        if {$kick > [dict get $balance kick]} {
+            lappend problems [format "%s: the tail couples %.2f fF to xa, %.2f fF to xb (%.1f mV of kick difference, limit %.0f mV)" $cell \
+                [expr {[dict get $f tail_xa]*1e15}] [expr {[dict get $f tail_xb]*1e15}] [expr {$kick*1e3}] [expr {[dict get $balance kick]*1e3}]]
+        }
+        dict set cells $cell $f
+    }
+    dict create pass [expr {![llength $problems]}] problems $problems cells $cells
 }
 
 # The guard rings between the sub-ADC and the analog core, from the ring
@@ -541,6 +628,19 @@ proc prawn::stagelayout::adcGuard {ring adc others} {
 }
 
 namespace eval prawn::stagelayout {
+    # The comparators' balance (each comparator cell extracted alone,
+    # klayout-pex 2.5D CC): a StrongARM's offset follows the difference
+    # of its twin nodes' capacitance. Integration nodes xa/xb: a
+    # mismatch dC/C gives about (VGS-VT)/2 * dC/C at the input (about
+    # 0.1 V here): 2 % -> 2 mV, a tenth of the 20 mV offset row. Latch
+    # nodes oa/ob: their share is divided by the integration's gain
+    # (2 to 4): 4 %. The tail node swings about 0.5 V when the clock
+    # rises and kicks xa and xb through their coupling to it: the
+    # difference over the node's capacitance times 0.5 V at most 2 mV
+    # (the first extraction of the split sub-ADC: 1.74 fF, 48 mV; the
+    # in-stage thresholds then sat 7.5 and 19.5 mV out).
+    variable balance {xa_xb 0.02 oa_ob 0.04 kick 2e-3}
+    variable tailSwing 0.5
     # The op-amp's inner nets a stage bench probes by name (the DC start
     # of the CMFB controls, prawn::stage::dut: x1.xoa.NET): labelled in
     # the extraction's copy of the layout so the extracted stage keeps
@@ -642,6 +742,12 @@ proc prawn::stagelayout::stageReport {res {title "stage layout sign-off"}} {
     lappend L "| supply shield (present, on vss, guarding) | [apply $ok [dict get $res shield pass]], [llength [dict get $res shield shields]] pieces | |"
     set r [dict get $res capring]
     lappend L "| the array's dummy ring (capring.py in the stage) | [apply $ok [dict get $r pass]], [dict get $r ring] | [format %.1f [dict get $c checks]] s CPU (three checks) |"
+    if {[dict exists $res balance]} {
+        set b [dict get $res balance]
+        set fig [join [lmap {cn f} [dict get $b cells] {format "%s: xa/xb %.1f %%, oa/ob %.1f %%, tail kick %.2f mV" $cn \
+            [expr {[dict get $f mis_xa_xb]*100}] [expr {[dict get $f mis_oa_ob]*100}] [expr {[dict get $f kick]*1e3}]}] "; "]
+        lappend L "| the comparators' balance (each cell extracted alone: twin nodes' capacitance, the tail's kick) | [apply $ok [dict get $b pass]], $fig | [format %.1f [dict get $c balance]] s CPU |"
+    }
     lappend L "" "Verdict: **[expr {[dict get $res pass] ? "PASS" : "FAIL"}]**"
     foreach f [dict get $res failures] { lappend L "- $f" }
     set map [dict get $res map]

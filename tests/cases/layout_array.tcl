@@ -22,7 +22,7 @@ namespace eval arrdemo {
     set opts [list -centre 10 -y 0 -straps {left {D1 G1}} -shield VSS]
     switch -- $::fault {
         side   { lappend opts -straps {up {D1}} }
-        option { lappend opts -mirror 1 }
+        option { lappend opts -flip 1 }
         ghost  { lappend opts -straps {left {D1 G1 NOPE}} }
     }
     set a [mosArray arr $devs {AB BA C} {*}$opts]
