@@ -149,6 +149,23 @@ sw_lsb_fraction 0.25
 sw_tg_wmax      50
 # bootstrap capacitor against the gate capacitance it lifts
 boot_ratio      4
+# top-plate switch time constant (R at vcmi times Cs+Cf) against the input
+# switch's (Rmax times Cs). 1 gave 48 um, and the stage's gain error 0.101-
+# 0.121 % at every MIM-bcs, 1.08 V corner: bench copies at
+# ss/bcs/-40C/1.08V with an ideal top switch or ideal input switches read
+# 0.040 and 0.054 % (real: 0.121 %). While the top switch turns off (its
+# gate falls for about 0.3 ns there), its channel charge flows through the
+# top plates, the capacitors and the still closed input switches, whose
+# on-resistance differs between the halves with the input and with the
+# previous residue (the bootstrap's floating gate keeps the charge of the
+# bottom plates' previous levels: 0.82 V of boost after a +0.48 V residue,
+# 0.85 V after -0.48 V): 0.08 mV of the output's charge in the held
+# sequence, 0.17 mV after a full-scale residue. Settling needs only 1.25
+# um (w_bs_tau). 2 (24 um) reads 0.041 % there and 0.085 % at
+# ff/bcs/125C/1.08V, where the op-amp alone (flip bench) reads 0.081 %;
+# 12 and 8 um gained nothing more (the memory of the previous residue grows
+# again, 0.087 and 0.089 % at ff/bcs/125C/1.08V)
+top_tau_ratio   2
 # comparator input-pair offset sigma aimed at the offset row divided by
 # this (the latch, the clock and the reference pair add to it)
 comp_margin     3

@@ -34,7 +34,7 @@ namespace eval prawn::size {
         l_casc pos gmid_casc pos l_load pos gmid_load pos l_tail pos gmid_tail pos
         l_o2 pos gmid_o2 pos l_cbias pos gmid_cbias pos gmid_ocbias pos gbw_margin pos l_ocasc pos cmfb_cap_ratio pos cmfb1_cc pos cmfb_sw_cap pos cmfb_sw_settle frac wfinger pos
         ibias pos bias_branch frac rz_factor pos rz_w pos
-        sw_lsb_fraction pos sw_tg_wmax pos boot_ratio pos comp_margin pos comp_l pos
+        sw_lsb_fraction pos sw_tg_wmax pos boot_ratio pos top_tau_ratio pos comp_margin pos comp_l pos
         ref_kick pos ref_decap_min pos decap_unit pos
         reserve_noise pos reserve_dc_gain pos reserve_phase_margin pos reserve_gbw pos
         reserve_settling pos reserve_gain_error pos reserve_current pos

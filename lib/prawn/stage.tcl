@@ -207,15 +207,19 @@ proc prawn::stage::sizes {t opsteps} {
     set ngsi [expr {max(1, int(ceil($wsi/$wf - 1e-9)))}]
     set wsi [expr {$ngsi*$wf*1e-6}]
     {*}$S w_si "input, feedback and DAC switch width" [expr {$wsi*1e6}] um "fingers of wfinger, rounded up"
-    # top switch: both capacitors through one device at the constant vcmi,
-    # the same time constant as the input switch (narrower switches were
-    # tried for less channel charge on the top plates: at 8 and 16 um the
-    # real bootstrap no longer brought the top plates back in time at
-    # ss/wcs/27C/1.08V, the residue then remembering the previous one)
+    # top switch: both capacitors through one device at the constant vcmi.
+    # It needs no linearity (its level is constant) and little width for
+    # settling (w_bs_tau), but its channel charge, released while it turns
+    # off with the bottom plates still on the input, flows partly through
+    # the input switches, whose on-resistance differs between the halves
+    # and with the previous residue (the bootstrap's gate charge): so it is
+    # given top_tau_ratio times the input switch's time constant (1 before
+    # the sgain bench's split of the stage's gain error: 48 um, 0.12 % at
+    # ss/bcs/-40C/1.08V; 2: 24 um, 0.04 %)
     lassign [rStats $char bs [dict get $t vcm_in] [dict get $t vcm_in]] rtop
     # an even finger count: the top-plate dummies are half of it
-    lassign [prawn::netlist::quantize [expr {$rtop*($cs+$cf)/($bsmax*$cs)*$wsi}] [expr {$wf*1e-6}] 2] wst ngst
-    {*}$S w_st "top-plate switch width" [expr {$wst*1e6}] um "R(vcmi)/W_st*(Cs+Cf) = Rmax/W_si*Cs"
+    lassign [prawn::netlist::quantize [expr {$rtop*($cs+$cf)/($bsmax*$cs)*$wsi/[dict get $t top_tau_ratio]}] [expr {$wf*1e-6}] 2] wst ngst
+    {*}$S w_st "top-plate switch width" [expr {$wst*1e6}] um "R(vcmi)/W_st*(Cs+Cf) = top_tau_ratio * Rmax/W_si*Cs"
     # bootstrap capacitor against the gates it lifts (two switches) and
     # the bootstrap devices on that node
     set corner [dict get $t corner]
