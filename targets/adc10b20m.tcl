@@ -84,7 +84,12 @@ l_casc          0.7
 # output cascode short: its source node's pole sits near the loop's
 # unity-gain frequency at L = 1 um (about 600 MHz)
 l_ocasc         0.3
-gmid_casc       17
+# gm/ID 16 (17 before): the stage-1 CMFB's larger continuous capacitors
+# (cmfb1_cc, 200 fF) load the Miller node and cost 2.1 deg at
+# ss/bcs/27C/1.08V; the cascodes in slightly stronger inversion (84 um
+# against 108 um of x3, 104 um of x13) take back 1.2 deg of it (65.9 deg
+# there) at the same noise and DC gain; GBW 165.9 MHz at ss/wcs/125C/1.08V
+gmid_casc       16
 l_load          2.0
 gmid_load       8
 l_tail          2.0
@@ -111,7 +116,16 @@ gmid_ocbias     5
 # 46 mV low at ff/bcs/125C/1.08V, 0.06 (3.5 um) 39 mV, 2 um 33 mV but 31
 # mV at ss/wcs/-40C/1.08V where 3.5 um reads 21 mV
 cmfb_cap_ratio  0.5
-cmfb1_cc        120e-15
+# cmfb1_cc 200 fF (120 fF before): in the amplify phase the top plates
+# float, and Cf feeds about 0.47 of the output common mode back into the
+# op-amp's input common mode; the tail, near its triode edge at the cold
+# corners (VDS 0.15 V), turns that into stage-1 current, so the stage's
+# common mode drifts through a long amplify phase (a loop gain near one).
+# Only the continuous capacitors hold cm1 against it (2 Ccc against 3.2 pF
+# of load gates). With the 24 um top switch the long phases at
+# sf/bcs/-40C/1.32V and ff/bcs/-40C/1.32V ended 27 and 25.5 mV high; at
+# 200 fF 13.7 and 13.1 mV, the stage line 19.6 mV worst (ss/bcs/-40C/1.32V)
+cmfb1_cc        200e-15
 cmfb_sw_cap     300e-15
 cmfb_sw_settle  0.06
 # finger width of every matched device (um)
