@@ -84,7 +84,12 @@ l_casc          0.7
 # output cascode short: its source node's pole sits near the loop's
 # unity-gain frequency at L = 1 um (about 600 MHz)
 l_ocasc         0.3
-gmid_casc       17
+# gm/ID 16 (17 before): the stage-1 CMFB's larger continuous capacitors
+# (cmfb1_cc, 200 fF) load the Miller node and cost 2.1 deg at
+# ss/bcs/27C/1.08V; the cascodes in slightly stronger inversion (84 um
+# against 108 um of x3, 104 um of x13) take back 1.2 deg of it (65.9 deg
+# there) at the same noise and DC gain; GBW 165.9 MHz at ss/wcs/125C/1.08V
+gmid_casc       16
 l_load          2.0
 gmid_load       8
 l_tail          2.0
@@ -111,7 +116,16 @@ gmid_ocbias     5
 # 46 mV low at ff/bcs/125C/1.08V, 0.06 (3.5 um) 39 mV, 2 um 33 mV but 31
 # mV at ss/wcs/-40C/1.08V where 3.5 um reads 21 mV
 cmfb_cap_ratio  0.5
-cmfb1_cc        120e-15
+# cmfb1_cc 200 fF (120 fF before): in the amplify phase the top plates
+# float, and Cf feeds about 0.47 of the output common mode back into the
+# op-amp's input common mode; the tail, near its triode edge at the cold
+# corners (VDS 0.15 V), turns that into stage-1 current, so the stage's
+# common mode drifts through a long amplify phase (a loop gain near one).
+# Only the continuous capacitors hold cm1 against it (2 Ccc against 3.2 pF
+# of load gates). With the 24 um top switch the long phases at
+# sf/bcs/-40C/1.32V and ff/bcs/-40C/1.32V ended 27 and 25.5 mV high; at
+# 200 fF 13.7 and 13.1 mV, the stage line 19.6 mV worst (ss/bcs/-40C/1.32V)
+cmfb1_cc        200e-15
 cmfb_sw_cap     300e-15
 cmfb_sw_settle  0.06
 # finger width of every matched device (um)
@@ -158,6 +172,23 @@ boot_ratio      4
 # error was 0.154 % against the schematic's 0.086 % (bootstrap capacitors
 # grown 37 % in the extracted netlist: 0.090 %)
 boot_wire_cap   40e-15
+# top-plate switch time constant (R at vcmi times Cs+Cf) against the input
+# switch's (Rmax times Cs). 1 gave 48 um, and the stage's gain error 0.101-
+# 0.121 % at every MIM-bcs, 1.08 V corner: bench copies at
+# ss/bcs/-40C/1.08V with an ideal top switch or ideal input switches read
+# 0.040 and 0.054 % (real: 0.121 %). While the top switch turns off (its
+# gate falls for about 0.3 ns there), its channel charge flows through the
+# top plates, the capacitors and the still closed input switches, whose
+# on-resistance differs between the halves with the input and with the
+# previous residue (the bootstrap's floating gate keeps the charge of the
+# bottom plates' previous levels: 0.82 V of boost after a +0.48 V residue,
+# 0.85 V after -0.48 V): 0.08 mV of the output's charge in the held
+# sequence, 0.17 mV after a full-scale residue. Settling needs only 1.25
+# um (w_bs_tau). 2 (24 um) reads 0.041 % there and 0.085 % at
+# ff/bcs/125C/1.08V, where the op-amp alone (flip bench) reads 0.081 %;
+# 12 and 8 um gained nothing more (the memory of the previous residue grows
+# again, 0.087 and 0.089 % at ff/bcs/125C/1.08V)
+top_tau_ratio   2
 # comparator input-pair offset sigma aimed at the offset row divided by
 # this (the latch, the clock and the reference pair add to it)
 comp_margin     3
