@@ -29,13 +29,14 @@ Since issue 13 the whole stage is laid out too (`blocks/stage/layout.tcl`:
 op-amp, common-centroid capacitor array, switches with their bootstraps,
 comparators, logic, decoupling), signed off whole (kit DRC 0, LVS match
 with its 26 pins, guard rings, shields, the array's dummy ring), written
-as LEF, extracted, and the stage's benches run on the extracted stage.
-What still fails (the stage's gain error after extraction, its output
-common mode at ff/bcs/125C), the design reserves for layout parasitics
-not yet reached, and what is left of release 0.3 (the comparators'
-thresholds inside the stage, the model against the extracted stage) stand
-in `spec/unmet.md`. `make stage` ends with the datasheet (`prawn
-datasheet`).
+as LEF, extracted, and the stage's benches run on the extracted stage:
+every row holds on the extracted stage at every corner of the short form
+and over its seeds, and the stage model agrees with the extracted stage
+(`reports/stage_model_extracted.md`). Two signed-off blocks: the op-amp
+and the whole stage. What is left, two design reserves not yet reached
+(the op-amp's noise and DC gain at ff/bcs/125C, both inside their
+limits), stands in `spec/unmet.md`. `make stage` ends with the datasheet
+(`prawn datasheet`), which shows both layouts and their sign-off.
 
 ## Releases
 
@@ -798,7 +799,7 @@ one), each cell drawn once:
 | `caparray` | `blocks/stage/caparray.tcl` | the MDAC's common-centroid MIM array, mirrored (FN) so its tn spine lies under the op-amp's inn |
 | `sw` | `prawn::blockgen` (table in `layout.tcl`) | the bottom plates' switches (input, feedback, mid level, reference transmission gates) with their five bootstraps; the p half left of the cell's axis, the n half its mirror image |
 | `topsw` | `prawn::blockgen` | the top plates' switches and their dummies with their two bootstraps; tp left, tn right |
-| `cmph`, `cmpl` | `prawn::blockgen` (one table, instantiated per comparator) | each StrongARM comparator in a cell of its own, its two halves twin nets about the cell's axis; input devices `ACDB` over `BDCA` (A, B the input pair, C, D the threshold pair, one finger a unit): both pairs in common centroid on the axis, each row its halves' mirror image |
+| `cmph`, `cmpl` | `prawn::blockgen` (one table, instantiated per comparator) | each StrongARM comparator in a cell of its own, its two halves twin nets about the cell's axis; input devices `ACDB` over `BDCA` (A, B the input pair, C, D the threshold pair, one finger a unit): both pairs in common centroid on the axis, each row its halves' mirror image, the right half's units drawn mirrored (FN); the tail node and vdd strapped and bussed on both sides |
 | `logic` | `prawn::blockgen` | the 1.5-bit decision logic |
 | `decap` | `layout.tcl` (`decapCell`) | every reference pin's decoupling units, columns of at most six, bottom plates one Metal5 mesh on vss |
 
@@ -810,7 +811,15 @@ bus beside them, pins at its ends. For the stage's cells it gained groups
 in a well on another net (each bootstrap's two PMOS whose body rides on
 its capacitor's top plate sit in a well of their own, the ring on that
 node; NW.b1 keeps two such wells 1.8 µm apart), a passive alone on the
-axis, and `busShield`: a vss line between every two bus columns.
+axis, and `busShield`: a vss line between every two bus columns. For
+the comparators, whose offset follows any difference between their twin
+nodes: `shared B` (a net strapped, tracked and bussed on both sides at
+mirrored places, for a node both halves share: the tail), and the
+group options `mirror` (the right half's units in FN, so that a
+mirrored pattern is its own mirror image, drain columns and all) and
+`alternate` (every second row's source/drain tracks in reverse order),
+passed to `mosArray` (`-mirror`, `-alternate`, a net named in both
+`-straps` lists).
 
 Floor plan, rows bottom to top on one axis x = 0 (the op-amp's, the
 switch cells' axes and the array's centre, so that the two halves of
@@ -862,6 +871,7 @@ MIM units), 2 rppd.
 | ring check on the whole stage (`ringcheck.py`) | every ring closed, contacted, Metal1 closed, well; every MOS in one; an n ring around NMOS is a band | 35 rings; the sub-ADC in a p+ and an n-well band ring of its own | < 1 s |
 | shield check (`shieldcheck.py`) | the op-amp's 15 and the array's 26 shields carried in (a "between" read inside its block), the spines' strips, every side-bus line's and channel track's vss neighbour | 122 pieces | < 1 s |
 | the array's dummy ring (`capring.py` with the array's box) | | 20 of 20; no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock or PolyRes anywhere in the stage | < 1 s |
+| the comparators' balance (`balanceCheck`: each comparator cell drawn and extracted alone by klayout-pex; its nodes found by their devices) | integration nodes xa/xb within 2 %, latch nodes oa/ob within 4 %, the tail's coupling to xa and xb differing by at most 2 mV of kick (0.5 V tail swing over the node's capacitance); the reasons beside `prawn::stagelayout::balance` | xa/xb 0.02 %, oa/ob 2.5 %, kick 0.9 mV in both | 30 s |
 | extraction: the probed op-amp nets (`x1.xoa.vbp` ...) and the stage's inner nets labelled on a copy, its LVS again, klayout-pex 2.5D CC with the MIM kept as `cap_cmim` | | `build/extracted/<target>/stage.sp` (the op-amp's extraction in `opamp.sp` of the same folder) | 210 s |
 
 The whole `prawn signoff` (op-amp and stage, both extractions) takes
@@ -903,21 +913,41 @@ seeds of `sgain` on the extracted stage, lines `... stage extracted`):
   integration node and 0.2 fF to the other, the clock 1.75 and 0.63 fF to
   the latch nodes, the integration nodes 20.6 and 22.1 fF), which a
   StrongARM turns into a dynamic offset. Fix: one cell per comparator,
-  its halves twin nets: −7.5 and −19.5 mV after (both thresholds moved
-  the same way: the input's own disturbance at the decision, not the
-  comparators').
+  its halves twin nets: −7.5 and −19.5 mV after. Both thresholds still
+  moved the same way, which the comparator cells extracted alone
+  explained: the tail node, strapped and bussed on the right only,
+  coupled 1.2 fF to xa and 2.9 fF to xb (its Metal2 tracks ran beside
+  xb's to the right-hand strap, its bus line beside xb's), and the right
+  half's units, drawn unmirrored, left xb 2.4 fF heavier (15.9 against
+  18.3 fF). Fix: the tail and vdd strapped, tracked and bussed on both
+  sides (`shared B`), the right half's units in FN (`mirror`), the two
+  input rows' tracks in opposite orders (`alternate`): xa and xb 18.49
+  and 18.48 fF, the tail 3.60 and 3.64 fF to them, and the in-stage
+  threshold 7.5 mV from ±Vref/4 on the extracted stage as on the
+  schematic (the sign-off now holds the balance: `balanceCheck`).
 - the top plates carry a differential offset of about 0.9 mV at the
   output (0.45 mV at the input): the top switches' boosted gates gt and
   gtd couple 1.0–1.45 fF to each top plate, not alike, and swing in
   opposite directions when the top plates open. No row holds an offset;
   the redundancy takes it.
 
-Still failing after extraction (spec/unmet.md): the stage's gain error,
-0.103 % at typical and 0.149 % at ss/bcs/−40C/1.08V (schematic 0.066 %
-and 0.083 %): with the bootstrap capacitors grown another 36 % in the
-extracted netlist it reads 0.078 % and 0.118 %, so the boost still
-matters there; and the output common mode at ff/bcs/125C/1.32V (30.1 mV,
-28.7 mV schematic), which fails before layout too.
+- the gain error after all that still read 0.103 % at typical and
+  0.153 % at ss/bcs/−40C/1.08V on the extracted stage. The design branch
+  of the same days (the stage's gain error split by bench copies with an
+  ideal top switch or ideal input switches) found the top-plate switch's
+  channel charge behind it: released while the switch turns off with the
+  bottom plates still on the input, it flows through the input switches,
+  whose on-resistance differs between the halves and with the previous
+  residue. The top switch now gets twice the input switch's time
+  constant (target `top_tau_ratio` 2: 24 µm instead of 48 µm), and the
+  stage's CMFB its own fixes (the DC-start hold through 100 kΩ,
+  `cmfb1_cc` 200 fF, cascodes at gm/ID 16). On the extracted stage: gain
+  error 0.049 % at typical, 0.048 % at ss/bcs/−40C/1.08V, 0.071 % at
+  ff/bcs/125C/1.32V (worst); output common mode 18.6 mV at its worst
+  corner (25 mV limit; 30 mV before).
+
+Every row now holds on the extracted stage at the short form's corners
+and over its seeds (below, "Results of the whole check").
 
 ### Tests (`tests/stagelayout.test`)
 
@@ -938,6 +968,8 @@ GDS (`gdsedit.py`, inside the cell that holds the fault: `cell NAME`):
 | `fault-3` | — | a comparator input device mis-sized (one of its units deleted): LVS names it with both widths |
 | `fault-4` | — | the input switch opened (the bsp strap cut between the switch rows): LVS fails on bsp |
 | `fault-5` | — | a dummy of the array's ring removed (the dummy-ring check names its position); the sub-ADC's p+ guard ring cut (the ring check names it open, the guard check finds one ring) |
+| `balance-1` | the comparators' balance in the sign-off: its figures recomputed from the capacitances it read, each within its limit | — |
+| `fault-6` | — | the comparators drawn as before (the tail strapped right only, no mirrored units): the balance check names the tail's kick in both (51 mV) |
 
 ## The whole stage (release 0.2, part 2)
 
@@ -1057,53 +1089,57 @@ Two findings from the benches changed the design:
 
 `make stage` (short form: typical and each row's worst corner of the last
 full form, 16 corners; the op-amp's benches also on its extracted
-netlist; 10 seeds of Monte Carlo, 3 for the spur) reads, on the committed
-design (clean clone, 2026-12-16), each row's least-margin line, the
-brief's figure beside the limit in force (a row with a design reserve
-shows its reserve line, against the reserve):
+netlist, the stage's on the extracted stage; 10 seeds of Monte Carlo, 4
+for the spur, 3 on the extracted stage) reads, on the committed design
+(2026-12-17, 13 min 56 s on a shared 8-core machine), each row's
+least-margin line, the brief's figure beside the limit in force (a row
+with a design reserve shows its reserve line, against the reserve):
 
 | row | worst corner | measured | limit | brief | margin | figures passing |
 |---|---|---|---|---|---|---|
-| noise | ff/bcs/125C/1.08V reserve | 0.1959 mV | <=0.19 mV | 0.2 mV | -0.005938 mV | 10 of 11 |
-| dc_gain | ff/bcs/125C/1.08V reserve | 72.34 dB | >=75 dB | 66 dB | -2.664 dB | 10 of 11 |
-| phase_margin | ss/bcs/27C/1.08V reserve | 66.81 deg | >=65 deg | 60 deg | 1.808 deg | 11 of 11 |
-| gbw | ss/wcs/125C/1.32V reserve | 173.3 MHz | >=165 MHz | 150 MHz | 8.269 MHz | 11 of 11 |
-| settling | ss/wcs/125C/1.08V stage reserve | 0.04608 LSB | <=0.4 LSB | 0.5 LSB | 0.3539 LSB | 15 of 15 |
-| gain_error | ff/bcs/125C/1.08V stage reserve | 0.1056 % | <=0.08 % | 0.1 % | -0.02562 % | 8 of 10 |
-| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | 0.03172 % | <=0.05 % | - | 0.01828 % | 2 of 2 |
-| psrr_dc | ss/bcs/27C/1.08V extracted | 76.52 dB | >=50 dB | 50 dB | 26.52 dB | 11 of 11 |
-| psrr_10m | ff/bcs/125C/1.08V extracted | 63.88 dB | >=30 dB | 30 dB | 33.88 dB | 11 of 11 |
-| current | ff/bcs/125C/1.32V reserve | 570.8 uA | <=570 uA | 600 uA | -0.843 uA | 10 of 11 |
-| comp_offset | tt/typ/27C/1.20V/mc10 sigma (2 comparators) | 9.247 mV | <=20 mV | 20 mV | 10.75 mV | 3 of 3 |
-| slew_rate | ss/wcs/125C/1.08V extracted | 95.02 V/us | >=70 V/us | - | 25.02 V/us | 10 of 10 |
-| output_swing | ff/wcs/125C/1.08V | 1.203 Vpp | >=1 Vpp | - | 0.2031 Vpp | 10 of 10 |
-| cm_output | ff/bcs/125C/1.08V stage | 26.91 mV | <=25 mV | - | -1.912 mV | 12 of 13 |
-| kickback | tt/typ/27C/1.20V | 0.0005 mV | <=0.24 mV | - | 0.2395 mV | 2 of 2 |
-| sndr | ff/wcs/125C/1.08V | 76.12 dB | >=62 dB | - | 14.12 dB | 2 of 2 |
-| spur | tt/typ/27C/1.20V/mc3 worst (seed 2) | -114.2 dBFS | <=-70 dBFS | - | 44.2 dBFS | 3 of 3 |
+| noise | ff/bcs/125C/1.32V reserve | 0.1974 mV | <=0.19 mV | 0.2 mV | -0.007355 mV | 16 of 17 |
+| dc_gain | ff/bcs/125C/1.08V reserve | 72.36 dB | >=75 dB | 66 dB | -2.639 dB | 16 of 17 |
+| phase_margin | ss/bcs/27C/1.08V reserve | 65.93 deg | >=65 deg | 60 deg | 0.9288 deg | 17 of 17 |
+| gbw | ss/wcs/125C/1.08V reserve | 165.9 MHz | >=165 MHz | 150 MHz | 0.885 MHz | 17 of 17 |
+| settling | sf/wcs/125C/1.32V reserve | 0.05074 LSB | <=0.4 LSB | 0.5 LSB | 0.3493 LSB | 21 of 21 |
+| gain_error | ff/bcs/125C/1.08V reserve | 0.07938 % | <=0.08 % | 0.1 % | 0.000625 % | 16 of 16 |
+| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | 0.02882 % | <=0.05 % | - | 0.02118 % | 3 of 3 |
+| psrr_dc | ff/bcs/125C/1.32V extracted | 78.13 dB | >=50 dB | 50 dB | 28.13 dB | 17 of 17 |
+| psrr_10m | tt/typ/125C/1.08V extracted | 64.08 dB | >=30 dB | 30 dB | 34.08 dB | 17 of 17 |
+| current | ff/wcs/125C/1.32V reserve | 568.7 uA | <=570 uA | 600 uA | 1.337 uA | 11 of 11 |
+| comp_offset | tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) extracted | 12.44 mV | <=20 mV | 20 mV | 7.558 mV | 8 of 8 |
+| slew_rate | ss/typ/125C/1.08V extracted | 91.86 V/us | >=70 V/us | - | 21.86 V/us | 10 of 10 |
+| output_swing | ff/typ/125C/1.08V extracted | 1.211 Vpp | >=1 Vpp | - | 0.2111 Vpp | 16 of 16 |
+| cm_output | ss/bcs/-40C/1.08V stage | 18.6 mV | <=25 mV | - | 6.396 mV | 18 of 18 |
+| kickback | tt/typ/27C/1.20V extracted | 0.0085 mV | <=0.24 mV | - | 0.2315 mV | 4 of 4 |
+| sndr | ff/wcs/125C/1.08V extracted | 76.66 dB | >=62 dB | - | 14.66 dB | 4 of 4 |
+| spur | fs/bcs/-40C/1.32V extracted | -105.5 dBFS | <=-70 dBFS | - | 35.46 dBFS | 5 of 5 |
 
-The six failing lines are the ones `spec/unmet.md` names (UNMET): the
-stage's gain error and output common mode at 125 °C and 1.08 V, and the
-noise, DC-gain, gain-error and current reserves. Every extracted line
-passes. Lines marked `stage` come from the whole
-stage with its real switches, `extracted` from the laid-out op-amp with
-its parasitics, `mcN` over N seeds. The comparator row's lines: nominal
-offset at each corner 0.2 mV (the ramp's resolution), σ = 9.2 mV over 20
-offsets (two comparators × 10 seeds), largest |offset| within the
-±125 mV redundancy. Beside the table the check prints, from the typical
+The two failing lines are the ones `spec/unmet.md` names (UNMET): the
+noise and DC-gain reserves at ff/bcs/125C, both inside their limits.
+Every extracted line passes; two reserve lines pass by little (gain
+error 0.0794 % against 0.08 %, current 568.7 µA against 570 µA). Lines
+marked `stage` come from the whole stage with its real switches,
+`extracted` from the laid-out op-amp, `stage extracted` from the
+extracted stage, `mcN` over N seeds. The comparator row's lines: the
+comparator bench's nominal offset 0.2 mV (the ramp's resolution), the
+in-stage thresholds 7.5 mV from ±Vref/4 (schematic and extracted alike),
+σ = 9.2 mV over 20 offsets (two comparators × 10 seeds) and 12.4 mV over
+the extracted stage's 6, the largest |offset| within the ±125 mV
+redundancy. Beside the table the check prints, from the typical
 corner:
 
 ```
-power at tt/typ/27C/1.20V: stage 0.593 mW (op-amp, CMFB, bias, comparators, logic, bootstraps; clock drivers are the bench's), P/fs = 29.6 pJ against (P/fs)min = 4kT*SNR = 0.0792 pJ (SNR 66.8 dB from the noise row), 375x the bound
-projected converter: SNDR 60.7 dB (stage distortion + thermal noise + 10-bit quantization), ENOB 9.79, power 1.3 mW (back end 1.2x the stage), FOM = P/(fs 2^ENOB) = 73.6 fJ/conversion-step
+power at tt/typ/27C/1.20V: stage 0.587 mW (op-amp, CMFB, bias, comparators, logic, bootstraps; clock drivers are the bench's), P/fs = 29.3 pJ against (P/fs)min = 4kT*SNR = 0.0794 pJ (SNR 66.8 dB from the noise row), 369x the bound
+projected converter: SNDR 60.7 dB (stage distortion + thermal noise + 10-bit quantization), ENOB 9.79, power 1.29 mW (back end 1.2x the stage), FOM = P/(fs 2^ENOB) = 72.8 fJ/conversion-step
 ```
 
-SFDR is 78.1 dB at ff/wcs/125C/1.08V and 85.3 dB at typical, and the
+SFDR is 78.7 dB at ff/wcs/125C/1.08V and 85.6 dB at typical, and the
 disturbance the comparators leave on their input node 6–7 mV (gone long
 before the next sampling phase). The FFT's SNDR (76–84 dB) is the stage's
 distortion and settling in a noise-free transient; with the noise row's
 thermal noise and an ideal 10-bit quantizer the converter projects to
-60.7 dB and ENOB 9.79. The stage draws **0.59 mW**; P/fs is about 375×
+60.7 dB and ENOB 9.79. The stage draws **0.59 mW**; P/fs is about 370×
 the paper's (P/fs)min bound, in line with the sizing report's class-A
 estimate.
 
@@ -1117,9 +1153,10 @@ found what the short form could not: the whole stage's gain error is over
 0.1 % at all eight stage corners with the MIM at bcs and the supply at
 1.08 V (0.101–0.121 %, worst ss/bcs/−40C/1.08V), while the op-amp's own
 flip-around line holds there; and the stage's output common mode is over
-25 mV at ff/bcs/125 °C at both supplies. Both stand in `spec/unmet.md`
-with their analysis, and the short form now runs each row's worst
-corner from this run.
+25 mV at ff/bcs/125 °C at both supplies. The short form runs each
+row's worst corner from this run; both findings are mended since (the
+top-plate switch's width and the CMFB's fixes, above), and the full form
+runs again on the mended design.
 
 ### Planted faults of the stage (`tests/stage.test`)
 
