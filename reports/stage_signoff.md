@@ -2,31 +2,32 @@
 
 Design: `adc10b20m/stage.sp` (with mdac.sp, opamp.sp); layout `stage` drawn by `blocks/stage/layout.tcl` (Magic: the op-amp's and the capacitor array's own generators, the blockgen cells sw, topsw, cmph, cmpl, logic, the decoupling cell, the channels and side bus between them).
 
-Run 2026-12-17 06:18 UTC at commit bd23653 + uncommitted changes; the whole run 348 s wall.
+Run 2026-12-17 07:35 UTC at commit d02e736 + uncommitted changes; the whole run 552 s wall.
 
 | check | result | wall time, CPU |
 |---|---|---|
-| generation (Magic, rppd repair, cells' pins to metal, markers) | done | 16.1 s, 16.1 s |
-| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 34.5 s, 34.3 s |
-| Magic drc(full), flattened GDS (second opinion) | 368 markers | 36.5 s, 36.5 s |
-| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | 6.9 s, 7.3 s |
+| generation (Magic, rppd repair, cells' pins to metal, markers) | done | 18.2 s, 18.2 s |
+| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 61.4 s, 60.8 s |
+| Magic drc(full), flattened GDS (second opinion) | 368 markers | 47.8 s, 47.7 s |
+| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | 8.8 s, 9.2 s |
 | pins of the extracted stage against the schematic's | pass, 26 pins | |
 | rppd in the extracted netlist | 2 (schematic 2) | |
 | guard rings (closed, contacts, Metal1, well; every MOS in one) | pass, 35 rings | |
 | the sub-ADC's own rings between it and the analog core | pass, nband and p | |
 | supply shield (present, on vss, guarding) | pass, 122 pieces | |
-| the array's dummy ring (capring.py in the stage) | pass, positions 20 held 20 | 2.1 s CPU (three checks) |
+| the array's dummy ring (capring.py in the stage) | pass, positions 20 held 20 | 2.0 s CPU (three checks) |
+| the comparators' balance (each cell extracted alone: twin nodes' capacitance, the tail's kick) | pass, cmph: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV; cmpl: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV | 41.7 s CPU |
 
 Verdict: **PASS**
 
-Layout: 493.9 x 1038.9 um (513046 um²); extracted devices: 27 cap_cmim, 2 rppd, 117 sg13_lv_nmos, 78 sg13_lv_pmos.
+Layout: 493.9 x 1034.1 um (510690 um²); extracted devices: 27 cap_cmim, 2 rppd, 117 sg13_lv_nmos, 78 sg13_lv_pmos.
 
 | cell | row | orientation | lower-left (um) | size (um) |
 |---|---|---|---|---|
-| opamp | 4 | N | -58.8, 683.4 | 118.9 x 336.6 |
+| opamp | 4 | N | -58.8, 678.7 | 118.9 x 336.6 |
 | caparray | 2 | FN | -54.9, 438.8 | 109.8 x 113.3 |
 | sw | 1 | N | -67.6, 190.8 | 140.1 x 212.1 |
-| topsw | 3 | N | -41.9, 562.3 | 85.1 x 101.2 |
+| topsw | 3 | N | -37.2, 562.3 | 75.5 x 96.4 |
 | logic | 0 | N | -217.4, 16.4 | 69.5 x 45.9 |
 | cmpl | 0 | N | -127.6, 16.4 | 54.9 x 77.6 |
 | cmph | 0 | N | -52.4, 16.4 | 55.0 x 77.6 |
@@ -37,4 +38,4 @@ Where Magic's DRC disagrees with the kit deck:
 
 ## Extraction
 
-klayout-pex 0.6.12 2.5D, mode CC, the MIM kept as cap_cmim, on the layout with the op-amp's 5 probed nets labelled; design folder `build/extracted/adc10b20m` (its stage.sp holds the extracted stage, its opamp.sp the extracted op-amp): 1463 MOS fingers merged into 312 devices, 1331 capacitors; 244 s (244 s CPU).
+klayout-pex 0.6.12 2.5D, mode CC, the MIM kept as cap_cmim, on the layout with the op-amp's 5 probed nets labelled; design folder `build/extracted/adc10b20m` (its stage.sp holds the extracted stage, its opamp.sp the extracted op-amp): 1382 MOS fingers merged into 312 devices, 1331 capacitors; 362 s (362 s CPU).
