@@ -855,7 +855,7 @@ op-amp. Between two rows a channel, beside all rows a side bus:
   each layer's obstruction over the rest; committed as
   `blocks/stage/stage.lef` by `prawn signoff -commit 1`.
 
-Layout 493.9 × 1038.9 µm (0.51 mm², much of it the halos and channels
+Layout 493.9 × 1034.1 µm (0.51 mm², much of it the halos and channels
 of a first floor plan: the rows are as wide as the widest, the sub-ADC
 and decoupling row); 195 MOS devices in their units, 27 MIM devices (92
 MIM units), 2 rppd.
@@ -874,8 +874,9 @@ MIM units), 2 rppd.
 | the comparators' balance (`balanceCheck`: each comparator cell drawn and extracted alone by klayout-pex; its nodes found by their devices) | integration nodes xa/xb within 2 %, latch nodes oa/ob within 4 %, the tail's coupling to xa and xb differing by at most 2 mV of kick (0.5 V tail swing over the node's capacitance); the reasons beside `prawn::stagelayout::balance` | xa/xb 0.02 %, oa/ob 2.5 %, kick 0.9 mV in both | 30 s |
 | extraction: the probed op-amp nets (`x1.xoa.vbp` ...) and the stage's inner nets labelled on a copy, its LVS again, klayout-pex 2.5D CC with the MIM kept as `cap_cmim` | | `build/extracted/<target>/stage.sp` (the op-amp's extraction in `opamp.sp` of the same folder) | 210 s |
 
-The whole `prawn signoff` (op-amp and stage, both extractions) takes
-about 7 minutes on one core of this machine.
+The whole `prawn signoff` (op-amp and stage, both extractions, the
+comparators' balance) takes about 9 minutes on one core of this machine
+(552 s on 2026-12-17, the machine shared with a full-form check).
 
 ### What the extraction found, and what changed
 
