@@ -10,7 +10,8 @@
 # Time (this file's own runs; the shared sign-off is the suite's): one kit
 # DRC of the whole stage (about 25 s), four LVS runs (5 s each), the ring
 # and dummy-ring checks (under 1 s), the two comparator cells drawn and
-# extracted alone as planted (about 30 s).
+# extracted alone as planted (about 30 s), the logic cell signed off alone
+# as planted (about 35 s).
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require fileutil
 
@@ -336,5 +337,27 @@ test stagelayout-fault-6 {planted fault: the comparators drawn as before their b
     }
     list [expr {$planted ne $text}] [dict get $b pass] [lsort [lmap p [dict get $b problems] {expr {[string match "*: the tail couples*" $p] ? [lindex [split $p :] 0] : [continue]}}]]
 } -result {1 0 {cmph cmpl}}
+
+test stagelayout-cells-1 {every generated cell of the stage signed off alone as well (the op-amp and the array have their own sign-offs): kit DRC 0 markers, LVS match against its part of the netlist, for sw, topsw, cmph, cmpl, logic, decap} -body {
+    set cs [dict get $res cells]
+    list [lsort [dict keys $cs]] [lmap {c r} $cs {expr {[dict get $r pass] && [dict get $r drc] == 0 && [dict get $r lvs] ? [continue] : $c}}]
+} -result {{cmph cmpl decap logic sw topsw} {}}
+
+test stagelayout-fault-7 {planted fault: the blockgen cells' ring clearance cut from 1.0 to 0.1 um in a copy of the generator: the logic cell signed off alone fails the kit DRC (Metal3 spacing between the straps and the ring's Metal stack)} -body {
+    set gen [file join $dir fault clearance layout.tcl]
+    file mkdir [file dirname $gen]
+    set text [fileutil::cat [prawn::stagelayout::stageGenerator]]
+    set planted [string map [list "variable geom \{gap 2.0 clear 1.0 " "variable geom \{gap 2.0 clear 0.1 "] $text]
+    fileutil::writeFile $gen $planted
+    rename prawn::stagelayout::stageGenerator keepGen
+    proc prawn::stagelayout::stageGenerator {} [list return $gen]
+    try {
+        set r [prawn::stagelayout::cellSignoff $design logic [file join $dir fault clearance logic]]
+    } finally {
+        rename prawn::stagelayout::stageGenerator {}
+        rename keepGen prawn::stagelayout::stageGenerator
+    }
+    list [expr {$planted ne $text}] [dict get $r pass] [dict get $r lvs match] [dict keys [dict get $r drc rules]]
+} -result {1 0 1 M3.b}
 
 cleanupTests

@@ -755,6 +755,12 @@ proc prawn::datasheet::stageSection {st} {
     lappend L "| supply shield (present, on vss, guarding) | [apply $ok [dict get $r shield pass]] | [llength [dict get $r shield shields]] pieces |"
     set c [dict get $r capring]
     lappend L "| the capacitor array's dummy ring | [apply $ok [dict get $c pass]] | [dict get $c units] units: [dict get $c active] active, [dict get $c dummies] dummies |"
+    if {[dict exists $r cells]} {
+        set cs [dict get $r cells]
+        set bad [lmap {cn x} $cs {expr {[dict get $x pass] ? [continue] : $cn}}]
+        lappend L "| each cell alone ([join [dict keys $cs] {, }]): kit DRC, LVS, rings | [expr {[llength $bad] ? "**FAIL** [join $bad {, }]" : "pass"}] |\
+            DRC markers [join [lmap {cn x} $cs {dict get $x drc}] /], LVS [join [lmap {cn x} $cs {expr {[dict get $x lvs] ? "match" : "NO MATCH"}}] /] |"
+    }
     if {[dict exists $r balance]} {
         set b [dict get $r balance]
         lappend L "| the comparators' balance, each cell extracted alone | [apply $ok [dict get $b pass]] |\

@@ -495,6 +495,15 @@ proc prawn::stagelayout::stageSignoff {design dir} {
     set shield [prawn::opamplayout::shieldCheck $gds stage [file join $dir shield]]
     set cap [ringCheck $gds stage [file join $dir capring] [dict get $map cells caparray bbox]]
     set bal [balanceCheck $design [file join $dir balance]]
+    # every generated cell alone too (the op-amp and the array have their
+    # own sign-offs): kit DRC, LVS against its part of the netlist, rings
+    set cells {}
+    foreach c $prawn::stagelayout::signedCells {
+        set r [cellSignoff $design $c [file join $dir cells $c]]
+        dict set cells $c [dict create pass [dict get $r pass] failures [dict get $r failures] \
+            drc [dict get $r drc total] rules [dict get $r drc rules] lvs [dict get $r lvs match] \
+            devices [dict get $r lvs counts] rings [expr {[dict exists $r ring rings] ? [llength [dict get $r ring rings]] : 0}]]
+    }
     # pins: the extracted stage's are the schematic's, by name
     set spins [lsort [string tolower [dict get [prawn::extract::read $cdl stage] pins]]]
     set xpins [lsort [extractedPins [file join $dir lvs] stage]]
@@ -512,17 +521,21 @@ proc prawn::stagelayout::stageSignoff {design dir} {
     if {![dict get $shield pass]} { lappend fail "shield check: [join [dict get $shield problems] {; }]" }
     if {![dict get $cap pass]} { lappend fail "dummy ring: [join [dict get $cap problems] {; }]" }
     if {![dict get $bal pass]} { lappend fail "comparator balance: [join [dict get $bal problems] {; }]" }
+    dict for {c r} $cells {
+        if {![dict get $r pass]} { lappend fail "cell $c alone: [join [dict get $r failures] {; }]" }
+    }
     set cpu {}
     foreach {k runs} {gen {layout magic layout/fix klayout layout/unpin klayout layout/mark klayout} drc {drc klayout} \
             magic {magicdrc magic} lvs {lvs klayout lvs/xref klayout} checks {ring klayout shield klayout capring klayout} \
-            balance {balance/cmph/layout magic balance/cmph/pex kpex balance/cmpl/layout magic balance/cmpl/pex kpex}} {
+            balance {balance/cmph/layout magic balance/cmph/pex kpex balance/cmpl/layout magic balance/cmpl/pex kpex} \
+            cells [concat {*}[lmap c $prawn::stagelayout::signedCells {list cells/$c/layout magic cells/$c/drc klayout cells/$c/lvs klayout cells/$c/ring klayout}]]} {
         set sum 0.0
         foreach {d t} $runs { set sum [expr {$sum + [prawn::opamplayout::cpuOf [file join $dir $d] $t]}] }
         dict set cpu $k [format %.1f $sum]
     }
     dict create pass [expr {![llength $fail]}] failures $fail gen [dict remove $gen map] drc $drc magic $magic \
         disagree $dis lvs $lvs pins [dict create schematic $spins layout $xpins] rppd [dict create layout $xr schematic $nr] \
-        ring $ring guard $guard shield $shield capring $cap balance $bal cpu $cpu design [file normalize $design] map $map
+        ring $ring guard $guard shield $shield capring $cap balance $bal cells $cells cpu $cpu design [file normalize $design] map $map
 }
 
 # The roles of a comparator's nets in its extracted netlist FILE (the
@@ -640,6 +653,8 @@ namespace eval prawn::stagelayout {
     # (the first extraction of the split sub-ADC: 1.74 fF, 48 mV; the
     # in-stage thresholds then sat 7.5 and 19.5 mV out).
     variable balance {xa_xb 0.02 oa_ob 0.04 kick 2e-3}
+    # the stage's own cells signed off alone as well as in the stage
+    variable signedCells {sw topsw cmph cmpl logic decap}
     variable tailSwing 0.5
     # The op-amp's inner nets a stage bench probes by name (the DC start
     # of the CMFB controls, prawn::stage::dut: x1.xoa.NET): labelled in
@@ -742,6 +757,12 @@ proc prawn::stagelayout::stageReport {res {title "stage layout sign-off"}} {
     lappend L "| supply shield (present, on vss, guarding) | [apply $ok [dict get $res shield pass]], [llength [dict get $res shield shields]] pieces | |"
     set r [dict get $res capring]
     lappend L "| the array's dummy ring (capring.py in the stage) | [apply $ok [dict get $r pass]], [dict get $r ring] | [format %.1f [dict get $c checks]] s CPU (three checks) |"
+    if {[dict exists $res cells]} {
+        set cs [dict get $res cells]
+        set bad [lmap {cn r} $cs {expr {[dict get $r pass] ? [continue] : $cn}}]
+        lappend L "| each cell alone (kit DRC full deck, LVS against its part of the netlist, rings): [join [dict keys $cs] {, }] |\
+            [expr {[llength $bad] ? "**FAIL** [join $bad {, }]" : "pass"}], DRC markers [join [lmap {cn r} $cs {dict get $r drc}] /] | [format %.1f [dict get $c cells]] s CPU |"
+    }
     if {[dict exists $res balance]} {
         set b [dict get $res balance]
         set fig [join [lmap {cn f} [dict get $b cells] {format "%s: xa/xb %.1f %%, oa/ob %.1f %%, tail kick %.2f mV" $cn \

@@ -871,6 +871,7 @@ MIM units), 2 rppd.
 | ring check on the whole stage (`ringcheck.py`) | every ring closed, contacted, Metal1 closed, well; every MOS in one; an n ring around NMOS is a band | 35 rings; the sub-ADC in a p+ and an n-well band ring of its own | < 1 s |
 | shield check (`shieldcheck.py`) | the op-amp's 15 and the array's 26 shields carried in (a "between" read inside its block), the spines' strips, every side-bus line's and channel track's vss neighbour | 122 pieces | < 1 s |
 | the array's dummy ring (`capring.py` with the array's box) | | 20 of 20; no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock or PolyRes anywhere in the stage | < 1 s |
+| each generated cell alone (`cellSignoff`: sw, topsw, cmph, cmpl, logic, decap; the op-amp and the array have sign-offs of their own) | kit DRC full deck, kit LVS against the cell's part of the netlist, ring check | 0 markers, match, every cell | about 3 min |
 | the comparators' balance (`balanceCheck`: each comparator cell drawn and extracted alone by klayout-pex; its nodes found by their devices) | integration nodes xa/xb within 2 %, latch nodes oa/ob within 4 %, the tail's coupling to xa and xb differing by at most 2 mV of kick (0.5 V tail swing over the node's capacitance); the reasons beside `prawn::stagelayout::balance` | xa/xb 0.02 %, oa/ob 2.5 %, kick 0.9 mV in both | 30 s |
 | extraction: the probed op-amp nets (`x1.xoa.vbp` ...) and the stage's inner nets labelled on a copy, its LVS again, klayout-pex 2.5D CC with the MIM kept as `cap_cmim` | | `build/extracted/<target>/stage.sp` (the op-amp's extraction in `opamp.sp` of the same folder) | 210 s |
 
@@ -971,6 +972,8 @@ GDS (`gdsedit.py`, inside the cell that holds the fault: `cell NAME`):
 | `fault-5` | — | a dummy of the array's ring removed (the dummy-ring check names its position); the sub-ADC's p+ guard ring cut (the ring check names it open, the guard check finds one ring) |
 | `balance-1` | the comparators' balance in the sign-off: its figures recomputed from the capacitances it read, each within its limit | — |
 | `fault-6` | — | the comparators drawn as before (the tail strapped right only, no mirrored units): the balance check names the tail's kick in both (51 mV) |
+| `cells-1` | every generated cell signed off alone: DRC 0, LVS match | — |
+| `fault-7` | — | the cells' ring clearance cut from 1.0 to 0.1 µm in a copy of the generator: the logic cell alone fails the kit DRC (M3.b) |
 
 ## The whole stage (release 0.2, part 2)
 
