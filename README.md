@@ -945,7 +945,7 @@ seeds of `sgain` on the extracted stage, lines `... stage extracted`):
   stage's CMFB its own fixes (the DC-start hold through 100 kΩ,
   `cmfb1_cc` 200 fF, cascodes at gm/ID 16). On the extracted stage: gain
   error 0.049 % at typical, 0.048 % at ss/bcs/−40C/1.08V, 0.071 % at
-  ff/bcs/125C/1.32V (worst); output common mode 18.6 mV at its worst
+  ff/bcs/125C/1.32V (worst); output common mode 18.7 mV at its worst
   corner (25 mV limit; 30 mV before).
 
 Every row now holds on the extracted stage at the short form's corners
@@ -1095,7 +1095,7 @@ Two findings from the benches changed the design:
 full form, 16 corners; the op-amp's benches also on its extracted
 netlist, the stage's on the extracted stage; 10 seeds of Monte Carlo, 4
 for the spur, 3 on the extracted stage) reads, on the committed design
-(2026-12-17, 13 min 56 s on a shared 8-core machine), each row's
+(2026-12-17 at commit 127917d, 22 min 14 s on an 8-core machine shared with a full-form check), each row's
 least-margin line, the brief's figure beside the limit in force (a row
 with a design reserve shows its reserve line, against the reserve):
 
@@ -1107,17 +1107,17 @@ with a design reserve shows its reserve line, against the reserve):
 | gbw | ss/wcs/125C/1.08V reserve | 165.9 MHz | >=165 MHz | 150 MHz | 0.885 MHz | 17 of 17 |
 | settling | sf/wcs/125C/1.32V reserve | 0.05074 LSB | <=0.4 LSB | 0.5 LSB | 0.3493 LSB | 21 of 21 |
 | gain_error | ff/bcs/125C/1.08V reserve | 0.07938 % | <=0.08 % | 0.1 % | 0.000625 % | 16 of 16 |
-| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | 0.02882 % | <=0.05 % | - | 0.02118 % | 3 of 3 |
+| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | 0.02811 % | <=0.05 % | - | 0.02189 % | 3 of 3 |
 | psrr_dc | ff/bcs/125C/1.32V extracted | 78.13 dB | >=50 dB | 50 dB | 28.13 dB | 17 of 17 |
 | psrr_10m | tt/typ/125C/1.08V extracted | 64.08 dB | >=30 dB | 30 dB | 34.08 dB | 17 of 17 |
 | current | ff/wcs/125C/1.32V reserve | 568.7 uA | <=570 uA | 600 uA | 1.337 uA | 11 of 11 |
-| comp_offset | tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) extracted | 12.44 mV | <=20 mV | 20 mV | 7.558 mV | 8 of 8 |
+| comp_offset | tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) extracted | 12.5 mV | <=20 mV | 20 mV | 7.498 mV | 8 of 8 |
 | slew_rate | ss/typ/125C/1.08V extracted | 91.86 V/us | >=70 V/us | - | 21.86 V/us | 10 of 10 |
 | output_swing | ff/typ/125C/1.08V extracted | 1.211 Vpp | >=1 Vpp | - | 0.2111 Vpp | 16 of 16 |
-| cm_output | ss/bcs/-40C/1.08V stage | 18.6 mV | <=25 mV | - | 6.396 mV | 18 of 18 |
+| cm_output | ff/bcs/125C/1.32V stage extracted | 18.67 mV | <=25 mV | - | 6.332 mV | 18 of 18 |
 | kickback | tt/typ/27C/1.20V extracted | 0.0085 mV | <=0.24 mV | - | 0.2315 mV | 4 of 4 |
-| sndr | ff/wcs/125C/1.08V extracted | 76.66 dB | >=62 dB | - | 14.66 dB | 4 of 4 |
-| spur | fs/bcs/-40C/1.32V extracted | -105.5 dBFS | <=-70 dBFS | - | 35.46 dBFS | 5 of 5 |
+| sndr | ff/wcs/125C/1.08V extracted | 76.65 dB | >=62 dB | - | 14.65 dB | 4 of 4 |
+| spur | fs/bcs/-40C/1.32V extracted | -105.5 dBFS | <=-70 dBFS | - | 35.48 dBFS | 5 of 5 |
 
 The two failing lines are the ones `spec/unmet.md` names (UNMET): the
 noise and DC-gain reserves at ff/bcs/125C, both inside their limits.
@@ -1128,7 +1128,7 @@ marked `stage` come from the whole stage with its real switches,
 extracted stage, `mcN` over N seeds. The comparator row's lines: the
 comparator bench's nominal offset 0.2 mV (the ramp's resolution), the
 in-stage thresholds 7.5 mV from ±Vref/4 (schematic and extracted alike),
-σ = 9.2 mV over 20 offsets (two comparators × 10 seeds) and 12.4 mV over
+σ = 9.2 mV over 20 offsets (two comparators × 10 seeds) and 12.5 mV over
 the extracted stage's 6, the largest |offset| within the ±125 mV
 redundancy. Beside the table the check prints, from the typical
 corner:
@@ -1138,7 +1138,7 @@ power at tt/typ/27C/1.20V: stage 0.587 mW (op-amp, CMFB, bias, comparators, logi
 projected converter: SNDR 60.7 dB (stage distortion + thermal noise + 10-bit quantization), ENOB 9.79, power 1.29 mW (back end 1.2x the stage), FOM = P/(fs 2^ENOB) = 72.8 fJ/conversion-step
 ```
 
-SFDR is 78.7 dB at ff/wcs/125C/1.08V and 85.6 dB at typical, and the
+SFDR is 78.7 dB at ff/wcs/125C/1.08V and 85.5 dB at typical, and the
 disturbance the comparators leave on their input node 6–7 mV (gone long
 before the next sampling phase). The FFT's SNDR (76–84 dB) is the stage's
 distortion and settling in a noise-free transient; with the noise row's
