@@ -525,10 +525,11 @@ proc prawn::stagelayout::stageSignoff {design dir} {
         if {![dict get $r pass]} { lappend fail "cell $c alone: [join [dict get $r failures] {; }]" }
     }
     set cpu {}
-    foreach {k runs} {gen {layout magic layout/fix klayout layout/unpin klayout layout/mark klayout} drc {drc klayout} \
+    set cellRuns [concat {*}[lmap c $prawn::stagelayout::signedCells {list cells/$c/layout magic cells/$c/drc klayout cells/$c/lvs klayout cells/$c/ring klayout}]]
+    foreach {k runs} [list gen {layout magic layout/fix klayout layout/unpin klayout layout/mark klayout} drc {drc klayout} \
             magic {magicdrc magic} lvs {lvs klayout lvs/xref klayout} checks {ring klayout shield klayout capring klayout} \
             balance {balance/cmph/layout magic balance/cmph/pex kpex balance/cmpl/layout magic balance/cmpl/pex kpex} \
-            cells [concat {*}[lmap c $prawn::stagelayout::signedCells {list cells/$c/layout magic cells/$c/drc klayout cells/$c/lvs klayout cells/$c/ring klayout}]]} {
+            cells $cellRuns] {
         set sum 0.0
         foreach {d t} $runs { set sum [expr {$sum + [prawn::opamplayout::cpuOf [file join $dir $d] $t]}] }
         dict set cpu $k [format %.1f $sum]
