@@ -102,7 +102,7 @@ test cli-check-1 {prawn check: unknown form, option or corner is one line, exit 
         lappend r [run check [file join $::prawnroot targets adc10b20m.tcl] {*}$args]
     }
     lappend r [file exists [file join $tmpbuild check]]
-} -result {{1 {prawn: unknown check form 'medium' (short or full)}} {1 {prawn: unknown option '-fast' (-form, -design, -corners, -benches, -seeds or -extracted)}} {1 {prawn: unknown MOS corner 'zz' (known: tt, ff, ss, sf, fs)}} {1 {prawn: unknown bench 'fft2' (known: ac, settle, flip, sgain, fft, spur, kick, compoff)}} {1 {prawn: bad seed count '-3'}} 0}
+} -result {{1 {prawn: unknown check form 'medium' (short or full)}} {1 {prawn: unknown option '-fast' (-form, -design, -corners, -benches, -seeds or -extracted)}} {1 {prawn: unknown MOS corner 'zz' (known: tt, ff, ss, sf, fs)}} {1 {prawn: unknown bench 'fft2' (known: ac, settle, flip, sgain, fft, spur, kick, compoff, cth)}} {1 {prawn: bad seed count '-3'}} 0}
 
 test cli-design-1 {prawn design writes the sized netlists with every parameter the topologies use} -body {
     set dir [file join $tmpbuild dsn]

@@ -104,12 +104,21 @@ test worst-feature-1 {supply current: full-scale transitions every period draw m
     list [expr {$full > $rest}]
 } -result 1
 
-test worst-fault-3 {gain error: without the top-plate dummies the residue remembers the previous one, and only the sequences with a full-scale residue before see it} -body {
+test worst-fault-3 {gain error: without the top-plate dummies and with a wide top switch the residue remembers the previous one, and only the sequences with a full-scale residue before see it} -body {
     # the top switch's channel charge moves the op-amp's input common mode
     # at each amplify phase by an amount that depends on the previous
-    # residue (measured -1.7e-4 of it): the held and easy sequences have
-    # (almost) no previous residue to remember, the extremes do
-    set nodummy [planted nodummy stage.sp {{^xtd[pn] .*$} {}}]
+    # residue: the held and easy sequences have (almost) no previous
+    # residue to remember, the extremes do. The design's narrow top switch
+    # (top_tau_ratio 2) leaves too little charge for the memory to show
+    # even without the dummies (measured at typical: worst 0.0428 % against
+    # easy 0.0419 %); at twice its width 0.0725 against 0.0563 %, at four
+    # times 0.0784 against 0.0584 %: the plant removes the dummies and
+    # widens the switch four times
+    set sp [fileutil::cat [file join $::design stage.sp]]
+    regexp -line {^\.param w_st=([0-9.]+)u$} $sp -> wst
+    regexp -line {^\.param ng_st=([0-9]+)$} $sp -> ngst
+    set nodummy [planted nodummy stage.sp [list {^xtd[pn] .*$} {} \
+        {^\.param w_st=.*$} [format ".param w_st=%.2fu" [expr {4*$wst}]] {^\.param ng_st=.*$} ".param ng_st=[expr {4*$ngst}]"]]
     set worst [stageSeq worst $nodummy {hp {g} g hm {-g} -g pp {fs} g mm {-fs} -g}]
     set easy [stageSeq easy $nodummy {hp {0} g hm {0} -g}]
     list [expr {[dict get $worst gain_error_worst] > [dict get $easy gain_error_worst] + 1e-4}]
