@@ -7,9 +7,11 @@ package require json
 set rows [prawn::spec::load [prawn::spec::default]]
 
 test unmet-read-1 {the committed list reads, every entry names a spec row or a view} -body {
-    set u [prawn::spec::unmet]
-    list [expr {[llength $u] > 0}] [lsort -unique [lmap e $u {dict get $e stands}]]
-} -result {1 {fails {not made} {not measured}}}
+    # every entry stands as one of the three words the list allows (which
+    # of them occur changes as rows are met; an empty list reads too): the
+    # entries that do not
+    lmap e [prawn::spec::unmet] {expr {[dict get $e stands] in {fails {not measured} {not made}} ? [continue] : $e}}
+} -result {}
 
 test unmet-true-1 {the list is true both ways against the short check of the committed design} -body {
     lassign [shortCheck] rc out json
