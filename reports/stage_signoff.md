@@ -2,21 +2,22 @@
 
 Design: `adc10b20m/stage.sp` (with mdac.sp, opamp.sp); layout `stage` drawn by `blocks/stage/layout.tcl` (Magic: the op-amp's and the capacitor array's own generators, the blockgen cells sw, topsw, cmph, cmpl, logic, the decoupling cell, the channels and side bus between them).
 
-Run 2026-12-17 07:35 UTC at commit d02e736 + uncommitted changes; the whole run 552 s wall.
+Run 2026-12-17 10:30 UTC at commit 34ea0a7 + uncommitted changes; the whole run 2652 s wall.
 
 | check | result | wall time, CPU |
 |---|---|---|
-| generation (Magic, rppd repair, cells' pins to metal, markers) | done | 18.2 s, 18.2 s |
-| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 61.4 s, 60.8 s |
-| Magic drc(full), flattened GDS (second opinion) | 368 markers | 47.8 s, 47.7 s |
-| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | 8.8 s, 9.2 s |
+| generation (Magic, rppd repair, cells' pins to metal, markers) | done | 207.1 s, 34.9 s |
+| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 643.0 s, 104.9 s |
+| Magic drc(full), flattened GDS (second opinion) | 368 markers | 391.8 s, 71.3 s |
+| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | 159.3 s, 21.8 s |
 | pins of the extracted stage against the schematic's | pass, 26 pins | |
 | rppd in the extracted netlist | 2 (schematic 2) | |
 | guard rings (closed, contacts, Metal1, well; every MOS in one) | pass, 35 rings | |
 | the sub-ADC's own rings between it and the analog core | pass, nband and p | |
 | supply shield (present, on vss, guarding) | pass, 122 pieces | |
-| the array's dummy ring (capring.py in the stage) | pass, positions 20 held 20 | 2.0 s CPU (three checks) |
-| the comparators' balance (each cell extracted alone: twin nodes' capacitance, the tail's kick) | pass, cmph: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV; cmpl: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV | 41.7 s CPU |
+| the array's dummy ring (capring.py in the stage) | pass, positions 20 held 20 | 2.8 s CPU (three checks) |
+| each cell alone (kit DRC full deck, LVS against its part of the netlist, rings): sw, topsw, cmph, cmpl, logic, decap | pass, DRC markers 0/0/0/0/0/0 | 325.5 s CPU |
+| the comparators' balance (each cell extracted alone: twin nodes' capacitance, the tail's kick) | pass, cmph: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV; cmpl: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV | 78.7 s CPU |
 
 Verdict: **PASS**
 
@@ -38,4 +39,4 @@ Where Magic's DRC disagrees with the kit deck:
 
 ## Extraction
 
-klayout-pex 0.6.12 2.5D, mode CC, the MIM kept as cap_cmim, on the layout with the op-amp's 5 probed nets labelled; design folder `build/extracted/adc10b20m` (its stage.sp holds the extracted stage, its opamp.sp the extracted op-amp): 1382 MOS fingers merged into 312 devices, 1331 capacitors; 362 s (362 s CPU).
+klayout-pex 0.6.12 2.5D, mode CC, the MIM kept as cap_cmim, on the layout with the op-amp's 5 probed nets labelled; design folder `build/extracted/adc10b20m` (its stage.sp holds the extracted stage, its opamp.sp the extracted op-amp): 1382 MOS fingers merged into 312 devices, 1331 capacitors; 809 s (745 s CPU).
