@@ -74,11 +74,23 @@ suite gave. The suite's last lines are a time table: each test file's
 wall-clock time and the CPU seconds of its tool runs (every ngspice,
 Magic, KLayout or OpenVAF run goes through `prawn::sim`, which keeps its
 CPU time with `/usr/bin/time`), so a landing that slows the suite shows
-where. On a clean clone pinned to 2 cores (`taskset -c 0,1 bash
-.ci/run`), measured on 2026-12-17 (05:39 UTC, at commit 4e9cd3f, with
-another engineer's full-form check running on the machine's other cores
-throughout), the suite of 247 tests took **34 min 44 s** (3891 CPU seconds
-in 389 tool runs):
+where. The project's CI ran the suite of 254 tests at commit dcd6071
+(2026-12-17) in **23 min 21 s** (1401 s wall, 5706 CPU seconds in 439
+tool runs): inside the 25 min this project aims at. Three tests failed
+there, each mended since: `cli-check-1` expected the list of benches
+without `cth`; `worst-fault-3`'s plant (the top-plate dummies removed) no
+longer showed once the top switch was narrowed to 24 um, so it now
+widens the switch four times as well; `unmet-read-1` expected all three
+'stands' words in the list, which now holds only 'fails' rows. The
+slowest files there: `stagelayout.test` 3.3 min, `opamp_layout.test` 3.2
+min, `stage.test` 2.8 min, `worst.test` 2.1 min, `signoff.test` 1.4 min;
+the shared sign-off and short check ran in the background throughout.
+
+An earlier measurement on a clean clone pinned to 2 cores of this
+machine (`taskset -c 0,1 bash .ci/run`, 2026-12-17 05:39 UTC, commit
+4e9cd3f, with another engineer's full-form check running on the other
+cores throughout): 247 tests in 34 min 44 s (3891 CPU seconds in 389
+tool runs):
 
 | step | wall | CPU |
 |---|---|---|
@@ -90,18 +102,13 @@ in 389 tool runs):
 | `views.test`, `signoff.test`, `caparray.test`, `datasheet.test` | 1.4, 1.0, 0.8, 0.7 min | 47, 56, 49, 50 s |
 | the rest | under 40 s each | |
 
-Four tests failed in that run (three of `stagelayout.test` and
-`stage-fault-5`), each mended after it (the new tests' expectations of
-the mirrored array's lattice, the unit capacitors' names, the committed
-LEF; the reserve line's label). Since that commit the in-stage threshold
-bench (`cth`) adds five runs to the shared check (typical on the
-schematic and the extracted stage, three seeds of the extracted stage:
-about 450 CPU s), so the suite is expected near 40 minutes on two idle
-cores: inside the 60 min limit, over the 25 min this project aims at.
-The whole stage's sign-off and extraction cost 510 CPU s of that, its
-benches on the extracted stage about 1700 s; the next saving is the
-stage's Monte Carlo in the short form (10 seeds of sgain and compoff on
-the schematic beside 3 on the extracted stage).
+Since then the in-stage threshold bench (`cth`, five runs in the shared
+check) and the per-cell sign-off (about 330 CPU s) were added. The whole
+stage's sign-off costs about 640 CPU s (`reports/stage_signoff.md`), its
+extraction 360 to 750 CPU s (kpex; the larger on a loaded machine), its
+benches on the extracted stage about 1700 s; the next saving is the stage's Monte Carlo
+in the short form (10 seeds of sgain and compoff on the schematic beside
+3 on the extracted stage).
 
 What took the time out:
 
