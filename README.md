@@ -1166,8 +1166,28 @@ found what the short form could not: the whole stage's gain error is over
 flip-around line holds there; and the stage's output common mode is over
 25 mV at ff/bcs/125 °C at both supplies. The short form runs each
 row's worst corner from this run; both findings are mended since (the
-top-plate switch's width and the CMFB's fixes, above), and the full form
-runs again on the mended design.
+top-plate switch's width and the CMFB's fixes, above).
+
+A full form on the mended design (commit dcd6071, 2026-12-17, 5 jobs on
+a machine shared with a CI run) was cut off after the stage's sgain (all
+33 corners and 30 seeds), spur and cth runs, since the FFT runs (about
+850 s each there) put its end past the session; `reports/worst_corners.tsv`
+is therefore still the one of bb6558b. What it measured: the whole
+stage's gain error holds the 0.1 % limit at every corner and seed, but
+its worst corner moved from ss/bcs/−40C/1.08V (0.038 % now) to
+ff/bcs/125C/1.08V (**0.0859 %**; fs/bcs/125C/1.08V 0.0831 %, worst seed
+0.091 %), where the short form does not run the stage. Run there by hand
+(`prawn check -corners ... -benches sgain -extracted`), the extracted
+stage reads **0.0953 %** (fs/bcs/125C/1.08V 0.0925 %): inside the limit
+by 0.005 %, and over the 0.08 % reserve like the schematic's line. The
+next full form's file puts the short form's stage gain error at that
+corner, and `spec/unmet.md` will then name the gain-error reserve beside
+the DC gain's. Both have the same cause, the op-amp's finite gain at the
+hot, fast, low-supply corners: the gain-boosted op-amp of
+`reports/dcgain_study.md` halves the op-amp's own gain error there
+(0.079 % to 0.043 %). The stage's settling over those 33 corners is at
+most 0.038 LSB, its output common mode at most 21.0 mV (21.9 mV over the
+seeds).
 
 ### Planted faults of the stage (`tests/stage.test`)
 
