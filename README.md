@@ -1102,7 +1102,7 @@ Two findings from the benches changed the design:
 full form, 16 corners; the op-amp's benches also on its extracted
 netlist, the stage's on the extracted stage; 10 seeds of Monte Carlo, 4
 for the spur, 3 on the extracted stage) reads, on the committed design
-(2026-12-17 at commit 127917d, 22 min 14 s on an 8-core machine shared with a full-form check), each row's
+(2026-12-17 at commit 127917d, 22 min 14 s on an 8-core machine shared with a full-form check; again at 0c0ad0e, 18 min 24 s with 6 jobs beside a CI run: the same figures), each row's
 least-margin line, the brief's figure beside the limit in force (a row
 with a design reserve shows its reserve line, against the reserve):
 
