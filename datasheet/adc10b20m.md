@@ -1,8 +1,8 @@
 # Datasheet: adc10b20m, first stage of a pipelined ADC on IHP SG13G2
 
-Written by `prawn datasheet` from one run of the checker: `check.json` of a short-form check (16 nominal corners, Monte Carlo 10 seeds for the op-amp's benches and 10 for the stage's; 298 s), the op-amp's sign-off, and the design folder that check measured. Every figure is the one that check measured: `prawn datasheet` reads its tables back and compares them with `check.json` before it writes this file (41 s to write).
+Written by `prawn datasheet` from one run of the checker: `check.json` of a short-form check (16 nominal corners, Monte Carlo 10 seeds for the op-amp's benches and 10 for the stage's; 1104 s), the sign-off of the op-amp and of the whole stage, and the design folder that check measured. Every figure is the one that check measured: `prawn datasheet` reads its tables back and compares them with `check.json` before it writes this file (57 s to write).
 
-Check: `build/check/adc10b20m/check.json`; sign-off: `build/signoff/adc10b20m`; written 2026-12-17 01:55 UTC at commit a5ad9fc.
+Check: `build/check/adc10b20m/check.json`; sign-off: `build/signoff/adc10b20m`; written 2026-12-17 12:55 UTC at commit 870c74f.
 
 ## Target
 
@@ -19,7 +19,7 @@ Check: `build/check/adc10b20m/check.json`; sign-off: `build/signoff/adc10b20m`; 
 | tmin_c | -40 |
 | tmax_c | 125 |
 
-193 figures: 187 pass, 6 fail that `spec/unmet.md` names (UNMET), 0 fail that it does not name (FAIL).
+218 figures: 216 pass, 2 fail that `spec/unmet.md` names (UNMET), 0 fail that it does not name (FAIL).
 
 ## Topology
 
@@ -36,9 +36,9 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 
 | block | parameters |
 |---|---|
-| MDAC capacitors (mdac.sp) | cs_s=20.35, cf_s=20.35, cl_s=20.35, cs=6.247e-13, cf=6.247e-13, cx=2e-14 |
-| subckt opamp | w_in=80.00u, ng_in=40, l_in=0.50u, w_nc=108.00u, ng_nc=54, l_nc=0.70u, w_ld=100.00u, ng_ld=50, l_ld=2.00u, w_t=200.00u, ng_t=100, l_t=2.00u, w_out=132.00u, ng_out=66, l_out=0.30u, w_o2=132.00u, ng_o2=66, l_o2=0.50u, w_oc=104.00u, ng_oc=52, l_oc=0.30u, w_b0=14.00u, ng_b0=7, l_b0=2.00u, w_bh=6.00u, ng_bh=3, l_bh=2.00u, w_b1c=4.00u, ng_b1c=2, l_b1c=0.50u, w_b3c=6.00u, ng_b3c=3, l_b3c=0.70u, w_b9=4.00u, ng_b9=2, l_b9=0.50u, w_b2=6.00u, ng_b2=3, l_b2=2.00u, w_b4=4.00u, ng_b4=2, l_b4=0.30u, w_b11=4.00u, ng_b11=2, l_b11=0.50u, w_b11c=4.00u, ng_b11c=2, l_b11c=0.30u, w_b13=0.31u, ng_b13=1, l_b13=1.00u, w_b8=0.68u, ng_b8=1, l_b8=1.00u, ccm2_s=14.88, csm2_s=14.09, ccm1_s=8.89, csm1_s=14.09, w_cms=3.50u, w_cmsp=7.00u, cc_s=24.69, rz_w=1.00u, rz_l=5.57u |
-| subckt stage | cdu_s=20.00, m_dd=11, m_dt=2, w_si=28.00u, ng_si=14, w_sip=56.00u, ng_sip=14, w_st=48.00u, ng_st=24, cbs_s=15.81, cbf_s=15.81, cbt_s=20.30, w_b=2.00u, w_ci=4.00u, ng_ci=2, l_ci=0.50u, w_ct=8.00u, ng_ct=4, w_cn=2.00u, w_cp=2.00u, w_cr=1.00u |
+| MDAC capacitors (mdac.sp) | cs_s=20.35, cf_s=20.35, cl_s=20.35, csu_s=10.15, cfu_s=10.15, cs=6.247e-13, cf=6.247e-13, cx=2e-14 |
+| subckt opamp | w_in=80.00u, ng_in=40, l_in=0.50u, w_nc=84.00u, ng_nc=42, l_nc=0.70u, w_ld=100.00u, ng_ld=50, l_ld=2.00u, w_t=200.00u, ng_t=100, l_t=2.00u, w_out=132.00u, ng_out=66, l_out=0.30u, w_o2=132.00u, ng_o2=66, l_o2=0.50u, w_oc=84.00u, ng_oc=42, l_oc=0.30u, w_b0=14.00u, ng_b0=7, l_b0=2.00u, w_bh=6.00u, ng_bh=3, l_bh=2.00u, w_b1c=4.00u, ng_b1c=2, l_b1c=0.50u, w_b3c=6.00u, ng_b3c=3, l_b3c=0.70u, w_b9=4.00u, ng_b9=2, l_b9=0.50u, w_b2=6.00u, ng_b2=3, l_b2=2.00u, w_b4=4.00u, ng_b4=2, l_b4=0.30u, w_b11=4.00u, ng_b11=2, l_b11=0.50u, w_b11c=2.00u, ng_b11c=1, l_b11c=0.30u, w_b13=0.31u, ng_b13=1, l_b13=1.00u, w_b8=0.68u, ng_b8=1, l_b8=1.00u, ccm2_s=14.88, csm2_s=14.09, ccm1_s=11.49, csm1_s=14.09, w_cms=3.50u, w_cmsp=7.00u, cc_s=24.69, rz_w=1.00u, rz_l=5.57u |
+| subckt stage | cdu_s=20.00, m_dd=11, m_dt=2, w_si=28.00u, ng_si=14, w_sip=56.00u, ng_sip=14, w_st=24.00u, ng_st=12, cbs_s=18.88, cbf_s=18.88, cbt_s=18.00, w_b=2.00u, w_ci=4.00u, ng_ci=2, l_ci=0.50u, w_ct=8.00u, ng_ct=4, w_cn=2.00u, w_cp=2.00u, w_cr=1.00u |
 
 #### Op-amp (subckt `opamp`, 73 kit devices, the two CMFB cells flattened)
 
@@ -58,27 +58,27 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 | xb14 | sg13_lv_pmos | vbn3 vbp vdd vdd | 6 | 2 | 3 | 1 |  |
 | xb13 | sg13_lv_nmos | vbn3 vbn3 vss vss | 0.31 | 1 | 1 | 1 |  |
 | xb10 | sg13_lv_pmos | vbn2 vref1 vdd vdd | 4 | 0.3 | 2 | 1 |  |
-| xb11c | sg13_lv_nmos | vbn2 vbn3 s11 vss | 4 | 0.3 | 2 | 1 |  |
+| xb11c | sg13_lv_nmos | vbn2 vbn3 s11 vss | 2 | 0.3 | 1 | 1 |  |
 | xb11 | sg13_lv_nmos | s11 vbn2 vss vss | 4 | 0.5 | 2 | 1 |  |
 | xt | sg13_lv_nmos | tail ibias vss vss | 200 | 2 | 100 | 1 |  |
 | x1a | sg13_lv_nmos | d1a inp tail vss | 80 | 0.5 | 40 | 1 |  |
 | x1b | sg13_lv_nmos | d1b inn tail vss | 80 | 0.5 | 40 | 1 |  |
-| x3a | sg13_lv_nmos | o1a vbnc d1a vss | 108 | 0.7 | 54 | 1 |  |
-| x3b | sg13_lv_nmos | o1b vbnc d1b vss | 108 | 0.7 | 54 | 1 |  |
+| x3a | sg13_lv_nmos | o1a vbnc d1a vss | 84 | 0.7 | 42 | 1 |  |
+| x3b | sg13_lv_nmos | o1b vbnc d1b vss | 84 | 0.7 | 42 | 1 |  |
 | x7a | sg13_lv_pmos | o1a cm1 vdd vdd | 100 | 2 | 50 | 1 |  |
 | x7b | sg13_lv_pmos | o1b cm1 vdd vdd | 100 | 2 | 50 | 1 |  |
 | x9a | sg13_lv_pmos | outp o1a vdd vdd | 132 | 0.3 | 66 | 1 |  |
 | x9b | sg13_lv_pmos | outn o1b vdd vdd | 132 | 0.3 | 66 | 1 |  |
-| x13a | sg13_lv_nmos | outp vbn3 s13a vss | 104 | 0.3 | 52 | 1 |  |
-| x13b | sg13_lv_nmos | outn vbn3 s13b vss | 104 | 0.3 | 52 | 1 |  |
+| x13a | sg13_lv_nmos | outp vbn3 s13a vss | 84 | 0.3 | 42 | 1 |  |
+| x13b | sg13_lv_nmos | outn vbn3 s13b vss | 84 | 0.3 | 42 | 1 |  |
 | x11a | sg13_lv_nmos | s13a cm2 vss vss | 132 | 0.5 | 66 | 1 |  |
 | x11b | sg13_lv_nmos | s13b cm2 vss vss | 132 | 0.5 | 66 | 1 |  |
 | xrza | rppd | o1a za vss | 1 | 5.57 | - | 1 |  |
 | xrzb | rppd | o1b zb vss | 1 | 5.57 | - | 1 |  |
 | xcca | cap_cmim | za outp | 24.69 | 24.69 | - | 1 |  |
 | xccb | cap_cmim | zb outn | 24.69 | 24.69 | - | 1 |  |
-| xcm1.xcca | cap_cmim | o1a cm1 | 8.89 | 8.89 | - | 1 |  |
-| xcm1.xccb | cap_cmim | o1b cm1 | 8.89 | 8.89 | - | 1 |  |
+| xcm1.xcca | cap_cmim | o1a cm1 | 11.49 | 11.49 | - | 1 |  |
+| xcm1.xccb | cap_cmim | o1b cm1 | 11.49 | 11.49 | - | 1 |  |
 | xcm1.xcsa | cap_cmim | xcm1.ta xcm1.ba | 14.09 | 14.09 | - | 1 |  |
 | xcm1.xcsb | cap_cmim | xcm1.tb xcm1.bb | 14.09 | 14.09 | - | 1 |  |
 | xcm1.xs1an | sg13_lv_nmos | xcm1.ta p2 vref1 vss | 3.5 | 0.13 | 1 | 1 |  |
@@ -118,7 +118,7 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 | xcm2.xs4bn | sg13_lv_nmos | xcm2.bb p1 cm2 vss | 3.5 | 0.13 | 1 | 1 |  |
 | xcm2.xs4bp | sg13_lv_pmos | xcm2.bb p1b cm2 vdd | 7 | 0.13 | 1 | 1 |  |
 
-#### Stage around the op-amp (subckt `stage` without its op-amp instance `xoa`: 151 kit devices)
+#### Stage around the op-amp (subckt `stage` without its op-amp instance `xoa`: 163 kit devices)
 
 | device | type | terminals | W (um) | L (um) | ng | m | other |
 |---|---|---|---|---|---|---|---|
@@ -180,11 +180,23 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 | xam.xn.xpc | sg13_lv_pmos | smb vdd vdd vdd | 1 | 0.13 | 1 | 1 |  |
 | xam.xi.xn | sg13_lv_nmos | sm smb vss vss | 1 | 0.13 | 1 | 1 |  |
 | xam.xi.xp | sg13_lv_pmos | sm smb vdd vdd | 2 | 0.13 | 1 | 1 |  |
-| xcsp | cap_cmim | tn bsp | 20.35 | 20.35 | - | 1 |  |
-| xcfp | cap_cmim | tn bfp | 20.35 | 20.35 | - | 1 |  |
-| xcsn | cap_cmim | tp bsn | 20.35 | 20.35 | - | 1 |  |
-| xcfn | cap_cmim | tp bfn | 20.35 | 20.35 | - | 1 |  |
-| xbt.xcb | cap_cmim | xbt.cbp xbt.cbn | 20.3 | 20.3 | - | 1 |  |
+| xcsp_1 | cap_cmim | tn bsp | 10.15 | 10.15 | - | 1 |  |
+| xcsp_2 | cap_cmim | tn bsp | 10.15 | 10.15 | - | 1 |  |
+| xcsp_3 | cap_cmim | tn bsp | 10.15 | 10.15 | - | 1 |  |
+| xcsp_4 | cap_cmim | tn bsp | 10.15 | 10.15 | - | 1 |  |
+| xcfp_1 | cap_cmim | tn bfp | 10.15 | 10.15 | - | 1 |  |
+| xcfp_2 | cap_cmim | tn bfp | 10.15 | 10.15 | - | 1 |  |
+| xcfp_3 | cap_cmim | tn bfp | 10.15 | 10.15 | - | 1 |  |
+| xcfp_4 | cap_cmim | tn bfp | 10.15 | 10.15 | - | 1 |  |
+| xcsn_1 | cap_cmim | tp bsn | 10.15 | 10.15 | - | 1 |  |
+| xcsn_2 | cap_cmim | tp bsn | 10.15 | 10.15 | - | 1 |  |
+| xcsn_3 | cap_cmim | tp bsn | 10.15 | 10.15 | - | 1 |  |
+| xcsn_4 | cap_cmim | tp bsn | 10.15 | 10.15 | - | 1 |  |
+| xcfn_1 | cap_cmim | tp bfn | 10.15 | 10.15 | - | 1 |  |
+| xcfn_2 | cap_cmim | tp bfn | 10.15 | 10.15 | - | 1 |  |
+| xcfn_3 | cap_cmim | tp bfn | 10.15 | 10.15 | - | 1 |  |
+| xcfn_4 | cap_cmim | tp bfn | 10.15 | 10.15 | - | 1 |  |
+| xbt.xcb | cap_cmim | xbt.cbp xbt.cbn | 18 | 18 | - | 1 |  |
 | xbt.xm1 | sg13_lv_pmos | xbt.cbp gt vdd xbt.cbp | 2 | 0.13 | 1 | 1 |  |
 | xbt.xm2 | sg13_lv_nmos | xbt.cbn p1eb vss vss | 2 | 0.13 | 1 | 1 |  |
 | xbt.xm7 | sg13_lv_nmos | gt vdd xbt.x7 vss | 2 | 0.13 | 1 | 1 |  |
@@ -193,9 +205,9 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 | xbt.xm6 | sg13_lv_pmos | xbt.ct p1e vdd vdd | 2 | 0.13 | 1 | 1 |  |
 | xbt.xm4 | sg13_lv_pmos | gt xbt.ct xbt.cbp xbt.cbp | 2 | 0.13 | 1 | 1 |  |
 | xbt.xm3 | sg13_lv_nmos | xbt.cbn gt vcmi vss | 2 | 0.13 | 1 | 1 |  |
-| xttp | sg13_lv_nmos | tn gt vcmi vss | 48 | 0.13 | 24 | 1 |  |
-| xttn | sg13_lv_nmos | tp gt vcmi vss | 48 | 0.13 | 24 | 1 |  |
-| xbtd.xcb | cap_cmim | xbtd.cbp xbtd.cbn | 20.3 | 20.3 | - | 1 |  |
+| xttp | sg13_lv_nmos | tn gt vcmi vss | 24 | 0.13 | 12 | 1 |  |
+| xttn | sg13_lv_nmos | tp gt vcmi vss | 24 | 0.13 | 12 | 1 |  |
+| xbtd.xcb | cap_cmim | xbtd.cbp xbtd.cbn | 18 | 18 | - | 1 |  |
 | xbtd.xm1 | sg13_lv_pmos | xbtd.cbp gtd vdd xbtd.cbp | 2 | 0.13 | 1 | 1 |  |
 | xbtd.xm2 | sg13_lv_nmos | xbtd.cbn p1e vss vss | 2 | 0.13 | 1 | 1 |  |
 | xbtd.xm7 | sg13_lv_nmos | gtd vdd xbtd.x7 vss | 2 | 0.13 | 1 | 1 |  |
@@ -204,9 +216,9 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 | xbtd.xm6 | sg13_lv_pmos | xbtd.ct p1eb vdd vdd | 2 | 0.13 | 1 | 1 |  |
 | xbtd.xm4 | sg13_lv_pmos | gtd xbtd.ct xbtd.cbp xbtd.cbp | 2 | 0.13 | 1 | 1 |  |
 | xbtd.xm3 | sg13_lv_nmos | xbtd.cbn gtd vcmi vss | 2 | 0.13 | 1 | 1 |  |
-| xtdp | sg13_lv_nmos | tn gtd tn vss | 24 | 0.13 | 12 | 1 |  |
-| xtdn | sg13_lv_nmos | tp gtd tp vss | 24 | 0.13 | 12 | 1 |  |
-| xbip.xcb | cap_cmim | xbip.cbp xbip.cbn | 15.81 | 15.81 | - | 1 |  |
+| xtdp | sg13_lv_nmos | tn gtd tn vss | 12 | 0.13 | 6 | 1 |  |
+| xtdn | sg13_lv_nmos | tp gtd tp vss | 12 | 0.13 | 6 | 1 |  |
+| xbip.xcb | cap_cmim | xbip.cbp xbip.cbn | 18.88 | 18.88 | - | 1 |  |
 | xbip.xm1 | sg13_lv_pmos | xbip.cbp gip vdd xbip.cbp | 2 | 0.13 | 1 | 1 |  |
 | xbip.xm2 | sg13_lv_nmos | xbip.cbn p1b vss vss | 2 | 0.13 | 1 | 1 |  |
 | xbip.xm7 | sg13_lv_nmos | gip vdd xbip.x7 vss | 2 | 0.13 | 1 | 1 |  |
@@ -217,7 +229,7 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 | xbip.xm3 | sg13_lv_nmos | xbip.cbn gip vip vss | 2 | 0.13 | 1 | 1 |  |
 | xisp | sg13_lv_nmos | vip gip bsp vss | 28 | 0.13 | 14 | 1 |  |
 | xifp | sg13_lv_nmos | vip gip bfp vss | 28 | 0.13 | 14 | 1 |  |
-| xbin.xcb | cap_cmim | xbin.cbp xbin.cbn | 15.81 | 15.81 | - | 1 |  |
+| xbin.xcb | cap_cmim | xbin.cbp xbin.cbn | 18.88 | 18.88 | - | 1 |  |
 | xbin.xm1 | sg13_lv_pmos | xbin.cbp gin vdd xbin.cbp | 2 | 0.13 | 1 | 1 |  |
 | xbin.xm2 | sg13_lv_nmos | xbin.cbn p1b vss vss | 2 | 0.13 | 1 | 1 |  |
 | xbin.xm7 | sg13_lv_nmos | gin vdd xbin.x7 vss | 2 | 0.13 | 1 | 1 |  |
@@ -228,7 +240,7 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 | xbin.xm3 | sg13_lv_nmos | xbin.cbn gin vin vss | 2 | 0.13 | 1 | 1 |  |
 | xisn | sg13_lv_nmos | vin gin bsn vss | 28 | 0.13 | 14 | 1 |  |
 | xifn | sg13_lv_nmos | vin gin bfn vss | 28 | 0.13 | 14 | 1 |  |
-| xbop.xcb | cap_cmim | xbop.cbp xbop.cbn | 15.81 | 15.81 | - | 1 |  |
+| xbop.xcb | cap_cmim | xbop.cbp xbop.cbn | 18.88 | 18.88 | - | 1 |  |
 | xbop.xm1 | sg13_lv_pmos | xbop.cbp gop vdd xbop.cbp | 2 | 0.13 | 1 | 1 |  |
 | xbop.xm2 | sg13_lv_nmos | xbop.cbn p2b vss vss | 2 | 0.13 | 1 | 1 |  |
 | xbop.xm7 | sg13_lv_nmos | gop vdd xbop.x7 vss | 2 | 0.13 | 1 | 1 |  |
@@ -238,7 +250,7 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 | xbop.xm4 | sg13_lv_pmos | gop xbop.ct xbop.cbp xbop.cbp | 2 | 0.13 | 1 | 1 |  |
 | xbop.xm3 | sg13_lv_nmos | xbop.cbn gop outp vss | 2 | 0.13 | 1 | 1 |  |
 | xofp | sg13_lv_nmos | outp gop bfp vss | 28 | 0.13 | 14 | 1 |  |
-| xbon.xcb | cap_cmim | xbon.cbp xbon.cbn | 15.81 | 15.81 | - | 1 |  |
+| xbon.xcb | cap_cmim | xbon.cbp xbon.cbn | 18.88 | 18.88 | - | 1 |  |
 | xbon.xm1 | sg13_lv_pmos | xbon.cbp gon vdd xbon.cbp | 2 | 0.13 | 1 | 1 |  |
 | xbon.xm2 | sg13_lv_nmos | xbon.cbn p2b vss vss | 2 | 0.13 | 1 | 1 |  |
 | xbon.xm7 | sg13_lv_nmos | gon vdd xbon.x7 vss | 2 | 0.13 | 1 | 1 |  |
@@ -256,7 +268,7 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 | xrpn.xp | sg13_lv_pmos | refn spb bsn vdd | 56 | 0.13 | 14 | 1 |  |
 | xrmn.xn | sg13_lv_nmos | refp sm bsn vss | 28 | 0.13 | 14 | 1 |  |
 | xrmn.xp | sg13_lv_pmos | refp smb bsn vdd | 56 | 0.13 | 14 | 1 |  |
-| xb0.xcb | cap_cmim | xb0.cbp xb0.cbn | 15.81 | 15.81 | - | 1 |  |
+| xb0.xcb | cap_cmim | xb0.cbp xb0.cbn | 18.88 | 18.88 | - | 1 |  |
 | xb0.xm1 | sg13_lv_pmos | xb0.cbp g0 vdd xb0.cbp | 2 | 0.13 | 1 | 1 |  |
 | xb0.xm2 | sg13_lv_nmos | xb0.cbn s0b vss vss | 2 | 0.13 | 1 | 1 |  |
 | xb0.xm7 | sg13_lv_nmos | g0 vdd xb0.x7 vss | 2 | 0.13 | 1 | 1 |  |
@@ -276,149 +288,155 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 
 ## Specification table
 
-The brief's figure, the limit in force, the figure measured on the schematic and on the extracted op-amp (`CORNER extracted`: the op-amp's rows on its laid-out netlist) with the margin to the limit (positive: inside), at every corner of the run; `mcN`: over N Monte Carlo seeds, `stage`: the whole stage with its real switches, `reserve`: the line against the design's reserve for layout parasitics. The extracted column is "-" where the check ran no extracted line.
+The brief's figure, the limit in force, the figure measured on the schematic and on the laid-out netlists (`CORNER extracted`: the op-amp's rows on the extracted op-amp; `CORNER stage extracted`: the stage's benches on the extracted stage) with the margin to the limit (positive: inside), at every corner of the run; `mcN`: over N Monte Carlo seeds, `stage`: the whole stage with its real switches, `reserve`: the line against the design's reserve for layout parasitics. The extracted column is "-" where the check ran no extracted line.
 
 ### Each row's worst line
 
 | row | worst corner | brief | limit | unit | measured | margin | result |
 |---|---|---|---|---|---|---|---|
-| noise | ff/bcs/125C/1.32V reserve | 0.2 | <=0.19 | mV | 0.1976 | -0.007583 | UNMET |
-| dc_gain | ff/bcs/125C/1.08V reserve | 66 | >=75 | dB | 72.34 | -2.664 | UNMET |
-| phase_margin | ss/bcs/27C/1.08V reserve | 60 | >=65 | deg | 66.81 | 1.808 | pass |
-| gbw | ss/wcs/125C/1.08V reserve | 150 | >=165 | MHz | 168.5 | 3.518 | pass |
-| settling | sf/wcs/125C/1.32V reserve | 0.5 | <=0.4 | LSB | 0.05842 | 0.3416 | pass |
-| gain_error | ss/bcs/-40C/1.08V stage reserve | 0.1 | <=0.08 | % | 0.1206 | -0.04062 | UNMET |
-| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | - | <=0.05 | % | 0.03172 | 0.01828 | pass |
-| psrr_dc | ss/bcs/27C/1.08V extracted | 50 | >=50 | dB | 76.52 | 26.52 | pass |
-| psrr_10m | ff/bcs/125C/1.08V extracted | 30 | >=30 | dB | 63.88 | 33.88 | pass |
-| current | ff/wcs/125C/1.32V reserve | 600 | <=570 | uA | 573 | -2.969 | UNMET |
-| comp_offset | tt/typ/27C/1.20V/mc10 sigma (2 comparators) | 20 | <=20 | mV | 9.247 | 10.75 | pass |
-| slew_rate | ss/typ/125C/1.08V extracted | - | >=70 | V/us | 95.16 | 25.16 | pass |
-| output_swing | ff/typ/125C/1.08V extracted | - | >=1 | Vpp | 1.159 | 0.1591 | pass |
-| cm_output | ff/bcs/125C/1.32V stage | - | <=25 | mV | 28.06 | -3.056 | UNMET |
-| kickback | ff/bcs/-40C/1.08V | - | <=0.24 | mV | 0.001 | 0.239 | pass |
-| sndr | ff/wcs/125C/1.08V | - | >=62 | dB | 76.12 | 14.12 | pass |
-| spur | tt/typ/27C/1.20V/mc4 worst (seed 2) | - | <=-70 | dBFS | -114.2 | 44.2 | pass |
+| noise | ff/bcs/125C/1.32V reserve | 0.2 | <=0.19 | mV | 0.1974 | -0.007355 | UNMET |
+| dc_gain | ff/bcs/125C/1.08V reserve | 66 | >=75 | dB | 72.36 | -2.639 | UNMET |
+| phase_margin | ss/bcs/27C/1.08V reserve | 60 | >=65 | deg | 65.93 | 0.9288 | pass |
+| gbw | ss/wcs/125C/1.08V reserve | 150 | >=165 | MHz | 165.9 | 0.885 | pass |
+| settling | sf/wcs/125C/1.32V reserve | 0.5 | <=0.4 | LSB | 0.05074 | 0.3493 | pass |
+| gain_error | ff/bcs/125C/1.08V reserve | 0.1 | <=0.08 | % | 0.07938 | 0.000625 | pass |
+| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | - | <=0.05 | % | 0.02811 | 0.02189 | pass |
+| psrr_dc | ff/bcs/125C/1.32V extracted | 50 | >=50 | dB | 78.13 | 28.13 | pass |
+| psrr_10m | tt/typ/125C/1.08V extracted | 30 | >=30 | dB | 64.08 | 34.08 | pass |
+| current | ff/wcs/125C/1.32V reserve | 600 | <=570 | uA | 568.7 | 1.337 | pass |
+| comp_offset | tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) extracted | 20 | <=20 | mV | 12.5 | 7.498 | pass |
+| slew_rate | ss/typ/125C/1.08V extracted | - | >=70 | V/us | 91.86 | 21.86 | pass |
+| output_swing | ff/typ/125C/1.08V extracted | - | >=1 | Vpp | 1.211 | 0.2111 | pass |
+| cm_output | ff/bcs/125C/1.32V stage extracted | - | <=25 | mV | 18.67 | 6.332 | pass |
+| kickback | tt/typ/27C/1.20V extracted | - | <=0.24 | mV | 0.0085 | 0.2315 | pass |
+| sndr | ff/wcs/125C/1.08V extracted | - | >=62 | dB | 76.65 | 14.65 | pass |
+| spur | fs/bcs/-40C/1.32V extracted | - | <=-70 | dBFS | -105.5 | 35.48 | pass |
 
 ### Every line
 
 | row | corner | brief | limit | unit | schematic | margin | extracted | margin (extracted) | result |
 |---|---|---|---|---|---|---|---|---|---|
-| noise | ff/bcs/125C/1.08V | 0.2 | <=0.2 | mV | 0.1959 | 0.004062 | 0.192 | 0.007989 | schematic pass, extracted pass |
-| noise | ff/bcs/125C/1.32V | 0.2 | <=0.2 | mV | 0.1976 | 0.002417 | 0.1934 | 0.006598 | schematic pass, extracted pass |
-| noise | ff/typ/125C/1.08V | 0.2 | <=0.2 | mV | 0.1888 | 0.01119 | 0.1847 | 0.01528 | schematic pass, extracted pass |
-| noise | ss/bcs/27C/1.08V | 0.2 | <=0.2 | mV | 0.1646 | 0.03535 | 0.1622 | 0.03781 | schematic pass, extracted pass |
-| noise | ss/typ/-40C/1.08V | 0.2 | <=0.2 | mV | 0.1433 | 0.05668 | 0.1404 | 0.05961 | schematic pass, extracted pass |
-| noise | ss/wcs/125C/1.08V | 0.2 | <=0.2 | mV | 0.1747 | 0.02531 | 0.1718 | 0.02816 | schematic pass, extracted pass |
-| noise | tt/typ/125C/1.08V | 0.2 | <=0.2 | mV | 0.1837 | 0.01635 | 0.1804 | 0.01956 | schematic pass, extracted pass |
-| noise | tt/typ/27C/1.20V | 0.2 | <=0.2 | mV | 0.1617 | 0.03825 | 0.1586 | 0.04143 | schematic pass, extracted pass |
-| noise | ff/bcs/125C/1.32V reserve | 0.2 | <=0.19 | mV | 0.1976 | -0.007583 | - | - | schematic UNMET |
-| dc_gain | ff/bcs/125C/1.08V | 66 | >=72 | dB | 72.34 | 0.3356 | 72.11 | 0.1116 | schematic pass, extracted pass |
-| dc_gain | ff/bcs/125C/1.32V | 66 | >=72 | dB | 75.66 | 3.663 | 75.46 | 3.459 | schematic pass, extracted pass |
-| dc_gain | ff/typ/125C/1.08V | 66 | >=72 | dB | 72.44 | 0.4378 | 72.23 | 0.2268 | schematic pass, extracted pass |
-| dc_gain | ss/bcs/27C/1.08V | 66 | >=72 | dB | 77.77 | 5.77 | 77.57 | 5.57 | schematic pass, extracted pass |
-| dc_gain | ss/typ/-40C/1.08V | 66 | >=72 | dB | 80.2 | 8.203 | 80.02 | 8.023 | schematic pass, extracted pass |
-| dc_gain | ss/wcs/125C/1.08V | 66 | >=72 | dB | 74.03 | 2.028 | 73.82 | 1.82 | schematic pass, extracted pass |
-| dc_gain | tt/typ/125C/1.08V | 66 | >=72 | dB | 73.3 | 1.302 | 73.09 | 1.087 | schematic pass, extracted pass |
-| dc_gain | tt/typ/27C/1.20V | 66 | >=72 | dB | 79.14 | 7.144 | 78.96 | 6.961 | schematic pass, extracted pass |
-| dc_gain | ff/bcs/125C/1.08V reserve | 66 | >=75 | dB | 72.34 | -2.664 | - | - | schematic UNMET |
-| phase_margin | ff/bcs/125C/1.08V | 60 | >=60 | deg | 72.31 | 12.31 | 67.78 | 7.779 | schematic pass, extracted pass |
-| phase_margin | ff/bcs/125C/1.32V | 60 | >=60 | deg | 73.96 | 13.96 | 69.23 | 9.225 | schematic pass, extracted pass |
-| phase_margin | ff/typ/125C/1.08V | 60 | >=60 | deg | 76.02 | 16.02 | 71.35 | 11.35 | schematic pass, extracted pass |
-| phase_margin | ss/bcs/27C/1.08V | 60 | >=60 | deg | 66.81 | 6.808 | 61.87 | 1.87 | schematic pass, extracted pass |
-| phase_margin | ss/typ/-40C/1.08V | 60 | >=60 | deg | 69.78 | 9.784 | 64.66 | 4.656 | schematic pass, extracted pass |
-| phase_margin | ss/wcs/125C/1.08V | 60 | >=60 | deg | 75.44 | 15.44 | 70.66 | 10.66 | schematic pass, extracted pass |
-| phase_margin | tt/typ/125C/1.08V | 60 | >=60 | deg | 73.52 | 13.52 | 68.81 | 8.814 | schematic pass, extracted pass |
-| phase_margin | tt/typ/27C/1.20V | 60 | >=60 | deg | 72.47 | 12.47 | 67.29 | 7.287 | schematic pass, extracted pass |
-| phase_margin | ss/bcs/27C/1.08V reserve | 60 | >=65 | deg | 66.81 | 1.808 | - | - | schematic pass |
-| gbw | ff/bcs/125C/1.08V | 150 | >=150 | MHz | 208.6 | 58.59 | 191.5 | 41.47 | schematic pass, extracted pass |
-| gbw | ff/bcs/125C/1.32V | 150 | >=150 | MHz | 214 | 64.01 | 196.5 | 46.52 | schematic pass, extracted pass |
-| gbw | ff/typ/125C/1.08V | 150 | >=150 | MHz | 199.1 | 49.08 | 182.9 | 32.85 | schematic pass, extracted pass |
-| gbw | ss/bcs/27C/1.08V | 150 | >=150 | MHz | 235.9 | 85.89 | 214.9 | 64.92 | schematic pass, extracted pass |
-| gbw | ss/typ/-40C/1.08V | 150 | >=150 | MHz | 284.2 | 134.2 | 255.2 | 105.2 | schematic pass, extracted pass |
-| gbw | ss/wcs/125C/1.08V | 150 | >=150 | MHz | 168.5 | 18.52 | 155.6 | 5.615 | schematic pass, extracted pass |
-| gbw | tt/typ/125C/1.08V | 150 | >=150 | MHz | 185.3 | 35.27 | 170.8 | 20.83 | schematic pass, extracted pass |
-| gbw | tt/typ/27C/1.20V | 150 | >=150 | MHz | 246.7 | 96.71 | 223.8 | 73.84 | schematic pass, extracted pass |
-| gbw | ss/wcs/125C/1.08V reserve | 150 | >=165 | MHz | 168.5 | 3.518 | - | - | schematic pass |
-| settling | ff/bcs/125C/1.32V stage | 0.5 | <=0.5 | LSB | 0.001024 | 0.499 | - | - | schematic pass |
-| settling | ff/wcs/125C/1.32V | 0.5 | <=0.5 | LSB | 0.0446 | 0.4554 | 0.02657 | 0.4734 | schematic pass, extracted pass |
-| settling | sf/bcs/-40C/1.32V | 0.5 | <=0.5 | LSB | 0.008653 | 0.4913 | 0.01024 | 0.4898 | schematic pass, extracted pass |
-| settling | sf/wcs/125C/1.32V | 0.5 | <=0.5 | LSB | 0.05842 | 0.4416 | 0.03292 | 0.4671 | schematic pass, extracted pass |
-| settling | sf/wcs/125C/1.32V stage | 0.5 | <=0.5 | LSB | 0.0512 | 0.4488 | - | - | schematic pass |
-| settling | ss/bcs/-40C/1.08V stage | 0.5 | <=0.5 | LSB | 0.005632 | 0.4944 | - | - | schematic pass |
-| settling | ss/typ/125C/1.08V | 0.5 | <=0.5 | LSB | 0.01219 | 0.4878 | 0.01853 | 0.4815 | schematic pass, extracted pass |
-| settling | tt/typ/27C/1.20V | 0.5 | <=0.5 | LSB | 0.006144 | 0.4939 | 0.009677 | 0.4903 | schematic pass, extracted pass |
-| settling | tt/typ/27C/1.20V stage | 0.5 | <=0.5 | LSB | 0.002048 | 0.498 | - | - | schematic pass |
-| settling | tt/typ/27C/1.20V/mc10 stage worst (seed 1) | 0.5 | <=0.5 | LSB | 0.006144 | 0.4939 | - | - | schematic pass |
-| settling | sf/wcs/125C/1.32V reserve | 0.5 | <=0.4 | LSB | 0.05842 | 0.3416 | - | - | schematic pass |
-| gain_error | ff/bcs/125C/1.08V | 0.1 | <=0.1 | % | 0.08094 | 0.01906 | 0.08281 | 0.01719 | schematic pass, extracted pass |
-| gain_error | ff/bcs/125C/1.32V stage | 0.1 | <=0.1 | % | 0.07906 | 0.02094 | - | - | schematic pass |
-| gain_error | sf/wcs/125C/1.32V stage | 0.1 | <=0.1 | % | 0.06906 | 0.03094 | - | - | schematic pass |
-| gain_error | ss/bcs/-40C/1.08V stage | 0.1 | <=0.1 | % | 0.1206 | -0.02062 | - | - | schematic UNMET |
-| gain_error | tt/typ/27C/1.20V | 0.1 | <=0.1 | % | 0.03812 | 0.06188 | 0.03906 | 0.06094 | schematic pass, extracted pass |
-| gain_error | tt/typ/27C/1.20V stage | 0.1 | <=0.1 | % | 0.08594 | 0.01406 | - | - | schematic pass |
-| gain_error | tt/typ/27C/1.20V/mc8 \|mean\| | 0.1 | <=0.1 | % | 0.01473 | 0.08527 | - | - | schematic pass |
-| gain_error | tt/typ/27C/1.20V/mc10 stage \|mean\| | 0.1 | <=0.1 | % | 0.06053 | 0.03947 | - | - | schematic pass |
-| gain_error | ss/bcs/-40C/1.08V stage reserve | 0.1 | <=0.08 | % | 0.1206 | -0.04062 | - | - | schematic UNMET |
+| noise | ff/bcs/125C/1.08V | 0.2 | <=0.2 | mV | 0.1956 | 0.004364 | 0.1919 | 0.008074 | schematic pass, extracted pass |
+| noise | ff/bcs/125C/1.32V | 0.2 | <=0.2 | mV | 0.1974 | 0.002645 | 0.1934 | 0.00659 | schematic pass, extracted pass |
+| noise | ff/typ/125C/1.08V | 0.2 | <=0.2 | mV | 0.1883 | 0.01167 | 0.1845 | 0.01548 | schematic pass, extracted pass |
+| noise | ss/bcs/27C/1.08V | 0.2 | <=0.2 | mV | 0.1646 | 0.03542 | 0.1622 | 0.03776 | schematic pass, extracted pass |
+| noise | ss/typ/-40C/1.08V | 0.2 | <=0.2 | mV | 0.1429 | 0.05707 | 0.1402 | 0.05978 | schematic pass, extracted pass |
+| noise | ss/wcs/125C/1.08V | 0.2 | <=0.2 | mV | 0.1744 | 0.02555 | 0.1718 | 0.02821 | schematic pass, extracted pass |
+| noise | tt/typ/125C/1.08V | 0.2 | <=0.2 | mV | 0.1834 | 0.01658 | 0.1804 | 0.0196 | schematic pass, extracted pass |
+| noise | tt/typ/27C/1.20V | 0.2 | <=0.2 | mV | 0.1615 | 0.03855 | 0.1585 | 0.04151 | schematic pass, extracted pass |
+| noise | ff/bcs/125C/1.32V reserve | 0.2 | <=0.19 | mV | 0.1974 | -0.007355 | - | - | schematic UNMET |
+| dc_gain | ff/bcs/125C/1.08V | 66 | >=72 | dB | 72.36 | 0.3614 | 72.14 | 0.1373 | schematic pass, extracted pass |
+| dc_gain | ff/bcs/125C/1.32V | 66 | >=72 | dB | 75.65 | 3.646 | 75.44 | 3.439 | schematic pass, extracted pass |
+| dc_gain | ff/typ/125C/1.08V | 66 | >=72 | dB | 72.46 | 0.4624 | 72.25 | 0.2514 | schematic pass, extracted pass |
+| dc_gain | ss/bcs/27C/1.08V | 66 | >=72 | dB | 77.75 | 5.751 | 77.53 | 5.535 | schematic pass, extracted pass |
+| dc_gain | ss/typ/-40C/1.08V | 66 | >=72 | dB | 80.14 | 8.14 | 79.94 | 7.944 | schematic pass, extracted pass |
+| dc_gain | ss/wcs/125C/1.08V | 66 | >=72 | dB | 74.09 | 2.09 | 73.88 | 1.88 | schematic pass, extracted pass |
+| dc_gain | tt/typ/125C/1.08V | 66 | >=72 | dB | 73.35 | 1.346 | 73.13 | 1.129 | schematic pass, extracted pass |
+| dc_gain | tt/typ/27C/1.20V | 66 | >=72 | dB | 79.11 | 7.108 | 78.91 | 6.913 | schematic pass, extracted pass |
+| dc_gain | ff/bcs/125C/1.08V reserve | 66 | >=75 | dB | 72.36 | -2.639 | - | - | schematic UNMET |
+| phase_margin | ff/bcs/125C/1.08V | 60 | >=60 | deg | 71.68 | 11.68 | 67.47 | 7.468 | schematic pass, extracted pass |
+| phase_margin | ff/bcs/125C/1.32V | 60 | >=60 | deg | 73.16 | 13.16 | 68.71 | 8.709 | schematic pass, extracted pass |
+| phase_margin | ff/typ/125C/1.08V | 60 | >=60 | deg | 75.16 | 15.16 | 70.79 | 10.79 | schematic pass, extracted pass |
+| phase_margin | ss/bcs/27C/1.08V | 60 | >=60 | deg | 65.93 | 5.929 | 61.39 | 1.392 | schematic pass, extracted pass |
+| phase_margin | ss/typ/-40C/1.08V | 60 | >=60 | deg | 68.54 | 8.538 | 63.87 | 3.868 | schematic pass, extracted pass |
+| phase_margin | ss/wcs/125C/1.08V | 60 | >=60 | deg | 74.32 | 14.32 | 69.87 | 9.868 | schematic pass, extracted pass |
+| phase_margin | tt/typ/125C/1.08V | 60 | >=60 | deg | 72.63 | 12.63 | 68.27 | 8.266 | schematic pass, extracted pass |
+| phase_margin | tt/typ/27C/1.20V | 60 | >=60 | deg | 71.22 | 11.22 | 66.45 | 6.448 | schematic pass, extracted pass |
+| phase_margin | ss/bcs/27C/1.08V reserve | 60 | >=65 | deg | 65.93 | 0.9288 | - | - | schematic pass |
+| gbw | ff/bcs/125C/1.08V | 150 | >=150 | MHz | 206.1 | 56.05 | 189.1 | 39.07 | schematic pass, extracted pass |
+| gbw | ff/bcs/125C/1.32V | 150 | >=150 | MHz | 211.2 | 61.18 | 194.1 | 44.12 | schematic pass, extracted pass |
+| gbw | ff/typ/125C/1.08V | 150 | >=150 | MHz | 196.4 | 46.38 | 180.6 | 30.55 | schematic pass, extracted pass |
+| gbw | ss/bcs/27C/1.08V | 150 | >=150 | MHz | 232.5 | 82.5 | 211.8 | 61.84 | schematic pass, extracted pass |
+| gbw | ss/typ/-40C/1.08V | 150 | >=150 | MHz | 278.6 | 128.6 | 250.7 | 100.7 | schematic pass, extracted pass |
+| gbw | ss/wcs/125C/1.08V | 150 | >=150 | MHz | 165.9 | 15.88 | 153.3 | 3.346 | schematic pass, extracted pass |
+| gbw | tt/typ/125C/1.08V | 150 | >=150 | MHz | 182.7 | 32.72 | 168.5 | 18.46 | schematic pass, extracted pass |
+| gbw | tt/typ/27C/1.20V | 150 | >=150 | MHz | 242.5 | 92.46 | 220.3 | 70.32 | schematic pass, extracted pass |
+| gbw | ss/wcs/125C/1.08V reserve | 150 | >=165 | MHz | 165.9 | 0.885 | - | - | schematic pass |
+| settling | ff/bcs/125C/1.32V stage | 0.5 | <=0.5 | LSB | 0.001536 | 0.4985 | 0.04147 | 0.4585 | schematic pass, extracted pass |
+| settling | ff/wcs/125C/1.32V | 0.5 | <=0.5 | LSB | 0.03789 | 0.4621 | 0.01981 | 0.4802 | schematic pass, extracted pass |
+| settling | sf/bcs/-40C/1.32V | 0.5 | <=0.5 | LSB | 0.01249 | 0.4875 | 0.01295 | 0.487 | schematic pass, extracted pass |
+| settling | sf/wcs/125C/1.32V | 0.5 | <=0.5 | LSB | 0.05074 | 0.4493 | 0.02801 | 0.472 | schematic pass, extracted pass |
+| settling | sf/wcs/125C/1.32V stage | 0.5 | <=0.5 | LSB | 0.03789 | 0.4621 | 0.01382 | 0.4862 | schematic pass, extracted pass |
+| settling | ss/bcs/-40C/1.08V stage | 0.5 | <=0.5 | LSB | 0.003584 | 0.4964 | 0.00768 | 0.4923 | schematic pass, extracted pass |
+| settling | ss/typ/125C/1.08V | 0.5 | <=0.5 | LSB | 0.02028 | 0.4797 | 0.02463 | 0.4754 | schematic pass, extracted pass |
+| settling | tt/typ/27C/1.20V | 0.5 | <=0.5 | LSB | 0.01121 | 0.4888 | 0.01311 | 0.4869 | schematic pass, extracted pass |
+| settling | tt/typ/27C/1.20V stage | 0.5 | <=0.5 | LSB | 0.003072 | 0.4969 | 0.006656 | 0.4933 | schematic pass, extracted pass |
+| settling | tt/typ/27C/1.20V/mc3 stage worst (seed 3) | 0.5 | <=0.5 | LSB | - | - | 0.01485 | 0.4852 | extracted pass |
+| settling | tt/typ/27C/1.20V/mc10 stage worst (seed 8) | 0.5 | <=0.5 | LSB | 0.004608 | 0.4954 | - | - | schematic pass |
+| settling | sf/wcs/125C/1.32V reserve | 0.5 | <=0.4 | LSB | 0.05074 | 0.3493 | - | - | schematic pass |
+| gain_error | ff/bcs/125C/1.08V | 0.1 | <=0.1 | % | 0.07938 | 0.02062 | 0.08187 | 0.01813 | schematic pass, extracted pass |
+| gain_error | ff/bcs/125C/1.32V stage | 0.1 | <=0.1 | % | 0.0675 | 0.0325 | 0.07125 | 0.02875 | schematic pass, extracted pass |
+| gain_error | sf/wcs/125C/1.32V stage | 0.1 | <=0.1 | % | 0.05 | 0.05 | 0.05531 | 0.04469 | schematic pass, extracted pass |
+| gain_error | ss/bcs/-40C/1.08V stage | 0.1 | <=0.1 | % | 0.03812 | 0.06188 | 0.04813 | 0.05187 | schematic pass, extracted pass |
+| gain_error | tt/typ/27C/1.20V | 0.1 | <=0.1 | % | 0.03688 | 0.06312 | 0.03844 | 0.06156 | schematic pass, extracted pass |
+| gain_error | tt/typ/27C/1.20V stage | 0.1 | <=0.1 | % | 0.04063 | 0.05937 | 0.04875 | 0.05125 | schematic pass, extracted pass |
+| gain_error | tt/typ/27C/1.20V/mc3 stage \|mean\| | 0.1 | <=0.1 | % | - | - | 0.04469 | 0.05531 | extracted pass |
+| gain_error | tt/typ/27C/1.20V/mc8 \|mean\| | 0.1 | <=0.1 | % | 0.01355 | 0.08645 | - | - | schematic pass |
+| gain_error | tt/typ/27C/1.20V/mc10 stage \|mean\| | 0.1 | <=0.1 | % | 0.03291 | 0.06709 | - | - | schematic pass |
+| gain_error | ff/bcs/125C/1.08V reserve | 0.1 | <=0.08 | % | 0.07938 | 0.000625 | - | - | schematic pass |
+| gain_sigma | tt/typ/27C/1.20V/mc3 stage sigma | - | <=0.05 | % | - | - | 0.007147 | 0.04285 | extracted pass |
 | gain_sigma | tt/typ/27C/1.20V/mc8 sigma | - | <=0.05 | % | 0.02739 | 0.02261 | - | - | schematic pass |
-| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | - | <=0.05 | % | 0.03172 | 0.01828 | - | - | schematic pass |
-| psrr_dc | ff/bcs/125C/1.08V | 50 | >=50 | dB | 224.2 | 174.2 | 77.69 | 27.69 | schematic pass, extracted pass |
-| psrr_dc | ff/bcs/125C/1.32V | 50 | >=50 | dB | 220.8 | 170.8 | 77.15 | 27.15 | schematic pass, extracted pass |
-| psrr_dc | ff/typ/125C/1.08V | 50 | >=50 | dB | 248.9 | 198.9 | 79.13 | 29.13 | schematic pass, extracted pass |
-| psrr_dc | ss/bcs/27C/1.08V | 50 | >=50 | dB | 196.7 | 146.7 | 76.52 | 26.52 | schematic pass, extracted pass |
-| psrr_dc | ss/typ/-40C/1.08V | 50 | >=50 | dB | 200.2 | 150.2 | 78.12 | 28.12 | schematic pass, extracted pass |
-| psrr_dc | ss/wcs/125C/1.08V | 50 | >=50 | dB | 239.8 | 189.8 | 79.55 | 29.55 | schematic pass, extracted pass |
-| psrr_dc | tt/typ/125C/1.08V | 50 | >=50 | dB | 192.1 | 142.1 | 78.41 | 28.41 | schematic pass, extracted pass |
-| psrr_dc | tt/typ/27C/1.20V | 50 | >=50 | dB | 252.8 | 202.8 | 78.52 | 28.52 | schematic pass, extracted pass |
-| psrr_dc | tt/typ/27C/1.20V/mc10 worst (seed 30) | 50 | >=50 | dB | 89.23 | 39.23 | - | - | schematic pass |
-| psrr_10m | ff/bcs/125C/1.08V | 30 | >=30 | dB | 227.1 | 197.1 | 63.88 | 33.88 | schematic pass, extracted pass |
-| psrr_10m | ff/bcs/125C/1.32V | 30 | >=30 | dB | 222.9 | 192.9 | 63.94 | 33.94 | schematic pass, extracted pass |
-| psrr_10m | ff/typ/125C/1.08V | 30 | >=30 | dB | 258.7 | 228.7 | 64.14 | 34.14 | schematic pass, extracted pass |
-| psrr_10m | ss/bcs/27C/1.08V | 30 | >=30 | dB | 184.3 | 154.3 | 65.52 | 35.52 | schematic pass, extracted pass |
-| psrr_10m | ss/typ/-40C/1.08V | 30 | >=30 | dB | 182.4 | 152.4 | 67.14 | 37.14 | schematic pass, extracted pass |
-| psrr_10m | ss/wcs/125C/1.08V | 30 | >=30 | dB | 240.8 | 210.8 | 64 | 34 | schematic pass, extracted pass |
-| psrr_10m | tt/typ/125C/1.08V | 30 | >=30 | dB | 186.7 | 156.7 | 63.94 | 33.94 | schematic pass, extracted pass |
-| psrr_10m | tt/typ/27C/1.20V | 30 | >=30 | dB | 247.2 | 217.2 | 66 | 36 | schematic pass, extracted pass |
-| psrr_10m | tt/typ/27C/1.20V/mc10 worst (seed 29) | 30 | >=30 | dB | 68.48 | 38.48 | - | - | schematic pass |
-| current | ff/wcs/125C/1.32V | 600 | <=600 | uA | 573 | 27.03 | 569.1 | 30.87 | schematic pass, extracted pass |
-| current | sf/bcs/-40C/1.32V | 600 | <=600 | uA | 502.6 | 97.38 | 491.2 | 108.8 | schematic pass, extracted pass |
-| current | sf/wcs/125C/1.32V | 600 | <=600 | uA | 547.5 | 52.46 | 542.4 | 57.61 | schematic pass, extracted pass |
-| current | ss/typ/125C/1.08V | 600 | <=600 | uA | 514.8 | 85.15 | 507.8 | 92.17 | schematic pass, extracted pass |
-| current | tt/typ/27C/1.20V | 600 | <=600 | uA | 517.6 | 82.41 | 508.5 | 91.48 | schematic pass, extracted pass |
-| current | ff/wcs/125C/1.32V reserve | 600 | <=570 | uA | 573 | -2.969 | - | - | schematic UNMET |
+| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | - | <=0.05 | % | 0.02811 | 0.02189 | - | - | schematic pass |
+| psrr_dc | ff/bcs/125C/1.08V | 50 | >=50 | dB | 240.9 | 190.9 | 78.59 | 28.59 | schematic pass, extracted pass |
+| psrr_dc | ff/bcs/125C/1.32V | 50 | >=50 | dB | 241 | 191 | 78.13 | 28.13 | schematic pass, extracted pass |
+| psrr_dc | ff/typ/125C/1.08V | 50 | >=50 | dB | 192.1 | 142.1 | 80 | 30 | schematic pass, extracted pass |
+| psrr_dc | ss/bcs/27C/1.08V | 50 | >=50 | dB | 231.3 | 181.3 | 78.58 | 28.58 | schematic pass, extracted pass |
+| psrr_dc | ss/typ/-40C/1.08V | 50 | >=50 | dB | 200.6 | 150.6 | 79.9 | 29.9 | schematic pass, extracted pass |
+| psrr_dc | ss/wcs/125C/1.08V | 50 | >=50 | dB | 193.5 | 143.5 | 80.85 | 30.85 | schematic pass, extracted pass |
+| psrr_dc | tt/typ/125C/1.08V | 50 | >=50 | dB | 222.2 | 172.2 | 79.63 | 29.63 | schematic pass, extracted pass |
+| psrr_dc | tt/typ/27C/1.20V | 50 | >=50 | dB | 229.5 | 179.5 | 80.06 | 30.06 | schematic pass, extracted pass |
+| psrr_dc | tt/typ/27C/1.20V/mc10 worst (seed 30) | 50 | >=50 | dB | 94.41 | 44.41 | - | - | schematic pass |
+| psrr_10m | ff/bcs/125C/1.08V | 30 | >=30 | dB | 244.7 | 214.7 | 64.09 | 34.09 | schematic pass, extracted pass |
+| psrr_10m | ff/bcs/125C/1.32V | 30 | >=30 | dB | 248.6 | 218.6 | 64.17 | 34.17 | schematic pass, extracted pass |
+| psrr_10m | ff/typ/125C/1.08V | 30 | >=30 | dB | 185.2 | 155.2 | 64.32 | 34.32 | schematic pass, extracted pass |
+| psrr_10m | ss/bcs/27C/1.08V | 30 | >=30 | dB | 237.4 | 207.4 | 65.71 | 35.71 | schematic pass, extracted pass |
+| psrr_10m | ss/typ/-40C/1.08V | 30 | >=30 | dB | 182.4 | 152.4 | 67.32 | 37.32 | schematic pass, extracted pass |
+| psrr_10m | ss/wcs/125C/1.08V | 30 | >=30 | dB | 185.3 | 155.3 | 64.11 | 34.11 | schematic pass, extracted pass |
+| psrr_10m | tt/typ/125C/1.08V | 30 | >=30 | dB | 225.9 | 195.9 | 64.08 | 34.08 | schematic pass, extracted pass |
+| psrr_10m | tt/typ/27C/1.20V | 30 | >=30 | dB | 236.1 | 206.1 | 66.18 | 36.18 | schematic pass, extracted pass |
+| psrr_10m | tt/typ/27C/1.20V/mc10 worst (seed 30) | 30 | >=30 | dB | 68.68 | 38.68 | - | - | schematic pass |
+| current | ff/wcs/125C/1.32V | 600 | <=600 | uA | 568.7 | 31.34 | 565.1 | 34.86 | schematic pass, extracted pass |
+| current | sf/bcs/-40C/1.32V | 600 | <=600 | uA | 495.3 | 104.7 | 484.2 | 115.8 | schematic pass, extracted pass |
+| current | sf/wcs/125C/1.32V | 600 | <=600 | uA | 543.8 | 56.25 | 538.5 | 61.53 | schematic pass, extracted pass |
+| current | ss/typ/125C/1.08V | 600 | <=600 | uA | 512 | 88.02 | 504.8 | 95.24 | schematic pass, extracted pass |
+| current | tt/typ/27C/1.20V | 600 | <=600 | uA | 512.8 | 87.18 | 503.6 | 96.35 | schematic pass, extracted pass |
+| current | ff/wcs/125C/1.32V reserve | 600 | <=570 | uA | 568.7 | 1.337 | - | - | schematic pass |
 | comp_offset | ff/bcs/125C/1.32V | 20 | <=20 | mV | 3.112 | 16.89 | - | - | schematic pass |
 | comp_offset | tt/typ/27C/1.20V | 20 | <=20 | mV | 0.22 | 19.78 | - | - | schematic pass |
+| comp_offset | tt/typ/27C/1.20V stage | 20 | <=20 | mV | 7.5 | 12.5 | 7.5 | 12.5 | schematic pass, extracted pass |
+| comp_offset | tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) | 20 | <=20 | mV | - | - | 12.5 | 7.498 | extracted pass |
+| comp_offset | tt/typ/27C/1.20V/mc3 stage largest \|offset\| | 20 | <=125 | mV | - | - | 25.5 | 99.5 | extracted pass |
 | comp_offset | tt/typ/27C/1.20V/mc10 sigma (2 comparators) | 20 | <=20 | mV | 9.247 | 10.75 | - | - | schematic pass |
 | comp_offset | tt/typ/27C/1.20V/mc10 largest \|offset\| | 20 | <=125 | mV | 30.16 | 94.84 | - | - | schematic pass |
-| slew_rate | ff/wcs/125C/1.32V | - | >=70 | V/us | 131.1 | 61.12 | 113.2 | 43.22 | schematic pass, extracted pass |
-| slew_rate | sf/bcs/-40C/1.32V | - | >=70 | V/us | 133.2 | 63.16 | 115.3 | 45.35 | schematic pass, extracted pass |
-| slew_rate | sf/wcs/125C/1.32V | - | >=70 | V/us | 123.5 | 53.52 | 106.4 | 36.36 | schematic pass, extracted pass |
-| slew_rate | ss/typ/125C/1.08V | - | >=70 | V/us | 110 | 39.97 | 95.16 | 25.16 | schematic pass, extracted pass |
-| slew_rate | tt/typ/27C/1.20V | - | >=70 | V/us | 128.9 | 58.86 | 110.8 | 40.8 | schematic pass, extracted pass |
-| output_swing | ff/bcs/125C/1.08V | - | >=1 | Vpp | 1.203 | 0.2031 | 1.211 | 0.2111 | schematic pass, extracted pass |
-| output_swing | ff/bcs/125C/1.32V | - | >=1 | Vpp | 1.587 | 0.5871 | 1.575 | 0.5751 | schematic pass, extracted pass |
-| output_swing | ff/typ/125C/1.08V | - | >=1 | Vpp | 1.159 | 0.1591 | 1.159 | 0.1591 | schematic pass, extracted pass |
-| output_swing | ss/bcs/27C/1.08V | - | >=1 | Vpp | 1.527 | 0.5275 | 1.496 | 0.4955 | schematic pass, extracted pass |
-| output_swing | ss/typ/-40C/1.08V | - | >=1 | Vpp | 1.624 | 0.6236 | 1.648 | 0.6475 | schematic pass, extracted pass |
-| output_swing | ss/wcs/125C/1.08V | - | >=1 | Vpp | 1.327 | 0.3273 | 1.323 | 0.3233 | schematic pass, extracted pass |
-| output_swing | tt/typ/125C/1.08V | - | >=1 | Vpp | 1.287 | 0.2872 | 1.231 | 0.2313 | schematic pass, extracted pass |
+| slew_rate | ff/wcs/125C/1.32V | - | >=70 | V/us | 124.7 | 54.74 | 108.3 | 38.25 | schematic pass, extracted pass |
+| slew_rate | sf/bcs/-40C/1.32V | - | >=70 | V/us | 128 | 57.96 | 110.8 | 40.8 | schematic pass, extracted pass |
+| slew_rate | sf/wcs/125C/1.32V | - | >=70 | V/us | 117.3 | 47.3 | 101.4 | 31.42 | schematic pass, extracted pass |
+| slew_rate | ss/typ/125C/1.08V | - | >=70 | V/us | 105.6 | 35.62 | 91.86 | 21.86 | schematic pass, extracted pass |
+| slew_rate | tt/typ/27C/1.20V | - | >=70 | V/us | 123.2 | 53.19 | 106 | 36.01 | schematic pass, extracted pass |
+| output_swing | ff/bcs/125C/1.08V | - | >=1 | Vpp | 1.235 | 0.235 | 1.235 | 0.235 | schematic pass, extracted pass |
+| output_swing | ff/bcs/125C/1.32V | - | >=1 | Vpp | 1.603 | 0.6031 | 1.499 | 0.4992 | schematic pass, extracted pass |
+| output_swing | ff/typ/125C/1.08V | - | >=1 | Vpp | 1.231 | 0.231 | 1.211 | 0.2111 | schematic pass, extracted pass |
+| output_swing | ss/bcs/27C/1.08V | - | >=1 | Vpp | 1.539 | 0.5395 | 1.527 | 0.5275 | schematic pass, extracted pass |
+| output_swing | ss/typ/-40C/1.08V | - | >=1 | Vpp | 1.648 | 0.6475 | 1.592 | 0.5916 | schematic pass, extracted pass |
+| output_swing | ss/wcs/125C/1.08V | - | >=1 | Vpp | 1.315 | 0.3153 | 1.335 | 0.3353 | schematic pass, extracted pass |
+| output_swing | tt/typ/125C/1.08V | - | >=1 | Vpp | 1.283 | 0.2833 | 1.283 | 0.2833 | schematic pass, extracted pass |
 | output_swing | tt/typ/27C/1.20V | - | >=1 | Vpp | 1.799 | 0.7994 | 1.799 | 0.7994 | schematic pass, extracted pass |
-| cm_output | ff/bcs/125C/1.32V stage | - | <=25 | mV | 28.06 | -3.056 | - | - | schematic UNMET |
-| cm_output | ff/wcs/125C/1.32V | - | <=25 | mV | 12.34 | 12.66 | 14.96 | 10.04 | schematic pass, extracted pass |
-| cm_output | sf/bcs/-40C/1.32V | - | <=25 | mV | 16.86 | 8.142 | 18.49 | 6.507 | schematic pass, extracted pass |
-| cm_output | sf/wcs/125C/1.32V | - | <=25 | mV | 9.289 | 15.71 | 11.65 | 13.35 | schematic pass, extracted pass |
-| cm_output | sf/wcs/125C/1.32V stage | - | <=25 | mV | 22.06 | 2.937 | - | - | schematic pass |
-| cm_output | ss/bcs/-40C/1.08V stage | - | <=25 | mV | 15.27 | 9.727 | - | - | schematic pass |
-| cm_output | ss/typ/125C/1.08V | - | <=25 | mV | 10.22 | 14.78 | 12.36 | 12.64 | schematic pass, extracted pass |
-| cm_output | tt/typ/27C/1.20V | - | <=25 | mV | 10.88 | 14.12 | 12.37 | 12.63 | schematic pass, extracted pass |
-| cm_output | tt/typ/27C/1.20V stage | - | <=25 | mV | 9.71 | 15.29 | - | - | schematic pass |
-| kickback | ff/bcs/-40C/1.08V | - | <=0.24 | mV | 0.001 | 0.239 | - | - | schematic pass |
-| kickback | tt/typ/27C/1.20V | - | <=0.24 | mV | 0.0005 | 0.2395 | - | - | schematic pass |
-| sndr | ff/wcs/125C/1.08V | - | >=62 | dB | 76.12 | 14.12 | - | - | schematic pass |
-| sndr | tt/typ/27C/1.20V | - | >=62 | dB | 83.54 | 21.54 | - | - | schematic pass |
-| spur | fs/bcs/-40C/1.32V | - | <=-70 | dBFS | -128 | 57.98 | - | - | schematic pass |
-| spur | tt/typ/27C/1.20V | - | <=-70 | dBFS | -129.9 | 59.91 | - | - | schematic pass |
-| spur | tt/typ/27C/1.20V/mc4 worst (seed 2) | - | <=-70 | dBFS | -114.2 | 44.2 | - | - | schematic pass |
+| cm_output | ff/bcs/125C/1.32V stage | - | <=25 | mV | 15.1 | 9.9 | 18.67 | 6.332 | schematic pass, extracted pass |
+| cm_output | ff/wcs/125C/1.32V | - | <=25 | mV | 13.75 | 11.25 | 16.37 | 8.628 | schematic pass, extracted pass |
+| cm_output | sf/bcs/-40C/1.32V | - | <=25 | mV | 11.92 | 13.08 | 13.93 | 11.07 | schematic pass, extracted pass |
+| cm_output | sf/wcs/125C/1.32V | - | <=25 | mV | 10.71 | 14.29 | 13.44 | 11.56 | schematic pass, extracted pass |
+| cm_output | sf/wcs/125C/1.32V stage | - | <=25 | mV | 13.71 | 11.29 | 15.51 | 9.491 | schematic pass, extracted pass |
+| cm_output | ss/bcs/-40C/1.08V stage | - | <=25 | mV | 18.6 | 6.396 | 12.87 | 12.13 | schematic pass, extracted pass |
+| cm_output | ss/typ/125C/1.08V | - | <=25 | mV | 11.33 | 13.67 | 13.6 | 11.4 | schematic pass, extracted pass |
+| cm_output | tt/typ/27C/1.20V | - | <=25 | mV | 7.387 | 17.61 | 9.287 | 15.71 | schematic pass, extracted pass |
+| cm_output | tt/typ/27C/1.20V stage | - | <=25 | mV | 10.84 | 14.16 | 11.82 | 13.18 | schematic pass, extracted pass |
+| kickback | ff/bcs/-40C/1.08V | - | <=0.24 | mV | 0.0005 | 0.2395 | 0 | 0.24 | schematic pass, extracted pass |
+| kickback | tt/typ/27C/1.20V | - | <=0.24 | mV | 0 | 0.24 | 0.0085 | 0.2315 | schematic pass, extracted pass |
+| sndr | ff/wcs/125C/1.08V | - | >=62 | dB | 76.78 | 14.78 | 76.65 | 14.65 | schematic pass, extracted pass |
+| sndr | tt/typ/27C/1.20V | - | >=62 | dB | 83.28 | 21.28 | 82.67 | 20.67 | schematic pass, extracted pass |
+| spur | fs/bcs/-40C/1.32V | - | <=-70 | dBFS | -139.9 | 69.89 | -105.5 | 35.48 | schematic pass, extracted pass |
+| spur | tt/typ/27C/1.20V | - | <=-70 | dBFS | -136.3 | 66.34 | -110.3 | 40.26 | schematic pass, extracted pass |
+| spur | tt/typ/27C/1.20V/mc4 worst (seed 1) | - | <=-70 | dBFS | -112.1 | 42.13 | - | - | schematic pass |
 
 ### Figures beside the table
 
@@ -426,51 +444,51 @@ From the typical corner tt/typ/27C/1.20V (the check's FFT bench for power and SN
 
 | figure | what | value | unit |
 |---|---|---|---|
-| sfdr | SFDR of the stage (coherent FFT, noise-free transient) | 85.33 | dB |
-| sndr | SNDR of the stage (same record) | 83.54 | dB |
-| kick_input | disturbance the comparators leave on the input node | 6.231 | mV |
-| current | op-amp supply current under full-scale transitions | 517.6 | uA |
-| power | stage power (op-amp, CMFB, bias, comparators, logic, bootstraps) | 0.593 | mW |
-| pfs | P/fs of the stage | 29.65 | pJ |
-| pfsmin | (P/fs)min = 4kT SNR, SNR from the noise row | 0.07916 | pJ |
-| snr | SNR of the noise row (thermal noise against a full-scale sine) | 66.79 | dB |
-| ratio | P/fs over (P/fs)min | 374.6 | x |
+| sfdr | SFDR of the stage (coherent FFT, noise-free transient) | 85.49 | dB |
+| sndr | SNDR of the stage (same record) | 83.28 | dB |
+| kick_input | disturbance the comparators leave on the input node | 7.087 | mV |
+| current | op-amp supply current under full-scale transitions | 512.8 | uA |
+| power | stage power (op-amp, CMFB, bias, comparators, logic, bootstraps) | 0.587 | mW |
+| pfs | P/fs of the stage | 29.35 | pJ |
+| pfsmin | (P/fs)min = 4kT SNR, SNR from the noise row | 0.07945 | pJ |
+| snr | SNR of the noise row (thermal noise against a full-scale sine) | 66.81 | dB |
+| ratio | P/fs over (P/fs)min | 369.4 | x |
 | sndr_conv | projected converter SNDR (stage distortion, thermal noise, N-bit quantization) | 60.71 | dB |
 | enob | projected converter ENOB | 9.792 | bit |
-| ptot | projected converter power (back end backend_power_factor x the stage) | 1.305 | mW |
-| fom | projected converter FOM = P/(fs 2^ENOB) | 73.58 | fJ |
+| ptot | projected converter power (back end backend_power_factor x the stage) | 1.291 | mW |
+| fom | projected converter FOM = P/(fs 2^ENOB) | 72.81 | fJ |
 
 ## Monte Carlo
 
 ![mc_gain](adc10b20m/mc_gain.png)
 
-Histogram of the stage gain error (whole stage, sgain bench) over the check's seeds (10 values, signed). Check: gain_error tt/typ/27C/1.20V/mc10 stage \|mean\|: 0.06053 %; gain_sigma tt/typ/27C/1.20V/mc10 stage sigma: 0.03172 %.
+Histogram of the stage gain error (whole stage, sgain bench) over the check's seeds (10 values, signed). Check: gain_error tt/typ/27C/1.20V/mc3 stage \|mean\| extracted: 0.04469 %; gain_error tt/typ/27C/1.20V/mc10 stage \|mean\|: 0.03291 %; gain_sigma tt/typ/27C/1.20V/mc3 stage sigma extracted: 0.007147 %; gain_sigma tt/typ/27C/1.20V/mc10 stage sigma: 0.02811 %.
 
 ![mc_gain_opamp](adc10b20m/mc_gain_opamp.png)
 
-Histogram of the gain error of the op-amp's flip-around cycle (flip bench) over the check's seeds (8 values, signed). Check: gain_error tt/typ/27C/1.20V/mc8 \|mean\|: 0.01473 %; gain_sigma tt/typ/27C/1.20V/mc8 sigma: 0.02739 %.
+Histogram of the gain error of the op-amp's flip-around cycle (flip bench) over the check's seeds (8 values, signed). Check: gain_error tt/typ/27C/1.20V/mc8 \|mean\|: 0.01355 %; gain_sigma tt/typ/27C/1.20V/mc8 sigma: 0.02739 %.
 
 ![mc_offset](adc10b20m/mc_offset.png)
 
-Histogram of the comparator offset (both comparators, compoff bench) over the check's seeds (20 values, signed). Check: comp_offset tt/typ/27C/1.20V/mc10 sigma (2 comparators): 9.247 mV; comp_offset tt/typ/27C/1.20V/mc10 largest \|offset\|: 30.16 mV.
+Histogram of the comparator offset (both comparators, compoff bench) over the check's seeds (20 values, signed). Check: comp_offset tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) extracted: 12.5 mV; comp_offset tt/typ/27C/1.20V/mc3 stage largest \|offset\| extracted: 25.5 mV; comp_offset tt/typ/27C/1.20V/mc10 sigma (2 comparators): 9.247 mV; comp_offset tt/typ/27C/1.20V/mc10 largest \|offset\|: 30.16 mV.
 
 ## Loop gain, settling, spectra, residue
 
 ![bode](adc10b20m/bode.png)
 
-Loop gain of the MDAC loop at tt/typ/27C/1.20V (schematic and extracted op-amp); the AC bench run again with wrdata. Check figures at this corner: DC gain 79.14 dB, GBW 246.7 MHz, phase margin 72.47 deg.
+Loop gain of the MDAC loop at tt/typ/27C/1.20V (schematic and extracted op-amp); the AC bench run again with wrdata. Check figures at this corner: DC gain 79.11 dB, GBW 242.5 MHz, phase margin 71.22 deg.
 
 ![settle](adc10b20m/settle.png)
 
-Settling of the op-amp in the MDAC loop at tt/typ/27C/1.20V: the last of five full-scale transitions (the settle bench run again with wrdata); the dotted line is the end of the amplify phase (24 ns), where the bench reads the output against its value one period later. Check: settling 0.006144 LSB, slew rate 128.9 V/us.
+Settling of the op-amp in the MDAC loop at tt/typ/27C/1.20V: the last of five full-scale transitions (the settle bench run again with wrdata); the dotted line is the end of the amplify phase (24 ns), where the bench reads the output against its value one period later. Check: settling 0.01121 LSB, slew rate 123.2 V/us.
 
 ![fft](adc10b20m/fft.png)
 
-Spectrum of the stage's record at tt/typ/27C/1.20V as the check measured it (its own fft run, `runs/tt_typ_27C_1.20V/fft`): the input reconstructed as (residue + d Vref)/2. Check: SNDR 83.54 dB, SFDR 85.33 dB.
+Spectrum of the stage's record at tt/typ/27C/1.20V as the check measured it (its own fft run, `runs/tt_typ_27C_1.20V/fft`): the input reconstructed as (residue + d Vref)/2. Check: SNDR 83.28 dB, SFDR 85.49 dB.
 
 ![spur](adc10b20m/spur.png)
 
-Spectrum of the supply-spur record (the check's own spur runs: nominal devices and the worst Monte Carlo seed); the chain's spur aliases onto the marked bin. Check: fs/bcs/-40C/1.32V: -128 dBFS; tt/typ/27C/1.20V: -129.9 dBFS; tt/typ/27C/1.20V/mc4 worst (seed 2): -114.2 dBFS.
+Spectrum of the supply-spur record (the check's own spur runs: nominal devices and the worst Monte Carlo seed); the chain's spur aliases onto the marked bin. Check: fs/bcs/-40C/1.32V: -139.9 dBFS; tt/typ/27C/1.20V: -136.3 dBFS; fs/bcs/-40C/1.32V extracted: -105.5 dBFS; tt/typ/27C/1.20V extracted: -110.3 dBFS; tt/typ/27C/1.20V/mc4 worst (seed 1): -112.1 dBFS.
 
 ![residue](adc10b20m/residue.png)
 
@@ -480,7 +498,7 @@ Residue against input at tt/typ/27C/1.20V: 24 inputs across the full scale, one 
 
 ![layout](adc10b20m/layout.png)
 
-The op-amp `opamp` as signed off (`build/signoff/adc10b20m/layout/opamp.gds`, KLayout render with the kit's layer properties): 120.80 x 334.63 um, **40423 um²**; 36 sg13_lv_nmos, 25 sg13_lv_pmos, 2 rppd, 10 cap_cmim; 88 MOS units and 50 dummies. The rest of the stage is not laid out yet (`spec/unmet.md`).
+The op-amp `opamp` as signed off (`build/signoff/adc10b20m/layout/opamp.gds`, KLayout render with the kit's layer properties): 120.80 x 334.63 um, **40423 um²**; 36 sg13_lv_nmos, 25 sg13_lv_pmos, 2 rppd, 10 cap_cmim; 88 MOS units and 50 dummies; the whole stage around it is the next section.
 
 | check | verdict | counts |
 |---|---|---|
@@ -493,9 +511,46 @@ The op-amp `opamp` as signed off (`build/signoff/adc10b20m/layout/opamp.gds`, KL
 | supply shield | pass | 15 pieces |
 | verdict | **PASS** |  |
 
+## Layout and sign-off (the whole stage)
+
+![stage layout](adc10b20m/stage_layout.png)
+
+The stage `stage` as signed off (`build/signoff/adc10b20m/stage/layout/stage.gds`, KLayout render with the kit's layer properties): 493.9 x 1034.1 um, **510690 um²**; 27 cap_cmim, 2 rppd, 117 sg13_lv_nmos, 78 sg13_lv_pmos as the kit's LVS extracts them (unit capacitors and multi-finger devices counted once each). The op-amp of the section above sits at the top, the capacitor array under it, the switches, the two comparators and the decision logic at the bottom inside the sub-ADC's own rings.
+
+| check | verdict | counts |
+|---|---|---|
+| kit DRC, full deck (main + maximal), no density | clean | 0 markers over 862 rules checked; per rule: none |
+| Magic drc(full), second opinion | 368 markers | MIM.e: 368 |
+| where Magic disagrees: MIM.e | kit 0, Magic 368 | Magic's MIM.e (TopMetal1 not reached from the cap's Vmim through TopMetal1, grown 0.6 um, against MIM) does not see a cap_cmim's own top plate as related once the cell is read back from GDS and flattened: it marks the outline of every cap (4 edges each). The kit deck's MIM.e (TopMetal1 separation to MIM, 0.6 um) reports nothing; other nets' TopMetal1 is kept over 0.6 um from every MIM (signoff-notes item 4). Magic's own database, flattened before GDS, shows none. |
+| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | devices: 27 cap_cmim, 2 rppd, 117 sg13_lv_nmos, 78 sg13_lv_pmos; unmatched nets 0, devices 0, pins 0 |
+| rppd in the extracted netlist | 2 | schematic 2 |
+| pins of the extracted stage against the schematic's | pass | 26 pins in the layout, 26 in the schematic |
+| guard rings (closed, contacts, Metal1, well; every MOS in one) | pass | 35 rings |
+| the sub-ADC's own rings between it and the analog core | pass | nband and p |
+| supply shield (present, on vss, guarding) | pass | 122 pieces |
+| the capacitor array's dummy ring | pass | 36 units: 16 active, 20 dummies |
+| each cell alone (sw, topsw, cmph, cmpl, logic, decap): kit DRC, LVS, rings | pass | DRC markers 0/0/0/0/0/0, LVS match/match/match/match/match/match |
+| the comparators' balance, each cell extracted alone | pass | cmph: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV; cmpl: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV |
+| verdict | **PASS** |  |
+
+The floor plan's cells (rows from the bottom, `blocks/stage/layout.tcl`):
+
+| cell | row | orientation | lower-left (um) | size (um) |
+|---|---|---|---|---|
+| opamp | 4 | N | -58.8, 678.7 | 118.9 x 336.6 |
+| caparray | 2 | FN | -54.9, 438.8 | 109.8 x 113.3 |
+| sw | 1 | N | -67.6, 190.8 | 140.1 x 212.1 |
+| topsw | 3 | N | -37.2, 562.3 | 75.5 x 96.4 |
+| logic | 0 | N | -217.4, 16.4 | 69.5 x 45.9 |
+| cmpl | 0 | N | -127.6, 16.4 | 54.9 x 77.6 |
+| cmph | 0 | N | -52.4, 16.4 | 55.0 x 77.6 |
+| decap | 0 | N | 16.7, 10.3 | 206.8 x 144.7 |
+
+Extracted by klayout-pex (2.5D, mode CC, the MIM kept as cap_cmim) into `build/extracted/adc10b20m`: 1382 MOS fingers merged into 312 devices, 1331 parasitic capacitors. The specification table's `stage extracted` lines are the stage's benches on that netlist.
+
 ## Power and figure of merit
 
-The stage draws 0.593 mW at tt/typ/27C/1.20V: P/fs = 29.65 pJ against (P/fs)min = 4kT·SNR = 0.07916 pJ (the paper's eq. (7), SNR 66.79 dB from the noise row): 374.6 times the bound, where the paper places op-amp based designs at about 300 times (sec. 4). The converter it projects: SNDR 60.71 dB, ENOB 9.792, 1.305 mW, FOM 73.58 fJ/conversion-step.
+The stage draws 0.587 mW at tt/typ/27C/1.20V: P/fs = 29.35 pJ against (P/fs)min = 4kT·SNR = 0.07945 pJ (the paper's eq. (7), SNR 66.81 dB from the noise row): 369.4 times the bound, where the paper places op-amp based designs at about 300 times (sec. 4). The converter it projects: SNDR 60.71 dB, ENOB 9.792, 1.291 mW, FOM 72.81 fJ/conversion-step.
 
 ![fom](adc10b20m/fom.png)
 
@@ -510,7 +565,7 @@ Published pipelined ADCs, only as B. Murmann, "Trends in Low-Power, Digitally As
 | Boulemnakher et al. [28] | sec. 3.2 and ref. [28] (title) | 100 MS/s | 4.5 mW | not stated | 45 pJ | - | "A 1.2 V 4.5 mW 10 b 100 MS/s pipeline ADC in a 65 nm CMOS"; the paper states no SNDR |
 | Devarajan et al. [17] | sec. 3 (standalone parts) and ref. [17] (title) | 125 MS/s | 385 mW | not stated (SNR 78.7 dB) | 3080 pJ | - | "A 16 b 125 MS/s 385 mW 78.7 dB SNR CMOS pipeline ADC"; SNR only, plotted as SNDR as the paper's Fig. 4 takes SNR = SNDR |
 | Nakamura et al. [29] | sec. 3.3 and ref. [29] (title) | 40 MS/s | 85 mW | not stated | 2125 pJ | - | "An 85 mW, 10 b, 40 Msample/s CMOS parallel-pipelined ADC"; the paper states no SNDR |
-| **this design** (projected converter) | this check | 20 MS/s | 1.305 mW | 60.71 dB | 65.23 pJ | 73.58 fJ/step | the figures table above |
+| **this design** (projected converter) | this check | 20 MS/s | 1.291 mW | 60.71 dB | 64.57 pJ | 72.81 fJ/step | the figures table above |
 
 The paper's survey statements drawn on the plot:
 - FOM lines 10 and 100 fJ/conversion-step: sec. 2.1, Fig. 1(a): designs with SNDR < 60 dB lie "within or near the range of 10-100 fJ/conversion-step".
