@@ -33,9 +33,10 @@ as LEF, extracted, and the stage's benches run on the extracted stage:
 every row holds on the extracted stage at every corner of the short form
 and over its seeds, and the stage model agrees with the extracted stage
 (`reports/stage_model_extracted.md`). Two signed-off blocks: the op-amp
-and the whole stage. What is left, two design reserves not yet reached
-(the op-amp's noise and DC gain at ff/bcs/125C, both inside their
-limits), stands in `spec/unmet.md`. `make stage` ends with the datasheet
+and the whole stage. What is left, three design reserves not yet reached
+(the op-amp's noise and DC gain at ff/bcs/125C, and the stage's gain
+error at ff/bcs/125C/1.08V, which the short form does not run yet; all
+inside their limits), stands in `spec/unmet.md`. `make stage` ends with the datasheet
 (`prawn datasheet`), which shows both layouts and their sign-off.
 
 ## Releases
@@ -1181,8 +1182,8 @@ ff/bcs/125C/1.08V (**0.0859 %**; fs/bcs/125C/1.08V 0.0831 %, worst seed
 stage reads **0.0953 %** (fs/bcs/125C/1.08V 0.0925 %): inside the limit
 by 0.005 %, and over the 0.08 % reserve like the schematic's line. The
 next full form's file puts the short form's stage gain error at that
-corner, and `spec/unmet.md` will then name the gain-error reserve beside
-the DC gain's. Both have the same cause, the op-amp's finite gain at the
+corner; until then `spec/unmet.md` names that reserve line as not
+measured by the short form, beside the DC gain's and the noise's. Both have the same cause, the op-amp's finite gain at the
 hot, fast, low-supply corners: the gain-boosted op-amp of
 `reports/dcgain_study.md` halves the op-amp's own gain error there
 (0.079 % to 0.043 %). The stage's settling over those 33 corners is at
