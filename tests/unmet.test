@@ -6,12 +6,10 @@ package require json
 
 set rows [prawn::spec::load [prawn::spec::default]]
 
-test unmet-read-1 {the committed list reads, every entry names a spec row or a view} -body {
-    # every entry stands as one of the three words the list allows (which
-    # of them occur changes as rows are met; an empty list reads too): the
-    # entries that do not
-    lmap e [prawn::spec::unmet] {expr {[dict get $e stands] in {fails {not measured} {not made}} ? [continue] : $e}}
-} -result {}
+test unmet-read-1 {the committed list reads (the parser refuses a malformed entry: unmet-malformed-1), and every table line below the header becomes one entry} -body {
+    set tlines [llength [lsearch -all -regexp [split [fileutil::cat [prawn::spec::unmetDefault]] \n] {^\|}]]
+    expr {[llength [prawn::spec::unmet]] == $tlines - 2}
+} -result 1
 
 test unmet-true-1 {the list is true both ways against the short check of the committed design} -body {
     lassign [shortCheck] rc out json
