@@ -103,3 +103,39 @@ proc runPrawn {dir args} {
     }
     list $rc $out
 }
+
+# Planted faults in the netlists the benches simulate: a copy in DIR of
+# design folder DESIGN's opamp.sp, mdac.sp and stage.sp with FILE's text
+# passed through EDIT (a command prefix given the text, returning it
+# changed; an edit that changes nothing is an error: a plant that plants
+# nothing must not pass for one). Returns DIR.
+proc netlistCopy {design dir file edit} {
+    file mkdir $dir
+    foreach f {opamp.sp mdac.sp stage.sp} { file copy -force [file join $design $f] $dir }
+    set p [file join $dir $file]
+    set text [fileutil::cat $p]
+    set new [{*}$edit $text]
+    if {$new eq $text} { error "netlistCopy: '$edit' changes nothing in $file" }
+    fileutil::writeFile $p $new
+    return $dir
+}
+# Edits for netlistCopy: parameter KEY of instance INST (the line that
+# starts with its name) set to VALUE; ports A and B of subckt NAME
+# exchanged in its .subckt line.
+proc setParam {inst key value text} {
+    regsub -line -nocase "^($inst\\s.*\\s$key)=\\S+" $text "\\1=$value" text
+    return $text
+}
+proc swapPorts {name a b text} {
+    if {![regexp -line -nocase "^\\.subckt\\s+$name\\s.*$" $text line]} { return $text }
+    set w [regexp -all -inline {\S+} $line]
+    set ia [lsearch -exact $w $a]; set ib [lsearch -exact $w $b]
+    if {$ia < 2 || $ib < 2} { return $text }
+    lset w $ia $b; lset w $ib $a
+    string map [list $line [join $w " "]] $text
+}
+# The flattened devices of subckt TOP of a netlist folder's files (a
+# device's SI sizes as the CDL takes them).
+proc flatDevices {dir files top} {
+    prawn::spice::flatten [prawn::spice::parse [lmap f $files {fileutil::cat [file join $dir $f]}]] $top
+}

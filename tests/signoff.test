@@ -123,6 +123,64 @@ test signoff-drc-5 {the .lyrdb reader counts items per category; a file that is 
     list [prawn::signoff::lyrdbCounts $f] [catch {prawn::signoff::lyrdbCounts $g} e] $e
 } -match glob -result {{M1.b 2 V1.b 1} 1 {unreadable DRC report *junk.lyrdb}}
 
+# --- every rule group the sign-off claims -----------------------------
+# The kit's deck is read in groups (run_drc.py: --no_feol, --no_beol,
+# --disable_extra_rules, --antenna, --no_offgrid ...); a planted fault in
+# each group must come out of PRAWN's verdict, so that a group left out
+# of the call, or a rule filtered from the report, fails here. Back end:
+# signoff-drc-2 (M1.b); maximal: signoff-drc-3 (MIM.b, only the maximal
+# deck holds it); front end, antenna and off-grid below.
+
+# A cell of boxes (tests/fixtures: the issues' cases; tests/cases: ours).
+proc boxCell {file cell} {
+    prawn::layout::boxesGds $file $cell [file join $::so boxes $cell.gds] [file join $::so boxes $cell-edit]
+}
+
+# c-drcgroups (issue 24): two GatPoly lines 0.10 um apart, the kit's Gat.b
+# asks 0.18 um; nothing else is drawn, so nothing else fails.
+test signoff-drc-6 {planted fault in the front end (case c-drcgroups): two GatPoly lines 0.10 um apart fail Gat.b (0.18), and nothing else} -body {
+    set r [prawn::signoff::drc [boxCell [file join $::prawnroot tests fixtures c-drcgroups feolcut.boxes] feolcut] feolcut [file join $::so feolcut drc]]
+    list [dict get $r clean] [dict get $r rules]
+} -result {0 {Gat.b 1}}
+
+# c-antenna (issue 20), by hand: the gate is 0.5 x 2 = 1 um2 and the net
+# carries the 30 x 30 um TopMetal1 plate, 900 um2, no diode: ratio 900
+# against Ant.b's 200 (sg13g2_tech_default.json), at TopMetal1 and, the
+# ratio being cumulative, at TopMetal2; Metal1-Metal5 carry 0.6 x 0.6 to
+# 2 x 2 um pads (under 5 um2, ratio under 200).
+test signoff-drc-7 {planted fault for the antenna rules (case c-antenna): a 1 um2 gate on a 900 um2 TopMetal1 plate without a diode fails Ant.b at TopMetal1 and TopMetal2, and nothing else} -body {
+    set r [prawn::signoff::drc [boxCell [file join $::prawnroot tests fixtures c-antenna antplate.boxes] antplate] antplate [file join $::so antplate drc]]
+    list [dict get $r clean] [dict get $r rules]
+} -result {0 {Ant.b_TopMetal1 1 Ant.b_TopMetal2 1}}
+
+# By hand: three of the square's corners carry 1.002 (in x, y or both),
+# one marker each.
+test signoff-drc-8 {planted fault for the off-grid rules: a Metal1 square 1.002 um wide (off the 5 nm grid) fails metal1_drw_Offgrid at its three corners, and nothing else} -body {
+    set r [prawn::signoff::drc [boxCell [file join $::prawnroot tests cases offgrid.boxes] offgrid] offgrid [file join $::so offgrid drc]]
+    list [dict get $r clean] [dict get $r rules]
+} -result {0 {metal1_drw_Offgrid 3}}
+
+# A report whose run left a group out: the clean cell's report (every
+# group checked) with rules taken out of its list of categories.
+proc cutRules {x rules} {
+    foreach r $rules { set x [string map [list <name>$r</name> <name>cut</name> <name>'$r'</name> <name>cut</name>] $x] }
+    set f [file join $::so cut.lyrdb]
+    fileutil::writeFile $f $x
+    return $f
+}
+test signoff-drc-9 {the verdict holds a run to every rule group: a report without one group's rules (each group in turn), or without one rule of it, is an error naming that group; the whole report passes} -body {
+    set rdb [dict get [prawn::signoff::drc [layout] sotest [file join $::so clean drc]] lyrdb]
+    set x [fileutil::cat $rdb]
+    set out [list [dict get [prawn::signoff::drcVerdict $rdb sotest] clean]]
+    dict for {g rules} $prawn::signoff::drcGroups {
+        foreach cut [list $rules [lindex $rules end]] {
+            set bad [catch {prawn::signoff::drcVerdict [cutRules $x $cut] sotest} e]
+            lappend out [expr {$bad && [string first "did not check every rule group: $g (" $e] >= 0}]
+        }
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
+
 # --- Magic DRC, second opinion ----------------------------------------
 
 # Magic reports MIM.e ("MiM cap spacing to unrelated metal6") on the
@@ -168,6 +226,25 @@ test signoff-lvs-4 {planted fault: the tail at half its fingers fails LVS, the W
     list [dict get $r match] [lmap d [dict get $r devices] {dict get $d diff}] \
         [lmap d [dict get $r devices] {lindex [dict get $d schematic] 0}]
 } -result {0 {{W 4u vs 8u}} XMN5}
+
+# The pair is symmetric: with INP and INN exchanged (the labels alone),
+# KLayout finds a match by topology that pairs layout INP with the
+# schematic's INN and the reverse, each pair with status Match. Their
+# names tell (issue 19).
+test signoff-lvs-6 {planted fault: the pin labels INP and INN exchanged: LVS fails, naming both pins as paired under another name} -body {
+    set g [file join $::so inswap sotest.gds]
+    file mkdir [file dirname $g]
+    prawn::opamplayout::editGds [layout] $g [file join $::so inswap edit] [list "retext 10/25 INP INN INN INP"]
+    set r [prawn::signoff::lvs $g [soCdl] sotest [file join $::so inswap lvs]]
+    list [dict get $r match] [pairNames [dict get $r pins]] [lsort -unique [lmap p [dict get $r pins] {dict get $p status}]]
+} -result {0 {INN INP} {{Match under another name}}}
+
+# By hand, the rule: every name the layout gives a net (its labels,
+# joined by commas; $N is KLayout's name for an unlabelled net) must be
+# the schematic's, case aside.
+test signoff-lvs-7 {a pair of nets or pins may match only under the same name: labels against the schematic's name, an unlabelled net by topology alone} -body {
+    lmap {l s} {rthp RTHP rthn RTHP $12 XA.N1 {} VSS vss,sub VSS inp,outn INP VSS,vss VSS $3,inp INN} {prawn::signoff::sameName $l $s}
+} -result {1 0 1 1 0 0 1 0}
 
 test signoff-lvs-5 {planted faults: no lvsdb (a top cell the GDS lacks), an unreadable lvsdb, a schematic of X instances: each a failure with its reason} -body {
     set a [prawn::signoff::lvs [layout] [soCdl] nosuch [file join $::so clean lvsbad]]

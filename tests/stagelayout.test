@@ -289,6 +289,70 @@ test stagelayout-fault-4 {planted fault: the input switch opened (the bsp strap 
     list [dict get $l match] [expr {"bsp" in [pairNames [dict get $l nets]]}]
 } -result {0 1}
 
+# --- LVS: pins by name, and damages only LVS can see (issues 19, 25) --
+# Each on a copy: of the signed-off GDS (its labels), or of the netlists
+# the benches simulate (the stage's CDL written again from the copy, as
+# the sign-off writes it). Only the layout or only the netlist changes,
+# so neither the specification check nor DRC can see the damage: LVS must.
+
+# The stage's CDL from a netlist folder; the kit's LVS of GDS against it.
+proc stageCdl {d} { prawn::signoff::cdl [lmap f {stage.sp mdac.sp opamp.sp} {file join $d $f}] stage [file join $d stage.cdl] }
+proc lvsOf {name g c} { prawn::signoff::lvs $g $c stage [file join $::dir fault $name lvs] }
+# The status of the pairs that name any of NAMES (pins and nets).
+proc statusOf {l names} {
+    lsort -unique [lmap p [concat [dict get $l pins] [dict get $l nets]] {
+        expr {[llength [lmap n [split "[dict get $p layout],[dict get $p schematic]" ,] {expr {[string tolower $n] in $names ? 1 : [continue]}}]] ? [dict get $p status] : [continue]}
+    }]
+}
+
+# The two threshold nets carry the same devices (four threshold-pair
+# gates and m_dt decoupling units each), so the graph is symmetric under
+# their exchange and KLayout pairs them either way round: only their
+# names tell (issue 19).
+test stagelayout-lvspins-1 {planted fault (case c-lvspins, 1): the stage's pin labels rthp and rthn exchanged (67/25, top level): LVS fails, naming both pins as paired under another name} -body {
+    set g [plant thswap [list "retext 67/25 rthp rthn rthn rthp"]]
+    set l [lvsOf thswap $g $cdl]
+    list [dict get $l match] [pairNames [dict get $l pins]] [statusOf $l {rthp rthn}]
+} -result {0 {rthn rthp} {{Match under another name}}}
+
+test stagelayout-lvspins-2 {planted fault (case c-lvspins, 2): the comparator's threshold ports exchanged in its subckt line (psacomp ... rn rp ...): both comparators compare against the other threshold; LVS fails, naming rthp and rthn} -body {
+    set d [netlistCopy $design [file join $dir netl cmpswap] stage.sp {swapPorts psacomp rp rn}]
+    set l [lvsOf cmpswap $gds [stageCdl $d]]
+    list [dict get $l match] [pairNames [dict get $l pins]] [statusOf $l {rthp rthn}]
+} -result {0 {rthn rthp} {{Match under another name}}}
+
+# By hand: the CDL writes each size to ten digits (prawn::signoff::microns)
+# and the kit compares MOS W and L without tolerance, so one step of the
+# layout's 10 nm grid in W, and 1 nm in L, of one comparator input device
+# (psacomp's xia: xch.xia and xcl.xia) is a mismatch naming it with both
+# sizes.
+test stagelayout-lvsplant-1 {planted faults (case c-lvsplant, 1): a comparator input device 10 nm wider, and separately 1 nm longer, in a copy of stage.sp: LVS fails each time, naming xch.xia and xcl.xia with both sizes} -body {
+    set v [lindex [lsearch -inline -index 0 [flatDevices $design {stage.sp mdac.sp opamp.sp} stage] xch.xia] 3]
+    set out {}
+    foreach {tag key step} {wide w 10e-9 long l 1e-9} {
+        set was [dict get $v $key]
+        set now [expr {$was + $step}]
+        set d [netlistCopy $design [file join $dir netl cmp$tag] stage.sp [list setParam xia $key [prawn::signoff::microns $now]]]
+        set l [lvsOf cmp$tag $gds [stageCdl $d]]
+        set want "[string toupper $key] [prawn::signoff::showParam $key $was] vs [prawn::signoff::showParam $key $now]"
+        lappend out [dict get $l match] [lsort [lmap x [dict get $l devices] {
+            expr {[dict get $x diff] eq $want ? [string tolower [lindex [dict get $x schematic] 0]] : [continue]}}]]
+    }
+    set out
+} -result {0 {xch.xia xcl.xia} 0 {xch.xia xcl.xia}}
+
+# The op-amp's inputs exchanged turn the MDAC's feedback positive; a
+# reference gate's enables exchanged put its NMOS on the complement.
+test stagelayout-lvsplant-2 {planted faults (case c-lvsplant, 2): ports exchanged in a subckt line of the netlists the benches simulate, the stage's CDL written again: the op-amp's inputs (opamp inp inn) and a reference gate's enables (ptg en enb): LVS fails each time} -body {
+    set out {}
+    foreach {tag file sub a b} {opin opamp.sp opamp inp inn tgen stage.sp ptg en enb} {
+        set d [netlistCopy $design [file join $dir netl $tag] $file [list swapPorts $sub $a $b]]
+        set l [lvsOf $tag $gds [stageCdl $d]]
+        lappend out [dict get $l match] [expr {[llength [dict get $l nets]] + [llength [dict get $l devices]] + [llength [dict get $l pins]] > 0}]
+    }
+    set out
+} -result {0 1 0 1}
+
 test stagelayout-fault-5 {planted faults: a dummy of the array's ring removed (the dummy-ring check names its position), and the sub-ADC's p+ guard ring cut open (the ring check names it open, the guard check finds one ring left)} -body {
     set u [unitAt 0 0]
     set g [plant nodummy [list "cell caparray" "delinst [box [dict get $u plate] 0.01]"]]

@@ -676,7 +676,7 @@ print("BBOX %s %.3f %.3f %.3f %.3f" % (ly.top_cell().name, b.left, b.bottom, b.r
 # The rule count of a kit DRC report database (its categories).
 proc prawn::datasheet::ruleCount {rdb} {
     if {![file exists $rdb]} { return "" }
-    llength [lsort -unique [lmap {- n} [regexp -all -inline {<category>\s*<name>([^<]*)</name>} [prawn::util::slurp $rdb]] {set n}]]
+    llength [prawn::signoff::lyrdbCategories $rdb]
 }
 
 # A result file of prawn signoff as a dict, with the keys a sign-off's
@@ -720,7 +720,7 @@ proc prawn::datasheet::checkRows {r nrules cdl} {
     set d [dict get $r drc]; set m [dict get $r magic]; set l [dict get $r lvs]
     set rules [expr {[dict get $d total] ? [join [lmap {k v} [dict get $d rules] {string cat $k ": " $v}] ", "] : "none"}]
     set L {}
-    lappend L "| kit DRC, full deck (main + maximal), no density | [expr {[dict get $d clean] ? "clean" : "**FAILS**"}] |\
+    lappend L "| kit DRC, full deck (main + maximal + antenna), no density | [expr {[dict get $d clean] ? "clean" : "**FAILS**"}] |\
         [dict get $d total] markers[expr {$nrules ne "" ? " over $nrules rules checked" : ""}]; per rule: $rules |"
     lappend L "| Magic drc(full), second opinion | [dict get $m total] markers | [join [lmap {k v} [dict get $m rules] {string cat $k ": " $v}] ", "] |"
     foreach x [dict get $r disagree] {

@@ -13,10 +13,16 @@
 #   cell NAME                the operations after it edit cell NAME (a
 #                            block inside the layout, its own coordinates)
 #                            instead of the top cell
+#   retext L/D OLD NEW       every text OLD on L/D becomes NEW (several
+#                            pairs may follow: all are read before any
+#                            is applied, so "retext 67/25 a b b a"
+#                            exchanges two labels)
 #   unpin                    every text, and every shape on a pin datatype
 #                            (2), of every cell below the top: a block's
 #                            pins become plain metal inside a larger one
 #                            (else the kit's LVS makes them pins of the top)
+# IN may be new:NAME: an empty layout (dbu 1 nm) with one cell NAME, which
+# the operations draw (a test cell from a list of boxes).
 # Usage: python3 gdsedit.py IN.gds OUT.gds OPSFILE ; prints one line per
 # operation ("op N ...: K shapes"), then "done N". An operation that
 # touches nothing is an error: a fault that plants nothing must not pass
@@ -28,8 +34,12 @@ import klayout.db as db
 
 def main(src, dst, opsfile):
     ly = db.Layout()
-    ly.read(src)
-    top = ly.top_cell()
+    if src.startswith("new:"):
+        ly.dbu = 0.001
+        top = ly.create_cell(src[4:])
+    else:
+        ly.read(src)
+        top = ly.top_cell()
     dbu = ly.dbu
 
     def box(vals):
@@ -72,6 +82,15 @@ def main(src, dst, opsfile):
                     shapes.erase(s)
                 r.merge()
                 shapes.insert(r - db.Region(b))
+        elif op == "retext":
+            pairs = dict(zip(w[2::2], w[3::2]))
+            if len(w) < 4 or len(w) % 2:
+                sys.exit("gdsedit.py: retext wants L/D and pairs OLD NEW: '%s'" % line)
+            shapes = top.shapes(layer(w[1]))
+            hit = [s for s in shapes.each() if s.is_text() and s.text_string in pairs]
+            k = len(hit)
+            for s in hit:
+                s.text_string = pairs[s.text_string]
         elif op == "clear":
             shapes = top.shapes(layer(w[1]))
             k = shapes.size()

@@ -1014,6 +1014,29 @@ proc prawn::layout::klayoutScript {name dir args} {
     return $out
 }
 
+# A GDS of one cell CELL drawn from a file of boxes (one a line: layer
+# datatype x1 y1 x2 y2 in um; # comments): a test cell handed over as
+# boxes, written to OUT through gdsedit.py. Returns OUT.
+proc prawn::layout::boxesGds {boxes cell out dir} {
+    if {![file readable $boxes]} { fail "layout: no box file $boxes" }
+    set ops {}
+    foreach line [split [prawn::util::slurp $boxes] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != 6 || ![string is integer -strict [lindex $w 0]] || ![string is integer -strict [lindex $w 1]]
+            || [llength [lmap v [lrange $w 2 end] {expr {[string is double -strict $v] ? $v : [continue]}}]] != 4} {
+            fail "layout: $boxes: not a box line (layer datatype x1 y1 x2 y2): '$line'"
+        }
+        lassign $w l d x1 y1 x2 y2
+        lappend ops "add $l/$d $x1 $y1 $x2 $y2"
+    }
+    if {![llength $ops]} { fail "layout: $boxes holds no box" }
+    file mkdir [file dirname $out]
+    prawn::opamplayout::editGds new:$cell $out $dir $ops
+    return $out
+}
+
 # The rppd repair (gdsfix.py) of a Magic GDS: writes out (may equal in);
 # returns the number of rppd bodies given GatPoly and EXTBlock.
 proc prawn::layout::fixGds {in out dir} {

@@ -25,7 +25,7 @@ def params(dev):
     if dev is None:
         return ""
     cls = dev.device_class()
-    return " ".join("%s=%.6g" % (p.name, dev.parameter(p.id()))
+    return " ".join("%s=%.10g" % (p.name, dev.parameter(p.id()))
                     for p in cls.parameter_definitions() if p.is_primary or p.name.lower() in ("w", "l"))
 
 

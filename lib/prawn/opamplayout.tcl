@@ -114,7 +114,9 @@ proc prawn::opamplayout::editGds {in out dir ops} {
     file mkdir $dir
     set f [file join [file normalize $dir] edit.ops]
     prawn::util::writeAtomic $f "[join $ops \n]\n"
-    set text [prawn::layout::klayoutScript gdsedit.py $dir [file normalize $in] [file normalize $out] $f]
+    # (new:CELL: an empty layout, gdsedit.py draws it)
+    set src [expr {[string match new:* $in] ? $in : [file normalize $in]}]
+    set text [prawn::layout::klayoutScript gdsedit.py $dir $src [file normalize $out] $f]
     if {![regexp -line {^done (\d+)$} $text -> n]} { prawn::util::fail "gdsedit.py gave no count (log [prawn::sim::log $dir klayout])" }
     return $n
 }
@@ -438,7 +440,7 @@ proc prawn::opamplayout::report {res {title "op-amp layout sign-off"}} {
     set ok {{v} {expr {$v ? "pass" : "**FAIL**"}}}
     lappend L [format "| generation (Magic, rppd repair, shield markers) | done | %.1f s, %.1f s |" [dict get $res gen seconds] [dict get $c gen]]
     set d [dict get $res drc]
-    lappend L [format "| kit DRC, full deck (main + maximal), no density | %s, %d markers | %.1f s, %.1f s |" \
+    lappend L [format "| kit DRC, full deck (main + maximal + antenna), no density | %s, %d markers | %.1f s, %.1f s |" \
         [apply $ok [dict get $d clean]] [dict get $d total] [dict get $d seconds] [dict get $c drc]]
     set m [dict get $res magic]
     lappend L [format "| Magic drc(full), flattened GDS (second opinion) | %d markers | %.1f s, %.1f s |" [dict get $m total] [dict get $m seconds] [dict get $c magic]]

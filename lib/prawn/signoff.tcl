@@ -28,6 +28,22 @@ namespace eval prawn::signoff {
         rppd         {letter R params {w l b m} defaults {}}
     }
     variable lengths {w l}
+    # The rule groups of the kit's DRC that the sign-off claims, each with
+    # rules of its own that the kit writes into the report whenever the
+    # group runs (a category with or without markers): the verdict holds
+    # a run to them, so that a group left out (--no_feol, --no_beol,
+    # --disable_extra_rules, no --antenna, --no_offgrid ...) or a filter
+    # on the report is an error, not a clean layout. Read off the kit's
+    # report of a run with and without each switch (run_drc.py of the
+    # kit installed here: 893 categories with antenna, 590 main only).
+    variable drcGroups {
+        {front end}    {Act.a Gat.a Gat.b Cnt.a CntB.b1 NW.b pSD.c1}
+        {back end}     {M1.a M1.b M2.b M5.b V1.a TV1.a TM1.a TM2.a MIM.c}
+        {off-grid and angle} {activ_drw_Offgrid metal1_drw_Offgrid activ_drw_Acute activ_drw_Angle45}
+        pins           {Pin.a Pin.b}
+        maximal        {M1.d M5.d MIM.a MIM.b MIM.e LU.a NW.a Sal.e Rppd.a Slt.a.M1}
+        antenna        {Ant.a Ant.c Ant.b_Metal1 Ant.b_TopMetal1 Ant.b_TopMetal2 Ant.e_TopMetal1 Ant.d_Via1 Ant.f_TopVia2}
+    }
 }
 
 proc prawn::signoff::kitScript {kind name} {
@@ -39,9 +55,12 @@ proc prawn::signoff::need {path what} {
     file normalize $path
 }
 
-# Microns with a u suffix (the deck reads metres).
+# Microns with a u suffix (the deck reads metres), ten significant
+# digits: the kit compares MOS W and L without tolerance, so the CDL must
+# not round away a difference the simulated netlist holds (at six digits
+# 80.0001u was written 80u).
 proc prawn::signoff::microns {v} {
-    format %.6gu [expr {$v*1e6}]
+    format %.10gu [expr {$v*1e6}]
 }
 
 # Write OUTFILE: subckt SUBCKT of the SPICE files, flat, every device with
@@ -69,7 +88,7 @@ proc prawn::signoff::cdl {spicefiles subckt outfile} {
         foreach k [dict get $form params] {
             if {![dict exists $vals $k]} continue
             set v [dict get $vals $k]
-            lappend words $k=[expr {$k in $lengths ? [microns $v] : [format %.6g $v]}]
+            lappend words $k=[expr {$k in $lengths ? [microns $v] : [format %.10g $v]}]
         }
         lappend out [join $words " "]
     }
@@ -109,16 +128,41 @@ proc prawn::signoff::lyrdbCounts {path} {
     return $rules
 }
 
+# The rule categories a KLayout report database names (every rule the
+# run checked, whether or not it found a marker).
+proc prawn::signoff::lyrdbCategories {path} {
+    set x [prawn::util::slurp $path]
+    if {![regexp {<report-database>} $x]} { prawn::util::fail "unreadable DRC report $path" }
+    lsort -unique [lmap {- n} [regexp -all -inline {<category>\s*<name>([^<]*)</name>} $x] {string map {' ""} $n}]
+}
+
+# The rule groups of drcGroups that a run did not check: {GROUP {RULE
+# ...}} for each group with rules absent from CATEGORIES.
+proc prawn::signoff::missingGroups {categories} {
+    variable drcGroups
+    set out {}
+    dict for {g rules} $drcGroups {
+        set miss [lmap r $rules {expr {$r in $categories ? [continue] : $r}}]
+        if {[llength $miss]} { lappend out [list $g $miss] }
+    }
+    return $out
+}
+
 proc prawn::signoff::total {rules} {
     set n 0
     foreach c [dict values $rules] { incr n $c }
     return $n
 }
 
-# The kit's full DRC of cell TOP of GDS, run in DIR: main deck and
-# sg13g2_maximal (which holds min-area, MIM.a/b/e-h, LU, Sal... : never
-# --disable_extra_rules), density off for a block (--no_density). Returns
-# a dict: clean total rules {RULE COUNT ...} lyrdb seconds.
+# The kit's full DRC of cell TOP of GDS, run in DIR: main deck (front
+# end, back end, off-grid and angle, pins), sg13g2_maximal (which holds
+# min-area, MIM.a/b/e-h, LU, Sal... : never --disable_extra_rules) and the
+# antenna rules (--antenna: Ant.a-f are main rules of the kit's own list,
+# docs/main_rules.md, which run_drc.py runs only when asked), density off
+# for a block (--no_density). The run must have checked every group of
+# drcGroups (an error names what it left out). Returns a dict: clean
+# total rules {RULE COUNT ...} categories (how many rules ran) lyrdb
+# seconds.
 # Option -threads N: KLayout's threads in each deck, 1 unless given. With
 # 8 threads the maximal deck crashed (signal 11) in 2 of 10 runs on the
 # test cell, with 1 in none and no slower (KLayout issue #1907 is the
@@ -137,17 +181,30 @@ proc prawn::signoff::drc {gds top dir args} {
     foreach f [glob -nocomplain -directory $dir *.lyrdb] { file delete $f }
     set t0 [clock milliseconds]
     set ok [prawn::sim::run $dir [kitScript drc run_drc.py] klayout \
-        [list --path=$gds --topcell=$top --run_dir=$dir --no_density --density_thr=[dict get $o -threads]]]
+        [list --path=$gds --topcell=$top --run_dir=$dir --no_density --antenna --density_thr=[dict get $o -threads]]]
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
     # run_drc.py merges the main and maximal reports into this one file
     # (and deletes them): it exists only when both decks ran
     set rdb [file join $dir "[file rootname [file tail $gds]]_${top}_full.lyrdb"]
     if {![file exists $rdb]} { prawn::util::fail "kit DRC of $top left no [file tail $rdb]: the run failed (see [prawn::sim::log $dir klayout])" }
+    set res [drcVerdict $rdb $top]
+    # the script exits 1 on violations; non-zero with none reported is a crash
+    if {!$ok && [dict get $res total] == 0} { prawn::util::fail "kit DRC of $top exited non-zero with an empty report (see [prawn::sim::log $dir klayout])" }
+    dict set res seconds $secs
+}
+
+# The verdict of a kit DRC report RDB of cell TOP: its markers per rule,
+# and an error when the run did not check every group of drcGroups.
+# Returns a dict: clean total rules categories lyrdb.
+proc prawn::signoff::drcVerdict {rdb top} {
     set rules [lyrdbCounts $rdb]
     set n [total $rules]
-    # the script exits 1 on violations; non-zero with none reported is a crash
-    if {!$ok && $n == 0} { prawn::util::fail "kit DRC of $top exited non-zero with an empty report (see [prawn::sim::log $dir klayout])" }
-    dict create clean [expr {$n == 0}] total $n rules $rules lyrdb $rdb seconds $secs
+    set cats [lyrdbCategories $rdb]
+    set miss [missingGroups $cats]
+    if {[llength $miss]} {
+        prawn::util::fail "kit DRC of $top did not check every rule group: [join [lmap m $miss {string cat [lindex $m 0] " ([join [lindex $m 1] {, }] absent)"}] {; }] (see $rdb)"
+    }
+    dict create clean [expr {$n == 0}] total $n rules $rules categories [llength $cats] lyrdb $rdb
 }
 
 # Magic's drc(full) on the same GDS, run in DIR, the cell flattened (so
@@ -207,7 +264,7 @@ proc prawn::signoff::disagree {kit magic} {
 
 # A parameter value as the deck holds it (lengths in microns).
 proc prawn::signoff::showParam {k v} {
-    expr {[string tolower $k] in {w l} ? "[format %.6g $v]u" : [format %.6g $v]}
+    expr {[string tolower $k] in {w l} ? "[format %.10g $v]u" : [format %.10g $v]}
 }
 
 # "W 4u vs 8u, ..." for the parameters whose values differ (layout first).
@@ -216,7 +273,7 @@ proc prawn::signoff::paramDiff {lp sp} {
     foreach k [lsort -unique [concat [dict keys $lp] [dict keys $sp]]] {
         if {![dict exists $lp $k] || ![dict exists $sp $k]} continue
         set a [dict get $lp $k]; set b [dict get $sp $k]
-        if {abs($a-$b) > 1e-6*max(abs($a),abs($b))} { lappend out "$k [showParam $k $a] vs [showParam $k $b]" }
+        if {abs($a-$b) > 1e-9*max(abs($a),abs($b))} { lappend out "$k [showParam $k $a] vs [showParam $k $b]" }
     }
     join $out ", "
 }
@@ -225,7 +282,9 @@ proc prawn::signoff::paramDiff {lp sp} {
 # from the .lvsdb cross-reference (run_lvs.py exits 0 on a mismatch).
 # Returns a dict:
 #   match     1 when every circuit, subcircuit, net, pin and device pair
-#             is Match; 0 on anything else, a missing or unreadable lvsdb too
+#             is Match and every named net and pin is paired with the
+#             schematic's of the same name (sameName); 0 on anything
+#             else, a missing or unreadable lvsdb too
 #   error     why there is no verdict ("" when there is one)
 #   nets      mismatched nets {layout NAME schematic NAME status S} ...
 #   pins      mismatched pins, same form; circuits likewise
@@ -253,6 +312,18 @@ proc prawn::signoff::lvs {gds cdl top dir} {
     return $res
 }
 
+# 1 when a layout net (or pin) of name L may pair with the schematic's of
+# name S: every name the layout gives it (its labels; KLayout joins
+# several with commas) is S's, case aside. A net without a label (KLayout
+# names it $N) pairs by topology alone.
+proc prawn::signoff::sameName {l s} {
+    foreach n [split $l ,] {
+        if {$n eq "" || [regexp {^\$\d+$} $n]} continue
+        if {![string equal -nocase $n $s]} { return 0 }
+    }
+    return 1
+}
+
 # The cross-reference of an LVS database, read by lvsdb.py (KLayout's
 # Python) run in DIR: the keys match error nets pins circuits devices
 # counts of lvs. An unreadable database gives match 0 and the error.
@@ -276,6 +347,10 @@ proc prawn::signoff::readLvsdb {db dir} {
             PAIR {
                 lassign $f - kind status circuit l s
                 incr pairs
+                # a Match by topology is no match of a named net or pin
+                # that KLayout paired with another name (a symmetric
+                # circuit pairs two exchanged pins either way round)
+                if {$status eq "Match" && $kind in {net pin} && ![sameName $l $s]} { set status "Match under another name" }
                 if {$status eq "Match"} continue
                 incr bad
                 set key [dict get {circuit circuits subcircuit circuits net nets pin pins} $kind]
@@ -302,8 +377,9 @@ proc prawn::signoff::readLvsdb {db dir} {
 proc prawn::signoff::report {top kit magic lvs} {
     set out [list "sign-off of $top"]
     if {$kit ne ""} {
-        lappend out [format "  kit DRC (full deck, no density): %s, %d markers (%.1f s)" \
-            [expr {[dict get $kit clean] ? "clean" : "FAILS"}] [dict get $kit total] [dict get $kit seconds]]
+        lappend out [format "  kit DRC (full deck with antenna rules, no density): %s, %d markers, %d rules checked (%.1f s)" \
+            [expr {[dict get $kit clean] ? "clean" : "FAILS"}] [dict get $kit total] \
+            [expr {[dict exists $kit categories] ? [dict get $kit categories] : 0}] [dict get $kit seconds]]
         dict for {r n} [dict get $kit rules] { lappend out "    $r: $n" }
     }
     if {$magic ne ""} {

@@ -321,9 +321,10 @@ proc prawn::stagelayout::cellPorts {cells stagePorts} {
     return $out
 }
 
-# A SPICE value as the design files write it (prawn::spice reads it).
+# A SPICE value as the design files write it (prawn::spice reads it), to
+# ten digits as the CDL (prawn::signoff::microns): no size rounded away.
 proc prawn::stagelayout::spiceVal {k v} {
-    expr {$k in {w l} ? "[format %.6g [expr {$v*1e6}]]u" : [format %.6g $v]}
+    expr {$k in {w l} ? [prawn::signoff::microns $v] : [format %.10g $v]}
 }
 
 # Write FILE: subckt NAME with PORTS holding the devices DEVS (flattened:
@@ -744,7 +745,7 @@ proc prawn::stagelayout::stageReport {res {title "stage layout sign-off"}} {
     lappend L "| check | result | wall time, CPU |" "|---|---|---|"
     lappend L [format "| generation (Magic, rppd repair, cells' pins to metal, markers) | done | %.1f s, %.1f s |" [dict get $res gen seconds] [dict get $c gen]]
     set d [dict get $res drc]
-    lappend L [format "| kit DRC, full deck (main + maximal), no density | %s, %d markers | %.1f s, %.1f s |" \
+    lappend L [format "| kit DRC, full deck (main + maximal + antenna), no density | %s, %d markers | %.1f s, %.1f s |" \
         [apply $ok [dict get $d clean]] [dict get $d total] [dict get $d seconds] [dict get $c drc]]
     set m [dict get $res magic]
     lappend L [format "| Magic drc(full), flattened GDS (second opinion) | %d markers | %.1f s, %.1f s |" [dict get $m total] [dict get $m seconds] [dict get $c magic]]
