@@ -334,7 +334,7 @@ test stagelayout-lvsplant-1 {planted faults (case c-lvsplant, 1): a comparator i
         set now [expr {$was + $step}]
         set d [netlistCopy $design [file join $dir netl cmp$tag] stage.sp [list setParam xia $key [prawn::signoff::microns $now]]]
         set l [lvsOf cmp$tag $gds [stageCdl $d]]
-        set want "[string toupper $key] [prawn::signoff::showParam $key $was] vs [prawn::signoff::showParam $key $now]"
+        set want "[string toupper $key] [prawn::signoff::showParam $key [expr {$was*1e6}]] vs [prawn::signoff::showParam $key [expr {$now*1e6}]]"
         lappend out [dict get $l match] [lsort [lmap x [dict get $l devices] {
             expr {[dict get $x diff] eq $want ? [string tolower [lindex [dict get $x schematic] 0]] : [continue]}}]]
     }

@@ -56,9 +56,10 @@ proc prawn::signoff::need {path what} {
 }
 
 # Microns with a u suffix (the deck reads metres), ten significant
-# digits: the kit compares MOS W and L without tolerance, so the CDL must
-# not round away a difference the simulated netlist holds (at six digits
-# 80.0001u was written 80u).
+# digits, so that the CDL carries every size as the netlist the benches
+# simulate gives it: the kit compares MOS W and L without a tolerance of
+# its own (measured: 80.0001u against a drawn 80u is a mismatch; KLayout
+# takes 80.00001u for equal).
 proc prawn::signoff::microns {v} {
     format %.10gu [expr {$v*1e6}]
 }
