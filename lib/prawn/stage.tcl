@@ -8,6 +8,8 @@ namespace eval prawn::stage {
     # Switch characterization corner: the slow, low-supply corner at both
     # temperature extremes (the worst on-resistance and the largest spread)
     variable swCorner {ss 0.9 {-40 125}}
+    # its sweep of the input level (V: from, to, step)
+    variable ronSweep {0.3 0.9 0.01}
     # PMOS/NMOS width ratio of the reference transmission gates
     variable pratio 2
     # comparator latch, precharge and tail widths (um): minimum-length
@@ -114,15 +116,16 @@ proc prawn::stage::kboot {t} {
 # bootstrapped NMOS over the input swing, per temperature, from ngspice.
 # Returns dict temp -> {tg {v r ...} bs {v r ...}}.
 proc prawn::stage::switchChar {t} {
-    variable swCorner; variable pratio
+    variable swCorner; variable pratio; variable ronSweep
     lassign $swCorner mos sc temps
+    lassign $ronSweep vlo vhi vstep
     set vdd [expr {$sc*[dict get $t vdd]}]
     set dir [prawn::util::build char switch]
     file mkdir $dir
     set out [file join $dir ron.txt]
     file delete -force $out
     set map [list @MOS@ $mos @VDD@ $vdd @PRATIO@ $pratio @KBOOT@ [format %.4f [kboot $t]] \
-        @OUT@ ron.txt @TEMPS@ $temps @VLO@ 0.3 @VHI@ 0.9 @VSTEP@ 0.01]
+        @OUT@ ron.txt @TEMPS@ $temps @VLO@ $vlo @VHI@ $vhi @VSTEP@ $vstep]
     prawn::util::writeAtomic [file join $dir ron.sp] [string map $map [prawn::util::slurp [prawn::util::root blocks stage ron.sp.in]]]
     prawn::sim::spiceinit $dir
     prawn::sim::run $dir ron.sp

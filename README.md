@@ -265,19 +265,35 @@ iterated into β; the Miller capacitor (load ratio or amplify-phase noise),
 gm1, gm2 for the second pole, slew rate and currents; widths; class-A
 efficiency; P/fs against (P/fs)min; projected SNDR, ENOB and FOM.
 
-For the default target as committed (after the release 0.2 benches moved
-four knobs, see below): Cs = Cf = 509 fF per side, β = 0.42, GBW aimed at
-226 MHz, Cc = 800 fF, gm/ID 16.6 S/A (input, L = 0.5 µm) and 13.9 S/A
-(output, L = 0.3 µm), **528 µA** estimated for the op-amp with CMFB and
-bias (budget 600 µA), class-A efficiency 3.2 % (bound 1/N = 13 %), P/fs
-461× (P/fs)min, above the paper's ~300× asymptote, projected ENOB 9.7 and
-FOM 83 fJ/step. With the release 0.1 knobs (even noise split, X = 2, no
-GBW margin) the same equations gave 300 fF, 225 µA and 196×; the benches
-showed those knobs optimistic (`tests/size.test` keeps the hand-analysis
-variant). An impossible target (fs beyond f_T/50 of
-the kit, a noise target that no capacitor within the current budget meets,
-a malformed file) stops with a one-line error naming the constraint, exit 1,
-and writes nothing.
+For the default target as committed (its knobs as the benches of release
+0.2 and release 0.3 left them, each with its reason in the target file):
+Cs = Cf = 624.7 fF per side, β = 0.4345, GBW in force 204.9 MHz (the
+settling's 173.7 MHz times `gbw_margin` = 1.18), Cc = 918.7 fF,
+gm/ID 16.6 S/A (input, L = 0.5 µm) and 13.9 S/A (output, L = 0.3 µm),
+**491.8 µA** estimated for the op-amp with CMFB and bias (budget
+600 µA), class-A efficiency 5.7 % (bound `1/N` = 13 %), P/fs
+429.5× (P/fs)min, above the paper's ~300× asymptote, projected ENOB 9.7
+and FOM 77.7 fJ/step. <!-- history -->With the release 0.1 knobs (even
+noise split, X = 2, no GBW margin) the equations of release 0.1 gave
+300 fF, 225 µA and 196×<!-- /history -->; the benches showed those knobs
+optimistic (`tests/size.test` keeps a hand-analysis variant with them).
+An impossible target (fs beyond `f_T/50` of the kit, a noise target that
+no capacitor within the current budget meets, a malformed file) stops
+with a one-line error naming the constraint, exit 1, and writes nothing.
+
+`tests/readme.test` holds every figure this section, "Sizing of the
+devices" and "Sizing of the switches and comparators" state to what
+`prawn size` and `prawn design` give for the committed target, at the
+precision written, and fails on a number in them that it does not bind
+(equations and names in backquotes are not figures; a figure of an
+earlier design, or one measured by a bench, stands between the HTML
+comments `history` and `/history`, or `measured` and `/measured`, and
+names its release, commit or report). Elsewhere it binds the sentences
+that quote the sizing (the MDAC's capacitors, the switch, bootstrap and
+decoupling sizes, the capacitor array's units, the nulling resistor); a
+figure of the sizing written anywhere else belongs in one of these
+places or between the HTML comments `figures` and `/figures`, whose every
+number the test binds the same way.
 
 A target file is `key value` pairs with `#` comments (see
 `targets/adc10b20m.tcl`); it is read as data, never evaluated.
@@ -289,8 +305,8 @@ force, unit, sense, status (confirmed / revised / added), the bench and an
 exact measurement definition. `prawn spec` prints it with the brief's
 figure beside the limit in force. The review (`spec/REVIEW.md`) confirms
 every row of the brief but one: DC gain is revised from 66 to 72 dB,
-because 66 dB at β = 0.44 alone gives 0.115 % gain error, above the 0.1 %
-row. Rows added: `gain_sigma` (random gain error from MIM mismatch),
+because 66 dB at the sized β = 0.4345 alone gives 0.115 % gain error
+(`1/(A·β)`), above the 0.1 % row. Rows added: `gain_sigma` (random gain error from MIM mismatch),
 `slew_rate`, `output_swing`, `cm_output`, `kickback`, `sndr`, `spur`. The
 limits are fixed from this release on; the loader refuses a row whose
 limit differs from the brief's figure unless it is marked revised.
@@ -325,14 +341,14 @@ The device tables decided the topology within "two-stage Miller":
 `prawn size` prints the DC gain of a plain two-stage from the tables' gm/gds
 at the sized lengths and inversion levels (50.9 dB at ss, 125 °C; NMOS
 gm/gds is only 16–25 at L = 0.5–1 µm) against the 72 dB row, and with NMOS
-cascodes in both stages (85 dB by hand; 72.9–83 dB measured over the 135
+cascodes in both stages (84.7 dB; 72.9–83 dB measured over the 135
 corners); a target no cascoded two-stage can meet is refused in one line. Stage 1 is an NMOS input pair with NMOS
 cascodes and long (2 µm) PMOS loads; a PMOS cascode does not fit, because
 at 125 °C the output device's small VSG leaves the first-stage output less
 than 0.4 V below VDD. Stage 2 is a PMOS common source with cascoded NMOS
 loads (short 0.3 µm cascode: at 1 µm its source pole sat near 600 MHz,
 close to the loop's crossover). Miller compensation with an `rppd` nulling
-resistor Rz = 3.2/gm2 (a left-half-plane zero for phase margin; a larger
+resistor Rz = 3.0/gm2 (a left-half-plane zero for phase margin; a larger
 factor widens the noise bandwidth). Two switched-capacitor CMFBs with
 transmission-gate switches: stage 1 holds the first-stage output at the
 gate voltage of a PMOS replica of the output device (so the output current
@@ -440,7 +456,10 @@ and easy sequences miss; full-scale transitions draw more supply current
 than the same bench at rest).
 
 What the new benches showed, and what changed (each change's reason is
-also in the target file or the netlist template):
+also in the target file or the netlist template). Each item gives the
+figures of its own step; later items here and the stage's extraction
+("What the extraction found, and what changed") moved some again, as
+each item says: the committed values are the target file's.
 
 - **The stage-2 CMFB's capacitors doubled the output load.** At
   `cmfb_cap_ratio` 1.0 they put about 1.1 pF per side on the outputs,
@@ -452,30 +471,35 @@ also in the target file or the netlist template):
   sampling phase and are refreshed while the op-amp amplifies**, so they
   never load it while it settles (300 fF, converging in about four
   periods); their transmission gates are sized by the stage's switch
-  characterization to settle a switched capacitor to 1 % within a phase at
-  the gate's weakest level (ss, −40 °C, 1.08 V, mid-rail: 72 kΩ·µm): at
+  characterization to settle a switched capacitor within a phase at
+  the gate's weakest level (ss, −40 °C, 1.08 V, mid-rail: 84 kΩ·µm), to
+  1 % at first and to `cmfb_sw_settle` = 6 % since (3.5 µm: the gates'
+  charge injection at the hot, fast corners against their settling): at
   1 µm they never settled there, and the two sides' unequal charge transfer
   put 56 mV into the common mode under full-scale residues.
-- **The stage-1 CMFB's continuous capacitors are 120 fF** (40 fF before):
-  the stage-1 output common mode sets the output devices' current, and at
-  40 fF it drifted through every transition.
+- **The stage-1 CMFB's continuous capacitors were made 120 fF** (40 fF
+  before; `cmfb1_cc` = 200 fF since the stage's extraction): the stage-1
+  output common mode sets the output devices' current, and at 40 fF it
+  drifted through every transition.
 - **The bias network's seven branches carry half a branch of the pin's
   current** (a new sink `xb1`/`xb3` of half b0's fingers): 35 µA less.
   Every mirror that sets a current takes the finger count that makes its
   ratio exact (a 2-finger replica rounded from 2.4 had set the output
   branch 7 % high), and devices narrower than 0.3 µm are made longer.
 - **The top plates have half-width dummies**, clocked by their own
-  bootstrap: the 48 µm top switch left its channel charge on the plates,
+  bootstrap: the top switch (48 µm then, 24 µm since the stage's
+  extraction) left its channel charge on the plates,
   the op-amp's input common mode fell 44 mV at each amplify phase, and the
   tail carried that step into the stage-1 output common mode (20–30 mV of
   output common-mode error and −1.7e-4 of the previous residue in the
   next). Narrower top switches (8, 16 µm) were tried first: at
   ss/wcs/27 °C/1.08 V the real bootstrap no longer brought the plates back.
-- **NMOS cascodes 0.7 µm at gm/ID 17** (poles up: 2° and 4 % less noise),
-  **noise_split 0.22**, **opamp_noise_excess 6** (the output stage's noise
-  above the loop's unity-gain frequency is larger once the CMFB no longer
-  loads it), **rz_factor 3.6**, **gbw_margin 1.18** (after the first
-  layout's extraction, below).
+- **NMOS cascodes 0.7 µm at gm/ID 17** (poles up: 2° and 4 % less noise;
+  gm/ID 16 since the stage's extraction), **noise_split 0.22**,
+  **opamp_noise_excess 6** (the output stage's noise above the loop's
+  unity-gain frequency is larger once the CMFB no longer loads it),
+  **rz_factor 3.6** (3.0 since issue 12's rework, below), **gbw_margin
+  1.18** (after the first layout's extraction, below).
 - **Sizes on a 10 nm grid, matched pairs in finger multiples** (input pair
   of 4, the rest of 2): the kit's generators draw about the centre, and
   LVS compares sizes exactly.
@@ -732,7 +756,7 @@ is still to be laid out (`spec/unmet.md`).
   design's `mdac.sp` (through `stage.sp`), its capacitance taken with the
   kit's area and perimeter terms, and split into 4 square units
   (`prawn::bench::mimSide`, 10 nm grid): 20.35 µm (624.4 fF) becomes
-  4 × 10.15 µm (624.6 fF, +0.03 %). Four is the fewest units for which a
+  4 × 10.15 µm (624.6 fF, +0.031 %). Four is the fewest units for which a
   4 × 4 Latin square gives every capacitor one unit in each row and column;
   at 10 µm the perimeter term is 2.5 % of a unit.
 - **Pattern** (rows top to bottom, A = Cs+, B = Cf+, C = Cs−, D = Cf−):
@@ -912,7 +936,8 @@ seeds of `sgain` on the extracted stage, lines `... stage extracted`):
   input, rose. Fix: the switch cells draw each bootstrap beside the
   switches it drives, their bus shielded, and the sizing counts the
   wiring (target `boot_wire_cap` 40 fF: bootstrap capacitors 18.9 µm
-  instead of 15.8 µm, the top switches' 22.8 µm). The schematic's gain
+  instead of 15.8 µm, the top switches' 22.8 µm with the 48 µm top switch
+  of then; 18.0 µm since the top switch is 24 µm). The schematic's gain
   error at ss/bcs/−40C/1.08V fell from 0.121 % to 0.083 % with it.
 - the comparators' thresholds inside the extracted stage (bench `cth`,
   new: the thresholds on the stage's own input network) sat +16.5 mV and
@@ -1017,7 +1042,7 @@ The **clock phases are fed by the bench** (ideal PWL sources built by
 non-overlap, sample 23 ns, 2 ns non-overlap; edges 0.1 ns. A clock
 generator is not part of this release.
 
-- **MDAC**: flip-around, Cs = Cf per side as sized (509 fF), sharing the
+- **MDAC**: flip-around, Cs = Cf per side as sized (624.7 fF), sharing the
   top plate at the op-amp input. While sampling, the top plates sit at
   `vcmi` and both bottom plates on the input; the top switch opens first.
   In the amplify phase Cf flips onto the output and Cs goes to `refp`,
@@ -1049,26 +1074,46 @@ generator is not part of this release.
 
 ### Sizing of the switches and comparators
 
-`prawn size` prints a second block for the stage (`prawn::stage::sizes`):
+`prawn size` prints a second block for the stage (`prawn::stage::sizes`);
+`prawn design` writes its sizes into `stage.sp`:
 
 - **Switch characterization**: an ngspice deck (`ron.sp.in`) measures the
-  on-resistance of a 1 µm transmission gate and of a 1 µm NMOS whose gate
-  sits 0.8·VDD above its input (the bootstrap's boost with Cb = 4× the
-  gate load) over 0.3–0.9 V at mos_ss, 1.08 V, −40 and 125 °C.
+  on-resistance per µm of width of a transmission gate (PMOS 2× the
+  NMOS's width) and of an NMOS whose gate sits 0.80·VDD above its input
+  (the bootstrap's boost with Cb = 4× the gate load) over 0.3–0.9 V at
+  mos_ss, 1.08 V, −40 and 125 °C.
 - **Linearity**: the signal-dependent part of the tracking delay,
-  π·fs·Cs·A·ΔR/W at Nyquist with A = 0.25 V per side, is kept under a
-  quarter LSB. The transmission gate's spread over the swing is 82 kΩ·µm
-  (both devices nearly off at mid-rail at the cold, slow, low-supply
-  corner): it would need **2.7 mm** of width, so the input switches are
-  bootstrapped (spread 0.7 kΩ·µm: **22.8 µm**, 24 µm as whole 2 µm
-  fingers). Settling of the sampling network to a quarter LSB needs only
-  1 µm. The top switch gets the same time constant with Cs + Cf (40 µm).
+  `π·fs·Cs·A·ΔR/W` at Nyquist with A = 0.25 V per side, is kept under
+  `sw_lsb_fraction` = 0.25 LSB. The transmission gate's spread over the
+  swing is 82 kΩ·µm (both devices nearly off at mid-rail at the cold,
+  slow, low-supply corner): it would need **3.3 mm** of width, so the
+  input switches are bootstrapped (spread 0.70 kΩ·µm: **27.97 µm**, 28 µm
+  as 14 whole fingers of 2 µm). Settling of the sampling network to a
+  quarter LSB needs only 1.25 µm.
+- **Top-plate switch**: it carries Cs + Cf at the constant `vcmi`, so it
+  needs no linearity, but its channel charge, released while it turns off
+  with the bottom plates still on the input, flows through the input
+  switches, whose on-resistance differs between the halves: it gets
+  `top_tau_ratio` = 2 times the input switch's time constant, 24 µm
+  (12 fingers; the reason, measured, in the target file and in "What the
+  extraction found, and what changed"). Its half-width dummies take its
+  channel charge back.
+- **Bootstrap capacitors**: `boot_ratio` = 4 times the gate load they lift
+  (two switches, the bootstrap's own devices and `boot_wire_cap` = 40 fF
+  of wiring, measured on the extracted stage): 537.7 fF (MIM side
+  18.88 µm) for the input, feedback and DAC switches, 488.9 fF
+  (18.00 µm) for the top switches.
 - **Comparators**: the kit's Pelgrom coefficient for sg13_lv_nmos
   (`delvto_mm` = 3.9 mV·µm, read from `sg13g2_moslv_mismatch.lib`); four
-  input devices add their mismatch, σ² = 4A²/(WL); aimed at 20 mV/3
+  input devices add their mismatch, `σ² = 4A²/(WL)`; aimed at 20 mV/3
   (target key `comp_margin`) for the latch and clock to share the rest:
-  WL = 1.37 µm², L = 0.5 µm, W = 4 µm (two fingers, rounded up). The 30
-  seeds measure σ = 9.7 mV against the 20 mV row.
+  WL = 1.37 µm², L = 0.5 µm, W = 4 µm (two fingers, rounded up).
+  <!-- measured -->The full form's 30 seeds (`reports/stage_check_full.md`, commit bb6558b)
+  measure σ = 9.6 mV against the 20 mV row.<!-- /measured -->
+- **Reference decoupling**: a DAC level gives Cs·Vref = 312.3 fC per
+  cycle, which may move it by `ref_kick` = 50 mV at most: 11 MIM units of
+  20 µm, 6.6 pF per DAC level; 2 units, 1.2 pF, on the thresholds and
+  `vcmi` (`ref_decap_min` = 1 pF).
 
 ### Stage benches
 
@@ -1234,7 +1279,7 @@ defaults) and a schematic: every device of the netlist placed on a grid
 with the kit's symbol (`sg13g2_pr/sg13_lv_nmos.sym`, `sg13_lv_pmos`,
 `cap_cmim`, `rppd`), a label on each pin, the ports as `iopin`s. Sizes
 that no instance changes are written as numbers (the op-amp's
-`M1a w=74u l=500n ng=37`); those an instance sets stay expressions of
+`M1a w=80u l=500n ng=40`); those an instance sets stay expressions of
 the cell's parameters (`w={w_ci}` in `psacomp`). Writing twice gives
 the same files (a test holds it). The schematics are generated, so they
 are a grid of labelled devices, not a drawing for reading the circuit.
