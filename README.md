@@ -289,8 +289,10 @@ precision written, and fails on a number in them that it does not bind
 earlier design, or one measured by a bench, stands between the HTML
 comments `history` and `/history`, or `measured` and `/measured`, and
 names its release, commit or report). Elsewhere it binds the sentences
-that quote the sizing (the MDAC's capacitors, the switch, bootstrap and
-decoupling sizes, the capacitor array's units, the nulling resistor); a
+that quote the sizing (among them the MDAC's capacitors, β in the
+specification's review, the DC gains, the nulling resistor, the switch,
+bootstrap and decoupling sizes, the capacitor array's units, the views'
+example device); a
 figure of the sizing written anywhere else belongs in one of these
 places or between the HTML comments `figures` and `/figures`, whose every
 number the test binds the same way.
