@@ -666,15 +666,45 @@ Layout: 120.8 × 334.6 µm (the ncas row wider since xb1c copies an input device
 | step | tool | verdict from | time (CPU, this machine) |
 |---|---|---|---|
 | generation, rppd repair, shield markers | Magic, KLayout Python | the GDS and the layout's map | 7 s |
-| kit DRC, full deck (main and maximal rules), `--no_density` only | `run_drc.py` | the `.lyrdb`: zero markers | 27 s |
+| kit DRC, full deck (main and maximal rules, and the antenna rules, `--antenna`), `--no_density` only | `run_drc.py` | the `.lyrdb`: zero markers, and every rule group checked (below) | 27 s |
 | Magic `drc(full)` on the flattened GDS, second opinion | Magic | every rule where it disagrees with the kit deck needs a stated reason | 18 s |
-| kit LVS against the CDL of the `opamp` the benches simulate | `run_lvs.py` | the `.lvsdb` cross-reference: every circuit, net, pin and device matched (the exit code and the summary are not read) | 5 s |
+| kit LVS against the CDL of the `opamp` the benches simulate | `run_lvs.py` | the `.lvsdb` cross-reference: every circuit, net, pin and device matched, and every net or pin that the layout names (a label) paired with the schematic's of the same name (the exit code and the summary are not read) | 5 s |
 | guard rings: each a closed loop around its group, tied by contacts | `ringcheck.py` (KLayout Python) | | < 1 s |
 | supply shield: every piece present, on vss, where stated | `shieldcheck.py` | | < 1 s |
 | extraction (below) | klayout-pex | | 120–130 s |
 
 The kit DRC runs single-threaded: the maximal deck crashed in
-multi-threaded runs here. The whole sign-off takes 165–200 s wall on one
+multi-threaded runs here. It runs the kit's antenna rules too (Ant.a–f
+are in the kit's main rule list, `docs/main_rules.md`, but `run_drc.py`
+runs them only with `--antenna`; issue 20). The kit writes every rule it
+checked into the `.lyrdb` as a category, markers or not, and the verdict
+(`prawn::signoff::drcVerdict`) holds the run to the rule groups it
+claims: each group of `prawn::signoff::drcGroups` (front end, back end,
+off-grid and angle, pins, maximal, antenna) has rules that must appear
+there, read off the kit's report with and without each of `run_drc.py`'s
+switches (893 categories with antenna, 590 for the main deck alone). A
+run that left a group out (`--no_feol`, `--disable_extra_rules`, no
+`--antenna` ...), or a report with one of those rules filtered out, is
+an error naming the group, never "clean" (`signoff-drc-9`); and each
+group has a planted fault that PRAWN's verdict must name: back end M1.b
+(`signoff-drc-2`), maximal MIM.b (`signoff-drc-3`), front end Gat.b
+(`signoff-drc-6`, case `c-drcgroups`), antenna Ant.b at TopMetal1 and
+TopMetal2 (`signoff-drc-7`, case `c-antenna`: a 1 µm² gate on a 900 µm²
+TopMetal1 plate), off-grid (`signoff-drc-8`). Pins and the maximal deck's
+other rules are held by their categories only.
+
+LVS: a symmetric circuit can be matched by topology with two named nets
+exchanged (two pins whose nets carry the same devices: the stage's
+threshold pins rthp and rthn; the test cell's INP and INN). KLayout then
+pairs layout `rthn` with schematic `RTHP`, status Match. The verdict
+(`prawn::signoff::readLvsdb`, `sameName`) counts such a pair as a
+mismatch, "Match under another name": every name the layout gives a net
+(its labels) must be the schematic's; an unlabelled net (KLayout's `$N`)
+pairs by topology alone. The CDL carries every size to ten significant
+digits (`prawn::signoff::microns`), as the netlist the benches simulate
+gives it: the kit compares MOS W and L without a tolerance of its own
+(measured: 80.0001u against the drawn 80u is a mismatch, 80.00001u is
+taken for equal). The whole sign-off takes 165–200 s wall on one
 core, about 120 s of it the extraction. The report goes to
 `build/signoff/<target>/opamp_signoff.md`; `-commit 1` also writes
 `reports/opamp_signoff.md` (committed).
@@ -740,6 +770,7 @@ extraction at every corner of the short form (`make stage`, the suite's
 | `fault-4` | a Metal5 square 0.15 µm from the vss line | kit DRC, M5.b, once |
 | `fault-5` | the input pair's p+ ring cut open | the ring check, naming the ring and its devices |
 | `fault-6`, `-7`, `-8` | gate shield tracks removed; the inp route's plate floating; a clock line run below the clock wall | the shield check |
+| `fault-14` (case `c-lvsplant`) | in a copy of `opamp.sp` (the netlist the benches simulate, its CDL written again), the input device x1a 10 nm wider, 0.1 nm wider, 1 nm longer (one run each) | kit LVS alone, naming x1a with both sizes; the layout is not touched, so DRC and the specification cannot see it |
 | `check-extracted-2` (`tests/check.test`) | 1 pF on each stage-1 output in a copy of the extracted op-amp | the extracted phase margin alone; the schematic passes |
 
 
@@ -785,7 +816,7 @@ Sign-off (committed design, 2026-12-16, one core):
 
 | step | verdict | time |
 |---|---|---|
-| kit DRC, main and maximal decks, `--no_density` | 0 markers (`.lyrdb`) | 10–18 s |
+| kit DRC, main and maximal decks and the antenna rules, `--no_density` | 0 markers (`.lyrdb`), every rule group checked | 10–18 s |
 | Magic `drc(full)`, flattened | MIM.e only, 4 per unit (144): the op-amp's known reason (the outline of every `cap_cmim` read back from GDS); nothing else | 1 s |
 | kit LVS against the reference (each capacitor as `w=10.15u l=10.15u m=4`) | match (`.lvsdb`), 4 `cap_cmim` extracted | 4–6 s |
 | dummy ring (`capring.py`: every ring position holds a dummy of the active units' size on vss, the active block full, no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock, PolyRes) | 20 of 20 | < 1 s |
@@ -899,9 +930,9 @@ MIM units), 2 rppd.
 | check | verdict from | result (committed design) | time (CPU) |
 |---|---|---|---|
 | generation (Magic; the op-amp's rppd repaired; cells' pins to metal; markers) | | done | 10 s |
-| kit DRC, full deck (main and maximal), `--no_density` | the `.lyrdb` | 0 markers | 25 s |
+| kit DRC, full deck (main and maximal, and the antenna rules), `--no_density` | the `.lyrdb`; every rule group checked | 0 markers | 25 s |
 | Magic `drc(full)`, flattened | disagreements need a stated reason | MIM.e only, 4 per MIM unit (368 = 4 × 92): the op-amp's known reason | 29 s |
-| kit LVS against the CDL of `stage.sp` with `mdac.sp`, `opamp.sp` | the `.lvsdb`; the extracted subckt's pins against the schematic's by name; rppd counted | match, 26 pins, 2 rppd | 5 s |
+| kit LVS against the CDL of `stage.sp` with `mdac.sp`, `opamp.sp` | the `.lvsdb`, every named net and pin paired with the schematic's of the same name (a pin KLayout pairs under another name is a mismatch); the extracted subckt's pins against the schematic's by name; rppd counted | match, 26 pins, 2 rppd | 5 s |
 | ring check on the whole stage (`ringcheck.py`) | every ring closed, contacted, Metal1 closed, well; every MOS in one; an n ring around NMOS is a band | 35 rings; the sub-ADC in a p+ and an n-well band ring of its own | < 1 s |
 | shield check (`shieldcheck.py`) | the op-amp's 15 and the array's 26 shields carried in (a "between" read inside its block), the spines' strips, every side-bus line's and channel track's vss neighbour | 122 pieces | < 1 s |
 | the array's dummy ring (`capring.py` with the array's box) | | 20 of 20; no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock or PolyRes anywhere in the stage | < 1 s |
@@ -1009,6 +1040,10 @@ GDS (`gdsedit.py`, inside the cell that holds the fault: `cell NAME`):
 | `fault-6` | — | the comparators drawn as before (the tail strapped right only, no mirrored units): the balance check names the tail's kick in both (51 mV) |
 | `cells-1` | every generated cell signed off alone: DRC 0, LVS match | — |
 | `fault-7` | — | the cells' ring clearance cut from 1.0 to 0.1 µm in a copy of the generator: the logic cell alone fails the kit DRC (M3.b) |
+| `lvspins-1` (case `c-lvspins`) | — | the pin labels rthp and rthn exchanged at the stage's top level: LVS fails, both pins "Match under another name" (KLayout alone pairs them crosswise and calls it a match: the two threshold nets carry the same devices) |
+| `lvspins-2` (case `c-lvspins`) | — | psacomp's threshold ports exchanged in its subckt line (`rn rp`), the CDL written again: both comparators against the other threshold; LVS fails on rthp and rthn |
+| `lvsplant-1` (case `c-lvsplant`) | — | a comparator input device (psacomp's xia) 10 nm wider, then 1 nm longer, in a copy of `stage.sp`: LVS names xch.xia and xcl.xia with both sizes |
+| `lvsplant-2` (case `c-lvsplant`) | — | ports exchanged in a subckt line of the netlists the benches simulate: the op-amp's inputs (`opamp inp inn`: the MDAC's feedback turned positive), a reference gate's enables (`ptg en enb`): LVS fails each time |
 
 ## The whole stage (release 0.2, part 2)
 
