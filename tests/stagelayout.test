@@ -136,10 +136,11 @@ test stagelayout-gen-3 {one axis: the op-amp's axis, the top-plate switches' and
     lappend out [expr {abs($n1 + $p3) < 0.01 && abs($n3 + $p1) < 0.01 && $ny == $py}]
 } -result {1 1 1 1 1}
 
-test stagelayout-drc-1 {the kit's full DRC (main and maximal decks, density off) finds nothing on the whole stage} -body {
+test stagelayout-drc-1 {the kit's full DRC (main and maximal decks and the antenna rules, density off) finds nothing on the whole stage: no antenna marker either (case c-antenna)} -body {
     set d [dict get $res drc]
-    list [dict get $d clean] [dict get $d total] [llength [glob -nocomplain -directory [file join $sdir drc] *maximal*.log]]
-} -result {1 0 1}
+    list [dict get $d clean] [dict get $d total] [llength [glob -nocomplain -directory [file join $sdir drc] *maximal*.log]] \
+        [llength [glob -nocomplain -directory [file join $sdir drc] *antenna*.log]]
+} -result {1 0 1 1}
 
 # By hand: Magic's MIM.e on a cap read back from GDS marks its outline,
 # four edges a MIM unit: the array's units (its grid), the decoupling
