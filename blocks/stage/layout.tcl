@@ -30,7 +30,8 @@
 #             (as the op-amp's inp and inn above it)
 #   cmph, cmpl  the sub-ADC's two StrongARM comparators (xch, xcl), each
 #             in a cell of its own, its halves mirrored about the cell's
-#             axis and its input pairs in common centroid
+#             axis and its input pairs in common centroid; the threshold
+#             inputs' antenna diodes (xda, xdb) a mirrored pair above
 #   logic     the decision logic (xap, xa0, xam)
 #   decap     the reference pins' decoupling MIM units
 # Every MOS group sits in its own guard ring: NMOS in a p+ ring on vss,
@@ -140,7 +141,10 @@ namespace eval stage {
     # the tail coupled 1.2 fF to xa and 2.9 fF to xb, and the extracted
     # stage's thresholds sat 7.5 and 19.5 mV low; now 3.60 and 3.64 fF,
     # xa and xb 18.49 and 18.48 fF (balanceCheck holds it in the
-    # sign-off). @C@ the comparator, @P@ @N@
+    # sign-off). The threshold inputs' antenna diodes (xda on branch a's
+    # rn, xdb on b's rp) a mirrored pair in a row above the groups, each
+    # on its own side, so that the two halves stay twins. @C@ the
+    # comparator, @P@ @N@
     # its branches' inputs, @RA@ @RB@ their thresholds, @O@ @OB@ its
     # outputs.
     variable comparator {
@@ -151,7 +155,7 @@ namespace eval stage {
             plat {kind p rows {GCABDH EF} near {} shield {} mirror 1 units {
                 A @C@.xpa B @C@.xpb C @C@.xr1 D @C@.xr2 E @C@.xr3 F @C@.xr4 G @C@.xoa.xp H @C@.xob.xp}}
         }
-        passives {}
+        passives {{{@C@.xda @C@.xdb}}}
         above {}
         pairs {{@P@ @N@} {@RA@ @RB@} {@C@.xa @C@.xb} {@C@.oa @C@.ob} {@O@ @OB@}}
         shared {L {} R {pc} B {@C@.tl vdd}}

@@ -101,11 +101,14 @@ proc prawn::bench::mcCorners {n} {
     return $l
 }
 
+# The kit's model libraries of corner c. The diodes (dantenna, the
+# comparators' antenna diodes) have one model at every corner: the kit's
+# cornerDIO.lib includes the same diodes.lib in each of its sections.
 proc prawn::bench::libs {c} {
     lassign $c m k t s seed
     set sfx [expr {$seed ? "_mismatch" : ""}]
     join [list ".lib cornerMOSlv.lib mos_$m$sfx" ".lib cornerCAP.lib cap_$k$sfx" \
-        ".lib cornerRES.lib res_$k$sfx"] \n
+        ".lib cornerRES.lib res_$k$sfx" ".include diodes.lib"] \n
 }
 
 # MIM side (um) for a capacitance: area and perimeter terms of the kit's

@@ -12,8 +12,8 @@
 # A cell's tables (begin's dict):
 #   name      the cell's name (errors say "NAME layout: ...")
 #   devices   every kit device of the cell, flattened: name -> {type nets
-#             ...}, MOS with wf (um per finger), nf, l; cap_cmim and rppd
-#             with w, l (um)
+#             ...}, MOS with wf (um per finger), nf, l; cap_cmim, rppd
+#             and dantenna with w, l (um)
 #   ports     the cell's pins in order
 #   below     MOS groups, bottom to top, before the passives: name ->
 #             {kind n|p rows {top row first ...} units {LETTER DEVICE ...}
@@ -26,7 +26,7 @@
 #             the op-amp draws its clock wall)
 #   passives  rows bottom to top, each a list of pairs {A B} (A left of
 #             the axis, B its mirror image right) or of one {X} on the
-#             axis
+#             axis: cap_cmim, rppd or dantenna
 #   pairs     the two halves' twin nets {A B}: A's strap and bus line
 #             left, B's right at the mirrored place
 #   shared    nets of both halves: {L {...} R {...} ?B {...}?}, inner to
@@ -281,8 +281,9 @@ proc prawn::blockgen::freeY {y used} {
 # ports beyond the edge on its side (dir -1: left, 1: right). A cap's
 # terminals take the lowest heights that keep a stub pitch from the
 # heights in used (the inner pairs' stubs, which pass under it); an
-# rppd's are where its contacts lie, and must be clear of used. Returns
-# {bbox ports {{net x y} ...} dev}.
+# rppd's are where its contacts lie, and must be clear of used; a
+# dantenna has one, its cathode, where it lies (its anode the substrate).
+# Returns {bbox ports {{net x y} ...} dev}.
 proc prawn::blockgen::passive {name x y dir {used {}}} {
     set d [dev $name]
     set nets [dict get $d nets]
@@ -329,16 +330,37 @@ proc prawn::blockgen::passive {name x y dir {used {}}} {
             }
             set bb [dict get $r bbox]
         }
+        dantenna {
+            # the anode is the generator's p+ ring, on the substrate (vss,
+            # which every NMOS group's ring ties); the cathode's Metal2 pad
+            # up to Metal4 where it lies, a port there, as an rppd's
+            if {[lindex $nets 0] ne "vss"} { cfail "dantenna $name has its anode on [lindex $nets 0], not on the substrate (vss)" }
+            set r [dantenna $name $x $y [dict get $d w] [dict get $d l]]
+            lassign [dict get $r bbox] b1 - b3 -
+            if {abs(($b3 - $b1) - [passiveWidth $name]) > 0.006} { cfail "dantenna $name drawn [expr {$b3 - $b1}] um wide, not the [passiveWidth $name] um its place was given" }
+            set net [lindex $nets 1]
+            lassign [center [dict get $r cathode]] cx cy
+            if {[freeY $cy $used] != [snap $cy]} { cfail "dantenna $name's cathode at [snap $cy] meets an inner pair's stub" }
+            rvia m2 m4 $net $cx $cy
+            set ports [list [list $net $cx $cy]]
+            set bb [dict get $r bbox]
+        }
         default { cfail "$name is no passive" }
     }
     dict create bbox $bb ports $ports dev $name
 }
 
 # Width of a passive as drawn (um): the cap's bottom plate (w + 1.2, the
-# generator's Metal5 0.6 beyond the MIM), the rppd's body (w).
+# generator's Metal5 0.6 beyond the MIM), the rppd's body (w), the
+# dantenna's cell (w + 1.64: the generator's p+ ring and Magic's pwell
+# around it reach 0.82 beyond the diode; passive checks it as drawn).
 proc prawn::blockgen::passiveWidth {name} {
     set d [dev $name]
-    expr {[dict get $d type] eq "cap_cmim" ? [dict get $d w] + 1.2 : [dict get $d w]}
+    switch -- [dict get $d type] {
+        cap_cmim { expr {[dict get $d w] + 1.2} }
+        dantenna { expr {[dict get $d w] + 1.64} }
+        default { dict get $d w }
+    }
 }
 
 # Every device of the design placed by the tables, once.

@@ -15,12 +15,14 @@ namespace eval prawn::extract {
     # (its scale to SI): a MOS counts its fingers and sums W (the
     # schematic's W is the total, ng divides it; kpex keeps each finger as
     # a device of W/ng, signoff-notes item 8); a MIM counts its units and
-    # sums the area; an rppd counts units and sums its squares.
+    # sums the area; an rppd counts units and sums its squares; a
+    # dantenna counts its diodes and sums their area.
     variable measure {
         sg13_lv_nmos {count {$ng*$m} size {$w*$m} unit um scale 1e-6}
         sg13_lv_pmos {count {$ng*$m} size {$w*$m} unit um scale 1e-6}
         cap_cmim     {count {$m}     size {$w*$l*$m} unit um2 scale 1e-12}
         rppd         {count {$m}     size {$l/$w*$m} unit sq scale 1}
+        dantenna     {count {$m}     size {$w*$l*$m} unit um2 scale 1e-12}
     }
     # The one error line of kpex that is no failure: its own LVS compares
     # the split fingers with the schematic's merged devices and reports a

@@ -11,7 +11,7 @@
 namespace eval prawn::layout {
     # the primitives a generator script imports (namespace import)
     namespace export mos mosArray mosRow ccPair tapRing ringAround tieToRing strapToRing \
-        rppd mim mimPair wire via route pin rect setbox center grow union fail snap norm touch bboxOf
+        rppd mim mimPair dantenna wire via route pin rect setbox center grow union fail snap norm touch bboxOf
     variable here [file dirname [file normalize [info script]]]
     # Per metal: min width, min space, min area (um, um2), the kit rule
     # names in the comment. TopMetal has no min-area rule.
@@ -292,6 +292,37 @@ proc prawn::layout::place {r cb x y orient} {
     norm $pts
 }
 
+# A device from the kit's generator sg13g2::DEV as instance INST, drawn
+# at x y with the generator's parameters ARGS. Returns {cell paint cb}:
+# its cell, its paint read back (cellPaint), its extent in its own
+# coordinates.
+proc prawn::layout::kitCell {dev inst x y args} {
+    setbox [list $x $y $x $y]
+    magic::gencell sg13g2::$dev $inst {*}$args
+    set cell [instance list celldef $inst]
+    set paint [cellPaint $cell]
+    set cb ""
+    dict for {lay rs} $paint { set cb [union $cb [bboxOf $rs]] }
+    list $cell $paint $cb
+}
+
+# Instance INST turned to orientation N, FN, FS or S and moved so that
+# its box's lower-left lies at x y.
+proc prawn::layout::moveTo {inst x y {orient N}} {
+    select cell $inst
+    switch -- $orient {
+        FN { sideways }
+        FS { upsidedown }
+        S  { sideways; upsidedown }
+    }
+    # the flips keep the selection's box; put its lower-left back at x y
+    lassign [box values] bx by
+    if {abs($bx-$x) > 1e-6 || abs($by-$y) > 1e-6} {
+        move [fmt [expr {$x-$bx}]]um [fmt [expr {$y-$by}]]um
+    }
+    select clear
+}
+
 # Primitive 1: one MOS device from the kit's generator, placed with its
 # bounding box's lower-left at x y, orientation N, FN, FS or S.
 #   type: sg13_lv_nmos or sg13_lv_pmos; params: the generator's (w is
@@ -312,26 +343,10 @@ proc prawn::layout::mos {inst type x y {orient N} args} {
         if {![string is double -strict [dict get $p $k]] || [dict get $p $k] <= 0} { fail "mos $inst: $k must be a positive number" }
     }
     if {![string is integer -strict [dict get $p nf]]} { fail "mos $inst: nf must be a whole number of fingers" }
-    setbox [list $x $y $x $y]
-    magic::gencell sg13g2::$type $inst {*}$p
-    set cell [instance list celldef $inst]
-    set paint [cellPaint $cell]
+    lassign [kitCell $type $inst $x $y {*}$p] cell paint cb
     set dtype [expr {$type eq "sg13_lv_nmos" ? "ndiffc" : "pdiffc"}]
     set gtype [expr {$type eq "sg13_lv_nmos" ? "nmos" : "pmos"}]
-    set cb ""
-    dict for {l rs} $paint { set cb [union $cb [bboxOf $rs]] }
-    select cell $inst
-    switch -- $orient {
-        FN { sideways }
-        FS { upsidedown }
-        S  { sideways; upsidedown }
-    }
-    # the flips keep the selection's box; put its lower-left back at x y
-    lassign [box values] bx by
-    if {abs($bx-$x) > 1e-6 || abs($by-$y) > 1e-6} {
-        move [fmt [expr {$x-$bx}]]um [fmt [expr {$y-$by}]]um
-    }
-    select clear
+    moveTo $inst $x $y $orient
     set m1 [expr {[dict exists $paint metal1] ? [dict get $paint metal1] : {}}]
     # Metal1 with the contacts it sits on: one bar joins the gate contacts
     lappend m1 {*}[dict get $paint polycont]
@@ -808,12 +823,7 @@ proc prawn::layout::rppd {inst x y w l} {
     }
     # Rppd.a: GatPoly width 0.50 at least
     if {$w < 0.5} { fail "rppd $inst: w $w under the minimum 0.5 (Rppd.a)" }
-    setbox [list $x $y $x $y]
-    magic::gencell sg13g2::rppd $inst w $w l $l guard 0 vias 0 doports 0 snake 0 nx 1 m 1
-    set cell [instance list celldef $inst]
-    set paint [cellPaint $cell]
-    set cb ""
-    dict for {lay rs} $paint { set cb [union $cb [bboxOf $rs]] }
+    lassign [kitCell rppd $inst $x $y w $w l $l guard 0 vias 0 doports 0 snake 0 nx 1 m 1] cell paint cb
     set conts [lsort -real -index 1 [dict get $paint polycont]]
     set m1 {}
     foreach c $conts {
@@ -833,16 +843,33 @@ proc prawn::layout::mim {inst x y w l} {
     foreach {k v} [list w $w l $l] {
         if {![string is double -strict $v] || $v < 2 || $v > 30} { fail "mim $inst: $k must lie in 2..30 um (the generator's range)" }
     }
-    setbox [list $x $y $x $y]
-    magic::gencell sg13g2::cap_cmim $inst w $w l $l nx 1 ny 1 doports 0
-    set cell [instance list celldef $inst]
-    set paint [cellPaint $cell]
-    set cb ""
-    dict for {lay rs} $paint { set cb [union $cb [bboxOf $rs]] }
+    lassign [kitCell cap_cmim $inst $x $y w $w l $l nx 1 ny 1 doports 0] cell paint cb
     dict create inst $inst cell $cell bbox [place $cb $cb $x $y N] \
         bot [place [bboxOf [dict get $paint metal5]] $cb $x $y N] \
         top [place [bboxOf [concat [layerRects $paint metal6] [layerRects $paint mimcapcontact]]] $cb $x $y N] \
         mim [place [bboxOf [concat [dict get $paint mimcap] [dict get $paint mimcapcontact]]] $cb $x $y N] w $w l $l
+}
+
+# Primitive 6: a dantenna (n+ diffusion to substrate: the kit's antenna
+# diode) from the kit's generator, lower-left of its bounding box at x y:
+# the n+ square w x l under the diode recognition layer (the kit's LVS
+# extracts it as dantenna with A and P, its DRC counts it as a
+# protection diode), its contacts with Metal1 and a Via1 to a Metal2
+# pad (the cathode), and the generator's own p+ substrate ring with
+# Metal1 around it (the anode: the substrate, vss). Returns a dict: bbox,
+# cathode (the Metal2 pad), ring (the ring's Metal1 outline), w, l.
+proc prawn::layout::dantenna {inst x y w l} {
+    foreach {k v} [list w $w l $l] {
+        # the generator's minimum (lmin, wmin)
+        if {![string is double -strict $v] || $v < 0.45} { fail "dantenna $inst: $k must be a number of at least 0.45 um" }
+    }
+    # the cell's extent holds Magic's pwell (no mask layer) too
+    lassign [kitCell dantenna $inst $x $y w $w l $l nx 1 ny 1 doports 0] cell paint cb
+    moveTo $inst $x $y
+    dict create inst $inst cell $cell bbox [place $cb $cb $x $y N] \
+        cathode [place [bboxOf [layerRects $paint metal2]] $cb $x $y N] \
+        ring [place [bboxOf [layerRects $paint metal1]] $cb $x $y N] \
+        diode [place [bboxOf [concat [layerRects $paint ndiode] [layerRects $paint ndiodecont]]] $cb $x $y N] w $w l $l
 }
 
 # A symmetric MIM pair: two units side by side, gap um apart (bottom

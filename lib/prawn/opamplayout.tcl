@@ -37,7 +37,7 @@ proc prawn::opamplayout::devices {opampSp} {
 
 # Kit devices as prawn::spice::flatten gives them ({name type nets vals},
 # SI values), in the generators' form: dict name -> {type nets ...}, MOS
-# with wf (um per finger), nf, l; cap_cmim and rppd with w, l (um), and m
+# with wf (um per finger), nf, l; cap_cmim, rppd and dantenna with w, l (um), and m
 # where allowM names the device (a cap_cmim of m units; else m must be 1).
 # Sizes off the 10 nm grid of the kit's generators are an error naming
 # every such device.
@@ -57,7 +57,7 @@ proc prawn::opamplayout::genDevices {devs {allowM {}}} {
                 dict set um l [expr {[dict get $vals l]*1e6}]
                 dict set um nf $ng
             }
-            cap_cmim - rppd {
+            cap_cmim - rppd - dantenna {
                 dict set um w [expr {[dict get $vals w]*1e6}]
                 dict set um l [expr {[dict get $vals l]*1e6}]
             }

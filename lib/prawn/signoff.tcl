@@ -16,6 +16,9 @@ namespace eval prawn::signoff {
     # - cap_cmim needs w and l equal to the layout's (the combiner of
     #   parallel caps requires them; signoff-notes item 11);
     # - rppd is 3-terminal, its body third (R a b body rppd ..., item 12);
+    # - dantenna is a D element, anode (the substrate) first: the deck
+    #   extracts the diode with A and P and compares them (1 %); its reader
+    #   takes A = w*l and P = 2(w+l) from w and l (map_diode_params);
     # - pins are matched by name, not by order; names are case-insensitive
     #   and may hold dots (the flattened paths xl1.xr, xl1.mid are kept);
     #   .SUBCKT/.ENDS are written though the deck also reads a bare top.
@@ -26,6 +29,7 @@ namespace eval prawn::signoff {
         sg13_lv_pmos {letter M params {w l ng m} defaults {ng 1}}
         cap_cmim     {letter C params {w l m} defaults {}}
         rppd         {letter R params {w l b m} defaults {}}
+        dantenna     {letter D params {w l m} defaults {}}
     }
     variable lengths {w l}
 }

@@ -12,6 +12,7 @@ namespace eval prawn::spice {
         sg13_lv_pmos {pins 4 defaults {m 1 ng 1}}
         cap_cmim     {pins 2 defaults {m 1}}
         rppd         {pins 3 defaults {m 1 b 0}}
+        dantenna     {pins 2 defaults {m 1}}
     }
     # SPICE scale suffixes (meg before m)
     variable suffix {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}

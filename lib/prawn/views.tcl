@@ -10,7 +10,7 @@ namespace eval prawn::views {
     # attributes (the rppd symbol takes its body as a name)
     variable kitExtra {rppd {body}}
     # instance name prefix of kit devices (the kit's symbols put X before)
-    variable kitPrefix {sg13_lv_nmos M sg13_lv_pmos M cap_cmim C rppd R}
+    variable kitPrefix {sg13_lv_nmos M sg13_lv_pmos M cap_cmim C rppd R dantenna D}
     # schematic grid: columns per row and the cell pitch
     variable cols 8
     variable pitch {260 160}
