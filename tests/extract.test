@@ -69,18 +69,19 @@ proc nodeNames {file} {
 # out__...; X$1 and X$2 one device of 2 fingers, W 2 um, X$2's source
 # (OUT) counted as drain: as 3.4e-13 + 3.4e-13, ad 1.9e-13 + 1.9e-13,
 # ps 2.68 + 2.68 um, pd 1.38 + 1.38 um; the dummy kept as it is; the
-# trailing R dropped, the zero R written 1 mOhm; the two OUT-IN caps one
-# of 0.3 fF.
+# diode kept as it is (five raw devices, four written); the trailing R
+# dropped, the zero R written 1 mOhm; the two OUT-IN caps one of 0.3 fF.
 test extract-write-1 {kpex's constructs made ngspice's: schematic pin order, clean node names, fingers merged, trailing R, zero R, parallel C} -body {
     set raw [prawn::extract::read [file join $::prawnroot tests cases extract_raw.sp] raw]
     set f [file join $::dir raw.sp]
     set n [prawn::extract::writeReplacement $raw raw {vdd vss in out} $f {{a header}}]
     list $n [fileutil::cat $f]
-} -result {{fingers 4 devices 3 r 2 c 2 named 0} {* a header
+} -result {{fingers 5 devices 4 r 2 c 2 named 0} {* a header
 .subckt raw vdd vss in out
 x1 out in n5 vss sg13_lv_nmos w=2e-06 l=1.3e-07 ng=2 as=6.8e-13 ad=3.8e-13 ps=5.36e-06 pd=2.76e-06
 x2 n5 vdd vss vss sg13_lv_nmos w=2e-06 l=1.3e-07 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 x3 vss vss vss vss sg13_lv_nmos w=1e-06 l=1.3e-07
+x4 vss in dantenna w=7.8e-07 l=7.8e-07 m=1
 r1 out out__n0_metal1 12.5
 r2 out__n0_metal1 out__p0_nsd 0.001
 c1 in out 3e-16
@@ -240,7 +241,8 @@ test extract-cross-2 {planted: a pair that does not couple gives 0 and no ratio;
 # other way round) takes xa; X$3 (n5 VDD VSS) matches both Mxb and Mxc
 # of the schematic, so neither name is taken: x1 (the numbers count the
 # devices left unnamed); the dummy matches only Mxd.xe, whose name has a
-# dot (a device inside a subckt): x2. The planted faults: a key two
+# dot (a device inside a subckt): x2; the diode (anode VSS, cathode IN)
+# only Dxf (a CDL D element): xf. The planted faults: a key two
 # schematic devices share, a dotted name.
 test extract-names-1 {devices take the name of the one schematic device with their nets (drain and source either way), not a name two share or one with a dot} -body {
     set raw [prawn::extract::read [file join $::prawnroot tests cases extract_raw.sp] raw]
@@ -250,11 +252,12 @@ test extract-names-1 {devices take the name of the one schematic device with the
         "Mxb n5 vdd vss vss sg13_lv_nmos w=2u l=0.13u"
         "Mxc vss vdd n5 vss sg13_lv_nmos w=2u l=0.13u"
         "Mxd.xe vss vss vss vss sg13_lv_nmos w=1u l=0.13u"
+        "Dxf vss in dantenna w=0.78u l=0.78u"
         ".ends raw"} \n] raw]
     set f [file join $::dir named.sp]
     set n [prawn::extract::writeReplacement $raw raw {vdd vss in out} $f {} [dict get $schem devs]]
     list [dict get $n named] [lmap l [prawn::spice::lines [fileutil::cat $f]] {expr {[string match x* $l] ? [lrange $l 0 4] : [continue]}}]
-} -result {1 {{xa out in n5 vss} {x1 n5 vdd vss vss} {x2 vss vss vss vss}}}
+} -result {2 {{xa out in n5 vss} {x1 n5 vdd vss vss} {x2 vss vss vss vss} {xf vss in dantenna w=7.8e-07}}}
 
 # By hand: kpex makes a pin of every labelled net; a labelled internal net
 # of the schematic passes, a net the schematic does not have and a
@@ -288,6 +291,21 @@ test extract-devices-1 {planted: a netlist missing a device fails the device-cou
     set sch [prawn::spice::flatten [prawn::spice::parse [list [fileutil::cat $::sosp]]] sotest]
     prawn::extract::checkDevices $sch [dict get [prawn::extract::read $missing sotest] devs]
 } -result {sg13_lv_nmos: 8 devices, size 16 um in the schematic; 4 devices, size 8 um extracted}
+
+# The antenna diodes as the schematic's CDL writes them (D elements, w
+# and l in microns) and as kpex writes them (X, metres, m): by hand, two
+# of 0.78 x 0.78 um, 1.2168 um2; one left out, 0.6084 um2.
+test extract-devices-3 {antenna diodes: kpex's form counts as the CDL's (count and area); planted: one diode missing is named with both counts and areas} -body {
+    set sch [dict get [prawn::extract::readText [join {
+        ".SUBCKT c a b vss"
+        "Dxa vss a dantenna w=0.78u l=0.78u"
+        "Dxb vss b dantenna w=0.78u l=0.78u"
+        ".ENDS c"} \n] c] devs]
+    set two [join {".SUBCKT c a b vss" "X$1 vss a dantenna w=7.8e-07 l=7.8e-07 m=1" "X$2 vss b dantenna w=7.8e-07 l=7.8e-07 m=1" ".ENDS c"} \n]
+    set one [join [lreplace [split $two \n] 2 2] \n]
+    list [prawn::extract::checkDevices $sch [dict get [prawn::extract::readText $two c] devs] kpex] \
+        [prawn::extract::checkDevices $sch [dict get [prawn::extract::readText $one c] devs] kpex]
+} -result {{} {dantenna: 2 devices, size 1.2168 um2 in the schematic; 1 devices, size 0.6084 um2 extracted}}
 
 # The cell drawn with the tail at 2 of its 4 fingers (sotest.tcl fault
 # tail): kpex extracts it, pex refuses it (by hand: NMOS 6 fingers, 12 um)

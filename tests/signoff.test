@@ -55,12 +55,13 @@ Cxc1 outp vss cap_cmim w=5u l=5u m=1
 
 # By hand from cdl_hier.sp: xl1 sets rw 1u (rppd w 1u, l 20*rw = 20u), xl2
 # keeps 0.5u (l 10u); rppd's body is its third terminal; nets inside a
-# leaf are named by its path; ng 1 is written when the netlist omits it.
-test signoff-cdl-2 {CDL of a hierarchy: flattened, instance parameters applied, rppd with its body, m kept} -body {
+# leaf are named by its path; ng 1 is written when the netlist omits it;
+# the diode a D element, anode (the leaf's sub: vss) first.
+test signoff-cdl-2 {CDL of a hierarchy: flattened, instance parameters applied, rppd with its body, m kept, the antenna diode a D element} -body {
     set f [file join $::so hier.cdl]
     prawn::signoff::cdl [list [file join $::prawnroot tests cases cdl_hier.sp]] TOP $f
     lrange [split [string trim [fileutil::cat $f]] \n] 2 end
-} -result {{.SUBCKT top in out vss} {Rxl1.xr in xl1.mid vss rppd w=1u l=20u} {Cxl1.xc xl1.mid x cap_cmim w=3u l=3u m=2} {Mxm x in vss vss sg13_lv_nmos w=3u l=0.13u ng=3 m=2} {Rxl2.xr x xl2.mid vss rppd w=0.5u l=10u} {Cxl2.xc xl2.mid out cap_cmim w=3u l=3u m=2} {.ENDS top}}
+} -result {{.SUBCKT top in out vss} {Rxl1.xr in xl1.mid vss rppd w=1u l=20u} {Cxl1.xc xl1.mid x cap_cmim w=3u l=3u m=2} {Dxl1.xd vss xl1.mid dantenna w=0.78u l=0.78u} {Mxm x in vss vss sg13_lv_nmos w=3u l=0.13u ng=3 m=2} {Rxl2.xr x xl2.mid vss rppd w=0.5u l=10u} {Cxl2.xc xl2.mid out cap_cmim w=3u l=3u m=2} {Dxl2.xd vss xl2.mid dantenna w=0.78u l=0.78u} {.ENDS top}}
 
 test signoff-cdl-3 {CDL: an unknown subckt, a parameter the deck does not read, a missing file are one-line errors with nothing written} -body {
     set out [file join $::so bad.cdl]
@@ -178,5 +179,25 @@ test signoff-lvs-5 {planted faults: no lvsdb (a top cell the GDS lacks), an unre
     set c [prawn::signoff::lvs [layout] $::sosp sotest [file join $::so clean lvsx]]
     lmap r [list $a $b $c] {list [dict get $r match] [dict get $r error]}
 } -match regexp -result {^\{0 \{LVS of nosuch left no sotest.lvsdb .*\}\} \{0 \{unreadable junk.lvsdb .*\}\} \{0 \{the schematic read as empty .*\}\}$}
+
+# The antenna diode (the comparators' dantenna): the layout primitive's
+# cell (tests/cases/diode_cell.tcl) against the CDL D element of
+# diode_cell.sp. By hand: w = l = 0.78 um gives A = 0.6084 um2 and P =
+# 3.12 um on both sides; the planted schematic's 1 um square, A = 1 um2
+# and P = 4 um, is 64 % off in area (the deck compares A and P to 1 %).
+test signoff-lvs-6 {the kit's antenna diode drawn by prawn::layout::dantenna matches its CDL D element (A and P from w and l); planted: the schematic's diode a 1 um square fails, its A and P against the layout's} -body {
+    set d [file join $::so diode]
+    set g [prawn::layout::runMagic [file join $::prawnroot tests cases diode_cell.tcl] diode [file join $d layout] 0 {dw 0.78 dl 0.78}]
+    set cdl [prawn::signoff::cdl [list [file join $::prawnroot tests cases diode_cell.sp]] diode [file join $d diode.cdl]]
+    set ok [prawn::signoff::lvs $g $cdl diode [file join $d lvs]]
+    set big [file join $d big.sp]
+    fileutil::writeFile $big [string map {0.78u 1u} [fileutil::cat [file join $::prawnroot tests cases diode_cell.sp]]]
+    set bad [prawn::signoff::lvs $g [prawn::signoff::cdl [list $big] diode [file join $d big.cdl]] diode [file join $d lvsbig]]
+    set sizes [lsort [lmap p [dict get $bad devices] {
+        foreach side {layout schematic} { if {[lindex [dict get $p $side] 1] ne ""} { break } }
+        list $side [lindex [dict get $p $side] 2]
+    }]]
+    list [lindex [split [fileutil::cat $cdl] \n] 3] [dict get $ok match] [dict get $ok counts] [dict get $bad match] $sizes
+} -result {{Dxd vss c dantenna w=0.78u l=0.78u} 1 {dantenna 1} 0 {{layout {A 0.6084 P 3.12 m 1}} {schematic {A 1 P 4 m 1}}}}
 
 cleanupTests

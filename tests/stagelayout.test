@@ -8,7 +8,8 @@
 # the cell that holds it: the capacitor array, the sub-ADC, the switches)
 # and each failing the check it names.
 # Time (this file's own runs; the shared sign-off is the suite's): one kit
-# DRC of the whole stage (about 25 s), four LVS runs (5 s each), the ring
+# DRC of the whole stage (about 25 s), two runs of its antenna rules (8 s
+# each), four LVS runs (5 s each), the ring
 # and dummy-ring checks (under 1 s), the two comparator cells drawn and
 # extracted alone as planted (about 30 s), the logic cell signed off alone
 # as planted (about 35 s).
@@ -140,6 +141,33 @@ test stagelayout-drc-1 {the kit's full DRC (main and maximal decks, density off)
     set d [dict get $res drc]
     list [dict get $d clean] [dict get $d total] [llength [glob -nocomplain -directory [file join $sdir drc] *maximal*.log]]
 } -result {1 0 1}
+
+# The kit's antenna rules alone (run_drc.py --antenna_only: the deck's
+# Ant.* rules, which the full deck leaves out) on a stage GDS: the count
+# of each rule's markers, read from the deck's .lyrdb.
+proc antennaRules {g name} {
+    set d [file join $::dir antenna $name]
+    file mkdir $d
+    prawn::sim::run $d [prawn::signoff::kitScript drc run_drc.py] klayout [list --path=$g --topcell=stage --run_dir=$d --antenna_only]
+    prawn::signoff::lyrdbCounts [lindex [glob -directory $d *_antenna.lyrdb] 0]
+}
+
+# By hand: rthp and rthn each reach four gates of 0.5 x 2 um (the
+# threshold pair's units, xra and xrb, two one-finger units a device, in
+# both comparators: 4 um2 a net) and the top plates of their decoupling
+# (xdtp, xdtn: m_dt = 2 units of cdu_s = 20 um, 800 um2 of TopMetal1, at
+# the Ant.b limit of 200 already, straps and lower metals beside). With a
+# diode on the net the limit is Ant.e's 20000: no marker. The four
+# diodes deleted: each of the eight gates marked at TopMetal1 and again
+# at TopMetal2 (the cumulative sum carries on): 8 + 8, nothing else.
+test stagelayout-antenna-1 {the kit's antenna rules on the signed-off stage: no marker (the comparators' threshold inputs carry their antenna diodes); planted: the diodes deleted, Ant.b at TopMetal1 and TopMetal2 on the eight threshold gates} -body {
+    set ops {}
+    foreach {cell c} {cmph xch cmpl xcl} {
+        lappend ops "cell $cell"
+        foreach dn {xda xdb} { lappend ops "delinst [box [dict get [cellMap $cell] passives $c.$dn bbox] 0.01]" }
+    }
+    list [antennaRules $gds clean] [antennaRules [plant nodiode $ops] nodiode]
+} -result {{} {Ant.b_TopMetal1 8 Ant.b_TopMetal2 8}}
 
 # By hand: Magic's MIM.e on a cap read back from GDS marks its outline,
 # four edges a MIM unit: the array's units (its grid), the decoupling

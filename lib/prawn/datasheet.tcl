@@ -840,7 +840,8 @@ proc prawn::datasheet::text {t j so design ext captions pics devsec bbox sbbox s
         transmission gates), two StrongARM comparators at ±Vref/4 and the 1.5-bit decision logic, around a fully differential\
         two-stage Miller op-amp: NMOS input pair with NMOS cascodes and long PMOS loads, a PMOS common-source second stage\
         with cascoded NMOS loads, Miller capacitors with `rppd` nulling resistors, two switched-capacitor CMFBs. Kit devices\
-        only: `sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`, `rppd`." "" \
+        only: `sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`, `rppd`, and `dantenna` (the comparators' threshold inputs' antenna\
+        diodes)." "" \
         "- `.subckt opamp [join $opPorts { }]`" "- `.subckt stage [join $stPorts { }]`" ""
     lappend L "## Devices" "" "Design folder: `[prawn::opamplayout::relPath $design]`[expr {$ext ne "" ? "; the extracted op-amp: `[prawn::opamplayout::relPath $ext]`" : ""}]." "" {*}$devL ""
     lappend L "## Specification table" "" \

@@ -807,7 +807,7 @@ one), each cell drawn once:
 | `caparray` | `blocks/stage/caparray.tcl` | the MDAC's common-centroid MIM array, mirrored (FN) so its tn spine lies under the op-amp's inn |
 | `sw` | `prawn::blockgen` (table in `layout.tcl`) | the bottom plates' switches (input, feedback, mid level, reference transmission gates) with their five bootstraps; the p half left of the cell's axis, the n half its mirror image |
 | `topsw` | `prawn::blockgen` | the top plates' switches and their dummies with their two bootstraps; tp left, tn right |
-| `cmph`, `cmpl` | `prawn::blockgen` (one table, instantiated per comparator) | each StrongARM comparator in a cell of its own, its two halves twin nets about the cell's axis; input devices `ACDB` over `BDCA` (A, B the input pair, C, D the threshold pair, one finger a unit): both pairs in common centroid on the axis, each row its halves' mirror image, the right half's units drawn mirrored (FN); the tail node and vdd strapped and bussed on both sides |
+| `cmph`, `cmpl` | `prawn::blockgen` (one table, instantiated per comparator) | each StrongARM comparator in a cell of its own, its two halves twin nets about the cell's axis; input devices `ACDB` over `BDCA` (A, B the input pair, C, D the threshold pair, one finger a unit): both pairs in common centroid on the axis, each row its halves' mirror image, the right half's units drawn mirrored (FN); the tail node and vdd strapped and bussed on both sides; the threshold inputs' antenna diodes (`xda` on rn, `xdb` on rp) a mirrored pair in a row above the groups (section "Antenna diodes") |
 | `logic` | `prawn::blockgen` | the 1.5-bit decision logic |
 | `decap` | `layout.tcl` (`decapCell`) | every reference pin's decoupling units, columns of at most six, bottom plates one Metal5 mesh on vss |
 
@@ -819,7 +819,10 @@ bus beside them, pins at its ends. For the stage's cells it gained groups
 in a well on another net (each bootstrap's two PMOS whose body rides on
 its capacitor's top plate sit in a well of their own, the ring on that
 node; NW.b1 keeps two such wells 1.8 µm apart), a passive alone on the
-axis, and `busShield`: a vss line between every two bus columns. For
+axis, the kit's antenna diode as a passive (`prawn::layout::dantenna`,
+the kit's Magic generator: its cathode's Metal2 pad up to a Metal4 port
+where it lies, its anode the generator's own p+ ring on the substrate,
+vss), and `busShield`: a vss line between every two bus columns. For
 the comparators, whose offset follows any difference between their twin
 nodes: `shared B` (a net strapped, tracked and bussed on both sides at
 mirrored places, for a node both halves share: the tail), and the
@@ -866,7 +869,70 @@ op-amp. Between two rows a channel, beside all rows a side bus:
 Layout 493.9 × 1034.1 µm (0.51 mm², much of it the halos and channels
 of a first floor plan: the rows are as wide as the widest, the sub-ADC
 and decoupling row); 195 MOS devices in their units, 27 MIM devices (92
-MIM units), 2 rppd.
+MIM units), 2 rppd, 4 antenna diodes.
+
+### Antenna diodes (issue 20)
+
+The kit's antenna rules (`run_drc.py --antenna_only`; the full deck the
+sign-off runs leaves them out) found the stage's GDS not clean: 16
+markers, Ant.b_TopMetal1 and Ant.b_TopMetal2 on each of eight gates, the
+comparators' threshold pairs (`xra`, `xrb`: two 0.5 × 2 µm units each,
+four gates and 4 µm² on each of `rthp`, `rthn`). Inside the stage those
+two nets reach only these gates and the top plates of their decoupling
+MIM (`xdtp`, `xdtn`: `m_dt` units of `cdu_s`, 800 µm² of TopMetal1 here):
+the cumulative metal over gate area, by the deck's own formulas, 312–314
+(269 of it TopMetal1) against Ant.b's 200 for a net without a protection
+diode. A 10 MS/s copy of the target gave the same 16 markers (same
+ratios): the decoupling is sized by the target, so no layout area fix
+would hold.
+
+The mend is the circuit designer's standard one: the kit's antenna diode
+`dantenna` (n+ diffusion in the substrate: anode the substrate, vss;
+cathode the net) on each threshold input of the comparator, in
+`psacomp` (`xda` on `rn`, `xdb` on `rp`, alike on both branches), 0.78 ×
+0.78 µm as in the kit's antenna cell `sg13g2_antennanp`. Any connected
+diffusion over 0.16 µm² (Ant.g) puts a net under Ant.e's limit of 20000
+instead, 64 times the ratio, whatever the decoupling's size. The diode
+sits reverse-biased at every level a threshold takes (vcm ± Vref/8).
+
+- Not on `inp`/`inn` (`cip`, `cin`): they carry no MIM; their gates' ratio
+  in the stage is 35–37 (the side bus and channel tracks), and the
+  stage's pins are tied to `vip`/`vin`, where the input switches'
+  diffusion protects them in a chip. A diode there would hang junction
+  capacitance and leakage on the sub-ADC's input that no rule asks for.
+- Schematic: `blocks/stage/stage.sp.in`; every bench includes the kit's
+  `diodes.lib` (`prawn::bench::libs`: one model at every corner). The
+  device type is carried through the netlist reader and flattener
+  (`prawn::spice`), the CDL (`D` element, anode first: the kit's LVS
+  extracts `dantenna` with A and P and compares them to 1 %), the
+  extraction (kpex writes `X… vss net dantenna w= l= m=`; count and area
+  checked against the schematic), the xschem views (the kit's
+  `sg13g2_pr/dantenna.sym`) and the layout's device reader.
+- Layout: a mirrored pair in a row above each comparator's groups (cell
+  77.6 → 82.1 µm high; the stage stays 493.9 × 1034.1 µm, its sub-ADC row
+  as tall as the decoupling), each cathode on its own side's bus line.
+  The kit's LVS combines each net's two diodes into one device of m = 2
+  (A 0.6084 µm², P 3.12 µm): "2 dantenna" in its counts. Magic's LEF
+  gives `rthp` and `rthn` an ANTENNADIFFAREA of 1.2168 µm².
+- Measured after (commit 83cd776): the kit's antenna rules on the signed-
+  off stage 0 markers, the full deck (`--no_density`) 0, LVS match with
+  26 pins; the 10 MS/s copy 0 antenna markers as well. The comparators'
+  balance unchanged (xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV in
+  both). At tt/typ/27C/1.20V on the schematic (`-benches "compoff cth
+  kick sgain"`) every nominal figure as before: comparator offset
+  0.22 mV alone, 7.5 mV in the stage, kickback 0 (7.09 mV at the
+  comparator input), gain error 0.04063 %; the output common mode 10.96
+  mV against 10.84 (limit 25); over 10 seeds the comparators' σ 9.247 mV
+  and largest offset 30.16 mV as before, the stage's gain σ 0.0291 %
+  (0.0281 % before) and mean 0.0331 % (0.0329 %).
+- Not shown: the stage's other gate-only pins, the clocks, carry no
+  diode: their ratios in the stage are below Ant.b's limit (`p1e` 167,
+  `p1eb` 143, `p2` 111, `p1` 95 here; `p1e` 159 at 10 MS/s), and their
+  drivers' diffusion protects them in a chip, but a larger target's
+  taller stage could bring `p1e` over 200. The sign-off's own DRC run
+  does not hold the antenna rules yet (another branch adds them to
+  `prawn::signoff::drc`); `stagelayout-antenna-1` runs them on the signed-
+  off stage and on a copy without the diodes.
 
 ### Sign-off of the whole stage
 
@@ -875,7 +941,7 @@ MIM units), 2 rppd.
 | generation (Magic; the op-amp's rppd repaired; cells' pins to metal; markers) | | done | 10 s |
 | kit DRC, full deck (main and maximal), `--no_density` | the `.lyrdb` | 0 markers | 25 s |
 | Magic `drc(full)`, flattened | disagreements need a stated reason | MIM.e only, 4 per MIM unit (368 = 4 × 92): the op-amp's known reason | 29 s |
-| kit LVS against the CDL of `stage.sp` with `mdac.sp`, `opamp.sp` | the `.lvsdb`; the extracted subckt's pins against the schematic's by name; rppd counted | match, 26 pins, 2 rppd | 5 s |
+| kit LVS against the CDL of `stage.sp` with `mdac.sp`, `opamp.sp` | the `.lvsdb`; the extracted subckt's pins against the schematic's by name; rppd counted | match, 26 pins, 2 rppd, the 4 antenna diodes as 2 of m = 2 | 5 s |
 | ring check on the whole stage (`ringcheck.py`) | every ring closed, contacted, Metal1 closed, well; every MOS in one; an n ring around NMOS is a band | 35 rings; the sub-ADC in a p+ and an n-well band ring of its own | < 1 s |
 | shield check (`shieldcheck.py`) | the op-amp's 15 and the array's 26 shields carried in (a "between" read inside its block), the spines' strips, every side-bus line's and channel track's vss neighbour | 122 pieces | < 1 s |
 | the array's dummy ring (`capring.py` with the array's box) | | 20 of 20; no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock or PolyRes anywhere in the stage | < 1 s |
@@ -972,6 +1038,7 @@ GDS (`gdsedit.py`, inside the cell that holds the fault: `cell NAME`):
 | `gen-2` | the comparators' input devices at one centroid each, the two comparators mirrored | — |
 | `gen-3` | op-amp, switch cells and array on one axis; the top plates' runs mirrored | — |
 | `drc-1`, `magic-1`, `lvs-1`, `rings-1`, `shield-1` | the sign-off's figures (MIM.e marks by hand: 4 per MIM unit) | — |
+| `antenna-1` | the kit's antenna rules (`--antenna_only`) on the signed-off stage: no marker | the comparators' four antenna diodes deleted: Ant.b_TopMetal1 and Ant.b_TopMetal2 on the eight threshold gates (8 + 8, by hand) |
 | `lef-1` | the committed LEF's size, origin, pins, directions, uses, shapes against the layout | — |
 | `fault-1` | — | the MiM spacing cut in the array (a unit 0.5 µm from its neighbour): kit DRC, MIM.b |
 | `fault-2` | — | a Cs+ unit's bottom plate strapped to bsn: LVS fails, tn–bsp m = 3 and a tn–bsn device |
@@ -1033,7 +1100,8 @@ generator is not part of this release.
   transmission gates.
 - **Sub-ADC**: two StrongARM latches, each with a second input pair for
   its threshold (out high when (vip − vin) > (rthp − rthn)), precharged
-  while `pc` is low; the 1.5-bit logic (own NAND3 and inverters) turns
+  while `pc` is low, an antenna diode on each threshold input (issue 20,
+  section "Antenna diodes"); the 1.5-bit logic (own NAND3 and inverters) turns
   the decisions into exactly one of d = +1, 0, −1 during `p2`.
 - **No output reset**: a transmission gate shorting the outputs while
   sampling cost 0.03–0.06 % more gain error at ff/125 °C/1.08 V even at
