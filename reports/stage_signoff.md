@@ -2,26 +2,26 @@
 
 Design: `adc10b20m/stage.sp` (with mdac.sp, opamp.sp); layout `stage` drawn by `blocks/stage/layout.tcl` (Magic: the op-amp's and the capacitor array's own generators, the blockgen cells sw, topsw, cmph, cmpl, logic, the decoupling cell, the channels and side bus between them).
 
-Run 2026-12-17 10:30 UTC at commit 34ea0a7 + uncommitted changes; the whole run 2652 s wall.
+Run 2026-12-17 16:03 UTC at commit 83cd776 + uncommitted changes; the whole run 799 s wall.
 
 | check | result | wall time, CPU |
 |---|---|---|
-| generation (Magic, rppd repair, cells' pins to metal, markers) | done | 207.1 s, 34.9 s |
-| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 643.0 s, 104.9 s |
-| Magic drc(full), flattened GDS (second opinion) | 368 markers | 391.8 s, 71.3 s |
-| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | 159.3 s, 21.8 s |
+| generation (Magic, rppd repair, cells' pins to metal, markers) | done | 22.1 s, 21.9 s |
+| kit DRC, full deck (main + maximal), no density | pass, 0 markers | 82.6 s, 72.8 s |
+| Magic drc(full), flattened GDS (second opinion) | 368 markers | 55.8 s, 55.4 s |
+| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | 9.2 s, 9.6 s |
 | pins of the extracted stage against the schematic's | pass, 26 pins | |
 | rppd in the extracted netlist | 2 (schematic 2) | |
 | guard rings (closed, contacts, Metal1, well; every MOS in one) | pass, 35 rings | |
 | the sub-ADC's own rings between it and the analog core | pass, nband and p | |
 | supply shield (present, on vss, guarding) | pass, 122 pieces | |
-| the array's dummy ring (capring.py in the stage) | pass, positions 20 held 20 | 2.8 s CPU (three checks) |
-| each cell alone (kit DRC full deck, LVS against its part of the netlist, rings): sw, topsw, cmph, cmpl, logic, decap | pass, DRC markers 0/0/0/0/0/0 | 325.5 s CPU |
-| the comparators' balance (each cell extracted alone: twin nodes' capacitance, the tail's kick) | pass, cmph: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV; cmpl: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV | 78.7 s CPU |
+| the array's dummy ring (capring.py in the stage) | pass, positions 20 held 20 | 2.3 s CPU (three checks) |
+| each cell alone (kit DRC full deck, LVS against its part of the netlist, rings): sw, topsw, cmph, cmpl, logic, decap | pass, DRC markers 0/0/0/0/0/0 | 147.5 s CPU |
+| the comparators' balance (each cell extracted alone: twin nodes' capacitance, the tail's kick) | pass, cmph: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV; cmpl: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV | 50.3 s CPU |
 
 Verdict: **PASS**
 
-Layout: 493.9 x 1034.1 um (510690 um²); extracted devices: 27 cap_cmim, 2 rppd, 117 sg13_lv_nmos, 78 sg13_lv_pmos.
+Layout: 493.9 x 1034.1 um (510690 um²); extracted devices: 27 cap_cmim, 2 dantenna, 2 rppd, 117 sg13_lv_nmos, 78 sg13_lv_pmos.
 
 | cell | row | orientation | lower-left (um) | size (um) |
 |---|---|---|---|---|
@@ -30,8 +30,8 @@ Layout: 493.9 x 1034.1 um (510690 um²); extracted devices: 27 cap_cmim, 2 rppd,
 | sw | 1 | N | -67.6, 190.8 | 140.1 x 212.1 |
 | topsw | 3 | N | -37.2, 562.3 | 75.5 x 96.4 |
 | logic | 0 | N | -217.4, 16.4 | 69.5 x 45.9 |
-| cmpl | 0 | N | -127.6, 16.4 | 54.9 x 77.6 |
-| cmph | 0 | N | -52.4, 16.4 | 55.0 x 77.6 |
+| cmpl | 0 | N | -127.6, 16.4 | 54.9 x 82.1 |
+| cmph | 0 | N | -52.4, 16.4 | 55.0 x 82.1 |
 | decap | 0 | N | 16.7, 10.3 | 206.8 x 144.7 |
 
 Where Magic's DRC disagrees with the kit deck:
@@ -39,4 +39,4 @@ Where Magic's DRC disagrees with the kit deck:
 
 ## Extraction
 
-klayout-pex 0.6.12 2.5D, mode CC, the MIM kept as cap_cmim, on the layout with the op-amp's 5 probed nets labelled; design folder `build/extracted/adc10b20m` (its stage.sp holds the extracted stage, its opamp.sp the extracted op-amp): 1382 MOS fingers merged into 312 devices, 1331 capacitors; 809 s (745 s CPU).
+klayout-pex 0.6.12 2.5D, mode CC, the MIM kept as cap_cmim, on the layout with the op-amp's 5 probed nets labelled; design folder `/tmp/antenna/build/extracted/adc10b20m` (its stage.sp holds the extracted stage, its opamp.sp the extracted op-amp): 1386 MOS fingers merged into 316 devices, 1331 capacitors; 415 s (344 s CPU).
