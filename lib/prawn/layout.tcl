@@ -868,8 +868,7 @@ proc prawn::layout::dantenna {inst x y w l} {
     moveTo $inst $x $y
     dict create inst $inst cell $cell bbox [place $cb $cb $x $y N] \
         cathode [place [bboxOf [layerRects $paint metal2]] $cb $x $y N] \
-        ring [place [bboxOf [layerRects $paint metal1]] $cb $x $y N] \
-        diode [place [bboxOf [concat [layerRects $paint ndiode] [layerRects $paint ndiodecont]]] $cb $x $y N] w $w l $l
+        ring [place [bboxOf [layerRects $paint metal1]] $cb $x $y N] w $w l $l
 }
 
 # A symmetric MIM pair: two units side by side, gap um apart (bottom
