@@ -879,7 +879,8 @@ markers, Ant.b_TopMetal1 and Ant.b_TopMetal2 on each of eight gates, the
 comparators' threshold pairs (`xra`, `xrb`: two 0.5 × 2 µm units each,
 four gates and 4 µm² on each of `rthp`, `rthn`). Inside the stage those
 two nets reach only these gates and the top plates of their decoupling
-MIM (`xdtp`, `xdtn`: `m_dt` units of `cdu_s`, 800 µm² of TopMetal1 here):
+MIM (`xdtp`, `xdtn`: `m_dt` = 2 units of `cdu_s` = 20 µm here, 1076 µm²
+of TopMetal1 with their straps):
 the cumulative metal over gate area, by the deck's own formulas, 312–314
 (269 of it TopMetal1) against Ant.b's 200 for a net without a protection
 diode. A 10 MS/s copy of the target gave the same 16 markers (same
@@ -914,17 +915,21 @@ sits reverse-biased at every level a threshold takes (vcm ± Vref/8).
   The kit's LVS combines each net's two diodes into one device of m = 2
   (A 0.6084 µm², P 3.12 µm): "2 dantenna" in its counts. Magic's LEF
   gives `rthp` and `rthn` an ANTENNADIFFAREA of 1.2168 µm².
-- Measured after (commit 83cd776): the kit's antenna rules on the signed-
-  off stage 0 markers, the full deck (`--no_density`) 0, LVS match with
-  26 pins; the 10 MS/s copy 0 antenna markers as well. The comparators'
-  balance unchanged (xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV in
-  both). At tt/typ/27C/1.20V on the schematic (`-benches "compoff cth
-  kick sgain"`) every nominal figure as before: comparator offset
-  0.22 mV alone, 7.5 mV in the stage, kickback 0 (7.09 mV at the
-  comparator input), gain error 0.04063 %; the output common mode 10.96
-  mV against 10.84 (limit 25); over 10 seeds the comparators' σ 9.247 mV
-  and largest offset 30.16 mV as before, the stage's gain σ 0.0291 %
-  (0.0281 % before) and mean 0.0331 % (0.0329 %).
+- Measured after (commit 83cd776): `prawn signoff` PASS (every cell
+  alone too); the kit's antenna rules on the signed-off stage 0 markers,
+  the full deck (`--no_density`) 0, LVS match with 26 pins. The 10 MS/s
+  copy (`prawn signoff -extract 0`, stage 493.9 × 1008.5 µm): PASS, 0
+  antenna markers. The comparators' balance unchanged (xa/xb 0.0 %,
+  oa/ob 2.5 %, tail kick 0.89 mV in both). At tt/typ/27C/1.20V on the
+  schematic (`-benches "compoff cth kick sgain"`), against the same run
+  before the diodes: comparator offset 0.22 mV alone and 7.5 mV in the
+  stage, kickback 0 (7.09 mV at the comparator input), gain error
+  0.04063 %, as before; the output common mode 10.96 mV against 10.84
+  (limit 25); over 10 seeds the comparators' σ 9.247 mV and largest
+  offset 30.16 mV as before, the stage's gain σ 0.0291 % (0.0281 %) and
+  mean 0.0331 % (0.0329 %). On the extracted stage (its diodes as kpex
+  wrote them) at typical, no seeds: 7.5 mV in the stage, gain error
+  0.04625 %, output common mode 11.8 mV, kickback 0.0085 mV.
 - Not shown: the stage's other gate-only pins, the clocks, carry no
   diode: their ratios in the stage are below Ant.b's limit (`p1e` 167,
   `p1eb` 143, `p2` 111, `p1` 95 here; `p1e` 159 at 10 MS/s), and their
