@@ -929,7 +929,13 @@ sits reverse-biased at every level a threshold takes (vcm ± Vref/8).
   offset 30.16 mV as before, the stage's gain σ 0.0291 % (0.0281 %) and
   mean 0.0331 % (0.0329 %). On the extracted stage (its diodes as kpex
   wrote them) at typical, no seeds: 7.5 mV in the stage, gain error
-  0.04625 %, output common mode 11.8 mV, kickback 0.0085 mV.
+  0.04625 %, output common mode 11.8 mV, kickback 0.0085 mV. The whole
+  short check with the extracted op-amp and stage (the suite's shared
+  run): 218 figures, 0 failing, the same 2 UNMET reserves; its summary's
+  worst lines as in `datasheet/adc10b20m.md` but for gain σ 0.0291 %
+  (0.0281), the extracted in-stage offset σ 12.44 mV (12.5), output
+  common mode 18.7 mV (18.67), SNDR 76.56 dB (76.65), spur −105.3 dBFS
+  (−105.5).
 - Not shown: the stage's other gate-only pins, the clocks, carry no
   diode: their ratios in the stage are below Ant.b's limit (`p1e` 167,
   `p1eb` 143, `p2` 111, `p1` 95 here; `p1e` 159 at 10 MS/s), and their
@@ -1393,7 +1399,7 @@ place with `-design` once the layout exists (spec/unmet.md).
 |---|---|---|
 | `views-feature-1` | SPICE values, suffixes and expressions as SPICE reads them (by hand) | — |
 | `views-feature-2` | the graph comparison: `tests/cases/graph_b.sp` (renamed, reordered) equals `graph_a.sp` | gate and drain swapped (`graph_c.sp`); a parameter moved to the other instance, same devices (`graph_d.sp`) |
-| `views-feature-3` | op-amp and stage schematics netlisted by xschem equal the design (73 and 207 kit devices); generation reproducible | — |
+| `views-feature-3` | op-amp and stage schematics netlisted by xschem equal the design (73 and 240 kit devices, the stage with its 4 antenna diodes); generation reproducible | — |
 | `views-feature-4` | — | the input pair's gate labels swapped in `opamp.sch`: op-amp and stage fail on connections |
 | `views-feature-5` | — | one top-plate switch 2.5 % wider in `stage.sch`: the stage fails, both sizes named |
 | `views-feature-6` | committed `opamp.sym`, `stage.sym` equal the generated ones | — |
