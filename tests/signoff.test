@@ -241,11 +241,30 @@ test signoff-lvs-6 {planted fault: the pin labels INP and INN exchanged: LVS fai
 } -result {0 {INN INP} {{Match under another name}}}
 
 # By hand, the rule: every name the layout gives a net (its labels,
-# joined by commas; $N is KLayout's name for an unlabelled net) must be
-# the schematic's, case aside.
-test signoff-lvs-7 {a pair of nets or pins may match only under the same name: labels against the schematic's name, an unlabelled net by topology alone} -body {
-    lmap {l s} {rthp RTHP rthn RTHP $12 XA.N1 {} VSS vss,sub VSS inp,outn INP VSS,vss VSS $3,inp INN} {prawn::signoff::sameName $l $s}
-} -result {1 0 1 1 0 0 1 0}
+# joined by commas; $N is KLayout's name for an unlabelled net), read
+# through a labelled copy's renames, must be the schematic's, case aside.
+test signoff-lvs-7 {a pair of nets or pins may match only under the same name: labels against the schematic's name (through a labelled copy's renames), an unlabelled net by topology alone} -body {
+    set r [lmap {l s} {rthp RTHP rthn RTHP $12 XA.N1 {} VSS vss,sub VSS inp,outn INP VSS,vss VSS $3,inp INN} {prawn::signoff::sameName $l $s}]
+    lappend r [prawn::signoff::sameName xoa_vbp XOA.VBP {xoa_vbp xoa.vbp}] [prawn::signoff::sameName xoa_vbp XOA.VBN2 {xoa_vbp xoa.vbp}] \
+        [prawn::signoff::sameName xoa_vbp XOA.VBP]
+} -result {1 0 1 1 0 0 1 0 1 0 0}
+
+# A text "tail" on the tail's Metal3 bar (sotest.tcl: y -0.75 to -0.45
+# from X1 - 0.2, MN1 at X1 = 0), on the Metal3 label layer.
+proc tailLabel {} { return "text 30/25 0.0 -0.6 tail" }
+# A layout pin the schematic has not (a label on an inner net at the top
+# level): KLayout pairs it with nothing and calls that a match. The
+# sign-off's verdict does not; a labelled copy's (-extrapins 1) does.
+test signoff-lvs-9 {planted fault: a label on an inner net (the tail) makes a pin the schematic has not: LVS fails, naming it; a labelled copy (-extrapins 1) passes} -body {
+    set g [file join $::so tailpin sotest.gds]
+    file mkdir [file dirname $g]
+    set ext [lindex [glob -directory [file join $::so clean lvs] *_extracted.cir] 0]
+    prawn::opamplayout::editGds [layout] $g [file join $::so tailpin edit] [list [tailLabel]]
+    set a [prawn::signoff::lvs $g [soCdl] sotest [file join $::so tailpin lvs]]
+    set b [prawn::signoff::readLvsdb [dict get $a lvsdb] [file join $::so tailpin xref2] -extrapins 1]
+    list [dict get $a match] [lmap p [dict get $a pins] {list [dict get $p layout] [dict get $p status]}] [dict get $b match] \
+        [catch {prawn::signoff::lvs $g [soCdl] sotest [file join $::so tailpin lvs3] -extrapins 2} e] $e
+} -result {0 {{tail {a pin the schematic has not}}} 1 1 {lvs: options are -rename DICT -extrapins 0|1, not '-extrapins 2'}}
 
 test signoff-lvs-5 {planted faults: no lvsdb (a top cell the GDS lacks), an unreadable lvsdb, a schematic of X instances: each a failure with its reason} -body {
     set a [prawn::signoff::lvs [layout] [soCdl] nosuch [file join $::so clean lvsbad]]

@@ -375,7 +375,7 @@ proc prawn::opamplayout::extract {design gds map dir out {pairs {}}} {
     editGds $gds $named [file join $dir named edit] $ops
     # the labels on their nets: the kit's LVS of the labelled copy
     set cdl [prawn::signoff::cdl [list $sp] $top [file join $dir named $top.cdl]]
-    set lvs [prawn::signoff::lvs $named $cdl $top [file join $dir named lvs]]
+    set lvs [prawn::signoff::lvs $named $cdl $top [file join $dir named lvs] -extrapins 1]
     if {![dict get $lvs match]} { prawn::util::fail "the op-amp with its nets labelled does not match its schematic (kit LVS in [file join $dir named lvs])" }
     set bad [labelCheck [lindex [glob -directory [file join $dir named lvs] *_extracted.cir] 0] $cdl]
     if {[llength $bad]} { prawn::util::fail "net labels off their nets: the labelled op-amp lacks [join $bad {, }] with the schematic's nets" }

@@ -297,7 +297,8 @@ proc prawn::signoff::paramDiff {lp sp} {
 #             {NAME CLASS PARAMS} status S diff "W 4u vs 8u"} ...
 #   counts    devices of the extracted netlist by model {MODEL N ...}
 #   lvsdb     the database's path; seconds: LVS wall time
-proc prawn::signoff::lvs {gds cdl top dir} {
+proc prawn::signoff::lvs {gds cdl top dir args} {
+    set o [lvsOptions {*}$args]
     set gds [need $gds GDS]
     set cdl [need $cdl "CDL netlist"]
     file mkdir $dir
@@ -313,17 +314,32 @@ proc prawn::signoff::lvs {gds cdl top dir} {
         dict set res error "LVS of $top left no [file tail $db] (see [prawn::sim::log $dir klayout])"
         return $res
     }
-    set res [dict merge $res [readLvsdb $db [file join $dir xref]]]
+    set res [dict merge $res [readLvsdb $db [file join $dir xref] {*}$args]]
     return $res
+}
+
+# Options of lvs and readLvsdb, checked: -rename {LABEL NAME ...} (a
+# labelled copy's labels that stand for the schematic's NAME: the
+# extraction writes xoa_vbp for xoa.vbp) and -extrapins 0|1 (1: a labelled
+# copy, whose labels on inner nets make pins the schematic has not).
+proc prawn::signoff::lvsOptions {args} {
+    if {[llength $args] % 2} { prawn::util::fail "lvs: options are -rename DICT -extrapins 0|1, not '$args'" }
+    set o [dict merge {-rename {} -extrapins 0} $args]
+    if {[dict size $o] != 2 || [dict get $o -extrapins] ni {0 1} || [llength [dict get $o -rename]] % 2} {
+        prawn::util::fail "lvs: options are -rename DICT -extrapins 0|1, not '$args'"
+    }
+    return $o
 }
 
 # 1 when a layout net (or pin) of name L may pair with the schematic's of
 # name S: every name the layout gives it (its labels; KLayout joins
-# several with commas) is S's, case aside. A net without a label (KLayout
-# names it $N) pairs by topology alone.
-proc prawn::signoff::sameName {l s} {
+# several with commas), read through RENAME (label -> schematic name), is
+# S's, case aside. A net without a label (KLayout names it $N) pairs by
+# topology alone.
+proc prawn::signoff::sameName {l s {rename {}}} {
     foreach n [split $l ,] {
         if {$n eq "" || [regexp {^\$\d+$} $n]} continue
+        if {[dict exists $rename $n]} { set n [dict get $rename $n] }
         if {![string equal -nocase $n $s]} { return 0 }
     }
     return 1
@@ -332,7 +348,8 @@ proc prawn::signoff::sameName {l s} {
 # The cross-reference of an LVS database, read by lvsdb.py (KLayout's
 # Python) run in DIR: the keys match error nets pins circuits devices
 # counts of lvs. An unreadable database gives match 0 and the error.
-proc prawn::signoff::readLvsdb {db dir} {
+proc prawn::signoff::readLvsdb {db dir args} {
+    set o [lvsOptions {*}$args]
     set res [dict create match 0 error "" nets {} pins {} circuits {} devices {} counts {}]
     file mkdir $dir
     prawn::sim::run $dir [file join $::prawn::libdir lvsdb.py] klayout [list [file normalize $db]]
@@ -355,7 +372,15 @@ proc prawn::signoff::readLvsdb {db dir} {
                 # a Match by topology is no match of a named net or pin
                 # that KLayout paired with another name (a symmetric
                 # circuit pairs two exchanged pins either way round)
-                if {$status eq "Match" && $kind in {net pin} && ![sameName $l $s]} { set status "Match under another name" }
+                if {$status eq "Match" && $kind in {net pin}} {
+                    if {$kind eq "pin" && $s eq ""} {
+                        # a layout pin the schematic has not (KLayout
+                        # calls it a match): only a labelled copy's
+                        if {![dict get $o -extrapins]} { set status "a pin the schematic has not" }
+                    } elseif {![sameName $l $s [dict get $o -rename]]} {
+                        set status "Match under another name"
+                    }
+                }
                 if {$status eq "Match"} continue
                 incr bad
                 set key [dict get {circuit circuits subcircuit circuits net nets pin pins} $kind]

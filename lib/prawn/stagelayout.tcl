@@ -712,7 +712,7 @@ proc prawn::stagelayout::extractStage {design base gds map dir out} {
     set named [file join $dir named stage.gds]
     prawn::opamplayout::editGds $gds $named [file join $dir named edit] $ops
     set cdl [prawn::signoff::cdl [lmap f {stage.sp mdac.sp opamp.sp} {file join $design $f}] stage [file join $dir named stage.cdl]]
-    set lvs [prawn::signoff::lvs $named $cdl stage [file join $dir named lvs]]
+    set lvs [prawn::signoff::lvs $named $cdl stage [file join $dir named lvs] -rename $rename -extrapins 1]
     if {![dict get $lvs match]} { prawn::util::fail "the stage with its probed nets labelled does not match its schematic (kit LVS in [file join $dir named lvs])" }
     # BASE's extracted op-amp kept aside (OUT may be BASE): the folder is
     # the design's with the stage extracted, then the op-amp extracted
