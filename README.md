@@ -930,8 +930,9 @@ MIM units), 2 rppd, 4 antenna diodes.
 
 ### Antenna diodes (issue 20)
 
-The kit's antenna rules (`run_drc.py --antenna_only`; the full deck the
-sign-off runs leaves them out) found the stage's GDS not clean: 16
+The kit's antenna rules (`run_drc.py --antenna_only`; the sign-off's
+full deck left them out until issue 20: it runs them now, section
+"Sign-off" of the op-amp) found the stage's GDS not clean: 16
 markers, Ant.b_TopMetal1 and Ant.b_TopMetal2 on each of eight gates, the
 comparators' threshold pairs (`xra`, `xrb`: two 0.5 × 2 µm units each,
 four gates and 4 µm² on each of `rthp`, `rthn`). Inside the stage those
@@ -997,10 +998,14 @@ sits reverse-biased at every level a threshold takes (vcm ± Vref/8).
   diode: their ratios in the stage are below Ant.b's limit (`p1e` 167,
   `p1eb` 143, `p2` 111, `p1` 95 here; `p1e` 159 at 10 MS/s), and their
   drivers' diffusion protects them in a chip, but a larger target's
-  taller stage could bring `p1e` over 200. The sign-off's own DRC run
-  does not hold the antenna rules yet (another branch adds them to
-  `prawn::signoff::drc`); `stagelayout-antenna-1` runs them on the signed-
-  off stage and on a copy without the diodes.
+  taller stage could bring `p1e` over 200: the sign-off's DRC, which
+  runs the antenna rules, would then fail it (it does not add a diode by
+  itself). A target with `noise_split` 0.15 (Cs = Cf = 916 fF, the stage
+  563.5 × 1057.8 µm; `prawn signoff -extract 0`, 2026-12-17): PASS, 0
+  antenna markers. `stagelayout-antenna-1` runs the antenna rules alone
+  on the signed-off stage and on a copy without the diodes (8 + 8
+  markers); `stagelayout-drc-1` holds the sign-off's full deck, antenna
+  rules with it, to 0 markers.
 
 ### Sign-off of the whole stage
 
