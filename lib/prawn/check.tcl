@@ -51,6 +51,69 @@ namespace eval prawn::check {
     variable worstFile reports/worst_corners.tsv
     # the AC bench alone screens the extremes for the short form
     variable screenRows {noise dc_gain phase_margin gbw output_swing psrr_dc psrr_10m}
+    # rows held over Monte Carlo seeds at typical by their definition: no
+    # nominal line, not counted by the corner rule (thinRows)
+    variable seedRows {gain_sigma}
+    # distinct corners the full form writes per row and kind of line, and
+    # the least a short form holds each row at besides typical (the spec
+    # header's "two worst extremes")
+    variable nWorst 2
+    # the mirror of a corner across the corner box, by parameter (corner
+    # list position): every extreme to its other end, typical stays
+    variable mirrorOf {0 {ff ss ss ff sf fs fs sf} 1 {bcs wcs wcs bcs} 2 {-40 125 125 -40} 3 {0.9 1.1 1.1 0.9}}
+    # a row without a corner of its own in the worst-corner file starts
+    # from the slow corner (least drive, most capacitance, hot, low supply)
+    variable slowCorner {ss wcs 125 0.9 0}
+}
+
+# ---- the picks: every worst, least or largest value that the check
+# judges, reports or writes comes from worstN (tests/checkpick.test holds
+# each site's proc on unequal inputs given in both orders).
+
+# The n worst of items {value ...} (n = 1: worst), worst first: sense max
+# (as a spec row's: larger is worse) from the largest down, sense min from
+# the smallest up. With AT, an index into the items: at most one item per
+# value there (distinct corners). Ties: a stable sort's order read from
+# that end (of equal smallest the first, of equal largest the last).
+proc prawn::check::worstN {sense items n {at {}}} {
+    if {$sense ni {min max}} { error "bad sense '$sense' (min or max)" }
+    set s [lsort -real -index 0 $items]
+    if {$sense eq "max"} { set s [lreverse $s] }
+    set out {}; set seen {}
+    foreach i $s {
+        if {[llength $out] >= $n} break
+        if {$at ne ""} {
+            if {[lindex $i $at] in $seen} continue
+            lappend seen [lindex $i $at]
+        }
+        lappend out $i
+    }
+    return $out
+}
+
+# The worst item of items {value ...} (worstN's sense).
+proc prawn::check::worst {sense items} {
+    lindex [worstN $sense $items 1] 0
+}
+
+# The largest magnitude of numbers (comparator offsets of either sign).
+proc prawn::check::largestAbs {values} {
+    lindex [worst max [lmap v $values {list [expr {abs($v)}]}]] 0
+}
+
+# A margin relative to its limit (double: a limit and a figure may both be
+# integers); no margin (no result) is the worst.
+proc prawn::check::rel {diff lim} {
+    expr {$diff eq "" ? -Inf : double($diff)/abs($lim)}
+}
+
+# Per key, the item of least value (a margin: the worst line), items
+# {key value payload...}: a dict key -> {value payload...}, keys in the
+# order they first come.
+proc prawn::check::leastByKey {items} {
+    set by {}
+    foreach i $items { dict lappend by [lindex $i 0] [lrange $i 1 end] }
+    dict map {k l} $by { worst min $l }
 }
 
 # Figures of one corner from its bench directories.
@@ -70,13 +133,13 @@ proc prawn::check::figures {t base c benchList} {
                 }
                 cth {
                     if {[dict exists $sf offset_h]} {
-                        dict set f comp_offset_stage [expr {max(abs([dict get $sf offset_h]), abs([dict get $sf offset_l]))}]
+                        dict set f comp_offset_stage [largestAbs [list [dict get $sf offset_h] [dict get $sf offset_l]]]
                         dict set f offsets_stage [list [dict get $sf offset_h] [dict get $sf offset_l]]
                     }
                 }
                 compoff {
                     if {[dict exists $sf offset_h]} {
-                        dict set f comp_offset [expr {max(abs([dict get $sf offset_h]), abs([dict get $sf offset_l]))}]
+                        dict set f comp_offset [largestAbs [list [dict get $sf offset_h] [dict get $sf offset_l]]]
                         dict set f offsets [list [dict get $sf offset_h] [dict get $sf offset_l]]
                     }
                 }
@@ -142,13 +205,15 @@ proc prawn::check::readWorst {name} {
     expr {$tgt eq $name ? $out : {}}
 }
 
-# Each row's worst line of a full form (least margin relative to the
-# limit), written for the next short forms: one per row and kind of line
-# (op-amp bench or whole stage at a corner; the worst seed of a
-# "worst (seed N)" line).
+# Each row's worst lines of a full form (least margin relative to the
+# limit), written for the next short forms: per row and kind of line
+# (op-amp bench, whole stage, comparators in the stage) its nWorst worst
+# distinct corners other than typical (which every short form runs), worst
+# first; per "worst (seed N)" line its worst seed.
 proc prawn::check::writeWorst {t table commit} {
-    variable worstFile; variable stBenches
-    set best {}
+    variable worstFile; variable stBenches; variable nWorst
+    set typ [prawn::bench::label [list {*}$prawn::bench::typical 0]]
+    set items {}
     foreach r $table {
         lassign $r k lab v lim bv unit diff pass sense
         # a reserve line repeats its row's least-margin line against the
@@ -157,7 +222,7 @@ proc prawn::check::writeWorst {t table commit} {
         if {[string match "* reserve" $lab]} continue
         # the extracted runs take the schematic's corners
         if {[string match "* extracted" $lab]} continue
-        set rel [expr {$diff eq "" ? -Inf : $diff/abs($lim)}]
+        set rel [rel $diff $lim]
         if {[regexp {/mc\d+.* worst \(seed (\d+)\)} $lab -> seed]} {
             set kind seed; set where $seed
             set bench [expr {[string match "* stage *" $lab] ? "sgain" : [rowBench $k opamp]}]
@@ -165,25 +230,26 @@ proc prawn::check::writeWorst {t table commit} {
             continue
         } else {
             set where [lindex $lab 0]
+            if {$where eq $typ} continue
             set kind [expr {[string match "* stage" $lab] || [rowBench $k opamp] in $stBenches ? "stage" : "opamp"}]
             # the comparators' thresholds inside the stage (cth), apart
             # from their own bench's (compoff)
             if {$k eq "comp_offset" && [string match "* stage" $lab]} { set kind instage }
             set bench [rowBench $k $kind]
         }
-        set key [list $k $kind]
-        if {![dict exists $best $key] || $rel < [lindex [dict get $best $key] 0]} {
-            dict set best $key [list $rel $where $bench $v $diff]
-        }
+        dict lappend items [list $k $kind] [list $rel $where $bench $v $diff]
     }
-    set out [list "# Each row's worst line in the last full form of PRAWN's check: the short" \
-        "# form runs typical plus these (prawn::check::readWorst). Written by" \
+    set out [list "# Each row's worst lines in the last full form of PRAWN's check: the short" \
+        "# form runs typical plus these (prawn::check::readWorst), $nWorst distinct corners" \
+        "# per row and kind worst first, one seed per worst-seed line. Written by" \
         "# prawn check -form full on [clock format [clock seconds] -format %Y-%m-%d], commit $commit." \
         "# target [dict get $t name]" [join {row kind where bench measured margin} \t]]
-    dict for {key w} $best {
+    dict for {key l} $items {
         lassign $key k kind
-        lassign $w rel where bench v diff
-        lappend out [join [list $k $kind $where $bench $v $diff] \t]
+        foreach w [worstN min $l [expr {$kind eq "seed" ? 1 : $nWorst}] 1] {
+            lassign $w rel where bench v diff
+            lappend out [join [list $k $kind $where $bench $v $diff] \t]
+        }
     }
     prawn::util::writeAtomic [prawn::util::root $worstFile] [join $out \n]\n
     puts "written: [prawn::util::root $worstFile]"
@@ -224,13 +290,82 @@ proc prawn::check::pairs {corners benches} {
 # Smallest margin of a corner over the given rows, relative to the limit;
 # a missing figure counts as the worst.
 proc prawn::check::worstMargin {specrows f rows} {
-    set w Inf
+    set m {}
     foreach k $rows {
         if {![dict exists $f $k]} { return -Inf }
         lassign [prawn::spec::judge $specrows $k [dict get $f $k]] pass diff
-        set w [expr {min($w, $diff/abs([prawn::spec::limit $specrows $k]))}]
+        lappend m [list [rel $diff [prawn::spec::limit $specrows $k]]]
     }
-    return $w
+    expr {[llength $m] ? [lindex [worst min $m] 0] : Inf}
+}
+
+# The short form's screening without a worst-corner file, from the AC
+# bench's figures at each extreme (byCorner: corner -> figures): the
+# corner of least margin over the AC rows, and the other corner of least
+# GBW margin (the slowest, where settling and slew are tightest).
+proc prawn::check::screenPick {specrows byCorner} {
+    variable screenRows
+    set ranked {}
+    dict for {c f} $byCorner { lappend ranked [list [worstMargin $specrows $f $screenRows] $c] }
+    set first [lindex [worst min $ranked] 1]
+    set slow {}
+    dict for {c f} $byCorner {
+        if {$c ne $first} { lappend slow [list [worstMargin $specrows $f gbw] $c] }
+    }
+    list $first [lindex [worst min $slow] 1]
+}
+
+# The benches whose lines at a corner are a row's nominal lines.
+proc prawn::check::rowBenches {k} {
+    variable stageRows
+    set l [list [rowBench $k opamp]]
+    if {$k in $stageRows} { lappend l [rowBench $k stage] }
+    if {$k eq "comp_offset"} { lappend l [rowBench $k instage] }
+    return $l
+}
+
+# The mirror of a corner across the corner box (mirrorOf).
+proc prawn::check::mirror {c} {
+    variable mirrorOf
+    dict for {i m} $mirrorOf {
+        if {[dict exists $m [lindex $c $i]]} { lset c $i [dict get $m [lindex $c $i]] }
+    }
+    return $c
+}
+
+# The pairs that make a short form's plan hold every row at typical and
+# at least nWorst distinct other corners, whatever the worst-corner file
+# holds: a row the plan holds at fewer takes, with its own bench (the
+# cheapest that gives its nominal line), the mirror of each corner the
+# file gives it, worst first, then the slow corner and its mirror. The
+# mirror sets every parameter that moved the figure to its worst to the
+# other end of the box, so it is the corner farthest from the worst one,
+# where the figure's other limiting mechanism (fast against slow, hot
+# against cold) is largest; two such corners span the box's diagonal.
+proc prawn::check::coverPairs {plan worstList run} {
+    variable measured; variable seedRows; variable nWorst; variable slowCorner
+    set typ [list {*}$prawn::bench::typical 0]
+    set added {}
+    dict for {k b} $measured {
+        if {$k in $seedRows || $b ni $run} continue
+        set benches [rowBenches $k]
+        set have [lsort -unique [lmap p [concat $plan $added] {
+            expr {[lindex $p 1] in $benches && [lindex $p 0] ne $typ ? [lindex $p 0] : [continue]}
+        }]]
+        set cands {}
+        foreach w $worstList {
+            lassign $w row kind where
+            if {$row eq $k && $kind ne "seed"} { lappend cands [mirror [prawn::bench::parseLabel $where]] }
+        }
+        lappend cands $slowCorner [mirror $slowCorner]
+        foreach c $cands {
+            if {[llength $have] >= $nWorst} break
+            if {$c eq $typ || $c in $have} continue
+            lappend added [list $c $b]
+            lappend have $c
+        }
+    }
+    return $added
 }
 
 # Main entry. Options: -form short|full, -design DIR (use this sized
@@ -240,7 +375,7 @@ proc prawn::check::worstMargin {specrows f rows} {
 # extraction, prawn extract: the op-amp's benches run on it too at the
 # same nominal corners, its lines labelled "... extracted").
 proc prawn::check::run {target args} {
-    variable measured; variable screenRows
+    variable measured; variable seedRows
     set opts [dict merge {-form short -design {} -out {} -corners {} -benches {} -seeds {} -extracted {}} $args]
     set form [dict get $opts -form]
     if {$form ni {short full}} { prawn::util::fail "unknown check form '$form' (short or full)" }
@@ -299,26 +434,19 @@ proc prawn::check::run {target args} {
             set p [list [prawn::bench::parseLabel $where] $b]
             if {$p ni $plan} { lappend plan $p }
         }
+        # every row at two corners besides typical, whatever the file holds
+        set added [coverPairs $plan $worstList $run]
+        lappend plan {*}$added
         set nc [llength [lsort -unique [lmap p $plan {lindex $p 0}]]]
-        puts "short form: typical and each row's worst corner of the last full form ([prawn::util::root $worstFile]): $nc corners, [llength $plan] bench runs"
+        puts "short form: typical and each row's worst corners of the last full form ([prawn::util::root $worstFile])\
+ and [llength $added] mirrored (a row at two corners besides typical): $nc corners, [llength $plan] bench runs"
     } elseif {$form eq "short"} {
         set xc [prawn::bench::extremes]
         puts "no worst-corner file for [dict get $t name]: screening [llength $xc] extreme corners with the AC bench"
         runBenches $t $base $design [pairs $xc ac]
-        set ranked {}
-        foreach c $xc {
-            lappend ranked [list [worstMargin $specrows [figures $t $base $c ac] $screenRows] $c]
-        }
-        # the worst corner over every AC row, and the slowest (least GBW)
-        # other corner, where settling and slew are tightest
-        set ranked [lsort -real -index 0 $ranked]
-        set first [lindex $ranked 0 1]
-        set slow {}
-        foreach c $xc {
-            if {$c eq $first} continue
-            lappend slow [list [worstMargin $specrows [figures $t $base $c ac] gbw] $c]
-        }
-        set second [lindex [lsort -real -index 0 $slow] 0 1]
+        set byCorner {}
+        foreach c $xc { dict set byCorner $c [figures $t $base $c ac] }
+        lassign [screenPick $specrows $byCorner] first second
         set plan [pairs [list $typ $first $second] $run]
         puts "worst extreme: [prawn::bench::label $first]; slowest other: [prawn::bench::label $second]"
     } else {
@@ -401,7 +529,7 @@ proc prawn::check::run {target args} {
             if {![dict exists $f $k] && [dict exists $f ${k}_signed]} { dict set f $k [expr {abs([dict get $f ${k}_signed])}] }
         }
         dict for {k b} $measured {
-            if {$k eq "gain_sigma" || $b ni $benches} continue
+            if {$k in $seedRows || $b ni $benches} continue
             lappend lines [list $k $lab [expr {[dict exists $f $k] ? [dict get $f $k] : ""}]]
         }
         foreach k $stageRows {
@@ -426,7 +554,7 @@ proc prawn::check::run {target args} {
         set lab [prawn::bench::label $c]
         dict set allFigures "$lab extracted" $f
         dict for {k b} $measured {
-            if {$k eq "gain_sigma" || $b ni $benches} continue
+            if {$k in $seedRows || $b ni $benches} continue
             lappend lines [list $k "$lab extracted" [expr {[dict exists $f $k] ? [dict get $f $k] : ""}]]
             lappend extLines [list $k $lab]
         }
@@ -440,119 +568,26 @@ proc prawn::check::run {target args} {
             lappend extLines [list comp_offset "$lab stage"]
         }
     }
-    # the extracted stage's Monte Carlo of its gain
-    set xgp [lmap p $extMc {expr {[lindex $p 1] eq "sgain" ? $p : [continue]}}]
-    if {[llength $xgp]} {
-        set xge {}; set xset {}
-        foreach p $xgp {
-            lassign $p c b
-            set f [figures $t [file join $base extracted] $c [list $b]]
-            if {[dict exists $f gain_error_stage_signed]} { lappend xge [dict get $f gain_error_stage_signed] }
-            if {[dict exists $f settling_stage]} { lappend xset [list [dict get $f settling_stage] [lindex $c 4]] }
-        }
-        set n [llength $xgp]
-        set tl [prawn::bench::label [list {*}$prawn::bench::typical 0]]
-        foreach l [gainLines "$tl/mc$n stage" $xge $n] {
-            lset l 1 "[lindex $l 1] extracted"
-            lappend lines $l
-        }
-        if {[llength $xset] == $n} {
-            lassign [lindex [lsort -real -index 0 $xset] end] v seed
-            lappend lines [list settling "$tl/mc$n stage worst (seed $seed) extracted" $v]
-        } else {
-            lappend lines [list settling "$tl/mc$n stage worst extracted" ""]
-        }
-    }
-    # the comparators' thresholds inside the extracted stage over seeds:
-    # sigma of both comparators' offsets, the largest against the
-    # redundancy
-    set xcp [lmap p $extMc {expr {[lindex $p 1] eq "cth" ? $p : [continue]}}]
-    if {[llength $xcp]} {
-        set xoff {}
-        foreach p $xcp {
-            set f [figures $t [file join $base extracted] [lindex $p 0] cth]
-            if {[dict exists $f offsets_stage]} { lappend xoff {*}[dict get $f offsets_stage] }
-        }
-        set n [llength $xcp]
-        set tl [prawn::bench::label [list {*}$prawn::bench::typical 0]]
-        if {[llength $xoff] == 2*$n} {
-            lappend lines [list comp_offset "$tl/mc$n stage sigma (2 comparators) extracted" [math::statistics::stdev $xoff]]
-            set mx 0
-            foreach o $xoff { set mx [expr {max($mx, abs($o))}] }
-            lappend lines [list comp_offset "$tl/mc$n stage largest |offset| extracted" $mx [expr {[dict get $t vfs_diff]/8.0}]]
-        } else {
-            lappend lines [list comp_offset "$tl/mc$n stage sigma (2 comparators) extracted" ""]
-        }
-    }
+    # the extracted stage's Monte Carlo of its gain and of the
+    # comparators' thresholds inside it
+    set xres [lmap p $extMc {list [lindex $p 0] [lindex $p 1] [figures $t [file join $base extracted] [lindex $p 0] [list [lindex $p 1]]]}]
+    lappend lines {*}[extMcLines $t $xres]
     # Monte Carlo rows, each from its own bench's seeds
-    set ge {}; set geop {}; set worst {}; set offs {}; set sset {}; set spurs {}
     set nseeds [dict create ac 0 flip 0 sgain 0 compoff 0 spur 0]
     # every figure of every seed as measured (signed), for the datasheet's
     # histograms: one entry per seed label, its benches' figures merged
     set seedFigures {}
+    set res {}
     foreach p $mcPairs {
         lassign $p c b
         dict incr nseeds $b
         set f [figures $t $base $c [list $b]]
         set slab [prawn::bench::label $c]
         dict set seedFigures $slab [dict merge [expr {[dict exists $seedFigures $slab] ? [dict get $seedFigures $slab] : {}}] $f]
-        if {[dict exists $f gain_error_signed]} { lappend geop [dict get $f gain_error_signed] }
-        if {$b eq "ac"} {
-            foreach k {psrr_dc psrr_10m} {
-                set v [expr {[dict exists $f $k] ? [dict get $f $k] : -Inf}]
-                if {![dict exists $worst $k] || $v < [lindex [dict get $worst $k] 0]} {
-                    dict set worst $k [list $v [lindex $c 4]]
-                }
-            }
-        }
-        if {[dict exists $f gain_error_stage_signed]} { lappend ge [dict get $f gain_error_stage_signed] }
-        if {[dict exists $f settling_stage]} { lappend sset [list [dict get $f settling_stage] [lindex $c 4]] }
-        if {[dict exists $f offsets]} { lappend offs {*}[dict get $f offsets] }
-        if {$b eq "spur"} { lappend spurs [list [expr {[dict exists $f spur] ? [dict get $f spur] : Inf}] [lindex $c 4]] }
+        lappend res [list $c $b $f]
     }
-    set nmc [dict get $nseeds flip]
-    set nst [dict get $nseeds sgain]
+    lappend lines {*}[mcLines $t $res $opMc $stMc $spMc]
     set tlab [prawn::bench::label [list {*}$prawn::bench::typical 0]]
-    # gain over seeds: the op-amp's flip-around cycle with ideal bench
-    # switches (nmc seeds), and the whole stage (nst)
-    if {"flip" in $opMc} { lappend lines {*}[gainLines "$tlab/mc$nmc" $geop $nmc] }
-    if {"sgain" in $stMc} {
-        lappend lines {*}[gainLines "$tlab/mc$nst stage" $ge $nst]
-        # the op-amp's offset drives its outputs open loop while sampling:
-        # the settling of each seed, worst one in the table
-        if {[llength $sset] == $nst} {
-            lassign [lindex [lsort -real -index 0 $sset] end] v seed
-            lappend lines [list settling "$tlab/mc$nst stage worst (seed $seed)" $v]
-        } else {
-            lappend lines [list settling "$tlab/mc$nst stage worst" ""]
-        }
-    }
-    if {"compoff" in $stMc} {
-        set n [dict get $nseeds compoff]
-        set mclab "$tlab/mc$n"
-        if {[llength $offs] == 2*$n} {
-            lappend lines [list comp_offset "$mclab sigma (2 comparators)" [math::statistics::stdev $offs]]
-            set mx 0
-            foreach o $offs { set mx [expr {max($mx, abs($o))}] }
-            # the redundancy itself is the limit of the largest offset
-            lappend lines [list comp_offset "$mclab largest |offset|" $mx [expr {[dict get $t vfs_diff]/8.0}]]
-        } else {
-            lappend lines [list comp_offset "$mclab sigma (2 comparators)" ""]
-        }
-    }
-    if {$spMc ne ""} {
-        # the largest spur over the seeds (a seed without a result counts
-        # as the worst: no figure)
-        lassign [lindex [lsort -real -index 0 $spurs] end] v seed
-        lappend lines [list spur "$tlab/mc[dict get $nseeds spur] worst (seed $seed)" [expr {$v == Inf ? "" : $v}]]
-    }
-    if {"ac" in $opMc} {
-        set mclab "$tlab/mc[dict get $nseeds ac]"
-        foreach k {psrr_dc psrr_10m} {
-            lassign [dict get $worst $k] v seed
-            lappend lines [list $k "$mclab worst (seed $seed)" [expr {$v == -Inf ? "" : $v}]]
-        }
-    }
 
     # the design's reserve for layout parasitics (target keys reserve_ROW,
     # a tightened limit in the row's SI unit): one more line per row, its
@@ -584,8 +619,14 @@ proc prawn::check::run {target args} {
         if {!$pass && !$um} { incr nfail }
         lappend table [list $k $lab $v $lim [dict get $r brief_value] $unit $diff $pass [dict get $r sense] $um]
     }
+    # the corner rule (spec header) on a whole form's lines: each row
+    # that lacks typical or two other corners fails the check
+    set whole [expr {[dict get $opts -corners] eq "" && [dict get $opts -benches] eq "" && [dict get $opts -seeds] eq ""}]
+    set thin [expr {$whole ? [thinRows $specrows [lmap r $table {lrange $r 0 1}]] : {}}]
+    incr nfail [llength $thin]
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
     set text [formatTable $t $form $table [infoText $t $info $tlab] $secs]
+    foreach s $thin { append text "\nFAIL corner rule (typical and $prawn::check::nWorst other corners per row): $s" }
     if {[llength $extLines]} { append text \n [sideBySide $table $extLines] }
     puts $text
     prawn::util::writeAtomic [file join $base check.txt] $text\n
@@ -596,7 +637,7 @@ proc prawn::check::run {target args} {
     prawn::util::writeAtomic [file join $base summary.md] $sum\n
     # a full form over every bench and the default seeds names each row's
     # worst corner for the short forms to come
-    if {$form eq "full" && [dict get $opts -corners] eq "" && [dict get $opts -benches] eq "" && [dict get $opts -seeds] eq ""} {
+    if {$form eq "full" && $whole} {
         if {[catch {exec git -C [prawn::util::root] rev-parse --short HEAD} commit]} { set commit unknown }
         writeWorst $t $table $commit
     }
@@ -605,13 +646,38 @@ proc prawn::check::run {target args} {
     # the list is true both ways: an entry this run contradicts is named;
     # only a whole form can contradict it (a run restricted to some
     # corners, benches or seeds misses the lines it does not run)
-    if {[dict get $opts -corners] eq "" && [dict get $opts -benches] eq "" && [dict get $opts -seeds] eq ""} {
+    if {$whole} {
         foreach s [prawn::spec::stale $unmet [lmap r $table {list [lindex $r 0] [lindex $r 1] [lindex $r 7]}]] {
             if {![string match view:* $s]} { puts "spec/unmet.md no longer holds: $s" }
         }
     }
     puts "written: [file join $base check.txt], [file join $base check.json], [file join $base summary.md]"
     return $nfail
+}
+
+# The corner rule (spec/stage1.spec's header) on a check's lines, labs:
+# {row label} each. Every row of the spec but those held over seeds
+# (seedRows) needs nominal schematic lines (a corner label, alone or with
+# " stage": no Monte Carlo, reserve or extracted line) at typical and at
+# nWorst distinct other corners. Returns "ROW: CORNERS" of each row that
+# lacks them.
+proc prawn::check::thinRows {specrows labs} {
+    variable seedRows; variable nWorst
+    set typ [prawn::bench::label [list {*}$prawn::bench::typical 0]]
+    set at {}
+    foreach l $labs {
+        lassign $l k lab
+        if {[regexp {^([a-z]{2}/[a-z]{3}/-?\d+C/[\d.]+V)( stage)?$} $lab -> c]} { dict lappend at $k $c }
+    }
+    set out {}
+    foreach k [dict keys $specrows] {
+        if {$k in $seedRows} continue
+        set cs [expr {[dict exists $at $k] ? [lsort -unique [dict get $at $k]] : {}}]
+        if {$typ ni $cs || [llength [lsearch -all -exact -not $cs $typ]] < $nWorst} {
+            lappend out "$k: [expr {[llength $cs] ? [join $cs {, }] : {no nominal line}}]"
+        }
+    }
+    return $out
 }
 
 # 1 when design folder DIR's stage.sp holds an extracted stage (written by
@@ -630,22 +696,122 @@ proc prawn::check::extractedStage {dir} {
 # op-amp's lines: the reserve is the schematic's margin for the layout's
 # parasitics, which the extracted lines already hold (against the limit).
 proc prawn::check::reserveLines {t specrows lines} {
-    set worst {}
+    set items {}
     foreach l $lines {
         lassign $l k lab v lim
         if {$v eq "" || $lim ne "" || ![dict exists $t reserve_$k] || [string match "* extracted" $lab]} continue
         lassign [prawn::spec::judge $specrows $k $v] pass diff
-        set rel [expr {$diff/abs([prawn::spec::limit $specrows $k])}]
-        if {![dict exists $worst $k] || $rel < [lindex [dict get $worst $k] 0]} {
-            dict set worst $k [list $rel $lab $v]
-        }
+        lappend items [list $k [rel $diff [prawn::spec::limit $specrows $k]] $lab $v]
     }
     set out {}
-    dict for {k w} $worst {
+    dict for {k w} [leastByKey $items] {
         lassign $w rel lab v
         lappend out [list $k "$lab reserve" $v [dict get $t reserve_$k]]
     }
     return $out
+}
+
+# The Monte Carlo lines of the schematic's seeds, res: {corner bench
+# figures} of each seed's run; opMc, stMc, spMc: the benches run over
+# seeds. Each row is held at its worst seed: PSRR at the least, the
+# stage's settling and the spur at the largest (a seed without a PSRR or
+# spur figure counts as the worst), the comparators at the largest
+# |offset|; gain error at |mean|, gain_sigma at sigma.
+proc prawn::check::mcLines {t res opMc stMc spMc} {
+    set ge {}; set geop {}; set psrr {}; set offs {}; set sset {}; set spurs {}
+    set nseeds [dict create ac 0 flip 0 sgain 0 compoff 0 spur 0]
+    foreach r $res {
+        lassign $r c b f
+        set seed [lindex $c 4]
+        dict incr nseeds $b
+        if {[dict exists $f gain_error_signed]} { lappend geop [dict get $f gain_error_signed] }
+        if {$b eq "ac"} {
+            foreach k {psrr_dc psrr_10m} {
+                dict lappend psrr $k [list [expr {[dict exists $f $k] ? [dict get $f $k] : -Inf}] $seed]
+            }
+        }
+        if {[dict exists $f gain_error_stage_signed]} { lappend ge [dict get $f gain_error_stage_signed] }
+        if {[dict exists $f settling_stage]} { lappend sset [list [dict get $f settling_stage] $seed] }
+        if {[dict exists $f offsets]} { lappend offs {*}[dict get $f offsets] }
+        if {$b eq "spur"} { lappend spurs [list [expr {[dict exists $f spur] ? [dict get $f spur] : Inf}] $seed] }
+    }
+    set lines {}
+    set nmc [dict get $nseeds flip]
+    set nst [dict get $nseeds sgain]
+    set tlab [prawn::bench::label [list {*}$prawn::bench::typical 0]]
+    # gain over seeds: the op-amp's flip-around cycle with ideal bench
+    # switches (nmc seeds), and the whole stage (nst)
+    if {"flip" in $opMc} { lappend lines {*}[gainLines "$tlab/mc$nmc" $geop $nmc] }
+    if {"sgain" in $stMc} {
+        lappend lines {*}[gainLines "$tlab/mc$nst stage" $ge $nst]
+        # the op-amp's offset drives its outputs open loop while sampling:
+        # the settling of each seed, worst one in the table
+        lappend lines [settleLine "$tlab/mc$nst stage" "" $sset $nst]
+    }
+    if {"compoff" in $stMc} {
+        lappend lines {*}[offsetLines $t "$tlab/mc[dict get $nseeds compoff]" "" $offs [dict get $nseeds compoff]]
+    }
+    if {$spMc ne ""} {
+        lassign [worst max $spurs] v seed
+        lappend lines [list spur "$tlab/mc[dict get $nseeds spur] worst (seed $seed)" [expr {$v == Inf ? "" : $v}]]
+    }
+    if {"ac" in $opMc} {
+        set mclab "$tlab/mc[dict get $nseeds ac]"
+        foreach k {psrr_dc psrr_10m} {
+            lassign [worst min [dict get $psrr $k]] v seed
+            lappend lines [list $k "$mclab worst (seed $seed)" [expr {$v == -Inf ? "" : $v}]]
+        }
+    }
+    return $lines
+}
+
+# The extracted stage's Monte Carlo lines, res: {corner bench figures} of
+# each seed's run (sgain, cth): gain error at |mean| and sigma, the worst
+# seed's settling, the comparators' thresholds' sigma and largest |offset|.
+proc prawn::check::extMcLines {t res} {
+    set lines {}
+    set tl [prawn::bench::label [list {*}$prawn::bench::typical 0]]
+    set xg [lmap r $res {expr {[lindex $r 1] eq "sgain" ? $r : [continue]}}]
+    if {[llength $xg]} {
+        set xge {}; set xset {}
+        foreach r $xg {
+            lassign $r c b f
+            if {[dict exists $f gain_error_stage_signed]} { lappend xge [dict get $f gain_error_stage_signed] }
+            if {[dict exists $f settling_stage]} { lappend xset [list [dict get $f settling_stage] [lindex $c 4]] }
+        }
+        set n [llength $xg]
+        foreach l [gainLines "$tl/mc$n stage" $xge $n] {
+            lset l 1 "[lindex $l 1] extracted"
+            lappend lines $l
+        }
+        lappend lines [settleLine "$tl/mc$n stage" " extracted" $xset $n]
+    }
+    set xc [lmap r $res {expr {[lindex $r 1] eq "cth" ? $r : [continue]}}]
+    if {[llength $xc]} {
+        set xoff {}
+        foreach r $xc {
+            if {[dict exists [lindex $r 2] offsets_stage]} { lappend xoff {*}[dict get [lindex $r 2] offsets_stage] }
+        }
+        lappend lines {*}[offsetLines $t "$tl/mc[llength $xc] stage" " extracted" $xoff [llength $xc]]
+    }
+    return $lines
+}
+
+# The worst seed's settling line of the stage over n seeds, from
+# {settling seed} pairs (no result unless every seed gave one).
+proc prawn::check::settleLine {lab sfx sset n} {
+    if {[llength $sset] != $n} { return [list settling "$lab worst$sfx" ""] }
+    lassign [worst max $sset] v seed
+    list settling "$lab worst (seed $seed)$sfx" $v
+}
+
+# The comparators' offset lines over n seeds (two comparators each): sigma,
+# and the largest |offset| against the redundancy (vfs_diff/8, its own
+# limit); sigma without a result unless every seed gave both.
+proc prawn::check::offsetLines {t lab sfx offs n} {
+    if {[llength $offs] != 2*$n} { return [list [list comp_offset "$lab sigma (2 comparators)$sfx" ""]] }
+    list [list comp_offset "$lab sigma (2 comparators)$sfx" [math::statistics::stdev $offs]] \
+        [list comp_offset "$lab largest |offset|$sfx" [largestAbs $offs] [expr {[dict get $t vfs_diff]/8.0}]]
 }
 
 # Gain-error lines over Monte Carlo seeds: |mean| and sigma, or no result
@@ -784,16 +950,14 @@ proc prawn::check::jsonNumber {x} {
 # One line per row: its worst corner (least margin), how many of its
 # figures pass; a Markdown table short enough to commit as a report.
 proc prawn::check::summary {t form table secs ncorners nmc} {
-    set worst {}; set count {}
+    set items {}; set count {}
     foreach row $table {
         lassign $row k lab v lim bv unit diff pass sense
         dict incr count $k
         if {$pass} { dict lappend passed $k 1 }
-        set rel [expr {$diff eq "" ? -Inf : $diff/abs($lim)}]
-        if {![dict exists $worst $k] || $rel < [lindex [dict get $worst $k] 0]} {
-            dict set worst $k [list $rel $row]
-        }
+        lappend items [list $k [rel $diff $lim] $row]
     }
+    set worst [leastByKey $items]
     set out [list "PRAWN check summary: [dict get $t name], $form form, $ncorners corners, Monte Carlo seeds: $nmc, [format %.0f $secs] s" "" \
         "| row | worst corner | measured | limit | brief | margin | figures passing |" \
         "|---|---|---|---|---|---|---|"]
