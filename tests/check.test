@@ -173,6 +173,42 @@ test check-short-1 {bin/prawn check passes every row of the short form on the co
     list $rc $bad [expr {[llength [dict get $j corners]] > 3}]
 } -result {0 {} 1}
 
+# The corner rule (spec/stage1.spec's header; issue 21, case
+# tests/fixtures/c-corners): every row but gain_sigma has nominal
+# schematic lines at typical and at two other corners. The shared short
+# check must hold it; a copy of its lines with one row cut to typical and
+# one other corner (noise, an op-amp row; kickback, a stage row whose file
+# gives it one corner) must be named.
+test check-corner-6 {the corner rule on the shared short check: every row at typical and two other corners; a planted check.json with noise and kickback cut to one other corner names both, and the check's output names no row} -body {
+    lassign [shortCheck] rc out json
+    set j [json::json2dict [fileutil::cat $json]]
+    set labs [lmap r [dict get $j rows] {list [dict get $r row] [dict get $r corner]}]
+    set specrows [prawn::spec::load [prawn::spec::default]]
+    set ok [prawn::check::thinRows $specrows $labs]
+    # the plant: of each cut row's nominal lines keep typical and the
+    # first other corner; write the cut rows as a check.json and read it
+    # back as the test reads the check's
+    set typ tt/typ/27C/1.20V
+    set keep {}
+    set rows {}
+    foreach l $labs {
+        lassign $l k lab
+        set c [lindex $lab 0]
+        if {$k in {noise kickback} && [regexp {^[a-z]{2}/[a-z]{3}/-?\d+C/[\d.]+V( stage)?$} $lab] && $c ne $typ} {
+            if {[dict exists $keep $k] && [dict get $keep $k] ne $c} continue
+            dict set keep $k $c
+        }
+        lappend rows [json::write object row [json::write string $k] corner [json::write string $lab]]
+    }
+    set planted [file join $::env(PRAWN_BUILD) corners-planted check.json]
+    file mkdir [file dirname $planted]
+    fileutil::writeFile $planted [json::write object rows [json::write array {*}$rows]]
+    set pj [json::json2dict [fileutil::cat $planted]]
+    set cut [prawn::check::thinRows $specrows [lmap r [dict get $pj rows] {list [dict get $r row] [dict get $r corner]}]]
+    list $ok [lmap s $cut {lindex [split $s :] 0}] [expr {[llength $cut] == 2 && [llength [lindex [split [lindex $cut 0] :] 1]] == 2}] \
+        [regexp {corner rule} $out]
+} -result {{} {noise kickback} 1 0}
+
 # The extracted op-amp (the suite's shared sign-off, klayout-pex) in the
 # same benches: every op-amp row at every nominal corner where its bench
 # ran gets an "extracted" line, and the two are printed side by side
@@ -216,14 +252,16 @@ test check-extracted-2 {planted fault, extracted only: 1 pF on each stage-1 outp
 
 # Plant a fault in a copy of the sized design and run only what its named
 # rows need: their op-amp benches at each named row's worst corner of the
-# last full form (reports/worst_corners.tsv), no Monte Carlo. Returns the
+# last full form (reports/worst_corners.tsv, the first of the row's
+# corners there), no Monte Carlo. Returns the
 # rows that fail there.
 proc plant {name rows edits} {
     lassign [shortCheck] rc out json nominal
-    set corners {}; set benches {}
+    set corners {}; set benches {}; set seen {}
     foreach w [prawn::check::readWorst adc10b20m] {
         lassign $w row kind where b
-        if {$row in $rows && $kind eq "opamp"} { lappend corners $where; lappend benches $b }
+        # the row's worst corner: the file's first line of the row
+        if {$row in $rows && $kind eq "opamp" && $row ni $seen} { lappend corners $where; lappend benches $b; lappend seen $row }
     }
     if {![llength $corners]} { error "fault $name: no worst corner for $rows" }
     set dir [file join $::env(PRAWN_BUILD) fault-$name]

@@ -420,6 +420,8 @@ proc prawn::check::run {target args} {
     set typ [list {*}$prawn::bench::typical 0]
     set worstList [readWorst [dict get $t name]]
     set extraSeeds {}
+    # the short form's pairs added by the corner rule (coverPairs)
+    set added {}
     if {[dict get $opts -corners] ne ""} {
         set plan [pairs $given $run]
         puts "corners given: [join [dict get $opts -corners] {, }]"
@@ -480,7 +482,12 @@ proc prawn::check::run {target args} {
     # the extracted op-amp: its benches at the nominal corners of the plan;
     # the extracted stage (when the folder holds one): the stage benches
     # at those corners too but compoff, which benches the comparators
-    # alone, and the stage's Monte Carlo seeds of sgain
+    # alone, and the stage's Monte Carlo seeds of sgain. Neither takes the
+    # short form's mirrored corners: the corner rule is the schematic's;
+    # the rows mirrored today (kickback, sndr, spur) keep most of their
+    # margin extracted at their worst corners (0.0085 of 0.24 mV, 76.7
+    # against 62 dB, -105.5 against -70 dBFS), and their extracted runs
+    # would cost more than the schematic ones (README, "The checker")
     set extPairs {}
     set extMc {}
     set extStage [expr {$ext ne "" && [extractedStage $ext]}]
@@ -489,6 +496,7 @@ proc prawn::check::run {target args} {
         file delete -force $ebase
         foreach p $plan {
             lassign $p c b
+            if {$p in $added} continue
             if {$b in $opBenches || ($extStage && $b in $stBenches && $b ne "compoff")} {
                 lappend extPairs [list $c $b [file normalize $ext] $ebase]
             }
