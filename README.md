@@ -175,7 +175,7 @@ machine (8 cores) `make stage` takes about 10 minutes: the sign-off
 | `spec/stage1.spec` | the specification table, machine-readable |
 | `spec/REVIEW.md` | the one-time review of every row, with reasons |
 | `spec/unmet.md` | the one list of figures not yet met or not yet measured, and views not yet made |
-| `reports/worst_corners.tsv` | each row's worst corner (and worst seed) of the last full form: the short form's corners |
+| `reports/worst_corners.tsv` | each row's worst corners (two per kind of line from the next full form on; one in bb6558b's) and worst seeds of the last full form: the short form's corners |
 | `tests/` | tcltest files, `tests/all.tcl` runs them; `tests/cases/` holds inputs PRAWN's tests write themselves |
 | `build/` | everything generated (decks, ngspice logs, raw data, sizing results); git-ignored |
 
@@ -387,14 +387,34 @@ an ideal one-pole loop against hand analysis (T(0) = A0·β, f_u = A0·β·fp,
 `prawn check TARGET` sizes the target, writes the design (as `prawn design`) and runs the
 benches in parallel over the cores with progress shown:
 
-- **short form** (default, CI): every bench at typical, and for every row
-  the corner that the last full form found worst for that row, with the
-  bench that measures it (`reports/worst_corners.tsv`, written by the full
-  form, read by the short form): today 16 corners and 27 nominal bench
-  runs, against 3 corners × 9 benches plus 32 screening AC runs before.
-  A target without that file (any target but the committed one) falls
+- **short form** (default, CI): every bench at typical, and every row at
+  two or more other corners, each with the bench that gives that line:
+  - the corners the last full form found worst for the row
+    (`reports/worst_corners.tsv`, written by the full form, read by the
+    short form): per row and kind of line (op-amp bench, whole stage,
+    comparators inside the stage) its two worst distinct corners other
+    than typical, worst first, and the worst seed of each "worst (seed
+    N)" line. The committed file is bb6558b's, written before this rule
+    with one corner per row and kind;
+  - where these give a row fewer than two corners besides typical, the
+    mirror of its worst corner across the corner box (ff↔ss, sf↔fs,
+    bcs↔wcs, −40↔125 °C, 1.08↔1.32 V; tt, typ, 27 °C and 1.2 V stay),
+    then ss/wcs/125C/1.08V and its mirror for a row the file does not
+    name, each with the row's own bench (`prawn::check::coverPairs`). The
+    worst corner is where every parameter pushes the figure its worse
+    way; the mirror sets each to its other end, the corner farthest from
+    it, where the opposite mechanism (fast against slow devices, cold
+    against hot, high against low supply) is largest, so the two span the
+    box's diagonal. With bb6558b's file four rows get a mirror:
+    comp_offset (compoff at ss/wcs/−40C/1.08V), kickback (kick at
+    ss/wcs/125C/1.32V), sndr (fft at ss/bcs/−40C/1.32V) and spur (spur at
+    sf/wcs/125C/1.08V): 20 corners and 32 nominal bench runs (16 and 28
+    before, when those four rows had one extreme each);
+
+  a target without that file (any target but the committed one) falls
   back to screening the 32 extremes with the AC bench and running every
-  bench at the worst and the slowest of them;
+  bench at the worst and the slowest of them (three corners for every
+  row);
 - **full form** (`-form full`): every bench at all 135 corners (tt, ff, ss,
   sf, fs × cap_typ, bcs, wcs × −40, 27, 125 °C × 1.08, 1.2, 1.32 V);
 - **Monte Carlo**: the `ac` and `flip` benches at mos_tt/cap_typ/27 °C with
@@ -410,6 +430,32 @@ figure, unit, margin, pass/fail), writes the same to
 `build/check/<target>/check.json` and `check.txt`, and exits 1 if any row
 fails. The same run holds the whole stage (next section); one table holds
 both.
+
+The corners each kind of line runs at in the short form:
+
+| lines | corners |
+|---|---|
+| op-amp benches (`ac`, `settle`, `flip`): `CORNER` | typical, the file's corners of the rows they measure, the mirrored ones |
+| whole stage (`sgain`: `CORNER stage`; `fft`, `spur`, `kick`, `compoff`: `CORNER`) | the same for their rows |
+| comparators inside the stage (`cth`: comp_offset `CORNER stage`) | typical and the file's `instage` corners (none in bb6558b's file: the row's other corners are compoff's) |
+| extracted op-amp (`CORNER extracted`) and extracted stage (`CORNER stage extracted`, fft/spur/kick/cth `CORNER extracted`) | typical and the file's corners, not the mirrored ones (below); no compoff (it benches the comparators alone) |
+| Monte Carlo (`…/mcN`) | typical only, as below |
+
+**The corner rule.** A whole form (no `-corners`, `-benches` or
+`-seeds`) also checks its own lines (`prawn::check::thinRows`): every row
+of the spec but gain_sigma (held over seeds at typical by its
+definition) must have nominal schematic lines (a corner label, alone or
+with ` stage`: no Monte Carlo, reserve or extracted line) at typical and
+at two distinct other corners. A row that lacks them is printed as
+`FAIL corner rule (...): ROW: CORNERS` and counts as a failing line (exit
+1). A run restricted with `-corners`, `-benches` or `-seeds` is not held
+to it. The extracted runs do not take the mirrored corners: the rule is
+the schematic's, and on the shared short check the extracted stage's
+kick, fft and spur cost 64, 160 and 152 CPU s a run against the
+schematic's 48, 137 and 118 (the extracted runs would have doubled the
+rule's cost) for rows that keep most of their margin extracted at their
+worst corner (kickback 0.0085 of 0.24 mV, SNDR 76.7 against 62 dB, spur
+−105.5 against −70 dBFS).
 
 ### Worst-case benches and the re-centred op-amp (issue 11)
 
@@ -1082,7 +1128,8 @@ generator is not part of this release.
 | `cth` | the comparators' thresholds inside the whole stage: a rising staircase across each threshold (±30 mV in 3 mV steps, one input per period, 42 periods) on the stage's own input network (the 100 Ω source, the bottom plates, the other comparator); each threshold the middle between the last input below it and the first above, beyond the ramp read as the half-range and a step | comp_offset (lines `... stage`; on the extracted stage `... stage extracted` and over its seeds) |
 
 The short check runs the stage benches at typical and at each stage
-row's worst corner of the last full form (full form: typical and all 32
+row's worst corners of the last full form, and at a mirrored corner
+where these give a row fewer than two (section "The checker"; full form: typical and all 32
 extremes; the 135-corner transients would take hours on two cores), and
 `sgain` and `compoff` over fixed seeds (`mos_tt_mismatch`,
 `cap_typ_mismatch`): 30 in the full form, as the brief's release 0.2 asks,
@@ -1448,7 +1495,10 @@ run, in the background from the start: the test files that read neither
 run meanwhile, `opamp_layout.test` starts when the sign-off has ended,
 and the files that read the check when it has. Every test that reads
 their results shares them: `check-short-1` (every failing line must be
-one that `spec/unmet.md` names), `check-extracted-1` (every op-amp row has
+one that `spec/unmet.md` names), `check-corner-6` (the corner rule:
+every row but gain_sigma has schematic lines at typical and two other
+corners; a planted check.json with noise and kickback cut to one other
+corner names both), `check-extracted-1` (every op-amp row has
 its extracted line at every nominal corner, printed side by side),
 `unmet-true-1` (the list is true both ways), `opamp_layout.test` (the
 sign-off's verdicts and the planted layout faults on copies of its GDS),
@@ -1473,6 +1523,41 @@ Each fault test asserts the exact set in the last column. The brief asks that
 exactly the named rows fail; a real circuit answers each of these faults
 with more than one figure, so the test names every consequence and its
 reason instead, and fails on anything else.
+
+**The check's picks** (`tests/checkpick.test`, no simulation, under a
+second). Every worst, least or largest value that the check judges,
+reports or writes comes from one proc, `prawn::check::worstN` (sense
+min: the least; max: the largest), through the procs `run` calls:
+`mcLines` (the PSRR rows' worst seed, the spur's worst seed, the stage's
+worst-seed settling, the comparators' largest |offset|), `extMcLines`
+(the extracted stage's worst-seed settling and largest |offset|),
+`largestAbs` (also each corner's larger comparator offset, compoff and
+cth), `reserveLines` and `summary` (each row's least-margin line,
+`leastByKey`), `writeWorst` (the worst corners and seed written to
+`reports/worst_corners.tsv`), `worstMargin` and `screenPick` (the
+screening's worst and slowest corner); the datasheet's `worstTable`
+keeps its own loop. Each is held on unequal inputs given in both orders
+(`check-pick-1` to `-11`), among them the case of
+`tests/fixtures/c-minmax`: PSRR 95, 80, 110 dB gives 80 dB at seed 2, the
+spur −112, −98, −120 dBFS gives −98 dBFS at seed 2, offsets +3, −29,
++12 mV give 29 mV, in either order; a seed without a PSRR or spur figure
+is the worst. `check-corner-3` to `-5` hold the corner rule's parts on
+hand-made input (the mirror, the short form's completion, the rule's
+reading of labels). Plants tried in a scratch copy, one at a time, each
+failing the tests named: worstN's sense exchanged (check-pick-1 to -7,
+-9 to -11), its distinct-corner filter removed (-11), largestAbs taking
+the smallest (-4), leastByKey the largest (-6, -7), a missing margin
+counted as the best (-7), worstMargin the largest (-10) or a missing
+figure the best (-10), screenPick's worst and slowest corner each the
+best (-10), writeWorst the best corners (-9) or typical among them (-9),
+PSRR's seed the best (-1, -2) or a missing PSRR the best (-2), the
+spur's seed the best or a missing spur the best (-3), the stage
+settling's seed the best (-5), the seeds' largest |offset| replaced by
+the first offset (-4), the datasheet worstTable's `<` turned to `>`
+(-8); the corner rule's count of other corners cut to one
+(check-corner-4, -5), its typical test removed (-5), extracted lines
+counted (-5), the short form not mirroring (-4), a wrong mirror table
+(-3).
 
 ## Notes for the toolchain
 
