@@ -487,7 +487,7 @@ proc prawn::check::run {target args} {
     # the rows mirrored today (kickback, sndr, spur) keep most of their
     # margin extracted at their worst corners (0.0085 of 0.24 mV, 76.7
     # against 62 dB, -105.5 against -70 dBFS), and their extracted runs
-    # would cost more than the schematic ones (README, "The checker")
+    # would cost 333 CPU s beside the schematic's 289 (README, "The checker")
     set extPairs {}
     set extMc {}
     set extStage [expr {$ext ne "" && [extractedStage $ext]}]

@@ -121,8 +121,9 @@ What took the time out:
 - the committed design's short check runs once per suite and is shared
   (before: `check.test` ran it, and the planted faults and other files
   re-ran parts of it);
-- the short form runs typical and each row's worst corner of the last
-  full form, bench by bench (27 nominal runs at 16 corners), instead of
+- the short form runs typical and each row's worst corners of the last
+  full form, bench by bench (27 nominal runs at 16 corners then; 32 at 20
+  since every row takes two corners besides typical, "The checker"), instead of
   screening 32 extremes with the AC bench and running all nine benches at
   three corners; all runs of a check go to the job runner as one batch,
   longest first;
@@ -449,13 +450,22 @@ with ` stage`: no Monte Carlo, reserve or extracted line) at typical and
 at two distinct other corners. A row that lacks them is printed as
 `FAIL corner rule (...): ROW: CORNERS` and counts as a failing line (exit
 1). A run restricted with `-corners`, `-benches` or `-seeds` is not held
-to it. The extracted runs do not take the mirrored corners: the rule is
-the schematic's, and on the shared short check the extracted stage's
-kick, fft and spur cost 64, 160 and 152 CPU s a run against the
-schematic's 48, 137 and 118 (the extracted runs would have doubled the
-rule's cost) for rows that keep most of their margin extracted at their
-worst corner (kickback 0.0085 of 0.24 mV, SNDR 76.7 against 62 dB, spur
-−105.5 against −70 dBFS).
+to it.
+
+What the rule costs: the four mirrored runs added 289 CPU s to the
+suite's shared short check (compoff 12, kick 38, fft 119, spur 120; 5357
+CPU s in all, 106 runs, against 5320 s and 102 runs before on a more
+loaded machine; about 2.4 min on CI's 2 cores). The extracted runs do
+not take the mirrored corners: the rule is the schematic's; the
+extracted stage's kick, fft and spur cost 46, 134 and 153 CPU s a run in
+the same check (schematic: 40, 113, 122), so they would have added about
+333 CPU s more, for rows that keep most of their margin extracted at
+their worst corners (kickback 0.0085 of 0.24 mV, SNDR 76.7 against
+62 dB, spur −105.5 against −70 dBFS). From the next full form on, its
+file gives each row and kind two corners: the short form then runs
+`sgain` (and the extracted stage) at up to six corners for the three
+stage rows instead of three, about 100 + 150 CPU s for each corner not
+shared, unless the rows' worst corners coincide.
 
 ### Worst-case benches and the re-centred op-amp (issue 11)
 
@@ -1146,11 +1156,12 @@ Two findings from the benches changed the design:
 
 ### Results of the whole check
 
-`make stage` (short form: typical and each row's worst corner of the last
-full form, 16 corners; the op-amp's benches also on its extracted
-netlist, the stage's on the extracted stage; 10 seeds of Monte Carlo, 4
+`make stage` (short form: typical, each row's worst corner of the last
+full form and the mirror of it for the four rows the file gives one
+corner, 20 corners; the op-amp's benches also on its extracted
+netlist, the stage's on the extracted stage at the file's corners; 10 seeds of Monte Carlo, 4
 for the spur, 3 on the extracted stage) reads, on the committed design
-(2026-12-17 at commit 127917d, 22 min 14 s on an 8-core machine shared with a full-form check; again at 0c0ad0e, 18 min 24 s with 6 jobs beside a CI run: the same figures), each row's
+(2026-12-17 at commit 127917d, 22 min 14 s on an 8-core machine shared with a full-form check; again at 0c0ad0e, 18 min 24 s with 6 jobs beside a CI run: the same figures; at the corner rule's commit on the `check` branch, the suite's shared short check with 2 jobs, 1716 s: the same 218 lines to the last digit and the four mirrored ones, below), each row's
 least-margin line, the brief's figure beside the limit in force (a row
 with a design reserve shows its reserve line, against the reserve):
 
@@ -1166,15 +1177,18 @@ with a design reserve shows its reserve line, against the reserve):
 | psrr_dc | ff/bcs/125C/1.32V extracted | 78.13 dB | >=50 dB | 50 dB | 28.13 dB | 17 of 17 |
 | psrr_10m | tt/typ/125C/1.08V extracted | 64.08 dB | >=30 dB | 30 dB | 34.08 dB | 17 of 17 |
 | current | ff/wcs/125C/1.32V reserve | 568.7 uA | <=570 uA | 600 uA | 1.337 uA | 11 of 11 |
-| comp_offset | tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) extracted | 12.5 mV | <=20 mV | 20 mV | 7.498 mV | 8 of 8 |
+| comp_offset | tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) extracted | 12.5 mV | <=20 mV | 20 mV | 7.498 mV | 9 of 9 |
 | slew_rate | ss/typ/125C/1.08V extracted | 91.86 V/us | >=70 V/us | - | 21.86 V/us | 10 of 10 |
 | output_swing | ff/typ/125C/1.08V extracted | 1.211 Vpp | >=1 Vpp | - | 0.2111 Vpp | 16 of 16 |
 | cm_output | ff/bcs/125C/1.32V stage extracted | 18.67 mV | <=25 mV | - | 6.332 mV | 18 of 18 |
-| kickback | tt/typ/27C/1.20V extracted | 0.0085 mV | <=0.24 mV | - | 0.2315 mV | 4 of 4 |
-| sndr | ff/wcs/125C/1.08V extracted | 76.65 dB | >=62 dB | - | 14.65 dB | 4 of 4 |
-| spur | fs/bcs/-40C/1.32V extracted | -105.5 dBFS | <=-70 dBFS | - | 35.48 dBFS | 5 of 5 |
+| kickback | tt/typ/27C/1.20V extracted | 0.0085 mV | <=0.24 mV | - | 0.2315 mV | 5 of 5 |
+| sndr | ff/wcs/125C/1.08V extracted | 76.65 dB | >=62 dB | - | 14.65 dB | 5 of 5 |
+| spur | fs/bcs/-40C/1.32V extracted | -105.5 dBFS | <=-70 dBFS | - | 35.48 dBFS | 6 of 6 |
 
-The two failing lines are the ones `spec/unmet.md` names (UNMET): the
+The mirrored corners (section "The checker") read: comp_offset 0.67 mV
+(compoff, ss/wcs/−40C/1.08V), kickback 0.0005 mV (ss/wcs/125C/1.32V),
+SNDR 87.1 dB (ss/bcs/−40C/1.32V), spur −135.4 dBFS (sf/wcs/125C/1.08V):
+none is its row's worst line. The two failing lines are the ones `spec/unmet.md` names (UNMET): the
 noise and DC-gain reserves at ff/bcs/125C, both inside their limits.
 Every extracted line passes; two reserve lines pass by little (gain
 error 0.0794 % against 0.08 %, current 568.7 µA against 570 µA). Lines
