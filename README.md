@@ -450,7 +450,10 @@ with ` stage`: no Monte Carlo, reserve or extracted line) at typical and
 at two distinct other corners. A row that lacks them is printed as
 `FAIL corner rule (...): ROW: CORNERS` and counts as a failing line (exit
 1). A run restricted with `-corners`, `-benches` or `-seeds` is not held
-to it.
+to it. Planted once by hand: a scratch copy whose short form added no
+mirrored corner (and ran one seed per bench) printed comp_offset,
+kickback, sndr and spur each with its two corners and exited 1; the
+suite holds the rule's parts in `check-corner-3` to `-6`.
 
 What the rule costs: the four mirrored runs added 289 CPU s to the
 suite's shared short check (compoff 12, kick 38, fft 119, spur 120; 5357
