@@ -243,4 +243,58 @@ test check-corner-5 {corner rule on hand-made lines: Monte Carlo, reserve and ex
     list $ok [prawn::check::thinRows $specrows $cut]
 } -result {{} {{noise: ff/bcs/125C/1.08V, tt/typ/27C/1.20V} {gbw: ff/bcs/125C/1.08V, ss/wcs/-40C/1.32V}}}
 
+# --- the stage's own picks (prawn::stage): the worst of a bench's
+# sequences and decisions, before the check sees a figure
+
+# seqFigures, by hand: with the gain input g = 0.25 a pair's error is
+# (fin_a - fin_b)/(2g)/2 - 1 = (fin_a - fin_b) - 1. Every final level
+# +-0.5 V gives 0; one level moved makes the pairs with it the worst:
+# fin_hp 0.503 gives 0.003 on (hp,*), fin_mm -0.501 gives 0.001 on
+# (*,mm), so (hp,mm) 0.004, the first pair's row (order A); fin_mp 0.503
+# with fin_hm -0.501 puts it on (mp,hm) (order B, a later pair). Settling
+# |amp - fin|/2/lsb with lsb 1 mV: up 0.6 mV off (0.3 LSB), down 0.2 mV
+# (0.1 LSB), then the reverse: 0.3 LSB both times.
+test check-pick-stage-1 {the stage's gain error is the worst of its input pairs and its settling the worse of its two transitions, wherever the worst one lies} -body {
+    set base {fin_hp 0.5 fin_pp 0.5 fin_mp 0.5 fin_hm -0.5 fin_pm -0.5 fin_mm -0.5}
+    set out {}
+    foreach {moves amp} {{fin_hp 0.503 fin_mm -0.501} {amp_up 0.1006 fin_up 0.1 amp_dn 0.1002 fin_dn 0.1}
+                         {fin_mp 0.503 fin_hm -0.501} {amp_up 0.1002 fin_up 0.1 amp_dn 0.1006 fin_dn 0.1}} {
+        set f [prawn::stage::seqFigures [dict merge $base $moves $amp] 0.25 1e-3]
+        lappend out [format %.6f [dict get $f gain_error_worst]] [format %.3f [dict get $f settling]]
+    }
+    set out
+} -result {0.004000 0.300 0.004000 0.300}
+
+# kickFigures, by hand: residue differences 0.8, 0.2 and 0.4 mV (halves
+# 0.4, 0.1, 0.2 mV: the largest 0.4 mV, first), then in the reverse order; the
+# comparator input 1 mV above and 3 mV below its level (3 mV), then 3 mV
+# above and 1 mV below.
+test check-pick-stage-2 {the kickback is the largest residue disturbance over the decisions, and the input kick the larger excursion, in both orders} -body {
+    set out {}
+    foreach {rs kin} {{0.8e-3 0.2e-3 0.4e-3} {0.501 0.497} {0.4e-3 0.2e-3 0.8e-3} {0.503 0.499}} {
+        set r {}
+        set i 0
+        foreach d $rs { dict set r r$i [expr {0.3 + $d}]; dict set r rk$i 0.3; incr i }
+        lassign $kin mx mn
+        set r [dict merge $r [dict create kick_in_max $mx kick_in_min $mn kick_in_ref 0.5]]
+        set f [prawn::stage::kickFigures $r]
+        lappend out [format %.4f [expr {[dict get $f kickback]*1e3}]] [format %.4f [expr {[dict get $f kick_input]*1e3}]]
+    }
+    set out
+} -result {0.4000 3.0000 0.4000 3.0000}
+
+# toneFigures, by hand: the tone's power 1 on bin 3, spurs of 1e-6 and
+# 1e-4 on bins 5 and 7 (then on 7 and 5): SFDR 10 log10(1/1e-4) = 40 dB,
+# SNDR 10 log10(1/(1e-6 + 1e-4)) = 39.957 dB either way.
+test check-pick-stage-3 {the FFT's SFDR is set by the largest spur, wherever it lies} -body {
+    set out {}
+    foreach {a b} {1e-6 1e-4 1e-4 1e-6} {
+        set p [lrepeat 9 0.0]
+        lset p 3 1.0; lset p 5 $a; lset p 7 $b
+        lassign [prawn::meas::toneFigures $p 3] sndr sfdr
+        lappend out [format %.3f $sndr] [format %.3f $sfdr]
+    }
+    set out
+} -result {39.957 40.000 39.957 40.000}
+
 cleanupTests

@@ -238,7 +238,7 @@ test datasheet-feature-6 {the whole stage's section: its picture, the area of th
     set want [join [lmap {k v} [dict get $r lvs counts] {string cat $v " " $k}] ", "]
     list [regexp {!\[stage layout\]\(adc10b20m/stage_layout.png\)} $sec] [regexp {40\.0 x 100\.0 um, \*\*4000 um²\*\*} $sec] \
         [lindex $lvs 0] [string match "devices: $want;*" [lindex $lvs 1]] \
-        [dict get $rows "kit DRC, full deck (main + maximal), no density"] \
+        [dict get $rows "kit DRC, full deck (main + maximal + antenna), no density"] \
         [expr {[dict get $rows "pins of the extracted stage against the schematic's"] eq [list pass "[llength [dict get $r pins layout]] pins in the layout, [llength [dict get $r pins schematic]] in the schematic"]}] \
         [expr {[lindex [dict get $rows "guard rings (closed, contacts, Metal1, well; every MOS in one)"] 1] eq "[llength [dict get $r ring rings]] rings"}] \
         [expr {[lindex [dict get $rows "the capacitor array's dummy ring"] 1] eq "[dict get $r capring units] units: [dict get $r capring active] active, [dict get $r capring dummies] dummies"}] \

@@ -152,13 +152,11 @@ proc prawn::datasheet::specTable {j} {
 
 # Each row's line of least relative margin, schematic and extracted.
 proc prawn::datasheet::worstTable {j} {
-    set worst {}
-    foreach r [dict get $j rows] {
-        set lim [dict get $r limit]
-        set rel [expr {[dict get $r margin] eq "" ? -Inf : [dict get $r margin]/abs($lim)}]
-        set k [dict get $r row]
-        if {![dict exists $worst $k] || $rel < [lindex [dict get $worst $k] 0]} { dict set worst $k [list $rel $r] }
-    }
+    # each row's line of least relative margin: the check's own pick
+    set items [lmap r [dict get $j rows] {
+        list [dict get $r row] [prawn::check::rel [dict get $r margin] [dict get $r limit]] $r
+    }]
+    set worst [prawn::check::leastByKey $items]
     set L [list "| row | worst corner | brief | limit | unit | measured | margin | result |" "|---|---|---|---|---|---|---|---|"]
     dict for {k w} $worst {
         set r [lindex $w 1]

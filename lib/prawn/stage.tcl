@@ -748,17 +748,25 @@ proc prawn::stage::figures {t dir vdd} {
                 dict set f $n [expr {[dict exists $r $key] ? [dict get $r $key]-$th : [dict get $meta ramp]}]
             }
         }
-        kick {
-            set e 0
-            for {set i 0} {[dict exists $r r$i]} {incr i} {
-                set e [expr {max($e, abs([dict get $r r$i]-[dict get $r rk$i])/2.0)}]
-            }
-            dict set f kickback $e
-            if {[dict exists $r kick_in_max]} {
-                set ref [dict get $r kick_in_ref]
-                dict set f kick_input [expr {max([dict get $r kick_in_max]-$ref, $ref-[dict get $r kick_in_min])}]
-            }
-        }
+        kick { set f [kickFigures $r] }
+    }
+    return $f
+}
+
+# Figures of the kick bench's results r: kickback, the largest residue
+# difference over the decisions (each half the differential difference
+# between the run with the comparators, r_i, and without, rk_i); and
+# kick_input, the largest excursion of the comparator input from its
+# level before the decision, either way.
+proc prawn::stage::kickFigures {r} {
+    set e {0}
+    for {set i 0} {[dict exists $r r$i]} {incr i} {
+        lappend e [expr {abs([dict get $r r$i]-[dict get $r rk$i])/2.0}]
+    }
+    set f [dict create kickback [tcl::mathfunc::max {*}$e]]
+    if {[dict exists $r kick_in_max]} {
+        set ref [dict get $r kick_in_ref]
+        dict set f kick_input [tcl::mathfunc::max [expr {[dict get $r kick_in_max]-$ref}] [expr {$ref-[dict get $r kick_in_min]}]]
     }
     return $f
 }
