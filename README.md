@@ -1719,7 +1719,7 @@ cth), `reserveLines` and `summary` (each row's least-margin line,
 `leastByKey`), `writeWorst` (the worst corners and seed written to
 `reports/worst_corners.tsv`), `worstMargin` and `screenPick` (the
 screening's worst and slowest corner); the datasheet's `worstTable`
-keeps its own loop. Each is held on unequal inputs given in both orders
+takes each row's least-margin line through `leastByKey` too. Each is held on unequal inputs given in both orders
 (`check-pick-1` to `-11`), among them the case of
 `tests/fixtures/c-minmax`: PSRR 95, 80, 110 dB gives 80 dB at seed 2, the
 spur −112, −98, −120 dBFS gives −98 dBFS at seed 2, offsets +3, −29,
@@ -1741,6 +1741,19 @@ the first offset (-4), the datasheet worstTable's `<` turned to `>`
 (check-corner-4, -5), its typical test removed (-5), extracted lines
 counted (-5), the short form not mirroring (-4), a wrong mirror table
 (-3).
+
+The stage's benches pick before the check does, and are held alike
+(`check-pick-stage-1` to `-3`, by hand beside each): the gain error of
+a sequence bench is the worst of its six input pairs and its settling
+the worse of its two full-scale transitions (`prawn::stage::seqFigures`,
+the worst pair first, then last); the kickback the largest residue
+disturbance over the decisions and the input kick the larger excursion
+(`prawn::stage::kickFigures`, the largest first, then last); the FFT's
+SFDR is set by its largest spur (`prawn::meas::toneFigures`, the larger
+spur on the lower bin, then the higher). Planted one at a time in a
+scratch copy, each failing one of them: seqFigures keeping the least
+pair, its settling the least transition, the kickback the last decision,
+the input kick the smaller excursion, the SFDR the last spur.
 
 ## Notes for the toolchain
 
