@@ -538,9 +538,13 @@ proc prawn::opamplayout::extractStep {res target design out} {
 
 # The tree's commit as a report names it: short hash, "+ changes" when
 # the work tree differs from it; "unknown" outside a git checkout.
+# (the views prawn signoff -commit 1 writes itself are not changes to
+# the design: the stage's report, written after the op-amp's, would name
+# its own run's op-amp report)
 proc prawn::opamplayout::commitOf {} {
     if {[catch {exec git -C [prawn::util::root] rev-parse --short HEAD} h]} { return unknown }
-    if {![catch {exec git -C [prawn::util::root] status --porcelain --untracked-files=no} st] && [string trim $st] ne ""} {
+    set own {reports/opamp_signoff.md reports/stage_signoff.md blocks/stage/stage.lef}
+    if {![catch {exec git -C [prawn::util::root] status --porcelain --untracked-files=no -- . {*}[lmap f $own {string cat :! $f}]} st] && [string trim $st] ne ""} {
         append h " + uncommitted changes"
     }
     return $h
