@@ -27,8 +27,10 @@ the extracted netlist beside the schematic's (`prawn check -extracted`):
 every op-amp row holds after extraction at every corner of the short form.
 Since issue 13 the whole stage is laid out too (`blocks/stage/layout.tcl`:
 op-amp, common-centroid capacitor array, switches with their bootstraps,
-comparators, logic, decoupling), signed off whole (kit DRC 0, LVS match
-with its 26 pins, guard rings, shields, the array's dummy ring), written
+comparators, logic, decoupling), signed off whole (kit DRC 0 with the
+antenna rules since issue 20, the comparators' threshold inputs carrying
+antenna diodes; LVS match with its 26 pins, each paired by name; guard
+rings, shields, the array's dummy ring), written
 as LEF, extracted, and the stage's benches run on the extracted stage:
 every row holds on the extracted stage at every corner of the short form
 and over its seeds, and the stage model agrees with the extracted stage
@@ -86,6 +88,21 @@ widens the switch four times as well; `unmet-read-1` expected all three
 slowest files there: `stagelayout.test` 3.3 min, `opamp_layout.test` 3.2
 min, `stage.test` 2.8 min, `worst.test` 2.1 min, `signoff.test` 1.4 min;
 the shared sign-off and short check ran in the background throughout.
+
+After issues 19–25 (the antenna rules in every kit DRC run, the rule
+groups' and LVS's planted faults, the corner rule's four mirrored bench
+runs, the picks' tests, `readme.test`): a clean clone at commit c64564e
+pinned to 2 cores of this machine (`CI=true taskset -c 0,1 bash .ci/run`,
+2026-12-17 17:21 UTC, the machine's other cores busy with a sign-off and
+a short check): **294 passed, 0 failed in 50.0 min** (2998 s wall, 5759
+CPU seconds in 492 tool runs; the shared sign-off and short check 45.3
+min in the background, 4272 CPU s). The CPU total is the project CI's at
+dcd6071 within 1 % (5706 s): on two cores of this machine the suite
+cannot take less than 48 min (5759 s over 2), inside the 60 min limit
+and over the 25 min this project aims at; on the project's CI that much
+CPU took 23 min 21 s. The slowest files: `stagelayout.test` 7.3 min,
+`opamp_layout.test` 5.3 min, `stage.test` 4.7 min, `worst.test` 3.2
+min, `signoff.test` 2.8 min.
 
 An earlier measurement on a clean clone pinned to 2 cores of this
 machine (`taskset -c 0,1 bash .ci/run`, 2026-12-17 05:39 UTC, commit
