@@ -32,8 +32,9 @@ antenna rules since issue 20, the comparators' threshold inputs carrying
 antenna diodes; LVS match with its 26 pins, each paired by name; guard
 rings, shields, the array's dummy ring), written
 as LEF, extracted, and the stage's benches run on the extracted stage:
-every row holds on the extracted stage at every corner of the short form
-and over its seeds, and the stage model agrees with the extracted stage
+every row holds on the extracted stage at every corner the short form
+takes from the worst-corner file and over its seeds (the corner rule's
+mirrored corners, issue 21, run on the schematic only), and the stage model agrees with the extracted stage
 (`reports/stage_model_extracted.md`). Two signed-off blocks: the op-amp
 and the whole stage. What is left, three design reserves not yet reached
 (the op-amp's noise and DC gain at ff/bcs/125C, and the stage's gain
