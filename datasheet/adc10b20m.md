@@ -1,8 +1,8 @@
 # Datasheet: adc10b20m, first stage of a pipelined ADC on IHP SG13G2
 
-Written by `prawn datasheet` from one run of the checker: `check.json` of a short-form check (16 nominal corners, Monte Carlo 10 seeds for the op-amp's benches and 10 for the stage's; 1104 s), the sign-off of the op-amp and of the whole stage, and the design folder that check measured. Every figure is the one that check measured: `prawn datasheet` reads its tables back and compares them with `check.json` before it writes this file (57 s to write).
+Written by `prawn datasheet` from one run of the checker: `check.json` of a short-form check (20 nominal corners, Monte Carlo 10 seeds for the op-amp's benches and 10 for the stage's; 510 s), the sign-off of the op-amp and of the whole stage, and the design folder that check measured. Every figure is the one that check measured: `prawn datasheet` reads its tables back and compares them with `check.json` before it writes this file (34 s to write).
 
-Check: `build/check/adc10b20m/check.json`; sign-off: `build/signoff/adc10b20m`; written 2026-12-17 12:55 UTC at commit 870c74f.
+Check: `build/check/adc10b20m/check.json`; sign-off: `build/signoff/adc10b20m`; written 2026-12-17 18:31 UTC at commit 6afe516.
 
 ## Target
 
@@ -19,11 +19,11 @@ Check: `build/check/adc10b20m/check.json`; sign-off: `build/signoff/adc10b20m`; 
 | tmin_c | -40 |
 | tmax_c | 125 |
 
-218 figures: 216 pass, 2 fail that `spec/unmet.md` names (UNMET), 0 fail that it does not name (FAIL).
+222 figures: 220 pass, 2 fail that `spec/unmet.md` names (UNMET), 0 fail that it does not name (FAIL).
 
 ## Topology
 
-A flip-around 1.5-bit MDAC (Cs = Cf per side, bottom-plate sampling with bootstrapped switches, references through transmission gates), two StrongARM comparators at ±Vref/4 and the 1.5-bit decision logic, around a fully differential two-stage Miller op-amp: NMOS input pair with NMOS cascodes and long PMOS loads, a PMOS common-source second stage with cascoded NMOS loads, Miller capacitors with `rppd` nulling resistors, two switched-capacitor CMFBs. Kit devices only: `sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`, `rppd`.
+A flip-around 1.5-bit MDAC (Cs = Cf per side, bottom-plate sampling with bootstrapped switches, references through transmission gates), two StrongARM comparators at ±Vref/4 and the 1.5-bit decision logic, around a fully differential two-stage Miller op-amp: NMOS input pair with NMOS cascodes and long PMOS loads, a PMOS common-source second stage with cascoded NMOS loads, Miller capacitors with `rppd` nulling resistors, two switched-capacitor CMFBs. Kit devices only: `sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`, `rppd`, and `dantenna` (the comparators' threshold inputs' antenna diodes).
 
 - `.subckt opamp vdd vss inp inn outp outn vcm vcmi ibias p1 p1b p2 p2b cm1 cm2`
 - `.subckt stage vdd vss vip vin cip cin refp refn vcm vcmi rthp rthn ibias p1 p1b p1e p1eb pc p2 p2b outp outn dh dl cm1 cm2`
@@ -118,7 +118,7 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 | xcm2.xs4bn | sg13_lv_nmos | xcm2.bb p1 cm2 vss | 3.5 | 0.13 | 1 | 1 |  |
 | xcm2.xs4bp | sg13_lv_pmos | xcm2.bb p1b cm2 vdd | 7 | 0.13 | 1 | 1 |  |
 
-#### Stage around the op-amp (subckt `stage` without its op-amp instance `xoa`: 163 kit devices)
+#### Stage around the op-amp (subckt `stage` without its op-amp instance `xoa`: 167 kit devices)
 
 | device | type | terminals | W (um) | L (um) | ng | m | other |
 |---|---|---|---|---|---|---|---|
@@ -139,6 +139,8 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 | xch.xoa.xp | sg13_lv_pmos | dh xch.oa vdd vdd | 1 | 0.13 | 1 | 1 |  |
 | xch.xob.xn | sg13_lv_nmos | dhb xch.ob vss vss | 0.5 | 0.13 | 1 | 1 |  |
 | xch.xob.xp | sg13_lv_pmos | dhb xch.ob vdd vdd | 1 | 0.13 | 1 | 1 |  |
+| xch.xda | dantenna | vss rthn | 0.78 | 0.78 | - | 1 |  |
+| xch.xdb | dantenna | vss rthp | 0.78 | 0.78 | - | 1 |  |
 | xcl.xt | sg13_lv_nmos | xcl.tl pc vss vss | 8 | 0.13 | 4 | 1 |  |
 | xcl.xia | sg13_lv_nmos | xcl.xa cip xcl.tl vss | 4 | 0.5 | 2 | 1 |  |
 | xcl.xra | sg13_lv_nmos | xcl.xa rthp xcl.tl vss | 4 | 0.5 | 2 | 1 |  |
@@ -156,6 +158,8 @@ Sizes as the design folder holds them (`opamp.sp`, `mdac.sp`, `stage.sp`), every
 | xcl.xoa.xp | sg13_lv_pmos | dl xcl.oa vdd vdd | 1 | 0.13 | 1 | 1 |  |
 | xcl.xob.xn | sg13_lv_nmos | dlb xcl.ob vss vss | 0.5 | 0.13 | 1 | 1 |  |
 | xcl.xob.xp | sg13_lv_pmos | dlb xcl.ob vdd vdd | 1 | 0.13 | 1 | 1 |  |
+| xcl.xda | dantenna | vss rthp | 0.78 | 0.78 | - | 1 |  |
+| xcl.xdb | dantenna | vss rthn | 0.78 | 0.78 | - | 1 |  |
 | xap.xn.xn1 | sg13_lv_nmos | spb p2 xap.xn.n1 vss | 1 | 0.13 | 1 | 1 |  |
 | xap.xn.xn2 | sg13_lv_nmos | xap.xn.n1 dh xap.xn.n2 vss | 1 | 0.13 | 1 | 1 |  |
 | xap.xn.xn3 | sg13_lv_nmos | xap.xn.n2 dl vss vss | 1 | 0.13 | 1 | 1 |  |
@@ -300,17 +304,17 @@ The brief's figure, the limit in force, the figure measured on the schematic and
 | gbw | ss/wcs/125C/1.08V reserve | 150 | >=165 | MHz | 165.9 | 0.885 | pass |
 | settling | sf/wcs/125C/1.32V reserve | 0.5 | <=0.4 | LSB | 0.05074 | 0.3493 | pass |
 | gain_error | ff/bcs/125C/1.08V reserve | 0.1 | <=0.08 | % | 0.07938 | 0.000625 | pass |
-| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | - | <=0.05 | % | 0.02811 | 0.02189 | pass |
+| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | - | <=0.05 | % | 0.0291 | 0.0209 | pass |
 | psrr_dc | ff/bcs/125C/1.32V extracted | 50 | >=50 | dB | 78.13 | 28.13 | pass |
 | psrr_10m | tt/typ/125C/1.08V extracted | 30 | >=30 | dB | 64.08 | 34.08 | pass |
 | current | ff/wcs/125C/1.32V reserve | 600 | <=570 | uA | 568.7 | 1.337 | pass |
-| comp_offset | tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) extracted | 20 | <=20 | mV | 12.5 | 7.498 | pass |
+| comp_offset | tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) extracted | 20 | <=20 | mV | 12.44 | 7.558 | pass |
 | slew_rate | ss/typ/125C/1.08V extracted | - | >=70 | V/us | 91.86 | 21.86 | pass |
 | output_swing | ff/typ/125C/1.08V extracted | - | >=1 | Vpp | 1.211 | 0.2111 | pass |
-| cm_output | ff/bcs/125C/1.32V stage extracted | - | <=25 | mV | 18.67 | 6.332 | pass |
+| cm_output | ff/bcs/125C/1.32V stage extracted | - | <=25 | mV | 18.7 | 6.303 | pass |
 | kickback | tt/typ/27C/1.20V extracted | - | <=0.24 | mV | 0.0085 | 0.2315 | pass |
-| sndr | ff/wcs/125C/1.08V extracted | - | >=62 | dB | 76.65 | 14.65 | pass |
-| spur | fs/bcs/-40C/1.32V extracted | - | <=-70 | dBFS | -105.5 | 35.48 | pass |
+| sndr | ff/wcs/125C/1.08V extracted | - | >=62 | dB | 76.56 | 14.56 | pass |
+| spur | fs/bcs/-40C/1.32V extracted | - | <=-70 | dBFS | -105.3 | 35.27 | pass |
 
 ### Every line
 
@@ -361,22 +365,22 @@ The brief's figure, the limit in force, the figure measured on the schematic and
 | settling | ss/typ/125C/1.08V | 0.5 | <=0.5 | LSB | 0.02028 | 0.4797 | 0.02463 | 0.4754 | schematic pass, extracted pass |
 | settling | tt/typ/27C/1.20V | 0.5 | <=0.5 | LSB | 0.01121 | 0.4888 | 0.01311 | 0.4869 | schematic pass, extracted pass |
 | settling | tt/typ/27C/1.20V stage | 0.5 | <=0.5 | LSB | 0.003072 | 0.4969 | 0.006656 | 0.4933 | schematic pass, extracted pass |
-| settling | tt/typ/27C/1.20V/mc3 stage worst (seed 3) | 0.5 | <=0.5 | LSB | - | - | 0.01485 | 0.4852 | extracted pass |
+| settling | tt/typ/27C/1.20V/mc3 stage worst (seed 3) | 0.5 | <=0.5 | LSB | - | - | 0.01434 | 0.4857 | extracted pass |
 | settling | tt/typ/27C/1.20V/mc10 stage worst (seed 8) | 0.5 | <=0.5 | LSB | 0.004608 | 0.4954 | - | - | schematic pass |
 | settling | sf/wcs/125C/1.32V reserve | 0.5 | <=0.4 | LSB | 0.05074 | 0.3493 | - | - | schematic pass |
 | gain_error | ff/bcs/125C/1.08V | 0.1 | <=0.1 | % | 0.07938 | 0.02062 | 0.08187 | 0.01813 | schematic pass, extracted pass |
-| gain_error | ff/bcs/125C/1.32V stage | 0.1 | <=0.1 | % | 0.0675 | 0.0325 | 0.07125 | 0.02875 | schematic pass, extracted pass |
-| gain_error | sf/wcs/125C/1.32V stage | 0.1 | <=0.1 | % | 0.05 | 0.05 | 0.05531 | 0.04469 | schematic pass, extracted pass |
-| gain_error | ss/bcs/-40C/1.08V stage | 0.1 | <=0.1 | % | 0.03812 | 0.06188 | 0.04813 | 0.05187 | schematic pass, extracted pass |
+| gain_error | ff/bcs/125C/1.32V stage | 0.1 | <=0.1 | % | 0.0675 | 0.0325 | 0.07187 | 0.02813 | schematic pass, extracted pass |
+| gain_error | sf/wcs/125C/1.32V stage | 0.1 | <=0.1 | % | 0.05 | 0.05 | 0.055 | 0.045 | schematic pass, extracted pass |
+| gain_error | ss/bcs/-40C/1.08V stage | 0.1 | <=0.1 | % | 0.03812 | 0.06188 | 0.045 | 0.055 | schematic pass, extracted pass |
 | gain_error | tt/typ/27C/1.20V | 0.1 | <=0.1 | % | 0.03688 | 0.06312 | 0.03844 | 0.06156 | schematic pass, extracted pass |
-| gain_error | tt/typ/27C/1.20V stage | 0.1 | <=0.1 | % | 0.04063 | 0.05937 | 0.04875 | 0.05125 | schematic pass, extracted pass |
-| gain_error | tt/typ/27C/1.20V/mc3 stage \|mean\| | 0.1 | <=0.1 | % | - | - | 0.04469 | 0.05531 | extracted pass |
+| gain_error | tt/typ/27C/1.20V stage | 0.1 | <=0.1 | % | 0.04063 | 0.05937 | 0.04625 | 0.05375 | schematic pass, extracted pass |
+| gain_error | tt/typ/27C/1.20V/mc3 stage \|mean\| | 0.1 | <=0.1 | % | - | - | 0.04417 | 0.05583 | extracted pass |
 | gain_error | tt/typ/27C/1.20V/mc8 \|mean\| | 0.1 | <=0.1 | % | 0.01355 | 0.08645 | - | - | schematic pass |
-| gain_error | tt/typ/27C/1.20V/mc10 stage \|mean\| | 0.1 | <=0.1 | % | 0.03291 | 0.06709 | - | - | schematic pass |
+| gain_error | tt/typ/27C/1.20V/mc10 stage \|mean\| | 0.1 | <=0.1 | % | 0.03309 | 0.06691 | - | - | schematic pass |
 | gain_error | ff/bcs/125C/1.08V reserve | 0.1 | <=0.08 | % | 0.07938 | 0.000625 | - | - | schematic pass |
-| gain_sigma | tt/typ/27C/1.20V/mc3 stage sigma | - | <=0.05 | % | - | - | 0.007147 | 0.04285 | extracted pass |
+| gain_sigma | tt/typ/27C/1.20V/mc3 stage sigma | - | <=0.05 | % | - | - | 0.006792 | 0.04321 | extracted pass |
 | gain_sigma | tt/typ/27C/1.20V/mc8 sigma | - | <=0.05 | % | 0.02739 | 0.02261 | - | - | schematic pass |
-| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | - | <=0.05 | % | 0.02811 | 0.02189 | - | - | schematic pass |
+| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | - | <=0.05 | % | 0.0291 | 0.0209 | - | - | schematic pass |
 | psrr_dc | ff/bcs/125C/1.08V | 50 | >=50 | dB | 240.9 | 190.9 | 78.59 | 28.59 | schematic pass, extracted pass |
 | psrr_dc | ff/bcs/125C/1.32V | 50 | >=50 | dB | 241 | 191 | 78.13 | 28.13 | schematic pass, extracted pass |
 | psrr_dc | ff/typ/125C/1.08V | 50 | >=50 | dB | 192.1 | 142.1 | 80 | 30 | schematic pass, extracted pass |
@@ -402,9 +406,10 @@ The brief's figure, the limit in force, the figure measured on the schematic and
 | current | tt/typ/27C/1.20V | 600 | <=600 | uA | 512.8 | 87.18 | 503.6 | 96.35 | schematic pass, extracted pass |
 | current | ff/wcs/125C/1.32V reserve | 600 | <=570 | uA | 568.7 | 1.337 | - | - | schematic pass |
 | comp_offset | ff/bcs/125C/1.32V | 20 | <=20 | mV | 3.112 | 16.89 | - | - | schematic pass |
+| comp_offset | ss/wcs/-40C/1.08V | 20 | <=20 | mV | 0.673 | 19.33 | - | - | schematic pass |
 | comp_offset | tt/typ/27C/1.20V | 20 | <=20 | mV | 0.22 | 19.78 | - | - | schematic pass |
 | comp_offset | tt/typ/27C/1.20V stage | 20 | <=20 | mV | 7.5 | 12.5 | 7.5 | 12.5 | schematic pass, extracted pass |
-| comp_offset | tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) | 20 | <=20 | mV | - | - | 12.5 | 7.498 | extracted pass |
+| comp_offset | tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) | 20 | <=20 | mV | - | - | 12.44 | 7.558 | extracted pass |
 | comp_offset | tt/typ/27C/1.20V/mc3 stage largest \|offset\| | 20 | <=125 | mV | - | - | 25.5 | 99.5 | extracted pass |
 | comp_offset | tt/typ/27C/1.20V/mc10 sigma (2 comparators) | 20 | <=20 | mV | 9.247 | 10.75 | - | - | schematic pass |
 | comp_offset | tt/typ/27C/1.20V/mc10 largest \|offset\| | 20 | <=125 | mV | 30.16 | 94.84 | - | - | schematic pass |
@@ -421,22 +426,25 @@ The brief's figure, the limit in force, the figure measured on the schematic and
 | output_swing | ss/wcs/125C/1.08V | - | >=1 | Vpp | 1.315 | 0.3153 | 1.335 | 0.3353 | schematic pass, extracted pass |
 | output_swing | tt/typ/125C/1.08V | - | >=1 | Vpp | 1.283 | 0.2833 | 1.283 | 0.2833 | schematic pass, extracted pass |
 | output_swing | tt/typ/27C/1.20V | - | >=1 | Vpp | 1.799 | 0.7994 | 1.799 | 0.7994 | schematic pass, extracted pass |
-| cm_output | ff/bcs/125C/1.32V stage | - | <=25 | mV | 15.1 | 9.9 | 18.67 | 6.332 | schematic pass, extracted pass |
+| cm_output | ff/bcs/125C/1.32V stage | - | <=25 | mV | 15.35 | 9.649 | 18.7 | 6.303 | schematic pass, extracted pass |
 | cm_output | ff/wcs/125C/1.32V | - | <=25 | mV | 13.75 | 11.25 | 16.37 | 8.628 | schematic pass, extracted pass |
 | cm_output | sf/bcs/-40C/1.32V | - | <=25 | mV | 11.92 | 13.08 | 13.93 | 11.07 | schematic pass, extracted pass |
 | cm_output | sf/wcs/125C/1.32V | - | <=25 | mV | 10.71 | 14.29 | 13.44 | 11.56 | schematic pass, extracted pass |
-| cm_output | sf/wcs/125C/1.32V stage | - | <=25 | mV | 13.71 | 11.29 | 15.51 | 9.491 | schematic pass, extracted pass |
+| cm_output | sf/wcs/125C/1.32V stage | - | <=25 | mV | 13.71 | 11.29 | 15.39 | 9.605 | schematic pass, extracted pass |
 | cm_output | ss/bcs/-40C/1.08V stage | - | <=25 | mV | 18.6 | 6.396 | 12.87 | 12.13 | schematic pass, extracted pass |
 | cm_output | ss/typ/125C/1.08V | - | <=25 | mV | 11.33 | 13.67 | 13.6 | 11.4 | schematic pass, extracted pass |
 | cm_output | tt/typ/27C/1.20V | - | <=25 | mV | 7.387 | 17.61 | 9.287 | 15.71 | schematic pass, extracted pass |
-| cm_output | tt/typ/27C/1.20V stage | - | <=25 | mV | 10.84 | 14.16 | 11.82 | 13.18 | schematic pass, extracted pass |
-| kickback | ff/bcs/-40C/1.08V | - | <=0.24 | mV | 0.0005 | 0.2395 | 0 | 0.24 | schematic pass, extracted pass |
+| cm_output | tt/typ/27C/1.20V stage | - | <=25 | mV | 10.96 | 14.04 | 11.8 | 13.2 | schematic pass, extracted pass |
+| kickback | ff/bcs/-40C/1.08V | - | <=0.24 | mV | 0.0005 | 0.2395 | 0.0005 | 0.2395 | schematic pass, extracted pass |
+| kickback | ss/wcs/125C/1.32V | - | <=0.24 | mV | 0.0005 | 0.2395 | - | - | schematic pass |
 | kickback | tt/typ/27C/1.20V | - | <=0.24 | mV | 0 | 0.24 | 0.0085 | 0.2315 | schematic pass, extracted pass |
-| sndr | ff/wcs/125C/1.08V | - | >=62 | dB | 76.78 | 14.78 | 76.65 | 14.65 | schematic pass, extracted pass |
-| sndr | tt/typ/27C/1.20V | - | >=62 | dB | 83.28 | 21.28 | 82.67 | 20.67 | schematic pass, extracted pass |
-| spur | fs/bcs/-40C/1.32V | - | <=-70 | dBFS | -139.9 | 69.89 | -105.5 | 35.48 | schematic pass, extracted pass |
-| spur | tt/typ/27C/1.20V | - | <=-70 | dBFS | -136.3 | 66.34 | -110.3 | 40.26 | schematic pass, extracted pass |
-| spur | tt/typ/27C/1.20V/mc4 worst (seed 1) | - | <=-70 | dBFS | -112.1 | 42.13 | - | - | schematic pass |
+| sndr | ff/wcs/125C/1.08V | - | >=62 | dB | 76.81 | 14.81 | 76.56 | 14.56 | schematic pass, extracted pass |
+| sndr | ss/bcs/-40C/1.32V | - | >=62 | dB | 87.4 | 25.4 | - | - | schematic pass |
+| sndr | tt/typ/27C/1.20V | - | >=62 | dB | 83.5 | 21.5 | 82.51 | 20.51 | schematic pass, extracted pass |
+| spur | fs/bcs/-40C/1.32V | - | <=-70 | dBFS | -145.3 | 75.35 | -105.3 | 35.27 | schematic pass, extracted pass |
+| spur | sf/wcs/125C/1.08V | - | <=-70 | dBFS | -136.8 | 66.82 | - | - | schematic pass |
+| spur | tt/typ/27C/1.20V | - | <=-70 | dBFS | -136.1 | 66.11 | -110.2 | 40.2 | schematic pass, extracted pass |
+| spur | tt/typ/27C/1.20V/mc4 worst (seed 1) | - | <=-70 | dBFS | -111.5 | 41.49 | - | - | schematic pass |
 
 ### Figures beside the table
 
@@ -444,8 +452,8 @@ From the typical corner tt/typ/27C/1.20V (the check's FFT bench for power and SN
 
 | figure | what | value | unit |
 |---|---|---|---|
-| sfdr | SFDR of the stage (coherent FFT, noise-free transient) | 85.49 | dB |
-| sndr | SNDR of the stage (same record) | 83.28 | dB |
+| sfdr | SFDR of the stage (coherent FFT, noise-free transient) | 85.55 | dB |
+| sndr | SNDR of the stage (same record) | 83.5 | dB |
 | kick_input | disturbance the comparators leave on the input node | 7.087 | mV |
 | current | op-amp supply current under full-scale transitions | 512.8 | uA |
 | power | stage power (op-amp, CMFB, bias, comparators, logic, bootstraps) | 0.587 | mW |
@@ -454,15 +462,15 @@ From the typical corner tt/typ/27C/1.20V (the check's FFT bench for power and SN
 | snr | SNR of the noise row (thermal noise against a full-scale sine) | 66.81 | dB |
 | ratio | P/fs over (P/fs)min | 369.4 | x |
 | sndr_conv | projected converter SNDR (stage distortion, thermal noise, N-bit quantization) | 60.71 | dB |
-| enob | projected converter ENOB | 9.792 | bit |
+| enob | projected converter ENOB | 9.793 | bit |
 | ptot | projected converter power (back end backend_power_factor x the stage) | 1.291 | mW |
-| fom | projected converter FOM = P/(fs 2^ENOB) | 72.81 | fJ |
+| fom | projected converter FOM = P/(fs 2^ENOB) | 72.8 | fJ |
 
 ## Monte Carlo
 
 ![mc_gain](adc10b20m/mc_gain.png)
 
-Histogram of the stage gain error (whole stage, sgain bench) over the check's seeds (10 values, signed). Check: gain_error tt/typ/27C/1.20V/mc3 stage \|mean\| extracted: 0.04469 %; gain_error tt/typ/27C/1.20V/mc10 stage \|mean\|: 0.03291 %; gain_sigma tt/typ/27C/1.20V/mc3 stage sigma extracted: 0.007147 %; gain_sigma tt/typ/27C/1.20V/mc10 stage sigma: 0.02811 %.
+Histogram of the stage gain error (whole stage, sgain bench) over the check's seeds (10 values, signed). Check: gain_error tt/typ/27C/1.20V/mc3 stage \|mean\| extracted: 0.04417 %; gain_error tt/typ/27C/1.20V/mc10 stage \|mean\|: 0.03309 %; gain_sigma tt/typ/27C/1.20V/mc3 stage sigma extracted: 0.006792 %; gain_sigma tt/typ/27C/1.20V/mc10 stage sigma: 0.0291 %.
 
 ![mc_gain_opamp](adc10b20m/mc_gain_opamp.png)
 
@@ -470,7 +478,7 @@ Histogram of the gain error of the op-amp's flip-around cycle (flip bench) over 
 
 ![mc_offset](adc10b20m/mc_offset.png)
 
-Histogram of the comparator offset (both comparators, compoff bench) over the check's seeds (20 values, signed). Check: comp_offset tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) extracted: 12.5 mV; comp_offset tt/typ/27C/1.20V/mc3 stage largest \|offset\| extracted: 25.5 mV; comp_offset tt/typ/27C/1.20V/mc10 sigma (2 comparators): 9.247 mV; comp_offset tt/typ/27C/1.20V/mc10 largest \|offset\|: 30.16 mV.
+Histogram of the comparator offset (both comparators, compoff bench) over the check's seeds (20 values, signed). Check: comp_offset tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) extracted: 12.44 mV; comp_offset tt/typ/27C/1.20V/mc3 stage largest \|offset\| extracted: 25.5 mV; comp_offset tt/typ/27C/1.20V/mc10 sigma (2 comparators): 9.247 mV; comp_offset tt/typ/27C/1.20V/mc10 largest \|offset\|: 30.16 mV.
 
 ## Loop gain, settling, spectra, residue
 
@@ -484,11 +492,11 @@ Settling of the op-amp in the MDAC loop at tt/typ/27C/1.20V: the last of five fu
 
 ![fft](adc10b20m/fft.png)
 
-Spectrum of the stage's record at tt/typ/27C/1.20V as the check measured it (its own fft run, `runs/tt_typ_27C_1.20V/fft`): the input reconstructed as (residue + d Vref)/2. Check: SNDR 83.28 dB, SFDR 85.49 dB.
+Spectrum of the stage's record at tt/typ/27C/1.20V as the check measured it (its own fft run, `runs/tt_typ_27C_1.20V/fft`): the input reconstructed as (residue + d Vref)/2. Check: SNDR 83.5 dB, SFDR 85.55 dB.
 
 ![spur](adc10b20m/spur.png)
 
-Spectrum of the supply-spur record (the check's own spur runs: nominal devices and the worst Monte Carlo seed); the chain's spur aliases onto the marked bin. Check: fs/bcs/-40C/1.32V: -139.9 dBFS; tt/typ/27C/1.20V: -136.3 dBFS; fs/bcs/-40C/1.32V extracted: -105.5 dBFS; tt/typ/27C/1.20V extracted: -110.3 dBFS; tt/typ/27C/1.20V/mc4 worst (seed 1): -112.1 dBFS.
+Spectrum of the supply-spur record (the check's own spur runs: nominal devices and the worst Monte Carlo seed); the chain's spur aliases onto the marked bin. Check: fs/bcs/-40C/1.32V: -145.3 dBFS; sf/wcs/125C/1.08V: -136.8 dBFS; tt/typ/27C/1.20V: -136.1 dBFS; fs/bcs/-40C/1.32V extracted: -105.3 dBFS; tt/typ/27C/1.20V extracted: -110.2 dBFS; tt/typ/27C/1.20V/mc4 worst (seed 1): -111.5 dBFS.
 
 ![residue](adc10b20m/residue.png)
 
@@ -502,7 +510,7 @@ The op-amp `opamp` as signed off (`build/signoff/adc10b20m/layout/opamp.gds`, KL
 
 | check | verdict | counts |
 |---|---|---|
-| kit DRC, full deck (main + maximal), no density | clean | 0 markers over 862 rules checked; per rule: none |
+| kit DRC, full deck (main + maximal + antenna), no density | clean | 0 markers over 893 rules checked; per rule: none |
 | Magic drc(full), second opinion | 40 markers | MIM.e: 40 |
 | where Magic disagrees: MIM.e | kit 0, Magic 40 | Magic's MIM.e (TopMetal1 not reached from the cap's Vmim through TopMetal1, grown 0.6 um, against MIM) does not see a cap_cmim's own top plate as related once the cell is read back from GDS and flattened: it marks the outline of every cap (4 edges each). The kit deck's MIM.e (TopMetal1 separation to MIM, 0.6 um) reports nothing; other nets' TopMetal1 is kept over 0.6 um from every MIM (signoff-notes item 4). Magic's own database, flattened before GDS, shows none. |
 | kit LVS against the CDL of opamp.sp | match | devices: 10 cap_cmim, 2 rppd, 36 sg13_lv_nmos, 25 sg13_lv_pmos; unmatched nets 0, devices 0, pins 0 |
@@ -515,14 +523,14 @@ The op-amp `opamp` as signed off (`build/signoff/adc10b20m/layout/opamp.gds`, KL
 
 ![stage layout](adc10b20m/stage_layout.png)
 
-The stage `stage` as signed off (`build/signoff/adc10b20m/stage/layout/stage.gds`, KLayout render with the kit's layer properties): 493.9 x 1034.1 um, **510690 um²**; 27 cap_cmim, 2 rppd, 117 sg13_lv_nmos, 78 sg13_lv_pmos as the kit's LVS extracts them (unit capacitors and multi-finger devices counted once each). The op-amp of the section above sits at the top, the capacitor array under it, the switches, the two comparators and the decision logic at the bottom inside the sub-ADC's own rings.
+The stage `stage` as signed off (`build/signoff/adc10b20m/stage/layout/stage.gds`, KLayout render with the kit's layer properties): 493.9 x 1034.1 um, **510690 um²**; 27 cap_cmim, 2 dantenna, 2 rppd, 117 sg13_lv_nmos, 78 sg13_lv_pmos as the kit's LVS extracts them (unit capacitors and multi-finger devices counted once each). The op-amp of the section above sits at the top, the capacitor array under it, the switches, the two comparators and the decision logic at the bottom inside the sub-ADC's own rings.
 
 | check | verdict | counts |
 |---|---|---|
-| kit DRC, full deck (main + maximal), no density | clean | 0 markers over 862 rules checked; per rule: none |
+| kit DRC, full deck (main + maximal + antenna), no density | clean | 0 markers over 893 rules checked; per rule: none |
 | Magic drc(full), second opinion | 368 markers | MIM.e: 368 |
 | where Magic disagrees: MIM.e | kit 0, Magic 368 | Magic's MIM.e (TopMetal1 not reached from the cap's Vmim through TopMetal1, grown 0.6 um, against MIM) does not see a cap_cmim's own top plate as related once the cell is read back from GDS and flattened: it marks the outline of every cap (4 edges each). The kit deck's MIM.e (TopMetal1 separation to MIM, 0.6 um) reports nothing; other nets' TopMetal1 is kept over 0.6 um from every MIM (signoff-notes item 4). Magic's own database, flattened before GDS, shows none. |
-| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | devices: 27 cap_cmim, 2 rppd, 117 sg13_lv_nmos, 78 sg13_lv_pmos; unmatched nets 0, devices 0, pins 0 |
+| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | devices: 27 cap_cmim, 2 dantenna, 2 rppd, 117 sg13_lv_nmos, 78 sg13_lv_pmos; unmatched nets 0, devices 0, pins 0 |
 | rppd in the extracted netlist | 2 | schematic 2 |
 | pins of the extracted stage against the schematic's | pass | 26 pins in the layout, 26 in the schematic |
 | guard rings (closed, contacts, Metal1, well; every MOS in one) | pass | 35 rings |
@@ -542,15 +550,15 @@ The floor plan's cells (rows from the bottom, `blocks/stage/layout.tcl`):
 | sw | 1 | N | -67.6, 190.8 | 140.1 x 212.1 |
 | topsw | 3 | N | -37.2, 562.3 | 75.5 x 96.4 |
 | logic | 0 | N | -217.4, 16.4 | 69.5 x 45.9 |
-| cmpl | 0 | N | -127.6, 16.4 | 54.9 x 77.6 |
-| cmph | 0 | N | -52.4, 16.4 | 55.0 x 77.6 |
+| cmpl | 0 | N | -127.6, 16.4 | 54.9 x 82.1 |
+| cmph | 0 | N | -52.4, 16.4 | 55.0 x 82.1 |
 | decap | 0 | N | 16.7, 10.3 | 206.8 x 144.7 |
 
-Extracted by klayout-pex (2.5D, mode CC, the MIM kept as cap_cmim) into `build/extracted/adc10b20m`: 1382 MOS fingers merged into 312 devices, 1331 parasitic capacitors. The specification table's `stage extracted` lines are the stage's benches on that netlist.
+Extracted by klayout-pex (2.5D, mode CC, the MIM kept as cap_cmim) into `build/extracted/adc10b20m`: 1386 MOS fingers merged into 316 devices, 1331 parasitic capacitors. The specification table's `stage extracted` lines are the stage's benches on that netlist.
 
 ## Power and figure of merit
 
-The stage draws 0.587 mW at tt/typ/27C/1.20V: P/fs = 29.35 pJ against (P/fs)min = 4kT·SNR = 0.07945 pJ (the paper's eq. (7), SNR 66.81 dB from the noise row): 369.4 times the bound, where the paper places op-amp based designs at about 300 times (sec. 4). The converter it projects: SNDR 60.71 dB, ENOB 9.792, 1.291 mW, FOM 72.81 fJ/conversion-step.
+The stage draws 0.587 mW at tt/typ/27C/1.20V: P/fs = 29.35 pJ against (P/fs)min = 4kT·SNR = 0.07945 pJ (the paper's eq. (7), SNR 66.81 dB from the noise row): 369.4 times the bound, where the paper places op-amp based designs at about 300 times (sec. 4). The converter it projects: SNDR 60.71 dB, ENOB 9.793, 1.291 mW, FOM 72.8 fJ/conversion-step.
 
 ![fom](adc10b20m/fom.png)
 
@@ -565,7 +573,7 @@ Published pipelined ADCs, only as B. Murmann, "Trends in Low-Power, Digitally As
 | Boulemnakher et al. [28] | sec. 3.2 and ref. [28] (title) | 100 MS/s | 4.5 mW | not stated | 45 pJ | - | "A 1.2 V 4.5 mW 10 b 100 MS/s pipeline ADC in a 65 nm CMOS"; the paper states no SNDR |
 | Devarajan et al. [17] | sec. 3 (standalone parts) and ref. [17] (title) | 125 MS/s | 385 mW | not stated (SNR 78.7 dB) | 3080 pJ | - | "A 16 b 125 MS/s 385 mW 78.7 dB SNR CMOS pipeline ADC"; SNR only, plotted as SNDR as the paper's Fig. 4 takes SNR = SNDR |
 | Nakamura et al. [29] | sec. 3.3 and ref. [29] (title) | 40 MS/s | 85 mW | not stated | 2125 pJ | - | "An 85 mW, 10 b, 40 Msample/s CMOS parallel-pipelined ADC"; the paper states no SNDR |
-| **this design** (projected converter) | this check | 20 MS/s | 1.291 mW | 60.71 dB | 64.57 pJ | 72.81 fJ/step | the figures table above |
+| **this design** (projected converter) | this check | 20 MS/s | 1.291 mW | 60.71 dB | 64.57 pJ | 72.8 fJ/step | the figures table above |
 
 The paper's survey statements drawn on the plot:
 - FOM lines 10 and 100 fJ/conversion-step: sec. 2.1, Fig. 1(a): designs with SNDR < 60 dB lie "within or near the range of 10-100 fJ/conversion-step".
