@@ -39,7 +39,10 @@ mirrored corners, issue 21, run on the schematic only), and the stage model agre
 and the whole stage. What is left, three design reserves not yet reached
 (the op-amp's noise and DC gain at ff/bcs/125C, and the stage's gain
 error at ff/bcs/125C/1.08V, which the short form does not run yet; all
-inside their limits), stands in `spec/unmet.md`. `make stage` ends with the datasheet
+inside their limits), and the brief's 30-seed Monte Carlo of gain error
+and comparator offset on the current design (the short form holds 10
+seeds; no full form has run to its end since the antenna diodes), stands
+in `spec/unmet.md`. `make stage` ends with the datasheet
 (`prawn datasheet`), which shows both layouts and their sign-off.
 
 ## Releases
