@@ -137,6 +137,21 @@ proc boxCell {file cell} {
     prawn::layout::boxesGds $file $cell [file join $::so boxes $cell.gds] [file join $::so boxes $cell-edit]
 }
 
+# By hand: a line of five words, one with a word for a number, no box:
+# each a one-line error naming the file, and no GDS written.
+test signoff-drc-10 {bad input: a box file with a short line, a word for a number, or no box is refused in one line, and no GDS is left} -body {
+    set out {}
+    foreach {name text} {short "8 0 0 0 1\n" word "8 0 0 0 one 1\n" empty "# only a comment\n"} {
+        set f [file join $::so badboxes $name.boxes]
+        file mkdir [file dirname $f]
+        fileutil::writeFile $f [subst -nocommands -novariables $text]
+        set g [file join $::so badboxes $name.gds]
+        lappend out [catch {prawn::layout::boxesGds $f bad $g [file join $::so badboxes $name-edit]} e] \
+            [llength [split $e \n]] [expr {[string first $f $e] >= 0}] [file exists $g]
+    }
+    set out
+} -result {1 1 1 0 1 1 1 0 1 1 1 0}
+
 # c-drcgroups (issue 24): two GatPoly lines 0.10 um apart, the kit's Gat.b
 # asks 0.18 um; nothing else is drawn, so nothing else fails.
 test signoff-drc-6 {planted fault in the front end (case c-drcgroups): two GatPoly lines 0.10 um apart fail Gat.b (0.18), and nothing else} -body {

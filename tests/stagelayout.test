@@ -143,9 +143,10 @@ test stagelayout-drc-1 {the kit's full DRC (main and maximal decks and the anten
         [llength [glob -nocomplain -directory [file join $sdir drc] *antenna*.log]]
 } -result {1 0 1 1}
 
-# The kit's antenna rules alone (run_drc.py --antenna_only: the deck's
-# Ant.* rules, which the full deck leaves out) on a stage GDS: the count
-# of each rule's markers, read from the deck's .lyrdb.
+# The kit's antenna rules alone (run_drc.py --antenna_only, 7 s on the
+# stage against 70 s for the sign-off's whole deck, which holds them too)
+# on a stage GDS: the count of each rule's markers, from the deck's
+# .lyrdb. The signed-off stage itself is held to 0 by stagelayout-drc-1.
 proc antennaRules {g name} {
     set d [file join $::dir antenna $name]
     file mkdir $d
@@ -161,14 +162,14 @@ proc antennaRules {g name} {
 # diode on the net the limit is Ant.e's 20000: no marker. The four
 # diodes deleted: each of the eight gates marked at TopMetal1 and again
 # at TopMetal2 (the cumulative sum carries on): 8 + 8, nothing else.
-test stagelayout-antenna-1 {the kit's antenna rules on the signed-off stage: no marker (the comparators' threshold inputs carry their antenna diodes); planted: the diodes deleted, Ant.b at TopMetal1 and TopMetal2 on the eight threshold gates} -body {
+test stagelayout-antenna-1 {planted: the comparators' antenna diodes deleted from the signed-off stage (which stagelayout-drc-1 holds to 0 markers), Ant.b at TopMetal1 and TopMetal2 on the eight threshold gates} -body {
     set ops {}
     foreach {cell c} {cmph xch cmpl xcl} {
         lappend ops "cell $cell"
         foreach dn {xda xdb} { lappend ops "delinst [box [dict get [cellMap $cell] passives $c.$dn bbox] 0.01]" }
     }
-    list [antennaRules $gds clean] [antennaRules [plant nodiode $ops] nodiode]
-} -result {{} {Ant.b_TopMetal1 8 Ant.b_TopMetal2 8}}
+    antennaRules [plant nodiode $ops] nodiode
+} -result {Ant.b_TopMetal1 8 Ant.b_TopMetal2 8}
 
 # By hand: Magic's MIM.e on a cap read back from GDS marks its outline,
 # four edges a MIM unit: the array's units (its grid), the decoupling

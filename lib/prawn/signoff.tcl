@@ -188,8 +188,9 @@ proc prawn::signoff::drc {gds top dir args} {
     set ok [prawn::sim::run $dir [kitScript drc run_drc.py] klayout \
         [list --path=$gds --topcell=$top --run_dir=$dir --no_density --antenna --density_thr=[dict get $o -threads]]]
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
-    # run_drc.py merges the main and maximal reports into this one file
-    # (and deletes them): it exists only when both decks ran
+    # run_drc.py merges the main, maximal and antenna reports into this
+    # one file (and deletes them); which rule groups ran, drcVerdict reads
+    # from its categories
     set rdb [file join $dir "[file rootname [file tail $gds]]_${top}_full.lyrdb"]
     if {![file exists $rdb]} { prawn::util::fail "kit DRC of $top left no [file tail $rdb]: the run failed (see [prawn::sim::log $dir klayout])" }
     set res [drcVerdict $rdb $top]
