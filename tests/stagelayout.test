@@ -371,17 +371,21 @@ test stagelayout-lvsplant-1 {planted faults (case c-lvsplant, 1): a comparator i
     set out
 } -result {0 {xch.xia xcl.xia} 0 {xch.xia xcl.xia}}
 
-# The op-amp's inputs exchanged turn the MDAC's feedback positive; a
-# reference gate's enables exchanged put its NMOS on the complement.
-test stagelayout-lvsplant-2 {planted faults (case c-lvsplant, 2): ports exchanged in a subckt line of the netlists the benches simulate, the stage's CDL written again: the op-amp's inputs (opamp inp inn) and a reference gate's enables (ptg en enb): LVS fails each time} -body {
+# The op-amp's inputs exchanged turn the MDAC's feedback positive: the
+# devices LVS names lie in the op-amp (xoa). A reference gate's enables
+# exchanged put each NMOS on the complement and each PMOS on the true
+# enable: by hand the four gates' eight devices (xrpp, xrmp, xrpn, xrmn,
+# each xn and xp) differ, nothing else.
+test stagelayout-lvsplant-2 {planted faults (case c-lvsplant, 2): ports exchanged in a subckt line of the netlists the benches simulate, the stage's CDL written again: the op-amp's inputs (opamp inp inn: LVS names op-amp devices only) and a reference gate's enables (ptg en enb: LVS names the four gates' eight devices)} -body {
     set out {}
     foreach {tag file sub a b} {opin opamp.sp opamp inp inn tgen stage.sp ptg en enb} {
         set d [netlistCopy $design [file join $dir netl $tag] $file [list swapPorts $sub $a $b]]
         set l [lvsOf $tag $gds [stageCdl $d]]
-        lappend out [dict get $l match] [expr {[llength [dict get $l nets]] + [llength [dict get $l devices]] + [llength [dict get $l pins]] > 0}]
+        lappend out [dict get $l match] [lsort [lmap x [dict get $l devices] {string tolower [lindex [dict get $x schematic] 0]}]]
     }
-    set out
-} -result {0 1 0 1}
+    lassign $out m1 d1 m2 d2
+    list $m1 [expr {[llength $d1] > 0 && [llength [lsearch -all -not -glob $d1 xoa.*]] == 0}] $m2 $d2
+} -result {0 1 0 {xrmn.xn xrmn.xp xrmp.xn xrmp.xp xrpn.xn xrpn.xp xrpp.xn xrpp.xp}}
 
 test stagelayout-fault-5 {planted faults: a dummy of the array's ring removed (the dummy-ring check names its position), and the sub-ADC's p+ guard ring cut open (the ring check names it open, the guard check finds one ring left)} -body {
     set u [unitAt 0 0]

@@ -1206,7 +1206,7 @@ GDS (`gdsedit.py`, inside the cell that holds the fault: `cell NAME`):
 | `lvspins-1` (case `c-lvspins`) | — | the pin labels rthp and rthn exchanged at the stage's top level: LVS fails, both pins "Match under another name" (KLayout alone pairs them crosswise and calls it a match: the two threshold nets carry the same devices) |
 | `lvspins-2` (case `c-lvspins`) | — | psacomp's threshold ports exchanged in its subckt line (`rn rp`), the CDL written again: both comparators against the other threshold; LVS fails on rthp and rthn |
 | `lvsplant-1` (case `c-lvsplant`) | — | a comparator input device (psacomp's xia) 10 nm wider, then 1 nm longer, in a copy of `stage.sp`: LVS names xch.xia and xcl.xia with both sizes |
-| `lvsplant-2` (case `c-lvsplant`) | — | ports exchanged in a subckt line of the netlists the benches simulate: the op-amp's inputs (`opamp inp inn`: the MDAC's feedback turned positive), a reference gate's enables (`ptg en enb`): LVS fails each time |
+| `lvsplant-2` (case `c-lvsplant`) | — | ports exchanged in a subckt line of the netlists the benches simulate: the op-amp's inputs (`opamp inp inn`: the MDAC's feedback turned positive; LVS names op-amp devices only), a reference gate's enables (`ptg en enb`; LVS names the four gates' eight devices, by hand): LVS fails each time |
 
 ## The whole stage (release 0.2, part 2)
 
