@@ -95,18 +95,20 @@ the shared sign-off and short check ran in the background throughout.
 
 After issues 19–25 (the antenna rules in every kit DRC run, the rule
 groups' and LVS's planted faults, the corner rule's four mirrored bench
-runs, the picks' tests, `readme.test`): a clean clone at commit c64564e
-pinned to 2 cores of this machine (`CI=true taskset -c 0,1 bash .ci/run`,
-2026-12-17 17:21 UTC, the machine's other cores busy with a sign-off and
-a short check): **294 passed, 0 failed in 50.0 min** (2998 s wall, 5759
-CPU seconds in 492 tool runs; the shared sign-off and short check 45.3
-min in the background, 4272 CPU s). The CPU total is the project CI's at
-dcd6071 within 1 % (5706 s): on two cores of this machine the suite
-cannot take less than 48 min (5759 s over 2), inside the 60 min limit
-and over the 25 min this project aims at; on the project's CI that much
-CPU took 23 min 21 s. The slowest files: `stagelayout.test` 7.3 min,
-`opamp_layout.test` 5.3 min, `stage.test` 4.7 min, `worst.test` 3.2
-min, `signoff.test` 2.8 min.
+runs, the picks' tests, `readme.test`): a clean clone at commit b861c0c
+pinned to 2 cores of this machine, its other cores idle (`CI=true
+taskset -c 0,1 bash .ci/run`, 2026-12-17 19:07 UTC): **295 passed, 0
+failed in 50.3 min** (3020 s wall, 5801 CPU seconds in 491 tool runs;
+the shared sign-off and short check 45.3 min in the background, 4348 CPU
+s; an earlier run at c64564e with the other cores busy: 294 passed in
+50.0 min). The CPU total is the project CI's at dcd6071 within 2 %
+(5706 s): on two cores of this machine the suite cannot take less than
+48 min (5801 s over 2), inside the 60 min limit with 10 min to spare and
+over the 25 min this project aims at; on the project's CI that much CPU
+took 23 min 21 s. The shared run is the critical path (sign-off and
+extraction about 12 min, then the short check about 33 min); the slowest
+files beside it: `stagelayout.test` 7.8 min, `opamp_layout.test` 6.8
+min, `stage.test` 5.0 min, `worst.test` 2.5 min, `signoff.test` 2.4 min.
 
 An earlier measurement on a clean clone pinned to 2 cores of this
 machine (`taskset -c 0,1 bash .ci/run`, 2026-12-17 05:39 UTC, commit
