@@ -5,7 +5,8 @@
 #                ring and shield checks) and extracted, the short check
 #                over corners and Monte Carlo with the op-amp's rows also
 #                on its extracted netlist and the stage's on the extracted
-#                stage, and the datasheet (datasheet/<target>.md)
+#                stage, and the datasheet (datasheet/<target>.md); its
+#                run record build/make_stage_time.md
 #   make test    the tcltest suite; last line "N passed, N failed"
 TARGET ?= targets/adc10b20m.tcl
 PDK_ROOT ?= /opt/pdk
@@ -18,9 +19,16 @@ FORM ?= short
 # (a target file is named as the target it names)
 EXTRACTED ?= build/extracted/$(basename $(notdir $(TARGET)))
 NTABLES = $(words $(wildcard tables/*.tsv))
+# the run record of make stage: each prawn step adds its times to it
+# (prawn::timing); the last step writes build/make_stage_time.md, the
+# figures the README quotes (reports/make_stage_time.md is the copy the
+# README is held to)
+TIMES = $(CURDIR)/build/make_stage_time.tsv
+stage: export PRAWN_TIMES = $(TIMES)
 
 .PHONY: stage test deps char clean tables
 stage: deps tables
+	$(TCLSH) bin/prawn times begin $(TIMES)
 	$(TCLSH) bin/prawn gmidmax
 	$(TCLSH) bin/prawn paper
 	$(TCLSH) bin/prawn spec
@@ -28,6 +36,7 @@ stage: deps tables
 	$(TCLSH) bin/prawn signoff $(TARGET)
 	$(TCLSH) bin/prawn check $(TARGET) -form $(FORM) -extracted $(EXTRACTED)
 	$(TCLSH) bin/prawn datasheet $(TARGET)
+	$(TCLSH) bin/prawn times report $(TIMES) build/make_stage_time.md
 
 # The tables are committed; they are regenerated only when missing.
 tables:

@@ -570,6 +570,96 @@ proc readme::named {problems} {
     }
 }
 
+
+# -- run times (issue 30): the README's "about 10 minutes" for `make
+# stage` was a guess that nothing held. A run time (a number with s, min,
+# h, seconds, minutes, hours, CPU s; not ns or us, which are circuit
+# times) may stand only inside a `measured` span naming the date and a
+# commit of this repository, and the main job's figures are the run
+# record's (reports/make_stage_time.md, written by make stage).
+
+# The run-time figures of a text: {from to} of each.
+proc readme::timeFigures {body} {
+    regexp -all -indices -inline {\m\d+(?:\.\d+)?(?:\s)?(?:CPU )?(?:s|min|minutes|seconds|h|hours)(?![[:alnum:]/])} $body
+}
+
+# 1 when REV names a commit of the repository.
+proc readme::isCommit {rev} {
+    expr {![catch {exec git -C $::prawnroot cat-file -e $rev^{commit} 2>@1}]}
+}
+
+# Problems of a README text's run times: a run time outside a measured
+# span, in a heading, or a measured span without a date or without a
+# commit of this repository (each 7-40 digit hex word it names must be
+# one).
+proc readme::timeCheck {text} {
+    set problems {}
+    foreach s [sections $text] {
+        set name [lindex $s 0 end]
+        foreach f [timeFigures $name] { lappend problems "heading '$name' holds a run time" }
+        set body [regsub -all {\s+} [lindex $s 1] " "]
+        set code [spans {```.*?```|`[^`]*`} $body]
+        set meas {}
+        foreach sp [regexp -all -indices -inline {<!-- measured -->.*?<!-- /measured -->} $body] {
+            set t [string range $body {*}$sp]
+            set revs [lmap w [regexp -all -inline {\m[0-9a-f]{7,40}\M} $t] {expr {[regexp {[a-f]} $w] ? $w : [continue]}}]
+            if {![regexp {\m20\d\d-\d\d-\d\d\M} $t]} { lappend problems "$name: a 'measured' span names no date: '[string range $t 17 96]...'" }
+            if {![llength $revs]} { lappend problems "$name: a 'measured' span names no commit: '[string range $t 17 96]...'" }
+            foreach r $revs {
+                if {![isCommit $r]} { lappend problems "$name: a 'measured' span names $r, no commit of this repository" }
+            }
+            lappend meas $sp
+        }
+        foreach f [timeFigures $body] {
+            set i [lindex $f 0]
+            if {[inside $i $code] ne "" || [inside $i $meas] ne ""} continue
+            lappend problems "$name: '[string range $body {*}$f]' is a run time outside a measured span (...[string range $body [expr {max(0,$i-50)}] [expr {$i-1}]]...)"
+        }
+    }
+    return $problems
+}
+
+# The README's sentences that quote the run record, each a pattern and
+# the record's figures its groups must equal: wall seconds of the whole
+# run (total) or of a step (signoff, check), the record's commit and date.
+# Minutes are written to 0.1 min of the seconds.
+namespace eval readme {
+    variable timeQuotes {
+        {`make stage` took ([0-9.]+) min \((\d+) s\) at commit ([0-9a-f]+) on (\S+?),[^.]*? the sign-off ([0-9.]+) min \((\d+) s[^)]*\), the check ([0-9.]+) min \((\d+) s\)}
+            {min:total total commit date min:signoff signoff min:check check}
+        {The whole `prawn signoff` \(op-amp and stage[^)]*\) took (\d+) s \(([0-9.]+) min\) at commit ([0-9a-f]+)}
+            {signoff min:signoff commit}
+    }
+}
+
+# Problems of the README's quotes of the run record REC (a dict as
+# prawn::timing::read gives it): a quote missing, or a figure not the
+# record's.
+proc readme::timeQuoteCheck {text rec} {
+    variable timeQuotes
+    set body [regsub -all {\s+} $text " "]
+    set problems {}
+    if {[string match "*+*" [dict get $rec commit]] || ![isCommit [dict get $rec commit]]} {
+        lappend problems "the run record is of '[dict get $rec commit]', no commit of this repository"
+    }
+    foreach {re keys} $timeQuotes {
+        set m [regexp -inline $re $body]
+        if {![llength $m]} { lappend problems "no sentence quotes the run record as '[string range $re 0 40]...'"; continue }
+        foreach k $keys v [lrange $m 1 end] {
+            set min [string match min:* $k]
+            set k [regsub {^min:} $k ""]
+            switch -- $k {
+                total   { set want [dict get $rec total] }
+                commit - date { set want [dict get $rec $k] }
+                default { set want [dict get $rec steps $k] }
+            }
+            if {$min} { set want [format %.1f [expr {$want/60.0}]] }
+            if {$v ne $want} { lappend problems "'$v' where the run record gives $want ($k[expr {$min ? " in min" : ""}])" }
+        }
+    }
+    return $problems
+}
+
 set target [file join $::prawnroot targets adc10b20m.tcl]
 set readmeText [fileutil::cat -encoding utf-8 [file join $::prawnroot README.md]]
 set tool [readme::tool $target [file join $::env(PRAWN_BUILD) design]]
@@ -676,5 +766,34 @@ test readme-case-1 {issue 22's case: the README's sizing sections as they stood 
     set named [readme::named $problems]
     list [llength $want] [lmap w $want {expr {$w in $named ? [continue] : $w}}]
 } -result {13 {}}
+
+
+test readme-time-1 {every run time the README states lies in a measured span naming its date and a commit of this repository; none in a heading} -body {
+    readme::timeCheck $readmeText
+} -result {}
+
+test readme-time-2 {the README's run times of the main job are the run record's (reports/make_stage_time.md, written by make stage): the whole run, the sign-off and the check, their commit and date} -body {
+    readme::timeQuoteCheck $readmeText [prawn::timing::read [file join $::prawnroot reports make_stage_time.md]]
+} -result {}
+
+test readme-time-3 {planted faults: the issue's sentence ("about 10 minutes: the sign-off 3 min, the check 6 min") in place of the quote; a quoted figure changed; a run time added outside a span (in backquotes it is none); a span without its date, or naming no commit of this repository; a run time in a heading} -body {
+    set rec [prawn::timing::read [file join $::prawnroot reports make_stage_time.md]]
+    set flat [readme::flat $readmeText]
+    regexp -indices {<!-- measured -->On this machine, `make stage` took.*?<!-- /measured -->} $flat q
+    set old [string replace $flat {*}$q "On this machine (8 cores) `make stage` takes about 10 minutes: the sign-off 3 min (one core), the check 6 min."]
+    set r [list [lmap p [readme::timeCheck $old] {regexp -inline {'[^']*' is a run time} $p}] \
+        [llength [readme::timeQuoteCheck $old $rec]]]
+    set total [dict get $rec total]
+    lappend r [readme::timeQuoteCheck [string map [list "($total s) at commit" "([expr {$total+60}] s) at commit"] $flat] $rec]
+    set sec {The two commands}
+    set add {apply {{text name what} {
+        readme::assemble [lmap s [readme::sections $text] {expr {[lindex $s 0 end] eq $name ? [list [lindex $s 0] "[lindex $s 1] $what"] : $s}}]
+    }}}
+    lappend r [readme::timeCheck [{*}$add $flat $sec "It took 12 s."]] [readme::timeCheck [{*}$add $flat $sec "It took `12 s`."]]
+    lappend r [readme::timeCheck [{*}$add $flat $sec "<!-- measured -->It took 12 s at commit [dict get $rec commit].<!-- /measured -->"]]
+    lappend r [readme::timeCheck [{*}$add $flat $sec "<!-- measured -->It took 12 s at commit abcdef9 on 2026-12-17.<!-- /measured -->"]]
+    lappend r [readme::timeCheck [string map [list "# $sec\n" "# $sec in 5 min\n"] $flat]]
+    set r
+} -match glob -result {{{'10 minutes' is a run time} {'3 min' is a run time} {'6 min' is a run time}} 1 {{'*' where the run record gives * (total)}} {{The two commands: '12 s' is a run time outside a measured span*}} {} {{The two commands: a 'measured' span names no date: 'It took 12 s*}} {{The two commands: a 'measured' span names abcdef9, no commit of this repository}} {{heading 'The two commands in 5 min' holds a run time}}}
 
 cleanupTests

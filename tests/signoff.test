@@ -281,6 +281,35 @@ test signoff-lvs-9 {planted fault: a label on an inner net (the tail) makes a pi
         [catch {prawn::signoff::lvs $g [soCdl] sotest [file join $::so tailpin lvs3] -extrapins 2} e] $e
 } -result {0 {{tail {a pin the schematic has not}}} 1 1 {lvs: options are -rename DICT -extrapins 0|1, not '-extrapins 2'}}
 
+# A schematic pin the layout lacks (issue 28): the pin's text deleted,
+# its metal left. KLayout pairs the schematic pin with no layout pin and
+# calls the pair Match; the verdict reads the pins twice, from the
+# cross-reference and from the two subckts' pin lists, each alone failing
+# it, and lists the pin once.
+test signoff-lvs-10 {planted fault: the pin text INP deleted (metal left): LVS fails naming INP; the cross-reference alone and the extracted subckt's pins alone each fail it} -body {
+    set g [file join $::so nopin sotest.gds]
+    file mkdir [file dirname $g]
+    prawn::opamplayout::editGds [layout] $g [file join $::so nopin edit] [list "untext 10/25 INP"]
+    set a [prawn::signoff::lvs $g [soCdl] sotest [file join $::so nopin lvs]]
+    set b [prawn::signoff::readLvsdb [dict get $a lvsdb] [file join $::so nopin xref2]]
+    list [dict get $a match] [lmap p [dict get $a pins] {list [prawn::signoff::pinName $p] [dict get $p status]}] \
+        [dict get $b match] [lmap p [dict get $b pins] {list [prawn::signoff::pinName $p] [dict get $p status]}] \
+        [prawn::signoff::pinDiff [dict get $a layoutpins] [dict get $a schematicpins]] \
+        [expr {[llength [dict get $a schematicpins]] - [llength [dict get $a layoutpins]]}]
+} -result {0 {{INP {a schematic pin the layout lacks}}} 0 {{INP {a schematic pin the layout lacks}}} {{layout {} schematic inp status {a schematic pin the layout lacks (extracted subckt)}}} 1}
+
+# By hand: the pins of a subckt line (continuation joined, PARAMS: and
+# name=value dropped, lower case); pinDiff both ways, the extra layout
+# pin allowed for a labelled copy only.
+test signoff-lvs-11 {subcktPins reads a subckt's pins by name; pinDiff names a missing and an extra pin, the extra one not for a labelled copy} -body {
+    set f [file join $::so pins.cir]
+    fileutil::writeFile $f ".subckt other a b\n.ends\n.SUBCKT Top VDD inp\n+ OUT vss PARAMS: w=1\nM1 a b c d n\n.ends\n.subckt plain x y=2\n.ends\n"
+    list [prawn::signoff::subcktPins $f top] [prawn::signoff::subcktPins $f plain] [prawn::signoff::subcktPins $f none] \
+        [lmap p [prawn::signoff::pinDiff {vdd out vss tail} {vdd inp out vss}] {list [prawn::signoff::pinName $p] [dict get $p status]}] \
+        [lmap p [prawn::signoff::pinDiff {vdd out vss tail} {vdd inp out vss} 1] {prawn::signoff::pinName $p}] \
+        [prawn::signoff::pinDiff {a b} {b a}]
+} -result {{vdd inp out vss} x {} {{inp {a schematic pin the layout lacks (extracted subckt)}} {tail {a pin the schematic has not (extracted subckt)}}} inp {}}
+
 test signoff-lvs-5 {planted faults: no lvsdb (a top cell the GDS lacks), an unreadable lvsdb, a schematic of X instances: each a failure with its reason} -body {
     set a [prawn::signoff::lvs [layout] [soCdl] nosuch [file join $::so clean lvsbad]]
     set junk [file join $::so junk.lvsdb]
@@ -290,6 +319,38 @@ test signoff-lvs-5 {planted faults: no lvsdb (a top cell the GDS lacks), an unre
     set c [prawn::signoff::lvs [layout] $::sosp sotest [file join $::so clean lvsx]]
     lmap r [list $a $b $c] {list [dict get $r match] [dict get $r error]}
 } -match regexp -result {^\{0 \{LVS of nosuch left no sotest.lvsdb .*\}\} \{0 \{unreadable junk.lvsdb .*\}\} \{0 \{the schematic read as empty .*\}\}$}
+
+# The antenna ratio by the kit's formula (antenna.py), on a cell of two
+# gates whose wires join on Metal3 only (tests/cases/antenna_stack.boxes).
+# By hand: G1 (gate 1 um2) alone up to Metal2: Metal1 2/1 + Metal2 4/1;
+# at Metal3 both gates on one net (3 um2): 44/3; so 2 + 4 + 14.667 =
+# 20.667. G2 (2 um2): 3/2 + 6/2 + 44/3 = 19.167. Vias: G1 Via1 0.04/1 +
+# Via2 0.04/1 = 0.08, G2 0.04/2 + 0.04/2 = 0.04. (One net over all
+# layers, the reading this replaces, gives both 59/3 = 19.667.) The pin
+# text on the Metal3: the larger, G1's, no diode, limit Ant_b = 200.
+proc antStack {name {extra {}}} {
+    set g [prawn::layout::boxesGds [file join $::prawnroot tests cases antenna_stack.boxes] antstack \
+        [file join $::so $name antstack.gds] [file join $::so $name boxes]]
+    prawn::opamplayout::editGds $g $g [file join $::so $name edit] [concat [list "text 30/25 26 3 join"] $extra]
+    return $g
+}
+test signoff-antenna-1 {antenna ratios by the kit's formula on two gates joined on Metal3 only: each gate's own lower metals over its own gate area (by hand 20.667 and 19.167, vias 0.08 and 0.04); the pin's ratio the larger, limit Ant_b} -body {
+    set a [prawn::signoff::antenna [antStack antstack] antstack [file join $::so antstack run] 0]
+    list [lmap g [dict get $a gates] {lmap v $g {format %.3f $v}}] [dict get $a pins join] [dict get $a limits b] [prawn::signoff::bareAntennas $a]
+} -result {{{1.500 0.500 20.670 0.080 0.000} {21.500 1.000 19.170 0.040 0.000}} {ratio 20.67 vias 0.080 diode 0 limit 200 gates 2 at {1.500 0.500}} 200 {join 20.67}}
+
+# Planted: G1's source contacted to its Metal1 (1 um2 of n diffusion,
+# over the kit's 0.16): the net has a diode, the limit is Ant_e (20000)
+# for both gates, and the pin no longer counts as bare. The new Metal1
+# (1 x 1.6 um, abutting the old at x = 1 um: 1.6 um2 more) changes G1's
+# ratio by hand to (2 + 1.6)/1 + 4 + 14.667 = 22.267.
+test signoff-antenna-2 {planted fault: a contact from G1's source diffusion to its Metal1 puts a diode on the net: limit Ant_e, not bare; a missing cell is one line} -body {
+    set gds [antStack antdiode {"add 6/0 0.3 0.3 0.7 0.7" "add 8/0 0 0.2 1 1.8"}]
+    set a [prawn::signoff::antenna $gds antstack [file join $::so antdiode run] 0]
+    list [lmap g [dict get $a gates] {lindex $g 2}] [lmap g [dict get $a gates] {lindex $g 4}] [dict get $a pins join limit] \
+        [prawn::signoff::bareAntennas $a] [dict get $a problems] \
+        [string match "no cell nosuch in *antstack.gds" [lindex [dict get [prawn::signoff::antenna $gds nosuch [file join $::so antdiode none]] problems] 0]]
+} -result {{22.27 19.17} {1 1} 20000 {} {} 1}
 
 # The antenna diode (the comparators' dantenna): the layout primitive's
 # cell (tests/cases/diode_cell.tcl) against the CDL D element of

@@ -171,6 +171,73 @@ test stagelayout-antenna-1 {planted: the comparators' antenna diodes deleted fro
     antennaRules [plant nodiode $ops] nodiode
 } -result {Ant.b_TopMetal1 8 Ant.b_TopMetal2 8}
 
+# Case c-antratio (issue 29): the pins whose gates carry no diode (the
+# clocks, the comparators' inputs) and their antenna ratios, which the
+# sign-off computes by the kit's formula (antenna.py, held by hand in
+# signoff-antenna-1/-2 and against the kit's own deck in
+# stagelayout-antratio-2). The README names every such pin with its
+# ratio in one sentence ("`p1e` 167, ... here"): each figure within 1 %
+# of the sign-off's, no bare pin left out, and the report's row lists
+# them.
+test stagelayout-antratio-1 {case c-antratio: the README's antenna ratios of the stage's bare pins (p1e, p1eb, p2, p1 and the rest) are the sign-off's by the kit's formula within 1 %, none left out, and the sign-off report lists them} -body {
+    set a [dict get $res antenna]
+    set bare [prawn::signoff::bareAntennas $a]
+    set readme [fileutil::cat [file join $::prawnroot README.md]]
+    if {![regexp {no diode: their ratios by the kit's formula are ((?:`[a-z0-9]+` [0-9.]+,? ?)+) here} $readme -> said]} {
+        error "README: no sentence of the bare pins' antenna ratios"
+    }
+    set out {}
+    foreach {- pin v} [regexp -all -inline {`([a-z0-9]+)` ([0-9.]+)} $said] {
+        set r [expr {[dict exists $bare $pin] ? [dict get $bare $pin] : "absent"}]
+        if {$r eq "absent" || abs($v - $r) > 0.01*$r} { lappend out "$pin: README $v, sign-off $r" }
+    }
+    foreach {pin r} $bare {
+        if {![regexp "`$pin` " $said]} { lappend out "$pin ($r) not in the README" }
+    }
+    set rep [fileutil::cat [file join $so stage_signoff.md]]
+    list $out [lrange $bare 0 7] [regexp {antenna ratio of each pin whose gates have no diode[^|]*\| pass, p1e 167} $rep]
+} -match glob -result {{} {p1e 167.* p1eb 166.* p2 111.* p1 94.*} 1}
+
+# The ratios against the kit's own deck: a copy of its DRC folder (in
+# the test's build folder) with Ant_b lowered to 30 flags every gate
+# without a diode whose ratio reaches 30, and writes the ratio it
+# computed (sum_m1_tm2) beside each marker. antenna.py must list the
+# same gates (by their boxes' centres) with the same ratios (0.1 %).
+test stagelayout-antratio-2 {the antenna ratios of antenna.py against the kit's own antenna deck with Ant_b lowered to 30: the same gates without a diode, the same ratios within 0.1 %} -body {
+    set kit [file join $dir kitdrc]
+    file delete -force $kit
+    file copy [file dirname [prawn::signoff::kitScript drc run_drc.py]] $kit
+    set json [file join $kit rule_decks sg13g2_tech_default.json]
+    set t [fileutil::cat $json]
+    if {![regsub {"Ant_b": 200.0} $t {"Ant_b": 30.0} t]} { error "the kit's Ant_b is not 200.0" }
+    fileutil::writeFile $json $t
+    set d [file join $dir antenna low]
+    file mkdir $d
+    prawn::sim::run $d [file join $kit run_drc.py] klayout [list --path=$gds --topcell=stage --run_dir=$d --antenna_only]
+    set kitGates {}
+    foreach {- item} [regexp -all -inline {<item>(.*?)</item>} [fileutil::cat [lindex [glob -directory $d *_antenna.lyrdb] 0]]] {
+        if {![string match *'Ant.b_TopMetal2'* $item]} continue
+        regexp {polygon: \(([^)]*)\)} $item -> poly
+        regexp {\[#sum_m1_tm2\] float: ([0-9.eE+-]+)} $item -> r
+        set xs {}; set ys {}
+        foreach pt [split $poly ";"] { lassign [split $pt ,] x y; lappend xs $x; lappend ys $y }
+        set xs [lsort -real $xs]; set ys [lsort -real $ys]
+        dict set kitGates [format "%.3f %.3f" [expr {([lindex $xs 0]+[lindex $xs end])/2}] [expr {([lindex $ys 0]+[lindex $ys end])/2}]] $r
+    }
+    set ours {}
+    foreach g [dict get [prawn::signoff::antenna $gds stage [file join $dir antenna ours] 30] gates] {
+        lassign $g x y r - diode
+        if {!$diode} { dict set ours [format "%.3f %.3f" $x $y] $r }
+    }
+    set off {}
+    foreach k [lsort -unique [concat [dict keys $kitGates] [dict keys $ours]]] {
+        if {![dict exists $kitGates $k] || ![dict exists $ours $k]} { lappend off "$k: only one side"; continue }
+        set a [dict get $kitGates $k]; set b [dict get $ours $k]
+        if {abs($a - $b) > 1e-3*$a} { lappend off "$k: kit $a, antenna.py $b" }
+    }
+    list [expr {[dict size $kitGates] >= 40}] [dict size $kitGates] [dict size $ours] $off
+} -match glob -result {1 * * {}}
+
 # By hand: Magic's MIM.e on a cap read back from GDS marks its outline,
 # four edges a MIM unit: the array's units (its grid), the decoupling
 # units (the devices' m), the bootstraps' and the op-amp's caps (one unit
@@ -350,6 +417,23 @@ test stagelayout-lvspins-2 {planted fault (case c-lvspins, 2): the comparator's 
     set l [lvsOf cmpswap $gds [stageCdl $d]]
     list [dict get $l match] [pairNames [dict get $l pins]] [statusOf $l {rthp rthn}]
 } -result {0 {rthn rthp} {{Match under another name}}}
+
+# Case c-lvsnopin (issue 28), runs 5 and 6, and a clock pin: one pin
+# text deleted at the stage's top level (67/25), its metal left. KLayout
+# pairs the schematic's pin with no layout pin and calls the pair Match;
+# the verdict reads the pin as missing from the cross-reference and from
+# the extracted subckt (25 pins against 26).
+test stagelayout-lvsnopin-1 {planted faults (case c-lvsnopin, runs 5-6, and p1e): one top-level pin text deleted (vcm, rthp, p1e on 67/25): LVS fails each time naming that pin alone; the layout's subckt has 25 of 26 pins} -body {
+    set out {}
+    foreach pin {vcm rthp p1e} {
+        set g [plant nopin_$pin [list "untext 67/25 $pin"]]
+        set l [lvsOf nopin_$pin $g $cdl]
+        lappend out $pin [dict get $l match] \
+            [lmap p [dict get $l pins] {list [string tolower [prawn::signoff::pinName $p]] [dict get $p status]}] \
+            [llength [dict get $l layoutpins]] [llength [dict get $l schematicpins]]
+    }
+    set out
+} -result {vcm 0 {{vcm {a schematic pin the layout lacks}}} 25 26 rthp 0 {{rthp {a schematic pin the layout lacks}}} 25 26 p1e 0 {{p1e {a schematic pin the layout lacks}}} 25 26}
 
 # By hand: the CDL writes each size to ten digits (prawn::signoff::microns)
 # and the kit compares MOS W and L without tolerance, so one step of the

@@ -17,6 +17,8 @@
 #                            pairs may follow: all are read before any
 #                            is applied, so "retext 67/25 a b b a"
 #                            exchanges two labels)
+#   untext L/D NAME...       every text NAME on L/D deleted (a pin taken
+#                            away, its metal left as it is)
 #   unpin                    every text, and every shape on a pin datatype
 #                            (2), of every cell below the top: a block's
 #                            pins become plain metal inside a larger one
@@ -91,6 +93,14 @@ def main(src, dst, opsfile):
             k = len(hit)
             for s in hit:
                 s.text_string = pairs[s.text_string]
+        elif op == "untext":
+            if len(w) < 3:
+                sys.exit("gdsedit.py: untext wants L/D and names: '%s'" % line)
+            shapes = top.shapes(layer(w[1]))
+            hit = [s for s in shapes.each() if s.is_text() and s.text_string in w[2:]]
+            k = len(hit)
+            for s in hit:
+                shapes.erase(s)
         elif op == "clear":
             shapes = top.shapes(layer(w[1]))
             k = shapes.size()

@@ -198,6 +198,11 @@ proc prawn::opamplayout::toolFailures {drc magic lvs} {
     }
     if {![dict get $lvs match]} {
         set what [expr {[dict get $lvs error] ne "" ? [dict get $lvs error] : "[llength [dict get $lvs nets]] nets, [llength [dict get $lvs devices]] devices, [llength [dict get $lvs pins]] pins unmatched"}]
+        # the pins by name: a pin missing or misnamed is what a user of
+        # the block meets first
+        foreach p [dict get $lvs pins] {
+            append what "; pin [prawn::signoff::pinName $p]: [dict get $p status]"
+        }
         lappend fail "kit LVS: no match ($what)"
     }
     list $fail $dis
@@ -445,7 +450,13 @@ proc prawn::opamplayout::report {res {title "op-amp layout sign-off"}} {
     set m [dict get $res magic]
     lappend L [format "| Magic drc(full), flattened GDS (second opinion) | %d markers | %.1f s, %.1f s |" [dict get $m total] [dict get $m seconds] [dict get $c magic]]
     set l [dict get $res lvs]
-    lappend L [format "| kit LVS against the CDL of opamp.sp | %s | %.1f s, %.1f s |" [expr {[dict get $l match] ? "match" : "**NO MATCH**"}] [dict get $l seconds] [dict get $c lvs]]
+    lappend L [format "| kit LVS against the CDL of opamp.sp (pins by name, both ways) | %s, %d of the schematic's %d pins | %.1f s, %.1f s |" \
+        [expr {[dict get $l match] ? "match" : "**NO MATCH**"}] \
+        [llength [lmap p [dict get $l schematicpins] {if {$p ni [dict get $l layoutpins]} continue; set p}]] \
+        [llength [dict get $l schematicpins]] [dict get $l seconds] [dict get $c lvs]]
+    foreach p [dict get $l pins] {
+        lappend L "| - pin [prawn::signoff::pinName $p] | [dict get $p status] | |"
+    }
     lappend L [format "| rppd in the extracted netlist | %d (schematic %d) | |" [dict get $res rppd layout] [dict get $res rppd schematic]]
     lappend L "| guard rings (closed, contacts, Metal1, well) | [apply $ok [dict get $res ring pass]], [llength [dict get $res ring rings]] rings | |"
     lappend L "| supply shield (present, on vss, guarding) | [apply $ok [dict get $res shield pass]], [llength [dict get $res shield shields]] pieces | |"

@@ -6,7 +6,7 @@ namespace eval prawn {
     variable root   [file dirname [file dirname $libdir]]
     variable version 0.2b1
 }
-foreach f {util sim meas eqn tables size spec netlist bench stage check spice views model signoff layout blockgen opamplayout stagelayout extract datasheet} {
+foreach f {util sim meas eqn tables size spec netlist bench stage check spice views model signoff layout blockgen opamplayout stagelayout extract datasheet timing} {
     source [file join $prawn::libdir $f.tcl]
 }
 package provide prawn 0.2b1

@@ -293,7 +293,12 @@ proc prawn::signoff::paramDiff {lp sp} {
 #             else, a missing or unreadable lvsdb too
 #   error     why there is no verdict ("" when there is one)
 #   nets      mismatched nets {layout NAME schematic NAME status S} ...
-#   pins      mismatched pins, same form; circuits likewise
+#   pins      mismatched pins, same form; circuits likewise. Pins are
+#             read twice: from the cross-reference (a schematic pin that
+#             KLayout pairs with no layout pin is a mismatch, though
+#             KLayout calls it Match) and from the netlists (pinDiff of
+#             the layout's extracted subckt against the CDL's)
+#   layoutpins, schematicpins  the two subckts' pins, lower case
 #   devices   mismatched devices {layout {NAME CLASS PARAMS} schematic
 #             {NAME CLASS PARAMS} status S diff "W 4u vs 8u"} ...
 #   counts    devices of the extracted netlist by model {MODEL N ...}
@@ -306,7 +311,8 @@ proc prawn::signoff::lvs {gds cdl top dir args} {
     set dir [file normalize $dir]
     foreach f [glob -nocomplain -directory $dir *.lvsdb *_extracted.cir] { file delete $f }
     set db [file join $dir [file rootname [file tail $gds]].lvsdb]
-    set res [dict create match 0 error "" nets {} pins {} circuits {} devices {} counts {} lvsdb $db seconds 0]
+    set res [dict create match 0 error "" nets {} pins {} circuits {} devices {} counts {} lvsdb $db seconds 0 \
+        layoutpins {} schematicpins {}]
     set t0 [clock milliseconds]
     prawn::sim::run $dir [kitScript lvs run_lvs.py] klayout \
         [list --layout=$gds --netlist=$cdl --topcell=$top --run_dir=$dir]
@@ -316,7 +322,64 @@ proc prawn::signoff::lvs {gds cdl top dir args} {
         return $res
     }
     set res [dict merge $res [readLvsdb $db [file join $dir xref] {*}$args]]
+    # a second reading of the pins, from the netlists themselves: the
+    # layout's extracted subckt against the schematic's, name by name
+    set xcir [lindex [glob -nocomplain -directory $dir *_extracted.cir] 0]
+    if {$xcir eq ""} {
+        if {[dict get $res error] eq ""} { dict set res error "LVS of $top left no extracted netlist in $dir" }
+        dict set res match 0
+        return $res
+    }
+    # a pin the cross-reference named already is listed once
+    set listed [lmap p [dict get $res pins] {string tolower [pinName $p]}]
+    dict set res layoutpins [subcktPins $xcir $top]
+    dict set res schematicpins [subcktPins $cdl $top]
+    foreach p [pinDiff [dict get $res layoutpins] [dict get $res schematicpins] [dict get $o -extrapins]] {
+        if {[pinName $p] in $listed} continue
+        dict lappend res pins $p
+        dict set res match 0
+    }
     return $res
+}
+
+# The pins of subckt TOP in a SPICE or CDL netlist (continuation lines
+# joined), lower case; {} when the netlist has no such subckt.
+proc prawn::signoff::subcktPins {file top} {
+    set text [regsub -all {\n\+} [prawn::util::slurp $file] " "]
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $w 0] .subckt] && [string equal -nocase [lindex $w 1] $top]} {
+            set pins {}
+            foreach p [lrange $w 2 end] {
+                if {[string match -nocase params:* $p] || [string first = $p] >= 0} break
+                lappend pins [string tolower $p]
+            }
+            return $pins
+        }
+    }
+    return {}
+}
+
+# The name of a pin pair: the schematic's, else the layout's.
+proc prawn::signoff::pinName {p} {
+    expr {[dict get $p schematic] ne "" ? [dict get $p schematic] : [dict get $p layout]}
+}
+
+# Pins of the layout's subckt (LAYOUT, names) against the schematic's
+# (SCHEMATIC): a schematic pin the layout lacks is a mismatch, a layout
+# pin the schematic has not too unless EXTRA (a labelled copy). Returns
+# the mismatched pins as lvs lists them.
+proc prawn::signoff::pinDiff {layout schematic {extra 0}} {
+    set out {}
+    foreach p $schematic {
+        if {$p ni $layout} { lappend out [dict create layout "" schematic $p status "a schematic pin the layout lacks (extracted subckt)"] }
+    }
+    if {!$extra} {
+        foreach p $layout {
+            if {$p ni $schematic} { lappend out [dict create layout $p schematic "" status "a pin the schematic has not (extracted subckt)"] }
+        }
+    }
+    return $out
 }
 
 # Options of lvs and readLvsdb, checked: -rename {LABEL NAME ...} (a
@@ -374,7 +437,11 @@ proc prawn::signoff::readLvsdb {db dir args} {
                 # that KLayout paired with another name (a symmetric
                 # circuit pairs two exchanged pins either way round)
                 if {$status eq "Match" && $kind in {net pin}} {
-                    if {$kind eq "pin" && $s eq ""} {
+                    if {$kind eq "pin" && $l eq "" && $s ne ""} {
+                        # a schematic pin with no layout pin (KLayout
+                        # calls it a match: its net is there, unlabelled)
+                        set status "a schematic pin the layout lacks"
+                    } elseif {$kind eq "pin" && $s eq ""} {
                         # a layout pin the schematic has not (KLayout
                         # calls it a match): only a labelled copy's
                         if {![dict get $o -extrapins]} { set status "a pin the schematic has not" }
@@ -401,6 +468,52 @@ proc prawn::signoff::readLvsdb {db dir args} {
     }
     dict set res match [expr {[dict get $res error] eq "" && $pairs > 0 && $bad == 0}]
     return $res
+}
+
+# The antenna ratios of cell TOP of GDS by the kit's own formula
+# (antenna.py with the kit's rule file; the reasons there), run in DIR.
+# The kit's deck says only whether a gate crosses its limit; this gives
+# each pin's ratio, so that a report can say how far it is from it.
+# THRESHOLD: also every gate whose metal ratio reaches it. Returns a dict:
+#   limits  {b B d D e E f F}   the kit's Ant_b, Ant_d, Ant_e, Ant_f
+#   pins    {NAME {ratio R vias V diode 0|1 limit L gates N at {X Y}} ...}
+#           (the largest ratio over the gates on the pin's net; limit:
+#           Ant_e with a diode on the net, else Ant_b; gates 0: no gate)
+#   gates   {{X Y ratio vias diode} ...}  (with THRESHOLD)
+#   problems, seconds
+proc prawn::signoff::antenna {gds top dir {threshold ""}} {
+    set gds [need $gds GDS]
+    set rules [prawn::sim::kitFile libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]
+    set t0 [clock milliseconds]
+    set text [prawn::layout::klayoutScript antenna.py $dir $gds $top $rules {*}$threshold]
+    set res [dict create limits {} pins {} gates {} problems {} seconds [expr {([clock milliseconds]-$t0)/1000.0}]]
+    set end 0
+    foreach line [split $text \n] {
+        switch -regexp -matchvar m -- $line {
+            {^limits b (\S+) d (\S+) e (\S+) f (\S+)$} {
+                dict set res limits [dict create b [lindex $m 1] d [lindex $m 2] e [lindex $m 3] f [lindex $m 4]]
+            }
+            {^gate (\S+) (\S+) ratio (\S+) vias (\S+) diode (\d)$} { dict lappend res gates [lrange $m 1 end] }
+            {^pin (\S+) ratio (\S+) vias (\S+) diode (\d) limit (\S+) gates (\d+) at (\S+) (\S+)$} {
+                lassign $m - n r v d l g x y
+                dict set res pins $n [dict create ratio $r vias $v diode $d limit $l gates $g at [list $x $y]]
+            }
+            {^problem (.*)$} { dict lappend res problems [lindex $m 1] }
+            {^END$} { set end 1 }
+        }
+    }
+    if {!$end} { prawn::util::fail "antenna.py gave no END (log [prawn::sim::log $dir klayout])" }
+    return $res
+}
+
+# The pins of an antenna result that reach gates without a diode, largest
+# ratio first: {NAME RATIO ...}.
+proc prawn::signoff::bareAntennas {ant} {
+    set out {}
+    dict for {n p} [dict get $ant pins] {
+        if {[dict get $p gates] > 0 && ![dict get $p diode]} { lappend out [list $n [dict get $p ratio]] }
+    }
+    concat {*}[lsort -real -decreasing -index 1 $out]
 }
 
 # Text report of a sign-off: kit DRC, Magic DRC and where they disagree,

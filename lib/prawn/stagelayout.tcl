@@ -466,9 +466,7 @@ proc prawn::stagelayout::netMarkOps {map} {
 proc prawn::stagelayout::extractedPins {lvsdir top} {
     set f [lindex [glob -nocomplain -directory $lvsdir *_extracted.cir] 0]
     if {$f eq ""} { return {} }
-    set text [regsub -all {\n\+} [prawn::util::slurp $f] " "]
-    if {![regexp -line -nocase "^\\.SUBCKT\\s+$top\\s+(.*)\$" $text -> pins]} { return {} }
-    string tolower [regexp -all -inline {\S+} $pins]
+    prawn::signoff::subcktPins $f $top
 }
 
 # Sign-off of the whole stage of design folder DESIGN, everything under
@@ -477,8 +475,9 @@ proc prawn::stagelayout::extractedPins {lvsdir top} {
 # mdac.sp and opamp.sp), its pins the stage's own, the rppd counted; the
 # guard-ring check (every ring closed, every MOS inside one); the shield
 # check (the op-amp's, the array's and the top plates' shields); the
-# array's dummy ring inside the stage. Returns a dict: pass failures gen
-# drc magic disagree lvs pins rppd ring shield capring cpu.
+# array's dummy ring inside the stage; each pin's antenna ratio (the kit's
+# formula). Returns a dict: pass failures gen drc magic disagree lvs pins
+# rppd ring shield capring balance antenna cells cpu.
 proc prawn::stagelayout::stageSignoff {design dir} {
     set dir [file normalize $dir]
     file mkdir $dir
@@ -496,6 +495,9 @@ proc prawn::stagelayout::stageSignoff {design dir} {
     set shield [prawn::opamplayout::shieldCheck $gds stage [file join $dir shield]]
     set cap [ringCheck $gds stage [file join $dir capring] [dict get $map cells caparray bbox]]
     set bal [balanceCheck $design [file join $dir balance]]
+    # each pin's antenna ratio by the kit's formula: the DRC says only
+    # that none crosses its limit, this how far the bare ones are from it
+    set ant [prawn::signoff::antenna $gds stage [file join $dir antenna]]
     # every generated cell alone too (the op-amp and the array have their
     # own sign-offs): kit DRC, LVS against its part of the netlist, rings
     set cells {}
@@ -522,6 +524,10 @@ proc prawn::stagelayout::stageSignoff {design dir} {
     if {![dict get $shield pass]} { lappend fail "shield check: [join [dict get $shield problems] {; }]" }
     if {![dict get $cap pass]} { lappend fail "dummy ring: [join [dict get $cap problems] {; }]" }
     if {![dict get $bal pass]} { lappend fail "comparator balance: [join [dict get $bal problems] {; }]" }
+    foreach pr [dict get $ant problems] { lappend fail "antenna ratios: $pr" }
+    dict for {n p} [dict get $ant pins] {
+        if {[dict get $p ratio] >= [dict get $p limit]} { lappend fail "antenna ratio of pin $n: [dict get $p ratio] (limit [dict get $p limit])" }
+    }
     dict for {c r} $cells {
         if {![dict get $r pass]} { lappend fail "cell $c alone: [join [dict get $r failures] {; }]" }
     }
@@ -529,6 +535,7 @@ proc prawn::stagelayout::stageSignoff {design dir} {
     set cellRuns [concat {*}[lmap c $prawn::stagelayout::signedCells {list cells/$c/layout magic cells/$c/drc klayout cells/$c/lvs klayout cells/$c/ring klayout}]]
     foreach {k runs} [list gen {layout magic layout/fix klayout layout/unpin klayout layout/mark klayout} drc {drc klayout} \
             magic {magicdrc magic} lvs {lvs klayout lvs/xref klayout} checks {ring klayout shield klayout capring klayout} \
+            antenna {antenna klayout} \
             balance {balance/cmph/layout magic balance/cmph/pex kpex balance/cmpl/layout magic balance/cmpl/pex kpex} \
             cells $cellRuns] {
         set sum 0.0
@@ -537,7 +544,7 @@ proc prawn::stagelayout::stageSignoff {design dir} {
     }
     dict create pass [expr {![llength $fail]}] failures $fail gen [dict remove $gen map] drc $drc magic $magic \
         disagree $dis lvs $lvs pins [dict create schematic $spins layout $xpins] rppd [dict create layout $xr schematic $nr] \
-        ring $ring guard $guard shield $shield capring $cap balance $bal cells $cells cpu $cpu design [file normalize $design] map $map
+        ring $ring guard $guard shield $shield capring $cap balance $bal antenna $ant cells $cells cpu $cpu design [file normalize $design] map $map
 }
 
 # The roles of a comparator's nets in its extracted netlist FILE (the
@@ -770,6 +777,14 @@ proc prawn::stagelayout::stageReport {res {title "stage layout sign-off"}} {
         set fig [join [lmap {cn f} [dict get $b cells] {format "%s: xa/xb %.1f %%, oa/ob %.1f %%, tail kick %.2f mV" $cn \
             [expr {[dict get $f mis_xa_xb]*100}] [expr {[dict get $f mis_oa_ob]*100}] [expr {[dict get $f kick]*1e3}]}] "; "]
         lappend L "| the comparators' balance (each cell extracted alone: twin nodes' capacitance, the tail's kick) | [apply $ok [dict get $b pass]], $fig | [format %.1f [dict get $c balance]] s CPU |"
+    }
+    if {[dict exists $res antenna]} {
+        set a [dict get $res antenna]
+        set bare [prawn::signoff::bareAntennas $a]
+        set worst [lindex $bare 1]
+        lappend L "| antenna ratio of each pin whose gates have no diode (antenna.py, the kit's Ant.b formula; limit [dict get $a limits b]) |\
+            [apply $ok [expr {$worst eq "" || $worst < [dict get $a limits b]}]], [join [lmap {n r} $bare {format "%s %.1f" $n $r}] {, }] |\
+            [format %.1f [dict get $c antenna]] s CPU |"
     }
     lappend L "" "Verdict: **[expr {[dict get $res pass] ? "PASS" : "FAIL"}]**"
     foreach f [dict get $res failures] { lappend L "- $f" }

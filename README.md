@@ -81,7 +81,7 @@ suite gave. The suite's last lines are a time table: each test file's
 wall-clock time and the CPU seconds of its tool runs (every ngspice,
 Magic, KLayout or OpenVAF run goes through `prawn::sim`, which keeps its
 CPU time with `/usr/bin/time`), so a landing that slows the suite shows
-where. The project's CI ran the suite of 254 tests at commit dcd6071
+where. <!-- measured -->The project's CI ran the suite of 254 tests at commit dcd6071
 (2026-12-17) in **23 min 21 s** (1401 s wall, 5706 CPU seconds in 439
 tool runs): inside the 25 min this project aims at. Three tests failed
 there, each mended since: `cli-check-1` expected the list of benches
@@ -91,9 +91,9 @@ widens the switch four times as well; `unmet-read-1` expected all three
 'stands' words in the list, which now holds only 'fails' rows. The
 slowest files there: `stagelayout.test` 3.3 min, `opamp_layout.test` 3.2
 min, `stage.test` 2.8 min, `worst.test` 2.1 min, `signoff.test` 1.4 min;
-the shared sign-off and short check ran in the background throughout.
+the shared sign-off and short check ran in the background throughout.<!-- /measured -->
 
-After issues 19–25 (the antenna rules in every kit DRC run, the rule
+<!-- measured -->After issues 19–25 (the antenna rules in every kit DRC run, the rule
 groups' and LVS's planted faults, the corner rule's four mirrored bench
 runs, the picks' tests, `readme.test`): a clean clone at commit b861c0c
 pinned to 2 cores of this machine, its other cores idle (`CI=true
@@ -108,31 +108,14 @@ over the 25 min this project aims at; on the project's CI that much CPU
 took 23 min 21 s. The shared run is the critical path (sign-off and
 extraction about 12 min, then the short check about 33 min); the slowest
 files beside it: `stagelayout.test` 7.8 min, `opamp_layout.test` 6.8
-min, `stage.test` 5.0 min, `worst.test` 2.5 min, `signoff.test` 2.4 min.
+min, `stage.test` 5.0 min, `worst.test` 2.5 min, `signoff.test` 2.4 min.<!-- /measured -->
 
-An earlier measurement on a clean clone pinned to 2 cores of this
-machine (`taskset -c 0,1 bash .ci/run`, 2026-12-17 05:39 UTC, commit
-4e9cd3f, with another engineer's full-form check running on the other
-cores throughout): 247 tests in 34 min 44 s (3891 CPU seconds in 389
-tool runs):
-
-| step | wall | CPU |
-|---|---|---|
-| shared run: the op-amp's sign-off and extraction, the whole stage's sign-off (generation, kit DRC, Magic DRC, LVS, ring, shield and dummy-ring checks) and extraction, then the short check (16 corners, the op-amp's benches on its extracted netlist, the stage's sgain, fft, spur and kick on the extracted stage and its sgain over 3 seeds) | 29.5 min (in the background) | 2805 s |
-| `stage.test` | 5.2 min | 435 s |
-| `opamp_layout.test` | 3.3 min | 82 s |
-| `worst.test` | 2.6 min | 147 s |
-| `stagelayout.test`, `check.test` | 2.2, 2.1 min | 51, 94 s |
-| `views.test`, `signoff.test`, `caparray.test`, `datasheet.test` | 1.4, 1.0, 0.8, 0.7 min | 47, 56, 49, 50 s |
-| the rest | under 40 s each | |
-
-Since then the in-stage threshold bench (`cth`, five runs in the shared
-check) and the per-cell sign-off (about 330 CPU s) were added. The whole
-stage's sign-off costs about 640 CPU s (`reports/stage_signoff.md`), its
+<!-- measured -->When the per-cell sign-off came (2026-12-17, commit f83a4d9), it
+cost about 330 CPU s, the whole stage's sign-off about 640 CPU s, its
 extraction 360 to 750 CPU s (kpex; the larger on a loaded machine), its
-benches on the extracted stage about 1700 s; the next saving is the stage's Monte Carlo
-in the short form (10 seeds of sgain and compoff on the schematic beside
-3 on the extracted stage).
+benches on the extracted stage about 1700 s.<!-- /measured --> The next
+saving is the stage's Monte Carlo in the short form (10 seeds of sgain
+and compoff on the schematic beside 3 on the extracted stage).
 
 What took the time out:
 
@@ -151,8 +134,8 @@ What took the time out:
   three corners; all runs of a check go to the job runner as one batch,
   longest first;
 - the stage's Monte Carlo in the short form is 10 seeds (30 in the full
-  form): each seed is a whole-stage transient (sgain 21 CPU s, compoff
-  12 CPU s);
+  form): each seed is a whole-stage transient (<!-- measured -->sgain
+  21 CPU s, compoff 12 CPU s, 2026-12-16 at commit 68725fc<!-- /measured -->);
 - the comparator ramp takes 3 mV steps (100 decisions): over 3 seeds σ
   13.9 mV and the largest offset 30.2 mV, against 14.0 and 28.6 mV with
   1.5 mV steps, for 35 % less CPU;
@@ -245,8 +228,8 @@ naming the columns with their units; device, corner and temperature are in
 its file name (`tables/sg13_lv_nmos_tt_27C.tsv`).
 
 Characterizing all 18 decks (2 devices × 3 corners × 3 temperatures,
-6 lengths each) takes **1.8 s on 2 cores** (`taskset -c 0,1`, measured
-2026-12-16). The tables are committed (about 1.5 MB of text) and
+6 lengths each) <!-- measured -->takes **1.8 s on 2 cores** (`taskset -c 0,1`, measured
+2026-12-16, commit bad1914)<!-- /measured -->. The tables are committed (about 1.5 MB of text) and
 `make stage` regenerates them only when missing; a test re-runs one deck
 and checks it is byte-identical to the committed table, and another
 checks f_T against an independent AC current-gain simulation.
@@ -496,7 +479,7 @@ mirrored corner (and ran one seed per bench) printed comp_offset,
 kickback, sndr and spur each with its two corners and exited 1; the
 suite holds the rule's parts in `check-corner-3` to `-6`.
 
-What the rule costs: the four mirrored runs added 289 CPU s to the
+<!-- measured -->What the rule costs (2026-12-17, commit ccbcde8): the four mirrored runs added 289 CPU s to the
 suite's shared short check (compoff 12, kick 38, fft 119, spur 120; 5357
 CPU s in all, 106 runs, against 5320 s and 102 runs before on a more
 loaded machine; about 2.4 min on CI's 2 cores). The extracted runs do
@@ -509,7 +492,7 @@ their worst corners (kickback 0.0085 of 0.24 mV, SNDR 76.7 against
 file gives each row and kind two corners: the short form then runs
 `sgain` (and the extracted stage) at up to six corners for the three
 stage rows instead of three, about 100 + 150 CPU s for each corner not
-shared, unless the rows' worst corners coincide.
+shared, unless the rows' worst corners coincide.<!-- /measured -->
 
 ### Worst-case benches and the re-centred op-amp (issue 11)
 
@@ -750,7 +733,7 @@ Layout: 120.8 × 334.6 µm (the ncas row wider since xb1c copies an input device
 | generation, rppd repair, shield markers | Magic, KLayout Python | the GDS and the layout's map | 7 s |
 | kit DRC, full deck (main and maximal rules, and the antenna rules, `--antenna`), `--no_density` only | `run_drc.py` | the `.lyrdb`: zero markers, and every rule group checked (below) | 27 s |
 | Magic `drc(full)` on the flattened GDS, second opinion | Magic | every rule where it disagrees with the kit deck needs a stated reason | 18 s |
-| kit LVS against the CDL of the `opamp` the benches simulate | `run_lvs.py` | the `.lvsdb` cross-reference: every circuit, net, pin and device matched, and every net or pin that the layout names (a label) paired with the schematic's of the same name (the exit code and the summary are not read) | 5 s |
+| kit LVS against the CDL of the `opamp` the benches simulate | `run_lvs.py` | the `.lvsdb` cross-reference: every circuit, net, pin and device matched, every net or pin that the layout names (a label) paired with the schematic's of the same name, and every schematic pin paired with a layout pin; then the layout's extracted subckt's pins against the CDL's, by name both ways (the exit code and the summary are not read) | 5 s |
 | guard rings: each a closed loop around its group, tied by contacts | `ringcheck.py` (KLayout Python) | | < 1 s |
 | supply shield: every piece present, on vss, where stated | `shieldcheck.py` | | < 1 s |
 | extraction (below) | klayout-pex | | 120–130 s |
@@ -782,7 +765,26 @@ pairs layout `rthn` with schematic `RTHP`, status Match. The verdict
 (`prawn::signoff::readLvsdb`, `sameName`) counts such a pair as a
 mismatch, "Match under another name": every name the layout gives a net
 (its labels) must be the schematic's; an unlabelled net (KLayout's `$N`)
-pairs by topology alone. The CDL carries every size to ten significant
+pairs by topology alone.
+
+A pin the schematic has and the layout lacks (issue 28: its text deleted,
+the metal left): KLayout pairs the schematic's pin with no layout pin and
+calls the pair Match, and the layout's extracted subckt has one pin
+fewer (14 of the op-amp's 15). The verdict reads the pins twice, each
+reading failing it alone: in the cross-reference a pin pair with no
+layout side is "a schematic pin the layout lacks", and the extracted
+subckt's pins (`prawn::signoff::subcktPins`) are held to the CDL's by name
+(`pinDiff`: a pin missing, or a layout pin the schematic has not, except
+on the extraction's labelled copies); the sign-off's failures, and so its
+verdict, name the pin, and the report gives "N of the schematic's N
+pins". Held on the committed design's GDS (case `c-lvsnopin`): the
+op-amp without `inp`, `vcmi`, `ibias` or `outp` (`opamp_layout-lvsnopin-1`)
+and the stage without `vcm`, `rthp` or `p1e` (`stagelayout-lvsnopin-1`),
+each failing LVS naming that pin alone; on the test cell without `INP`,
+each reading alone (`signoff-lvs-10`), and the two procs on hand-made
+subckts (`signoff-lvs-11`). Before this the stage's sign-off compared its
+extracted pins on its own, the op-amp's did not: a layout without
+`ibias` passed. The CDL carries every size to ten significant
 digits (`prawn::signoff::microns`), as the netlist the benches simulate
 gives it: the kit compares MOS W and L without a tolerance of its own
 (measured: 80.0001u against the drawn 80u is a mismatch, 80.00001u is
@@ -894,7 +896,8 @@ is still to be laid out (`spec/unmet.md`).
   TopMetal1 at the top, bsp, bfp, bsn, bfn on Metal2 at the bottom, vss on
   the mesh.
 
-Sign-off (committed design, 2026-12-16, one core):
+<!-- measured -->
+Sign-off (committed design, 2026-12-16 at commit 39e4b12, one core):
 
 | step | verdict | time |
 |---|---|---|
@@ -903,6 +906,7 @@ Sign-off (committed design, 2026-12-16, one core):
 | kit LVS against the reference (each capacitor as `w=10.15u l=10.15u m=4`) | match (`.lvsdb`), 4 `cap_cmim` extracted | 4–6 s |
 | dummy ring (`capring.py`: every ring position holds a dummy of the active units' size on vss, the active block full, no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock, PolyRes) | 20 of 20 | < 1 s |
 | shield (`shieldcheck.py`, 26 markers: 10 TopMetal1 pieces over the mesh, 16 Metal3 lines under it) | pass | < 1 s |
+<!-- /measured -->
 
 The kit's LVS drops a `cap_cmim` whose two plates are on one net (measured,
 with and without `--no_simplify`: the dummies leave gaps in the extracted
@@ -916,8 +920,8 @@ mismatch per instance (with m = 4 the stage's gain sigma over Monte Carlo
 read 0.064 % against 0.028 %, twice the spread of four independent
 quarter-area units).
 
-`tests/caparray.test` (13 tests, 1 min 13–17 s on 2 cores with the
-machine loaded): the committed design and a perturbed one (`noise_split`
+`tests/caparray.test` (13 tests; <!-- measured -->1 min 13–17 s on 2 cores with the
+machine loaded, 2026-12-16 at commit 39e4b12<!-- /measured -->): the committed design and a perturbed one (`noise_split`
 0.16: 23.88 µm capacitors, 11.91 µm units by hand) signed off, and the
 planted faults on copies of the GDS:
 
@@ -1311,7 +1315,7 @@ generator is not part of this release.
   input devices add their mismatch, `σ² = 4A²/(WL)`; aimed at 20 mV/3
   (target key `comp_margin`) for the latch and clock to share the rest:
   WL = 1.37 µm², L = 0.5 µm, W = 4 µm (two fingers, rounded up).
-  <!-- measured -->The full form's 30 seeds (`reports/stage_check_full.md`, commit bb6558b)
+  <!-- measured -->The full form's 30 seeds (`reports/stage_check_full.md`, commit bb6558b, 2026-12-16)
   measure σ = 9.6 mV against the 20 mV row.<!-- /measured -->
 - **Reference decoupling**: a DAC level gives Cs·Vref = 312.3 fC per
   cycle, which may move it by `ref_kick` = 50 mV at most: 11 MIM units of
@@ -1353,7 +1357,7 @@ full form and the mirror of it for the four rows the file gives one
 corner, 20 corners; the op-amp's benches also on its extracted
 netlist, the stage's on the extracted stage at the file's corners; 10 seeds of Monte Carlo, 4
 for the spur, 3 on the extracted stage) reads, on the committed design
-(2026-12-17 at commit 127917d, 22 min 14 s on an 8-core machine shared with a full-form check; again at 0c0ad0e, 18 min 24 s with 6 jobs beside a CI run: the same figures; at the corner rule's commit on the `check` branch, the suite's shared short check with 2 jobs, 1716 s: the same 218 lines to the last digit and the four mirrored ones, below), each row's
+(<!-- measured -->2026-12-17 at commit 127917d, 22 min 14 s on an 8-core machine shared with a full-form check; again at 0c0ad0e, 18 min 24 s with 6 jobs beside a CI run: the same figures; at the corner rule's commit ccbcde8, the suite's shared short check with 2 jobs, 1716 s: the same 218 lines to the last digit and the four mirrored ones, below<!-- /measured -->), each row's
 least-margin line, the brief's figure beside the limit in force (a row
 with a design reserve shows its reserve line, against the reserve):
 
@@ -1412,8 +1416,8 @@ The full form runs the stage's transients at typical and all 32 extremes
 with 128-point records, and the op-amp's benches at all 135 corners, over
 30 seeds; it writes each row's worst corner to
 `reports/worst_corners.tsv`, which the short form reads. Its run on the
-current design (`reports/stage_check_full.md`, commit bb6558b: 720 bench
-runs, 1868 figures, 2 h 7 min with 6 jobs on a shared 8-core machine)
+current design (<!-- measured -->`reports/stage_check_full.md`, commit bb6558b, 2026-12-16: 720 bench
+runs, 1868 figures, 2 h 7 min with 6 jobs on a shared 8-core machine<!-- /measured -->)
 found what the short form could not: the whole stage's gain error is over
 0.1 % at all eight stage corners with the MIM at bcs and the supply at
 1.08 V (0.101–0.121 %, worst ss/bcs/−40C/1.08V), while the op-amp's own
@@ -1422,10 +1426,10 @@ flip-around line holds there; and the stage's output common mode is over
 row's worst corner from this run; both findings are mended since (the
 top-plate switch's width and the CMFB's fixes, above).
 
-A full form on the mended design (commit dcd6071, 2026-12-17, 5 jobs on
+<!-- measured -->A full form on the mended design (commit dcd6071, 2026-12-17, 5 jobs on
 a machine shared with a CI run) was cut off after the stage's sgain (all
 33 corners and 30 seeds), spur and cth runs, since the FFT runs (about
-850 s each there) put its end past the session; `reports/worst_corners.tsv`
+850 s each there) put its end past the session;<!-- /measured --> `reports/worst_corners.tsv`
 is therefore still the one of bb6558b. What it measured: the whole
 stage's gain error holds the 0.1 % limit at every corner and seed, but
 its worst corner moved from ss/bcs/−40C/1.08V (0.038 % now) to
@@ -1494,7 +1498,7 @@ are a grid of labelled devices, not a drawing for reading the circuit.
 
 It then netlists `opamp.sch` and `stage.sch` with xschem in batch
 (`xschem -n -s -q -x --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc`,
-through `prawn::sim`, about 1 s) and compares each with the design's
+through `prawn::sim`) and compares each with the design's
 SPICE (`opamp.sp`, `mdac.sp`, `stage.sp`): both are read as data
 (`prawn::spice`: subckts, `.param`, expressions with SPICE suffixes),
 flattened to kit devices with every parameter evaluated, and compared
@@ -1561,13 +1565,13 @@ is reused when its deck is unchanged. Figures, referred to the input
 | settling error at 24 ns, largest difference | 0.0087 LSB | 0.1 LSB | first-order loop with slewing: it has no second pole (phase margin 66°) and starts each phase from zero where the stage starts from its open-loop state; a fifth of the 0.5 LSB row |
 | decisions differing | 0 of 8 | 0 | inputs 20 mV from a threshold: the model's comparators carry the isolated `compoff` offsets (0.1 mV), but in the stage the other comparator's kickback through the source moves each threshold outward by 10–13 mV (measured: 0.135 V gave d = 0, 0.138 V d = +1); within the ±125 mV redundancy, so it costs no code, but near a threshold the two may decide differently |
 
-The agreement takes about 50 s on 2 cores (the transistor side; the
+<!-- measured -->The agreement takes about 50 s on 2 cores (the transistor side; the
 model side 3 s). `tests/views.test` took 1 min 48 s and 2 min 18 s
-on cores 6–7 of this machine (2026-12-16, the second run with the
-machine's load average between 7 and 13). The extracted stage will take the transistor side's
+on cores 6–7 of this machine (2026-12-16 at commit 5058edf, the second run with the
+machine's load average between 7 and 13).<!-- /measured --> The extracted stage will take the transistor side's
 place with `-design` once the layout exists (spec/unmet.md).
 
-### Tests (`tests/views.test`, 1 min 48 s to 2 min 18 s on 2 cores)
+### Tests (`tests/views.test`)
 
 | test | what | planted fault |
 |---|---|---|
@@ -1578,7 +1582,7 @@ place with `-design` once the layout exists (spec/unmet.md).
 | `views-feature-5` | — | one top-plate switch 2.5 % wider in `stage.sch`: the stage fails, both sizes named |
 | `views-feature-6` | committed `opamp.sym`, `stage.sym` equal the generated ones | — |
 | `views-feature-7` | the model compiles, has the stage's pins, its `.noise` gives back vn (by hand: S·τ/4 of a first-order band) | noise source without its factor 4: half the noise |
-| `views-feature-8` | a typical-corner check (`ac settle sgain compoff`, no seeds, 63–71 s), then the agreement bench: all three figures inside tolerance | — |
+| `views-feature-8` | a typical-corner check (`ac settle sgain compoff`, no seeds), then the agreement bench: all three figures inside tolerance | — |
 | `views-feature-9` | — | fu/4: settling fails (7.7 LSB; by hand about 7); gain_err + 0.5 %: residue fails (1.27 LSB; by hand 1.2); voff_h = 30 mV: one decision and so its residue fail |
 
 ## The datasheet (`prawn datasheet TARGET`)
@@ -1654,14 +1658,14 @@ leaves an earlier datasheet as it was and nothing half-written.
 `prawn datasheet TARGET -verify 1` compares an existing datasheet with its
 `check.json` and exits 1 naming each difference.
 
-It takes about 80 s on 2 cores (2026-12-16, `PRAWN_JOBS=2`): the residue
+<!-- measured -->It takes about 80 s on 2 cores (2026-12-16 at commit d5c9ea1, `PRAWN_JOBS=2`): the residue
 bench 75 s wall (89 CPU s), `settle` 28 s, `ac` 2 s beside it, gnuplot
-0.5 s, KLayout 0.4 s. `datasheet/adc10b20m.md` (with its ten pictures,
+0.5 s, KLayout 0.4 s.<!-- /measured --> `datasheet/adc10b20m.md` (with its ten pictures,
 490 kB) is committed from `make stage` on a clean clone of commit
 a5ad9fc (2026-12-17: 9 min 12 s on 6 cores, the sign-off, the short
 check with the extracted op-amp, then the datasheet in 41 s).
 
-`tests/datasheet.test` (11 tests, 73 s on this machine, loaded)
+`tests/datasheet.test` (11 tests; <!-- measured -->73 s on this machine, loaded, 2026-12-17 at commit df5e361<!-- /measured -->)
 reads a short check of a nearly final design kept in
 `tests/cases/datasheet/` (its `check.json`, its FFT and spur records, the
 design, the op-amp's and the stage's sign-off results, the latter a real
