@@ -299,16 +299,17 @@ test signoff-lvs-10 {planted fault: the pin text INP deleted (metal left): LVS f
 } -result {0 {{INP {a schematic pin the layout lacks}}} 0 {{INP {a schematic pin the layout lacks}}} {{layout {} schematic inp status {a schematic pin the layout lacks (extracted subckt)}}} 1}
 
 # By hand: the pins of a subckt line (continuation joined, PARAMS: and
-# name=value dropped, lower case); pinDiff both ways, the extra layout
+# name=value dropped, lower case; with USED, vdd, which only another
+# subckt's device and a comment name, left out); pinDiff both ways, the extra layout
 # pin allowed for a labelled copy only.
-test signoff-lvs-11 {subcktPins reads a subckt's pins by name; pinDiff names a missing and an extra pin, the extra one not for a labelled copy} -body {
+test signoff-lvs-11 {subcktPins reads a subckt's pins by name (with USED, only those a device line names: KLayout purges the rest on both sides); pinDiff names a missing and an extra pin, the extra one not for a labelled copy} -body {
     set f [file join $::so pins.cir]
-    fileutil::writeFile $f ".subckt other a b\n.ends\n.SUBCKT Top VDD inp\n+ OUT vss PARAMS: w=1\nM1 a b c d n\n.ends\n.subckt plain x y=2\n.ends\n"
-    list [prawn::signoff::subcktPins $f top] [prawn::signoff::subcktPins $f plain] [prawn::signoff::subcktPins $f none] \
+    fileutil::writeFile $f ".subckt other a b\nM0 vdd a b b n\n.ends\n.SUBCKT Top VDD inp\n+ OUT vss PARAMS: w=1\n* vdd in a comment\nM1 out inp vss vss n w=1u\n.ends\n.subckt plain x y=2\n.ends\n"
+    list [prawn::signoff::subcktPins $f top] [prawn::signoff::subcktPins $f top 1] [prawn::signoff::subcktPins $f plain] [prawn::signoff::subcktPins $f none] \
         [lmap p [prawn::signoff::pinDiff {vdd out vss tail} {vdd inp out vss}] {list [prawn::signoff::pinName $p] [dict get $p status]}] \
         [lmap p [prawn::signoff::pinDiff {vdd out vss tail} {vdd inp out vss} 1] {prawn::signoff::pinName $p}] \
         [prawn::signoff::pinDiff {a b} {b a}]
-} -result {{vdd inp out vss} x {} {{inp {a schematic pin the layout lacks (extracted subckt)}} {tail {a pin the schematic has not (extracted subckt)}}} inp {}}
+} -result {{vdd inp out vss} {inp out vss} x {} {{inp {a schematic pin the layout lacks (extracted subckt)}} {tail {a pin the schematic has not (extracted subckt)}}} inp {}}
 
 test signoff-lvs-5 {planted faults: no lvsdb (a top cell the GDS lacks), an unreadable lvsdb, a schematic of X instances: each a failure with its reason} -body {
     set a [prawn::signoff::lvs [layout] [soCdl] nosuch [file join $::so clean lvsbad]]
@@ -345,11 +346,11 @@ test signoff-antenna-1 {antenna ratios by the kit's formula on two gates joined 
 # (1 x 1.6 um, abutting the old at x = 1 um: 1.6 um2 more) changes G1's
 # ratio by hand to (2 + 1.6)/1 + 4 + 14.667 = 22.267.
 test signoff-antenna-2 {planted fault: a contact from G1's source diffusion to its Metal1 puts a diode on the net: limit Ant_e, not bare; a missing cell is one line} -body {
-    set gds [antStack antdiode {"add 6/0 0.3 0.3 0.7 0.7" "add 8/0 0 0.2 1 1.8"}]
-    set a [prawn::signoff::antenna $gds antstack [file join $::so antdiode run] 0]
+    set agds [antStack antdiode {"add 6/0 0.3 0.3 0.7 0.7" "add 8/0 0 0.2 1 1.8"}]
+    set a [prawn::signoff::antenna $agds antstack [file join $::so antdiode run] 0]
     list [lmap g [dict get $a gates] {lindex $g 2}] [lmap g [dict get $a gates] {lindex $g 4}] [dict get $a pins join limit] \
         [prawn::signoff::bareAntennas $a] [dict get $a problems] \
-        [string match "no cell nosuch in *antstack.gds" [lindex [dict get [prawn::signoff::antenna $gds nosuch [file join $::so antdiode none]] problems] 0]]
+        [string match "no cell nosuch in *antstack.gds" [lindex [dict get [prawn::signoff::antenna $agds nosuch [file join $::so antdiode none]] problems] 0]]
 } -result {{22.27 19.17} {1 1} 20000 {} {} 1}
 
 # The antenna diode (the comparators' dantenna): the layout primitive's

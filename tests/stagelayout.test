@@ -182,7 +182,7 @@ test stagelayout-antenna-1 {planted: the comparators' antenna diodes deleted fro
 test stagelayout-antratio-1 {case c-antratio: the README's antenna ratios of the stage's bare pins (p1e, p1eb, p2, p1 and the rest) are the sign-off's by the kit's formula within 1 %, none left out, and the sign-off report lists them} -body {
     set a [dict get $res antenna]
     set bare [prawn::signoff::bareAntennas $a]
-    set readme [fileutil::cat [file join $::prawnroot README.md]]
+    set readme [regsub -all {\s+} [fileutil::cat [file join $::prawnroot README.md]] " "]
     if {![regexp {no diode: their ratios by the kit's formula are ((?:`[a-z0-9]+` [0-9.]+,? ?)+) here} $readme -> said]} {
         error "README: no sentence of the bare pins' antenna ratios"
     }

@@ -298,7 +298,8 @@ proc prawn::signoff::paramDiff {lp sp} {
 #             KLayout pairs with no layout pin is a mismatch, though
 #             KLayout calls it Match) and from the netlists (pinDiff of
 #             the layout's extracted subckt against the CDL's)
-#   layoutpins, schematicpins  the two subckts' pins, lower case
+#   layoutpins, schematicpins  the two subckts' pins, lower case (the
+#             schematic's that reach a device: subcktPins)
 #   devices   mismatched devices {layout {NAME CLASS PARAMS} schematic
 #             {NAME CLASS PARAMS} status S diff "W 4u vs 8u"} ...
 #   counts    devices of the extracted netlist by model {MODEL N ...}
@@ -333,7 +334,7 @@ proc prawn::signoff::lvs {gds cdl top dir args} {
     # a pin the cross-reference named already is listed once
     set listed [lmap p [dict get $res pins] {string tolower [pinName $p]}]
     dict set res layoutpins [subcktPins $xcir $top]
-    dict set res schematicpins [subcktPins $cdl $top]
+    dict set res schematicpins [subcktPins $cdl $top 1]
     foreach p [pinDiff [dict get $res layoutpins] [dict get $res schematicpins] [dict get $o -extrapins]] {
         if {[pinName $p] in $listed} continue
         dict lappend res pins $p
@@ -343,21 +344,35 @@ proc prawn::signoff::lvs {gds cdl top dir args} {
 }
 
 # The pins of subckt TOP in a SPICE or CDL netlist (continuation lines
-# joined), lower case; {} when the netlist has no such subckt.
-proc prawn::signoff::subcktPins {file top} {
+# joined), lower case; {} when the netlist has no such subckt. USED 1:
+# only the pins that an element line of the subckt names (KLayout purges
+# a net that reaches no device, on both sides: the capacitor array's vss,
+# which only its unextracted dummies reach, is a pin of neither netlist).
+proc prawn::signoff::subcktPins {file top {used 0}} {
     set text [regsub -all {\n\+} [prawn::util::slurp $file] " "]
+    set pins {}; set inside 0; set seen {}
     foreach line [split $text \n] {
         set w [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $w 0] .subckt] && [string equal -nocase [lindex $w 1] $top]} {
+        set first [string tolower [lindex $w 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $w 1] $top]
+            if {!$inside} continue
             set pins {}
             foreach p [lrange $w 2 end] {
                 if {[string match -nocase params:* $p] || [string first = $p] >= 0} break
                 lappend pins [string tolower $p]
             }
-            return $pins
+            continue
+        }
+        if {!$inside} continue
+        if {$first eq ".ends"} break
+        if {$first eq "" || [string index $first 0] in {* .}} continue
+        foreach t [lrange $w 1 end] {
+            if {[string first = $t] < 0} { dict set seen [string tolower $t] 1 }
         }
     }
-    return {}
+    if {!$used} { return $pins }
+    lmap p $pins {expr {[dict exists $seen $p] ? $p : [continue]}}
 }
 
 # The name of a pin pair: the schematic's, else the layout's.

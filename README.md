@@ -159,9 +159,23 @@ design` does (`build/design/<target>/opamp.sp`, `mdac.sp`, `stage.sp`),
 prints one table of every row of op-amp and stage (see "Results of the
 whole check") with the extracted op-amp's lines, then schematic and
 extracted side by side, and exits 1 if a row fails that `spec/unmet.md`
-does not name. `make stage FORM=full` runs the full corner set. On this
-machine (8 cores) `make stage` takes about 10 minutes: the sign-off
-3 min (one core), the check 6 min.
+does not name. `make stage FORM=full` runs the full corner set.
+
+Each step adds its wall time and its tools' CPU time to a run record
+(`prawn times`, `lib/prawn/timing.tcl`: the Makefile opens it with the
+date, commit, cores and load, and every `bin/prawn` command run while
+`PRAWN_TIMES` names it adds a line), and the last step writes
+`build/make_stage_time.md`; `reports/make_stage_time.md` is the copy of a
+run on a clean clone that the figures below are held to
+(`readme-time-2`). @@MAKESTAGE@@ Every run time this README states stands
+in a span marked as measured that names its date and a commit of this
+repository (`readme-time-1`; an unmarked one, a span without its date, or
+a commit not in the history is named by `readme-time-3`'s plants): a
+figure of another day's run is that run's, not a promise for this one.
+<!-- measured -->Before issue 30 this paragraph said "about 10 minutes: the sign-off 3
+min (one core), the check 6 min", which no run had given; the issue's
+run on a clean clone at commit e76ab22 (2026-12-17, 8 idle cores) took 16.2
+min, its sign-off 9.6.<!-- /measured -->
 
 ## Where things are
 
@@ -728,15 +742,17 @@ Layout: 120.8 × 334.6 µm (the ncas row wider since xb1c copies an input device
 
 ### Sign-off (`prawn signoff TARGET`, in `make stage` and in CI)
 
-| step | tool | verdict from | time (CPU, this machine) |
-|---|---|---|---|
-| generation, rppd repair, shield markers | Magic, KLayout Python | the GDS and the layout's map | 7 s |
-| kit DRC, full deck (main and maximal rules, and the antenna rules, `--antenna`), `--no_density` only | `run_drc.py` | the `.lyrdb`: zero markers, and every rule group checked (below) | 27 s |
-| Magic `drc(full)` on the flattened GDS, second opinion | Magic | every rule where it disagrees with the kit deck needs a stated reason | 18 s |
-| kit LVS against the CDL of the `opamp` the benches simulate | `run_lvs.py` | the `.lvsdb` cross-reference: every circuit, net, pin and device matched, every net or pin that the layout names (a label) paired with the schematic's of the same name, and every schematic pin paired with a layout pin; then the layout's extracted subckt's pins against the CDL's, by name both ways (the exit code and the summary are not read) | 5 s |
-| guard rings: each a closed loop around its group, tied by contacts | `ringcheck.py` (KLayout Python) | | < 1 s |
-| supply shield: every piece present, on vss, where stated | `shieldcheck.py` | | < 1 s |
-| extraction (below) | klayout-pex | | 120–130 s |
+| step | tool | verdict from |
+|---|---|---|
+| generation, rppd repair, shield markers | Magic, KLayout Python | the GDS and the layout's map |
+| kit DRC, full deck (main and maximal rules, and the antenna rules, `--antenna`), `--no_density` only | `run_drc.py` | the `.lyrdb`: zero markers, and every rule group checked (below) |
+| Magic `drc(full)` on the flattened GDS, second opinion | Magic | every rule where it disagrees with the kit deck needs a stated reason |
+| kit LVS against the CDL of the `opamp` the benches simulate | `run_lvs.py` | the `.lvsdb` cross-reference: every circuit, net, pin and device matched, every net or pin that the layout names (a label) paired with the schematic's of the same name, and every schematic pin paired with a layout pin; then the layout's extracted subckt's pins against the CDL's, by name both ways (the exit code and the summary are not read) |
+| guard rings: each a closed loop around its group, tied by contacts | `ringcheck.py` (KLayout Python) | |
+| supply shield: every piece present, on vss, where stated | `shieldcheck.py` | |
+| extraction (below) | klayout-pex | |
+
+@@OPAMPTIMES@@
 
 The kit DRC runs single-threaded: the maximal deck crashed in
 multi-threaded runs here. It runs the kit's antenna rules too (Ant.a–f
@@ -788,8 +804,7 @@ extracted pins on its own, the op-amp's did not: a layout without
 digits (`prawn::signoff::microns`), as the netlist the benches simulate
 gives it: the kit compares MOS W and L without a tolerance of its own
 (measured: 80.0001u against the drawn 80u is a mismatch, 80.00001u is
-taken for equal). The whole sign-off takes 165–200 s wall on one
-core, about 120 s of it the extraction. The report goes to
+taken for equal). The report goes to
 `build/signoff/<target>/opamp_signoff.md`; `-commit 1` also writes
 `reports/opamp_signoff.md` (committed).
 
@@ -855,6 +870,7 @@ extraction at every corner of the short form (`make stage`, the suite's
 | `fault-5` | the input pair's p+ ring cut open | the ring check, naming the ring and its devices |
 | `fault-6`, `-7`, `-8` | gate shield tracks removed; the inp route's plate floating; a clock line run below the clock wall | the shield check |
 | `fault-14` (case `c-lvsplant`) | in a copy of `opamp.sp` (the netlist the benches simulate, its CDL written again), the input device x1a 10 nm wider, 0.1 nm wider, 1 nm longer (one run each) | kit LVS alone, naming x1a with both sizes; the layout is not touched, so DRC and the specification cannot see it |
+| `lvsnopin-1` (case `c-lvsnopin`, runs 1–4) | one top-level pin text deleted, the metal left: `inp` (30/25), `vcmi`, `ibias`, `outp` (67/25), one run each | kit LVS, naming that pin alone ("a schematic pin the layout lacks"; the layout's subckt has 14 of 15 pins), and the sign-off's failures naming it |
 | `check-extracted-2` (`tests/check.test`) | 1 pF on each stage-1 output in a copy of the extracted op-amp | the extracted phase margin alone; the schematic passes |
 
 
@@ -896,17 +912,19 @@ is still to be laid out (`spec/unmet.md`).
   TopMetal1 at the top, bsp, bfp, bsn, bfn on Metal2 at the bottom, vss on
   the mesh.
 
-<!-- measured -->
-Sign-off (committed design, 2026-12-16 at commit 39e4b12, one core):
+Sign-off (committed design):
 
-| step | verdict | time |
-|---|---|---|
-| kit DRC, main and maximal decks and the antenna rules, `--no_density` | 0 markers (`.lyrdb`), every rule group checked | 10–18 s |
-| Magic `drc(full)`, flattened | MIM.e only, 4 per unit (144): the op-amp's known reason (the outline of every `cap_cmim` read back from GDS); nothing else | 1 s |
-| kit LVS against the reference (each capacitor as `w=10.15u l=10.15u m=4`) | match (`.lvsdb`), 4 `cap_cmim` extracted | 4–6 s |
-| dummy ring (`capring.py`: every ring position holds a dummy of the active units' size on vss, the active block full, no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock, PolyRes) | 20 of 20 | < 1 s |
-| shield (`shieldcheck.py`, 26 markers: 10 TopMetal1 pieces over the mesh, 16 Metal3 lines under it) | pass | < 1 s |
-<!-- /measured -->
+| step | verdict |
+|---|---|
+| kit DRC, main and maximal decks and the antenna rules, `--no_density` | 0 markers (`.lyrdb`), every rule group checked |
+| Magic `drc(full)`, flattened | MIM.e only, 4 per unit (144): the op-amp's known reason (the outline of every `cap_cmim` read back from GDS); nothing else |
+| kit LVS against the reference (each capacitor as `w=10.15u l=10.15u m=4`) | match (`.lvsdb`), 4 `cap_cmim` extracted |
+| dummy ring (`capring.py`: every ring position holds a dummy of the active units' size on vss, the active block full, no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock, PolyRes) | 20 of 20 |
+| shield (`shieldcheck.py`, 26 markers: 10 TopMetal1 pieces over the mesh, 16 Metal3 lines under it) | pass |
+
+<!-- measured -->Times on one core (2026-12-16 at commit 39e4b12): kit DRC 10–18 s,
+Magic 1 s, LVS 4–6 s, the dummy-ring and shield checks under 1 s
+each.<!-- /measured -->
 
 The kit's LVS drops a `cap_cmim` whose two plates are on one net (measured,
 with and without `--no_simplify`: the dummies leave gaps in the extracted
@@ -1080,37 +1098,62 @@ sits reverse-biased at every level a threshold takes (vcm ± Vref/8).
   (0.0281), the extracted in-stage offset σ 12.44 mV (12.5), output
   common mode 18.7 mV (18.67), SNDR 76.56 dB (76.65), spur −105.3 dBFS
   (−105.5).
-- Not shown: the stage's other gate-only pins, the clocks, carry no
-  diode: their ratios in the stage are below Ant.b's limit (`p1e` 167,
-  `p1eb` 143, `p2` 111, `p1` 95 here; `p1e` 159 at 10 MS/s), and their
-  drivers' diffusion protects them in a chip, but a larger target's
-  taller stage could bring `p1e` over 200: the sign-off's DRC, which
-  runs the antenna rules, would then fail it (it does not add a diode by
-  itself). A target with `noise_split` 0.15 (Cs = Cf = 916 fF, the stage
-  563.5 × 1057.8 µm; `prawn signoff -extract 0`, 2026-12-17): PASS, 0
-  antenna markers. `stagelayout-antenna-1` runs the antenna rules alone
-  on the signed-off stage and on a copy without the diodes (8 + 8
-  markers); `stagelayout-drc-1` holds the sign-off's full deck, antenna
-  rules with it, to 0 markers.
+- The antenna ratio of each pin, by the kit's own formula (issue 29):
+  the kit's deck reports a gate only when it crosses the limit, so the
+  sign-off also computes every pin's ratio (`lib/prawn/antenna.py`, run by
+  `prawn::signoff::antenna`; the formula of `antenna.drc`: for each gate,
+  the sum over Metal1 … TopMetal2 of that metal's area on the gate's net,
+  the net built with the layers up to that metal only, over the gate area
+  on that net; a pin's ratio the largest over its gates) and the stage's
+  report lists the pins whose gates have no diode with their ratios and
+  the limit (Ant.b, 200). The stage's other gate-only pins (the clocks and
+  the comparators' inputs) carry no diode: their ratios by the kit's
+  formula are `p1e` 167.3, `p1eb` 166.4, `p2` 111.0, `p1` 94.9, `pc` 78.7,
+  `p2b` 45.9, `p1b` 45.3, `cin` 36.9, `cip` 36.6 here (the sign-off's
+  `antenna.py` on the committed design; `stagelayout-antratio-1` holds this
+  sentence to it within 1 %, every such pin named). On a 10 MS/s copy of
+  the target (`fs` 10e6, `prawn signoff -extract 0`, 2026-12-17, layout
+  code of commit 0548eaa) the larger switches give `p1e` 159.3, `p1eb`
+  158.3, `p2` 146.1, `p1` 130.6. Until issue 29 this README gave `p1eb` as
+  143, a figure no tool of the project computed (the case's two
+  computations give 166.4). `antenna.py` is held to the kit's own deck
+  (`stagelayout-antratio-2`: a copy of the kit's DRC folder with Ant_b
+  lowered to 30 flags 78 gates without a diode on the committed stage,
+  each with the ratio it computed; `antenna.py` lists the same gates with
+  the same ratios within 0.1 %) and to a cell computed by hand
+  (`signoff-antenna-1`: two gates joined on Metal3 only, 20.667 and 19.167,
+  where one net over all layers would give both 19.667; `-2`: a contacted
+  source diffusion puts a diode on the net, limit Ant.e).
+- Not shown: the clocks' drivers' diffusion protects them in a chip, but
+  a larger target's taller stage could bring `p1e` over 200: the
+  sign-off's DRC, which runs the antenna rules, would then fail it (it
+  does not add a diode by itself), and so would the stage's sign-off on
+  the ratio it computes. A target with `noise_split` 0.15 (Cs = Cf = 916
+  fF, the stage 563.5 × 1057.8 µm; `prawn signoff -extract 0`,
+  2026-12-17): PASS, 0 antenna markers. `stagelayout-antenna-1` runs the
+  antenna rules alone on a copy of the signed-off stage without the
+  diodes (8 + 8 markers); `stagelayout-drc-1` holds the sign-off's full
+  deck, antenna rules with it, to 0 markers.
 
 ### Sign-off of the whole stage
 
-| check | verdict from | result (committed design) | time (CPU) |
-|---|---|---|---|
-| generation (Magic; the op-amp's rppd repaired; cells' pins to metal; markers) | | done | 10 s |
-| kit DRC, full deck (main and maximal, and the antenna rules), `--no_density` | the `.lyrdb`; every rule group checked | 0 markers | 25 s |
-| Magic `drc(full)`, flattened | disagreements need a stated reason | MIM.e only, 4 per MIM unit (368 = 4 × 92): the op-amp's known reason | 29 s |
-| kit LVS against the CDL of `stage.sp` with `mdac.sp`, `opamp.sp` | the `.lvsdb`, every named net and pin paired with the schematic's of the same name (a pin KLayout pairs under another name is a mismatch); the extracted subckt's pins against the schematic's by name; rppd counted | match, 26 pins, 2 rppd, the 4 antenna diodes as 2 of m = 2 | 5 s |
-| ring check on the whole stage (`ringcheck.py`) | every ring closed, contacted, Metal1 closed, well; every MOS in one; an n ring around NMOS is a band | 35 rings; the sub-ADC in a p+ and an n-well band ring of its own | < 1 s |
-| shield check (`shieldcheck.py`) | the op-amp's 15 and the array's 26 shields carried in (a "between" read inside its block), the spines' strips, every side-bus line's and channel track's vss neighbour | 122 pieces | < 1 s |
-| the array's dummy ring (`capring.py` with the array's box) | | 20 of 20; no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock or PolyRes anywhere in the stage | < 1 s |
-| each generated cell alone (`cellSignoff`: sw, topsw, cmph, cmpl, logic, decap; the op-amp and the array have sign-offs of their own) | kit DRC full deck, kit LVS against the cell's part of the netlist, ring check | 0 markers, match, every cell | about 3 min |
-| the comparators' balance (`balanceCheck`: each comparator cell drawn and extracted alone by klayout-pex; its nodes found by their devices) | integration nodes xa/xb within 2 %, latch nodes oa/ob within 4 %, the tail's coupling to xa and xb differing by at most 2 mV of kick (0.5 V tail swing over the node's capacitance); the reasons beside `prawn::stagelayout::balance` | xa/xb 0.02 %, oa/ob 2.5 %, kick 0.9 mV in both | 30 s |
-| extraction: the probed op-amp nets (`x1.xoa.vbp` ...) and the stage's inner nets labelled on a copy, its LVS again, klayout-pex 2.5D CC with the MIM kept as `cap_cmim` | | `build/extracted/<target>/stage.sp` (the op-amp's extraction in `opamp.sp` of the same folder) | 210 s |
+| check | verdict from | result (committed design) |
+|---|---|---|
+| generation (Magic; the op-amp's rppd repaired; cells' pins to metal; markers) | | done |
+| kit DRC, full deck (main and maximal, and the antenna rules), `--no_density` | the `.lyrdb`; every rule group checked | 0 markers |
+| Magic `drc(full)`, flattened | disagreements need a stated reason | MIM.e only, 4 per MIM unit (368 = 4 × 92): the op-amp's known reason |
+| kit LVS against the CDL of `stage.sp` with `mdac.sp`, `opamp.sp` | the `.lvsdb`, every named net and pin paired with the schematic's of the same name (a pin KLayout pairs under another name is a mismatch) and every schematic pin with a layout pin (one KLayout pairs with none is a mismatch); the extracted subckt's pins against the schematic's by name, both ways; rppd counted | match, 26 pins, 2 rppd, the 4 antenna diodes as 2 of m = 2 |
+| antenna ratio of every pin (`antenna.py`, the kit's Ant.b/Ant.e formula) | each below its limit: Ant.b (200) without a diode on the net, Ant.e with one | the pins without a diode listed with their ratios (above, "Antenna diodes"): `p1e` 167.3 the largest |
+| ring check on the whole stage (`ringcheck.py`) | every ring closed, contacted, Metal1 closed, well; every MOS in one; an n ring around NMOS is a band | 35 rings; the sub-ADC in a p+ and an n-well band ring of its own |
+| shield check (`shieldcheck.py`) | the op-amp's 15 and the array's 26 shields carried in (a "between" read inside its block), the spines' strips, every side-bus line's and channel track's vss neighbour | 122 pieces |
+| the array's dummy ring (`capring.py` with the array's box) | | 20 of 20; no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock or PolyRes anywhere in the stage |
+| each generated cell alone (`cellSignoff`: sw, topsw, cmph, cmpl, logic, decap; the op-amp and the array have sign-offs of their own) | kit DRC full deck, kit LVS against the cell's part of the netlist, ring check | 0 markers, match, every cell |
+| the comparators' balance (`balanceCheck`: each comparator cell drawn and extracted alone by klayout-pex; its nodes found by their devices) | integration nodes xa/xb within 2 %, latch nodes oa/ob within 4 %, the tail's coupling to xa and xb differing by at most 2 mV of kick (0.5 V tail swing over the node's capacitance); the reasons beside `prawn::stagelayout::balance` | xa/xb 0.02 %, oa/ob 2.5 %, kick 0.9 mV in both |
+| extraction: the probed op-amp nets (`x1.xoa.vbp` ...) and the stage's inner nets labelled on a copy, its LVS again, klayout-pex 2.5D CC with the MIM kept as `cap_cmim` | | `build/extracted/<target>/stage.sp` (the op-amp's extraction in `opamp.sp` of the same folder) |
 
-The whole `prawn signoff` (op-amp and stage, both extractions, the
-comparators' balance) takes about 9 minutes on one core of this machine
-(552 s on 2026-12-17, the machine shared with a full-form check).
+@@STAGETIMES@@
+
+@@SIGNOFFQUOTE@@
 
 ### What the extraction found, and what changed
 
@@ -1213,6 +1256,9 @@ GDS (`gdsedit.py`, inside the cell that holds the fault: `cell NAME`):
 | `lvspins-2` (case `c-lvspins`) | — | psacomp's threshold ports exchanged in its subckt line (`rn rp`), the CDL written again: both comparators against the other threshold; LVS fails on rthp and rthn |
 | `lvsplant-1` (case `c-lvsplant`) | — | a comparator input device (psacomp's xia) 10 nm wider, then 1 nm longer, in a copy of `stage.sp`: LVS names xch.xia and xcl.xia with both sizes |
 | `lvsplant-2` (case `c-lvsplant`) | — | ports exchanged in a subckt line of the netlists the benches simulate: the op-amp's inputs (`opamp inp inn`: the MDAC's feedback turned positive; LVS names op-amp devices only), a reference gate's enables (`ptg en enb`; LVS names the four gates' eight devices, by hand): LVS fails each time |
+| `lvsnopin-1` (case `c-lvsnopin`, runs 5–6) | — | one top-level pin text deleted (67/25), the metal left: `vcm`, `rthp`, and the clock `p1e`: LVS fails each time naming that pin alone (25 of 26 pins in the layout's subckt) |
+| `antratio-1` (case `c-antratio`) | the README's antenna ratios of the stage's bare pins (p1e, p1eb, p2, p1 and the rest) are the sign-off's (`antenna.py`) within 1 %, none left out; the report lists them | — |
+| `antratio-2` | `antenna.py`'s ratios against the kit's own antenna deck with Ant_b lowered to 30 in a copy of its DRC folder: the same gates, the same ratios within 0.1 % | — |
 
 ## The whole stage (release 0.2, part 2)
 
