@@ -8,8 +8,9 @@
 # the cell that holds it: the capacitor array, the sub-ADC, the switches)
 # and each failing the check it names.
 # Time (this file's own runs; the shared sign-off is the suite's): one kit
-# DRC of the whole stage (about 25 s), two runs of its antenna rules (8 s
-# each), four LVS runs (5 s each), the ring
+# DRC of the whole stage (about 25 s), two runs of its antenna rules (the
+# diodes deleted; Ant_b lowered: about 8 s each), two of antenna.py (5 s
+# each), eleven LVS runs (5 s each), the ring
 # and dummy-ring checks (under 1 s), the two comparator cells drawn and
 # extracted alone as planted (about 30 s), the logic cell signed off alone
 # as planted (about 35 s).
@@ -162,13 +163,20 @@ proc antennaRules {g name} {
 # diode on the net the limit is Ant.e's 20000: no marker. The four
 # diodes deleted: each of the eight gates marked at TopMetal1 and again
 # at TopMetal2 (the cumulative sum carries on): 8 + 8, nothing else.
-test stagelayout-antenna-1 {planted: the comparators' antenna diodes deleted from the signed-off stage (which stagelayout-drc-1 holds to 0 markers), Ant.b at TopMetal1 and TopMetal2 on the eight threshold gates} -body {
+# The signed-off stage with the comparators' four antenna diodes deleted
+# (planted once, read by two tests).
+proc noDiodeGds {} {
+    set g [file join $::dir fault nodiode stage.gds]
+    if {[file exists $g]} { return $g }
     set ops {}
     foreach {cell c} {cmph xch cmpl xcl} {
         lappend ops "cell $cell"
         foreach dn {xda xdb} { lappend ops "delinst [box [dict get [cellMap $cell] passives $c.$dn bbox] 0.01]" }
     }
-    antennaRules [plant nodiode $ops] nodiode
+    plant nodiode $ops
+}
+test stagelayout-antenna-1 {planted: the comparators' antenna diodes deleted from the signed-off stage (which stagelayout-drc-1 holds to 0 markers), Ant.b at TopMetal1 and TopMetal2 on the eight threshold gates} -body {
+    antennaRules [noDiodeGds] nodiode
 } -result {Ant.b_TopMetal1 8 Ant.b_TopMetal2 8}
 
 # Case c-antratio (issue 29): the pins whose gates carry no diode (the
@@ -237,6 +245,17 @@ test stagelayout-antratio-2 {the antenna ratios of antenna.py against the kit's 
     }
     list [expr {[dict size $kitGates] >= 40}] [dict size $kitGates] [dict size $ours] $off
 } -match glob -result {1 * * {}}
+
+# The sign-off's own reading of the same plant (stagelayout-antenna-1's
+# copy without the four diodes): rthp and rthn reach their gates with no
+# diode, so their limit is Ant.b's 200, which the decoupling's 800 um2 of
+# TopMetal1 over 4 um2 of gate already passes (by hand, above): the
+# failures name both pins, and nothing else.
+test stagelayout-antratio-3 {planted: the comparators' antenna diodes deleted: the sign-off's antenna failures name rthp and rthn, over Ant.b's 200, and no other pin} -body {
+    set f [prawn::signoff::antennaFailures [prawn::signoff::antenna [noDiodeGds] stage [file join $dir antenna nodiode-ratio]]]
+    list [llength $f] [lsort [lmap l $f {lindex [regexp -inline {pin (\w+)} $l] 1}]] [llength [lsearch -all -regexp $f {: (2\d\d|[3-9]\d\d)\.\d+ \(limit 200, Ant\.b\)$}]] \
+        [prawn::signoff::antennaFailures [dict get $res antenna]]
+} -result {2 {rthn rthp} 2 {}}
 
 # By hand: Magic's MIM.e on a cap read back from GDS marks its outline,
 # four edges a MIM unit: the array's units (its grid), the decoupling

@@ -36,6 +36,23 @@ test timing-record-2 {a real command adds its step while PRAWN_TIMES names the r
         [expr {[dict get $r cores] >= 1}]
 } -result {1 spec 1 1}
 
+# The tools' CPU of a step is prawn::sim::seconds: every run adds to it,
+# one at a time (prawn::sim::run, as the sign-off runs its tools) or in a
+# batch (runJobs, as the check runs its benches). Planted before this
+# test: only batches added, and a sign-off's 500 CPU s read as 4.
+test timing-cpu-1 {every tool run adds its CPU seconds to prawn::sim::seconds, one run at a time as well as in a batch} -body {
+    array unset prawn::sim::seconds
+    set ops [file join $dir ops.txt]
+    fileutil::writeFile $ops "text 8/25 0 0 x\n"
+    set py [file join $::prawnroot lib prawn gdsedit.py]
+    file mkdir [file join $dir one] [file join $dir two]
+    prawn::sim::run [file join $dir one] $py klayout [list new:c [file join $dir one.gds] $ops]
+    set one [expr {[info exists prawn::sim::seconds(klayout)] ? $prawn::sim::seconds(klayout) : -1}]
+    prawn::sim::runJobs [list [list two [file join $dir two] $py klayout [list new:c [file join $dir two.gds] $ops]]]
+    set two $prawn::sim::seconds(klayout)
+    list [expr {$one > 0}] [expr {$two > $one}]
+} -result {1 1}
+
 test timing-input-1 {bad input: a record without its start, a report that is not one, a missing record, a wrong usage: one line each, no report left} -body {
     set rec [file join $dir rec3.tsv]
     fileutil::writeFile $rec "date\t2026-12-17 10:00\ncommit\tabc1234\n"

@@ -521,6 +521,18 @@ proc prawn::signoff::antenna {gds top dir {threshold ""}} {
     return $res
 }
 
+# The failures of an antenna result, one line each: its problems, and
+# every pin whose ratio reaches its limit.
+proc prawn::signoff::antennaFailures {ant} {
+    set fail [lmap pr [dict get $ant problems] {string cat "antenna ratios: " $pr}]
+    dict for {n p} [dict get $ant pins] {
+        if {[dict get $p ratio] >= [dict get $p limit]} {
+            lappend fail "antenna ratio of pin $n: [dict get $p ratio] (limit [dict get $p limit], [expr {[dict get $p diode] ? "Ant.e" : "Ant.b"}])"
+        }
+    }
+    return $fail
+}
+
 # The pins of an antenna result that reach gates without a diode, largest
 # ratio first: {NAME RATIO ...}.
 proc prawn::signoff::bareAntennas {ant} {

@@ -19,7 +19,8 @@ namespace eval prawn::sim {
     }
     variable pending 0
     variable lastDone {}
-    # wall-clock seconds of the jobs of this process, per tool
+    # CPU seconds of the tool runs of this process, per tool (every run,
+    # one at a time or in a batch: the run record's tools' CPU)
     variable seconds
     array set seconds {}
 }
@@ -136,15 +137,15 @@ proc prawn::sim::jobDone {ch label dir tool t0} {
     unset out($ch)
     set secs [expr {([clock milliseconds]-$t0)/1000.0}]
     set cpu [cpuSeconds $dir $tool]
-    if {![info exists seconds($tool)]} { set seconds($tool) 0.0 }
-    set seconds($tool) [expr {$seconds($tool) + $cpu}]
     set lastDone [list $label $ok $secs $cpu]
     incr pending -1
 }
 
 # CPU seconds (user + system) of the last run of a tool in dir; also added
-# to the file PRAWN_CPULOG names (the suite's time table reads it).
+# to seconds(TOOL) and to the file PRAWN_CPULOG names (the suite's time
+# table reads it). Called once a run.
 proc prawn::sim::cpuSeconds {dir tool} {
+    variable seconds
     set f [file join $dir $tool.time]
     set cpu 0.0
     if {[file exists $f]} {
@@ -152,6 +153,8 @@ proc prawn::sim::cpuSeconds {dir tool} {
         set l [lindex [split [string trim [prawn::util::slurp $f]] \n] end]
         if {[llength $l] == 3 && [string is double -strict [lindex $l 1]]} { set cpu [expr {[lindex $l 1]+[lindex $l 2]}] }
     }
+    if {![info exists seconds($tool)]} { set seconds($tool) 0.0 }
+    set seconds($tool) [expr {$seconds($tool) + $cpu}]
     if {[info exists ::env(PRAWN_CPULOG)]} {
         set ch [open $::env(PRAWN_CPULOG) a]
         puts $ch "$tool $cpu"

@@ -524,10 +524,7 @@ proc prawn::stagelayout::stageSignoff {design dir} {
     if {![dict get $shield pass]} { lappend fail "shield check: [join [dict get $shield problems] {; }]" }
     if {![dict get $cap pass]} { lappend fail "dummy ring: [join [dict get $cap problems] {; }]" }
     if {![dict get $bal pass]} { lappend fail "comparator balance: [join [dict get $bal problems] {; }]" }
-    foreach pr [dict get $ant problems] { lappend fail "antenna ratios: $pr" }
-    dict for {n p} [dict get $ant pins] {
-        if {[dict get $p ratio] >= [dict get $p limit]} { lappend fail "antenna ratio of pin $n: [dict get $p ratio] (limit [dict get $p limit])" }
-    }
+    lappend fail {*}[prawn::signoff::antennaFailures $ant]
     dict for {c r} $cells {
         if {![dict get $r pass]} { lappend fail "cell $c alone: [join [dict get $r failures] {; }]" }
     }

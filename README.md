@@ -182,7 +182,7 @@ min, its sign-off 9.6.<!-- /measured -->
 | path | what |
 |---|---|
 | `bin/prawn` | command-line front end (`prawn help`) |
-| `lib/prawn/` | the Tcl package: `util`, `sim` (the one job runner of every external tool run: ngspice, Magic, KLayout, OpenVAF, xschem, klayout-pex; progress, exit status, logs, CPU seconds), `signoff` (CDL for the kit's LVS, kit DRC and LVS with verdicts from their databases, Magic DRC as second opinion), `layout` (Magic Tcl primitives: devices, rows with dummies, common-centroid pairs, guard rings, rppd that survives to GDS, MIM, routing, pins; the guard-ring check), `blockgen` (table-driven blocks in Magic: MOS groups in rings on an axis, mirrored passives, a shielded Metal5 bus, pins; the op-amp and the stage's cells), `opamplayout` (the op-amp's sign-off run and report), `stagelayout` (the MDAC capacitor array's units, LVS reference and sign-off, `capring.py` its dummy-ring check; the whole stage's partition into cells, sign-off, LEF and extraction), `extract` (klayout-pex extraction into a design folder the benches run), `meas` (measurement arithmetic: the coherent FFT), `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table, `spec/unmet.md`, the release rule), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches), `check` (the checker), `spice` (netlists read as data, flattened and compared as graphs), `views` (xschem symbols and schematics), `model` (the stage model's parameters and agreement bench), `datasheet` (the datasheet: tables from one check and one sign-off, plots, read back against check.json) |
+| `lib/prawn/` | the Tcl package: `util`, `sim` (the one job runner of every external tool run: ngspice, Magic, KLayout, OpenVAF, xschem, klayout-pex; progress, exit status, logs, CPU seconds), `signoff` (CDL for the kit's LVS, kit DRC and LVS with verdicts from their databases, Magic DRC as second opinion, each pin's antenna ratio by the kit's formula with `antenna.py`), `layout` (Magic Tcl primitives: devices, rows with dummies, common-centroid pairs, guard rings, rppd that survives to GDS, MIM, routing, pins; the guard-ring check), `blockgen` (table-driven blocks in Magic: MOS groups in rings on an axis, mirrored passives, a shielded Metal5 bus, pins; the op-amp and the stage's cells), `opamplayout` (the op-amp's sign-off run and report), `stagelayout` (the MDAC capacitor array's units, LVS reference and sign-off, `capring.py` its dummy-ring check; the whole stage's partition into cells, sign-off, LEF and extraction), `extract` (klayout-pex extraction into a design folder the benches run), `meas` (measurement arithmetic: the coherent FFT), `eqn` (paper's equations), `tables` (characterization and lookup), `size` (first-stage sizing), `spec` (specification table, `spec/unmet.md`, the release rule), `netlist` (op-amp device sizes, sized netlist), `bench` (corner set, op-amp benches), `stage` (switch and comparator sizing, stage netlist, clock phases, stage benches), `check` (the checker), `spice` (netlists read as data, flattened and compared as graphs), `views` (xschem symbols and schematics), `model` (the stage model's parameters and agreement bench), `datasheet` (the datasheet: tables from one check and one sign-off, plots, read back against check.json), `timing` (the main job's run record, `prawn times`) |
 | `blocks/char/char.sp.in` | the ngspice control script template for the device sweeps |
 | `blocks/opamp/` | the op-amp topology (`opamp.sp.in`, hand-written SPICE), the bench circuits (`loop.cir.in`, `flip.cir.in`) and their ngspice control scripts (`ac`, `settle`, `flip`, `cmfb`, `tian` `.ctl.in`) |
 | `blocks/stage/` | the stage topology (`stage.sp.in`: MDAC, bootstraps, comparators, logic), the stage bench circuit (`stage.cir.in`), the comparator offset bench (`compoff.cir.in`), the switch characterization deck (`ron.sp.in`), the behavioural model (`stage_model.va`) and the stage's xschem symbol (`stage.sym`; the op-amp's is `blocks/opamp/opamp.sym`) |
@@ -190,7 +190,7 @@ min, its sign-off 9.6.<!-- /measured -->
 | `blocks/stage/caparray.tcl` | the MDAC capacitors' common-centroid MIM array generator (pattern, floor plan and shield in its header); `lib/prawn/stagelayout.tcl` signs it off |
 | `blocks/stage/layout.tcl` | the whole stage's Magic generator: the cells' tables (switches, top-plate switches, sub-ADC), the decoupling cell, the floor plan, channels, side bus, top plates, guard rings, pins, LEF |
 | `blocks/stage/stage.lef` | the stage's LEF (committed by `prawn signoff -commit 1`) |
-| `reports/` | short committed reports (the full-form check, the short check of op-amp and stage, the op-amp's sign-off `opamp_signoff.md`, the whole stage's `stage_signoff.md`) |
+| `reports/` | short committed reports (the full-form check, the short check of op-amp and stage, the op-amp's sign-off `opamp_signoff.md`, the whole stage's `stage_signoff.md`, the main job's run record `make_stage_time.md`) |
 | `tables/` | committed device tables, one per device, corner and temperature |
 | `targets/adc10b20m.tcl` | the default target: 10 bit, 20 MS/s, 1.5 bit/stage, 1 Vpp diff, 1.2 V |
 | `spec/stage1.spec` | the specification table, machine-readable |
@@ -1259,6 +1259,7 @@ GDS (`gdsedit.py`, inside the cell that holds the fault: `cell NAME`):
 | `lvsnopin-1` (case `c-lvsnopin`, runs 5–6) | — | one top-level pin text deleted (67/25), the metal left: `vcm`, `rthp`, and the clock `p1e`: LVS fails each time naming that pin alone (25 of 26 pins in the layout's subckt) |
 | `antratio-1` (case `c-antratio`) | the README's antenna ratios of the stage's bare pins (p1e, p1eb, p2, p1 and the rest) are the sign-off's (`antenna.py`) within 1 %, none left out; the report lists them | — |
 | `antratio-2` | `antenna.py`'s ratios against the kit's own antenna deck with Ant_b lowered to 30 in a copy of its DRC folder: the same gates, the same ratios within 0.1 % | — |
+| `antratio-3` | — | the comparators' four antenna diodes deleted: the sign-off's antenna failures (`prawn::signoff::antennaFailures`) name rthp and rthn, over Ant.b's 200, and no other pin |
 
 ## The whole stage (release 0.2, part 2)
 
