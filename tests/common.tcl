@@ -139,3 +139,17 @@ proc swapPorts {name a b text} {
 proc flatDevices {dir files top} {
     prawn::spice::flatten [prawn::spice::parse [lmap f $files {fileutil::cat [file join $dir $f]}]] $top
 }
+
+# The rows of case c-lvsnopin's table (tests/fixtures/c-lvsnopin) for
+# cell CELL: {LAYER PIN ...}, the layer/datatype and the text the run
+# deletes.
+proc noPinRuns {cell} {
+    set out {}
+    foreach line [split [fileutil::cat [file join $::prawnroot tests fixtures c-lvsnopin expected.md]] \n] {
+        if {[regexp {^\| \d+ \| (\S+) \| `([^`]+)` \((\d+/\d+)\) \|} $line -> c pin layer] && $c eq $cell} {
+            lappend out $layer $pin
+        }
+    }
+    if {![llength $out]} { error "case c-lvsnopin has no run on $cell" }
+    return $out
+}

@@ -781,7 +781,7 @@ test readme-time-3 {planted faults: the issue's sentence ("about 10 minutes: the
     set flat [readme::flat $readmeText]
     regexp -indices {<!-- measured -->On this machine, `make stage` took.*?<!-- /measured -->} $flat q
     set old [string replace $flat {*}$q "On this machine (8 cores) `make stage` takes about 10 minutes: the sign-off 3 min (one core), the check 6 min."]
-    set r [list [lmap p [readme::timeCheck $old] {regexp -inline {'[^']*' is a run time} $p}] \
+    set r [list [lmap p [readme::timeCheck $old] {lindex [regexp -inline {'[^']*' is a run time} $p] 0}] \
         [llength [readme::timeQuoteCheck $old $rec]]]
     set total [dict get $rec total]
     lappend r [readme::timeQuoteCheck [string map [list "($total s) at commit" "([expr {$total+60}] s) at commit"] $flat] $rec]

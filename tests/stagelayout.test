@@ -187,7 +187,7 @@ test stagelayout-antenna-1 {planted: the comparators' antenna diodes deleted fro
 # ratio in one sentence ("`p1e` 167, ... here"): each figure within 1 %
 # of the sign-off's, no bare pin left out, and the report's row lists
 # them.
-test stagelayout-antratio-1 {case c-antratio: the README's antenna ratios of the stage's bare pins (p1e, p1eb, p2, p1 and the rest) are the sign-off's by the kit's formula within 1 %, none left out, and the sign-off report lists them} -body {
+test stagelayout-antratio-1 {case c-antratio: the README's antenna ratios of the stage's bare pins (p1e, p1eb, p2, p1 and the rest) are the sign-off's by the kit's formula within 1 %, none left out; the case's four within 1 % too; the sign-off report lists them} -body {
     set a [dict get $res antenna]
     set bare [prawn::signoff::bareAntennas $a]
     set readme [regsub -all {\s+} [fileutil::cat [file join $::prawnroot README.md]] " "]
@@ -202,9 +202,17 @@ test stagelayout-antratio-1 {case c-antratio: the README's antenna ratios of the
     foreach {pin r} $bare {
         if {![regexp "`$pin` " $said]} { lappend out "$pin ($r) not in the README" }
     }
+    # the case's own four ratios (two computations of its own) too
+    set case {}
+    foreach line [split [fileutil::cat [file join $::prawnroot tests fixtures c-antratio expected.md]] \n] {
+        if {[regexp {^\| (p[0-9a-z]+) \| ([0-9.]+) \|$} $line -> pin v]} {
+            set r [dict get $bare $pin]
+            lappend case $pin [expr {abs($v - $r) <= 0.01*$r}]
+        }
+    }
     set rep [fileutil::cat [file join $so stage_signoff.md]]
-    list $out [lrange $bare 0 7] [regexp {antenna ratio of each pin whose gates have no diode[^|]*\| pass, p1e 167} $rep]
-} -match glob -result {{} {p1e 167.* p1eb 166.* p2 111.* p1 94.*} 1}
+    list $out [lrange $bare 0 7] $case [regexp {antenna ratio of each pin whose gates have no diode[^|]*\| pass, p1e 167} $rep]
+} -match glob -result {{} {p1e 167.* p1eb 166.* p2 111.* p1 94.*} {p1e 1 p1eb 1 p2 1 p1 1} 1}
 
 # The ratios against the kit's own deck: a copy of its DRC folder (in
 # the test's build folder) with Ant_b lowered to 30 flags every gate
@@ -444,8 +452,8 @@ test stagelayout-lvspins-2 {planted fault (case c-lvspins, 2): the comparator's 
 # the extracted subckt (25 pins against 26).
 test stagelayout-lvsnopin-1 {planted faults (case c-lvsnopin, runs 5-6, and p1e): one top-level pin text deleted (vcm, rthp, p1e on 67/25): LVS fails each time naming that pin alone; the layout's subckt has 25 of 26 pins} -body {
     set out {}
-    foreach pin {vcm rthp p1e} {
-        set g [plant nopin_$pin [list "untext 67/25 $pin"]]
+    foreach {layer pin} [concat [noPinRuns stage] 67/25 p1e] {
+        set g [plant nopin_$pin [list "untext $layer $pin"]]
         set l [lvsOf nopin_$pin $g $cdl]
         lappend out $pin [dict get $l match] \
             [lmap p [dict get $l pins] {list [string tolower [prawn::signoff::pinName $p]] [dict get $p status]}] \

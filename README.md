@@ -91,7 +91,9 @@ widens the switch four times as well; `unmet-read-1` expected all three
 'stands' words in the list, which now holds only 'fails' rows. The
 slowest files there: `stagelayout.test` 3.3 min, `opamp_layout.test` 3.2
 min, `stage.test` 2.8 min, `worst.test` 2.1 min, `signoff.test` 1.4 min;
-the shared sign-off and short check ran in the background throughout.<!-- /measured -->
+the shared sign-off and short check ran in the background throughout.
+The project's CI passed the landing of commit e76ab22 (issues 19–25,
+2026-12-17) in 1281 s (21.4 min).<!-- /measured -->
 
 <!-- measured -->After issues 19–25 (the antenna rules in every kit DRC run, the rule
 groups' and LVS's planted faults, the corner rule's four mirrored bench
@@ -167,7 +169,7 @@ date, commit, cores and load, and every `bin/prawn` command run while
 `PRAWN_TIMES` names it adds a line), and the last step writes
 `build/make_stage_time.md`; `reports/make_stage_time.md` is the copy of a
 run on a clean clone that the figures below are held to
-(`readme-time-2`). @@MAKESTAGE@@ Every run time this README states stands
+(`readme-time-2`). <!-- measured -->On this machine, `make stage` took 15.9 min (957 s) at commit ca010d3 on 2026-12-17, a clean clone, 8 cores and nothing else running: the sign-off 9.2 min (550 s, one core), the check 6.2 min (372 s) (`reports/make_stage_time.md`; the datasheet 34 s, the reports before the sign-off under a second).<!-- /measured --> Every run time this README states stands
 in a span marked as measured that names its date and a commit of this
 repository (`readme-time-1`; an unmarked one, a span without its date, or
 a commit not in the history is named by `readme-time-3`'s plants): a
@@ -752,7 +754,7 @@ Layout: 120.8 × 334.6 µm (the ncas row wider since xb1c copies an input device
 | supply shield: every piece present, on vss, where stated | `shieldcheck.py` | |
 | extraction (below) | klayout-pex | |
 
-@@OPAMPTIMES@@
+<!-- measured -->Times (`reports/opamp_signoff.md`, the sign-off of the run of `reports/make_stage_time.md`: a clean clone of commit ca010d3, 2026-12-17, one core): generation 5 s, kit DRC 19 s, Magic 13 s, LVS 4 s, the ring and shield checks under a second each, the extraction (klayout-pex) 83 s; the op-amp's whole sign-off 133 s wall.<!-- /measured -->
 
 The kit DRC runs single-threaded: the maximal deck crashed in
 multi-threaded runs here. It runs the kit's antenna rules too (Ant.a–f
@@ -1151,9 +1153,9 @@ sits reverse-biased at every level a threshold takes (vcm ± Vref/8).
 | the comparators' balance (`balanceCheck`: each comparator cell drawn and extracted alone by klayout-pex; its nodes found by their devices) | integration nodes xa/xb within 2 %, latch nodes oa/ob within 4 %, the tail's coupling to xa and xb differing by at most 2 mV of kick (0.5 V tail swing over the node's capacitance); the reasons beside `prawn::stagelayout::balance` | xa/xb 0.02 %, oa/ob 2.5 %, kick 0.9 mV in both |
 | extraction: the probed op-amp nets (`x1.xoa.vbp` ...) and the stage's inner nets labelled on a copy, its LVS again, klayout-pex 2.5D CC with the MIM kept as `cap_cmim` | | `build/extracted/<target>/stage.sp` (the op-amp's extraction in `opamp.sp` of the same folder) |
 
-@@STAGETIMES@@
+<!-- measured -->Times (`reports/stage_signoff.md`, the sign-off of the run of `reports/make_stage_time.md`: a clean clone of commit ca010d3, 2026-12-17, one core): generation 10 s, kit DRC 34 s, Magic 31 s, LVS 5 s; the ring, shield, dummy-ring checks 1.3 s of CPU together; each cell alone 103 s of CPU; the comparators' balance 24 s of CPU; the antenna ratios 3.1 s of CPU; the extraction 199 s; the stage's whole sign-off 417 s wall.<!-- /measured -->
 
-@@SIGNOFFQUOTE@@
+<!-- measured -->The whole `prawn signoff` (op-amp and stage, both extractions, the comparators' balance) took 550 s (9.2 min) at commit ca010d3 on 2026-12-17, on one core (`reports/make_stage_time.md`).<!-- /measured -->
 
 ### What the extraction found, and what changed
 
@@ -1708,9 +1710,9 @@ leaves an earlier datasheet as it was and nothing half-written.
 <!-- measured -->It takes about 80 s on 2 cores (2026-12-16 at commit d5c9ea1, `PRAWN_JOBS=2`): the residue
 bench 75 s wall (89 CPU s), `settle` 28 s, `ac` 2 s beside it, gnuplot
 0.5 s, KLayout 0.4 s.<!-- /measured --> `datasheet/adc10b20m.md` (with its ten pictures,
-490 kB) is committed from `make stage` on a clean clone of commit
-a5ad9fc (2026-12-17: 9 min 12 s on 6 cores, the sign-off, the short
-check with the extracted op-amp, then the datasheet in 41 s).
+490 kB) is committed from the run of `reports/make_stage_time.md`
+(<!-- measured -->a clean clone of commit ca010d3, 2026-12-17: the datasheet step
+34 s<!-- /measured -->).
 
 `tests/datasheet.test` (11 tests; <!-- measured -->73 s on this machine, loaded, 2026-12-17 at commit df5e361<!-- /measured -->)
 reads a short check of a nearly final design kept in

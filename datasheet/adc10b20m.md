@@ -1,8 +1,8 @@
 # Datasheet: adc10b20m, first stage of a pipelined ADC on IHP SG13G2
 
-Written by `prawn datasheet` from one run of the checker: `check.json` of a short-form check (20 nominal corners, Monte Carlo 10 seeds for the op-amp's benches and 10 for the stage's; 510 s), the sign-off of the op-amp and of the whole stage, and the design folder that check measured. Every figure is the one that check measured: `prawn datasheet` reads its tables back and compares them with `check.json` before it writes this file (34 s to write).
+Written by `prawn datasheet` from one run of the checker: `check.json` of a short-form check (20 nominal corners, Monte Carlo 10 seeds for the op-amp's benches and 10 for the stage's; 372 s), the sign-off of the op-amp and of the whole stage, and the design folder that check measured. Every figure is the one that check measured: `prawn datasheet` reads its tables back and compares them with `check.json` before it writes this file (34 s to write).
 
-Check: `build/check/adc10b20m/check.json`; sign-off: `build/signoff/adc10b20m`; written 2026-12-17 18:31 UTC at commit 6afe516.
+Check: `build/check/adc10b20m/check.json`; sign-off: `build/signoff/adc10b20m`; written 2026-12-17 23:21 UTC at commit ca010d3.
 
 ## Target
 

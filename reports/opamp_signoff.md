@@ -2,14 +2,14 @@
 
 Design: `adc10b20m/opamp.sp`; layout `opamp` drawn by `blocks/opamp/layout.tcl` (Magic, the kit's generators).
 
-Run 2026-12-17 18:13 UTC at commit be6f97b; the whole run 134 s wall.
+Run 2026-12-17 23:05 UTC at commit ca010d3; the whole run 133 s wall.
 
 | check | result | wall time, CPU |
 |---|---|---|
-| generation (Magic, rppd repair, shield markers) | done | 5.0 s, 4.9 s |
-| kit DRC, full deck (main + maximal + antenna), no density | pass, 0 markers | 19.3 s, 19.2 s |
-| Magic drc(full), flattened GDS (second opinion) | 40 markers | 12.9 s, 12.8 s |
-| kit LVS against the CDL of opamp.sp | match | 3.9 s, 4.0 s |
+| generation (Magic, rppd repair, shield markers) | done | 4.8 s, 4.7 s |
+| kit DRC, full deck (main + maximal + antenna), no density | pass, 0 markers | 19.4 s, 19.4 s |
+| Magic drc(full), flattened GDS (second opinion) | 40 markers | 12.7 s, 12.7 s |
+| kit LVS against the CDL of opamp.sp (pins by name, both ways) | match, 15 of the schematic's 15 pins | 3.8 s, 3.9 s |
 | rppd in the extracted netlist | 2 (schematic 2) | |
 | guard rings (closed, contacts, Metal1, well) | pass, 9 rings | |
 | supply shield (present, on vss, guarding) | pass, 15 pieces | |
@@ -21,7 +21,7 @@ Extracted devices: 10 cap_cmim, 2 rppd, 36 sg13_lv_nmos, 25 sg13_lv_pmos.
 
 ## Extraction
 
-klayout-pex 0.6.12 2.5D, mode CC (coupling capacitances, nets whole), the MIM kept as cap_cmim (`--blackbox true`), on the layout with its 18 internal nets labelled; design folder `build/extracted/adc10b20m` (its opamp.sp holds the extracted subckt with the schematic's pins, the rest of the design unchanged): 850 MOS fingers merged into 83 devices (33 named as the schematic's), 384 capacitors. kpex 83.7 s (83.8 s CPU), Magic's flat extraction 0.9 s (0.8 s CPU).
+klayout-pex 0.6.12 2.5D, mode CC (coupling capacitances, nets whole), the MIM kept as cap_cmim (`--blackbox true`), on the layout with its 18 internal nets labelled; design folder `build/extracted/adc10b20m` (its opamp.sp holds the extracted subckt with the schematic's pins, the rest of the design unchanged): 850 MOS fingers merged into 83 devices (33 named as the schematic's), 384 capacitors. kpex 83.4 s (83.5 s CPU), Magic's flat extraction 0.9 s (0.8 s CPU).
 
 Cross-check, coupling of cm2 to outn: kpex 2.5D 7.930 fF, Magic 14.124 fF, Magic/kpex 1.78.
 

@@ -1,9 +1,9 @@
 # PRAWN short check of op-amp and stage, target adc10b20m (2026-12-17)
 
-Written by `prawn check targets/adc10b20m.tcl -extracted build/extracted/adc10b20m` (short form, the op-amp's and the stage's rows also on their extraction) at commit 46a044a on 6 cores; 222 figures, 0 failing, 2 unmet (the unmet lines are the reserves spec/unmet.md names).
+Written by `prawn check targets/adc10b20m.tcl -form short -extracted build/extracted/adc10b20m` (short form, the op-amp's and the stage's rows also on their extraction), the check step of the `make stage` run of `reports/make_stage_time.md` at commit ca010d3 on 8 cores; 222 figures, 0 failing, 2 unmet (the unmet lines are the reserves spec/unmet.md names).
 
 ```
-PRAWN check: adc10b20m, short form, 714 s
+PRAWN check: adc10b20m, short form, 372 s
 row           corner                             measured      limit    brief unit       margin  result
 noise         ff/bcs/125C/1.08V                    0.1956      <=0.2      0.2 mV       0.004364  pass
 noise         ff/bcs/125C/1.32V                    0.1974      <=0.2      0.2 mV       0.002645  pass
@@ -334,4 +334,26 @@ settling      tt/typ/27C/1.20V stage    0.003072      0.4969    0.006656      0.
 gain_error    tt/typ/27C/1.20V stage     0.04063     0.05937     0.04625     0.05375      <=0.1 %     pass
 cm_output     tt/typ/27C/1.20V stage       10.96       14.04        11.8        13.2       <=25 mV    pass
 comp_offset   tt/typ/27C/1.20V stage         7.5        12.5         7.5        12.5       <=20 mV    pass
+PRAWN check summary: adc10b20m, short form, 20 corners, Monte Carlo seeds: 10 (ac), 8 (flip), 10 (sgain), 10 (compoff), 4 (spur), 372 s
+
+| row | worst corner | measured | limit | brief | margin | figures passing |
+|---|---|---|---|---|---|---|
+| noise | ff/bcs/125C/1.32V reserve | 0.1974 mV | <=0.19 mV | 0.2 mV | -0.007355 mV | 16 of 17 |
+| dc_gain | ff/bcs/125C/1.08V reserve | 72.36 dB | >=75 dB | 66 dB | -2.639 dB | 16 of 17 |
+| phase_margin | ss/bcs/27C/1.08V reserve | 65.93 deg | >=65 deg | 60 deg | 0.9288 deg | 17 of 17 |
+| gbw | ss/wcs/125C/1.08V reserve | 165.9 MHz | >=165 MHz | 150 MHz | 0.885 MHz | 17 of 17 |
+| settling | sf/wcs/125C/1.32V reserve | 0.05074 LSB | <=0.4 LSB | 0.5 LSB | 0.3493 LSB | 21 of 21 |
+| gain_error | ff/bcs/125C/1.08V reserve | 0.07938 % | <=0.08 % | 0.1 % | 0.000625 % | 16 of 16 |
+| gain_sigma | tt/typ/27C/1.20V/mc10 stage sigma | 0.0291 % | <=0.05 % | - | 0.0209 % | 3 of 3 |
+| psrr_dc | ff/bcs/125C/1.32V extracted | 78.13 dB | >=50 dB | 50 dB | 28.13 dB | 17 of 17 |
+| psrr_10m | tt/typ/125C/1.08V extracted | 64.08 dB | >=30 dB | 30 dB | 34.08 dB | 17 of 17 |
+| current | ff/wcs/125C/1.32V reserve | 568.7 uA | <=570 uA | 600 uA | 1.337 uA | 11 of 11 |
+| comp_offset | tt/typ/27C/1.20V/mc3 stage sigma (2 comparators) extracted | 12.44 mV | <=20 mV | 20 mV | 7.558 mV | 9 of 9 |
+| slew_rate | ss/typ/125C/1.08V extracted | 91.86 V/us | >=70 V/us | - | 21.86 V/us | 10 of 10 |
+| output_swing | ff/typ/125C/1.08V extracted | 1.211 Vpp | >=1 Vpp | - | 0.2111 Vpp | 16 of 16 |
+| cm_output | ff/bcs/125C/1.32V stage extracted | 18.7 mV | <=25 mV | - | 6.303 mV | 18 of 18 |
+| kickback | tt/typ/27C/1.20V extracted | 0.0085 mV | <=0.24 mV | - | 0.2315 mV | 5 of 5 |
+| sndr | ff/wcs/125C/1.08V extracted | 76.56 dB | >=62 dB | - | 14.56 dB | 5 of 5 |
+| spur | fs/bcs/-40C/1.32V extracted | -105.3 dBFS | <=-70 dBFS | - | 35.27 dBFS | 6 of 6 |
+2 failing line(s) listed in spec/unmet.md (UNMET)
 ```

@@ -2,22 +2,23 @@
 
 Design: `adc10b20m/stage.sp` (with mdac.sp, opamp.sp); layout `stage` drawn by `blocks/stage/layout.tcl` (Magic: the op-amp's and the capacitor array's own generators, the blockgen cells sw, topsw, cmph, cmpl, logic, the decoupling cell, the channels and side bus between them).
 
-Run 2026-12-17 18:18 UTC at commit be6f97b; the whole run 443 s wall.
+Run 2026-12-17 23:10 UTC at commit ca010d3; the whole run 417 s wall.
 
 | check | result | wall time, CPU |
 |---|---|---|
-| generation (Magic, rppd repair, cells' pins to metal, markers) | done | 10.6 s, 10.6 s |
-| kit DRC, full deck (main + maximal + antenna), no density | pass, 0 markers | 33.1 s, 33.1 s |
-| Magic drc(full), flattened GDS (second opinion) | 368 markers | 30.7 s, 30.7 s |
-| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | 4.8 s, 5.0 s |
+| generation (Magic, rppd repair, cells' pins to metal, markers) | done | 10.1 s, 10.1 s |
+| kit DRC, full deck (main + maximal + antenna), no density | pass, 0 markers | 33.8 s, 33.8 s |
+| Magic drc(full), flattened GDS (second opinion) | 368 markers | 30.7 s, 30.6 s |
+| kit LVS against the CDL of stage.sp (with mdac.sp, opamp.sp) | match | 4.7 s, 4.9 s |
 | pins of the extracted stage against the schematic's | pass, 26 pins | |
 | rppd in the extracted netlist | 2 (schematic 2) | |
 | guard rings (closed, contacts, Metal1, well; every MOS in one) | pass, 35 rings | |
 | the sub-ADC's own rings between it and the analog core | pass, nband and p | |
 | supply shield (present, on vss, guarding) | pass, 122 pieces | |
 | the array's dummy ring (capring.py in the stage) | pass, positions 20 held 20 | 1.3 s CPU (three checks) |
-| each cell alone (kit DRC full deck, LVS against its part of the netlist, rings): sw, topsw, cmph, cmpl, logic, decap | pass, DRC markers 0/0/0/0/0/0 | 111.6 s CPU |
-| the comparators' balance (each cell extracted alone: twin nodes' capacitance, the tail's kick) | pass, cmph: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV; cmpl: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV | 25.5 s CPU |
+| each cell alone (kit DRC full deck, LVS against its part of the netlist, rings): sw, topsw, cmph, cmpl, logic, decap | pass, DRC markers 0/0/0/0/0/0 | 103.1 s CPU |
+| the comparators' balance (each cell extracted alone: twin nodes' capacitance, the tail's kick) | pass, cmph: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV; cmpl: xa/xb 0.0 %, oa/ob 2.5 %, tail kick 0.89 mV | 24.4 s CPU |
+| antenna ratio of each pin whose gates have no diode (antenna.py, the kit's Ant.b formula; limit 200) | pass, p1e 167.3, p1eb 166.4, p2 111.0, p1 94.9, pc 78.7, p2b 45.9, p1b 45.3, cin 36.9, cip 36.6 | 3.1 s CPU |
 
 Verdict: **PASS**
 
@@ -39,4 +40,4 @@ Where Magic's DRC disagrees with the kit deck:
 
 ## Extraction
 
-klayout-pex 0.6.12 2.5D, mode CC, the MIM kept as cap_cmim, on the layout with the op-amp's 5 probed nets labelled; design folder `build/extracted/adc10b20m` (its stage.sp holds the extracted stage, its opamp.sp the extracted op-amp): 1386 MOS fingers merged into 316 devices, 1331 capacitors; 217 s (217 s CPU).
+klayout-pex 0.6.12 2.5D, mode CC, the MIM kept as cap_cmim, on the layout with the op-amp's 5 probed nets labelled; design folder `build/extracted/adc10b20m` (its stage.sp holds the extracted stage, its opamp.sp the extracted op-amp): 1386 MOS fingers merged into 316 devices, 1331 capacitors; 199 s (199 s CPU).
