@@ -95,22 +95,17 @@ the shared sign-off and short check ran in the background throughout.
 The project's CI passed the landing of commit e76ab22 (issues 19–25,
 2026-12-17) in 1281 s (21.4 min).<!-- /measured -->
 
-<!-- measured -->After issues 19–25 (the antenna rules in every kit DRC run, the rule
-groups' and LVS's planted faults, the corner rule's four mirrored bench
-runs, the picks' tests, `readme.test`): a clean clone at commit b861c0c
-pinned to 2 cores of this machine, its other cores idle (`CI=true
-taskset -c 0,1 bash .ci/run`, 2026-12-17 19:07 UTC): **295 passed, 0
-failed in 50.3 min** (3020 s wall, 5801 CPU seconds in 491 tool runs;
-the shared sign-off and short check 45.3 min in the background, 4348 CPU
-s; an earlier run at c64564e with the other cores busy: 294 passed in
-50.0 min). The CPU total is the project CI's at dcd6071 within 2 %
-(5706 s): on two cores of this machine the suite cannot take less than
-48 min (5801 s over 2), inside the 60 min limit with 10 min to spare and
-over the 25 min this project aims at; on the project's CI that much CPU
-took 23 min 21 s. The shared run is the critical path (sign-off and
-extraction about 12 min, then the short check about 33 min); the slowest
-files beside it: `stagelayout.test` 7.8 min, `opamp_layout.test` 6.8
-min, `stage.test` 5.0 min, `worst.test` 2.5 min, `signoff.test` 2.4 min.<!-- /measured -->
+<!-- measured -->After issues 28–30: a clean clone at commit d98a3f0 pinned to 2
+cores of this machine, its other cores idle (`CI=true taskset -c 0,1
+bash .ci/run`, 2026-12-17 23:24 UTC): **311 passed, 0 failed in 40.5
+min** (2428 s wall, 4656 CPU seconds in 529 tool runs; the shared
+sign-off and short check 35.8 min in the background, 3419 CPU s):
+inside the 60 min limit, over the 25 min this project aims at. The
+shared run is the critical path; the slowest files beside it:
+`stagelayout.test` 6.5 min, `opamp_layout.test` 4.7 min, `stage.test`
+4.7 min, `worst.test` 2.4 min, `check.test` 2.2 min. The same pinned run
+after issues 19–25 (commit b861c0c, 2026-12-17 19:07 UTC): 295 passed in
+50.3 min, 5801 CPU seconds, with the shared run 45.3 min.<!-- /measured -->
 
 <!-- measured -->When the per-cell sign-off came (2026-12-17, commit f83a4d9), it
 cost about 330 CPU s, the whole stage's sign-off about 640 CPU s, its
@@ -793,7 +788,9 @@ reading failing it alone: in the cross-reference a pin pair with no
 layout side is "a schematic pin the layout lacks", and the extracted
 subckt's pins (`prawn::signoff::subcktPins`) are held to the CDL's by name
 (`pinDiff`: a pin missing, or a layout pin the schematic has not, except
-on the extraction's labelled copies); the sign-off's failures, and so its
+on the extraction's labelled copies; a CDL pin that no device line names
+is left out, as KLayout purges such a net on both sides: the capacitor
+array's vss, which only its unextracted dummies reach); the sign-off's failures, and so its
 verdict, name the pin, and the report gives "N of the schematic's N
 pins". Held on the committed design's GDS (case `c-lvsnopin`): the
 op-amp without `inp`, `vcmi`, `ibias` or `outp` (`opamp_layout-lvsnopin-1`)
@@ -802,7 +799,10 @@ each failing LVS naming that pin alone; on the test cell without `INP`,
 each reading alone (`signoff-lvs-10`), and the two procs on hand-made
 subckts (`signoff-lvs-11`). Before this the stage's sign-off compared its
 extracted pins on its own, the op-amp's did not: a layout without
-`ibias` passed. The CDL carries every size to ten significant
+`ibias` passed. Run whole by hand as the case does (a copy of the code
+whose pin routine writes no `ibias` label, `prawn signoff -extract 0`):
+the op-amp's report reads "NO MATCH, 14 of the schematic's 15 pins",
+"pin IBIAS: a schematic pin the layout lacks" and "Verdict: FAIL". The CDL carries every size to ten significant
 digits (`prawn::signoff::microns`), as the netlist the benches simulate
 gives it: the kit compares MOS W and L without a tolerance of its own
 (measured: 80.0001u against the drawn 80u is a mismatch, 80.00001u is
