@@ -583,16 +583,35 @@ proc readme::timeFigures {body} {
     regexp -all -indices -inline {\m\d+(?:\.\d+)?(?:\s)?(?:CPU )?(?:s|min|minutes|seconds|h|hours)(?![[:alnum:]/])} $body
 }
 
-# 1 when REV names a commit of the repository.
-proc readme::isCommit {rev} {
+# 1 when REV names a commit of the repository: one of KNOWN when that is
+# given (a plant's own list), else one git finds. A shallow clone or a
+# tree without git holds no history to look in: every well-formed name
+# is taken then (the check of the names' form still holds), and
+# readme-time-3 holds the lookup itself with a list of its own.
+proc readme::isCommit {rev {known ""}} {
+    if {$known ne ""} {
+        foreach k $known { if {[string match $rev* $k] || [string match $k* $rev]} { return 1 } }
+        return 0
+    }
+    if {[catch {exec git -C $::prawnroot rev-parse --is-shallow-repository} sh] || $sh ne "false"} { return 1 }
     expr {![catch {exec git -C $::prawnroot cat-file -e $rev^{commit} 2>@1}]}
+}
+
+# The commit names of the measured spans of a text (7-40 hex digits with
+# a letter among them).
+proc readme::spanCommits {text} {
+    set out {}
+    foreach sp [regexp -all -inline {<!-- measured -->.*?<!-- /measured -->} [regsub -all {\s+} $text " "]] {
+        foreach w [regexp -all -inline {\m[0-9a-f]{7,40}\M} $sp] { if {[regexp {[a-f]} $w]} { lappend out $w } }
+    }
+    lsort -unique $out
 }
 
 # Problems of a README text's run times: a run time outside a measured
 # span, in a heading, or a measured span without a date or without a
 # commit of this repository (each 7-40 digit hex word it names must be
 # one).
-proc readme::timeCheck {text} {
+proc readme::timeCheck {text {known ""}} {
     set problems {}
     foreach s [sections $text] {
         set name [lindex $s 0 end]
@@ -606,7 +625,7 @@ proc readme::timeCheck {text} {
             if {![regexp {\m20\d\d-\d\d-\d\d\M} $t]} { lappend problems "$name: a 'measured' span names no date: '[string range $t 17 96]...'" }
             if {![llength $revs]} { lappend problems "$name: a 'measured' span names no commit: '[string range $t 17 96]...'" }
             foreach r $revs {
-                if {![isCommit $r]} { lappend problems "$name: a 'measured' span names $r, no commit of this repository" }
+                if {![isCommit $r $known]} { lappend problems "$name: a 'measured' span names $r, no commit of this repository" }
             }
             lappend meas $sp
         }
@@ -791,7 +810,10 @@ test readme-time-3 {planted faults: the issue's sentence ("about 10 minutes: the
     }}}
     lappend r [readme::timeCheck [{*}$add $flat $sec "It took 12 s."]] [readme::timeCheck [{*}$add $flat $sec "It took `12 s`."]]
     lappend r [readme::timeCheck [{*}$add $flat $sec "<!-- measured -->It took 12 s at commit [dict get $rec commit].<!-- /measured -->"]]
-    lappend r [readme::timeCheck [{*}$add $flat $sec "<!-- measured -->It took 12 s at commit abcdef9 on 2026-12-17.<!-- /measured -->"]]
+    # the lookup held with the README's own commit names as the history
+    # (the same in a clone without its history)
+    lappend r [readme::timeCheck [{*}$add $flat $sec "<!-- measured -->It took 12 s at commit abcdef9 on 2026-12-17.<!-- /measured -->"] \
+        [readme::spanCommits $readmeText]]
     lappend r [readme::timeCheck [string map [list "# $sec\n" "# $sec in 5 min\n"] $flat]]
     set r
 } -match glob -result {{{'10 minutes' is a run time} {'3 min' is a run time} {'6 min' is a run time}} 1 {{'*' where the run record gives * (total)}} {{The two commands: '12 s' is a run time outside a measured span*}} {} {{The two commands: a 'measured' span names no date: 'It took 12 s*}} {{The two commands: a 'measured' span names abcdef9, no commit of this repository}} {{heading 'The two commands in 5 min' holds a run time}}}

@@ -167,7 +167,9 @@ run on a clean clone that the figures below are held to
 (`readme-time-2`). <!-- measured -->On this machine, `make stage` took 15.9 min (957 s) at commit ca010d3 on 2026-12-17, a clean clone, 8 cores and nothing else running: the sign-off 9.2 min (550 s, one core), the check 6.2 min (372 s) (`reports/make_stage_time.md`; the datasheet 34 s, the reports before the sign-off under a second).<!-- /measured --> Every run time this README states stands
 in a span marked as measured that names its date and a commit of this
 repository (`readme-time-1`; an unmarked one, a span without its date, or
-a commit not in the history is named by `readme-time-3`'s plants): a
+a commit not in the history is named by `readme-time-3`'s plants; a
+shallow clone holds no history to look the commits up in, and there only
+their form is checked): a
 figure of another day's run is that run's, not a promise for this one.
 <!-- measured -->Before issue 30 this paragraph said "about 10 minutes: the sign-off 3
 min (one core), the check 6 min", which no run had given; the issue's
