@@ -353,6 +353,18 @@ test signoff-antenna-2 {planted fault: a contact from G1's source diffusion to i
         [string match "no cell nosuch in *antstack.gds" [lindex [dict get [prawn::signoff::antenna $agds nosuch [file join $::so antdiode none]] problems] 0]]
 } -result {{22.27 19.17} {1 1} 20000 {} {} 1}
 
+# Planted: G1's Metal1 grown to 7 x 4 um and covered by Via1 (28 um2,
+# the old 0.04 um2 via inside it). By hand: G1's via ratio 28/1 + Via2
+# 0.04/1 = 28.04, over Ant_d = 20 (no diode); its metal ratio 28/1 + 4/1
+# + 44/3 = 46.67, under Ant_b. The failures name the pin's via ratio
+# alone; the clean cell has none.
+test signoff-antenna-3 {planted fault: a 28 um2 Via1 on a 1 um2 gate: the antenna failures name the pin's via ratio (Ant.d, 20) and not its metal ratio; the clean cell fails nothing} -body {
+    set vgds [antStack antvia {"add 8/0 1 1.4 8 5.4" "add 19/0 1 1.4 8 5.4"}]
+    set a [prawn::signoff::antenna $vgds antstack [file join $::so antvia run] 0]
+    list [lmap g [dict get $a gates] {lrange $g 2 3}] [prawn::signoff::antennaFailures $a] \
+        [prawn::signoff::antennaFailures [prawn::signoff::antenna [antStack antstack] antstack [file join $::so antstack run2]]]
+} -result {{{46.67 28.040} {19.17 0.040}} {{antenna via ratio of pin join: 28.040 (limit 20, Ant.d)}} {}}
+
 # The antenna diode (the comparators' dantenna): the layout primitive's
 # cell (tests/cases/diode_cell.tcl) against the CDL D element of
 # diode_cell.sp. By hand: w = l = 0.78 um gives A = 0.6084 um2 and P =

@@ -521,13 +521,19 @@ proc prawn::signoff::antenna {gds top dir {threshold ""}} {
     return $res
 }
 
-# The failures of an antenna result, one line each: its problems, and
-# every pin whose ratio reaches its limit.
+# The failures of an antenna result, one line each: its problems, every
+# pin whose metal ratio reaches its limit (Ant.b, with a diode Ant.e) and
+# every pin whose via ratio reaches its own (Ant.d, with a diode Ant.f).
 proc prawn::signoff::antennaFailures {ant} {
     set fail [lmap pr [dict get $ant problems] {string cat "antenna ratios: " $pr}]
+    set lim [dict get $ant limits]
     dict for {n p} [dict get $ant pins] {
-        if {[dict get $p ratio] >= [dict get $p limit]} {
-            lappend fail "antenna ratio of pin $n: [dict get $p ratio] (limit [dict get $p limit], [expr {[dict get $p diode] ? "Ant.e" : "Ant.b"}])"
+        set d [dict get $p diode]
+        foreach {what key rule} [list ratio [expr {$d ? "e" : "b"}] [expr {$d ? "Ant.e" : "Ant.b"}] \
+                vias [expr {$d ? "f" : "d"}] [expr {$d ? "Ant.f" : "Ant.d"}]] {
+            if {[dict get $p $what] >= [dict get $lim $key]} {
+                lappend fail "antenna [expr {$what eq "vias" ? "via ratio" : "ratio"}] of pin $n: [dict get $p $what] (limit [dict get $lim $key], $rule)"
+            }
         }
     }
     return $fail

@@ -462,13 +462,6 @@ proc prawn::stagelayout::netMarkOps {map} {
     return $out
 }
 
-# The pins of subckt TOP of an extracted netlist (LVS's *_extracted.cir).
-proc prawn::stagelayout::extractedPins {lvsdir top} {
-    set f [lindex [glob -nocomplain -directory $lvsdir *_extracted.cir] 0]
-    if {$f eq ""} { return {} }
-    prawn::signoff::subcktPins $f $top
-}
-
 # Sign-off of the whole stage of design folder DESIGN, everything under
 # DIR: generation; the kit's full DRC; Magic's DRC beside it; the kit's
 # LVS against the CDL of the stage the benches simulate (stage.sp with
@@ -507,16 +500,14 @@ proc prawn::stagelayout::stageSignoff {design dir} {
             drc [dict get $r drc total] rules [dict get $r drc rules] lvs [dict get $r lvs match] \
             devices [dict get $r lvs counts] rings [expr {[dict exists $r ring rings] ? [llength [dict get $r ring rings]] : 0}]]
     }
-    # pins: the extracted stage's are the schematic's, by name
-    set spins [lsort [string tolower [dict get [prawn::extract::read $cdl stage] pins]]]
-    set xpins [lsort [extractedPins [file join $dir lvs] stage]]
+    # pins: the extracted stage's against the schematic's, by name (the
+    # LVS verdict holds them, prawn::signoff::lvs; kept here for the report)
+    set spins [lsort [dict get $lvs schematicpins]]
+    set xpins [lsort [dict get $lvs layoutpins]]
     set nr 0
     foreach d [dict get [prawn::extract::read $cdl stage] devs] { if {[lindex $d 1] eq "rppd"} { incr nr } }
     set xr [prawn::opamplayout::extractedRppd [file join $dir lvs]]
     lassign [prawn::opamplayout::toolFailures $drc $magic $lvs] fail dis
-    if {$spins ne $xpins} {
-        lappend fail "pins: the layout's [join $xpins { }], the schematic's [join $spins { }]"
-    }
     if {$xr != $nr} { lappend fail "rppd: $xr extracted, the schematic has $nr" }
     if {![dict get $ring pass]} { lappend fail "ring check: [join [dict get $ring problems] {; }]" }
     set guard [adcGuard $ring [dict get $map subadc] [lmap c {opamp caparray sw topsw decap} {dict get $map cells $c bbox}]]

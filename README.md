@@ -800,7 +800,8 @@ and the stage without `vcm`, `rthp` or `p1e` (`stagelayout-lvsnopin-1`),
 each failing LVS naming that pin alone; on the test cell without `INP`,
 each reading alone (`signoff-lvs-10`), and the two procs on hand-made
 subckts (`signoff-lvs-11`). Before this the stage's sign-off compared its
-extracted pins on its own, the op-amp's did not: a layout without
+extracted pins on its own (now it reports the LVS's two lists and leaves
+the verdict to the LVS), the op-amp's did not: a layout without
 `ibias` passed. Run whole by hand as the case does (a copy of the code
 whose pin routine writes no `ibias` label, `prawn signoff -extract 0`):
 the op-amp's report reads "NO MATCH, 14 of the schematic's 15 pins",
@@ -1108,7 +1109,10 @@ sits reverse-biased at every level a threshold takes (vcm ± Vref/8).
   `prawn::signoff::antenna`; the formula of `antenna.drc`: for each gate,
   the sum over Metal1 … TopMetal2 of that metal's area on the gate's net,
   the net built with the layers up to that metal only, over the gate area
-  on that net; a pin's ratio the largest over its gates) and the stage's
+  on that net; a pin's ratio the largest over its gates; the via ratio
+  likewise over Via1 … TopVia2), fails a pin whose metal ratio reaches
+  Ant.b (200; Ant.e with a diode on the net) or whose via ratio reaches
+  Ant.d (20; Ant.f), and the stage's
   report lists the pins whose gates have no diode with their ratios and
   the limit (Ant.b, 200). The stage's other gate-only pins (the clocks and
   the comparators' inputs) carry no diode: their ratios by the kit's
@@ -1127,7 +1131,9 @@ sits reverse-biased at every level a threshold takes (vcm ± Vref/8).
   the same ratios within 0.1 %) and to a cell computed by hand
   (`signoff-antenna-1`: two gates joined on Metal3 only, 20.667 and 19.167,
   where one net over all layers would give both 19.667; `-2`: a contacted
-  source diffusion puts a diode on the net, limit Ant.e).
+  source diffusion puts a diode on the net, limit Ant.e; `-3`: a 28 µm²
+  Via1 on a 1 µm² gate fails the via ratio alone, 28.04 against Ant.d's
+  20).
 - Not shown: the clocks' drivers' diffusion protects them in a chip, but
   a larger target's taller stage could bring `p1e` over 200: the
   sign-off's DRC, which runs the antenna rules, would then fail it (it
@@ -1147,7 +1153,7 @@ sits reverse-biased at every level a threshold takes (vcm ± Vref/8).
 | kit DRC, full deck (main and maximal, and the antenna rules), `--no_density` | the `.lyrdb`; every rule group checked | 0 markers |
 | Magic `drc(full)`, flattened | disagreements need a stated reason | MIM.e only, 4 per MIM unit (368 = 4 × 92): the op-amp's known reason |
 | kit LVS against the CDL of `stage.sp` with `mdac.sp`, `opamp.sp` | the `.lvsdb`, every named net and pin paired with the schematic's of the same name (a pin KLayout pairs under another name is a mismatch) and every schematic pin with a layout pin (one KLayout pairs with none is a mismatch); the extracted subckt's pins against the schematic's by name, both ways; rppd counted | match, 26 pins, 2 rppd, the 4 antenna diodes as 2 of m = 2 |
-| antenna ratio of every pin (`antenna.py`, the kit's Ant.b/Ant.e formula) | each below its limit: Ant.b (200) without a diode on the net, Ant.e with one | the pins without a diode listed with their ratios (above, "Antenna diodes"): `p1e` 167.3 the largest |
+| antenna ratio of every pin (`antenna.py`, the kit's Ant.b/e and Ant.d/f formulas) | each below its limit: metal Ant.b (200) and vias Ant.d (20) without a diode on the net, Ant.e and Ant.f with one | the pins without a diode listed with their ratios (above, "Antenna diodes"): `p1e` 167.3 the largest |
 | ring check on the whole stage (`ringcheck.py`) | every ring closed, contacted, Metal1 closed, well; every MOS in one; an n ring around NMOS is a band | 35 rings; the sub-ADC in a p+ and an n-well band ring of its own |
 | shield check (`shieldcheck.py`) | the op-amp's 15 and the array's 26 shields carried in (a "between" read inside its block), the spines' strips, every side-bus line's and channel track's vss neighbour | 122 pieces |
 | the array's dummy ring (`capring.py` with the array's box) | | 20 of 20; no MIM over Activ, GatPoly, SalBlock, HeatRes, EXTBlock or PolyRes anywhere in the stage |
